@@ -1,0 +1,5 @@
+import sys
+
+from caswing.cli import main
+
+sys.exit(main())

@@ -1,0 +1,316 @@
+from __future__ import annotations
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import threading
+import zipfile
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from caswing.kit import Kit
+
+PARSER_VERSION = "2"
+
+_counts = {"runs": 0, "hits": 0, "failed": 0, "discarded": 0}
+_counts_lock = threading.Lock()
+_version_lines: dict[str, str] = {}
+
+
+# When gmin and source stepping both fail, ngspice falls back on a transient operating point and
+# carries on; the point it then gives is not a converged one, so the run counts as failed.
+NONCONVERGENCE = ("source stepping failed", "transient op started", "timestep too small")
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Job:
+    name: str
+    deck: str
+    vectors: tuple[str, ...]
+    points: int
+    extra_files: tuple[Path, ...] = ()
+
+
+def run_counts() -> dict:
+    with _counts_lock:
+        return dict(_counts)
+
+
+def _count(what: str) -> None:
+    with _counts_lock:
+        _counts[what] += 1
+
+
+def parse_wrdata(path: Path, vectors, points) -> dict[str, np.ndarray]:
+    path = Path(path)
+    vectors = list(vectors)
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise RunError(f"{path}: cannot read ({error.strerror})") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not lines:
+        raise RunError(f"{path}: empty")
+    header = lines[0][1]
+    if header[1:] != vectors:
+        raise RunError(f"{path}: header names {' '.join(header[1:])}, expected {' '.join(vectors)}")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise RunError(f"{path}: line {number} has {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise RunError(f"{path}: line {number} is not numeric") from None
+    if len(rows) != points:
+        raise RunError(f"{path}: {len(rows)} rows, expected {points}")
+
+    table = np.array(rows, dtype=float).reshape(points, len(header))
+    bad = ~np.isfinite(table)
+    if bad.any():
+        row, column = np.argwhere(bad)[0]
+        raise RunError(f"{path}: line {lines[row + 1][0]} holds {table[row, column]} in {header[column]}")
+
+    result = {"scale": table[:, 0].copy()}
+    for column, name in enumerate(vectors, 1):
+        result[name] = table[:, column].copy()
+    return result
+
+
+def _ngspice() -> str:
+    program = shutil.which("ngspice")
+    if program is None:
+        raise RunError("ngspice: not found on PATH")
+    return program
+
+
+def _version_line(program: str, env: dict[str, str]) -> str:
+    if program not in _version_lines:
+        output = subprocess.run([program, "-v"], env=env, capture_output=True, text=True).stdout
+        match = re.search(r"^.*ngspice-\S+.*$", output, re.MULTILINE)
+        if match is None:
+            raise RunError(f"{program}: no version line in the output of `ngspice -v`")
+        _version_lines[program] = match.group(0).strip()
+    return _version_lines[program]
+
+
+def _check_deck(job: Job) -> None:
+    control = re.search(r"^\s*\.control\b(.*?)^\s*\.endc\b", job.deck, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    settings = re.findall(r"^\s*set\s+num_threads\s*=\s*(\S+)\s*$", control.group(1) if control else "",
+                          re.IGNORECASE | re.MULTILINE)
+    if not settings or any(value != "1" for value in settings):
+        raise RunError(f"{job.name}: deck refused, its .control block must set num_threads=1 and no other thread count")
+    if "scale" in job.vectors or len(set(job.vectors)) != len(job.vectors):
+        raise RunError(f"{job.name}: vector names must be unique and not 'scale'")
+    if not re.fullmatch(r"[\w.+-]+", job.name):
+        raise RunError(f"{job.name!r}: job name is not file-name safe")
+
+
+def _cache_key(job: Job, kit: Kit, build: Path, version: str) -> str:
+    digest = hashlib.sha256()
+
+    def add(data: bytes) -> None:
+        digest.update(len(data).to_bytes(8, "little"))
+        digest.update(data)
+
+    add(PARSER_VERSION.encode())
+    add(version.encode())
+    add(job.deck.encode())
+
+    # Every run folder sits at the same depth, so a relative include resolves the same from any of them.
+    files = kit.read_files(job.deck, build / "runs" / "deck")
+    for path in [*files, *job.extra_files]:
+        try:
+            data = Path(path).read_bytes()
+        except OSError as error:
+            raise RunError(f"{path}: cannot read for job {job.name} ({error.strerror})") from None
+        add(str(path).encode())
+        add(data)
+    return digest.hexdigest()
+
+
+def _load_entry(entry: Path, job: Job) -> dict[str, np.ndarray] | None:
+    if not entry.exists():
+        return None
+    try:
+        with np.load(entry, allow_pickle=False) as stored:
+            names = [str(name) for name in stored["names"]]
+            columns = stored["columns"]
+        vectors = dict(zip(names, columns))
+        if (columns.ndim == 2 and len(names) == columns.shape[0]
+                and all(name in vectors for name in ("scale", *job.vectors))
+                and columns.shape[1] == job.points and np.isfinite(columns).all()):
+            return {name: np.array(vectors[name], dtype=float) for name in ("scale", *job.vectors)}
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile):
+        pass
+
+    # A half-written or stale entry is deleted and the deck run again.
+    entry.unlink(missing_ok=True)
+    _count("discarded")
+    return None
+
+
+def _store_entry(entry: Path, result: dict[str, np.ndarray]) -> None:
+    names = np.array(list(result))
+    columns = np.vstack(list(result.values()))
+    handle, temporary = tempfile.mkstemp(dir=entry.parent, prefix=entry.stem + ".", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "wb") as stream:
+            np.savez(stream, names=names, columns=columns)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, entry)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path) -> dict[str, np.ndarray]:
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck = folder / "deck.sp"
+    log = folder / "ngspice.log"
+    deck.write_text(job.deck)
+    kit.prepare_run_folder(folder)
+
+    with open(folder / "ngspice.out", "wb") as console:
+        status = subprocess.run([program, "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder, env=env,
+                                stdin=subprocess.DEVNULL, stdout=console, stderr=subprocess.STDOUT).returncode
+
+    def failed(reason: str) -> RunError:
+        return RunError(f"{deck}: {reason} (log {log})")
+
+    reports = []
+    for output in (log, folder / "ngspice.out"):
+        text = output.read_text(errors="replace") if output.exists() else ""
+        reports += [f"{output.name} reports {line.strip()!r}" for line in text.splitlines()
+                    if line.lstrip().lower().startswith("error") or "error:" in line.lower()
+                    or any(words in line.lower() for words in NONCONVERGENCE)]
+    if status != 0:
+        raise failed(", ".join([f"ngspice exit status {status}", *reports[:1]]))
+    if reports:
+        raise failed(reports[0])
+    try:
+        return parse_wrdata(folder / "out.txt", job.vectors, job.points)
+    except RunError as error:
+        raise failed(str(error)) from None
+
+
+class _Progress:
+    def __init__(self, build: Path, total: int, show: bool):
+        self.path = build / "progress.txt"
+        self.total = total
+        self.show = show
+        self.done = self.cached = self.failed = 0
+
+    def line(self) -> str:
+        return f"decks {self.done} done, {self.cached} cached, {self.failed} failed of {self.total}"
+
+    def update(self) -> None:
+        if self.show:
+            sys.stderr.write("\r" + self.line())
+            sys.stderr.flush()
+        temporary = self.path.with_name(self.path.name + ".tmp")
+        temporary.write_text(self.line() + "\n")
+        os.replace(temporary, self.path)
+
+    def close(self) -> None:
+        if self.show:
+            sys.stderr.write("\n")
+            sys.stderr.flush()
+
+
+def run_jobs(jobs, *, kit: Kit, build: Path, workers: int | None = None,
+             progress: bool = True) -> dict[str, dict[str, np.ndarray]]:
+    """Run every job once, or take its vectors from the cache.
+
+    "done" counts decks finished without failure, cached ones included.
+    """
+    jobs = list(jobs)
+    names = [job.name for job in jobs]
+    if len(set(names)) != len(names):
+        raise RunError(f"job names repeat: {sorted({name for name in names if names.count(name) > 1})}")
+    for job in jobs:
+        _check_deck(job)
+    if workers is None:
+        workers = len(os.sched_getaffinity(0))
+    if workers < 1:
+        raise ValueError(f"workers must be at least 1, got {workers}")
+
+    build = Path(build)
+    cache = build / "cache"
+    runs = build / "runs"
+    cache.mkdir(parents=True, exist_ok=True)
+    runs.mkdir(parents=True, exist_ok=True)
+    program = _ngspice()
+    env = kit.env()
+    version = _version_line(program, env)
+
+    # Cache look-up
+    bar = _Progress(build, len(jobs), progress)
+    results: dict[str, dict[str, np.ndarray]] = {}
+    waiting: dict[str, list[Job]] = {}
+    for job in jobs:
+        key = _cache_key(job, kit, build, version)
+        stored = _load_entry(cache / f"{key}.npz", job)
+        if stored is None:
+            waiting.setdefault(key, []).append(job)
+        else:
+            results[job.name] = stored
+            _count("hits")
+            bar.done += 1
+            bar.cached += 1
+    bar.update()
+
+    # Runs, stopping at the first failure
+    failures: list[str] = []
+    queue = iter(waiting.items())
+    try:
+        with ThreadPoolExecutor(max_workers=workers) as executor:
+            running = {}
+            while True:
+                while not failures and len(running) < workers:
+                    item = next(queue, None)
+                    if item is None:
+                        break
+                    key, group = item
+                    _count("runs")
+                    running[executor.submit(_run_one, program, group[0], kit, env, runs / key)] = item
+                if not running:
+                    break
+
+                finished, _ = wait(running, return_when=FIRST_COMPLETED)
+                for future in finished:
+                    key, group = running.pop(future)
+                    try:
+                        result = future.result()
+                        for job in group[1:]:
+                            results[job.name] = parse_wrdata(runs / key / "out.txt", job.vectors, job.points)
+                    except RunError as error:
+                        _count("failed")
+                        failures.append(str(error))
+                        bar.failed += len(group)
+                    else:
+                        _store_entry(cache / f"{key}.npz", result)
+                        results[group[0].name] = result
+                        bar.done += len(group)
+                    bar.update()
+    finally:
+        bar.close()
+
+    if failures:
+        raise RunError(f"{len(failures)} deck(s) failed, stage stopped:\n" + "\n".join(failures))
+    return {job.name: results[job.name] for job in jobs}

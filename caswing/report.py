@@ -1,0 +1,130 @@
+import datetime
+import hashlib
+import shutil
+import subprocess
+from pathlib import Path
+
+from caswing import threshold
+from caswing.extract import FAILED, bias_tag, read_csv
+from caswing.plan import Plan
+
+METHOD_LABELS = {
+    "constant_current": "constant current",
+    "linear_extrapolation": "linear extrapolation",
+    "second_derivative": "second derivative",
+    "ratio": "ratio",
+    "integral_function": "integral function",
+}
+
+
+def commit() -> str:
+    root = Path(__file__).resolve().parent.parent
+    try:
+        head = subprocess.run(["git", "-C", str(root), "rev-parse", "--short=12", "HEAD"],
+                              capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git commit"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def run_line(plan: Plan) -> str:
+    digest = hashlib.sha256(plan.text.encode()).hexdigest()[:12]
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"plan `{plan.name}` ({plan.path.name}, sha256 {digest}), commit {commit()}, {date}"
+
+
+def _cell(value: str) -> str:
+    return "failed" if value == FAILED else value
+
+
+def _mv(value: str) -> str:
+    return "failed" if value == FAILED else f"{float(value) * 1e3:.1f}"
+
+
+def threshold_tables(rows: list[dict], vd: list[float]) -> list[str]:
+    lines = []
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["device"], row["corner"], row["temp_c"]), []).append(row)
+    for (device, corner, temp), group in groups.items():
+        section = group[0]["section"]
+        lines += [f"### {device}, {corner} ({section}), {temp} C", ""]
+        lines += [f"Threshold by each method at Vd = {group[0]['vd_v']} V, in mV. "
+                  "Held-out lengths are marked with an asterisk.", ""]
+        header = ["L (um)"] + [METHOD_LABELS[m] for m in threshold.METHODS]
+        header += ["spread (mV)", "S (mV/dec)", "n", "PSP vth at CC (mV)"]
+        lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        for row in group:
+            length = row["length_um"] + ("*" if row["held_out"] == "yes" else "")
+            cells = [length] + [_mv(row[f"{m}_v"]) for m in threshold.METHODS]
+            cells += [_cell(row["spread_mv"]), _cell(row["swing_mv_per_dec"]), _cell(row["n"]), _mv(row["psp_vth_v"])]
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+
+        lines += ["Constant-current threshold against drain bias, with PSP's `vth` at the same bias "
+                  "(a different definition, shown to catch a factor or sign error), in mV, and DIBL in mV/V.", ""]
+        header = ["L (um)", f"CC at {vd[0]:g} V", f"PSP at {vd[0]:g} V"]
+        for bias in vd[1:]:
+            header += [f"CC at {bias:g} V", f"PSP at {bias:g} V", f"DIBL at {bias:g} V"]
+        lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        for row in group:
+            length = row["length_um"] + ("*" if row["held_out"] == "yes" else "")
+            cells = [length, _mv(row["constant_current_v"]), _mv(row["psp_vth_v"])]
+            for bias in vd[1:]:
+                tag = bias_tag(bias)
+                cells += [_mv(row[f"constant_current_vd{tag}_v"]), _mv(row[f"psp_vth_vd{tag}_v"]),
+                          _cell(row[f"dibl_vd{tag}_mv_per_v"])]
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+
+        failed = [(row["length_um"], row["failed"]) for row in group if row["failed"]]
+        if failed:
+            lines += ["Failed extractions (shown as failed in the tables, never given a value):", ""]
+            lines += [f"- L {length} um: {reason}" for length, reason in failed]
+            lines.append("")
+    return lines
+
+
+def write(plan: Plan, build: Path) -> Path:
+    out = build / "report"
+    out.mkdir(parents=True, exist_ok=True)
+    source = build / "extract" / "thresholds.csv"
+    rows = read_csv(source)
+    if not rows:
+        raise FileNotFoundError(f"{source}: holds no extraction rows")
+    shutil.copyfile(source, out / "thresholds.csv")
+
+    lines = ["# caswing report", "", f"Run: {run_line(plan)}.", ""]
+    lines += ["## Devices and sweeps", ""]
+    lines += ["| device | corner | section | temperature (C) |", "|---|---|---|---|"]
+    seen = []
+    for row in rows:
+        key = (row["device"], row["corner"], row["section"], row["temp_c"])
+        if key not in seen:
+            seen.append(key)
+            lines.append("| " + " | ".join(key) + " |")
+    transfer = plan.transfer
+    lines += ["", f"Transfer sweeps run the gate from 0 to {transfer.vg_stop:g} V in {transfer.vg_step * 1e3:g} mV "
+              f"steps at drain biases of {', '.join(f'{v:g}' for v in transfer.vd)} V, W = {transfer.width:g} um, "
+              "source and bulk at 0 V. PMOS values are magnitudes.", ""]
+    lines += ["## Threshold methods", ""]
+    lines += ["The constant-current threshold is the gate voltage at 100 nA x W/L. Linear extrapolation takes the "
+              "tangent at peak gm, less Vd/2. The second derivative is the peak of d2Id/dVg2 within 150 mV of the "
+              "constant-current threshold, and a second peak within 10% of it is a failed extraction. The ratio "
+              "method extrapolates Id/sqrt(gm). The integral function fits D(Vgg) of the overview paper's "
+              "section 3.2. Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and "
+              "n = S / (ln 10 kT/q).", ""]
+    lines += threshold_tables(rows, list(transfer.vd))
+
+    level3 = build / "bench" / "level3.md"
+    lines += ["## The level-3 check", ""]
+    if level3.exists():
+        lines += [level3.read_text().rstrip(), ""]
+    else:
+        lines += ["The level-3 bench was not run in this build, so its table is absent.", ""]
+
+    index = out / "index.md"
+    index.write_text("\n".join(lines))
+    return index

@@ -1,0 +1,249 @@
+import math
+
+import numpy as np
+from scipy.integrate import cumulative_trapezoid
+from scipy.optimize import least_squares
+
+CURRENT_PER_SQUARE = 100e-9
+FLOOR = 10e-12
+WINDOW = 0.150
+PEAK_RATIO = 0.10
+MIN_FIT_POINTS = 5
+
+METHODS = ("constant_current", "linear_extrapolation", "second_derivative", "ratio", "integral_function")
+
+
+class ExtractionError(Exception):
+    pass
+
+
+def _curve(vg, id, vd, minimum: int) -> tuple[np.ndarray, np.ndarray, float]:
+    if vg is None or id is None or vd is None:
+        raise ExtractionError("gate voltage, drain current or drain bias missing")
+    try:
+        vg = np.asarray(vg, dtype=float)
+        id = np.asarray(id, dtype=float)
+        vd = float(vd)
+    except (TypeError, ValueError) as error:
+        raise ExtractionError(f"curve is not numeric ({error})") from None
+
+    if vg.ndim != 1 or id.ndim != 1:
+        raise ExtractionError("gate voltage and drain current must be 1-D arrays")
+    if len(vg) != len(id):
+        raise ExtractionError(f"{len(vg)} gate voltages against {len(id)} currents")
+    if len(vg) < minimum:
+        raise ExtractionError(f"{len(vg)} points, at least {minimum} needed")
+    if not np.isfinite(vg).all():
+        raise ExtractionError("gate voltage not finite")
+    if not np.isfinite(id).all():
+        raise ExtractionError("drain current not finite")
+    if not (id > 0).all():
+        raise ExtractionError(f"drain current not positive at Vg = {vg[np.argmax(~(id > 0))]:g} V")
+    if not (np.diff(vg) > 0).all():
+        raise ExtractionError("gate voltage not strictly ascending")
+    if not (math.isfinite(vd) and vd > 0):
+        raise ExtractionError(f"drain bias {vd} is not a positive number")
+    return vg, id, vd
+
+
+def _positive(value, name: str) -> float:
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ExtractionError(f"{name} {value!r} is not a number") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ExtractionError(f"{name} {value} is not a positive number")
+    return value
+
+
+def _transconductance(vg: np.ndarray, id: np.ndarray) -> np.ndarray:
+    # One derivative for every method: np.gradient, second order in the interior.
+    return np.gradient(id, vg)
+
+
+def _strong_inversion(vg: np.ndarray, id: np.ndarray) -> slice:
+    # The strong-inversion range is the gm peak and every point above it.
+    start = int(np.argmax(_transconductance(vg, id)))
+    count = len(vg) - start
+    if count < MIN_FIT_POINTS:
+        raise ExtractionError(f"gm peaks at Vg = {vg[start]:g} V, leaving {count} points to the end of the sweep, "
+                              f"at least {MIN_FIT_POINTS} needed")
+    return slice(start, None)
+
+
+def _inside(value: float, vg: np.ndarray, method: str) -> float:
+    if not vg[0] <= value <= vg[-1]:
+        raise ExtractionError(f"{method} threshold {value:.4g} V lies outside the sweep ({vg[0]:g} V to {vg[-1]:g} V)")
+    return float(value)
+
+
+def constant_current(vg, id, vd, w_over_l) -> float:
+    vg, id, vd = _curve(vg, id, vd, 2)
+    target = CURRENT_PER_SQUARE * _positive(w_over_l, "W/L")
+
+    reached = np.nonzero(id >= target)[0]
+    if len(reached) == 0:
+        raise ExtractionError(f"current never reaches {target:.3g} A (largest {id.max():.3g} A)")
+    k = int(reached[0])
+    if k == 0:
+        if id[0] == target:
+            return float(vg[0])
+        raise ExtractionError(f"current {id[0]:.3g} A at the first point is already above {target:.3g} A")
+
+    # Interpolate Vg linearly in log10(Id) between the bracketing points.
+    low, high = math.log10(id[k - 1]), math.log10(id[k])
+    fraction = (math.log10(target) - low) / (high - low)
+    return float(vg[k - 1] + fraction * (vg[k] - vg[k - 1]))
+
+
+def linear_extrapolation(vg, id, vd) -> float:
+    vg, id, vd = _curve(vg, id, vd, 3)
+    gm = _transconductance(vg, id)
+    k = int(np.argmax(gm))
+    if k == 0 or k == len(vg) - 1:
+        raise ExtractionError(f"gm is largest at the end of the sweep (Vg = {vg[k]:g} V), no peak")
+    if gm[k] <= 0:
+        raise ExtractionError("gm is nowhere positive")
+    return _inside(vg[k] - id[k] / gm[k] - vd / 2, vg, "linear-extrapolation")
+
+
+def second_derivative(vg, id, vd, w_over_l) -> float:
+    vg, id, vd = _curve(vg, id, vd, 5)
+    try:
+        centre = constant_current(vg, id, vd, w_over_l)
+    except ExtractionError as error:
+        raise ExtractionError(f"no constant-current threshold to centre the window on: {error}") from None
+
+    curvature = np.gradient(_transconductance(vg, id), vg)
+    inner = np.arange(1, len(vg) - 1)
+    is_peak = (curvature[inner] > curvature[inner - 1]) & (curvature[inner] >= curvature[inner + 1])
+    peaks = [int(k) for k in inner[is_peak]
+             if abs(vg[k] - centre) <= WINDOW and curvature[k] > 0]
+    if not peaks:
+        raise ExtractionError(f"no peak of d2Id/dVg2 within {WINDOW * 1e3:.0f} mV of {centre:.4f} V")
+
+    peaks.sort(key=lambda k: curvature[k], reverse=True)
+    tallest = peaks[0]
+    for other in peaks[1:]:
+        if curvature[other] >= (1 - PEAK_RATIO) * curvature[tallest]:
+            raise ExtractionError(
+                f"two peaks of d2Id/dVg2 within {PEAK_RATIO:.0%} of each other, at {vg[tallest]:.4f} V "
+                f"({curvature[tallest]:.4g} A/V2) and {vg[other]:.4f} V ({curvature[other]:.4g} A/V2)")
+
+    # Vertex of the parabola through the peak sample and its neighbours.
+    k = tallest
+    a, b, _ = np.polyfit(vg[k - 1:k + 2] - vg[k], curvature[k - 1:k + 2], 2)
+    if a >= 0:
+        return float(vg[k])
+    return float(vg[k] - b / (2 * a))
+
+
+def ratio(vg, id, vd) -> float:
+    vg, id, vd = _curve(vg, id, vd, MIN_FIT_POINTS)
+    gm = _transconductance(vg, id)
+    strong = _strong_inversion(vg, id)
+    if not (gm[strong] > 0).all():
+        raise ExtractionError("gm not positive over the strong-inversion range")
+
+    slope, intercept = np.polyfit(vg[strong], id[strong] / np.sqrt(gm[strong]), 1)
+    if slope <= 0:
+        raise ExtractionError(f"Id/sqrt(gm) does not rise with Vg (slope {slope:.3g})")
+    return _inside(-intercept / slope, vg, "ratio")
+
+
+def _integral_shape(vgg: np.ndarray, a: float) -> np.ndarray:
+    return vgg ** 2 / (a - vgg) + 2 * vgg + 2 * a * np.log((a - vgg) / a)
+
+
+def integral_function(vg, id, vd, vmax=None) -> float:
+    vg, id, vd = _curve(vg, id, vd, MIN_FIT_POINTS)
+    if vmax is None:
+        vmax = float(vg[-1])
+    else:
+        vmax = float(_positive(vmax, "Vmax"))
+        matches = np.nonzero(np.isclose(vg, vmax, rtol=0, atol=1e-9))[0]
+        if len(matches) == 0:
+            raise ExtractionError(f"Vmax {vmax} V is not a gate voltage of the curve")
+        vg, id = vg[:matches[0] + 1], id[:matches[0] + 1]
+        if len(vg) < MIN_FIT_POINTS:
+            raise ExtractionError(f"{len(vg)} points up to Vmax, at least {MIN_FIT_POINTS} needed")
+    strong = _strong_inversion(vg, id)
+
+    # Integral function D from Vgg = 0 (Vg = Vmax) downwards.
+    vgg = vmax - vg[::-1]
+    resistance = vd / id[::-1]
+    product = resistance * vgg
+    content = cumulative_trapezoid(vgg, product, initial=0)
+    cocontent = cumulative_trapezoid(product, vgg, initial=0)
+    d = (content - cocontent)[::-1][strong]
+    vgg = vgg[::-1][strong]
+
+    # Closed form of D. With Id = K (Vg - VT) Vd the measured Rm = Vd/Id = 1/(K (a - Vgg)) + R, where
+    # a = Vmax - VT and R is any series resistance. Integration by parts gives
+    #   D = Rm Vgg^2 - 2 * integral from 0 to Vgg of Rm(u) u du,
+    # in which R Vgg^2 - 2 R Vgg^2/2 = 0, so R drops out, and with integral of u/(a - u) du = -a ln((a - u)/a) - u,
+    #   D = (1/K) [Vgg^2/(a - Vgg) + 2 Vgg + 2 a ln((a - Vgg)/a)].
+    # The trapezoidal sums cancel R exactly as well. D is linear in 1/K, so 1/K is solved exactly for each
+    # trial VT and the fit runs on VT alone.
+    if not np.abs(d).max() > 0:
+        raise ExtractionError("integral function is zero over the strong-inversion range")
+
+    def residual(parameters):
+        shape = _integral_shape(vgg, vmax - parameters[0])
+        scale = np.dot(shape, d) / np.dot(shape, shape)
+        return (scale * shape - d) / np.abs(d).max()
+
+    # Start from the best VT on a coarse grid, then refine. VT may go below the sweep in the fit, so that a
+    # threshold outside it is reported instead of pinned to the bound.
+    lowest, highest = float(vg[0]), float(vg[strong][0])
+    bounds = (lowest - (vmax - lowest), highest - 1e-6 * (vmax - lowest))
+    grid = np.linspace(*bounds, 81)
+    costs = np.array([np.sum(residual([value]) ** 2) for value in grid])
+    if not np.isfinite(costs).any():
+        raise ExtractionError("integral-function fit has no finite starting point")
+    start = grid[int(np.nanargmin(np.where(np.isfinite(costs), costs, np.nan)))]
+    fit = least_squares(residual, [start], bounds=bounds, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=200)
+    if not fit.success:
+        raise ExtractionError(f"integral-function fit did not converge: {fit.message}")
+
+    vt = float(fit.x[0])
+    if np.dot(_integral_shape(vgg, vmax - vt), d) <= 0:
+        raise ExtractionError("integral-function fit gives a negative K")
+    if not lowest <= vt < bounds[1] - 1e-9:
+        raise ExtractionError(f"integral-function VT {vt:.4f} V lies outside the sweep below the strong-inversion "
+                              f"range ({lowest:g} V to {highest:g} V)")
+    return vt
+
+
+def extract_all(vg, id, vd, w_over_l) -> dict[str, float | ExtractionError]:
+    calls = {
+        "constant_current": lambda: constant_current(vg, id, vd, w_over_l),
+        "linear_extrapolation": lambda: linear_extrapolation(vg, id, vd),
+        "second_derivative": lambda: second_derivative(vg, id, vd, w_over_l),
+        "ratio": lambda: ratio(vg, id, vd),
+        "integral_function": lambda: integral_function(vg, id, vd),
+    }
+    results = {}
+    for method in METHODS:
+        try:
+            results[method] = calls[method]()
+        except ExtractionError as error:
+            results[method] = error
+    return results
+
+
+def spread(values: dict[str, float]) -> float:
+    if values is None:
+        raise ExtractionError("no thresholds given")
+    numbers = []
+    for method, value in values.items():
+        if isinstance(value, ExtractionError):
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+            raise ExtractionError(f"{method}: {value!r} is not a threshold")
+        if not math.isfinite(value):
+            raise ExtractionError(f"{method}: threshold {value} is not finite")
+        numbers.append(float(value))
+    if len(numbers) < 2:
+        raise ExtractionError(f"{len(numbers)} method(s) gave a threshold, at least 2 needed for a spread")
+    return max(numbers) - min(numbers)

@@ -1,0 +1,189 @@
+Design review
+=============
+
+The plan of caswing was reviewed before any design work for failures in ordinary operation, at limits and
+on errors, and against the budgets. This table keeps each finding in our own words, with the case that fails,
+its severity, the fix, and the test or run that covers it. A finding whose part is not built yet names the
+part that will cover it. A second review of the plan added four cases on the Liberty, playback and budget
+parts, and building the sweeps turned up two more. Both sets follow the first table.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - ``cornerMOSlv.lib`` also holds ``mos_tt_mismatch`` and ``mos_tt_stat``, so picking sections by a name
+       that contains ``tt`` finds three and the first stage stops on the shipped kit.
+     - high
+     - ``kit.py`` maps the corners to the exact names ``mos_tt``, ``mos_ff`` and ``mos_ss``. A missing
+       section, a repeated name or a missing file is an error that names the file.
+     - ``tests/test_kit.py``: ``test_shipped_corners``, ``test_missing_section``, ``test_repeated_section``,
+       ``test_missing_corner_lib``, ``test_unknown_kit``
+   * - R2
+     - A cache keyed on the deck text and model files returns clean results after a fault rewrites an included
+       netlist, and returns half-written entries and results of an old parser.
+     - high
+     - The key is the SHA-256 of the deck, every file that ngspice reads for it (the includes of every section of
+       a library file, since ngspice 45 opens them all), the ``.spiceinit``, the OSDI files, the ngspice version
+       line and the parser version. Entries are written to a temporary name and renamed, and a hit is read only
+       when every vector has the expected length.
+     - ``tests/test_pool.py``: ``test_included_byte_misses``, ``test_extra_file_byte_misses``,
+       ``test_truncated_entry_is_rerun``, ``test_entry_of_wrong_length_is_deleted``;
+       ``tests/test_kit.py``: ``test_read_files_mos_tt``
+   * - R3
+     - With the accuracy rows of a built bench on ``signoff/pending``, a missed gate gives SIGNOFF OPEN and a
+       green CI.
+     - high
+     - ``.ci/run`` runs ``python -m caswing.pending``, which fails while a ``devices`` or ``paths`` row, or the
+       pattern row of ``playback``, stands pending and that bench is defined. A missed cell's playback row may
+       stand by name (case S2 below).
+     - ``tests/test_pending.py``; ``.ci/run``
+   * - R4
+     - PMOS curves are negative, so log current is NaN, the second-derivative feature is a minimum and the corner
+       order reads backwards.
+     - high
+     - The sweep loader turns every curve into magnitudes with a polarity flag, once, and refuses a current of
+       the wrong sign. PSP's ``vth`` operating-point value is already a magnitude for both types and takes no
+       sign.
+     - ``tests/test_sweep.py``: ``test_loader_gives_magnitudes_in_order``,
+       ``test_loader_refuses_wrong_sign_and_gate_scale``, ``test_sweep_matches_operating_point``;
+       ``tests/test_threshold.py``: ``test_pmos_magnitudes_give_identical_thresholds``. Corner order in both
+       directions comes with the sections bench.
+   * - R5
+     - Vth0 interpolated linearly in log L misses the held-out lengths by 2.5 to 4 mV, and two length intervals
+       held no held-out length.
+     - high
+     - PCHIP in log L, refined in the last fit pass. Held-out lengths 1.4 and 7 um are in the shipped plan, and
+       the plan reader refuses a plan with a fit-length interval that holds no held-out length.
+     - ``tests/test_plan.py``: ``test_every_interval_holds_a_held_out_length``. The interpolation comes with the
+       fit.
+   * - R6
+     - At 0.13 um, d2Id/dVg2 has peaks at 0.53 V and 0.565 V, so the second-derivative method jumps between
+       lengths.
+     - high
+     - The method searches within 150 mV of the constant-current threshold and raises on a second peak within
+       10% inside the window. Our runs show that the second peak comes from ngspice's default ``reltol`` and
+       ``abstol``. At the transfer deck's ``reltol=1e-5`` and ``abstol=1e-14`` the curve has one peak, at
+       0.528 V. Both curves are kept as test cases, written by ``tests/cases/save_curve.py``.
+     - ``tests/test_threshold.py``: ``test_second_derivative_on_the_013_curve``,
+       ``test_second_derivative_on_the_013_curve_at_default_tolerance``, ``test_second_derivative_two_peaks``,
+       ``test_second_derivative_window_edge``
+   * - R7
+     - The straight drain term of Eq. (9) misses the held-out drain biases by about 10 mV. Our run gives the NMOS
+       0.13 um constant-current threshold as 453.2, 420.7, 401.1, 388.3, 379.2 and 372.2 mV at 0.05 to 1.5 V.
+     - high
+     - A saturating drain term, named as our own.
+     - With the fit. The thresholds against drain bias are in ``build/report/index.md`` of ``caswing run``.
+   * - R8
+     - The NMOS on-current at 0.13 um, Vd 50 mV, Vg 1.5 V is out of corner order on the clean kit, so an
+       on-current count at that bias fails without a fault.
+     - high
+     - The gated count uses the thresholds at every drain bias and the on-current at 1.2 V, and the low-drain
+       inversion is a finding.
+     - With the sections bench.
+   * - R9
+     - No cell of the first six is an inverter, so ABC stops and the counter cannot be mapped.
+     - high
+     - ``sg13g2_inv_1`` is in the locked cell list and the playback rows.
+     - With the rebuilt cells and the mapping.
+   * - R10
+     - Constraints on a 7 x 7 grid and the other stages pass 60 minutes on two cores.
+     - high
+     - Constraints on 4 x 4, at most six bisection steps, and a run count for each stage that fails when passed.
+       Case S4 below lowers the CI grid further.
+     - With the Liberty. The pool counts the runs of each stage (``run_counts``) and ``caswing run`` prints them.
+   * - R11
+     - With the source at bulk in every sweep, the model has no body effect, and pass devices come out too
+       strong.
+     - high
+     - A body sweep and a fitted body term, named as our own.
+     - With the body sweep and the fit.
+   * - R12
+     - Output sweeps in 10 mV steps put fit points beside the held-out drain biases.
+     - medium
+     - Drain biases from 0.2 to 0.4 V and from 0.8 to 1.0 V are left out of every fit, and held-out classes are
+       reported apart.
+     - With the output sweep and the fit.
+   * - R13
+     - Whole runs take longer than a foreground command may.
+     - medium
+     - ``caswing sweep`` and ``caswing extract`` take ``--corner`` and ``--device``, whole runs go in the
+       background with ``build/run.log``, and the progress counts are in ``build/progress.txt``.
+     - ``tests/test_cli.py``; slices are timed with the sections bench, when all three corners exist.
+
+Second review
+-------------
+
+These cases came from a second reading of the plan. Where a part is not built yet, its rule is written here and
+the case stands on ``signoff/pending`` as a ``miss:`` row until the part is built and tested.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - case
+     - rule
+     - status
+   * - S1
+     - Setup, hold, recovery and removal found by "captured or not" converge on the metastable edge. On PSP at
+       tt, 25 C, 1.2 V, 0.1 ns slews and 5 fF on Q and Q_N, ``sg13g2_dfrbp_1`` with data rising settles at
+       212.5 ps CLK to Q. It still captures at a margin of 97.0 ps, where CLK to Q is 563.5 ps, and CLK to Q
+       stays within 10% of the settled value only from 118.4 ps (``python tests/cases/review/setup_margins.py
+       1``; data falling gives 193.2 ps settled and captures down to 92.6 ps).
+     - A constraint is the smallest margin at which the correct state is held and CLK to Q and Q_N stay within
+       10% of their delay with data settled early. The bisection writes the passing end of its bracket.
+     - Not built yet, with the Liberty constraints. ``miss:review_s1_constraint_criterion``.
+   * - S2
+     - A cell left out at one corner for a small playback miss has no points there, so its playback figure is
+       either made up or fails CI for good.
+     - The playback bench measures and prints every cell at every corner. A missed cell's playback row stays
+       pending by name with its measured error, and ``.ci/run`` refuses only the pattern row of playback.
+     - The CI rule is built: ``caswing/pending.py``, ``tests/test_pending.py``:
+       ``test_playback_pattern_refused_named_cell_kept``. The bench comes with the playback.
+   * - S3
+     - Leaving ``sg13g2_inv_1`` or ``sg13g2_dfrbp_1`` out of a corner's Liberty leaves nothing to map the counter
+       onto, so the paths bench cannot run at that corner.
+     - Each corner also gets a build-only Liberty of all seven cells, used for mapping and the paths bench. Only
+       the released Liberty leaves a missed cell out.
+     - Not built yet, with the Liberty and paths. ``miss:review_s3_build_only_liberty``.
+   * - S4
+     - The budget prices a flip-flop run at 1 s. Five runs of ``tests/cases/review/dfrbp_setup.cir`` (one clock
+       edge, 4 ns at 5 ps steps) took 1.19 s of CPU on average (1.02 to 1.33 s), and 1.34 s beside the capture
+       edge, by ``/usr/bin/time -f %U+%S ngspice -b``, one run at a time. At 1,980 constraint runs that is 39 to
+       44 CPU minutes against the 33 planned. ``tests/cases/review/nand2_loads.cir`` (three loads) took 0.56 s.
+     - Budgets use the measured mean run time and include installation and pytest. The CI plan's constraint
+       grid is cut (2 x 2, about 36 bisections a corner) until two-core CI is below 50 minutes.
+     - Not built yet, with the Liberty constraints. ``miss:review_s4_constraint_budget``.
+
+Found while building the sweeps
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - id
+     - case
+     - fix
+     - covered by
+   * - B1
+     - With ``abstol=1e-15`` the PMOS transfer deck fails Newton, gmin and source stepping at 31 points, and
+       ngspice carries on from a transient operating point. At 7 um, Vg 0.505 V it gave -9.3 nA between points of
+       about 98 nA, and the run took 7 minutes.
+     - The deck uses ``abstol=1e-14``, which converges at every point. The pool treats "source stepping failed",
+       "Transient op started" and "timestep too small" in the log as a failed run.
+     - ``tests/test_pool.py``: ``test_nonconverged_point_fails_the_run``
+   * - B2
+     - At ngspice's default ``reltol`` and ``abstol`` the subthreshold current at 5 pA is 0.8% off, and
+       d2Id/dVg2 carries a false peak (R6).
+     - The transfer deck sets ``reltol=1e-5`` and ``abstol=1e-14``.
+     - ``tests/test_threshold.py``: ``test_second_derivative_on_the_013_curve_at_default_tolerance``

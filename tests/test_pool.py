@@ -1,0 +1,228 @@
+import os
+
+import numpy as np
+import pytest
+
+from caswing.kit import find_kit
+from caswing.pool import Job, RunError, parse_wrdata, run_counts, run_jobs
+
+CONTROL = """.control
+set num_threads=1
+dc v1 0 1 0.1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata out.txt v(out) i(v1)
+.endc
+.end
+"""
+VECTORS = ("v(out)", "i(v1)")
+POINTS = 11
+
+
+def divider(name: str, lower: str = "r2 out 0 1k", control: str = CONTROL) -> Job:
+    deck = f"* divider {name}\nv1 in 0 0\nr1 in out 1k\n{lower}\n{control}"
+    return Job(name=name, deck=deck, vectors=VECTORS, points=POINTS)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return find_kit()
+
+
+def runs_made(before: dict) -> int:
+    return run_counts()["runs"] - before["runs"]
+
+
+def test_run_and_cache_hit(kit, tmp_path):
+    before = run_counts()
+    result = run_jobs([divider("divider")], kit=kit, build=tmp_path, workers=1, progress=False)
+    vectors = result["divider"]
+    assert np.allclose(vectors["scale"], np.linspace(0, 1, POINTS))
+    assert np.allclose(vectors["v(out)"], vectors["scale"] / 2, rtol=1e-6, atol=1e-12)
+    assert np.allclose(vectors["i(v1)"], -vectors["scale"] / 2000, rtol=1e-6, atol=1e-15)
+    assert runs_made(before) == 1
+
+    # A hit neither runs ngspice nor rebuilds the run folder.
+    run_folder, = (tmp_path / "runs").iterdir()
+    run_folder_files = sorted(path.name for path in run_folder.iterdir())
+    assert {"deck.sp", ".spiceinit", "out.txt", "ngspice.log"} <= set(run_folder_files)
+    for path in run_folder.iterdir():
+        path.unlink()
+    run_folder.rmdir()
+    again = run_jobs([divider("divider")], kit=kit, build=tmp_path, workers=1, progress=False)
+    assert runs_made(before) == 1
+    assert not run_folder.exists()
+    assert np.array_equal(again["divider"]["v(out)"], vectors["v(out)"])
+
+
+def test_kit_mos(kit, tmp_path):
+    deck = """* kit nmos
+.lib cornerMOSlv.lib mos_tt
+vd d 0 0.05
+vg g 0 0
+xm1 d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+.control
+set num_threads=1
+dc vg 0 1.2 0.3
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata out.txt i(vd) @n.xm1.nsg13_lv_nmos[vth]
+.endc
+.end
+"""
+    job = Job(name="nmos", deck=deck, vectors=("i(vd)", "@n.xm1.nsg13_lv_nmos[vth]"), points=5)
+    vectors = run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)["nmos"]
+    current = -vectors["i(vd)"]
+    assert np.all(np.diff(current) > 0)
+    assert 0.2 < vectors["@n.xm1.nsg13_lv_nmos[vth]"][0] < 0.7
+
+
+def test_included_byte_misses(kit, tmp_path):
+    netlist = tmp_path / "lower.inc"
+    netlist.write_text("r2 out 0 1k\n")
+    job = divider("include", lower=f".include {netlist}")
+    before = run_counts()
+    first = run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    netlist.write_text("r2 out 0 2k\n")
+    second = run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    assert runs_made(before) == 2
+    assert first["include"]["v(out)"][-1] == pytest.approx(0.5, rel=1e-6)
+    assert second["include"]["v(out)"][-1] == pytest.approx(2 / 3, rel=1e-6)
+
+
+def test_extra_file_byte_misses(kit, tmp_path):
+    table = tmp_path / "table.txt"
+    table.write_text("0 1\n")
+    job = Job(name="extra", deck=divider("extra").deck, vectors=VECTORS, points=POINTS, extra_files=(table,))
+    before = run_counts()
+    run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    table.write_text("0 2\n")
+    run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    assert runs_made(before) == 2
+
+
+def test_truncated_entry_is_rerun(kit, tmp_path):
+    job = divider("truncated")
+    before = run_counts()
+    run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    entry, = (tmp_path / "cache").iterdir()
+    entry.write_bytes(entry.read_bytes()[: entry.stat().st_size // 2])
+
+    result = run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    assert runs_made(before) == 2
+    assert run_counts()["discarded"] == before["discarded"] + 1
+    assert result["truncated"]["v(out)"][-1] == pytest.approx(0.5, rel=1e-6)
+    assert np.load(entry)["columns"].shape == (3, POINTS)
+
+
+def test_entry_of_wrong_length_is_deleted(kit, tmp_path):
+    run_jobs([divider("length")], kit=kit, build=tmp_path, workers=1, progress=False)
+    longer = Job(name="length", deck=divider("length").deck, vectors=VECTORS, points=POINTS + 1)
+    with pytest.raises(RunError, match=r"out\.txt: 11 rows, expected 12"):
+        run_jobs([longer], kit=kit, build=tmp_path, workers=1, progress=False)
+    assert list((tmp_path / "cache").iterdir()) == []
+
+
+def write_output(tmp_path, rows: list[str], header: str = " v-sweep v(out) i(v1)"):
+    path = tmp_path / "out.txt"
+    path.write_text("\n".join([header, *rows]) + "\n")
+    return path
+
+
+GOOD_ROWS = [f" {0.1 * k:.9e} {0.05 * k:.9e} {-0.00005 * k:.9e}" for k in range(POINTS)]
+
+
+def test_parse_good(tmp_path):
+    vectors = parse_wrdata(write_output(tmp_path, GOOD_ROWS), VECTORS, POINTS)
+    assert list(vectors) == ["scale", "v(out)", "i(v1)"]
+    assert vectors["v(out)"][10] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("rows, header, message", [
+    (GOOD_ROWS[:5] + [GOOD_ROWS[5][:20]] + GOOD_ROWS[6:], None, "line 7 has 2 fields"),
+    (GOOD_ROWS, " v-sweep v(out)", "header names v\\(out\\), expected"),
+    (GOOD_ROWS, " v-sweep i(v1) v(out)", "header names i\\(v1\\) v\\(out\\), expected"),
+    (GOOD_ROWS[:3] + [" 3e-01 nan -1.5e-05"] + GOOD_ROWS[4:], None, "line 5 holds nan in v\\(out\\)"),
+    (GOOD_ROWS[:3] + [" 3e-01 1.5e-01 inf"] + GOOD_ROWS[4:], None, "line 5 holds inf in i\\(v1\\)"),
+    (GOOD_ROWS[:3] + [" 3e-01 1.5e-01 x"] + GOOD_ROWS[4:], None, "line 5 is not numeric"),
+    (GOOD_ROWS[:-1], None, "10 rows, expected 11"),
+    (GOOD_ROWS + GOOD_ROWS[-1:], None, "12 rows, expected 11"),
+])
+def test_parse_garbled(tmp_path, rows, header, message):
+    path = write_output(tmp_path, rows, header or " v-sweep v(out) i(v1)")
+    with pytest.raises(RunError, match=f"{path}: {message}"):
+        parse_wrdata(path, VECTORS, POINTS)
+
+
+def test_parse_missing_and_empty(tmp_path):
+    with pytest.raises(RunError, match=f"{tmp_path / 'out.txt'}: cannot read"):
+        parse_wrdata(tmp_path / "out.txt", VECTORS, POINTS)
+    (tmp_path / "out.txt").write_text("\n")
+    with pytest.raises(RunError, match="out.txt: empty"):
+        parse_wrdata(tmp_path / "out.txt", VECTORS, POINTS)
+
+
+def test_failed_deck_stops_the_stage(kit, tmp_path, capsys):
+    missing_model = divider("missing-model", lower="xm1 out out 0 0 sg13_lv_nmos w=1u l=0.13u ng=1")
+    before = run_counts()
+    with pytest.raises(RunError) as raised:
+        run_jobs([missing_model, divider("after")], kit=kit, build=tmp_path, workers=1)
+    message = str(raised.value)
+    run_folder = next((tmp_path / "runs").iterdir())
+    assert f"{run_folder / 'deck.sp'}: ngspice exit status 1, ngspice.log reports 'Error: unknown subckt" in message
+    assert f"(log {run_folder / 'ngspice.log'})" in message
+    assert runs_made(before) == 1
+    assert list((tmp_path / "cache").iterdir()) == []
+    assert (tmp_path / "progress.txt").read_text() == "decks 0 done, 0 cached, 1 failed of 2\n"
+    assert capsys.readouterr().err.endswith("\rdecks 0 done, 0 cached, 1 failed of 2\n")
+
+
+def test_every_failed_deck_is_named(kit, tmp_path):
+    bad_vector = CONTROL.replace("v(out) i(v1)", "v(out) i(v9)")
+    jobs = [divider("bad-one", control=bad_vector), divider("bad-two", lower="r2 out 0 3k", control=bad_vector)]
+    with pytest.raises(RunError, match="2 deck\\(s\\) failed") as raised:
+        run_jobs(jobs, kit=kit, build=tmp_path, workers=2, progress=False)
+    for run_folder in (tmp_path / "runs").iterdir():
+        assert f"{run_folder / 'deck.sp'}: " in str(raised.value)
+        assert f"(log {run_folder / 'ngspice.log'})" in str(raised.value)
+
+
+def test_deck_without_one_thread_is_refused(kit, tmp_path):
+    before = run_counts()
+    for control in (CONTROL.replace("set num_threads=1\n", ""), CONTROL.replace("num_threads=1", "num_threads=2"),
+                    CONTROL.replace("set num_threads=1\n", "set num_threads=1\nset num_threads=4\n")):
+        with pytest.raises(RunError, match="threads: deck refused, its .control block must set num_threads=1 and no other"):
+            run_jobs([divider("threads", control=control)], kit=kit, build=tmp_path, workers=1)
+    assert runs_made(before) == 0
+
+
+def test_progress_counts(kit, tmp_path, capsys):
+    run_jobs([divider("first")], kit=kit, build=tmp_path, workers=1)
+    run_jobs([divider("first"), divider("second", lower="r2 out 0 3k")], kit=kit, build=tmp_path, workers=2)
+    assert (tmp_path / "progress.txt").read_text() == "decks 2 done, 1 cached, 0 failed of 2\n"
+    err = capsys.readouterr().err
+    assert err.count("\n") == 2
+    assert err.endswith("\rdecks 2 done, 1 cached, 0 failed of 2\n")
+
+
+FAKE_NGSPICE = """#!/bin/sh
+if [ "$1" = "-v" ]; then echo "** ngspice-45 : Circuit level simulation program (test stand-in)"; exit 0; fi
+printf 'Note: Starting source stepping\\nWarning: source stepping failed\\nNote: Transient op started\\n' > ngspice.log
+printf ' v-sweep v(out) i(v1)\\n' > out.txt
+for i in 0 1 2 3 4 5 6 7 8 9 10; do echo " 0.$i 0.$i -1e-4" >> out.txt; done
+"""
+
+
+def test_nonconverged_point_fails_the_run(kit, tmp_path, monkeypatch):
+    # A stand-in ngspice that writes a full output but reports the transient fallback.
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(FAKE_NGSPICE)
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    with pytest.raises(RunError, match="source stepping failed"):
+        run_jobs([divider("fallback")], kit=kit, build=tmp_path / "build", workers=1, progress=False)
+    assert list((tmp_path / "build" / "cache").iterdir()) == []
