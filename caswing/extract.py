@@ -71,10 +71,18 @@ def extract_curves(sweep: TransferSweep) -> list[dict]:
         else:
             swing_value = attempt("swing", swing_module.swing, sweep.vg, current, constant[0], sweep.temp)
 
-        if any(isinstance(v, Exception) for v in constant):
-            dibl = [constant[0]] * (len(sweep.vd) - 1)
-        else:
-            dibl = list(swing_module.dibl(sweep.vd, np.array(constant)))
+        # DIBL at each bias from that bias's own threshold
+        dibl = []
+        for k, bias in enumerate(sweep.vd[1:], start=1):
+            missing = [f"{sweep.vd[j]:g} V" for j in (0, k) if isinstance(constant[j], Exception)]
+            if missing:
+                reason = f"dibl at {bias:g} V: no constant-current threshold at {' and '.join(missing)}"
+                failures.append(reason)
+                dibl.append(threshold.ExtractionError(reason))
+            else:
+                value = attempt(f"dibl at {bias:g} V", swing_module.dibl, sweep.vd[[0, k]],
+                                np.array([constant[0], constant[k]]))
+                dibl.append(value if isinstance(value, Exception) else float(value[0]))
 
         row = {
             "device": sweep.device, "corner": sweep.corner, "section": sweep.section,

@@ -9,6 +9,7 @@ FLOOR = 10e-12
 WINDOW = 0.150
 PEAK_RATIO = 0.10
 MIN_FIT_POINTS = 5
+OVERDRIVE = 0.200
 
 METHODS = ("constant_current", "linear_extrapolation", "second_derivative", "ratio", "integral_function")
 
@@ -61,14 +62,44 @@ def _transconductance(vg: np.ndarray, id: np.ndarray) -> np.ndarray:
     return np.gradient(id, vg)
 
 
-def _strong_inversion(vg: np.ndarray, id: np.ndarray) -> slice:
-    # The strong-inversion range is the gm peak and every point above it.
-    start = int(np.argmax(_transconductance(vg, id)))
-    count = len(vg) - start
-    if count < MIN_FIT_POINTS:
-        raise ExtractionError(f"gm peaks at Vg = {vg[start]:g} V, leaving {count} points to the end of the sweep, "
-                              f"at least {MIN_FIT_POINTS} needed")
-    return slice(start, None)
+def _anchored(vg: np.ndarray, gm: np.ndarray, fit, overdrive: float, method: str) -> float:
+    # The window runs from the method's own threshold plus the overdrive to the end of the sweep. Series
+    # resistance moves the gm peak, and with the kit's strong mobility reduction a window anchored there
+    # moves the threshold with it, so the start is solved as a fixed point of the method instead.
+    last = len(vg) - MIN_FIT_POINTS
+    thresholds: dict[int, float] = {}
+
+    def excess(k: int) -> float:
+        if k not in thresholds:
+            thresholds[k] = fit(k)
+        return thresholds[k] + overdrive - float(vg[k])
+
+    # Settle the start on the grid, from the gm peak. A curve whose threshold falls as the window rises can
+    # send the start round a cycle, so the settling stops at the first index seen twice.
+    k = min(int(np.argmax(gm)), last)
+    seen = set()
+    while k not in seen:
+        seen.add(k)
+        excess(k)
+        k = min(int(np.searchsorted(vg, thresholds[k] + overdrive)), last)
+
+    # Walk to the grid interval where the excess changes sign
+    if excess(k) > 0:
+        while k < last and excess(k) > 0:
+            k += 1
+        if excess(k) > 0:
+            raise ExtractionError(f"{method} threshold {thresholds[k]:.4f} V plus the {overdrive * 1e3:g} mV "
+                                  f"overdrive leaves fewer than {MIN_FIT_POINTS} points to the end of the sweep")
+    while k > 0 and excess(k - 1) <= 0:
+        k -= 1
+    if k == 0:
+        raise ExtractionError(f"{method} threshold {thresholds[0]:.4f} V plus the {overdrive * 1e3:g} mV overdrive "
+                              f"lies at or below the start of the sweep")
+
+    # Start where the excess crosses zero, by linear interpolation
+    above, below = excess(k - 1), excess(k)
+    start = vg[k - 1] + above / (above - below) * (vg[k] - vg[k - 1])
+    return float(start - overdrive)
 
 
 def _inside(value: float, vg: np.ndarray, method: str) -> float:
@@ -138,25 +169,29 @@ def second_derivative(vg, id, vd, w_over_l) -> float:
     return float(vg[k] - b / (2 * a))
 
 
-def ratio(vg, id, vd) -> float:
+def ratio(vg, id, vd, overdrive=OVERDRIVE) -> float:
     vg, id, vd = _curve(vg, id, vd, MIN_FIT_POINTS)
+    overdrive = _positive(overdrive, "overdrive")
     gm = _transconductance(vg, id)
-    strong = _strong_inversion(vg, id)
-    if not (gm[strong] > 0).all():
-        raise ExtractionError("gm not positive over the strong-inversion range")
 
-    slope, intercept = np.polyfit(vg[strong], id[strong] / np.sqrt(gm[strong]), 1)
-    if slope <= 0:
-        raise ExtractionError(f"Id/sqrt(gm) does not rise with Vg (slope {slope:.3g})")
-    return _inside(-intercept / slope, vg, "ratio")
+    def fit(k: int) -> float:
+        if not (gm[k:] > 0).all():
+            raise ExtractionError(f"gm not positive from Vg = {vg[k]:g} V to the end of the sweep")
+        slope, intercept = np.polyfit(vg[k:], id[k:] / np.sqrt(gm[k:]), 1)
+        if slope <= 0:
+            raise ExtractionError(f"Id/sqrt(gm) does not rise with Vg from {vg[k]:g} V (slope {slope:.3g})")
+        return -intercept / slope - vd / 2
+
+    return _inside(_anchored(vg, gm, fit, overdrive, "ratio"), vg, "ratio")
 
 
 def _integral_shape(vgg: np.ndarray, a: float) -> np.ndarray:
     return vgg ** 2 / (a - vgg) + 2 * vgg + 2 * a * np.log((a - vgg) / a)
 
 
-def integral_function(vg, id, vd, vmax=None) -> float:
+def integral_function(vg, id, vd, vmax=None, overdrive=OVERDRIVE) -> float:
     vg, id, vd = _curve(vg, id, vd, MIN_FIT_POINTS)
+    overdrive = _positive(overdrive, "overdrive")
     if vmax is None:
         vmax = float(vg[-1])
     else:
@@ -167,7 +202,6 @@ def integral_function(vg, id, vd, vmax=None) -> float:
         vg, id = vg[:matches[0] + 1], id[:matches[0] + 1]
         if len(vg) < MIN_FIT_POINTS:
             raise ExtractionError(f"{len(vg)} points up to Vmax, at least {MIN_FIT_POINTS} needed")
-    strong = _strong_inversion(vg, id)
 
     # Integral function D from Vgg = 0 (Vg = Vmax) downwards.
     vgg = vmax - vg[::-1]
@@ -175,8 +209,8 @@ def integral_function(vg, id, vd, vmax=None) -> float:
     product = resistance * vgg
     content = cumulative_trapezoid(vgg, product, initial=0)
     cocontent = cumulative_trapezoid(product, vgg, initial=0)
-    d = (content - cocontent)[::-1][strong]
-    vgg = vgg[::-1][strong]
+    integral = (content - cocontent)[::-1]
+    overdrive_all = vmax - vg
 
     # Closed form of D. With Id = K (Vg - VT) Vd the measured Rm = Vd/Id = 1/(K (a - Vgg)) + R, where
     # a = Vmax - VT and R is any series resistance. Integration by parts gives
@@ -185,43 +219,48 @@ def integral_function(vg, id, vd, vmax=None) -> float:
     #   D = (1/K) [Vgg^2/(a - Vgg) + 2 Vgg + 2 a ln((a - Vgg)/a)].
     # The trapezoidal sums cancel R exactly as well. D is linear in 1/K, so 1/K is solved exactly for each
     # trial VT and the fit runs on VT alone.
-    if not np.abs(d).max() > 0:
-        raise ExtractionError("integral function is zero over the strong-inversion range")
+    def fit(k: int) -> float:
+        d, window = integral[k:], overdrive_all[k:]
+        if not np.abs(d).max() > 0:
+            raise ExtractionError(f"integral function is zero from Vg = {vg[k]:g} V to Vmax")
 
-    def residual(parameters):
-        shape = _integral_shape(vgg, vmax - parameters[0])
-        scale = np.dot(shape, d) / np.dot(shape, shape)
-        return (scale * shape - d) / np.abs(d).max()
+        def residual(parameters):
+            shape = _integral_shape(window, vmax - parameters[0])
+            scale = np.dot(shape, d) / np.dot(shape, shape)
+            return (scale * shape - d) / np.abs(d).max()
 
-    # Start from the best VT on a coarse grid, then refine. VT may go below the sweep in the fit, so that a
-    # threshold outside it is reported instead of pinned to the bound.
-    lowest, highest = float(vg[0]), float(vg[strong][0])
-    bounds = (lowest - (vmax - lowest), highest - 1e-6 * (vmax - lowest))
-    grid = np.linspace(*bounds, 81)
-    costs = np.array([np.sum(residual([value]) ** 2) for value in grid])
-    if not np.isfinite(costs).any():
-        raise ExtractionError("integral-function fit has no finite starting point")
-    start = grid[int(np.nanargmin(np.where(np.isfinite(costs), costs, np.nan)))]
-    fit = least_squares(residual, [start], bounds=bounds, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=200)
-    if not fit.success:
-        raise ExtractionError(f"integral-function fit did not converge: {fit.message}")
+        # Start from the best VT on a coarse grid, then refine. VT may go below the sweep in the fit, so that
+        # a threshold outside it is reported instead of pinned to the bound.
+        lowest, highest = float(vg[0]), float(vg[k])
+        bounds = (lowest - (vmax - lowest), highest - 1e-6 * (vmax - lowest))
+        grid = np.linspace(*bounds, 81)
+        costs = np.array([np.sum(residual([value]) ** 2) for value in grid])
+        if not np.isfinite(costs).any():
+            raise ExtractionError("integral-function fit has no finite starting point")
+        first = grid[int(np.nanargmin(np.where(np.isfinite(costs), costs, np.nan)))]
+        result = least_squares(residual, [first], bounds=bounds, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=200)
+        if not result.success:
+            raise ExtractionError(f"integral-function fit did not converge: {result.message}")
 
-    vt = float(fit.x[0])
-    if np.dot(_integral_shape(vgg, vmax - vt), d) <= 0:
-        raise ExtractionError("integral-function fit gives a negative K")
-    if not lowest <= vt < bounds[1] - 1e-9:
-        raise ExtractionError(f"integral-function VT {vt:.4f} V lies outside the sweep below the strong-inversion "
-                              f"range ({lowest:g} V to {highest:g} V)")
-    return vt
+        vt = float(result.x[0])
+        if np.dot(_integral_shape(window, vmax - vt), d) <= 0:
+            raise ExtractionError("integral-function fit gives a negative K")
+        if not lowest - (vmax - lowest) + 1e-9 < vt < bounds[1] - 1e-9:
+            raise ExtractionError(f"integral-function VT {vt:.4f} V from the window at {highest:g} V lies on a "
+                                  f"bound of the fit")
+        return vt - vd / 2
+
+    gm = _transconductance(vg, id)
+    return _inside(_anchored(vg, gm, fit, overdrive, "integral-function"), vg, "integral-function")
 
 
-def extract_all(vg, id, vd, w_over_l) -> dict[str, float | ExtractionError]:
+def extract_all(vg, id, vd, w_over_l, overdrive=OVERDRIVE) -> dict[str, float | ExtractionError]:
     calls = {
         "constant_current": lambda: constant_current(vg, id, vd, w_over_l),
         "linear_extrapolation": lambda: linear_extrapolation(vg, id, vd),
         "second_derivative": lambda: second_derivative(vg, id, vd, w_over_l),
-        "ratio": lambda: ratio(vg, id, vd),
-        "integral_function": lambda: integral_function(vg, id, vd),
+        "ratio": lambda: ratio(vg, id, vd, overdrive),
+        "integral_function": lambda: integral_function(vg, id, vd, overdrive=overdrive),
     }
     results = {}
     for method in METHODS:

@@ -36,14 +36,14 @@ def table(integral, linear):
 
 
 def test_integral_function_against_a_direct_fit(simulated):
-    # Section 3.2 of the overview: Rm = Vd/Id = 1/(K (Vg - VT)) + R in the linear region, fitted here
-    # directly on Rm well above the turn-on, with no integral.
+    # Section 3.2 of the overview: Rm = Vd/Id = 1/(K (Vg - VT - Vd/2)) + R in the linear region, with the
+    # Vd/2 that all our methods take off, fitted here directly on Rm well above the turn-on, with no integral.
     job_list, results = simulated
     result = level3.analyse_results(job_list, results)
     curve = results[level3.job_name(0)]
     vg, id = curve["scale"], curve[level3.VECTOR]
     above = vg >= 0.6
-    (k, vt, r), _ = curve_fit(lambda v, k, vt, r: 1 / (k * (v - vt)) + r, vg[above], 0.05 / id[above],
+    (k, vt, r), _ = curve_fit(lambda v, k, vt, r: 1 / (k * (v - vt - 0.025)) + r, vg[above], 0.05 / id[above],
                               p0=(1e-3, 0.4, 0.0))
     assert 0.3 < vt < 0.6
     assert result.thresholds[0]["integral_function"] == pytest.approx(vt, abs=10e-3)

@@ -2,7 +2,9 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from misses import miss
 from scipy.integrate import trapezoid
+from scipy.optimize import brentq
 from scipy.stats import norm
 
 from caswing import threshold
@@ -46,16 +48,31 @@ def curvature_peaks(vg, peaks, sigma):
 
 
 def linear_region(vg, vt=0.45, k=2e-3, theta=0.5, series=0.0, join=0.05):
-    # Id = K (Vg - VT) Vd / (1 + theta (Vg - VT)) through a series resistance, above VT + join, and an
-    # exponential below it that matches current and gm at the join.
+    # Id = K (Vg - VT - Vd/2) Vd / (1 + theta (Vg - VT)) through a series resistance, above VT + Vd/2 + join,
+    # and an exponential below it that matches current and gm at the join.
     def strong(x):
-        return VD / ((1 + theta * x) / (k * x) + series)
+        return VD / ((1 + theta * x) / (k * (x - VD / 2)) + series)
 
     step = 1e-7
-    current = strong(join)
-    gm = (strong(join + step) - strong(join - step)) / (2 * step)
+    start = VD / 2 + join
+    current = strong(start)
+    gm = (strong(start + step) - strong(start - step)) / (2 * step)
     x = vg - vt
-    return np.where(x >= join, strong(np.maximum(x, join)), current * np.exp((x - join) * gm / current))
+    return np.where(x >= start, strong(np.maximum(x, start)), current * np.exp((x - start) * gm / current))
+
+
+def mobility_limited(vg, vt=0.4, k=2e-3, theta=0.3, theta2=0.0, series=0.0, g=0.04):
+    # Id = K (Vgt - Vd/2) Vd / (1 + theta Vgt + theta2 Vgt^2) with Vgt smoothed through threshold as in
+    # Eq. (5) of the subthreshold-swing paper, and equal source and drain resistors solved point by point.
+    def device(gate, drain):
+        overdrive = g * np.logaddexp(0, (gate - vt - drain / 2) / g)
+        gate_term = overdrive + drain / 2
+        return k * drain * overdrive / (1 + theta * gate_term + theta2 * gate_term ** 2)
+
+    if series == 0:
+        return device(vg, VD)
+    return np.array([brentq(lambda i: i - device(v - i * series, VD - 2 * i * series), 0, VD / (2 * series),
+                            xtol=1e-18, rtol=1e-14) for v in vg])
 
 
 def w_over_l_at(vg, id, gate):
@@ -178,13 +195,37 @@ def test_ratio_on_linear_region(series):
     assert ratio(VG, id, VD) == pytest.approx(0.45, abs=1e-3)
 
 
-def test_ratio_too_few_points():
-    # The gm peak is at 0.505 V, and the cut sweeps keep 5 and 4 points from it on.
+def test_window_start_just_inside_and_past_the_end():
+    # The window starts at VT + 200 mV = 0.65 V. Cut after 0.675 V the sweep leaves 5 points from 0.655 V,
+    # after 0.665 V only 4 from 0.65 V. gm at the last point is a one-sided difference, which costs 1 mV here.
     id = linear_region(VG)
-    assert VG[np.argmax(np.gradient(id, VG))] == pytest.approx(0.505)
-    assert ratio(VG[:106], id[:106], VD) == pytest.approx(0.45, abs=1e-3)
-    with pytest.raises(ExtractionError, match="at least 5"):
-        ratio(VG[:105], id[:105], VD)
+    assert ratio(VG[:136], id[:136], VD) == pytest.approx(0.45, abs=2e-3)
+    with pytest.raises(ExtractionError, match="fewer than 5 points"):
+        ratio(VG[:134], id[:134], VD)
+
+
+def test_integral_function_window_past_the_end():
+    # D is small within a few points of Vmax, so the integral function needs a wider window than the
+    # ratio method, and a sweep that ends 25 mV past the window start fails.
+    id = linear_region(VG)
+    assert integral_function(VG[:200], id[:200], VD) == pytest.approx(0.45, abs=1e-3)
+    with pytest.raises(ExtractionError, match="fewer than 5 points"):
+        integral_function(VG[:134], id[:134], VD)
+
+
+@pytest.mark.parametrize("method", [ratio, integral_function])
+def test_window_start_below_the_sweep(method):
+    id = linear_region(VG)
+    kept = VG >= 0.66 - 1e-9
+    with pytest.raises(ExtractionError, match="at or below the start of the sweep"):
+        method(VG[kept], id[kept], VD)
+
+
+@pytest.mark.parametrize("method", [ratio, integral_function])
+@pytest.mark.parametrize("overdrive", [0, -0.1, np.nan, np.inf, None, "wide"])
+def test_window_overdrive_garbled(method, overdrive):
+    with pytest.raises(ExtractionError):
+        method(VG, linear_region(VG), VD, overdrive=overdrive)
 
 
 def test_ratio_falling_current():
@@ -201,13 +242,6 @@ def test_integral_function_ignores_series_resistance(series):
     id = linear_region(VG, series=series)
     assert integral_function(VG, id, VD) == pytest.approx(0.45, abs=1e-3)
     assert integral_function(VG, id, VD, vmax=1.2) == pytest.approx(0.45, abs=1e-3)
-
-
-def test_integral_function_too_few_points():
-    id = linear_region(VG)
-    assert isinstance(integral_function(VG[:106], id[:106], VD), float)
-    with pytest.raises(ExtractionError, match="at least 5"):
-        integral_function(VG[:105], id[:105], VD)
 
 
 def test_integral_function_threshold_at_the_sweep_start():
@@ -236,6 +270,74 @@ def test_integral_function_fit_not_converged(monkeypatch):
     monkeypatch.setattr(threshold, "least_squares", lambda *args, **kwargs: Failed())
     with pytest.raises(ExtractionError, match="did not converge"):
         integral_function(VG, linear_region(VG), VD)
+
+
+# one Vd/2 convention
+
+@pytest.mark.parametrize("method", [
+    pytest.param(linear_extrapolation, marks=miss(
+        "miss:vds_half_linear_extrapolation", "the tangent at peak gm gives 386.4 mV against VT = 400 mV")),
+    ratio,
+    integral_function,
+])
+def test_one_vds_half_convention(method):
+    # Id = K (Vg - VT - Vd/2) Vd / (1 + theta (Vg - VT)) with theta = 0.4 /V, VT = 400 mV. Before the
+    # convention was shared, linear extrapolation gave 386.4 mV and the ratio and integral-function methods,
+    # which took no Vd/2 off, 424.2 and 422.1 mV. The tangent at peak gm stays 13.6 mV low because the
+    # mobility reduction bends the curve at the gm peak.
+    id = mobility_limited(VG, k=1e-3, theta=0.4)
+    assert method(VG, id, VD) == pytest.approx(0.400, abs=2e-3)
+
+
+# strong-inversion window
+
+@pytest.mark.parametrize("method", [ratio, integral_function])
+def test_window_does_not_matter_without_second_order_mobility(method):
+    # Measured: ratio 399.6 and 399.9 mV, integral function 398.6 and 399.9 mV at 0.2 and 0.3 V overdrive.
+    id = mobility_limited(VG)
+    assert method(VG, id, VD, overdrive=0.2) == pytest.approx(0.400, abs=1.5e-3)
+    assert method(VG, id, VD, overdrive=0.3) == pytest.approx(0.400, abs=1.5e-3)
+
+
+@pytest.mark.parametrize("method", [ratio, integral_function])
+def test_window_moves_the_threshold_with_second_order_mobility(method):
+    # With theta2 = 0.2 /V2 the curve bends more the higher the window, as the kit's does, and both
+    # methods read a higher threshold: ratio 436.8, 452.0, 469.1 mV and integral function 388.0, 408.2,
+    # 422.1 mV at 0.1, 0.2 and 0.3 V overdrive.
+    id = mobility_limited(VG, theta2=0.2)
+    low, middle, high = (method(VG, id, VD, overdrive=overdrive) for overdrive in (0.1, 0.2, 0.3))
+    assert low < middle < high
+    assert high - low > 0.030
+
+
+@pytest.mark.parametrize("method", [ratio, integral_function])
+def test_window_ignores_a_gm_peak_moved_by_series_resistance(method):
+    # 200 Ohm at source and at drain moves the gm peak from 0.57 V to 0.525 V. Measured: ratio 437.0 and
+    # 437.2 mV, integral function 405.6 and 405.7 mV.
+    plain = mobility_limited(VG, theta2=0.15)
+    resisted = mobility_limited(VG, theta2=0.15, series=200)
+    peaks = [VG[np.argmax(np.gradient(id, VG))] for id in (plain, resisted)]
+    assert peaks[0] - peaks[1] > 0.040
+    assert method(VG, resisted, VD) == pytest.approx(method(VG, plain, VD), abs=1e-3)
+
+
+def test_integral_function_on_psp_with_series_resistance():
+    # The kit's NMOS at 0.13 um, tt, 50 mV, with 200 Ohm at source and drain: the gm peak moves from
+    # 0.885 V to 0.74 V. Anchored on the gm peak the integral-function threshold moved by 46.2 mV, from
+    # 615.6 to 569.4 mV. Anchored on its own threshold it reads 546.1 and 546.8 mV.
+    table = np.loadtxt(CASES / "nmos_l013_tt_25c_vd50m_series.csv", delimiter=",", comments="#", skiprows=3)
+    vg, plain, resisted = table.T
+    assert vg[np.argmax(np.gradient(plain, vg))] == pytest.approx(0.885)
+    assert vg[np.argmax(np.gradient(resisted, vg))] == pytest.approx(0.74)
+    assert integral_function(vg, resisted, VD) == pytest.approx(integral_function(vg, plain, VD), abs=10e-3)
+
+
+def test_ratio_on_psp_with_series_resistance():
+    # The ratio method is held to the same 10 mV. Anchored on the gm peak it moved by 30.1 mV, and anchored
+    # on its own threshold it reads 616.2 and 617.1 mV.
+    table = np.loadtxt(CASES / "nmos_l013_tt_25c_vd50m_series.csv", delimiter=",", comments="#", skiprows=3)
+    vg, plain, resisted = table.T
+    assert ratio(vg, resisted, VD) == pytest.approx(ratio(vg, plain, VD), abs=10e-3)
 
 
 # garbled and missing input, every method

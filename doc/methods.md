@@ -1,0 +1,41 @@
+# Threshold methods
+
+caswing extracts the threshold of every transfer curve by five methods of the overview of threshold-voltage
+extraction methods (sections 2 and 3). Each works on the linear-region curve at the plan's first drain bias,
+in magnitudes, and is coded in `caswing/threshold.py`.
+
+| method | definition |
+|---|---|
+| constant current | gate voltage at Id = 100 nA x W/L, by interpolation in log current |
+| linear extrapolation | tangent at peak gm extrapolated to Id = 0, less Vd/2 |
+| second derivative | vertex of the tallest peak of d2Id/dVg2 within 150 mV of the constant-current threshold |
+| ratio | intercept of Id/sqrt(gm) against Vg over the strong-inversion window, less Vd/2 |
+| integral function | fit of D(Vgg) of section 3.2, Eq. (7), over the strong-inversion window, less Vd/2 |
+
+## The Vd/2 convention
+
+The three methods that extrapolate a linear-region model read the gate voltage at which Id = K (Vg - VT -
+Vd/2) Vd would reach zero, and each takes Vd/2 off that intercept. Before they shared the convention, linear
+extrapolation took Vd/2 off and the other two did not, which put 25 mV of the spread at 50 mV on the
+convention alone. The threshold is thus the one of linear extrapolation less Vds/2, and the integral-function
+paper's own figure of 0.44 V for its level-3 device, which has no Vd/2 taken off, compares with ours plus
+25 mV.
+
+## The strong-inversion window
+
+The ratio and integral-function methods fit a window that runs from 200 mV above the method's own threshold
+to the end of the sweep. The start is solved as a fixed point. From a first window at the gm peak the start
+moves to the first grid point at or above the threshold plus 200 mV until it settles, and the two grid
+points around the crossing are then interpolated. We anchor the window there because series resistance moves
+the gm peak and leaves the method's own threshold in place. On the kit's NMOS at 0.13 um, tt, 50 mV, 200 Ohm
+at source and drain moves the gm peak from 0.885 V to 0.74 V. With the window at the gm peak the
+integral-function threshold moved by 46.2 mV, and with the anchored window it moves by 0.7 mV
+(`tests/test_threshold.py::test_integral_function_on_psp_with_series_resistance`).
+
+The kit's mobility reduction is far from first order, so the result depends on the overdrive. On the same
+curve the integral-function threshold is 472.7, 546.1 and 592.9 mV at 0.1, 0.2 and 0.3 V overdrive, and the
+ratio threshold 587.1, 616.2 and 641.3 mV. The 200 mV overdrive is a convention of ours, chosen to keep the
+window clear of the knee of the curve, and both methods take it from `threshold.OVERDRIVE`.
+
+A curve whose threshold plus the overdrive leaves fewer than five points to the end of the sweep, or whose
+window start does not settle, gives a failed extraction with its reason, never a number.
