@@ -321,23 +321,31 @@ def test_window_ignores_a_gm_peak_moved_by_series_resistance(method):
     assert method(VG, resisted, VD) == pytest.approx(method(VG, plain, VD), abs=1e-3)
 
 
-def test_integral_function_on_psp_with_series_resistance():
-    # The kit's NMOS at 0.13 um, tt, 50 mV, with 200 Ohm at source and drain: the gm peak moves from
-    # 0.885 V to 0.74 V. Anchored on the gm peak the integral-function threshold moved by 46.2 mV, from
-    # 615.6 to 569.4 mV. Anchored on its own threshold it reads 546.1 and 546.8 mV.
-    table = np.loadtxt(CASES / "nmos_l013_tt_25c_vd50m_series.csv", delimiter=",", comments="#", skiprows=3)
-    vg, plain, resisted = table.T
-    assert vg[np.argmax(np.gradient(plain, vg))] == pytest.approx(0.885)
-    assert vg[np.argmax(np.gradient(resisted, vg))] == pytest.approx(0.74)
-    assert integral_function(vg, resisted, VD) == pytest.approx(integral_function(vg, plain, VD), abs=10e-3)
+def series_curves():
+    lines = [line for line in (CASES / "tt_25c_vd50m_series.csv").read_text().splitlines()
+             if line and not line.startswith("#")]
+    names = lines[0].split(",")
+    table = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
+    return table[:, 0], dict(zip(names[1:], table[:, 1:].T))
 
 
-def test_ratio_on_psp_with_series_resistance():
-    # The ratio method is held to the same 10 mV. Anchored on the gm peak it moved by 30.1 mV, and anchored
-    # on its own threshold it reads 616.2 and 617.1 mV.
-    table = np.loadtxt(CASES / "nmos_l013_tt_25c_vd50m_series.csv", delimiter=",", comments="#", skiprows=3)
-    vg, plain, resisted = table.T
-    assert ratio(vg, resisted, VD) == pytest.approx(ratio(vg, plain, VD), abs=10e-3)
+def test_gm_peak_moves_with_series_resistance_on_psp():
+    # The case that the window must withstand: on the kit's NMOS at 0.13 um, tt, 50 mV, 200 Ohm at source
+    # and drain moves the gm peak from 0.885 V to 0.74 V.
+    vg, curves = series_curves()
+    peaks = [vg[np.argmax(np.gradient(curves[name], vg))] for name in ("nmos_l0.13_0ohm", "nmos_l0.13_200ohm")]
+    assert peaks == pytest.approx([0.885, 0.74])
+
+
+@pytest.mark.parametrize("curve", ["nmos_l0.13", "nmos_l1", "pmos_l0.13", "pmos_l1"])
+@pytest.mark.parametrize("method", [ratio, integral_function])
+def test_series_resistance_on_psp(method, curve):
+    # 200 Ohm at source and drain may move the threshold by at most 10 mV, the level-3 bench's bound. With
+    # the window at the gm peak the NMOS 0.13 um integral-function threshold moved by 46.2 mV (615.6 to
+    # 569.4 mV) and the ratio threshold by 30.1 mV.
+    vg, curves = series_curves()
+    plain, resisted = curves[f"{curve}_0ohm"], curves[f"{curve}_200ohm"]
+    assert method(vg, resisted, VD) == pytest.approx(method(vg, plain, VD), abs=10e-3)
 
 
 # garbled and missing input, every method

@@ -30,7 +30,7 @@ points around the crossing are then interpolated. We anchor the window there bec
 the gm peak and leaves the method's own threshold in place. On the kit's NMOS at 0.13 um, tt, 50 mV, 200 Ohm
 at source and drain moves the gm peak from 0.885 V to 0.74 V. With the window at the gm peak the
 integral-function threshold moved by 46.2 mV, and with the anchored window it moves by 0.7 mV
-(`tests/test_threshold.py::test_integral_function_on_psp_with_series_resistance`).
+(`tests/test_threshold.py::test_series_resistance_on_psp`, which holds NMOS and PMOS at 0.13 and 1 um to 10 mV).
 
 The kit's mobility reduction is far from first order, so the result depends on the overdrive. On the same
 curve the integral-function threshold is 472.7, 546.1 and 592.9 mV at 0.1, 0.2 and 0.3 V overdrive, and the
