@@ -1,3 +1,5 @@
+import json
+import math
 import tomllib
 from dataclasses import dataclass
 from importlib import resources
@@ -75,12 +77,83 @@ def _check_keys(table: dict, section: str, path: Path):
         raise PlanError(f"{path}: missing key {sorted(missing)} at {where}")
 
 
-def _ascending(values, what: str, path: Path) -> tuple[float, ...]:
-    values = tuple(float(v) for v in values)
+def shown(value) -> str:
+    # Quote a value the way the plan writes it, so "1.5" and 1.5 read apart in a message.
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value, ensure_ascii=False)
+    if isinstance(value, list):
+        return "[" + ", ".join(shown(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "a table"
+    return str(value)
+
+
+def _named(where: str, key: str) -> str:
+    return f"{where} {key}" if where else key
+
+
+def _number(value, what: str, path: Path) -> float:
+    # TOML booleans are Python ints, so they are refused by name.
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise PlanError(f"{path}: {what}: {shown(value)} is not a number")
+    try:
+        number = float(value)
+    except OverflowError:
+        number = math.inf
+    if not math.isfinite(number):
+        raise PlanError(f"{path}: {what}: {shown(value)} is not a finite number")
+    return number
+
+
+def read_string(table: dict, key: str, where: str, path: Path) -> str:
+    value = table[key]
+    if not isinstance(value, str):
+        raise PlanError(f"{path}: {_named(where, key)}: {shown(value)} is not a string")
+    if not value.strip():
+        raise PlanError(f"{path}: {_named(where, key)}: {shown(value)} is empty")
+    return value
+
+
+def read_number(table: dict, key: str, where: str, path: Path) -> float:
+    return _number(table[key], _named(where, key), path)
+
+
+def read_numbers(table: dict, key: str, where: str, path: Path) -> tuple[float, ...]:
+    value = table[key]
+    what = _named(where, key)
+    if not isinstance(value, list):
+        raise PlanError(f"{path}: {what}: {shown(value)} is not a list of numbers")
+    return tuple(_number(item, f"{what} item {index}", path) for index, item in enumerate(value, 1))
+
+
+def read_section(data: dict, key: str, path: Path) -> dict:
+    value = data[key]
+    if not isinstance(value, dict):
+        raise PlanError(f"{path}: {key}: {shown(value)} is not a [{key}] table")
+    return value
+
+
+def read_entries(data: dict, key: str, path: Path) -> list[dict]:
+    value = data[key]
+    if not isinstance(value, list) or not all(isinstance(entry, dict) for entry in value):
+        raise PlanError(f"{path}: {key}: {shown(value)} is not a list of [[{key}]] tables")
+    if not value:
+        raise PlanError(f"{path}: {key}: the plan has no [[{key}]] entry")
+    return value
+
+
+def _ascending(values: tuple[float, ...], what: str, path: Path) -> tuple[float, ...]:
     if not values or any(b <= a for a, b in zip(values, values[1:])):
         raise PlanError(f"{path}: {what} must be a non-empty ascending list")
     if values[0] <= 0:
         raise PlanError(f"{path}: {what} must be positive")
+
+    # Files and columns name each value by its six-digit form, so two values must differ there.
+    written = [f"{value:g}" for value in values]
+    if len(set(written)) != len(written):
+        raise PlanError(f"{path}: {what} holds two values that read alike at six digits")
     return values
 
 
@@ -93,45 +166,70 @@ def check_held_out_intervals(fit: tuple[float, ...], held_out: tuple[float, ...]
         raise PlanError(f"{path}: held-out lengths {outside} lie outside the fit lengths")
 
 
-def load(path: str | Path | None = None) -> Plan:
-    path = Path(path) if path is not None else shipped_plan()
+def _decode(path: Path) -> str:
     try:
-        text = path.read_text()
+        raw = path.read_bytes()
     except OSError as error:
         raise PlanError(f"{path}: cannot read plan ({error.strerror})") from None
     try:
+        return raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = raw.count(b"\n", 0, error.start) + 1
+        raise PlanError(f"{path}: line {line}: byte 0x{raw[error.start]:02x} is not UTF-8") from None
+
+
+def load(path: str | Path | None = None) -> Plan:
+    path = Path(path) if path is not None else shipped_plan()
+    text = _decode(path)
+    try:
         data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
+    except ValueError as error:
+        # Catch ValueError too, since tomllib raises a bare one on an integer of over 4300 digits.
         raise PlanError(f"{path}: {error}") from None
 
     _check_keys(data, "", path)
+    name = read_string(data, "name", "", path)
+    kit = read_string(data, "kit", "", path)
+
     corners = []
-    for entry in data["corner"]:
+    for number, entry in enumerate(read_entries(data, "corner", path), 1):
         _check_keys(entry, "corner", path)
-        corners.append(Corner(str(entry["name"]), float(entry["temp"])))
+        where = f"[[corner]] {number}"
+        corners.append(Corner(read_string(entry, "name", where, path), read_number(entry, "temp", where, path)))
+
     devices = []
-    for entry in data["device"]:
+    for number, entry in enumerate(read_entries(data, "device", path), 1):
         _check_keys(entry, "device", path)
-        if entry["polarity"] not in ("n", "p"):
-            raise PlanError(f"{path}: device {entry['name']} polarity must be n or p")
-        devices.append(Device(str(entry["name"]), entry["polarity"]))
+        where = f"[[device]] {number}"
+        device_name = read_string(entry, "name", where, path)
+        polarity = read_string(entry, "polarity", where, path)
+        if polarity not in ("n", "p"):
+            raise PlanError(f"{path}: {where} polarity: {shown(polarity)} is not n or p")
+        devices.append(Device(device_name, polarity))
     if len({c.name for c in corners}) != len(corners) or len({d.name for d in devices}) != len(devices):
         raise PlanError(f"{path}: a corner or device is named twice")
 
-    table = data["transfer"]
+    table = read_section(data, "transfer", path)
     _check_keys(table, "transfer", path)
+    where = "[transfer]"
     transfer = Transfer(
-        vg_stop=float(table["vg_stop"]),
-        vg_step=float(table["vg_step"]),
-        vd=_ascending(table["vd"], "transfer vd", path),
-        width=float(table["width"]),
-        lengths_fit=_ascending(table["lengths_fit"], "transfer lengths_fit", path),
-        lengths_held_out=_ascending(table["lengths_held_out"], "transfer lengths_held_out", path),
+        vg_stop=read_number(table, "vg_stop", where, path),
+        vg_step=read_number(table, "vg_step", where, path),
+        vd=_ascending(read_numbers(table, "vd", where, path), f"{where} vd", path),
+        width=read_number(table, "width", where, path),
+        lengths_fit=_ascending(read_numbers(table, "lengths_fit", where, path), f"{where} lengths_fit", path),
+        lengths_held_out=_ascending(read_numbers(table, "lengths_held_out", where, path),
+                                    f"{where} lengths_held_out", path),
     )
     if transfer.vg_step <= 0 or transfer.vg_stop <= 0 or transfer.width <= 0:
         raise PlanError(f"{path}: transfer vg_stop, vg_step and width must be positive")
-    if abs(transfer.vg_stop / transfer.vg_step - round(transfer.vg_stop / transfer.vg_step)) > 1e-9:
+    steps = transfer.vg_stop / transfer.vg_step
+    if not math.isfinite(steps) or abs(steps - round(steps)) > 1e-9:
         raise PlanError(f"{path}: transfer vg_stop is not a whole number of vg_step")
+    fit = {f"{length:g}" for length in transfer.lengths_fit}
+    shared = sorted(fit & {f"{length:g}" for length in transfer.lengths_held_out}, key=float)
+    if shared:
+        raise PlanError(f"{path}: {where} length {', '.join(shared)} um is both fit and held out")
     check_held_out_intervals(transfer.lengths_fit, transfer.lengths_held_out, path)
 
-    return Plan(str(data["name"]), str(data["kit"]), tuple(corners), tuple(devices), transfer, path, text)
+    return Plan(name, kit, tuple(corners), tuple(devices), transfer, path, text)

@@ -1,7 +1,10 @@
+import re
+
 import pytest
 
 from caswing import plan as plan_module
-from caswing.plan import PlanError, check_held_out_intervals
+from caswing.cli import main
+from caswing.plan import PlanError, check_held_out_intervals, read_number, read_numbers, read_string
 
 SMALL = "tests/cases/plan_small.toml"
 
@@ -48,3 +51,128 @@ def test_garbled_plans_fail(tmp_path):
         plan_module.load(edited(tmp_path, "vg_step = 0.05", "vg_step = 0.07"))
     with pytest.raises(PlanError):
         plan_module.load(edited(tmp_path, "[transfer]", "[transfer"))
+
+
+def test_bounds_just_inside_load(tmp_path):
+    plan_module.load(edited(tmp_path, "temp = 25", "temp = -40"))
+    assert plan_module.load(edited(tmp_path, "width = 1.0", "width = 1")).transfer.width == 1.0
+    plan = plan_module.load(edited(tmp_path, "vd = [0.05, 0.6, 1.2]", "vd = [0.05, 0.6, 0.6001, 1.2]"))
+    assert plan.transfer.vd[2] == 0.6001
+
+
+WRONG_VALUES = [
+    ('name = "small"', "name = 3", "name: 3 is not a string"),
+    ('name = "small"', 'name = ""', 'name: "" is empty'),
+    ('kit = "ihp-sg13g2"', 'kit = ["ihp-sg13g2"]', 'kit: ["ihp-sg13g2"] is not a string'),
+    ('name = "tt"', "name = 25", "[[corner]] 1 name: 25 is not a string"),
+    ("temp = 25", 'temp = "hot"', '[[corner]] 1 temp: "hot" is not a number'),
+    ("temp = 25", "temp = true", "[[corner]] 1 temp: true is not a number"),
+    ("temp = 25", "temp = nan", "[[corner]] 1 temp: nan is not a finite number"),
+    ("temp = 25", "temp = -inf", "[[corner]] 1 temp: -inf is not a finite number"),
+    ("temp = 25", "temp = 1979-05-27", "[[corner]] 1 temp: 1979-05-27 is not a number"),
+    ("temp = 25", "temp = [25]", "[[corner]] 1 temp: [25] is not a number"),
+    ('name = "sg13_lv_pmos"', "name = true", "[[device]] 2 name: true is not a string"),
+    ('polarity = "p"', "polarity = 1", "[[device]] 2 polarity: 1 is not a string"),
+    ('polarity = "p"', 'polarity = "q"', '[[device]] 2 polarity: "q" is not n or p'),
+    ("vg_stop = 1.5", 'vg_stop = "1.5"', '[transfer] vg_stop: "1.5" is not a number'),
+    ("vg_step = 0.05", "vg_step = false", "[transfer] vg_step: false is not a number"),
+    ("vd = [0.05, 0.6, 1.2]", 'vd = "0.05, 0.6, 1.2"', '[transfer] vd: "0.05, 0.6, 1.2" is not a list of numbers'),
+    ("vd = [0.05, 0.6, 1.2]", 'vd = [0.05, "0.6", 1.2]', '[transfer] vd item 2: "0.6" is not a number'),
+    ("vd = [0.05, 0.6, 1.2]", "vd = [0.05, 0.6, inf]", "[transfer] vd item 3: inf is not a finite number"),
+    ("width = 1.0", 'width = "wide"', '[transfer] width: "wide" is not a number'),
+    ("width = 1.0", "width = 1e400", "[transfer] width: inf is not a finite number"),
+    ("width = 1.0", "width = 1" + "0" * 400, "[transfer] width: 1" + "0" * 400 + " is not a finite number"),
+    ("lengths_fit = [0.13, 1]", "lengths_fit = 1", "[transfer] lengths_fit: 1 is not a list of numbers"),
+    ("lengths_fit = [0.13, 1]", "lengths_fit = [0.13, true]", "[transfer] lengths_fit item 2: true is not a number"),
+    ("lengths_held_out = [0.5]", "lengths_held_out = [[0.5]]",
+     "[transfer] lengths_held_out item 1: [0.5] is not a number"),
+    ("lengths_held_out = [0.5]", "lengths_held_out = [0.5, nan]",
+     "[transfer] lengths_held_out item 2: nan is not a finite number"),
+    ("lengths_held_out = [0.5]", "lengths_held_out = [0.5, 1]", "[transfer] length 1 um is both fit and held out"),
+    ("vd = [0.05, 0.6, 1.2]", "vd = [0.05, 0.6, 0.6000001, 1.2]",
+     "[transfer] vd holds two values that read alike at six digits"),
+    ("vg_step = 0.05", "vg_step = 1e-310", "transfer vg_stop is not a whole number of vg_step"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", WRONG_VALUES, ids=[case[1][:40] for case in WRONG_VALUES])
+def test_wrong_value_is_one_line_error(tmp_path, error_line, old, new, message):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: {message}"
+    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert error_line() == f"{path}: {message}"
+
+
+def without_table(tmp_path, table: str, replacement: str):
+    # Top-level keys must come before the first table, so the replacement goes after the kit line.
+    text = open(SMALL).read()
+    start = text.index(table)
+    end = text.find("\n[", start + len(table))
+    text = text[:start] + (text[end + 1:] if end >= 0 else "")
+    path = tmp_path / "plan.toml"
+    path.write_text(text.replace('kit = "ihp-sg13g2"\n', f'kit = "ihp-sg13g2"\n{replacement}\n'))
+    return path
+
+
+@pytest.mark.parametrize("table, replacement, message", [
+    ("[transfer]", "transfer = 2", "transfer: 2 is not a [transfer] table"),
+    ("[transfer]", "transfer = [1.5, 0.05]", "transfer: [1.5, 0.05] is not a [transfer] table"),
+    ("[[corner]]", 'corner = "tt"', 'corner: "tt" is not a list of [[corner]] tables'),
+    ("[[corner]]", "corner = []", "corner: the plan has no [[corner]] entry"),
+    ("[[corner]]", "corner = [25]", "corner: [25] is not a list of [[corner]] tables"),
+])
+def test_wrong_table_is_one_line_error(tmp_path, error_line, table, replacement, message):
+    path = without_table(tmp_path, table, replacement)
+    with pytest.raises(PlanError, match=re.escape(f"{path}: {message}")):
+        plan_module.load(path)
+    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert error_line() == f"{path}: {message}"
+
+
+def test_device_table_replaced(tmp_path):
+    text = open(SMALL).read()
+    start = text.index("[[device]]")
+    path = tmp_path / "plan.toml"
+    path.write_text(text[:start].replace('kit = "ihp-sg13g2"\n', 'kit = "ihp-sg13g2"\ndevice = 1\n')
+                    + text[text.index("[transfer]"):])
+    with pytest.raises(PlanError, match=re.escape("device: 1 is not a list of [[device]] tables")):
+        plan_module.load(path)
+
+
+def test_plan_not_utf8(tmp_path, error_line):
+    path = tmp_path / "plan.toml"
+    path.write_bytes(open(SMALL, "rb").read().replace(b"small plan", b"small \xe9 plan"))
+    with pytest.raises(PlanError, match=r"plan.toml: line 1: byte 0xe9 is not UTF-8"):
+        plan_module.load(path)
+    assert main(["report", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert error_line() == f"{path}: line 1: byte 0xe9 is not UTF-8"
+
+
+def test_plan_of_long_integer(tmp_path, error_line):
+    path = edited(tmp_path, "temp = 25", "temp = " + "1" * 5000)
+    with pytest.raises(PlanError, match="4300 digits"):
+        plan_module.load(path)
+    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert error_line().startswith(f"{path}: ")
+
+
+def test_plan_is_a_folder(tmp_path, error_line):
+    assert main(["sweep", "--plan", str(tmp_path), "--build", str(tmp_path / "build")]) == 1
+    assert error_line().startswith(f"{tmp_path}: cannot read plan")
+
+
+def test_typed_readers():
+    table = {"name": "tt", "temp": -40, "vd": [0.05, 1], "flag": True, "big": 10 ** 400, "empty": "  "}
+    assert read_string(table, "name", "[[corner]] 1", "plan.toml") == "tt"
+    assert read_number(table, "temp", "[[corner]] 1", "plan.toml") == -40.0
+    assert read_numbers(table, "vd", "[transfer]", "plan.toml") == (0.05, 1.0)
+    with pytest.raises(PlanError, match=re.escape("plan.toml: [transfer] flag: true is not a number")):
+        read_number(table, "flag", "[transfer]", "plan.toml")
+    with pytest.raises(PlanError, match="big: 1000.* is not a finite number"):
+        read_number(table, "big", "", "plan.toml")
+    with pytest.raises(PlanError, match=re.escape('plan.toml: [[corner]] 1 temp: -40 is not a string')):
+        read_string(table, "temp", "[[corner]] 1", "plan.toml")
+    with pytest.raises(PlanError, match=re.escape('plan.toml: empty: "  " is empty')):
+        read_string(table, "empty", "", "plan.toml")

@@ -1,0 +1,23 @@
+import pytest
+
+from caswing.cli import main
+
+SMALL = "tests/cases/plan_small.toml"
+
+
+@pytest.fixture(scope="package")
+def small_build(tmp_path_factory):
+    # One real run of the small plan; tests that damage its files work on copies.
+    build = tmp_path_factory.mktemp("small") / "build"
+    assert main(["sweep", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
+    assert main(["extract", "--plan", SMALL, "--build", str(build)]) == 0
+    return build
+
+
+@pytest.fixture
+def error_line(capsys):
+    def read() -> str:
+        error = capsys.readouterr().err
+        assert error.startswith("caswing: error: ") and error.endswith("\n") and error.count("\n") == 1, error
+        return error.removeprefix("caswing: error: ").rstrip("\n")
+    return read
