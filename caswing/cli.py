@@ -52,9 +52,10 @@ def stage_extract(plan, build, corners=None, devices=None):
 
 
 def stage_report(plan, build):
+    kit = find_kit(name=plan.kit)
     rows = []
     for corner, device in _selected(plan, None, None):
-        rows += extract.read_csv(extract_path(build, device, corner))
+        rows += extract.read_csv(extract_path(build, device, corner), plan, device, corner, kit.section(corner.name))
     combined = build / "extract" / "thresholds.csv"
     extract.write_csv(combined, rows, extract.columns(list(plan.transfer.vd)))
     return report.write(plan, build)
@@ -115,7 +116,8 @@ def main(argv=None):
         if arguments.command in ("run", "sweep"):
             counts = run_counts()
             print(f"ngspice runs: {counts['runs']}, cache hits: {counts['hits']}")
-    except (PlanError, KitError, RunError, SweepError, ExtractionError, DeckError, FileNotFoundError) as error:
+    except (PlanError, KitError, RunError, SweepError, ExtractionError, DeckError, extract.TableError,
+            FileNotFoundError) as error:
         print(f"caswing: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,13 +1,22 @@
 import csv
+import io
+import math
+import re
 from pathlib import Path
 
 import numpy as np
 
 from caswing import swing as swing_module
 from caswing import threshold
+from caswing.plan import Corner, Device, Plan, shown
 from caswing.sweep import TransferSweep
 
 FAILED = "failed"
+SLICE_COLUMNS = ("device", "corner", "section", "temp_c", "length_um", "width_um", "held_out", "vd_v")
+
+
+class TableError(Exception):
+    pass
 
 
 def bias_tag(vd: float) -> str:
@@ -112,9 +121,128 @@ def write_csv(path: Path, rows: list[dict], names: list[str]):
     temporary.replace(path)
 
 
-def read_csv(path: Path) -> list[dict]:
+def number_digits(vd) -> dict[str, int]:
+    # Digits after the point of each number column, as extract_curves writes them. Every one of them may fail.
+    digits = {f"{method}_v": 4 for method in threshold.METHODS}
+    digits.update(spread_mv=1, swing_mv_per_dec=2, n=4, psp_vth_v=4)
+    for bias in vd[1:]:
+        tag = bias_tag(bias)
+        digits.update({f"constant_current_vd{tag}_v": 4, f"psp_vth_vd{tag}_v": 4, f"dibl_vd{tag}_mv_per_v": 1})
+    return digits
+
+
+def _short_number(text: str) -> bool:
+    # The slice columns hold numbers in Python's g format, so only that exact text is taken.
     try:
-        with path.open(newline="") as handle:
-            return list(csv.DictReader(handle))
+        value = float(text)
+    except ValueError:
+        return False
+    return math.isfinite(value) and f"{value:g}" == text
+
+
+def _decode(path: Path) -> str:
+    try:
+        raw = path.read_bytes()
     except OSError as error:
-        raise FileNotFoundError(f"{path}: cannot read ({error.strerror})") from None
+        raise TableError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        return raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = raw.count(b"\n", 0, error.start) + 1
+        raise TableError(f"{path}: line {line}: byte 0x{raw[error.start]:02x} is not UTF-8") from None
+
+
+def _check_header(path: Path, header: list[str], names: list[str]):
+    for index, (found, expected) in enumerate(zip(header, names), 1):
+        if found != expected:
+            raise TableError(f"{path}: line 1: column {index} is {shown(found)}, expected {shown(expected)}")
+    if len(header) < len(names):
+        raise TableError(f"{path}: line 1: the header lacks the columns from {names[len(header)]} on")
+    if len(header) > len(names):
+        unknown = ", ".join(shown(name) for name in header[len(names):])
+        raise TableError(f"{path}: line 1: the header has the unknown columns {unknown}")
+
+
+def _check_fields(path: Path, line: int, row: dict, digits: dict[str, int]):
+    for name in SLICE_COLUMNS:
+        if not row[name]:
+            raise TableError(f"{path}: line {line}, column {name}: empty")
+    for name in ("temp_c", "length_um", "width_um", "vd_v"):
+        if not _short_number(row[name]):
+            raise TableError(f"{path}: line {line}, column {name}: {shown(row[name])} is not a number "
+                             "in g format")
+    if row["held_out"] not in ("yes", "no"):
+        raise TableError(f"{path}: line {line}, column held_out: {shown(row['held_out'])} is not yes or no")
+
+    for name, count in digits.items():
+        value = row[name]
+        if value == FAILED:
+            if not row["failed"]:
+                raise TableError(f"{path}: line {line}, column {name}: failed with no reason in column failed")
+        elif not re.fullmatch(rf"-?[0-9]+\.[0-9]{{{count}}}", value):
+            raise TableError(f"{path}: line {line}, column {name}: {shown(value)} is not a number "
+                             f"with {count} digit{'s' if count > 1 else ''} after the point")
+
+
+def _records(path: Path, vd) -> list[tuple[int, dict]]:
+    names = columns(vd)
+    digits = number_digits(vd)
+    text = _decode(path)
+    if not text:
+        raise TableError(f"{path}: empty file")
+
+    # Refuse a last line without its line end first, since a file cut short shows nothing else for sure.
+    if not text.endswith("\n"):
+        last = text.count("\n") + 1
+        raise TableError(f"{path}: line {last}: no line end, the file is cut short")
+
+    records = []
+    reader = csv.reader(io.StringIO(text, newline=""), strict=True)
+    try:
+        header = next(reader)
+        _check_header(path, header, names)
+        for fields in reader:
+            line = reader.line_num
+            if len(fields) != len(names):
+                raise TableError(f"{path}: line {line}: {len(fields)} fields, expected {len(names)}")
+            row = dict(zip(names, fields))
+            _check_fields(path, line, row, digits)
+            records.append((line, row))
+    except csv.Error as error:
+        raise TableError(f"{path}: line {reader.line_num}: {error}") from None
+    return records
+
+
+def read_rows(path: Path, vd) -> list[dict]:
+    return [row for _, row in _records(path, vd)]
+
+
+def read_csv(path: Path, plan: Plan, device: Device, corner: Corner, section: str) -> list[dict]:
+    transfer = plan.transfer
+    expected = {"device": device.name, "corner": corner.name, "section": section, "temp_c": f"{corner.temp:g}",
+                "width_um": f"{transfer.width:g}", "vd_v": f"{transfer.vd[0]:g}"}
+    lengths = {f"{length:g}": length in transfer.lengths_held_out for length in transfer.lengths}
+
+    seen = {}
+    records = _records(path, transfer.vd)
+    for line, row in records:
+        for name, value in expected.items():
+            if row[name] != value:
+                raise TableError(f"{path}: line {line}, column {name}: {shown(row[name])}, "
+                                 f"expected {shown(value)} for {device.name} at {corner.name}")
+        length = row["length_um"]
+        if length not in lengths:
+            raise TableError(f"{path}: line {line}, column length_um: {length} um is not a length of the plan")
+        if length in seen:
+            raise TableError(f"{path}: line {line}: length {length} um repeats line {seen[length]}")
+        seen[length] = line
+        if (row["held_out"] == "yes") != lengths[length]:
+            kind = "held out" if lengths[length] else "a fit length"
+            raise TableError(f"{path}: line {line}, column held_out: {shown(row['held_out'])}, "
+                             f"but length {length} um is {kind} in the plan")
+
+    missing = [length for length in lengths if length not in seen]
+    if missing:
+        raise TableError(f"{path}: {len(records)} rows for {len(lengths)} lengths, "
+                         f"no row for length {', '.join(missing)} um")
+    return [row for _, row in records]

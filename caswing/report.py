@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from caswing import threshold
-from caswing.extract import FAILED, bias_tag, read_csv
+from caswing.extract import FAILED, bias_tag, read_rows
 from caswing.plan import Plan
 
 METHOD_LABELS = {
@@ -91,7 +91,7 @@ def write(plan: Plan, build: Path) -> Path:
     out = build / "report"
     out.mkdir(parents=True, exist_ok=True)
     source = build / "extract" / "thresholds.csv"
-    rows = read_csv(source)
+    rows = read_rows(source, plan.transfer.vd)
     if not rows:
         raise FileNotFoundError(f"{source}: holds no extraction rows")
     shutil.copyfile(source, out / "thresholds.csv")
