@@ -1,3 +1,6 @@
+import dataclasses
+import zipfile
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -49,20 +52,88 @@ class TransferSweep:
 
     @classmethod
     def load(cls, path: Path) -> "TransferSweep":
-        try:
-            with np.load(path) as data:
-                fields = {name: data[name] for name in data.files}
-        except (OSError, ValueError, KeyError) as error:
-            raise SweepError(f"{path}: cannot read sweep ({error})") from None
-        try:
-            return cls(
-                device=str(fields["device"]), polarity=str(fields["polarity"]), corner=str(fields["corner"]),
-                section=str(fields["section"]), temp=float(fields["temp"]), vg=fields["vg"], vd=fields["vd"],
-                lengths=fields["lengths"], widths=fields["widths"], held_out=fields["held_out"],
-                id=fields["id"], vth_psp=fields["vth_psp"],
-            )
-        except KeyError as error:
-            raise SweepError(f"{path}: sweep lacks {error}") from None
+        arrays = read_arrays(path, [field.name for field in dataclasses.fields(cls)])
+        device, polarity, corner, section = (_text(arrays, name, path)
+                                             for name in ("device", "polarity", "corner", "section"))
+        if polarity not in ("n", "p"):
+            raise SweepError(f"{path}: polarity {polarity!r} is not n or p")
+        temp = float(_array(arrays, "temp", path, "f", ()))
+
+        # Axes
+        vg = _vector(arrays, "vg", path)
+        vd = _vector(arrays, "vd", path)
+        lengths = _vector(arrays, "lengths", path)
+        if not np.all(np.diff(vg) > 0):
+            raise SweepError(f"{path}: vg is not strictly ascending")
+        for name, values in (("vd", vd), ("lengths", lengths)):
+            if not (np.all(values > 0) and np.all(np.diff(values) > 0)):
+                raise SweepError(f"{path}: {name} is not positive and strictly ascending")
+
+        # Arrays against the axes
+        widths = _array(arrays, "widths", path, "f", lengths.shape)
+        if not np.all(widths > 0):
+            raise SweepError(f"{path}: widths holds a width that is not positive")
+        held_out = _array(arrays, "held_out", path, "b", lengths.shape)
+        grid = (len(lengths), len(vd), len(vg))
+        current = _array(arrays, "id", path, "f", grid)
+        if not np.all(current > 0):
+            raise SweepError(f"{path}: id holds a current that is not positive")
+        vth_psp = _array(arrays, "vth_psp", path, "f", grid)
+
+        return cls(device=device, polarity=polarity, corner=corner, section=section, temp=temp, vg=vg, vd=vd,
+                   lengths=lengths, widths=widths, held_out=held_out, id=current, vth_psp=vth_psp)
+
+
+def read_arrays(path: Path, names: list[str]) -> dict[str, np.ndarray]:
+    # Check the zip signature first, since np.load takes any other file for a single array or a pickle.
+    try:
+        with open(path, "rb") as handle:
+            signature = handle.read(4)
+    except OSError as error:
+        raise SweepError(f"{path}: cannot read sweep ({error.strerror})") from None
+    if signature != b"PK\x03\x04":
+        raise SweepError(f"{path}: cannot read sweep (not a zip archive of arrays)")
+
+    # np.load lets zipfile, zlib and EOF errors of a damaged archive through, so each is caught here.
+    try:
+        with np.load(path) as data:
+            arrays = {name: data[name] for name in data.files}
+    except (OSError, ValueError, EOFError, KeyError, NotImplementedError, zipfile.BadZipFile, zlib.error) as error:
+        raise SweepError(f"{path}: cannot read sweep ({error})") from None
+
+    missing = [name for name in names if name not in arrays]
+    if missing:
+        raise SweepError(f"{path}: sweep lacks the array {', '.join(missing)}")
+    unknown = sorted(set(arrays) - set(names))
+    if unknown:
+        raise SweepError(f"{path}: sweep holds the unknown array {', '.join(unknown)}")
+    return arrays
+
+
+def _array(arrays: dict, name: str, path: Path, kind: str, shape: tuple) -> np.ndarray:
+    value = arrays[name]
+    kinds = {"f": "float", "b": "bool", "U": "text"}
+    if value.dtype.kind != kind:
+        raise SweepError(f"{path}: {name} has dtype {value.dtype}, expected {kinds[kind]}")
+    if value.shape != shape:
+        raise SweepError(f"{path}: {name} has shape {value.shape}, expected {shape}")
+    if kind == "f" and not np.all(np.isfinite(value)):
+        raise SweepError(f"{path}: {name} holds a value that is not finite")
+    return value
+
+
+def _vector(arrays: dict, name: str, path: Path) -> np.ndarray:
+    value = arrays[name]
+    if value.ndim != 1 or value.size == 0:
+        raise SweepError(f"{path}: {name} has shape {value.shape}, expected a non-empty list of values")
+    return _array(arrays, name, path, "f", value.shape)
+
+
+def _text(arrays: dict, name: str, path: Path) -> str:
+    text = str(_array(arrays, name, path, "U", ()))
+    if not text:
+        raise SweepError(f"{path}: {name} is empty")
+    return text
 
 
 _templates = jinja2.Environment(

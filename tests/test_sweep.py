@@ -1,11 +1,13 @@
+import shutil
+
 import numpy as np
 import pytest
 
 from ngspice_op import operating_point
 
 from caswing import plan as plan_module
-from caswing.cli import stage_sweep
-from caswing.sweep import SweepError, TransferSweep, drain_expression, load_transfer, sweep_path
+from caswing.cli import main, stage_sweep
+from caswing.sweep import SweepError, TransferSweep, drain_expression, load_transfer, read_arrays, sweep_path
 
 SMALL = "tests/cases/plan_small.toml"
 
@@ -84,3 +86,123 @@ def test_sweep_matches_operating_point(tmp_path):
     assert sweep.id[sweep.index(1), 2, index] == pytest.approx(-expected, rel=1e-3)
     assert vth > 0
     assert sweep.vth_psp[sweep.index(1), 2, index] == pytest.approx(vth, rel=1e-3)
+
+
+NMOS_SWEEP = "transfer-sg13_lv_nmos-tt-25.npz"
+
+
+@pytest.fixture
+def sweeps(small_build, tmp_path):
+    build = tmp_path / "build"
+    shutil.copytree(small_build / "sweeps", build / "sweeps")
+    return build
+
+
+def rewritten(change):
+    def damage(path):
+        with np.load(path) as data:
+            arrays = {name: data[name] for name in data.files}
+        change(arrays)
+        with path.open("wb") as handle:
+            np.savez(handle, **arrays)
+    return damage
+
+
+def cut(kept):
+    def damage(path):
+        data = path.read_bytes()
+        path.write_bytes(data[:kept(len(data))])
+    return damage
+
+
+def flipped(path):
+    # The middle of the archive lies in the current array, so the CRC check of its member fails.
+    data = bytearray(path.read_bytes())
+    data[len(data) // 2] ^= 0x55
+    path.write_bytes(bytes(data))
+
+
+def single_array(path):
+    with path.open("wb") as handle:
+        np.save(handle, np.zeros(3))
+
+
+def assign(name, make):
+    def change(arrays):
+        arrays[name] = make(arrays)
+    return change
+
+
+def remove(name):
+    def change(arrays):
+        del arrays[name]
+    return change
+
+
+DAMAGED_SWEEPS = {
+    "cut one byte short": (cut(lambda size: size - 1), "cannot read sweep (File is not a zip file)"),
+    "cut in half": (cut(lambda size: size // 2), "cannot read sweep (File is not a zip file)"),
+    "cut to 100 bytes": (cut(lambda size: 100), "cannot read sweep (File is not a zip file)"),
+    "empty": (cut(lambda size: 0), "cannot read sweep (not a zip archive of arrays)"),
+    "not a zip": (lambda path: path.write_bytes(b"device,corner\n"),
+                  "cannot read sweep (not a zip archive of arrays)"),
+    "one byte flipped": (flipped, "cannot read sweep (Bad CRC-32 for file 'id.npy')"),
+    "a single array": (single_array, "cannot read sweep (not a zip archive of arrays)"),
+    "array missing": (rewritten(remove("id")), "sweep lacks the array id"),
+    "unknown array": (rewritten(assign("vdd", lambda a: np.array(1.2))), "sweep holds the unknown array vdd"),
+    "id short of a drain bias": (rewritten(assign("id", lambda a: a["id"][:, :2])),
+                                 "id has shape (3, 2, 31), expected (3, 3, 31)"),
+    "vth_psp short of a length": (rewritten(assign("vth_psp", lambda a: a["vth_psp"][:2])),
+                                  "vth_psp has shape (2, 3, 31), expected (3, 3, 31)"),
+    "widths short of a length": (rewritten(assign("widths", lambda a: a["widths"][:2])),
+                                 "widths has shape (2,), expected (3,)"),
+    "held_out long by a length": (rewritten(assign("held_out", lambda a: np.append(a["held_out"], True))),
+                                  "held_out has shape (4,), expected (3,)"),
+    "vg of two dimensions": (rewritten(assign("vg", lambda a: a["vg"][None])),
+                             "vg has shape (1, 31), expected a non-empty list of values"),
+    "lengths empty": (rewritten(assign("lengths", lambda a: np.zeros(0))),
+                      "lengths has shape (0,), expected a non-empty list of values"),
+    "temp as a list": (rewritten(assign("temp", lambda a: a["temp"][None])), "temp has shape (1,), expected ()"),
+    "vg as integers": (rewritten(assign("vg", lambda a: np.arange(31))), "vg has dtype int64, expected float"),
+    "held_out as numbers": (rewritten(assign("held_out", lambda a: a["held_out"].astype(float))),
+                            "held_out has dtype float64, expected bool"),
+    "device as a number": (rewritten(assign("device", lambda a: np.array(1.0))),
+                           "device has dtype float64, expected text"),
+    "id as text": (rewritten(assign("id", lambda a: a["id"].astype(str))), "id has dtype <U"),
+    "corner empty": (rewritten(assign("corner", lambda a: np.array(""))), "corner is empty"),
+    "polarity unknown": (rewritten(assign("polarity", lambda a: np.array("q"))), "polarity 'q' is not n or p"),
+    "id not finite": (rewritten(assign("id", lambda a: np.where(a["id"] > 1e-6, np.nan, a["id"]))),
+                      "id holds a value that is not finite"),
+    "id negative": (rewritten(assign("id", lambda a: -a["id"])), "id holds a current that is not positive"),
+    "vg descending": (rewritten(assign("vg", lambda a: a["vg"][::-1].copy())), "vg is not strictly ascending"),
+    "vd not positive": (rewritten(assign("vd", lambda a: a["vd"] - 0.05)),
+                        "vd is not positive and strictly ascending"),
+}
+
+
+@pytest.mark.parametrize("damage", DAMAGED_SWEEPS)
+def test_damaged_sweep_refused(sweeps, damage):
+    change, message = DAMAGED_SWEEPS[damage]
+    path = sweeps / "sweeps" / NMOS_SWEEP
+    change(path)
+    with pytest.raises(SweepError) as raised:
+        TransferSweep.load(path)
+    assert str(raised.value).startswith(f"{path}: {message}")
+
+
+@pytest.mark.parametrize("damage", DAMAGED_SWEEPS)
+def test_extract_refuses_damaged_sweep(sweeps, error_line, damage):
+    change, message = DAMAGED_SWEEPS[damage]
+    path = sweeps / "sweeps" / NMOS_SWEEP
+    change(path)
+    assert main(["extract", "--plan", SMALL, "--build", str(sweeps)]) == 1
+    assert error_line().startswith(f"{path}: {message}")
+    assert not (sweeps / "extract").exists()
+
+
+def test_good_sweep_reads(small_build):
+    sweep = TransferSweep.load(small_build / "sweeps" / NMOS_SWEEP)
+    assert sweep.id.shape == (3, 3, 31) and sweep.polarity == "n" and sweep.temp == 25.0
+    names = ["device", "polarity", "corner", "section", "temp", "vg", "vd", "lengths", "widths", "held_out", "id",
+             "vth_psp"]
+    assert set(read_arrays(small_build / "sweeps" / NMOS_SWEEP, names)) == set(names)
