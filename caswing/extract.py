@@ -12,7 +12,6 @@ from caswing.plan import Corner, Device, Plan, shown
 from caswing.sweep import TransferSweep
 
 FAILED = "failed"
-SLICE_COLUMNS = ("device", "corner", "section", "temp_c", "length_um", "width_um", "held_out", "vd_v")
 
 
 class TableError(Exception):
@@ -164,7 +163,7 @@ def _check_header(path: Path, header: list[str], names: list[str]):
 
 
 def _check_fields(path: Path, line: int, row: dict, digits: dict[str, int]):
-    for name in SLICE_COLUMNS:
+    for name in ("device", "corner", "section"):
         if not row[name]:
             raise TableError(f"{path}: line {line}, column {name}: empty")
     for name in ("temp_c", "length_um", "width_um", "vd_v"):

@@ -260,3 +260,19 @@ def test_report_refuses_damaged_file(build, nmos, error_line, damage):
     assert main(["report", "--plan", SMALL, "--build", str(build)]) == 1
     assert error_line().startswith(f"{nmos}: ")
     assert not (build / "report" / "index.md").exists()
+
+
+def test_empty_text_field(nmos):
+    edit(nmos, 2, "section", "")
+    with pytest.raises(TableError, match=f"{NMOS}: line 2, column section: empty"):
+        read_nmos(nmos)
+
+
+def test_combined_table_reader(nmos):
+    vd = plan_module.load(SMALL).transfer.vd
+    nmos.write_bytes(nmos.read_bytes()[:-1])
+    with pytest.raises(TableError, match="no line end, the file is cut short"):
+        read_rows(nmos, vd)
+    edit(nmos, 3, "n", "1.4")
+    with pytest.raises(TableError, match='line 3, column n: "1.4" is not a number with 4 digits'):
+        read_rows(nmos, vd)
