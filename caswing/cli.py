@@ -8,22 +8,11 @@ from caswing.kit import KitError, find_kit
 from caswing.level3 import DeckError
 from caswing.plan import PlanError
 from caswing.pool import RunError, run_counts, run_jobs
+from caswing.selection import select
 from caswing.sweep import SweepError, TransferSweep, load_transfer, sweep_path, transfer_job, transfer_name
 from caswing.threshold import ExtractionError
 
 DEFAULT_LEVEL3_DECK = Path("tests/cases/level3_integral.sp")
-
-
-def _selected(plan, corners, devices):
-    chosen_corners = [c for c in plan.corners if not corners or c.name in corners]
-    chosen_devices = [d for d in plan.devices if not devices or d.name in devices]
-    for name in corners or []:
-        if name not in [c.name for c in plan.corners]:
-            raise PlanError(f"{plan.path}: the plan has no corner {name}")
-    for name in devices or []:
-        if name not in [d.name for d in plan.devices]:
-            raise PlanError(f"{plan.path}: the plan has no device {name}")
-    return [(c, d) for c in chosen_corners for d in chosen_devices]
 
 
 def extract_path(build: Path, device, corner) -> Path:
@@ -32,17 +21,16 @@ def extract_path(build: Path, device, corner) -> Path:
 
 def stage_sweep(plan, build, jobs, corners=None, devices=None):
     kit = find_kit(name=plan.kit)
-    slices = _selected(plan, corners, devices)
-    work = [(corner, device, kit.section(corner.name)) for corner, device in slices]
-    job_list = [transfer_job(plan, device, corner, section) for corner, device, section in work]
+    slices = select(plan, kit, corners, devices).slices()
+    job_list = [transfer_job(plan, device, corner) for corner, device in slices]
     results = run_jobs(job_list, kit=kit, build=build, workers=jobs)
-    for (corner, device, section), job in zip(work, job_list):
-        sweep = load_transfer(plan, device, corner, section, results[job.name], source=f"deck {job.name}")
+    for (corner, device), job in zip(slices, job_list):
+        sweep = load_transfer(plan, device, corner, results[job.name], source=f"deck {job.name}")
         sweep.save(sweep_path(build, device, corner))
 
 
 def stage_extract(plan, build, corners=None, devices=None):
-    for corner, device in _selected(plan, corners, devices):
+    for corner, device in select(plan, find_kit(name=plan.kit), corners, devices).slices():
         path = sweep_path(build, device, corner)
         if not path.exists():
             raise SweepError(f"{path}: sweep missing; run `caswing sweep` first")
@@ -53,7 +41,7 @@ def stage_extract(plan, build, corners=None, devices=None):
 
 def stage_report(plan, build):
     rows = []
-    for corner, device in _selected(plan, None, None):
+    for corner, device in select(plan, find_kit(name=plan.kit)).slices():
         rows += extract.read_csv(extract_path(build, device, corner))
     combined = build / "extract" / "thresholds.csv"
     extract.write_csv(combined, rows, extract.columns(list(plan.transfer.vd)))

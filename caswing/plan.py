@@ -9,9 +9,19 @@ class PlanError(Exception):
 
 
 @dataclass(frozen=True)
-class Corner:
+class CornerEntry:
     name: str
     temp: float
+    vdd: float
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A corner as every stage sees it, with the plan's temperature and supply and the kit's section."""
+    name: str
+    section: str
+    temp: float
+    vdd: float
 
 
 @dataclass(frozen=True)
@@ -46,7 +56,7 @@ class Transfer:
 class Plan:
     name: str
     kit: str
-    corners: tuple[Corner, ...]
+    corners: tuple[CornerEntry, ...]
     devices: tuple[Device, ...]
     transfer: Transfer
     path: Path
@@ -55,7 +65,7 @@ class Plan:
 
 KEYS = {
     "": {"name", "kit", "corner", "device", "transfer"},
-    "corner": {"name", "temp"},
+    "corner": {"name", "temp", "vdd"},
     "device": {"name", "polarity"},
     "transfer": {"vg_stop", "vg_step", "vd", "width", "lengths_fit", "lengths_held_out"},
 }
@@ -108,7 +118,7 @@ def load(path: str | Path | None = None) -> Plan:
     corners = []
     for entry in data["corner"]:
         _check_keys(entry, "corner", path)
-        corners.append(Corner(str(entry["name"]), float(entry["temp"])))
+        corners.append(CornerEntry(str(entry["name"]), float(entry["temp"]), float(entry["vdd"])))
     devices = []
     for entry in data["device"]:
         _check_keys(entry, "device", path)
@@ -135,3 +145,7 @@ def load(path: str | Path | None = None) -> Plan:
     check_held_out_intervals(transfer.lengths_fit, transfer.lengths_held_out, path)
 
     return Plan(str(data["name"]), str(data["kit"]), tuple(corners), tuple(devices), transfer, path, text)
+
+
+def corners(plan: Plan, kit) -> tuple[Corner, ...]:
+    return tuple(Corner(entry.name, kit.section(entry.name), entry.temp, entry.vdd) for entry in plan.corners)

@@ -1,9 +1,9 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
+from caswing import template
 from caswing.plan import Corner, Device, Plan
 from caswing.pool import Job
 
@@ -65,15 +65,6 @@ class TransferSweep:
             raise SweepError(f"{path}: sweep lacks {error}") from None
 
 
-_templates = jinja2.Environment(
-    loader=jinja2.PackageLoader("caswing", "decks"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
-
-
 def drain_expression(levels: list[float]) -> str:
     # Selector steps 0, 1, 2 ... pick the drain biases in order; exact values, no interpolation.
     expression = f"{levels[-1]:g}"
@@ -86,16 +77,17 @@ def transfer_name(device: Device, corner: Corner) -> str:
     return f"transfer-{device.name}-{corner.name}-{corner.temp:g}"
 
 
-def transfer_job(plan: Plan, device: Device, corner: Corner, section: str) -> Job:
+def transfer_job(plan: Plan, device: Device, corner: Corner) -> Job:
     sweep = plan.transfer
     sign = device.sign
     instances = [{"length": f"{length:g}", "width": f"{sweep.width:g}"} for length in sweep.lengths]
     vectors = []
     for index in range(len(instances)):
         vectors += [f"i(bd{index})", f"@n.x{index}.n{device.name}[vth]"]
-    deck = _templates.get_template("transfer.sp.j2").render(
+    deck = template.render(
+        "transfer.sp.j2",
         device=device.name,
-        section=section,
+        section=corner.section,
         temp=f"{corner.temp:g}",
         instances=instances,
         drain_expression=drain_expression([sign * v for v in sweep.vd]),
@@ -112,8 +104,8 @@ def transfer_job(plan: Plan, device: Device, corner: Corner, section: str) -> Jo
     )
 
 
-def load_transfer(plan: Plan, device: Device, corner: Corner, section: str,
-                  vectors: dict[str, np.ndarray], source: str) -> TransferSweep:
+def load_transfer(plan: Plan, device: Device, corner: Corner, vectors: dict[str, np.ndarray],
+                  source: str) -> TransferSweep:
     # Turn the run into magnitudes once, here; nothing downstream sees a sign.
     sweep = plan.transfer
     sign = device.sign
@@ -143,8 +135,8 @@ def load_transfer(plan: Plan, device: Device, corner: Corner, section: str,
         vth[index] = vectors[f"@n.x{index}.n{device.name}[vth]"].reshape(shape)
 
     return TransferSweep(
-        device=device.name, polarity=device.polarity, corner=corner.name, section=section, temp=corner.temp,
-        vg=vg, vd=np.array(sweep.vd), lengths=lengths, widths=np.full(len(lengths), sweep.width),
+        device=device.name, polarity=device.polarity, corner=corner.name, section=corner.section,
+        temp=corner.temp, vg=vg, vd=np.array(sweep.vd), lengths=lengths, widths=np.full(len(lengths), sweep.width),
         held_out=np.isin(lengths, sweep.lengths_held_out), id=currents, vth_psp=vth,
     )
 

@@ -1,9 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from caswing import plan as plan_module
 from caswing.plan import PlanError, check_held_out_intervals
 
-SMALL = "tests/cases/plan_small.toml"
+SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
 
 
 def test_shipped_plan_reads():

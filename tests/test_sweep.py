@@ -1,13 +1,17 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from ngspice_op import operating_point
 
 from caswing import plan as plan_module
+from caswing.plan import Corner
 from caswing.cli import stage_sweep
 from caswing.sweep import SweepError, TransferSweep, drain_expression, load_transfer, sweep_path
 
-SMALL = "tests/cases/plan_small.toml"
+SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
+TT = Corner("tt", "mos_tt", 25.0, 1.2)
 
 
 def test_drain_expression_picks_each_level():
@@ -31,11 +35,11 @@ def fake_vectors(plan, device, currents, vth):
 def test_loader_gives_magnitudes_in_order(polarity):
     plan = plan_module.load(SMALL)
     device = next(d for d in plan.devices if d.polarity == polarity)
-    corner = plan.corners[0]
+    corner = TT
     shape = (len(plan.transfer.lengths), len(plan.transfer.vd), plan.transfer.vg_points)
     currents = np.arange(1, np.prod(shape) + 1, dtype=float).reshape(shape) * 1e-9
     vth = np.full(shape, 0.4) + np.arange(shape[0])[:, None, None] * 0.01
-    sweep = load_transfer(plan, device, corner, "mos_tt", fake_vectors(plan, device, currents, vth), "test")
+    sweep = load_transfer(plan, device, corner, fake_vectors(plan, device, currents, vth), "test")
     assert np.array_equal(sweep.id, currents)
     assert np.allclose(sweep.vth_psp, vth)
     assert sweep.vg[0] == 0 and sweep.vg[-1] == pytest.approx(1.5)
@@ -44,17 +48,17 @@ def test_loader_gives_magnitudes_in_order(polarity):
 
 def test_loader_refuses_wrong_sign_and_gate_scale():
     plan = plan_module.load(SMALL)
-    device, corner = plan.devices[0], plan.corners[0]
+    device, corner = plan.devices[0], TT
     shape = (len(plan.transfer.lengths), len(plan.transfer.vd), plan.transfer.vg_points)
     currents = np.full(shape, 1e-6)
     currents[1, 2, 7] = -1e-12
     vectors = fake_vectors(plan, device, currents, np.zeros(shape))
     with pytest.raises(SweepError, match="L 0.5 um drain current has the wrong sign.*Vd 1.2 V, Vg 0.35 V"):
-        load_transfer(plan, device, corner, "mos_tt", vectors, "test")
+        load_transfer(plan, device, corner, vectors, "test")
     vectors = fake_vectors(plan, device, np.full(shape, 1e-6), np.zeros(shape))
     vectors["scale"] = -vectors["scale"]
     with pytest.raises(SweepError, match="gate sweep"):
-        load_transfer(plan, device, corner, "mos_tt", vectors, "test")
+        load_transfer(plan, device, corner, vectors, "test")
 
 
 def test_saved_sweep_garbled_fails(tmp_path):
@@ -68,7 +72,7 @@ def test_sweep_matches_operating_point(tmp_path):
     plan = plan_module.load(SMALL)
     stage_sweep(plan, tmp_path / "build", jobs=2)
     nmos, pmos = plan.devices
-    corner = plan.corners[0]
+    corner = TT
 
     sweep = TransferSweep.load(sweep_path(tmp_path / "build", nmos, corner))
     index = int(np.flatnonzero(np.isclose(sweep.vg, 0.8))[0])

@@ -5,6 +5,7 @@ kit = "ihp-sg13g2"
 [[corner]]
 name = "tt"
 temp = 25
+vdd = 1.2
 
 [[device]]
 name = "sg13_lv_nmos"

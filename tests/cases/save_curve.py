@@ -9,6 +9,7 @@ from pathlib import Path
 
 from caswing import plan as plan_module
 from caswing.kit import find_kit
+from caswing.plan import corners
 from caswing.pool import Job, run_jobs
 from caswing.sweep import TransferSweep, load_transfer, sweep_path, transfer_job
 
@@ -32,16 +33,15 @@ def write(sweep: TransferSweep, name: str, note: str):
 plan = plan_module.load()
 kit = find_kit()
 device = next(d for d in plan.devices if d.name == "sg13_lv_nmos")
-corner = next(c for c in plan.corners if c.name == "tt")
-section = kit.section("tt")
+corner = next(c for c in corners(plan, kit) if c.name == "tt")
 
 write(TransferSweep.load(sweep_path(BUILD, device, corner)), "nmos_l013_tt_25c_vd50m.csv",
       "deck tolerances")
 
-job = transfer_job(plan, device, corner, section)
+job = transfer_job(plan, device, corner)
 loose_deck = re.sub(r"abstol=\S+ reltol=\S+ ", "", job.deck)
 assert loose_deck != job.deck
 loose = Job(name=job.name + "-default-tolerance", deck=loose_deck, vectors=job.vectors, points=job.points)
 vectors = run_jobs([loose], kit=kit, build=BUILD, progress=False)[loose.name]
-write(load_transfer(plan, device, corner, section, vectors, loose.name),
+write(load_transfer(plan, device, corner, vectors, loose.name),
       "nmos_l013_tt_25c_vd50m_default_tolerance.csv", "ngspice default reltol and abstol")
