@@ -1,23 +1,25 @@
-import re
+import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from caswing import files, template
 from caswing.pool import Job
 from caswing.threshold import METHODS, ExtractionError, extract_all
 
 RESISTANCES = (0, 10, 100, 1e3, 10e3)
 W_OVER_L = 10 / 0.5
+VD = 0.05
 VECTOR = "@m1[id]"
 POINTS = 101
 PAPER_INTEGRAL_V = 0.44
+FIGURES = ("integral_spread_mv", "linear_shift_mv")
 
-class DeckError(Exception):
+
+class BenchError(Exception):
     pass
-
-
-_PARAMETER = re.compile(r"^\.param rseries = (\S+)$", re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -26,10 +28,10 @@ class Level3Result:
 
     def _value(self, resistance: float, method: str) -> float:
         if resistance not in self.thresholds:
-            raise ExtractionError(f"no curve at {_ohms(resistance)}")
+            raise ExtractionError(f"no curve at {ohms(resistance)}")
         value = self.thresholds[resistance][method]
         if isinstance(value, ExtractionError):
-            raise ExtractionError(f"{method} failed at {_ohms(resistance)}: {value}")
+            raise ExtractionError(f"{method} failed at {ohms(resistance)}: {value}")
         return value
 
     @property
@@ -41,8 +43,14 @@ class Level3Result:
     def linear_shift_mv(self) -> float:
         return (self._value(0, "linear_extrapolation") - self._value(10e3, "linear_extrapolation")) * 1e3
 
+    def figure(self, name: str) -> float | ExtractionError:
+        try:
+            return getattr(self, name)
+        except ExtractionError as error:
+            return error
 
-def _ohms(resistance: float) -> str:
+
+def ohms(resistance: float) -> str:
     if resistance >= 1e3:
         return f"{resistance / 1e3:g} kOhm"
     return f"{resistance:g} Ohm"
@@ -52,24 +60,16 @@ def job_name(resistance: float) -> str:
     return f"level3-r{resistance:g}"
 
 
-def jobs(deck_path) -> list[Job]:
-    deck_path = Path(deck_path)
-    try:
-        text = deck_path.read_text()
-    except OSError as error:
-        raise DeckError(f"{deck_path}: cannot read the level-3 deck ({error.strerror})") from None
-    if len(_PARAMETER.findall(text)) != 1 or _PARAMETER.search(text).group(1) != "0":
-        raise DeckError(f"{deck_path}: needs exactly one line `.param rseries = 0`")
-    return [Job(name=job_name(resistance),
-                deck=_PARAMETER.sub(f".param rseries = {resistance:g}", text),
-                vectors=(VECTOR,), points=POINTS)
+def jobs() -> list[Job]:
+    return [Job(name=job_name(resistance), deck=template.render("level3.sp.j2", rseries=f"{resistance:g}"),
+                vectors=(VECTOR,), points=POINTS, labels={"resistance_ohm": resistance})
             for resistance in RESISTANCES]
 
 
 def analyse(curves: dict[float, tuple[np.ndarray, np.ndarray]], vd: float) -> Level3Result:
     missing = [resistance for resistance in RESISTANCES if resistance not in curves]
     if missing:
-        raise ExtractionError(f"no curve at {', '.join(_ohms(resistance) for resistance in missing)}")
+        raise ExtractionError(f"no curve at {', '.join(ohms(resistance) for resistance in missing)}")
     thresholds = {}
     for resistance in RESISTANCES:
         vg, id = curves[resistance]
@@ -77,46 +77,87 @@ def analyse(curves: dict[float, tuple[np.ndarray, np.ndarray]], vd: float) -> Le
     return Level3Result(thresholds)
 
 
-def analyse_results(job_list, results: dict[str, dict[str, np.ndarray]], vd: float = 0.05) -> Level3Result:
+def analyse_results(job_list, results: dict[str, dict[str, np.ndarray]], vd: float = VD) -> Level3Result:
     curves = {}
     for job in job_list:
-        resistance = float(_PARAMETER.search(job.deck).group(1))
-        curves[resistance] = (results[job.name]["scale"], results[job.name][VECTOR])
+        curves[job.labels["resistance_ohm"]] = (results[job.name]["scale"], results[job.name][VECTOR])
     return analyse(curves, vd)
 
 
-def table_markdown(result: Level3Result) -> str:
-    names = {
-        "constant_current": "constant current",
-        "linear_extrapolation": "linear extrapolation",
-        "second_derivative": "second derivative",
-        "ratio": "ratio",
-        "integral_function": "integral function",
-    }
-    lines = [
-        "The table gives the threshold in volts by each method against the series resistance, which is the same "
-        "at source and drain. The last column is the paper's value for its own method. It is printed for "
-        "comparison, and nothing is gated on it.",
-        "",
-        "| method | " + " | ".join(_ohms(resistance) for resistance in RESISTANCES) + " | paper |",
-        "|---|" + "---|" * (len(RESISTANCES) + 1),
-    ]
-    for method in METHODS:
-        cells = []
-        for resistance in RESISTANCES:
-            value = result.thresholds.get(resistance, {}).get(method)
-            cells.append(f"{value:.4f}" if isinstance(value, float) else "failed")
-        paper = f"{PAPER_INTEGRAL_V:.2f}" if method == "integral_function" else ""
-        lines.append(f"| {names[method]} | " + " | ".join(cells) + f" | {paper} |")
+def write_results(path: Path, result: Level3Result) -> None:
+    thresholds = []
+    for resistance in RESISTANCES:
+        for method in METHODS:
+            value = result.thresholds[resistance][method]
+            entry = {"resistance_ohm": float(resistance), "method": method}
+            if isinstance(value, ExtractionError):
+                entry["failed"] = str(value)
+            else:
+                entry["threshold_v"] = float(value)
+            thresholds.append(entry)
+    figures = {}
+    for name in FIGURES:
+        value = result.figure(name)
+        figures[name] = {"failed": str(value)} if isinstance(value, ExtractionError) else {"value": float(value)}
+    data = {"vd_v": VD, "w_over_l": W_OVER_L, "paper_integral_v": PAPER_INTEGRAL_V,
+            "resistances_ohm": [float(resistance) for resistance in RESISTANCES], "methods": list(METHODS),
+            "thresholds": thresholds, "figures": figures}
+    files.write_text(path, json.dumps(data, indent=1) + "\n")
 
-    lines.append("")
-    for figure in ("integral_spread_mv", "linear_shift_mv"):
-        try:
-            lines.append(f"`{figure}` = {getattr(result, figure):.2f}")
-        except ExtractionError as error:
-            lines.append(f"`{figure}` failed: {error}")
-        lines.append("")
-    return "\n".join(lines)
+
+def read_results(path: Path) -> Level3Result:
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read ({error.strerror}); run `caswing bench level3` first") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise BenchError(f"{path}: not a level-3 result ({error})") from None
+
+    def fail(reason: str) -> BenchError:
+        return BenchError(f"{path}: {reason}")
+
+    if not isinstance(data, dict) or not isinstance(data.get("thresholds"), list) \
+            or not isinstance(data.get("figures"), dict):
+        raise fail("needs a thresholds list and a figures table")
+
+    thresholds: dict[float, dict[str, float | ExtractionError]] = {resistance: {} for resistance in RESISTANCES}
+    for number, entry in enumerate(data["thresholds"], 1):
+        if not isinstance(entry, dict) or entry.get("method") not in METHODS \
+                or not _finite(entry.get("resistance_ohm")) or entry["resistance_ohm"] not in RESISTANCES:
+            raise fail(f"threshold entry {number} names no known method and resistance")
+        resistance, method = entry["resistance_ohm"], entry["method"]
+        if method in thresholds[resistance]:
+            raise fail(f"{method} at {ohms(resistance)} appears twice")
+        if set(entry) == {"resistance_ohm", "method", "threshold_v"} and _finite(entry["threshold_v"]):
+            thresholds[resistance][method] = float(entry["threshold_v"])
+        elif set(entry) == {"resistance_ohm", "method", "failed"} and isinstance(entry["failed"], str):
+            thresholds[resistance][method] = ExtractionError(entry["failed"])
+        else:
+            raise fail(f"{method} at {ohms(resistance)} has neither a finite threshold_v nor a failed reason")
+    for resistance in RESISTANCES:
+        missing = [method for method in METHODS if method not in thresholds[resistance]]
+        if missing:
+            raise fail(f"no {', '.join(missing)} at {ohms(resistance)}")
+    result = Level3Result({resistance: {method: thresholds[resistance][method] for method in METHODS}
+                           for resistance in RESISTANCES})
+
+    # The figures must follow from the thresholds beside them.
+    for name in FIGURES:
+        stored = data["figures"].get(name)
+        value = result.figure(name)
+        if isinstance(value, ExtractionError):
+            agrees = stored == {"failed": str(value)}
+        else:
+            agrees = isinstance(stored, dict) and set(stored) == {"value"} and _finite(stored["value"]) \
+                and math.isclose(stored["value"], value, rel_tol=0, abs_tol=1e-9)
+        if not agrees:
+            raise fail(f"{name} does not follow from the thresholds")
+    return result
+
+
+def _finite(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def print_figures(result: Level3Result) -> None:

@@ -10,7 +10,7 @@ import tempfile
 import threading
 import zipfile
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +40,7 @@ class Job:
     vectors: tuple[str, ...]
     points: int
     extra_files: tuple[Path, ...] = ()
+    labels: dict[str, float | str] = field(default_factory=dict, compare=False)
 
 
 def run_counts() -> dict:
@@ -234,7 +235,7 @@ class _Progress:
 
 
 def run_jobs(jobs, *, kit: Kit, build: Path, workers: int | None = None,
-             progress: bool = True) -> dict[str, dict[str, np.ndarray]]:
+             progress: bool = True, stage: str = "runs") -> dict[str, dict[str, np.ndarray]]:
     """Run every job once, or take its vectors from the cache.
 
     "done" counts decks finished without failure, cached ones included.

@@ -1,12 +1,13 @@
 import datetime
 import hashlib
-import shutil
 import subprocess
 from pathlib import Path
 
-from caswing import threshold
-from caswing.extract import FAILED, bias_tag, read_csv
+from caswing import files, threshold
+from caswing.extract import FAILED, bias_tag
+from caswing.level3 import FIGURES, PAPER_INTEGRAL_V, RESISTANCES, Level3Result, ohms
 from caswing.plan import Plan
+from caswing.selection import Selection
 
 METHOD_LABELS = {
     "constant_current": "constant current",
@@ -87,24 +88,48 @@ def threshold_tables(rows: list[dict], vd: list[float]) -> list[str]:
     return lines
 
 
-def write(plan: Plan, build: Path) -> Path:
-    out = build / "report"
-    out.mkdir(parents=True, exist_ok=True)
-    source = build / "extract" / "thresholds.csv"
-    rows = read_csv(source)
-    if not rows:
-        raise FileNotFoundError(f"{source}: holds no extraction rows")
-    shutil.copyfile(source, out / "thresholds.csv")
+def level3_table(result: Level3Result) -> list[str]:
+    lines = [
+        "The table gives the threshold in volts by each method against the series resistance, which is the same "
+        "at source and drain. The last column is the paper's value for its own method. It is printed for "
+        "comparison, and nothing is gated on it.",
+        "",
+        "| method | " + " | ".join(ohms(resistance) for resistance in RESISTANCES) + " | paper |",
+        "|---|" + "---|" * (len(RESISTANCES) + 1),
+    ]
+    for method in threshold.METHODS:
+        cells = []
+        for resistance in RESISTANCES:
+            value = result.thresholds[resistance][method]
+            cells.append("failed" if isinstance(value, Exception) else f"{value:.4f}")
+        paper = f"{PAPER_INTEGRAL_V:.2f}" if method == "integral_function" else ""
+        lines.append(f"| {METHOD_LABELS[method]} | " + " | ".join(cells) + f" | {paper} |")
+    lines.append("")
 
+    failed = [(resistance, method, value) for resistance in RESISTANCES for method, value
+              in result.thresholds[resistance].items() if isinstance(value, Exception)]
+    if failed:
+        lines += ["Failed extractions (shown as failed in the table, never given a value):", ""]
+        lines += [f"- {METHOD_LABELS[method]} at {ohms(resistance)}: {reason}"
+                  for resistance, method, reason in failed]
+        lines.append("")
+
+    for figure in FIGURES:
+        value = result.figure(figure)
+        if isinstance(value, Exception):
+            lines.append(f"`{figure}` failed: {value}")
+        else:
+            lines.append(f"`{figure}` = {value:.2f}")
+        lines.append("")
+    return lines
+
+
+def write(plan: Plan, selection: Selection, rows: list[dict], bench: Level3Result, folder: Path) -> Path:
     lines = ["# caswing report", "", f"Run: {run_line(plan)}.", ""]
     lines += ["## Devices and sweeps", ""]
-    lines += ["| device | corner | section | temperature (C) |", "|---|---|---|---|"]
-    seen = []
-    for row in rows:
-        key = (row["device"], row["corner"], row["section"], row["temp_c"])
-        if key not in seen:
-            seen.append(key)
-            lines.append("| " + " | ".join(key) + " |")
+    lines += ["| device | corner | section | temperature (C) | supply (V) |", "|---|---|---|---|---|"]
+    for corner, device in selection.slices():
+        lines.append(f"| {device.name} | {corner.name} | {corner.section} | {corner.temp:g} | {corner.vdd:g} |")
     transfer = plan.transfer
     lines += ["", f"Transfer sweeps run the gate from 0 to {transfer.vg_stop:g} V in {transfer.vg_step * 1e3:g} mV "
               f"steps at drain biases of {', '.join(f'{v:g}' for v in transfer.vd)} V, W = {transfer.width:g} um, "
@@ -118,13 +143,9 @@ def write(plan: Plan, build: Path) -> Path:
               "n = S / (ln 10 kT/q).", ""]
     lines += threshold_tables(rows, list(transfer.vd))
 
-    level3 = build / "bench" / "level3.md"
     lines += ["## The level-3 check", ""]
-    if level3.exists():
-        lines += [level3.read_text().rstrip(), ""]
-    else:
-        lines += ["The level-3 bench was not run in this build, so its table is absent.", ""]
+    lines += level3_table(bench)
 
-    index = out / "index.md"
-    index.write_text("\n".join(lines))
+    index = folder / "index.md"
+    files.write_text(index, "\n".join(lines))
     return index

@@ -1,18 +1,46 @@
 import csv
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 from ngspice_op import operating_point
 
 from caswing.cli import main
 
-SMALL = "tests/cases/plan_small.toml"
+SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    build = tmp_path_factory.mktemp("run") / "build"
-    assert main(["run", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
-    return build
+def elsewhere(tmp_path_factory):
+    # caswing run from a folder that is not the project's root, with the default build folder
+    folder = tmp_path_factory.mktemp("elsewhere")
+    run = subprocess.run([sys.executable, "-m", "caswing", "run", "--plan", str(SMALL), "--jobs", "2"], cwd=folder,
+                         capture_output=True, text=True)
+    return folder, run
+
+
+@pytest.fixture(scope="module")
+def built(elsewhere):
+    folder, run = elsewhere
+    assert run.returncode == 0, run.stderr
+    return folder / "build"
+
+
+def test_run_from_another_folder(elsewhere):
+    folder, run = elsewhere
+    assert run.returncode == 0, run.stderr
+    assert "report: build/report/index.md" in run.stdout.splitlines()
+    assert (folder / "build" / "bench" / "level3.json").is_file()
+
+
+def test_each_stage_writes_its_own_folder(built):
+    assert sorted(path.name for path in (built / "sweeps").iterdir()) == [
+        "transfer-sg13_lv_nmos-tt-25.npz", "transfer-sg13_lv_pmos-tt-25.npz"]
+    assert sorted(path.name for path in (built / "extract").iterdir()) == [
+        "thresholds-transfer-sg13_lv_nmos-tt-25.csv", "thresholds-transfer-sg13_lv_pmos-tt-25.csv"]
+    assert sorted(path.name for path in (built / "bench").iterdir()) == ["level3.json"]
+    assert sorted(path.name for path in (built / "report").iterdir()) == ["index.md", "thresholds.csv"]
 
 
 def rows(build):
@@ -23,7 +51,8 @@ def rows(build):
 def test_report_sections(built):
     index = (built / "report" / "index.md").read_text()
     for heading in ("### sg13_lv_nmos, tt (mos_tt), 25 C", "### sg13_lv_pmos, tt (mos_tt), 25 C",
-                    "## The level-3 check", "Run: plan `small`"):
+                    "## The level-3 check", "Run: plan `small`", "| sg13_lv_pmos | tt | mos_tt | 25 | 1.2 |",
+                    "| integral function | "):
         assert heading in index
     assert len(rows(built)) == 6
 
@@ -38,10 +67,29 @@ def test_constant_current_threshold_by_second_simulation(built, tmp_path, device
 
 
 def test_missing_sweep_names_the_file(tmp_path, capsys):
-    assert main(["extract", "--plan", SMALL, "--build", str(tmp_path)]) == 1
+    assert main(["extract", "--plan", str(SMALL), "--build", str(tmp_path)]) == 1
     assert "transfer-sg13_lv_nmos-tt-25.npz: sweep missing" in capsys.readouterr().err
 
 
 def test_unknown_corner_fails(tmp_path, capsys):
-    assert main(["sweep", "--plan", SMALL, "--build", str(tmp_path), "--corner", "nokit"]) == 1
+    assert main(["sweep", "--plan", str(SMALL), "--build", str(tmp_path), "--corner", "nokit"]) == 1
     assert "no corner nokit" in capsys.readouterr().err
+
+
+def test_report_needs_the_level3_results(built, tmp_path, capsys):
+    build = tmp_path / "build"
+    for folder in ("sweeps", "extract"):
+        (build / folder).mkdir(parents=True)
+        for path in (built / folder).iterdir():
+            (build / folder / path.name).write_bytes(path.read_bytes())
+    assert main(["report", "--plan", str(SMALL), "--build", str(build)]) == 1
+    assert f"{build / 'bench' / 'level3.json'}: cannot read" in capsys.readouterr().err
+    assert not (build / "report" / "index.md").exists()
+
+
+def test_report_needs_every_extraction(built, tmp_path, capsys):
+    build = tmp_path / "build"
+    (build / "bench").mkdir(parents=True)
+    (build / "bench" / "level3.json").write_bytes((built / "bench" / "level3.json").read_bytes())
+    assert main(["report", "--plan", str(SMALL), "--build", str(build)]) == 1
+    assert "thresholds-transfer-sg13_lv_nmos-tt-25.csv: cannot read" in capsys.readouterr().err

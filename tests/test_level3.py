@@ -1,5 +1,5 @@
+import json
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,12 +10,10 @@ from caswing.level3 import RESISTANCES, Level3Result
 from caswing.pool import parse_wrdata
 from caswing.threshold import METHODS, ExtractionError
 
-DECK = Path(__file__).parent / "cases" / "level3_integral.sp"
-
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
-    job_list = level3.jobs(DECK)
+    job_list = level3.jobs()
     results = {}
     for job in job_list:
         folder = tmp_path_factory.mktemp(job.name)
@@ -78,7 +76,6 @@ def test_failed_integral_extraction_raises(failed_at, capsys):
     with pytest.raises(ExtractionError):
         level3.print_figures(result)
     assert capsys.readouterr().out == ""
-    assert "failed" in level3.table_markdown(result)
 
 
 @pytest.mark.parametrize("failed_at", [0, 10e3])
@@ -94,34 +91,92 @@ def test_print_figures(capsys):
     assert capsys.readouterr().out == "integral_spread_mv = 5.00\nlinear_shift_mv = 40.00\n"
 
 
-def test_table_markdown():
-    text = level3.table_markdown(table([0.440, 0.443, 0.438, 0.441, 0.439], [0.41] * 5))
-    rows = [line for line in text.splitlines() if line.startswith("| integral function")]
-    assert rows == ["| integral function | 0.4400 | 0.4430 | 0.4380 | 0.4410 | 0.4390 | 0.44 |"]
-    assert "| 10 kOhm |" in text
-
-
 def test_jobs():
-    job_list = level3.jobs(DECK)
+    job_list = level3.jobs()
     assert [job.name for job in job_list] == ["level3-r0", "level3-r10", "level3-r100", "level3-r1000",
                                               "level3-r10000"]
-    for job, resistance in zip(job_list, ["0", "10", "100", "1000", "10000"]):
-        assert f"\n.param rseries = {resistance}\n" in job.deck
+    for job, resistance in zip(job_list, RESISTANCES):
+        assert job.labels == {"resistance_ohm": resistance}
+        assert f"\n.param rseries = {resistance:g}\n" in job.deck
         assert job.deck.count(".param rseries") == 1
         assert job.vectors == ("@m1[id]",) and job.points == 101
 
 
-@pytest.mark.parametrize("line", ["", ".param rseries = 10\n", ".param rseries = 0\n.param rseries = 0\n"])
-def test_jobs_refuse_a_deck_without_one_zero_line(tmp_path, line):
-    text = DECK.read_text().replace(".param rseries = 0\n", line)
-    (tmp_path / "deck.sp").write_text(text)
-    with pytest.raises(level3.DeckError, match="rseries"):
-        level3.jobs(tmp_path / "deck.sp")
+def test_results_round_trip(tmp_path):
+    result = table([0.440, 0.443, 0.438, 0.441, 0.439], [0.410, 0.405, 0.400, 0.390, 0.370])
+    result.thresholds[100]["ratio"] = ExtractionError("window holds 2 points")
+    level3.write_results(tmp_path / "level3.json", result)
+    back = level3.read_results(tmp_path / "level3.json")
+    assert back.thresholds[100]["ratio"].args == ("window holds 2 points",)
+    del back.thresholds[100]["ratio"], result.thresholds[100]["ratio"]
+    assert back.thresholds == result.thresholds
+    data = json.loads((tmp_path / "level3.json").read_text())
+    assert data["figures"] == {"integral_spread_mv": {"value": pytest.approx(5.0)},
+                               "linear_shift_mv": {"value": pytest.approx(40.0)}}
+    assert {"resistance_ohm": 100.0, "method": "ratio", "failed": "window holds 2 points"} in data["thresholds"]
 
 
-def test_missing_deck():
-    with pytest.raises(level3.DeckError, match="absent_deck.sp"):
-        level3.jobs(DECK.with_name("absent_deck.sp"))
+def test_failed_figure_round_trip(tmp_path):
+    integral = [0.440, ExtractionError("fit did not converge"), 0.438, 0.441, 0.439]
+    level3.write_results(tmp_path / "level3.json", table(integral, [0.41] * 5))
+    figures = json.loads((tmp_path / "level3.json").read_text())["figures"]
+    assert figures["integral_spread_mv"] == {"failed": "integral_function failed at 10 Ohm: fit did not converge"}
+    back = level3.read_results(tmp_path / "level3.json")
+    with pytest.raises(ExtractionError, match="10 Ohm"):
+        back.integral_spread_mv
+
+
+GARBLED = {
+    "no thresholds": "needs a thresholds list",
+    "entry missing": "no integral_function at 10 kOhm",
+    "entry twice": "constant_current at 0 Ohm appears twice",
+    "unknown method": "threshold entry 4 names no known method",
+    "unknown resistance": "threshold entry 4 names no known method and resistance",
+    "threshold nan": "linear_extrapolation at 0 Ohm has neither a finite threshold_v",
+    "threshold text": "linear_extrapolation at 0 Ohm has neither a finite threshold_v",
+    "no threshold": "linear_extrapolation at 0 Ohm has neither a finite threshold_v",
+    "figure off": "linear_shift_mv does not follow from the thresholds",
+    "figure missing": "integral_spread_mv does not follow from the thresholds",
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_results_fail(tmp_path, case):
+    path = tmp_path / "level3.json"
+    level3.write_results(path, table([0.440, 0.443, 0.438, 0.441, 0.439], [0.410, 0.405, 0.400, 0.390, 0.370]))
+    data = json.loads(path.read_text())
+    thresholds = data["thresholds"]
+    if case == "no thresholds":
+        del data["thresholds"]
+    elif case == "entry missing":
+        thresholds.pop()
+    elif case == "entry twice":
+        thresholds.append(dict(thresholds[0]))
+    elif case == "unknown method":
+        thresholds[3]["method"] = "peak"
+    elif case == "unknown resistance":
+        thresholds[3]["resistance_ohm"] = 20.0
+    elif case == "threshold nan":
+        thresholds[1]["threshold_v"] = float("nan")
+    elif case == "threshold text":
+        thresholds[1]["threshold_v"] = "0.41"
+    elif case == "no threshold":
+        del thresholds[1]["threshold_v"]
+    elif case == "figure off":
+        data["figures"]["linear_shift_mv"]["value"] += 0.1
+    elif case == "figure missing":
+        del data["figures"]["integral_spread_mv"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(level3.BenchError, match=f"{path}: {GARBLED[case]}"):
+        level3.read_results(path)
+
+
+def test_missing_and_broken_results(tmp_path):
+    with pytest.raises(level3.BenchError, match="level3.json: cannot read .*caswing bench level3"):
+        level3.read_results(tmp_path / "level3.json")
+    (tmp_path / "level3.json").write_text('{"thresholds": [')
+    with pytest.raises(level3.BenchError, match="level3.json: not a level-3 result"):
+        level3.read_results(tmp_path / "level3.json")
 
 
 def test_analyse_needs_every_resistance():

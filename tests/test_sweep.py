@@ -6,8 +6,10 @@ import pytest
 from ngspice_op import operating_point
 
 from caswing import plan as plan_module
+from caswing.kit import find_kit
 from caswing.plan import Corner
-from caswing.cli import stage_sweep
+from caswing.selection import select
+from caswing.stages import sweep as sweep_stage
 from caswing.sweep import SweepError, TransferSweep, drain_expression, load_transfer, sweep_path
 
 SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
@@ -70,7 +72,7 @@ def test_saved_sweep_garbled_fails(tmp_path):
 
 def test_sweep_matches_operating_point(tmp_path):
     plan = plan_module.load(SMALL)
-    stage_sweep(plan, tmp_path / "build", jobs=2)
+    sweep_stage.run(plan, tmp_path / "build", select(plan, find_kit()), jobs=2)
     nmos, pmos = plan.devices
     corner = TT
 

@@ -1,5 +1,5 @@
 * level-3 NMOS with equal source and drain series resistors, integral-function check
-.param rseries = 0
+.param rseries = {{ rseries }}
 
 .model nch nmos level=3 vto=0.5 tox=10n nsub=1e17 uo=331.5 gamma=0.53
 + theta=0.8 vmax=1e5 xj=0.1u ld=0.075u
