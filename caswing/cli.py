@@ -1,10 +1,12 @@
 import argparse
+import shlex
 import sys
 from pathlib import Path
 
 from caswing import plan as plan_module
 from caswing.kit import KitError, find_kit
 from caswing.level3 import BenchError
+from caswing.lock import LockError, hold
 from caswing.plan import PlanError
 from caswing.pool import RunError, run_counts
 from caswing.selection import select
@@ -12,7 +14,7 @@ from caswing.stages import extract, level3, report, sweep
 from caswing.sweep import SweepError
 from caswing.threshold import ExtractionError
 
-FAILURES = (PlanError, KitError, RunError, SweepError, ExtractionError, BenchError, FileNotFoundError)
+FAILURES = (PlanError, KitError, RunError, SweepError, ExtractionError, BenchError, FileNotFoundError, LockError)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -38,31 +40,36 @@ def parser() -> argparse.ArgumentParser:
 
 
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
     arguments = parser().parse_args(argv)
     if arguments.jobs is not None and arguments.jobs < 1:
         parser().error("--jobs must be at least 1")
-    command = arguments.command
     build = Path(arguments.build)
     try:
-        plan = plan_module.load(arguments.plan)
-        selection = select(plan, find_kit(name=plan.kit), getattr(arguments, "corner", None),
-                           getattr(arguments, "device", None))
-        if command in ("run", "sweep"):
-            sweep.run(plan, build, selection, jobs=arguments.jobs)
-        if command in ("run", "extract"):
-            extract.run(plan, build, selection)
-        if command in ("run", "bench"):
-            level3.run(plan, build, selection, jobs=arguments.jobs)
-        if command in ("run", "report"):
-            print(f"report: {report.run(plan, build, selection)}")
-        if command in ("run", "sweep"):
-            counts = run_counts()
-            print(f"ngspice runs: {counts['runs']}, cache hits: {counts['hits']}")
+        with hold(build, shlex.join(["caswing", *argv])):
+            dispatch(arguments, build)
     except FAILURES as error:
         print(f"caswing: error: {error}", file=sys.stderr)
         return 1
     return 0
 
+
+def dispatch(arguments, build: Path) -> None:
+    command = arguments.command
+    plan = plan_module.load(arguments.plan)
+    selection = select(plan, find_kit(name=plan.kit), getattr(arguments, "corner", None),
+                       getattr(arguments, "device", None))
+    if command in ("run", "sweep"):
+        sweep.run(plan, build, selection, jobs=arguments.jobs)
+    if command in ("run", "extract"):
+        extract.run(plan, build, selection)
+    if command in ("run", "bench"):
+        level3.run(plan, build, selection, jobs=arguments.jobs)
+    if command in ("run", "report"):
+        print(f"report: {report.run(plan, build, selection)}")
+    if command in ("run", "sweep"):
+        counts = run_counts()
+        print(f"ngspice runs: {counts['runs']}, cache hits: {counts['hits']}")
 
 if __name__ == "__main__":
     sys.exit(main())
