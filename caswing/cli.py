@@ -51,6 +51,9 @@ def main(argv=None) -> int:
     except FAILURES as error:
         print(f"caswing: error: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print("caswing: interrupted", file=sys.stderr)
+        return 130
     return 0
 
 

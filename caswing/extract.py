@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+from caswing import files
 from caswing import swing as swing_module
 from caswing import threshold
 from caswing.sweep import TransferSweep
@@ -103,13 +104,10 @@ def extract_curves(sweep: TransferSweep) -> list[dict]:
 
 
 def write_csv(path: Path, rows: list[dict], names: list[str]):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".part")
-    with temporary.open("w", newline="") as handle:
+    with files.replacing(path, newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=names)
         writer.writeheader()
         writer.writerows(rows)
-    temporary.replace(path)
 
 
 def read_csv(path: Path) -> list[dict]:

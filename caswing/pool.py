@@ -4,9 +4,9 @@ import hashlib
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
-import tempfile
 import threading
 import zipfile
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from caswing import files
 from caswing.kit import Kit
 
 PARSER_VERSION = "2"
@@ -167,18 +168,45 @@ def _load_entry(entry: Path, job: Job) -> dict[str, np.ndarray] | None:
 def _store_entry(entry: Path, result: dict[str, np.ndarray]) -> None:
     names = np.array(list(result))
     columns = np.vstack(list(result.values()))
-    handle, temporary = tempfile.mkstemp(dir=entry.parent, prefix=entry.stem + ".", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "wb") as stream:
-            np.savez(stream, names=names, columns=columns)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, entry)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    with files.replacing(entry, "wb") as stream:
+        np.savez(stream, names=names, columns=columns)
 
 
-def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path) -> dict[str, np.ndarray]:
+class _Children:
+    """The ngspice processes of one call of run_jobs, so that an interrupt can end them."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self._running: set[subprocess.Popen] = set()
+        self._stopped = False
+
+    def run(self, arguments: list[str], **options) -> int:
+        # Each run gets a process group of its own, so that a Ctrl-C at the terminal reaches caswing alone and
+        # caswing ends the runs.
+        with self._lock:
+            if self._stopped:
+                raise RunError("not started, the pool is stopping")
+            process = subprocess.Popen(arguments, process_group=0, **options)
+            self._running.add(process)
+        try:
+            return process.wait()
+        finally:
+            with self._lock:
+                self._running.discard(process)
+
+    def stop(self) -> None:
+        with self._lock:
+            self._stopped = True
+            for process in self._running:
+                if process.returncode is None:
+                    try:
+                        os.killpg(process.pid, signal.SIGTERM)
+                    except ProcessLookupError:
+                        pass
+
+
+def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path,
+             children: _Children) -> dict[str, np.ndarray]:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -188,8 +216,8 @@ def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path
     kit.prepare_run_folder(folder)
 
     with open(folder / "ngspice.out", "wb") as console:
-        status = subprocess.run([program, "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder, env=env,
-                                stdin=subprocess.DEVNULL, stdout=console, stderr=subprocess.STDOUT).returncode
+        status = children.run([program, "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder, env=env,
+                              stdin=subprocess.DEVNULL, stdout=console, stderr=subprocess.STDOUT)
 
     def failed(reason: str) -> RunError:
         return RunError(f"{deck}: {reason} (log {log})")
@@ -279,36 +307,43 @@ def run_jobs(jobs, *, kit: Kit, build: Path, workers: int | None = None,
     # Runs, stopping at the first failure
     failures: list[str] = []
     queue = iter(waiting.items())
+    children = _Children()
     try:
         with ThreadPoolExecutor(max_workers=workers) as executor:
-            running = {}
-            while True:
-                while not failures and len(running) < workers:
-                    item = next(queue, None)
-                    if item is None:
+            try:
+                running = {}
+                while True:
+                    while not failures and len(running) < workers:
+                        item = next(queue, None)
+                        if item is None:
+                            break
+                        key, group = item
+                        _count("runs")
+                        running[executor.submit(_run_one, program, group[0], kit, env, runs / key, children)] = item
+                    if not running:
                         break
-                    key, group = item
-                    _count("runs")
-                    running[executor.submit(_run_one, program, group[0], kit, env, runs / key)] = item
-                if not running:
-                    break
 
-                finished, _ = wait(running, return_when=FIRST_COMPLETED)
-                for future in finished:
-                    key, group = running.pop(future)
-                    try:
-                        result = future.result()
-                        for job in group[1:]:
-                            results[job.name] = parse_wrdata(runs / key / "out.txt", job.vectors, job.points)
-                    except RunError as error:
-                        _count("failed")
-                        failures.append(str(error))
-                        bar.failed += len(group)
-                    else:
-                        _store_entry(cache / f"{key}.npz", result)
-                        results[group[0].name] = result
-                        bar.done += len(group)
-                    bar.update()
+                    finished, _ = wait(running, return_when=FIRST_COMPLETED)
+                    for future in finished:
+                        key, group = running.pop(future)
+                        try:
+                            result = future.result()
+                            for job in group[1:]:
+                                results[job.name] = parse_wrdata(runs / key / "out.txt", job.vectors, job.points)
+                        except RunError as error:
+                            _count("failed")
+                            failures.append(str(error))
+                            bar.failed += len(group)
+                        else:
+                            _store_entry(cache / f"{key}.npz", result)
+                            results[group[0].name] = result
+                            bar.done += len(group)
+                        bar.update()
+
+            # An interrupt ends the running decks here, before the executor waits for its threads.
+            except BaseException:
+                children.stop()
+                raise
     finally:
         bar.close()
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caswing import template
+from caswing import files, template
 from caswing.plan import Corner, Device, Plan
 from caswing.pool import Job
 
@@ -37,15 +37,13 @@ class TransferSweep:
         return self.vg, self.id[self.index(length), vd_index]
 
     def save(self, path: Path):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(".part.npz")
-        np.savez(
-            temporary,
-            device=self.device, polarity=self.polarity, corner=self.corner, section=self.section,
-            temp=self.temp, vg=self.vg, vd=self.vd, lengths=self.lengths, widths=self.widths,
-            held_out=self.held_out, id=self.id, vth_psp=self.vth_psp,
-        )
-        temporary.replace(path)
+        with files.replacing(path, "wb") as stream:
+            np.savez(
+                stream,
+                device=self.device, polarity=self.polarity, corner=self.corner, section=self.section,
+                temp=self.temp, vg=self.vg, vd=self.vd, lengths=self.lengths, widths=self.widths,
+                held_out=self.held_out, id=self.id, vth_psp=self.vth_psp,
+            )
 
     @classmethod
     def load(cls, path: Path) -> "TransferSweep":
