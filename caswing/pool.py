@@ -29,6 +29,12 @@ _version_lines: dict[str, str] = {}
 # carries on; the point it then gives is not a converged one, so the run counts as failed.
 NONCONVERGENCE = ("source stepping failed", "transient op started", "timestep too small")
 
+# ngspice and the OSDI models word their errors in several ways. A refused instance parameter, for one,
+# reads "Parameter W is out of bounds!" and names no error.
+ERROR_LINE = re.compile("|".join([r"^\s*error\b", r"error:", r"\bfatal\b", r"out of bounds", r"\berrors? occurred",
+                                  r"simulation\(s\) aborted", r"no such file", *map(re.escape, NONCONVERGENCE)]),
+                        re.IGNORECASE)
+
 
 class RunError(Exception):
     pass
@@ -205,6 +211,17 @@ class _Children:
                         pass
 
 
+def error_lines(folder: Path) -> list[str]:
+    """The error lines of a run, each named by its file, in the order that ngspice wrote them."""
+    # ngspice writes to its console until it opens the log that -o names, and then sends both stdout and
+    # stderr to the log, line by line. So the console's lines come before the log's.
+    reports = []
+    for output in (folder / "ngspice.out", folder / "ngspice.log"):
+        text = output.read_text(errors="replace") if output.exists() else ""
+        reports += [f"{output.name} reports {line.strip()!r}" for line in text.splitlines() if ERROR_LINE.search(line)]
+    return reports
+
+
 def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path,
              children: _Children) -> dict[str, np.ndarray]:
     if folder.exists():
@@ -222,12 +239,7 @@ def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path
     def failed(reason: str) -> RunError:
         return RunError(f"{deck}: {reason} (log {log})")
 
-    reports = []
-    for output in (log, folder / "ngspice.out"):
-        text = output.read_text(errors="replace") if output.exists() else ""
-        reports += [f"{output.name} reports {line.strip()!r}" for line in text.splitlines()
-                    if line.lstrip().lower().startswith("error") or "error:" in line.lower()
-                    or any(words in line.lower() for words in NONCONVERGENCE)]
+    reports = error_lines(folder)
     if status != 0:
         raise failed(", ".join([f"ngspice exit status {status}", *reports[:1]]))
     if reports:

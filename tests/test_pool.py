@@ -1,10 +1,17 @@
+import dataclasses
 import os
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from caswing import plan as plan_module
 from caswing.kit import find_kit
-from caswing.pool import Job, RunError, parse_wrdata, run_counts, run_jobs
+from caswing.plan import Corner
+from caswing.pool import Job, RunError, error_lines, parse_wrdata, run_counts, run_jobs
+from caswing.sweep import transfer_job
+
+SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
 
 CONTROL = """.control
 set num_threads=1
@@ -226,3 +233,52 @@ def test_nonconverged_point_fails_the_run(kit, tmp_path, monkeypatch):
     with pytest.raises(RunError, match="source stepping failed"):
         run_jobs([divider("fallback")], kit=kit, build=tmp_path / "build", workers=1, progress=False)
     assert list((tmp_path / "build" / "cache").iterdir()) == []
+
+
+def test_refused_deck_quotes_the_first_error(kit, tmp_path):
+    # The transfer deck with W = 1 nm: the kit's PSP refuses the instance, and only later lines of the log
+    # name an error.
+    plan = plan_module.load(SMALL)
+    plan = dataclasses.replace(plan, transfer=dataclasses.replace(plan.transfer, width=0.001))
+    job = transfer_job(plan, plan.devices[0], Corner("tt", "mos_tt", 25.0, 1.2))
+    assert " w=0.001u " in job.deck
+    with pytest.raises(RunError) as raised:
+        run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    assert "ngspice exit status 1, ngspice.log reports 'Parameter W is out of bounds!' (log " in str(raised.value)
+    log = next((tmp_path / "runs").iterdir()) / "ngspice.log"
+    assert "Error: no such function as i," in log.read_text()
+
+
+LOG = """
+Circuit: * refused
+
+Parameter W is out of bounds!
+doAnalyses: 1 errors occurred during initialization detected in routine "OSDI setup_instance"
+
+dc simulation(s) aborted
+Error: no such function as i,
+"""
+
+
+def test_error_lines_in_the_order_written(tmp_path):
+    (tmp_path / "ngspice.out").write_text("Batch mode\n\nComments and warnings go to log-file: ngspice.log\n")
+    (tmp_path / "ngspice.log").write_text(LOG)
+    assert error_lines(tmp_path) == [
+        "ngspice.log reports 'Parameter W is out of bounds!'",
+        "ngspice.log reports 'doAnalyses: 1 errors occurred during initialization detected in routine "
+        "\"OSDI setup_instance\"'",
+        "ngspice.log reports 'dc simulation(s) aborted'",
+        "ngspice.log reports 'Error: no such function as i,'",
+    ]
+
+    # The console is written before ngspice opens its log.
+    (tmp_path / "ngspice.out").write_text("Error: unknown option -z\n")
+    assert error_lines(tmp_path)[:2] == ["ngspice.out reports 'Error: unknown option -z'",
+                                         "ngspice.log reports 'Parameter W is out of bounds!'"]
+
+
+def test_no_error_lines(tmp_path):
+    assert error_lines(tmp_path) == []
+    (tmp_path / "ngspice.log").write_text("Warning: Value of resistor rs is too small, set to 1.000000e-12\n"
+                                          "No. of Data Rows : 101\n")
+    assert error_lines(tmp_path) == []
