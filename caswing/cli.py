@@ -3,7 +3,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from caswing import plan as plan_module
+from caswing import console, plan as plan_module
 from caswing.kit import KitError, find_kit
 from caswing.level3 import BenchError
 from caswing.lock import LockError, hold
@@ -14,7 +14,7 @@ from caswing.stages import extract, level3, report, sweep
 from caswing.sweep import SweepError
 from caswing.threshold import ExtractionError
 
-FAILURES = (PlanError, KitError, RunError, SweepError, ExtractionError, BenchError, FileNotFoundError, LockError)
+FAILURES = (PlanError, KitError, RunError, SweepError, ExtractionError, BenchError, FileNotFoundError)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -47,8 +47,17 @@ def main(argv=None) -> int:
     build = Path(arguments.build)
     try:
         with hold(build, shlex.join(["caswing", *argv])):
-            dispatch(arguments, build)
-    except FAILURES as error:
+            console.reset_progress(build)
+            with console.run_log(build / "run.log" if arguments.command == "run" else None):
+                try:
+                    dispatch(arguments, build)
+                except FAILURES as error:
+                    console.say(f"caswing: error: {error}", error=True)
+                    return 1
+                except KeyboardInterrupt:
+                    console.say("caswing: interrupted", error=True)
+                    return 130
+    except LockError as error:
         print(f"caswing: error: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
@@ -69,10 +78,10 @@ def dispatch(arguments, build: Path) -> None:
     if command in ("run", "bench"):
         level3.run(plan, build, selection, jobs=arguments.jobs)
     if command in ("run", "report"):
-        print(f"report: {report.run(plan, build, selection)}")
+        console.say(f"report: {report.run(plan, build, selection)}")
     if command in ("run", "sweep"):
         counts = run_counts()
-        print(f"ngspice runs: {counts['runs']}, cache hits: {counts['hits']}")
+        console.say(f"ngspice runs: {counts['runs']}, cache hits: {counts['hits']}")
 
 if __name__ == "__main__":
     sys.exit(main())

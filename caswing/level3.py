@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caswing import files, template
+from caswing import console, files, template
 from caswing.pool import Job
 from caswing.threshold import METHODS, ExtractionError, extract_all
 
@@ -163,5 +163,5 @@ def _finite(value) -> bool:
 def print_figures(result: Level3Result) -> None:
     spread = result.integral_spread_mv
     shift = result.linear_shift_mv
-    print(f"integral_spread_mv = {spread:.2f}")
-    print(f"linear_shift_mv = {shift:.2f}")
+    console.say(f"integral_spread_mv = {spread:.2f}")
+    console.say(f"linear_shift_mv = {shift:.2f}")

@@ -6,7 +6,6 @@ import re
 import shutil
 import signal
 import subprocess
-import sys
 import threading
 import zipfile
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -16,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from caswing import files
+from caswing.console import Progress
 from caswing.kit import Kit
 
 PARSER_VERSION = "2"
@@ -250,32 +250,8 @@ def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path
         raise failed(str(error)) from None
 
 
-class _Progress:
-    def __init__(self, build: Path, total: int, show: bool):
-        self.path = build / "progress.txt"
-        self.total = total
-        self.show = show
-        self.done = self.cached = self.failed = 0
-
-    def line(self) -> str:
-        return f"decks {self.done} done, {self.cached} cached, {self.failed} failed of {self.total}"
-
-    def update(self) -> None:
-        if self.show:
-            sys.stderr.write("\r" + self.line())
-            sys.stderr.flush()
-        temporary = self.path.with_name(self.path.name + ".tmp")
-        temporary.write_text(self.line() + "\n")
-        os.replace(temporary, self.path)
-
-    def close(self) -> None:
-        if self.show:
-            sys.stderr.write("\n")
-            sys.stderr.flush()
-
-
-def run_jobs(jobs, *, kit: Kit, build: Path, workers: int | None = None,
-             progress: bool = True, stage: str = "runs") -> dict[str, dict[str, np.ndarray]]:
+def run_jobs(jobs, *, kit: Kit, build: Path, stage: str, workers: int | None = None,
+             progress: bool = True) -> dict[str, dict[str, np.ndarray]]:
     """Run every job once, or take its vectors from the cache.
 
     "done" counts decks finished without failure, cached ones included.
@@ -301,7 +277,7 @@ def run_jobs(jobs, *, kit: Kit, build: Path, workers: int | None = None,
     version = _version_line(program, env)
 
     # Cache look-up
-    bar = _Progress(build, len(jobs), progress)
+    bar = Progress(build, stage, len(jobs), progress)
     results: dict[str, dict[str, np.ndarray]] = {}
     waiting: dict[str, list[Job]] = {}
     for job in jobs:

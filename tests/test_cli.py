@@ -34,6 +34,16 @@ def test_run_from_another_folder(elsewhere):
     assert (folder / "build" / "bench" / "level3.json").is_file()
 
 
+def test_run_log_and_progress(elsewhere, built):
+    _, run = elsewhere
+    log = (built / "run.log").read_text().splitlines()
+    assert [line for line in log if line in run.stdout.splitlines()] == run.stdout.splitlines()
+    assert [line for line in log if line not in run.stdout.splitlines()] == run.stderr.splitlines()
+    assert "integral_spread_mv = " in run.stdout and "sweep: decks 2 done, 0 cached, 0 failed of 2" in log
+    assert (built / "progress.txt").read_text() == ("sweep: decks 2 done, 0 cached, 0 failed of 2\n"
+                                                    "level3: decks 5 done, 0 cached, 0 failed of 5\n")
+
+
 def test_each_stage_writes_its_own_folder(built):
     assert sorted(path.name for path in (built / "sweeps").iterdir()) == [
         "transfer-sg13_lv_nmos-tt-25.npz", "transfer-sg13_lv_pmos-tt-25.npz"]

@@ -60,6 +60,7 @@ def test_interrupt_ends_the_runs(tmp_path):
     assert process.returncode == 130
     assert err.splitlines()[-1] == "caswing: interrupted"
     assert err.count("caswing: interrupted") == 1 and "Traceback" not in err
+    assert (build / "run.log").read_text().splitlines()[-1] == "caswing: interrupted"
 
     # Every ngspice run was terminated, and caswing waited for it.
     for mark in started:

@@ -54,11 +54,13 @@ def test_every_command_stops_on_a_held_build(tmp_path, capsys, command):
 def test_second_process_stops_at_once(tmp_path):
     build = tmp_path / "build"
     with hold(build, "caswing run"):
-        run = subprocess.run([sys.executable, "-m", "caswing", "sweep", "--plan", str(SMALL), "--build", str(build)],
+        (build / "run.log").write_text("sweep: decks 1 done, 0 cached, 0 failed of 2\n")
+        run = subprocess.run([sys.executable, "-m", "caswing", "run", "--plan", str(SMALL), "--build", str(build)],
                              capture_output=True, text=True)
     assert run.returncode == 1
     assert run.stderr.startswith(f"caswing: error: {build}: in use by pid {os.getpid()} (caswing run), started ")
     assert run.stderr.count("\n") == 1
+    assert (build / "run.log").read_text() == "sweep: decks 1 done, 0 cached, 0 failed of 2\n"
 
 
 def test_lock_held_by_another_process(tmp_path):

@@ -1,5 +1,7 @@
 import dataclasses
+import io
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -43,7 +45,7 @@ def runs_made(before: dict) -> int:
 
 def test_run_and_cache_hit(kit, tmp_path):
     before = run_counts()
-    result = run_jobs([divider("divider")], kit=kit, build=tmp_path, workers=1, progress=False)
+    result = run_jobs([divider("divider")], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
     vectors = result["divider"]
     assert np.allclose(vectors["scale"], np.linspace(0, 1, POINTS))
     assert np.allclose(vectors["v(out)"], vectors["scale"] / 2, rtol=1e-6, atol=1e-12)
@@ -57,7 +59,7 @@ def test_run_and_cache_hit(kit, tmp_path):
     for path in run_folder.iterdir():
         path.unlink()
     run_folder.rmdir()
-    again = run_jobs([divider("divider")], kit=kit, build=tmp_path, workers=1, progress=False)
+    again = run_jobs([divider("divider")], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
     assert runs_made(before) == 1
     assert not run_folder.exists()
     assert np.array_equal(again["divider"]["v(out)"], vectors["v(out)"])
@@ -80,7 +82,7 @@ wrdata out.txt i(vd) @n.xm1.nsg13_lv_nmos[vth]
 .end
 """
     job = Job(name="nmos", deck=deck, vectors=("i(vd)", "@n.xm1.nsg13_lv_nmos[vth]"), points=5)
-    vectors = run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)["nmos"]
+    vectors = run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)["nmos"]
     current = -vectors["i(vd)"]
     assert np.all(np.diff(current) > 0)
     assert 0.2 < vectors["@n.xm1.nsg13_lv_nmos[vth]"][0] < 0.7
@@ -91,9 +93,9 @@ def test_included_byte_misses(kit, tmp_path):
     netlist.write_text("r2 out 0 1k\n")
     job = divider("include", lower=f".include {netlist}")
     before = run_counts()
-    first = run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    first = run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
     netlist.write_text("r2 out 0 2k\n")
-    second = run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    second = run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
     assert runs_made(before) == 2
     assert first["include"]["v(out)"][-1] == pytest.approx(0.5, rel=1e-6)
     assert second["include"]["v(out)"][-1] == pytest.approx(2 / 3, rel=1e-6)
@@ -104,21 +106,21 @@ def test_extra_file_byte_misses(kit, tmp_path):
     table.write_text("0 1\n")
     job = Job(name="extra", deck=divider("extra").deck, vectors=VECTORS, points=POINTS, extra_files=(table,))
     before = run_counts()
-    run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
-    run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
+    run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
     table.write_text("0 2\n")
-    run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
     assert runs_made(before) == 2
 
 
 def test_truncated_entry_is_rerun(kit, tmp_path):
     job = divider("truncated")
     before = run_counts()
-    run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
     entry, = (tmp_path / "cache").iterdir()
     entry.write_bytes(entry.read_bytes()[: entry.stat().st_size // 2])
 
-    result = run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+    result = run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
     assert runs_made(before) == 2
     assert run_counts()["discarded"] == before["discarded"] + 1
     assert result["truncated"]["v(out)"][-1] == pytest.approx(0.5, rel=1e-6)
@@ -126,10 +128,10 @@ def test_truncated_entry_is_rerun(kit, tmp_path):
 
 
 def test_entry_of_wrong_length_is_deleted(kit, tmp_path):
-    run_jobs([divider("length")], kit=kit, build=tmp_path, workers=1, progress=False)
+    run_jobs([divider("length")], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
     longer = Job(name="length", deck=divider("length").deck, vectors=VECTORS, points=POINTS + 1)
     with pytest.raises(RunError, match=r"out\.txt: 11 rows, expected 12"):
-        run_jobs([longer], kit=kit, build=tmp_path, workers=1, progress=False)
+        run_jobs([longer], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
     assert list((tmp_path / "cache").iterdir()) == []
 
 
@@ -176,22 +178,23 @@ def test_failed_deck_stops_the_stage(kit, tmp_path, capsys):
     missing_model = divider("missing-model", lower="xm1 out out 0 0 sg13_lv_nmos w=1u l=0.13u ng=1")
     before = run_counts()
     with pytest.raises(RunError) as raised:
-        run_jobs([missing_model, divider("after")], kit=kit, build=tmp_path, workers=1)
+        run_jobs([missing_model, divider("after")], kit=kit, stage="test", build=tmp_path, workers=1)
     message = str(raised.value)
     run_folder = next((tmp_path / "runs").iterdir())
     assert f"{run_folder / 'deck.sp'}: ngspice exit status 1, ngspice.log reports 'Error: unknown subckt" in message
     assert f"(log {run_folder / 'ngspice.log'})" in message
     assert runs_made(before) == 1
     assert list((tmp_path / "cache").iterdir()) == []
-    assert (tmp_path / "progress.txt").read_text() == "decks 0 done, 0 cached, 1 failed of 2\n"
-    assert capsys.readouterr().err.endswith("\rdecks 0 done, 0 cached, 1 failed of 2\n")
+    assert (tmp_path / "progress.txt").read_text() == "test: decks 0 done, 0 cached, 1 failed of 2\n"
+    assert capsys.readouterr().err == ("test: decks 0 done, 0 cached, 0 failed of 2\n"
+                                       "test: decks 0 done, 0 cached, 1 failed of 2\n")
 
 
 def test_every_failed_deck_is_named(kit, tmp_path):
     bad_vector = CONTROL.replace("v(out) i(v1)", "v(out) i(v9)")
     jobs = [divider("bad-one", control=bad_vector), divider("bad-two", lower="r2 out 0 3k", control=bad_vector)]
     with pytest.raises(RunError, match="2 deck\\(s\\) failed") as raised:
-        run_jobs(jobs, kit=kit, build=tmp_path, workers=2, progress=False)
+        run_jobs(jobs, kit=kit, stage="test", build=tmp_path, workers=2, progress=False)
     for run_folder in (tmp_path / "runs").iterdir():
         assert f"{run_folder / 'deck.sp'}: " in str(raised.value)
         assert f"(log {run_folder / 'ngspice.log'})" in str(raised.value)
@@ -201,18 +204,41 @@ def test_deck_without_one_thread_is_refused(kit, tmp_path):
     before = run_counts()
     for control in (CONTROL.replace("set num_threads=1\n", ""), CONTROL.replace("num_threads=1", "num_threads=2"),
                     CONTROL.replace("set num_threads=1\n", "set num_threads=1\nset num_threads=4\n")):
-        with pytest.raises(RunError, match="threads: deck refused, its .control block must set num_threads=1 and no other"):
-            run_jobs([divider("threads", control=control)], kit=kit, build=tmp_path, workers=1)
+        with pytest.raises(RunError, match="threads: deck refused, its .control block must set num_threads=1 and no"):
+            run_jobs([divider("threads", control=control)], kit=kit, stage="test", build=tmp_path, workers=1)
     assert runs_made(before) == 0
 
 
 def test_progress_counts(kit, tmp_path, capsys):
-    run_jobs([divider("first")], kit=kit, build=tmp_path, workers=1)
-    run_jobs([divider("first"), divider("second", lower="r2 out 0 3k")], kit=kit, build=tmp_path, workers=2)
-    assert (tmp_path / "progress.txt").read_text() == "decks 2 done, 1 cached, 0 failed of 2\n"
-    err = capsys.readouterr().err
-    assert err.count("\n") == 2
-    assert err.endswith("\rdecks 2 done, 1 cached, 0 failed of 2\n")
+    # Not a terminal: a line for each count, and a line a stage in progress.txt
+    run_jobs([divider("first")], kit=kit, stage="sweep", build=tmp_path, workers=1)
+    run_jobs([divider("first"), divider("second", lower="r2 out 0 3k")], kit=kit, stage="level3", build=tmp_path,
+             workers=2)
+    assert (tmp_path / "progress.txt").read_text() == ("sweep: decks 1 done, 0 cached, 0 failed of 1\n"
+                                                       "level3: decks 2 done, 1 cached, 0 failed of 2\n")
+    assert capsys.readouterr().err == ("sweep: decks 0 done, 0 cached, 0 failed of 1\n"
+                                       "sweep: decks 1 done, 0 cached, 0 failed of 1\n"
+                                       "level3: decks 1 done, 1 cached, 0 failed of 2\n"
+                                       "level3: decks 2 done, 1 cached, 0 failed of 2\n")
+
+    run_jobs([divider("first")], kit=kit, stage="sweep", build=tmp_path, workers=1)
+    assert (tmp_path / "progress.txt").read_text() == ("sweep: decks 1 done, 1 cached, 0 failed of 1\n"
+                                                       "level3: decks 2 done, 1 cached, 0 failed of 2\n")
+
+
+class Terminal(io.StringIO):
+    def isatty(self):
+        return True
+
+
+def test_progress_on_a_terminal(kit, tmp_path, monkeypatch):
+    terminal = Terminal()
+    monkeypatch.setattr(sys, "stderr", terminal)
+    run_jobs([divider("first"), divider("second", lower="r2 out 0 3k")], kit=kit, stage="sweep", build=tmp_path,
+             workers=1)
+    assert terminal.getvalue() == ("\rsweep: decks 0 done, 0 cached, 0 failed of 2"
+                                   "\rsweep: decks 1 done, 0 cached, 0 failed of 2"
+                                   "\rsweep: decks 2 done, 0 cached, 0 failed of 2\n")
 
 
 FAKE_NGSPICE = """#!/bin/sh
@@ -231,7 +257,8 @@ def test_nonconverged_point_fails_the_run(kit, tmp_path, monkeypatch):
     (folder / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     with pytest.raises(RunError, match="source stepping failed"):
-        run_jobs([divider("fallback")], kit=kit, build=tmp_path / "build", workers=1, progress=False)
+        run_jobs([divider("fallback")], kit=kit, stage="test", build=tmp_path / "build", workers=1,
+                 progress=False)
     assert list((tmp_path / "build" / "cache").iterdir()) == []
 
 
@@ -243,7 +270,7 @@ def test_refused_deck_quotes_the_first_error(kit, tmp_path):
     job = transfer_job(plan, plan.devices[0], Corner("tt", "mos_tt", 25.0, 1.2))
     assert " w=0.001u " in job.deck
     with pytest.raises(RunError) as raised:
-        run_jobs([job], kit=kit, build=tmp_path, workers=1, progress=False)
+        run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
     assert "ngspice exit status 1, ngspice.log reports 'Parameter W is out of bounds!' (log " in str(raised.value)
     log = next((tmp_path / "runs").iterdir()) / "ngspice.log"
     assert "Error: no such function as i," in log.read_text()
