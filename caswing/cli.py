@@ -41,9 +41,10 @@ def parser() -> argparse.ArgumentParser:
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else list(argv)
-    arguments = parser().parse_args(argv)
+    options = parser()
+    arguments = options.parse_args(argv)
     if arguments.jobs is not None and arguments.jobs < 1:
-        parser().error("--jobs must be at least 1")
+        options.error("--jobs must be at least 1")
     build = Path(arguments.build)
     try:
         with hold(build, shlex.join(["caswing", *argv])):
@@ -82,6 +83,7 @@ def dispatch(arguments, build: Path) -> None:
     if command in ("run", "sweep"):
         counts = run_counts()
         console.say(f"ngspice runs: {counts['runs']}, cache hits: {counts['hits']}")
+
 
 if __name__ == "__main__":
     sys.exit(main())

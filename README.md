@@ -28,14 +28,43 @@ that everything that failed stands on `signoff/pending`.
 |---|---|---|
 | `caswing sweep` | plan, kit | `build/sweeps/*.npz`, one a device, corner and temperature |
 | `caswing extract` | sweeps | `build/extract/thresholds-*.csv` |
-| `caswing bench level3` | `tests/cases/level3_integral.sp` | `build/bench/level3.md`, and prints its two figures |
+| `caswing bench level3` | `caswing/decks/level3.sp.j2` | `build/bench/level3.json`, and prints its two figures |
 | `caswing report` | extraction, bench | `build/report/index.md`, `build/report/thresholds.csv` |
-| `caswing run` | plan | all of the above, in that order |
+| `caswing run` | plan | all of the above, in that order, and `build/run.log` |
 
-`sweep` and `extract` take `--corner` and `--device` to rerun a slice, and every stage takes `--plan`,
-`--build` and `--jobs` (ngspice workers, by default the core count). A stage that finds its input missing
-stops with an error that names the file. Run a whole `caswing run` in the background with its output in
-`build/run.log`; the progress counts are also in `build/progress.txt`.
+Each stage is a module under `caswing/stages/` with one entry point, `run(plan, build, selection)`, and
+the sweep and the level-3 bench also take the number of ngspice workers. A stage writes only into its own
+folder under `build/`, and the stages share the run folders and the cache. `run`, `sweep`, `extract` and
+`report` take `--corner` and `--device` to work on a slice, and every command takes `--plan`, `--build` and
+`--jobs` (ngspice workers, by default the core count). A stage that finds its input missing stops with an
+error that names the file.
+
+A whole `caswing run` can go in the background. It writes its messages and progress lines to `build/run.log`
+as well as to the console, and `build/progress.txt` holds the latest deck counts, one line a stage. On a
+terminal the progress line is rewritten in place, and elsewhere each count is a new line.
+
+Every command locks the build folder for as long as it runs, through `build/caswing.lock`. A second command
+on the same folder stops at once with one line that names the holder's pid, command line and start time. The
+lock goes with the process that holds it, so a lock file left by a killed run blocks nothing.
+
+Ctrl-C (SIGINT) terminates the running ngspice runs, and caswing stops with `caswing: interrupted` and exit
+status 130. Results are written under a temporary name and renamed, so an interrupted command leaves no
+half-written file.
+
+## Plan and corners
+
+The plan names the kit, the corners, the devices and the transfer sweep. Each `[[corner]]` gives `name`,
+`temp` (C) and `vdd` (V), the same values as the corners of `signoff/caswing.limits.toml`, and the kit maps
+the name to its section of `cornerMOSlv.lib`. caswing builds one record a corner from these (name, section,
+temperature and supply) and hands it to every stage.
+
+| corner | section | temperature (C) | supply (V) |
+|---|---|---|---|
+| tt | `mos_tt` | 25 | 1.2 |
+| ff | `mos_ff` | -40 | 1.32 |
+| ss | `mos_ss` | 125 | 1.08 |
+
+The shipped plan holds `tt` only.
 
 ## Sweeps and cache
 
@@ -43,7 +72,15 @@ Each transfer deck holds one device at one corner and temperature, with one inst
 nested `dc` sweep covers every gate and drain bias. Every deck runs in its own folder under
 `build/runs/` with one ngspice thread. A finished run is cached under `build/cache/`, keyed by the deck,
 every file that ngspice reads for it, the ngspice version and the output parser's version. A failed run
-is never cached and stops the stage.
+is never cached and stops the stage, and its message quotes the first error line that ngspice wrote, from
+its console or its log, whichever came first.
+
+## The level-3 bench
+
+The level-3 bench renders `caswing/decks/level3.sp.j2` once for each series resistance, and each job carries
+its resistance as data. The bench writes the threshold of every method at every resistance, each failed
+extraction with its reason, and the two figures to `build/bench/level3.json`, and the report draws its
+level-3 table from that file.
 
 ## Tests and CI
 
