@@ -86,5 +86,7 @@ level-3 table from that file.
 
 `make test` runs the unit tests. `.ci/run` installs what it uses, runs `make test`, `caswing run` and
 `signoff run signoff/caswing.toml`, refuses an accuracy row of a defined bench on the pending list, and
-prints `signoff/pending`. The design review and the test that covers each of its findings are in
+prints `signoff/pending`. `signoff` runs the level-3 bench once for each corner, all at the same time, so
+the bench's command in `signoff/caswing.toml` gives each run a build folder of its own under `$SIGNOFF_DIR`.
+The design review and the test that covers each of its findings are in
 `doc/design_review.rst`.
