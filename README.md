@@ -88,5 +88,4 @@ level-3 table from that file.
 `signoff run signoff/caswing.toml`, refuses an accuracy row of a defined bench on the pending list, and
 prints `signoff/pending`. `signoff` runs the level-3 bench once for each corner, all at the same time, so
 the bench's command in `signoff/caswing.toml` gives each run a build folder of its own under `$SIGNOFF_DIR`.
-The design review and the test that covers each of its findings are in
-`doc/design_review.rst`.
+The design review and the test that covers each of its findings are in `doc/design_review.rst`.
