@@ -3,6 +3,8 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
+from caswing.kit import Kit
+
 
 class PlanError(Exception):
     pass
@@ -147,5 +149,5 @@ def load(path: str | Path | None = None) -> Plan:
     return Plan(str(data["name"]), str(data["kit"]), tuple(corners), tuple(devices), transfer, path, text)
 
 
-def corners(plan: Plan, kit) -> tuple[Corner, ...]:
+def corners(plan: Plan, kit: Kit) -> tuple[Corner, ...]:
     return tuple(Corner(entry.name, kit.section(entry.name), entry.temp, entry.vdd) for entry in plan.corners)
