@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from caswing import files
 from caswing import swing as swing_module
 from caswing import threshold
 from caswing.plan import Corner, Device, Plan, shown
@@ -119,13 +120,10 @@ def extract_curves(sweep: TransferSweep) -> list[dict]:
 
 
 def write_csv(path: Path, rows: list[dict], names: list[str]):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".part")
-    with temporary.open("w", newline="") as handle:
+    with files.replacing(path, newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=names)
         writer.writeheader()
         writer.writerows(rows)
-    temporary.replace(path)
 
 
 def number_digits(vd) -> dict[str, int]:
@@ -224,9 +222,9 @@ def read_rows(path: Path, vd) -> list[dict]:
     return [row for _, row in _records(path, vd)]
 
 
-def read_csv(path: Path, plan: Plan, device: Device, corner: Corner, section: str) -> list[dict]:
+def read_csv(path: Path, plan: Plan, device: Device, corner: Corner) -> list[dict]:
     transfer = plan.transfer
-    expected = {"device": device.name, "corner": corner.name, "section": section, "temp_c": f"{corner.temp:g}",
+    expected = {"device": device.name, "corner": corner.name, "section": corner.section, "temp_c": f"{corner.temp:g}",
                 "width_um": f"{transfer.width:g}", "vd_v": f"{transfer.vd[0]:g}"}
     lengths = {f"{length:g}": length in transfer.lengths_held_out for length in transfer.lengths}
 

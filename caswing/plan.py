@@ -5,15 +5,27 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
+from caswing.kit import Kit
+
 
 class PlanError(Exception):
     pass
 
 
 @dataclass(frozen=True)
-class Corner:
+class CornerEntry:
     name: str
     temp: float
+    vdd: float
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A corner as every stage sees it, with the plan's temperature and supply and the kit's section."""
+    name: str
+    section: str
+    temp: float
+    vdd: float
 
 
 @dataclass(frozen=True)
@@ -48,7 +60,7 @@ class Transfer:
 class Plan:
     name: str
     kit: str
-    corners: tuple[Corner, ...]
+    corners: tuple[CornerEntry, ...]
     devices: tuple[Device, ...]
     transfer: Transfer
     path: Path
@@ -57,7 +69,7 @@ class Plan:
 
 KEYS = {
     "": {"name", "kit", "corner", "device", "transfer"},
-    "corner": {"name", "temp"},
+    "corner": {"name", "temp", "vdd"},
     "device": {"name", "polarity"},
     "transfer": {"vg_stop", "vg_step", "vd", "width", "lengths_fit", "lengths_held_out"},
 }
@@ -195,7 +207,8 @@ def load(path: str | Path | None = None) -> Plan:
     for number, entry in enumerate(read_entries(data, "corner", path), 1):
         _check_keys(entry, "corner", path)
         where = f"[[corner]] {number}"
-        corners.append(Corner(read_string(entry, "name", where, path), read_number(entry, "temp", where, path)))
+        corners.append(CornerEntry(read_string(entry, "name", where, path), read_number(entry, "temp", where, path),
+                                   read_number(entry, "vdd", where, path)))
 
     devices = []
     for number, entry in enumerate(read_entries(data, "device", path), 1):
@@ -233,3 +246,7 @@ def load(path: str | Path | None = None) -> Plan:
     check_held_out_intervals(transfer.lengths_fit, transfer.lengths_held_out, path)
 
     return Plan(name, kit, tuple(corners), tuple(devices), transfer, path, text)
+
+
+def corners(plan: Plan, kit: Kit) -> tuple[Corner, ...]:
+    return tuple(Corner(entry.name, kit.section(entry.name), entry.temp, entry.vdd) for entry in plan.corners)

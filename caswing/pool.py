@@ -4,17 +4,18 @@ import hashlib
 import os
 import re
 import shutil
+import signal
 import subprocess
-import sys
-import tempfile
 import threading
 import zipfile
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from caswing import files
+from caswing.console import Progress
 from caswing.kit import Kit
 
 PARSER_VERSION = "2"
@@ -28,6 +29,12 @@ _version_lines: dict[str, str] = {}
 # carries on; the point it then gives is not a converged one, so the run counts as failed.
 NONCONVERGENCE = ("source stepping failed", "transient op started", "timestep too small")
 
+# ngspice and the OSDI models word their errors in several ways. A refused instance parameter, for one,
+# reads "Parameter W is out of bounds!" and names no error.
+ERROR_LINE = re.compile("|".join([r"^\s*error\b", r"error:", r"\bfatal\b", r"out of bounds", r"\berrors? occurred",
+                                  r"simulation\(s\) aborted", r"no such file", *map(re.escape, NONCONVERGENCE)]),
+                        re.IGNORECASE)
+
 
 class RunError(Exception):
     pass
@@ -40,6 +47,7 @@ class Job:
     vectors: tuple[str, ...]
     points: int
     extra_files: tuple[Path, ...] = ()
+    labels: dict[str, float | str] = field(default_factory=dict, compare=False)
 
 
 def run_counts() -> dict:
@@ -166,18 +174,56 @@ def _load_entry(entry: Path, job: Job) -> dict[str, np.ndarray] | None:
 def _store_entry(entry: Path, result: dict[str, np.ndarray]) -> None:
     names = np.array(list(result))
     columns = np.vstack(list(result.values()))
-    handle, temporary = tempfile.mkstemp(dir=entry.parent, prefix=entry.stem + ".", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "wb") as stream:
-            np.savez(stream, names=names, columns=columns)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, entry)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    with files.replacing(entry, "wb") as stream:
+        np.savez(stream, names=names, columns=columns)
 
 
-def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path) -> dict[str, np.ndarray]:
+class _Children:
+    """The ngspice processes of one call of run_jobs, so that an interrupt can end them."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self._running: set[subprocess.Popen] = set()
+        self._stopped = False
+
+    def run(self, arguments: list[str], **options) -> int:
+        # Each run gets a process group of its own, so that a Ctrl-C at the terminal reaches caswing alone and
+        # caswing ends the runs.
+        with self._lock:
+            if self._stopped:
+                raise RunError("not started, the pool is stopping")
+            process = subprocess.Popen(arguments, process_group=0, **options)
+            self._running.add(process)
+        try:
+            return process.wait()
+        finally:
+            with self._lock:
+                self._running.discard(process)
+
+    def stop(self) -> None:
+        with self._lock:
+            self._stopped = True
+            for process in self._running:
+                if process.returncode is None:
+                    try:
+                        os.killpg(process.pid, signal.SIGTERM)
+                    except ProcessLookupError:
+                        pass
+
+
+def error_lines(folder: Path) -> list[str]:
+    """The error lines of a run, each named by its file, in the order that ngspice wrote them."""
+    # ngspice writes to its console until it opens the log that -o names, and then sends both stdout and
+    # stderr to the log, line by line. So the console's lines come before the log's.
+    reports = []
+    for output in (folder / "ngspice.out", folder / "ngspice.log"):
+        text = output.read_text(errors="replace") if output.exists() else ""
+        reports += [f"{output.name} reports {line.strip()!r}" for line in text.splitlines() if ERROR_LINE.search(line)]
+    return reports
+
+
+def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path,
+             children: _Children) -> dict[str, np.ndarray]:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -187,18 +233,13 @@ def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path
     kit.prepare_run_folder(folder)
 
     with open(folder / "ngspice.out", "wb") as console:
-        status = subprocess.run([program, "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder, env=env,
-                                stdin=subprocess.DEVNULL, stdout=console, stderr=subprocess.STDOUT).returncode
+        status = children.run([program, "-b", "deck.sp", "-o", "ngspice.log"], cwd=folder, env=env,
+                              stdin=subprocess.DEVNULL, stdout=console, stderr=subprocess.STDOUT)
 
     def failed(reason: str) -> RunError:
         return RunError(f"{deck}: {reason} (log {log})")
 
-    reports = []
-    for output in (log, folder / "ngspice.out"):
-        text = output.read_text(errors="replace") if output.exists() else ""
-        reports += [f"{output.name} reports {line.strip()!r}" for line in text.splitlines()
-                    if line.lstrip().lower().startswith("error") or "error:" in line.lower()
-                    or any(words in line.lower() for words in NONCONVERGENCE)]
+    reports = error_lines(folder)
     if status != 0:
         raise failed(", ".join([f"ngspice exit status {status}", *reports[:1]]))
     if reports:
@@ -209,31 +250,7 @@ def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path
         raise failed(str(error)) from None
 
 
-class _Progress:
-    def __init__(self, build: Path, total: int, show: bool):
-        self.path = build / "progress.txt"
-        self.total = total
-        self.show = show
-        self.done = self.cached = self.failed = 0
-
-    def line(self) -> str:
-        return f"decks {self.done} done, {self.cached} cached, {self.failed} failed of {self.total}"
-
-    def update(self) -> None:
-        if self.show:
-            sys.stderr.write("\r" + self.line())
-            sys.stderr.flush()
-        temporary = self.path.with_name(self.path.name + ".tmp")
-        temporary.write_text(self.line() + "\n")
-        os.replace(temporary, self.path)
-
-    def close(self) -> None:
-        if self.show:
-            sys.stderr.write("\n")
-            sys.stderr.flush()
-
-
-def run_jobs(jobs, *, kit: Kit, build: Path, workers: int | None = None,
+def run_jobs(jobs, *, kit: Kit, build: Path, stage: str, workers: int | None = None,
              progress: bool = True) -> dict[str, dict[str, np.ndarray]]:
     """Run every job once, or take its vectors from the cache.
 
@@ -260,7 +277,7 @@ def run_jobs(jobs, *, kit: Kit, build: Path, workers: int | None = None,
     version = _version_line(program, env)
 
     # Cache look-up
-    bar = _Progress(build, len(jobs), progress)
+    bar = Progress(build, stage, len(jobs), progress)
     results: dict[str, dict[str, np.ndarray]] = {}
     waiting: dict[str, list[Job]] = {}
     for job in jobs:
@@ -278,36 +295,43 @@ def run_jobs(jobs, *, kit: Kit, build: Path, workers: int | None = None,
     # Runs, stopping at the first failure
     failures: list[str] = []
     queue = iter(waiting.items())
+    children = _Children()
     try:
         with ThreadPoolExecutor(max_workers=workers) as executor:
-            running = {}
-            while True:
-                while not failures and len(running) < workers:
-                    item = next(queue, None)
-                    if item is None:
+            try:
+                running = {}
+                while True:
+                    while not failures and len(running) < workers:
+                        item = next(queue, None)
+                        if item is None:
+                            break
+                        key, group = item
+                        _count("runs")
+                        running[executor.submit(_run_one, program, group[0], kit, env, runs / key, children)] = item
+                    if not running:
                         break
-                    key, group = item
-                    _count("runs")
-                    running[executor.submit(_run_one, program, group[0], kit, env, runs / key)] = item
-                if not running:
-                    break
 
-                finished, _ = wait(running, return_when=FIRST_COMPLETED)
-                for future in finished:
-                    key, group = running.pop(future)
-                    try:
-                        result = future.result()
-                        for job in group[1:]:
-                            results[job.name] = parse_wrdata(runs / key / "out.txt", job.vectors, job.points)
-                    except RunError as error:
-                        _count("failed")
-                        failures.append(str(error))
-                        bar.failed += len(group)
-                    else:
-                        _store_entry(cache / f"{key}.npz", result)
-                        results[group[0].name] = result
-                        bar.done += len(group)
-                    bar.update()
+                    finished, _ = wait(running, return_when=FIRST_COMPLETED)
+                    for future in finished:
+                        key, group = running.pop(future)
+                        try:
+                            result = future.result()
+                            for job in group[1:]:
+                                results[job.name] = parse_wrdata(runs / key / "out.txt", job.vectors, job.points)
+                        except RunError as error:
+                            _count("failed")
+                            failures.append(str(error))
+                            bar.failed += len(group)
+                        else:
+                            _store_entry(cache / f"{key}.npz", result)
+                            results[group[0].name] = result
+                            bar.done += len(group)
+                        bar.update()
+
+            # An interrupt ends the running decks here, before the executor waits for its threads.
+            except BaseException:
+                children.stop()
+                raise
     finally:
         bar.close()
 

@@ -4,9 +4,9 @@ import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
+from caswing import files, template
 from caswing.plan import Corner, Device, Plan
 from caswing.pool import Job
 
@@ -40,15 +40,13 @@ class TransferSweep:
         return self.vg, self.id[self.index(length), vd_index]
 
     def save(self, path: Path):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        temporary = path.with_suffix(".part.npz")
-        np.savez(
-            temporary,
-            device=self.device, polarity=self.polarity, corner=self.corner, section=self.section,
-            temp=self.temp, vg=self.vg, vd=self.vd, lengths=self.lengths, widths=self.widths,
-            held_out=self.held_out, id=self.id, vth_psp=self.vth_psp,
-        )
-        temporary.replace(path)
+        with files.replacing(path, "wb") as stream:
+            np.savez(
+                stream,
+                device=self.device, polarity=self.polarity, corner=self.corner, section=self.section,
+                temp=self.temp, vg=self.vg, vd=self.vd, lengths=self.lengths, widths=self.widths,
+                held_out=self.held_out, id=self.id, vth_psp=self.vth_psp,
+            )
 
     @classmethod
     def load(cls, path: Path) -> "TransferSweep":
@@ -136,15 +134,6 @@ def _text(arrays: dict, name: str, path: Path) -> str:
     return text
 
 
-_templates = jinja2.Environment(
-    loader=jinja2.PackageLoader("caswing", "decks"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
-
-
 def drain_expression(levels: list[float]) -> str:
     # Selector steps 0, 1, 2 ... pick the drain biases in order; exact values, no interpolation.
     expression = f"{levels[-1]:g}"
@@ -157,16 +146,17 @@ def transfer_name(device: Device, corner: Corner) -> str:
     return f"transfer-{device.name}-{corner.name}-{corner.temp:g}"
 
 
-def transfer_job(plan: Plan, device: Device, corner: Corner, section: str) -> Job:
+def transfer_job(plan: Plan, device: Device, corner: Corner) -> Job:
     sweep = plan.transfer
     sign = device.sign
     instances = [{"length": f"{length:g}", "width": f"{sweep.width:g}"} for length in sweep.lengths]
     vectors = []
     for index in range(len(instances)):
         vectors += [f"i(bd{index})", f"@n.x{index}.n{device.name}[vth]"]
-    deck = _templates.get_template("transfer.sp.j2").render(
+    deck = template.render(
+        "transfer.sp.j2",
         device=device.name,
-        section=section,
+        section=corner.section,
         temp=f"{corner.temp:g}",
         instances=instances,
         drain_expression=drain_expression([sign * v for v in sweep.vd]),
@@ -183,8 +173,8 @@ def transfer_job(plan: Plan, device: Device, corner: Corner, section: str) -> Jo
     )
 
 
-def load_transfer(plan: Plan, device: Device, corner: Corner, section: str,
-                  vectors: dict[str, np.ndarray], source: str) -> TransferSweep:
+def load_transfer(plan: Plan, device: Device, corner: Corner, vectors: dict[str, np.ndarray],
+                  source: str) -> TransferSweep:
     # Turn the run into magnitudes once, here; nothing downstream sees a sign.
     sweep = plan.transfer
     sign = device.sign
@@ -214,8 +204,8 @@ def load_transfer(plan: Plan, device: Device, corner: Corner, section: str,
         vth[index] = vectors[f"@n.x{index}.n{device.name}[vth]"].reshape(shape)
 
     return TransferSweep(
-        device=device.name, polarity=device.polarity, corner=corner.name, section=section, temp=corner.temp,
-        vg=vg, vd=np.array(sweep.vd), lengths=lengths, widths=np.full(len(lengths), sweep.width),
+        device=device.name, polarity=device.polarity, corner=corner.name, section=corner.section,
+        temp=corner.temp, vg=vg, vd=np.array(sweep.vd), lengths=lengths, widths=np.full(len(lengths), sweep.width),
         held_out=np.isin(lengths, sweep.lengths_held_out), id=currents, vth_psp=vth,
     )
 

@@ -1,8 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from caswing.cli import main
 
-SMALL = "tests/cases/plan_small.toml"
+SMALL = str(Path(__file__).parent / "cases" / "plan_small.toml")
 
 
 @pytest.fixture(scope="package")
@@ -11,6 +13,7 @@ def small_build(tmp_path_factory):
     build = tmp_path_factory.mktemp("small") / "build"
     assert main(["sweep", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
     assert main(["extract", "--plan", SMALL, "--build", str(build)]) == 0
+    assert main(["bench", "level3", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
     return build
 
 

@@ -2,14 +2,16 @@ import csv
 import io
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
 from caswing import plan as plan_module
 from caswing.cli import main
 from caswing.extract import TableError, read_csv, read_rows
+from caswing.kit import find_kit
 
-SMALL = "tests/cases/plan_small.toml"
+SMALL = str(Path(__file__).parent / "cases" / "plan_small.toml")
 NMOS = "thresholds-transfer-sg13_lv_nmos-tt-25.csv"
 PMOS = "thresholds-transfer-sg13_lv_pmos-tt-25.csv"
 
@@ -18,6 +20,7 @@ PMOS = "thresholds-transfer-sg13_lv_pmos-tt-25.csv"
 def build(small_build, tmp_path):
     build = tmp_path / "build"
     shutil.copytree(small_build / "extract", build / "extract")
+    shutil.copytree(small_build / "bench", build / "bench")
     return build
 
 
@@ -28,7 +31,8 @@ def nmos(build):
 
 def read_nmos(path):
     plan = plan_module.load(SMALL)
-    return read_csv(path, plan, plan.devices[0], plan.corners[0], "mos_tt")
+    corner = plan_module.corners(plan, find_kit(name=plan.kit))[0]
+    return read_csv(path, plan, plan.devices[0], corner)
 
 
 def text_of(path) -> str:

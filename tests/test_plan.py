@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import pytest
 
@@ -6,7 +7,7 @@ from caswing import plan as plan_module
 from caswing.cli import main
 from caswing.plan import PlanError, check_held_out_intervals, read_number, read_numbers, read_string
 
-SMALL = "tests/cases/plan_small.toml"
+SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
 
 
 def test_shipped_plan_reads():

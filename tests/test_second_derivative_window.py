@@ -3,21 +3,18 @@ import pytest
 
 from caswing import plan as plan_module
 from caswing.kit import find_kit
-from caswing.pool import run_jobs
-from caswing.sweep import load_transfer, transfer_job
+from caswing.selection import select
+from caswing.stages import sweep as sweep_stage
+from caswing.sweep import TransferSweep
 from caswing.threshold import WINDOW, constant_current, second_derivative
 
 
 @pytest.fixture(scope="module")
 def sweeps(tmp_path_factory):
     plan = plan_module.load()
-    kit = find_kit(name=plan.kit)
-    corner = next(corner for corner in plan.corners if corner.name == "tt")
-    section = kit.section(corner.name)
-    jobs = [transfer_job(plan, device, corner, section) for device in plan.devices]
-    results = run_jobs(jobs, kit=kit, build=tmp_path_factory.mktemp("build"), progress=False)
-    return [load_transfer(plan, device, corner, section, results[job.name], job.name)
-            for device, job in zip(plan.devices, jobs)]
+    build = tmp_path_factory.mktemp("build")
+    paths = sweep_stage.run(plan, build, select(plan, find_kit(name=plan.kit), corners=["tt"]))
+    return [TransferSweep.load(path) for path in paths]
 
 
 def test_second_derivative_peak_stays_in_the_window(sweeps):
