@@ -1,5 +1,6 @@
 import argparse
 import shlex
+import signal
 import sys
 from pathlib import Path
 
@@ -15,6 +16,15 @@ from caswing.stages import extract, level3, report, sweep
 from caswing.sweep import SweepError
 from caswing.threshold import ExtractionError
 
+class Terminated(BaseException):
+    pass
+
+
+def _terminate(signum, frame):
+    raise Terminated
+
+
+STOPS = {KeyboardInterrupt: ("interrupted", 130), Terminated: ("terminated", 143)}
 FAILURES = (PlanError, KitError, RunError, SweepError, ExtractionError, BenchError, TableError, FileNotFoundError)
 
 
@@ -47,6 +57,9 @@ def main(argv=None) -> int:
     if arguments.jobs is not None and arguments.jobs < 1:
         options.error("--jobs must be at least 1")
     build = Path(arguments.build)
+
+    # A SIGTERM ends the runs as an interrupt does, since ngspice runs in process groups of its own.
+    previous = signal.signal(signal.SIGTERM, _terminate)
     try:
         with hold(build, shlex.join(["caswing", *argv])):
             console.reset_progress(build)
@@ -56,15 +69,19 @@ def main(argv=None) -> int:
                 except FAILURES as error:
                     console.say(f"caswing: error: {error}", error=True)
                     return 1
-                except KeyboardInterrupt:
-                    console.say("caswing: interrupted", error=True)
-                    return 130
+                except (KeyboardInterrupt, Terminated) as stop:
+                    word, status = STOPS[type(stop)]
+                    console.say(f"caswing: {word}", error=True)
+                    return status
     except LockError as error:
         print(f"caswing: error: {error}", file=sys.stderr)
         return 1
-    except KeyboardInterrupt:
-        print("caswing: interrupted", file=sys.stderr)
-        return 130
+    except (KeyboardInterrupt, Terminated) as stop:
+        word, status = STOPS[type(stop)]
+        print(f"caswing: {word}", file=sys.stderr)
+        return status
+    finally:
+        signal.signal(signal.SIGTERM, previous)
     return 0
 
 

@@ -92,7 +92,8 @@ def level3_table(result: Level3Result) -> list[str]:
     lines = [
         "The table gives the threshold in volts by each method against the series resistance, which is the same "
         "at source and drain. The last column is the paper's value for its own method. It is printed for "
-        "comparison, and nothing is gated on it.",
+        "comparison, and nothing is gated on it. The paper takes no Vd/2 off, so its value compares with ours "
+        "plus 25 mV at the bench's 50 mV drain bias.",
         "",
         "| method | " + " | ".join(ohms(resistance) for resistance in RESISTANCES) + " | paper |",
         "|---|" + "---|" * (len(RESISTANCES) + 1),
@@ -135,12 +136,21 @@ def write(plan: Plan, selection: Selection, rows: list[dict], bench: Level3Resul
               f"steps at drain biases of {', '.join(f'{v:g}' for v in transfer.vd)} V, W = {transfer.width:g} um, "
               "source and bulk at 0 V. PMOS values are magnitudes.", ""]
     lines += ["## Threshold methods", ""]
-    lines += ["The constant-current threshold is the gate voltage at 100 nA x W/L. Linear extrapolation takes the "
-              "tangent at peak gm, less Vd/2. The second derivative is the peak of d2Id/dVg2 within 150 mV of the "
-              "constant-current threshold, and a second peak within 10% of it is a failed extraction. The ratio "
-              "method extrapolates Id/sqrt(gm). The integral function fits D(Vgg) of the overview paper's "
-              "section 3.2. Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and "
-              "n = S / (ln 10 kT/q).", ""]
+    lines += ["The constant-current threshold is the gate voltage at 100 nA x W/L. The second derivative is the "
+              f"peak of d2Id/dVg2 within {threshold.WINDOW * 1e3:g} mV of the constant-current threshold, and a "
+              "second peak within 10% of it is a failed extraction. Linear extrapolation takes the tangent at "
+              "peak gm, the ratio method extrapolates Id/sqrt(gm), and the integral function fits D(Vgg) of the "
+              "overview paper's section 3.2.", "",
+              "These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and each takes Vd/2 "
+              "off its intercept, so all three give the threshold of linear extrapolation less Vd/2. The ratio "
+              "and integral-function methods fit a strong-inversion window that runs from "
+              f"{threshold.OVERDRIVE * 1e3:g} mV above the method's own threshold to the end of the sweep, solved "
+              "as a fixed point. Series resistance moves the gm peak but not that threshold, so the window "
+              "stays put. The overdrive is our convention, and on the kit's strong mobility reduction both "
+              "thresholds rise with it.", "",
+              "Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and "
+              "n = S / (ln 10 kT/q). DIBL at each drain bias is the constant-current threshold shift from the "
+              "first bias over the bias step, and reads failed where either threshold failed.", ""]
     lines += threshold_tables(rows, list(transfer.vd))
 
     lines += ["## The level-3 check", ""]

@@ -210,5 +210,27 @@ def load_transfer(plan: Plan, device: Device, corner: Corner, vectors: dict[str,
     )
 
 
+def check_slice(sweep: TransferSweep, plan: Plan, device: Device, corner: Corner, path: Path) -> None:
+    # A sweep left by another plan or kit reads well on its own, so it is held against the plan here.
+    transfer = plan.transfer
+    expected = {
+        "device": (sweep.device, device.name), "polarity": (sweep.polarity, device.polarity),
+        "corner": (sweep.corner, corner.name), "section": (sweep.section, corner.section),
+        "temp": (sweep.temp, corner.temp),
+    }
+    for name, (found, wanted) in expected.items():
+        if found != wanted:
+            raise SweepError(f"{path}: sweep has {name} {found}, the plan {wanted}; run `caswing sweep` again")
+    grids = {
+        "vg": (sweep.vg, np.arange(transfer.vg_points) * transfer.vg_step), "vd": (sweep.vd, transfer.vd),
+        "lengths": (sweep.lengths, transfer.lengths), "widths": (sweep.widths, [transfer.width] * len(transfer.lengths)),
+    }
+    for name, (found, wanted) in grids.items():
+        if np.shape(found) != np.shape(wanted) or not np.allclose(found, wanted, rtol=0, atol=1e-9):
+            raise SweepError(f"{path}: sweep {name} differs from the plan's; run `caswing sweep` again")
+    if list(sweep.held_out) != [length in transfer.lengths_held_out for length in transfer.lengths]:
+        raise SweepError(f"{path}: sweep held-out lengths differ from the plan's; run `caswing sweep` again")
+
+
 def sweep_path(build: Path, device: Device, corner: Corner) -> Path:
     return build / "sweeps" / f"{transfer_name(device, corner)}.npz"

@@ -5,6 +5,8 @@ import sys
 import time
 from pathlib import Path
 
+import pytest
+
 from caswing.lock import hold
 
 SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
@@ -25,7 +27,8 @@ def default_interrupt():
     signal.signal(signal.SIGINT, signal.SIG_DFL)
 
 
-def test_interrupt_ends_the_runs(tmp_path):
+@pytest.mark.parametrize("stop, status, word", [(signal.SIGINT, 130, "interrupted"), (signal.SIGTERM, 143, "terminated")])
+def test_interrupt_ends_the_runs(tmp_path, stop, status, word):
     bin_folder = tmp_path / "bin"
     bin_folder.mkdir()
     (bin_folder / "ngspice").write_text(SLOW_NGSPICE)
@@ -45,7 +48,7 @@ def test_interrupt_ends_the_runs(tmp_path):
             time.sleep(0.05)
         assert len(started) == 2
 
-        process.send_signal(signal.SIGINT)
+        process.send_signal(stop)
         out, err = process.communicate()
     finally:
         for mark in started:
@@ -57,10 +60,10 @@ def test_interrupt_ends_the_runs(tmp_path):
             process.kill()
             process.communicate()
 
-    assert process.returncode == 130
-    assert err.splitlines()[-1] == "caswing: interrupted"
-    assert err.count("caswing: interrupted") == 1 and "Traceback" not in err
-    assert (build / "run.log").read_text().splitlines()[-1] == "caswing: interrupted"
+    assert process.returncode == status
+    assert err.splitlines()[-1] == f"caswing: {word}"
+    assert err.count(f"caswing: {word}") == 1 and "Traceback" not in err
+    assert (build / "run.log").read_text().splitlines()[-1] == f"caswing: {word}"
 
     # Every ngspice run was terminated, and caswing waited for it.
     for mark in started:

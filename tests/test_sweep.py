@@ -212,3 +212,22 @@ def test_good_sweep_reads(small_build):
     names = ["device", "polarity", "corner", "section", "temp", "vg", "vd", "lengths", "widths", "held_out", "id",
              "vth_psp"]
     assert set(read_arrays(small_build / "sweeps" / NMOS_SWEEP, names)) == set(names)
+
+
+@pytest.mark.parametrize("plan_text, message", [
+    (lambda text: text.replace("lengths_held_out = [0.5]", "lengths_held_out = [0.4]"), "sweep lengths differ"),
+    (lambda text: text.replace("vd = [0.05, 0.6, 1.2]", "vd = [0.05, 0.6, 1.1]"), "sweep vd differs"),
+    (lambda text: text.replace("vg_step = 0.05", "vg_step = 0.025"), "sweep vg differs"),
+    (lambda text: text.replace("width = 1.0", "width = 2.0"), "sweep widths differ"),
+    (lambda text: text.replace("temp = 25", "temp = 27"), "sweep has temp 25.0, the plan 27.0"),
+])
+def test_extract_refuses_a_sweep_of_another_plan(sweeps, tmp_path, error_line, plan_text, message):
+    changed = tmp_path / "changed.toml"
+    changed.write_text(plan_text(SMALL.read_text()))
+    assert changed.read_text() != SMALL.read_text()
+    if "temp = 27" in changed.read_text():
+        # The sweep file is named by its temperature, so the one of 25 C is put where the plan looks.
+        (sweeps / "sweeps" / NMOS_SWEEP).rename(sweeps / "sweeps" / NMOS_SWEEP.replace("-25.npz", "-27.npz"))
+    assert main(["extract", "--plan", str(changed), "--build", str(sweeps), "--device", "sg13_lv_nmos"]) == 1
+    assert message in error_line()
+    assert not (sweeps / "extract").exists()

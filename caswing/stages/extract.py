@@ -3,7 +3,7 @@ from pathlib import Path
 from caswing import extract
 from caswing.plan import Corner, Device, Plan
 from caswing.selection import Selection
-from caswing.sweep import SweepError, TransferSweep, sweep_path, transfer_name
+from caswing.sweep import SweepError, TransferSweep, check_slice, sweep_path, transfer_name
 
 
 def table_path(build: Path, device: Device, corner: Corner) -> Path:
@@ -17,6 +17,7 @@ def run(plan: Plan, build: Path, selection: Selection) -> list[Path]:
         if not source.exists():
             raise SweepError(f"{source}: sweep missing; run `caswing sweep` first")
         sweep = TransferSweep.load(source)
+        check_slice(sweep, plan, device, corner, source)
         rows = extract.extract_curves(sweep)
         path = table_path(build, device, corner)
         extract.write_csv(path, rows, extract.columns(sweep.vd))
