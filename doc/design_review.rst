@@ -5,7 +5,8 @@ The plan of caswing was reviewed before any design work for failures in ordinary
 on errors, and against the budgets. This table keeps each finding in our own words, with the case that fails,
 its severity, the fix, and the test or run that covers it. A finding whose part is not built yet names the
 part that will cover it. A second review of the plan added four cases on the Liberty, playback and budget
-parts, and building the sweeps turned up two more. Both sets follow the first table.
+parts, and building the sweeps turned up two more. Both sets follow the first table, and the cases of a
+review of the first landing close the page.
 
 First review
 ------------
@@ -187,3 +188,109 @@ Found while building the sweeps
        d2Id/dVg2 carries a false peak (R6).
      - The transfer deck sets ``reltol=1e-5`` and ``abstol=1e-14``.
      - ``tests/test_threshold.py``: ``test_second_derivative_on_the_013_curve_at_default_tolerance``
+
+Review of the first landing
+---------------------------
+
+A review ran the first landing as a new user would, fed it bad input, and set a second implementation of the
+five methods beside ours, which it reports agrees with ours to 0.1 mV on both devices at 0.13 um and 1 um.
+These are the cases it found, each with its fix and the test that covers it. The one case that still fails stands on
+``signoff/pending`` as a ``miss:`` row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - case
+     - fix
+     - covered by
+   * - P1
+     - When the 50 mV constant-current threshold succeeds and a higher drain bias fails, every DIBL column gets
+       the 50 mV threshold (450.0 mV/V at 0.6 V where the value is 54.5, and 450.0 again at 1.2 V).
+     - Each DIBL value comes from its own bias, and a failed bias reads failed with its reason.
+     - ``tests/test_extract.py``: ``test_dibl_from_each_bias``, ``test_dibl_of_a_failed_bias_reads_failed``,
+       ``test_dibl_of_a_failed_first_bias_reads_failed_everywhere``
+   * - P2
+     - Linear extrapolation took Vd/2 off and the ratio and integral-function methods did not. On a curve with
+       VT = 400 mV and theta = 0.4 /V they gave 386.4, 424.2 and 422.1 mV.
+     - All three take Vd/2 off their intercept, stated in ``doc/methods.md`` and the report. The ratio and
+       integral-function methods now give 399.6 and 398.6 mV. Linear extrapolation stays 13.6 mV low, because
+       the mobility reduction bends the curve at the gm peak, and that case is listed as
+       ``miss:vds_half_linear_extrapolation``.
+     - ``tests/test_threshold.py``: ``test_one_vds_half_convention``
+   * - P3
+     - The ratio and integral-function windows started at the gm peak. 200 Ohm at source and drain moves it from
+       0.885 V to 0.74 V on the kit's NMOS at 0.13 um, and the integral-function threshold moved by 46.2 mV.
+     - The window starts 200 mV above the method's own threshold, solved as a fixed point. The same case now
+       moves by 0.7 mV, and NMOS and PMOS at 0.13 and 1 um all stay within 1 mV. A made-up curve with a
+       second-order mobility term shows both methods rising with the overdrive, and a made-up curve whose gm
+       peak moves with resistance shows the threshold staying within 1 mV. The level-3 bench reads 4.13 mV
+       against its 10 mV bound.
+     - ``tests/test_threshold.py``: ``test_series_resistance_on_psp``,
+       ``test_gm_peak_moves_with_series_resistance_on_psp``,
+       ``test_window_moves_the_threshold_with_second_order_mobility``,
+       ``test_window_ignores_a_gm_peak_moved_by_series_resistance``,
+       ``test_window_does_not_matter_without_second_order_mobility``; the curves are written by
+       ``tests/cases/save_series_curve.py`` from ``tests/cases/series_resistance.sp``
+   * - P4
+     - On the 0.13 um NMOS curve the second-derivative peak is 75 mV from the constant-current threshold, inside
+       the 150 mV window, and no test showed where it stands at the other lengths.
+     - A test sweeps the shipped plan at tt and checks, for every length of both devices, that the tallest peak
+       lies within the window and that the method lands on it.
+     - ``tests/test_second_derivative_window.py``
+   * - P5
+     - ``caswing report`` on an extraction table cut to 700 bytes exited 0 with one of 15 NMOS lengths and a
+       field cut to "55.".
+     - The reader checks the header, each row against the plan's lengths and the file's slice, and every field
+       against the format that the extraction writes, and fails naming the file, line and column.
+     - ``tests/test_extract_csv.py``: ``test_cut_at_700_bytes``, ``test_field_cut_to_55``, ``test_row_missing``,
+       ``test_row_repeated``, ``test_foreign_length``, ``test_wrong_header``, ``test_non_numeric_field``
+   * - P6
+     - A damaged sweep file, plan values of the wrong type and a plan that is not UTF-8 ended in tracebacks.
+     - One-line errors naming the file and the key. The extraction also refuses a sweep made with another plan.
+     - ``tests/test_plan.py``: ``test_wrong_value_is_one_line_error``, ``test_plan_not_utf8``;
+       ``tests/test_sweep.py``: ``test_extract_refuses_damaged_sweep``,
+       ``test_extract_refuses_a_sweep_of_another_plan``
+   * - P7
+     - Two ``caswing run`` into one build folder clashed, with errors that read like ngspice faults.
+     - Every command locks the build folder, and a second one stops at once naming the holder.
+     - ``tests/test_lock.py``
+   * - P8
+     - SIGINT printed a double traceback.
+     - One line and exit status 130, with the running ngspice runs terminated. SIGTERM stops the same way with
+       exit status 143.
+     - ``tests/test_interrupt.py``
+   * - P9
+     - A deck that ngspice refuses (width 1e-9) was reported with "no such function as i," instead of
+       "Parameter W is out of bounds".
+     - The pool quotes the first error line that ngspice wrote, console before log.
+     - ``tests/test_pool.py``: ``test_refused_deck_quotes_the_first_error``,
+       ``test_error_lines_in_the_order_written``
+   * - P10
+     - ``caswing run`` from another folder failed, because the level-3 deck was read by a relative path.
+     - The deck is the package template ``caswing/decks/level3.sp.j2`` with the resistance as a variable, and
+       the tests find their cases next to their own file.
+     - ``tests/test_cli.py``: ``test_run_from_another_folder``; ``tests/test_level3.py``: ``test_jobs``
+   * - P11
+     - ``build/progress.txt`` showed only the last stage, progress lines ran together when stderr was a file,
+       and ``caswing run`` did not write ``build/run.log``.
+     - One progress line a stage, new lines off a terminal, and ``caswing run`` writes its own log.
+     - ``tests/test_cli.py``: ``test_run_log_and_progress``; ``tests/test_pool.py``: ``test_progress_counts``,
+       ``test_progress_on_a_terminal``
+   * - P12
+     - The stages lived in ``cli.py``, the report read the level-3 Markdown, and the report stage wrote into
+       the extraction's folder.
+     - A module a stage under ``caswing/stages/`` with one entry point. The level-3 bench writes
+       ``build/bench/level3.json`` and the report draws its table from it.
+     - ``tests/test_cli.py``: ``test_each_stage_writes_its_own_folder``,
+       ``test_report_needs_the_level3_results``; ``tests/test_level3.py``: ``test_results_round_trip``
+   * - P13
+     - Corners were defined in three places.
+     - One corner record of name, section, temperature and supply, built from the plan and the kit.
+     - ``tests/test_selection.py``: ``test_shipped_plan_agrees_with_signoff_corners``,
+       ``test_three_corners_make_three_records``
+   * - P14
+     - ``signoff/pending`` still listed the five methods as not built.
+     - The row is dropped. ``brief:sweep:both_devices`` stays until widths and body biases are swept.
+     - ``signoff lock`` in ``.ci/run``, through ``signoff run``

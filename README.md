@@ -48,8 +48,13 @@ on the same folder stops at once with one line that names the holder's pid, comm
 lock goes with the process that holds it, so a lock file left by a killed run blocks nothing.
 
 Ctrl-C (SIGINT) terminates the running ngspice runs, and caswing stops with `caswing: interrupted` and exit
-status 130. Results are written under a temporary name and renamed, so an interrupted command leaves no
-half-written file.
+status 130. SIGTERM does the same with `caswing: terminated` and exit status 143. Results are written under a
+temporary name and renamed, so an interrupted command leaves no half-written file.
+
+Every file that a stage reads is checked before use. A plan value of the wrong type, a plan that is not UTF-8,
+a damaged sweep file, a sweep made with another plan, and an extraction table that is cut short, lacks a
+length or holds a field in another format each stop the command with one line that names the file and the
+key, line or column.
 
 ## Plan and corners
 
@@ -65,6 +70,14 @@ temperature and supply) and hands it to every stage.
 | ss | `mos_ss` | 125 | 1.08 |
 
 The shipped plan holds `tt` only.
+
+## Threshold methods
+
+`doc/methods.md` defines the five methods. Linear extrapolation, the ratio method and the integral function
+each take Vd/2 off their intercept, so all three give the threshold of linear extrapolation less Vd/2. The
+ratio and integral-function methods fit a window that starts 200 mV above the method's own threshold, solved
+as a fixed point, so that series resistance does not move it. DIBL at each drain bias comes from that bias's
+own constant-current threshold, and reads failed with its reason where either threshold failed.
 
 ## Sweeps and cache
 
@@ -84,7 +97,10 @@ level-3 table from that file.
 
 ## Tests and CI
 
-`make test` runs the unit tests. `.ci/run` installs what it uses, runs `make test`, `caswing run` and
+`make test` runs the unit tests. A test case that fails stays in as a strict xfail whose reason is a `miss:`
+row of `signoff/pending` with what the case measured, and `tests/test_misses.py` holds the two lists
+together. `pytest -s tests/test_second_derivative_window.py` prints the distance of the second-derivative
+threshold from the constant-current one at every length of the shipped plan at tt. `.ci/run` installs what it uses, runs `make test`, `caswing run` and
 `signoff run signoff/caswing.toml`, refuses an accuracy row of a defined bench on the pending list, and
 prints `signoff/pending`. `signoff` runs the level-3 bench once for each corner, all at the same time, so
 the bench's command in `signoff/caswing.toml` gives each run a build folder of its own under `$SIGNOFF_DIR`.
