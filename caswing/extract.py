@@ -145,18 +145,6 @@ def _short_number(text: str) -> bool:
     return math.isfinite(value) and f"{value:g}" == text
 
 
-def _decode(path: Path) -> str:
-    try:
-        raw = path.read_bytes()
-    except OSError as error:
-        raise TableError(f"{path}: cannot read ({error.strerror})") from None
-    try:
-        return raw.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = raw.count(b"\n", 0, error.start) + 1
-        raise TableError(f"{path}: line {line}: byte 0x{raw[error.start]:02x} is not UTF-8") from None
-
-
 def _check_header(path: Path, header: list[str], names: list[str]):
     for index, (found, expected) in enumerate(zip(header, names), 1):
         if found != expected:
@@ -192,7 +180,7 @@ def _check_fields(path: Path, line: int, row: dict, digits: dict[str, int]):
 def _records(path: Path, vd) -> list[tuple[int, dict]]:
     names = columns(vd)
     digits = number_digits(vd)
-    text = _decode(path)
+    text = files.read_utf8(path, TableError)
     if not text:
         raise TableError(f"{path}: empty file")
 

@@ -23,3 +23,16 @@ def replacing(path: Path, mode: str = "w", **options):
 def write_text(path: Path, text: str) -> None:
     with replacing(path) as stream:
         stream.write(text)
+
+
+def read_utf8(path: Path, error: type[Exception], what: str = "") -> str:
+    path = Path(path)
+    try:
+        raw = path.read_bytes()
+    except OSError as problem:
+        raise error(f"{path}: cannot read{' ' + what if what else ''} ({problem.strerror})") from None
+    try:
+        return raw.decode("utf-8")
+    except UnicodeDecodeError as problem:
+        line = raw.count(b"\n", 0, problem.start) + 1
+        raise error(f"{path}: line {line}: byte 0x{raw[problem.start]:02x} is not UTF-8") from None

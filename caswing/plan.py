@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
+from caswing.files import read_utf8
 from caswing.kit import Kit
 
 
@@ -178,21 +179,9 @@ def check_held_out_intervals(fit: tuple[float, ...], held_out: tuple[float, ...]
         raise PlanError(f"{path}: held-out lengths {outside} lie outside the fit lengths")
 
 
-def _decode(path: Path) -> str:
-    try:
-        raw = path.read_bytes()
-    except OSError as error:
-        raise PlanError(f"{path}: cannot read plan ({error.strerror})") from None
-    try:
-        return raw.decode("utf-8")
-    except UnicodeDecodeError as error:
-        line = raw.count(b"\n", 0, error.start) + 1
-        raise PlanError(f"{path}: line {line}: byte 0x{raw[error.start]:02x} is not UTF-8") from None
-
-
 def load(path: str | Path | None = None) -> Plan:
     path = Path(path) if path is not None else shipped_plan()
-    text = _decode(path)
+    text = read_utf8(path, PlanError, "plan")
     try:
         data = tomllib.loads(text)
     except ValueError as error:
