@@ -25,6 +25,14 @@ def _terminate(signum, frame):
 
 
 STOPS = {KeyboardInterrupt: ("interrupted", 130), Terminated: ("terminated", 143)}
+
+
+def _stopped(stop: BaseException) -> int:
+    word, status = STOPS[type(stop)]
+    console.say(f"caswing: {word}", error=True)
+    return status
+
+
 FAILURES = (PlanError, KitError, RunError, SweepError, ExtractionError, BenchError, TableError, FileNotFoundError)
 
 
@@ -70,16 +78,12 @@ def main(argv=None) -> int:
                     console.say(f"caswing: error: {error}", error=True)
                     return 1
                 except (KeyboardInterrupt, Terminated) as stop:
-                    word, status = STOPS[type(stop)]
-                    console.say(f"caswing: {word}", error=True)
-                    return status
+                    return _stopped(stop)
     except LockError as error:
-        print(f"caswing: error: {error}", file=sys.stderr)
+        console.say(f"caswing: error: {error}", error=True)
         return 1
     except (KeyboardInterrupt, Terminated) as stop:
-        word, status = STOPS[type(stop)]
-        print(f"caswing: {word}", file=sys.stderr)
-        return status
+        return _stopped(stop)
     finally:
         signal.signal(signal.SIGTERM, previous)
     return 0

@@ -38,10 +38,14 @@ def psp_vth_at(vg: np.ndarray, vth: np.ndarray, gate: float) -> float:
     return float(np.interp(gate, vg, vth))
 
 
-def _number(value, scale: float = 1.0, digits: int = 4) -> str:
+def _scaled(value, scale: float):
+    return value if isinstance(value, Exception) else value * scale
+
+
+def _number(value, digits: int) -> str:
     if isinstance(value, Exception):
         return FAILED
-    return f"{value * scale:.{digits}f}"
+    return f"{value:.{digits}f}"
 
 
 def extract_curves(sweep: TransferSweep) -> list[dict]:
@@ -93,27 +97,30 @@ def extract_curves(sweep: TransferSweep) -> list[dict]:
                                 np.array([constant[0], constant[k]]))
                 dibl.append(value if isinstance(value, Exception) else float(value[0]))
 
+        def psp(k):
+            if isinstance(constant[k], Exception):
+                return constant[k]
+            return psp_vth_at(sweep.vg, sweep.vth_psp[index, k], constant[k])
+
+        # Numbers in the report's units, each written with the digits of its column
+        failed_swing = isinstance(swing_value, Exception)
+        values = {f"{method}_v": results[method] for method in threshold.METHODS}
+        values["spread_mv"] = _scaled(spread, 1e3)
+        values["swing_mv_per_dec"] = swing_value if failed_swing else swing_value[0] * 1e3
+        values["n"] = swing_value if failed_swing else swing_value[1]
+        values["psp_vth_v"] = psp(0)
+        for k, bias in enumerate(sweep.vd[1:], start=1):
+            tag = bias_tag(bias)
+            values[f"constant_current_vd{tag}_v"] = constant[k]
+            values[f"psp_vth_vd{tag}_v"] = psp(k)
+            values[f"dibl_vd{tag}_mv_per_v"] = _scaled(dibl[k - 1], 1e3)
+
         row = {
             "device": sweep.device, "corner": sweep.corner, "section": sweep.section,
             "temp_c": f"{sweep.temp:g}", "length_um": f"{length:g}", "width_um": f"{width:g}",
             "held_out": "yes" if sweep.held_out[index] else "no", "vd_v": f"{vd0:g}",
         }
-        for method in threshold.METHODS:
-            row[f"{method}_v"] = _number(results[method])
-        row["spread_mv"] = _number(spread, 1e3, 1)
-        if isinstance(swing_value, Exception):
-            row["swing_mv_per_dec"] = row["n"] = FAILED
-        else:
-            row["swing_mv_per_dec"] = f"{swing_value[0] * 1e3:.2f}"
-            row["n"] = f"{swing_value[1]:.4f}"
-        row["psp_vth_v"] = (FAILED if isinstance(constant[0], Exception)
-                            else f"{psp_vth_at(sweep.vg, sweep.vth_psp[index, 0], constant[0]):.4f}")
-        for k, bias in enumerate(sweep.vd[1:], start=1):
-            tag = bias_tag(bias)
-            row[f"constant_current_vd{tag}_v"] = _number(constant[k])
-            row[f"psp_vth_vd{tag}_v"] = (FAILED if isinstance(constant[k], Exception)
-                                         else f"{psp_vth_at(sweep.vg, sweep.vth_psp[index, k], constant[k]):.4f}")
-            row[f"dibl_vd{tag}_mv_per_v"] = _number(dibl[k - 1], 1e3, 1)
+        row.update({name: _number(values[name], digits) for name, digits in number_digits(sweep.vd).items()})
         row["failed"] = "; ".join(failures)
         rows.append(row)
     return rows
@@ -127,7 +134,7 @@ def write_csv(path: Path, rows: list[dict], names: list[str]):
 
 
 def number_digits(vd) -> dict[str, int]:
-    # Digits after the point of each number column, as extract_curves writes them. Every one of them may fail.
+    # Digits after the point of each number column, for the writer and the reader. Every one of them may fail.
     digits = {f"{method}_v": 4 for method in threshold.METHODS}
     digits.update(spread_mv=1, swing_mv_per_dec=2, n=4, psp_vth_v=4)
     for bias in vd[1:]:
@@ -204,10 +211,6 @@ def _records(path: Path, vd) -> list[tuple[int, dict]]:
     except csv.Error as error:
         raise TableError(f"{path}: line {reader.line_num}: {error}") from None
     return records
-
-
-def read_rows(path: Path, vd) -> list[dict]:
-    return [row for _, row in _records(path, vd)]
 
 
 def read_csv(path: Path, plan: Plan, device: Device, corner: Corner) -> list[dict]:

@@ -210,7 +210,7 @@ def integral_function(vg, id, vd, vmax=None, overdrive=OVERDRIVE) -> float:
     content = cumulative_trapezoid(vgg, product, initial=0)
     cocontent = cumulative_trapezoid(product, vgg, initial=0)
     integral = (content - cocontent)[::-1]
-    overdrive_all = vmax - vg
+    vgg = vgg[::-1]
 
     # Closed form of D. With Id = K (Vg - VT) Vd the measured Rm = Vd/Id = 1/(K (a - Vgg)) + R, where
     # a = Vmax - VT and R is any series resistance. Integration by parts gives
@@ -220,7 +220,7 @@ def integral_function(vg, id, vd, vmax=None, overdrive=OVERDRIVE) -> float:
     # The trapezoidal sums cancel R exactly as well. D is linear in 1/K, so 1/K is solved exactly for each
     # trial VT and the fit runs on VT alone.
     def fit(k: int) -> float:
-        d, window = integral[k:], overdrive_all[k:]
+        d, window = integral[k:], vgg[k:]
         if not np.abs(d).max() > 0:
             raise ExtractionError(f"integral function is zero from Vg = {vg[k]:g} V to Vmax")
 
@@ -245,7 +245,7 @@ def integral_function(vg, id, vd, vmax=None, overdrive=OVERDRIVE) -> float:
         vt = float(result.x[0])
         if np.dot(_integral_shape(window, vmax - vt), d) <= 0:
             raise ExtractionError("integral-function fit gives a negative K")
-        if not lowest - (vmax - lowest) + 1e-9 < vt < bounds[1] - 1e-9:
+        if not bounds[0] + 1e-9 < vt < bounds[1] - 1e-9:
             raise ExtractionError(f"integral-function VT {vt:.4f} V from the window at {highest:g} V lies on a "
                                   f"bound of the fit")
         return vt - vd / 2

@@ -8,7 +8,7 @@ import pytest
 
 from caswing import plan as plan_module
 from caswing.cli import main
-from caswing.extract import TableError, read_csv, read_rows
+from caswing.extract import TableError, read_csv
 from caswing.kit import find_kit
 
 SMALL = str(Path(__file__).parent / "cases" / "plan_small.toml")
@@ -60,7 +60,6 @@ def test_good_file_passes(nmos):
     assert [row["length_um"] for row in rows] == ["0.13", "0.5", "1"]
     assert [row["held_out"] for row in rows] == ["no", "yes", "no"]
     assert {row["device"] for row in rows} == {"sg13_lv_nmos"}
-    assert len(read_rows(nmos, plan_module.load(SMALL).transfer.vd)) == 3
 
 
 def test_report_of_good_files(build, capsys):
@@ -270,13 +269,3 @@ def test_empty_text_field(nmos):
     edit(nmos, 2, "section", "")
     with pytest.raises(TableError, match=f"{NMOS}: line 2, column section: empty"):
         read_nmos(nmos)
-
-
-def test_combined_table_reader(nmos):
-    vd = plan_module.load(SMALL).transfer.vd
-    nmos.write_bytes(nmos.read_bytes()[:-1])
-    with pytest.raises(TableError, match="no line end, the file is cut short"):
-        read_rows(nmos, vd)
-    edit(nmos, 3, "n", "1.4")
-    with pytest.raises(TableError, match='line 3, column n: "1.4" is not a number with 4 digits'):
-        read_rows(nmos, vd)
