@@ -1,0 +1,207 @@
+import csv
+import dataclasses
+import math
+from collections.abc import Iterable, Mapping, Sequence
+from dataclasses import dataclass
+from itertools import combinations
+from numbers import Real
+from pathlib import Path
+
+import numpy as np
+
+from caswing import files, threshold
+
+FLOOR = threshold.FLOOR
+SWING_STEP = 0.02
+TEMP_LOW, TEMP_HIGH = -40.0, 125.0
+
+# Take a step as exceeded only past this margin, because n comes back from the extraction table with four
+# decimals and 1.32 - 1.30 is 0.020000000000000018 in binary.
+STEP_MARGIN = 1e-9
+
+KINDS = ("corner_order", "swing_not_monotone", "method_spread", "extrapolated")
+
+RULES: dict[str, str] = {
+    "corner_order": "At 25 C and one length, width and bias, the constant-current thresholds rise from ff through "
+                    "tt to ss and the currents at one gate voltage rise from ss through tt to ff.",
+    "swing_not_monotone": f"Along the length series at one drain bias, n does not rise and fall again, or fall and "
+                          f"rise again, by more than {SWING_STEP:g}.",
+    "method_spread": "The five thresholds of one curve spread by no more than {:g} mV.",
+    "extrapolated": f"Results lie inside the kit's characterised range of {TEMP_LOW:g} C to {TEMP_HIGH:g} C.",
+}
+
+
+class FindingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finding:
+    kind: str
+    device: str
+    corner: str
+    temp_c: float
+    length_um: str
+    width_um: str
+    bias: str
+    rule: str
+    measured: str
+
+    def __post_init__(self):
+        if self.kind not in KINDS:
+            raise FindingError(f"kind {self.kind!r} is not one of {', '.join(KINDS)}")
+
+
+@dataclass(frozen=True)
+class OrderRun:
+    first: int
+    last: int
+    worst: int
+
+
+def _number(value, name: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, Real):
+        raise FindingError(f"{name} {value!r} is not a number")
+    value = float(value)
+    if not math.isfinite(value):
+        raise FindingError(f"{name} {value} is not finite")
+    return value
+
+
+def _check_corners(given: Iterable[str], order: Sequence[str]):
+    given = list(given)
+    if len(order) < 2:
+        raise FindingError(f"an order needs at least two corners, got {list(order)}")
+    if len(set(order)) != len(order):
+        raise FindingError(f"corner named twice in the order {list(order)}")
+    for corner in order:
+        if corner not in given:
+            raise FindingError(f"corner {corner} missing")
+    for corner in given:
+        if corner not in order:
+            raise FindingError(f"corner {corner} is not in the order {', '.join(order)}")
+
+
+def _array(values, name: str) -> np.ndarray:
+    if values is None:
+        raise FindingError(f"{name} missing")
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise FindingError(f"{name} is not numeric ({error})") from None
+    if values.ndim != 1:
+        raise FindingError(f"{name} must be a 1-D array")
+    if not np.isfinite(values).all():
+        raise FindingError(f"{name} not finite")
+    return values
+
+
+def out_of_order(values: Mapping[str, float], order: Sequence[str]) -> bool:
+    _check_corners(values, order)
+    numbers = [_number(values[corner], f"corner {corner}: value") for corner in order]
+    return any(lower > upper for lower, upper in zip(numbers, numbers[1:]))
+
+
+def count_order_faults(points: Iterable[Mapping[str, float]], order: Sequence[str]) -> int:
+    return sum(out_of_order(values, order) for values in points)
+
+
+def order_runs(gates: np.ndarray, currents: Mapping[str, np.ndarray], order: Sequence[str]) -> list[OrderRun]:
+    gates = _array(gates, "gate voltage")
+    if not (np.diff(gates) > 0).all():
+        raise FindingError("gate voltage not strictly ascending")
+    _check_corners(currents, order)
+    rows = []
+    for corner in order:
+        current = _array(currents[corner], f"corner {corner}: current")
+        if len(current) != len(gates):
+            raise FindingError(f"corner {corner}: {len(current)} currents against {len(gates)} gate voltages")
+        rows.append(current)
+    table = np.array(rows)
+
+    # Fall of each neighbouring pair, relative to the larger value
+    judged = (table >= FLOOR).all(axis=0)
+    before, after = table[:-1], table[1:]
+    falls = ((before - after) / np.maximum(before, FLOOR)).max(axis=0)
+    faulty = judged & (falls > 0)
+
+    # Runs of consecutive faulty points
+    runs = []
+    first = 0
+    while first < len(gates):
+        if not faulty[first]:
+            first += 1
+            continue
+        last = first
+        while last + 1 < len(gates) and faulty[last + 1]:
+            last += 1
+        worst = first + int(np.argmax(falls[first:last + 1]))
+        runs.append(OrderRun(first=first, last=last, worst=worst))
+        first = last + 1
+    return runs
+
+
+def not_monotone(lengths: Sequence[float], values: Sequence[float],
+                 step: float = SWING_STEP) -> tuple[float, float, float] | None:
+    if lengths is None or values is None:
+        raise FindingError("lengths or values missing")
+    lengths = [_number(length, "length") for length in lengths]
+    values = [_number(value, "value") for value in values]
+    step = _number(step, "step")
+    if len(lengths) != len(values):
+        raise FindingError(f"{len(lengths)} lengths against {len(values)} values")
+    if len(lengths) < 3:
+        raise FindingError(f"{len(lengths)} points, at least 3 needed")
+    if step < 0:
+        raise FindingError(f"step {step} is negative")
+    if min(lengths) <= 0:
+        raise FindingError(f"length {min(lengths):g} um is not positive")
+    if len(set(lengths)) != len(lengths):
+        repeated = sorted(length for length in set(lengths) if lengths.count(length) > 1)
+        raise FindingError(f"length {repeated[0]:g} um given twice")
+
+    # Sort by length
+    ordered = sorted(zip(lengths, values))
+    lengths = [length for length, _ in ordered]
+    values = [value for _, value in ordered]
+
+    # Largest excursion, the first in length order on a tie
+    largest, found = step + STEP_MARGIN, None
+    for i, j, k in combinations(range(len(values)), 3):
+        peak = min(values[j] - values[i], values[j] - values[k])
+        dip = min(values[i] - values[j], values[k] - values[j])
+        size = max(peak, dip)
+        if size > largest:
+            largest, found = size, (lengths[i], lengths[j], lengths[k])
+    return found
+
+
+def spread_past(spread_mv: float, stated_mv: float) -> bool:
+    spread_mv = _number(spread_mv, "spread")
+    stated_mv = _number(stated_mv, "stated spread")
+    if spread_mv < 0 or stated_mv < 0:
+        raise FindingError(f"spread {spread_mv:g} mV or stated spread {stated_mv:g} mV is negative")
+    return spread_mv > stated_mv
+
+
+def extrapolated(temp_c: float) -> bool:
+    temp_c = _number(temp_c, "temperature")
+    return not TEMP_LOW <= temp_c <= TEMP_HIGH
+
+
+def write_csv(path: Path, findings: Sequence[Finding]) -> None:
+    names = [field.name for field in dataclasses.fields(Finding)]
+    with files.replacing(path, newline="", encoding="utf-8") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(names)
+        for finding in findings:
+            row = dataclasses.asdict(finding)
+            row["temp_c"] = f"{_number(finding.temp_c, 'temperature'):g}"
+            writer.writerow(row[name] for name in names)
+
+
+def counts(findings: Sequence[Finding]) -> dict[str, int]:
+    totals = dict.fromkeys(KINDS, 0)
+    for finding in findings:
+        totals[finding.kind] += 1
+    return totals

@@ -1,0 +1,239 @@
+import csv
+from itertools import permutations
+
+import numpy as np
+import pytest
+
+from caswing.findings import (KINDS, RULES, Finding, FindingError, OrderRun, count_order_faults, counts,
+                              extrapolated, not_monotone, order_runs, out_of_order, spread_past, write_csv)
+
+THRESHOLDS = ("ff", "tt", "ss")
+CURRENTS = ("ss", "tt", "ff")
+GATES = np.round(0.8 + 0.1 * np.arange(8), 10)
+
+
+def finding(kind="corner_order") -> Finding:
+    return Finding(kind=kind, device="sg13_lv_nmos", corner="ff, tt, ss", temp_c=25.0, length_um="0.13",
+                   width_um="1", bias="Vd 0.05 V, Vsb 0 V, Vg 1.43 to 1.5 V", rule=RULES["corner_order"],
+                   measured="ff 89.4 uA, tt 91.6 uA, ss 89.9 uA at Vg 1.5 V")
+
+
+# corner order
+
+THRESHOLD_POINTS = [
+    {"ff": 0.40, "tt": 0.45, "ss": 0.50},
+    {"ff": 0.46, "tt": 0.45, "ss": 0.50},
+    {"ff": 0.40, "tt": 0.51, "ss": 0.50},
+    {"ff": 0.50, "tt": 0.45, "ss": 0.40},
+]
+
+# The second NMOS point is the kit at 0.13 um, 25 C, Vd 50 mV and Vg 1.5 V.
+NMOS_CURRENTS = [
+    {"ss": 60e-6, "tt": 70e-6, "ff": 80e-6},
+    {"ss": 89.9e-6, "tt": 91.6e-6, "ff": 89.4e-6},
+    {"ss": 80e-6, "tt": 70e-6, "ff": 60e-6},
+]
+
+PMOS_CURRENTS = [
+    {"ss": 20e-6, "tt": 25e-6, "ff": 31e-6},
+    {"ss": 26e-6, "tt": 25e-6, "ff": 31e-6},
+    {"ss": 20e-6, "tt": 25e-6, "ff": 24e-6},
+    {"ss": 20e-6, "tt": 20e-6, "ff": 20e-6},
+]
+
+
+@pytest.mark.parametrize("permutation", list(permutations(THRESHOLDS)))
+@pytest.mark.parametrize("points, order, faults", [
+    (THRESHOLD_POINTS, THRESHOLDS, 3),
+    (NMOS_CURRENTS, CURRENTS, 2),
+    (PMOS_CURRENTS, CURRENTS, 2),
+], ids=["thresholds", "nmos currents", "pmos currents"])
+def test_order_faults_in_every_insertion_order(points, order, faults, permutation):
+    reordered = [{corner: point[corner] for corner in permutation} for point in points]
+    assert count_order_faults(reordered, order) == faults
+
+
+def test_equal_values_are_in_order():
+    assert not out_of_order({"ff": 0.45, "tt": 0.45, "ss": 0.45}, THRESHOLDS)
+    assert not out_of_order({"ss": 70e-6, "tt": 70e-6, "ff": 80e-6}, CURRENTS)
+
+
+def test_missing_corner_raises_with_its_name():
+    with pytest.raises(FindingError, match="corner tt missing"):
+        out_of_order({"ff": 0.40, "ss": 0.50}, THRESHOLDS)
+
+
+@pytest.mark.parametrize("values", [
+    {"ff": 0.40, "tt": np.nan, "ss": 0.50},
+    {"ff": 0.40, "tt": np.inf, "ss": 0.50},
+    {"ff": 0.40, "tt": "0.45", "ss": 0.50},
+    {"ff": 0.40, "tt": None, "ss": 0.50},
+    {"ff": 0.40, "tt": 0.45, "ss": 0.50, "fs": 0.47},
+], ids=["nan", "inf", "text", "none", "extra corner"])
+def test_garbled_corner_values_raise(values):
+    with pytest.raises(FindingError):
+        out_of_order(values, THRESHOLDS)
+
+
+# runs of out-of-order gate points
+
+def in_order_currents() -> dict[str, np.ndarray]:
+    return {"ss": np.full(len(GATES), 60e-6), "tt": np.full(len(GATES), 70e-6), "ff": np.full(len(GATES), 80e-6)}
+
+
+def test_run_in_the_middle():
+    currents = in_order_currents()
+    currents["ff"][3:5] = 65e-6
+    assert order_runs(GATES, currents, CURRENTS) == [OrderRun(first=3, last=4, worst=3)]
+
+
+def test_run_at_the_last_point():
+    currents = in_order_currents()
+    currents["tt"][7] = 85e-6
+    assert order_runs(GATES, currents, CURRENTS) == [OrderRun(first=7, last=7, worst=7)]
+
+
+def test_point_under_the_floor_splits_a_run():
+    currents = in_order_currents()
+    currents["ff"][2:7] = 65e-6
+    currents["ss"][4] = 5e-12
+    assert order_runs(GATES, currents, CURRENTS) == [OrderRun(2, 3, 2), OrderRun(5, 6, 5)]
+
+
+@pytest.mark.parametrize("violations", [
+    [(100e-6, 90e-6), (20e-6, 16e-6)],
+    [(20e-6, 16e-6), (100e-6, 90e-6)],
+])
+def test_worst_point_is_the_largest_relative_fall(violations):
+    # tt above ff by 10 uA (10%) at one point and by 4 uA (20%) at the other, so amperes would pick wrongly.
+    currents = in_order_currents()
+    for index, (tt, ff) in enumerate(violations, 3):
+        currents["ss"][index], currents["tt"][index], currents["ff"][index] = 10e-6, tt, ff
+    worst = 3 + violations.index((20e-6, 16e-6))
+    assert order_runs(GATES, currents, CURRENTS) == [OrderRun(first=3, last=4, worst=worst)]
+
+
+@pytest.mark.parametrize("case", ["unequal", "descending", "repeated gate", "nan", "missing corner"])
+def test_garbled_gate_points_raise(case):
+    gates, currents = GATES, in_order_currents()
+    if case == "unequal":
+        currents["tt"] = currents["tt"][:-1]
+    elif case == "descending":
+        gates = GATES[::-1]
+    elif case == "repeated gate":
+        gates = np.where(GATES == 1.0, 0.9, GATES)
+    elif case == "nan":
+        currents["ff"][5] = np.nan
+    elif case == "missing corner":
+        del currents["tt"]
+    with pytest.raises(FindingError):
+        order_runs(gates, currents, CURRENTS)
+
+
+# swing monotone in length
+
+def given(lengths, values, descending):
+    if descending:
+        return lengths[::-1], values[::-1]
+    return lengths, values
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_rise_and_fall_just_past_the_step(descending):
+    assert not_monotone(*given([0.13, 1, 10], [1.30, 1.3201, 1.30], descending)) == (0.13, 1, 10)
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_rise_and_fall_just_under_the_step(descending):
+    assert not_monotone(*given([0.13, 1, 10], [1.30, 1.3199, 1.30], descending)) is None
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_rise_and_fall_of_exactly_the_step(descending):
+    # 1.32 - 1.30 is a little over 0.02 in binary.
+    assert not_monotone(*given([0.13, 1, 10], [1.30, 1.32, 1.30], descending)) is None
+
+
+@pytest.mark.parametrize("descending", [False, True])
+def test_dip_that_falls_and_rises_again(descending):
+    assert not_monotone(*given([0.13, 1, 10], [1.30, 1.2799, 1.30], descending)) == (0.13, 1, 10)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.30, 1.33, 1.31, 1.29, 1.35, 1.28], (0.5, 1, 2)),
+    ([1.28, 1.35, 1.29, 1.31, 1.33, 1.30], (0.13, 0.18, 0.28)),
+])
+def test_largest_of_two_excursions(values, expected):
+    assert not_monotone([0.13, 0.18, 0.28, 0.5, 1, 2], values) == expected
+
+
+def test_first_of_two_equal_excursions():
+    assert not_monotone([0.13, 0.18, 0.28, 0.5, 1], [1.30, 1.33, 1.30, 1.33, 1.30]) == (0.13, 0.18, 0.28)
+
+
+@pytest.mark.parametrize("lengths, values", [
+    ([0.13, 1, 1], [1.30, 1.33, 1.30]),
+    ([0.13, 1, 10], [1.30, 1.33]),
+    ([0.13, 1], [1.30, 1.33]),
+    ([0.13, 1, 10], [1.30, np.nan, 1.30]),
+    ([0.13, np.inf, 10], [1.30, 1.33, 1.30]),
+    ([0.13, 1, 10], [1.30, "1.33", 1.30]),
+    (None, [1.30, 1.33, 1.30]),
+], ids=["repeated length", "unequal", "two points", "nan", "inf length", "text", "none"])
+def test_garbled_swing_series_raises(lengths, values):
+    with pytest.raises(FindingError):
+        not_monotone(lengths, values)
+
+
+# method spread
+
+@pytest.mark.parametrize("spread_mv, past", [(100.1, True), (99.9, False), (100.0, False)])
+def test_spread_against_the_stated_spread(spread_mv, past):
+    assert spread_past(spread_mv, 100.0) is past
+
+
+@pytest.mark.parametrize("spread_mv, stated_mv", [(np.nan, 100.0), (-1.0, 100.0), (50.0, np.inf), (50.0, -100.0)])
+def test_garbled_spread_raises(spread_mv, stated_mv):
+    with pytest.raises(FindingError):
+        spread_past(spread_mv, stated_mv)
+
+
+# extrapolated
+
+@pytest.mark.parametrize("temp_c, outside", [(126.0, True), (-41.0, True), (125.0, False), (-40.0, False)])
+def test_extrapolated_outside_the_characterised_range(temp_c, outside):
+    assert extrapolated(temp_c) is outside
+
+
+def test_extrapolated_nan_raises():
+    with pytest.raises(FindingError):
+        extrapolated(np.nan)
+
+
+# record, table and counts
+
+def test_rules_cover_every_kind():
+    assert list(RULES) == list(KINDS)
+    assert "100 mV" in RULES["method_spread"].format(100.0)
+
+
+def test_unknown_kind_raises():
+    with pytest.raises(FindingError, match="series_resistance"):
+        finding("series_resistance")
+
+
+def test_write_csv_reads_back(tmp_path):
+    path = tmp_path / "report" / "findings.csv"
+    write_csv(path, [finding()])
+    assert path.read_text().splitlines()[0] == "kind,device,corner,temp_c,length_um,width_um,bias,rule,measured"
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    assert rows == [{"kind": "corner_order", "device": "sg13_lv_nmos", "corner": "ff, tt, ss", "temp_c": "25",
+                     "length_um": "0.13", "width_um": "1", "bias": "Vd 0.05 V, Vsb 0 V, Vg 1.43 to 1.5 V",
+                     "rule": RULES["corner_order"], "measured": "ff 89.4 uA, tt 91.6 uA, ss 89.9 uA at Vg 1.5 V"}]
+
+
+def test_counts_hold_every_kind_in_order():
+    result = counts([finding("method_spread"), finding("extrapolated"), finding("method_spread")])
+    assert list(result.items()) == [("corner_order", 0), ("swing_not_monotone", 0), ("method_spread", 2),
+                                    ("extrapolated", 1)]
