@@ -6,13 +6,15 @@ from pathlib import Path
 
 from caswing import console, plan as plan_module
 from caswing.extract import TableError
+from caswing.findings import FindingError
 from caswing.kit import KitError, find_kit
 from caswing.level3 import BenchError
 from caswing.lock import LockError, hold
 from caswing.plan import PlanError
 from caswing.pool import RunError, run_counts
+from caswing.sections import SectionsError
 from caswing.selection import select
-from caswing.stages import extract, level3, report, sweep
+from caswing.stages import extract, level3, report, sections, sweep
 from caswing.sweep import SweepError
 from caswing.threshold import ExtractionError
 
@@ -33,7 +35,8 @@ def _stopped(stop: BaseException) -> int:
     return status
 
 
-FAILURES = (PlanError, KitError, RunError, SweepError, ExtractionError, BenchError, TableError, FileNotFoundError)
+FAILURES = (PlanError, KitError, RunError, SweepError, ExtractionError, BenchError, SectionsError, TableError,
+            FindingError, FileNotFoundError)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -44,16 +47,17 @@ def parser() -> argparse.ArgumentParser:
         sub.add_argument("--plan", help="plan file (default: the plan shipped in the package)")
         sub.add_argument("--build", default="build", help="build folder (default: build)")
         sub.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: the core count)")
+        sub.add_argument("--cache", default=None, help="ngspice result cache (default: BUILD/cache)")
         if slices:
             sub.add_argument("--corner", action="append", help="only this corner (repeatable)")
             sub.add_argument("--device", action="append", help="only this device (repeatable)")
 
-    common(commands.add_parser("run", help="sweep, extract, level-3 bench and report"))
+    common(commands.add_parser("run", help="sweep, extract, both benches and report"))
     common(commands.add_parser("sweep", help="run the sweeps"))
     common(commands.add_parser("extract", help="extract thresholds, swing and DIBL"))
-    common(commands.add_parser("report", help="write build/report"))
+    common(commands.add_parser("report", help="write build/report with the findings"))
     bench = commands.add_parser("bench", help="run a bench and print its figures")
-    bench.add_argument("name", choices=["level3"])
+    bench.add_argument("name", choices=["level3", "sections"])
     common(bench, slices=False)
     return parser
 
@@ -94,15 +98,19 @@ def dispatch(arguments, build: Path) -> None:
     plan = plan_module.load(arguments.plan)
     selection = select(plan, find_kit(name=plan.kit), getattr(arguments, "corner", None),
                        getattr(arguments, "device", None))
+    cache = Path(arguments.cache) if arguments.cache else None
+    bench = getattr(arguments, "name", None)
     if command in ("run", "sweep"):
-        sweep.run(plan, build, selection, jobs=arguments.jobs)
+        sweep.run(plan, build, selection, jobs=arguments.jobs, cache=cache)
     if command in ("run", "extract"):
         extract.run(plan, build, selection)
-    if command in ("run", "bench"):
-        level3.run(plan, build, selection, jobs=arguments.jobs)
+    if command == "run" or bench == "level3":
+        level3.run(plan, build, selection, jobs=arguments.jobs, cache=cache)
+    if command == "run" or bench == "sections":
+        sections.run(plan, build, jobs=arguments.jobs, cache=cache)
     if command in ("run", "report"):
         console.say(f"report: {report.run(plan, build, selection)}")
-    if command in ("run", "sweep"):
+    if command in ("run", "sweep", "bench"):
         counts = run_counts()
         console.say(f"ngspice runs: {counts['runs']}, cache hits: {counts['hits']}")
 

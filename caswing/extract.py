@@ -10,7 +10,7 @@ from caswing import files
 from caswing import swing as swing_module
 from caswing import threshold
 from caswing.plan import Corner, Device, Plan, shown
-from caswing.sweep import TransferSweep
+from caswing.sweep import Grid, Sweep
 
 FAILED = "failed"
 
@@ -23,14 +23,11 @@ def bias_tag(vd: float) -> str:
     return f"{vd:g}".replace(".", "p")
 
 
-def columns(vd: np.ndarray) -> list[str]:
-    names = ["device", "corner", "section", "temp_c", "length_um", "width_um", "held_out", "vd_v"]
-    names += [f"{method}_v" for method in threshold.METHODS]
-    names += ["spread_mv", "swing_mv_per_dec", "n", "psp_vth_v"]
-    for bias in vd[1:]:
-        tag = bias_tag(bias)
-        names += [f"constant_current_vd{tag}_v", f"psp_vth_vd{tag}_v", f"dibl_vd{tag}_mv_per_v"]
-    return names + ["failed"]
+SLICE_COLUMNS = ["device", "corner", "section", "temp_c", "sweep", "length_um", "width_um", "vsb_v", "held_out", "vd_v"]
+
+
+def columns(vd) -> list[str]:
+    return SLICE_COLUMNS + list(number_digits(vd)) + ["failed"]
 
 
 def psp_vth_at(vg: np.ndarray, vth: np.ndarray, gate: float) -> float:
@@ -48,82 +45,95 @@ def _number(value, digits: int) -> str:
     return f"{value:.{digits}f}"
 
 
-def extract_curves(sweep: TransferSweep) -> list[dict]:
+def extract_curves(sweep: Sweep) -> list[dict]:
     rows = []
     for index, length in enumerate(sweep.lengths):
-        width = float(sweep.widths[index])
-        w_over_l = width / float(length)
-        failures = []
-
-        def attempt(label, function, *args):
-            try:
-                return function(*args)
-            except threshold.ExtractionError as error:
-                failures.append(f"{label}: {error}")
-                return error
-
-        vd0 = float(sweep.vd[0])
-        current = sweep.id[index, 0]
-        results = threshold.extract_all(sweep.vg, current, vd0, w_over_l)
-        for method, value in results.items():
-            if isinstance(value, Exception):
-                failures.append(f"{method}: {value}")
-        numbers = {m: v for m, v in results.items() if not isinstance(v, Exception)}
-        spread = attempt("spread", threshold.spread, numbers)
-
-        constant = []
-        for k, bias in enumerate(sweep.vd):
-            if k == 0:
-                constant.append(results["constant_current"])
-            else:
-                constant.append(attempt(f"constant_current at {bias:g} V", threshold.constant_current,
-                                        sweep.vg, sweep.id[index, k], float(bias), w_over_l))
-
-        if isinstance(constant[0], Exception):
-            swing_value = constant[0]
-        else:
-            swing_value = attempt("swing", swing_module.swing, sweep.vg, current, constant[0], sweep.temp)
-
-        # DIBL at each bias from that bias's own threshold
-        dibl = []
-        for k, bias in enumerate(sweep.vd[1:], start=1):
-            missing = [f"{sweep.vd[j]:g} V" for j in (0, k) if isinstance(constant[j], Exception)]
-            if missing:
-                reason = f"dibl at {bias:g} V: no constant-current threshold at {' and '.join(missing)}"
-                failures.append(reason)
-                dibl.append(threshold.ExtractionError(reason))
-            else:
-                value = attempt(f"dibl at {bias:g} V", swing_module.dibl, sweep.vd[[0, k]],
-                                np.array([constant[0], constant[k]]))
-                dibl.append(value if isinstance(value, Exception) else float(value[0]))
-
-        def psp(k):
-            if isinstance(constant[k], Exception):
-                return constant[k]
-            return psp_vth_at(sweep.vg, sweep.vth_psp[index, k], constant[k])
-
-        # Numbers in the report's units, each written with the digits of its column
-        failed_swing = isinstance(swing_value, Exception)
-        values = {f"{method}_v": results[method] for method in threshold.METHODS}
-        values["spread_mv"] = _scaled(spread, 1e3)
-        values["swing_mv_per_dec"] = swing_value if failed_swing else swing_value[0] * 1e3
-        values["n"] = swing_value if failed_swing else swing_value[1]
-        values["psp_vth_v"] = psp(0)
-        for k, bias in enumerate(sweep.vd[1:], start=1):
-            tag = bias_tag(bias)
-            values[f"constant_current_vd{tag}_v"] = constant[k]
-            values[f"psp_vth_vd{tag}_v"] = psp(k)
-            values[f"dibl_vd{tag}_mv_per_v"] = _scaled(dibl[k - 1], 1e3)
-
-        row = {
-            "device": sweep.device, "corner": sweep.corner, "section": sweep.section,
-            "temp_c": f"{sweep.temp:g}", "length_um": f"{length:g}", "width_um": f"{width:g}",
-            "held_out": "yes" if sweep.held_out[index] else "no", "vd_v": f"{vd0:g}",
-        }
-        row.update({name: _number(values[name], digits) for name, digits in number_digits(sweep.vd).items()})
-        row["failed"] = "; ".join(failures)
-        rows.append(row)
+        for body, vsb in enumerate(sweep.vsb):
+            held_out = bool(sweep.held_out[index] or sweep.vsb_held_out[body])
+            rows.append(_extract_curve(sweep, index, body, held_out))
     return rows
+
+
+def _extract_curve(sweep: Sweep, index: int, body: int, held_out: bool) -> dict:
+    length = float(sweep.lengths[index])
+    width = float(sweep.widths[index])
+    w_over_l = width / length
+    currents = sweep.id[index, body]
+    failures = []
+
+    def attempt(label, function, *args):
+        try:
+            return function(*args)
+        except threshold.ExtractionError as error:
+            failures.append(f"{label}: {error}")
+            return error
+
+    vd0 = float(sweep.vd[0])
+    results = threshold.extract_all(sweep.vg, currents[0], vd0, w_over_l)
+    for method, value in results.items():
+        if isinstance(value, Exception):
+            failures.append(f"{method}: {value}")
+    numbers = {m: v for m, v in results.items() if not isinstance(v, Exception)}
+    spread = attempt("spread", threshold.spread, numbers)
+
+    constant = [results["constant_current"]]
+    for k, bias in enumerate(sweep.vd[1:], start=1):
+        constant.append(attempt(f"constant_current at {bias:g} V", threshold.constant_current,
+                                sweep.vg, currents[k], float(bias), w_over_l))
+
+    # Swing at each bias below that bias's own threshold
+    swings = []
+    for k, bias in enumerate(sweep.vd):
+        if isinstance(constant[k], Exception):
+            reason = f"swing at {bias:g} V: no constant-current threshold"
+            failures.append(reason)
+            swings.append(threshold.ExtractionError(reason))
+        else:
+            swings.append(attempt(f"swing at {bias:g} V", swing_module.swing, sweep.vg, currents[k], constant[k],
+                                  sweep.temp))
+
+    # DIBL at each bias from that bias's own threshold
+    dibl = []
+    for k, bias in enumerate(sweep.vd[1:], start=1):
+        missing = [f"{sweep.vd[j]:g} V" for j in (0, k) if isinstance(constant[j], Exception)]
+        if missing:
+            reason = f"dibl at {bias:g} V: no constant-current threshold at {' and '.join(missing)}"
+            failures.append(reason)
+            dibl.append(threshold.ExtractionError(reason))
+        else:
+            value = attempt(f"dibl at {bias:g} V", swing_module.dibl, sweep.vd[[0, k]],
+                            np.array([constant[0], constant[k]]))
+            dibl.append(value if isinstance(value, Exception) else float(value[0]))
+
+    def psp(k):
+        if isinstance(constant[k], Exception):
+            return constant[k]
+        return psp_vth_at(sweep.vg, sweep.vth_psp[index, body, k], constant[k])
+
+    def part(value, item):
+        return value if isinstance(value, Exception) else value[item]
+
+    # Numbers in the report's units, each written with the digits of its column
+    values = {f"{method}_v": results[method] for method in threshold.METHODS}
+    values["spread_mv"] = _scaled(spread, 1e3)
+    values["swing_mv_per_dec"] = _scaled(part(swings[0], 0), 1e3)
+    values["n"] = part(swings[0], 1)
+    values["psp_vth_v"] = psp(0)
+    for k, bias in enumerate(sweep.vd[1:], start=1):
+        tag = bias_tag(bias)
+        values[f"constant_current_vd{tag}_v"] = constant[k]
+        values[f"psp_vth_vd{tag}_v"] = psp(k)
+        values[f"dibl_vd{tag}_mv_per_v"] = _scaled(dibl[k - 1], 1e3)
+        values[f"n_vd{tag}"] = part(swings[k], 1)
+
+    row = {
+        "device": sweep.device, "corner": sweep.corner, "section": sweep.section, "temp_c": f"{sweep.temp:g}",
+        "sweep": sweep.kind, "length_um": f"{length:g}", "width_um": f"{width:g}",
+        "vsb_v": f"{float(sweep.vsb[body]):g}", "held_out": "yes" if held_out else "no", "vd_v": f"{vd0:g}",
+    }
+    row.update({name: _number(values[name], digits) for name, digits in number_digits(sweep.vd).items()})
+    row["failed"] = "; ".join(failures)
+    return row
 
 
 def write_csv(path: Path, rows: list[dict], names: list[str]):
@@ -139,7 +149,8 @@ def number_digits(vd) -> dict[str, int]:
     digits.update(spread_mv=1, swing_mv_per_dec=2, n=4, psp_vth_v=4)
     for bias in vd[1:]:
         tag = bias_tag(bias)
-        digits.update({f"constant_current_vd{tag}_v": 4, f"psp_vth_vd{tag}_v": 4, f"dibl_vd{tag}_mv_per_v": 1})
+        digits.update({f"constant_current_vd{tag}_v": 4, f"psp_vth_vd{tag}_v": 4, f"dibl_vd{tag}_mv_per_v": 1,
+                       f"n_vd{tag}": 4})
     return digits
 
 
@@ -164,10 +175,10 @@ def _check_header(path: Path, header: list[str], names: list[str]):
 
 
 def _check_fields(path: Path, line: int, row: dict, digits: dict[str, int]):
-    for name in ("device", "corner", "section"):
+    for name in ("device", "corner", "section", "sweep"):
         if not row[name]:
             raise TableError(f"{path}: line {line}, column {name}: empty")
-    for name in ("temp_c", "length_um", "width_um", "vd_v"):
+    for name in ("temp_c", "length_um", "width_um", "vsb_v", "vd_v"):
         if not _short_number(row[name]):
             raise TableError(f"{path}: line {line}, column {name}: {shown(row[name])} is not a number "
                              "in g format")
@@ -213,32 +224,37 @@ def _records(path: Path, vd) -> list[tuple[int, dict]]:
     return records
 
 
-def read_csv(path: Path, plan: Plan, device: Device, corner: Corner) -> list[dict]:
-    transfer = plan.transfer
+def read_csv(path: Path, axes: Grid, device: Device, corner: Corner) -> list[dict]:
     expected = {"device": device.name, "corner": corner.name, "section": corner.section, "temp_c": f"{corner.temp:g}",
-                "width_um": f"{transfer.width:g}", "vd_v": f"{transfer.vd[0]:g}"}
-    lengths = {f"{length:g}": length in transfer.lengths_held_out for length in transfer.lengths}
+                "sweep": axes.kind, "vd_v": f"{axes.vd[0]:g}"}
+    curves = {}
+    for index, (length, width) in enumerate(zip(axes.lengths, axes.widths)):
+        for body, vsb in enumerate(axes.vsb):
+            key = (f"{length:g}", f"{width:g}", f"{vsb:g}")
+            curves[key] = bool(axes.held_out[index] or axes.vsb_held_out[body])
 
     seen = {}
-    records = _records(path, transfer.vd)
+    records = _records(path, axes.vd)
     for line, row in records:
         for name, value in expected.items():
             if row[name] != value:
                 raise TableError(f"{path}: line {line}, column {name}: {shown(row[name])}, "
-                                 f"expected {shown(value)} for {device.name} at {corner.name}")
-        length = row["length_um"]
-        if length not in lengths:
-            raise TableError(f"{path}: line {line}, column length_um: {length} um is not a length of the plan")
-        if length in seen:
-            raise TableError(f"{path}: line {line}: length {length} um repeats line {seen[length]}")
-        seen[length] = line
-        if (row["held_out"] == "yes") != lengths[length]:
-            kind = "held out" if lengths[length] else "a fit length"
+                                 f"expected {shown(value)} for the {axes.kind} sweep of {device.name} at {corner.name}")
+        key = (row["length_um"], row["width_um"], row["vsb_v"])
+        where = f"L {key[0]} um, W {key[1]} um, Vsb {key[2]} V"
+        if key not in curves:
+            raise TableError(f"{path}: line {line}: {where} is not a curve of the plan's {axes.kind} sweep")
+        if key in seen:
+            raise TableError(f"{path}: line {line}: {where} repeats line {seen[key]}")
+        seen[key] = line
+        if (row["held_out"] == "yes") != curves[key]:
+            kind = "held out" if curves[key] else "a fit curve"
             raise TableError(f"{path}: line {line}, column held_out: {shown(row['held_out'])}, "
-                             f"but length {length} um is {kind} in the plan")
+                             f"but {where} is {kind} in the plan")
 
-    missing = [length for length in lengths if length not in seen]
+    missing = [key for key in curves if key not in seen]
     if missing:
-        raise TableError(f"{path}: {len(records)} rows for {len(lengths)} lengths, "
-                         f"no row for length {', '.join(missing)} um")
+        length, width, vsb = missing[0]
+        raise TableError(f"{path}: {len(records)} rows for {len(curves)} curves, "
+                         f"no row for L {length} um, W {width} um, Vsb {vsb} V")
     return [row for _, row in records]

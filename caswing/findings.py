@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from caswing import files, threshold
+from caswing.extract import FAILED, bias_tag
+from caswing.sweep import Sweep
 
 FLOOR = threshold.FLOOR
 SWING_STEP = 0.02
@@ -205,3 +207,125 @@ def counts(findings: Sequence[Finding]) -> dict[str, int]:
     for finding in findings:
         totals[finding.kind] += 1
     return totals
+
+
+# Findings of the shipped sweeps and extraction tables
+
+def _length_text(values) -> str:
+    return ", ".join(f"{float(value):g}" for value in values)
+
+
+def _milli(value: float) -> str:
+    return f"{value * 1e3:.1f} mV"
+
+
+def _micro(value: float) -> str:
+    return f"{value * 1e6:.4g} uA"
+
+
+def _threshold_columns(vd) -> list[tuple[float, str]]:
+    return [(float(vd[0]), "constant_current_v")] + [(float(v), f"constant_current_vd{bias_tag(v)}_v") for v in vd[1:]]
+
+
+def _n_columns(vd) -> list[tuple[float, str]]:
+    return [(float(vd[0]), "n")] + [(float(v), f"n_vd{bias_tag(v)}") for v in vd[1:]]
+
+
+def _curve_key(row: dict) -> tuple[str, str, str]:
+    return row["length_um"], row["width_um"], row["vsb_v"]
+
+
+def _value(row: dict, column: str) -> float | None:
+    return None if row[column] == FAILED else float(row[column])
+
+
+def corner_order(sweeps: Mapping[str, Sweep], rows: Mapping[str, list[dict]], order: Sequence[str]) -> list[Finding]:
+    """Thresholds and currents of one sweep kind and device, compared across the sections at one temperature."""
+    _check_corners(sweeps, order)
+    _check_corners(rows, order)
+    first = sweeps[order[0]]
+    for name in order:
+        sweep = sweeps[name]
+        same = (sweep.kind == first.kind and sweep.device == first.device and sweep.temp == first.temp
+                and np.array_equal(sweep.vg, first.vg) and np.array_equal(sweep.vd, first.vd)
+                and np.array_equal(sweep.vsb, first.vsb) and np.array_equal(sweep.lengths, first.lengths)
+                and np.array_equal(sweep.widths, first.widths))
+        if not same:
+            raise FindingError(f"the {first.kind} sweeps of {first.device} differ in kind, temperature or grid "
+                               f"between {order[0]} and {name}")
+    rule = RULES["corner_order"]
+    corners = ", ".join(order)
+    found = []
+
+    # Thresholds rise from fast to slow
+    by_key = {name: {_curve_key(row): row for row in rows[name]} for name in order}
+    for key, row in by_key[order[0]].items():
+        if any(key not in by_key[name] for name in order):
+            raise FindingError(f"no {first.kind} row of L {key[0]} um, W {key[1]} um in every corner")
+        for vd, column in _threshold_columns(first.vd):
+            values = {name: _value(by_key[name][key], column) for name in order}
+            if None in values.values():
+                continue
+            if out_of_order(values, order):
+                found.append(Finding("corner_order", first.device, corners, first.temp, key[0], key[1],
+                                     f"Vd {vd:g} V, Vsb {key[2]} V", rule,
+                                     "constant-current threshold " + ", ".join(
+                                         f"{name} {_milli(values[name])}" for name in order)))
+
+    # Currents fall from fast to slow
+    falling = tuple(reversed(order))
+    for index, (length, width) in enumerate(zip(first.lengths, first.widths)):
+        for body, vsb in enumerate(first.vsb):
+            for k, vd in enumerate(first.vd):
+                currents = {name: sweeps[name].id[index, body, k] for name in order}
+                for run in order_runs(first.vg, currents, falling):
+                    gates = f"Vg {first.vg[run.first]:g} to {first.vg[run.last]:g} V"
+                    worst = ", ".join(f"{name} {_micro(currents[name][run.worst])}" for name in order)
+                    found.append(Finding("corner_order", first.device, corners, first.temp, f"{length:g}",
+                                         f"{width:g}", f"Vd {vd:g} V, Vsb {vsb:g} V, {gates}", rule,
+                                         f"drain current {worst} at Vg {first.vg[run.worst]:g} V"))
+    return found
+
+
+def swing_not_monotone(rows: list[dict], vd) -> list[Finding]:
+    """n against length at each drain bias, for the transfer rows of one device, corner and temperature."""
+    if not rows:
+        return []
+    first = rows[0]
+    found = []
+    for bias, column in _n_columns(vd):
+        kept = [(float(row["length_um"]), _value(row, column)) for row in rows]
+        kept = [(length, value) for length, value in kept if value is not None]
+        if len(kept) < 3:
+            continue
+        lengths, values = zip(*kept)
+        excursion = not_monotone(lengths, values)
+        if excursion is None:
+            continue
+        n = dict(kept)
+        found.append(Finding("swing_not_monotone", first["device"], first["corner"], float(first["temp_c"]),
+                             _length_text(excursion), first["width_um"], f"Vd {bias:g} V, Vsb {first['vsb_v']} V",
+                             RULES["swing_not_monotone"],
+                             "n " + ", ".join(f"{n[length]:.4f}" for length in excursion)))
+    return found
+
+
+def method_spread(rows: list[dict], stated_mv: float) -> list[Finding]:
+    found = []
+    for row in rows:
+        spread = _value(row, "spread_mv")
+        if spread is None or not spread_past(spread, stated_mv):
+            continue
+        values = ", ".join(f"{method.replace('_', ' ')} {row[f'{method}_v']}" for method in threshold.METHODS)
+        found.append(Finding("method_spread", row["device"], row["corner"], float(row["temp_c"]), row["length_um"],
+                             row["width_um"], f"Vd {row['vd_v']} V, Vsb {row['vsb_v']} V",
+                             RULES["method_spread"].format(stated_mv),
+                             f"spread {spread:.1f} mV; thresholds in V: {values}"))
+    return found
+
+
+def extrapolated_slices(slices: Iterable[tuple[str, str, float]]) -> list[Finding]:
+    """One finding for each device, corner and temperature outside the kit's range."""
+    return [Finding("extrapolated", device, corner, temp, "all", "all", "all", RULES["extrapolated"],
+                    f"{temp:g} C")
+            for device, corner, temp in slices if extrapolated(temp)]

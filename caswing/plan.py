@@ -58,22 +58,82 @@ class Transfer:
 
 
 @dataclass(frozen=True)
+class WidthSweep:
+    length: float
+    widths_fit: tuple[float, ...]
+    widths_held_out: tuple[float, ...]
+
+    @property
+    def widths(self) -> tuple[float, ...]:
+        return tuple(sorted(self.widths_fit + self.widths_held_out))
+
+
+@dataclass(frozen=True)
+class BodySweep:
+    length: float
+    vd: tuple[float, ...]
+    widths: tuple[float, ...]
+    vsb_fit: tuple[float, ...]
+    vsb_held_out: tuple[float, ...]
+
+    @property
+    def vsb(self) -> tuple[float, ...]:
+        return tuple(sorted(self.vsb_fit + self.vsb_held_out))
+
+
+@dataclass(frozen=True)
+class OutputSweep:
+    vg_start: float
+    vg_stop: float
+    vg_step: float
+    vd_stop: float
+    vd_step: float
+
+    @property
+    def vg_points(self) -> int:
+        return int(round((self.vg_stop - self.vg_start) / self.vg_step)) + 1
+
+    @property
+    def vd_points(self) -> int:
+        return int(round(self.vd_stop / self.vd_step)) + 1
+
+
+@dataclass(frozen=True)
 class Plan:
     name: str
     kit: str
     corners: tuple[CornerEntry, ...]
     devices: tuple[Device, ...]
+    order_temp: float
+    method_spread_mv: float
+    vd_held_out: tuple[tuple[float, float], ...]
     transfer: Transfer
+    width: WidthSweep
+    body: BodySweep
+    output: OutputSweep
     path: Path
     text: str
 
+    def drain_held_out(self, vd: float) -> bool:
+        # Bands hold their ends, so a band of 0.2 to 0.4 V leaves no fit point within 100 mV of 0.3 V.
+        return any(low - 1e-9 <= vd <= high + 1e-9 for low, high in self.vd_held_out)
+
+
+METHOD_SPREAD_MV = 100.0
 
 KEYS = {
-    "": {"name", "kit", "corner", "device", "transfer"},
+    "": {"name", "kit", "corner", "device", "order", "findings", "fit", "transfer", "width", "body", "output"},
     "corner": {"name", "temp", "vdd"},
     "device": {"name", "polarity"},
+    "order": {"temp"},
+    "findings": {"method_spread_mv"},
+    "fit": {"vd_held_out"},
     "transfer": {"vg_stop", "vg_step", "vd", "width", "lengths_fit", "lengths_held_out"},
+    "width": {"length", "widths_fit", "widths_held_out"},
+    "body": {"length", "vd", "widths", "vsb_fit", "vsb_held_out"},
+    "output": {"vg_start", "vg_stop", "vg_step", "vd_stop", "vd_step"},
 }
+OPTIONAL = {"findings": {"method_spread_mv"}}
 
 
 def shipped_plan() -> Path:
@@ -82,7 +142,7 @@ def shipped_plan() -> Path:
 
 def _check_keys(table: dict, section: str, path: Path):
     unknown = set(table) - KEYS[section]
-    missing = KEYS[section] - set(table)
+    missing = KEYS[section] - set(table) - OPTIONAL.get(section, set())
     where = f"[{section}]" if section else "top level"
     if unknown:
         raise PlanError(f"{path}: unknown key {sorted(unknown)} at {where}")
@@ -157,11 +217,11 @@ def read_entries(data: dict, key: str, path: Path) -> list[dict]:
     return value
 
 
-def _ascending(values: tuple[float, ...], what: str, path: Path) -> tuple[float, ...]:
+def _ascending(values: tuple[float, ...], what: str, path: Path, zero: bool = False) -> tuple[float, ...]:
     if not values or any(b <= a for a, b in zip(values, values[1:])):
         raise PlanError(f"{path}: {what} must be a non-empty ascending list")
-    if values[0] <= 0:
-        raise PlanError(f"{path}: {what} must be positive")
+    if values[0] < 0 or (values[0] == 0 and not zero):
+        raise PlanError(f"{path}: {what} must be {'zero or ' if zero else ''}positive")
 
     # Files and columns name each value by its six-digit form, so two values must differ there.
     written = [f"{value:g}" for value in values]
@@ -177,6 +237,45 @@ def check_held_out_intervals(fit: tuple[float, ...], held_out: tuple[float, ...]
     outside = [length for length in held_out if not fit[0] < length < fit[-1]]
     if outside:
         raise PlanError(f"{path}: held-out lengths {outside} lie outside the fit lengths")
+
+
+def _apart(fit: tuple[float, ...], held_out: tuple[float, ...], what: str, unit: str, path: Path):
+    shared = sorted({f"{value:g}" for value in fit} & {f"{value:g}" for value in held_out}, key=float)
+    if shared:
+        raise PlanError(f"{path}: {what} {', '.join(shared)} {unit} is both fit and held out")
+    outside = [value for value in held_out if not fit[0] < value < fit[-1]]
+    if outside:
+        raise PlanError(f"{path}: {what} held out {outside} lie outside the fit values")
+
+
+def _steps(start: float, stop: float, step: float, what: str, path: Path):
+    if step <= 0 or stop <= start:
+        raise PlanError(f"{path}: {what} must run upwards in a positive step")
+    steps = (stop - start) / step
+    if not math.isfinite(steps) or abs(steps - round(steps)) > 1e-9:
+        raise PlanError(f"{path}: {what} does not span a whole number of steps")
+
+
+def _bands(data: dict, path: Path) -> tuple[tuple[float, float], ...]:
+    value = data["vd_held_out"]
+    what = "[fit] vd_held_out"
+    if not isinstance(value, list) or not all(isinstance(band, list) and len(band) == 2 for band in value):
+        raise PlanError(f"{path}: {what}: {shown(value)} is not a list of [low, high] pairs")
+    bands = tuple((_number(low, f"{what} band {index} low", path), _number(high, f"{what} band {index} high", path))
+                  for index, (low, high) in enumerate(value, 1))
+    for index, (low, high) in enumerate(bands, 1):
+        if not 0 <= low < high:
+            raise PlanError(f"{path}: {what} band {index} must run from zero or above to a higher bias")
+    for index, (before, after) in enumerate(zip(bands, bands[1:]), 2):
+        if after[0] <= before[1]:
+            raise PlanError(f"{path}: {what} band {index} overlaps or precedes band {index - 1}")
+    return bands
+
+
+def _table(data: dict, key: str, path: Path) -> tuple[dict, str]:
+    table = read_section(data, key, path)
+    _check_keys(table, key, path)
+    return table, f"[{key}]"
 
 
 def load(path: str | Path | None = None) -> Plan:
@@ -211,9 +310,19 @@ def load(path: str | Path | None = None) -> Plan:
     if len({c.name for c in corners}) != len(corners) or len({d.name for d in devices}) != len(devices):
         raise PlanError(f"{path}: a corner or device is named twice")
 
-    table = read_section(data, "transfer", path)
-    _check_keys(table, "transfer", path)
-    where = "[transfer]"
+    table, where = _table(data, "order", path)
+    order_temp = read_number(table, "temp", where, path)
+
+    table, where = _table(data, "findings", path)
+    method_spread_mv = read_number(table, "method_spread_mv", where, path) if "method_spread_mv" in table \
+        else METHOD_SPREAD_MV
+    if method_spread_mv <= 0:
+        raise PlanError(f"{path}: {where} method_spread_mv must be positive")
+
+    table, where = _table(data, "fit", path)
+    vd_held_out = _bands(table, path)
+
+    table, where = _table(data, "transfer", path)
     transfer = Transfer(
         vg_stop=read_number(table, "vg_stop", where, path),
         vg_step=read_number(table, "vg_step", where, path),
@@ -234,8 +343,45 @@ def load(path: str | Path | None = None) -> Plan:
         raise PlanError(f"{path}: {where} length {', '.join(shared)} um is both fit and held out")
     check_held_out_intervals(transfer.lengths_fit, transfer.lengths_held_out, path)
 
-    return Plan(name, kit, tuple(corners), tuple(devices), transfer, path, text)
+    table, where = _table(data, "width", path)
+    width = WidthSweep(
+        length=read_number(table, "length", where, path),
+        widths_fit=_ascending(read_numbers(table, "widths_fit", where, path), f"{where} widths_fit", path),
+        widths_held_out=_ascending(read_numbers(table, "widths_held_out", where, path), f"{where} widths_held_out",
+                                   path),
+    )
+    if width.length <= 0:
+        raise PlanError(f"{path}: {where} length must be positive")
+    _apart(width.widths_fit, width.widths_held_out, f"{where} width", "um", path)
+
+    table, where = _table(data, "body", path)
+    body = BodySweep(
+        length=read_number(table, "length", where, path),
+        vd=_ascending(read_numbers(table, "vd", where, path), f"{where} vd", path),
+        widths=_ascending(read_numbers(table, "widths", where, path), f"{where} widths", path),
+        vsb_fit=_ascending(read_numbers(table, "vsb_fit", where, path), f"{where} vsb_fit", path, zero=True),
+        vsb_held_out=_ascending(read_numbers(table, "vsb_held_out", where, path), f"{where} vsb_held_out", path),
+    )
+    if body.length <= 0:
+        raise PlanError(f"{path}: {where} length must be positive")
+    _apart(body.vsb_fit, body.vsb_held_out, f"{where} vsb", "V", path)
+
+    table, where = _table(data, "output", path)
+    output = OutputSweep(*(read_number(table, key, where, path)
+                           for key in ("vg_start", "vg_stop", "vg_step", "vd_stop", "vd_step")))
+    if output.vg_start < 0:
+        raise PlanError(f"{path}: {where} vg_start must be zero or positive")
+    _steps(output.vg_start, output.vg_stop, output.vg_step, f"{where} gate sweep", path)
+    _steps(0.0, output.vd_stop, output.vd_step, f"{where} drain sweep", path)
+
+    return Plan(name, kit, tuple(corners), tuple(devices), order_temp, method_spread_mv, vd_held_out, transfer,
+                width, body, output, path, text)
 
 
 def corners(plan: Plan, kit: Kit) -> tuple[Corner, ...]:
     return tuple(Corner(entry.name, kit.section(entry.name), entry.temp, entry.vdd) for entry in plan.corners)
+
+
+def order_corners(plan: Plan, kit: Kit) -> tuple[Corner, ...]:
+    """Every corner of the plan again at the order temperature, for the corner-order check."""
+    return tuple(Corner(entry.name, kit.section(entry.name), plan.order_temp, entry.vdd) for entry in plan.corners)

@@ -250,9 +250,9 @@ def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path
         raise failed(str(error)) from None
 
 
-def run_jobs(jobs, *, kit: Kit, build: Path, stage: str, workers: int | None = None,
-             progress: bool = True) -> dict[str, dict[str, np.ndarray]]:
-    """Run every job once, or take its vectors from the cache.
+def run_jobs(jobs, *, kit: Kit, build: Path, stage: str, workers: int | None = None, progress: bool = True,
+             cache: Path | None = None) -> dict[str, dict[str, np.ndarray]]:
+    """Run every job once, or take its vectors from the cache (by default the build folder's).
 
     "done" counts decks finished without failure, cached ones included.
     """
@@ -268,7 +268,7 @@ def run_jobs(jobs, *, kit: Kit, build: Path, stage: str, workers: int | None = N
         raise ValueError(f"workers must be at least 1, got {workers}")
 
     build = Path(build)
-    cache = build / "cache"
+    cache = build / "cache" if cache is None else Path(cache)
     runs = build / "runs"
     cache.mkdir(parents=True, exist_ok=True)
     runs.mkdir(parents=True, exist_ok=True)

@@ -3,11 +3,13 @@ import hashlib
 import subprocess
 from pathlib import Path
 
-from caswing import files, threshold
+from caswing import files, findings, plots, threshold
 from caswing.extract import FAILED, bias_tag
 from caswing.level3 import FIGURES, PAPER_INTEGRAL_V, RESISTANCES, Level3Result, ohms
-from caswing.plan import Plan
+from caswing.plan import Corner, Plan
+from caswing.sections import FIGURE, ORDER, REFERENCE_LENGTH, REFERENCE_WIDTH, SectionsResult
 from caswing.selection import Selection
+from caswing.sweep import GATE_KINDS, grid
 
 METHOD_LABELS = {
     "constant_current": "constant current",
@@ -44,47 +46,66 @@ def _mv(value: str) -> str:
     return "failed" if value == FAILED else f"{float(value) * 1e3:.1f}"
 
 
-def threshold_tables(rows: list[dict], vd: list[float]) -> list[str]:
-    lines = []
-    groups = {}
+AXES = {"transfer": ("L (um)",), "width": ("W (um)",), "body": ("W (um)", "Vsb (V)")}
+AGAINST = {"transfer": "length", "width": "width", "body": "body bias"}
+
+
+def _place(row: dict, kind: str) -> list[str]:
+    mark = "*" if row["held_out"] == "yes" else ""
+    if kind == "transfer":
+        return [row["length_um"] + mark]
+    if kind == "width":
+        return [row["width_um"] + mark]
+    return [row["width_um"], row["vsb_v"] + mark]
+
+
+def _bias(vd: float, plan: Plan) -> str:
+    return f"{vd:g} V" + ("*" if plan.drain_held_out(vd) else "")
+
+
+def heading(device: str, corner: Corner) -> str:
+    text = f"{device}, {corner.name} ({corner.section}), {corner.temp:g} C"
+    return text + (", extrapolated" if findings.extrapolated(corner.temp) else "")
+
+
+def threshold_tables(plan: Plan, kind: str, device: str, corner: Corner, rows: list[dict]) -> list[str]:
+    vd = list(grid(plan, kind).vd)
+    where = {"transfer": f"W {plan.transfer.width:g} um", "width": f"L {plan.width.length:g} um",
+             "body": f"L {plan.body.length:g} um"}[kind]
+    lines = [f"#### {heading(device, corner)}, against {AGAINST[kind]} ({where})", ""]
+    lines += [f"Threshold by each method at Vd = {vd[0]:g} V, in mV. Held-out points are marked with an "
+              "asterisk.", ""]
+    header = [*AXES[kind]] + [METHOD_LABELS[m] for m in threshold.METHODS]
+    header += ["spread (mV)", "S (mV/dec)", "n", "PSP vth at CC (mV)"]
+    lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for row in rows:
-        groups.setdefault((row["device"], row["corner"], row["temp_c"]), []).append(row)
-    for (device, corner, temp), group in groups.items():
-        section = group[0]["section"]
-        lines += [f"### {device}, {corner} ({section}), {temp} C", ""]
-        lines += [f"Threshold by each method at Vd = {group[0]['vd_v']} V, in mV. "
-                  "Held-out lengths are marked with an asterisk.", ""]
-        header = ["L (um)"] + [METHOD_LABELS[m] for m in threshold.METHODS]
-        header += ["spread (mV)", "S (mV/dec)", "n", "PSP vth at CC (mV)"]
-        lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-        for row in group:
-            length = row["length_um"] + ("*" if row["held_out"] == "yes" else "")
-            cells = [length] + [_mv(row[f"{m}_v"]) for m in threshold.METHODS]
-            cells += [_cell(row["spread_mv"]), _cell(row["swing_mv_per_dec"]), _cell(row["n"]), _mv(row["psp_vth_v"])]
-            lines.append("| " + " | ".join(cells) + " |")
-        lines.append("")
+        cells = _place(row, kind) + [_mv(row[f"{m}_v"]) for m in threshold.METHODS]
+        cells += [_cell(row["spread_mv"]), _cell(row["swing_mv_per_dec"]), _cell(row["n"]), _mv(row["psp_vth_v"])]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
 
-        lines += ["Constant-current threshold against drain bias, with PSP's `vth` at the same bias "
-                  "(a different definition, shown to catch a factor or sign error), in mV, and DIBL in mV/V.", ""]
-        header = ["L (um)", f"CC at {vd[0]:g} V", f"PSP at {vd[0]:g} V"]
+    lines += ["Constant-current threshold against drain bias, with PSP's `vth` at the same bias "
+              "(a different definition, shown to catch a factor or sign error), in mV, DIBL in mV/V and n. "
+              "Drain biases held out of the fit are marked with an asterisk.", ""]
+    header = [*AXES[kind], f"CC at {_bias(vd[0], plan)}", f"PSP at {_bias(vd[0], plan)}"]
+    for bias in vd[1:]:
+        header += [f"CC at {_bias(bias, plan)}", f"PSP at {_bias(bias, plan)}", f"DIBL at {_bias(bias, plan)}",
+                   f"n at {_bias(bias, plan)}"]
+    lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for row in rows:
+        cells = _place(row, kind) + [_mv(row["constant_current_v"]), _mv(row["psp_vth_v"])]
         for bias in vd[1:]:
-            header += [f"CC at {bias:g} V", f"PSP at {bias:g} V", f"DIBL at {bias:g} V"]
-        lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-        for row in group:
-            length = row["length_um"] + ("*" if row["held_out"] == "yes" else "")
-            cells = [length, _mv(row["constant_current_v"]), _mv(row["psp_vth_v"])]
-            for bias in vd[1:]:
-                tag = bias_tag(bias)
-                cells += [_mv(row[f"constant_current_vd{tag}_v"]), _mv(row[f"psp_vth_vd{tag}_v"]),
-                          _cell(row[f"dibl_vd{tag}_mv_per_v"])]
-            lines.append("| " + " | ".join(cells) + " |")
-        lines.append("")
+            tag = bias_tag(bias)
+            cells += [_mv(row[f"constant_current_vd{tag}_v"]), _mv(row[f"psp_vth_vd{tag}_v"]),
+                      _cell(row[f"dibl_vd{tag}_mv_per_v"]), _cell(row[f"n_vd{tag}"])]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
 
-        failed = [(row["length_um"], row["failed"]) for row in group if row["failed"]]
-        if failed:
-            lines += ["Failed extractions (shown as failed in the tables, never given a value):", ""]
-            lines += [f"- L {length} um: {reason}" for length, reason in failed]
-            lines.append("")
+    failed = [(" ".join(_place(row, kind)), row["failed"]) for row in rows if row["failed"]]
+    if failed:
+        lines += ["Failed extractions (shown as failed in the tables, never given a value):", ""]
+        lines += [f"- {place}: {reason}" for place, reason in failed]
+        lines.append("")
     return lines
 
 
@@ -125,16 +146,92 @@ def level3_table(result: Level3Result) -> list[str]:
     return lines
 
 
-def write(plan: Plan, selection: Selection, rows: list[dict], bench: Level3Result, folder: Path) -> Path:
-    lines = ["# caswing report", "", f"Run: {run_line(plan)}.", ""]
+def sweep_table(plan: Plan) -> list[str]:
+    transfer, width, body, output = plan.transfer, plan.width, plan.body, plan.output
+
+    def listed(values, unit):
+        return ", ".join(f"{value:g}" for value in values) + f" {unit}"
+
+    gate = f"0 to {transfer.vg_stop:g} V in {transfer.vg_step * 1e3:g} mV steps"
+    lines = ["| sweep | gate | drain | lengths | widths | body bias | held out |", "|---|---|---|---|---|---|---|"]
+    lines.append(f"| transfer | {gate} | {listed(transfer.vd, 'V')} | {listed(transfer.lengths_fit, 'um')} | "
+                 f"{transfer.width:g} um | 0 V | lengths {listed(transfer.lengths_held_out, 'um')} |")
+    lines.append(f"| width | {gate} | {listed(transfer.vd, 'V')} | {width.length:g} um | "
+                 f"{listed(width.widths_fit, 'um')} | 0 V | widths {listed(width.widths_held_out, 'um')} |")
+    lines.append(f"| body | {gate} | {listed(body.vd, 'V')} | {body.length:g} um | {listed(body.widths, 'um')} | "
+                 f"{listed(body.vsb_fit, 'V')} | body bias {listed(body.vsb_held_out, 'V')} |")
+    lines.append(f"| output | {output.vg_start:g} to {output.vg_stop:g} V in {output.vg_step:g} V steps | "
+                 f"0 to {output.vd_stop:g} V in {output.vd_step * 1e3:g} mV steps | as transfer | "
+                 f"{transfer.width:g} um | 0 V | lengths as transfer |")
+    bands = " and ".join(f"{low:g} to {high:g} V" for low, high in plan.vd_held_out)
+    lines += ["", f"Drain biases from {bands}, ends included, are held out of every fit, and each sweep file marks "
+              "them with its held-out lengths, widths and body biases. The sign-off corners run every sweep. "
+              f"The transfer and width sweeps run again at {plan.order_temp:g} C at every corner for the "
+              "corner-order check. PMOS values are magnitudes, and the body bias is the source-bulk bias.", ""]
+    return lines
+
+
+FINDINGS_SHOWN = 12
+
+
+def findings_section(found: list[findings.Finding], notes: list[str], plan: Plan) -> list[str]:
+    totals = findings.counts(found)
+    lines = ["The findings are in `findings.csv`, one a row with device, corner, temperature, length, width, bias, "
+             "the rule and the values that broke it. Corner-order findings on currents give one row to each run "
+             "of gate voltages that is out of order, with the worst point.", ""]
+    lines += ["| finding | rule | count |", "|---|---|---|"]
+    for kind in findings.KINDS:
+        rule = findings.RULES[kind].format(plan.method_spread_mv) if kind == "method_spread" else findings.RULES[kind]
+        lines.append(f"| {kind.replace('_', ' ')} | {rule} | {totals[kind]} |")
+    lines.append("")
+    lines += [note for note in notes] + ([""] if notes else [])
+    for kind in findings.KINDS:
+        chosen = [finding for finding in found if finding.kind == kind]
+        if not chosen:
+            continue
+        shown_count = min(len(chosen), FINDINGS_SHOWN)
+        lines += [f"#### {kind.replace('_', ' ').capitalize()}, {shown_count} of {len(chosen)}", ""]
+        lines += ["| device | corner | temperature (C) | L (um) | W (um) | bias | measured |", "|---|---|---|---|---|---|---|"]
+        for finding in chosen[:FINDINGS_SHOWN]:
+            lines.append(f"| {finding.device} | {finding.corner} | {finding.temp_c:g} | {finding.length_um} | "
+                         f"{finding.width_um} | {finding.bias} | {finding.measured} |")
+        lines.append("")
+    return lines
+
+
+def sections_table(result: SectionsResult) -> list[str]:
+    lines = [f"The `sections` bench compares the fast, typical and slow sections at {result.temp:g} C on the "
+             f"reference device (L {REFERENCE_LENGTH:g} um, W {REFERENCE_WIDTH:g} um). Thresholds must rise from "
+             "ff to ss and the on-current must fall. Equal values are in order.", ""]
+    lines += ["| device | quantity | " + " | ".join(ORDER) + " | in order |", "|---|---|" + "---|" * (len(ORDER) + 1)]
+    for point in result.points:
+        if point.quantity == "threshold":
+            values = [f"{point.values[name] * 1e3:.1f} mV" for name in ORDER]
+        else:
+            values = [f"{point.values[name] * 1e6:.2f} uA" for name in ORDER]
+        lines.append(f"| {point.device} | {point.label} | " + " | ".join(values) +
+                     f" | {'yes' if point.in_order else 'no'} |")
+    lines += ["", f"`{FIGURE}` = {result.order_faults}", ""]
+    return lines
+
+
+def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.Finding], notes: list[str],
+          sections_result: SectionsResult, bench: Level3Result, folder: Path) -> Path:
+    run = run_line(plan)
+    lines = ["# caswing report", "", f"Run: {run}.", ""]
     lines += ["## Devices and sweeps", ""]
     lines += ["| device | corner | section | temperature (C) | supply (V) |", "|---|---|---|---|---|"]
     for corner, device in selection.slices():
-        lines.append(f"| {device.name} | {corner.name} | {corner.section} | {corner.temp:g} | {corner.vdd:g} |")
-    transfer = plan.transfer
-    lines += ["", f"Transfer sweeps run the gate from 0 to {transfer.vg_stop:g} V in {transfer.vg_step * 1e3:g} mV "
-              f"steps at drain biases of {', '.join(f'{v:g}' for v in transfer.vd)} V, W = {transfer.width:g} um, "
-              "source and bulk at 0 V. PMOS values are magnitudes.", ""]
+        temp = f"{corner.temp:g}" + (" (extrapolated)" if findings.extrapolated(corner.temp) else "")
+        lines.append(f"| {device.name} | {corner.name} | {corner.section} | {temp} | {corner.vdd:g} |")
+    lines.append("")
+    lines += sweep_table(plan)
+
+    lines += ["## Findings", ""]
+    lines += findings_section(found, notes, plan)
+    lines += ["## Section order", ""]
+    lines += sections_table(sections_result)
+
     lines += ["## Threshold methods", ""]
     lines += ["The constant-current threshold is the gate voltage at 100 nA x W/L. The second derivative is the "
               f"peak of d2Id/dVg2 within {threshold.WINDOW * 1e3:g} mV of the constant-current threshold, and a "
@@ -149,9 +246,26 @@ def write(plan: Plan, selection: Selection, rows: list[dict], bench: Level3Resul
               "stays put. The overdrive is our convention, and on the kit's strong mobility reduction both "
               "thresholds rise with it.", "",
               "Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and "
-              "n = S / (ln 10 kT/q). DIBL at each drain bias is the constant-current threshold shift from the "
-              "first bias over the bias step, and reads failed where either threshold failed.", ""]
-    lines += threshold_tables(rows, list(transfer.vd))
+              "n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL "
+              "at each drain bias is the constant-current threshold shift from the first bias over the bias "
+              "step, and reads failed where either threshold failed.", ""]
+
+    # Plots
+    rows = [row for table in tables.values() for row in table]
+    pictures = plots.plot_all(rows, folder, run, findings.extrapolated) if rows else []
+    if pictures:
+        lines += ["The plots show each quantity against length, width and body bias, one panel a device, corner "
+                  f"and temperature, each made by the run named above ({run}).", ""]
+        lines += [f"![{path.stem.replace('_', ' ')}]({path.name})" for path in pictures]
+        lines.append("")
+
+    for kind in GATE_KINDS:
+        chosen = [(corner, device, table) for (owner, corner, device), table in tables.items() if owner == kind]
+        if not chosen:
+            continue
+        lines += [f"### Against {AGAINST[kind]}", ""]
+        for corner, device, table in chosen:
+            lines += threshold_tables(plan, kind, device.name, corner, table)
 
     lines += ["## The level-3 check", ""]
     lines += level3_table(bench)

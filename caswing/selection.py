@@ -1,16 +1,25 @@
 from dataclasses import dataclass
 
 from caswing.kit import Kit
-from caswing.plan import Corner, Device, Plan, PlanError, corners as plan_corners
+from caswing.plan import Corner, Device, Plan, PlanError, corners as plan_corners, order_corners
+from caswing.sweep import KINDS, ORDER_KINDS
 
 
 @dataclass(frozen=True)
 class Selection:
     corners: tuple[Corner, ...]
     devices: tuple[Device, ...]
+    order_corners: tuple[Corner, ...] = ()
 
     def slices(self) -> list[tuple[Corner, Device]]:
         return [(corner, device) for corner in self.corners for device in self.devices]
+
+    def sweeps(self, kinds: tuple[str, ...] = KINDS) -> list[tuple[str, Corner, Device]]:
+        # Every kind at the sign-off corners, and the order kinds again at the order temperature.
+        chosen = [(kind, corner, device) for corner in self.corners for device in self.devices for kind in kinds]
+        chosen += [(kind, corner, device) for corner in self.order_corners if corner not in self.corners
+                   for device in self.devices for kind in kinds if kind in ORDER_KINDS]
+        return chosen
 
 
 def select(plan: Plan, kit: Kit, corners: list[str] | None = None, devices: list[str] | None = None) -> Selection:
@@ -24,4 +33,5 @@ def select(plan: Plan, kit: Kit, corners: list[str] | None = None, devices: list
     return Selection(
         corners=tuple(corner for corner in records if not corners or corner.name in corners),
         devices=tuple(device for device in plan.devices if not devices or device.name in devices),
+        order_corners=tuple(corner for corner in order_corners(plan, kit) if not corners or corner.name in corners),
     )

@@ -9,14 +9,76 @@ import numpy as np
 from caswing import files, template
 from caswing.plan import Corner, Device, Plan
 from caswing.pool import Job
+from caswing.threshold import RESOLUTION
 
 
 class SweepError(Exception):
     pass
 
 
+KINDS = ("transfer", "width", "body", "output")
+GATE_KINDS = ("transfer", "width", "body")
+
+# The corner-order check compares the sections over these sweeps at the order temperature.
+ORDER_KINDS = ("transfer", "width")
+
+
+@dataclass(frozen=True)
+class Grid:
+    """What the plan asks of one sweep: its axes, its devices and what is held out of the fit."""
+    kind: str
+    vg: np.ndarray
+    vd: np.ndarray
+    vsb: np.ndarray
+    lengths: np.ndarray
+    widths: np.ndarray
+    held_out: np.ndarray
+    vd_held_out: np.ndarray
+    vsb_held_out: np.ndarray
+
+    @property
+    def shape(self) -> tuple[int, int, int, int]:
+        return len(self.lengths), len(self.vsb), len(self.vd), len(self.vg)
+
+
+def grid(plan: Plan, kind: str) -> Grid:
+    transfer = plan.transfer
+    gate = np.round(np.arange(transfer.vg_points) * transfer.vg_step, 12)
+    zero = np.zeros(1)
+    if kind == "transfer":
+        lengths = np.array(transfer.lengths)
+        widths = np.full(len(lengths), transfer.width)
+        held_out = np.isin(lengths, transfer.lengths_held_out)
+        vg, vd, vsb, vsb_held_out = gate, np.array(transfer.vd), zero, np.zeros(1, bool)
+    elif kind == "width":
+        widths = np.array(plan.width.widths)
+        lengths = np.full(len(widths), plan.width.length)
+        held_out = np.isin(widths, plan.width.widths_held_out)
+        vg, vd, vsb, vsb_held_out = gate, np.array(transfer.vd), zero, np.zeros(1, bool)
+    elif kind == "body":
+        body = plan.body
+        widths = np.array(body.widths)
+        lengths = np.full(len(widths), body.length)
+        held_out = np.zeros(len(widths), bool)
+        vg, vd, vsb = gate, np.array(body.vd), np.array(body.vsb)
+        vsb_held_out = np.isin(vsb, body.vsb_held_out)
+    elif kind == "output":
+        output = plan.output
+        lengths = np.array(transfer.lengths)
+        widths = np.full(len(lengths), transfer.width)
+        held_out = np.isin(lengths, transfer.lengths_held_out)
+        vg = np.round(output.vg_start + np.arange(output.vg_points) * output.vg_step, 12)
+        vd = np.round(np.arange(output.vd_points) * output.vd_step, 12)
+        vsb, vsb_held_out = zero, np.zeros(1, bool)
+    else:
+        raise SweepError(f"no sweep kind {kind!r} (kinds are {', '.join(KINDS)})")
+    vd_held_out = np.array([plan.drain_held_out(float(v)) for v in vd], bool)
+    return Grid(kind, vg, vd, vsb, lengths, widths, held_out, vd_held_out, vsb_held_out)
+
+
 @dataclass
-class TransferSweep:
+class Sweep:
+    kind: str
     device: str
     polarity: str
     corner: str
@@ -24,35 +86,40 @@ class TransferSweep:
     temp: float
     vg: np.ndarray
     vd: np.ndarray
+    vsb: np.ndarray
     lengths: np.ndarray
     widths: np.ndarray
     held_out: np.ndarray
+    vd_held_out: np.ndarray
+    vsb_held_out: np.ndarray
     id: np.ndarray
     vth_psp: np.ndarray
 
-    def index(self, length: float) -> int:
-        found = np.flatnonzero(np.isclose(self.lengths, length, rtol=0, atol=1e-9))
+    def index(self, length: float, width: float | None = None) -> int:
+        found = np.isclose(self.lengths, length, rtol=0, atol=1e-9)
+        if width is not None:
+            found &= np.isclose(self.widths, width, rtol=0, atol=1e-9)
+        found = np.flatnonzero(found)
         if found.size != 1:
-            raise SweepError(f"{self.device} {self.corner}: no length {length} um in the sweep")
+            where = f"L {length:g} um" + ("" if width is None else f", W {width:g} um")
+            raise SweepError(f"{self.kind} {self.device} {self.corner}: no single device of {where} in the sweep")
         return int(found[0])
 
-    def curve(self, length: float, vd_index: int = 0) -> tuple[np.ndarray, np.ndarray]:
-        return self.vg, self.id[self.index(length), vd_index]
+    def curve(self, length: float, vd_index: int = 0, width: float | None = None,
+              vsb_index: int = 0) -> tuple[np.ndarray, np.ndarray]:
+        return self.vg, self.id[self.index(length, width), vsb_index, vd_index]
 
     def save(self, path: Path):
         with files.replacing(path, "wb") as stream:
-            np.savez(
-                stream,
-                device=self.device, polarity=self.polarity, corner=self.corner, section=self.section,
-                temp=self.temp, vg=self.vg, vd=self.vd, lengths=self.lengths, widths=self.widths,
-                held_out=self.held_out, id=self.id, vth_psp=self.vth_psp,
-            )
+            np.savez(stream, **{field.name: getattr(self, field.name) for field in dataclasses.fields(self)})
 
     @classmethod
-    def load(cls, path: Path) -> "TransferSweep":
+    def load(cls, path: Path) -> "Sweep":
         arrays = read_arrays(path, [field.name for field in dataclasses.fields(cls)])
-        device, polarity, corner, section = (_text(arrays, name, path)
-                                             for name in ("device", "polarity", "corner", "section"))
+        kind, device, polarity, corner, section = (_text(arrays, name, path)
+                                                   for name in ("kind", "device", "polarity", "corner", "section"))
+        if kind not in KINDS:
+            raise SweepError(f"{path}: kind {kind!r} is not a sweep kind")
         if polarity not in ("n", "p"):
             raise SweepError(f"{path}: polarity {polarity!r} is not n or p")
         temp = float(_array(arrays, "temp", path, "f", ()))
@@ -60,26 +127,36 @@ class TransferSweep:
         # Axes
         vg = _vector(arrays, "vg", path)
         vd = _vector(arrays, "vd", path)
+        vsb = _vector(arrays, "vsb", path)
         lengths = _vector(arrays, "lengths", path)
         if not np.all(np.diff(vg) > 0):
             raise SweepError(f"{path}: vg is not strictly ascending")
-        for name, values in (("vd", vd), ("lengths", lengths)):
-            if not (np.all(values > 0) and np.all(np.diff(values) > 0)):
-                raise SweepError(f"{path}: {name} is not positive and strictly ascending")
+        # Only the output sweep starts its drain at 0 V.
+        lowest = 0 if kind == "output" else np.nextafter(0, 1)
+        if not (vd[0] >= lowest and np.all(np.diff(vd) > 0)):
+            raise SweepError(f"{path}: vd is not {'zero or ' if kind == 'output' else ''}positive and strictly "
+                             "ascending")
+        if not (vsb[0] >= 0 and np.all(np.diff(vsb) > 0)):
+            raise SweepError(f"{path}: vsb is not zero or positive and strictly ascending")
+        if not (np.all(lengths > 0)):
+            raise SweepError(f"{path}: lengths holds a length that is not positive")
 
         # Arrays against the axes
         widths = _array(arrays, "widths", path, "f", lengths.shape)
         if not np.all(widths > 0):
             raise SweepError(f"{path}: widths holds a width that is not positive")
         held_out = _array(arrays, "held_out", path, "b", lengths.shape)
-        grid = (len(lengths), len(vd), len(vg))
-        current = _array(arrays, "id", path, "f", grid)
-        if not np.all(current > 0):
-            raise SweepError(f"{path}: id holds a current that is not positive")
-        vth_psp = _array(arrays, "vth_psp", path, "f", grid)
+        vd_held_out = _array(arrays, "vd_held_out", path, "b", vd.shape)
+        vsb_held_out = _array(arrays, "vsb_held_out", path, "b", vsb.shape)
+        shape = (len(lengths), len(vsb), len(vd), len(vg))
+        current = _array(arrays, "id", path, "f", shape)
+        if not np.all(current[:, :, vd > 0] >= -RESOLUTION):
+            raise SweepError(f"{path}: id holds a current of the wrong sign")
+        vth_psp = _array(arrays, "vth_psp", path, "f", shape)
 
-        return cls(device=device, polarity=polarity, corner=corner, section=section, temp=temp, vg=vg, vd=vd,
-                   lengths=lengths, widths=widths, held_out=held_out, id=current, vth_psp=vth_psp)
+        return cls(kind=kind, device=device, polarity=polarity, corner=corner, section=section, temp=temp, vg=vg,
+                   vd=vd, vsb=vsb, lengths=lengths, widths=widths, held_out=held_out, vd_held_out=vd_held_out,
+                   vsb_held_out=vsb_held_out, id=current, vth_psp=vth_psp)
 
 
 def read_arrays(path: Path, names: list[str]) -> dict[str, np.ndarray]:
@@ -134,103 +211,137 @@ def _text(arrays: dict, name: str, path: Path) -> str:
     return text
 
 
-def drain_expression(levels: list[float]) -> str:
-    # Selector steps 0, 1, 2 ... pick the drain biases in order; exact values, no interpolation.
+def level_expression(levels: list[float]) -> str:
+    # Selector steps 0, 1, 2 ... pick the levels in order; exact values, no interpolation.
     expression = f"{levels[-1]:g}"
     for step in reversed(range(len(levels) - 1)):
         expression = f"V(sel) < {step + 0.5:g} ? {levels[step]:g} : {expression}"
     return expression
 
 
-def transfer_name(device: Device, corner: Corner) -> str:
-    return f"transfer-{device.name}-{corner.name}-{corner.temp:g}"
+def sweep_name(kind: str, device: Device, corner: Corner) -> str:
+    return f"{kind}-{device.name}-{corner.name}-{corner.temp:g}"
 
 
-def transfer_job(plan: Plan, device: Device, corner: Corner) -> Job:
-    sweep = plan.transfer
+def _vth_vector(index: int, device: Device) -> str:
+    return f"@n.x{index}.n{device.name}[vth]"
+
+
+def sweep_job(plan: Plan, kind: str, device: Device, corner: Corner) -> Job:
+    axes = grid(plan, kind)
     sign = device.sign
-    instances = [{"length": f"{length:g}", "width": f"{sweep.width:g}"} for length in sweep.lengths]
+    instances = [{"length": f"{length:g}", "width": f"{width:g}"} for length, width in zip(axes.lengths, axes.widths)]
+    name = sweep_name(kind, device, corner)
+    settings = dict(kind=kind, device=device.name, section=corner.section, temp=f"{corner.temp:g}",
+                    instances=instances)
+
+    if kind == "output":
+        vectors = ["v(g)"]
+        for index in range(len(instances)):
+            vectors += [f"i(vm{index})", _vth_vector(index, device)]
+        output = plan.output
+        deck = template.render(
+            "output.sp.j2", **settings, vectors=vectors,
+            vd_stop=f"{sign * output.vd_stop:g}", vd_step=f"{sign * output.vd_step:g}",
+            vg_start=f"{sign * output.vg_start:g}", vg_stop=f"{sign * output.vg_stop:g}",
+            vg_step=f"{sign * output.vg_step:g}")
+        return Job(name=name, deck=deck, vectors=tuple(vectors), points=len(axes.vg) * len(axes.vd),
+                   labels={"kind": kind})
+
+    # The selector steps through every body bias, and within each through every drain bias.
     vectors = []
     for index in range(len(instances)):
-        vectors += [f"i(bd{index})", f"@n.x{index}.n{device.name}[vth]"]
+        vectors += [f"i(bd{index})", _vth_vector(index, device)]
+    drains = [sign * v for v in axes.vd] * len(axes.vsb)
+    bulks = [-sign * v for v in axes.vsb for _ in axes.vd]
+    transfer = plan.transfer
     deck = template.render(
-        "transfer.sp.j2",
-        device=device.name,
-        section=corner.section,
-        temp=f"{corner.temp:g}",
-        instances=instances,
-        drain_expression=drain_expression([sign * v for v in sweep.vd]),
-        vg_stop=f"{sign * sweep.vg_stop:g}",
-        vg_step=f"{sign * sweep.vg_step:g}",
-        selector_stop=len(sweep.vd) - 1,
-        vectors=vectors,
-    )
-    return Job(
-        name=transfer_name(device, corner),
-        deck=deck,
-        vectors=tuple(vectors),
-        points=sweep.vg_points * len(sweep.vd),
-    )
+        "gate.sp.j2", **settings, vectors=vectors,
+        drain_expression=level_expression(drains), bulk_expression=level_expression(bulks),
+        vg_stop=f"{sign * transfer.vg_stop:g}", vg_step=f"{sign * transfer.vg_step:g}",
+        selector_stop=len(drains) - 1)
+    return Job(name=name, deck=deck, vectors=tuple(vectors), points=len(axes.vg) * len(drains), labels={"kind": kind})
 
 
-def load_transfer(plan: Plan, device: Device, corner: Corner, vectors: dict[str, np.ndarray],
-                  source: str) -> TransferSweep:
+def load_sweep(plan: Plan, kind: str, device: Device, corner: Corner, vectors: dict[str, np.ndarray],
+               source: str) -> Sweep:
     # Turn the run into magnitudes once, here; nothing downstream sees a sign.
-    sweep = plan.transfer
+    axes = grid(plan, kind)
     sign = device.sign
-    lengths = np.array(sweep.lengths)
-    shape = (len(sweep.vd), sweep.vg_points)
+    lengths, vsb, vd, vg = axes.shape
 
-    scale = sign * vectors["scale"].reshape(shape)
-    vg = scale[0]
-    expected = np.arange(sweep.vg_points) * sweep.vg_step
-    if not np.all(np.abs(scale - expected) < 1e-9):
-        raise SweepError(f"{source}: gate sweep is not 0 to {sweep.vg_stop} V in {sweep.vg_step} V steps")
+    if kind == "output":
+        # The drain is the inner sweep here, so each vector runs gate by gate and is turned round.
+        scale = sign * vectors["scale"].reshape(vg, vd)
+        gate = sign * vectors["v(g)"].reshape(vg, vd)
+        if not np.all(np.abs(scale - axes.vd) < 1e-9):
+            raise SweepError(f"{source}: drain sweep is not the plan's {axes.vd[0]:g} to {axes.vd[-1]:g} V")
+        if not np.all(np.abs(gate - axes.vg[:, None]) < 1e-9):
+            raise SweepError(f"{source}: gate steps are not the plan's {axes.vg[0]:g} to {axes.vg[-1]:g} V")
 
-    currents = np.empty((len(lengths),) + shape)
-    vth = np.empty_like(currents)
-    for index, length in enumerate(lengths):
+        def arranged(name: str) -> np.ndarray:
+            return vectors[name].reshape(1, vg, vd).transpose(0, 2, 1)
+
+        current_name = "i(vm{})"
+        current_sign = sign
+    else:
+        scale = sign * vectors["scale"].reshape(vsb * vd, vg)
+        if not np.all(np.abs(scale - axes.vg) < 1e-9):
+            raise SweepError(f"{source}: gate sweep is not 0 to {axes.vg[-1]:g} V in "
+                             f"{axes.vg[1] - axes.vg[0]:g} V steps")
+
+        def arranged(name: str) -> np.ndarray:
+            return vectors[name].reshape(vsb, vd, vg)
+
         # The drain source delivers the drain current, so its branch current has the opposite sign.
-        current = sign * -vectors[f"i(bd{index})"].reshape(shape)
-        if not np.all(current > 0):
-            bad = np.argwhere(~(current > 0))[0]
+        current_name = "i(bd{})"
+        current_sign = -sign
+
+    currents = np.empty(axes.shape)
+    vth = np.empty(axes.shape)
+    for index in range(lengths):
+        current = current_sign * arranged(current_name.format(index))
+        bad = ~(current[:, axes.vd > 0] >= -RESOLUTION)
+        if bad.any():
+            body, drain, gate_index = np.argwhere(bad)[0]
+            drain = np.flatnonzero(axes.vd > 0)[drain]
             raise SweepError(
-                f"{source}: {device.name} L {length:g} um drain current has the wrong sign or is zero "
-                f"at Vd {sweep.vd[bad[0]]:g} V, Vg {vg[bad[1]]:g} V"
+                f"{source}: {device.name} L {axes.lengths[index]:g} um W {axes.widths[index]:g} um drain current has "
+                f"the wrong sign at Vsb {axes.vsb[body]:g} V, Vd {axes.vd[drain]:g} V, "
+                f"Vg {axes.vg[gate_index]:g} V"
             )
         currents[index] = current
         # PSP gives its vth operating-point value in magnitude for both types (+0.435 V for the
         # PMOS at 0.13 um), so it takes no sign here.
-        vth[index] = vectors[f"@n.x{index}.n{device.name}[vth]"].reshape(shape)
+        vth[index] = arranged(_vth_vector(index, device))
 
-    return TransferSweep(
-        device=device.name, polarity=device.polarity, corner=corner.name, section=corner.section,
-        temp=corner.temp, vg=vg, vd=np.array(sweep.vd), lengths=lengths, widths=np.full(len(lengths), sweep.width),
-        held_out=np.isin(lengths, sweep.lengths_held_out), id=currents, vth_psp=vth,
+    return Sweep(
+        kind=kind, device=device.name, polarity=device.polarity, corner=corner.name, section=corner.section,
+        temp=corner.temp, vg=axes.vg, vd=axes.vd, vsb=axes.vsb, lengths=axes.lengths, widths=axes.widths,
+        held_out=axes.held_out, vd_held_out=axes.vd_held_out, vsb_held_out=axes.vsb_held_out, id=currents,
+        vth_psp=vth,
     )
 
 
-def check_slice(sweep: TransferSweep, plan: Plan, device: Device, corner: Corner, path: Path) -> None:
+def check_slice(sweep: Sweep, plan: Plan, kind: str, device: Device, corner: Corner, path: Path) -> None:
     # A sweep left by another plan or kit reads well on its own, so it is held against the plan here.
-    transfer = plan.transfer
     expected = {
-        "device": (sweep.device, device.name), "polarity": (sweep.polarity, device.polarity),
-        "corner": (sweep.corner, corner.name), "section": (sweep.section, corner.section),
-        "temp": (sweep.temp, corner.temp),
+        "kind": (sweep.kind, kind), "device": (sweep.device, device.name),
+        "polarity": (sweep.polarity, device.polarity), "corner": (sweep.corner, corner.name),
+        "section": (sweep.section, corner.section), "temp": (sweep.temp, corner.temp),
     }
     for name, (found, wanted) in expected.items():
         if found != wanted:
             raise SweepError(f"{path}: sweep has {name} {found}, the plan {wanted}; run `caswing sweep` again")
-    grids = {
-        "vg": (sweep.vg, np.arange(transfer.vg_points) * transfer.vg_step), "vd": (sweep.vd, transfer.vd),
-        "lengths": (sweep.lengths, transfer.lengths), "widths": (sweep.widths, [transfer.width] * len(transfer.lengths)),
-    }
-    for name, (found, wanted) in grids.items():
+    axes = grid(plan, kind)
+    for name in ("vg", "vd", "vsb", "lengths", "widths"):
+        found, wanted = getattr(sweep, name), getattr(axes, name)
         if np.shape(found) != np.shape(wanted) or not np.allclose(found, wanted, rtol=0, atol=1e-9):
             raise SweepError(f"{path}: sweep {name} differs from the plan's; run `caswing sweep` again")
-    if list(sweep.held_out) != [length in transfer.lengths_held_out for length in transfer.lengths]:
-        raise SweepError(f"{path}: sweep held-out lengths differ from the plan's; run `caswing sweep` again")
+    for name in ("held_out", "vd_held_out", "vsb_held_out"):
+        if not np.array_equal(getattr(sweep, name), getattr(axes, name)):
+            raise SweepError(f"{path}: sweep {name} differs from the plan's; run `caswing sweep` again")
 
 
-def sweep_path(build: Path, device: Device, corner: Corner) -> Path:
-    return build / "sweeps" / f"{transfer_name(device, corner)}.npz"
+def sweep_path(build: Path, kind: str, device: Device, corner: Corner) -> Path:
+    return build / "sweeps" / f"{sweep_name(kind, device, corner)}.npz"

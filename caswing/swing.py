@@ -3,7 +3,7 @@ import math
 import numpy as np
 from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
 
-from caswing.threshold import FLOOR, ExtractionError
+from caswing.threshold import FLOOR, RESOLUTION, ExtractionError
 
 MIN_POINTS = 5
 
@@ -39,8 +39,8 @@ def swing(vg, id, vth, temp_c) -> tuple[float, float]:
     temp_c = _number(temp_c, "temperature")
     if len(vg) != len(id):
         raise ExtractionError(f"{len(vg)} gate voltages against {len(id)} currents")
-    if not (id > 0).all():
-        raise ExtractionError("drain current not positive")
+    if not (id >= -RESOLUTION).all():
+        raise ExtractionError("drain current negative")
     if not (np.diff(vg) > 0).all():
         raise ExtractionError("gate voltage not strictly ascending")
     if temp_c <= -zero_Celsius:
@@ -54,7 +54,9 @@ def swing(vg, id, vth, temp_c) -> tuple[float, float]:
 
     # Least swing is the steepest rise of log10(Id) between neighbouring kept points.
     pairs = kept[:-1] & kept[1:]
-    rise = np.diff(np.log10(id)) / np.diff(vg)
+    logs = np.full(len(id), np.nan)
+    logs[kept] = np.log10(id[kept])
+    rise = np.diff(logs) / np.diff(vg)
     steepest = rise[pairs].max() if pairs.any() else 0.0
     if steepest <= 0:
         raise ExtractionError("current does not rise below threshold")

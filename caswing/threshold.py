@@ -11,6 +11,10 @@ PEAK_RATIO = 0.10
 MIN_FIT_POINTS = 5
 OVERDRIVE = 0.200
 
+# The decks' abstol. ngspice resolves no sign in a current smaller than this, so such a current may read
+# slightly negative (the PMOS body sweep of mos_ss at -40 C gives -4 fA) and is not refused.
+RESOLUTION = 1e-14
+
 METHODS = ("constant_current", "linear_extrapolation", "second_derivative", "ratio", "integral_function")
 
 
@@ -38,8 +42,8 @@ def _curve(vg, id, vd, minimum: int) -> tuple[np.ndarray, np.ndarray, float]:
         raise ExtractionError("gate voltage not finite")
     if not np.isfinite(id).all():
         raise ExtractionError("drain current not finite")
-    if not (id > 0).all():
-        raise ExtractionError(f"drain current not positive at Vg = {vg[np.argmax(~(id > 0))]:g} V")
+    if not (id >= -RESOLUTION).all():
+        raise ExtractionError(f"drain current negative at Vg = {vg[np.argmax(~(id >= -RESOLUTION))]:g} V")
     if not (np.diff(vg) > 0).all():
         raise ExtractionError("gate voltage not strictly ascending")
     if not (math.isfinite(vd) and vd > 0):
@@ -120,6 +124,10 @@ def constant_current(vg, id, vd, w_over_l) -> float:
         if id[0] == target:
             return float(vg[0])
         raise ExtractionError(f"current {id[0]:.3g} A at the first point is already above {target:.3g} A")
+
+    if id[k - 1] <= 0:
+        raise ExtractionError(f"current rises from {id[k - 1]:.3g} A to {id[k]:.3g} A in one step at "
+                              f"Vg = {vg[k]:g} V")
 
     # Interpolate Vg linearly in log10(Id) between the bracketing points.
     low, high = math.log10(id[k - 1]), math.log10(id[k])
@@ -204,12 +212,14 @@ def integral_function(vg, id, vd, vmax=None, overdrive=OVERDRIVE) -> float:
             raise ExtractionError(f"{len(vg)} points up to Vmax, at least {MIN_FIT_POINTS} needed")
 
     # Integral function D from Vgg = 0 (Vg = Vmax) downwards.
+    # Currents within the resolution give no finite Rm, but they lie below the window and never enter the fit.
     vgg = vmax - vg[::-1]
-    resistance = vd / id[::-1]
-    product = resistance * vgg
-    content = cumulative_trapezoid(vgg, product, initial=0)
-    cocontent = cumulative_trapezoid(product, vgg, initial=0)
-    integral = (content - cocontent)[::-1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        resistance = vd / id[::-1]
+        product = resistance * vgg
+        content = cumulative_trapezoid(vgg, product, initial=0)
+        cocontent = cumulative_trapezoid(product, vgg, initial=0)
+        integral = (content - cocontent)[::-1]
     vgg = vgg[::-1]
 
     # Closed form of D. With Id = K (Vg - VT) Vd the measured Rm = Vd/Id = 1/(K (a - Vgg)) + R, where

@@ -14,6 +14,7 @@ def small_build(tmp_path_factory):
     assert main(["sweep", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
     assert main(["extract", "--plan", SMALL, "--build", str(build)]) == 0
     assert main(["bench", "level3", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
+    assert main(["bench", "sections", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
     return build
 
 

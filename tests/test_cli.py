@@ -39,30 +39,42 @@ def test_run_log_and_progress(elsewhere, built):
     log = (built / "run.log").read_text().splitlines()
     assert [line for line in log if line in run.stdout.splitlines()] == run.stdout.splitlines()
     assert [line for line in log if line not in run.stdout.splitlines()] == run.stderr.splitlines()
-    assert "integral_spread_mv = " in run.stdout and "sweep: decks 2 done, 0 cached, 0 failed of 2" in log
-    assert (built / "progress.txt").read_text() == ("sweep: decks 2 done, 0 cached, 0 failed of 2\n"
-                                                    "level3: decks 5 done, 0 cached, 0 failed of 5\n")
+    assert "integral_spread_mv = " in run.stdout and "order_faults = 0" in run.stdout
+    assert "sweep: decks 32 done, 0 cached, 0 failed of 32" in log
+    # The sections bench runs the transfer decks of the order temperature again, and finds them cached.
+    assert (built / "progress.txt").read_text() == ("sweep: decks 32 done, 0 cached, 0 failed of 32\n"
+                                                    "level3: decks 5 done, 0 cached, 0 failed of 5\n"
+                                                    "sections: decks 6 done, 6 cached, 0 failed of 6\n")
 
 
 def test_each_stage_writes_its_own_folder(built):
-    assert sorted(path.name for path in (built / "sweeps").iterdir()) == [
-        "transfer-sg13_lv_nmos-tt-25.npz", "transfer-sg13_lv_pmos-tt-25.npz"]
-    assert sorted(path.name for path in (built / "extract").iterdir()) == [
-        "thresholds-transfer-sg13_lv_nmos-tt-25.csv", "thresholds-transfer-sg13_lv_pmos-tt-25.csv"]
-    assert sorted(path.name for path in (built / "bench").iterdir()) == ["level3.json"]
-    assert sorted(path.name for path in (built / "report").iterdir()) == ["index.md", "thresholds.csv"]
+    sweeps = sorted(path.name for path in (built / "sweeps").iterdir())
+    assert len(sweeps) == 32
+    for name in ("transfer-sg13_lv_nmos-tt-25.npz", "output-sg13_lv_pmos-ss-125.npz", "width-sg13_lv_nmos-ff-25.npz",
+                 "body-sg13_lv_pmos-ff--40.npz"):
+        assert name in sweeps
+    assert "body-sg13_lv_nmos-ff-25.npz" not in sweeps and "output-sg13_lv_nmos-ss-25.npz" not in sweeps
+    tables = sorted(path.name for path in (built / "extract").iterdir())
+    assert len(tables) == 26 and all(name.startswith("thresholds-") for name in tables)
+    assert sorted(path.name for path in (built / "bench").iterdir()) == ["level3.json", "sections.json"]
+    report = sorted(path.name for path in (built / "report").iterdir())
+    assert [name for name in report if not name.endswith(".png")] == [
+        "findings.csv", "index.md", "thresholds-body.csv", "thresholds-transfer.csv", "thresholds-width.csv"]
+    assert len([name for name in report if name.endswith(".png")]) == 12
 
 
 def rows(build):
-    with open(build / "report" / "thresholds.csv", newline="") as handle:
-        return {(row["device"], float(row["length_um"])): row for row in csv.DictReader(handle)}
+    with open(build / "report" / "thresholds-transfer.csv", newline="") as handle:
+        return {(row["device"], float(row["length_um"])): row for row in csv.DictReader(handle)
+                if row["corner"] == "tt"}
 
 
 def test_report_sections(built):
     index = (built / "report" / "index.md").read_text()
-    for heading in ("### sg13_lv_nmos, tt (mos_tt), 25 C", "### sg13_lv_pmos, tt (mos_tt), 25 C",
-                    "## The level-3 check", "Run: plan `small`", "| sg13_lv_pmos | tt | mos_tt | 25 | 1.2 |",
-                    "| integral function | "):
+    for heading in ("#### sg13_lv_nmos, tt (mos_tt), 25 C, against length", "## Findings", "## Section order",
+                    "#### sg13_lv_pmos, ss (mos_ss), 125 C, against body bias", "## The level-3 check",
+                    "Run: plan `small`", "| sg13_lv_pmos | tt | mos_tt | 25 | 1.2 |", "| integral function | ",
+                    "![threshold transfer](threshold_transfer.png)", "`order_faults` = 0"):
         assert heading in index
     assert len(rows(built)) == 6
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from caswing import extract, threshold
-from caswing.sweep import TransferSweep
+from caswing.sweep import Sweep
 
 VG = np.round(np.arange(301) * 0.005, 10)
 VD = np.array([0.05, 0.6, 1.2])
@@ -15,10 +15,11 @@ def exponential(vt, w_over_l):
 
 
 def sweep_of(curves, length=0.13):
-    current = np.array([curves])
-    return TransferSweep(
-        device="sg13_lv_nmos", polarity="n", corner="tt", section="mos_tt", temp=25.0, vg=VG, vd=VD,
-        lengths=np.array([length]), widths=np.array([1.0]), held_out=np.array([False]), id=current,
+    current = np.array([[curves]])
+    return Sweep(
+        kind="transfer", device="sg13_lv_nmos", polarity="n", corner="tt", section="mos_tt", temp=25.0, vg=VG,
+        vd=VD, vsb=np.zeros(1), lengths=np.array([length]), widths=np.array([1.0]), held_out=np.array([False]),
+        vd_held_out=np.zeros(len(VD), bool), vsb_held_out=np.zeros(1, bool), id=current,
         vth_psp=np.full_like(current, 0.45))
 
 

@@ -10,6 +10,7 @@ from caswing import plan as plan_module
 from caswing.cli import main
 from caswing.extract import TableError, read_csv
 from caswing.kit import find_kit
+from caswing.sweep import grid
 
 SMALL = str(Path(__file__).parent / "cases" / "plan_small.toml")
 NMOS = "thresholds-transfer-sg13_lv_nmos-tt-25.csv"
@@ -19,6 +20,7 @@ PMOS = "thresholds-transfer-sg13_lv_pmos-tt-25.csv"
 @pytest.fixture
 def build(small_build, tmp_path):
     build = tmp_path / "build"
+    shutil.copytree(small_build / "sweeps", build / "sweeps")
     shutil.copytree(small_build / "extract", build / "extract")
     shutil.copytree(small_build / "bench", build / "bench")
     return build
@@ -32,7 +34,7 @@ def nmos(build):
 def read_nmos(path):
     plan = plan_module.load(SMALL)
     corner = plan_module.corners(plan, find_kit(name=plan.kit))[0]
-    return read_csv(path, plan, plan.devices[0], corner)
+    return read_csv(path, grid(plan, "transfer"), plan.devices[0], corner)
 
 
 def text_of(path) -> str:
@@ -65,7 +67,8 @@ def test_good_file_passes(nmos):
 def test_report_of_good_files(build, capsys):
     assert main(["report", "--plan", SMALL, "--build", str(build)]) == 0
     assert "report:" in capsys.readouterr().out
-    assert len(table(build / "report" / "thresholds.csv")) == 7
+    # The three sign-off corners and ff and ss again at 25 C, two devices, three lengths
+    assert len(table(build / "report" / "thresholds-transfer.csv")) == 1 + 5 * 2 * 3
 
 
 def test_cut_at_700_bytes(nmos):
@@ -136,7 +139,7 @@ def test_failed_needs_a_reason(nmos):
     assert read_nmos(nmos)[0]["ratio_v"] == "failed"
 
 
-@pytest.mark.parametrize("column", ["length_um", "temp_c", "width_um", "vd_v", "held_out"])
+@pytest.mark.parametrize("column", ["length_um", "temp_c", "width_um", "vsb_v", "vd_v", "held_out"])
 def test_failed_refused_in_a_slice_column(nmos, column):
     edit(nmos, 2, column, "failed")
     edit(nmos, 2, "failed", "ratio: fewer than 5 points above the floor")
@@ -147,37 +150,45 @@ def test_failed_refused_in_a_slice_column(nmos, column):
 def test_row_missing(nmos):
     rows = table(nmos)
     write_table(nmos, rows[:3])
-    with pytest.raises(TableError, match=f"{NMOS}: 2 rows for 3 lengths, no row for length 1 um"):
+    with pytest.raises(TableError, match=f"{NMOS}: 2 rows for 3 curves, no row for L 1 um, W 1 um, Vsb 0 V"):
         read_nmos(nmos)
 
 
 def test_header_only(nmos):
     write_table(nmos, table(nmos)[:1])
-    with pytest.raises(TableError, match="0 rows for 3 lengths, no row for length 0.13, 0.5, 1 um"):
+    with pytest.raises(TableError, match="0 rows for 3 curves, no row for L 0.13 um, W 1 um, Vsb 0 V"):
         read_nmos(nmos)
 
 
 def test_row_repeated(nmos):
     rows = table(nmos)
     write_table(nmos, rows + [rows[2]])
-    with pytest.raises(TableError, match=f"{NMOS}: line 5: length 0.5 um repeats line 3"):
+    with pytest.raises(TableError, match=f"{NMOS}: line 5: L 0.5 um, W 1 um, Vsb 0 V repeats line 3"):
         read_nmos(nmos)
 
 
 def test_foreign_length(nmos):
     edit(nmos, 3, "length_um", "0.7")
-    with pytest.raises(TableError, match=f"{NMOS}: line 3, column length_um: 0.7 um is not a length of the plan"):
+    with pytest.raises(TableError, match=f"{NMOS}: line 3: L 0.7 um, W 1 um, Vsb 0 V is not a curve of the plan's "
+                                         "transfer sweep"):
+        read_nmos(nmos)
+
+
+@pytest.mark.parametrize("column, value", [("width_um", "2"), ("vsb_v", "0.3")])
+def test_foreign_width_or_body_bias(nmos, column, value):
+    edit(nmos, 3, column, value)
+    with pytest.raises(TableError, match=f"{NMOS}: line 3: .* is not a curve of the plan's transfer sweep"):
         read_nmos(nmos)
 
 
 def test_held_out_flag_against_the_plan(nmos):
     edit(nmos, 3, "held_out", "no")
-    with pytest.raises(TableError, match="line 3, column held_out: \"no\", but length 0.5 um is held out"):
+    with pytest.raises(TableError, match="line 3, column held_out: \"no\", but L 0.5 um, W 1 um, Vsb 0 V is held out"):
         read_nmos(nmos)
 
 
 @pytest.mark.parametrize("column, value", [
-    ("device", "sg13_lv_pmos"), ("corner", "ff"), ("section", "mos_ff"), ("temp_c", "27"), ("width_um", "2"),
+    ("device", "sg13_lv_pmos"), ("corner", "ff"), ("section", "mos_ff"), ("temp_c", "27"), ("sweep", "width"),
     ("vd_v", "0.6"),
 ])
 def test_slice_fields_match_the_file(nmos, column, value):
@@ -202,7 +213,7 @@ def test_wrong_header(nmos):
     rows = table(nmos)
     rows[0][rows[0].index("ratio_v")] = "ratio"
     write_table(nmos, rows)
-    with pytest.raises(TableError, match=f'{NMOS}: line 1: column 12 is "ratio", expected "ratio_v"'):
+    with pytest.raises(TableError, match=f'{NMOS}: line 1: column 14 is "ratio", expected "ratio_v"'):
         read_nmos(nmos)
 
 
@@ -220,14 +231,14 @@ def test_row_of_wrong_field_count(nmos):
     rows = table(nmos)
     rows[2] = rows[2][:-1]
     write_table(nmos, rows)
-    with pytest.raises(TableError, match=f"{NMOS}: line 3: 23 fields, expected 24"):
+    with pytest.raises(TableError, match=f"{NMOS}: line 3: 27 fields, expected 28"):
         read_nmos(nmos)
 
 
 def test_blank_line(nmos):
     lines = text_of(nmos).splitlines(keepends=True)
     nmos.write_bytes("".join(lines[:2] + ["\r\n"] + lines[2:]).encode())
-    with pytest.raises(TableError, match="line 3: 0 fields, expected 24"):
+    with pytest.raises(TableError, match="line 3: 0 fields, expected 28"):
         read_nmos(nmos)
 
 

@@ -237,3 +237,77 @@ def test_counts_hold_every_kind_in_order():
     result = counts([finding("method_spread"), finding("extrapolated"), finding("method_spread")])
     assert list(result.items()) == [("corner_order", 0), ("swing_not_monotone", 0), ("method_spread", 2),
                                     ("extrapolated", 1)]
+
+
+# Findings of sweeps and extraction rows
+
+from caswing import findings as findings_module  # noqa: E402
+from caswing.extract import FAILED  # noqa: E402
+from caswing.sweep import Sweep  # noqa: E402
+
+VG = np.round(np.arange(7) * 0.25, 10)
+
+
+def order_sweep(corner, currents, temp=25.0):
+    curves = np.array(currents, dtype=float).reshape(1, 1, 1, len(VG))
+    return Sweep(kind="transfer", device="sg13_lv_nmos", polarity="n", corner=corner, section=f"mos_{corner}",
+                 temp=temp, vg=VG, vd=np.array([0.05]), vsb=np.zeros(1), lengths=np.array([0.13]),
+                 widths=np.array([1.0]), held_out=np.zeros(1, bool), vd_held_out=np.zeros(1, bool),
+                 vsb_held_out=np.zeros(1, bool), id=curves, vth_psp=np.full_like(curves, 0.4))
+
+
+def row(corner, threshold="0.4500", **fields):
+    base = {"device": "sg13_lv_nmos", "corner": corner, "section": f"mos_{corner}", "temp_c": "25",
+            "sweep": "transfer", "length_um": "0.13", "width_um": "1", "vsb_v": "0", "held_out": "no",
+            "vd_v": "0.05", "constant_current_v": threshold, "n": "1.3000", "spread_mv": "50.0",
+            "linear_extrapolation_v": "0.5", "second_derivative_v": "0.5", "ratio_v": "0.6",
+            "integral_function_v": "0.5", "failed": ""}
+    base.update(fields)
+    return base
+
+
+def test_corner_order_of_sweeps():
+    # Currents in order but for ff at the last two gate points, and thresholds with tt above ss.
+    ff = [1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 0.8e-4, 0.8e-4]
+    tt = [0.5e-9, 0.5e-8, 0.5e-7, 0.5e-6, 0.5e-5, 0.9e-4, 0.9e-4]
+    ss = [0.2e-9, 0.2e-8, 0.2e-7, 0.2e-6, 0.2e-5, 0.7e-4, 0.7e-4]
+    sweeps = {name: order_sweep(name, currents) for name, currents in zip(THRESHOLDS, (ff, tt, ss))}
+    rows = {"ff": [row("ff", "0.4000")], "tt": [row("tt", "0.5200")], "ss": [row("ss", "0.5100")]}
+    found = findings_module.corner_order(sweeps, rows, THRESHOLDS)
+    assert [f.bias for f in found] == ["Vd 0.05 V, Vsb 0 V", "Vd 0.05 V, Vsb 0 V, Vg 1.25 to 1.5 V"]
+    assert found[0].measured == "constant-current threshold ff 400.0 mV, tt 520.0 mV, ss 510.0 mV"
+    assert found[1].measured == "drain current ff 80 uA, tt 90 uA, ss 70 uA at Vg 1.25 V"
+
+
+def test_corner_order_skips_a_failed_threshold_and_refuses_other_grids():
+    currents = [1e-9 * 10 ** k for k in range(7)]
+    sweeps = {name: order_sweep(name, currents) for name in THRESHOLDS}
+    rows = {"ff": [row("ff", FAILED, failed="constant_current: no crossing")], "tt": [row("tt", "0.5200")],
+            "ss": [row("ss", "0.5100")]}
+    assert findings_module.corner_order(sweeps, rows, THRESHOLDS) == []
+    sweeps["ss"] = order_sweep("ss", currents, temp=125.0)
+    with pytest.raises(FindingError, match="differ in kind, temperature or grid between ff and ss"):
+        findings_module.corner_order(sweeps, rows, THRESHOLDS)
+
+
+def test_swing_rows_in_length_order():
+    values = {"0.13": "1.3000", "0.5": "1.2700", "1": "1.3100", "10": "1.2000"}
+    rows = [row("tt", length_um=length, n=n) for length, n in reversed(values.items())]
+    found = findings_module.swing_not_monotone(rows, [0.05])
+    assert [(f.length_um, f.measured) for f in found] == [("0.5, 1, 10", "n 1.2700, 1.3100, 1.2000")]
+    # Without the point at 1 um the series falls all the way.
+    rows[1]["n"] = FAILED
+    assert rows[1]["length_um"] == "1" and findings_module.swing_not_monotone(rows, [0.05]) == []
+
+
+def test_method_spread_rows():
+    rows = [row("tt", spread_mv="100.1"), row("tt", spread_mv="100.0"), row("tt", spread_mv=FAILED, failed="x")]
+    found = findings_module.method_spread(rows, 100)
+    assert len(found) == 1 and found[0].measured.startswith("spread 100.1 mV")
+    assert found[0].rule == "The five thresholds of one curve spread by no more than 100 mV."
+
+
+def test_extrapolated_slices():
+    found = findings_module.extrapolated_slices([("sg13_lv_nmos", "tt", 25.0), ("sg13_lv_nmos", "ss", 126.0),
+                                                 ("sg13_lv_pmos", "ff", -41.0), ("sg13_lv_pmos", "ff", -40.0)])
+    assert [(f.corner, f.temp_c) for f in found] == [("ss", 126.0), ("ff", -41.0)]

@@ -5,6 +5,7 @@ import pytest
 
 from caswing import plan as plan_module
 from caswing.cli import main
+from caswing.kit import find_kit
 from caswing.plan import PlanError, check_held_out_intervals, read_number, read_numbers, read_string
 
 SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
@@ -109,9 +110,10 @@ def test_wrong_value_is_one_line_error(tmp_path, error_line, old, new, message):
 def without_table(tmp_path, table: str, replacement: str):
     # Top-level keys must come before the first table, so the replacement goes after the kit line.
     text = open(SMALL).read()
-    start = text.index(table)
-    end = text.find("\n[", start + len(table))
-    text = text[:start] + (text[end + 1:] if end >= 0 else "")
+    while table in text:
+        start = text.index(table)
+        end = text.find("\n[", start + len(table))
+        text = text[:start] + (text[end + 1:] if end >= 0 else "")
     path = tmp_path / "plan.toml"
     path.write_text(text.replace('kit = "ihp-sg13g2"\n', f'kit = "ihp-sg13g2"\n{replacement}\n'))
     return path
@@ -137,7 +139,7 @@ def test_device_table_replaced(tmp_path):
     start = text.index("[[device]]")
     path = tmp_path / "plan.toml"
     path.write_text(text[:start].replace('kit = "ihp-sg13g2"\n', 'kit = "ihp-sg13g2"\ndevice = 1\n')
-                    + text[text.index("[transfer]"):])
+                    + text[text.index("[order]"):])
     with pytest.raises(PlanError, match=re.escape("device: 1 is not a list of [[device]] tables")):
         plan_module.load(path)
 
@@ -177,3 +179,58 @@ def test_typed_readers():
         read_string(table, "temp", "[[corner]] 1", "plan.toml")
     with pytest.raises(PlanError, match=re.escape('plan.toml: empty: "  " is empty')):
         read_string(table, "empty", "", "plan.toml")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vd_held_out = [[0.2, 0.4], [0.8, 1.0]]", "vd_held_out = [[0.4, 0.2]]",
+     "[fit] vd_held_out band 1 must run from zero or above to a higher bias"),
+    ("vd_held_out = [[0.2, 0.4], [0.8, 1.0]]", "vd_held_out = [[0.2, 0.4], [0.3, 1.0]]",
+     "[fit] vd_held_out band 2 overlaps or precedes band 1"),
+    ("vd_held_out = [[0.2, 0.4], [0.8, 1.0]]", "vd_held_out = [0.2, 0.4]",
+     "[fit] vd_held_out: [0.2, 0.4] is not a list of [low, high] pairs"),
+    ("vd_held_out = [[0.2, 0.4], [0.8, 1.0]]", 'vd_held_out = [[0.2, "0.4"]]',
+     '[fit] vd_held_out band 1 high: "0.4" is not a number'),
+    ("widths_held_out = [0.84]", "widths_held_out = [1.12]", "[width] width 1.12 um is both fit and held out"),
+    ("widths_held_out = [0.84]", "widths_held_out = [1.5]", "[width] width held out [1.5] lie outside the fit values"),
+    ("vsb_held_out = [0.45]", "vsb_held_out = [0]", "[body] vsb_held_out must be positive"),
+    ("vsb_fit = [0, 1.2]", "vsb_fit = [-0.1, 1.2]", "[body] vsb_fit must be zero or positive"),
+    ("vd_step = 0.05", "vd_step = 0.07", "[output] drain sweep does not span a whole number of steps"),
+    ("vg_start = 0.3", "vg_start = 1.6", "[output] gate sweep must run upwards in a positive step"),
+    ("method_spread_mv = 100", "method_spread_mv = 0", "[findings] method_spread_mv must be positive"),
+    ("[order]\ntemp = 25", "[order]\ntemp = 25\nvdd = 1", "unknown key ['vdd'] at [order]"),
+])
+def test_sweep_tables_checked(tmp_path, old, new, message):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: {message}"
+
+
+def test_method_spread_by_default(tmp_path):
+    assert plan_module.load(edited(tmp_path, "method_spread_mv = 100", "")).method_spread_mv == 100
+    assert plan_module.load(edited(tmp_path, "method_spread_mv = 100", "method_spread_mv = 80")).method_spread_mv == 80
+
+
+def test_drain_bands_hold_their_ends():
+    plan = plan_module.load(SMALL)
+    assert [plan.drain_held_out(v) for v in (0.19, 0.2, 0.3, 0.4, 0.41, 0.79, 0.8, 1.0, 1.01)] == \
+        [False, True, True, True, False, False, True, True, False]
+
+
+def test_body_widths_are_the_cell_widths():
+    # The per-finger widths (w over ng) of both devices in the seven cells of the specification, read from the
+    # kit's netlist.
+    import tomllib
+    kit = find_kit()
+    cells = tomllib.loads(Path("signoff/caswing.limits.toml").read_text())["library"]["cells"]
+    text = (kit.root / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
+    widths = set()
+    for cell in cells:
+        body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
+        for line in body.splitlines():
+            if re.search(r"\bsg13_lv_[np]mos\b", line):
+                width = float(re.search(r"\bw=([0-9.]+)([un])", line).group(1)) * \
+                    {"u": 1, "n": 1e-3}[re.search(r"\bw=([0-9.]+)([un])", line).group(2)]
+                fingers = int(re.search(r"\bng=(\d+)", line).group(1))
+                widths.add(round(width / fingers, 4))
+    assert sorted(widths) == list(plan_module.load().body.widths)

@@ -11,7 +11,7 @@ from caswing import plan as plan_module
 from caswing.kit import find_kit
 from caswing.plan import Corner
 from caswing.pool import Job, RunError, error_lines, parse_wrdata, run_counts, run_jobs
-from caswing.sweep import transfer_job
+from caswing.sweep import sweep_job
 
 SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
 
@@ -267,7 +267,7 @@ def test_refused_deck_quotes_the_first_error(kit, tmp_path):
     # name an error.
     plan = plan_module.load(SMALL)
     plan = dataclasses.replace(plan, transfer=dataclasses.replace(plan.transfer, width=0.001))
-    job = transfer_job(plan, plan.devices[0], Corner("tt", "mos_tt", 25.0, 1.2))
+    job = sweep_job(plan, "transfer", plan.devices[0], Corner("tt", "mos_tt", 25.0, 1.2))
     assert " w=0.001u " in job.deck
     with pytest.raises(RunError) as raised:
         run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)

@@ -5,7 +5,7 @@ from caswing import plan as plan_module
 from caswing.kit import find_kit
 from caswing.selection import select
 from caswing.stages import sweep as sweep_stage
-from caswing.sweep import TransferSweep
+from caswing.sweep import Sweep
 from caswing.threshold import WINDOW, constant_current, second_derivative
 
 
@@ -13,8 +13,8 @@ from caswing.threshold import WINDOW, constant_current, second_derivative
 def sweeps(tmp_path_factory):
     plan = plan_module.load()
     build = tmp_path_factory.mktemp("build")
-    paths = sweep_stage.run(plan, build, select(plan, find_kit(name=plan.kit), corners=["tt"]))
-    return [TransferSweep.load(path) for path in paths]
+    paths = sweep_stage.run(plan, build, select(plan, find_kit(name=plan.kit), corners=["tt"]), kinds=("transfer",))
+    return [Sweep.load(path) for path in paths]
 
 
 def test_second_derivative_peak_stays_in_the_window(sweeps):

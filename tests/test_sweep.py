@@ -12,27 +12,72 @@ from caswing.kit import find_kit
 from caswing.plan import Corner
 from caswing.selection import select
 from caswing.stages import sweep as sweep_stage
-from caswing.sweep import SweepError, TransferSweep, drain_expression, load_transfer, read_arrays, sweep_path
+from caswing.sweep import Sweep, SweepError, grid, level_expression, load_sweep, read_arrays, sweep_job, sweep_path
 
 SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
 TT = Corner("tt", "mos_tt", 25.0, 1.2)
 
 
-def test_drain_expression_picks_each_level():
-    expression = drain_expression([0.05, 0.6, 1.2])
+def test_level_expression_picks_each_level():
+    expression = level_expression([0.05, 0.6, 1.2])
     assert expression == "V(sel) < 0.5 ? 0.05 : V(sel) < 1.5 ? 0.6 : 1.2"
-    assert drain_expression([-0.05, -0.6]) == "V(sel) < 0.5 ? -0.05 : -0.6"
+    assert level_expression([-0.05, -0.6]) == "V(sel) < 0.5 ? -0.05 : -0.6"
 
 
-def fake_vectors(plan, device, currents, vth):
-    sweep = plan.transfer
+def fake_vectors(plan, device, currents, vth, kind="transfer"):
+    # currents and vth by (instance, body bias, drain bias, gate), as the loader gives them
+    axes = grid(plan, kind)
     sign = device.sign
-    vg = np.arange(sweep.vg_points) * sweep.vg_step
-    vectors = {"scale": np.tile(sign * vg, len(sweep.vd))}
-    for index in range(len(sweep.lengths)):
+    if kind == "output":
+        vectors = {"scale": np.tile(sign * axes.vd, len(axes.vg)), "v(g)": np.repeat(sign * axes.vg, len(axes.vd))}
+        for index in range(len(axes.lengths)):
+            vectors[f"i(vm{index})"] = sign * currents[index, 0].T.ravel()
+            vectors[f"@n.x{index}.n{device.name}[vth]"] = vth[index, 0].T.ravel()
+        return vectors
+    vectors = {"scale": np.tile(sign * axes.vg, len(axes.vd) * len(axes.vsb))}
+    for index in range(len(axes.lengths)):
         vectors[f"i(bd{index})"] = -sign * currents[index].ravel()
         vectors[f"@n.x{index}.n{device.name}[vth]"] = vth[index].ravel()
     return vectors
+
+
+def test_body_deck_steps_drain_within_body_bias():
+    plan = plan_module.load(SMALL)
+    nmos, pmos = plan.devices
+    deck = sweep_job(plan, "body", nmos, TT).deck
+    assert "bd0 d0 0 V = V(sel) < 0.5 ? 0.05 : V(sel) < 1.5 ? 1.2 : V(sel) < 2.5 ? 0.05 : V(sel) < 3.5 ? 1.2 : " \
+           "V(sel) < 4.5 ? 0.05 : 1.2" in deck
+    assert "bb b 0 V = V(sel) < 0.5 ? -0 : V(sel) < 1.5 ? -0 : V(sel) < 2.5 ? -0.45 : V(sel) < 3.5 ? -0.45 : " \
+           "V(sel) < 4.5 ? -1.2 : -1.2" in deck
+    assert "bb b 0 V = V(sel) < 0.5 ? 0 : V(sel) < 1.5 ? 0 : V(sel) < 2.5 ? 0.45" in sweep_job(plan, "body", pmos,
+                                                                                                TT).deck
+    assert "dc vg 0 1.5 0.05 vsel 0 5 1" in deck
+
+
+@pytest.mark.parametrize("kind", ["width", "body", "output"])
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_every_kind_loads_in_order(kind, polarity):
+    plan = plan_module.load(SMALL)
+    device = next(d for d in plan.devices if d.polarity == polarity)
+    axes = grid(plan, kind)
+    currents = np.arange(1, np.prod(axes.shape) + 1, dtype=float).reshape(axes.shape) * 1e-9
+    vth = currents * 1e6
+    sweep = load_sweep(plan, kind, device, TT, fake_vectors(plan, device, currents, vth, kind), "test")
+    assert np.array_equal(sweep.id, currents) and np.allclose(sweep.vth_psp, vth)
+    assert sweep.kind == kind and sweep.id.shape == axes.shape
+
+
+def test_held_out_marks():
+    plan = plan_module.load(SMALL)
+    assert list(grid(plan, "width").held_out) == [False, True, False]
+    body = grid(plan, "body")
+    assert list(body.vsb) == [0, 0.45, 1.2] and list(body.vsb_held_out) == [False, True, False]
+    output = grid(plan, "output")
+    held = output.vd[output.vd_held_out]
+    assert list(np.round(held, 3)) == [0.2, 0.25, 0.3, 0.35, 0.4, 0.8, 0.85, 0.9, 0.95, 1.0]
+    shipped = plan_module.load()
+    assert list(grid(shipped, "transfer").vd_held_out) == [False, True, False, True, False, False]
+    assert grid(shipped, "output").vd_held_out.sum() == 42
 
 
 @pytest.mark.parametrize("polarity", ["n", "p"])
@@ -40,10 +85,10 @@ def test_loader_gives_magnitudes_in_order(polarity):
     plan = plan_module.load(SMALL)
     device = next(d for d in plan.devices if d.polarity == polarity)
     corner = TT
-    shape = (len(plan.transfer.lengths), len(plan.transfer.vd), plan.transfer.vg_points)
+    shape = (len(plan.transfer.lengths), 1, len(plan.transfer.vd), plan.transfer.vg_points)
     currents = np.arange(1, np.prod(shape) + 1, dtype=float).reshape(shape) * 1e-9
-    vth = np.full(shape, 0.4) + np.arange(shape[0])[:, None, None] * 0.01
-    sweep = load_transfer(plan, device, corner, fake_vectors(plan, device, currents, vth), "test")
+    vth = np.full(shape, 0.4) + np.arange(shape[0])[:, None, None, None] * 0.01
+    sweep = load_sweep(plan, "transfer", device, corner, fake_vectors(plan, device, currents, vth), "test")
     assert np.array_equal(sweep.id, currents)
     assert np.allclose(sweep.vth_psp, vth)
     assert sweep.vg[0] == 0 and sweep.vg[-1] == pytest.approx(1.5)
@@ -53,45 +98,72 @@ def test_loader_gives_magnitudes_in_order(polarity):
 def test_loader_refuses_wrong_sign_and_gate_scale():
     plan = plan_module.load(SMALL)
     device, corner = plan.devices[0], TT
-    shape = (len(plan.transfer.lengths), len(plan.transfer.vd), plan.transfer.vg_points)
+    shape = (len(plan.transfer.lengths), 1, len(plan.transfer.vd), plan.transfer.vg_points)
     currents = np.full(shape, 1e-6)
-    currents[1, 2, 7] = -1e-12
+    currents[1, 0, 2, 7] = -1e-12
     vectors = fake_vectors(plan, device, currents, np.zeros(shape))
-    with pytest.raises(SweepError, match="L 0.5 um drain current has the wrong sign.*Vd 1.2 V, Vg 0.35 V"):
-        load_transfer(plan, device, corner, vectors, "test")
+    with pytest.raises(SweepError, match="L 0.5 um W 1 um drain current has the wrong sign.*Vd 1.2 V, Vg 0.35 V"):
+        load_sweep(plan, "transfer", device, corner, vectors, "test")
+    currents[1, 0, 2, 7] = -0.99e-14
+    sweep = load_sweep(plan, "transfer", device, corner, fake_vectors(plan, device, currents, np.zeros(shape)), "test")
+    assert sweep.id[1, 0, 2, 7] == -0.99e-14
     vectors = fake_vectors(plan, device, np.full(shape, 1e-6), np.zeros(shape))
     vectors["scale"] = -vectors["scale"]
     with pytest.raises(SweepError, match="gate sweep"):
-        load_transfer(plan, device, corner, vectors, "test")
+        load_sweep(plan, "transfer", device, corner, vectors, "test")
+
+
+def test_output_loader_refuses_a_wrong_gate_step():
+    plan = plan_module.load(SMALL)
+    device = plan.devices[0]
+    axes = grid(plan, "output")
+    vectors = fake_vectors(plan, device, np.full(axes.shape, 1e-6), np.zeros(axes.shape), "output")
+    vectors["v(g)"] = vectors["v(g)"] * 1.01
+    with pytest.raises(SweepError, match="gate steps are not the plan's 0.3 to 1.5 V"):
+        load_sweep(plan, "output", device, TT, vectors, "test")
 
 
 def test_saved_sweep_garbled_fails(tmp_path):
     path = tmp_path / "sweep.npz"
     path.write_bytes(b"not a numpy file")
     with pytest.raises(SweepError, match="sweep.npz"):
-        TransferSweep.load(path)
+        Sweep.load(path)
 
 
 def test_sweep_matches_operating_point(tmp_path):
     plan = plan_module.load(SMALL)
-    sweep_stage.run(plan, tmp_path / "build", select(plan, find_kit()), jobs=2)
+    sweep_stage.run(plan, tmp_path / "build", select(plan, find_kit(), corners=["tt"]), jobs=2)
     nmos, pmos = plan.devices
     corner = TT
 
-    sweep = TransferSweep.load(sweep_path(tmp_path / "build", nmos, corner))
+    sweep = Sweep.load(sweep_path(tmp_path / "build", "transfer", nmos, corner))
     index = int(np.flatnonzero(np.isclose(sweep.vg, 0.8))[0])
     expected, vth = operating_point(tmp_path / "nmos", "sg13_lv_nmos", 0.13, 0.6, 0.8)
     assert expected > 0
-    assert sweep.id[sweep.index(0.13), 1, index] == pytest.approx(expected, rel=1e-3)
-    assert sweep.vth_psp[sweep.index(0.13), 1, index] == pytest.approx(vth, rel=1e-3)
+    assert sweep.id[sweep.index(0.13), 0, 1, index] == pytest.approx(expected, rel=1e-3)
+    assert sweep.vth_psp[sweep.index(0.13), 0, 1, index] == pytest.approx(vth, rel=1e-3)
 
-    sweep = TransferSweep.load(sweep_path(tmp_path / "build", pmos, corner))
+    sweep = Sweep.load(sweep_path(tmp_path / "build", "transfer", pmos, corner))
     index = int(np.flatnonzero(np.isclose(sweep.vg, 0.45))[0])
     expected, vth = operating_point(tmp_path / "pmos", "sg13_lv_pmos", 1, -1.2, -0.45)
     assert expected < 0
-    assert sweep.id[sweep.index(1), 2, index] == pytest.approx(-expected, rel=1e-3)
+    assert sweep.id[sweep.index(1), 0, 2, index] == pytest.approx(-expected, rel=1e-3)
     assert vth > 0
-    assert sweep.vth_psp[sweep.index(1), 2, index] == pytest.approx(vth, rel=1e-3)
+    assert sweep.vth_psp[sweep.index(1), 0, 2, index] == pytest.approx(vth, rel=1e-3)
+
+    # Body sweep: PMOS with its bulk 0.45 V above the source
+    sweep = Sweep.load(sweep_path(tmp_path / "build", "body", pmos, corner))
+    index = int(np.flatnonzero(np.isclose(sweep.vg, 0.6))[0])
+    expected, vth = operating_point(tmp_path / "body", "sg13_lv_pmos", 0.13, -1.2, -0.6, width=0.74, vb=0.45)
+    assert sweep.id[sweep.index(0.13, 0.74), 1, 1, index] == pytest.approx(-expected, rel=1e-3)
+    assert sweep.vth_psp[sweep.index(0.13, 0.74), 1, 1, index] == pytest.approx(vth, rel=1e-3)
+
+    # Output sweep: NMOS at 0.35 V drain, 0.9 V gate
+    sweep = Sweep.load(sweep_path(tmp_path / "build", "output", nmos, corner))
+    drain = int(np.flatnonzero(np.isclose(sweep.vd, 0.35))[0])
+    gate = int(np.flatnonzero(np.isclose(sweep.vg, 0.9))[0])
+    expected, _ = operating_point(tmp_path / "output", "sg13_lv_nmos", 0.5, 0.35, 0.9)
+    assert sweep.id[sweep.index(0.5), 0, drain, gate] == pytest.approx(expected, rel=1e-3)
 
 
 NMOS_SWEEP = "transfer-sg13_lv_nmos-tt-25.npz"
@@ -156,10 +228,13 @@ DAMAGED_SWEEPS = {
     "a single array": (single_array, "cannot read sweep (not a zip archive of arrays)"),
     "array missing": (rewritten(remove("id")), "sweep lacks the array id"),
     "unknown array": (rewritten(assign("vdd", lambda a: np.array(1.2))), "sweep holds the unknown array vdd"),
-    "id short of a drain bias": (rewritten(assign("id", lambda a: a["id"][:, :2])),
-                                 "id has shape (3, 2, 31), expected (3, 3, 31)"),
+    "id short of a drain bias": (rewritten(assign("id", lambda a: a["id"][:, :, :2])),
+                                 "id has shape (3, 1, 2, 31), expected (3, 1, 3, 31)"),
     "vth_psp short of a length": (rewritten(assign("vth_psp", lambda a: a["vth_psp"][:2])),
-                                  "vth_psp has shape (2, 3, 31), expected (3, 3, 31)"),
+                                  "vth_psp has shape (2, 1, 3, 31), expected (3, 1, 3, 31)"),
+    "vd_held_out long by a bias": (rewritten(assign("vd_held_out", lambda a: np.append(a["vd_held_out"], True))),
+                                   "vd_held_out has shape (4,), expected (3,)"),
+    "kind unknown": (rewritten(assign("kind", lambda a: np.array("sideways"))), "kind 'sideways' is not a sweep kind"),
     "widths short of a length": (rewritten(assign("widths", lambda a: a["widths"][:2])),
                                  "widths has shape (2,), expected (3,)"),
     "held_out long by a length": (rewritten(assign("held_out", lambda a: np.append(a["held_out"], True))),
@@ -179,7 +254,7 @@ DAMAGED_SWEEPS = {
     "polarity unknown": (rewritten(assign("polarity", lambda a: np.array("q"))), "polarity 'q' is not n or p"),
     "id not finite": (rewritten(assign("id", lambda a: np.where(a["id"] > 1e-6, np.nan, a["id"]))),
                       "id holds a value that is not finite"),
-    "id negative": (rewritten(assign("id", lambda a: -a["id"])), "id holds a current that is not positive"),
+    "id negative": (rewritten(assign("id", lambda a: -a["id"])), "id holds a current of the wrong sign"),
     "vg descending": (rewritten(assign("vg", lambda a: a["vg"][::-1].copy())), "vg is not strictly ascending"),
     "vd not positive": (rewritten(assign("vd", lambda a: a["vd"] - 0.05)),
                         "vd is not positive and strictly ascending"),
@@ -192,7 +267,7 @@ def test_damaged_sweep_refused(sweeps, damage):
     path = sweeps / "sweeps" / NMOS_SWEEP
     change(path)
     with pytest.raises(SweepError) as raised:
-        TransferSweep.load(path)
+        Sweep.load(path)
     assert str(raised.value).startswith(f"{path}: {message}")
 
 
@@ -207,19 +282,21 @@ def test_extract_refuses_damaged_sweep(sweeps, error_line, damage):
 
 
 def test_good_sweep_reads(small_build):
-    sweep = TransferSweep.load(small_build / "sweeps" / NMOS_SWEEP)
-    assert sweep.id.shape == (3, 3, 31) and sweep.polarity == "n" and sweep.temp == 25.0
-    names = ["device", "polarity", "corner", "section", "temp", "vg", "vd", "lengths", "widths", "held_out", "id",
-             "vth_psp"]
+    sweep = Sweep.load(small_build / "sweeps" / NMOS_SWEEP)
+    assert sweep.id.shape == (3, 1, 3, 31) and sweep.polarity == "n" and sweep.temp == 25.0
+    names = ["kind", "device", "polarity", "corner", "section", "temp", "vg", "vd", "vsb", "lengths", "widths",
+             "held_out", "vd_held_out", "vsb_held_out", "id", "vth_psp"]
     assert set(read_arrays(small_build / "sweeps" / NMOS_SWEEP, names)) == set(names)
 
 
 @pytest.mark.parametrize("plan_text, message", [
-    (lambda text: text.replace("lengths_held_out = [0.5]", "lengths_held_out = [0.4]"), "sweep lengths differ"),
+    (lambda text: text.replace("lengths_held_out = [0.5]", "lengths_held_out = [0.4]"), "sweep lengths differs"),
     (lambda text: text.replace("vd = [0.05, 0.6, 1.2]", "vd = [0.05, 0.6, 1.1]"), "sweep vd differs"),
     (lambda text: text.replace("vg_step = 0.05", "vg_step = 0.025"), "sweep vg differs"),
-    (lambda text: text.replace("width = 1.0", "width = 2.0"), "sweep widths differ"),
-    (lambda text: text.replace("temp = 25", "temp = 27"), "sweep has temp 25.0, the plan 27.0"),
+    (lambda text: text.replace("width = 1.0", "width = 2.0"), "sweep widths differs"),
+    (lambda text: text.replace("vd_held_out = [[0.2, 0.4], [0.8, 1.0]]", "vd_held_out = [[0.5, 0.7]]"),
+     "sweep vd_held_out differs"),
+    (lambda text: text.replace("temp = 25\nvdd = 1.2", "temp = 27\nvdd = 1.2"), "sweep has temp 25.0, the plan 27.0"),
 ])
 def test_extract_refuses_a_sweep_of_another_plan(sweeps, tmp_path, error_line, plan_text, message):
     changed = tmp_path / "changed.toml"

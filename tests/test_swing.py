@@ -92,3 +92,16 @@ def test_dibl():
 def test_garbled_dibl_input(vd, vth):
     with pytest.raises(ExtractionError):
         dibl(vd, vth)
+
+
+@pytest.mark.parametrize("value, taken", [(-0.99e-14, True), (0.0, True), (-1.01e-14, False)])
+def test_current_within_the_resolution(value, taken):
+    # Below the 10 pA floor a point of a few fA of either sign is not judged, and past -10 fA it is refused.
+    slope = 0.08
+    id = exponential(VG, 0.4, slope)
+    id[0] = value
+    if taken:
+        assert swing(VG, id, 0.4, 25)[0] == pytest.approx(swing(VG, exponential(VG, 0.4, slope), 0.4, 25)[0])
+    else:
+        with pytest.raises(ExtractionError, match="drain current negative"):
+            swing(VG, id, 0.4, 25)

@@ -365,14 +365,11 @@ def garbled():
     with_nan[150] = np.nan
     negative = id.copy()
     negative[10] = -1e-12
-    zero = id.copy()
-    zero[10] = 0.0
     infinite = id.copy()
     infinite[200] = np.inf
     return {
         "nan": (VG, with_nan, VD),
         "negative": (VG, negative, VD),
-        "zero": (VG, zero, VD),
         "infinite": (VG, infinite, VD),
         "unequal": (VG[:-1], id, VD),
         "no current": (VG, None, VD),
@@ -392,6 +389,31 @@ def garbled():
 def test_garbled_input_raises(method, case):
     with pytest.raises(ExtractionError):
         CALLS[method](*garbled()[case])
+
+
+@pytest.mark.parametrize("method", METHODS)
+@pytest.mark.parametrize("value", [0.0, 0.99e-14, -0.99e-14])
+def test_current_within_the_resolution_is_taken(method, value):
+    # A point far below threshold that reads zero or a few fA of either sign leaves every method as it was.
+    id = linear_region(VG)
+    changed = id.copy()
+    changed[10] = value
+    assert outcome(method, changed) == outcome(method, id)
+
+
+def outcome(method, id):
+    try:
+        return CALLS[method](VG, id, VD)
+    except ExtractionError as error:
+        return str(error)
+
+
+@pytest.mark.parametrize("method", METHODS)
+def test_current_negative_past_the_resolution_raises(method):
+    id = linear_region(VG)
+    id[10] = -1.01e-14
+    with pytest.raises(ExtractionError, match="drain current negative at Vg = 0.05 V"):
+        CALLS[method](VG, id, VD)
 
 
 # PMOS turned into magnitudes

@@ -3,23 +3,28 @@ from pathlib import Path
 from caswing import extract
 from caswing.plan import Corner, Device, Plan
 from caswing.selection import Selection
-from caswing.sweep import SweepError, TransferSweep, check_slice, sweep_path, transfer_name
+from caswing.sweep import GATE_KINDS, Sweep, SweepError, check_slice, sweep_name, sweep_path
 
 
-def table_path(build: Path, device: Device, corner: Corner) -> Path:
-    return build / "extract" / f"thresholds-{transfer_name(device, corner)}.csv"
+def table_path(build: Path, kind: str, device: Device, corner: Corner) -> Path:
+    return build / "extract" / f"thresholds-{sweep_name(kind, device, corner)}.csv"
 
 
 def run(plan: Plan, build: Path, selection: Selection) -> list[Path]:
-    written = []
-    for corner, device in selection.slices():
-        source = sweep_path(build, device, corner)
+    # Read and check every sweep before the first table is written.
+    sweeps = []
+    for kind, corner, device in selection.sweeps(GATE_KINDS):
+        source = sweep_path(build, kind, device, corner)
         if not source.exists():
             raise SweepError(f"{source}: sweep missing; run `caswing sweep` first")
-        sweep = TransferSweep.load(source)
-        check_slice(sweep, plan, device, corner, source)
+        sweep = Sweep.load(source)
+        check_slice(sweep, plan, kind, device, corner, source)
+        sweeps.append((kind, corner, device, sweep))
+
+    written = []
+    for kind, corner, device, sweep in sweeps:
         rows = extract.extract_curves(sweep)
-        path = table_path(build, device, corner)
+        path = table_path(build, kind, device, corner)
         extract.write_csv(path, rows, extract.columns(sweep.vd))
         written.append(path)
     return written

@@ -1,19 +1,53 @@
 from pathlib import Path
 
-from caswing import extract, level3, report
+from caswing import extract, findings, level3, report, sections
 from caswing.plan import Plan
 from caswing.selection import Selection
+from caswing.sections import ORDER
 from caswing.stages.extract import table_path
-from caswing.stages.level3 import results_path
+from caswing.stages.level3 import results_path as level3_path
+from caswing.stages.sections import results_path as sections_path
+from caswing.sweep import GATE_KINDS, ORDER_KINDS, Sweep, check_slice, grid, sweep_path
 
 
 def run(plan: Plan, build: Path, selection: Selection) -> Path:
-    rows = []
-    for corner, device in selection.slices():
-        source = table_path(build, device, corner)
-        rows += extract.read_csv(source, plan, device, corner)
-    bench = level3.read_results(results_path(build))
+    tables = {}
+    for kind, corner, device in selection.sweeps(GATE_KINDS):
+        tables[kind, corner, device] = extract.read_csv(table_path(build, kind, device, corner), grid(plan, kind),
+                                                        device, corner)
+    level3_result = level3.read_results(level3_path(build))
+    sections_result = sections.read_results(sections_path(build))
+
+    # Findings
+    found, notes = [], []
+    order = [corner for corner in (*selection.corners, *selection.order_corners) if corner.temp == plan.order_temp]
+    order = {corner.name: corner for corner in order}
+    if all(name in order for name in ORDER):
+        for device in selection.devices:
+            for kind in ORDER_KINDS:
+                sweeps, rows = {}, {}
+                for name in ORDER:
+                    corner = order[name]
+                    path = sweep_path(build, kind, device, corner)
+                    sweeps[name] = Sweep.load(path)
+                    check_slice(sweeps[name], plan, kind, device, corner, path)
+                    rows[name] = tables[kind, corner, device]
+                found += findings.corner_order(sweeps, rows, ORDER)
+    else:
+        missing = ", ".join(name for name in ORDER if name not in order)
+        notes.append(f"Corner order was not judged, because the selection lacks {missing} at "
+                     f"{plan.order_temp:g} C.")
+    for (kind, corner, device), rows in tables.items():
+        if kind == "transfer":
+            found += findings.swing_not_monotone(rows, plan.transfer.vd)
+    for rows in tables.values():
+        found += findings.method_spread(rows, plan.method_spread_mv)
+    slices = {(device.name, corner.name, corner.temp) for _, corner, device in tables}
+    found += findings.extrapolated_slices(sorted(slices))
 
     folder = build / "report"
-    extract.write_csv(folder / "thresholds.csv", rows, extract.columns(list(plan.transfer.vd)))
-    return report.write(plan, selection, rows, bench, folder)
+    for kind in GATE_KINDS:
+        rows = [row for (owner, _, _), table in tables.items() if owner == kind for row in table]
+        extract.write_csv(folder / f"thresholds-{kind}.csv", rows, extract.columns(grid(plan, kind).vd))
+    findings.write_csv(folder / "findings.csv", found)
+    return report.write(plan, selection, tables, found, notes, sections_result, level3_result, folder)

@@ -1,4 +1,4 @@
-# A small plan for the tests: two lengths, three drain biases, 50 mV gate steps.
+# A small plan for the tests: three corners, two lengths and one held out, three drain biases, 50 mV gate steps.
 name = "small"
 kit = "ihp-sg13g2"
 
@@ -6,6 +6,16 @@ kit = "ihp-sg13g2"
 name = "tt"
 temp = 25
 vdd = 1.2
+
+[[corner]]
+name = "ff"
+temp = -40
+vdd = 1.32
+
+[[corner]]
+name = "ss"
+temp = 125
+vdd = 1.08
 
 [[device]]
 name = "sg13_lv_nmos"
@@ -15,6 +25,15 @@ polarity = "n"
 name = "sg13_lv_pmos"
 polarity = "p"
 
+[order]
+temp = 25
+
+[findings]
+method_spread_mv = 100
+
+[fit]
+vd_held_out = [[0.2, 0.4], [0.8, 1.0]]
+
 [transfer]
 vg_stop = 1.5
 vg_step = 0.05
@@ -22,3 +41,22 @@ vd = [0.05, 0.6, 1.2]
 width = 1.0
 lengths_fit = [0.13, 1]
 lengths_held_out = [0.5]
+
+[width]
+length = 0.13
+widths_fit = [0.42, 1.12]
+widths_held_out = [0.84]
+
+[body]
+length = 0.13
+vd = [0.05, 1.2]
+widths = [0.74]
+vsb_fit = [0, 1.2]
+vsb_held_out = [0.45]
+
+[output]
+vg_start = 0.3
+vg_stop = 1.5
+vg_step = 0.6
+vd_stop = 1.5
+vd_step = 0.05

@@ -11,13 +11,13 @@ from caswing import plan as plan_module
 from caswing.kit import find_kit
 from caswing.plan import corners
 from caswing.pool import Job, run_jobs
-from caswing.sweep import TransferSweep, load_transfer, sweep_path, transfer_job
+from caswing.sweep import Sweep, load_sweep, sweep_job, sweep_path
 
 HERE = Path(__file__).parent
 BUILD = Path("build")
 
 
-def write(sweep: TransferSweep, name: str, note: str):
+def write(sweep: Sweep, name: str, note: str):
     vg, current = sweep.curve(0.13, 0)
     lines = [
         f"# {sweep.device} W 1 um L 0.13 um, section {sweep.section}, {sweep.temp:g} C, Vd {sweep.vd[0]:g} V, "
@@ -35,13 +35,13 @@ kit = find_kit()
 device = next(d for d in plan.devices if d.name == "sg13_lv_nmos")
 corner = next(c for c in corners(plan, kit) if c.name == "tt")
 
-write(TransferSweep.load(sweep_path(BUILD, device, corner)), "nmos_l013_tt_25c_vd50m.csv",
+write(Sweep.load(sweep_path(BUILD, "transfer", device, corner)), "nmos_l013_tt_25c_vd50m.csv",
       "deck tolerances")
 
-job = transfer_job(plan, device, corner)
+job = sweep_job(plan, "transfer", device, corner)
 loose_deck = re.sub(r"abstol=\S+ reltol=\S+ ", "", job.deck)
 assert loose_deck != job.deck
 loose = Job(name=job.name + "-default-tolerance", deck=loose_deck, vectors=job.vectors, points=job.points)
 vectors = run_jobs([loose], kit=kit, build=BUILD, stage="sweep", progress=False)[loose.name]
-write(load_transfer(plan, device, corner, vectors, loose.name),
+write(load_sweep(plan, "transfer", device, corner, vectors, loose.name),
       "nmos_l013_tt_25c_vd50m_default_tolerance.csv", "ngspice default reltol and abstol")

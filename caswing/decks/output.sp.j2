@@ -1,23 +1,23 @@
-* caswing transfer sweep {{ device }} {{ section }} {{ temp }} C
+* caswing {{ kind }} sweep {{ device }} {{ section }} {{ temp }} C
 .lib cornerMOSlv.lib {{ section }}
 .temp {{ temp }}
 .option gmin=1e-15 abstol=1e-14 reltol=1e-5 itl1=500 itl2=200 itl6=100
 
-* Gate and drain-bias selector
+* Gate and drain
 vg g 0 0
-vsel sel 0 0
+vd d 0 0
 
-* One device a length, each drain set from the selector
+* One device a length, each drain through a 0 V source that reads its current
 {% for inst in instances %}
-bd{{ loop.index0 }} d{{ loop.index0 }} 0 V = {{ drain_expression }}
+vm{{ loop.index0 }} d d{{ loop.index0 }} 0
 x{{ loop.index0 }} d{{ loop.index0 }} g 0 0 {{ device }} w={{ inst.width }}u l={{ inst.length }}u ng=1
 {% endfor %}
 
 .control
 set num_threads=1
-save {% for inst in instances %}i(bd{{ loop.index0 }}) @n.x{{ loop.index0 }}.n{{ device }}[vth] {% endfor %}
+save {% for vector in vectors %}{{ vector }} {% endfor %}
 
-dc vg 0 {{ vg_stop }} {{ vg_step }} vsel 0 {{ selector_stop }} 1
+dc vd 0 {{ vd_stop }} {{ vd_step }} vg {{ vg_start }} {{ vg_stop }} {{ vg_step }}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -1,0 +1,250 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Callable
+
+from matplotlib import colormaps
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+from matplotlib.lines import Line2D
+from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
+import numpy as np
+from PIL import Image
+
+from caswing import files, threshold
+from caswing.extract import FAILED
+
+SWEEPS = ("transfer", "width", "body")
+QUANTITIES = ("threshold", "swing", "dibl", "n")
+
+AXES = {"transfer": ("length_um", "L (um)"), "width": ("width_um", "W (um)"), "body": ("vsb_v", "Vsb (V)")}
+NAMES = {
+    "threshold": ("Threshold", "threshold (mV)"),
+    "swing": ("Subthreshold swing", "S (mV/dec)"),
+    "dibl": ("DIBL", "DIBL (mV/V)"),
+    "n": ("Slope factor n", "n"),
+}
+AGAINST = {"transfer": "length", "width": "width", "body": "source-bulk bias"}
+
+# The size and resolution hold a figure of a dozen panels under about 150 kB, with the palette of plot().
+SIZE = (11.0, 8.5)
+DPI = 100
+COLUMNS = 3
+LATER_BIAS = re.compile(r"dibl_vd(.+)_mv_per_v")
+NUMBER = re.compile(r"-?([0-9]+\.?[0-9]*|\.[0-9]+)(e[+-]?[0-9]+)?")
+
+
+class PlotError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Series:
+    label: str
+    x: tuple[float, ...]
+    y: tuple[float | None, ...]
+    held_out: tuple[bool, ...]
+
+
+def _field(row: dict, name: str) -> str:
+    value = row.get(name)
+    if value is None:
+        raise PlotError(f"row of {row.get('device')} at {row.get('corner')}: no column {name}")
+    return value
+
+
+def _value(text: str, where: str) -> float:
+    # Match the text first, since float() also takes nan, inf, blanks and underscores.
+    if not NUMBER.fullmatch(text):
+        raise PlotError(f"{where}: {text!r} is not a number")
+    return float(text)
+
+
+def _number(row: dict, name: str, failed: bool = True) -> float | None:
+    text = _field(row, name)
+    if failed and text == FAILED:
+        return None
+    return _value(text, f"row of {row.get('device')} at {row.get('corner')}: column {name}")
+
+
+def _held_out(row: dict) -> bool:
+    text = _field(row, "held_out")
+    if text not in ("yes", "no"):
+        raise PlotError(f"row of {row.get('device')} at {row.get('corner')}: column held_out: "
+                        f"{text!r} is not yes or no")
+    return text == "yes"
+
+
+def _matching(rows, sweep: str, device: str, corner: str, temp_c: str) -> list[dict]:
+    return [row for row in rows
+            if (_field(row, "sweep"), _field(row, "device"), _field(row, "corner"), _field(row, "temp_c"))
+            == (sweep, device, corner, temp_c)]
+
+
+def later_biases(row: dict) -> list[tuple[float, str]]:
+    # Later drain biases from the DIBL columns, as (volts, tag), in ascending order.
+    tags = [match.group(1) for match in map(LATER_BIAS.fullmatch, row) if match]
+    return sorted((_value(tag.replace("p", "."), f"column dibl_vd{tag}_mv_per_v"), tag) for tag in tags)
+
+
+def _columns(quantity: str, row: dict) -> list[tuple[str, str]]:
+    # Label and column of each line. A quantity of one column leaves the label empty.
+    if quantity == "threshold":
+        return [(method.replace("_", " "), f"{method}_v") for method in threshold.METHODS]
+    if quantity == "swing":
+        return [("", "swing_mv_per_dec")]
+    later = later_biases(row)
+    if quantity == "dibl":
+        if not later:
+            raise PlotError(f"row of {row.get('device')} at {row.get('corner')}: no column dibl_vd*_mv_per_v")
+        return [(f"Vd {vd:g} V", f"dibl_vd{tag}_mv_per_v") for vd, tag in later]
+    first = _number(row, "vd_v", failed=False)
+    return [(f"Vd {first:g} V", "n")] + [(f"Vd {vd:g} V", f"n_vd{tag}") for vd, tag in later]
+
+
+def _one(label: str, rows: list[dict], axis: str, column: str, scale: float) -> Series:
+    points = sorted(((_number(row, axis, failed=False), row) for row in rows), key=lambda point: point[0])
+    x = tuple(value for value, _ in points)
+    for before, after in zip(x, x[1:]):
+        if before == after:
+            raise PlotError(f"{rows[0]['device']} at {rows[0]['corner']}, {column}: two rows at {axis} = {after:g}")
+
+    y = []
+    for _, row in points:
+        value = _number(row, column)
+        y.append(None if value is None else value * scale)
+    return Series(label, x, tuple(y), tuple(_held_out(row) for _, row in points))
+
+
+def _check(sweep: str, quantity: str):
+    if sweep not in SWEEPS:
+        raise PlotError(f"unknown sweep {sweep!r}, expected one of {', '.join(SWEEPS)}")
+    if quantity not in QUANTITIES:
+        raise PlotError(f"unknown quantity {quantity!r}, expected one of {', '.join(QUANTITIES)}")
+
+
+def series(rows, sweep: str, quantity: str, device: str, corner: str, temp_c: str) -> list[Series]:
+    _check(sweep, quantity)
+    matching = _matching(rows, sweep, device, corner, temp_c)
+    if not matching:
+        raise PlotError(f"no {sweep} row of {device} at {corner}, {temp_c} C")
+
+    columns = _columns(quantity, matching[0])
+    if quantity == "n":
+        biases = {_number(row, "vd_v", failed=False) for row in matching}
+        if len(biases) > 1:
+            raise PlotError(f"{sweep} rows of {device} at {corner}, {temp_c} C: first drain biases differ "
+                            f"({', '.join(f'{vd:g}' for vd in sorted(biases))} V)")
+    scale = 1e3 if quantity == "threshold" else 1.0
+    axis = AXES[sweep][0]
+
+    if sweep != "body":
+        return [_one(label, matching, axis, column, scale) for label, column in columns]
+
+    # Body: one series a width, and only the constant-current threshold
+    if quantity == "threshold":
+        columns = [("", "constant_current_v")]
+    widths = {}
+    for row in matching:
+        widths.setdefault(_number(row, "width_um", failed=False), []).append(row)
+    result = []
+    for width in sorted(widths):
+        for label, column in columns:
+            name = f"W {width:g} um" + (f", {label}" if label else "")
+            result.append(_one(name, widths[width], axis, column, scale))
+    return result
+
+
+def panels(rows, sweep: str) -> list[tuple[str, str, str]]:
+    # (device, corner, temperature) of each panel, in the order the rows first give them
+    found = {}
+    for row in rows:
+        if _field(row, "sweep") == sweep:
+            found.setdefault((_field(row, "device"), _field(row, "corner"), _field(row, "temp_c")), None)
+    return list(found)
+
+
+def figure(rows, sweep: str, quantity: str, run: str, extrapolated: Callable[[float], bool]) -> Figure:
+    _check(sweep, quantity)
+    keys = panels(rows, sweep)
+    if not keys:
+        raise PlotError(f"no {sweep} rows to plot")
+    content = [series(rows, sweep, quantity, *key) for key in keys]
+
+    # One colour a label across all panels, so that one legend serves the figure
+    labels = list(dict.fromkeys(one.label for lines in content for one in lines))
+    palette = colormaps["tab10" if len(labels) <= 10 else "tab20"]
+    colours = {label: palette(index % palette.N) for index, label in enumerate(labels)}
+
+    drawing = Figure(figsize=SIZE, dpi=DPI)
+    FigureCanvasAgg(drawing)
+    across = min(len(keys), COLUMNS)
+    down = math.ceil(len(keys) / across)
+    name, unit = NAMES[quantity]
+    drawing.suptitle(f"{name} against {AGAINST[sweep]}, {sweep} sweep")
+    drawing.text(0.01, 0.01, f"Run: {run}. Hollow markers are held out of the fit.", fontsize=7)
+
+    for index, ((device, corner, temp_c), lines) in enumerate(zip(keys, content), 1):
+        section = _field(_matching(rows, sweep, device, corner, temp_c)[0], "section")
+        title = f"{device}, {corner} ({section}), {temp_c} C"
+        if extrapolated(_value(temp_c, f"{device} at {corner}: column temp_c")):
+            title += ", extrapolated"
+
+        panel = drawing.add_subplot(down, across, index)
+        panel.set_title(title, fontsize=9)
+        panel.set_xlabel(AXES[sweep][1], fontsize=8)
+        panel.set_ylabel(unit, fontsize=8)
+        panel.tick_params(labelsize=7)
+        panel.grid(True, which="both", linewidth=0.3)
+        if sweep == "transfer":
+            panel.set_xscale("log")
+            panel.xaxis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0)))
+            panel.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+            panel.xaxis.set_minor_formatter(NullFormatter())
+
+        # A failed point is drawn as NaN, which breaks the line there.
+        for one in lines:
+            colour = colours[one.label]
+            y = [math.nan if value is None else value for value in one.y]
+            panel.plot(one.x, y, color=colour, marker="o", markersize=3, linewidth=1)
+            held = [(x, value) for x, value, out in zip(one.x, y, one.held_out) if out]
+            if held:
+                panel.plot(*zip(*held), linestyle="none", marker="o", markersize=3,
+                           markerfacecolor="white", markeredgecolor=colour)
+
+    top = 0.95
+    if any(labels):
+        handles = [Line2D([], [], color=colours[label], marker="o", markersize=3, linewidth=1) for label in labels]
+        drawing.legend(handles, labels, loc="upper center", bbox_to_anchor=(0.5, 0.955), ncol=min(len(labels), 5),
+                      fontsize=7, frameon=False)
+        top = 0.965 - 0.022 * math.ceil(len(labels) / 5)
+    drawing.tight_layout(rect=(0, 0.03, 1, top))
+    return drawing
+
+
+def plot(rows, sweep: str, quantity: str, path: Path, run: str, extrapolated: Callable[[float], bool]) -> Path:
+    drawing = figure(rows, sweep, quantity, run, extrapolated)
+    drawing.canvas.draw()
+
+    # Write a 256-colour palette image, because antialiased lines take a full-colour PNG of a dozen
+    # panels to about 250 kB.
+    image = Image.fromarray(np.asarray(drawing.canvas.buffer_rgba())).convert("RGB")
+    image = image.quantize(colors=256, method=Image.Quantize.MAXCOVERAGE, dither=Image.Dither.NONE, kmeans=3)
+    with files.replacing(path, "wb") as handle:
+        image.save(handle, format="png", optimize=True)
+    return Path(path)
+
+
+def plot_all(rows, folder: Path, run: str, extrapolated: Callable[[float], bool]) -> list[Path]:
+    paths = []
+    for sweep in SWEEPS:
+        found = [row for row in rows if _field(row, "sweep") == sweep]
+        if not found:
+            continue
+        for quantity in QUANTITIES:
+            # A sweep at a single drain bias has no DIBL and no later n, so it gets no DIBL plot.
+            if quantity == "dibl" and not later_biases(found[0]):
+                continue
+            paths.append(plot(rows, sweep, quantity, Path(folder) / f"{quantity}_{sweep}.png", run, extrapolated))
+    return paths

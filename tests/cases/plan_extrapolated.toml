@@ -1,0 +1,62 @@
+# The small plan with ff at -41 C and ss at 126 C, just outside the kit's range, for the extrapolated marks.
+name = "extrapolated"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+temp = 25
+vdd = 1.2
+
+[[corner]]
+name = "ff"
+temp = -41
+vdd = 1.32
+
+[[corner]]
+name = "ss"
+temp = 126
+vdd = 1.08
+
+[[device]]
+name = "sg13_lv_nmos"
+polarity = "n"
+
+[[device]]
+name = "sg13_lv_pmos"
+polarity = "p"
+
+[order]
+temp = 25
+
+[findings]
+method_spread_mv = 100
+
+[fit]
+vd_held_out = [[0.2, 0.4], [0.8, 1.0]]
+
+[transfer]
+vg_stop = 1.5
+vg_step = 0.05
+vd = [0.05, 0.6, 1.2]
+width = 1.0
+lengths_fit = [0.13, 1]
+lengths_held_out = [0.5]
+
+[width]
+length = 0.13
+widths_fit = [0.42, 1.12]
+widths_held_out = [0.84]
+
+[body]
+length = 0.13
+vd = [0.05, 1.2]
+widths = [0.74]
+vsb_fit = [0, 1.2]
+vsb_held_out = [0.45]
+
+[output]
+vg_start = 0.3
+vg_stop = 1.5
+vg_step = 0.6
+vd_stop = 1.5
+vd_step = 0.05

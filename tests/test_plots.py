@@ -1,0 +1,108 @@
+import pytest
+
+from caswing import plots, threshold
+from caswing.extract import FAILED
+from caswing.plots import PlotError
+
+LATER = ("0p6", "1p2")
+
+
+def row(sweep="transfer", length="1", width="1", vsb="0", held_out="no", threshold_v="0.4500", temp="25"):
+    values = {
+        "device": "sg13_lv_nmos", "corner": "tt", "section": "mos_tt", "temp_c": temp, "sweep": sweep,
+        "length_um": length, "width_um": width, "vsb_v": vsb, "held_out": held_out, "vd_v": "0.05",
+    }
+    values.update({f"{method}_v": threshold_v for method in threshold.METHODS})
+    values.update(spread_mv="12.0", swing_mv_per_dec="85.00", n="1.4200", psp_vth_v="0.4400")
+    for tag in LATER:
+        values.update({f"constant_current_vd{tag}_v": "0.4100", f"psp_vth_vd{tag}_v": "0.4000",
+                       f"dibl_vd{tag}_mv_per_v": "60.0", f"n_vd{tag}": "1.4500"})
+    values["failed"] = ""
+    return values
+
+
+def transfer_rows():
+    rows = [row(length="1", threshold_v="0.4532"), row(length="0.13", threshold_v="0.5000"),
+            row(length="0.15", held_out="yes", threshold_v="0.4800")]
+    rows[1]["ratio_v"] = FAILED
+    rows[1]["failed"] = "ratio: no fit"
+    return rows
+
+
+def body_rows():
+    return [row(sweep="body", length="0.13", width=width, vsb=vsb, held_out="yes" if vsb == "0.45" else "no",
+                threshold_v=f"{0.4 + float(width) / 10 + float(vsb) / 10:.4f}")
+            for width in ("0.74", "0.42") for vsb in ("0.45", "0", "0.9")]
+
+
+def of(rows, quantity="threshold", sweep="transfer"):
+    return plots.series(rows, sweep, quantity, "sg13_lv_nmos", "tt", "25")
+
+
+def test_transfer_series_sorted_with_gaps_and_held_out_flags():
+    lines = {line.label: line for line in of(transfer_rows())}
+    assert list(lines) == [method.replace("_", " ") for method in threshold.METHODS]
+    assert lines["ratio"].x == (0.13, 0.15, 1.0)
+    assert lines["ratio"].y[0] is None
+    assert lines["ratio"].held_out == (False, True, False)
+    assert lines["constant current"].y[2] == pytest.approx(453.2)
+
+
+def test_later_biases_give_one_series_each():
+    assert [line.label for line in of(transfer_rows(), "dibl")] == ["Vd 0.6 V", "Vd 1.2 V"]
+    assert [line.label for line in of(transfer_rows(), "n")] == ["Vd 0.05 V", "Vd 0.6 V", "Vd 1.2 V"]
+
+
+def test_body_series_a_width_against_vsb():
+    lines = of(body_rows(), sweep="body")
+    assert [line.label for line in lines] == ["W 0.42 um", "W 0.74 um"]
+    assert [line.x for line in lines] == [(0.0, 0.45, 0.9)] * 2
+    assert lines[0].y == pytest.approx((442.0, 487.0, 532.0))
+    assert lines[1].y == pytest.approx((474.0, 519.0, 564.0))
+    assert lines[1].held_out == (False, True, False)
+
+
+def test_garbled_number_raises():
+    rows = transfer_rows()
+    rows[0]["swing_mv_per_dec"] = "8 5.00"
+    with pytest.raises(PlotError, match="swing_mv_per_dec"):
+        of(rows, "swing")
+
+
+def test_missing_column_raises():
+    rows = transfer_rows()
+    del rows[2]["n_vd1p2"]
+    with pytest.raises(PlotError, match="n_vd1p2"):
+        of(rows, "n")
+
+
+def test_repeated_x_raises():
+    rows = transfer_rows() + [row(length="0.13")]
+    with pytest.raises(PlotError, match="two rows"):
+        of(rows)
+
+
+def test_no_matching_row_raises():
+    with pytest.raises(PlotError, match="no width row"):
+        of(transfer_rows(), sweep="width")
+
+
+def test_plot_writes_a_png(tmp_path):
+    path = plots.plot(transfer_rows(), "transfer", "threshold", tmp_path / "t.png", "plan `ci`", lambda temp: False)
+    data = path.read_bytes()
+    assert data.startswith(b"\x89PNG\r\n\x1a\n")
+    assert len(data) < 150_000
+
+
+def test_plot_all_names_the_files(tmp_path):
+    paths = plots.plot_all(transfer_rows() + body_rows(), tmp_path, "plan `ci`", lambda temp: False)
+    assert [path.name for path in paths] == [f"{quantity}_{sweep}.png" for sweep in ("transfer", "body")
+                                             for quantity in plots.QUANTITIES]
+    assert all(path.is_file() for path in paths)
+
+
+def test_extrapolated_panel_says_so():
+    rows = transfer_rows() + [row(temp="150")]
+    figure = plots.figure(rows, "transfer", "threshold", "plan `ci`", lambda temp: not -40 <= temp <= 125)
+    titles = [panel.get_title() for panel in figure.axes]
+    assert ["extrapolated" in title for title in titles] == [False, True]

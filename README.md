@@ -2,9 +2,10 @@
 
 caswing measures the IHP SG13G2 low-voltage MOS models the way a library team needs them. It sweeps
 `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice on the kit's own PSP models, extracts the threshold by five
-methods, and reports threshold, swing and DIBL for every device and length. The single-equation fit, the
-emitted Verilog-A model, the rebuilt cells and their Liberty come in later parts, and each stands on
-`signoff/pending` until it is built.
+methods, and reports threshold, swing and DIBL for every device, length, width and body bias at the three
+sign-off corners, with findings a designer can act on. The single-equation fit, the emitted Verilog-A model,
+the rebuilt cells and their Liberty come in later parts, and each stands on `signoff/pending` until it is
+built.
 
 ## Set-up
 
@@ -26,18 +27,21 @@ that everything that failed stands on `signoff/pending`.
 
 | command | reads | writes |
 |---|---|---|
-| `caswing sweep` | plan, kit | `build/sweeps/*.npz`, one a device, corner and temperature |
-| `caswing extract` | sweeps | `build/extract/thresholds-*.csv` |
+| `caswing sweep` | plan, kit | `build/sweeps/*.npz`, one a sweep kind, device, corner and temperature |
+| `caswing extract` | sweeps | `build/extract/thresholds-*.csv`, one a transfer, width or body sweep |
 | `caswing bench level3` | `caswing/decks/level3.sp.j2` | `build/bench/level3.json`, and prints its two figures |
-| `caswing report` | extraction, bench | `build/report/index.md`, `build/report/thresholds.csv` |
+| `caswing bench sections` | plan, kit | `build/bench/sections.json`, and prints `order_faults` |
+| `caswing report` | sweeps, extraction, benches | `build/report/`: `index.md`, `findings.csv`, one `thresholds-*.csv` a sweep kind and the PNG plots |
 | `caswing run` | plan | all of the above, in that order, and `build/run.log` |
 
 Each stage is a module under `caswing/stages/` with one entry point, `run(plan, build, selection)`, and
 the sweep and the level-3 bench also take the number of ngspice workers. A stage writes only into its own
 folder under `build/`, and the stages share the run folders and the cache. `run`, `sweep`, `extract` and
-`report` take `--corner` and `--device` to work on a slice, and every command takes `--plan`, `--build` and
-`--jobs` (ngspice workers, by default the core count). A stage that finds its input missing stops with an
-error that names the file.
+`report` take `--corner` and `--device` to work on a slice, and every command takes `--plan`, `--build`,
+`--jobs` (ngspice workers, by default the core count) and `--cache` (the ngspice result cache, by default
+`build/cache`). A stage that finds its input missing stops with an error that names the file. A corner slice
+also runs that corner again at the order temperature, and a report of a slice that lacks one of the three
+sections says that the corner order was not judged.
 
 A whole `caswing run` can go in the background. It writes its messages and progress lines to `build/run.log`
 as well as to the console, and `build/progress.txt` holds the latest deck counts, one line a stage. On a
@@ -69,7 +73,21 @@ temperature and supply) and hands it to every stage.
 | ff | `mos_ff` | -40 | 1.32 |
 | ss | `mos_ss` | 125 | 1.08 |
 
-The shipped plan holds `tt` only.
+The shipped plan holds all three. Its `[order]` table names the temperature (25 C) at which every corner is
+swept again for the corner-order check, `[findings]` the stated spread of the methods (100 mV when the key is
+left out), and `[fit]` the drain-bias bands that every fit leaves out (0.2 to 0.4 V and 0.8 to 1.0 V, ends
+included). The tables `[transfer]`, `[width]`, `[body]` and `[output]` hold the sweeps.
+
+| sweep | gate | drain | devices | held out |
+|---|---|---|---|---|
+| transfer | 0 to 1.5 V, 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 15 lengths at W 1 um | 7 lengths, 0.3 and 0.9 V |
+| width | as transfer | as transfer | widths 0.42 to 1.12 um at L 0.13 um | W 0.84 um, 0.3 and 0.9 V |
+| body | as transfer | 0.05 and 1.2 V | the seven cells' per-finger widths at L 0.13 um, Vsb 0 to 1.2 V | Vsb 0.45 V |
+| output | 0.3 to 1.5 V, 0.1 V steps | 0 to 1.5 V, 10 mV steps | the transfer lengths at W 1 um | the held-out lengths and bands |
+
+Every sign-off corner runs all four sweeps. The transfer and width sweeps run again at 25 C at ff and ss.
+Each sweep file marks its held-out lengths, widths, body biases and drain biases, as the fit will leave them
+out.
 
 ## Threshold methods
 
@@ -77,12 +95,42 @@ The shipped plan holds `tt` only.
 each take Vd/2 off their intercept, so all three give the threshold of linear extrapolation less Vd/2. The
 ratio and integral-function methods fit a window that starts 200 mV above the method's own threshold, solved
 as a fixed point, so that series resistance does not move it. DIBL at each drain bias comes from that bias's
-own constant-current threshold, and reads failed with its reason where either threshold failed.
+own constant-current threshold, and reads failed with its reason where either threshold failed. Swing and
+n are taken at every drain bias, each below that bias's own threshold.
+
+A current smaller than the decks' `abstol` of 10 fA has no sign that ngspice resolves, so the loader and the
+methods take such a current as it is, of either sign, and refuse one that is negative beyond it. The PMOS
+body sweep of `mos_ss` at -40 C reads -4 fA at some points far below threshold.
+
+## Findings
+
+`caswing report` writes `build/report/findings.csv`, one finding a row, and a summary with the first rows of
+each kind in `index.md`. Each names the device, corner, temperature, length, width and bias, the rule, and
+the values that broke it.
+
+| finding | rule |
+|---|---|
+| corner order | at the order temperature, on every transfer and width curve, the constant-current thresholds at each drain bias rise from ff through tt to ss, and the currents at each gate point above 10 pA fall; each run of gate points out of order is one finding |
+| swing not monotone | n at one drain bias rises and falls again, or falls and rises again, along the length series by more than 0.02 |
+| method spread | the five thresholds of one curve spread by more than the stated spread |
+| extrapolated | a device and corner at a temperature outside -40 C to 125 C, which every table and plot also marks |
+
+## The sections bench
+
+`caswing bench sections` sweeps both devices at the three sections at the order temperature, through the
+same decks and cache as `caswing sweep`. At the reference device (L 0.13 um, W 1 um) it counts the drain
+biases at which the constant-current thresholds are out of order and the on-current at |Vgs| = |Vds| =
+1.2 V when it is out of order, and prints `order_faults`. Equal values are in order. The kit's inversion at
+Vd 50 mV and Vg 1.5 V is a finding, not a fault of this count. A threshold that cannot be extracted, or a
+plan without 1.2 V on its gate and drain grids, fails the bench.
 
 ## Sweeps and cache
 
-Each transfer deck holds one device at one corner and temperature, with one instance a length, and one
-nested `dc` sweep covers every gate and drain bias. Every deck runs in its own folder under
+Each deck holds one device at one corner and temperature, with one instance a length or width. The
+transfer, width and body decks (`caswing/decks/gate.sp.j2`) sweep the gate inside a selector that steps
+through every body bias and, within each, every drain bias, so one nested `dc` sweep covers them all. The
+output deck (`caswing/decks/output.sp.j2`) sweeps the drain inside the gate steps and reads each drain
+current through a 0 V source. Every deck runs in its own folder under
 `build/runs/` with one ngspice thread. A finished run is cached under `build/cache/`, keyed by the deck,
 every file that ngspice reads for it, the ngspice version and the output parser's version. A failed run
 is never cached and stops the stage, and its message quotes the first error line that ngspice wrote, from
@@ -102,6 +150,9 @@ row of `signoff/pending` with what the case measured, and `tests/test_misses.py`
 together. `pytest -s tests/test_second_derivative_window.py` prints the distance of the second-derivative
 threshold from the constant-current one at every length of the shipped plan at tt. `.ci/run` installs what it uses, runs `make test`, `caswing run` and
 `signoff run signoff/caswing.toml`, refuses an accuracy row of a defined bench on the pending list, and
-prints `signoff/pending`. `signoff` runs the level-3 bench once for each corner, all at the same time, so
-the bench's command in `signoff/caswing.toml` gives each run a build folder of its own under `$SIGNOFF_DIR`.
+prints `signoff/pending`. `signoff` runs each bench once for each corner, all at the same time, so the
+benches' commands in `signoff/caswing.toml` give each run a build folder of its own under `$SIGNOFF_DIR` and
+share the cache that `caswing run` filled. The planted fault `sections_swapped`
+(`tests/faults/sections_swapped.patch`) maps the fast corner to `mos_ss` and the slow one to `mos_ff`, and
+its build runs `caswing sweep` again with the patch.
 The design review and the test that covers each of its findings are in `doc/design_review.rst`.
