@@ -1,3 +1,4 @@
+import json
 import os
 import tempfile
 from contextlib import contextmanager
@@ -23,6 +24,16 @@ def replacing(path: Path, mode: str = "w", **options):
 def write_text(path: Path, text: str) -> None:
     with replacing(path) as stream:
         stream.write(text)
+
+
+def read_json(path: Path, error: type[Exception], what: str, command: str):
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except OSError as problem:
+        raise error(f"{path}: cannot read ({problem.strerror}); run `{command}` first") from None
+    except (UnicodeDecodeError, json.JSONDecodeError) as problem:
+        raise error(f"{path}: not a {what} ({problem})") from None
 
 
 def read_utf8(path: Path, error: type[Exception], what: str = "") -> str:

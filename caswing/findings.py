@@ -12,6 +12,7 @@ import numpy as np
 from caswing import files, threshold
 from caswing.extract import FAILED, bias_tag
 from caswing.sweep import Sweep
+from caswing.swing import vector
 
 FLOOR = threshold.FLOOR
 SWING_STEP = 0.02
@@ -85,17 +86,7 @@ def _check_corners(given: Iterable[str], order: Sequence[str]):
 
 
 def _array(values, name: str) -> np.ndarray:
-    if values is None:
-        raise FindingError(f"{name} missing")
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise FindingError(f"{name} is not numeric ({error})") from None
-    if values.ndim != 1:
-        raise FindingError(f"{name} must be a 1-D array")
-    if not np.isfinite(values).all():
-        raise FindingError(f"{name} not finite")
-    return values
+    return vector(values, name, FindingError)
 
 
 def out_of_order(values: Mapping[str, float], order: Sequence[str]) -> bool:

@@ -107,12 +107,7 @@ def write_results(path: Path, result: Level3Result) -> None:
 
 def read_results(path: Path) -> Level3Result:
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read ({error.strerror}); run `caswing bench level3` first") from None
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise BenchError(f"{path}: not a level-3 result ({error})") from None
+    data = files.read_json(path, BenchError, "level-3 result", "caswing bench level3")
 
     def fail(reason: str) -> BenchError:
         return BenchError(f"{path}: {reason}")

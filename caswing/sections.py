@@ -113,12 +113,7 @@ def write_results(path: Path, result: SectionsResult) -> None:
 
 def read_results(path: Path) -> SectionsResult:
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise SectionsError(f"{path}: cannot read ({error.strerror}); run `caswing bench sections` first") from None
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise SectionsError(f"{path}: not a sections result ({error})") from None
+    data = files.read_json(path, SectionsError, "sections result", "caswing bench sections")
 
     def fail(reason: str) -> SectionsError:
         return SectionsError(f"{path}: {reason}")

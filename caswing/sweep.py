@@ -76,22 +76,14 @@ def grid(plan: Plan, kind: str) -> Grid:
     return Grid(kind, vg, vd, vsb, lengths, widths, held_out, vd_held_out, vsb_held_out)
 
 
-@dataclass
-class Sweep:
-    kind: str
+@dataclass(frozen=True)
+class Sweep(Grid):
+    """A grid as ngspice ran it, with the drain currents and PSP's vth by (instance, Vsb, Vd, Vg)."""
     device: str
     polarity: str
     corner: str
     section: str
     temp: float
-    vg: np.ndarray
-    vd: np.ndarray
-    vsb: np.ndarray
-    lengths: np.ndarray
-    widths: np.ndarray
-    held_out: np.ndarray
-    vd_held_out: np.ndarray
-    vsb_held_out: np.ndarray
     id: np.ndarray
     vth_psp: np.ndarray
 

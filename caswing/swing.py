@@ -8,17 +8,17 @@ from caswing.threshold import FLOOR, RESOLUTION, ExtractionError
 MIN_POINTS = 5
 
 
-def _array(values, name: str) -> np.ndarray:
+def vector(values, name: str, error: type[Exception] = ExtractionError) -> np.ndarray:
     if values is None:
-        raise ExtractionError(f"{name} missing")
+        raise error(f"{name} missing")
     try:
         values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ExtractionError(f"{name} is not numeric ({error})") from None
+    except (TypeError, ValueError) as problem:
+        raise error(f"{name} is not numeric ({problem})") from None
     if values.ndim != 1:
-        raise ExtractionError(f"{name} must be a 1-D array")
+        raise error(f"{name} must be a 1-D array")
     if not np.isfinite(values).all():
-        raise ExtractionError(f"{name} not finite")
+        raise error(f"{name} not finite")
     return values
 
 
@@ -33,8 +33,8 @@ def _number(value, name: str) -> float:
 
 
 def swing(vg, id, vth, temp_c) -> tuple[float, float]:
-    vg = _array(vg, "gate voltage")
-    id = _array(id, "drain current")
+    vg = vector(vg, "gate voltage")
+    id = vector(id, "drain current")
     vth = _number(vth, "threshold")
     temp_c = _number(temp_c, "temperature")
     if len(vg) != len(id):
@@ -66,8 +66,8 @@ def swing(vg, id, vth, temp_c) -> tuple[float, float]:
 
 
 def dibl(vd, vth) -> np.ndarray:
-    vd = _array(vd, "drain bias")
-    vth = _array(vth, "threshold")
+    vd = vector(vd, "drain bias")
+    vth = vector(vth, "threshold")
     if len(vd) != len(vth):
         raise ExtractionError(f"{len(vd)} drain biases against {len(vth)} thresholds")
     if len(vd) < 2:

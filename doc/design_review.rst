@@ -5,8 +5,8 @@ The plan of caswing was reviewed before any design work for failures in ordinary
 on errors, and against the budgets. This table keeps each finding in our own words, with the case that fails,
 its severity, the fix, and the test or run that covers it. A finding whose part is not built yet names the
 part that will cover it. A second review of the plan added four cases on the Liberty, playback and budget
-parts, and building the sweeps turned up two more. Both sets follow the first table, and the cases of a
-review of the first landing close the page.
+parts, and building the sweeps turned up two more. Both sets follow the first table. The cases of a review
+of the first landing and one found while building the corners close the page.
 
 First review
 ------------
@@ -54,10 +54,12 @@ First review
      - The sweep loader turns every curve into magnitudes with a polarity flag, once, and refuses a current of
        the wrong sign. PSP's ``vth`` operating-point value is already a magnitude for both types and takes no
        sign.
-     - ``tests/test_sweep.py``: ``test_loader_gives_magnitudes_in_order``,
+     - ``tests/test_sweep.py``: ``test_loader_gives_magnitudes_in_order``, ``test_every_kind_loads_in_order``,
        ``test_loader_refuses_wrong_sign_and_gate_scale``, ``test_sweep_matches_operating_point``;
-       ``tests/test_threshold.py``: ``test_pmos_magnitudes_give_identical_thresholds``. Corner order in both
-       directions comes with the sections bench.
+       ``tests/test_threshold.py``: ``test_pmos_magnitudes_give_identical_thresholds``. Corner order of
+       thresholds and of NMOS and PMOS current magnitudes: ``tests/test_findings.py``:
+       ``test_order_faults_in_every_insertion_order``; ``tests/test_sections.py``:
+       ``test_order_in_any_insertion_order``.
    * - R5
      - Vth0 interpolated linearly in log L misses the held-out lengths by 2.5 to 4 mV, and two length intervals
        held no held-out length.
@@ -88,8 +90,12 @@ First review
        on-current count at that bias fails without a fault.
      - high
      - The gated count uses the thresholds at every drain bias and the on-current at 1.2 V, and the low-drain
-       inversion is a finding.
-     - With the sections bench.
+       inversion is a finding. On the shipped plan the bench reads ``order_faults = 0``, and the finding gives
+       89.44 uA (ff), 91.63 uA (tt) and 89.91 uA (ss) at Vg 1.5 V, out of order from Vg 1.35 V up.
+     - ``tests/test_sections.py``: ``test_reference_points_by_hand``, ``test_report_currents_by_hand``;
+       ``tests/test_report.py``: ``test_order_faults_by_hand_from_the_report``,
+       ``test_kit_inversion_at_low_drain_bias_is_found``; the planted fault ``sections_swapped`` in
+       ``signoff/caswing.toml``.
    * - R9
      - No cell of the first six is an inverter, so ABC stops and the counter cannot be mapped.
      - high
@@ -112,13 +118,17 @@ First review
      - medium
      - Drain biases from 0.2 to 0.4 V and from 0.8 to 1.0 V are left out of every fit, and held-out classes are
        reported apart.
-     - With the output sweep and the fit.
+     - The plan's ``[fit]`` table holds the bands, and every sweep file marks its held-out drain biases, lengths,
+       widths and body biases (``tests/test_sweep.py``: ``test_held_out_marks``;
+       ``tests/test_plan.py``: ``test_drain_bands_hold_their_ends``). Leaving them out of the fit comes with
+       the fit.
    * - R13
      - Whole runs take longer than a foreground command may.
      - medium
      - ``caswing sweep`` and ``caswing extract`` take ``--corner`` and ``--device``, whole runs go in the
        background with ``build/run.log``, and the progress counts are in ``build/progress.txt``.
-     - ``tests/test_cli.py``; slices are timed with the sections bench, when all three corners exist.
+     - ``tests/test_cli.py``. Each corner and device slice of the shipped plan is timed on two cores in
+       ``reports/budget.md``.
 
 Second review
 -------------
@@ -294,3 +304,25 @@ These are the cases it found, each with its fix and the test that covers it. The
      - ``signoff/pending`` still listed the five methods as not built.
      - The row is dropped. ``brief:sweep:both_devices`` stays until widths and body biases are swept.
      - ``signoff lock`` in ``.ci/run``, through ``signoff run``
+
+Found while building the corners
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - id
+     - case
+     - fix
+     - covered by
+   * - C1
+     - With the fast corner mapped to ``mos_ss`` (the planted fault), the PMOS body sweep at -40 C reads down to
+       -4 fA at 302 points far below threshold, and the loader refused the whole sweep as a current of the
+       wrong sign. A plan with ``mos_ss`` at -40 C would stop the same way.
+     - A current within the decks' ``abstol`` of 10 fA has no sign that ngspice resolves, so the loader and the
+       methods take it as it is and refuse only a current that is negative beyond it.
+     - ``tests/test_threshold.py``: ``test_current_within_the_resolution_is_taken``,
+       ``test_current_negative_past_the_resolution_raises``; ``tests/test_swing.py``:
+       ``test_current_within_the_resolution``; ``tests/test_sweep.py``:
+       ``test_loader_refuses_wrong_sign_and_gate_scale``

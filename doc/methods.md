@@ -39,3 +39,17 @@ window clear of the knee of the curve, and both methods take it from `threshold.
 
 A curve whose threshold plus the overdrive leaves fewer than five points to the end of the sweep, or whose
 window start does not settle, gives a failed extraction with its reason, never a number.
+
+## Swing, DIBL and the curves they use
+
+Every method runs on the transfer curves at every length, on the width curves at every width and on the body
+curves at every width and source-bulk bias, all at the first drain bias. Swing and n are taken at every drain
+bias below that bias's own constant-current threshold, over currents above 10 pA, and DIBL at each drain bias
+comes from that bias's own threshold.
+
+## Currents near zero
+
+The decks run with `abstol=1e-14`, so ngspice resolves no sign in a current below 10 fA. Far below threshold
+at -40 C such a current can read a few fA negative, and the methods and the sweep loader take it as it is. A
+current that is negative beyond 10 fA is refused as a current of the wrong sign. No point below 10 pA enters
+the swing, and none near zero lies in the window of any method.

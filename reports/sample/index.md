@@ -1,0 +1,177 @@
+# caswing report
+
+This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the other plots and `findings.csv` are left out.
+
+Run: plan `default` (default.toml, sha256 f69804b995a9), commit 98e6e4687b64 with uncommitted changes, 2026-12-19 21:03 UTC.
+
+## Devices and sweeps
+
+| device | corner | section | temperature (C) | supply (V) |
+|---|---|---|---|---|
+| sg13_lv_nmos | tt | mos_tt | 25 | 1.2 |
+| sg13_lv_pmos | tt | mos_tt | 25 | 1.2 |
+| sg13_lv_nmos | ff | mos_ff | -40 | 1.32 |
+| sg13_lv_pmos | ff | mos_ff | -40 | 1.32 |
+| sg13_lv_nmos | ss | mos_ss | 125 | 1.08 |
+| sg13_lv_pmos | ss | mos_ss | 125 | 1.08 |
+
+| sweep | gate | drain | lengths | widths | body bias | held out |
+|---|---|---|---|---|---|---|
+| transfer | 0 to 1.5 V in 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 0.13, 0.18, 0.28, 0.5, 1, 2, 5, 10 um | 1 um | 0 V | lengths 0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um |
+| width | 0 to 1.5 V in 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 0.13 um | 0.42, 0.55, 0.74, 1, 1.12 um | 0 V | widths 0.84 um |
+| body | 0 to 1.5 V in 5 mV steps | 0.05, 1.2 V | 0.13 um | 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0, 0.3, 0.6, 0.9, 1.2 V | body bias 0.45 V |
+| output | 0.3 to 1.5 V in 0.1 V steps | 0 to 1.5 V in 10 mV steps | as transfer | 1 um | 0 V | lengths as transfer |
+
+Drain biases from 0.2 to 0.4 V and 0.8 to 1 V, ends included, are held out of every fit, and each sweep file marks them with its held-out lengths, widths and body biases. The sign-off corners run every sweep. The transfer and width sweeps run again at 25 C at every corner for the corner-order check. PMOS values are magnitudes, and the body bias is the source-bulk bias.
+
+## Findings
+
+The findings are in `findings.csv`, one a row with device, corner, temperature, length, width, bias, the rule and the values that broke it. Corner-order findings on currents give one row to each run of gate voltages that is out of order, with the worst point.
+
+| finding | rule | count |
+|---|---|---|
+| corner order | At 25 C and one length, width and bias, the constant-current thresholds rise from ff through tt to ss and the currents at one gate voltage rise from ss through tt to ff. | 17 |
+| swing not monotone | Along the length series at one drain bias, n does not rise and fall again, or fall and rise again, by more than 0.02. | 7 |
+| method spread | The five thresholds of one curve spread by no more than 100 mV. | 242 |
+| extrapolated | Results lie inside the kit's characterised range of -40 C to 125 C. | 0 |
+
+#### Corner order, 12 of 17
+
+| device | corner | temperature (C) | L (um) | W (um) | bias | measured |
+|---|---|---|---|---|---|---|
+| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.35 to 1.5 V | drain current ff 89.44 uA, tt 91.63 uA, ss 89.91 uA at Vg 1.5 V |
+| sg13_lv_nmos | ff, tt, ss | 25 | 0.15 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.36 to 1.5 V | drain current ff 83.08 uA, tt 84.8 uA, ss 82.88 uA at Vg 1.5 V |
+| sg13_lv_nmos | ff, tt, ss | 25 | 0.18 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.37 to 1.5 V | drain current ff 75 uA, tt 76.22 uA, ss 74.29 uA at Vg 1.5 V |
+| sg13_lv_nmos | ff, tt, ss | 25 | 0.22 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.4 to 1.5 V | drain current ff 66.08 uA, tt 66.8 uA, ss 64.97 uA at Vg 1.5 V |
+| sg13_lv_nmos | ff, tt, ss | 25 | 0.28 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.455 to 1.5 V | drain current ff 55.89 uA, tt 56.13 uA, ss 54.5 uA at Vg 1.5 V |
+| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 0.42 | Vd 0.05 V, Vsb 0 V, Vg 1.44 to 1.5 V | drain current ff 36.42 uA, tt 36.79 uA, ss 35.63 uA at Vg 1.5 V |
+| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 0.55 | Vd 0.05 V, Vsb 0 V, Vg 1.41 to 1.5 V | drain current ff 47.8 uA, tt 48.5 uA, ss 47.2 uA at Vg 1.5 V |
+| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 0.74 | Vd 0.05 V, Vsb 0 V, Vg 1.38 to 1.5 V | drain current ff 65.12 uA, tt 66.4 uA, ss 64.91 uA at Vg 1.5 V |
+| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 0.84 | Vd 0.05 V, Vsb 0 V, Vg 1.365 to 1.5 V | drain current ff 74.41 uA, tt 76.03 uA, ss 74.45 uA at Vg 1.5 V |
+| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.35 to 1.5 V | drain current ff 89.44 uA, tt 91.63 uA, ss 89.91 uA at Vg 1.5 V |
+| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 1.12 | Vd 0.05 V, Vsb 0 V, Vg 1.34 to 1.5 V | drain current ff 100.8 uA, tt 103.4 uA, ss 101.6 uA at Vg 1.5 V |
+| sg13_lv_pmos | ff, tt, ss | 25 | 1.4 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.49 to 1.5 V | drain current ff 3.41 uA, tt 3.377 uA, ss 3.382 uA at Vg 1.5 V |
+
+#### Swing not monotone, 7 of 7
+
+| device | corner | temperature (C) | L (um) | W (um) | bias | measured |
+|---|---|---|---|---|---|---|
+| sg13_lv_nmos | ss | 125 | 0.13, 0.7, 10 | 1 | Vd 1.2 V, Vsb 0 V | n 1.2511, 1.2185, 1.2401 |
+| sg13_lv_nmos | ss | 125 | 0.13, 0.7, 10 | 1 | Vd 1.5 V, Vsb 0 V | n 1.2487, 1.2164, 1.2402 |
+| sg13_lv_pmos | ss | 125 | 0.13, 1.4, 10 | 1 | Vd 0.3 V, Vsb 0 V | n 1.3733, 1.2659, 1.3048 |
+| sg13_lv_pmos | ss | 125 | 0.13, 1, 10 | 1 | Vd 0.6 V, Vsb 0 V | n 1.3718, 1.2728, 1.3333 |
+| sg13_lv_pmos | ss | 125 | 0.13, 1, 10 | 1 | Vd 0.9 V, Vsb 0 V | n 1.3706, 1.2779, 1.3554 |
+| sg13_lv_pmos | ss | 125 | 0.13, 0.7, 10 | 1 | Vd 1.2 V, Vsb 0 V | n 1.3694, 1.2819, 1.3743 |
+| sg13_lv_pmos | ss | 125 | 0.13, 0.7, 10 | 1 | Vd 1.5 V, Vsb 0 V | n 1.3684, 1.2853, 1.3928 |
+
+#### Method spread, 12 of 242
+
+| device | corner | temperature (C) | L (um) | W (um) | bias | measured |
+|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 25 | 0.13 | 1 | Vd 0.05 V, Vsb 0 V | spread 163.0 mV; thresholds in V: constant current 0.4532, linear extrapolation 0.5476, second derivative 0.5281, ratio 0.6161, integral function 0.5461 |
+| sg13_lv_nmos | tt | 25 | 0.15 | 1 | Vd 0.05 V, Vsb 0 V | spread 162.3 mV; thresholds in V: constant current 0.4217, linear extrapolation 0.5099, second derivative 0.4909, ratio 0.5840, integral function 0.5138 |
+| sg13_lv_nmos | tt | 25 | 0.18 | 1 | Vd 0.05 V, Vsb 0 V | spread 163.0 mV; thresholds in V: constant current 0.3840, linear extrapolation 0.4666, second derivative 0.4499, ratio 0.5471, integral function 0.4759 |
+| sg13_lv_nmos | tt | 25 | 0.22 | 1 | Vd 0.05 V, Vsb 0 V | spread 164.1 mV; thresholds in V: constant current 0.3496, linear extrapolation 0.4279, second derivative 0.4138, ratio 0.5137, integral function 0.4412 |
+| sg13_lv_nmos | tt | 25 | 0.28 | 1 | Vd 0.05 V, Vsb 0 V | spread 164.3 mV; thresholds in V: constant current 0.3164, linear extrapolation 0.3901, second derivative 0.3792, ratio 0.4807, integral function 0.4064 |
+| sg13_lv_nmos | tt | 25 | 0.35 | 1 | Vd 0.05 V, Vsb 0 V | spread 164.7 mV; thresholds in V: constant current 0.2923, linear extrapolation 0.3631, second derivative 0.3543, ratio 0.4570, integral function 0.3808 |
+| sg13_lv_nmos | tt | 25 | 0.5 | 1 | Vd 0.05 V, Vsb 0 V | spread 166.1 mV; thresholds in V: constant current 0.2633, linear extrapolation 0.3315, second derivative 0.3245, ratio 0.4294, integral function 0.3502 |
+| sg13_lv_nmos | tt | 25 | 0.7 | 1 | Vd 0.05 V, Vsb 0 V | spread 167.6 mV; thresholds in V: constant current 0.2431, linear extrapolation 0.3100, second derivative 0.3040, ratio 0.4108, integral function 0.3290 |
+| sg13_lv_nmos | tt | 25 | 1 | 1 | Vd 0.05 V, Vsb 0 V | spread 169.3 mV; thresholds in V: constant current 0.2266, linear extrapolation 0.2927, second derivative 0.2872, ratio 0.3960, integral function 0.3117 |
+| sg13_lv_nmos | tt | 25 | 1.4 | 1 | Vd 0.05 V, Vsb 0 V | spread 171.0 mV; thresholds in V: constant current 0.2142, linear extrapolation 0.2798, second derivative 0.2747, ratio 0.3851, integral function 0.2988 |
+| sg13_lv_nmos | tt | 25 | 2 | 1 | Vd 0.05 V, Vsb 0 V | spread 172.7 mV; thresholds in V: constant current 0.2032, linear extrapolation 0.2685, second derivative 0.2636, ratio 0.3759, integral function 0.2876 |
+| sg13_lv_nmos | tt | 25 | 3 | 1 | Vd 0.05 V, Vsb 0 V | spread 174.9 mV; thresholds in V: constant current 0.1927, linear extrapolation 0.2578, second derivative 0.2530, ratio 0.3675, integral function 0.2769 |
+
+## Section order
+
+The `sections` bench compares the fast, typical and slow sections at 25 C on the reference device (L 0.13 um, W 1 um). Thresholds must rise from ff to ss and the on-current must fall. Equal values are in order.
+
+| device | quantity | ff | tt | ss | in order |
+|---|---|---|---|---|---|
+| sg13_lv_nmos | constant-current threshold at Vd 0.05 V | 392.5 mV | 453.2 mV | 514.3 mV | yes |
+| sg13_lv_nmos | constant-current threshold at Vd 0.3 V | 359.8 mV | 420.7 mV | 485.2 mV | yes |
+| sg13_lv_nmos | constant-current threshold at Vd 0.6 V | 340.3 mV | 401.1 mV | 466.8 mV | yes |
+| sg13_lv_nmos | constant-current threshold at Vd 0.9 V | 327.6 mV | 388.3 mV | 454.9 mV | yes |
+| sg13_lv_nmos | constant-current threshold at Vd 1.2 V | 318.6 mV | 379.2 mV | 446.3 mV | yes |
+| sg13_lv_nmos | constant-current threshold at Vd 1.5 V | 311.6 mV | 372.2 mV | 439.8 mV | yes |
+| sg13_lv_nmos | on-current at Vg = Vd = 1.2 V | 493.69 uA | 401.14 uA | 317.46 uA | yes |
+| sg13_lv_pmos | constant-current threshold at Vd 0.05 V | 379.5 mV | 450.7 mV | 526.5 mV | yes |
+| sg13_lv_pmos | constant-current threshold at Vd 0.3 V | 349.5 mV | 421.4 mV | 498.0 mV | yes |
+| sg13_lv_pmos | constant-current threshold at Vd 0.6 V | 336.0 mV | 407.8 mV | 484.2 mV | yes |
+| sg13_lv_pmos | constant-current threshold at Vd 0.9 V | 323.7 mV | 395.3 mV | 471.7 mV | yes |
+| sg13_lv_pmos | constant-current threshold at Vd 1.2 V | 311.9 mV | 383.4 mV | 459.7 mV | yes |
+| sg13_lv_pmos | constant-current threshold at Vd 1.5 V | 300.3 mV | 371.8 mV | 448.0 mV | yes |
+| sg13_lv_pmos | on-current at Vg = Vd = 1.2 V | 272.37 uA | 211.70 uA | 170.65 uA | yes |
+
+`order_faults` = 0
+
+## Threshold methods
+
+The constant-current threshold is the gate voltage at 100 nA x W/L. The second derivative is the peak of d2Id/dVg2 within 150 mV of the constant-current threshold, and a second peak within 10% of it is a failed extraction. Linear extrapolation takes the tangent at peak gm, the ratio method extrapolates Id/sqrt(gm), and the integral function fits D(Vgg) of the overview paper's section 3.2.
+
+These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and each takes Vd/2 off its intercept, so all three give the threshold of linear extrapolation less Vd/2. The ratio and integral-function methods fit a strong-inversion window that runs from 200 mV above the method's own threshold to the end of the sweep, solved as a fixed point. Series resistance moves the gm peak but not that threshold, so the window stays put. The overdrive is our convention, and on the kit's strong mobility reduction both thresholds rise with it.
+
+Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
+
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 f69804b995a9), commit 98e6e4687b64 with uncommitted changes, 2026-12-19 21:03 UTC).
+
+![threshold transfer](threshold_transfer.png)
+
+### Against length
+
+#### sg13_lv_nmos, tt (mos_tt), 25 C, against length (W 1 um)
+
+Threshold by each method at Vd = 0.05 V, in mV. Held-out points are marked with an asterisk.
+
+| L (um) | constant current | linear extrapolation | second derivative | ratio | integral function | spread (mV) | S (mV/dec) | n | PSP vth at CC (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.13 | 453.2 | 547.6 | 528.1 | 616.1 | 546.1 | 163.0 | 84.30 | 1.4250 | 458.3 |
+| 0.15* | 421.7 | 509.9 | 490.9 | 584.0 | 513.8 | 162.3 | 82.05 | 1.3869 | 433.2 |
+| 0.18 | 384.0 | 466.6 | 449.9 | 547.1 | 475.9 | 163.0 | 79.85 | 1.3498 | 400.3 |
+| 0.22* | 349.6 | 427.9 | 413.8 | 513.7 | 441.2 | 164.1 | 78.10 | 1.3202 | 369.3 |
+| 0.28 | 316.4 | 390.1 | 379.2 | 480.7 | 406.4 | 164.3 | 76.60 | 1.2947 | 339.5 |
+| 0.35* | 292.3 | 363.1 | 354.3 | 457.0 | 380.8 | 164.7 | 75.59 | 1.2777 | 317.6 |
+| 0.5 | 263.3 | 331.5 | 324.5 | 429.4 | 350.2 | 166.1 | 74.48 | 1.2589 | 290.8 |
+| 0.7* | 243.1 | 310.0 | 304.0 | 410.8 | 329.0 | 167.6 | 73.78 | 1.2471 | 271.8 |
+| 1 | 226.6 | 292.7 | 287.2 | 396.0 | 311.7 | 169.3 | 73.28 | 1.2386 | 256.1 |
+| 1.4* | 214.2 | 279.8 | 274.7 | 385.1 | 298.8 | 171.0 | 72.95 | 1.2332 | 244.1 |
+| 2 | 203.2 | 268.5 | 263.6 | 375.9 | 287.6 | 172.7 | 72.72 | 1.2292 | 233.4 |
+| 3* | 192.7 | 257.8 | 253.0 | 367.5 | 276.9 | 174.9 | 72.54 | 1.2262 | 223.1 |
+| 5 | 181.3 | 246.4 | 241.6 | 359.5 | 265.5 | 178.1 | 72.41 | 1.2241 | 211.9 |
+| 7* | 174.7 | 239.8 | 235.0 | 355.9 | 259.0 | 181.2 | 72.37 | 1.2233 | 205.4 |
+| 10 | 168.1 | 233.3 | 228.4 | 354.4 | 252.6 | 186.3 | 72.34 | 1.2228 | 198.9 |
+
+Constant-current threshold against drain bias, with PSP's `vth` at the same bias (a different definition, shown to catch a factor or sign error), in mV, DIBL in mV/V and n. Drain biases held out of the fit are marked with an asterisk.
+
+| L (um) | CC at 0.05 V | PSP at 0.05 V | CC at 0.3 V* | PSP at 0.3 V* | DIBL at 0.3 V* | n at 0.3 V* | CC at 0.6 V | PSP at 0.6 V | DIBL at 0.6 V | n at 0.6 V | CC at 0.9 V* | PSP at 0.9 V* | DIBL at 0.9 V* | n at 0.9 V* | CC at 1.2 V | PSP at 1.2 V | DIBL at 1.2 V | n at 1.2 V | CC at 1.5 V | PSP at 1.5 V | DIBL at 1.5 V | n at 1.5 V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.13 | 453.2 | 458.3 | 420.7 | 457.8 | 129.8 | 1.4122 | 401.1 | 457.0 | 94.8 | 1.4030 | 388.3 | 456.2 | 76.3 | 1.3983 | 379.2 | 455.4 | 64.3 | 1.3956 | 372.2 | 454.5 | 55.8 | 1.3938 |
+| 0.15* | 421.7 | 433.2 | 391.2 | 433.0 | 122.0 | 1.3749 | 372.7 | 432.7 | 89.1 | 1.3663 | 360.9 | 432.4 | 71.6 | 1.3619 | 352.6 | 432.1 | 60.1 | 1.3593 | 346.4 | 431.8 | 52.0 | 1.3577 |
+| 0.18 | 384.0 | 400.3 | 355.9 | 400.2 | 112.5 | 1.3389 | 338.8 | 400.1 | 82.2 | 1.3310 | 327.9 | 400.0 | 66.0 | 1.3269 | 320.3 | 399.9 | 55.4 | 1.3245 | 314.6 | 399.8 | 47.9 | 1.3229 |
+| 0.22* | 349.6 | 369.3 | 323.7 | 369.3 | 103.5 | 1.3103 | 308.0 | 369.2 | 75.5 | 1.3029 | 298.0 | 369.2 | 60.7 | 1.2990 | 290.9 | 369.2 | 51.0 | 1.2967 | 285.6 | 369.1 | 44.1 | 1.2952 |
+| 0.28 | 316.4 | 339.5 | 293.2 | 339.5 | 92.7 | 1.2859 | 279.1 | 339.5 | 67.9 | 1.2790 | 269.8 | 339.5 | 54.8 | 1.2753 | 263.3 | 339.4 | 46.2 | 1.2730 | 258.3 | 339.4 | 40.1 | 1.2716 |
+| 0.35* | 292.3 | 317.6 | 271.2 | 317.6 | 84.7 | 1.2697 | 258.2 | 317.6 | 62.1 | 1.2632 | 249.6 | 317.6 | 50.3 | 1.2596 | 243.5 | 317.6 | 42.5 | 1.2574 | 238.8 | 317.6 | 36.9 | 1.2560 |
+| 0.5 | 263.3 | 290.8 | 244.5 | 290.8 | 75.3 | 1.2518 | 233.1 | 290.8 | 55.0 | 1.2459 | 225.4 | 290.8 | 44.6 | 1.2425 | 219.8 | 290.8 | 37.8 | 1.2404 | 215.5 | 290.8 | 33.0 | 1.2391 |
+| 0.7* | 243.1 | 271.8 | 226.0 | 271.8 | 68.8 | 1.2407 | 215.7 | 271.8 | 49.8 | 1.2353 | 208.8 | 271.8 | 40.4 | 1.2321 | 203.7 | 271.8 | 34.3 | 1.2301 | 199.7 | 271.8 | 30.0 | 1.2290 |
+| 1 | 226.6 | 256.1 | 210.8 | 256.1 | 63.3 | 1.2329 | 201.7 | 256.1 | 45.4 | 1.2279 | 195.4 | 256.1 | 36.8 | 1.2250 | 190.7 | 256.1 | 31.2 | 1.2231 | 187.1 | 256.1 | 27.3 | 1.2222 |
+| 1.4* | 214.2 | 244.1 | 199.4 | 244.1 | 59.1 | 1.2279 | 191.2 | 244.1 | 41.8 | 1.2234 | 185.4 | 244.1 | 33.8 | 1.2206 | 181.1 | 244.1 | 28.7 | 1.2190 | 177.8 | 244.1 | 25.1 | 1.2184 |
+| 2 | 203.2 | 233.4 | 189.4 | 233.4 | 55.3 | 1.2244 | 182.0 | 233.4 | 38.6 | 1.2203 | 176.8 | 233.4 | 31.1 | 1.2177 | 172.8 | 233.4 | 26.4 | 1.2164 | 169.7 | 233.4 | 23.1 | 1.2161 |
+| 3* | 192.7 | 223.1 | 179.7 | 223.1 | 51.6 | 1.2219 | 173.2 | 223.1 | 35.4 | 1.2182 | 168.5 | 223.1 | 28.4 | 1.2160 | 165.0 | 223.1 | 24.1 | 1.2150 | 162.1 | 223.1 | 21.0 | 1.2153 |
+| 5 | 181.3 | 211.9 | 169.4 | 211.9 | 47.8 | 1.2203 | 163.7 | 211.9 | 32.0 | 1.2171 | 159.6 | 211.9 | 25.5 | 1.2154 | 156.5 | 211.9 | 21.6 | 1.2150 | 154.0 | 211.9 | 18.8 | 1.2162 |
+| 7* | 174.7 | 205.4 | 163.3 | 205.4 | 45.6 | 1.2198 | 158.1 | 205.4 | 30.1 | 1.2170 | 154.4 | 205.4 | 23.8 | 1.2156 | 151.6 | 205.4 | 20.1 | 1.2157 | 149.2 | 205.4 | 17.5 | 1.2177 |
+| 10 | 168.1 | 198.9 | 157.2 | 198.9 | 43.6 | 1.2197 | 152.6 | 198.9 | 28.3 | 1.2172 | 149.2 | 198.9 | 22.2 | 1.2163 | 146.6 | 198.9 | 18.7 | 1.2171 | 144.5 | 198.9 | 16.3 | 1.2200 |
+
+## The level-3 check
+
+The table gives the threshold in volts by each method against the series resistance, which is the same at source and drain. The last column is the paper's value for its own method. It is printed for comparison, and nothing is gated on it. The paper takes no Vd/2 off, so its value compares with ours plus 25 mV at the bench's 50 mV drain bias.
+
+| method | 0 Ohm | 10 Ohm | 100 Ohm | 1 kOhm | 10 kOhm | paper |
+|---|---|---|---|---|---|---|
+| constant current | 0.4499 | 0.4499 | 0.4499 | 0.4532 | 0.5096 |  |
+| linear extrapolation | 0.4095 | 0.4093 | 0.4074 | 0.3912 | 0.3739 |  |
+| second derivative | 0.4381 | 0.4379 | 0.4357 | 0.4197 | 0.3924 |  |
+| ratio | 0.4139 | 0.4151 | 0.4211 | 0.4224 | 0.4117 |  |
+| integral function | 0.4141 | 0.4143 | 0.4154 | 0.4182 | 0.4168 | 0.44 |
+
+`integral_spread_mv` = 4.13
+
+`linear_shift_mv` = 35.61
