@@ -219,10 +219,12 @@ def find_kit(pdk_root: str | Path | None = None, name: str = KIT_NAME) -> Kit:
         raise KitError(f"{spiceinit}: file not found")
 
     # Only the exact names are corners; mos_tt_mismatch, mos_tt_stat, mos_sf and the like are skipped.
-    present = {section.lower() for section in read_sections(corner_lib)}
+    # Each corner takes its section as the kit spells it.
+    present = {section.lower(): section for section in read_sections(corner_lib)}
     missing = [section for section in CORNER_SECTIONS.values() if section not in present]
     if missing:
         raise KitError(f"{corner_lib}: section {', '.join(missing)} not found")
+    sections = {corner: present[section] for corner, section in CORNER_SECTIONS.items()}
 
     return Kit(pdk_root=pdk_root, name=name, root=root, models=models, corner_lib=corner_lib,
-               spiceinit=spiceinit, sections=dict(CORNER_SECTIONS))
+               spiceinit=spiceinit, sections=sections)

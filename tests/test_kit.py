@@ -65,6 +65,12 @@ def test_copied_lib_maps_the_same(kit, tmp_path):
     assert find_kit(tmp_path).sections == CORNER_SECTIONS
 
 
+def test_section_as_the_kit_spells_it(kit, tmp_path):
+    text = kit.corner_lib.read_text().replace(".LIB mos_ss\n", ".LIB MOS_SS\n").replace(".ENDL mos_ss\n", ".ENDL MOS_SS\n")
+    copy_kit(kit, tmp_path, text)
+    assert find_kit(tmp_path).sections == {"tt": "mos_tt", "ff": "mos_ff", "ss": "MOS_SS"}
+
+
 def test_missing_section(kit, tmp_path):
     text = kit.corner_lib.read_text()
     copy_kit(kit, tmp_path, text.replace(section_block(text, "mos_ff"), ""))
