@@ -25,8 +25,8 @@ STEP_MARGIN = 1e-9
 KINDS = ("corner_order", "swing_not_monotone", "method_spread", "extrapolated")
 
 RULES: dict[str, str] = {
-    "corner_order": "At 25 C and one length, width and bias, the constant-current thresholds rise from ff through "
-                    "tt to ss and the currents at one gate voltage rise from ss through tt to ff.",
+    "corner_order": "At the order temperature and one length, width and bias, the constant-current thresholds rise "
+                    "from ff through tt to ss, and the currents at one gate voltage above 10 pA fall.",
     "swing_not_monotone": f"Along the length series at one drain bias, n does not rise and fall again, or fall and "
                           f"rise again, by more than {SWING_STEP:g}.",
     "method_spread": "The five thresholds of one curve spread by no more than {:g} mV.",
