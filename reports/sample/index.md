@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 f69804b995a9), commit bc702e4c8e87, 2026-12-19 21:10 UTC.
+Run: plan `default` (default.toml, sha256 f69804b995a9), commit 5480e75ca18d, 2026-12-19 21:15 UTC.
 
 ## Devices and sweeps
 
@@ -30,7 +30,7 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 
 | finding | rule | count |
 |---|---|---|
-| corner order | At 25 C and one length, width and bias, the constant-current thresholds rise from ff through tt to ss and the currents at one gate voltage rise from ss through tt to ff. | 17 |
+| corner order | At the order temperature and one length, width and bias, the constant-current thresholds rise from ff through tt to ss, and the currents at one gate voltage above 10 pA fall. | 17 |
 | swing not monotone | Along the length series at one drain bias, n does not rise and fall again, or fall and rise again, by more than 0.02. | 7 |
 | method spread | The five thresholds of one curve spread by no more than 100 mV. | 242 |
 | extrapolated | Results lie inside the kit's characterised range of -40 C to 125 C. | 0 |
@@ -112,7 +112,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 f69804b995a9), commit bc702e4c8e87, 2026-12-19 21:10 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 f69804b995a9), commit 5480e75ca18d, 2026-12-19 21:15 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
