@@ -159,7 +159,8 @@ def sweep_table(plan: Plan) -> list[str]:
     lines.append(f"| width | {gate} | {listed(transfer.vd, 'V')} | {width.length:g} um | "
                  f"{listed(width.widths_fit, 'um')} | 0 V | widths {listed(width.widths_held_out, 'um')} |")
     lines.append(f"| body | {gate} | {listed(body.vd, 'V')} | {body.length:g} um | {listed(body.widths, 'um')} | "
-                 f"{listed(body.vsb_fit, 'V')} | body bias {listed(body.vsb_held_out, 'V')} |")
+                 f"{listed(body.vsb_fit, 'V')} | body bias {listed(body.vsb_held_out, 'V')}, and the held-out "
+                 "widths at every body bias |")
     lines.append(f"| output | {output.vg_start:g} to {output.vg_stop:g} V in {output.vg_step:g} V steps | "
                  f"0 to {output.vd_stop:g} V in {output.vd_step * 1e3:g} mV steps | as transfer | "
                  f"{transfer.width:g} um | 0 V | lengths as transfer |")
@@ -184,7 +185,7 @@ def findings_section(found: list[findings.Finding], notes: list[str], plan: Plan
         rule = findings.RULES[kind].format(plan.method_spread_mv) if kind == "method_spread" else findings.RULES[kind]
         lines.append(f"| {kind.replace('_', ' ')} | {rule} | {totals[kind]} |")
     lines.append("")
-    lines += [note for note in notes] + ([""] if notes else [])
+    lines += notes + ([""] if notes else [])
     for kind in findings.KINDS:
         chosen = [finding for finding in found if finding.kind == kind]
         if not chosen:

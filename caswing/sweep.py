@@ -59,7 +59,9 @@ def grid(plan: Plan, kind: str) -> Grid:
         body = plan.body
         widths = np.array(body.widths)
         lengths = np.full(len(widths), body.length)
-        held_out = np.zeros(len(widths), bool)
+        # A cell width that the width sweep holds out stays out of the fit here too, at every body bias.
+        held_out = np.isin(widths, plan.width.widths_held_out) if body.length == plan.width.length \
+            else np.zeros(len(widths), bool)
         vg, vd, vsb = gate, np.array(body.vd), np.array(body.vsb)
         vsb_held_out = np.isin(vsb, body.vsb_held_out)
     elif kind == "output":
@@ -307,12 +309,9 @@ def load_sweep(plan: Plan, kind: str, device: Device, corner: Corner, vectors: d
         # PMOS at 0.13 um), so it takes no sign here.
         vth[index] = arranged(_vth_vector(index, device))
 
-    return Sweep(
-        kind=kind, device=device.name, polarity=device.polarity, corner=corner.name, section=corner.section,
-        temp=corner.temp, vg=axes.vg, vd=axes.vd, vsb=axes.vsb, lengths=axes.lengths, widths=axes.widths,
-        held_out=axes.held_out, vd_held_out=axes.vd_held_out, vsb_held_out=axes.vsb_held_out, id=currents,
-        vth_psp=vth,
-    )
+    return Sweep(**{field.name: getattr(axes, field.name) for field in dataclasses.fields(Grid)},
+                 device=device.name, polarity=device.polarity, corner=corner.name, section=corner.section,
+                 temp=corner.temp, id=currents, vth_psp=vth)
 
 
 def check_slice(sweep: Sweep, plan: Plan, kind: str, device: Device, corner: Corner, path: Path) -> None:

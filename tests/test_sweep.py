@@ -72,6 +72,10 @@ def test_held_out_marks():
     assert list(grid(plan, "width").held_out) == [False, True, False]
     body = grid(plan, "body")
     assert list(body.vsb) == [0, 0.45, 1.2] and list(body.vsb_held_out) == [False, True, False]
+    assert list(body.held_out) == [False]
+    # The width sweep's held-out 0.84 um is a cell width too, and stays out of the fit in the body sweep.
+    shipped_body = grid(plan_module.load(), "body")
+    assert [w for w, out in zip(shipped_body.widths, shipped_body.held_out) if out] == [0.84]
     output = grid(plan, "output")
     held = output.vd[output.vd_held_out]
     assert list(np.round(held, 3)) == [0.2, 0.25, 0.3, 0.35, 0.4, 0.8, 0.85, 0.9, 0.95, 1.0]

@@ -82,7 +82,7 @@ included). The tables `[transfer]`, `[width]`, `[body]` and `[output]` hold the 
 |---|---|---|---|---|
 | transfer | 0 to 1.5 V, 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 15 lengths at W 1 um | 7 lengths, 0.3 and 0.9 V |
 | width | as transfer | as transfer | widths 0.42 to 1.12 um at L 0.13 um | W 0.84 um, 0.3 and 0.9 V |
-| body | as transfer | 0.05 and 1.2 V | the seven cells' per-finger widths at L 0.13 um, Vsb 0 to 1.2 V | Vsb 0.45 V |
+| body | as transfer | 0.05 and 1.2 V | the seven cells' per-finger widths at L 0.13 um, Vsb 0 to 1.2 V | Vsb 0.45 V, and W 0.84 um at every Vsb |
 | output | 0.3 to 1.5 V, 0.1 V steps | 0 to 1.5 V, 10 mV steps | the transfer lengths at W 1 um | the held-out lengths and bands |
 
 Every sign-off corner runs all four sweeps. The transfer and width sweeps run again at 25 C at ff and ss.
