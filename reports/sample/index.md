@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 f69804b995a9), commit 5480e75ca18d, 2026-12-19 21:15 UTC.
+Run: plan `default` (default.toml, sha256 f69804b995a9), commit b9a662546e2d, 2026-12-19 21:23 UTC.
 
 ## Devices and sweeps
 
@@ -19,7 +19,7 @@ Run: plan `default` (default.toml, sha256 f69804b995a9), commit 5480e75ca18d, 20
 |---|---|---|---|---|---|---|
 | transfer | 0 to 1.5 V in 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 0.13, 0.18, 0.28, 0.5, 1, 2, 5, 10 um | 1 um | 0 V | lengths 0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um |
 | width | 0 to 1.5 V in 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 0.13 um | 0.42, 0.55, 0.74, 1, 1.12 um | 0 V | widths 0.84 um |
-| body | 0 to 1.5 V in 5 mV steps | 0.05, 1.2 V | 0.13 um | 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0, 0.3, 0.6, 0.9, 1.2 V | body bias 0.45 V |
+| body | 0 to 1.5 V in 5 mV steps | 0.05, 1.2 V | 0.13 um | 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0, 0.3, 0.6, 0.9, 1.2 V | body bias 0.45 V, and the held-out widths at every body bias |
 | output | 0.3 to 1.5 V in 0.1 V steps | 0 to 1.5 V in 10 mV steps | as transfer | 1 um | 0 V | lengths as transfer |
 
 Drain biases from 0.2 to 0.4 V and 0.8 to 1 V, ends included, are held out of every fit, and each sweep file marks them with its held-out lengths, widths and body biases. The sign-off corners run every sweep. The transfer and width sweeps run again at 25 C at every corner for the corner-order check. PMOS values are magnitudes, and the body bias is the source-bulk bias.
@@ -112,7 +112,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 f69804b995a9), commit 5480e75ca18d, 2026-12-19 21:15 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 f69804b995a9), commit b9a662546e2d, 2026-12-19 21:23 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
