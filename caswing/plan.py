@@ -99,6 +99,40 @@ class OutputSweep:
 
 
 @dataclass(frozen=True)
+class SeriesSweep:
+    vg_start: float
+    vg_stop: float
+    vg_step: float
+    lengths: tuple[float, ...]
+    width: float
+    vd_linear: float
+    added_ohms: float
+    min_correlation: float
+    intersection_spread_um: float
+    min_lines: int
+
+    @property
+    def vg_points(self) -> int:
+        return int(round((self.vg_stop - self.vg_start) / self.vg_step)) + 1
+
+
+@dataclass(frozen=True)
+class CapacitanceSweep:
+    vg_step: float
+    vd: tuple[float, ...]
+    width: float
+    lengths_fit: tuple[float, ...]
+    lengths_held_out: tuple[float, ...]
+    length: float
+    widths: tuple[float, ...]
+    widths_held_out: tuple[float, ...]
+
+    @property
+    def lengths(self) -> tuple[float, ...]:
+        return tuple(sorted(self.lengths_fit + self.lengths_held_out))
+
+
+@dataclass(frozen=True)
 class Plan:
     name: str
     kit: str
@@ -111,6 +145,8 @@ class Plan:
     width: WidthSweep
     body: BodySweep
     output: OutputSweep
+    series: SeriesSweep
+    capacitance: CapacitanceSweep
     path: Path
     text: str
 
@@ -122,7 +158,8 @@ class Plan:
 METHOD_SPREAD_MV = 100.0
 
 KEYS = {
-    "": {"name", "kit", "corner", "device", "order", "findings", "fit", "transfer", "width", "body", "output"},
+    "": {"name", "kit", "corner", "device", "order", "findings", "fit", "transfer", "width", "body", "output",
+         "series", "capacitance"},
     "corner": {"name", "temp", "vdd"},
     "device": {"name", "polarity"},
     "order": {"temp"},
@@ -132,6 +169,10 @@ KEYS = {
     "width": {"length", "widths_fit", "widths_held_out"},
     "body": {"length", "vd", "widths", "vsb_fit", "vsb_held_out"},
     "output": {"vg_start", "vg_stop", "vg_step", "vd_stop", "vd_step"},
+    "series": {"vg_start", "vg_stop", "vg_step", "lengths", "width", "vd_linear", "added_ohms", "min_correlation",
+               "intersection_spread_um", "min_lines"},
+    "capacitance": {"vg_step", "vd", "width", "lengths_fit", "lengths_held_out", "length", "widths",
+                    "widths_held_out"},
 }
 OPTIONAL = {"findings": {"method_spread_mv"}}
 
@@ -191,6 +232,13 @@ def read_string(table: dict, key: str, where: str, path: Path) -> str:
 
 def read_number(table: dict, key: str, where: str, path: Path) -> float:
     return _number(table[key], _named(where, key), path)
+
+
+def read_count(table: dict, key: str, where: str, path: Path) -> int:
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise PlanError(f"{path}: {_named(where, key)}: {shown(value)} is not a whole number")
+    return value
 
 
 def read_numbers(table: dict, key: str, where: str, path: Path) -> tuple[float, ...]:
@@ -374,8 +422,51 @@ def load(path: str | Path | None = None) -> Plan:
     _steps(output.vg_start, output.vg_stop, output.vg_step, f"{where} gate sweep", path)
     _steps(0.0, output.vd_stop, output.vd_step, f"{where} drain sweep", path)
 
+    table, where = _table(data, "series", path)
+    series = SeriesSweep(
+        *(read_number(table, key, where, path) for key in ("vg_start", "vg_stop", "vg_step")),
+        lengths=_ascending(read_numbers(table, "lengths", where, path), f"{where} lengths", path),
+        **{key: read_number(table, key, where, path)
+           for key in ("width", "vd_linear", "added_ohms", "min_correlation", "intersection_spread_um")},
+        min_lines=read_count(table, "min_lines", where, path),
+    )
+    if series.vg_start <= 0:
+        raise PlanError(f"{path}: {where} vg_start must be positive")
+    _steps(series.vg_start, series.vg_stop, series.vg_step, f"{where} gate sweep", path)
+    if len(series.lengths) < 2:
+        raise PlanError(f"{path}: {where} lengths must hold two lengths or more for a regression line")
+    for key in ("width", "vd_linear", "added_ohms", "intersection_spread_um"):
+        if getattr(series, key) <= 0:
+            raise PlanError(f"{path}: {where} {key} must be positive")
+    if not 0 < series.min_correlation < 1:
+        raise PlanError(f"{path}: {where} min_correlation must lie between 0 and 1")
+    if not 2 <= series.min_lines <= series.vg_points:
+        raise PlanError(f"{path}: {where} min_lines must lie between 2 and the {series.vg_points} gate voltages")
+
+    table, where = _table(data, "capacitance", path)
+    capacitance = CapacitanceSweep(
+        vg_step=read_number(table, "vg_step", where, path),
+        vd=_ascending(read_numbers(table, "vd", where, path), f"{where} vd", path, zero=True),
+        width=read_number(table, "width", where, path),
+        lengths_fit=_ascending(read_numbers(table, "lengths_fit", where, path), f"{where} lengths_fit", path),
+        lengths_held_out=_ascending(read_numbers(table, "lengths_held_out", where, path),
+                                    f"{where} lengths_held_out", path),
+        length=read_number(table, "length", where, path),
+        widths=_ascending(read_numbers(table, "widths", where, path), f"{where} widths", path),
+        widths_held_out=_ascending(read_numbers(table, "widths_held_out", where, path), f"{where} widths_held_out",
+                                   path),
+    )
+    if capacitance.width <= 0 or capacitance.length <= 0:
+        raise PlanError(f"{path}: {where} width and length must be positive")
+    _steps(0.0, transfer.vg_stop, capacitance.vg_step, f"{where} gate sweep to the transfer's vg_stop", path)
+    _apart(capacitance.lengths_fit, capacitance.lengths_held_out, f"{where} length", "um", path)
+    missing = sorted({f"{value:g}" for value in capacitance.widths_held_out}
+                     - {f"{value:g}" for value in capacitance.widths}, key=float)
+    if missing:
+        raise PlanError(f"{path}: {where} widths_held_out {', '.join(missing)} um is not one of the widths")
+
     return Plan(name, kit, tuple(corners), tuple(devices), order_temp, method_spread_mv, vd_held_out, transfer,
-                width, body, output, path, text)
+                width, body, output, series, capacitance, path, text)
 
 
 def corners(plan: Plan, kit: Kit) -> tuple[Corner, ...]:

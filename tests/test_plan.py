@@ -198,6 +198,21 @@ def test_typed_readers():
     ("vg_start = 0.3", "vg_start = 1.6", "[output] gate sweep must run upwards in a positive step"),
     ("method_spread_mv = 100", "method_spread_mv = 0", "[findings] method_spread_mv must be positive"),
     ("[order]\ntemp = 25", "[order]\ntemp = 25\nvdd = 1", "unknown key ['vdd'] at [order]"),
+    ("min_lines = 3", "min_lines = 1", "[series] min_lines must lie between 2 and the 4 gate voltages"),
+    ("min_lines = 3", "min_lines = 5", "[series] min_lines must lie between 2 and the 4 gate voltages"),
+    ("min_lines = 3", "min_lines = 3.0", "[series] min_lines: 3.0 is not a whole number"),
+    ("min_correlation = 0.999", "min_correlation = 1", "[series] min_correlation must lie between 0 and 1"),
+    ("lengths = [1, 2, 5, 10]", "lengths = [1]",
+     "[series] lengths must hold two lengths or more for a regression line"),
+    ("added_ohms = 100", "added_ohms = 0", "[series] added_ohms must be positive"),
+    ("vg_step = 0.3", "vg_step = 0.4", "[series] gate sweep does not span a whole number of steps"),
+    ("widths = [0.74, 0.84, 1.0]", "widths = [0.74, 1.0]",
+     "[capacitance] widths_held_out 0.84 um is not one of the widths"),
+    ("vg_step = 0.1", "vg_step = 0.07",
+     "[capacitance] gate sweep to the transfer's vg_stop does not span a whole number of steps"),
+    ("vd = [0, 0.3, 1.2]", "vd = [0.3, 0]", "[capacitance] vd must be a non-empty ascending list"),
+    ("lengths_held_out = [0.5]\n\n[width]", "lengths_held_out = [0.5]\nvdd = 1\n\n[width]",
+     "unknown key ['vdd'] at [transfer]"),
 ])
 def test_sweep_tables_checked(tmp_path, old, new, message):
     path = edited(tmp_path, old, new)
@@ -233,4 +248,4 @@ def test_body_widths_are_the_cell_widths():
                     {"u": 1, "n": 1e-3}[re.search(r"\bw=([0-9.]+)([un])", line).group(2)]
                 fingers = int(re.search(r"\bng=(\d+)", line).group(1))
                 widths.add(round(width / fingers, 4))
-    assert sorted(widths) == list(plan_module.load().body.widths)
+    assert sorted(widths) == list(plan_module.load().body.widths) == list(plan_module.load().capacitance.widths)

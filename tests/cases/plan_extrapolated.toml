@@ -60,3 +60,24 @@ vg_stop = 1.5
 vg_step = 0.6
 vd_stop = 1.5
 vd_step = 0.05
+[series]
+vg_start = 0.6
+vg_stop = 1.5
+vg_step = 0.3
+lengths = [1, 2, 5, 10]
+width = 1.0
+vd_linear = 0.05
+added_ohms = 100
+min_correlation = 0.999
+intersection_spread_um = 0.01
+min_lines = 3
+
+[capacitance]
+vg_step = 0.1
+vd = [0, 0.3, 1.2]
+width = 1.0
+lengths_fit = [0.13, 1]
+lengths_held_out = [0.5]
+length = 0.13
+widths = [0.74, 0.84, 1.0]
+widths_held_out = [0.84]
