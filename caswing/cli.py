@@ -13,6 +13,7 @@ from caswing.lock import LockError, hold
 from caswing.plan import PlanError
 from caswing.pool import RunError, run_counts
 from caswing.sections import SectionsError
+from caswing.series import SeriesError
 from caswing.selection import select
 from caswing.stages import extract, level3, report, sections, sweep
 from caswing.sweep import SweepError
@@ -36,7 +37,7 @@ def _stopped(stop: BaseException) -> int:
 
 
 FAILURES = (PlanError, KitError, RunError, SweepError, ExtractionError, BenchError, SectionsError, TableError,
-            FindingError, FileNotFoundError)
+            FindingError, SeriesError, FileNotFoundError)
 
 
 def parser() -> argparse.ArgumentParser:

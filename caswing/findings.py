@@ -9,8 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from caswing import files, threshold
+from caswing import files, series, threshold
 from caswing.extract import FAILED, bias_tag
+from caswing.series import SHIFT_TOLERANCE, SeriesResult
 from caswing.sweep import Sweep
 from caswing.swing import vector
 
@@ -22,7 +23,7 @@ TEMP_LOW, TEMP_HIGH = -40.0, 125.0
 # decimals and 1.32 - 1.30 is 0.020000000000000018 in binary.
 STEP_MARGIN = 1e-9
 
-KINDS = ("corner_order", "swing_not_monotone", "method_spread", "extrapolated")
+KINDS = ("corner_order", "swing_not_monotone", "method_spread", "series_resistance", "extrapolated")
 
 RULES: dict[str, str] = {
     "corner_order": "At the order temperature and one length, width and bias, the constant-current thresholds rise "
@@ -30,6 +31,9 @@ RULES: dict[str, str] = {
     "swing_not_monotone": f"Along the length series at one drain bias, n does not rise and fall again, or fall and "
                           f"rise again, by more than {SWING_STEP:g}.",
     "method_spread": "The five thresholds of one curve spread by no more than {:g} mV.",
+    "series_resistance": "Source plus drain resistance and dL from the common intersection of the lines of drain "
+                         "voltage against mask length at constant drain current (the constant-current paper, "
+                         "sections 2 and 4), per device and corner.",
     "extrapolated": f"Results lie inside the kit's characterised range of {TEMP_LOW:g} C to {TEMP_HIGH:g} C.",
 }
 
@@ -320,3 +324,36 @@ def extrapolated_slices(slices: Iterable[tuple[str, str, float]]) -> list[Findin
     return [Finding("extrapolated", device, corner, temp, "all", "all", "all", RULES["extrapolated"],
                     f"{temp:g} C")
             for device, corner, temp in slices if extrapolated(temp)]
+
+
+def _gates(lines) -> str:
+    return ", ".join(f"{line.vg:g}" for line in lines) + " V"
+
+
+def series_resistance(result: SeriesResult, min_lines: int, spread_um: float) -> Finding:
+    plain, added = result.plain, result.added
+    lengths = _length_text(result.lengths)
+    low, high = result.current_range
+    bias = (f"forced Id {low * 1e6:.3g} to {high * 1e6:.3g} uA, Vd {result.vd_reached[0] * 1e3:.1f} to "
+            f"{result.vd_reached[1] * 1e3:.1f} mV")
+    if not plain.common:
+        measured = (f"no common intersection: no {min_lines} neighbouring lines above the correlation bound meet "
+                    f"within {spread_um * 1e3:g} nm")
+    else:
+        measured = (f"dL {plain.delta_l_um:.4f} um, Rs + Rd {plain.resistance_ohm:.1f} ohm from the lines at Vg "
+                    f"{_gates(plain.used)}, spread {plain.spread_um * 1e3:.1f} nm")
+        if plain.resistance_ohm < 0:
+            measured += "; Rs + Rd is negative, so the intersection is not a series resistance"
+        shift = result.shift_ohm
+        expected = 2 * result.added_ohms
+        held = abs(shift - expected) <= SHIFT_TOLERANCE * expected
+        measured += (f"; {result.added_ohms:g} ohm added at source and drain moves it by {shift:.1f} ohm "
+                     f"({'within' if held else 'outside'} {SHIFT_TOLERANCE:.0%} of {expected:g} ohm)")
+    for status in (series.LOW_CORRELATION, series.OFF_INTERSECTION):
+        chosen = [line for line in plain.lines if line.status == status]
+        if chosen:
+            measured += f"; lines at Vg {_gates(chosen)} {status}"
+    measured += (f"; PSP's vth is {result.vth_shift * 1e3:.1f} mV higher at {result.lengths[0]:g} um than at "
+                 f"{result.lengths[-1]:g} um, which the method takes as constant")
+    return Finding("series_resistance", result.device, result.corner, result.temp, lengths, f"{result.width:g}",
+                   bias, RULES["series_resistance"], measured)

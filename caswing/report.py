@@ -9,6 +9,7 @@ from caswing.level3 import FIGURES, PAPER_INTEGRAL_V, RESISTANCES, Level3Result,
 from caswing.plan import Corner, Plan
 from caswing.sections import FIGURE, ORDER, REFERENCE_LENGTH, REFERENCE_WIDTH, SectionsResult
 from caswing.selection import Selection
+from caswing.series import SHIFT_TOLERANCE, SeriesResult
 from caswing.sweep import GATE_KINDS, grid
 
 METHOD_LABELS = {
@@ -200,6 +201,57 @@ def findings_section(found: list[findings.Finding], notes: list[str], plan: Plan
     return lines
 
 
+def _fixed(value: float, digits: int, scale: float = 1.0) -> str:
+    return "none" if value != value else f"{value * scale:.{digits}f}"
+
+
+def series_section(plan: Plan, results: list[SeriesResult]) -> list[str]:
+    series = plan.series
+    lengths = ", ".join(f"{length:g}" for length in series.lengths)
+    lines = [f"Each device of L {lengths} um and W {series.width:g} um carries a forced drain current, the same for "
+             f"every length at one gate voltage. The current at each gate voltage is what the longest device draws "
+             f"at Vd = {series.vd_linear * 1e3:g} mV, so every drain stays at or below that bias in the linear "
+             "region. At each gate voltage a least-squares line of drain voltage against mask length is drawn, and "
+             "the lines, each divided by its current, meet at L = dL with Rs + Rd as their common value (the "
+             "constant-current paper, sections 2 and 4). The common point is the least-squares solution over the "
+             f"lines in use. A line whose correlation coefficient is under {series.min_correlation:g} is not used. "
+             f"The lines in use are the longest run of neighbouring gate voltages, {series.min_lines} or more, whose "
+             f"lines all pass within {series.intersection_spread_um * 1e3:g} nm of their common point, and the "
+             "closer run where two are equally long. Without such a run there is no common point. A second run with "
+             f"{series.added_ohms:g} ohm added in series at source and at drain is regressed on the same gate "
+             f"voltages, and it must move Rs + Rd by {2 * series.added_ohms:g} ohm within "
+             f"{SHIFT_TOLERANCE:.0%}.", ""]
+    header = ["device", "corner", "temperature (C)", "dL (um)", "Rs + Rd (ohm)", "gate voltages used (V)",
+              "spread (nm)", f"with {series.added_ohms:g} ohm added (ohm)", "shift (ohm)", "forced Id (uA)",
+              "Vd reached (mV)", "PSP vth shift (mV)"]
+    lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for result in results:
+        used = ", ".join(f"{line.vg:g}" for line in result.plain.used) if result.plain.common else "none"
+        low, high = result.current_range
+        temp = f"{result.temp:g}" + (" (extrapolated)" if findings.extrapolated(result.temp) else "")
+        cells = [result.device, result.corner, temp, _fixed(result.plain.delta_l_um, 4),
+                 _fixed(result.plain.resistance_ohm, 1), used, _fixed(result.plain.spread_um, 1, 1e3),
+                 _fixed(result.added.resistance_ohm, 1), _fixed(result.shift_ohm, 1),
+                 f"{low * 1e6:.3f} to {high * 1e6:.3f}",
+                 f"{result.vd_reached[0] * 1e3:.2f} to {result.vd_reached[1] * 1e3:.2f}",
+                 f"{result.vth_shift * 1e3:.1f}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", f"The PSP vth shift is PSP's `vth` at {series.lengths[0]:g} um less that at {series.lengths[-1]:g} "
+              f"um, at Vg {series.vg_stop:g} V. The method takes the threshold as the same at every length, so a "
+              "shift of tens of millivolts bends the lines apart and can put the common point at a negative "
+              "resistance. The lines of each run are in `series.csv`.", ""]
+    for result in results:
+        lines += [f"#### Lines of {result.device}, {result.corner}, {result.temp:g} C", ""]
+        lines += ["| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |",
+                  "|---|---|---|---|---|---|---|"]
+        for line in result.plain.lines:
+            lines.append(f"| {line.vg:g} | {line.current * 1e6:.4f} | {line.slope * 1e3:.4f} | "
+                         f"{line.intercept * 1e3:.4f} | {line.correlation:.6f} | {_fixed(line.miss_um, 1, 1e3)} | "
+                         f"{line.status} |")
+        lines.append("")
+    return lines
+
+
 def sections_table(result: SectionsResult) -> list[str]:
     lines = [f"The `sections` bench compares the fast, typical and slow sections at {result.temp:g} C on the "
              f"reference device (L {REFERENCE_LENGTH:g} um, W {REFERENCE_WIDTH:g} um). Thresholds must rise from "
@@ -217,7 +269,8 @@ def sections_table(result: SectionsResult) -> list[str]:
 
 
 def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.Finding], notes: list[str],
-          sections_result: SectionsResult, bench: Level3Result, folder: Path) -> Path:
+          sections_result: SectionsResult, bench: Level3Result, folder: Path,
+          series_results: list[SeriesResult]) -> Path:
     run = run_line(plan)
     lines = ["# caswing report", "", f"Run: {run}.", ""]
     lines += ["## Devices and sweeps", ""]
@@ -232,6 +285,9 @@ def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.F
     lines += findings_section(found, notes, plan)
     lines += ["## Section order", ""]
     lines += sections_table(sections_result)
+
+    lines += ["## Series resistance", ""]
+    lines += series_section(plan, series_results)
 
     lines += ["## Threshold methods", ""]
     lines += ["The constant-current threshold is the gate voltage at 100 nA x W/L. The second derivative is the "

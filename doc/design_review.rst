@@ -326,3 +326,45 @@ Found while building the corners
        ``test_current_negative_past_the_resolution_raises``; ``tests/test_swing.py``:
        ``test_current_within_the_resolution``; ``tests/test_sweep.py``:
        ``test_loader_refuses_wrong_sign_and_gate_scale``
+
+Found while building the series resistance
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - id
+     - case
+     - fix
+     - covered by
+   * - SR1
+     - The constant-current regression takes the threshold as the same at every length, but PSP's ``vth`` is
+       57 mV higher at 1 um than at 10 um for the NMOS at tt (12 mV for the PMOS). The lines then bend apart,
+       and over all ten gate voltages the NMOS common point falls at -340 ohm.
+     - The lines in use are the longest run of neighbouring gate voltages that meet within the plan's bound.
+       Every other line is reported with its miss and reason, the finding says when Rs + Rd is negative and
+       names the ``vth`` shift, and the figures stand as measured.
+     - ``tests/test_series.py``: ``test_line_off_the_intersection_is_dropped``,
+       ``test_equal_runs_split_by_the_smaller_worst_miss``, ``test_longer_run_beats_a_closer_shorter_one``,
+       ``test_low_correlation_line_splits_the_run``; ``tests/test_findings.py``:
+       ``test_series_finding_says_when_the_resistance_is_negative``
+   * - SR2
+     - Dropping the line furthest off the least-squares point, one at a time, can drop the good lines. A far
+       line of the steepest slope pulls the fit towards itself, the other lines then look worst, and no common
+       point is left.
+     - The run of lines is found by search over every run of neighbouring gate voltages, not by dropping.
+     - ``tests/test_series.py``: ``test_a_far_line_at_either_end_is_left_out``
+   * - SR3
+     - The forced current changes with the gate voltage, so the lines do not meet in drain voltage.
+     - Each line is divided by its current before the common point is taken, so the lines meet in
+       resistance. With one current for every gate voltage this is the paper's intersection.
+     - ``tests/test_series.py``: ``test_known_lines_recovered_exactly``,
+       ``test_both_orders_of_length_and_gate_voltage``
+   * - SR4
+     - Drawing every measured device 0.1 um longer than its label moves dL by -0.095 um for the NMOS at tt and
+       by -0.086 um for the PMOS, not by -0.1 um, because the threshold moves with the drawn length too.
+     - The second simulation of dL is judged within 30%, which still tells the move apart from a factor of 2
+       and from a swapped sign. The added-resistance run is judged within 5%, as the issue sets.
+     - ``tests/test_series.py``: ``test_longer_devices_move_delta_l_by_the_length_added``,
+       ``test_added_resistance_moves_rs_plus_rd_by_twice_its_value``

@@ -40,26 +40,30 @@ def test_run_log_and_progress(elsewhere, built):
     assert [line for line in log if line in run.stdout.splitlines()] == run.stdout.splitlines()
     assert [line for line in log if line not in run.stdout.splitlines()] == run.stderr.splitlines()
     assert "integral_spread_mv = " in run.stdout and "order_faults = 0" in run.stdout
-    assert "sweep: decks 32 done, 0 cached, 0 failed of 32" in log
+    assert "sweep: decks 44 done, 0 cached, 0 failed of 44" in log
     # The sections bench runs the transfer decks of the order temperature again, and finds them cached.
-    assert (built / "progress.txt").read_text() == ("sweep: decks 32 done, 0 cached, 0 failed of 32\n"
+    assert (built / "progress.txt").read_text() == ("sweep: decks 44 done, 0 cached, 0 failed of 44\n"
                                                     "level3: decks 5 done, 0 cached, 0 failed of 5\n"
                                                     "sections: decks 6 done, 6 cached, 0 failed of 6\n")
 
 
 def test_each_stage_writes_its_own_folder(built):
     sweeps = sorted(path.name for path in (built / "sweeps").iterdir())
-    assert len(sweeps) == 32
+    assert len(sweeps) == 44
     for name in ("transfer-sg13_lv_nmos-tt-25.npz", "output-sg13_lv_pmos-ss-125.npz", "width-sg13_lv_nmos-ff-25.npz",
                  "body-sg13_lv_pmos-ff--40.npz"):
         assert name in sweeps
     assert "body-sg13_lv_nmos-ff-25.npz" not in sweeps and "output-sg13_lv_nmos-ss-25.npz" not in sweeps
     tables = sorted(path.name for path in (built / "extract").iterdir())
-    assert len(tables) == 26 and all(name.startswith("thresholds-") for name in tables)
+    assert len(tables) == 32
+    assert len([name for name in tables if name.startswith("thresholds-")]) == 26
+    assert sorted(name for name in tables if not name.startswith("thresholds-")) == [
+        f"series-{device}-{corner}.json" for device in ("sg13_lv_nmos", "sg13_lv_pmos")
+        for corner in ("ff--40", "ss-125", "tt-25")]
     assert sorted(path.name for path in (built / "bench").iterdir()) == ["level3.json", "sections.json"]
     report = sorted(path.name for path in (built / "report").iterdir())
     assert [name for name in report if not name.endswith(".png")] == [
-        "findings.csv", "index.md", "thresholds-body.csv", "thresholds-transfer.csv", "thresholds-width.csv"]
+        "findings.csv", "index.md", "series.csv", "thresholds-body.csv", "thresholds-transfer.csv", "thresholds-width.csv"]
     assert len([name for name in report if name.endswith(".png")]) == 12
 
 
@@ -72,6 +76,7 @@ def rows(build):
 def test_report_sections(built):
     index = (built / "report" / "index.md").read_text()
     for heading in ("#### sg13_lv_nmos, tt (mos_tt), 25 C, against length", "## Findings", "## Section order",
+                    "## Series resistance", "#### Lines of sg13_lv_pmos, ss, 125 C",
                     "#### sg13_lv_pmos, ss (mos_ss), 125 C, against body bias", "## The level-3 check",
                     "Run: plan `small`", "| sg13_lv_pmos | tt | mos_tt | 25 | 1.2 |", "| integral function | ",
                     "![threshold transfer](threshold_transfer.png)", "`order_faults` = 0"):

@@ -218,8 +218,8 @@ def test_rules_cover_every_kind():
 
 
 def test_unknown_kind_raises():
-    with pytest.raises(FindingError, match="series_resistance"):
-        finding("series_resistance")
+    with pytest.raises(FindingError, match="model_misses"):
+        finding("model_misses")
 
 
 def test_write_csv_reads_back(tmp_path):
@@ -236,7 +236,7 @@ def test_write_csv_reads_back(tmp_path):
 def test_counts_hold_every_kind_in_order():
     result = counts([finding("method_spread"), finding("extrapolated"), finding("method_spread")])
     assert list(result.items()) == [("corner_order", 0), ("swing_not_monotone", 0), ("method_spread", 2),
-                                    ("extrapolated", 1)]
+                                    ("series_resistance", 0), ("extrapolated", 1)]
 
 
 # Findings of sweeps and extraction rows
@@ -311,3 +311,34 @@ def test_extrapolated_slices():
     found = findings_module.extrapolated_slices([("sg13_lv_nmos", "tt", 25.0), ("sg13_lv_nmos", "ss", 126.0),
                                                  ("sg13_lv_pmos", "ff", -41.0), ("sg13_lv_pmos", "ff", -40.0)])
     assert [(f.corner, f.temp_c) for f in found] == [("ss", 126.0), ("ff", -41.0)]
+
+
+def series_result(resistance: float, shift: float = 200.0, common: bool = True):
+    from caswing.series import USED, Line, Regression, SeriesResult
+    lines = tuple(Line(vg, 1e-6, 3e-3, 1e-4, 0.99999, 0.001, USED) for vg in (0.6, 0.7, 0.8))
+    plain = Regression(lines, -0.16, resistance if common else float("nan"), 0.002 if common else float("nan"))
+    added = Regression(lines, -0.16, resistance + shift if common else float("nan"), 0.002)
+    return SeriesResult("sg13_lv_nmos", "tt", 25.0, plain, added, 100.0, (1.0, 2.0, 5.0, 10.0), 1.0,
+                        (0.0053, 0.05), (0.72e-6, 2.01e-6), 0.0572)
+
+
+def test_series_finding_says_when_the_resistance_is_negative():
+    negative = findings_module.series_resistance(series_result(-259.4), 3, 0.01)
+    assert negative.kind == "series_resistance" and negative.length_um == "1, 2, 5, 10"
+    assert "Rs + Rd -259.4 ohm" in negative.measured and "is negative" in negative.measured
+    assert "57.2 mV higher at 1 um than at 10 um" in negative.measured
+    positive = findings_module.series_resistance(series_result(94.0), 3, 0.01)
+    assert "negative" not in positive.measured
+
+
+@pytest.mark.parametrize("shift, word", [(189.9, "outside"), (190.1, "within"), (209.9, "within"),
+                                         (210.1, "outside")])
+def test_series_finding_judges_the_shift_at_five_percent(shift, word):
+    found = findings_module.series_resistance(series_result(94.0, shift), 3, 0.01)
+    assert f"({word} 5% of 200 ohm)" in found.measured
+
+
+def test_series_finding_without_a_common_point():
+    found = findings_module.series_resistance(series_result(94.0, common=False), 3, 0.01)
+    assert found.measured.startswith("no common intersection: no 3 neighbouring lines")
+    assert "ohm added" not in found.measured

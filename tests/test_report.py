@@ -51,7 +51,9 @@ def test_kit_inversion_at_low_drain_bias_is_found(reported):
 
 def test_every_finding_names_its_place(reported):
     rows = findings(reported)
-    assert {row["kind"] for row in rows} <= {"corner_order", "swing_not_monotone", "method_spread"}
+    assert {row["kind"] for row in rows} <= {"corner_order", "swing_not_monotone", "method_spread",
+                                             "series_resistance"}
+    assert sum(row["kind"] == "series_resistance" for row in rows) == 6
     for row in rows:
         assert all(row[name] for name in ("device", "corner", "temp_c", "length_um", "width_um", "bias", "rule",
                                           "measured")), row

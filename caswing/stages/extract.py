@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from caswing import extract
+from caswing import extract, series
 from caswing.plan import Corner, Device, Plan
 from caswing.selection import Selection
 from caswing.sweep import GATE_KINDS, Sweep, SweepError, check_slice, sweep_name, sweep_path
@@ -8,6 +8,19 @@ from caswing.sweep import GATE_KINDS, Sweep, SweepError, check_slice, sweep_name
 
 def table_path(build: Path, kind: str, device: Device, corner: Corner) -> Path:
     return build / "extract" / f"thresholds-{sweep_name(kind, device, corner)}.csv"
+
+
+def series_result_path(build: Path, device: Device, corner: Corner) -> Path:
+    return build / "extract" / f"{sweep_name(series.KIND, device, corner)}.json"
+
+
+def _series_sweep(plan: Plan, build: Path, device: Device, corner: Corner, added: bool) -> series.SeriesSweep:
+    source = series.series_path(build, device, corner, added)
+    if not source.exists():
+        raise series.SeriesError(f"{source}: sweep missing; run `caswing sweep` first")
+    record = series.SeriesSweep.load(source)
+    series.check_slice(record, plan, device, corner, added, source)
+    return record
 
 
 def run(plan: Plan, build: Path, selection: Selection) -> list[Path]:
@@ -20,11 +33,17 @@ def run(plan: Plan, build: Path, selection: Selection) -> list[Path]:
         sweep = Sweep.load(source)
         check_slice(sweep, plan, kind, device, corner, source)
         sweeps.append((kind, corner, device, sweep))
+    constant = [(corner, device, _series_sweep(plan, build, device, corner, False),
+                 _series_sweep(plan, build, device, corner, True)) for corner, device in selection.slices()]
 
     written = []
     for kind, corner, device, sweep in sweeps:
         rows = extract.extract_curves(sweep)
         path = table_path(build, kind, device, corner)
         extract.write_csv(path, rows, extract.columns(sweep.vd))
+        written.append(path)
+    for corner, device, plain, added in constant:
+        path = series_result_path(build, device, corner)
+        series.write_result(path, series.result(plan, plain, added))
         written.append(path)
     return written

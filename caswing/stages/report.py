@@ -1,10 +1,10 @@
 from pathlib import Path
 
-from caswing import extract, findings, level3, report, sections
+from caswing import extract, findings, level3, report, sections, series
 from caswing.plan import Plan
 from caswing.selection import Selection
 from caswing.sections import ORDER
-from caswing.stages.extract import table_path
+from caswing.stages.extract import series_result_path, table_path
 from caswing.stages.level3 import results_path as level3_path
 from caswing.stages.sections import results_path as sections_path
 from caswing.sweep import GATE_KINDS, ORDER_KINDS, Sweep, check_slice, grid, sweep_path
@@ -17,6 +17,8 @@ def run(plan: Plan, build: Path, selection: Selection) -> Path:
                                                         device, corner)
     level3_result = level3.read_results(level3_path(build))
     sections_result = sections.read_results(sections_path(build))
+    series_results = [series.read_result(series_result_path(build, device, corner))
+                      for corner, device in selection.slices()]
 
     # Findings
     found, notes = [], []
@@ -42,6 +44,8 @@ def run(plan: Plan, build: Path, selection: Selection) -> Path:
             found += findings.swing_not_monotone(rows, plan.transfer.vd)
     for rows in tables.values():
         found += findings.method_spread(rows, plan.method_spread_mv)
+    found += [findings.series_resistance(result, plan.series.min_lines, plan.series.intersection_spread_um)
+              for result in series_results]
     slices = {(device.name, corner.name, corner.temp) for _, corner, device in tables}
     found += findings.extrapolated_slices(sorted(slices))
 
@@ -50,4 +54,6 @@ def run(plan: Plan, build: Path, selection: Selection) -> Path:
         rows = [row for (owner, _, _), table in tables.items() if owner == kind for row in table]
         extract.write_csv(folder / f"thresholds-{kind}.csv", rows, extract.columns(grid(plan, kind).vd))
     findings.write_csv(folder / "findings.csv", found)
-    return report.write(plan, selection, tables, found, notes, sections_result, level3_result, folder)
+    series.write_lines(folder / "series.csv", series_results)
+    return report.write(plan, selection, tables, found, notes, sections_result, level3_result, folder,
+                        series_results)

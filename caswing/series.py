@@ -1,0 +1,426 @@
+import csv
+import dataclasses
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from caswing import files, template
+from caswing.plan import Corner, Device, Plan
+from caswing.pool import Job
+from caswing.swing import vector
+from caswing.sweep import read_arrays, sweep_name
+
+KIND = "series"
+ADDED_KIND = "series_added"
+
+USED = "used"
+LOW_CORRELATION = "low correlation"
+OFF_INTERSECTION = "off the intersection"
+STATUSES = (USED, LOW_CORRELATION, OFF_INTERSECTION)
+
+# The added resistance must move Rs + Rd by twice its value within this fraction.
+SHIFT_TOLERANCE = 0.05
+
+
+class SeriesError(Exception):
+    pass
+
+
+# Regression
+
+@dataclass(frozen=True)
+class Line:
+    """Drain voltage against mask length at one gate voltage and forced current."""
+    vg: float
+    current: float
+    slope: float
+    intercept: float
+    correlation: float
+    miss_um: float
+    status: str
+
+
+@dataclass(frozen=True)
+class Regression:
+    lines: tuple[Line, ...]
+    delta_l_um: float
+    resistance_ohm: float
+    spread_um: float
+
+    @property
+    def common(self) -> bool:
+        return math.isfinite(self.resistance_ohm)
+
+    @property
+    def used(self) -> tuple[Line, ...]:
+        return tuple(line for line in self.lines if line.status == USED)
+
+
+def _intersection(lines: list[Line]) -> tuple[float, float]:
+    # Each line scaled by its current reads resistance a + b L, and all of them pass through (dL, Rs + Rd),
+    # so a = (Rs + Rd) - dL b is itself a line in b.
+    slopes = np.array([line.slope / line.current for line in lines])
+    intercepts = np.array([line.intercept / line.current for line in lines])
+    if np.ptp(slopes) <= 1e-12 * np.abs(slopes).max():
+        raise SeriesError("the lines are parallel, so they have no common intersection")
+    fitted = np.polyfit(slopes, intercepts, 1)
+    return float(-fitted[0]), float(fitted[1])
+
+
+def _miss(line: Line, delta_l: float, resistance: float) -> float:
+    # Distance along length from the common point to where the line reaches the common resistance
+    return (resistance * line.current - line.intercept) / line.slope - delta_l
+
+
+def regress(lengths, vg, current, vd, min_correlation: float, spread_um: float, min_lines: int,
+            gates: tuple[float, ...] | None = None) -> Regression:
+    """The constant-current length regression of Lu and Cooper: vd is (length, gate voltage) in V."""
+    lengths = vector(lengths, "lengths", SeriesError)
+    vg = vector(vg, "gate voltages", SeriesError)
+    current = vector(current, "forced currents", SeriesError)
+    vd = np.asarray(vd, float)
+    if len(lengths) < 2 or len(np.unique(lengths)) != len(lengths):
+        raise SeriesError(f"the regression needs two different lengths or more, got {lengths.tolist()}")
+    if len(np.unique(vg)) != len(vg):
+        raise SeriesError("a gate voltage is given twice")
+    if len(current) != len(vg):
+        raise SeriesError(f"{len(current)} forced currents against {len(vg)} gate voltages")
+    if vd.shape != (len(lengths), len(vg)):
+        raise SeriesError(f"drain voltages have shape {vd.shape}, expected {(len(lengths), len(vg))}")
+    if not np.all(np.isfinite(vd)) or not np.all(vd > 0) or not np.all(current > 0):
+        raise SeriesError("a drain voltage or forced current is not finite and positive")
+    if np.any(lengths <= 0):
+        raise SeriesError("a length is not positive")
+
+    # One line a gate voltage
+    order = np.argsort(lengths)
+    lengths, vd = lengths[order], vd[order]
+    lines = []
+    for k in np.argsort(vg):
+        slope, intercept = np.polyfit(lengths, vd[:, k], 1)
+        correlation = float(np.corrcoef(lengths, vd[:, k])[0, 1])
+        status = USED if correlation >= min_correlation else LOW_CORRELATION
+        lines.append(Line(float(vg[k]), float(current[k]), float(slope), float(intercept), correlation, math.nan,
+                          status))
+
+    # The given gate voltages, or the longest run of neighbouring lines that meet within the bound
+    if gates is not None:
+        chosen = [k for k, line in enumerate(lines) if np.any(np.isclose(line.vg, gates, rtol=0, atol=1e-9))]
+    else:
+        chosen = _meeting_run(lines, spread_um, min_lines)
+    lines = [dataclasses.replace(line, status=OFF_INTERSECTION) if k not in chosen and line.status == USED
+             else line for k, line in enumerate(lines)]
+
+    # Misses against the common point, or against all good lines' point where there is none
+    used = [line for line in lines if line.status == USED]
+    common = len(used) >= max(min_lines, 2)
+    measured = used if common else [line for line in lines if line.status != LOW_CORRELATION]
+    if len(measured) < 2:
+        return Regression(tuple(lines), math.nan, math.nan, math.nan)
+    delta_l, resistance = _intersection(measured)
+    lines = tuple(dataclasses.replace(line, miss_um=_miss(line, delta_l, resistance)) for line in lines)
+    if not common:
+        return Regression(lines, math.nan, math.nan, math.nan)
+    misses = [line.miss_um for line in lines if line.status == USED]
+    return Regression(lines, delta_l, resistance, max(misses) - min(misses))
+
+
+def _meeting_run(lines: list[Line], spread_um: float, min_lines: int) -> list[int]:
+    # Longest first, then the smallest worst miss, then the higher gate voltages, as the paper prefers them.
+    best, best_key = [], None
+    for first in range(len(lines)):
+        for last in range(first + max(min_lines, 2) - 1, len(lines)):
+            run = lines[first:last + 1]
+            if any(line.status != USED for line in run):
+                break
+            try:
+                delta_l, resistance = _intersection(run)
+            except SeriesError:
+                continue
+            worst = max(abs(_miss(line, delta_l, resistance)) for line in run)
+            if worst > spread_um:
+                continue
+            key = (len(run), -worst, first)
+            if best_key is None or key > best_key:
+                best, best_key = list(range(first, last + 1)), key
+    return best
+
+
+# Sweep
+
+@dataclass(frozen=True)
+class SeriesSweep:
+    """Drain voltages of the length series under a forced current, in magnitudes, by (length, gate voltage)."""
+    device: str
+    polarity: str
+    corner: str
+    section: str
+    temp: float
+    added_ohms: float
+    vd_linear: float
+    width: float
+    vg: np.ndarray
+    lengths: np.ndarray
+    current: np.ndarray
+    vd: np.ndarray
+    vth_psp: np.ndarray
+
+    def save(self, path: Path):
+        with files.replacing(path, "wb") as stream:
+            np.savez(stream, **{field.name: getattr(self, field.name) for field in dataclasses.fields(self)})
+
+    @classmethod
+    def load(cls, path: Path) -> "SeriesSweep":
+        try:
+            arrays = read_arrays(path, [field.name for field in dataclasses.fields(cls)])
+        except Exception as error:
+            raise SeriesError(str(error)) from None
+        values = {}
+        for name in ("device", "polarity", "corner", "section"):
+            value = arrays[name]
+            if value.dtype.kind != "U" or value.shape != () or not str(value):
+                raise SeriesError(f"{path}: {name} is not a text")
+            values[name] = str(value)
+        for name in ("temp", "added_ohms", "vd_linear", "width"):
+            value = arrays[name]
+            if value.dtype.kind != "f" or value.shape != () or not np.isfinite(value):
+                raise SeriesError(f"{path}: {name} is not a finite number")
+            values[name] = float(value)
+        for name in ("vg", "lengths"):
+            value = arrays[name]
+            if value.dtype.kind != "f" or value.ndim != 1 or value.size == 0 or not np.all(np.isfinite(value)):
+                raise SeriesError(f"{path}: {name} is not a list of finite numbers")
+            if not np.all(np.diff(value) > 0) or value[0] <= 0:
+                raise SeriesError(f"{path}: {name} is not positive and strictly ascending")
+            values[name] = value
+        shapes = {"current": values["vg"].shape, "vd": (len(values["lengths"]), len(values["vg"])),
+                  "vth_psp": (len(values["lengths"]), len(values["vg"]))}
+        for name, shape in shapes.items():
+            value = arrays[name]
+            if value.dtype.kind != "f" or value.shape != shape or not np.all(np.isfinite(value)):
+                raise SeriesError(f"{path}: {name} is not a finite float array of shape {shape}")
+            values[name] = value
+        if values["polarity"] not in ("n", "p"):
+            raise SeriesError(f"{path}: polarity {values['polarity']!r} is not n or p")
+        if not (np.all(values["current"] > 0) and np.all(values["vd"] > 0)):
+            raise SeriesError(f"{path}: a forced current or drain voltage is not positive")
+        if values["added_ohms"] < 0:
+            raise SeriesError(f"{path}: added_ohms is negative")
+        return cls(**values)
+
+
+def gate_voltages(plan: Plan) -> np.ndarray:
+    series = plan.series
+    return np.round(series.vg_start + np.arange(series.vg_points) * series.vg_step, 12)
+
+
+def series_job(plan: Plan, device: Device, corner: Corner, added: bool = False) -> Job:
+    series = plan.series
+    sign = device.sign
+    instances = [f"{length:g}" for length in series.lengths]
+    vectors = ["i(vp)"]
+    for index in range(len(instances)):
+        vectors += [f"v(d{index})", f"@n.x{index}.n{device.name}[vth]"]
+    kind = ADDED_KIND if added else KIND
+    deck = template.render(
+        "series.sp.j2", device=device.name, section=corner.section, temp=f"{corner.temp:g}", lengths=instances,
+        width=f"{series.width:g}", probe_length=instances[-1], vd_linear=f"{sign * series.vd_linear:g}",
+        added=f"{series.added_ohms:g}" if added else None, vectors=vectors,
+        vg_start=f"{sign * series.vg_start:g}", vg_stop=f"{sign * series.vg_stop:g}",
+        vg_step=f"{sign * series.vg_step:g}")
+    return Job(name=sweep_name(kind, device, corner), deck=deck, vectors=tuple(vectors), points=series.vg_points,
+               labels={"kind": kind})
+
+
+def load_series(plan: Plan, device: Device, corner: Corner, vectors: dict[str, np.ndarray], source: str,
+                added: bool = False) -> SeriesSweep:
+    series = plan.series
+    sign = device.sign
+    vg = gate_voltages(plan)
+    scale = sign * vectors["scale"]
+    if scale.shape != vg.shape or not np.all(np.abs(scale - vg) < 1e-9):
+        raise SeriesError(f"{source}: gate sweep is not the plan's {vg[0]:g} to {vg[-1]:g} V")
+
+    # The probe's source delivers the drain current, so its branch current has the opposite sign.
+    current = -sign * vectors["i(vp)"]
+    if not np.all(current > 0):
+        gate = vg[int(np.argmax(~(current > 0)))]
+        raise SeriesError(f"{source}: {device.name} forced current is not positive at Vg {gate:g} V")
+    drains = np.empty((len(series.lengths), len(vg)))
+    vth = np.empty_like(drains)
+    for index, length in enumerate(series.lengths):
+        drain = sign * vectors[f"v(d{index})"]
+        if not np.all(drain > 0):
+            gate = vg[int(np.argmax(~(drain > 0)))]
+            raise SeriesError(f"{source}: {device.name} L {length:g} um drain voltage is not positive at "
+                              f"Vg {gate:g} V")
+        drains[index] = drain
+        vth[index] = vectors[f"@n.x{index}.n{device.name}[vth]"]
+
+    return SeriesSweep(device=device.name, polarity=device.polarity, corner=corner.name, section=corner.section,
+                       temp=corner.temp, added_ohms=series.added_ohms if added else 0.0,
+                       vd_linear=series.vd_linear, width=series.width, vg=vg, lengths=np.array(series.lengths),
+                       current=current, vd=drains, vth_psp=vth)
+
+
+def check_slice(sweep: SeriesSweep, plan: Plan, device: Device, corner: Corner, added: bool, path: Path) -> None:
+    series = plan.series
+    expected = {
+        "device": (sweep.device, device.name), "polarity": (sweep.polarity, device.polarity),
+        "corner": (sweep.corner, corner.name), "section": (sweep.section, corner.section),
+        "temp": (sweep.temp, corner.temp), "added_ohms": (sweep.added_ohms, series.added_ohms if added else 0.0),
+        "vd_linear": (sweep.vd_linear, series.vd_linear), "width": (sweep.width, series.width),
+    }
+    for name, (found, wanted) in expected.items():
+        if found != wanted:
+            raise SeriesError(f"{path}: sweep has {name} {found}, the plan {wanted}; run `caswing sweep` again")
+    for name, wanted in (("vg", gate_voltages(plan)), ("lengths", np.array(series.lengths))):
+        found = getattr(sweep, name)
+        if found.shape != wanted.shape or not np.allclose(found, wanted, rtol=0, atol=1e-9):
+            raise SeriesError(f"{path}: sweep {name} differs from the plan's; run `caswing sweep` again")
+
+
+def series_path(build: Path, device: Device, corner: Corner, added: bool = False) -> Path:
+    return build / "sweeps" / f"{sweep_name(ADDED_KIND if added else KIND, device, corner)}.npz"
+
+
+# Results
+
+@dataclass(frozen=True)
+class SeriesResult:
+    """Both regressions of one device and corner, with what the deck reached."""
+    device: str
+    corner: str
+    temp: float
+    plain: Regression
+    added: Regression
+    added_ohms: float
+    lengths: tuple[float, ...]
+    width: float
+    vd_reached: tuple[float, float]
+    current_range: tuple[float, float]
+    vth_shift: float
+
+    @property
+    def shift_ohm(self) -> float:
+        return self.added.resistance_ohm - self.plain.resistance_ohm
+
+
+def result(plan: Plan, plain: SeriesSweep, added: SeriesSweep) -> SeriesResult:
+    series = plan.series
+    if not np.allclose(plain.vg, added.vg) or not np.allclose(plain.lengths, added.lengths):
+        raise SeriesError(f"{plain.device} {plain.corner}: the two constant-current runs differ in grid")
+    base = regress(plain.lengths, plain.vg, plain.current, plain.vd, series.min_correlation,
+                   series.intersection_spread_um, series.min_lines)
+    gates = tuple(line.vg for line in base.used) if base.common else ()
+    shifted = regress(added.lengths, added.vg, added.current, added.vd, series.min_correlation,
+                      series.intersection_spread_um, series.min_lines, gates=gates)
+    # PSP's vth at the shortest length against the longest, at the highest gate voltage
+    shift = float(plain.vth_psp[0, -1] - plain.vth_psp[-1, -1])
+    return SeriesResult(plain.device, plain.corner, plain.temp, base, shifted, added.added_ohms,
+                        tuple(float(length) for length in plain.lengths), plain.width, (float(plain.vd.min()), float(plain.vd.max())),
+                        (float(plain.current.min()), float(plain.current.max())), shift)
+
+
+LINE_COLUMNS = ["device", "corner", "temp_c", "added_ohms", "vg_v", "current_a", "slope_v_per_um", "intercept_v",
+                "correlation", "miss_um", "status", "delta_l_um", "resistance_ohm"]
+
+
+def write_lines(path: Path, results: list[SeriesResult]) -> None:
+    with files.replacing(path, newline="", encoding="utf-8") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(LINE_COLUMNS)
+        for found in results:
+            for regression, ohms in ((found.plain, 0.0), (found.added, found.added_ohms)):
+                for line in regression.lines:
+                    writer.writerow([found.device, found.corner, f"{found.temp:g}", f"{ohms:g}", f"{line.vg:g}",
+                                     f"{line.current:.6e}", f"{line.slope:.6e}", f"{line.intercept:.6e}",
+                                     f"{line.correlation:.8f}", _text(line.miss_um, ".6f"), line.status,
+                                     _text(regression.delta_l_um, ".6f"), _text(regression.resistance_ohm, ".3f")])
+
+
+def _text(value: float, form: str) -> str:
+    return "none" if not math.isfinite(value) else format(value, form)
+
+
+def _number(value: float) -> float | None:
+    return value if math.isfinite(value) else None
+
+
+def _regression_json(regression: Regression) -> dict:
+    return {"delta_l_um": _number(regression.delta_l_um), "resistance_ohm": _number(regression.resistance_ohm),
+            "spread_um": _number(regression.spread_um),
+            "lines": [{**dataclasses.asdict(line), "miss_um": _number(line.miss_um)} for line in regression.lines]}
+
+
+def write_result(path: Path, found: SeriesResult) -> None:
+    data = {"device": found.device, "corner": found.corner, "temp_c": found.temp, "added_ohms": found.added_ohms,
+            "lengths_um": list(found.lengths), "width_um": found.width,
+            "vd_reached_v": list(found.vd_reached), "current_range_a": list(found.current_range),
+            "vth_shift_v": found.vth_shift, "plain": _regression_json(found.plain),
+            "added": _regression_json(found.added)}
+    files.write_text(path, json.dumps(data, indent=1) + "\n")
+
+
+def _field(table: dict, name: str, kind, path: Path, optional: bool = False):
+    if name not in table:
+        raise SeriesError(f"{path}: {name} missing; run `caswing extract` again")
+    value = table[name]
+    if value is None and optional:
+        return math.nan
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SeriesError(f"{path}: {name} {value!r} is not a finite number")
+        return float(value)
+    if not isinstance(value, kind):
+        raise SeriesError(f"{path}: {name} {value!r} is not a {kind.__name__}")
+    return value
+
+
+def _pair(table: dict, name: str, path: Path) -> tuple[float, float]:
+    value = _field(table, name, list, path)
+    if len(value) != 2:
+        raise SeriesError(f"{path}: {name} is not a pair")
+    return tuple(_field({name: item}, name, float, path) for item in value)
+
+
+def _lengths(table: dict, path: Path) -> tuple[float, ...]:
+    value = _field(table, "lengths_um", list, path)
+    lengths = tuple(_field({"lengths_um": item}, "lengths_um", float, path) for item in value)
+    if len(lengths) < 2:
+        raise SeriesError(f"{path}: lengths_um holds fewer than two lengths")
+    return lengths
+
+
+def _read_regression(table, path: Path) -> Regression:
+    if not isinstance(table, dict):
+        raise SeriesError(f"{path}: a regression is not a table")
+    lines = []
+    for entry in _field(table, "lines", list, path):
+        if not isinstance(entry, dict):
+            raise SeriesError(f"{path}: a line is not a table")
+        status = _field(entry, "status", str, path)
+        if status not in STATUSES:
+            raise SeriesError(f"{path}: line status {status!r} is not one of {', '.join(STATUSES)}")
+        lines.append(Line(*(_field(entry, name, float, path, optional=name == "miss_um")
+                            for name in ("vg", "current", "slope", "intercept", "correlation", "miss_um")),
+                          status))
+    if not lines:
+        raise SeriesError(f"{path}: a regression holds no line")
+    return Regression(tuple(lines), *(_field(table, name, float, path, optional=True)
+                                      for name in ("delta_l_um", "resistance_ohm", "spread_um")))
+
+
+def read_result(path: Path) -> SeriesResult:
+    data = files.read_json(path, SeriesError, "series result", "caswing extract")
+    if not isinstance(data, dict):
+        raise SeriesError(f"{path}: not a table")
+    return SeriesResult(_field(data, "device", str, path), _field(data, "corner", str, path),
+                        _field(data, "temp_c", float, path), _read_regression(data.get("plain"), path),
+                        _read_regression(data.get("added"), path), _field(data, "added_ohms", float, path),
+                        _lengths(data, path), _field(data, "width_um", float, path),
+                        _pair(data, "vd_reached_v", path), _pair(data, "current_range_a", path),
+                        _field(data, "vth_shift_v", float, path))

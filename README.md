@@ -28,10 +28,10 @@ that everything that failed stands on `signoff/pending`.
 | command | reads | writes |
 |---|---|---|
 | `caswing sweep` | plan, kit | `build/sweeps/*.npz`, one a sweep kind, device, corner and temperature |
-| `caswing extract` | sweeps | `build/extract/thresholds-*.csv`, one a transfer, width or body sweep |
+| `caswing extract` | sweeps | `build/extract/thresholds-*.csv`, one a transfer, width or body sweep, and `build/extract/series-*.json`, one a device and corner |
 | `caswing bench level3` | `caswing/decks/level3.sp.j2` | `build/bench/level3.json`, and prints its two figures |
 | `caswing bench sections` | plan, kit | `build/bench/sections.json`, and prints `order_faults` |
-| `caswing report` | sweeps, extraction, benches | `build/report/`: `index.md`, `findings.csv`, one `thresholds-*.csv` a sweep kind and the PNG plots |
+| `caswing report` | sweeps, extraction, benches | `build/report/`: `index.md`, `findings.csv`, `series.csv`, one `thresholds-*.csv` a sweep kind and the PNG plots |
 | `caswing run` | plan | all of the above, in that order, and `build/run.log` |
 
 Each stage is a module under `caswing/stages/` with one entry point, `run(plan, build, selection)`, and
@@ -76,7 +76,8 @@ temperature and supply) and hands it to every stage.
 The shipped plan holds all three. Its `[order]` table names the temperature (25 C) at which every corner is
 swept again for the corner-order check, `[findings]` the stated spread of the methods (100 mV when the key is
 left out), and `[fit]` the drain-bias bands that every fit leaves out (0.2 to 0.4 V and 0.8 to 1.0 V, ends
-included). The tables `[transfer]`, `[width]`, `[body]` and `[output]` hold the sweeps.
+included). The tables `[transfer]`, `[width]`, `[body]`, `[output]`, `[series]` and `[capacitance]` hold the
+sweeps.
 
 | sweep | gate | drain | devices | held out |
 |---|---|---|---|---|
@@ -84,8 +85,9 @@ included). The tables `[transfer]`, `[width]`, `[body]` and `[output]` hold the 
 | width | as transfer | as transfer | widths 0.42 to 1.12 um at L 0.13 um | W 0.84 um, 0.3 and 0.9 V |
 | body | as transfer | 0.05 and 1.2 V | the seven cells' per-finger widths at L 0.13 um, Vsb 0 to 1.2 V | Vsb 0.45 V, and W 0.84 um at every Vsb |
 | output | 0.3 to 1.5 V, 0.1 V steps | 0 to 1.5 V, 10 mV steps | the transfer lengths at W 1 um | the held-out lengths and bands |
+| constant current | 0.6 to 1.5 V, 0.1 V steps | a forced current, at most 50 mV | L 1, 2, 5 and 10 um at W 1 um | none |
 
-Every sign-off corner runs all four sweeps. The transfer and width sweeps run again at 25 C at ff and ss.
+Every sign-off corner runs every sweep. The transfer and width sweeps run again at 25 C at ff and ss.
 Each sweep file marks its held-out lengths, widths, body biases and drain biases, as the fit will leave them
 out.
 
@@ -113,7 +115,36 @@ the values that broke it.
 | corner order | at the order temperature, on every transfer and width curve, the constant-current thresholds at each drain bias rise from ff through tt to ss, and the currents at each gate point above 10 pA fall; each run of gate points out of order is one finding |
 | swing not monotone | n at one drain bias rises and falls again, or falls and rises again, along the length series by more than 0.02 |
 | method spread | the five thresholds of one curve spread by more than the stated spread |
+| series resistance | one a device and corner: dL and Rs + Rd from the constant-current length regression, the gate voltages used, the lines left out and why, and the shift that the added resistance makes |
 | extrapolated | a device and corner at a temperature outside -40 C to 125 C, which every table and plot also marks |
+
+## Series resistance
+
+The constant-current sweep (`caswing/decks/series.sp.j2`) forces the same drain current through the devices
+of every length at one gate voltage. A probe device of the longest length, held at `vd_linear` (50 mV), sets
+that current through a current-controlled current source at each gate voltage, so every drain stays at or
+below 50 mV in the linear region. `caswing/series.py` draws a least-squares line of drain voltage against
+mask length at each gate voltage and reports its correlation coefficient, as section 3 of the
+constant-current paper does. Each line divided by its current reads resistance, and the lines meet at
+L = dL, where their common value is Rs + Rd (sections 2 and 4 of the paper). Because the current changes
+with the gate voltage, the lines meet in resistance and not in drain voltage.
+
+| `[series]` key | shipped value | meaning |
+|---|---|---|
+| `min_correlation` | 0.999 | a line under it is not used |
+| `intersection_spread_um` | 0.01 | every line in use passes within it of the common point |
+| `min_lines` | 3 | fewest neighbouring lines that make a common point |
+| `added_ohms` | 100 | resistance of the second run, at source and at drain |
+
+The lines in use are the longest run of neighbouring gate voltages that meet within the bound, and the
+closer run where two are equally long. Every other line is reported with its miss and the reason it was
+left out. The second run with 100 ohm at source and at drain is regressed on the same gate voltages, and
+its Rs + Rd must lie 200 ohm above the first within 5%. The report gives dL, Rs + Rd, the gate voltages
+used, the shift, the forced currents and the drain voltages reached, and `series.csv` holds every line.
+
+The method takes the threshold as the same at every length. On the kit it is not: PSP's `vth` is 57 mV
+higher at 1 um than at 10 um for the NMOS at tt, so the lines bend apart and the NMOS common point falls at
+a negative resistance. The finding says so, and the figures stand as measured.
 
 ## The sections bench
 
