@@ -40,19 +40,20 @@ def test_run_log_and_progress(elsewhere, built):
     assert [line for line in log if line in run.stdout.splitlines()] == run.stdout.splitlines()
     assert [line for line in log if line not in run.stdout.splitlines()] == run.stderr.splitlines()
     assert "integral_spread_mv = " in run.stdout and "order_faults = 0" in run.stdout
-    assert "sweep: decks 32 done, 0 cached, 0 failed of 32" in log
+    assert "sweep: decks 38 done, 0 cached, 0 failed of 38" in log
     # The sections bench runs the transfer decks of the order temperature again, and finds them cached.
-    assert (built / "progress.txt").read_text() == ("sweep: decks 32 done, 0 cached, 0 failed of 32\n"
+    assert (built / "progress.txt").read_text() == ("sweep: decks 38 done, 0 cached, 0 failed of 38\n"
                                                     "level3: decks 5 done, 0 cached, 0 failed of 5\n"
                                                     "sections: decks 6 done, 6 cached, 0 failed of 6\n")
 
 
 def test_each_stage_writes_its_own_folder(built):
     sweeps = sorted(path.name for path in (built / "sweeps").iterdir())
-    assert len(sweeps) == 32
+    assert len(sweeps) == 38
     for name in ("transfer-sg13_lv_nmos-tt-25.npz", "output-sg13_lv_pmos-ss-125.npz", "width-sg13_lv_nmos-ff-25.npz",
                  "body-sg13_lv_pmos-ff--40.npz"):
         assert name in sweeps
+    assert "capacitance-sg13_lv_pmos-ss-125.npz" in sweeps and "capacitance-sg13_lv_nmos-ff-25.npz" not in sweeps
     assert "body-sg13_lv_nmos-ff-25.npz" not in sweeps and "output-sg13_lv_nmos-ss-25.npz" not in sweeps
     tables = sorted(path.name for path in (built / "extract").iterdir())
     assert len(tables) == 26 and all(name.startswith("thresholds-") for name in tables)

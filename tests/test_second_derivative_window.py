@@ -13,7 +13,8 @@ from caswing.threshold import WINDOW, constant_current, second_derivative
 def sweeps(tmp_path_factory):
     plan = plan_module.load()
     build = tmp_path_factory.mktemp("build")
-    paths = sweep_stage.run(plan, build, select(plan, find_kit(name=plan.kit), corners=["tt"]), kinds=("transfer",))
+    paths = sweep_stage.run(plan, build, select(plan, find_kit(name=plan.kit), corners=["tt"]), kinds=("transfer",),
+                            capacitance=False)
     return [Sweep.load(path) for path in paths]
 
 
