@@ -3,6 +3,8 @@ import hashlib
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from caswing import files, findings, plots, threshold
 from caswing.extract import FAILED, bias_tag
 from caswing.level3 import FIGURES, PAPER_INTEGRAL_V, RESISTANCES, Level3Result, ohms
@@ -165,6 +167,15 @@ def sweep_table(plan: Plan) -> list[str]:
     lines.append(f"| output | {output.vg_start:g} to {output.vg_stop:g} V in {output.vg_step:g} V steps | "
                  f"0 to {output.vd_stop:g} V in {output.vd_step * 1e3:g} mV steps | as transfer | "
                  f"{transfer.width:g} um | 0 V | lengths as transfer |")
+    series, capacitance = plan.series, plan.capacitance
+    lines.append(f"| constant current | {series.vg_start:g} to {series.vg_stop:g} V in {series.vg_step:g} V steps | "
+                 f"a forced current, at most {series.vd_linear * 1e3:g} mV | {listed(series.lengths, 'um')} | "
+                 f"{series.width:g} um | 0 V | none |")
+    lines.append(f"| capacitance | 0 to {transfer.vg_stop:g} V in {capacitance.vg_step * 1e3:g} mV steps | "
+                 f"{listed(capacitance.vd, 'V')} | {listed(capacitance.lengths_fit, 'um')} at W "
+                 f"{capacitance.width:g} um, and the widths at L {capacitance.length:g} um | "
+                 f"{listed(capacitance.widths, 'um')} | 0 V | lengths {listed(capacitance.lengths_held_out, 'um')}, "
+                 f"widths {listed(capacitance.widths_held_out, 'um')} |")
     bands = " and ".join(f"{low:g} to {high:g} V" for low, high in plan.vd_held_out)
     lines += ["", f"Drain biases from {bands}, ends included, are held out of every fit, and each sweep file marks "
               "them with its held-out lengths, widths and body biases. The sign-off corners run every sweep. "
@@ -252,6 +263,31 @@ def series_section(plan: Plan, results: list[SeriesResult]) -> list[str]:
     return lines
 
 
+CAPACITANCE_GATE = 1.2
+
+
+def capacitance_table(records: list) -> list[str]:
+    lines = [f"PSP's operating-point capacitances of the reference device (L {REFERENCE_LENGTH:g} um, "
+             f"W {REFERENCE_WIDTH:g} um) at |Vg| = {CAPACITANCE_GATE:g} V, in fF. `cgg` leaves the overlaps out, "
+             "and `cgsol` and `cgdol` are the gate-source and gate-drain overlaps. PSP gives no value for the "
+             "gate-bulk overlap, which an AC run of the PMOS shows as 0.2% of its gate capacitance. The charge "
+             "fit will use these sweeps.", ""]
+    header = ["device", "corner", "temperature (C)", "Vd (V)", "cgg", "cgs", "cgd", "cgsol", "cgdol"]
+    lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for record in records:
+        index = record.index(REFERENCE_LENGTH, REFERENCE_WIDTH)
+        gate = int(np.argmin(np.abs(record.vg - CAPACITANCE_GATE)))
+        if abs(record.vg[gate] - CAPACITANCE_GATE) > 1e-9:
+            continue
+        for drain, vd in enumerate(record.vd):
+            values = [getattr(record, name)[index, drain, gate] * 1e15
+                      for name in ("cgg", "cgs", "cgd", "cgsol", "cgdol")]
+            lines.append(f"| {record.device} | {record.corner} | {record.temp:g} | {vd:g} | " +
+                         " | ".join(f"{value:.3f}" for value in values) + " |")
+    lines.append("")
+    return lines
+
+
 def sections_table(result: SectionsResult) -> list[str]:
     lines = [f"The `sections` bench compares the fast, typical and slow sections at {result.temp:g} C on the "
              f"reference device (L {REFERENCE_LENGTH:g} um, W {REFERENCE_WIDTH:g} um). Thresholds must rise from "
@@ -270,7 +306,7 @@ def sections_table(result: SectionsResult) -> list[str]:
 
 def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.Finding], notes: list[str],
           sections_result: SectionsResult, bench: Level3Result, folder: Path,
-          series_results: list[SeriesResult]) -> Path:
+          series_results: list[SeriesResult], capacitances: list) -> Path:
     run = run_line(plan)
     lines = ["# caswing report", "", f"Run: {run}.", ""]
     lines += ["## Devices and sweeps", ""]
@@ -288,6 +324,9 @@ def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.F
 
     lines += ["## Series resistance", ""]
     lines += series_section(plan, series_results)
+
+    lines += ["## Capacitance", ""]
+    lines += capacitance_table(capacitances)
 
     lines += ["## Threshold methods", ""]
     lines += ["The constant-current threshold is the gate voltage at 100 nA x W/L. The second derivative is the "

@@ -8,7 +8,7 @@ import pytest
 from misses import miss
 
 from caswing import plan as plan_module
-from caswing.capacitance import (CAPACITANCE_RESOLUTION, QUANTITIES, Capacitance, capacitance_grid,
+from caswing.capacitance import (CAPACITANCE_RESOLUTION, KIND, QUANTITIES, Capacitance, capacitance_grid,
                                  capacitance_job, capacitance_path, check_capacitance, load_capacitance,
                                  operating_point_vector)
 from caswing.kit import find_kit
@@ -498,14 +498,14 @@ def test_stage_shares_the_pool_and_hits_the_cache(tmp_path):
     plan, nmos, _ = small_devices()
     build = tmp_path / "build"
     before = run_counts()
-    first = sweep_stage.run(plan, build, nmos_at_tt(plan), jobs=2, kinds=("transfer",))
+    first = sweep_stage.run(plan, build, nmos_at_tt(plan), jobs=2, kinds=("transfer", KIND))
     assert [path.name for path in first] == ["transfer-sg13_lv_nmos-tt-25.npz", NMOS_RECORD]
     assert (build / "progress.txt").read_text() == "sweep: decks 2 done, 0 cached, 0 failed of 2\n"
     assert run_counts()["runs"] == before["runs"] + 2
     record = Capacitance.load(build / "sweeps" / NMOS_RECORD)
 
     (build / "sweeps" / NMOS_RECORD).unlink()
-    sweep_stage.run(plan, build, nmos_at_tt(plan), jobs=2, kinds=("transfer",))
+    sweep_stage.run(plan, build, nmos_at_tt(plan), jobs=2, kinds=("transfer", KIND))
     assert (build / "progress.txt").read_text() == "sweep: decks 2 done, 2 cached, 0 failed of 2\n"
     assert run_counts()["runs"] == before["runs"] + 2
     again = Capacitance.load(build / "sweeps" / NMOS_RECORD)
@@ -517,7 +517,7 @@ def test_cache_entry_with_a_short_vector_is_run_again(tmp_path):
     plan, nmos, _ = small_devices()
     build = tmp_path / "build"
     before = run_counts()
-    sweep_stage.run(plan, build, nmos_at_tt(plan), jobs=1, kinds=())
+    sweep_stage.run(plan, build, nmos_at_tt(plan), jobs=1, kinds=(KIND,))
     record = Capacitance.load(build / "sweeps" / NMOS_RECORD)
     entry, = (build / "cache").iterdir()
     with np.load(entry) as stored:
@@ -525,7 +525,7 @@ def test_cache_entry_with_a_short_vector_is_run_again(tmp_path):
     with entry.open("wb") as handle:
         np.savez(handle, names=names, columns=columns[:, :-1])
 
-    sweep_stage.run(plan, build, nmos_at_tt(plan), jobs=1, kinds=())
+    sweep_stage.run(plan, build, nmos_at_tt(plan), jobs=1, kinds=(KIND,))
     assert run_counts()["runs"] == before["runs"] + 2
     assert run_counts()["discarded"] == before["discarded"] + 1
     assert np.load(entry)["columns"].shape == columns.shape
@@ -563,6 +563,6 @@ def test_garbled_output_fails_the_stage(tmp_path, monkeypatch, garble):
     build = tmp_path / "build"
     with pytest.raises(RunError, match=rf"1 deck\(s\) failed, stage stopped:\n.*/deck\.sp: .*/out\.txt: {message} "
                                        r"\(log .*/ngspice\.log\)"):
-        sweep_stage.run(plan, build, nmos_at_tt(plan), jobs=1, kinds=())
+        sweep_stage.run(plan, build, nmos_at_tt(plan), jobs=1, kinds=(KIND,))
     assert not (build / "sweeps").exists()
     assert list((build / "cache").iterdir()) == []

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from caswing import extract, findings, level3, report, sections, series
+from caswing import capacitance, extract, findings, level3, report, sections, series
 from caswing.plan import Plan
 from caswing.selection import Selection
 from caswing.sections import ORDER
@@ -19,6 +19,12 @@ def run(plan: Plan, build: Path, selection: Selection) -> Path:
     sections_result = sections.read_results(sections_path(build))
     series_results = [series.read_result(series_result_path(build, device, corner))
                       for corner, device in selection.slices()]
+    capacitances = []
+    for corner, device in selection.slices():
+        path = capacitance.capacitance_path(build, device, corner)
+        record = capacitance.Capacitance.load(path)
+        capacitance.check_capacitance(record, plan, device, corner, path)
+        capacitances.append(record)
 
     # Findings
     found, notes = [], []
@@ -56,4 +62,4 @@ def run(plan: Plan, build: Path, selection: Selection) -> Path:
     findings.write_csv(folder / "findings.csv", found)
     series.write_lines(folder / "series.csv", series_results)
     return report.write(plan, selection, tables, found, notes, sections_result, level3_result, folder,
-                        series_results)
+                        series_results, capacitances)

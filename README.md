@@ -86,6 +86,7 @@ sweeps.
 | body | as transfer | 0.05 and 1.2 V | the seven cells' per-finger widths at L 0.13 um, Vsb 0 to 1.2 V | Vsb 0.45 V, and W 0.84 um at every Vsb |
 | output | 0.3 to 1.5 V, 0.1 V steps | 0 to 1.5 V, 10 mV steps | the transfer lengths at W 1 um | the held-out lengths and bands |
 | constant current | 0.6 to 1.5 V, 0.1 V steps | a forced current, at most 50 mV | L 1, 2, 5 and 10 um at W 1 um | none |
+| capacitance | 0 to 1.5 V, 20 mV steps | 0, 0.3, 0.6, 1.2 V | 0.13 um and the fit lengths at W 1 um, and the seven cells' widths at L 0.13 um | L 0.15 and 0.22 um, W 0.84 um, 0.3 V |
 
 Every sign-off corner runs every sweep. The transfer and width sweeps run again at 25 C at ff and ss.
 Each sweep file marks its held-out lengths, widths, body biases and drain biases, as the fit will leave them
@@ -117,6 +118,19 @@ the values that broke it.
 | method spread | the five thresholds of one curve spread by more than the stated spread |
 | series resistance | one a device and corner: dL and Rs + Rd from the constant-current length regression, the gate voltages used, the lines left out and why, and the shift that the added resistance makes |
 | extrapolated | a device and corner at a temperature outside -40 C to 125 C, which every table and plot also marks |
+
+## Capacitance
+
+The capacitance deck (`caswing/decks/capacitance.sp.j2`) saves PSP's operating-point values `cgg`, `cgs`,
+`cgd`, `cgsol`, `cgdol`, `cjs`, `cjd`, `igs` and `igd` of every instance through the DC sweep, for the charge
+fit of the emitted model. PSP gives them positive for both devices, so the loader applies no sign. It refuses
+a capacitance under -1 zF, and `igs` negative beyond 10 fA. PSP's intrinsic `cgd` dips to -15 aF with the
+drain biased at the shortest length, so `cgd` is held to its sign together with `cgdol`. The gate-drain
+current reverses wherever the gate lies below the drain, and is held to its sign only where Vg >= Vd.
+
+An AC run at one point agrees with `cgg + cgsol + cgdol` to 1e-4 for the NMOS, so `cgg` leaves the overlaps
+out. For the PMOS the AC gate capacitance is 21.8 aF higher, a gate-bulk overlap that PSP reports in no
+operating-point value. That case stands on `signoff/pending` as a `miss:` row.
 
 ## Series resistance
 
