@@ -270,8 +270,8 @@ def capacitance_table(records: list) -> list[str]:
     lines = [f"PSP's operating-point capacitances of the reference device (L {REFERENCE_LENGTH:g} um, "
              f"W {REFERENCE_WIDTH:g} um) at |Vg| = {CAPACITANCE_GATE:g} V, in fF. `cgg` leaves the overlaps out, "
              "and `cgsol` and `cgdol` are the gate-source and gate-drain overlaps. PSP gives no value for the "
-             "gate-bulk overlap, which an AC run of the PMOS shows as 0.2% of its gate capacitance. The charge "
-             "fit will use these sweeps.", ""]
+             "gate-bulk overlap, which an AC run of the PMOS shows as 0.2% of its gate capacitance. Drain biases "
+             "held out of the fit are marked with an asterisk. The charge fit will use these sweeps.", ""]
     header = ["device", "corner", "temperature (C)", "Vd (V)", "cgg", "cgs", "cgd", "cgsol", "cgdol"]
     lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for record in records:
@@ -282,8 +282,9 @@ def capacitance_table(records: list) -> list[str]:
         for drain, vd in enumerate(record.vd):
             values = [getattr(record, name)[index, drain, gate] * 1e15
                       for name in ("cgg", "cgs", "cgd", "cgsol", "cgdol")]
-            lines.append(f"| {record.device} | {record.corner} | {record.temp:g} | {vd:g} | " +
-                         " | ".join(f"{value:.3f}" for value in values) + " |")
+            mark = "*" if record.vd_held_out[drain] else ""
+            lines.append(f"| {record.device} | {record.corner} | {record.temp:g} | {vd:g}{mark} | " +
+                         " | ".join(f"{value:.4f}" for value in values) + " |")
     lines.append("")
     return lines
 
