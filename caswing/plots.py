@@ -224,7 +224,10 @@ def figure(rows, sweep: str, quantity: str, run: str, extrapolated: Callable[[fl
 
 
 def plot(rows, sweep: str, quantity: str, path: Path, run: str, extrapolated: Callable[[float], bool]) -> Path:
-    drawing = figure(rows, sweep, quantity, run, extrapolated)
+    return _save(figure(rows, sweep, quantity, run, extrapolated), path)
+
+
+def _save(drawing: Figure, path: Path) -> Path:
     drawing.canvas.draw()
 
     # Write a 256-colour palette image, because antialiased lines take a full-colour PNG of a dozen
@@ -248,3 +251,48 @@ def plot_all(rows, folder: Path, run: str, extrapolated: Callable[[float], bool]
                 continue
             paths.append(plot(rows, sweep, quantity, Path(folder) / f"{quantity}_{sweep}.png", run, extrapolated))
     return paths
+
+
+def series_figure(results, run: str) -> Figure:
+    if not results:
+        raise PlotError("no series results to plot")
+    drawing = Figure(figsize=SIZE, dpi=DPI)
+    FigureCanvasAgg(drawing)
+    across = min(len(results), COLUMNS)
+    down = math.ceil(len(results) / across)
+    drawing.suptitle("Drain voltage over forced current against mask length near the common point, "
+                     "constant-current sweep")
+    drawing.text(0.01, 0.01, f"Run: {run}. Solid lines in use, dashed lines left out, the cross at the common "
+                             "point, dots at the shortest device.", fontsize=7)
+    palette = colormaps["tab10" if max(len(result.plain.lines) for result in results) <= 10 else "tab20"]
+
+    for index, result in enumerate(results, 1):
+        panel = drawing.add_subplot(down, across, index)
+        panel.set_title(f"{result.device}, {result.corner}, {result.temp:g} C", fontsize=9)
+        panel.set_xlabel("mask length (um)", fontsize=8)
+        panel.set_ylabel("Vd / Id (kohm)", fontsize=8)
+        panel.tick_params(labelsize=7)
+        panel.grid(True, linewidth=0.3)
+
+        # Each line from beyond the common point or zero length to just past the shortest device
+        regression = result.plain
+        start = min(0.0, regression.delta_l_um) - 0.2 if regression.common else -0.2
+        lengths = np.array([start, result.lengths[0] + 0.2])
+        for number, line in enumerate(regression.lines):
+            resistance = (line.intercept + line.slope * lengths) / line.current
+            panel.plot(lengths, resistance / 1e3, color=palette(number % palette.N), linewidth=1,
+                       linestyle="-" if line.status == "used" else "--", label=f"{line.vg:g} V")
+            shown = np.array(result.lengths[:1])
+            panel.plot(shown, (line.intercept + line.slope * shown) / line.current / 1e3, linestyle="none",
+                       marker="o", markersize=2, color=palette(number % palette.N))
+        if regression.common:
+            panel.plot([regression.delta_l_um], [regression.resistance_ohm / 1e3], marker="x", markersize=8,
+                       color="black", linestyle="none")
+        if index == 1:
+            panel.legend(fontsize=6, ncol=2, title="Vg", title_fontsize=6)
+    drawing.tight_layout(rect=(0, 0.03, 1, 0.95))
+    return drawing
+
+
+def plot_series(results, path: Path, run: str) -> Path:
+    return _save(series_figure(results, run), path)

@@ -325,6 +325,10 @@ def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.F
 
     lines += ["## Series resistance", ""]
     lines += series_section(plan, series_results)
+    if series_results:
+        picture = plots.plot_series(series_results, folder / "series_lines.png", run)
+        lines += [f"The plot draws every line of the plain run as resistance against mask length, made by the run "
+                  f"named above.", "", f"![series lines]({picture.name})", ""]
 
     lines += ["## Capacitance", ""]
     lines += capacitance_table(capacitances)

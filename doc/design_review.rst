@@ -368,3 +368,41 @@ Found while building the series resistance
        and from a swapped sign. The added-resistance run is judged within 5%, as the issue sets.
      - ``tests/test_series.py``: ``test_longer_devices_move_delta_l_by_the_length_added``,
        ``test_added_resistance_moves_rs_plus_rd_by_twice_its_value``
+
+Found while building the capacitance sweep
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - id
+     - case
+     - fix
+     - covered by
+   * - CP1
+     - PSP's intrinsic ``cgd`` goes negative with the drain biased, below threshold and in saturation, down to
+       -15 aF for the PMOS at 0.13 um. A loader that held every capacitance to its sign would refuse the kit.
+     - ``cgd`` is held to its sign together with ``cgdol``, as a circuit sees it, and every other capacitance
+       alone, each to -1 zF.
+     - ``tests/test_capacitance.py``: ``test_negative_intrinsic_cgd_within_its_overlap_loads``,
+       ``test_loader_sign_limits``
+   * - CP2
+     - PSP gives the PMOS ``igs`` and ``igd`` positive in normal operation, as it gives ``vth``. Multiplying them by
+       the device's sign would have made them negative. The gate-drain current also reverses wherever the gate
+       lies below the drain, down to -2.3 pA at ff.
+     - No sign is applied to the gate currents. ``igd`` is held to its sign only where Vg >= Vd.
+     - ``tests/test_capacitance.py``: ``test_pmos_record_holds_magnitudes``,
+       ``test_gate_drain_current_is_held_to_its_sign_from_the_drain_voltage_up``
+   * - CP3
+     - The PMOS gate capacitance from an AC run is 21.8 aF above ``cgg + cgsol + cgdol`` at L 1 um. The gap
+       scales with length, and PSP reports the gate-bulk overlap in no operating-point value.
+     - The case stays in as the listed miss ``miss:capacitance_pmos_gate_bulk_overlap``. The charge fit must
+       take the gate-bulk overlap from elsewhere or report the 0.2% it leaves out.
+     - ``tests/test_capacitance.py``: ``test_ac_gate_capacitance_is_cgg_and_the_overlaps``,
+       ``test_ac_drain_and_source_capacitance``
+   * - CP4
+     - ``pytest.approx`` has an absolute tolerance of 1e-12 by default, so a comparison of values in farads
+       passes whatever the values are.
+     - The capacitance comparisons set ``abs=0``.
+     - ``tests/test_capacitance.py``: ``test_ac_gate_capacitance_is_cgg_and_the_overlaps``

@@ -106,3 +106,35 @@ def test_extrapolated_panel_says_so():
     figure = plots.figure(rows, "transfer", "threshold", "plan `ci`", lambda temp: not -40 <= temp <= 125)
     titles = [panel.get_title() for panel in figure.axes]
     assert ["extrapolated" in title for title in titles] == [False, True]
+
+
+def series_results():
+    from caswing.series import LOW_CORRELATION, OFF_INTERSECTION, USED, Line, Regression, SeriesResult
+    lines = (Line(0.6, 1e-6, 7e-3, -2e-4, 0.9999, 0.02, OFF_INTERSECTION),
+             Line(0.9, 1.5e-6, 6e-3, -1e-4, 0.9999, 0.001, USED),
+             Line(1.2, 2e-6, 5e-3, -5e-5, 0.9999, -0.001, USED),
+             Line(1.5, 2.2e-6, 4e-3, 1e-5, 0.99, float("nan"), LOW_CORRELATION))
+    common = Regression(lines, -0.16, -259.4, 0.002)
+    none = Regression(lines, float("nan"), float("nan"), float("nan"))
+    return [SeriesResult(device, "tt", 25.0, regression, regression, 100.0, (1.0, 2.0, 5.0, 10.0), 1.0,
+                         (0.005, 0.05), (1e-6, 2.2e-6), 0.057)
+            for device, regression in (("sg13_lv_nmos", common), ("sg13_lv_pmos", none))]
+
+
+def test_series_lines_drawn_with_their_status():
+    drawing = plots.series_figure(series_results(), "test run")
+    first, second = drawing.axes
+    styles = [line.get_linestyle() for line in first.get_lines() if line.get_marker() == "None"]
+    assert styles == ["--", "-", "-", "--"]
+    cross = [line for line in first.get_lines() if line.get_marker() == "x"]
+    assert len(cross) == 1 and cross[0].get_xdata()[0] == -0.16 and cross[0].get_ydata()[0] == pytest.approx(-0.2594)
+    assert not [line for line in second.get_lines() if line.get_marker() == "x"]
+
+    # Each line reads resistance, so at the shortest device it is (intercept + slope L) / current in kohm.
+    dots = [line for line in first.get_lines() if line.get_marker() == "o"]
+    assert dots[1].get_xdata()[0] == 1.0 and dots[1].get_ydata()[0] == pytest.approx((-1e-4 + 6e-3) / 1.5e-6 / 1e3)
+
+
+def test_series_plot_of_nothing_raises():
+    with pytest.raises(PlotError, match="no series results"):
+        plots.series_figure([], "test run")
