@@ -65,7 +65,7 @@ def test_each_stage_writes_its_own_folder(built):
     report = sorted(path.name for path in (built / "report").iterdir())
     assert [name for name in report if not name.endswith(".png")] == [
         "findings.csv", "index.md", "series.csv", "thresholds-body.csv", "thresholds-transfer.csv", "thresholds-width.csv"]
-    assert len([name for name in report if name.endswith(".png")]) == 12
+    assert len([name for name in report if name.endswith(".png")]) == 13 and "series_lines.png" in report
 
 
 def rows(build):
