@@ -1,7 +1,7 @@
 """Cuts the report of `caswing run` on the shipped plan down to the committed sample in reports/sample/.
 
 Run from the project's root after `caswing run`. The sample keeps the report up to its first threshold table,
-that table, the level-3 section and the threshold plot against length.
+that table, the level-3 section, the threshold plot against length and the plot of the constant-current lines.
 """
 import re
 import shutil
@@ -9,15 +9,16 @@ from pathlib import Path
 
 SOURCE = Path("build/report")
 TARGET = Path("reports/sample")
-PICTURE = "threshold_transfer.png"
+PICTURES = ("threshold_transfer.png", "series_lines.png")
 
 text = (SOURCE / "index.md").read_text()
 head, rest = text.split("### Against length\n", 1)
 first_table = "\n#### " + rest.split("\n#### ", 2)[1]
 level3 = "## The level-3 check" + text.split("## The level-3 check", 1)[1]
 
-# Keep the one picture that the sample carries.
-head = re.sub(r"^!\[[^]]*\]\((?!" + re.escape(PICTURE) + r")[^)]*\)\n", "", head, flags=re.M)
+# Keep the pictures that the sample carries.
+kept = "|".join(re.escape(name) for name in PICTURES)
+head = re.sub(r"^!\[[^]]*\]\((?!(?:" + kept + r")\))[^)]*\)\n", "", head, flags=re.M)
 
 note = ("This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the "
         "shipped plan. The tables of the other devices, corners, widths and body biases, the other plots and "
@@ -25,5 +26,6 @@ note = ("This sample was cut from `build/report/index.md` by `reports/make_sampl
 TARGET.mkdir(parents=True, exist_ok=True)
 title, body = head.split("\n", 1)
 (TARGET / "index.md").write_text(f"{title}\n\n{note}{body.lstrip()}### Against length\n{first_table}\n{level3}")
-shutil.copyfile(SOURCE / PICTURE, TARGET / PICTURE)
-print(f"wrote {TARGET / 'index.md'} and {TARGET / PICTURE}")
+for name in PICTURES:
+    shutil.copyfile(SOURCE / name, TARGET / name)
+print(f"wrote {TARGET / 'index.md'} and " + ", ".join(str(TARGET / name) for name in PICTURES))
