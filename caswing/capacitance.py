@@ -7,7 +7,8 @@ import numpy as np
 from caswing import files, template
 from caswing.plan import Corner, Device, Plan
 from caswing.pool import Job
-from caswing.sweep import SweepError, _array, _text, _vector, level_expression, read_arrays, sweep_name
+from caswing.sweep import (SweepError, checked_array, checked_text, checked_vector, level_expression, read_arrays,
+                           sweep_name)
 from caswing.threshold import RESOLUTION
 
 KIND = "capacitance"
@@ -110,16 +111,16 @@ class Capacitance(CapacitanceGrid):
     @classmethod
     def load(cls, path: Path) -> "Capacitance":
         arrays = read_arrays(path, [field.name for field in dataclasses.fields(cls)])
-        device, polarity, corner, section = (_text(arrays, name, path)
+        device, polarity, corner, section = (checked_text(arrays, name, path)
                                              for name in ("device", "polarity", "corner", "section"))
         if polarity not in ("n", "p"):
             raise SweepError(f"{path}: polarity {polarity!r} is not n or p")
-        temp = float(_array(arrays, "temp", path, "f", ()))
+        temp = float(checked_array(arrays, "temp", path, "f", ()))
 
         # Axes
-        vg = _vector(arrays, "vg", path)
-        vd = _vector(arrays, "vd", path)
-        lengths = _vector(arrays, "lengths", path)
+        vg = checked_vector(arrays, "vg", path)
+        vd = checked_vector(arrays, "vd", path)
+        lengths = checked_vector(arrays, "lengths", path)
         if not (vg[0] >= 0 and np.all(np.diff(vg) > 0)):
             raise SweepError(f"{path}: vg is not zero or positive and strictly ascending")
         if not (vd[0] >= 0 and np.all(np.diff(vd) > 0)):
@@ -128,19 +129,19 @@ class Capacitance(CapacitanceGrid):
             raise SweepError(f"{path}: lengths holds a length that is not positive")
 
         # Instances
-        widths = _array(arrays, "widths", path, "f", lengths.shape)
+        widths = checked_array(arrays, "widths", path, "f", lengths.shape)
         if not np.all(widths > 0):
             raise SweepError(f"{path}: widths holds a width that is not positive")
         pairs = [(f"{length:g}", f"{width:g}") for length, width in zip(lengths, widths)]
         twice = next((pair for number, pair in enumerate(pairs) if pair in pairs[:number]), None)
         if twice is not None:
             raise SweepError(f"{path}: the device of L {twice[0]} um, W {twice[1]} um is placed twice")
-        held_out = _array(arrays, "held_out", path, "b", lengths.shape)
-        vd_held_out = _array(arrays, "vd_held_out", path, "b", vd.shape)
+        held_out = checked_array(arrays, "held_out", path, "b", lengths.shape)
+        vd_held_out = checked_array(arrays, "vd_held_out", path, "b", vd.shape)
 
         # Quantities
         shape = (len(lengths), len(vd), len(vg))
-        values = {name: _array(arrays, name, path, "f", shape) for name in QUANTITIES}
+        values = {name: checked_array(arrays, name, path, "f", shape) for name in QUANTITIES}
         record = cls(vg=vg, vd=vd, lengths=lengths, widths=widths, held_out=held_out, vd_held_out=vd_held_out,
                      device=device, polarity=polarity, corner=corner, section=section, temp=temp, **values)
         check_signs(record, str(path))

@@ -11,7 +11,7 @@ from caswing import files, template
 from caswing.plan import Corner, Device, Plan
 from caswing.pool import Job
 from caswing.swing import vector
-from caswing.sweep import read_arrays, sweep_name
+from caswing.sweep import SweepError, checked_array, checked_text, checked_vector, read_arrays, sweep_name
 
 KIND = "series"
 ADDED_KIND = "series_added"
@@ -129,7 +129,8 @@ def regress(lengths, vg, current, vd, min_correlation: float, spread_um: float, 
 
 
 def _meeting_run(lines: list[Line], spread_um: float, min_lines: int) -> list[int]:
-    # Longest first, then the smallest worst miss, then the higher gate voltages, as the paper prefers them.
+    # Longest first, then the smallest worst miss to 1e-12 um, then the higher gate voltages, as the paper
+    # prefers them.
     best, best_key = [], None
     for first in range(len(lines)):
         for last in range(first + max(min_lines, 2) - 1, len(lines)):
@@ -143,7 +144,7 @@ def _meeting_run(lines: list[Line], spread_um: float, min_lines: int) -> list[in
             worst = max(abs(_miss(line, delta_l, resistance)) for line in run)
             if worst > spread_um:
                 continue
-            key = (len(run), -worst, first)
+            key = (len(run), -round(worst, 12), first)
             if best_key is None or key > best_key:
                 best, best_key = list(range(first, last + 1)), key
     return best
@@ -175,34 +176,25 @@ class SeriesSweep:
     @classmethod
     def load(cls, path: Path) -> "SeriesSweep":
         try:
-            arrays = read_arrays(path, [field.name for field in dataclasses.fields(cls)])
-        except Exception as error:
+            return cls._read(path)
+        except SweepError as error:
             raise SeriesError(str(error)) from None
-        values = {}
-        for name in ("device", "polarity", "corner", "section"):
-            value = arrays[name]
-            if value.dtype.kind != "U" or value.shape != () or not str(value):
-                raise SeriesError(f"{path}: {name} is not a text")
-            values[name] = str(value)
+
+    @classmethod
+    def _read(cls, path: Path) -> "SeriesSweep":
+        arrays = read_arrays(path, [field.name for field in dataclasses.fields(cls)])
+        values = {name: checked_text(arrays, name, path) for name in ("device", "polarity", "corner", "section")}
         for name in ("temp", "added_ohms", "vd_linear", "width"):
-            value = arrays[name]
-            if value.dtype.kind != "f" or value.shape != () or not np.isfinite(value):
-                raise SeriesError(f"{path}: {name} is not a finite number")
-            values[name] = float(value)
+            values[name] = float(checked_array(arrays, name, path, "f", ()))
         for name in ("vg", "lengths"):
-            value = arrays[name]
-            if value.dtype.kind != "f" or value.ndim != 1 or value.size == 0 or not np.all(np.isfinite(value)):
-                raise SeriesError(f"{path}: {name} is not a list of finite numbers")
-            if not np.all(np.diff(value) > 0) or value[0] <= 0:
+            values[name] = checked_vector(arrays, name, path)
+            if not (values[name][0] > 0 and np.all(np.diff(values[name]) > 0)):
                 raise SeriesError(f"{path}: {name} is not positive and strictly ascending")
-            values[name] = value
-        shapes = {"current": values["vg"].shape, "vd": (len(values["lengths"]), len(values["vg"])),
-                  "vth_psp": (len(values["lengths"]), len(values["vg"]))}
-        for name, shape in shapes.items():
-            value = arrays[name]
-            if value.dtype.kind != "f" or value.shape != shape or not np.all(np.isfinite(value)):
-                raise SeriesError(f"{path}: {name} is not a finite float array of shape {shape}")
-            values[name] = value
+        points = (len(values["lengths"]), len(values["vg"]))
+        values["current"] = checked_array(arrays, "current", path, "f", values["vg"].shape)
+        values["vd"] = checked_array(arrays, "vd", path, "f", points)
+        values["vth_psp"] = checked_array(arrays, "vth_psp", path, "f", points)
+
         if values["polarity"] not in ("n", "p"):
             raise SeriesError(f"{path}: polarity {values['polarity']!r} is not n or p")
         if not (np.all(values["current"] > 0) and np.all(values["vd"] > 0)):

@@ -110,19 +110,19 @@ class Sweep(Grid):
     @classmethod
     def load(cls, path: Path) -> "Sweep":
         arrays = read_arrays(path, [field.name for field in dataclasses.fields(cls)])
-        kind, device, polarity, corner, section = (_text(arrays, name, path)
+        kind, device, polarity, corner, section = (checked_text(arrays, name, path)
                                                    for name in ("kind", "device", "polarity", "corner", "section"))
         if kind not in KINDS:
             raise SweepError(f"{path}: kind {kind!r} is not a sweep kind")
         if polarity not in ("n", "p"):
             raise SweepError(f"{path}: polarity {polarity!r} is not n or p")
-        temp = float(_array(arrays, "temp", path, "f", ()))
+        temp = float(checked_array(arrays, "temp", path, "f", ()))
 
         # Axes
-        vg = _vector(arrays, "vg", path)
-        vd = _vector(arrays, "vd", path)
-        vsb = _vector(arrays, "vsb", path)
-        lengths = _vector(arrays, "lengths", path)
+        vg = checked_vector(arrays, "vg", path)
+        vd = checked_vector(arrays, "vd", path)
+        vsb = checked_vector(arrays, "vsb", path)
+        lengths = checked_vector(arrays, "lengths", path)
         if not np.all(np.diff(vg) > 0):
             raise SweepError(f"{path}: vg is not strictly ascending")
         # Only the output sweep starts its drain at 0 V.
@@ -136,17 +136,17 @@ class Sweep(Grid):
             raise SweepError(f"{path}: lengths holds a length that is not positive")
 
         # Arrays against the axes
-        widths = _array(arrays, "widths", path, "f", lengths.shape)
+        widths = checked_array(arrays, "widths", path, "f", lengths.shape)
         if not np.all(widths > 0):
             raise SweepError(f"{path}: widths holds a width that is not positive")
-        held_out = _array(arrays, "held_out", path, "b", lengths.shape)
-        vd_held_out = _array(arrays, "vd_held_out", path, "b", vd.shape)
-        vsb_held_out = _array(arrays, "vsb_held_out", path, "b", vsb.shape)
+        held_out = checked_array(arrays, "held_out", path, "b", lengths.shape)
+        vd_held_out = checked_array(arrays, "vd_held_out", path, "b", vd.shape)
+        vsb_held_out = checked_array(arrays, "vsb_held_out", path, "b", vsb.shape)
         shape = (len(lengths), len(vsb), len(vd), len(vg))
-        current = _array(arrays, "id", path, "f", shape)
+        current = checked_array(arrays, "id", path, "f", shape)
         if not np.all(current[:, :, vd > 0] >= -RESOLUTION):
             raise SweepError(f"{path}: id holds a current of the wrong sign")
-        vth_psp = _array(arrays, "vth_psp", path, "f", shape)
+        vth_psp = checked_array(arrays, "vth_psp", path, "f", shape)
 
         return cls(kind=kind, device=device, polarity=polarity, corner=corner, section=section, temp=temp, vg=vg,
                    vd=vd, vsb=vsb, lengths=lengths, widths=widths, held_out=held_out, vd_held_out=vd_held_out,
@@ -179,7 +179,7 @@ def read_arrays(path: Path, names: list[str]) -> dict[str, np.ndarray]:
     return arrays
 
 
-def _array(arrays: dict, name: str, path: Path, kind: str, shape: tuple) -> np.ndarray:
+def checked_array(arrays: dict, name: str, path: Path, kind: str, shape: tuple) -> np.ndarray:
     value = arrays[name]
     kinds = {"f": "float", "b": "bool", "U": "text"}
     if value.dtype.kind != kind:
@@ -191,15 +191,15 @@ def _array(arrays: dict, name: str, path: Path, kind: str, shape: tuple) -> np.n
     return value
 
 
-def _vector(arrays: dict, name: str, path: Path) -> np.ndarray:
+def checked_vector(arrays: dict, name: str, path: Path) -> np.ndarray:
     value = arrays[name]
     if value.ndim != 1 or value.size == 0:
         raise SweepError(f"{path}: {name} has shape {value.shape}, expected a non-empty list of values")
-    return _array(arrays, name, path, "f", value.shape)
+    return checked_array(arrays, name, path, "f", value.shape)
 
 
-def _text(arrays: dict, name: str, path: Path) -> str:
-    text = str(_array(arrays, name, path, "U", ()))
+def checked_text(arrays: dict, name: str, path: Path) -> str:
+    text = str(checked_array(arrays, name, path, "U", ()))
     if not text:
         raise SweepError(f"{path}: {name} is empty")
     return text

@@ -224,8 +224,8 @@ def test_record_round_trip(tmp_path):
 @pytest.mark.parametrize("changes, message", [
     (dict(vd=-drains()), "not positive"),
     (dict(current=np.zeros(4)), "not positive"),
-    (dict(vd=drains()[:3]), r"shape \(4, 4\)"),
-    (dict(vth_psp=np.full((4, 4), np.nan)), "vth_psp is not a finite"),
+    (dict(vd=drains()[:3]), r"vd has shape \(3, 4\), expected \(4, 4\)"),
+    (dict(vth_psp=np.full((4, 4), np.nan)), "vth_psp holds a value that is not finite"),
     (dict(vg=GATES[::-1].copy()), "strictly ascending"),
     (dict(polarity="x"), "polarity"),
     (dict(added_ohms=-1.0), "added_ohms is negative"),
