@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 f69804b995a9), commit b9a662546e2d, 2026-12-19 21:23 UTC.
+Run: plan `default` (default.toml, sha256 d5782e605bcf), commit 1484f53d0939, 2026-12-19 22:01 UTC.
 
 ## Devices and sweeps
 
@@ -21,6 +21,8 @@ Run: plan `default` (default.toml, sha256 f69804b995a9), commit b9a662546e2d, 20
 | width | 0 to 1.5 V in 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 0.13 um | 0.42, 0.55, 0.74, 1, 1.12 um | 0 V | widths 0.84 um |
 | body | 0 to 1.5 V in 5 mV steps | 0.05, 1.2 V | 0.13 um | 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0, 0.3, 0.6, 0.9, 1.2 V | body bias 0.45 V, and the held-out widths at every body bias |
 | output | 0.3 to 1.5 V in 0.1 V steps | 0 to 1.5 V in 10 mV steps | as transfer | 1 um | 0 V | lengths as transfer |
+| constant current | 0.6 to 1.5 V in 0.1 V steps | a forced current, at most 50 mV | 1, 2, 5, 10 um | 1 um | 0 V | none |
+| capacitance | 0 to 1.5 V in 20 mV steps | 0, 0.3, 0.6, 1.2 V | 0.13, 0.18, 0.28, 0.5, 1, 2, 5, 10 um at W 1 um, and the widths at L 0.13 um | 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0 V | lengths 0.15, 0.22 um, widths 0.84 um |
 
 Drain biases from 0.2 to 0.4 V and 0.8 to 1 V, ends included, are held out of every fit, and each sweep file marks them with its held-out lengths, widths and body biases. The sign-off corners run every sweep. The transfer and width sweeps run again at 25 C at every corner for the corner-order check. PMOS values are magnitudes, and the body bias is the source-bulk bias.
 
@@ -33,6 +35,7 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | corner order | At the order temperature and one length, width and bias, the constant-current thresholds rise from ff through tt to ss, and the currents at one gate voltage above 10 pA fall. | 17 |
 | swing not monotone | Along the length series at one drain bias, n does not rise and fall again, or fall and rise again, by more than 0.02. | 7 |
 | method spread | The five thresholds of one curve spread by no more than 100 mV. | 242 |
+| series resistance | Source plus drain resistance and dL from the common intersection of the lines of drain voltage against mask length at constant drain current (the constant-current paper, sections 2 and 4), per device and corner. | 6 |
 | extrapolated | Results lie inside the kit's characterised range of -40 C to 125 C. | 0 |
 
 #### Corner order, 12 of 17
@@ -81,6 +84,17 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | sg13_lv_nmos | tt | 25 | 2 | 1 | Vd 0.05 V, Vsb 0 V | spread 172.7 mV; thresholds in V: constant current 0.2032, linear extrapolation 0.2685, second derivative 0.2636, ratio 0.3759, integral function 0.2876 |
 | sg13_lv_nmos | tt | 25 | 3 | 1 | Vd 0.05 V, Vsb 0 V | spread 174.9 mV; thresholds in V: constant current 0.1927, linear extrapolation 0.2578, second derivative 0.2530, ratio 0.3675, integral function 0.2769 |
 
+#### Series resistance, 6 of 6
+
+| device | corner | temperature (C) | L (um) | W (um) | bias | measured |
+|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 25 | 1, 2, 5, 10 | 1 | forced Id 0.724 to 2.01 uA, Vd 5.3 to 50.0 mV | dL -0.1624 um, Rs + Rd -259.4 ohm from the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V, spread 8.9 nm; Rs + Rd is negative, so the intersection is not a series resistance; 100 ohm added at source and drain moves it by 200.1 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 57.2 mV higher at 1 um than at 10 um, which the method takes as constant |
+| sg13_lv_pmos | tt | 25 | 1, 2, 5, 10 | 1 | forced Id 0.123 to 0.481 uA, Vd 4.8 to 50.0 mV | dL 0.1389 um, Rs + Rd 1431.4 ohm from the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V, spread 13.7 nm; 100 ohm added at source and drain moves it by 200.3 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 11.9 mV higher at 1 um than at 10 um, which the method takes as constant |
+| sg13_lv_nmos | ff | -40 | 1, 2, 5, 10 | 1 | forced Id 1.13 to 2.87 uA, Vd 5.5 to 50.0 mV | dL -0.1589 um, Rs + Rd -94.1 ohm from the lines at Vg 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V, spread 6.6 nm; Rs + Rd is negative, so the intersection is not a series resistance; 100 ohm added at source and drain moves it by 200.2 ohm (within 5% of 200 ohm); PSP's vth is 43.5 mV higher at 1 um than at 10 um, which the method takes as constant |
+| sg13_lv_pmos | ff | -40 | 1, 2, 5, 10 | 1 | forced Id 0.176 to 0.573 uA, Vd 4.9 to 50.0 mV | dL 0.1177 um, Rs + Rd 922.4 ohm from the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V, spread 10.3 nm; 100 ohm added at source and drain moves it by 200.3 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 13.4 mV higher at 1 um than at 10 um, which the method takes as constant |
+| sg13_lv_nmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.433 to 1.24 uA, Vd 5.2 to 50.0 mV | dL -0.1844 um, Rs + Rd -628.7 ohm from the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V, spread 16.9 nm; Rs + Rd is negative, so the intersection is not a series resistance; 100 ohm added at source and drain moves it by 200.0 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 73.7 mV higher at 1 um than at 10 um, which the method takes as constant |
+| sg13_lv_pmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.0923 to 0.376 uA, Vd 4.7 to 50.0 mV | dL 0.1573 um, Rs + Rd 1955.3 ohm from the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V, spread 14.3 nm; 100 ohm added at source and drain moves it by 200.2 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 10.8 mV higher at 1 um than at 10 um, which the method takes as constant |
+
 ## Section order
 
 The `sections` bench compares the fast, typical and slow sections at 25 C on the reference device (L 0.13 um, W 1 um). Thresholds must rise from ff to ss and the on-current must fall. Equal values are in order.
@@ -104,6 +118,146 @@ The `sections` bench compares the fast, typical and slow sections at 25 C on the
 
 `order_faults` = 0
 
+## Series resistance
+
+Each device of L 1, 2, 5, 10 um and W 1 um carries a forced drain current, the same for every length at one gate voltage. The current at each gate voltage is what the longest device draws at Vd = 50 mV, so every drain stays at or below that bias in the linear region. At each gate voltage a least-squares line of drain voltage against mask length is drawn, and the lines, each divided by its current, meet at L = dL with Rs + Rd as their common value (the constant-current paper, sections 2 and 4). The common point is the least-squares solution over the lines in use. A line whose correlation coefficient is under 0.999 is not used. The lines in use are the longest run of neighbouring gate voltages, 3 or more, whose lines all pass within 10 nm of their common point, and the closer run where two are equally long. Without such a run there is no common point. A second run with 100 ohm added in series at source and at drain is regressed on the same gate voltages, and it must move Rs + Rd by 200 ohm within 5%.
+
+| device | corner | temperature (C) | dL (um) | Rs + Rd (ohm) | gate voltages used (V) | spread (nm) | with 100 ohm added (ohm) | shift (ohm) | forced Id (uA) | Vd reached (mV) | PSP vth shift (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 25 | -0.1624 | -259.4 | 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 | 8.9 | -59.4 | 200.1 | 0.724 to 2.011 | 5.30 to 50.00 | 57.2 |
+| sg13_lv_pmos | tt | 25 | 0.1389 | 1431.4 | 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 | 13.7 | 1631.7 | 200.3 | 0.123 to 0.481 | 4.79 to 50.00 | 11.9 |
+| sg13_lv_nmos | ff | -40 | -0.1589 | -94.1 | 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 | 6.6 | 106.1 | 200.2 | 1.130 to 2.868 | 5.50 to 50.00 | 43.5 |
+| sg13_lv_pmos | ff | -40 | 0.1177 | 922.4 | 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 | 10.3 | 1122.7 | 200.3 | 0.176 to 0.573 | 4.88 to 50.00 | 13.4 |
+| sg13_lv_nmos | ss | 125 | -0.1844 | -628.7 | 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 | 16.9 | -428.8 | 200.0 | 0.433 to 1.239 | 5.18 to 50.00 | 73.7 |
+| sg13_lv_pmos | ss | 125 | 0.1573 | 1955.3 | 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 | 14.3 | 2155.6 | 200.2 | 0.092 to 0.376 | 4.70 to 50.00 | 10.8 |
+
+The PSP vth shift is PSP's `vth` at 1 um less that at 10 um, at Vg 1.5 V. The method takes the threshold as the same at every length, so a shift of tens of millivolts bends the lines apart and can put the common point at a negative resistance. The lines of each run are in `series.csv`.
+
+#### Lines of sg13_lv_nmos, tt, 25 C
+
+| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |
+|---|---|---|---|---|---|---|
+| 0.6 | 0.7239 | 4.9163 | 0.7170 | 0.999954 | -21.7 | off the intersection |
+| 0.7 | 0.9288 | 4.9331 | 0.5803 | 0.999975 | -4.1 | used |
+| 0.8 | 1.1211 | 4.9434 | 0.4973 | 0.999985 | 2.9 | used |
+| 0.9 | 1.2978 | 4.9502 | 0.4438 | 0.999991 | 4.7 | used |
+| 1 | 1.4576 | 4.9548 | 0.4072 | 0.999994 | 3.9 | used |
+| 1.1 | 1.6002 | 4.9582 | 0.3806 | 0.999996 | 1.9 | used |
+| 1.2 | 1.7260 | 4.9608 | 0.3597 | 0.999997 | -0.4 | used |
+| 1.3 | 1.8358 | 4.9629 | 0.3416 | 0.999997 | -2.4 | used |
+| 1.4 | 1.9305 | 4.9649 | 0.3241 | 0.999998 | -3.8 | used |
+| 1.5 | 2.0111 | 4.9667 | 0.3057 | 0.999998 | -4.2 | used |
+
+#### Lines of sg13_lv_pmos, tt, 25 C
+
+| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |
+|---|---|---|---|---|---|---|
+| 0.6 | 0.1228 | 5.0382 | -0.8247 | 0.999394 | 59.6 | off the intersection |
+| 0.7 | 0.1772 | 5.0242 | -0.5533 | 0.999699 | 21.7 | off the intersection |
+| 0.8 | 0.2288 | 5.0156 | -0.3918 | 0.999827 | 4.5 | used |
+| 0.9 | 0.2765 | 5.0098 | -0.2856 | 0.999890 | -3.0 | used |
+| 1 | 0.3199 | 5.0056 | -0.2111 | 0.999925 | -5.3 | used |
+| 1.1 | 0.3592 | 5.0025 | -0.1569 | 0.999946 | -4.8 | used |
+| 1.2 | 0.3946 | 5.0002 | -0.1166 | 0.999959 | -2.7 | used |
+| 1.3 | 0.4266 | 4.9985 | -0.0864 | 0.999968 | 0.5 | used |
+| 1.4 | 0.4553 | 4.9972 | -0.0638 | 0.999974 | 4.2 | used |
+| 1.5 | 0.4813 | 4.9963 | -0.0472 | 0.999978 | 8.4 | used |
+
+#### Lines of sg13_lv_nmos, ff, -40 C
+
+| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |
+|---|---|---|---|---|---|---|
+| 0.6 | 1.1301 | 4.9141 | 0.6878 | 0.999905 | -2.7 | used |
+| 0.7 | 1.4490 | 4.9244 | 0.6315 | 0.999950 | 2.9 | used |
+| 0.8 | 1.7379 | 4.9304 | 0.6013 | 0.999971 | 3.8 | used |
+| 0.9 | 1.9924 | 4.9342 | 0.5842 | 0.999982 | 2.5 | used |
+| 1 | 2.2122 | 4.9367 | 0.5736 | 0.999989 | 0.5 | used |
+| 1.1 | 2.3988 | 4.9386 | 0.5653 | 0.999992 | -1.3 | used |
+| 1.2 | 2.5548 | 4.9402 | 0.5569 | 0.999994 | -2.5 | used |
+| 1.3 | 2.6831 | 4.9417 | 0.5467 | 0.999996 | -2.8 | used |
+| 1.4 | 2.7867 | 4.9433 | 0.5332 | 0.999996 | -2.0 | used |
+| 1.5 | 2.8682 | 4.9451 | 0.5154 | 0.999996 | 0.1 | used |
+
+#### Lines of sg13_lv_pmos, ff, -40 C
+
+| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |
+|---|---|---|---|---|---|---|
+| 0.6 | 0.1757 | 5.0270 | -0.6754 | 0.999491 | 48.9 | off the intersection |
+| 0.7 | 0.2435 | 5.0168 | -0.4538 | 0.999746 | 17.5 | off the intersection |
+| 0.8 | 0.3050 | 5.0110 | -0.3268 | 0.999853 | 3.6 | used |
+| 0.9 | 0.3597 | 5.0074 | -0.2464 | 0.999906 | -2.2 | used |
+| 1 | 0.4079 | 5.0049 | -0.1925 | 0.999936 | -4.1 | used |
+| 1.1 | 0.4501 | 5.0033 | -0.1551 | 0.999953 | -3.7 | used |
+| 1.2 | 0.4872 | 5.0022 | -0.1289 | 0.999964 | -2.1 | used |
+| 1.3 | 0.5196 | 5.0016 | -0.1108 | 0.999972 | 0.3 | used |
+| 1.4 | 0.5481 | 5.0012 | -0.0987 | 0.999976 | 3.1 | used |
+| 1.5 | 0.5730 | 5.0011 | -0.0914 | 0.999980 | 6.2 | used |
+
+#### Lines of sg13_lv_nmos, ss, 125 C
+
+| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |
+|---|---|---|---|---|---|---|
+| 0.6 | 0.4334 | 4.9160 | 0.7834 | 0.999989 | -30.4 | off the intersection |
+| 0.7 | 0.5450 | 4.9356 | 0.6013 | 0.999994 | -6.8 | used |
+| 0.8 | 0.6531 | 4.9483 | 0.4835 | 0.999996 | 3.7 | used |
+| 0.9 | 0.7563 | 4.9570 | 0.4027 | 0.999997 | 7.3 | used |
+| 1 | 0.8536 | 4.9632 | 0.3445 | 0.999998 | 6.9 | used |
+| 1.1 | 0.9444 | 4.9679 | 0.3007 | 0.999999 | 4.4 | used |
+| 1.2 | 1.0283 | 4.9716 | 0.2662 | 0.999999 | 0.8 | used |
+| 1.3 | 1.1054 | 4.9745 | 0.2375 | 0.999999 | -3.0 | used |
+| 1.4 | 1.1755 | 4.9771 | 0.2120 | 0.999999 | -6.7 | used |
+| 1.5 | 1.2388 | 4.9794 | 0.1877 | 0.999999 | -9.7 | used |
+
+#### Lines of sg13_lv_pmos, ss, 125 C
+
+| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |
+|---|---|---|---|---|---|---|
+| 0.6 | 0.0923 | 5.0468 | -0.8828 | 0.999472 | 53.4 | off the intersection |
+| 0.7 | 0.1309 | 5.0336 | -0.6395 | 0.999715 | 20.6 | off the intersection |
+| 0.8 | 0.1688 | 5.0248 | -0.4832 | 0.999828 | 4.5 | used |
+| 0.9 | 0.2049 | 5.0184 | -0.3744 | 0.999887 | -2.8 | used |
+| 1 | 0.2389 | 5.0135 | -0.2945 | 0.999921 | -5.4 | used |
+| 1.1 | 0.2707 | 5.0097 | -0.2337 | 0.999942 | -5.0 | used |
+| 1.2 | 0.3001 | 5.0067 | -0.1863 | 0.999955 | -2.9 | used |
+| 1.3 | 0.3275 | 5.0043 | -0.1489 | 0.999965 | 0.4 | used |
+| 1.4 | 0.3528 | 5.0023 | -0.1192 | 0.999971 | 4.4 | used |
+| 1.5 | 0.3763 | 5.0008 | -0.0955 | 0.999976 | 8.9 | used |
+
+The plot draws every line of the plain run as resistance against mask length, made by the run named above.
+
+![series lines](series_lines.png)
+
+## Capacitance
+
+PSP's operating-point capacitances of the reference device (L 0.13 um, W 1 um) at |Vg| = 1.2 V, in fF. `cgg` leaves the overlaps out, and `cgsol` and `cgdol` are the gate-source and gate-drain overlaps. PSP gives no value for the gate-bulk overlap, which an AC run of the PMOS shows as 0.2% of its gate capacitance. Drain biases held out of the fit are marked with an asterisk. The charge fit will use these sweeps.
+
+| device | corner | temperature (C) | Vd (V) | cgg | cgs | cgd | cgsol | cgdol |
+|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 25 | 0 | 0.7108 | 0.3530 | 0.3530 | 0.6460 | 0.6460 |
+| sg13_lv_nmos | tt | 25 | 0.3* | 0.6665 | 0.4845 | 0.1745 | 0.6460 | 0.6412 |
+| sg13_lv_nmos | tt | 25 | 0.6 | 0.6106 | 0.5340 | 0.0656 | 0.6460 | 0.6337 |
+| sg13_lv_nmos | tt | 25 | 1.2 | 0.5678 | 0.5333 | 0.0207 | 0.6460 | 0.6068 |
+| sg13_lv_pmos | tt | 25 | 0 | 0.5837 | 0.2832 | 0.2832 | 0.5280 | 0.5280 |
+| sg13_lv_pmos | tt | 25 | 0.3* | 0.5601 | 0.3852 | 0.1521 | 0.5280 | 0.5230 |
+| sg13_lv_pmos | tt | 25 | 0.6 | 0.5037 | 0.4191 | 0.0520 | 0.5280 | 0.5146 |
+| sg13_lv_pmos | tt | 25 | 1.2 | 0.4472 | 0.4034 | -0.0003 | 0.5280 | 0.4811 |
+| sg13_lv_nmos | ff | -40 | 0 | 0.7510 | 0.3731 | 0.3731 | 0.6680 | 0.6680 |
+| sg13_lv_nmos | ff | -40 | 0.3* | 0.7084 | 0.4958 | 0.2050 | 0.6680 | 0.6640 |
+| sg13_lv_nmos | ff | -40 | 0.6 | 0.6438 | 0.5453 | 0.0867 | 0.6680 | 0.6570 |
+| sg13_lv_nmos | ff | -40 | 1.2 | 0.5842 | 0.5404 | 0.0281 | 0.6680 | 0.6276 |
+| sg13_lv_pmos | ff | -40 | 0 | 0.6119 | 0.2965 | 0.2965 | 0.5491 | 0.5491 |
+| sg13_lv_pmos | ff | -40 | 0.3* | 0.5894 | 0.4007 | 0.1643 | 0.5491 | 0.5450 |
+| sg13_lv_pmos | ff | -40 | 0.6 | 0.5313 | 0.4379 | 0.0590 | 0.5491 | 0.5375 |
+| sg13_lv_pmos | ff | -40 | 1.2 | 0.4700 | 0.4221 | 0.0010 | 0.5491 | 0.5012 |
+| sg13_lv_nmos | ss | 125 | 0 | 0.6713 | 0.3334 | 0.3334 | 0.6239 | 0.6239 |
+| sg13_lv_nmos | ss | 125 | 0.3* | 0.6277 | 0.4674 | 0.1530 | 0.6239 | 0.6184 |
+| sg13_lv_nmos | ss | 125 | 0.6 | 0.5793 | 0.5157 | 0.0530 | 0.6239 | 0.6105 |
+| sg13_lv_nmos | ss | 125 | 1.2 | 0.5462 | 0.5164 | 0.0166 | 0.6239 | 0.5862 |
+| sg13_lv_pmos | ss | 125 | 0 | 0.5557 | 0.2699 | 0.2699 | 0.5066 | 0.5066 |
+| sg13_lv_pmos | ss | 125 | 0.3* | 0.5326 | 0.3676 | 0.1436 | 0.5066 | 0.5005 |
+| sg13_lv_pmos | ss | 125 | 0.6 | 0.4797 | 0.4007 | 0.0485 | 0.5066 | 0.4914 |
+| sg13_lv_pmos | ss | 125 | 1.2 | 0.4276 | 0.3869 | -0.0008 | 0.5066 | 0.4611 |
+
 ## Threshold methods
 
 The constant-current threshold is the gate voltage at 100 nA x W/L. The second derivative is the peak of d2Id/dVg2 within 150 mV of the constant-current threshold, and a second peak within 10% of it is a failed extraction. Linear extrapolation takes the tangent at peak gm, the ratio method extrapolates Id/sqrt(gm), and the integral function fits D(Vgg) of the overview paper's section 3.2.
@@ -112,7 +266,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 f69804b995a9), commit b9a662546e2d, 2026-12-19 21:23 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 d5782e605bcf), commit 1484f53d0939, 2026-12-19 22:01 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
