@@ -171,16 +171,15 @@ def check_signs(record: Capacitance, source: str) -> None:
     if bad.any():
         refuse("cgd + cgdol", bad, total)
 
-    # The gate-source current reads at most a few fA negative (-2.5 fA for the NMOS at 10 um, ss, 125 C,
-    # Vg 0, Vd 1.2 V), within the current resolution. The gate-drain current reverses wherever the gate
-    # lies below the drain (down to -2.3 pA at ff), so it is held to its sign only where Vg >= Vd.
-    bad = ~(record.igs >= -RESOLUTION)
-    if bad.any():
-        refuse("igs", bad, record.igs)
+    # Where the gate lies below the drain, the channel part of the gate current reverses, and PSP gives a share
+    # of it to each terminal: igd reads down to -2.3 pA at ff, and igs -21 fA for the NMOS at 2 um with the
+    # ff section at 125 C, Vg 0, Vd 0.3 V. So both are held to their sign only where Vg >= Vd.
     above = np.broadcast_to(record.vg[None, None, :] >= record.vd[None, :, None] - 1e-9, record.igd.shape)
-    bad = above & ~(record.igd >= -RESOLUTION)
-    if bad.any():
-        refuse("igd", bad, record.igd)
+    for name in CURRENTS:
+        values = getattr(record, name)
+        bad = above & ~(values >= -RESOLUTION)
+        if bad.any():
+            refuse(name, bad, values)
 
 
 def load_capacitance(plan: Plan, device: Device, corner: Corner, vectors: dict[str, np.ndarray],

@@ -390,10 +390,13 @@ Found while building the capacitance sweep
    * - CP2
      - PSP gives the PMOS ``igs`` and ``igd`` positive in normal operation, as it gives ``vth``. Multiplying them by
        the device's sign would have made them negative. The gate-drain current also reverses wherever the gate
-       lies below the drain, down to -2.3 pA at ff.
-     - No sign is applied to the gate currents. ``igd`` is held to its sign only where Vg >= Vd.
+       lies below the drain, down to -2.3 pA at ff. The planted fault ``sections_swapped`` runs the ``mos_ff``
+       section at 125 C, where ``igs`` reads -21 fA for the NMOS at 2 um, Vg 0, Vd 0.3 V, and a loader that held
+       ``igs`` to its sign everywhere stopped the fault's build before the fault could be judged.
+     - No sign is applied to the gate currents. The channel part of the gate current reverses wherever the
+       gate lies below the drain, so ``igs`` and ``igd`` are held to their sign only where Vg >= Vd.
      - ``tests/test_capacitance.py``: ``test_pmos_record_holds_magnitudes``,
-       ``test_gate_drain_current_is_held_to_its_sign_from_the_drain_voltage_up``
+       ``test_gate_current_is_held_to_its_sign_from_the_drain_voltage_up``
    * - CP3
      - The PMOS gate capacitance from an AC run is 21.8 aF above ``cgg + cgsol + cgdol`` at L 1 um. The gap
        scales with length, and PSP reports the gate-bulk overlap in no operating-point value.

@@ -107,7 +107,7 @@ def test_loader_keeps_order_and_gives_magnitudes(polarity):
     assert record.polarity == polarity and record.cgg.shape == (5, 3, 16)
 
 
-# Each sign check: a value just inside its limit loads, one just past it is refused by name and bias.
+# Each capacitance sign check: a value just inside its limit loads, one just past it is refused by name and bias.
 # The instance is L 0.5 um, W 1 um (index 1), at Vd 1.2 V (index 2) and Vg 0.7 V (index 7).
 LIMITS = {
     "cgg": ("cgg", -0.99e-21, -1.01e-21),
@@ -117,7 +117,6 @@ LIMITS = {
     "cjs": ("cjs", -0.99e-21, -1.01e-21),
     "cjd": ("cjd", -0.99e-21, -1.01e-21),
     "cgd + cgdol": ("cgd", -1e-16 - 0.99e-21, -1e-16 - 1.01e-21),
-    "igs": ("igs", -0.99e-14, -1.01e-14),
 }
 
 
@@ -145,21 +144,22 @@ def test_negative_intrinsic_cgd_within_its_overlap_loads():
     assert record.cgd[0, 2, 4] == -15e-18
 
 
-def test_gate_drain_current_is_held_to_its_sign_from_the_drain_voltage_up():
+@pytest.mark.parametrize("name", ["igd", "igs"])
+def test_gate_current_is_held_to_its_sign_from_the_drain_voltage_up(name):
     plan, nmos, _ = small_devices()
     values = base_values(capacitance_grid(plan).shape)
 
     # Gate below the drain: a reverse current of any size loads.
-    values["igd"][3, 2, 11] = -2e-12
-    values["igd"][3, 1, 2] = -2e-12
+    values[name][3, 2, 11] = -2e-12
+    values[name][3, 1, 2] = -2e-12
     record = load_capacitance(plan, nmos, TT, fake_vectors(plan, nmos, values), "test")
-    assert record.igd[3, 2, 11] == -2e-12
+    assert getattr(record, name)[3, 2, 11] == -2e-12
 
     # Gate at the drain voltage (0.3 V): held to the current resolution.
-    values["igd"][3, 1, 3] = -0.99e-14
+    values[name][3, 1, 3] = -0.99e-14
     load_capacitance(plan, nmos, TT, fake_vectors(plan, nmos, values), "test")
-    values["igd"][3, 1, 3] = -1.01e-14
-    with pytest.raises(SweepError, match=r"^test: sg13_lv_nmos L 0\.13 um W 0\.74 um igd has the wrong sign at "
+    values[name][3, 1, 3] = -1.01e-14
+    with pytest.raises(SweepError, match=rf"^test: sg13_lv_nmos L 0\.13 um W 0\.74 um {name} has the wrong sign at "
                                          r"Vd 0\.3 V, Vg 0\.3 V"):
         load_capacitance(plan, nmos, TT, fake_vectors(plan, nmos, values), "test")
 

@@ -124,9 +124,9 @@ the values that broke it.
 The capacitance deck (`caswing/decks/capacitance.sp.j2`) saves PSP's operating-point values `cgg`, `cgs`,
 `cgd`, `cgsol`, `cgdol`, `cjs`, `cjd`, `igs` and `igd` of every instance through the DC sweep, for the charge
 fit of the emitted model. PSP gives them positive for both devices, so the loader applies no sign. It refuses
-a capacitance under -1 zF, and `igs` negative beyond 10 fA. PSP's intrinsic `cgd` dips to -15 aF with the
-drain biased at the shortest length, so `cgd` is held to its sign together with `cgdol`. The gate-drain
-current reverses wherever the gate lies below the drain, and is held to its sign only where Vg >= Vd.
+a capacitance under -1 zF. PSP's intrinsic `cgd` dips to -15 aF with the drain biased at the shortest length,
+so `cgd` is held to its sign together with `cgdol`. The channel part of the gate current reverses wherever
+the gate lies below the drain, so `igs` and `igd` are held to their sign, within 10 fA, only where Vg >= Vd.
 
 An AC run at one point agrees with `cgg + cgsol + cgdol` to 1e-4 for the NMOS, so `cgg` leaves the overlaps
 out. For the PMOS the AC gate capacitance is 21.8 aF higher, a gate-bulk overlap that PSP reports in no
