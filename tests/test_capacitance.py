@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from damage import assign, at, cut, damaging_ngspice, remove, rewritten
 from misses import miss
 
 from caswing import plan as plan_module
@@ -334,43 +335,6 @@ def records(small_build, tmp_path):
     return build
 
 
-def rewritten(change):
-    def damage(path):
-        with np.load(path) as data:
-            arrays = {name: data[name] for name in data.files}
-        change(arrays)
-        with path.open("wb") as handle:
-            np.savez(handle, **arrays)
-    return damage
-
-
-def assign(name, make):
-    def change(arrays):
-        arrays[name] = make(arrays)
-    return change
-
-
-def remove(name):
-    def change(arrays):
-        del arrays[name]
-    return change
-
-
-def at(name, index, value):
-    def make(arrays):
-        changed = arrays[name].copy()
-        changed[index] = value
-        return changed
-    return assign(name, make)
-
-
-def cut(kept):
-    def damage(path):
-        data = path.read_bytes()
-        path.write_bytes(data[:kept(len(data))])
-    return damage
-
-
 DAMAGED_RECORDS = {
     "cut in half": (cut(lambda size: size // 2), "cannot read sweep (File is not a zip file)"),
     "empty": (cut(lambda size: 0), "cannot read sweep (not a zip archive of arrays)"),
@@ -532,14 +496,6 @@ def test_cache_entry_with_a_short_vector_is_run_again(tmp_path):
     assert np.array_equal(Capacitance.load(build / "sweeps" / NMOS_RECORD).cgg, record.cgg)
 
 
-STAND_IN = """#!/bin/sh
-# The real ngspice, then one damage to its output
-"{program}" "$@"
-status=$?
-if [ "$1" = "-b" ] && [ -f out.txt ]; then sed -i -E '{script}' out.txt; fi
-exit $status
-"""
-
 GARBLED_OUTPUTS = {
     "row missing": ("$d", "47 rows, expected 48"),
     "vector short by a field": ("3s/ +[^ ]+ *$/ /", "line 3 has 46 fields, expected 47"),
@@ -551,12 +507,7 @@ GARBLED_OUTPUTS = {
 @pytest.mark.parametrize("garble", GARBLED_OUTPUTS)
 def test_garbled_output_fails_the_stage(tmp_path, monkeypatch, garble):
     script, message = GARBLED_OUTPUTS[garble]
-    program = shutil.which("ngspice")
-    assert program is not None, "ngspice not on PATH"
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "ngspice").write_text(STAND_IN.format(program=program, script=script))
-    (folder / "ngspice").chmod(0o755)
+    folder = damaging_ngspice(tmp_path / "bin", script)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
 
     plan, _, _ = small_devices()

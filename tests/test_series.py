@@ -2,11 +2,11 @@ import dataclasses
 import math
 import os
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
+from damage import damaging_ngspice
 
 from caswing import plan as plan_module
 from caswing import series
@@ -410,29 +410,14 @@ def test_forced_current_and_vth_against_an_operating_point(nmos_tt):
 
 # The stage
 
-def wrapper(tmp_path, action: str) -> Path:
-    # A stand-in ngspice that runs the real one and then damages its output for the constant-current decks.
-    real = shutil.which("ngspice")
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text(f"""#!/bin/sh
-{real} "$@"
-status=$?
-if grep -q "constant-current sweep" deck.sp 2>/dev/null; then {action}; fi
-exit $status
-""")
-    script.chmod(0o755)
-    return folder
-
-
-@pytest.mark.parametrize("action, message", [
-    ("sed -i '$d' out.txt", "rows, expected"),
-    ("sed -i '3s/[-0-9.e+]\\+ *$/abc/' out.txt", "line 3 is not numeric"),
-    ("sed -i '3s/[-0-9.e+]\\+ *$/nan/' out.txt", "holds nan in @n.x3.nsg13_lv_nmos[vth]"),
+@pytest.mark.parametrize("script, message", [
+    ("$d", "rows, expected"),
+    ("3s/[^ ]+ *$/abc /", "line 3 is not numeric"),
+    ("3s/[^ ]+ *$/nan /", "holds nan in @n.x3.nsg13_lv_nmos[vth]"),
 ])
-def test_garbled_operating_point_vector_fails_the_stage(tmp_path, monkeypatch, capsys, action, message):
-    monkeypatch.setenv("PATH", f"{wrapper(tmp_path, action)}:{os.environ['PATH']}")
+def test_garbled_operating_point_vector_fails_the_stage(tmp_path, monkeypatch, capsys, script, message):
+    folder = damaging_ngspice(tmp_path / "bin", script, title="constant-current sweep")
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     build = tmp_path / "build"
     assert main(["sweep", "--plan", SMALL, "--build", str(build), "--corner", "tt", "--device", "sg13_lv_nmos",
                  "--jobs", "2", "--cache", str(tmp_path / "cache")]) == 1

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from damage import assign, cut, flipped, remove, rewritten, single_array
 from ngspice_op import operating_point
 
 from caswing import plan as plan_module
@@ -178,47 +179,6 @@ def sweeps(small_build, tmp_path):
     build = tmp_path / "build"
     shutil.copytree(small_build / "sweeps", build / "sweeps")
     return build
-
-
-def rewritten(change):
-    def damage(path):
-        with np.load(path) as data:
-            arrays = {name: data[name] for name in data.files}
-        change(arrays)
-        with path.open("wb") as handle:
-            np.savez(handle, **arrays)
-    return damage
-
-
-def cut(kept):
-    def damage(path):
-        data = path.read_bytes()
-        path.write_bytes(data[:kept(len(data))])
-    return damage
-
-
-def flipped(path):
-    # The middle of the archive lies in the current array, so the CRC check of its member fails.
-    data = bytearray(path.read_bytes())
-    data[len(data) // 2] ^= 0x55
-    path.write_bytes(bytes(data))
-
-
-def single_array(path):
-    with path.open("wb") as handle:
-        np.save(handle, np.zeros(3))
-
-
-def assign(name, make):
-    def change(arrays):
-        arrays[name] = make(arrays)
-    return change
-
-
-def remove(name):
-    def change(arrays):
-        del arrays[name]
-    return change
 
 
 DAMAGED_SWEEPS = {
