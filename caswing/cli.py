@@ -5,19 +5,11 @@ import sys
 from pathlib import Path
 
 from caswing import console, plan as plan_module
-from caswing.extract import TableError
-from caswing.findings import FindingError
-from caswing.kit import KitError, find_kit
-from caswing.level3 import BenchError
+from caswing.kit import find_kit, once_a_run
 from caswing.lock import LockError, hold
-from caswing.plan import PlanError
-from caswing.pool import RunError, run_counts
-from caswing.sections import SectionsError
-from caswing.series import SeriesError
+from caswing.pipeline import COMMANDS
+from caswing.records import Run
 from caswing.selection import select
-from caswing.stages import extract, level3, report, sections, sweep
-from caswing.sweep import SweepError
-from caswing.threshold import ExtractionError
 
 class Terminated(BaseException):
     pass
@@ -36,8 +28,21 @@ def _stopped(stop: BaseException) -> int:
     return status
 
 
-FAILURES = (PlanError, KitError, RunError, SweepError, ExtractionError, BenchError, SectionsError, TableError,
-            FindingError, SeriesError, FileNotFoundError)
+# The errors that stop a command with one line, by the module that defines each. The stage modules and the
+# libraries they use load only when a stage runs, and a module's error cannot be raised before it loads.
+FAILURES = {
+    "caswing.plan": "PlanError", "caswing.kit": "KitError", "caswing.pool": "RunError",
+    "caswing.sweep": "SweepError", "caswing.threshold": "ExtractionError", "caswing.level3": "BenchError",
+    "caswing.sections": "SectionsError", "caswing.extract": "TableError", "caswing.findings": "FindingError",
+    "caswing.series": "SeriesError",
+}
+
+
+def _failure(error: Exception) -> bool:
+    if isinstance(error, FileNotFoundError):
+        return True
+    return any(isinstance(error, getattr(sys.modules[module], name)) for module, name in FAILURES.items()
+               if module in sys.modules)
 
 
 def parser() -> argparse.ArgumentParser:
@@ -47,7 +52,7 @@ def parser() -> argparse.ArgumentParser:
     def common(sub, slices=True):
         sub.add_argument("--plan", help="plan file (default: the plan shipped in the package)")
         sub.add_argument("--build", default="build", help="build folder (default: build)")
-        sub.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: the core count)")
+        sub.add_argument("--jobs", type=int, default=None, help="workers of ngspice, extraction and figures (default: the core count)")
         sub.add_argument("--cache", default=None, help="ngspice result cache (default: BUILD/cache)")
         if slices:
             sub.add_argument("--corner", action="append", help="only this corner (repeatable)")
@@ -79,11 +84,13 @@ def main(argv=None) -> int:
             with console.run_log(build / "run.log" if arguments.command == "run" else None):
                 try:
                     dispatch(arguments, build)
-                except FAILURES as error:
-                    console.say(f"caswing: error: {error}", error=True)
-                    return 1
                 except (KeyboardInterrupt, Terminated) as stop:
                     return _stopped(stop)
+                except Exception as error:
+                    if not _failure(error):
+                        raise
+                    console.say(f"caswing: error: {error}", error=True)
+                    return 1
     except LockError as error:
         console.say(f"caswing: error: {error}", error=True)
         return 1
@@ -97,21 +104,27 @@ def main(argv=None) -> int:
 def dispatch(arguments, build: Path) -> None:
     command = arguments.command
     plan = plan_module.load(arguments.plan)
-    selection = select(plan, find_kit(name=plan.kit), getattr(arguments, "corner", None),
-                       getattr(arguments, "device", None))
-    cache = Path(arguments.cache) if arguments.cache else None
-    bench = getattr(arguments, "name", None)
-    if command in ("run", "sweep"):
-        sweep.run(plan, build, selection, jobs=arguments.jobs, cache=cache)
-    if command in ("run", "extract"):
-        extract.run(plan, build, selection)
-    if command == "run" or bench == "level3":
-        level3.run(plan, build, selection, jobs=arguments.jobs, cache=cache)
-    if command == "run" or bench == "sections":
-        sections.run(plan, build, jobs=arguments.jobs, cache=cache)
-    if command in ("run", "report"):
-        console.say(f"report: {report.run(plan, build, selection)}")
+    with once_a_run():
+        kit = find_kit(name=plan.kit)
+        selection = select(plan, kit, getattr(arguments, "corner", None), getattr(arguments, "device", None))
+        cache = Path(arguments.cache) if arguments.cache else None
+
+        # Each stage is called with its module, once its key shows that it has work to do.
+        calls = {
+            "sweep": lambda module: module.run(plan, build, selection, jobs=arguments.jobs, cache=cache),
+            "extract": lambda module: module.run(plan, build, selection, workers=arguments.jobs),
+            "level3": lambda module: module.run(plan, build, selection, jobs=arguments.jobs, cache=cache),
+            "sections": lambda module: module.run(plan, build, jobs=arguments.jobs, cache=cache),
+            "report": lambda module: console.say(
+                f"report: {module.run(plan, build, selection, workers=arguments.jobs)}"),
+        }
+        stages = Run(plan, kit, build, selection, replay=command == "bench")
+        for name in COMMANDS.get(command, (getattr(arguments, "name", None),)):
+            stages.stage(name, calls[name])
+
     if command in ("run", "sweep", "bench"):
+        from caswing.pool import run_counts
+
         counts = run_counts()
         console.say(f"ngspice runs: {counts['runs']}, cache hits: {counts['hits']}")
 

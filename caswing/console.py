@@ -7,6 +7,7 @@ from caswing import files
 PROGRESS_NAME = "progress.txt"
 
 _log = None
+_heard: list[str] | None = None
 
 
 def say(text: str, error: bool = False) -> None:
@@ -14,6 +15,19 @@ def say(text: str, error: bool = False) -> None:
     if _log is not None:
         _log.write(text + "\n")
         _log.flush()
+    if _heard is not None and not error:
+        _heard.append(text)
+
+
+@contextmanager
+def listening():
+    """The lines said on stdout inside the block, such as a bench's figures, for its stage record."""
+    global _heard
+    previous, _heard = _heard, []
+    try:
+        yield _heard
+    finally:
+        _heard = previous
 
 
 @contextmanager

@@ -1,7 +1,12 @@
 import csv
+import dataclasses
 import io
 import math
+import multiprocessing
+import os
 import re
+import signal
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +57,51 @@ def extract_curves(sweep: Sweep) -> list[dict]:
             held_out = bool(sweep.held_out[index] or sweep.vsb_held_out[body])
             rows.append(_extract_curve(sweep, index, body, held_out))
     return rows
+
+
+def _instance(sweep: Sweep, index: int) -> Sweep:
+    # The sweep cut down to one device, with all its body biases
+    part = slice(index, index + 1)
+    return dataclasses.replace(sweep, lengths=sweep.lengths[part], widths=sweep.widths[part],
+                               held_out=sweep.held_out[part], id=sweep.id[part], vth_psp=sweep.vth_psp[part])
+
+
+def _quiet_worker():
+    # Ctrl-C reaches the whole process group, and the parent stops the pool, so a worker ignores it. SIGTERM
+    # ends a worker at once, not through the handler that it inherits from the command.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, signal.SIG_DFL)
+
+
+def forked_map(function, jobs: list[tuple], workers: int) -> list:
+    # The results come back in the order of the jobs, whatever the schedule. Forked workers start at once with
+    # caswing and its libraries loaded. On an error or an interrupt the jobs not yet started are dropped and
+    # the running ones finish, each a fraction of a second's work.
+    workers = min(workers, len(jobs))
+    if workers <= 1:
+        return [function(*job) for job in jobs]
+    pool = ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork"), initializer=_quiet_worker)
+    try:
+        return list(pool.map(function, *zip(*jobs)))
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+
+def extract_sweeps(sweeps: list[Sweep], workers: int | None = None) -> list[list[dict]]:
+    # One job a device of a sweep, with all its body biases
+    if workers is None:
+        workers = len(os.sched_getaffinity(0))
+    if workers < 1:
+        raise ValueError(f"workers must be at least 1, got {workers}")
+    jobs = [(_instance(sweep, index),) for sweep in sweeps for index in range(len(sweep.lengths))]
+    results = forked_map(extract_curves, jobs, workers)
+
+    tables, start = [], 0
+    for sweep in sweeps:
+        end = start + len(sweep.lengths)
+        tables.append([row for rows in results[start:end] for row in rows])
+        start = end
+    return tables
 
 
 def _extract_curve(sweep: Sweep, index: int, body: int, held_out: bool) -> dict:
@@ -233,7 +283,9 @@ def read_csv(path: Path, axes: Grid, device: Device, corner: Corner) -> list[dic
             key = (f"{length:g}", f"{width:g}", f"{vsb:g}")
             curves[key] = bool(axes.held_out[index] or axes.vsb_held_out[body])
 
+    order = {key: index for index, key in enumerate(curves)}
     seen = {}
+    last = None
     records = _records(path, axes.vd)
     for line, row in records:
         for name, value in expected.items():
@@ -246,7 +298,13 @@ def read_csv(path: Path, axes: Grid, device: Device, corner: Corner) -> list[dic
             raise TableError(f"{path}: line {line}: {where} is not a curve of the plan's {axes.kind} sweep")
         if key in seen:
             raise TableError(f"{path}: line {line}: {where} repeats line {seen[key]}")
+
+        # A row whose curve comes before the last row's in the plan is out of order. A gap is a missing row.
+        if seen and order[key] < order[last]:
+            raise TableError(f"{path}: line {line}: {where} comes after L {last[0]} um, W {last[1]} um, "
+                             f"Vsb {last[2]} V on line {seen[last]}, against the plan's order")
         seen[key] = line
+        last = key
         if (row["held_out"] == "yes") != curves[key]:
             kind = "held out" if curves[key] else "a fit curve"
             raise TableError(f"{path}: line {line}, column held_out: {shown(row['held_out'])}, "

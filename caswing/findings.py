@@ -1,6 +1,7 @@
 import csv
 import dataclasses
 import math
+import re
 from collections.abc import Iterable, Mapping, Sequence
 from dataclasses import dataclass
 from itertools import combinations
@@ -11,7 +12,7 @@ import numpy as np
 
 from caswing import files, series, threshold
 from caswing.extract import FAILED, bias_tag
-from caswing.series import SHIFT_TOLERANCE, SeriesResult
+from caswing.series import OWN_TOLERANCE, SHIFT_TOLERANCE, SeriesResult
 from caswing.sweep import Sweep
 from caswing.swing import vector
 
@@ -33,8 +34,26 @@ RULES: dict[str, str] = {
     "method_spread": "The five thresholds of one curve spread by no more than {:g} mV.",
     "series_resistance": "Source plus drain resistance and dL from the common intersection of the lines of drain "
                          "voltage against mask length at constant drain current (the constant-current paper, "
-                         "sections 2 and 4), per device and corner.",
+                         "sections 2 and 4), per device and corner. A regression more than "
+                         f"{OWN_TOLERANCE:.0%} from PSP's own Rs + Rd misses it and gives no series resistance.",
     "extrapolated": f"Results lie inside the kit's characterised range of {TEMP_LOW:g} C to {TEMP_HIGH:g} C.",
+}
+
+
+@dataclass(frozen=True)
+class Measure:
+    label: str
+    digits: int
+
+
+# The value of each finding and the largest of its group. Series resistance has none, because it is one
+# finding a device and corner already, and the summary lists each.
+MEASURES: dict[str, Measure | None] = {
+    "corner_order": Measure("largest fall (%)", 2),
+    "swing_not_monotone": Measure("largest excursion of n", 4),
+    "method_spread": Measure("largest spread (mV)", 1),
+    "series_resistance": None,
+    "extrapolated": Measure(f"largest distance outside {TEMP_LOW:g} to {TEMP_HIGH:g} C (C)", 1),
 }
 
 
@@ -53,10 +72,40 @@ class Finding:
     bias: str
     rule: str
     measured: str
+    value: float | None = None
 
     def __post_init__(self):
         if self.kind not in KINDS:
             raise FindingError(f"kind {self.kind!r} is not one of {', '.join(KINDS)}")
+        if self.value is not None:
+            _number(self.value, f"{self.name}: value")
+
+    @property
+    def name(self) -> str:
+        temp = f"{self.temp_c:g}" if isinstance(self.temp_c, Real) else repr(self.temp_c)
+        return f"{self.kind} finding of {self.device}, {self.corner}, {temp} C"
+
+    @property
+    def place(self) -> str:
+        parts = [f"L {self.length_um} um" if self.length_um != "all" else "",
+                 f"W {self.width_um} um" if self.width_um != "all" else "",
+                 self.bias if self.bias != "all" else ""]
+        return ", ".join(part for part in parts if part) or "all"
+
+
+@dataclass(frozen=True)
+class Group:
+    kind: str
+    device: str
+    corner: str
+    temp_c: float
+    rule: str
+    lengths: str
+    widths: str
+    bias: str
+    count: int
+    largest: float | None
+    worst: Finding
 
 
 @dataclass(frozen=True)
@@ -194,6 +243,7 @@ def write_csv(path: Path, findings: Sequence[Finding]) -> None:
         for finding in findings:
             row = dataclasses.asdict(finding)
             row["temp_c"] = f"{_number(finding.temp_c, 'temperature'):g}"
+            row["value"] = "" if finding.value is None else f"{finding.value:.6g}"
             writer.writerow(row[name] for name in names)
 
 
@@ -202,6 +252,82 @@ def counts(findings: Sequence[Finding]) -> dict[str, int]:
     for finding in findings:
         totals[finding.kind] += 1
     return totals
+
+
+# Groups of findings
+
+NUMBER = r"-?\d+(?:\.\d*)?(?:e[-+]?\d+)?"
+BIAS_PART = re.compile(rf"(?P<name>[A-Za-z][A-Za-z ]*?) (?P<low>{NUMBER})(?: to (?P<high>{NUMBER}))? (?P<unit>\w+)")
+
+
+def _range(low: float, high: float) -> str:
+    return f"{low:g}" if low == high else f"{low:g} to {high:g}"
+
+
+def _span(found: Sequence[Finding], field: str) -> str:
+    texts = [getattr(finding, field) for finding in found]
+    if "all" in texts:
+        return "all"
+    numbers = []
+    for finding, text in zip(found, texts):
+        try:
+            numbers += [float(part) for part in text.split(", ")]
+        except ValueError:
+            raise FindingError(f"{finding.name}: {field} {text!r} is not a list of numbers") from None
+    return _range(min(numbers), max(numbers))
+
+
+def _bias_span(found: Sequence[Finding]) -> str:
+    if any(finding.bias == "all" for finding in found):
+        return "all"
+
+    # Lowest and highest of each named bias, in the order first given
+    spans: dict[str, list] = {}
+    for finding in found:
+        for part in finding.bias.split(", "):
+            matched = BIAS_PART.fullmatch(part)
+            if not matched:
+                raise FindingError(f"{finding.name}: bias {finding.bias!r} is not a list of name, value and unit")
+            name, unit = matched["name"], matched["unit"]
+            low = float(matched["low"])
+            high = float(matched["high"] or matched["low"])
+            if name not in spans:
+                spans[name] = [low, high, unit]
+            elif spans[name][2] != unit:
+                raise FindingError(f"{finding.name}: {name} in {unit} against {spans[name][2]} in another finding")
+            else:
+                spans[name][0] = min(spans[name][0], low)
+                spans[name][1] = max(spans[name][1], high)
+    return ", ".join(f"{name} {_range(low, high)} {unit}" for name, (low, high, unit) in spans.items())
+
+
+def _group(found: Sequence[Finding]) -> Group:
+    first = found[0]
+    if MEASURES[first.kind] is None:
+        return Group(first.kind, first.device, first.corner, first.temp_c, first.rule, first.length_um,
+                     first.width_um, first.bias, 1, None, first)
+
+    # Largest value, the first on a tie
+    worst = first
+    for finding in found[1:]:
+        if finding.value > worst.value:
+            worst = finding
+    return Group(first.kind, first.device, first.corner, first.temp_c, first.rule, _span(found, "length_um"),
+                 _span(found, "width_um"), _bias_span(found), len(found), worst.value, worst)
+
+
+def group(found: Sequence[Finding]) -> list[Group]:
+    """Findings of one kind, device, corner, temperature and rule, in the order of their first finding."""
+    members: dict[tuple, list[Finding]] = {}
+    for index, finding in enumerate(found):
+        key = (finding.kind, finding.device, finding.corner, _number(finding.temp_c, f"{finding.name}: temperature"),
+               finding.rule)
+        if MEASURES[finding.kind] is None:
+            key += (index,)
+        elif finding.value is None:
+            raise FindingError(f"{finding.name}, {finding.place}: value missing")
+        members.setdefault(key, []).append(finding)
+    return [_group(chosen) for chosen in members.values()]
 
 
 # Findings of the shipped sweeps and extraction tables
@@ -232,6 +358,16 @@ def _curve_key(row: dict) -> tuple[str, str, str]:
 
 def _value(row: dict, column: str) -> float | None:
     return None if row[column] == FAILED else float(row[column])
+
+
+def _largest_fall(values: Sequence[float]) -> float:
+    """Largest fall between neighbours of a series that should rise, in % of the higher value."""
+    return 100 * max((before - after) / max(abs(before), FLOOR) for before, after in zip(values, values[1:]))
+
+
+def _excursion(values: Sequence[float]) -> float:
+    first, middle, last = values
+    return max(min(middle - first, middle - last), min(first - middle, last - middle))
 
 
 def corner_order(sweeps: Mapping[str, Sweep], rows: Mapping[str, list[dict]], order: Sequence[str]) -> list[Finding]:
@@ -265,7 +401,8 @@ def corner_order(sweeps: Mapping[str, Sweep], rows: Mapping[str, list[dict]], or
                 found.append(Finding("corner_order", first.device, corners, first.temp, key[0], key[1],
                                      f"Vd {vd:g} V, Vsb {key[2]} V", rule,
                                      "constant-current threshold " + ", ".join(
-                                         f"{name} {_milli(values[name])}" for name in order)))
+                                         f"{name} {_milli(values[name])}" for name in order),
+                                     _largest_fall([values[name] for name in order])))
 
     # Currents fall from fast to slow
     falling = tuple(reversed(order))
@@ -276,9 +413,10 @@ def corner_order(sweeps: Mapping[str, Sweep], rows: Mapping[str, list[dict]], or
                 for run in order_runs(first.vg, currents, falling):
                     gates = f"Vg {first.vg[run.first]:g} to {first.vg[run.last]:g} V"
                     worst = ", ".join(f"{name} {_micro(currents[name][run.worst])}" for name in order)
+                    fall = _largest_fall([float(currents[name][run.worst]) for name in falling])
                     found.append(Finding("corner_order", first.device, corners, first.temp, f"{length:g}",
                                          f"{width:g}", f"Vd {vd:g} V, Vsb {vsb:g} V, {gates}", rule,
-                                         f"drain current {worst} at Vg {first.vg[run.worst]:g} V"))
+                                         f"drain current {worst} at Vg {first.vg[run.worst]:g} V", fall))
     return found
 
 
@@ -301,7 +439,8 @@ def swing_not_monotone(rows: list[dict], vd) -> list[Finding]:
         found.append(Finding("swing_not_monotone", first["device"], first["corner"], float(first["temp_c"]),
                              _length_text(excursion), first["width_um"], f"Vd {bias:g} V, Vsb {first['vsb_v']} V",
                              RULES["swing_not_monotone"],
-                             "n " + ", ".join(f"{n[length]:.4f}" for length in excursion)))
+                             "n " + ", ".join(f"{n[length]:.4f}" for length in excursion),
+                             _excursion([n[length] for length in excursion])))
     return found
 
 
@@ -315,14 +454,14 @@ def method_spread(rows: list[dict], stated_mv: float) -> list[Finding]:
         found.append(Finding("method_spread", row["device"], row["corner"], float(row["temp_c"]), row["length_um"],
                              row["width_um"], f"Vd {row['vd_v']} V, Vsb {row['vsb_v']} V",
                              RULES["method_spread"].format(stated_mv),
-                             f"spread {spread:.1f} mV; thresholds in V: {values}"))
+                             f"spread {spread:.1f} mV; thresholds in V: {values}", spread))
     return found
 
 
 def extrapolated_slices(slices: Iterable[tuple[str, str, float]]) -> list[Finding]:
     """One finding for each device, corner and temperature outside the kit's range."""
     return [Finding("extrapolated", device, corner, temp, "all", "all", "all", RULES["extrapolated"],
-                    f"{temp:g} C")
+                    f"{temp:g} C", max(TEMP_LOW - temp, temp - TEMP_HIGH))
             for device, corner, temp in slices if extrapolated(temp)]
 
 
@@ -331,24 +470,33 @@ def _gates(lines) -> str:
 
 
 def series_resistance(result: SeriesResult, min_lines: int, spread_um: float) -> Finding:
-    plain, added = result.plain, result.added
+    plain, own = result.plain, result.own
     lengths = _length_text(result.lengths)
     low, high = result.current_range
     bias = (f"forced Id {low * 1e6:.3g} to {high * 1e6:.3g} uA, Vd {result.vd_reached[0] * 1e3:.1f} to "
             f"{result.vd_reached[1] * 1e3:.1f} mV")
+    taken = "the gate voltages used" if plain.common else "every gate voltage"
+    own_lengths = " and ".join(f"{length:g}" for length in own.lengths)
+    psp = (f"PSP's own Rs + Rd {own.mean_ohm:.1f} ohm, the mean of {own.low_ohm:.1f} to {own.high_ohm:.1f} ohm over "
+           f"{taken} at L {own_lengths} um, from the drop in Vd/Id with {own.multiplier} at 0")
     if not plain.common:
         measured = (f"no common intersection: no {min_lines} neighbouring lines above the correlation bound meet "
-                    f"within {spread_um * 1e3:g} nm")
-    else:
+                    f"within {spread_um * 1e3:g} nm; {psp}")
+    elif result.meets_own:
         measured = (f"dL {plain.delta_l_um:.4f} um, Rs + Rd {plain.resistance_ohm:.1f} ohm from the lines at Vg "
-                    f"{_gates(plain.used)}, spread {plain.spread_um * 1e3:.1f} nm")
-        if plain.resistance_ohm < 0:
-            measured += "; Rs + Rd is negative, so the intersection is not a series resistance"
+                    f"{_gates(plain.used)}, spread {plain.spread_um * 1e3:.1f} nm; {psp}; the regression lies "
+                    f"{result.own_error:+.1%} from it, within {OWN_TOLERANCE:.0%}")
+    else:
+        measured = (f"the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg "
+                    f"{_gates(plain.used)} meet at {plain.resistance_ohm:.1f} ohm and dL {plain.delta_l_um:.4f} um, "
+                    f"spread {plain.spread_um * 1e3:.1f} nm, against {psp}, {result.own_error:+.1%} from it and "
+                    f"outside {OWN_TOLERANCE:.0%}")
+    if plain.common:
         shift = result.shift_ohm
         expected = 2 * result.added_ohms
         held = abs(shift - expected) <= SHIFT_TOLERANCE * expected
-        measured += (f"; {result.added_ohms:g} ohm added at source and drain moves it by {shift:.1f} ohm "
-                     f"({'within' if held else 'outside'} {SHIFT_TOLERANCE:.0%} of {expected:g} ohm)")
+        measured += (f"; {result.added_ohms:g} ohm added at source and drain moves the regression by {shift:.1f} "
+                     f"ohm ({'within' if held else 'outside'} {SHIFT_TOLERANCE:.0%} of {expected:g} ohm)")
     for status in (series.LOW_CORRELATION, series.OFF_INTERSECTION):
         chosen = [line for line in plain.lines if line.status == status]
         if chosen:

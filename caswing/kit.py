@@ -4,6 +4,7 @@ import os
 import re
 import shlex
 import shutil
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -31,6 +32,39 @@ def _words(text: str, path: Path, number: int) -> list[str]:
 def _read_text(path: Path) -> str:
     try:
         return path.read_bytes().decode("latin-1")
+    except OSError as error:
+        raise KitError(f"{path}: cannot read ({error.strerror})") from None
+
+
+# The include trees and kit files read while once_a_run() is open, each read and parsed once
+_memo: dict | None = None
+
+
+@contextmanager
+def once_a_run():
+    global _memo
+    previous, _memo = _memo, {}
+    try:
+        yield
+    finally:
+        _memo = previous
+
+
+def _remembered(key, make):
+    if _memo is None:
+        return make()
+    if key not in _memo:
+        _memo[key] = make()
+    return _memo[key]
+
+
+def read_bytes(path: Path) -> bytes:
+    return _remembered(("bytes", Path(path)), lambda: Path(path).read_bytes())
+
+
+def _read_once(path: Path) -> str:
+    try:
+        return read_bytes(path).decode("latin-1")
     except OSError as error:
         raise KitError(f"{path}: cannot read ({error.strerror})") from None
 
@@ -82,6 +116,53 @@ def _expand(text: str, variables: dict[str, str]) -> str:
     return re.sub(r"\$\{?(\w+)\}?", lambda match: variables.get(match.group(1), match.group(0)), text)
 
 
+def _defined_subcircuits(path: Path, section: str | None, variables: dict[str, str], names: dict[str, None],
+                         read: set) -> None:
+    current = None
+    section_seen = section is None
+    depth = 0
+    for number, keyword, arguments in _dot_lines(_read_text(path), path):
+        if keyword == ".lib" and len(arguments) == 1:
+            current = arguments[0].lower()
+            section_seen = section_seen or current == section
+            continue
+        if keyword == ".endl":
+            current = None
+            continue
+        if current != section:
+            continue
+
+        # A subcircuit defined inside another is local to it, so only the outer ones are listed.
+        if keyword == ".subckt" and arguments:
+            if depth == 0:
+                names[arguments[0]] = None
+            depth += 1
+            continue
+        if keyword == ".ends":
+            depth = max(depth - 1, 0)
+            continue
+        if depth:
+            continue
+
+        if keyword == ".lib" and len(arguments) >= 2:
+            target, target_section = arguments[0], arguments[1].lower()
+        elif keyword in (".include", ".inc") and arguments:
+            target, target_section = arguments[0], None
+        else:
+            continue
+
+        # The kit's own includes lie beside the file that names them, where ngspice's sourcepath finds them too.
+        included = Path(os.path.normpath(path.parent / _expand(target, variables)))
+        if not included.is_file():
+            raise KitError(f"{included}: file not found (included by {path}, line {number})")
+        if (included, target_section) not in read:
+            read.add((included, target_section))
+            _defined_subcircuits(included, target_section, variables, names, read)
+
+    if not section_seen:
+        raise KitError(f"{path}: section {section} not found")
+
+
 @dataclass(frozen=True)
 class Kit:
     pdk_root: Path
@@ -99,6 +180,14 @@ class Kit:
             raise KitError(f"{self.corner_lib}: no section for corner {corner!r} "
                            f"(corners are {', '.join(self.sections)})") from None
 
+    def subcircuits(self, corner: str) -> tuple[str, ...]:
+        """The subcircuits that the corner's section of cornerMOSlv.lib defines, as the kit spells them."""
+        section = self.section(corner)
+        names: dict[str, None] = {}
+        variables = {"PDK_ROOT": str(self.pdk_root), "PDK": self.name}
+        _defined_subcircuits(self.corner_lib, section.lower(), variables, names, {(self.corner_lib, section.lower())})
+        return tuple(names)
+
     def env(self) -> dict[str, str]:
         env = dict(os.environ)
         env["PDK"] = self.name
@@ -114,12 +203,32 @@ class Kit:
     def read_files(self, deck_text: str, deck_dir: Path) -> list[Path]:
         deck_dir = Path(os.path.abspath(deck_dir))
         variables = {"PDK_ROOT": str(self.pdk_root), "PDK": self.name}
-        found: dict[Path, None] = {}
+        found: dict[Path, None] = {self.spiceinit: None}
 
         # .spiceinit, its sourcepath and OSDI loads
+        sourcepath, loaded = _remembered(("spiceinit", self.spiceinit, self.pdk_root, self.name),
+                                         self._read_spiceinit)
+        found.update(dict.fromkeys(loaded))
+
+        # OSDI loads of the deck itself
+        deck_file = deck_dir / "deck.sp"
+        for number, raw in enumerate(deck_text.splitlines(), 1):
+            match = re.match(r"\s*(?:pre_)?osdi\s+(.+)$", _strip_comment(raw), re.IGNORECASE)
+            if match:
+                for word in _words(match.group(1), deck_file, number):
+                    found[self._osdi_file(_expand(word, variables), deck_dir, deck_file)] = None
+
+        # include tree
+        scanned: set[tuple[Path, str | None]] = set()
+        self._walk(self._includes(deck_text, deck_file, None, deck_dir, sourcepath), deck_dir, sourcepath, found,
+                   scanned)
+        return list(found)
+
+    def _read_spiceinit(self) -> tuple[list[Path], list[Path]]:
+        variables = {"PDK_ROOT": str(self.pdk_root), "PDK": self.name}
         sourcepath: list[Path] = []
-        found[self.spiceinit] = None
-        for number, raw in enumerate(_read_text(self.spiceinit).splitlines(), 1):
+        loaded: list[Path] = []
+        for number, raw in enumerate(_read_once(self.spiceinit).splitlines(), 1):
             line = _strip_comment(raw).strip()
             match = re.match(r"setc?s?\s+sourcepath\s*=\s*\((.*)\)\s*$", line)
             if match:
@@ -132,20 +241,8 @@ class Kit:
                 sourcepath = entries
             elif re.match(r"osdi\s", line):
                 for word in _words(line[4:], self.spiceinit, number):
-                    found[self._osdi_file(_expand(word, variables), self.spiceinit.parent, self.spiceinit)] = None
-
-        # OSDI loads of the deck itself
-        deck_file = deck_dir / "deck.sp"
-        for number, raw in enumerate(deck_text.splitlines(), 1):
-            match = re.match(r"\s*(?:pre_)?osdi\s+(.+)$", _strip_comment(raw), re.IGNORECASE)
-            if match:
-                for word in _words(match.group(1), deck_file, number):
-                    found[self._osdi_file(_expand(word, variables), deck_dir, deck_file)] = None
-
-        # include tree
-        scanned: set[tuple[Path, str | None]] = set()
-        self._scan(deck_text, deck_file, None, deck_dir, sourcepath, found, scanned)
-        return list(found)
+                    loaded.append(self._osdi_file(_expand(word, variables), self.spiceinit.parent, self.spiceinit))
+        return sourcepath, loaded
 
     def _osdi_file(self, name: str, folder: Path, named_in: Path) -> Path:
         path = Path(os.path.normpath(folder / name))
@@ -153,36 +250,53 @@ class Kit:
             raise KitError(f"{path}: OSDI file not found (loaded by {named_in})")
         return path
 
-    def _scan(self, text: str, path: Path, section: str | None, deck_dir: Path,
-              sourcepath: list[Path], found: dict[Path, None], scanned: set) -> None:
-        current = None
-        section_seen = section is None
-        for number, keyword, arguments in _dot_lines(text, path):
-            if keyword == ".lib" and len(arguments) == 1:
-                current = arguments[0].lower()
-                section_seen = section_seen or current == section
-                continue
-            if keyword == ".endl":
-                current = None
-                continue
-
-            # ngspice 45 opens the includes of every section of a library file, not only the one named,
-            # so all of them go into the key.
-
-            if keyword == ".lib" and len(arguments) >= 2:
-                target, target_section = arguments[0], arguments[1].lower()
-            elif keyword in (".include", ".inc") and arguments:
-                target, target_section = arguments[0], None
-            else:
-                continue
-            included = self._locate(target, path, number, deck_dir, sourcepath)
+    def _walk(self, includes: list, deck_dir: Path, sourcepath: list[Path], found: dict[Path, None],
+              scanned: set) -> None:
+        for item in includes:
+            if isinstance(item, KitError):
+                raise KitError(str(item))
+            included, section = item
             found[included] = None
-            if (included, target_section) not in scanned:
-                scanned.add((included, target_section))
-                self._scan(_read_text(included), included, target_section, deck_dir, sourcepath, found, scanned)
+            if (included, section) not in scanned:
+                scanned.add((included, section))
+                tree = _remembered(("includes", included, section, deck_dir, tuple(sourcepath)),
+                                   lambda: self._includes(None, included, section, deck_dir, sourcepath))
+                self._walk(tree, deck_dir, sourcepath, found, scanned)
 
-        if not section_seen:
-            raise KitError(f"{path}: section {section} not found")
+    def _includes(self, text: str | None, path: Path, section: str | None, deck_dir: Path,
+                  sourcepath: list[Path]) -> list:
+        """The files that one file includes, in order, with the section of each, and the error that ends it."""
+        # An error is kept in its place in the list, so that a walk from the memo raises it where a walk of the
+        # file would have.
+        includes: list = []
+        try:
+            current = None
+            section_seen = section is None
+            for number, keyword, arguments in _dot_lines(_read_once(path) if text is None else text, path):
+                if keyword == ".lib" and len(arguments) == 1:
+                    current = arguments[0].lower()
+                    section_seen = section_seen or current == section
+                    continue
+                if keyword == ".endl":
+                    current = None
+                    continue
+
+                # ngspice 45 opens the includes of every section of a library file, not only the one named,
+                # so all of them go into the key.
+
+                if keyword == ".lib" and len(arguments) >= 2:
+                    target, target_section = arguments[0], arguments[1].lower()
+                elif keyword in (".include", ".inc") and arguments:
+                    target, target_section = arguments[0], None
+                else:
+                    continue
+                includes.append((self._locate(target, path, number, deck_dir, sourcepath), target_section))
+
+            if not section_seen:
+                raise KitError(f"{path}: section {section} not found")
+        except KitError as error:
+            includes.append(error)
+        return includes
 
     @staticmethod
     def _locate(name: str, including: Path, number: int, deck_dir: Path, sourcepath: list[Path]) -> Path:

@@ -157,9 +157,12 @@ class Plan:
 
 METHOD_SPREAD_MV = 100.0
 
+# The largest deck of the shipped plan, the output deck, holds 29,445 points, so this is about seven times it.
+DECK_POINTS = 200_000
+
 KEYS = {
     "": {"name", "kit", "corner", "device", "order", "findings", "fit", "transfer", "width", "body", "output",
-         "series", "capacitance"},
+         "series", "capacitance", "limits"},
     "corner": {"name", "temp", "vdd"},
     "device": {"name", "polarity"},
     "order": {"temp"},
@@ -173,8 +176,9 @@ KEYS = {
                "intersection_spread_um", "min_lines"},
     "capacitance": {"vg_step", "vd", "width", "lengths_fit", "lengths_held_out", "length", "widths",
                     "widths_held_out"},
+    "limits": {"deck_points"},
 }
-OPTIONAL = {"findings": {"method_spread_mv"}}
+OPTIONAL = {"": {"limits"}, "findings": {"method_spread_mv"}, "limits": {"deck_points"}}
 
 
 def shipped_plan() -> Path:
@@ -465,8 +469,50 @@ def load(path: str | Path | None = None) -> Plan:
     if missing:
         raise PlanError(f"{path}: {where} widths_held_out {', '.join(missing)} um is not one of the widths")
 
-    return Plan(name, kit, tuple(corners), tuple(devices), order_temp, method_spread_mv, vd_held_out, transfer,
+    deck_limit = DECK_POINTS
+    if "limits" in data:
+        table, where = _table(data, "limits", path)
+        if "deck_points" in table:
+            deck_limit = read_count(table, "deck_points", where, path)
+            if deck_limit <= 0:
+                raise PlanError(f"{path}: {where} deck_points must be positive")
+
+    plan = Plan(name, kit, tuple(corners), tuple(devices), order_temp, method_spread_mv, vd_held_out, transfer,
                 width, body, output, series, capacitance, path, text)
+    check_deck_points(plan, deck_limit)
+    return plan
+
+
+def deck_sizes(plan: Plan) -> dict[str, tuple[tuple[int, ...], int]]:
+    """The nested sweep axes and the instances of one deck of each kind, counted without building them."""
+    transfer, body, output, series, capacitance = plan.transfer, plan.body, plan.output, plan.series, \
+        plan.capacitance
+    gate = (transfer.vg_points, len(transfer.vd))
+
+    # The capacitance deck places each cell width at its length once, beside the length series.
+    placed = any(abs(length - capacitance.length) < 1e-9 for length in capacitance.lengths)
+    cells = sum(1 for width in capacitance.widths if not (placed and abs(width - capacitance.width) < 1e-9))
+    capacitance_points = int(round(transfer.vg_stop / capacitance.vg_step)) + 1
+
+    # The constant-current deck holds a probe device besides its lengths.
+    probed = len(series.lengths) + 1
+
+    return {
+        "transfer": (gate, len(transfer.lengths)),
+        "width": (gate, len(plan.width.widths)),
+        "body": ((transfer.vg_points, len(body.vd), len(body.vsb)), len(body.widths)),
+        "output": ((output.vg_points, output.vd_points), len(transfer.lengths)),
+        "series": ((series.vg_points,), probed),
+        "capacitance": ((capacitance_points, len(capacitance.vd)), len(capacitance.lengths) + cells),
+    }
+
+
+def check_deck_points(plan: Plan, limit: int):
+    for kind, (axes, instances) in deck_sizes(plan).items():
+        points = math.prod(axes) * instances
+        if points > limit:
+            raise PlanError(f"{plan.path}: [{kind}] one deck holds {points} points ({' x '.join(map(str, axes))} "
+                            f"on {instances} instances), above [limits] deck_points {limit}")
 
 
 def corners(plan: Plan, kit: Kit) -> tuple[Corner, ...]:
@@ -476,3 +522,13 @@ def corners(plan: Plan, kit: Kit) -> tuple[Corner, ...]:
 def order_corners(plan: Plan, kit: Kit) -> tuple[Corner, ...]:
     """Every corner of the plan again at the order temperature, for the corner-order check."""
     return tuple(Corner(entry.name, kit.section(entry.name), plan.order_temp, entry.vdd) for entry in plan.corners)
+
+
+def check_devices(plan: Plan, kit: Kit):
+    # ngspice folds the case of subcircuit names, so we compare them folded.
+    for entry in plan.corners:
+        defined = {name.lower() for name in kit.subcircuits(entry.name)}
+        for number, device in enumerate(plan.devices, 1):
+            if device.name.lower() not in defined:
+                raise PlanError(f"{plan.path}: [[device]] {number} name: {shown(device.name)} is not a subcircuit "
+                                f"of section {kit.section(entry.name)} of {kit.corner_lib.name}")

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +14,7 @@ import numpy as np
 from PIL import Image
 
 from caswing import files, threshold
-from caswing.extract import FAILED
+from caswing.extract import FAILED, forked_map
 
 SWEEPS = ("transfer", "width", "body")
 QUANTITIES = ("threshold", "swing", "dibl", "n")
@@ -31,6 +32,12 @@ AGAINST = {"transfer": "length", "width": "width", "body": "source-bulk bias"}
 SIZE = (11.0, 8.5)
 DPI = 100
 COLUMNS = 3
+
+# Margins and gaps in inches, fixed for the panel grid. They hold the tick labels, axis labels and panel titles
+# at the fonts used here. The top holds the figure's title, each row of the legend and the panel titles.
+LEFT, RIGHT, BOTTOM = 0.65, 0.15, 0.75
+ACROSS_GAP, DOWN_GAP = 0.6, 0.7
+HEADING, LEGEND_ROW, PANEL_TITLE = 0.38, 0.19, 0.35
 LATER_BIAS = re.compile(r"dibl_vd(.+)_mv_per_v")
 NUMBER = re.compile(r"-?([0-9]+\.?[0-9]*|\.[0-9]+)(e[+-]?[0-9]+)?")
 
@@ -192,7 +199,8 @@ def figure(rows, sweep: str, quantity: str, run: str, extrapolated: Callable[[fl
             title += ", extrapolated"
 
         panel = drawing.add_subplot(down, across, index)
-        panel.set_title(title, fontsize=9)
+        # A title set at the top edge skips matplotlib's search for top ticks, which measures the whole axis.
+        panel.set_title(title, fontsize=9, y=1.0)
         panel.set_xlabel(AXES[sweep][1], fontsize=8)
         panel.set_ylabel(unit, fontsize=8)
         panel.tick_params(labelsize=7)
@@ -213,14 +221,25 @@ def figure(rows, sweep: str, quantity: str, run: str, extrapolated: Callable[[fl
                 panel.plot(*zip(*held), linestyle="none", marker="o", markersize=3,
                            markerfacecolor="white", markeredgecolor=colour)
 
-    top = 0.95
+    rows = 0
     if any(labels):
         handles = [Line2D([], [], color=colours[label], marker="o", markersize=3, linewidth=1) for label in labels]
-        drawing.legend(handles, labels, loc="upper center", bbox_to_anchor=(0.5, 0.955), ncol=min(len(labels), 5),
-                      fontsize=7, frameon=False)
-        top = 0.965 - 0.022 * math.ceil(len(labels) / 5)
-    drawing.tight_layout(rect=(0, 0.03, 1, top))
+        drawing.legend(handles, labels, loc="upper center", bbox_to_anchor=(0.5, 1 - HEADING / SIZE[1]),
+                       ncol=min(len(labels), 5), fontsize=7, frameon=False)
+        rows = math.ceil(len(labels) / 5)
+    _arrange(drawing, down, across, rows)
     return drawing
+
+
+def _arrange(drawing: Figure, down: int, across: int, legend_rows: int):
+    # Fixed margins instead of tight_layout, which measured every tick label of every panel and took most of
+    # the report's time.
+    width, height = drawing.get_size_inches()
+    top = HEADING + LEGEND_ROW * legend_rows + PANEL_TITLE
+    panel_width = (width - LEFT - RIGHT - ACROSS_GAP * (across - 1)) / across
+    panel_height = (height - top - BOTTOM - DOWN_GAP * (down - 1)) / down
+    drawing.subplots_adjust(left=LEFT / width, right=1 - RIGHT / width, bottom=BOTTOM / height, top=1 - top / height,
+                            wspace=ACROSS_GAP / panel_width, hspace=DOWN_GAP / panel_height)
 
 
 def plot(rows, sweep: str, quantity: str, path: Path, run: str, extrapolated: Callable[[float], bool]) -> Path:
@@ -231,16 +250,30 @@ def _save(drawing: Figure, path: Path) -> Path:
     drawing.canvas.draw()
 
     # Write a 256-colour palette image, because antialiased lines take a full-colour PNG of a dozen
-    # panels to about 250 kB.
+    # panels to about 250 kB. Median cut keeps the grid, text and line colours exact at a quarter of the time of
+    # maximum coverage with k-means, which without k-means tints the grid. Pillow's optimize is left out, since
+    # it takes longer than the quantisation for under a tenth of the file.
     image = Image.fromarray(np.asarray(drawing.canvas.buffer_rgba())).convert("RGB")
-    image = image.quantize(colors=256, method=Image.Quantize.MAXCOVERAGE, dither=Image.Dither.NONE, kmeans=3)
+    image = image.quantize(colors=256, method=Image.Quantize.MEDIANCUT, dither=Image.Dither.NONE)
     with files.replacing(path, "wb") as handle:
-        image.save(handle, format="png", optimize=True)
+        image.save(handle, format="png")
     return Path(path)
 
 
-def plot_all(rows, folder: Path, run: str, extrapolated: Callable[[float], bool]) -> list[Path]:
-    paths = []
+def plot_all(rows, folder: Path, run: str, extrapolated: Callable[[float], bool],
+             workers: int | None = None) -> list[Path]:
+    if workers is None:
+        workers = len(os.sched_getaffinity(0))
+    if workers < 1:
+        raise PlotError(f"workers must be at least 1, got {workers}")
+
+    # The marks are worked out here, so that a worker needs no function of the caller's.
+    temperatures = {_field(row, "temp_c"): f"{row.get('device')} at {row.get('corner')}: column temp_c"
+                    for row in rows}
+    marked = frozenset(value for value in (_value(text, where) for text, where in temperatures.items())
+                       if extrapolated(value)).__contains__
+
+    jobs = []
     for sweep in SWEEPS:
         found = [row for row in rows if _field(row, "sweep") == sweep]
         if not found:
@@ -249,8 +282,9 @@ def plot_all(rows, folder: Path, run: str, extrapolated: Callable[[float], bool]
             # A sweep at a single drain bias has no DIBL and no later n, so it gets no DIBL plot.
             if quantity == "dibl" and not later_biases(found[0]):
                 continue
-            paths.append(plot(rows, sweep, quantity, Path(folder) / f"{quantity}_{sweep}.png", run, extrapolated))
-    return paths
+            jobs.append((found, sweep, quantity, Path(folder) / f"{quantity}_{sweep}.png", run, marked))
+
+    return forked_map(plot, jobs, workers)
 
 
 def series_figure(results, run: str) -> Figure:
@@ -262,13 +296,13 @@ def series_figure(results, run: str) -> Figure:
     down = math.ceil(len(results) / across)
     drawing.suptitle("Drain voltage over forced current against mask length near the common point, "
                      "constant-current sweep")
-    drawing.text(0.01, 0.01, f"Run: {run}. Solid lines in use, dashed lines left out, the cross at the common "
-                             "point, dots at the shortest device.", fontsize=7)
+    drawing.text(0.01, 0.01, f"Solid lines in use, dashed lines left out, the cross at the common point, dots at the "
+                             f"shortest device, the dotted line at PSP's own Rs + Rd.\nRun: {run}.", fontsize=7)
     palette = colormaps["tab10" if max(len(result.plain.lines) for result in results) <= 10 else "tab20"]
 
     for index, result in enumerate(results, 1):
         panel = drawing.add_subplot(down, across, index)
-        panel.set_title(f"{result.device}, {result.corner}, {result.temp:g} C", fontsize=9)
+        panel.set_title(f"{result.device}, {result.corner}, {result.temp:g} C", fontsize=9, y=1.0)
         panel.set_xlabel("mask length (um)", fontsize=8)
         panel.set_ylabel("Vd / Id (kohm)", fontsize=8)
         panel.tick_params(labelsize=7)
@@ -288,9 +322,10 @@ def series_figure(results, run: str) -> Figure:
         if regression.common:
             panel.plot([regression.delta_l_um], [regression.resistance_ohm / 1e3], marker="x", markersize=8,
                        color="black", linestyle="none")
+        panel.axhline(result.own.mean_ohm / 1e3, color="black", linewidth=1, linestyle=":")
         if index == 1:
             panel.legend(fontsize=6, ncol=2, title="Vg", title_fontsize=6)
-    drawing.tight_layout(rect=(0, 0.03, 1, 0.95))
+    _arrange(drawing, down, across, 0)
     return drawing
 
 

@@ -16,7 +16,7 @@ import numpy as np
 
 from caswing import files
 from caswing.console import Progress
-from caswing.kit import Kit
+from caswing.kit import Kit, read_bytes
 
 PARSER_VERSION = "2"
 
@@ -115,6 +115,11 @@ def _version_line(program: str, env: dict[str, str]) -> str:
     return _version_lines[program]
 
 
+def version_line(kit: Kit) -> str:
+    """The ngspice version line that goes into every cache key, for the stage keys."""
+    return _version_line(_ngspice(), kit.env())
+
+
 def _check_deck(job: Job) -> None:
     control = re.search(r"^\s*\.control\b(.*?)^\s*\.endc\b", job.deck, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     settings = re.findall(r"^\s*set\s+num_threads\s*=\s*(\S+)\s*$", control.group(1) if control else "",
@@ -142,7 +147,8 @@ def _cache_key(job: Job, kit: Kit, build: Path, version: str) -> str:
     files = kit.read_files(job.deck, build / "runs" / "deck")
     for path in [*files, *job.extra_files]:
         try:
-            data = Path(path).read_bytes()
+            # The kit's files are read once a run. The extra files are read each time, since a stage may write them.
+            data = read_bytes(path) if path in files else Path(path).read_bytes()
         except OSError as error:
             raise RunError(f"{path}: cannot read for job {job.name} ({error.strerror})") from None
         add(str(path).encode())
@@ -250,11 +256,12 @@ def _run_one(program: str, job: Job, kit: Kit, env: dict[str, str], folder: Path
         raise failed(str(error)) from None
 
 
-def run_jobs(jobs, *, kit: Kit, build: Path, stage: str, workers: int | None = None, progress: bool = True,
-             cache: Path | None = None) -> dict[str, dict[str, np.ndarray]]:
+def run_jobs(jobs, *, kit: Kit, build: Path, stage: str, planned: int, workers: int | None = None,
+             progress: bool = True, cache: Path | None = None) -> dict[str, dict[str, np.ndarray]]:
     """Run every job once, or take its vectors from the cache (by default the build folder's).
 
-    "done" counts decks finished without failure, cached ones included.
+    "done" counts decks finished without failure, cached ones included. The stage names in planned the most
+    ngspice runs it may make, and a call with more decks to run is refused before any of them starts.
     """
     jobs = list(jobs)
     names = [job.name for job in jobs]
@@ -292,20 +299,30 @@ def run_jobs(jobs, *, kit: Kit, build: Path, stage: str, workers: int | None = N
             bar.cached += 1
     bar.update()
 
-    # Runs, stopping at the first failure
-    failures: list[str] = []
+    # Run budget
+    if len(waiting) > planned:
+        bar.close()
+        raise RunError(f"{stage}: {len(waiting)} decks to run, above the {planned} that the stage plans")
+
+    # Runs, every one to its end. Failures are listed in the order of the jobs, so that the message does not
+    # depend on which run finished first.
+    failures: dict[str, str] = {}
     queue = iter(waiting.items())
+    started = 0
     children = _Children()
     try:
         with ThreadPoolExecutor(max_workers=workers) as executor:
             try:
                 running = {}
                 while True:
-                    while not failures and len(running) < workers:
+                    while len(running) < workers:
                         item = next(queue, None)
                         if item is None:
                             break
+                        if started == planned:
+                            raise RunError(f"{stage}: run {started + 1} would pass the {planned} that the stage plans")
                         key, group = item
+                        started += 1
                         _count("runs")
                         running[executor.submit(_run_one, program, group[0], kit, env, runs / key, children)] = item
                     if not running:
@@ -320,7 +337,7 @@ def run_jobs(jobs, *, kit: Kit, build: Path, stage: str, workers: int | None = N
                                 results[job.name] = parse_wrdata(runs / key / "out.txt", job.vectors, job.points)
                         except RunError as error:
                             _count("failed")
-                            failures.append(str(error))
+                            failures[key] = str(error)
                             bar.failed += len(group)
                         else:
                             _store_entry(cache / f"{key}.npz", result)
@@ -336,5 +353,6 @@ def run_jobs(jobs, *, kit: Kit, build: Path, stage: str, workers: int | None = N
         bar.close()
 
     if failures:
-        raise RunError(f"{len(failures)} deck(s) failed, stage stopped:\n" + "\n".join(failures))
+        listed = [failures[key] for key in waiting if key in failures]
+        raise RunError(f"{len(listed)} deck(s) failed, stage stopped:\n" + "\n".join(listed))
     return {job.name: results[job.name] for job in jobs}

@@ -11,7 +11,7 @@ from caswing.level3 import FIGURES, PAPER_INTEGRAL_V, RESISTANCES, Level3Result,
 from caswing.plan import Corner, Plan
 from caswing.sections import FIGURE, ORDER, REFERENCE_LENGTH, REFERENCE_WIDTH, SectionsResult
 from caswing.selection import Selection
-from caswing.series import SHIFT_TOLERANCE, SeriesResult
+from caswing.series import OWN_TOLERANCE, SHIFT_TOLERANCE, SeriesResult
 from caswing.sweep import GATE_KINDS, grid
 
 METHOD_LABELS = {
@@ -184,30 +184,51 @@ def sweep_table(plan: Plan) -> list[str]:
     return lines
 
 
-FINDINGS_SHOWN = 12
+def _count(number: int, word: str) -> str:
+    return f"{number} {word}" + ("" if number == 1 else "s")
 
 
 def findings_section(found: list[findings.Finding], notes: list[str], plan: Plan) -> list[str]:
     totals = findings.counts(found)
+    groups = findings.group(found)
     lines = ["The findings are in `findings.csv`, one a row with device, corner, temperature, length, width, bias, "
-             "the rule and the values that broke it. Corner-order findings on currents give one row to each run "
-             "of gate voltages that is out of order, with the worst point.", ""]
-    lines += ["| finding | rule | count |", "|---|---|---|"]
+             "the rule, the values that broke it and the finding's value in the measure of its kind. Corner-order "
+             "findings on currents give one row to each run of gate voltages that is out of order, with the worst "
+             "point. The summary below groups them by device, corner with its temperature, and rule. Each group "
+             "gives the lengths, widths and biases that its findings span, their count, and the largest value "
+             "with its place.", ""]
+    lines += ["| finding | rule | count | groups |", "|---|---|---|---|"]
     for kind in findings.KINDS:
         rule = findings.RULES[kind].format(plan.method_spread_mv) if kind == "method_spread" else findings.RULES[kind]
-        lines.append(f"| {kind.replace('_', ' ')} | {rule} | {totals[kind]} |")
+        chosen = sum(group.kind == kind for group in groups)
+        lines.append(f"| {kind.replace('_', ' ')} | {rule} | {totals[kind]} | {chosen} |")
     lines.append("")
     lines += notes + ([""] if notes else [])
     for kind in findings.KINDS:
-        chosen = [finding for finding in found if finding.kind == kind]
+        chosen = [group for group in groups if group.kind == kind]
         if not chosen:
             continue
-        shown_count = min(len(chosen), FINDINGS_SHOWN)
-        lines += [f"#### {kind.replace('_', ' ').capitalize()}, {shown_count} of {len(chosen)}", ""]
-        lines += ["| device | corner | temperature (C) | L (um) | W (um) | bias | measured |", "|---|---|---|---|---|---|---|"]
-        for finding in chosen[:FINDINGS_SHOWN]:
-            lines.append(f"| {finding.device} | {finding.corner} | {finding.temp_c:g} | {finding.length_um} | "
-                         f"{finding.width_um} | {finding.bias} | {finding.measured} |")
+        title = kind.replace('_', ' ').capitalize()
+        measure = findings.MEASURES[kind]
+
+        # A kind without a measure is one finding a group
+        if measure is None:
+            lines += [f"#### {title}, {_count(totals[kind], 'finding')}", ""]
+            lines += ["| device | corner | temperature (C) | L (um) | W (um) | bias | measured |",
+                      "|---|---|---|---|---|---|---|"]
+            for group in chosen:
+                lines.append(f"| {group.device} | {group.corner} | {group.temp_c:g} | {group.lengths} | "
+                             f"{group.widths} | {group.bias} | {group.worst.measured} |")
+            lines.append("")
+            continue
+
+        lines += [f"#### {title}, {_count(totals[kind], 'finding')} in {_count(len(chosen), 'group')}", ""]
+        lines += [f"| device | corner | temperature (C) | L (um) | W (um) | bias | count | {measure.label} | at |",
+                  "|---|---|---|---|---|---|---|---|---|"]
+        for group in chosen:
+            lines.append(f"| {group.device} | {group.corner} | {group.temp_c:g} | {group.lengths} | {group.widths} | "
+                         f"{group.bias} | {group.count} | {group.largest:.{measure.digits}f} | "
+                         f"{group.worst.place} |")
         lines.append("")
     return lines
 
@@ -219,6 +240,7 @@ def _fixed(value: float, digits: int, scale: float = 1.0) -> str:
 def series_section(plan: Plan, results: list[SeriesResult]) -> list[str]:
     series = plan.series
     lengths = ", ".join(f"{length:g}" for length in series.lengths)
+    own_lengths = f"{series.lengths[0]:g} and {series.lengths[-1]:g}"
     lines = [f"Each device of L {lengths} um and W {series.width:g} um carries a forced drain current, the same for "
              f"every length at one gate voltage. The current at each gate voltage is what the longest device draws "
              f"at Vd = {series.vd_linear * 1e3:g} mV, so every drain stays at or below that bias in the linear "
@@ -230,17 +252,16 @@ def series_section(plan: Plan, results: list[SeriesResult]) -> list[str]:
              f"lines all pass within {series.intersection_spread_um * 1e3:g} nm of their common point, and the "
              "closer run where two are equally long. Without such a run there is no common point. A second run with "
              f"{series.added_ohms:g} ohm added in series at source and at drain is regressed on the same gate "
-             f"voltages, and it must move Rs + Rd by {2 * series.added_ohms:g} ohm within "
+             f"voltages, and it must move the common value by {2 * series.added_ohms:g} ohm within "
              f"{SHIFT_TOLERANCE:.0%}.", ""]
-    header = ["device", "corner", "temperature (C)", "dL (um)", "Rs + Rd (ohm)", "gate voltages used (V)",
+    header = ["device", "corner", "temperature (C)", "dL (um)", "common value (ohm)", "gate voltages used (V)",
               "spread (nm)", f"with {series.added_ohms:g} ohm added (ohm)", "shift (ohm)", "forced Id (uA)",
               "Vd reached (mV)", "PSP vth shift (mV)"]
     lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for result in results:
         used = ", ".join(f"{line.vg:g}" for line in result.plain.used) if result.plain.common else "none"
         low, high = result.current_range
-        temp = f"{result.temp:g}" + (" (extrapolated)" if findings.extrapolated(result.temp) else "")
-        cells = [result.device, result.corner, temp, _fixed(result.plain.delta_l_um, 4),
+        cells = [result.device, result.corner, _series_temp(result), _fixed(result.plain.delta_l_um, 4),
                  _fixed(result.plain.resistance_ohm, 1), used, _fixed(result.plain.spread_um, 1, 1e3),
                  _fixed(result.added.resistance_ohm, 1), _fixed(result.shift_ohm, 1),
                  f"{low * 1e6:.3f} to {high * 1e6:.3f}",
@@ -251,16 +272,52 @@ def series_section(plan: Plan, results: list[SeriesResult]) -> list[str]:
               f"um, at Vg {series.vg_stop:g} V. The method takes the threshold as the same at every length, so a "
               "shift of tens of millivolts bends the lines apart and can put the common point at a negative "
               "resistance. The lines of each run are in `series.csv`.", ""]
+
+    # Against PSP's own
+    lines += [f"PSP's own Rs + Rd comes from a second simulation. The devices of L {own_lengths} um and W "
+              f"{series.width:g} um are held at Vd = {series.vd_linear * 1e3:g} mV over the same gate voltages, once "
+              "as the section has them and once with the section's `rsw1` multiplier set to 0 on a `.param` line "
+              "after the `.lib` line. The drop in Vd/Id from the first to the second is PSP's own Rs + Rd. Its "
+              "figure is the mean over the gate voltages that the regression used, at both lengths, or over every "
+              "gate voltage where the regression has no common point, and the table gives the lowest and highest "
+              "of the values it is taken over. The error is the common value less PSP's own, over PSP's own. A regression more "
+              f"than {OWN_TOLERANCE:.0%} from PSP's own misses it, and then gives no series resistance.", ""]
+    header = ["device", "corner", "temperature (C)", "common value (ohm)", "dL (um)", "multiplier",
+              "PSP's own Rs + Rd (ohm)", "lowest to highest (ohm)", "error", "series resistance"]
+    lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     for result in results:
+        own = result.own
+        if not result.plain.common:
+            verdict = "none, no common point"
+        elif result.meets_own:
+            verdict = f"Rs + Rd {result.plain.resistance_ohm:.1f} ohm, dL {result.plain.delta_l_um:.4f} um"
+        else:
+            verdict = f"none, misses PSP's own by more than {OWN_TOLERANCE:.0%}"
+        error = "none" if not result.plain.common else f"{result.own_error:+.1%}"
+        cells = [result.device, result.corner, _series_temp(result), _fixed(result.plain.resistance_ohm, 1),
+                 _fixed(result.plain.delta_l_um, 4), f"`{own.multiplier}` = {own.multiplier_value:g}",
+                 f"{own.mean_ohm:.1f}", f"{own.low_ohm:.1f} to {own.high_ohm:.1f}", error, verdict]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+
+    for result in results:
+        own = result.own
         lines += [f"#### Lines of {result.device}, {result.corner}, {result.temp:g} C", ""]
-        lines += ["| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |",
-                  "|---|---|---|---|---|---|---|"]
+        lines += ["| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line | "
+                  f"PSP's own Rs + Rd at {own_lengths} um (ohm) |",
+                  "|---|---|---|---|---|---|---|---|"]
         for line in result.plain.lines:
+            index = int(np.argmin(np.abs(np.array(own.vg) - line.vg)))
+            psp = " and ".join(f"{row[index]:.1f}" for row in own.resistance_ohm)
             lines.append(f"| {line.vg:g} | {line.current * 1e6:.4f} | {line.slope * 1e3:.4f} | "
                          f"{line.intercept * 1e3:.4f} | {line.correlation:.6f} | {_fixed(line.miss_um, 1, 1e3)} | "
-                         f"{line.status} |")
+                         f"{line.status} | {psp} |")
         lines.append("")
     return lines
+
+
+def _series_temp(result: SeriesResult) -> str:
+    return f"{result.temp:g}" + (" (extrapolated)" if findings.extrapolated(result.temp) else "")
 
 
 CAPACITANCE_GATE = 1.2
@@ -307,7 +364,7 @@ def sections_table(result: SectionsResult) -> list[str]:
 
 def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.Finding], notes: list[str],
           sections_result: SectionsResult, bench: Level3Result, folder: Path,
-          series_results: list[SeriesResult], capacitances: list) -> Path:
+          series_results: list[SeriesResult], capacitances: list, workers: int | None = None) -> Path:
     run = run_line(plan)
     lines = ["# caswing report", "", f"Run: {run}.", ""]
     lines += ["## Devices and sweeps", ""]
@@ -353,7 +410,7 @@ def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.F
 
     # Plots
     rows = [row for table in tables.values() for row in table]
-    pictures = plots.plot_all(rows, folder, run, findings.extrapolated) if rows else []
+    pictures = plots.plot_all(rows, folder, run, findings.extrapolated, workers) if rows else []
     if pictures:
         lines += ["The plots show each quantity against length, width and body bias, one panel a device, corner "
                   f"and temperature, each made by the run named above ({run}).", ""]

@@ -2,6 +2,7 @@ import csv
 import dataclasses
 import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +16,8 @@ from caswing.sweep import SweepError, checked_array, checked_text, checked_vecto
 
 KIND = "series"
 ADDED_KIND = "series_added"
+OWN_KIND = "series_psp"
+OWN_ZERO_KIND = "series_psp_zero"
 
 USED = "used"
 LOW_CORRELATION = "low correlation"
@@ -23,6 +26,9 @@ STATUSES = (USED, LOW_CORRELATION, OFF_INTERSECTION)
 
 # The added resistance must move Rs + Rd by twice its value within this fraction.
 SHIFT_TOLERANCE = 0.05
+
+# A regression further than this fraction from PSP's own Rs + Rd misses it.
+OWN_TOLERANCE = 0.20
 
 
 class SeriesError(Exception):
@@ -279,11 +285,213 @@ def series_path(build: Path, device: Device, corner: Corner, added: bool = False
     return build / "sweeps" / f"{sweep_name(ADDED_KIND if added else KIND, device, corner)}.npz"
 
 
+# PSP's own series resistance
+
+@dataclass(frozen=True)
+class OwnSweep:
+    """Drain currents at one drain bias, as the section has the devices and with its rsw1 multiplier at 0, in
+    magnitudes, by (length, gate voltage)."""
+    device: str
+    polarity: str
+    corner: str
+    section: str
+    temp: float
+    vd_linear: float
+    width: float
+    multiplier: str
+    multiplier_value: float
+    vg: np.ndarray
+    lengths: np.ndarray
+    current: np.ndarray
+    current_zero: np.ndarray
+
+    @property
+    def resistance(self) -> np.ndarray:
+        """PSP's own Rs + Rd in ohm: the drop in Vd/Id when the multiplier is set to 0."""
+        return self.vd_linear / self.current - self.vd_linear / self.current_zero
+
+    def save(self, path: Path):
+        with files.replacing(path, "wb") as stream:
+            np.savez(stream, **{field.name: getattr(self, field.name) for field in dataclasses.fields(self)})
+
+    @classmethod
+    def load(cls, path: Path) -> "OwnSweep":
+        try:
+            return cls._read(path)
+        except SweepError as error:
+            raise SeriesError(str(error)) from None
+
+    @classmethod
+    def _read(cls, path: Path) -> "OwnSweep":
+        arrays = read_arrays(path, [field.name for field in dataclasses.fields(cls)])
+        values = {name: checked_text(arrays, name, path)
+                  for name in ("device", "polarity", "corner", "section", "multiplier")}
+        for name in ("temp", "vd_linear", "width", "multiplier_value"):
+            values[name] = float(checked_array(arrays, name, path, "f", ()))
+        for name in ("vg", "lengths"):
+            values[name] = checked_vector(arrays, name, path)
+            if not (values[name][0] > 0 and np.all(np.diff(values[name]) > 0)):
+                raise SeriesError(f"{path}: {name} is not positive and strictly ascending")
+        points = (len(values["lengths"]), len(values["vg"]))
+        for name in ("current", "current_zero"):
+            values[name] = checked_array(arrays, name, path, "f", points)
+
+        if values["polarity"] not in ("n", "p"):
+            raise SeriesError(f"{path}: polarity {values['polarity']!r} is not n or p")
+        if not values["vd_linear"] > 0:
+            raise SeriesError(f"{path}: vd_linear is not positive")
+        _check_own_currents(values["current"], values["current_zero"], values["vg"], values["lengths"],
+                            values["multiplier"], str(path))
+        return cls(**values)
+
+
+def _check_own_currents(current, zero, vg, lengths, multiplier: str, source: str) -> None:
+    for name, values in (("current", current), ("current with the multiplier at 0", zero)):
+        if not np.all(values > 0):
+            length, gate = np.argwhere(~(values > 0))[0]
+            raise SeriesError(f"{source}: {name} is not positive at L {lengths[length]:g} um, Vg {vg[gate]:g} V")
+
+    # A multiplier name that the section does not use leaves the currents equal, and ngspice says nothing.
+    if not np.all(zero > current):
+        length, gate = np.argwhere(~(zero > current))[0]
+        raise SeriesError(f"{source}: with {multiplier} at 0 the current is not above the section's at "
+                          f"L {lengths[length]:g} um, Vg {vg[gate]:g} V, so the override did not take")
+
+
+def multiplier_name(device: Device) -> str:
+    # The kit names each device's multiplier after its model: sg13_lv_nmos has sg13g2_lv_nmos_rsw1.
+    if not device.name.startswith("sg13_"):
+        raise SeriesError(f"{device.name}: no rsw1 multiplier name for a device outside the sg13_ family")
+    return f"sg13g2_{device.name.removeprefix('sg13_')}_rsw1"
+
+
+def section_parameter(corner_lib: Path, section: str, name: str) -> float:
+    """The value that one section of the corner library gives a parameter on its own .param line."""
+    try:
+        text = Path(corner_lib).read_bytes().decode("latin-1")
+    except OSError as error:
+        raise SeriesError(f"{corner_lib}: cannot read ({error.strerror})") from None
+    inside, found = False, None
+    for number, line in enumerate(text.splitlines(), 1):
+        line = "" if line.lstrip().startswith("*") else re.split(r";|\s\$", line, maxsplit=1)[0].strip()
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            inside = words[1].lower() == section.lower()
+        elif words and words[0].lower() == ".endl":
+            inside = False
+        elif inside and words and words[0].lower() == ".param":
+            match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)", line, re.IGNORECASE)
+            if match and match.group(1).lower() == name.lower():
+                try:
+                    found = float(match.group(2))
+                except ValueError:
+                    raise SeriesError(f"{corner_lib}: line {number}: {name} {match.group(2)!r} is not a "
+                                      "number") from None
+    if found is None:
+        raise SeriesError(f"{corner_lib}: section {section} sets no {name}, so PSP's own series resistance "
+                          "cannot be measured")
+    return found
+
+
+def own_lengths(plan: Plan) -> tuple[float, float]:
+    return plan.series.lengths[0], plan.series.lengths[-1]
+
+
+def own_jobs(plan: Plan, device: Device, corner: Corner) -> tuple[Job, Job]:
+    """Two decks at the constant-current gate grid: the section as it is, and its rsw1 multiplier at 0."""
+    series = plan.series
+    sign = device.sign
+    lengths = [f"{length:g}" for length in own_lengths(plan)]
+    vectors = [f"i(vi{index})" for index in range(len(lengths))]
+    made = []
+    for kind, multiplier in ((OWN_KIND, None), (OWN_ZERO_KIND, multiplier_name(device))):
+        deck = template.render(
+            "series_psp.sp.j2", device=device.name, section=corner.section, temp=f"{corner.temp:g}",
+            multiplier=multiplier, lengths=lengths, width=f"{series.width:g}",
+            vd_linear=f"{sign * series.vd_linear:g}", vectors=vectors, vg_start=f"{sign * series.vg_start:g}",
+            vg_stop=f"{sign * series.vg_stop:g}", vg_step=f"{sign * series.vg_step:g}")
+        made.append(Job(name=sweep_name(kind, device, corner), deck=deck, vectors=tuple(vectors),
+                        points=series.vg_points, labels={"kind": kind}))
+    return made[0], made[1]
+
+
+def load_own(plan: Plan, device: Device, corner: Corner, multiplier_value: float,
+             section_vectors: dict[str, np.ndarray], zero_vectors: dict[str, np.ndarray],
+             sources: tuple[str, str]) -> OwnSweep:
+    series = plan.series
+    sign = device.sign
+    vg = gate_voltages(plan)
+    lengths = np.array(own_lengths(plan))
+    currents = []
+    for vectors, source in zip((section_vectors, zero_vectors), sources):
+        scale = sign * vectors["scale"]
+        if scale.shape != vg.shape or not np.all(np.abs(scale - vg) < 1e-9):
+            raise SeriesError(f"{source}: gate sweep is not the plan's {vg[0]:g} to {vg[-1]:g} V")
+
+        # Each 0 V source carries the drain current from the drain supply into its device.
+        currents.append(np.array([sign * vectors[f"i(vi{index})"] for index in range(len(lengths))]))
+    _check_own_currents(currents[0], currents[1], vg, lengths, multiplier_name(device), " and ".join(sources))
+    return OwnSweep(device=device.name, polarity=device.polarity, corner=corner.name, section=corner.section,
+                    temp=corner.temp, vd_linear=series.vd_linear, width=series.width,
+                    multiplier=multiplier_name(device), multiplier_value=multiplier_value, vg=vg, lengths=lengths,
+                    current=currents[0], current_zero=currents[1])
+
+
+def check_own_slice(sweep: OwnSweep, plan: Plan, device: Device, corner: Corner, path: Path) -> None:
+    series = plan.series
+    expected = {
+        "device": (sweep.device, device.name), "polarity": (sweep.polarity, device.polarity),
+        "corner": (sweep.corner, corner.name), "section": (sweep.section, corner.section),
+        "temp": (sweep.temp, corner.temp), "vd_linear": (sweep.vd_linear, series.vd_linear),
+        "width": (sweep.width, series.width),
+    }
+    for name, (found, wanted) in expected.items():
+        if found != wanted:
+            raise SeriesError(f"{path}: sweep has {name} {found}, the plan {wanted}; run `caswing sweep` again")
+    for name, wanted in (("vg", gate_voltages(plan)), ("lengths", np.array(own_lengths(plan)))):
+        found = getattr(sweep, name)
+        if found.shape != wanted.shape or not np.allclose(found, wanted, rtol=0, atol=1e-9):
+            raise SeriesError(f"{path}: sweep {name} differs from the plan's; run `caswing sweep` again")
+
+
+def own_path(build: Path, device: Device, corner: Corner) -> Path:
+    return build / "sweeps" / f"{sweep_name(OWN_KIND, device, corner)}.npz"
+
+
 # Results
 
 @dataclass(frozen=True)
+class OwnResistance:
+    """PSP's own Rs + Rd by (length, gate voltage), and the gate voltages that its figure is taken over."""
+    multiplier: str
+    multiplier_value: float
+    lengths: tuple[float, ...]
+    vg: tuple[float, ...]
+    resistance_ohm: tuple[tuple[float, ...], ...]
+    gates: tuple[float, ...]
+
+    @property
+    def taken(self) -> np.ndarray:
+        """The values at the chosen gate voltages, at every length."""
+        chosen = [k for k, gate in enumerate(self.vg) if np.any(np.isclose(gate, self.gates, rtol=0, atol=1e-9))]
+        return np.array(self.resistance_ohm)[:, chosen]
+
+    @property
+    def mean_ohm(self) -> float:
+        return float(self.taken.mean())
+
+    @property
+    def low_ohm(self) -> float:
+        return float(self.taken.min())
+
+    @property
+    def high_ohm(self) -> float:
+        return float(self.taken.max())
+
+
+@dataclass(frozen=True)
 class SeriesResult:
-    """Both regressions of one device and corner, with what the deck reached."""
+    """Both regressions of one device and corner, with what the deck reached and PSP's own Rs + Rd."""
     device: str
     corner: str
     temp: float
@@ -295,16 +503,41 @@ class SeriesResult:
     vd_reached: tuple[float, float]
     current_range: tuple[float, float]
     vth_shift: float
+    own: OwnResistance
 
     @property
     def shift_ohm(self) -> float:
         return self.added.resistance_ohm - self.plain.resistance_ohm
 
+    @property
+    def own_error(self) -> float:
+        """The regression's Rs + Rd less PSP's own, over PSP's own, or nan without a common point."""
+        return (self.plain.resistance_ohm - self.own.mean_ohm) / self.own.mean_ohm
 
-def result(plan: Plan, plain: SeriesSweep, added: SeriesSweep) -> SeriesResult:
+    @property
+    def meets_own(self) -> bool:
+        return self.plain.common and abs(self.own_error) <= OWN_TOLERANCE
+
+
+def own_resistance(own: OwnSweep, plain: Regression) -> OwnResistance:
+    """PSP's own figure at the gate voltages that the regression used, or at every one where it has no
+    common point."""
+    gates = tuple(line.vg for line in plain.used) if plain.common else tuple(float(gate) for gate in own.vg)
+    return OwnResistance(own.multiplier, own.multiplier_value, tuple(float(length) for length in own.lengths),
+                         tuple(float(gate) for gate in own.vg),
+                         tuple(tuple(float(value) for value in row) for row in own.resistance), gates)
+
+
+def result(plan: Plan, plain: SeriesSweep, added: SeriesSweep, own: OwnSweep) -> SeriesResult:
     series = plan.series
     if not np.allclose(plain.vg, added.vg) or not np.allclose(plain.lengths, added.lengths):
         raise SeriesError(f"{plain.device} {plain.corner}: the two constant-current runs differ in grid")
+    matched = ((own.device, own.corner) == (plain.device, plain.corner) and own.vg.shape == plain.vg.shape
+               and own.lengths.shape == (2,) and np.allclose(own.vg, plain.vg)
+               and np.allclose(own.lengths, plain.lengths[[0, -1]]))
+    if not matched:
+        raise SeriesError(f"{plain.device} {plain.corner}: PSP's own run differs from the constant-current run "
+                          "in device, corner or grid")
     base = regress(plain.lengths, plain.vg, plain.current, plain.vd, series.min_correlation,
                    series.intersection_spread_um, series.min_lines)
     gates = tuple(line.vg for line in base.used) if base.common else ()
@@ -314,7 +547,8 @@ def result(plan: Plan, plain: SeriesSweep, added: SeriesSweep) -> SeriesResult:
     shift = float(plain.vth_psp[0, -1] - plain.vth_psp[-1, -1])
     return SeriesResult(plain.device, plain.corner, plain.temp, base, shifted, added.added_ohms,
                         tuple(float(length) for length in plain.lengths), plain.width, (float(plain.vd.min()), float(plain.vd.max())),
-                        (float(plain.current.min()), float(plain.current.max())), shift)
+                        (float(plain.current.min()), float(plain.current.max())), shift,
+                        own_resistance(own, base))
 
 
 LINE_COLUMNS = ["device", "corner", "temp_c", "added_ohms", "vg_v", "current_a", "slope_v_per_um", "intercept_v",
@@ -353,8 +587,15 @@ def write_result(path: Path, found: SeriesResult) -> None:
             "lengths_um": list(found.lengths), "width_um": found.width,
             "vd_reached_v": list(found.vd_reached), "current_range_a": list(found.current_range),
             "vth_shift_v": found.vth_shift, "plain": _regression_json(found.plain),
-            "added": _regression_json(found.added)}
+            "added": _regression_json(found.added), "own": _own_json(found.own),
+            "error_against_own": _number(found.own_error)}
     files.write_text(path, json.dumps(data, indent=1) + "\n")
+
+
+def _own_json(own: OwnResistance) -> dict:
+    return {"multiplier": own.multiplier, "multiplier_value": own.multiplier_value, "lengths_um": list(own.lengths),
+            "vg_v": list(own.vg), "resistance_ohm": [list(row) for row in own.resistance_ohm],
+            "gates_v": list(own.gates), "mean_ohm": own.mean_ohm, "low_ohm": own.low_ohm, "high_ohm": own.high_ohm}
 
 
 def _field(table: dict, name: str, kind, path: Path, optional: bool = False):
@@ -406,13 +647,52 @@ def _read_regression(table, path: Path) -> Regression:
                                       for name in ("delta_l_um", "resistance_ohm", "spread_um")))
 
 
+def _numbers(table: dict, name: str, path: Path) -> tuple[float, ...]:
+    return tuple(_field({name: item}, name, float, path) for item in _field(table, name, list, path))
+
+
+def _read_own(table: dict, path: Path) -> OwnResistance:
+    lengths, vg, gates = (_numbers(table, name, path) for name in ("lengths_um", "vg_v", "gates_v"))
+    rows = tuple(_numbers({"resistance_ohm": row}, "resistance_ohm", path)
+                 for row in _field(table, "resistance_ohm", list, path))
+    if len(rows) != len(lengths) or any(len(row) != len(vg) for row in rows):
+        raise SeriesError(f"{path}: own resistance_ohm is not {len(lengths)} rows of {len(vg)} values")
+    if not all(value > 0 for row in rows for value in row):
+        raise SeriesError(f"{path}: own resistance_ohm holds a value that is not positive")
+    if not gates or not all(np.any(np.isclose(gate, vg, rtol=0, atol=1e-9)) for gate in gates):
+        raise SeriesError(f"{path}: own gates_v {list(gates)} are not gate voltages of its table")
+    own = OwnResistance(_field(table, "multiplier", str, path), _field(table, "multiplier_value", float, path),
+                        lengths, vg, rows, gates)
+
+    # The figures must be those of the table.
+    for name in ("mean_ohm", "low_ohm", "high_ohm"):
+        stored = _field(table, name, float, path)
+        if not math.isclose(stored, getattr(own, name), rel_tol=1e-9, abs_tol=1e-9):
+            raise SeriesError(f"{path}: own {name} {stored:g} is not {getattr(own, name):g} from its table")
+    return own
+
+
 def read_result(path: Path) -> SeriesResult:
     data = files.read_json(path, SeriesError, "series result", "caswing extract")
     if not isinstance(data, dict):
         raise SeriesError(f"{path}: not a table")
-    return SeriesResult(_field(data, "device", str, path), _field(data, "corner", str, path),
-                        _field(data, "temp_c", float, path), _read_regression(data.get("plain"), path),
-                        _read_regression(data.get("added"), path), _field(data, "added_ohms", float, path),
-                        _lengths(data, path), _field(data, "width_um", float, path),
-                        _pair(data, "vd_reached_v", path), _pair(data, "current_range_a", path),
-                        _field(data, "vth_shift_v", float, path))
+    found = SeriesResult(_field(data, "device", str, path), _field(data, "corner", str, path),
+                         _field(data, "temp_c", float, path), _read_regression(data.get("plain"), path),
+                         _read_regression(data.get("added"), path), _field(data, "added_ohms", float, path),
+                         _lengths(data, path), _field(data, "width_um", float, path),
+                         _pair(data, "vd_reached_v", path), _pair(data, "current_range_a", path),
+                         _field(data, "vth_shift_v", float, path), _read_own(_field(data, "own", dict, path), path))
+
+    # PSP's own table has the regression's gate voltages, its figure is taken at those the regression used,
+    # and the error follows from both.
+    gates = tuple(line.vg for line in found.plain.lines)
+    if len(gates) != len(found.own.vg) or not np.allclose(gates, found.own.vg, rtol=0, atol=1e-9):
+        raise SeriesError(f"{path}: own vg_v {list(found.own.vg)} are not the regression's {list(gates)}")
+    wanted = tuple(line.vg for line in found.plain.used) if found.plain.common else found.own.vg
+    if len(wanted) != len(found.own.gates) or not np.allclose(wanted, found.own.gates, rtol=0, atol=1e-9):
+        raise SeriesError(f"{path}: own gates_v {list(found.own.gates)} are not the regression's {list(wanted)}")
+    error = _field(data, "error_against_own", float, path, optional=True)
+    if math.isnan(error) != math.isnan(found.own_error) or (
+            not math.isnan(error) and not math.isclose(error, found.own_error, rel_tol=1e-9, abs_tol=1e-12)):
+        raise SeriesError(f"{path}: error_against_own {error:g} is not {found.own_error:g} from the two figures")
+    return found

@@ -78,27 +78,40 @@ def _anchored(vg: np.ndarray, gm: np.ndarray, fit, overdrive: float, method: str
             thresholds[k] = fit(k)
         return thresholds[k] + overdrive - float(vg[k])
 
-    # Settle the start on the grid, from the gm peak. A curve whose threshold falls as the window rises can
-    # send the start round a cycle, so the settling stops at the first index seen twice.
+    # Bracket the sign change of the excess, from the gm peak. The first step is the fixed-point step, and each
+    # later one the secant through the last two starts. A step is no longer than the first one, because the
+    # integral function's excess changes sign again a few points from the end of the sweep, and a long secant
+    # step could land there.
     k = min(int(np.argmax(gm)), last)
-    seen = set()
-    while k not in seen:
-        seen.add(k)
-        excess(k)
-        k = min(int(np.searchsorted(vg, thresholds[k] + overdrive)), last)
-
-    # Walk to the grid interval where the excess changes sign
-    if excess(k) > 0:
-        while k < last and excess(k) > 0:
-            k += 1
-        if excess(k) > 0:
+    previous, reach = None, None
+    while True:
+        rising = excess(k) > 0
+        if previous is not None and (excess(previous) > 0) != rising:
+            break
+        if rising and k == last:
             raise ExtractionError(f"{method} threshold {thresholds[k]:.4f} V plus the {overdrive * 1e3:g} mV "
                                   f"overdrive leaves fewer than {MIN_FIT_POINTS} points to the end of the sweep")
-    while k > 0 and excess(k - 1) <= 0:
-        k -= 1
-    if k == 0:
-        raise ExtractionError(f"{method} threshold {thresholds[0]:.4f} V plus the {overdrive * 1e3:g} mV overdrive "
-                              f"lies at or below the start of the sweep")
+        if not rising and k == 0:
+            raise ExtractionError(f"{method} threshold {thresholds[0]:.4f} V plus the {overdrive * 1e3:g} mV "
+                                  f"overdrive lies at or below the start of the sweep")
+        if previous is None or excess(previous) == excess(k):
+            step = int(np.searchsorted(vg, thresholds[k] + overdrive)) - k
+        else:
+            step = round(excess(k) * (previous - k) / (excess(k) - excess(previous)))
+        reach = reach or max(abs(step), 1)
+        step = min(max(step, 1), reach) if rising else max(min(step, -1), -reach)
+        previous, k = k, min(max(k + step, 0), last)
+    low, high = sorted((previous, k))
+
+    # Narrow the bracket to one grid interval, where the excess falls from positive to zero or less
+    while high - low > 1:
+        crossing = low + excess(low) / (excess(low) - excess(high)) * (high - low)
+        middle = min(max(int(crossing), low + 1), high - 1)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    k = high
 
     # Start where the excess crosses zero, by linear interpolation
     above, below = excess(k - 1), excess(k)
@@ -193,8 +206,49 @@ def ratio(vg, id, vd, overdrive=OVERDRIVE) -> float:
     return _inside(_anchored(vg, gm, fit, overdrive, "ratio"), vg, "ratio")
 
 
-def _integral_shape(vgg: np.ndarray, a: float) -> np.ndarray:
+def _integral_shape(vgg: np.ndarray, a) -> np.ndarray:
+    # With a as a column, one row for each value of a
     return vgg ** 2 / (a - vgg) + 2 * vgg + 2 * a * np.log((a - vgg) / a)
+
+
+def _integral_slope(vgg: np.ndarray, a: float) -> np.ndarray:
+    # Derivative of the shape by a
+    return vgg * (2 * a - 3 * vgg) / (a - vgg) ** 2 + 2 * np.log((a - vgg) / a)
+
+
+class _IntegralFit:
+    # The residual of D against the closed form at a trial VT, with 1/K solved exactly. least_squares asks for
+    # the residual and then the Jacobian at the same VT, so the shape is kept from one call to the next.
+
+    def __init__(self, window: np.ndarray, d: np.ndarray, vmax: float):
+        self.window, self.d, self.vmax = window, d, vmax
+        self.top = np.abs(d).max()
+        self.at = None
+
+    def _shape(self, vt: float):
+        if vt != self.at:
+            shape = _integral_shape(self.window, self.vmax - vt)
+            self.at, self.shape, self.norm = vt, shape, np.dot(shape, shape)
+            self.scale = np.dot(shape, self.d) / self.norm
+        return self.shape
+
+    def residual(self, parameters) -> np.ndarray:
+        shape = self._shape(float(parameters[0]))
+        return (self.scale * shape - self.d) / self.top
+
+    def jacobian(self, parameters) -> np.ndarray:
+        vt = float(parameters[0])
+        shape = self._shape(vt)
+        slope = _integral_slope(self.window, self.vmax - vt)
+        scale_slope = (np.dot(slope, self.d) - 2 * self.scale * np.dot(shape, slope)) / self.norm
+        # a = Vmax - VT, so the derivative by VT is the negative of that by a.
+        return (-(scale_slope * shape + self.scale * slope) / self.top)[:, None]
+
+    def costs(self, trials: np.ndarray) -> np.ndarray:
+        # Sum of squared residuals at every trial VT at once
+        shapes = _integral_shape(self.window, (self.vmax - trials)[:, None])
+        scales = (shapes @ self.d) / np.einsum("ij,ij->i", shapes, shapes)
+        return np.sum(((scales[:, None] * shapes - self.d) / self.top) ** 2, axis=1)
 
 
 def integral_function(vg, id, vd, vmax=None, overdrive=OVERDRIVE) -> float:
@@ -233,22 +287,19 @@ def integral_function(vg, id, vd, vmax=None, overdrive=OVERDRIVE) -> float:
         d, window = integral[k:], vgg[k:]
         if not np.abs(d).max() > 0:
             raise ExtractionError(f"integral function is zero from Vg = {vg[k]:g} V to Vmax")
-
-        def residual(parameters):
-            shape = _integral_shape(window, vmax - parameters[0])
-            scale = np.dot(shape, d) / np.dot(shape, shape)
-            return (scale * shape - d) / np.abs(d).max()
+        problem = _IntegralFit(window, d, vmax)
 
         # Start from the best VT on a coarse grid, then refine. VT may go below the sweep in the fit, so that
         # a threshold outside it is reported instead of pinned to the bound.
         lowest, highest = float(vg[0]), float(vg[k])
         bounds = (lowest - (vmax - lowest), highest - 1e-6 * (vmax - lowest))
         grid = np.linspace(*bounds, 81)
-        costs = np.array([np.sum(residual([value]) ** 2) for value in grid])
+        costs = problem.costs(grid)
         if not np.isfinite(costs).any():
             raise ExtractionError("integral-function fit has no finite starting point")
         first = grid[int(np.nanargmin(np.where(np.isfinite(costs), costs, np.nan)))]
-        result = least_squares(residual, [first], bounds=bounds, xtol=1e-12, ftol=1e-12, gtol=1e-12, max_nfev=200)
+        result = least_squares(problem.residual, [first], jac=problem.jacobian, bounds=bounds, xtol=1e-12,
+                               ftol=1e-12, gtol=1e-12, max_nfev=200)
         if not result.success:
             raise ExtractionError(f"integral-function fit did not converge: {result.message}")
 

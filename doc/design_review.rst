@@ -6,7 +6,8 @@ on errors, and against the budgets. This table keeps each finding in our own wor
 its severity, the fix, and the test or run that covers it. A finding whose part is not built yet names the
 part that will cover it. A second review of the plan added four cases on the Liberty, playback and budget
 parts, and building the sweeps turned up two more. Both sets follow the first table. The cases of a review
-of the first landing and one found while building the corners close the page.
+of the first landing, those found while building the corners, the series resistance and the capacitance
+sweep, and a review of those landings close the page.
 
 First review
 ------------
@@ -409,3 +410,84 @@ Found while building the capacitance sweep
        passes whatever the values are.
      - The capacitance comparisons set ``abs=0``.
      - ``tests/test_capacitance.py``: ``test_ac_gate_capacitance_is_cgg_and_the_overlaps``
+
+Review of the corners, series resistance and capacitance
+--------------------------------------------------------
+
+A review of those three landings ran a clean clone on two cores, profiled a warm run, fed the plan bad values
+and measured PSP's own series resistance by a second simulation. Its ids are those of the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - id
+     - case
+     - fix
+     - covered by
+   * - Q1
+     - The pool stopped submitting after the first failed deck, so a stage with two failing decks reported one
+       or two failures by thread timing, and ``test_garbled_operating_point_vector_fails_the_stage`` failed in
+       about one run in two.
+     - Every deck of a stage runs to its end, and the failures are listed in the order of the jobs. An
+       interrupt still ends every run at once.
+     - ``tests/test_pool.py``: ``test_failures_listed_in_job_order_under_every_schedule`` (a stand-in ngspice
+       holds back each of two failing decks in turn, with one and two workers); ``tests/test_series.py``:
+       ``test_garbled_operating_point_vector_fails_the_stage``, which passed 20 runs of 20 in a loop
+   * - Q2
+     - A warm run with every deck cached took 74 s, against a cold sweep of 25.6 s. Extraction ran on one
+       core with the integral-function residual built point by point, ``tight_layout`` took 30 s of the report,
+       and each deck's key parsed every section's include tree again.
+     - Every stage keys its outputs on the plan tables it reads, the selection, the caswing source it imports,
+       the kit's files and the outputs of the stages it reads, and keeps its outputs when nothing changed.
+       Each include tree is read once a command. Extraction and figures run over the workers, the residual
+       and its coarse grid are computed at once, figures have fixed margins, and the stage modules load only
+       when their stage runs.
+     - ``tests/test_stages.py``: ``test_second_run_does_no_stage_work``,
+       ``test_plan_change_reruns_the_stages_that_read_it``,
+       ``test_source_change_reruns_the_stages_that_import_it``,
+       ``test_changed_input_reruns_the_stage_that_reads_it``,
+       ``test_missing_or_damaged_output_reruns_its_stage``, ``test_include_tree_read_once_a_run``,
+       ``test_command_line_loads_no_stage_before_it_runs``; ``tests/test_saved_thresholds.py``:
+       ``test_thresholds_within_10_uv_of_the_reference``; ``tests/test_extract_workers.py``:
+       ``test_one_and_two_workers_write_the_same_tables``,
+       ``test_rows_keep_the_plan_order_whatever_finishes_first``; ``tests/test_plots.py``:
+       ``test_fixed_margins_keep_panels_legend_and_footer_apart``; the timed run ``reports/warm_run.sh``,
+       whose figures are in ``reports/budget.md``
+   * - Q3
+     - The regression gave Rs + Rd of -259 ohm for the NMOS and 1431 ohm for the PMOS at tt, while PSP's own is
+       about 177 and 790 ohm. The threshold and the current factor both move with length, and the +100 ohm
+       run cannot see it.
+     - PSP's own Rs + Rd is measured by a second simulation, with the section's ``rsw1`` multiplier at 0 on a
+       ``.param`` line after the ``.lib`` line, and stands beside every regression figure with its error. A
+       regression more than 20% from it is reported as missing it and gives no series resistance. No
+       variant aligned on each length's threshold is built. All six device and corner cases miss and are
+       listed.
+     - ``tests/test_series.py``: ``test_regression_within_twenty_percent_of_psp_own`` (six listed misses,
+       ``miss:series_own_*``), ``test_nmos_psp_own_against_twice_the_card_rsw1``,
+       ``test_added_resistance_moves_every_regression_by_twice_its_value``,
+       ``test_own_decks_set_the_multiplier_to_zero_after_the_lib_line``,
+       ``test_finding_gives_a_regression_just_outside_the_bound_as_missing_psp_own``
+   * - Q4
+     - ``vg_step = 1e-7`` ran for minutes with no error, and ``[output] vg_step = 1e-4`` grew one deck to
+       12,001 x 151 points on 15 instances. A device the kit lacks reached ngspice as ``unknown subckt``, and
+       the extraction-table reader took rows in another order than the plan's.
+     - The plan reader counts each deck's nested sweep points times its instances and refuses a deck above
+       ``[limits] deck_points`` (200,000 by default). Each stage plans its ngspice runs by its own count and
+       stops before its first run when it has more decks to run. The plan's devices are checked against the
+       subcircuits of each corner's section, and the reader refuses rows out of order. Each names the file
+       and the key or line.
+     - ``tests/test_plan.py``: ``test_deck_points_at_and_past_the_limit``,
+       ``test_large_decks_refused_before_any_array``, ``test_device_the_kit_lacks``; ``tests/test_pool.py``:
+       ``test_run_budget_counts_decks_to_run``, ``test_stage_one_run_past_its_count_fails``,
+       ``test_shipped_sweep_stage_fits_its_count``; ``tests/test_kit.py``:
+       ``test_subcircuits_follow_the_section``; ``tests/test_extract_csv.py``: ``test_rows_swapped``,
+       ``test_body_rows_swapped``
+   * - Q5
+     - The method-spread rule fired on 242 of 462 curves, and the summary listed them one by one.
+     - The summary groups the findings of each kind by device, corner and rule, with the ranges of length,
+       width and bias, the count and the largest value. ``findings.csv`` keeps every row and gains a value
+       column.
+     - ``tests/test_findings.py``: ``test_group_picks_the_largest_in_any_order``,
+       ``test_group_ranges_of_unsorted_findings``; ``tests/test_report.py``:
+       ``test_summary_groups_hold_every_row_of_the_table``

@@ -40,16 +40,16 @@ def test_run_log_and_progress(elsewhere, built):
     assert [line for line in log if line in run.stdout.splitlines()] == run.stdout.splitlines()
     assert [line for line in log if line not in run.stdout.splitlines()] == run.stderr.splitlines()
     assert "integral_spread_mv = " in run.stdout and "order_faults = 0" in run.stdout
-    assert "sweep: decks 50 done, 0 cached, 0 failed of 50" in log
+    assert "sweep: decks 62 done, 0 cached, 0 failed of 62" in log
     # The sections bench runs the transfer decks of the order temperature again, and finds them cached.
-    assert (built / "progress.txt").read_text() == ("sweep: decks 50 done, 0 cached, 0 failed of 50\n"
+    assert (built / "progress.txt").read_text() == ("sweep: decks 62 done, 0 cached, 0 failed of 62\n"
                                                     "level3: decks 5 done, 0 cached, 0 failed of 5\n"
                                                     "sections: decks 6 done, 6 cached, 0 failed of 6\n")
 
 
 def test_each_stage_writes_its_own_folder(built):
     sweeps = sorted(path.name for path in (built / "sweeps").iterdir())
-    assert len(sweeps) == 50
+    assert len(sweeps) == 56
     for name in ("transfer-sg13_lv_nmos-tt-25.npz", "output-sg13_lv_pmos-ss-125.npz", "width-sg13_lv_nmos-ff-25.npz",
                  "body-sg13_lv_pmos-ff--40.npz"):
         assert name in sweeps

@@ -154,6 +154,47 @@ def test_row_missing(nmos):
         read_nmos(nmos)
 
 
+def test_middle_row_missing(nmos):
+    # A gap in the plan's order is a missing row, not a row out of order.
+    rows = table(nmos)
+    write_table(nmos, rows[:2] + rows[3:])
+    with pytest.raises(TableError, match=f"{NMOS}: 2 rows for 3 curves, no row for L 0.5 um, W 1 um, Vsb 0 V"):
+        read_nmos(nmos)
+
+
+def swapped(path, first: int, second: int):
+    rows = table(path)
+    rows[first - 1], rows[second - 1] = rows[second - 1], rows[first - 1]
+    write_table(path, rows)
+
+
+@pytest.mark.parametrize("first, second, line, later, earlier", [
+    (2, 3, 3, "0.13", "0.5"),
+    (3, 4, 4, "0.5", "1"),
+    (2, 4, 3, "0.5", "1"),
+])
+def test_rows_swapped(nmos, first, second, line, later, earlier):
+    swapped(nmos, first, second)
+    with pytest.raises(TableError) as raised:
+        read_nmos(nmos)
+    assert str(raised.value) == (f"{nmos}: line {line}: L {later} um, W 1 um, Vsb 0 V comes after L {earlier} um, "
+                                 f"W 1 um, Vsb 0 V on line {line - 1}, against the plan's order")
+
+
+@pytest.mark.parametrize("first, second, line, later, earlier", [(2, 3, 3, "0", "0.45"), (3, 4, 4, "0.45", "1.2")])
+def test_body_rows_swapped(build, first, second, line, later, earlier):
+    plan = plan_module.load(SMALL)
+    corner = plan_module.corners(plan, find_kit(name=plan.kit))[0]
+    path = build / "extract" / "thresholds-body-sg13_lv_nmos-tt-25.csv"
+    rows = read_csv(path, grid(plan, "body"), plan.devices[0], corner)
+    assert [row["vsb_v"] for row in rows] == ["0", "0.45", "1.2"]
+    swapped(path, first, second)
+    with pytest.raises(TableError) as raised:
+        read_csv(path, grid(plan, "body"), plan.devices[0], corner)
+    assert str(raised.value) == (f"{path}: line {line}: L 0.13 um, W 0.74 um, Vsb {later} V comes after "
+                                 f"L 0.13 um, W 0.74 um, Vsb {earlier} V on line {line - 1}, against the plan's order")
+
+
 def test_header_only(nmos):
     write_table(nmos, table(nmos)[:1])
     with pytest.raises(TableError, match="0 rows for 3 curves, no row for L 0.13 um, W 1 um, Vsb 0 V"):
@@ -262,6 +303,7 @@ DAMAGES = {
     "field cut to 55.": lambda path: edit(path, 3, "spread_mv", "55."),
     "row missing": lambda path: write_table(path, table(path)[:-1]),
     "row repeated": lambda path: write_table(path, table(path) + table(path)[1:2]),
+    "rows swapped": lambda path: swapped(path, 2, 3),
     "foreign length": lambda path: edit(path, 2, "length_um", "0.15"),
     "wrong header": lambda path: edit(path, 1, "n", "slope"),
     "non-numeric field": lambda path: edit(path, 2, "psp_vth_v", "n/a"),

@@ -1,11 +1,12 @@
 import csv
+import dataclasses
 from itertools import permutations
 
 import numpy as np
 import pytest
 
-from caswing.findings import (KINDS, RULES, Finding, FindingError, OrderRun, count_order_faults, counts,
-                              extrapolated, not_monotone, order_runs, out_of_order, spread_past, write_csv)
+from caswing.findings import (KINDS, MEASURES, RULES, Finding, FindingError, OrderRun, count_order_faults, counts,
+                              extrapolated, group, not_monotone, order_runs, out_of_order, spread_past, write_csv)
 
 THRESHOLDS = ("ff", "tt", "ss")
 CURRENTS = ("ss", "tt", "ff")
@@ -224,13 +225,14 @@ def test_unknown_kind_raises():
 
 def test_write_csv_reads_back(tmp_path):
     path = tmp_path / "report" / "findings.csv"
-    write_csv(path, [finding()])
-    assert path.read_text().splitlines()[0] == "kind,device,corner,temp_c,length_um,width_um,bias,rule,measured"
+    write_csv(path, [finding(), dataclasses.replace(finding(), value=2.4017)])
+    assert path.read_text().splitlines()[0] == "kind,device,corner,temp_c,length_um,width_um,bias,rule,measured,value"
     with open(path, newline="") as stream:
         rows = list(csv.DictReader(stream))
-    assert rows == [{"kind": "corner_order", "device": "sg13_lv_nmos", "corner": "ff, tt, ss", "temp_c": "25",
-                     "length_um": "0.13", "width_um": "1", "bias": "Vd 0.05 V, Vsb 0 V, Vg 1.43 to 1.5 V",
-                     "rule": RULES["corner_order"], "measured": "ff 89.4 uA, tt 91.6 uA, ss 89.9 uA at Vg 1.5 V"}]
+    first = {"kind": "corner_order", "device": "sg13_lv_nmos", "corner": "ff, tt, ss", "temp_c": "25",
+             "length_um": "0.13", "width_um": "1", "bias": "Vd 0.05 V, Vsb 0 V, Vg 1.43 to 1.5 V",
+             "rule": RULES["corner_order"], "measured": "ff 89.4 uA, tt 91.6 uA, ss 89.9 uA at Vg 1.5 V", "value": ""}
+    assert rows == [first, {**first, "value": "2.4017"}]
 
 
 def test_counts_hold_every_kind_in_order():
@@ -314,21 +316,24 @@ def test_extrapolated_slices():
 
 
 def series_result(resistance: float, shift: float = 200.0, common: bool = True):
-    from caswing.series import USED, Line, Regression, SeriesResult
+    from caswing.series import USED, Line, OwnResistance, Regression, SeriesResult
     lines = tuple(Line(vg, 1e-6, 3e-3, 1e-4, 0.99999, 0.001, USED) for vg in (0.6, 0.7, 0.8))
     plain = Regression(lines, -0.16, resistance if common else float("nan"), 0.002 if common else float("nan"))
     added = Regression(lines, -0.16, resistance + shift if common else float("nan"), 0.002)
+    own = OwnResistance("sg13g2_lv_nmos_rsw1", 0.72, (1.0, 10.0), (0.6, 0.7, 0.8),
+                        ((96.0, 94.0, 92.0), (96.0, 94.0, 92.0)), (0.6, 0.7, 0.8))
     return SeriesResult("sg13_lv_nmos", "tt", 25.0, plain, added, 100.0, (1.0, 2.0, 5.0, 10.0), 1.0,
-                        (0.0053, 0.05), (0.72e-6, 2.01e-6), 0.0572)
+                        (0.0053, 0.05), (0.72e-6, 2.01e-6), 0.0572, own)
 
 
 def test_series_finding_says_when_the_resistance_is_negative():
     negative = findings_module.series_resistance(series_result(-259.4), 3, 0.01)
     assert negative.kind == "series_resistance" and negative.length_um == "1, 2, 5, 10"
-    assert "Rs + Rd -259.4 ohm" in negative.measured and "is negative" in negative.measured
+    assert "Rs + Rd -259.4 ohm" not in negative.measured and "meet at -259.4 ohm" in negative.measured
+    assert negative.measured.startswith("the regression misses PSP's own Rs + Rd")
     assert "57.2 mV higher at 1 um than at 10 um" in negative.measured
     positive = findings_module.series_resistance(series_result(94.0), 3, 0.01)
-    assert "negative" not in positive.measured
+    assert "Rs + Rd 94.0 ohm" in positive.measured and "misses" not in positive.measured
 
 
 @pytest.mark.parametrize("shift, word", [(189.9, "outside"), (190.1, "within"), (209.9, "within"),
@@ -342,3 +347,136 @@ def test_series_finding_without_a_common_point():
     found = findings_module.series_resistance(series_result(94.0, common=False), 3, 0.01)
     assert found.measured.startswith("no common intersection: no 3 neighbouring lines")
     assert "ohm added" not in found.measured
+
+
+# Values of the findings
+
+def test_corner_order_values_are_the_largest_fall_in_percent():
+    ff = [1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 0.8e-4, 0.8e-4]
+    tt = [0.5e-9, 0.5e-8, 0.5e-7, 0.5e-6, 0.5e-5, 0.9e-4, 0.9e-4]
+    ss = [0.2e-9, 0.2e-8, 0.2e-7, 0.2e-6, 0.2e-5, 0.7e-4, 0.7e-4]
+    sweeps = {name: order_sweep(name, currents) for name, currents in zip(THRESHOLDS, (ff, tt, ss))}
+    rows = {"ff": [row("ff", "0.4000")], "tt": [row("tt", "0.5200")], "ss": [row("ss", "0.5100")]}
+    threshold_fault, current_fault = findings_module.corner_order(sweeps, rows, THRESHOLDS)
+    assert threshold_fault.value == pytest.approx(100 * 0.01 / 0.52)
+    assert current_fault.value == pytest.approx(100 * 10 / 90)
+
+
+@pytest.mark.parametrize("values, fall", [([0.50, 0.45, 0.44], 10.0), ([0.46, 0.45, 0.40], 100 * 0.05 / 0.45)],
+                         ids=["larger first", "larger last"])
+def test_largest_fall_of_two(values, fall):
+    assert findings_module._largest_fall(values) == pytest.approx(fall)
+
+
+def test_swing_method_spread_and_extrapolated_values():
+    values = {"0.13": "1.3000", "0.5": "1.2700", "1": "1.3100", "10": "1.2000"}
+    rows = [row("tt", length_um=length, n=n) for length, n in values.items()]
+    assert findings_module.swing_not_monotone(rows, [0.05])[0].value == pytest.approx(0.04)
+    assert findings_module.method_spread([row("tt", spread_mv="100.1")], 100)[0].value == 100.1
+    found = findings_module.extrapolated_slices([("sg13_lv_nmos", "ss", 126.5), ("sg13_lv_pmos", "ff", -43.0)])
+    assert [f.value for f in found] == [1.5, 3.0]
+
+
+# Groups
+
+def spread(value, length="1", width="1", vd="0.05", vsb="0", corner="tt", temp=25.0, stated=100, device="sg13_lv_nmos"):
+    return Finding("method_spread", device, corner, temp, length, width, f"Vd {vd} V, Vsb {vsb} V",
+                   RULES["method_spread"].format(stated), f"spread {value:.1f} mV", value)
+
+
+@pytest.mark.parametrize("values", [(150.0, 180.0, 120.0), (120.0, 180.0, 150.0), (180.0, 150.0, 120.0),
+                                    (120.0, 150.0, 180.0)])
+def test_group_picks_the_largest_in_any_order(values):
+    found = [spread(value, length=length) for value, length in zip(values, ("0.5", "1", "2"))]
+    (only,) = group(found)
+    assert only.largest == 180.0 and only.worst is found[values.index(180.0)] and only.count == 3
+
+
+def test_group_picks_the_first_of_two_equal_values():
+    found = [spread(180.0, length="2"), spread(180.0, length="0.5")]
+    assert group(found)[0].worst is found[0]
+
+
+def test_group_ranges_of_unsorted_findings():
+    found = [spread(150.0, length="10", vd="1.2", vsb="0.6"), spread(160.0, length="0.13", width="0.42"),
+             spread(170.0, length="1", width="1.12", vsb="0.3")]
+    (only,) = group(found)
+    assert (only.lengths, only.widths, only.bias) == ("0.13 to 10", "0.42 to 1.12", "Vd 0.05 to 1.2 V, Vsb 0 to 0.6 V")
+
+
+def test_group_ranges_of_length_lists_and_gate_runs():
+    swing = [Finding("swing_not_monotone", "sg13_lv_pmos", "ss", 125.0, lengths, "1", f"Vd {vd} V, Vsb 0 V",
+                     RULES["swing_not_monotone"], "n", value)
+             for lengths, vd, value in (("0.13, 1.4, 10", "0.3", 0.07), ("0.18, 0.7, 5", "1.5", 0.03))]
+    order = [Finding("corner_order", "sg13_lv_nmos", "ff, tt, ss", 25.0, "0.13", "1",
+                     f"Vd 0.05 V, Vsb 0 V, Vg {gates} V", RULES["corner_order"], "drain current", value)
+             for gates, value in (("1.4 to 1.5", 1.1), ("1.34 to 1.45", 2.5))]
+    swing_group, order_group = group(swing + order)
+    assert (swing_group.lengths, swing_group.bias) == ("0.13 to 10", "Vd 0.3 to 1.5 V, Vsb 0 V")
+    assert order_group.bias == "Vd 0.05 V, Vsb 0 V, Vg 1.34 to 1.5 V" and order_group.largest == 2.5
+
+
+def test_groups_split_by_device_corner_temperature_and_rule():
+    found = [spread(150.0), spread(150.0, corner="ff", temp=-40.0), spread(150.0, corner="ff", temp=25.0),
+             spread(150.0, device="sg13_lv_pmos"), spread(150.0, stated=120), spread(160.0, length="2")]
+    assert [g.count for g in group(found)] == [2, 1, 1, 1, 1]
+
+
+def test_series_findings_stay_one_a_group():
+    found = [dataclasses.replace(finding("series_resistance"), measured=text) for text in ("dL 0.1 um", "dL 0.2 um")]
+    assert [(g.count, g.largest, g.worst.measured) for g in group(found)] == [(1, None, "dL 0.1 um"),
+                                                                              (1, None, "dL 0.2 um")]
+
+
+@pytest.mark.parametrize("value", ["163.0", np.nan, np.inf, True], ids=["text", "nan", "inf", "bool"])
+def test_garbled_value_fails_in_one_line(value):
+    with pytest.raises(FindingError) as raised:
+        Finding(**{**dataclasses.asdict(spread(163.0)), "value": value})
+    assert "\n" not in str(raised.value)
+    assert str(raised.value).startswith("method_spread finding of sg13_lv_nmos, tt, 25 C: value")
+
+
+def test_missing_value_fails_in_one_line():
+    found = [spread(150.0), dataclasses.replace(spread(150.0, length="2", vd="1.2"), value=None)]
+    with pytest.raises(FindingError) as raised:
+        group(found)
+    assert str(raised.value) == ("method_spread finding of sg13_lv_nmos, tt, 25 C, L 2 um, W 1 um, Vd 1.2 V, "
+                                 "Vsb 0 V: value missing")
+
+
+@pytest.mark.parametrize("field, text, message", [
+    ("length_um", "0.13 um", "length_um '0.13 um' is not a list of numbers"),
+    ("width_um", "", "width_um '' is not a list of numbers"),
+    ("bias", "Vd low V, Vsb 0 V", "bias 'Vd low V, Vsb 0 V' is not a list of name, value and unit"),
+    ("bias", "Vd 0.05 mV, Vsb 0 V", "Vd in mV against V in another finding"),
+], ids=["length", "empty width", "bias", "unit"])
+def test_garbled_place_fails_in_one_line(field, text, message):
+    found = [spread(150.0), dataclasses.replace(spread(160.0), **{field: text})]
+    with pytest.raises(FindingError) as raised:
+        group(found)
+    assert str(raised.value) == f"method_spread finding of sg13_lv_nmos, tt, 25 C: {message}"
+
+
+def test_group_counts_equal_the_rows_of_the_table(tmp_path):
+    found = [spread(150.0), finding(), spread(160.0, length="2"), finding("series_resistance"),
+             dataclasses.replace(finding(), length_um="0.15", value=1.2), spread(170.0, corner="ss", temp=125.0),
+             finding("series_resistance"),
+             Finding("extrapolated", "sg13_lv_nmos", "ss", 126.0, "all", "all", "all", RULES["extrapolated"],
+                     "126 C", 1.0)]
+    found[1] = dataclasses.replace(found[1], value=2.4)
+    path = tmp_path / "findings.csv"
+    write_csv(path, found)
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    groups = group(found)
+    assert sum(g.count for g in groups) == len(rows) == 8
+    for kind in KINDS:
+        assert sum(g.count for g in groups if g.kind == kind) == sum(r["kind"] == kind for r in rows)
+    assert [(g.kind, g.count) for g in groups] == [("method_spread", 2), ("corner_order", 2),
+                                                   ("series_resistance", 1), ("method_spread", 1),
+                                                   ("series_resistance", 1), ("extrapolated", 1)]
+    assert groups[5].lengths == groups[5].bias == "all" and groups[5].worst.place == "all"
+
+
+def test_every_kind_has_a_measure_entry():
+    assert list(MEASURES) == list(KINDS)

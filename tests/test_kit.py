@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from caswing import plan as plan_module
 from caswing.kit import CORNER_SECTIONS, KitError, find_kit, read_sections
+from caswing.plan import PlanError
 
 MOS_TT_DECK = """* mos_tt include tree
 .lib cornerMOSlv.lib mos_tt
@@ -158,3 +160,72 @@ def test_no_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KitError, match="PDK_ROOT"):
         find_kit()
+
+
+LV_SUBCIRCUITS = ("sg13_lv_nmos", "sg13_lv_pmos", "nmoscl_2", "nmoscl_4")
+
+
+def with_section_include(kit, tmp_path, section: str, include: str, files: dict[str, str]):
+    text = kit.corner_lib.read_text()
+    block = section_block(text, section)
+    assert block.count(".include sg13g2_moslv_mod.lib") == 1
+    copy_kit(kit, tmp_path, text.replace(block, block.replace(".include sg13g2_moslv_mod.lib", include)))
+    models = tmp_path / kit.name / "libs.tech" / "ngspice" / "models"
+    for name, body in files.items():
+        (models / name).write_text(body)
+    return find_kit(tmp_path)
+
+
+def test_subcircuits_of_the_corner_sections(kit):
+    assert [kit.subcircuits(corner) for corner in ("tt", "ff", "ss")] == [LV_SUBCIRCUITS] * 3
+    with pytest.raises(KitError, match="no section for corner 'sf'"):
+        kit.subcircuits("sf")
+
+
+FF_ONLY = """* nmos only, in capitals, with a local subcircuit
+.subckt SG13_LV_NMOS d g s b
+.subckt inner a b
+r1 a b 1k
+.ends inner
+.include sg13g2_moslv_parm.lib
+.ends SG13_LV_NMOS
+.lib parts.lib extra
+"""
+PARTS = """.lib extra
+.subckt extra_cell a b
+r1 a b 1k
+.ends
+.endl extra
+.lib other
+.subckt other_cell a b
+r1 a b 1k
+.ends
+.endl other
+"""
+
+
+def test_subcircuits_follow_the_section(kit, tmp_path):
+    copied = with_section_include(kit, tmp_path, "mos_ff", ".include ff_only.lib",
+                                  {"ff_only.lib": FF_ONLY, "parts.lib": PARTS})
+    assert copied.subcircuits("ff") == ("SG13_LV_NMOS", "extra_cell")
+    assert copied.subcircuits("tt") == LV_SUBCIRCUITS
+
+    # The first device matches without case, as ngspice reads it, and the second is missing from mos_ff.
+    plan = plan_module.load()
+    with pytest.raises(PlanError) as raised:
+        plan_module.check_devices(plan, copied)
+    assert str(raised.value) == (f'{plan.path}: [[device]] 2 name: "sg13_lv_pmos" is not a subcircuit of '
+                                 "section mos_ff of cornerMOSlv.lib")
+
+
+def test_subcircuits_of_a_broken_include(kit, tmp_path):
+    copied = with_section_include(kit, tmp_path / "absent", "mos_ss", ".include absent.lib", {})
+    with pytest.raises(KitError, match=r"absent\.lib: file not found \(included by .*cornerMOSlv\.lib, line \d+\)"):
+        copied.subcircuits("ss")
+    plan = plan_module.load()
+    with pytest.raises(KitError, match=r"absent\.lib: file not found"):
+        plan_module.check_devices(plan, copied)
+
+    copied = with_section_include(kit, tmp_path / "section", "mos_ss", ".lib parts.lib nosuch", {"parts.lib": PARTS})
+    with pytest.raises(KitError, match=r"parts\.lib: section nosuch not found"):
+        copied.subcircuits("ss")

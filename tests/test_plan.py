@@ -1,4 +1,6 @@
+import math
 import re
+import tracemalloc
 from pathlib import Path
 
 import pytest
@@ -6,7 +8,11 @@ import pytest
 from caswing import plan as plan_module
 from caswing.cli import main
 from caswing.kit import find_kit
+from caswing.capacitance import capacitance_job
 from caswing.plan import PlanError, check_held_out_intervals, read_number, read_numbers, read_string
+from caswing.selection import select
+from caswing.series import series_job
+from caswing.sweep import KINDS, sweep_job
 
 SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
 
@@ -249,3 +255,151 @@ def test_body_widths_are_the_cell_widths():
                 fingers = int(re.search(r"\bng=(\d+)", line).group(1))
                 widths.add(round(width / fingers, 4))
     assert sorted(widths) == list(plan_module.load().body.widths) == list(plan_module.load().capacitance.widths)
+
+
+SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 25284, "output": 29445, "series": 50, "capacitance": 4864}
+
+
+def with_limit(tmp_path, old: str, new: str, limit: int | None) -> Path:
+    text = plan_module.shipped_plan().read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "plan.toml"
+    path.write_text(text.replace(old, new) + ("" if limit is None else f"\n[limits]\ndeck_points = {limit}\n"))
+    return path
+
+
+def test_shipped_decks_within_the_default_limit():
+    plan = plan_module.load()
+    sizes = {kind: math.prod(axes) * instances for kind, (axes, instances) in plan_module.deck_sizes(plan).items()}
+    assert sizes == SHIPPED_DECKS
+    assert max(sizes.values()) * 5 < plan_module.DECK_POINTS
+
+
+@pytest.mark.parametrize("path", [None, SMALL], ids=["shipped", "small"])
+def test_deck_sizes_match_the_decks(path):
+    # Each deck's points times the device instances it places, as the stage renders it.
+    plan = plan_module.load(path)
+    device, = [device for device in plan.devices if device.polarity == "n"]
+    corner = plan_module.Corner("tt", "mos_tt", 25.0, 1.2)
+    jobs = {kind: sweep_job(plan, kind, device, corner) for kind in KINDS}
+    jobs["series"] = series_job(plan, device, corner)
+    jobs["capacitance"] = capacitance_job(plan, device, corner)
+    for kind, (axes, instances) in plan_module.deck_sizes(plan).items():
+        placed = len(re.findall(r"^x\w* ", jobs[kind].deck, re.M))
+        assert (math.prod(axes), instances) == (jobs[kind].points, placed), kind
+
+
+# Each sweep made the largest deck of the shipped plan in turn, with its points.
+LARGEST_DECKS = [
+    ("transfer", "vg_step = 0.005", "vg_step = 0.001", "135090 points (1501 x 6 on 15 instances)"),
+    ("width", "widths_fit = [0.42, 0.55, 0.74, 1.0, 1.12]",
+     "widths_fit = [0.42, 0.5, 0.55, 0.6, 0.65, 0.74, 0.8, 0.9, 1.0, 1.12, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7]",
+     "30702 points (301 x 6 on 17 instances)"),
+    ("body", "vsb_fit = [0, 0.3, 0.6, 0.9, 1.2]", "vsb_fit = [0, 0.1, 0.2, 0.3, 0.6, 0.9, 1.2]",
+     "33712 points (301 x 2 x 8 on 7 instances)"),
+    ("output", "[output]", "[output]", "29445 points (13 x 151 on 15 instances)"),
+    ("series", "vg_stop = 1.5\nvg_step = 0.1\nlengths", "vg_stop = 1.5\nvg_step = 0.0001\nlengths",
+     "45005 points (9001 on 5 instances)"),
+    ("capacitance", "vg_step = 0.02", "vg_step = 0.002", "48064 points (751 x 4 on 16 instances)"),
+]
+
+
+@pytest.mark.parametrize("kind, old, new, points", LARGEST_DECKS, ids=[case[0] for case in LARGEST_DECKS])
+def test_deck_points_at_and_past_the_limit(tmp_path, error_line, kind, old, new, points):
+    limit = int(points.split()[0])
+    plan_module.load(with_limit(tmp_path, old, new, limit))
+
+    path = with_limit(tmp_path, old, new, limit - 1)
+    message = f"[{kind}] one deck holds {points}, above [limits] deck_points {limit - 1}"
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: {message}"
+    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert error_line() == f"{path}: {message}"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vg_step = 0.005", "vg_step = 1e-7",
+     "[transfer] one deck holds 1350000090 points (15000001 x 6 on 15 instances), above [limits] deck_points 200000"),
+    ("vg_step = 0.1\nvd_stop", "vg_step = 1e-4\nvd_stop",
+     "[output] one deck holds 27182265 points (12001 x 151 on 15 instances), above [limits] deck_points 200000"),
+], ids=["transfer vg_step 1e-7", "output vg_step 1e-4"])
+def test_large_decks_refused_before_any_array(tmp_path, error_line, old, new, message):
+    # A gate axis of 15 million points takes 120 MB, so a reading that built one would pass 10 MB.
+    path = with_limit(tmp_path, old, new, None)
+    tracemalloc.start()
+    try:
+        with pytest.raises(PlanError) as raised:
+            plan_module.load(path)
+        peak = tracemalloc.get_traced_memory()[1]
+    finally:
+        tracemalloc.stop()
+    assert str(raised.value) == f"{path}: {message}"
+    assert peak < 10_000_000
+    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert error_line() == f"{path}: {message}"
+
+
+@pytest.mark.parametrize("limits, message", [
+    ('deck_points = "200000"', '[limits] deck_points: "200000" is not a whole number'),
+    ("deck_points = 2e5", "[limits] deck_points: 200000.0 is not a whole number"),
+    ("deck_points = true", "[limits] deck_points: true is not a whole number"),
+    ("deck_points = 0", "[limits] deck_points must be positive"),
+    ("deck_points = -29445", "[limits] deck_points must be positive"),
+    ("points = 200000", "unknown key ['points'] at [limits]"),
+], ids=["text", "float", "boolean", "zero", "negative", "unknown key"])
+def test_garbled_deck_limit_is_one_line_error(tmp_path, error_line, limits, message):
+    path = tmp_path / "plan.toml"
+    path.write_text(plan_module.shipped_plan().read_text() + f"\n[limits]\n{limits}\n")
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: {message}"
+    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert error_line() == f"{path}: {message}"
+
+
+def test_limits_not_a_table(tmp_path, error_line):
+    path = without_table(tmp_path, "[limits]", "limits = 200000")
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: limits: 200000 is not a [limits] table"
+
+
+@pytest.mark.parametrize("limits", ["", "\n[limits]\n"], ids=["no table", "empty table"])
+def test_deck_limit_by_default(tmp_path, limits):
+    old = "vg_stop = 1.5\nvg_step = 0.1\nlengths"
+    path = with_limit(tmp_path, old, "vg_stop = 0.99999\nvg_step = 1e-5\nlengths", None)
+    path.write_text(path.read_text() + limits)
+    sizes = plan_module.deck_sizes(plan_module.load(path))
+    assert sizes["series"] == ((40000,), 5)
+
+    path = with_limit(tmp_path, old, "vg_stop = 1.0\nvg_step = 1e-5\nlengths", None)
+    path.write_text(path.read_text() + limits)
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == (f"{path}: [series] one deck holds 200005 points (40001 on 5 instances), "
+                                 "above [limits] deck_points 200000")
+
+
+def test_shipped_plan_devices_in_the_kit():
+    plan = plan_module.load()
+    kit = find_kit(name=plan.kit)
+    plan_module.check_devices(plan, kit)
+    assert [device.name for device in select(plan, kit).devices] == ["sg13_lv_nmos", "sg13_lv_pmos"]
+
+
+@pytest.mark.parametrize("old, new, number", [
+    ('name = "sg13_lv_pmos"', 'name = "sg13_lv_foo"', 2),
+    ('name = "sg13_lv_nmos"', 'name = "sg13_hv_nmos"', 1),
+])
+def test_device_the_kit_lacks(tmp_path, error_line, old, new, number):
+    path = edited(tmp_path, old, new)
+    plan = plan_module.load(path)
+    name = new.split('"')[1]
+    message = f'[[device]] {number} name: "{name}" is not a subcircuit of section mos_tt of cornerMOSlv.lib'
+    with pytest.raises(PlanError) as raised:
+        select(plan, find_kit(name=plan.kit))
+    assert str(raised.value) == f"{path}: {message}"
+    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build"), "--jobs", "2"]) == 1
+    assert error_line() == f"{path}: {message}"
+    assert not (tmp_path / "build" / "runs").exists()

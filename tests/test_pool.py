@@ -1,6 +1,7 @@
 import dataclasses
 import io
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -11,6 +12,10 @@ from caswing import plan as plan_module
 from caswing.kit import find_kit
 from caswing.plan import Corner
 from caswing.pool import Job, RunError, error_lines, parse_wrdata, run_counts, run_jobs
+from caswing.selection import select
+from caswing.stages import level3 as level3_stage
+from caswing.stages import sections as sections_stage
+from caswing.stages import sweep as sweep_stage
 from caswing.sweep import sweep_job
 
 SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
@@ -45,7 +50,7 @@ def runs_made(before: dict) -> int:
 
 def test_run_and_cache_hit(kit, tmp_path):
     before = run_counts()
-    result = run_jobs([divider("divider")], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
+    result = run_jobs([divider("divider")], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)
     vectors = result["divider"]
     assert np.allclose(vectors["scale"], np.linspace(0, 1, POINTS))
     assert np.allclose(vectors["v(out)"], vectors["scale"] / 2, rtol=1e-6, atol=1e-12)
@@ -59,7 +64,7 @@ def test_run_and_cache_hit(kit, tmp_path):
     for path in run_folder.iterdir():
         path.unlink()
     run_folder.rmdir()
-    again = run_jobs([divider("divider")], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
+    again = run_jobs([divider("divider")], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)
     assert runs_made(before) == 1
     assert not run_folder.exists()
     assert np.array_equal(again["divider"]["v(out)"], vectors["v(out)"])
@@ -82,7 +87,7 @@ wrdata out.txt i(vd) @n.xm1.nsg13_lv_nmos[vth]
 .end
 """
     job = Job(name="nmos", deck=deck, vectors=("i(vd)", "@n.xm1.nsg13_lv_nmos[vth]"), points=5)
-    vectors = run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)["nmos"]
+    vectors = run_jobs([job], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)["nmos"]
     current = -vectors["i(vd)"]
     assert np.all(np.diff(current) > 0)
     assert 0.2 < vectors["@n.xm1.nsg13_lv_nmos[vth]"][0] < 0.7
@@ -93,9 +98,9 @@ def test_included_byte_misses(kit, tmp_path):
     netlist.write_text("r2 out 0 1k\n")
     job = divider("include", lower=f".include {netlist}")
     before = run_counts()
-    first = run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
+    first = run_jobs([job], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)
     netlist.write_text("r2 out 0 2k\n")
-    second = run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
+    second = run_jobs([job], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)
     assert runs_made(before) == 2
     assert first["include"]["v(out)"][-1] == pytest.approx(0.5, rel=1e-6)
     assert second["include"]["v(out)"][-1] == pytest.approx(2 / 3, rel=1e-6)
@@ -106,21 +111,21 @@ def test_extra_file_byte_misses(kit, tmp_path):
     table.write_text("0 1\n")
     job = Job(name="extra", deck=divider("extra").deck, vectors=VECTORS, points=POINTS, extra_files=(table,))
     before = run_counts()
-    run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
-    run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
+    run_jobs([job], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)
+    run_jobs([job], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)
     table.write_text("0 2\n")
-    run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
+    run_jobs([job], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)
     assert runs_made(before) == 2
 
 
 def test_truncated_entry_is_rerun(kit, tmp_path):
     job = divider("truncated")
     before = run_counts()
-    run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
+    run_jobs([job], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)
     entry, = (tmp_path / "cache").iterdir()
     entry.write_bytes(entry.read_bytes()[: entry.stat().st_size // 2])
 
-    result = run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
+    result = run_jobs([job], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)
     assert runs_made(before) == 2
     assert run_counts()["discarded"] == before["discarded"] + 1
     assert result["truncated"]["v(out)"][-1] == pytest.approx(0.5, rel=1e-6)
@@ -128,10 +133,10 @@ def test_truncated_entry_is_rerun(kit, tmp_path):
 
 
 def test_entry_of_wrong_length_is_deleted(kit, tmp_path):
-    run_jobs([divider("length")], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
+    run_jobs([divider("length")], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)
     longer = Job(name="length", deck=divider("length").deck, vectors=VECTORS, points=POINTS + 1)
     with pytest.raises(RunError, match=r"out\.txt: 11 rows, expected 12"):
-        run_jobs([longer], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
+        run_jobs([longer], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)
     assert list((tmp_path / "cache").iterdir()) == []
 
 
@@ -174,27 +179,176 @@ def test_parse_missing_and_empty(tmp_path):
         parse_wrdata(tmp_path / "out.txt", VECTORS, POINTS)
 
 
+def run_folder_of(build: Path, name: str) -> Path:
+    folder, = [folder for folder in (build / "runs").iterdir()
+               if (folder / "deck.sp").read_text().startswith(f"* divider {name}\n")]
+    return folder
+
+
 def test_failed_deck_stops_the_stage(kit, tmp_path, capsys):
+    # The deck after the failed one still runs, so that the stage reports the same failures under any schedule.
     missing_model = divider("missing-model", lower="xm1 out out 0 0 sg13_lv_nmos w=1u l=0.13u ng=1")
     before = run_counts()
     with pytest.raises(RunError) as raised:
-        run_jobs([missing_model, divider("after")], kit=kit, stage="test", build=tmp_path, workers=1)
+        run_jobs([missing_model, divider("after")], kit=kit, stage="test", build=tmp_path, planned=2,
+                 workers=1)
     message = str(raised.value)
-    run_folder = next((tmp_path / "runs").iterdir())
+    run_folder = run_folder_of(tmp_path, "missing-model")
+    assert message.startswith("1 deck(s) failed, stage stopped:\n")
     assert f"{run_folder / 'deck.sp'}: ngspice exit status 1, ngspice.log reports 'Error: unknown subckt" in message
     assert f"(log {run_folder / 'ngspice.log'})" in message
-    assert runs_made(before) == 1
-    assert list((tmp_path / "cache").iterdir()) == []
-    assert (tmp_path / "progress.txt").read_text() == "test: decks 0 done, 0 cached, 1 failed of 2\n"
+    assert str(run_folder_of(tmp_path, "after")) not in message
+    assert runs_made(before) == 2
+    assert len(list((tmp_path / "cache").iterdir())) == 1
+    assert (tmp_path / "progress.txt").read_text() == "test: decks 1 done, 0 cached, 1 failed of 2\n"
     assert capsys.readouterr().err == ("test: decks 0 done, 0 cached, 0 failed of 2\n"
-                                       "test: decks 0 done, 0 cached, 1 failed of 2\n")
+                                       "test: decks 0 done, 0 cached, 1 failed of 2\n"
+                                       "test: decks 1 done, 0 cached, 1 failed of 2\n")
+
+
+# An ngspice that fails every deck named fail-, and holds back one of them. With two workers the held deck
+# waits until the other failing deck has ended, so the two end in the order named. With one worker the other
+# cannot start meanwhile, so the held deck only sleeps. The poll count bounds the wait on a broken pool.
+DELAYING_NGSPICE = """#!/bin/sh
+if [ "$1" = "-b" ] && grep -q -F '* divider {held}' deck.sp; then
+    if [ {workers} -eq 1 ]; then sleep 0.2; fi
+    if [ {workers} -gt 1 ]; then for poll in $(seq 600); do [ -f '{marker}' ] && break; sleep 0.05; done; fi
+fi
+if [ "$1" = "-b" ] && grep -q -F '* divider fail-' deck.sp; then
+    echo "Error: stand-in refuses this deck"
+    sed -n '1s/^\\* divider //p' deck.sp >> '{ended}'
+    touch '{marker}'
+    exit 1
+fi
+exec '{program}' "$@"
+"""
+
+
+def test_failures_listed_in_job_order_under_every_schedule(kit, tmp_path, monkeypatch):
+    jobs = [divider("fail-first"), divider("between", lower="r2 out 0 3k"), divider("fail-second")]
+    program = shutil.which("ngspice")
+    messages = {}
+    for workers in (1, 2):
+        for held in ("fail-first", "fail-second"):
+            case = tmp_path / f"{workers}-{held}"
+            (case / "bin").mkdir(parents=True)
+            stand_in = case / "bin" / "ngspice"
+            stand_in.write_text(DELAYING_NGSPICE.format(held=held, workers=workers, marker=case / "marker",
+                                                        ended=case / "ended.txt", program=program))
+            stand_in.chmod(0o755)
+            monkeypatch.setenv("PATH", f"{case / 'bin'}:{os.environ['PATH']}")
+            with pytest.raises(RunError) as raised:
+                run_jobs(jobs, kit=kit, stage="test", build=case / "build", planned=3, workers=workers,
+                         progress=False)
+            messages[workers, held] = str(raised.value).replace(str(case / "build"), "BUILD")
+
+            # Every deck run, the failing ones in the order forced
+            forced = ["fail-first", "fail-second"]
+            if (workers, held) == (2, "fail-first"):
+                forced.reverse()
+            assert (case / "ended.txt").read_text().split() == forced
+            assert len(list((case / "build" / "cache").iterdir())) == 1
+
+    first, second = (run_folder_of(tmp_path / "1-fail-first" / "build", name).name
+                     for name in ("fail-first", "fail-second"))
+    expected = "2 deck(s) failed, stage stopped:\n" + "\n".join(
+        f"BUILD/runs/{key}/deck.sp: ngspice exit status 1, ngspice.out reports 'Error: stand-in refuses this deck' "
+        f"(log BUILD/runs/{key}/ngspice.log)" for key in (first, second))
+    assert messages == {case: expected for case in messages}
+
+
+def test_run_budget_counts_decks_to_run(kit, tmp_path):
+    # One deck in the cache, and two equal decks that make one run: two decks to run.
+    cached = divider("cached")
+    new = divider("new", lower="r2 out 0 3k")
+    jobs = [cached, new, dataclasses.replace(new, name="new-again"), divider("other")]
+    run_jobs([cached], kit=kit, stage="budget", build=tmp_path, planned=1, workers=1, progress=False)
+
+    before = run_counts()
+    with pytest.raises(RunError, match="^budget: 2 decks to run, above the 1 that the stage plans$"):
+        run_jobs(jobs, kit=kit, stage="budget", build=tmp_path, planned=1, workers=2, progress=False)
+    assert runs_made(before) == 0
+
+    results = run_jobs(jobs, kit=kit, stage="budget", build=tmp_path, planned=2, workers=2, progress=False)
+    assert runs_made(before) == 2
+    assert np.array_equal(results["new-again"]["v(out)"], results["new"]["v(out)"])
+
+
+class Counted(Exception):
+    pass
+
+
+def counting_run_jobs(counts: list):
+    """A run_jobs that counts the decks a stage gives it, and stops the stage before any run."""
+    def run_jobs(jobs, *, stage, planned, **options):
+        counts.append((stage, len(jobs), len({job.deck for job in jobs}), planned))
+        raise Counted
+    return run_jobs
+
+
+@pytest.mark.parametrize("corners, devices, kinds", [
+    (None, None, sweep_stage.STAGE_KINDS),
+    (["tt"], None, sweep_stage.STAGE_KINDS),
+    (["ff", "ss"], ["sg13_lv_pmos"], sweep_stage.STAGE_KINDS),
+    (None, ["sg13_lv_nmos"], ("transfer", "series")),
+    (["ss"], None, ("body", "output", "capacitance")),
+])
+def test_shipped_sweep_stage_fits_its_count(kit, tmp_path, monkeypatch, corners, devices, kinds):
+    plan = plan_module.load()
+    selection = select(plan, kit, corners, devices)
+    counts = []
+    monkeypatch.setattr(sweep_stage, "run_jobs", counting_run_jobs(counts))
+    with pytest.raises(Counted):
+        sweep_stage.run(plan, tmp_path, selection, kinds=kinds)
+    (stage, jobs, decks, planned), = counts
+    assert (stage, decks, planned) == ("sweep", jobs, sweep_stage.planned_runs(plan, selection, kinds))
+
+
+def test_shipped_benches_fit_their_counts(kit, tmp_path, monkeypatch):
+    plan = plan_module.load()
+    counts = []
+    monkeypatch.setattr(level3_stage, "run_jobs", counting_run_jobs(counts))
+    monkeypatch.setattr(sections_stage, "run_jobs", counting_run_jobs(counts))
+    with pytest.raises(Counted):
+        level3_stage.run(plan, tmp_path, select(plan, kit))
+    with pytest.raises(Counted):
+        sections_stage.run(plan, tmp_path)
+    assert counts == [("level3", 5, 5, level3_stage.planned_runs()),
+                      ("sections", 6, 6, sections_stage.planned_runs(plan))]
+
+
+def test_stage_one_run_past_its_count_fails(kit, tmp_path, monkeypatch):
+    plan = plan_module.load(SMALL)
+    selection = select(plan, kit, ["tt"], ["sg13_lv_nmos"])
+    sweep_count = sweep_stage.planned_runs(plan, selection)
+    level3_count = level3_stage.planned_runs()
+    sections_count = sections_stage.planned_runs(plan)
+    monkeypatch.setattr(sweep_stage, "planned_runs", lambda *arguments: sweep_count - 1)
+    monkeypatch.setattr(level3_stage, "planned_runs", lambda: level3_count - 1)
+    monkeypatch.setattr(sections_stage, "planned_runs", lambda plan: sections_count - 1)
+
+    before = run_counts()
+    with pytest.raises(RunError, match=f"^sweep: {sweep_count} decks to run, above the {sweep_count - 1} that"):
+        sweep_stage.run(plan, tmp_path, selection, jobs=2)
+    with pytest.raises(RunError, match=f"^level3: {level3_count} decks to run, above the {level3_count - 1} that"):
+        level3_stage.run(plan, tmp_path, selection, jobs=2)
+    with pytest.raises(RunError, match=f"^sections: {sections_count} decks to run, above the {sections_count - 1}"):
+        sections_stage.run(plan, tmp_path, jobs=2)
+    assert runs_made(before) == 0
+
+
+def test_stage_at_its_count_runs(kit, tmp_path):
+    plan = plan_module.load(SMALL)
+    before = run_counts()
+    level3_stage.run(plan, tmp_path, select(plan, kit), jobs=2)
+    assert runs_made(before) == level3_stage.planned_runs()
 
 
 def test_every_failed_deck_is_named(kit, tmp_path):
     bad_vector = CONTROL.replace("v(out) i(v1)", "v(out) i(v9)")
     jobs = [divider("bad-one", control=bad_vector), divider("bad-two", lower="r2 out 0 3k", control=bad_vector)]
     with pytest.raises(RunError, match="2 deck\\(s\\) failed") as raised:
-        run_jobs(jobs, kit=kit, stage="test", build=tmp_path, workers=2, progress=False)
+        run_jobs(jobs, kit=kit, stage="test", build=tmp_path, planned=2, workers=2, progress=False)
     for run_folder in (tmp_path / "runs").iterdir():
         assert f"{run_folder / 'deck.sp'}: " in str(raised.value)
         assert f"(log {run_folder / 'ngspice.log'})" in str(raised.value)
@@ -205,15 +359,16 @@ def test_deck_without_one_thread_is_refused(kit, tmp_path):
     for control in (CONTROL.replace("set num_threads=1\n", ""), CONTROL.replace("num_threads=1", "num_threads=2"),
                     CONTROL.replace("set num_threads=1\n", "set num_threads=1\nset num_threads=4\n")):
         with pytest.raises(RunError, match="threads: deck refused, its .control block must set num_threads=1 and no"):
-            run_jobs([divider("threads", control=control)], kit=kit, stage="test", build=tmp_path, workers=1)
+            run_jobs([divider("threads", control=control)], kit=kit, stage="test", build=tmp_path, planned=1,
+                     workers=1)
     assert runs_made(before) == 0
 
 
 def test_progress_counts(kit, tmp_path, capsys):
     # Not a terminal: a line for each count, and a line a stage in progress.txt
-    run_jobs([divider("first")], kit=kit, stage="sweep", build=tmp_path, workers=1)
+    run_jobs([divider("first")], kit=kit, stage="sweep", build=tmp_path, planned=1, workers=1)
     run_jobs([divider("first"), divider("second", lower="r2 out 0 3k")], kit=kit, stage="level3", build=tmp_path,
-             workers=2)
+             planned=1, workers=2)
     assert (tmp_path / "progress.txt").read_text() == ("sweep: decks 1 done, 0 cached, 0 failed of 1\n"
                                                        "level3: decks 2 done, 1 cached, 0 failed of 2\n")
     assert capsys.readouterr().err == ("sweep: decks 0 done, 0 cached, 0 failed of 1\n"
@@ -221,7 +376,7 @@ def test_progress_counts(kit, tmp_path, capsys):
                                        "level3: decks 1 done, 1 cached, 0 failed of 2\n"
                                        "level3: decks 2 done, 1 cached, 0 failed of 2\n")
 
-    run_jobs([divider("first")], kit=kit, stage="sweep", build=tmp_path, workers=1)
+    run_jobs([divider("first")], kit=kit, stage="sweep", build=tmp_path, planned=1, workers=1)
     assert (tmp_path / "progress.txt").read_text() == ("sweep: decks 1 done, 1 cached, 0 failed of 1\n"
                                                        "level3: decks 2 done, 1 cached, 0 failed of 2\n")
 
@@ -235,7 +390,7 @@ def test_progress_on_a_terminal(kit, tmp_path, monkeypatch):
     terminal = Terminal()
     monkeypatch.setattr(sys, "stderr", terminal)
     run_jobs([divider("first"), divider("second", lower="r2 out 0 3k")], kit=kit, stage="sweep", build=tmp_path,
-             workers=1)
+             planned=2, workers=1)
     assert terminal.getvalue() == ("\rsweep: decks 0 done, 0 cached, 0 failed of 2"
                                    "\rsweep: decks 1 done, 0 cached, 0 failed of 2"
                                    "\rsweep: decks 2 done, 0 cached, 0 failed of 2\n")
@@ -257,7 +412,7 @@ def test_nonconverged_point_fails_the_run(kit, tmp_path, monkeypatch):
     (folder / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
     with pytest.raises(RunError, match="source stepping failed"):
-        run_jobs([divider("fallback")], kit=kit, stage="test", build=tmp_path / "build", workers=1,
+        run_jobs([divider("fallback")], kit=kit, stage="test", build=tmp_path / "build", planned=1, workers=1,
                  progress=False)
     assert list((tmp_path / "build" / "cache").iterdir()) == []
 
@@ -270,7 +425,7 @@ def test_refused_deck_quotes_the_first_error(kit, tmp_path):
     job = sweep_job(plan, "transfer", plan.devices[0], Corner("tt", "mos_tt", 25.0, 1.2))
     assert " w=0.001u " in job.deck
     with pytest.raises(RunError) as raised:
-        run_jobs([job], kit=kit, stage="test", build=tmp_path, workers=1, progress=False)
+        run_jobs([job], kit=kit, stage="test", build=tmp_path, planned=1, workers=1, progress=False)
     assert "ngspice exit status 1, ngspice.log reports 'Parameter W is out of bounds!' (log " in str(raised.value)
     log = next((tmp_path / "runs").iterdir()) / "ngspice.log"
     assert "Error: no such function as i," in log.read_text()

@@ -76,3 +76,22 @@ def test_extrapolated_corners_are_marked(small_build, tmp_path):
     assert "#### sg13_lv_pmos, ff (mos_ff), -41 C, extrapolated, against length" in index
     assert "#### sg13_lv_pmos, tt (mos_tt), 25 C, against length" in index
     assert "#### sg13_lv_pmos, ss (mos_ss), 25 C, against length" in index
+
+
+def test_summary_groups_hold_every_row_of_the_table(reported):
+    rows = findings(reported)
+    section = (reported / "index.md").read_text().split("## Findings")[1].split("## Section order")[0]
+    headings = re.findall(r"^#### (.+), (\d+) findings?(?: in (\d+) groups?)?$", section, re.M)
+    assert [title for title, _, _ in headings] == [kind.replace("_", " ").capitalize() for kind in
+                                                  ("corner_order", "swing_not_monotone", "method_spread",
+                                                   "series_resistance") if any(row["kind"] == kind for row in rows)]
+    for block, (title, total, groups) in zip(section.split("\n#### ")[1:], headings):
+        kind = title.lower().replace(" ", "_")
+        lines = [line for line in block.splitlines() if line.startswith("| sg13_lv_")]
+        assert int(total) == sum(row["kind"] == kind for row in rows)
+        if kind == "series_resistance":
+            assert len(lines) == int(total) and groups == ""
+            continue
+        counts = [int(line.split(" | ")[6]) for line in lines]
+        assert len(lines) == int(groups) and sum(counts) == int(total)
+        assert len({tuple(line.split(" | ")[:3]) for line in lines}) == len(lines)

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 from misses import miss
-from scipy.integrate import trapezoid
+from scipy.integrate import cumulative_trapezoid, trapezoid
 from scipy.optimize import brentq
 from scipy.stats import norm
 
@@ -487,3 +487,72 @@ def test_extrapolated_threshold_outside_the_sweep(method, id, threshold_v):
                 method(VG[kept], id[kept], VD)
         else:
             assert method(VG[kept], id[kept], VD) == pytest.approx(threshold_v, abs=1e-3)
+
+
+# window search
+
+OVERDRIVE = threshold.OVERDRIVE
+
+
+def counted_fit(excess):
+    # A stand-in fit whose excess over the window start is excess(Vg), counting its calls.
+    calls = []
+
+    def fit(k):
+        calls.append(k)
+        return excess(VG[k]) - OVERDRIVE + VG[k]
+    return fit, calls
+
+
+@pytest.mark.parametrize("peak", [0.3, 1.3])
+def test_window_search_on_a_straight_excess_takes_few_fits(peak):
+    # The threshold rises 0.6 V a volt of window start, so the fixed-point step alone closes 40% of the
+    # distance a fit, and walking the grid from either side would take a dozen fits or more.
+    fit, calls = counted_fit(lambda v: 0.4 * (0.8 - v))
+    gm = -np.abs(VG - peak)
+    assert threshold._anchored(VG, gm, fit, OVERDRIVE, "test") == pytest.approx(0.6, abs=1e-9)
+    assert len(calls) <= 5
+
+
+def test_window_search_stays_clear_of_a_change_near_the_end():
+    # The excess hardly moves near the gm peak, so a free secant step would land in the last points, where the
+    # excess turns positive again as the integral function's does, and report a window past the end.
+    fit, calls = counted_fit(lambda v: 0.05 if v >= 1.45 else 0.02 * (1 - ((v - 0.3) / 0.5) ** 4))
+    gm = -np.abs(VG - 0.3)
+    assert threshold._anchored(VG, gm, fit, OVERDRIVE, "test") == pytest.approx(0.6, abs=1e-9)
+    assert max(calls) < 290
+
+
+def test_window_search_stays_clear_of_a_change_near_the_start():
+    # The same from above, with the excess negative again in the first points of the sweep.
+    fit, calls = counted_fit(lambda v: -0.05 if v <= 0.05 else -0.02 * (1 - ((1.3 - v) / 0.5) ** 4))
+    gm = -np.abs(VG - 1.3)
+    assert threshold._anchored(VG, gm, fit, OVERDRIVE, "test") == pytest.approx(0.6, abs=1e-9)
+    assert min(calls) > 10
+
+
+# the integral-function fit, all trial thresholds at once
+
+def integral_problem():
+    vg, id = read_curve(CASES / "nmos_l013_tt_25c_vd50m.csv")
+    vmax, window = float(vg[-1]), slice(150, None)
+    vgg = vmax - vg[::-1]
+    resistance = VD / id[::-1]
+    integral = (cumulative_trapezoid(vgg, resistance * vgg, initial=0)
+                - cumulative_trapezoid(resistance * vgg, vgg, initial=0))[::-1]
+    return threshold._IntegralFit(vgg[::-1][window], integral[window], vmax), vg[150]
+
+
+def test_integral_costs_at_once_equal_one_at_a_time():
+    problem, highest = integral_problem()
+    trials = np.linspace(-1.0, highest - 1e-6, 81)
+    one_at_a_time = [np.sum(problem.residual([value]) ** 2) for value in trials]
+    assert problem.costs(trials) == pytest.approx(one_at_a_time, rel=1e-12)
+
+
+@pytest.mark.parametrize("vt", [0.2, 0.5, 0.7])
+def test_integral_jacobian_matches_a_central_difference(vt):
+    problem, _ = integral_problem()
+    step = 1e-6
+    difference = (problem.residual([vt + step]) - problem.residual([vt - step])) / (2 * step)
+    assert problem.jacobian([vt])[:, 0] == pytest.approx(difference, rel=1e-5, abs=1e-9)

@@ -23,7 +23,16 @@ def _series_sweep(plan: Plan, build: Path, device: Device, corner: Corner, added
     return record
 
 
-def run(plan: Plan, build: Path, selection: Selection) -> list[Path]:
+def _own_sweep(plan: Plan, build: Path, device: Device, corner: Corner) -> series.OwnSweep:
+    source = series.own_path(build, device, corner)
+    if not source.exists():
+        raise series.SeriesError(f"{source}: sweep missing; run `caswing sweep` first")
+    record = series.OwnSweep.load(source)
+    series.check_own_slice(record, plan, device, corner, source)
+    return record
+
+
+def run(plan: Plan, build: Path, selection: Selection, workers: int | None = None) -> list[Path]:
     # Read and check every sweep before the first table is written.
     sweeps = []
     for kind, corner, device in selection.sweeps(GATE_KINDS):
@@ -34,16 +43,17 @@ def run(plan: Plan, build: Path, selection: Selection) -> list[Path]:
         check_slice(sweep, plan, kind, device, corner, source)
         sweeps.append((kind, corner, device, sweep))
     constant = [(corner, device, _series_sweep(plan, build, device, corner, False),
-                 _series_sweep(plan, build, device, corner, True)) for corner, device in selection.slices()]
+                 _series_sweep(plan, build, device, corner, True), _own_sweep(plan, build, device, corner))
+                for corner, device in selection.slices()]
 
     written = []
-    for kind, corner, device, sweep in sweeps:
-        rows = extract.extract_curves(sweep)
+    tables = extract.extract_sweeps([sweep for *_, sweep in sweeps], workers)
+    for (kind, corner, device, sweep), rows in zip(sweeps, tables):
         path = table_path(build, kind, device, corner)
         extract.write_csv(path, rows, extract.columns(sweep.vd))
         written.append(path)
-    for corner, device, plain, added in constant:
+    for corner, device, plain, added, own in constant:
         path = series_result_path(build, device, corner)
-        series.write_result(path, series.result(plan, plain, added))
+        series.write_result(path, series.result(plan, plain, added, own))
         written.append(path)
     return written

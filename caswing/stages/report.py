@@ -10,7 +10,7 @@ from caswing.stages.sections import results_path as sections_path
 from caswing.sweep import GATE_KINDS, ORDER_KINDS, Sweep, check_slice, grid, sweep_path
 
 
-def run(plan: Plan, build: Path, selection: Selection) -> Path:
+def run(plan: Plan, build: Path, selection: Selection, workers: int | None = None) -> Path:
     tables = {}
     for kind, corner, device in selection.sweeps(GATE_KINDS):
         tables[kind, corner, device] = extract.read_csv(table_path(build, kind, device, corner), grid(plan, kind),
@@ -62,4 +62,4 @@ def run(plan: Plan, build: Path, selection: Selection) -> Path:
     findings.write_csv(folder / "findings.csv", found)
     series.write_lines(folder / "series.csv", series_results)
     return report.write(plan, selection, tables, found, notes, sections_result, level3_result, folder,
-                        series_results, capacitances)
+                        series_results, capacitances, workers=workers)

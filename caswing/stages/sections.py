@@ -11,13 +11,19 @@ def results_path(build: Path) -> Path:
     return build / "bench" / "sections.json"
 
 
+def planned_runs(plan: Plan) -> int:
+    # One transfer deck a device and section
+    return len(plan.devices) * len(sections.ORDER)
+
+
 def run(plan: Plan, build: Path, jobs: int | None = None, cache: Path | None = None) -> sections.SectionsResult:
     # The bench compares all three sections at one temperature, so no corner of the selection bears on it.
     kit = find_kit(name=plan.kit)
     corners = sections.check_corners(order_corners(plan, kit), plan.order_temp)
     chosen = [(device, corners[name]) for device in plan.devices for name in sections.ORDER]
     job_list = [sweep_job(plan, "transfer", device, corner) for device, corner in chosen]
-    results = run_jobs(job_list, kit=kit, build=build, workers=jobs, stage="sections", cache=cache)
+    results = run_jobs(job_list, kit=kit, build=build, workers=jobs, stage="sections",
+                       planned=planned_runs(plan), cache=cache)
 
     points = []
     for device in plan.devices:

@@ -42,6 +42,6 @@ job = sweep_job(plan, "transfer", device, corner)
 loose_deck = re.sub(r"abstol=\S+ reltol=\S+ ", "", job.deck)
 assert loose_deck != job.deck
 loose = Job(name=job.name + "-default-tolerance", deck=loose_deck, vectors=job.vectors, points=job.points)
-vectors = run_jobs([loose], kit=kit, build=BUILD, stage="sweep", progress=False)[loose.name]
+vectors = run_jobs([loose], kit=kit, build=BUILD, stage="sweep", planned=1, progress=False)[loose.name]
 write(load_sweep(plan, "transfer", device, corner, vectors, loose.name),
       "nmos_l013_tt_25c_vd50m_default_tolerance.csv", "ngspice default reltol and abstol")

@@ -22,7 +22,8 @@ CURVES = {
 }
 
 job = Job(name="series-resistance", deck=DECK.read_text(), vectors=tuple(CURVES.values()), points=POINTS)
-vectors = run_jobs([job], kit=find_kit(), build=BUILD, stage="series-resistance case", progress=False)[job.name]
+vectors = run_jobs([job], kit=find_kit(), build=BUILD, stage="series-resistance case", planned=1,
+                   progress=False)[job.name]
 
 # Gate and currents as magnitudes. The NMOS drain sources deliver the drain current, so their branch
 # currents are negative, and the PMOS ones positive.

@@ -1,0 +1,45 @@
+from dataclasses import dataclass
+
+# A stage that names the plan file and its hash reads the plan's whole text.
+PLAN_TEXT = "plan text"
+
+
+@dataclass(frozen=True)
+class Stage:
+    """What a stage reads and writes, as its key and record need it.
+
+    The stage's own source files are not listed here: they are found from the imports of its module.
+    """
+    name: str
+    module: str
+    plan: tuple[str, ...]
+    writes: tuple[str, ...]
+    reads: tuple[str, ...] = ()
+    sliced: bool = True
+    decks: bool = False
+    ngspice: bool = False
+
+
+STAGES = {stage.name: stage for stage in (
+    Stage("sweep", "caswing.stages.sweep", writes=("sweeps",), decks=True, ngspice=True,
+          plan=("kit", "corner", "device", "order", "fit", "transfer", "width", "body", "output", "series",
+                "capacitance")),
+    Stage("extract", "caswing.stages.extract", writes=("extract",), reads=("sweep",),
+          plan=("kit", "corner", "device", "order", "fit", "transfer", "width", "body", "series")),
+    Stage("level3", "caswing.stages.level3", writes=("bench/level3.json",), sliced=False, decks=True, ngspice=True,
+          plan=("kit",)),
+    Stage("sections", "caswing.stages.sections", writes=("bench/sections.json",), sliced=False, decks=True,
+          ngspice=True, plan=("kit", "corner", "device", "order", "fit", "transfer")),
+    Stage("report", "caswing.stages.report", writes=("report",), reads=("sweep", "extract", "level3", "sections"),
+          plan=("name", "findings", PLAN_TEXT)),
+)}
+
+# The deck limit decides only whether the plan loads, so no stage reads it.
+UNREAD = ("limits",)
+
+COMMANDS = {
+    "run": ("sweep", "extract", "level3", "sections", "report"),
+    "sweep": ("sweep",),
+    "extract": ("extract",),
+    "report": ("report",),
+}

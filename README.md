@@ -34,14 +34,14 @@ that everything that failed stands on `signoff/pending`.
 | `caswing report` | sweeps, extraction, benches | `build/report/`: `index.md`, `findings.csv`, `series.csv`, one `thresholds-*.csv` a sweep kind and the PNG plots |
 | `caswing run` | plan | all of the above, in that order, and `build/run.log` |
 
-Each stage is a module under `caswing/stages/` with one entry point, `run(plan, build, selection)`, and
-the sweep and the level-3 bench also take the number of ngspice workers. A stage writes only into its own
-folder under `build/`, and the stages share the run folders and the cache. `run`, `sweep`, `extract` and
-`report` take `--corner` and `--device` to work on a slice, and every command takes `--plan`, `--build`,
-`--jobs` (ngspice workers, by default the core count) and `--cache` (the ngspice result cache, by default
-`build/cache`). A stage that finds its input missing stops with an error that names the file. A corner slice
-also runs that corner again at the order temperature, and a report of a slice that lacks one of the three
-sections says that the corner order was not judged.
+Each stage is a module under `caswing/stages/` with one entry point, `run(plan, build, selection)`, and the
+stages that run ngspice, extract thresholds or draw figures also take the number of workers. A stage writes
+only into its own folder under `build/`, and the stages share the run folders and the cache. `run`, `sweep`,
+`extract` and `report` take `--corner` and `--device` to work on a slice, and every command takes `--plan`,
+`--build`, `--jobs` (workers of ngspice, extraction and figures, by default the core count) and `--cache` (the
+ngspice result cache, by default `build/cache`). A stage that finds its input missing stops with an error that
+names the file. A corner slice also runs that corner again at the order temperature, and a report of a slice
+that lacks one of the three sections says that the corner order was not judged.
 
 A whole `caswing run` can go in the background. It writes its messages and progress lines to `build/run.log`
 as well as to the console, and `build/progress.txt` holds the latest deck counts, one line a stage. On a
@@ -57,8 +57,8 @@ temporary name and renamed, so an interrupted command leaves no half-written fil
 
 Every file that a stage reads is checked before use. A plan value of the wrong type, a plan that is not UTF-8,
 a damaged sweep file, a sweep made with another plan, and an extraction table that is cut short, lacks a
-length or holds a field in another format each stop the command with one line that names the file and the
-key, line or column.
+length, holds its rows in another order than the plan's or holds a field in another format each stop the
+command with one line that names the file and the key, line or column.
 
 ## Plan and corners
 
@@ -77,7 +77,10 @@ The shipped plan holds all three. Its `[order]` table names the temperature (25 
 swept again for the corner-order check, `[findings]` the stated spread of the methods (100 mV when the key is
 left out), and `[fit]` the drain-bias bands that every fit leaves out (0.2 to 0.4 V and 0.8 to 1.0 V, ends
 included). The tables `[transfer]`, `[width]`, `[body]`, `[output]`, `[series]` and `[capacitance]` hold the
-sweeps.
+sweeps. An optional `[limits]` table may set `deck_points`, the most points that one deck may hold, counted as
+its nested sweep points times its instances. It is 200,000 when the key is left out, about seven times the
+output deck of the shipped plan, and a plan with a larger deck is refused as it is read. Every device of the
+plan must be a subcircuit of each corner's section of the kit's `cornerMOSlv.lib`.
 
 | sweep | gate | drain | devices | held out |
 |---|---|---|---|---|
@@ -107,16 +110,21 @@ body sweep of `mos_ss` at -40 C reads -4 fA at some points far below threshold.
 
 ## Findings
 
-`caswing report` writes `build/report/findings.csv`, one finding a row, and a summary with the first rows of
-each kind in `index.md`. Each names the device, corner, temperature, length, width and bias, the rule, and
-the values that broke it.
+`caswing report` writes `build/report/findings.csv`, one finding a row. Each names the device, corner,
+temperature, length, width and bias, the rule, and the values that broke it, and its `value` column gives the
+finding in the measure of its kind. That is the largest fall in percent of the higher value for corner order,
+the excursion of n for swing, the spread in mV for method spread, and the distance outside -40 C to 125 C for
+extrapolated. The summary in `index.md` groups the findings of each kind by device, corner with its
+temperature, and rule, and gives each group the ranges of length, width and bias that it spans, its count,
+and its largest value with the place of that finding. A series-resistance finding has no value and stands on
+its own, since there is one a device and corner.
 
 | finding | rule |
 |---|---|
 | corner order | at the order temperature, on every transfer and width curve, the constant-current thresholds at each drain bias rise from ff through tt to ss, and the currents at each gate point above 10 pA fall; each run of gate points out of order is one finding |
 | swing not monotone | n at one drain bias rises and falls again, or falls and rises again, along the length series by more than 0.02 |
 | method spread | the five thresholds of one curve spread by more than the stated spread |
-| series resistance | one a device and corner: dL and Rs + Rd from the constant-current length regression, the gate voltages used, the lines left out and why, and the shift that the added resistance makes |
+| series resistance | one a device and corner: dL and the common value of the constant-current length regression beside PSP's own Rs + Rd, with the regression's error, the gate voltages used, the lines left out and why, and the shift that the added resistance makes; a regression more than 20% from PSP's own gives no series resistance |
 | extrapolated | a device and corner at a temperature outside -40 C to 125 C, which every table and plot also marks |
 
 ## Capacitance
@@ -153,12 +161,46 @@ with the gate voltage, the lines meet in resistance and not in drain voltage.
 The lines in use are the longest run of neighbouring gate voltages that meet within the bound, and the
 closer run where two are equally long. Every other line is reported with its miss and the reason it was
 left out. The second run with 100 ohm at source and at drain is regressed on the same gate voltages, and
-its Rs + Rd must lie 200 ohm above the first within 5%. The report gives dL, Rs + Rd, the gate voltages
-used, the shift, the forced currents and the drain voltages reached, and `series.csv` holds every line.
+its common value must lie 200 ohm above the first within 5%. The report gives dL, the common value, the gate
+voltages used, the shift, the forced currents and the drain voltages reached, and `series.csv` holds every
+line.
+
+PSP's own Rs + Rd comes from a second simulation (`caswing/decks/series_psp.sp.j2`). Each corner section of
+`cornerMOSlv.lib` scales the card's `rsw1` by a multiplier of its own, `sg13g2_lv_nmos_rsw1` and
+`sg13g2_lv_pmos_rsw1`. The deck holds the devices of the first and last `[series]` length (1 and 10 um) at
+the series width and at Vd = `vd_linear`, and sweeps the regression's gate voltages, once as the section has
+them and once with the multiplier set to 0. The drop in Vd/Id from the first run to the second, at the same
+bias and length, is PSP's own Rs + Rd. The `.param` line that sets the multiplier to 0 follows the `.lib`
+line, because one before it changes nothing and ngspice says nothing. The sweep stage stops when the section
+sets no such multiplier, and the loader refuses a run whose current did not rise with the multiplier at 0.
+The sweep stage writes both runs of a device and corner to `build/sweeps/series_psp-*.npz`, and the extract
+stage puts the figures into the series result.
+
+The figure of PSP's own is the mean over the gate voltages that the regression used, at both lengths, or
+over every gate voltage where the regression has no common point. PSP lowers its series resistance as the
+gate rises, so the report gives the lowest and highest value beside the mean. The error is the common value
+less PSP's own, over PSP's own. A common value within 20% of PSP's own is reported as the device's Rs + Rd.
+One further from it is reported as missing PSP's own, with both figures, and gives no series resistance.
 
 The method takes the threshold as the same at every length. On the kit it is not: PSP's `vth` is 57 mV
 higher at 1 um than at 10 um for the NMOS at tt, so the lines bend apart and the NMOS common point falls at
-a negative resistance. The finding says so, and the figures stand as measured.
+a negative resistance. The regression does not shift each length's gate voltage by its own threshold, since
+the current factor per square also moves with length on this kit. On the shipped plan, `caswing sweep` and
+`caswing extract` give the figures below. Every regression misses PSP's own, and each case stands on
+`signoff/pending` as a `miss:` row.
+
+| device | corner | dL (um) | common value (ohm) | PSP's own Rs + Rd (ohm) | lowest to highest (ohm) | error |
+|---|---|---|---|---|---|---|
+| `sg13_lv_nmos` | tt | -0.1624 | -259.4 | 176.9 | 171.7 to 182.9 | -246.7% |
+| `sg13_lv_nmos` | ff | -0.1589 | -94.1 | 195.4 | 188.9 to 202.6 | -148.1% |
+| `sg13_lv_nmos` | ss | -0.1844 | -628.7 | 187.0 | 181.5 to 193.6 | -436.2% |
+| `sg13_lv_pmos` | tt | 0.1389 | 1431.4 | 789.5 | 705.8 to 887.0 | +81.3% |
+| `sg13_lv_pmos` | ff | 0.1177 | 922.4 | 462.7 | 414.7 to 519.3 | +99.4% |
+| `sg13_lv_pmos` | ss | 0.1573 | 1955.3 | 1066.2 | 952.4 to 1196.8 | +83.4% |
+
+The NMOS figure at tt and Vg 1.2 V, 175.6 ohm at 1 um and 175.2 ohm at 10 um, lies 4 to 5% under twice the
+card's `rsw1` (130 ohm) times the section's multiplier (0.72) at the effective width of 1.02 um, which is
+183.5 ohm.
 
 ## The sections bench
 
@@ -178,8 +220,49 @@ output deck (`caswing/decks/output.sp.j2`) sweeps the drain inside the gate step
 current through a 0 V source. Every deck runs in its own folder under
 `build/runs/` with one ngspice thread. A finished run is cached under `build/cache/`, keyed by the deck,
 every file that ngspice reads for it, the ngspice version and the output parser's version. A failed run
-is never cached and stops the stage, and its message quotes the first error line that ngspice wrote, from
-its console or its log, whichever came first.
+is never cached. The stage's other decks still run, and the stage then stops with one line a failed deck, in
+the order of its decks, so that the message is the same whichever run ends first. Each line quotes the first
+error line that ngspice wrote, from its console or its log, whichever came first.
+
+Each stage counts the ngspice runs it plans from the plan and the selection, one deck kind at a time, in the
+`planned_runs` function of its module under `caswing/stages/`. Before its first run the stage counts its decks
+to run, those missing from the cache with equal decks taken once, and stops when they are more than it plans,
+with one line such as `sweep: 63 decks to run, above the 62 that the stage plans`.
+
+## Stage records
+
+Every stage keys its outputs as the pool keys a deck. A stage whose key, inputs and outputs have not changed
+since it last ran keeps its outputs, does no work and says so in one line, such as
+`extract: unchanged, 32 outputs kept`. Under `caswing bench` a kept bench prints its figures again. The key
+is the SHA-256 of the parts below.
+
+| part | what goes in |
+|---|---|
+| plan | the tables that the stage reads, as the plan file holds them, or for the report the whole text and the file's name, since the report names the plan's hash |
+| selection | the corners with their sections, temperatures and supplies, the devices and the order corners, for a stage that takes `--corner` and `--device` |
+| source | every caswing module that the stage's module imports, directly or through others, as the source shows it, and for a stage that renders decks the templates that those modules name |
+| kit | for a stage that runs ngspice, the `.spiceinit`, its OSDI files, the include tree of every corner section and the ngspice version line |
+
+A stage's inputs are the outputs of the stages that it reads, as their records for the same selection list
+them, each with its hash when the stage runs. The record `build/stages/<stage>.json` holds the key and its
+parts, the inputs, the outputs with their hashes and the lines that the stage printed. There is one a stage
+and selection, and a slice has a name of its own, such as `sweep--corner-tt--device-sg13_lv_nmos.json`. It
+is written under a temporary name and renamed. A stage runs when its record is missing or damaged, when its
+key or an input has changed, when an output is missing or changed, or when a stage that it reads has no
+record for the same selection. A stage that runs drops its record first and writes the new one when it ends,
+so a stage that stops part way runs again. A missing input is found by the stage itself, which stops with an
+error that names the file.
+
+Within one command each include tree is read and parsed once a file and section, and each kit file is read
+once, for the stage keys and the deck keys alike. The command line loads a stage's module, and the libraries
+that it uses such as scipy and matplotlib, only when the stage runs.
+
+A new stage declares itself in `caswing/pipeline.py` with one `Stage` entry. It names the stage's module, the
+plan tables that it reads, the files or folders under `build/` that it writes and the stages whose outputs it
+reads, and says whether it takes the selection, renders decks and runs ngspice. `caswing/cli.py` then gives
+its call and the commands that run it. A plan table that no stage reads is listed in `UNREAD`, and
+`tests/test_stages.py` fails on a table that is neither read nor listed. `reports/warm_run.sh` times a cold
+sweep, a first run and a warm run of the shipped plan on two cores.
 
 ## The level-3 bench
 

@@ -24,9 +24,15 @@ paper's own figure of 0.44 V for its level-3 device, which has no Vd/2 taken off
 ## The strong-inversion window
 
 The ratio and integral-function methods fit a window that runs from 200 mV above the method's own threshold
-to the end of the sweep. The start is solved as a fixed point. From a first window at the gm peak the start
-moves to the first grid point at or above the threshold plus 200 mV until it settles, and the two grid
-points around the crossing are then interpolated. We anchor the window there because series resistance moves
+to the end of the sweep. The start is solved as a fixed point, where the method's threshold plus 200 mV
+equals the window's first gate voltage. From a first window at the gm peak we take one fixed-point step and
+then secant steps, each no longer than the first, until the excess of threshold plus 200 mV over the start
+changes sign. The bracket is narrowed to one grid interval, and the two grid points around the crossing are
+interpolated. The steps are kept short because the integral function's excess changes sign again a few
+points from the end of the sweep. Run beside the earlier grid walk (commit 1a3024e) on the 462 curves that
+`caswing sweep` makes of the shipped plan, this search gave the same thresholds to within 2e-6 mV, with 4.0
+fits a curve against 5.7. `tests/test_saved_thresholds.py` holds eight of those curves to the earlier
+thresholds within 0.01 mV. We anchor the window there because series resistance moves
 the gm peak and leaves the method's own threshold in place. On the kit's NMOS at 0.13 um, tt, 50 mV, 200 Ohm
 at source and drain moves the gm peak from 0.885 V to 0.74 V. With the window at the gm peak the
 integral-function threshold moved by 46.2 mV, and with the anchored window it moves by 0.7 mV
@@ -37,8 +43,8 @@ curve the integral-function threshold is 472.7, 546.1 and 592.9 mV at 0.1, 0.2 a
 ratio threshold 587.1, 616.2 and 641.3 mV. The 200 mV overdrive is a convention of ours, chosen to keep the
 window clear of the knee of the curve, and both methods take it from `threshold.OVERDRIVE`.
 
-A curve whose threshold plus the overdrive leaves fewer than five points to the end of the sweep, or whose
-window start does not settle, gives a failed extraction with its reason, never a number.
+A curve whose threshold plus the overdrive leaves fewer than five points to the end of the sweep, or lies at
+or below its start, gives a failed extraction with its reason, never a number.
 
 ## Swing, DIBL and the curves they use
 

@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 d5782e605bcf), commit e6eca7c15689, 2026-12-19 22:22 UTC.
+Run: plan `default` (default.toml, sha256 d5782e605bcf), commit 1a3024e1d3ee with uncommitted changes, 2026-12-20 00:12 UTC.
 
 ## Devices and sweeps
 
@@ -28,72 +28,52 @@ Drain biases from 0.2 to 0.4 V and 0.8 to 1 V, ends included, are held out of ev
 
 ## Findings
 
-The findings are in `findings.csv`, one a row with device, corner, temperature, length, width, bias, the rule and the values that broke it. Corner-order findings on currents give one row to each run of gate voltages that is out of order, with the worst point.
+The findings are in `findings.csv`, one a row with device, corner, temperature, length, width, bias, the rule, the values that broke it and the finding's value in the measure of its kind. Corner-order findings on currents give one row to each run of gate voltages that is out of order, with the worst point. The summary below groups them by device, corner with its temperature, and rule. Each group gives the lengths, widths and biases that its findings span, their count, and the largest value with its place.
 
-| finding | rule | count |
-|---|---|---|
-| corner order | At the order temperature and one length, width and bias, the constant-current thresholds rise from ff through tt to ss, and the currents at one gate voltage above 10 pA fall. | 17 |
-| swing not monotone | Along the length series at one drain bias, n does not rise and fall again, or fall and rise again, by more than 0.02. | 7 |
-| method spread | The five thresholds of one curve spread by no more than 100 mV. | 242 |
-| series resistance | Source plus drain resistance and dL from the common intersection of the lines of drain voltage against mask length at constant drain current (the constant-current paper, sections 2 and 4), per device and corner. | 6 |
-| extrapolated | Results lie inside the kit's characterised range of -40 C to 125 C. | 0 |
+| finding | rule | count | groups |
+|---|---|---|---|
+| corner order | At the order temperature and one length, width and bias, the constant-current thresholds rise from ff through tt to ss, and the currents at one gate voltage above 10 pA fall. | 17 | 2 |
+| swing not monotone | Along the length series at one drain bias, n does not rise and fall again, or fall and rise again, by more than 0.02. | 7 | 2 |
+| method spread | The five thresholds of one curve spread by no more than 100 mV. | 242 | 7 |
+| series resistance | Source plus drain resistance and dL from the common intersection of the lines of drain voltage against mask length at constant drain current (the constant-current paper, sections 2 and 4), per device and corner. A regression more than 20% from PSP's own Rs + Rd misses it and gives no series resistance. | 6 | 6 |
+| extrapolated | Results lie inside the kit's characterised range of -40 C to 125 C. | 0 | 0 |
 
-#### Corner order, 12 of 17
+#### Corner order, 17 findings in 2 groups
 
-| device | corner | temperature (C) | L (um) | W (um) | bias | measured |
-|---|---|---|---|---|---|---|
-| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.35 to 1.5 V | drain current ff 89.44 uA, tt 91.63 uA, ss 89.91 uA at Vg 1.5 V |
-| sg13_lv_nmos | ff, tt, ss | 25 | 0.15 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.36 to 1.5 V | drain current ff 83.08 uA, tt 84.8 uA, ss 82.88 uA at Vg 1.5 V |
-| sg13_lv_nmos | ff, tt, ss | 25 | 0.18 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.37 to 1.5 V | drain current ff 75 uA, tt 76.22 uA, ss 74.29 uA at Vg 1.5 V |
-| sg13_lv_nmos | ff, tt, ss | 25 | 0.22 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.4 to 1.5 V | drain current ff 66.08 uA, tt 66.8 uA, ss 64.97 uA at Vg 1.5 V |
-| sg13_lv_nmos | ff, tt, ss | 25 | 0.28 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.455 to 1.5 V | drain current ff 55.89 uA, tt 56.13 uA, ss 54.5 uA at Vg 1.5 V |
-| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 0.42 | Vd 0.05 V, Vsb 0 V, Vg 1.44 to 1.5 V | drain current ff 36.42 uA, tt 36.79 uA, ss 35.63 uA at Vg 1.5 V |
-| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 0.55 | Vd 0.05 V, Vsb 0 V, Vg 1.41 to 1.5 V | drain current ff 47.8 uA, tt 48.5 uA, ss 47.2 uA at Vg 1.5 V |
-| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 0.74 | Vd 0.05 V, Vsb 0 V, Vg 1.38 to 1.5 V | drain current ff 65.12 uA, tt 66.4 uA, ss 64.91 uA at Vg 1.5 V |
-| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 0.84 | Vd 0.05 V, Vsb 0 V, Vg 1.365 to 1.5 V | drain current ff 74.41 uA, tt 76.03 uA, ss 74.45 uA at Vg 1.5 V |
-| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.35 to 1.5 V | drain current ff 89.44 uA, tt 91.63 uA, ss 89.91 uA at Vg 1.5 V |
-| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 | 1.12 | Vd 0.05 V, Vsb 0 V, Vg 1.34 to 1.5 V | drain current ff 100.8 uA, tt 103.4 uA, ss 101.6 uA at Vg 1.5 V |
-| sg13_lv_pmos | ff, tt, ss | 25 | 1.4 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.49 to 1.5 V | drain current ff 3.41 uA, tt 3.377 uA, ss 3.382 uA at Vg 1.5 V |
+| device | corner | temperature (C) | L (um) | W (um) | bias | count | largest fall (%) | at |
+|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | ff, tt, ss | 25 | 0.13 to 0.28 | 0.42 to 1.12 | Vd 0.05 V, Vsb 0 V, Vg 1.34 to 1.5 V | 11 | 2.55 | L 0.13 um, W 1.12 um, Vd 0.05 V, Vsb 0 V, Vg 1.34 to 1.5 V |
+| sg13_lv_pmos | ff, tt, ss | 25 | 1.4 to 10 | 1 | Vd 0.05 V, Vsb 0 V, Vg 1.385 to 1.5 V | 6 | 1.31 | L 10 um, W 1 um, Vd 0.05 V, Vsb 0 V, Vg 1.385 to 1.5 V |
 
-#### Swing not monotone, 7 of 7
+#### Swing not monotone, 7 findings in 2 groups
 
-| device | corner | temperature (C) | L (um) | W (um) | bias | measured |
-|---|---|---|---|---|---|---|
-| sg13_lv_nmos | ss | 125 | 0.13, 0.7, 10 | 1 | Vd 1.2 V, Vsb 0 V | n 1.2511, 1.2185, 1.2401 |
-| sg13_lv_nmos | ss | 125 | 0.13, 0.7, 10 | 1 | Vd 1.5 V, Vsb 0 V | n 1.2487, 1.2164, 1.2402 |
-| sg13_lv_pmos | ss | 125 | 0.13, 1.4, 10 | 1 | Vd 0.3 V, Vsb 0 V | n 1.3733, 1.2659, 1.3048 |
-| sg13_lv_pmos | ss | 125 | 0.13, 1, 10 | 1 | Vd 0.6 V, Vsb 0 V | n 1.3718, 1.2728, 1.3333 |
-| sg13_lv_pmos | ss | 125 | 0.13, 1, 10 | 1 | Vd 0.9 V, Vsb 0 V | n 1.3706, 1.2779, 1.3554 |
-| sg13_lv_pmos | ss | 125 | 0.13, 0.7, 10 | 1 | Vd 1.2 V, Vsb 0 V | n 1.3694, 1.2819, 1.3743 |
-| sg13_lv_pmos | ss | 125 | 0.13, 0.7, 10 | 1 | Vd 1.5 V, Vsb 0 V | n 1.3684, 1.2853, 1.3928 |
+| device | corner | temperature (C) | L (um) | W (um) | bias | count | largest excursion of n | at |
+|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | ss | 125 | 0.13 to 10 | 1 | Vd 1.2 to 1.5 V, Vsb 0 V | 2 | 0.0238 | L 0.13, 0.7, 10 um, W 1 um, Vd 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | 0.13 to 10 | 1 | Vd 0.3 to 1.5 V, Vsb 0 V | 5 | 0.0875 | L 0.13, 0.7, 10 um, W 1 um, Vd 1.2 V, Vsb 0 V |
 
-#### Method spread, 12 of 242
+#### Method spread, 242 findings in 7 groups
+
+| device | corner | temperature (C) | L (um) | W (um) | bias | count | largest spread (mV) | at |
+|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 25 | 0.13 to 10 | 0.42 to 1.12 | Vd 0.05 V, Vsb 0 to 1.2 V | 63 | 186.3 | L 10 um, W 1 um, Vd 0.05 V, Vsb 0 V |
+| sg13_lv_nmos | ff | -40 | 0.13 to 10 | 0.42 to 1.12 | Vd 0.05 V, Vsb 0 to 1.2 V | 63 | 249.6 | L 10 um, W 1 um, Vd 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | 0.13 | 0.42 to 0.55 | Vd 0.05 V, Vsb 0 V | 4 | 104.7 | L 0.13 um, W 0.42 um, Vd 0.05 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | 0.13 to 10 | 0.42 to 1.12 | Vd 0.05 V, Vsb 0 to 1.2 V | 63 | 150.6 | L 10 um, W 1 um, Vd 0.05 V, Vsb 0 V |
+| sg13_lv_nmos | ff | 25 | 0.13 to 10 | 0.42 to 1.12 | Vd 0.05 V, Vsb 0 V | 21 | 223.2 | L 10 um, W 1 um, Vd 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | ff | 25 | 0.13 | 0.42 to 1.12 | Vd 0.05 V, Vsb 0 V | 7 | 112.4 | L 0.13 um, W 0.42 um, Vd 0.05 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 25 | 0.13 to 10 | 0.42 to 1.12 | Vd 0.05 V, Vsb 0 V | 21 | 169.7 | L 10 um, W 1 um, Vd 0.05 V, Vsb 0 V |
+
+#### Series resistance, 6 findings
 
 | device | corner | temperature (C) | L (um) | W (um) | bias | measured |
 |---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 25 | 0.13 | 1 | Vd 0.05 V, Vsb 0 V | spread 163.0 mV; thresholds in V: constant current 0.4532, linear extrapolation 0.5476, second derivative 0.5281, ratio 0.6161, integral function 0.5461 |
-| sg13_lv_nmos | tt | 25 | 0.15 | 1 | Vd 0.05 V, Vsb 0 V | spread 162.3 mV; thresholds in V: constant current 0.4217, linear extrapolation 0.5099, second derivative 0.4909, ratio 0.5840, integral function 0.5138 |
-| sg13_lv_nmos | tt | 25 | 0.18 | 1 | Vd 0.05 V, Vsb 0 V | spread 163.0 mV; thresholds in V: constant current 0.3840, linear extrapolation 0.4666, second derivative 0.4499, ratio 0.5471, integral function 0.4759 |
-| sg13_lv_nmos | tt | 25 | 0.22 | 1 | Vd 0.05 V, Vsb 0 V | spread 164.1 mV; thresholds in V: constant current 0.3496, linear extrapolation 0.4279, second derivative 0.4138, ratio 0.5137, integral function 0.4412 |
-| sg13_lv_nmos | tt | 25 | 0.28 | 1 | Vd 0.05 V, Vsb 0 V | spread 164.3 mV; thresholds in V: constant current 0.3164, linear extrapolation 0.3901, second derivative 0.3792, ratio 0.4807, integral function 0.4064 |
-| sg13_lv_nmos | tt | 25 | 0.35 | 1 | Vd 0.05 V, Vsb 0 V | spread 164.7 mV; thresholds in V: constant current 0.2923, linear extrapolation 0.3631, second derivative 0.3543, ratio 0.4570, integral function 0.3808 |
-| sg13_lv_nmos | tt | 25 | 0.5 | 1 | Vd 0.05 V, Vsb 0 V | spread 166.1 mV; thresholds in V: constant current 0.2633, linear extrapolation 0.3315, second derivative 0.3245, ratio 0.4294, integral function 0.3502 |
-| sg13_lv_nmos | tt | 25 | 0.7 | 1 | Vd 0.05 V, Vsb 0 V | spread 167.6 mV; thresholds in V: constant current 0.2431, linear extrapolation 0.3100, second derivative 0.3040, ratio 0.4108, integral function 0.3290 |
-| sg13_lv_nmos | tt | 25 | 1 | 1 | Vd 0.05 V, Vsb 0 V | spread 169.3 mV; thresholds in V: constant current 0.2266, linear extrapolation 0.2927, second derivative 0.2872, ratio 0.3960, integral function 0.3117 |
-| sg13_lv_nmos | tt | 25 | 1.4 | 1 | Vd 0.05 V, Vsb 0 V | spread 171.0 mV; thresholds in V: constant current 0.2142, linear extrapolation 0.2798, second derivative 0.2747, ratio 0.3851, integral function 0.2988 |
-| sg13_lv_nmos | tt | 25 | 2 | 1 | Vd 0.05 V, Vsb 0 V | spread 172.7 mV; thresholds in V: constant current 0.2032, linear extrapolation 0.2685, second derivative 0.2636, ratio 0.3759, integral function 0.2876 |
-| sg13_lv_nmos | tt | 25 | 3 | 1 | Vd 0.05 V, Vsb 0 V | spread 174.9 mV; thresholds in V: constant current 0.1927, linear extrapolation 0.2578, second derivative 0.2530, ratio 0.3675, integral function 0.2769 |
-
-#### Series resistance, 6 of 6
-
-| device | corner | temperature (C) | L (um) | W (um) | bias | measured |
-|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 25 | 1, 2, 5, 10 | 1 | forced Id 0.724 to 2.01 uA, Vd 5.3 to 50.0 mV | dL -0.1624 um, Rs + Rd -259.4 ohm from the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V, spread 8.9 nm; Rs + Rd is negative, so the intersection is not a series resistance; 100 ohm added at source and drain moves it by 200.1 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 57.2 mV higher at 1 um than at 10 um, which the method takes as constant |
-| sg13_lv_pmos | tt | 25 | 1, 2, 5, 10 | 1 | forced Id 0.123 to 0.481 uA, Vd 4.8 to 50.0 mV | dL 0.1389 um, Rs + Rd 1431.4 ohm from the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V, spread 13.7 nm; 100 ohm added at source and drain moves it by 200.3 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 11.9 mV higher at 1 um than at 10 um, which the method takes as constant |
-| sg13_lv_nmos | ff | -40 | 1, 2, 5, 10 | 1 | forced Id 1.13 to 2.87 uA, Vd 5.5 to 50.0 mV | dL -0.1589 um, Rs + Rd -94.1 ohm from the lines at Vg 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V, spread 6.6 nm; Rs + Rd is negative, so the intersection is not a series resistance; 100 ohm added at source and drain moves it by 200.2 ohm (within 5% of 200 ohm); PSP's vth is 43.5 mV higher at 1 um than at 10 um, which the method takes as constant |
-| sg13_lv_pmos | ff | -40 | 1, 2, 5, 10 | 1 | forced Id 0.176 to 0.573 uA, Vd 4.9 to 50.0 mV | dL 0.1177 um, Rs + Rd 922.4 ohm from the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V, spread 10.3 nm; 100 ohm added at source and drain moves it by 200.3 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 13.4 mV higher at 1 um than at 10 um, which the method takes as constant |
-| sg13_lv_nmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.433 to 1.24 uA, Vd 5.2 to 50.0 mV | dL -0.1844 um, Rs + Rd -628.7 ohm from the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V, spread 16.9 nm; Rs + Rd is negative, so the intersection is not a series resistance; 100 ohm added at source and drain moves it by 200.0 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 73.7 mV higher at 1 um than at 10 um, which the method takes as constant |
-| sg13_lv_pmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.0923 to 0.376 uA, Vd 4.7 to 50.0 mV | dL 0.1573 um, Rs + Rd 1955.3 ohm from the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V, spread 14.3 nm; 100 ohm added at source and drain moves it by 200.2 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 10.8 mV higher at 1 um than at 10 um, which the method takes as constant |
+| sg13_lv_nmos | tt | 25 | 1, 2, 5, 10 | 1 | forced Id 0.724 to 2.01 uA, Vd 5.3 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at -259.4 ohm and dL -0.1624 um, spread 8.9 nm, against PSP's own Rs + Rd 176.9 ohm, the mean of 171.7 to 182.9 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_nmos_rsw1 at 0, -246.7% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.1 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 57.2 mV higher at 1 um than at 10 um, which the method takes as constant |
+| sg13_lv_pmos | tt | 25 | 1, 2, 5, 10 | 1 | forced Id 0.123 to 0.481 uA, Vd 4.8 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at 1431.4 ohm and dL 0.1389 um, spread 13.7 nm, against PSP's own Rs + Rd 789.5 ohm, the mean of 705.8 to 887.0 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_pmos_rsw1 at 0, +81.3% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.3 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 11.9 mV higher at 1 um than at 10 um, which the method takes as constant |
+| sg13_lv_nmos | ff | -40 | 1, 2, 5, 10 | 1 | forced Id 1.13 to 2.87 uA, Vd 5.5 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at -94.1 ohm and dL -0.1589 um, spread 6.6 nm, against PSP's own Rs + Rd 195.4 ohm, the mean of 188.9 to 202.6 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_nmos_rsw1 at 0, -148.1% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.2 ohm (within 5% of 200 ohm); PSP's vth is 43.5 mV higher at 1 um than at 10 um, which the method takes as constant |
+| sg13_lv_pmos | ff | -40 | 1, 2, 5, 10 | 1 | forced Id 0.176 to 0.573 uA, Vd 4.9 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at 922.4 ohm and dL 0.1177 um, spread 10.3 nm, against PSP's own Rs + Rd 462.7 ohm, the mean of 414.7 to 519.3 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_pmos_rsw1 at 0, +99.4% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.3 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 13.4 mV higher at 1 um than at 10 um, which the method takes as constant |
+| sg13_lv_nmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.433 to 1.24 uA, Vd 5.2 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at -628.7 ohm and dL -0.1844 um, spread 16.9 nm, against PSP's own Rs + Rd 187.0 ohm, the mean of 181.5 to 193.6 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_nmos_rsw1 at 0, -436.2% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.0 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 73.7 mV higher at 1 um than at 10 um, which the method takes as constant |
+| sg13_lv_pmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.0923 to 0.376 uA, Vd 4.7 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at 1955.3 ohm and dL 0.1573 um, spread 14.3 nm, against PSP's own Rs + Rd 1066.2 ohm, the mean of 952.4 to 1196.8 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_pmos_rsw1 at 0, +83.4% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.2 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 10.8 mV higher at 1 um than at 10 um, which the method takes as constant |
 
 ## Section order
 
@@ -120,9 +100,9 @@ The `sections` bench compares the fast, typical and slow sections at 25 C on the
 
 ## Series resistance
 
-Each device of L 1, 2, 5, 10 um and W 1 um carries a forced drain current, the same for every length at one gate voltage. The current at each gate voltage is what the longest device draws at Vd = 50 mV, so every drain stays at or below that bias in the linear region. At each gate voltage a least-squares line of drain voltage against mask length is drawn, and the lines, each divided by its current, meet at L = dL with Rs + Rd as their common value (the constant-current paper, sections 2 and 4). The common point is the least-squares solution over the lines in use. A line whose correlation coefficient is under 0.999 is not used. The lines in use are the longest run of neighbouring gate voltages, 3 or more, whose lines all pass within 10 nm of their common point, and the closer run where two are equally long. Without such a run there is no common point. A second run with 100 ohm added in series at source and at drain is regressed on the same gate voltages, and it must move Rs + Rd by 200 ohm within 5%.
+Each device of L 1, 2, 5, 10 um and W 1 um carries a forced drain current, the same for every length at one gate voltage. The current at each gate voltage is what the longest device draws at Vd = 50 mV, so every drain stays at or below that bias in the linear region. At each gate voltage a least-squares line of drain voltage against mask length is drawn, and the lines, each divided by its current, meet at L = dL with Rs + Rd as their common value (the constant-current paper, sections 2 and 4). The common point is the least-squares solution over the lines in use. A line whose correlation coefficient is under 0.999 is not used. The lines in use are the longest run of neighbouring gate voltages, 3 or more, whose lines all pass within 10 nm of their common point, and the closer run where two are equally long. Without such a run there is no common point. A second run with 100 ohm added in series at source and at drain is regressed on the same gate voltages, and it must move the common value by 200 ohm within 5%.
 
-| device | corner | temperature (C) | dL (um) | Rs + Rd (ohm) | gate voltages used (V) | spread (nm) | with 100 ohm added (ohm) | shift (ohm) | forced Id (uA) | Vd reached (mV) | PSP vth shift (mV) |
+| device | corner | temperature (C) | dL (um) | common value (ohm) | gate voltages used (V) | spread (nm) | with 100 ohm added (ohm) | shift (ohm) | forced Id (uA) | Vd reached (mV) | PSP vth shift (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | sg13_lv_nmos | tt | 25 | -0.1624 | -259.4 | 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 | 8.9 | -59.4 | 200.1 | 0.724 to 2.011 | 5.30 to 50.00 | 57.2 |
 | sg13_lv_pmos | tt | 25 | 0.1389 | 1431.4 | 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 | 13.7 | 1631.7 | 200.3 | 0.123 to 0.481 | 4.79 to 50.00 | 11.9 |
@@ -133,95 +113,106 @@ Each device of L 1, 2, 5, 10 um and W 1 um carries a forced drain current, the s
 
 The PSP vth shift is PSP's `vth` at 1 um less that at 10 um, at Vg 1.5 V. The method takes the threshold as the same at every length, so a shift of tens of millivolts bends the lines apart and can put the common point at a negative resistance. The lines of each run are in `series.csv`.
 
+PSP's own Rs + Rd comes from a second simulation. The devices of L 1 and 10 um and W 1 um are held at Vd = 50 mV over the same gate voltages, once as the section has them and once with the section's `rsw1` multiplier set to 0 on a `.param` line after the `.lib` line. The drop in Vd/Id from the first to the second is PSP's own Rs + Rd. Its figure is the mean over the gate voltages that the regression used, at both lengths, or over every gate voltage where the regression has no common point, and the table gives the lowest and highest of the values it is taken over. The error is the common value less PSP's own, over PSP's own. A regression more than 20% from PSP's own misses it, and then gives no series resistance.
+
+| device | corner | temperature (C) | common value (ohm) | dL (um) | multiplier | PSP's own Rs + Rd (ohm) | lowest to highest (ohm) | error | series resistance |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 25 | -259.4 | -0.1624 | `sg13g2_lv_nmos_rsw1` = 0.72 | 176.9 | 171.7 to 182.9 | -246.7% | none, misses PSP's own by more than 20% |
+| sg13_lv_pmos | tt | 25 | 1431.4 | 0.1389 | `sg13g2_lv_pmos_rsw1` = 0.772 | 789.5 | 705.8 to 887.0 | +81.3% | none, misses PSP's own by more than 20% |
+| sg13_lv_nmos | ff | -40 | -94.1 | -0.1589 | `sg13g2_lv_nmos_rsw1` = 0.9 | 195.4 | 188.9 to 202.6 | -148.1% | none, misses PSP's own by more than 20% |
+| sg13_lv_pmos | ff | -40 | 922.4 | 0.1177 | `sg13g2_lv_pmos_rsw1` = 0.5 | 462.7 | 414.7 to 519.3 | +99.4% | none, misses PSP's own by more than 20% |
+| sg13_lv_nmos | ss | 125 | -628.7 | -0.1844 | `sg13g2_lv_nmos_rsw1` = 0.656 | 187.0 | 181.5 to 193.6 | -436.2% | none, misses PSP's own by more than 20% |
+| sg13_lv_pmos | ss | 125 | 1955.3 | 0.1573 | `sg13g2_lv_pmos_rsw1` = 0.9365 | 1066.2 | 952.4 to 1196.8 | +83.4% | none, misses PSP's own by more than 20% |
+
 #### Lines of sg13_lv_nmos, tt, 25 C
 
-| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |
-|---|---|---|---|---|---|---|
-| 0.6 | 0.7239 | 4.9163 | 0.7170 | 0.999954 | -21.7 | off the intersection |
-| 0.7 | 0.9288 | 4.9331 | 0.5803 | 0.999975 | -4.1 | used |
-| 0.8 | 1.1211 | 4.9434 | 0.4973 | 0.999985 | 2.9 | used |
-| 0.9 | 1.2978 | 4.9502 | 0.4438 | 0.999991 | 4.7 | used |
-| 1 | 1.4576 | 4.9548 | 0.4072 | 0.999994 | 3.9 | used |
-| 1.1 | 1.6002 | 4.9582 | 0.3806 | 0.999996 | 1.9 | used |
-| 1.2 | 1.7260 | 4.9608 | 0.3597 | 0.999997 | -0.4 | used |
-| 1.3 | 1.8358 | 4.9629 | 0.3416 | 0.999997 | -2.4 | used |
-| 1.4 | 1.9305 | 4.9649 | 0.3241 | 0.999998 | -3.8 | used |
-| 1.5 | 2.0111 | 4.9667 | 0.3057 | 0.999998 | -4.2 | used |
+| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line | PSP's own Rs + Rd at 1 and 10 um (ohm) |
+|---|---|---|---|---|---|---|---|
+| 0.6 | 0.7239 | 4.9163 | 0.7170 | 0.999954 | -21.7 | off the intersection | 184.5 and 183.6 |
+| 0.7 | 0.9288 | 4.9331 | 0.5803 | 0.999975 | -4.1 | used | 182.9 and 182.0 |
+| 0.8 | 1.1211 | 4.9434 | 0.4973 | 0.999985 | 2.9 | used | 181.3 and 180.5 |
+| 0.9 | 1.2978 | 4.9502 | 0.4438 | 0.999991 | 4.7 | used | 179.8 and 179.1 |
+| 1 | 1.4576 | 4.9548 | 0.4072 | 0.999994 | 3.9 | used | 178.3 and 177.7 |
+| 1.1 | 1.6002 | 4.9582 | 0.3806 | 0.999996 | 1.9 | used | 176.9 and 176.4 |
+| 1.2 | 1.7260 | 4.9608 | 0.3597 | 0.999997 | -0.4 | used | 175.6 and 175.2 |
+| 1.3 | 1.8358 | 4.9629 | 0.3416 | 0.999997 | -2.4 | used | 174.2 and 174.1 |
+| 1.4 | 1.9305 | 4.9649 | 0.3241 | 0.999998 | -3.8 | used | 172.9 and 173.1 |
+| 1.5 | 2.0111 | 4.9667 | 0.3057 | 0.999998 | -4.2 | used | 171.7 and 172.2 |
 
 #### Lines of sg13_lv_pmos, tt, 25 C
 
-| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |
-|---|---|---|---|---|---|---|
-| 0.6 | 0.1228 | 5.0382 | -0.8247 | 0.999394 | 59.6 | off the intersection |
-| 0.7 | 0.1772 | 5.0242 | -0.5533 | 0.999699 | 21.7 | off the intersection |
-| 0.8 | 0.2288 | 5.0156 | -0.3918 | 0.999827 | 4.5 | used |
-| 0.9 | 0.2765 | 5.0098 | -0.2856 | 0.999890 | -3.0 | used |
-| 1 | 0.3199 | 5.0056 | -0.2111 | 0.999925 | -5.3 | used |
-| 1.1 | 0.3592 | 5.0025 | -0.1569 | 0.999946 | -4.8 | used |
-| 1.2 | 0.3946 | 5.0002 | -0.1166 | 0.999959 | -2.7 | used |
-| 1.3 | 0.4266 | 4.9985 | -0.0864 | 0.999968 | 0.5 | used |
-| 1.4 | 0.4553 | 4.9972 | -0.0638 | 0.999974 | 4.2 | used |
-| 1.5 | 0.4813 | 4.9963 | -0.0472 | 0.999978 | 8.4 | used |
+| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line | PSP's own Rs + Rd at 1 and 10 um (ohm) |
+|---|---|---|---|---|---|---|---|
+| 0.6 | 0.1228 | 5.0382 | -0.8247 | 0.999394 | 59.6 | off the intersection | 955.3 and 951.3 |
+| 0.7 | 0.1772 | 5.0242 | -0.5533 | 0.999699 | 21.7 | off the intersection | 920.3 and 916.3 |
+| 0.8 | 0.2288 | 5.0156 | -0.3918 | 0.999827 | 4.5 | used | 887.0 and 883.1 |
+| 0.9 | 0.2765 | 5.0098 | -0.2856 | 0.999890 | -3.0 | used | 855.7 and 852.0 |
+| 1 | 0.3199 | 5.0056 | -0.2111 | 0.999925 | -5.3 | used | 826.5 and 823.0 |
+| 1.1 | 0.3592 | 5.0025 | -0.1569 | 0.999946 | -4.8 | used | 799.2 and 796.1 |
+| 1.2 | 0.3946 | 5.0002 | -0.1166 | 0.999959 | -2.7 | used | 773.8 and 771.0 |
+| 1.3 | 0.4266 | 4.9985 | -0.0864 | 0.999968 | 0.5 | used | 750.1 and 747.7 |
+| 1.4 | 0.4553 | 4.9972 | -0.0638 | 0.999974 | 4.2 | used | 728.0 and 726.0 |
+| 1.5 | 0.4813 | 4.9963 | -0.0472 | 0.999978 | 8.4 | used | 707.3 and 705.8 |
 
 #### Lines of sg13_lv_nmos, ff, -40 C
 
-| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |
-|---|---|---|---|---|---|---|
-| 0.6 | 1.1301 | 4.9141 | 0.6878 | 0.999905 | -2.7 | used |
-| 0.7 | 1.4490 | 4.9244 | 0.6315 | 0.999950 | 2.9 | used |
-| 0.8 | 1.7379 | 4.9304 | 0.6013 | 0.999971 | 3.8 | used |
-| 0.9 | 1.9924 | 4.9342 | 0.5842 | 0.999982 | 2.5 | used |
-| 1 | 2.2122 | 4.9367 | 0.5736 | 0.999989 | 0.5 | used |
-| 1.1 | 2.3988 | 4.9386 | 0.5653 | 0.999992 | -1.3 | used |
-| 1.2 | 2.5548 | 4.9402 | 0.5569 | 0.999994 | -2.5 | used |
-| 1.3 | 2.6831 | 4.9417 | 0.5467 | 0.999996 | -2.8 | used |
-| 1.4 | 2.7867 | 4.9433 | 0.5332 | 0.999996 | -2.0 | used |
-| 1.5 | 2.8682 | 4.9451 | 0.5154 | 0.999996 | 0.1 | used |
+| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line | PSP's own Rs + Rd at 1 and 10 um (ohm) |
+|---|---|---|---|---|---|---|---|
+| 0.6 | 1.1301 | 4.9141 | 0.6878 | 0.999905 | -2.7 | used | 202.6 and 201.9 |
+| 0.7 | 1.4490 | 4.9244 | 0.6315 | 0.999950 | 2.9 | used | 200.9 and 200.2 |
+| 0.8 | 1.7379 | 4.9304 | 0.6013 | 0.999971 | 3.8 | used | 199.2 and 198.6 |
+| 0.9 | 1.9924 | 4.9342 | 0.5842 | 0.999982 | 2.5 | used | 197.6 and 197.0 |
+| 1 | 2.2122 | 4.9367 | 0.5736 | 0.999989 | 0.5 | used | 196.0 and 195.6 |
+| 1.1 | 2.3988 | 4.9386 | 0.5653 | 0.999992 | -1.3 | used | 194.5 and 194.2 |
+| 1.2 | 2.5548 | 4.9402 | 0.5569 | 0.999994 | -2.5 | used | 193.0 and 193.0 |
+| 1.3 | 2.6831 | 4.9417 | 0.5467 | 0.999996 | -2.8 | used | 191.6 and 191.9 |
+| 1.4 | 2.7867 | 4.9433 | 0.5332 | 0.999996 | -2.0 | used | 190.3 and 190.9 |
+| 1.5 | 2.8682 | 4.9451 | 0.5154 | 0.999996 | 0.1 | used | 188.9 and 190.2 |
 
 #### Lines of sg13_lv_pmos, ff, -40 C
 
-| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |
-|---|---|---|---|---|---|---|
-| 0.6 | 0.1757 | 5.0270 | -0.6754 | 0.999491 | 48.9 | off the intersection |
-| 0.7 | 0.2435 | 5.0168 | -0.4538 | 0.999746 | 17.5 | off the intersection |
-| 0.8 | 0.3050 | 5.0110 | -0.3268 | 0.999853 | 3.6 | used |
-| 0.9 | 0.3597 | 5.0074 | -0.2464 | 0.999906 | -2.2 | used |
-| 1 | 0.4079 | 5.0049 | -0.1925 | 0.999936 | -4.1 | used |
-| 1.1 | 0.4501 | 5.0033 | -0.1551 | 0.999953 | -3.7 | used |
-| 1.2 | 0.4872 | 5.0022 | -0.1289 | 0.999964 | -2.1 | used |
-| 1.3 | 0.5196 | 5.0016 | -0.1108 | 0.999972 | 0.3 | used |
-| 1.4 | 0.5481 | 5.0012 | -0.0987 | 0.999976 | 3.1 | used |
-| 1.5 | 0.5730 | 5.0011 | -0.0914 | 0.999980 | 6.2 | used |
+| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line | PSP's own Rs + Rd at 1 and 10 um (ohm) |
+|---|---|---|---|---|---|---|---|
+| 0.6 | 0.1757 | 5.0270 | -0.6754 | 0.999491 | 48.9 | off the intersection | 559.8 and 556.8 |
+| 0.7 | 0.2435 | 5.0168 | -0.4538 | 0.999746 | 17.5 | off the intersection | 538.9 and 536.0 |
+| 0.8 | 0.3050 | 5.0110 | -0.3268 | 0.999853 | 3.6 | used | 519.3 and 516.6 |
+| 0.9 | 0.3597 | 5.0074 | -0.2464 | 0.999906 | -2.2 | used | 501.0 and 498.5 |
+| 1 | 0.4079 | 5.0049 | -0.1925 | 0.999936 | -4.1 | used | 484.0 and 481.8 |
+| 1.1 | 0.4501 | 5.0033 | -0.1551 | 0.999953 | -3.7 | used | 468.2 and 466.3 |
+| 1.2 | 0.4872 | 5.0022 | -0.1289 | 0.999964 | -2.1 | used | 453.6 and 451.9 |
+| 1.3 | 0.5196 | 5.0016 | -0.1108 | 0.999972 | 0.3 | used | 439.9 and 438.6 |
+| 1.4 | 0.5481 | 5.0012 | -0.0987 | 0.999976 | 3.1 | used | 427.1 and 426.2 |
+| 1.5 | 0.5730 | 5.0011 | -0.0914 | 0.999980 | 6.2 | used | 415.2 and 414.7 |
 
 #### Lines of sg13_lv_nmos, ss, 125 C
 
-| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |
-|---|---|---|---|---|---|---|
-| 0.6 | 0.4334 | 4.9160 | 0.7834 | 0.999989 | -30.4 | off the intersection |
-| 0.7 | 0.5450 | 4.9356 | 0.6013 | 0.999994 | -6.8 | used |
-| 0.8 | 0.6531 | 4.9483 | 0.4835 | 0.999996 | 3.7 | used |
-| 0.9 | 0.7563 | 4.9570 | 0.4027 | 0.999997 | 7.3 | used |
-| 1 | 0.8536 | 4.9632 | 0.3445 | 0.999998 | 6.9 | used |
-| 1.1 | 0.9444 | 4.9679 | 0.3007 | 0.999999 | 4.4 | used |
-| 1.2 | 1.0283 | 4.9716 | 0.2662 | 0.999999 | 0.8 | used |
-| 1.3 | 1.1054 | 4.9745 | 0.2375 | 0.999999 | -3.0 | used |
-| 1.4 | 1.1755 | 4.9771 | 0.2120 | 0.999999 | -6.7 | used |
-| 1.5 | 1.2388 | 4.9794 | 0.1877 | 0.999999 | -9.7 | used |
+| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line | PSP's own Rs + Rd at 1 and 10 um (ohm) |
+|---|---|---|---|---|---|---|---|
+| 0.6 | 0.4334 | 4.9160 | 0.7834 | 0.999989 | -30.4 | off the intersection | 195.3 and 194.2 |
+| 0.7 | 0.5450 | 4.9356 | 0.6013 | 0.999994 | -6.8 | used | 193.6 and 192.5 |
+| 0.8 | 0.6531 | 4.9483 | 0.4835 | 0.999996 | 3.7 | used | 192.0 and 190.9 |
+| 0.9 | 0.7563 | 4.9570 | 0.4027 | 0.999997 | 7.3 | used | 190.3 and 189.3 |
+| 1 | 0.8536 | 4.9632 | 0.3445 | 0.999998 | 6.9 | used | 188.7 and 187.8 |
+| 1.1 | 0.9444 | 4.9679 | 0.3007 | 0.999999 | 4.4 | used | 187.2 and 186.4 |
+| 1.2 | 1.0283 | 4.9716 | 0.2662 | 0.999999 | 0.8 | used | 185.7 and 185.0 |
+| 1.3 | 1.1054 | 4.9745 | 0.2375 | 0.999999 | -3.0 | used | 184.3 and 183.8 |
+| 1.4 | 1.1755 | 4.9771 | 0.2120 | 0.999999 | -6.7 | used | 182.9 and 182.7 |
+| 1.5 | 1.2388 | 4.9794 | 0.1877 | 0.999999 | -9.7 | used | 181.5 and 181.7 |
 
 #### Lines of sg13_lv_pmos, ss, 125 C
 
-| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line |
-|---|---|---|---|---|---|---|
-| 0.6 | 0.0923 | 5.0468 | -0.8828 | 0.999472 | 53.4 | off the intersection |
-| 0.7 | 0.1309 | 5.0336 | -0.6395 | 0.999715 | 20.6 | off the intersection |
-| 0.8 | 0.1688 | 5.0248 | -0.4832 | 0.999828 | 4.5 | used |
-| 0.9 | 0.2049 | 5.0184 | -0.3744 | 0.999887 | -2.8 | used |
-| 1 | 0.2389 | 5.0135 | -0.2945 | 0.999921 | -5.4 | used |
-| 1.1 | 0.2707 | 5.0097 | -0.2337 | 0.999942 | -5.0 | used |
-| 1.2 | 0.3001 | 5.0067 | -0.1863 | 0.999955 | -2.9 | used |
-| 1.3 | 0.3275 | 5.0043 | -0.1489 | 0.999965 | 0.4 | used |
-| 1.4 | 0.3528 | 5.0023 | -0.1192 | 0.999971 | 4.4 | used |
-| 1.5 | 0.3763 | 5.0008 | -0.0955 | 0.999976 | 8.9 | used |
+| Vg (V) | forced Id (uA) | slope (mV/um) | intercept (mV) | correlation | miss (nm) | line | PSP's own Rs + Rd at 1 and 10 um (ohm) |
+|---|---|---|---|---|---|---|---|
+| 0.6 | 0.0923 | 5.0468 | -0.8828 | 0.999472 | 53.4 | off the intersection | 1285.5 and 1281.0 |
+| 0.7 | 0.1309 | 5.0336 | -0.6395 | 0.999715 | 20.6 | off the intersection | 1240.5 and 1235.8 |
+| 0.8 | 0.1688 | 5.0248 | -0.4832 | 0.999828 | 4.5 | used | 1196.8 and 1192.1 |
+| 0.9 | 0.2049 | 5.0184 | -0.3744 | 0.999887 | -2.8 | used | 1155.2 and 1150.7 |
+| 1 | 0.2389 | 5.0135 | -0.2945 | 0.999921 | -5.4 | used | 1116.1 and 1111.8 |
+| 1.1 | 0.2707 | 5.0097 | -0.2337 | 0.999942 | -5.0 | used | 1079.5 and 1075.5 |
+| 1.2 | 0.3001 | 5.0067 | -0.1863 | 0.999955 | -2.9 | used | 1045.3 and 1041.5 |
+| 1.3 | 0.3275 | 5.0043 | -0.1489 | 0.999965 | 0.4 | used | 1013.2 and 1009.8 |
+| 1.4 | 0.3528 | 5.0023 | -0.1192 | 0.999971 | 4.4 | used | 983.3 and 980.1 |
+| 1.5 | 0.3763 | 5.0008 | -0.0955 | 0.999976 | 8.9 | used | 955.1 and 952.4 |
 
 The plot draws every line of the plain run as resistance against mask length, made by the run named above.
 
@@ -266,7 +257,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 d5782e605bcf), commit e6eca7c15689, 2026-12-19 22:22 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 d5782e605bcf), commit 1a3024e1d3ee with uncommitted changes, 2026-12-20 00:12 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
