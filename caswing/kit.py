@@ -116,6 +116,15 @@ def _expand(text: str, variables: dict[str, str]) -> str:
     return re.sub(r"\$\{?(\w+)\}?", lambda match: variables.get(match.group(1), match.group(0)), text)
 
 
+def _included(keyword: str, arguments: list[str]) -> tuple[str, str | None] | None:
+    """The file and section that a .lib or .include line names, or None for any other line."""
+    if keyword == ".lib" and len(arguments) >= 2:
+        return arguments[0], arguments[1].lower()
+    if keyword in (".include", ".inc") and arguments:
+        return arguments[0], None
+    return None
+
+
 def _defined_subcircuits(path: Path, section: str | None, variables: dict[str, str], names: dict[str, None],
                          read: set) -> None:
     current = None
@@ -144,12 +153,10 @@ def _defined_subcircuits(path: Path, section: str | None, variables: dict[str, s
         if depth:
             continue
 
-        if keyword == ".lib" and len(arguments) >= 2:
-            target, target_section = arguments[0], arguments[1].lower()
-        elif keyword in (".include", ".inc") and arguments:
-            target, target_section = arguments[0], None
-        else:
+        named = _included(keyword, arguments)
+        if named is None:
             continue
+        target, target_section = named
 
         # The kit's own includes lie beside the file that names them, where ngspice's sourcepath finds them too.
         included = Path(os.path.normpath(path.parent / _expand(target, variables)))
@@ -284,12 +291,10 @@ class Kit:
                 # ngspice 45 opens the includes of every section of a library file, not only the one named,
                 # so all of them go into the key.
 
-                if keyword == ".lib" and len(arguments) >= 2:
-                    target, target_section = arguments[0], arguments[1].lower()
-                elif keyword in (".include", ".inc") and arguments:
-                    target, target_section = arguments[0], None
-                else:
+                named = _included(keyword, arguments)
+                if named is None:
                     continue
+                target, target_section = named
                 includes.append((self._locate(target, path, number, deck_dir, sourcepath), target_section))
 
             if not section_seen:

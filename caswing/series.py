@@ -158,8 +158,23 @@ def _meeting_run(lines: list[Line], spread_um: float, min_lines: int) -> list[in
 
 # Sweep
 
+class _Record:
+    """A sweep record kept as one .npz archive of its fields."""
+
+    def save(self, path: Path):
+        with files.replacing(path, "wb") as stream:
+            np.savez(stream, **{field.name: getattr(self, field.name) for field in dataclasses.fields(self)})
+
+    @classmethod
+    def load(cls, path: Path):
+        try:
+            return cls._read(path)
+        except SweepError as error:
+            raise SeriesError(str(error)) from None
+
+
 @dataclass(frozen=True)
-class SeriesSweep:
+class SeriesSweep(_Record):
     """Drain voltages of the length series under a forced current, in magnitudes, by (length, gate voltage)."""
     device: str
     polarity: str
@@ -174,17 +189,6 @@ class SeriesSweep:
     current: np.ndarray
     vd: np.ndarray
     vth_psp: np.ndarray
-
-    def save(self, path: Path):
-        with files.replacing(path, "wb") as stream:
-            np.savez(stream, **{field.name: getattr(self, field.name) for field in dataclasses.fields(self)})
-
-    @classmethod
-    def load(cls, path: Path) -> "SeriesSweep":
-        try:
-            return cls._read(path)
-        except SweepError as error:
-            raise SeriesError(str(error)) from None
 
     @classmethod
     def _read(cls, path: Path) -> "SeriesSweep":
@@ -288,7 +292,7 @@ def series_path(build: Path, device: Device, corner: Corner, added: bool = False
 # PSP's own series resistance
 
 @dataclass(frozen=True)
-class OwnSweep:
+class OwnSweep(_Record):
     """Drain currents at one drain bias, as the section has the devices and with its rsw1 multiplier at 0, in
     magnitudes, by (length, gate voltage)."""
     device: str
@@ -309,17 +313,6 @@ class OwnSweep:
     def resistance(self) -> np.ndarray:
         """PSP's own Rs + Rd in ohm: the drop in Vd/Id when the multiplier is set to 0."""
         return self.vd_linear / self.current - self.vd_linear / self.current_zero
-
-    def save(self, path: Path):
-        with files.replacing(path, "wb") as stream:
-            np.savez(stream, **{field.name: getattr(self, field.name) for field in dataclasses.fields(self)})
-
-    @classmethod
-    def load(cls, path: Path) -> "OwnSweep":
-        try:
-            return cls._read(path)
-        except SweepError as error:
-            raise SeriesError(str(error)) from None
 
     @classmethod
     def _read(cls, path: Path) -> "OwnSweep":
