@@ -172,6 +172,19 @@ class _Record:
         except SweepError as error:
             raise SeriesError(str(error)) from None
 
+    @classmethod
+    def _fields(cls, path: Path, texts: tuple[str, ...], numbers: tuple[str, ...]) -> tuple[dict, dict]:
+        """The archive's arrays, and its text, number and axis fields checked, with the axes vg and lengths."""
+        arrays = read_arrays(path, [field.name for field in dataclasses.fields(cls)])
+        values = {name: checked_text(arrays, name, path) for name in texts}
+        for name in numbers:
+            values[name] = float(checked_array(arrays, name, path, "f", ()))
+        for name in ("vg", "lengths"):
+            values[name] = checked_vector(arrays, name, path)
+            if not (values[name][0] > 0 and np.all(np.diff(values[name]) > 0)):
+                raise SeriesError(f"{path}: {name} is not positive and strictly ascending")
+        return arrays, values
+
 
 @dataclass(frozen=True)
 class SeriesSweep(_Record):
@@ -192,14 +205,8 @@ class SeriesSweep(_Record):
 
     @classmethod
     def _read(cls, path: Path) -> "SeriesSweep":
-        arrays = read_arrays(path, [field.name for field in dataclasses.fields(cls)])
-        values = {name: checked_text(arrays, name, path) for name in ("device", "polarity", "corner", "section")}
-        for name in ("temp", "added_ohms", "vd_linear", "width"):
-            values[name] = float(checked_array(arrays, name, path, "f", ()))
-        for name in ("vg", "lengths"):
-            values[name] = checked_vector(arrays, name, path)
-            if not (values[name][0] > 0 and np.all(np.diff(values[name]) > 0)):
-                raise SeriesError(f"{path}: {name} is not positive and strictly ascending")
+        arrays, values = cls._fields(path, ("device", "polarity", "corner", "section"),
+                                     ("temp", "added_ohms", "vd_linear", "width"))
         points = (len(values["lengths"]), len(values["vg"]))
         values["current"] = checked_array(arrays, "current", path, "f", values["vg"].shape)
         values["vd"] = checked_array(arrays, "vd", path, "f", points)
@@ -316,15 +323,8 @@ class OwnSweep(_Record):
 
     @classmethod
     def _read(cls, path: Path) -> "OwnSweep":
-        arrays = read_arrays(path, [field.name for field in dataclasses.fields(cls)])
-        values = {name: checked_text(arrays, name, path)
-                  for name in ("device", "polarity", "corner", "section", "multiplier")}
-        for name in ("temp", "vd_linear", "width", "multiplier_value"):
-            values[name] = float(checked_array(arrays, name, path, "f", ()))
-        for name in ("vg", "lengths"):
-            values[name] = checked_vector(arrays, name, path)
-            if not (values[name][0] > 0 and np.all(np.diff(values[name]) > 0)):
-                raise SeriesError(f"{path}: {name} is not positive and strictly ascending")
+        arrays, values = cls._fields(path, ("device", "polarity", "corner", "section", "multiplier"),
+                                     ("temp", "vd_linear", "width", "multiplier_value"))
         points = (len(values["lengths"]), len(values["vg"]))
         for name in ("current", "current_zero"):
             values[name] = checked_array(arrays, name, path, "f", points)
