@@ -125,19 +125,44 @@ def _included(keyword: str, arguments: list[str]) -> tuple[str, str | None] | No
     return None
 
 
-def _defined_subcircuits(path: Path, section: str | None, variables: dict[str, str], names: dict[str, None],
-                         read: set) -> None:
+def _sectioned(text: str, path: Path, section: str | None):
+    """The dot lines of a file with the section each lies in, and an error when the section named is missing."""
     current = None
-    section_seen = section is None
-    depth = 0
-    for number, keyword, arguments in _dot_lines(_read_text(path), path):
+    seen = section is None
+    for number, keyword, arguments in _dot_lines(text, path):
         if keyword == ".lib" and len(arguments) == 1:
             current = arguments[0].lower()
-            section_seen = section_seen or current == section
+            seen = seen or current == section
             continue
         if keyword == ".endl":
             current = None
             continue
+        yield number, keyword, arguments, current
+    if not seen:
+        raise KitError(f"{path}: section {section} not found")
+
+
+def section_parameter(path: Path, section: str, name: str) -> float | None:
+    """The value that one section of a library file gives a parameter on its own .param line, or None."""
+    path = Path(path)
+    section = section.lower()
+    found = None
+    for number, keyword, arguments, current in _sectioned(_read_once(path), path, section):
+        if keyword != ".param" or current != section:
+            continue
+        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", " ".join(arguments))
+        if match and match.group(1).lower() == name.lower():
+            try:
+                found = float(match.group(2))
+            except ValueError:
+                raise KitError(f"{path}: line {number}: {name} {match.group(2)!r} is not a number") from None
+    return found
+
+
+def _defined_subcircuits(path: Path, section: str | None, variables: dict[str, str], names: dict[str, None],
+                         read: set) -> None:
+    depth = 0
+    for number, keyword, arguments, current in _sectioned(_read_once(path), path, section):
         if current != section:
             continue
 
@@ -166,9 +191,6 @@ def _defined_subcircuits(path: Path, section: str | None, variables: dict[str, s
             read.add((included, target_section))
             _defined_subcircuits(included, target_section, variables, names, read)
 
-    if not section_seen:
-        raise KitError(f"{path}: section {section} not found")
-
 
 @dataclass(frozen=True)
 class Kit:
@@ -190,10 +212,15 @@ class Kit:
     def subcircuits(self, corner: str) -> tuple[str, ...]:
         """The subcircuits that the corner's section of cornerMOSlv.lib defines, as the kit spells them."""
         section = self.section(corner)
-        names: dict[str, None] = {}
         variables = {"PDK_ROOT": str(self.pdk_root), "PDK": self.name}
-        _defined_subcircuits(self.corner_lib, section.lower(), variables, names, {(self.corner_lib, section.lower())})
-        return tuple(names)
+
+        def listed() -> tuple[str, ...]:
+            names: dict[str, None] = {}
+            _defined_subcircuits(self.corner_lib, section.lower(), variables, names,
+                                 {(self.corner_lib, section.lower())})
+            return tuple(names)
+
+        return _remembered(("subcircuits", self.corner_lib, section.lower()), listed)
 
     def env(self) -> dict[str, str]:
         env = dict(os.environ)
@@ -277,28 +304,15 @@ class Kit:
         # file would have.
         includes: list = []
         try:
-            current = None
-            section_seen = section is None
-            for number, keyword, arguments in _dot_lines(_read_once(path) if text is None else text, path):
-                if keyword == ".lib" and len(arguments) == 1:
-                    current = arguments[0].lower()
-                    section_seen = section_seen or current == section
-                    continue
-                if keyword == ".endl":
-                    current = None
-                    continue
-
-                # ngspice 45 opens the includes of every section of a library file, not only the one named,
-                # so all of them go into the key.
-
+            # ngspice 45 opens the includes of every section of a library file, not only the one named,
+            # so all of them go into the key.
+            lines = _sectioned(_read_once(path) if text is None else text, path, section)
+            for number, keyword, arguments, _ in lines:
                 named = _included(keyword, arguments)
                 if named is None:
                     continue
                 target, target_section = named
                 includes.append((self._locate(target, path, number, deck_dir, sourcepath), target_section))
-
-            if not section_seen:
-                raise KitError(f"{path}: section {section} not found")
         except KitError as error:
             includes.append(error)
         return includes

@@ -2,13 +2,13 @@ import csv
 import dataclasses
 import json
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from caswing import files, template
+from caswing import files, kit, template
+from caswing.kit import KitError
 from caswing.plan import Corner, Device, Plan
 from caswing.pool import Job
 from caswing.swing import vector
@@ -359,27 +359,11 @@ def multiplier_name(device: Device) -> str:
 
 
 def section_parameter(corner_lib: Path, section: str, name: str) -> float:
-    """The value that one section of the corner library gives a parameter on its own .param line."""
+    """The section's value of one rsw1 multiplier, which PSP's own series resistance needs."""
     try:
-        text = Path(corner_lib).read_bytes().decode("latin-1")
-    except OSError as error:
-        raise SeriesError(f"{corner_lib}: cannot read ({error.strerror})") from None
-    inside, found = False, None
-    for number, line in enumerate(text.splitlines(), 1):
-        line = "" if line.lstrip().startswith("*") else re.split(r";|\s\$", line, maxsplit=1)[0].strip()
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".lib":
-            inside = words[1].lower() == section.lower()
-        elif words and words[0].lower() == ".endl":
-            inside = False
-        elif inside and words and words[0].lower() == ".param":
-            match = re.fullmatch(r"\.param\s+(\w+)\s*=\s*(\S+)", line, re.IGNORECASE)
-            if match and match.group(1).lower() == name.lower():
-                try:
-                    found = float(match.group(2))
-                except ValueError:
-                    raise SeriesError(f"{corner_lib}: line {number}: {name} {match.group(2)!r} is not a "
-                                      "number") from None
+        found = kit.section_parameter(corner_lib, section, name)
+    except KitError as error:
+        raise SeriesError(str(error)) from None
     if found is None:
         raise SeriesError(f"{corner_lib}: section {section} sets no {name}, so PSP's own series resistance "
                           "cannot be measured")
