@@ -268,13 +268,18 @@ def row(corner, threshold="0.4500", **fields):
     return base
 
 
-def test_corner_order_of_sweeps():
+def faulty_corners():
     # Currents in order but for ff at the last two gate points, and thresholds with tt above ss.
     ff = [1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 0.8e-4, 0.8e-4]
     tt = [0.5e-9, 0.5e-8, 0.5e-7, 0.5e-6, 0.5e-5, 0.9e-4, 0.9e-4]
     ss = [0.2e-9, 0.2e-8, 0.2e-7, 0.2e-6, 0.2e-5, 0.7e-4, 0.7e-4]
     sweeps = {name: order_sweep(name, currents) for name, currents in zip(THRESHOLDS, (ff, tt, ss))}
     rows = {"ff": [row("ff", "0.4000")], "tt": [row("tt", "0.5200")], "ss": [row("ss", "0.5100")]}
+    return sweeps, rows
+
+
+def test_corner_order_of_sweeps():
+    sweeps, rows = faulty_corners()
     found = findings_module.corner_order(sweeps, rows, THRESHOLDS)
     assert [f.bias for f in found] == ["Vd 0.05 V, Vsb 0 V", "Vd 0.05 V, Vsb 0 V, Vg 1.25 to 1.5 V"]
     assert found[0].measured == "constant-current threshold ff 400.0 mV, tt 520.0 mV, ss 510.0 mV"
@@ -352,11 +357,7 @@ def test_series_finding_without_a_common_point():
 # Values of the findings
 
 def test_corner_order_values_are_the_largest_fall_in_percent():
-    ff = [1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 0.8e-4, 0.8e-4]
-    tt = [0.5e-9, 0.5e-8, 0.5e-7, 0.5e-6, 0.5e-5, 0.9e-4, 0.9e-4]
-    ss = [0.2e-9, 0.2e-8, 0.2e-7, 0.2e-6, 0.2e-5, 0.7e-4, 0.7e-4]
-    sweeps = {name: order_sweep(name, currents) for name, currents in zip(THRESHOLDS, (ff, tt, ss))}
-    rows = {"ff": [row("ff", "0.4000")], "tt": [row("tt", "0.5200")], "ss": [row("ss", "0.5100")]}
+    sweeps, rows = faulty_corners()
     threshold_fault, current_fault = findings_module.corner_order(sweeps, rows, THRESHOLDS)
     assert threshold_fault.value == pytest.approx(100 * 0.01 / 0.52)
     assert current_fault.value == pytest.approx(100 * 10 / 90)

@@ -241,18 +241,22 @@ def test_bad_record_refused(tmp_path, changes, message):
         SeriesSweep.load(path)
 
 
-def test_garbled_or_missing_record_refused(tmp_path):
-    path = tmp_path / "series.npz"
+@pytest.mark.parametrize("kind, make, dropped", [
+    (SeriesSweep, lambda: record(), "vth_psp"),
+    (OwnSweep, lambda: own_record(), "current_zero"),
+])
+def test_garbled_or_missing_record_refused(tmp_path, kind, make, dropped):
+    path = tmp_path / "record.npz"
     path.write_text("not an archive")
     with pytest.raises(SeriesError, match="not a zip archive"):
-        SeriesSweep.load(path)
+        kind.load(path)
     with pytest.raises(SeriesError, match="cannot read"):
-        SeriesSweep.load(tmp_path / "none.npz")
-    arrays = {field.name: getattr(record(), field.name) for field in dataclasses.fields(SeriesSweep)}
-    del arrays["vth_psp"]
+        kind.load(tmp_path / "none.npz")
+    arrays = {field.name: getattr(make(), field.name) for field in dataclasses.fields(kind)}
+    del arrays[dropped]
     np.savez(path, **arrays)
-    with pytest.raises(SeriesError, match="lacks the array vth_psp"):
-        SeriesSweep.load(path)
+    with pytest.raises(SeriesError, match=f"lacks the array {dropped}"):
+        kind.load(path)
 
 
 def vectors_for(plan, device, drain=None, current=None, scale=None):
@@ -385,20 +389,6 @@ def test_bad_own_record_refused(tmp_path, changes, message):
     path = tmp_path / "own.npz"
     own_record(**changes).save(path)
     with pytest.raises(SeriesError, match=re.escape(message)):
-        OwnSweep.load(path)
-
-
-def test_garbled_or_missing_own_record_refused(tmp_path):
-    path = tmp_path / "own.npz"
-    path.write_text("not an archive")
-    with pytest.raises(SeriesError, match="not a zip archive"):
-        OwnSweep.load(path)
-    with pytest.raises(SeriesError, match="cannot read"):
-        OwnSweep.load(tmp_path / "none.npz")
-    arrays = {field.name: getattr(own_record(), field.name) for field in dataclasses.fields(OwnSweep)}
-    del arrays["current_zero"]
-    np.savez(path, **arrays)
-    with pytest.raises(SeriesError, match="lacks the array current_zero"):
         OwnSweep.load(path)
 
 
