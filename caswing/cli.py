@@ -1,4 +1,5 @@
 import argparse
+import os
 import shlex
 import signal
 import sys
@@ -34,7 +35,8 @@ FAILURES = {
     "caswing.plan": "PlanError", "caswing.kit": "KitError", "caswing.pool": "RunError",
     "caswing.sweep": "SweepError", "caswing.threshold": "ExtractionError", "caswing.level3": "BenchError",
     "caswing.sections": "SectionsError", "caswing.extract": "TableError", "caswing.findings": "FindingError",
-    "caswing.series": "SeriesError",
+    "caswing.series": "SeriesError", "caswing.fit": "FitError", "caswing.judge": "JudgeError",
+    "caswing.model": "ModelError",
 }
 
 
@@ -52,15 +54,16 @@ def parser() -> argparse.ArgumentParser:
     def common(sub, slices=True):
         sub.add_argument("--plan", help="plan file (default: the plan shipped in the package)")
         sub.add_argument("--build", default="build", help="build folder (default: build)")
-        sub.add_argument("--jobs", type=int, default=None, help="workers of ngspice, extraction and figures (default: the core count)")
+        sub.add_argument("--jobs", type=int, default=None, help="workers of ngspice, extraction, fits and figures (default: the core count)")
         sub.add_argument("--cache", default=None, help="ngspice result cache (default: BUILD/cache)")
         if slices:
             sub.add_argument("--corner", action="append", help="only this corner (repeatable)")
             sub.add_argument("--device", action="append", help="only this device (repeatable)")
 
-    common(commands.add_parser("run", help="sweep, extract, both benches and report"))
+    common(commands.add_parser("run", help="sweep, extract, fit, both benches and report"))
     common(commands.add_parser("sweep", help="run the sweeps"))
     common(commands.add_parser("extract", help="extract thresholds, swing and DIBL"))
+    common(commands.add_parser("fit", help="fit the single-equation model and judge it on held-out points"))
     common(commands.add_parser("report", help="write build/report with the findings"))
     bench = commands.add_parser("bench", help="run a bench and print its figures")
     bench.add_argument("name", choices=["level3", "sections"])
@@ -69,6 +72,10 @@ def parser() -> argparse.ArgumentParser:
 
 
 def main(argv=None) -> int:
+    # Work runs in parallel workers, so each keeps numpy's linear algebra to one thread. This must be set before
+    # numpy loads.
+    for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+        os.environ.setdefault(name, "1")
     argv = sys.argv[1:] if argv is None else list(argv)
     options = parser()
     arguments = options.parse_args(argv)
@@ -113,6 +120,7 @@ def dispatch(arguments, build: Path) -> None:
         calls = {
             "sweep": lambda module: module.run(plan, build, selection, jobs=arguments.jobs, cache=cache),
             "extract": lambda module: module.run(plan, build, selection, workers=arguments.jobs),
+            "fit": lambda module: module.run(plan, build, selection, workers=arguments.jobs),
             "level3": lambda module: module.run(plan, build, selection, jobs=arguments.jobs, cache=cache),
             "sections": lambda module: module.run(plan, build, jobs=arguments.jobs, cache=cache),
             "report": lambda module: console.say(

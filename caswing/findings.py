@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caswing import files, series, threshold
+from caswing import files, judge, series, threshold
 from caswing.extract import FAILED, bias_tag
 from caswing.series import OWN_TOLERANCE, SHIFT_TOLERANCE, SeriesResult
 from caswing.sweep import Sweep
@@ -24,7 +24,8 @@ TEMP_LOW, TEMP_HIGH = -40.0, 125.0
 # decimals and 1.32 - 1.30 is 0.020000000000000018 in binary.
 STEP_MARGIN = 1e-9
 
-KINDS = ("corner_order", "swing_not_monotone", "method_spread", "series_resistance", "extrapolated")
+KINDS = ("corner_order", "swing_not_monotone", "method_spread", "series_resistance", "model_misses",
+         "extrapolated")
 
 RULES: dict[str, str] = {
     "corner_order": "At the order temperature and one length, width and bias, the constant-current thresholds rise "
@@ -36,7 +37,19 @@ RULES: dict[str, str] = {
                          "voltage against mask length at constant drain current (the constant-current paper, "
                          "sections 2 and 4), per device and corner. A regression more than "
                          f"{OWN_TOLERANCE:.0%} from PSP's own Rs + Rd misses it and gives no series resistance.",
+    "model_misses": f"In each device range (device, corner, length interval and region), the model's drain current "
+                    f"on held-out points lies within {judge.BOUND_ABOVE_PCT:g}% of PSP's above threshold and within "
+                    f"{judge.BOUND_BELOW_DEC:g} decades of it below threshold.",
     "extrapolated": f"Results lie inside the kit's characterised range of {TEMP_LOW:g} C to {TEMP_HIGH:g} C.",
+}
+
+
+# Each model-misses finding states the rule of its own region, so that its group holds one unit.
+MISS_RULES: dict[str, str] = {
+    "above": f"Above threshold, the model's drain current on the held-out points of one device range lies within "
+             f"{judge.BOUND_ABOVE_PCT:g}% of PSP's.",
+    "below": f"Below threshold, the model's drain current on the held-out points of one device range lies within "
+             f"{judge.BOUND_BELOW_DEC:g} decades of PSP's, over the points above the {FLOOR * 1e12:g} pA floor.",
 }
 
 
@@ -53,6 +66,7 @@ MEASURES: dict[str, Measure | None] = {
     "swing_not_monotone": Measure("largest excursion of n", 4),
     "method_spread": Measure("largest spread (mV)", 1),
     "series_resistance": None,
+    "model_misses": Measure("largest worst error", 4),
     "extrapolated": Measure(f"largest distance outside {TEMP_LOW:g} to {TEMP_HIGH:g} C (C)", 1),
 }
 
@@ -268,10 +282,12 @@ def _span(found: Sequence[Finding], field: str) -> str:
     texts = [getattr(finding, field) for finding in found]
     if "all" in texts:
         return "all"
+
+    # A list of values, each a number or an interval "low to high"
     numbers = []
     for finding, text in zip(found, texts):
         try:
-            numbers += [float(part) for part in text.split(", ")]
+            numbers += [float(end) for part in text.split(", ") for end in part.split(" to ", 1)]
         except ValueError:
             raise FindingError(f"{finding.name}: {field} {text!r} is not a list of numbers") from None
     return _range(min(numbers), max(numbers))
@@ -505,3 +521,27 @@ def series_resistance(result: SeriesResult, min_lines: int, spread_um: float) ->
                  f"{result.lengths[-1]:g} um, which the method takes as constant")
     return Finding("series_resistance", result.device, result.corner, result.temp, lengths, f"{result.width:g}",
                    bias, RULES["series_resistance"], measured)
+
+
+def miss_region(rule: str) -> str:
+    for region, text in MISS_RULES.items():
+        if text == rule:
+            return region
+    raise FindingError(f"model-misses rule {rule!r} names no region")
+
+
+def model_misses(judgement: judge.Judgement, temp_c: float) -> list[Finding]:
+    """One finding for each device range of a judgement whose worst held-out error is past its bound."""
+    found = []
+    for chosen in judgement.misses():
+        point = chosen.worst
+        unit, digits = judge.UNITS[chosen.region], judge.DIGITS[chosen.region]
+        measured = (f"worst error {chosen.worst_error:.{digits}f}{unit} against {chosen.bound:g}{unit} {chosen.region} "
+                    f"threshold in L {chosen.low:g} to {chosen.high:g} um, at {point.text()} ({point.kind} sweep), "
+                    f"PSP {point.id_psp:.4g} A, model {point.id_model:.4g} A; {chosen.judged} points judged, "
+                    f"{chosen.under_floor} under the floor; pending row {chosen.key()}")
+        found.append(Finding("model_misses", chosen.device, chosen.corner, temp_c,
+                             f"{chosen.low:g} to {chosen.high:g}", f"{point.width:g}",
+                             f"Vgs {point.vgs:g} V, Vds {point.vds:g} V, Vsb {point.vsb:g} V",
+                             MISS_RULES[chosen.region], measured, chosen.worst_error))
+    return found

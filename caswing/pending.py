@@ -13,6 +13,10 @@ BANNED_WHILE_DEFINED = {
 }
 
 
+# The locked list's pattern row, under which the project names each range that misses.
+RANGE_PATTERN = "range:*"
+
+
 class PendingError(Exception):
     pass
 
@@ -63,21 +67,81 @@ def violations(rows: list[tuple[str, str]], benches: set[str]) -> list[str]:
     return found
 
 
+def fit_ranges(folder: Path) -> list:
+    """Every device range judged in the fit records (*.json) of a folder; a missing or garbled record raises."""
+    # The fit and judging modules load lmfit and numpy, which the bench check does without.
+    from caswing import fit, judge
+
+    if not folder.is_dir():
+        raise PendingError(f"{folder}: no fit folder; run `caswing fit` first")
+    paths = sorted(folder.glob("*.json"))
+    if not paths:
+        raise PendingError(f"{folder}: no fit record (*.json); run `caswing fit` first")
+    ranges = []
+    for path in paths:
+        try:
+            data = fit.read_record(path)
+        except fit.FitError as error:
+            raise PendingError(str(error)) from None
+        corner = data.get("corner")
+        for name, entry in data["devices"].items():
+            if "judgement" not in entry:
+                raise PendingError(f"{path}: key devices.{name}.judgement: missing")
+            try:
+                judgement = judge.Judgement.from_dict(entry["judgement"], f"{path}: devices.{name}.judgement")
+            except judge.JudgeError as error:
+                raise PendingError(str(error)) from None
+            if (judgement.device, judgement.corner) != (name, corner):
+                raise PendingError(f"{path}: key devices.{name}.judgement: judges {judgement.device} at "
+                                   f"{judgement.corner}, not {name} at {corner}")
+            ranges += judgement.ranges
+    return ranges
+
+
+def range_violations(rows: list[tuple[str, str]], ranges: list) -> list[str]:
+    """Ranges that miss without a named row, and named range rows of ranges that do not miss."""
+    from caswing.judge import MEETS, MISSES
+
+    named = sorted({key for key, _ in rows if key.startswith("range:") and key != RANGE_PATTERN})
+    judged = {one.key(): one for one in ranges}
+    missing = sorted(one.key() for one in ranges if one.status == MISSES)
+    found = [f"{key} misses and is not on the pending list ({judged[key].text()})"
+             for key in missing if key not in named]
+    for key in named:
+        if key not in judged:
+            found.append(f"{key} stands pending, but no fit record judges that range")
+        elif judged[key].status == MEETS:
+            found.append(f"{key} stands pending, but the range meets its bound ({judged[key].text()})")
+        elif judged[key].status != MISSES:
+            found.append(f"{key} stands pending, but the range has {judged[key].text()}")
+    return found
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m caswing.pending")
     parser.add_argument("config", type=Path)
     parser.add_argument("pending", type=Path)
+    parser.add_argument("--fit", type=Path, metavar="FOLDER",
+                        help="also check the range rows against the fit records (*.json) in FOLDER")
     arguments = parser.parse_args(argv)
     try:
-        found = violations(read_rows(arguments.pending), defined_benches(arguments.config))
+        rows = read_rows(arguments.pending)
+        found = violations(rows, defined_benches(arguments.config))
+        ranges = fit_ranges(arguments.fit) if arguments.fit is not None else None
     except PendingError as error:
         print(f"pending: error: {error}", file=sys.stderr)
         return 2
+    if ranges is not None:
+        found += range_violations(rows, ranges)
     for line in found:
         print(f"pending: {line}", file=sys.stderr)
     if found:
         return 1
     print("pending: no accuracy row stands pending while its bench is defined")
+    if ranges is not None:
+        misses = sum(one.status == "misses" for one in ranges)
+        print(f"pending: each of the {misses} ranges that miss, of {len(ranges)} judged in {arguments.fit}, stands "
+              "on the pending list by name, and no named range row is stale")
     return 0
 
 

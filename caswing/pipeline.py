@@ -26,11 +26,14 @@ STAGES = {stage.name: stage for stage in (
                 "capacitance")),
     Stage("extract", "caswing.stages.extract", writes=("extract",), reads=("sweep",),
           plan=("kit", "corner", "device", "order", "fit", "transfer", "width", "body", "series")),
+    Stage("fit", "caswing.stages.fit", writes=("fit",), reads=("sweep",),
+          plan=("kit", "corner", "device", "order", "fit", "transfer", "width", "body", "output")),
     Stage("level3", "caswing.stages.level3", writes=("bench/level3.json",), sliced=False, decks=True, ngspice=True,
           plan=("kit",)),
     Stage("sections", "caswing.stages.sections", writes=("bench/sections.json",), sliced=False, decks=True,
           ngspice=True, plan=("kit", "corner", "device", "order", "fit", "transfer")),
-    Stage("report", "caswing.stages.report", writes=("report",), reads=("sweep", "extract", "level3", "sections"),
+    Stage("report", "caswing.stages.report", writes=("report",),
+          reads=("sweep", "extract", "fit", "level3", "sections"),
           plan=("name", "findings", PLAN_TEXT)),
 )}
 
@@ -38,8 +41,9 @@ STAGES = {stage.name: stage for stage in (
 UNREAD = ("limits",)
 
 COMMANDS = {
-    "run": ("sweep", "extract", "level3", "sections", "report"),
+    "run": ("sweep", "extract", "fit", "level3", "sections", "report"),
     "sweep": ("sweep",),
     "extract": ("extract",),
+    "fit": ("fit",),
     "report": ("report",),
 }

@@ -13,7 +13,7 @@ from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
 import numpy as np
 from PIL import Image
 
-from caswing import files, threshold
+from caswing import files, judge, threshold
 from caswing.extract import FAILED, forked_map
 
 SWEEPS = ("transfer", "width", "body")
@@ -331,3 +331,110 @@ def series_figure(results, run: str) -> Figure:
 
 def plot_series(results, path: Path, run: str) -> Path:
     return _save(series_figure(results, run), path)
+
+
+# Error histograms
+
+ERROR_SIZE = (8.0, 5.0)
+ERROR_LEFT, ERROR_RIGHT, ERROR_BOTTOM, ERROR_TOP = 0.75, 0.25, 0.85, 0.5
+ERROR_BINS = 40
+
+# Each axis runs to four times its bound, so that the bound stands at a quarter of it.
+ERROR_REACH = 4
+ERROR_REGIONS = {
+    "above": ("error_above.png", judge.BOUND_ABOVE_PCT, "%", "|Id,fit / Id,PSP - 1| (%)"),
+    "below": ("error_below.png", judge.BOUND_BELOW_DEC, " dec", "|log10(Id,fit / Id,PSP)| (decades)"),
+}
+
+
+def _error_samples(samples) -> list[tuple[str, str, np.ndarray, np.ndarray]]:
+    # Each sample is (device, corner, above, error) as judge.errors gives them, with NaN under the floor.
+    checked = []
+    for number, sample in enumerate(samples):
+        if not isinstance(sample, (tuple, list)) or len(sample) != 4:
+            raise PlotError(f"error sample {number}: not a group of device, corner, region and error")
+        device, corner, above, error = sample
+        if not isinstance(device, str) or not isinstance(corner, str):
+            raise PlotError(f"error sample {number}: device and corner are not names")
+        above, error = np.asarray(above), np.asarray(error)
+        where = f"error sample of {device} at {corner}"
+        if above.dtype != bool or error.dtype.kind != "f":
+            raise PlotError(f"{where}: region is {above.dtype} and error {error.dtype}, not bool and float")
+        if above.ndim != 1 or above.shape != error.shape:
+            raise PlotError(f"{where}: region and error of unequal length ({above.shape}, {error.shape})")
+        bad = ~(np.isnan(error) | (np.isfinite(error) & (error >= 0)))
+        if bad.any():
+            raise PlotError(f"{where}: error {error[bad][0]:g} at point {int(np.flatnonzero(bad)[0])} is not a "
+                            f"judged error or NaN")
+        checked.append((device, corner, above, error))
+    if not any((~np.isnan(error)).any() for *_, error in checked):
+        raise PlotError("no judged held-out error to plot")
+    return checked
+
+
+def error_figure(samples, region: str, run: str) -> Figure:
+    if region not in ERROR_REGIONS:
+        raise PlotError(f"unknown region {region!r}, expected one of {', '.join(ERROR_REGIONS)}")
+    checked = _error_samples(samples)
+    _, bound, unit, label = ERROR_REGIONS[region]
+    top = ERROR_REACH * bound
+    devices = list(dict.fromkeys(device for device, *_ in checked))
+    corners = sorted({corner for _, corner, *_ in checked})
+    palette = colormaps["tab10"]
+
+    # Judged errors of each device in this region, the ones past the axis drawn in the last bin
+    errors, under_floor = {device: [] for device in devices}, 0
+    for device, _, above, error in checked:
+        mine = error[above == (region == "above")]
+        errors[device].append(mine[~np.isnan(mine)])
+        under_floor += int(np.isnan(mine).sum())
+    errors = {device: np.concatenate(parts) for device, parts in errors.items()}
+    past = sum(int((values > top).sum()) for values in errors.values())
+
+    drawing = Figure(figsize=ERROR_SIZE, dpi=DPI)
+    FigureCanvasAgg(drawing)
+    panel = drawing.add_subplot()
+    drawing.suptitle(f"Drain-current error {region} threshold on held-out points, corners pooled "
+                     f"({', '.join(corners)})", fontsize=10)
+    spill = (f"{past} point{'s' if past != 1 else ''} past {top:g}{unit} {'are' if past != 1 else 'is'} drawn "
+             f"in the last bin." if past else f"No point lies past {top:g}{unit}.")
+    drawing.text(0.01, 0.01, f"{spill} {under_floor} point{'s' if under_floor != 1 else ''} under the "
+                             f"{threshold.FLOOR * 1e12:g} pA floor {'are' if under_floor != 1 else 'is'} counted "
+                             f"and not drawn.\nRun: {run}.", fontsize=7)
+    panel.set_xlabel(label, fontsize=8)
+    panel.set_ylabel("points (log scale)", fontsize=8)
+    panel.tick_params(labelsize=7)
+    panel.grid(True, which="major", linewidth=0.3)
+
+    bins = np.linspace(0.0, top, ERROR_BINS + 1)
+    panel.set_yscale("log")
+    highest = 1
+    if any(len(values) for values in errors.values()):
+        # One filled outline a device, because separate bars of equal height show an antialiased seam between them.
+        counts, _, _ = panel.hist([np.minimum(errors[device], top) for device in devices], bins=bins, stacked=True,
+                                  log=True, histtype="stepfilled",
+                                  color=[palette(index % palette.N) for index in range(len(devices))],
+                                  label=[f"{device} ({len(errors[device])} judged)" for device in devices])
+        highest = max(np.max(counts), 1)
+    else:
+        panel.text(0.5, 0.5, f"No judged point {region} threshold", transform=panel.transAxes, ha="center",
+                   fontsize=9)
+
+    # The lower limit shows a bin of one point, and the headroom keeps the legend off the bars.
+    panel.set_ylim(0.5, highest * 8)
+    panel.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
+    panel.yaxis.set_minor_formatter(NullFormatter())
+    panel.axvline(bound, color="black", linestyle="--", linewidth=1.2, label=f"bound {bound:g}{unit}")
+    panel.set_xlim(0.0, top)
+    panel.legend(fontsize=7, loc="upper right")
+
+    width, height = drawing.get_size_inches()
+    drawing.subplots_adjust(left=ERROR_LEFT / width, right=1 - ERROR_RIGHT / width, bottom=ERROR_BOTTOM / height,
+                            top=1 - ERROR_TOP / height)
+    return drawing
+
+
+def error_histograms(samples, folder: Path, run: str) -> list[Path]:
+    samples = list(samples)
+    return [_save(error_figure(samples, region, run), Path(folder) / name)
+            for region, (name, *_) in ERROR_REGIONS.items()]

@@ -1,11 +1,15 @@
 import datetime
 import hashlib
+import math
 import subprocess
+from collections.abc import Sequence
+from dataclasses import dataclass
+from numbers import Real
 from pathlib import Path
 
 import numpy as np
 
-from caswing import files, findings, plots, threshold
+from caswing import files, findings, fit, judge, model, plots, threshold
 from caswing.extract import FAILED, bias_tag
 from caswing.level3 import FIGURES, PAPER_INTEGRAL_V, RESISTANCES, Level3Result, ohms
 from caswing.plan import Corner, Plan
@@ -222,12 +226,17 @@ def findings_section(found: list[findings.Finding], notes: list[str], plan: Plan
             lines.append("")
             continue
 
+        # Model misses group by region, whose rule and unit differ, so their table gives the region.
+        regions = kind == "model_misses"
         lines += [f"#### {title}, {_count(totals[kind], 'finding')} in {_count(len(chosen), 'group')}", ""]
-        lines += [f"| device | corner | temperature (C) | L (um) | W (um) | bias | count | {measure.label} | at |",
-                  "|---|---|---|---|---|---|---|---|---|"]
+        header = ["device", "corner", "temperature (C)"] + (["region"] if regions else [])
+        header += ["L (um)", "W (um)", "bias", "count", measure.label, "at"]
+        lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
         for group in chosen:
-            lines.append(f"| {group.device} | {group.corner} | {group.temp_c:g} | {group.lengths} | {group.widths} | "
-                         f"{group.bias} | {group.count} | {group.largest:.{measure.digits}f} | "
+            region = findings.miss_region(group.rule) if regions else ""
+            largest = f"{group.largest:.{measure.digits}f}" + (judge.UNITS[region] if regions else "")
+            lines.append(f"| {group.device} | {group.corner} | {group.temp_c:g} | {region + ' | ' if regions else ''}"
+                         f"{group.lengths} | {group.widths} | {group.bias} | {group.count} | {largest} | "
                          f"{group.worst.place} |")
         lines.append("")
     return lines
@@ -362,9 +371,296 @@ def sections_table(result: SectionsResult) -> list[str]:
     return lines
 
 
+# Fit of the single-equation model
+
+SOURCES = {"paper": "subthreshold-swing paper", "own": "our own"}
+
+# The knotted terms, with their column and their name in a sentence. Their sources are the model's.
+KNOTS = {"vth0": ("Vth0 (V)", "Vth0"), "kp": ("current factor (A/V^2)", "the current factor")}
+OWNERS = {"paper": "the paper's", "own": "our own"}
+
+NUMBER_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten")
+
+
+@dataclass(frozen=True)
+class FitEntry:
+    """One device at one corner as its fit record gives it, with the judgement of its held-out points."""
+    device: str
+    corner: Corner
+    points: int
+    evaluations: int
+    message: str
+    parameters: dict[str, tuple[float, float | None]]
+    lengths: tuple[float, ...]
+    knots: dict[str, tuple[tuple[float, float | None], ...]]
+    judgement: judge.Judgement
+
+
+class _RecordReader:
+    def __init__(self, path: Path):
+        self.path = path
+
+    def fail(self, key: str, problem: str):
+        raise fit.FitError(f"{self.path}: key {key}: {problem}")
+
+    def mapping(self, data: dict, key: str, name: str) -> dict:
+        if key not in data:
+            self.fail(name, "missing")
+        if not isinstance(data[key], dict):
+            self.fail(name, "not a mapping")
+        return data[key]
+
+    def count(self, data: dict, key: str, name: str) -> int:
+        value = data.get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            self.fail(name, f"{value!r} is not a count")
+        return value
+
+    def stderr(self, data, name: str) -> float | None:
+        if not isinstance(data, dict) or "stderr" not in data:
+            self.fail(f"{name}.stderr", "missing")
+        value = data["stderr"]
+        if value is None:
+            return None
+        if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value < 0:
+            self.fail(f"{name}.stderr", f"{value!r} is neither a standard error nor null")
+        return float(value)
+
+
+def read_fit(path: Path, corner: Corner, devices: Sequence[str]) -> list[FitEntry]:
+    """The entries of the named devices in the fit record of one corner; a missing or garbled key raises."""
+    data = fit.read_record(path)
+    read = _RecordReader(path)
+    if data.get("corner") != corner.name:
+        read.fail("corner", f"{data.get('corner')!r} is not the corner {corner.name}")
+    entries = []
+    for device in devices:
+        where = f"devices.{device}"
+        entry = read.mapping(data["devices"], device, where)
+        card = fit.card_of(entry, f"{path}: {where}")
+
+        # Summary of the fit
+        summary = read.mapping(entry, "fit", f"{where}.fit")
+        points = read.count(summary, "points", f"{where}.fit.points")
+        evaluations = read.count(summary, "evaluations", f"{where}.fit.evaluations")
+        message = summary.get("message")
+        if not isinstance(message, str):
+            read.fail(f"{where}.fit.message", f"{message!r} is not text")
+
+        # Parameters and knots
+        parameters = {name: (card.values[name], read.stderr(entry["parameters"][name], f"{where}.parameters.{name}"))
+                      for name in model.SCALARS}
+        knots = {}
+        for name in model.KNOTTED:
+            items = entry["knots"][name]
+            if not isinstance(items, list) or len(items) != len(card.lengths):
+                read.fail(f"{where}.knots.{name}", f"not one knot for each of the {len(card.lengths)} lengths")
+            knots[name] = tuple((value, read.stderr(item, f"{where}.knots.{name}[{index}]"))
+                                for index, (value, item) in enumerate(zip(getattr(card, name), items)))
+
+        # Judgement of the held-out points
+        if "judgement" not in entry:
+            read.fail(f"{where}.judgement", "missing")
+        judgement = judge.Judgement.from_dict(entry["judgement"], f"{path}: {where}.judgement")
+        if (judgement.device, judgement.corner) != (device, corner.name):
+            read.fail(f"{where}.judgement", f"judges {judgement.device} at {judgement.corner}, not {device} at "
+                                            f"{corner.name}")
+        if judgement.fit_lengths != card.lengths:
+            read.fail(f"{where}.judgement.fit_lengths", "not the knot lengths of the fit")
+        entries.append(FitEntry(device, corner, points, evaluations, message, parameters, card.lengths, knots,
+                                judgement))
+    return entries
+
+
+def _sentence(text: str) -> str:
+    return text[:1].upper() + text[1:]
+
+
+def _number_word(count: int) -> str:
+    return NUMBER_WORDS[count] if count < len(NUMBER_WORDS) else str(count)
+
+
+def _listed(items: Sequence[str]) -> str:
+    if len(items) < 2:
+        return "".join(items)
+    return ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def own_terms() -> list[tuple[str, list[str]]]:
+    """The terms beyond the paper, each with its parameters, from the labels of model.OWN."""
+    terms: dict[str, list[str]] = {}
+    for name, about in model.OWN.items():
+        term = about.split(":", 1)[0] if ":" in about else about
+        terms.setdefault(term, []).append(name)
+    return list(terms.items())
+
+
+def _error(value: float | None, region: str) -> str:
+    if value is None:
+        return "none"
+    return f"{value:.{judge.DIGITS[region]}f}{judge.UNITS[region]}"
+
+
+def _bound(region: str) -> str:
+    return f"{judge.BOUNDS[region]:g}{judge.UNITS[region]}"
+
+
+def _where(point: judge.Point | None) -> str:
+    return "no judged point" if point is None else f"{point.text()} ({point.kind} sweep)"
+
+
+def _stderr(value: float | None) -> str:
+    return "not given" if value is None else f"{value:.3g}"
+
+
+def held_out_classes(plan: Plan) -> dict[str, str]:
+    def listed(values, unit):
+        return ", ".join(f"{value:g}" for value in values) + f" {unit}"
+
+    bands = " and ".join(f"{low:g} to {high:g} V" for low, high in plan.vd_held_out)
+    return {"length": f"held-out lengths ({listed(plan.transfer.lengths_held_out, 'um')})",
+            "width": f"held-out width ({listed(plan.width.widths_held_out, 'um')})",
+            "body": f"held-out body bias ({listed(plan.body.vsb_held_out, 'V')})",
+            "drain": f"held-out drain biases ({bands})"}
+
+
+def fit_section(plan: Plan, entries: Sequence[FitEntry]) -> list[str]:
+    unknown = [name for name in model.KNOTTED if name not in KNOTS]
+    if unknown:
+        raise model.ModelError(f"the report has no column for the knotted term {unknown[0]}")
+    lines = ["Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the "
+             "two stages of the subthreshold-swing paper and a last pass over all fit curves. The fit never sees the "
+             "held-out lengths, width, body bias or drain-bias bands, and the model is judged on those points alone. "
+             "Each point is judged on drain current at the drain terminal. At or above the constant-current "
+             f"threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of {_bound('above')}, and "
+             f"below it the error is |log10(Id,fit / Id,PSP)|, with a bound of {judge.BOUND_BELOW_DEC:g} decades. "
+             f"Points under the {threshold.FLOOR * 1e12:g} pA floor are counted and not judged. The fit record "
+             "leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and "
+             "`caswing fit` prints it instead.", ""]
+
+    # Our own terms, from the model
+    terms = own_terms()
+    named = [f"the {term} ({', '.join(f'`{name}`' for name in names)})" for term, names in terms]
+    knotted = [KNOTS[name][1] for name in model.KNOTTED if model.KNOTS[name][0] == "own"]
+    if len(terms) == 1:
+        own = f"One term is not in the subthreshold-swing paper, and it is our own: {named[0]}. "
+    elif terms:
+        own = (f"{_sentence(_number_word(len(terms)))} terms are not in the subthreshold-swing paper, and each is our "
+               f"own: {_listed(named)}. ")
+    else:
+        own = "Every scalar parameter is the subthreshold-swing paper's. "
+    if knotted:
+        own += f"{_sentence(_listed(knotted))} at each fit length is our own{' as well' if terms else ''}. "
+    lines += [own + "Each parameter table gives the source of every parameter.", ""]
+
+    # Summary over devices and corners
+    lines += ["| device | corner | points fitted | worst error above threshold | worst error below threshold "
+              "| ranges that miss |", "|---|---|---|---|---|---|"]
+    for entry in entries:
+        cells = [entry.device, entry.corner.name, str(entry.points)]
+        for region in judge.REGIONS:
+            point = entry.judgement.worst(region)
+            cells.append("no judged point" if point is None else f"{_error(point.error, region)} at {point.text()}")
+        cells.append(f"{len(entry.judgement.misses())} of {len(entry.judgement.ranges)}")
+        lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+
+    classes = held_out_classes(plan)
+    for entry in entries:
+        lines += [f"#### {heading(entry.device, entry.corner)}", ""]
+        lines += [f"The fit used {entry.points} points, and its last pass ended after {entry.evaluations} lmfit "
+                  f"evaluations with the message \"{entry.message}\".", ""]
+
+        lines += ["| parameter | value | standard error | source | meaning |", "|---|---|---|---|---|"]
+        for name in model.SCALARS:
+            value, stderr = entry.parameters[name]
+            source = "paper" if name in model.PAPER else "own"
+            meaning = model.PAPER.get(name) or model.OWN[name]
+            lines.append(f"| `{name}` | {value:.6g} | {_stderr(stderr)} | {SOURCES[source]} | {meaning} |")
+        lines.append("")
+
+        sources = [f"{KNOTS[name][1]} is {OWNERS[model.KNOTS[name][0]]}" for name in model.KNOTTED]
+        lines += [f"The knots by length, between which the model takes a monotone cubic in log L. "
+                  f"{_sentence(_listed(sources))}.", ""]
+        header = ["L (um)"]
+        for name in model.KNOTTED:
+            header += [KNOTS[name][0], "standard error"]
+        lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        for index, length in enumerate(entry.lengths):
+            cells = [f"{length:g}"]
+            for name in model.KNOTTED:
+                value, stderr = entry.knots[name][index]
+                cells += [f"{value:.6g}", _stderr(stderr)]
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+
+        lines += ["Errors on the held-out points by class. A point held out for more than one reason counts in each "
+                  "of its classes.", ""]
+        lines += ["| class | region | points judged | under the floor | worst error | bound | status | worst point |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for tally in entry.judgement.tallies:
+            lines.append(f"| {classes[tally.held]} | {tally.region} | {tally.judged} | {tally.under_floor} | "
+                         f"{_error(tally.worst_error, tally.region)} | {_bound(tally.region)} | {tally.status} | "
+                         f"{_where(tally.worst)} |")
+        lines.append("")
+    return lines
+
+
+def validity_section(entries: Sequence[FitEntry]) -> list[str]:
+    ranges = [one for entry in entries for one in entry.judgement.ranges]
+    lines = ["A device range is a device, corner, length interval between neighbouring fit lengths, and region. "
+             "Each interval holds its lower end, and the last one holds both ends. The table gives each range with "
+             "its worst error on held-out points against its bound.", ""]
+    lines += ["| device | corner | L (um) | region | points judged | under the floor | worst error | bound | status | "
+              "pending row |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for one in ranges:
+        row = f"`{one.key()}`" if one.status == judge.MISSES else ""
+        lines.append(f"| {one.device} | {one.corner} | {one.low:g} to {one.high:g} | {one.region} | {one.judged} | "
+                     f"{one.under_floor} | {_error(one.worst_error, one.region)} | {_bound(one.region)} | "
+                     f"{one.status} | {row} |")
+    lines.append("")
+
+    meets = [one for one in ranges if one.status == judge.MEETS]
+    misses = [one for one in ranges if one.status == judge.MISSES]
+    unjudged = [one for one in ranges if one.status == judge.NOT_JUDGED]
+    if meets:
+        claimed = [f"{one.device} at {one.corner}, L {one.low:g} to {one.high:g} um, {one.region} threshold"
+                   for one in meets]
+        claim = (f"The model is claimed valid only in the ranges that meet their bound, {len(meets)} of "
+                 f"{len(ranges)}: {'; '.join(claimed)}.")
+    else:
+        claim = f"The model is claimed valid in none of the {len(ranges)} ranges, because none meets its bound."
+    if len(misses) == 1:
+        missed = ("The one range that misses is not claimed, and it is named on `signoff/pending` as a `range:` row "
+                  "with its worst measured error (the last column gives the row).")
+    elif misses:
+        missed = (f"The {len(misses)} ranges that miss are not claimed, and each is named on `signoff/pending` as a "
+                  "`range:` row with its worst measured error (the last column gives the row).")
+    else:
+        missed = "No range misses its bound."
+    if len(unjudged) == 1:
+        empty = "The one range with no judged point is not claimed either."
+    elif unjudged:
+        empty = f"The {len(unjudged)} ranges with no judged point are not claimed either."
+    else:
+        empty = "Every range has judged points."
+    lines += [f"{claim} {missed} {empty}", ""]
+    return lines
+
+
+def histograms_section(samples, folder: Path, run: str) -> list[str]:
+    pictures = plots.error_histograms(samples, folder, run)
+    lines = ["The histograms pool the errors on held-out points of every device and corner, one for each region, "
+             "with the bound drawn in. Each is made by the run named above.", ""]
+    lines += [f"![drain-current error {path.stem.removeprefix('error_')} threshold]({path.name})" for path in pictures]
+    lines.append("")
+    return lines
+
+
 def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.Finding], notes: list[str],
           sections_result: SectionsResult, bench: Level3Result, folder: Path,
-          series_results: list[SeriesResult], capacitances: list, workers: int | None = None) -> Path:
+          series_results: list[SeriesResult], capacitances: list, fits: Sequence[FitEntry], error_samples: list,
+          workers: int | None = None) -> Path:
     run = run_line(plan)
     lines = ["# caswing report", "", f"Run: {run}.", ""]
     lines += ["## Devices and sweeps", ""]
@@ -389,6 +685,13 @@ def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.F
 
     lines += ["## Capacitance", ""]
     lines += capacitance_table(capacitances)
+
+    lines += ["## Fit of the single-equation model", ""]
+    lines += fit_section(plan, fits)
+    lines += ["### Error histograms", ""]
+    lines += histograms_section(error_samples, folder, run)
+    lines += ["## Validity of the single-equation model", ""]
+    lines += validity_section(fits)
 
     lines += ["## Threshold methods", ""]
     lines += ["The constant-current threshold is the gate voltage at 100 nA x W/L. The second derivative is the "

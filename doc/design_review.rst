@@ -67,8 +67,12 @@ First review
      - high
      - PCHIP in log L, refined in the last fit pass. Held-out lengths 1.4 and 7 um are in the shipped plan, and
        the plan reader refuses a plan with a fit-length interval that holds no held-out length.
-     - ``tests/test_plan.py``: ``test_every_interval_holds_a_held_out_length``. The interpolation comes with the
-       fit.
+     - ``tests/test_plan.py``: ``test_every_interval_holds_a_held_out_length``; ``tests/test_pchip.py``:
+       ``test_agrees_with_scipy_inside_every_interval_and_on_the_knots``,
+       ``test_knots_return_their_values_exactly``, ``test_a_length_outside_the_table_raises``,
+       ``test_monotone_between_knots_where_the_data_are``; ``tests/test_fit.py``:
+       ``test_recovered_vth0_knots_within_one_millivolt``. The held-out length class of ``build/report/index.md``
+       gives the error between knots.
    * - R6
      - At 0.13 um, d2Id/dVg2 has peaks at 0.53 V and 0.565 V, so the second-derivative method jumps between
        lengths.
@@ -85,7 +89,9 @@ First review
        0.13 um constant-current threshold as 453.2, 420.7, 401.1, 388.3, 379.2 and 372.2 mV at 0.05 to 1.5 V.
      - high
      - A saturating drain term, named as our own.
-     - With the fit. The thresholds against drain bias are in ``build/report/index.md`` of ``caswing run``.
+     - ``tests/test_model.py``: ``test_drain_term_saturates_and_is_zero_at_the_reference_bias``,
+       ``test_current_against_a_hand_calculation``. The held-out drain-bias class of ``build/report/index.md``
+       gives the error at 0.3 V and 0.9 V.
    * - R8
      - The NMOS on-current at 0.13 um, Vd 50 mV, Vg 1.5 V is out of corner order on the clean kit, so an
        on-current count at that bias fails without a fault.
@@ -113,7 +119,9 @@ First review
        strong.
      - high
      - A body sweep and a fitted body term, named as our own.
-     - With the body sweep and the fit.
+     - ``tests/test_model.py``: ``test_body_term_raises_the_threshold_and_lowers_n_and_the_current_factor``;
+       ``tests/test_fit.py``: ``test_a_point_held_out_for_two_reasons_is_in_both_classes``. The held-out body
+       class of ``build/report/index.md`` gives the error at 0.45 V.
    * - R12
      - Output sweeps in 10 mV steps put fit points beside the held-out drain biases.
      - medium
@@ -121,8 +129,9 @@ First review
        reported apart.
      - The plan's ``[fit]`` table holds the bands, and every sweep file marks its held-out drain biases, lengths,
        widths and body biases (``tests/test_sweep.py``: ``test_held_out_marks``;
-       ``tests/test_plan.py``: ``test_drain_bands_hold_their_ends``). Leaving them out of the fit comes with
-       the fit.
+       ``tests/test_plan.py``: ``test_drain_bands_hold_their_ends``). ``tests/test_fit.py``:
+       ``test_held_out_points_do_not_move_the_fit`` triples every held-out current and gets the same card, and
+       ``test_gather_gives_one_point_per_bias_with_its_classes_and_curve_threshold`` checks the classes.
    * - R13
      - Whole runs take longer than a foreground command may.
      - medium

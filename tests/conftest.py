@@ -1,6 +1,12 @@
+import os
 from pathlib import Path
 
 import pytest
+
+# Tests run beside other work on the machine, and the fits' linear algebra runs best on one thread each.
+# This must be set before numpy loads.
+for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
 
 from caswing.cli import main
 

@@ -65,7 +65,10 @@ def test_each_stage_writes_its_own_folder(built):
     report = sorted(path.name for path in (built / "report").iterdir())
     assert [name for name in report if not name.endswith(".png")] == [
         "findings.csv", "index.md", "series.csv", "thresholds-body.csv", "thresholds-transfer.csv", "thresholds-width.csv"]
-    assert len([name for name in report if name.endswith(".png")]) == 13 and "series_lines.png" in report
+    assert len([name for name in report if name.endswith(".png")]) == 15 and "series_lines.png" in report
+    assert "error_above.png" in report and "error_below.png" in report
+    assert sorted(path.name for path in (built / "fit").iterdir() if path.suffix == ".json") == [
+        "ff.json", "ss.json", "tt.json"]
 
 
 def rows(build):

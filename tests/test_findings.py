@@ -219,8 +219,8 @@ def test_rules_cover_every_kind():
 
 
 def test_unknown_kind_raises():
-    with pytest.raises(FindingError, match="model_misses"):
-        finding("model_misses")
+    with pytest.raises(FindingError, match="nokind"):
+        finding("nokind")
 
 
 def test_write_csv_reads_back(tmp_path):
@@ -238,7 +238,7 @@ def test_write_csv_reads_back(tmp_path):
 def test_counts_hold_every_kind_in_order():
     result = counts([finding("method_spread"), finding("extrapolated"), finding("method_spread")])
     assert list(result.items()) == [("corner_order", 0), ("swing_not_monotone", 0), ("method_spread", 2),
-                                    ("series_resistance", 0), ("extrapolated", 1)]
+                                    ("series_resistance", 0), ("model_misses", 0), ("extrapolated", 1)]
 
 
 # Findings of sweeps and extraction rows
@@ -481,3 +481,58 @@ def test_group_counts_equal_the_rows_of_the_table(tmp_path):
 
 def test_every_kind_has_a_measure_entry():
     assert list(MEASURES) == list(KINDS)
+
+
+# Model misses
+
+import fit_records  # noqa: E402
+
+from caswing import judge  # noqa: E402
+
+
+def test_one_finding_for_each_range_that_misses():
+    judgement = fit_records.judgement()
+    found = findings_module.model_misses(judgement, 25.0)
+    assert [one.key() for one in judgement.misses()] == ["range:sg13_lv_nmos/tt/L0.13-0.35/above"]
+    (only,) = found
+    assert (only.kind, only.device, only.corner, only.temp_c) == ("model_misses", "sg13_lv_nmos", "tt", 25.0)
+    assert (only.length_um, only.width_um, only.bias) == ("0.13 to 0.35", "1", "Vgs 1 V, Vds 0.05 V, Vsb 0 V")
+    assert only.rule == findings_module.MISS_RULES["above"]
+    # The worst of 8%, 3% and 7.5% by hand, from the first point of the hand-made set
+    assert only.value == pytest.approx(100 * abs(2.16e-5 / 2.0e-5 - 1), rel=1e-12)
+    assert only.measured.startswith("worst error 8.000% against 5% above threshold in L 0.13 to 0.35 um, at "
+                                    "sg13_lv_nmos L 0.15 um W 1 um Vgs 1 V Vds 0.05 V Vsb 0 V tt (transfer sweep)")
+    assert only.measured.endswith("pending row range:sg13_lv_nmos/tt/L0.13-0.35/above")
+
+
+def test_no_finding_where_every_range_meets_or_is_not_judged():
+    judgement = fit_records.judgement()
+    kept = tuple(dataclasses.replace(one, worst_error=4.0, worst=dataclasses.replace(one.worst, error=4.0),
+                                     status=judge.MEETS) if one.status == judge.MISSES else one
+                 for one in judgement.ranges)
+    assert findings_module.model_misses(dataclasses.replace(judgement, ranges=kept), 25.0) == []
+
+
+def missed(low, high, region, error):
+    unit = "%" if region == "above" else " dec"
+    return Finding("model_misses", "sg13_lv_pmos", "ss", 125.0, f"{low:g} to {high:g}", "1",
+                   "Vgs 0.6 V, Vds 0.3 V, Vsb 0 V", findings_module.MISS_RULES[region], f"worst error {error}{unit}",
+                   error)
+
+
+@pytest.mark.parametrize("errors", [(6.0, 9.0), (9.0, 6.0)], ids=["larger last", "larger first"])
+def test_misses_group_by_region_with_the_worst_in_any_order(errors):
+    found = [missed(0.13, 0.18, "above", errors[0]), missed(0.18, 0.28, "below", 0.07),
+             missed(0.5, 1, "above", errors[1]), missed(1, 2, "below", 0.06)]
+    above, below = group(found)
+    assert (above.lengths, above.count, above.largest) == ("0.13 to 1", 2, 9.0)
+    assert above.worst is found[2 * errors.index(9.0)]
+    assert (below.lengths, below.count, below.largest) == ("0.18 to 2", 2, 0.07)
+
+
+def test_garbled_length_interval_fails_in_one_line():
+    garbled = dataclasses.replace(missed(0.5, 1, "above", 7.0), length_um="0.5 to")
+    with pytest.raises(FindingError) as raised:
+        group([missed(0.13, 0.18, "above", 6.0), garbled])
+    assert str(raised.value) == ("model_misses finding of sg13_lv_pmos, ss, 125 C: length_um '0.5 to' is not a list "
+                                 "of numbers")

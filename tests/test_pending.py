@@ -62,3 +62,114 @@ def test_command_exit_codes(tmp_path, monkeypatch):
     assert main(["c.toml", "ok"]) == 0
     assert main(["c.toml", "bad"]) == 1
     assert main(["c.toml", "garbled"]) == 2
+
+
+# Range rows against the fit records
+
+import json  # noqa: E402
+
+import fit_records  # noqa: E402
+
+from caswing.pending import fit_ranges, range_violations  # noqa: E402
+
+MISSED = "range:sg13_lv_nmos/tt/L0.13-0.35/above"
+MEETS = "range:sg13_lv_nmos/tt/L0.35-1/above"
+UNJUDGED = "range:sg13_lv_nmos/tt/L0.35-1/below"
+
+
+@pytest.fixture
+def fit_folder(tmp_path):
+    # One record, in which the range of L 0.13 to 0.35 um misses above threshold for both devices
+    folder = tmp_path / "fit"
+    devices = {name: fit_records.entry(name) for name in ("sg13_lv_nmos", "sg13_lv_pmos")}
+    fit_records.write(folder / "tt.json", fit_records.record(devices))
+    return folder
+
+
+def rows(*keys):
+    return [(key, "measured") for key in keys]
+
+
+def test_ranges_read_from_every_record(fit_folder):
+    ranges = fit_ranges(fit_folder)
+    assert len(ranges) == 8
+    assert sorted(one.key() for one in ranges if one.status == "misses") == [
+        "range:sg13_lv_nmos/tt/L0.13-0.35/above", "range:sg13_lv_pmos/tt/L0.13-0.35/above"]
+
+
+def test_missing_row_fails(fit_folder):
+    found = range_violations(rows("range:*", MISSED), fit_ranges(fit_folder))
+    assert found == ["range:sg13_lv_pmos/tt/L0.13-0.35/above misses and is not on the pending list (worst 8.000% "
+                     "against 5% at sg13_lv_pmos L 0.15 um W 1 um Vgs 1 V Vds 0.05 V Vsb 0 V tt)"]
+
+
+def test_pattern_row_names_no_range(fit_folder):
+    found = range_violations(rows("range:*"), fit_ranges(fit_folder))
+    assert len(found) == 2 and all("is not on the pending list" in line for line in found)
+
+
+@pytest.mark.parametrize("stale, why", [
+    (MEETS, "the range meets its bound (worst 4.900% against 5% at sg13_lv_nmos L 0.7 um"),
+    (UNJUDGED, "the range has no judged point (1 under the floor)"),
+    ("range:sg13_lv_nmos/ss/L0.13-0.35/above", "no fit record judges that range"),
+], ids=["meets", "not judged", "no such range"])
+def test_stale_row_fails(fit_folder, stale, why):
+    pmos = MISSED.replace("nmos", "pmos")
+    found = range_violations(rows(MISSED, pmos, stale), fit_ranges(fit_folder))
+    assert len(found) == 1 and found[0].startswith(f"{stale} stands pending, but ") and why in found[0]
+
+
+def test_both_orders_of_two_rows(fit_folder):
+    ranges = fit_ranges(fit_folder)
+    pmos = MISSED.replace("nmos", "pmos")
+    assert range_violations(rows(MISSED, pmos), ranges) == range_violations(rows(pmos, MISSED), ranges) == []
+    first = range_violations(rows(MEETS, MISSED), ranges)
+    assert first == range_violations(rows(MISSED, MEETS), ranges)
+    assert [line.split()[0] for line in first] == [pmos, MEETS]
+
+
+def test_garbled_record_fails_naming_the_file(fit_folder):
+    (fit_folder / "ff.json").write_text('{"corner": "ff", "devices": ')
+    with pytest.raises(PendingError, match=r"fit/ff\.json: not a fit record") as raised:
+        fit_ranges(fit_folder)
+    assert "\n" not in str(raised.value)
+
+
+def test_garbled_judgement_fails_naming_the_file_and_key(fit_folder):
+    data = json.loads((fit_folder / "tt.json").read_text())
+    data["devices"]["sg13_lv_pmos"]["judgement"]["ranges"][0]["status"] = "meets"
+    fit_records.write(fit_folder / "tt.json", data)
+    with pytest.raises(PendingError) as raised:
+        fit_ranges(fit_folder)
+    assert str(raised.value).startswith(f"{fit_folder / 'tt.json'}: devices.sg13_lv_pmos.judgement: key "
+                                        "ranges[0].status: 'meets' does not follow")
+    del data["devices"]["sg13_lv_pmos"]["judgement"]
+    fit_records.write(fit_folder / "tt.json", data)
+    with pytest.raises(PendingError, match="key devices.sg13_lv_pmos.judgement: missing"):
+        fit_ranges(fit_folder)
+
+
+def test_missing_or_empty_folder_fails(tmp_path):
+    with pytest.raises(PendingError, match="no fit folder"):
+        fit_ranges(tmp_path / "absent")
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(PendingError, match=r"no fit record \(\*\.json\)"):
+        fit_ranges(tmp_path / "empty")
+
+
+def test_command_with_fit_records(fit_folder, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path / "c.toml", '[[bench]]\nname = "level3"\ncommand = "x"\n')
+    pmos = MISSED.replace("nmos", "pmos")
+    write(tmp_path / "named", f"range:*  a range left out\n{MISSED}  8.000%\n{pmos}  8.000%\n")
+    write(tmp_path / "short", f"range:*  a range left out\n{MISSED}  8.000%\n")
+    assert main(["c.toml", "named", "--fit", "fit"]) == 0
+    assert "each of the 2 ranges that miss, of 8 judged in fit" in capsys.readouterr().out
+    assert main(["c.toml", "short", "--fit", "fit"]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        f"pending: {pmos} misses and is not on the pending list (worst 8.000% against 5% at sg13_lv_pmos L 0.15 "
+        "um W 1 um Vgs 1 V Vds 0.05 V Vsb 0 V tt)"]
+    assert main(["c.toml", "named", "--fit", "absent"]) == 2
+    assert capsys.readouterr().err == "pending: error: absent: no fit folder; run `caswing fit` first\n"
+    # Without the option the range rows are not read.
+    assert main(["c.toml", "short"]) == 0

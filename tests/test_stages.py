@@ -89,12 +89,13 @@ def test_records_list_each_stage_outputs(build):
     outputs = {name: set(read(build, name)["outputs"]) for name in STAGE_NAMES}
     assert NMOS_SWEEP in outputs["sweep"] and NMOS_TABLE in outputs["extract"]
     assert outputs["level3"] == {"bench/level3.json"} and outputs["sections"] == {"bench/sections.json"}
-    assert "report/index.md" in outputs["report"]
+    assert "report/index.md" in outputs["report"] and "fit/tt.json" in outputs["fit"]
 
     # Downstream inputs are the outputs of the stages they read, from those stages' records.
     assert set(read(build, "extract")["inputs"]) == outputs["sweep"]
-    assert set(read(build, "report")["inputs"]) == outputs["sweep"] | outputs["extract"] | outputs["level3"] \
-        | outputs["sections"]
+    assert set(read(build, "fit")["inputs"]) == outputs["sweep"]
+    assert set(read(build, "report")["inputs"]) == outputs["sweep"] | outputs["extract"] | outputs["fit"] \
+        | outputs["level3"] | outputs["sections"]
     assert read(build, "sweep")["inputs"] == {} and read(build, "level3")["inputs"] == {}
 
 
@@ -147,6 +148,7 @@ def source(monkeypatch, tmp_path):
     ("plots.py", {"report"}),
     ("level3.py", {"level3", "report"}),
     ("decks/level3.sp.j2", {"level3"}),
+    ("model.py", {"fit", "report"}),
     # The sweep stage writes the same sweeps again, so the extraction that reads them is kept.
     ("capacitance.py", {"sweep", "report"}),
 ])
@@ -171,6 +173,7 @@ def cut(path):
     (NMOS_SWEEP, cut, "sweep"),
     (NMOS_TABLE, cut, "extract"),
     ("bench/level3.json", delete, "level3"),
+    ("fit/tt.json", cut, "fit"),
     ("bench/sections.json", cut, "sections"),
     ("report/index.md", delete, "report"),
 ])

@@ -1,10 +1,11 @@
 from pathlib import Path
 
-from caswing import capacitance, extract, findings, level3, report, sections, series
+from caswing import capacitance, extract, findings, fit, judge, level3, report, sections, series
 from caswing.plan import Plan
 from caswing.selection import Selection
 from caswing.sections import ORDER
 from caswing.stages.extract import series_result_path, table_path
+from caswing.stages.fit import held_out_set, points_path, record_path
 from caswing.stages.level3 import results_path as level3_path
 from caswing.stages.sections import results_path as sections_path
 from caswing.sweep import GATE_KINDS, ORDER_KINDS, Sweep, check_slice, grid, sweep_path
@@ -25,6 +26,26 @@ def run(plan: Plan, build: Path, selection: Selection, workers: int | None = Non
         record = capacitance.Capacitance.load(path)
         capacitance.check_capacitance(record, plan, device, corner, path)
         capacitances.append(record)
+
+    # Fit records and the held-out points they were judged on
+    fits, error_samples = [], []
+    for corner in selection.corners:
+        record = record_path(build, corner)
+        entries = report.read_fit(record, corner, [device.name for device in selection.devices])
+        for device, entry in zip(selection.devices, entries):
+            path = points_path(build, corner, device, "held-out")
+            points, current = fit.load_points(path)
+            held_out = held_out_set(device.name, corner.name, points, current)
+            try:
+                judged = judge.judge(held_out, entry.judgement.fit_lengths)
+                above, error = judge.errors(held_out)
+            except judge.JudgeError as problem:
+                raise judge.JudgeError(f"{path}: {problem}") from None
+            if judged != entry.judgement:
+                raise fit.FitError(f"{path}: the held-out points do not give the judgement of {device.name} in "
+                                   f"{record}; run `caswing fit` again")
+            fits.append(entry)
+            error_samples.append((device.name, corner.name, above, error))
 
     # Findings
     found, notes = [], []
@@ -52,6 +73,8 @@ def run(plan: Plan, build: Path, selection: Selection, workers: int | None = Non
         found += findings.method_spread(rows, plan.method_spread_mv)
     found += [findings.series_resistance(result, plan.series.min_lines, plan.series.intersection_spread_um)
               for result in series_results]
+    for entry in fits:
+        found += findings.model_misses(entry.judgement, entry.corner.temp)
     slices = {(device.name, corner.name, corner.temp) for _, corner, device in tables}
     found += findings.extrapolated_slices(sorted(slices))
 
@@ -62,4 +85,4 @@ def run(plan: Plan, build: Path, selection: Selection, workers: int | None = Non
     findings.write_csv(folder / "findings.csv", found)
     series.write_lines(folder / "series.csv", series_results)
     return report.write(plan, selection, tables, found, notes, sections_result, level3_result, folder,
-                        series_results, capacitances, workers=workers)
+                        series_results, capacitances, fits, error_samples, workers=workers)

@@ -1,0 +1,540 @@
+import dataclasses
+import json
+import math
+import time
+import warnings
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Sequence
+
+import lmfit
+import numpy as np
+
+from caswing import files, model, threshold
+from caswing.sweep import Sweep, SweepError, read_arrays
+
+CLASSES = ("length", "width", "body", "drain")
+
+# Residuals are scaled to the judging bounds, so that a point at its bound weighs 1 in either region.
+SCALE_ABOVE = math.log(1.05)
+SCALE_BELOW = 0.05 * math.log(10)
+
+# The first stage fits each curve from the floor up to this multiple of its constant-current level.
+FIRST_STAGE_LEVELS = 30.0
+
+# Function evaluations allowed to each stage, counted by lmfit.
+CURVE_EVALUATIONS = 200
+TERM_EVALUATIONS = 400
+CURRENT_EVALUATIONS = 600
+LAST_EVALUATIONS = 1500
+
+
+class FitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Points:
+    """Bias points of one device at one corner, in magnitudes, with what holds each out of the fit."""
+    kind: np.ndarray
+    length: np.ndarray
+    width: np.ndarray
+    vgs: np.ndarray
+    vds: np.ndarray
+    vsb: np.ndarray
+    current: np.ndarray
+    threshold: np.ndarray
+    held: dict = field(default_factory=dict)
+
+    def __len__(self) -> int:
+        return len(self.current)
+
+    @property
+    def unseen(self) -> np.ndarray:
+        return np.any([self.held[name] for name in CLASSES], axis=0)
+
+    @property
+    def judged(self) -> np.ndarray:
+        return self.current >= threshold.FLOOR
+
+    @property
+    def above(self) -> np.ndarray:
+        return self.vgs >= self.threshold
+
+    def subset(self, mask: np.ndarray) -> "Points":
+        arrays = {name: getattr(self, name)[mask] for name in
+                  ("kind", "length", "width", "vgs", "vds", "vsb", "current", "threshold")}
+        return Points(**arrays, held={name: flags[mask] for name, flags in self.held.items()})
+
+    def bias(self) -> tuple[np.ndarray, ...]:
+        return self.vgs, self.vds, self.vsb, self.length, self.width
+
+
+def curve_threshold(vg: np.ndarray, current: np.ndarray, vd: float, w_over_l: float) -> float:
+    """Constant-current threshold of one curve; -inf or +inf when the level lies outside the sweep."""
+    if vd <= 0:
+        return math.inf
+    level = threshold.CURRENT_PER_SQUARE * w_over_l
+    if current.max() < level:
+        return math.inf
+    if current[0] > level:
+        return -math.inf
+    return threshold.constant_current(vg, current, vd, w_over_l)
+
+
+def gather(sweep: Sweep) -> Points:
+    """Every point of a sweep, with the constant-current threshold of its curve and its held-out classes."""
+    lengths, biases, drains, gates = sweep.id.shape
+    limits = np.empty((lengths, biases, drains))
+    for index in range(lengths):
+        w_over_l = sweep.widths[index] / sweep.lengths[index]
+        # An output sweep holds the same axes with a coarse gate step, and its curves in gate are read alike.
+        for body in range(biases):
+            for drain in range(drains):
+                limits[index, body, drain] = curve_threshold(sweep.vg, sweep.id[index, body, drain],
+                                                             sweep.vd[drain], w_over_l)
+    instance, body, drain, gate = np.meshgrid(np.arange(lengths), np.arange(biases), np.arange(drains),
+                                              np.arange(gates), indexing="ij")
+    instance, body, drain, gate = (axis.ravel() for axis in (instance, body, drain, gate))
+    held_instance = sweep.held_out[instance]
+    held = {
+        "length": held_instance if sweep.kind in ("transfer", "output") else np.zeros(len(instance), bool),
+        "width": held_instance if sweep.kind in ("width", "body") else np.zeros(len(instance), bool),
+        "body": sweep.vsb_held_out[body],
+        "drain": sweep.vd_held_out[drain],
+    }
+    return Points(kind=np.full(len(instance), sweep.kind), length=sweep.lengths[instance],
+                  width=sweep.widths[instance], vgs=sweep.vg[gate], vds=sweep.vd[drain], vsb=sweep.vsb[body],
+                  current=sweep.id.ravel(), threshold=limits[instance, body, drain], held=held)
+
+
+# Starting values and bounds of the scalar parameters; the knots start from the first two stages.
+START = {
+    "theta1": 0.0, "theta2": 0.3, "ec": 5.0, "a": 1.0, "ld": 0.01, "rds": 150.0, "dl": 0.0,
+    "n0": 2.4, "a1": 1.0, "a2": 0.5, "l0": 0.05, "r0": 0.02, "r1": 0.0, "m": 1.0, "smoothing": 2.0,
+    "v1": 0.6, "gamma": 0.3, "phi": 0.8, "wvth": 0.0, "wbeta": 0.0, "theta1l": 0.0, "theta2l": 0.0,
+    "nbody": 0.0, "kbody": 0.0, "ngate": 0.0, "knee": 0.0, "mobility_share": 0.5,
+}
+BOUNDS = {
+    "theta1": (-2.0, 10.0), "theta2": (-1.0, 10.0), "ec": (0.1, 100.0), "a": (0.2, 3.0), "ld": (1e-4, 1.0),
+    "rds": (0.0, 5000.0), "dl": (-0.1, 0.1), "n0": (1.0, 6.0), "a1": (-100.0, 100.0), "a2": (-20.0, 20.0),
+    "l0": (0.005, 1.0), "r0": (-1.0, 1.0), "r1": (-1.0, 1.0), "m": (0.1, 3.0), "smoothing": (0.5, 50.0),
+    "v1": (0.02, 10.0), "gamma": (0.0, 2.0), "phi": (0.1, 2.0), "wvth": (-0.2, 0.2), "wbeta": (-0.3, 1.0),
+    "theta1l": (-1.0, 1.0), "theta2l": (-1.0, 1.0), "nbody": (-1.0, 1.0), "kbody": (-1.0, 1.0),
+    "ngate": (-1.0, 5.0), "knee": (0.0, 2.0), "mobility_share": (0.0, 1.5),
+}
+THRESHOLD_TERMS = ("n0", "a1", "a2", "l0", "r0", "r1", "m", "v1", "gamma", "phi", "wvth", "nbody")
+CURRENT_TERMS = ("theta1", "theta2", "theta1l", "theta2l", "ec", "a", "ld", "rds", "smoothing", "knee", "wbeta", "kbody", "ngate",
+                 "mobility_share")
+
+
+def _scale(points: Points) -> np.ndarray:
+    return np.where(points.above, SCALE_ABOVE, SCALE_BELOW)
+
+
+def residual(card: model.Card, points: Points, scale: np.ndarray) -> np.ndarray:
+    with np.errstate(all="ignore"):
+        current = model.drain_current(card, *points.bias())
+        error = (np.log(current) - np.log(points.current)) / scale
+    # A parameter set that gives no finite current is turned back by a large residual, not a crash.
+    return np.where(np.isfinite(error), error, 1e3)
+
+
+def _card(values: dict, temp_c: float, lengths: Sequence[float]) -> model.Card:
+    count = len(lengths)
+    return model.Card(temp_c=temp_c, lengths=tuple(lengths),
+                      vth0=tuple(values[f"vth0_{k}"] for k in range(count)),
+                      kp=tuple(values[f"kp_{k}"] for k in range(count)),
+                      values={name: values[name] for name in model.SCALARS})
+
+
+def _parameters(values: dict, lengths: Sequence[float], free: Sequence[str]) -> lmfit.Parameters:
+    parameters = lmfit.Parameters()
+    for name in model.SCALARS:
+        low, high = BOUNDS[name]
+        parameters.add(name, value=min(max(values[name], low), high), min=low, max=high, vary=name in free)
+    for k in range(len(lengths)):
+        vth0, kp = values[f"vth0_{k}"], values[f"kp_{k}"]
+        parameters.add(f"vth0_{k}", value=vth0, min=vth0 - 0.5, max=vth0 + 0.5, vary="vth0" in free)
+        parameters.add(f"kp_{k}", value=kp, min=kp / 20, max=kp * 20, vary="kp" in free)
+    return parameters
+
+
+def _minimize(function, parameters: lmfit.Parameters, evaluations: int, what: str) -> lmfit.minimizer.MinimizerResult:
+    # lmfit warns when the covariance has a negative diagonal term, and that standard error is then recorded
+    # as not given, so the warning is not shown.
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        result = lmfit.minimize(function, parameters, method="least_squares", max_nfev=evaluations,
+                                x_scale="jac")
+    if not np.all(np.isfinite(result.residual)):
+        raise FitError(f"{what}: the fit ended on a residual that is not finite")
+    return result
+
+
+@dataclass(frozen=True)
+class Curve:
+    """First-stage result of one gate curve: its threshold, swing and current factor near threshold."""
+    kind: str
+    length: float
+    width: float
+    vsb: float
+    vds: float
+    vth: float
+    n: float
+    kp: float
+
+
+def _curve_card(temp_c: float, length: float, vth: float, n: float, kp: float) -> model.Card:
+    values = dict(START, n0=n, a1=0.0, r0=0.0, r1=0.0, gamma=0.0, wvth=0.0, wbeta=0.0, rds=0.0, dl=0.0,
+                  theta1=0.0, theta2=0.0, theta1l=0.0, theta2l=0.0, nbody=0.0, kbody=0.0,
+                  ngate=0.0, knee=0.0, mobility_share=0.0)
+    return model.Card(temp_c=temp_c, lengths=(length / 2, length * 2), vth0=(vth, vth), kp=(kp, kp), values=values)
+
+
+def first_stage(points: Points, temp_c: float) -> list[Curve]:
+    """n and Vth of every fitted gate curve, from the floor to a little above its constant-current level."""
+    curves = []
+    gate = np.isin(points.kind, ("transfer", "width", "body"))
+    level = threshold.CURRENT_PER_SQUARE * points.width / points.length
+    chosen = gate & ~points.unseen & points.judged & (points.current <= FIRST_STAGE_LEVELS * level)
+    # A transfer curve and a width or body curve of the same device and bias are separate runs, so the kind is
+    # part of the curve's key.
+    keys = np.stack([points.length, points.width, points.vsb, points.vds])
+    for kind in ("transfer", "width", "body"):
+        of_kind = chosen & (points.kind == kind)
+        for key in sorted({tuple(column) for column in keys[:, of_kind].T}):
+            mask = of_kind & np.all(keys == np.array(key)[:, None], axis=0)
+            curves.append(_fit_curve(points.subset(mask), kind, temp_c))
+    return curves
+
+
+def _fit_curve(curve: Points, kind: str, temp_c: float) -> Curve:
+    length, width, vsb, vds = (float(getattr(curve, name)[0]) for name in ("length", "width", "vsb", "vds"))
+    where = f"{kind} L {length:g} um W {width:g} um Vsb {vsb:g} V Vds {vds:g} V"
+    if len(curve) < 5:
+        raise FitError(f"{where}: {len(curve)} points near threshold, at least 5 needed")
+    finite = curve.threshold[np.isfinite(curve.threshold)]
+    if finite.size == 0:
+        raise FitError(f"{where}: the curve has no constant-current threshold")
+    scale = _scale(curve)
+    start_vth = float(finite[0]) + 0.075
+    unit = model.drain_current(_curve_card(temp_c, length, start_vth, 2.4, 1.0), *curve.bias())
+    start_kp = float(np.median(curve.current / unit))
+
+    parameters = lmfit.Parameters()
+    parameters.add("vth", value=start_vth, min=start_vth - 0.4, max=start_vth + 0.4)
+    parameters.add("n", value=2.4, min=0.8, max=8.0)
+    parameters.add("kp", value=start_kp, min=start_kp / 100, max=start_kp * 100)
+
+    def function(parameters):
+        values = parameters.valuesdict()
+        return residual(_curve_card(temp_c, length, values["vth"], values["n"], values["kp"]), curve, scale)
+
+    values = _minimize(function, parameters, CURVE_EVALUATIONS, where).params.valuesdict()
+    return Curve(kind, length, width, vsb, vds, values["vth"], values["n"], values["kp"])
+
+
+def _curves_of(curves: Sequence[Curve], kind: str) -> list[Curve]:
+    chosen = [curve for curve in curves if curve.kind == kind]
+    if not chosen:
+        raise FitError(f"no fitted {kind} curve")
+    return chosen
+
+
+def swing_stage(curves: Sequence[Curve], values: dict) -> dict:
+    """Eq. (8) across length and drain bias, on the first-stage n of the transfer curves."""
+    transfer = _curves_of(curves, "transfer")
+    leff = np.array([curve.length for curve in transfer]) - values["dl"]
+    vds = np.array([curve.vds for curve in transfer])
+    found = np.array([curve.n for curve in transfer])
+    parameters = _parameters(values, [], ("n0", "a1", "a2", "l0"))
+    parameters["n0"].set(value=float(found.min()))
+
+    def function(parameters):
+        p = parameters.valuesdict()
+        return p["n0"] + p["a1"] * np.exp(-leff / p["l0"]) * (p["a2"] + vds) - found
+
+    return values | _minimize(function, parameters, TERM_EVALUATIONS, "Eq. (8)").params.valuesdict()
+
+
+def _drain_term(p: dict, leff, vds, vsb) -> np.ndarray:
+    sigma = (p["r0"] + p["r1"] * vsb) * leff ** (-p["m"])
+    return sigma * p["v1"] * (np.exp(-model.VDS_REFERENCE / p["v1"]) - np.exp(-vds / p["v1"]))
+
+
+def _knot(lengths: Sequence[float], length: float) -> int:
+    found = np.flatnonzero(np.isclose(lengths, length, rtol=0, atol=1e-9))
+    if found.size != 1:
+        raise FitError(f"the curve length {length:g} um is not one of the fit lengths")
+    return int(found[0])
+
+
+def threshold_stage(curves: Sequence[Curve], values: dict, lengths: Sequence[float], width: float) -> dict:
+    """Eq. (9) with its saturating drain term on the transfer curves, then the width and body terms."""
+    transfer = _curves_of(curves, "transfer")
+    index = np.array([_knot(lengths, curve.length) for curve in transfer])
+    leff = np.array([curve.length for curve in transfer]) - values["dl"]
+    vds = np.array([curve.vds for curve in transfer])
+    found = np.array([curve.vth for curve in transfer])
+    for k in range(len(lengths)):
+        at = (index == k)
+        if not at.any():
+            raise FitError(f"no fitted transfer curve at the fit length {lengths[k]:g} um")
+        values[f"vth0_{k}"] = float(found[at][np.argmin(vds[at])])
+        values[f"kp_{k}"] = float(np.median([curve.kp for curve, at_knot in zip(transfer, at) if at_knot]))
+    parameters = _parameters(values, lengths, ("vth0", "r0", "m", "v1"))
+
+    def function(parameters):
+        p = parameters.valuesdict()
+        knots = np.array([p[f"vth0_{k}"] for k in range(len(lengths))])
+        return knots[index] - _drain_term(p, leff, vds, 0.0) - found
+
+    values = values | _minimize(function, parameters, TERM_EVALUATIONS, "Eq. (9)").params.valuesdict()
+
+    # Width term, on the width curves at the shortest length, keeping the transfer width's threshold
+    widths = _curves_of(curves, "width")
+    first = _knot(lengths, widths[0].length)
+    w = np.array([curve.width for curve in widths])
+    wl = np.array([curve.length for curve in widths]) - values["dl"]
+    wvds = np.array([curve.vds for curve in widths])
+    wfound = np.array([curve.vth for curve in widths])
+    parameters = _parameters(values, lengths, ("wvth",))
+
+    def width_function(parameters):
+        p = parameters.valuesdict()
+        return p[f"vth0_{first}"] + p["wvth"] * (1 / w - 1 / width) - _drain_term(p, wl, wvds, 0.0) - wfound
+
+    found_width = _minimize(width_function, parameters, TERM_EVALUATIONS, "width term").params.valuesdict()
+    values = values | {"wvth": found_width["wvth"]}
+    for k in range(len(lengths)):
+        values[f"vth0_{k}"] -= values["wvth"] / width
+
+    # Body term, on the body curves
+    body = _curves_of(curves, "body")
+    bk = np.array([_knot(lengths, curve.length) for curve in body])
+    bw = np.array([curve.width for curve in body])
+    bl = np.array([curve.length for curve in body]) - values["dl"]
+    bvds = np.array([curve.vds for curve in body])
+    bvsb = np.array([curve.vsb for curve in body])
+    bfound = np.array([curve.vth for curve in body])
+    parameters = _parameters(values, lengths, ("gamma", "phi", "r1"))
+
+    def body_function(parameters):
+        p = parameters.valuesdict()
+        knots = np.array([p[f"vth0_{k}"] for k in range(len(lengths))])
+        shift = p["gamma"] * (np.sqrt(p["phi"] + bvsb) - math.sqrt(p["phi"]))
+        return knots[bk] + p["wvth"] / bw - _drain_term(p, bl, bvds, bvsb) + shift - bfound
+
+    found_body = _minimize(body_function, parameters, TERM_EVALUATIONS, "body term").params.valuesdict()
+    values = values | {name: found_body[name] for name in ("gamma", "phi", "r1")}
+
+    # The fall of n with source-bulk bias, against each curve's own n at zero bias
+    unbiased = {(curve.width, curve.vds): curve.n for curve in body if curve.vsb == 0}
+    biased = [curve for curve in body if curve.vsb > 0 and (curve.width, curve.vds) in unbiased]
+    if not biased:
+        raise FitError("no body curve at source-bulk bias with its curve at zero bias")
+    ratio = np.array([unbiased[curve.width, curve.vds] / curve.n for curve in biased])
+    depletion = np.sqrt(values["phi"] + np.array([curve.vsb for curve in biased])) - math.sqrt(values["phi"])
+    parameters = _parameters(values, lengths, ("nbody",))
+
+    def swing_function(parameters):
+        return 1 + parameters["nbody"].value * depletion - ratio
+
+    found_swing = _minimize(swing_function, parameters, TERM_EVALUATIONS, "body term of n").params.valuesdict()
+    return values | {"nbody": found_swing["nbody"]}
+
+
+def _points_residual(points: Points, temp_c: float, lengths: Sequence[float]):
+    scale = _scale(points)
+
+    def function(parameters):
+        return residual(_card(parameters.valuesdict(), temp_c, lengths), points, scale)
+
+    return function
+
+
+def current_stage(points: Points, values: dict, temp_c: float, lengths: Sequence[float]) -> dict:
+    """The current factor knots and the strong-inversion terms of Eq. (1), with the threshold terms held."""
+    parameters = _parameters(values, lengths, ("kp",) + CURRENT_TERMS)
+    result = _minimize(_points_residual(points, temp_c, lengths), parameters, CURRENT_EVALUATIONS,
+                       "current terms")
+    return values | result.params.valuesdict()
+
+
+def last_pass(points: Points, values: dict, temp_c: float, lengths: Sequence[float]):
+    parameters = _parameters(values, lengths, ("vth0", "kp") + tuple(model.SCALARS))
+    return _minimize(_points_residual(points, temp_c, lengths), parameters, LAST_EVALUATIONS, "last pass")
+
+
+@dataclass(frozen=True)
+class Result:
+    """The fit of one device at one corner, with its held-out points and the CPU time it took."""
+    card: model.Card
+    stderr: dict
+    curves: tuple[Curve, ...]
+    evaluations: int
+    message: str
+    fitted: Points
+    held_out: Points
+    fitted_current: np.ndarray
+    held_out_current: np.ndarray
+    seconds: float
+
+
+def combine(parts: Sequence[Points]) -> Points:
+    names = ("kind", "length", "width", "vgs", "vds", "vsb", "current", "threshold")
+    return Points(**{name: np.concatenate([getattr(part, name) for part in parts]) for name in names},
+                  held={name: np.concatenate([part.held[name] for part in parts]) for name in CLASSES})
+
+
+def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: float) -> Result:
+    """The paper's two stages and a last pass over every fit curve, on the points that no class holds out."""
+    started = time.process_time()
+    fitted = points.subset(~points.unseen & points.judged)
+    if not len(fitted):
+        raise FitError("no fit point above the current floor")
+    curves = first_stage(fitted, temp_c)
+    values = swing_stage(curves, dict(START))
+    values = threshold_stage(curves, values, lengths, width)
+    values = current_stage(fitted, values, temp_c, lengths)
+    result = last_pass(fitted, values, temp_c, lengths)
+    card = _card(result.params.valuesdict(), temp_c, lengths)
+    # lmfit's covariance does not hold for a parameter that ends on a bound, so none is recorded for it.
+    stderr = {name: (None if parameter.stderr is None or not math.isfinite(parameter.stderr)
+                     or np.isclose(parameter.value, parameter.min, rtol=1e-9, atol=0)
+                     or np.isclose(parameter.value, parameter.max, rtol=1e-9, atol=0)
+                     else float(parameter.stderr))
+              for name, parameter in result.params.items()}
+    held_out = points.subset(points.unseen)
+    return Result(card=card, stderr=stderr, curves=tuple(curves), evaluations=int(result.nfev),
+                  message=str(result.message), fitted=fitted, held_out=held_out,
+                  fitted_current=model.drain_current(card, *fitted.bias()),
+                  held_out_current=model.drain_current(card, *held_out.bias()),
+                  seconds=time.process_time() - started)
+
+
+# Records
+
+def _statistics(errors: np.ndarray) -> dict:
+    if not errors.size:
+        return {"points": 0}
+    return {"points": int(errors.size), "median": float(np.median(errors)),
+            "p95": float(np.percentile(errors, 95)), "max": float(errors.max())}
+
+
+def residual_table(points: Points, current: np.ndarray) -> dict:
+    """Fit residuals by sweep kind and region, in % above threshold and decades below."""
+    ratio = current / points.current
+    above = points.above
+    table = {}
+    for kind in sorted(set(points.kind)):
+        at = points.kind == kind
+        table[kind] = {"above_pct": _statistics(100 * np.abs(ratio[at & above] - 1)),
+                       "below_dec": _statistics(np.abs(np.log10(ratio[at & ~above])))}
+    return table
+
+
+def _parameter(value: float, stderr: float | None) -> dict:
+    return {"value": float(value), "stderr": stderr}
+
+
+def entry(device: str, polarity: str, result: Result, judgement: dict) -> dict:
+    card = result.card
+    parameters = {}
+    for name in model.SCALARS:
+        source = "paper" if name in model.PAPER else "own"
+        about = model.PAPER.get(name) or model.OWN[name]
+        parameters[name] = _parameter(card.values[name], result.stderr.get(name)) | {"source": source,
+                                                                                      "about": about}
+    count = len(card.lengths)
+    return {
+        "device": device, "polarity": polarity, "temp_c": card.temp_c, "lengths": list(card.lengths),
+        "parameters": parameters,
+        "knots": {name: [_parameter(getattr(card, name)[k], result.stderr.get(f"{name}_{k}")) for k in range(count)]
+                  for name in model.KNOTTED},
+        "curves": [dataclasses.asdict(curve) for curve in result.curves],
+        "fit": {"points": len(result.fitted), "evaluations": result.evaluations, "message": result.message,
+                "residuals": residual_table(result.fitted, result.fitted_current)},
+        "judgement": judgement,
+    }
+
+
+def _number(data, keys: tuple, where: str) -> float:
+    value = data
+    for key in keys:
+        try:
+            value = value[key]
+        except (KeyError, IndexError, TypeError):
+            raise FitError(f"{where}: no key {'.'.join(map(str, keys))}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FitError(f"{where}: {'.'.join(map(str, keys))} is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise FitError(f"{where}: {'.'.join(map(str, keys))} is {value}, not finite")
+    return float(value)
+
+
+def _count(data, keys: tuple, where: str) -> int:
+    value = data
+    for key in keys:
+        try:
+            value = value[key]
+        except (KeyError, TypeError):
+            raise FitError(f"{where}: no key {'.'.join(keys)}") from None
+    if not isinstance(value, list):
+        raise FitError(f"{where}: {'.'.join(keys)} is not a list")
+    return len(value)
+
+
+def card_of(data: dict, where: str) -> model.Card:
+    """The model card of one device entry of a fit record; a missing or garbled key raises, naming it."""
+    lengths = tuple(_number(data, ("lengths", k), where) for k in range(_count(data, ("lengths",), where)))
+    knots = {name: tuple(_number(data, ("knots", name, k, "value"), where)
+                         for k in range(_count(data, ("knots", name), where)))
+             for name in model.KNOTTED}
+    values = {name: _number(data, ("parameters", name, "value"), where) for name in model.SCALARS}
+    temp_c = _number(data, ("temp_c",), where)
+    try:
+        return model.Card(temp_c=temp_c, lengths=lengths, vth0=knots["vth0"], kp=knots["kp"], values=values)
+    except model.ModelError as error:
+        raise FitError(f"{where}: {error}") from None
+
+
+def read_record(path) -> dict:
+    data = files.read_json(Path(path), FitError, "fit record", "caswing fit")
+    if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
+        raise FitError(f"{path}: not a fit record (no devices)")
+    for name, device in data["devices"].items():
+        card_of(device, f"{path}: {name}")
+    return data
+
+
+def save_points(path, points: Points, current: np.ndarray) -> None:
+    arrays = {name: getattr(points, name) for name in
+              ("kind", "length", "width", "vgs", "vds", "vsb", "current", "threshold")}
+    arrays |= {f"held_{name}": points.held[name] for name in CLASSES}
+    with files.replacing(Path(path), "wb") as stream:
+        np.savez(stream, **arrays, model=current)
+
+
+def load_points(path) -> tuple[Points, np.ndarray]:
+    numbers = ("length", "width", "vgs", "vds", "vsb", "current", "threshold", "model")
+    flags = tuple(f"held_{name}" for name in CLASSES)
+    try:
+        arrays = read_arrays(Path(path), ["kind", *numbers, *flags])
+    except SweepError as error:
+        raise FitError(str(error)) from None
+    shapes = {array.shape for array in arrays.values()}
+    if len(shapes) != 1 or len(shapes.pop()) != 1:
+        raise FitError(f"{path}: point arrays of unequal length or not one-dimensional")
+    for name in numbers:
+        if arrays[name].dtype.kind != "f":
+            raise FitError(f"{path}: {name} has dtype {arrays[name].dtype}, expected float")
+    for name in flags:
+        if arrays[name].dtype.kind != "b":
+            raise FitError(f"{path}: {name} has dtype {arrays[name].dtype}, expected bool")
+    if arrays["kind"].dtype.kind != "U":
+        raise FitError(f"{path}: kind has dtype {arrays['kind'].dtype}, expected text")
+    points = Points(**{name: arrays[name] for name in ("kind", *numbers[:-1])},
+                    held={name: arrays[f"held_{name}"] for name in CLASSES})
+    return points, arrays["model"]

@@ -1,0 +1,81 @@
+import json
+import os
+from pathlib import Path
+
+from caswing import console, files, fit, judge
+from caswing.extract import forked_map
+from caswing.plan import Corner, Device, Plan
+from caswing.selection import Selection
+from caswing.sweep import KINDS, Sweep, SweepError, check_slice, sweep_path
+
+
+def record_path(build: Path, corner: Corner) -> Path:
+    return build / "fit" / f"{corner.name}.json"
+
+
+def points_path(build: Path, corner: Corner, device: Device, part: str) -> Path:
+    return build / "fit" / f"{corner.name}-{device.name}-{part}.npz"
+
+
+def held_out_set(device: str, corner: str, points: fit.Points, current) -> judge.HeldOut:
+    return judge.HeldOut(device=device, corner=corner, kind=points.kind, length=points.length, width=points.width,
+                         vgs=points.vgs, vds=points.vds, vsb=points.vsb, threshold=points.threshold,
+                         id_psp=points.current, id_model=current, held=points.held)
+
+
+def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device) -> dict:
+    parts = []
+    for kind in KINDS:
+        source = sweep_path(build, kind, device, corner)
+        if not source.exists():
+            raise SweepError(f"{source}: sweep missing; run `caswing sweep` first")
+        sweep = Sweep.load(source)
+        check_slice(sweep, plan, kind, device, corner, source)
+        parts.append(fit.gather(sweep))
+    where = f"{device.name} at {corner.name}"
+    try:
+        result = fit.fit_device(fit.combine(parts), corner.temp, plan.transfer.lengths_fit, plan.transfer.width)
+    except fit.FitError as error:
+        raise fit.FitError(f"{where}: {error}") from None
+    judgement = judge.judge(held_out_set(device.name, corner.name, result.held_out, result.held_out_current),
+                            plan.transfer.lengths_fit)
+    fit.save_points(points_path(build, corner, device, "held-out"), result.held_out, result.held_out_current)
+    return fit.entry(device.name, device.polarity, result, judgement.to_dict()), result.seconds
+
+
+def run(plan: Plan, build: Path, selection: Selection, workers: int | None = None) -> list[Path]:
+    # Each device and corner is fitted in a worker of its own, one BLAS thread each.
+    if workers is None:
+        workers = len(os.sched_getaffinity(0))
+    slices = selection.slices()
+    done = forked_map(_fit_slice, [(plan, build, corner, device) for corner, device in slices], workers)
+    entries = [entry for entry, _ in done]
+
+    # The CPU time of a fit is said, not recorded, so that a refit of the same sweeps writes the same record.
+    for (corner, device), (entry, seconds) in zip(slices, done):
+        console.say(f"fit: {device.name} at {corner.name}, {entry['fit']['evaluations']} evaluations, "
+                    f"{seconds:.1f} s of CPU")
+
+    written = []
+    for corner in selection.corners:
+        path = record_path(build, corner)
+
+        # A device left out of the selection keeps its entry from the last fit of this corner, unless that
+        # record no longer reads as a fit of the present model, in which case the file is made afresh.
+        devices = {}
+        if path.exists():
+            try:
+                kept = fit.read_record(path)["devices"]
+            except fit.FitError:
+                kept = {}
+            devices = {name: entry for name, entry in kept.items()
+                       if name not in {device.name for device in selection.devices}}
+        for (owner, device), entry in zip(slices, entries):
+            if owner is corner:
+                devices[device.name] = entry
+        record = {"corner": corner.name, "section": corner.section, "temp_c": corner.temp,
+                  "devices": dict(sorted(devices.items()))}
+        with files.replacing(path, "w") as stream:
+            json.dump(record, stream, indent=1, allow_nan=False)
+        written.append(path)
+    return written

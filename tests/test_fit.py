@@ -1,0 +1,370 @@
+import dataclasses
+import json
+import math
+import re
+
+import numpy as np
+import pytest
+
+from caswing import fit, model, threshold
+from caswing.sweep import Sweep
+
+FIT = (0.13, 0.18, 0.28, 0.5, 1.0, 2.0, 5.0, 10.0)
+
+# Values near the fit of sg13_lv_nmos at tt. The body terms of n and of the current factor, the gate term of
+# n, the diffusion knee and the mobility drain share came after that fit, so they take values of our own.
+VTH0 = (0.4546, 0.3978, 0.3324, 0.2787, 0.2417, 0.2188, 0.1973, 0.1843)
+KP = (1.064e-4, 1.713e-4, 2.307e-4, 2.763e-4, 3.018e-4, 3.131e-4, 3.191e-4, 3.210e-4)
+VALUES = dict(theta1=-0.4667, theta2=0.2866, ec=7.233, a=1.168, ld=0.006102, rds=217.6, dl=0.05073, n0=2.255,
+              a1=0.02825, a2=20.0, l0=0.1911, r0=0.04652, r1=0.01568, m=0.2198, smoothing=2.904, v1=1.012,
+              gamma=0.2525, phi=0.7451, wvth=0.007646, wbeta=-0.03839, theta1l=-0.05617, theta2l=0.02199,
+              nbody=0.05, kbody=0.05, ngate=0.1, knee=0.3, mobility_share=0.4)
+
+
+def known_card() -> model.Card:
+    # Built in each test, so that a parameter the model gains fails only the tests that need a card.
+    return model.Card(temp_c=25.0, lengths=FIT, vth0=VTH0, kp=KP, values=VALUES)
+
+
+# The plan's drain-bias bands, ends included
+BANDS = ((0.2, 0.4), (0.8, 1.0))
+
+# Gate swing of the hand-made curves, in volts a decade
+SWING = 0.1
+
+
+def drain_held_out(vd) -> np.ndarray:
+    return np.array([any(low - 1e-9 <= v <= high + 1e-9 for low, high in BANDS) for v in vd], bool)
+
+
+def make_sweep(kind, vg, vd, vsb, lengths, widths, current, held_out=None, vsb_held_out=None) -> Sweep:
+    vd = np.array(vd, float)
+    return Sweep(kind=kind, vg=np.array(vg, float), vd=vd, vsb=np.array(vsb, float),
+                 lengths=np.array(lengths, float), widths=np.array(widths, float),
+                 held_out=np.zeros(len(lengths), bool) if held_out is None else np.array(held_out, bool),
+                 vd_held_out=drain_held_out(vd),
+                 vsb_held_out=np.zeros(len(vsb), bool) if vsb_held_out is None else np.array(vsb_held_out, bool),
+                 device="sg13_lv_nmos", polarity="n", corner="tt", section="mos_tt", temp=25.0, id=current,
+                 vth_psp=np.zeros(current.shape))
+
+
+# Per-curve threshold
+
+VG = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
+
+
+def exponential(vt, w_over_l=1.0):
+    # Crosses the constant-current level exactly at vt, and log-linear between gate steps
+    return threshold.CURRENT_PER_SQUARE * w_over_l * 10 ** ((VG - vt) / SWING)
+
+
+def test_threshold_is_the_constant_current_threshold():
+    w_over_l = 0.42 / 0.13
+    current = exponential(0.234, w_over_l)
+    found = fit.curve_threshold(VG, current, 0.05, w_over_l)
+    assert found == threshold.constant_current(VG, current, 0.05, w_over_l)
+    assert found == pytest.approx(0.234, abs=1e-12)
+
+
+def test_threshold_is_plus_infinity_when_the_level_is_never_reached():
+    assert fit.curve_threshold(VG, exponential(0.4 + 1e-9), 0.05, 1.0) == math.inf
+    assert fit.curve_threshold(VG, exponential(0.4), 0.05, 1.0) == 0.4
+
+
+def test_threshold_is_minus_infinity_when_the_first_point_is_above_the_level():
+    assert fit.curve_threshold(VG, exponential(-1e-9), 0.05, 1.0) == -math.inf
+    assert fit.curve_threshold(VG, exponential(0.0), 0.05, 1.0) == 0.0
+
+
+def test_threshold_is_plus_infinity_at_zero_drain_bias():
+    assert fit.curve_threshold(VG, exponential(0.234), 0.0, 1.0) == math.inf
+
+
+# Gathering
+
+GATHERED = {
+    "transfer": dict(vg=VG, vd=(0.05, 0.3, 1.2), vsb=(0.0,), lengths=(0.13, 0.15, 0.18), widths=(1.0, 1.0, 1.0),
+                     held_out=(False, True, False)),
+    "width": dict(vg=VG, vd=(0.05, 0.3, 1.2), vsb=(0.0,), lengths=(0.13, 0.13, 0.13), widths=(0.42, 0.84, 1.0),
+                  held_out=(False, True, False)),
+    "body": dict(vg=VG, vd=(0.05, 1.2), vsb=(0.0, 0.45, 0.6), lengths=(0.13, 0.13), widths=(0.42, 0.84),
+                 held_out=(False, True), vsb_held_out=(False, True, False)),
+    "output": dict(vg=(0.3, 0.5, 0.7, 0.9), vd=(0.0, 0.25, 0.5, 1.5), vsb=(0.0,), lengths=(0.13, 0.15),
+                   widths=(1.0, 1.0), held_out=(False, True)),
+}
+
+# Each curve's threshold, as the first one's and its steps by instance, body bias and drain bias. The output
+# sweep's last drain bias puts the level below the first gate step, and zero drain bias draws no current.
+THRESHOLDS = {"transfer": (0.253, 0.01, 0.0, -0.03), "width": (0.253, 0.01, 0.0, -0.03),
+              "body": (0.253, 0.01, 0.02, -0.03), "output": (0.81, 0.01, 0.0, -0.2)}
+
+
+def curve_thresholds(kind) -> np.ndarray:
+    axes = GATHERED[kind]
+    first, by_instance, by_body, by_drain = THRESHOLDS[kind]
+    instance, body, drain = np.indices((len(axes["lengths"]), len(axes["vsb"]), len(axes["vd"])))
+    return first + by_instance * instance + by_body * body + by_drain * drain
+
+
+def gathered_sweep(kind) -> Sweep:
+    axes = GATHERED[kind]
+    vg, vd = np.array(axes["vg"]), np.array(axes["vd"])
+    w_over_l = np.array(axes["widths"]) / np.array(axes["lengths"])
+    level = threshold.CURRENT_PER_SQUARE * w_over_l[:, None, None, None]
+    current = level * 10 ** ((vg - curve_thresholds(kind)[..., None]) / SWING)
+    current = np.where(vd[:, None] > 0, current, 0.0)
+    return make_sweep(kind, current=current, **axes)
+
+
+def expected_threshold(sweep, vt, drain) -> float:
+    if sweep.vd[drain] <= 0 or vt > sweep.vg[-1]:
+        return math.inf
+    if vt < sweep.vg[0]:
+        return -math.inf
+    return vt
+
+
+@pytest.mark.parametrize("kind", GATHERED)
+def test_gather_gives_one_point_per_bias_with_its_classes_and_curve_threshold(kind):
+    sweep = gathered_sweep(kind)
+    points = fit.gather(sweep)
+    assert len(points) == sweep.id.size
+    assert set(points.kind) == {kind}
+    limits = curve_thresholds(kind)
+
+    seen = set()
+    for p in range(len(points)):
+        instance = int(np.flatnonzero((sweep.lengths == points.length[p]) & (sweep.widths == points.width[p]))[0])
+        body = int(np.flatnonzero(sweep.vsb == points.vsb[p])[0])
+        drain = int(np.flatnonzero(sweep.vd == points.vds[p])[0])
+        gate = int(np.flatnonzero(sweep.vg == points.vgs[p])[0])
+        where = (instance, body, drain, gate)
+        seen.add(where)
+        assert points.current[p] == sweep.id[where]
+        assert points.threshold[p] == pytest.approx(expected_threshold(sweep, limits[where[:3]], drain),
+                                                    abs=1e-12), where
+        by_length = kind in ("transfer", "output")
+        assert points.held["length"][p] == (by_length and sweep.held_out[instance])
+        assert points.held["width"][p] == (not by_length and sweep.held_out[instance])
+        assert points.held["body"][p] == sweep.vsb_held_out[body]
+        assert points.held["drain"][p] == sweep.vd_held_out[drain]
+    assert len(seen) == sweep.id.size
+
+
+def test_an_output_curve_runs_across_the_gate_at_one_drain_bias():
+    sweep = gathered_sweep("output")
+    points = fit.gather(sweep)
+    at = (points.length == 0.13)
+    by_drain = {float(vd): set(points.threshold[at & (points.vds == vd)]) for vd in sweep.vd}
+    assert all(len(limits) == 1 for limits in by_drain.values())
+    assert [limits.pop() for limits in by_drain.values()] == pytest.approx([math.inf, 0.61, 0.41, -math.inf],
+                                                                           abs=1e-12)
+
+
+def test_the_hand_made_sweeps_hold_every_class_and_both_infinities():
+    points = fit.combine([fit.gather(gathered_sweep(kind)) for kind in GATHERED])
+    assert all(points.held[name].any() for name in fit.CLASSES)
+    assert np.isinf(points.threshold).any() and np.isfinite(points.threshold).any()
+    assert set(points.threshold[np.isinf(points.threshold)]) == {math.inf, -math.inf}
+
+
+@pytest.mark.parametrize("kind, classes, bias", [
+    ("transfer", ("length", "drain"), dict(length=0.15, vds=0.3)),
+    ("body", ("width", "body"), dict(width=0.84, vsb=0.45)),
+    ("output", ("length", "drain"), dict(length=0.15, vds=0.25)),
+])
+def test_a_point_held_out_for_two_reasons_is_in_both_classes(kind, classes, bias):
+    points = fit.gather(gathered_sweep(kind))
+    at = np.all([getattr(points, name) == value for name, value in bias.items()], axis=0)
+    assert at.any()
+    for name in fit.CLASSES:
+        assert np.all(points.held[name][at] == (name in classes)), name
+    assert np.all(points.unseen[at])
+
+
+def test_combine_keeps_each_part_in_order():
+    parts = [fit.gather(gathered_sweep(kind)) for kind in ("width", "transfer")]
+    points = fit.combine(parts)
+    assert len(points) == len(parts[0]) + len(parts[1])
+    assert list(points.kind) == ["width"] * len(parts[0]) + ["transfer"] * len(parts[1])
+    for name in fit.CLASSES:
+        assert points.held[name].tolist() == parts[0].held[name].tolist() + parts[1].held[name].tolist()
+    assert points.threshold.tolist() == parts[0].threshold.tolist() + parts[1].threshold.tolist()
+
+
+# Records
+
+def made_result() -> fit.Result:
+    points = fit.gather(gathered_sweep("transfer"))
+    fitted, held_out = points.subset(~points.unseen), points.subset(points.unseen)
+    stderr = {"n0": 0.012, "vth0_0": 3e-4, "kp_7": None}
+    curve = fit.Curve("transfer", 0.13, 1.0, 0.0, 0.05, 0.4546, 2.3, 1.1e-4)
+    return fit.Result(card=known_card(), stderr=stderr, curves=(curve,), evaluations=12, message="done", fitted=fitted,
+                      held_out=held_out, fitted_current=fitted.current * 1.01,
+                      held_out_current=held_out.current * 0.99, seconds=0.5)
+
+
+def write_record(path, change=None, allow_nan=False):
+    device = fit.entry("sg13_lv_nmos", "n", made_result(), {"tallies": []})
+    if change:
+        change(device)
+    record = {"corner": "tt", "section": "mos_tt", "temp_c": 25.0, "devices": {"sg13_lv_nmos": device}}
+    path.write_text(json.dumps(record, indent=1, allow_nan=allow_nan))
+    return path
+
+
+def test_a_record_round_trips_into_the_same_card(tmp_path):
+    data = fit.read_record(write_record(tmp_path / "tt.json"))
+    device = data["devices"]["sg13_lv_nmos"]
+    assert fit.card_of(device, "tt.json") == known_card()
+    assert device["parameters"]["n0"]["stderr"] == 0.012
+    assert device["knots"]["vth0"][0]["stderr"] == 3e-4 and device["knots"]["kp"][7]["stderr"] is None
+
+
+def drop(*keys):
+    def change(device):
+        *inner, last = keys
+        for key in inner:
+            device = device[key]
+        del device[last]
+    return change
+
+
+def put(value, *keys):
+    def change(device):
+        *inner, last = keys
+        for key in inner:
+            device = device[key]
+        device[last] = value
+    return change
+
+
+
+
+@pytest.mark.parametrize("change, key", [
+    pytest.param(drop("parameters", "n0"), "n0", id="missing_parameter"),
+    pytest.param(drop("knots", "vth0"), "vth0", id="missing_knots"),
+    pytest.param(drop("temp_c"), "temp_c", id="missing_temperature"),
+    pytest.param(put("2.2x", "parameters", "n0", "value"), "n0", id="garbled_parameter"),
+    pytest.param(put(None, "knots", "kp", 3, "value"), "kp", id="garbled_knot"),
+    pytest.param(put(math.nan, "parameters", "n0", "value"), "n0", id="nan_parameter"),
+    pytest.param(put(math.inf, "knots", "vth0", 2, "value"), "vth0", id="infinite_knot"),
+])
+def test_a_damaged_record_names_the_file_and_key(tmp_path, change, key):
+    path = write_record(tmp_path / "tt.json", change, allow_nan=True)
+    with pytest.raises(fit.FitError) as raised:
+        fit.read_record(path)
+    message = str(raised.value)
+    assert message.startswith(f"{path}: sg13_lv_nmos: ") and "\n" not in message
+    said = message.removeprefix(f"{path}: sg13_lv_nmos: ")
+    assert key in re.split(r"[ .']", said), message
+
+
+@pytest.mark.parametrize("content", [
+    pytest.param(None, id="missing"),
+    pytest.param(b'{"corner": "tt", "devices": {', id="truncated_json"),
+    pytest.param(b"corner = tt\n", id="text"),
+    pytest.param(b'["tt"]', id="json_list"),
+    pytest.param(b"\x89PNG\r\n\x1a\n\x00\x00", id="binary"),
+])
+def test_a_record_that_cannot_be_read_names_the_file(tmp_path, content):
+    path = tmp_path / "tt.json"
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(fit.FitError) as raised:
+        fit.read_record(path)
+    assert str(raised.value).startswith(f"{path}: ") and "\n" not in str(raised.value)
+
+
+def test_a_points_file_round_trips_exactly(tmp_path):
+    points = fit.combine([fit.gather(gathered_sweep(kind)) for kind in GATHERED])
+    current = points.current * 1.01
+    path = tmp_path / "tt-sg13_lv_nmos-held-out.npz"
+    fit.save_points(path, points, current)
+    loaded, model_current = fit.load_points(path)
+    for name in ("kind", "length", "width", "vgs", "vds", "vsb", "current", "threshold"):
+        expected, found = getattr(points, name), getattr(loaded, name)
+        assert found.dtype == expected.dtype and np.array_equal(found, expected), name
+    assert set(loaded.held) == set(fit.CLASSES)
+    for name in fit.CLASSES:
+        assert loaded.held[name].dtype == bool and np.array_equal(loaded.held[name], points.held[name]), name
+    assert np.array_equal(model_current, current)
+
+
+@pytest.mark.parametrize("keep", [0.5, -12])
+def test_a_truncated_points_file_raises(tmp_path, keep):
+    points = fit.gather(gathered_sweep("transfer"))
+    path = tmp_path / "tt-sg13_lv_nmos-fitted.npz"
+    fit.save_points(path, points, points.current)
+    raw = path.read_bytes()
+    path.write_bytes(raw[:int(len(raw) * keep)] if keep > 0 else raw[:keep])
+    with pytest.raises(fit.FitError) as raised:
+        fit.load_points(path)
+    assert str(raised.value).startswith(f"{path}: ") and "\n" not in str(raised.value)
+
+
+# Recovery
+
+HELD_LENGTHS = (0.15, 0.7)
+
+
+def synthetic_sweep(card, kind, vg, vd, vsb, lengths, widths, held_out=None, vsb_held_out=None) -> Sweep:
+    vg, vd, vsb, lengths, widths = (np.array(values, float) for values in (vg, vd, vsb, lengths, widths))
+    instance, body, drain, gate = np.meshgrid(np.arange(len(lengths)), vsb, vd, vg, indexing="ij")
+    current = model.drain_current(card, gate, drain, body, lengths[instance], widths[instance])
+    return make_sweep(kind, vg, vd, vsb, lengths, widths, current, held_out, vsb_held_out)
+
+
+def recovery_sweeps(card) -> list[Sweep]:
+    # The plan's sweeps on a 50 mV gate step and fewer drain biases, widths and body biases
+    gate = np.round(np.arange(0, 1.2 + 1e-9, 0.05), 12)
+    drains = (0.05, 0.3, 0.6, 1.2)
+    lengths = sorted(FIT + HELD_LENGTHS)
+    held = [length in HELD_LENGTHS for length in lengths]
+    sweeps = [
+        synthetic_sweep(card, "transfer", gate, drains, [0.0], lengths, [1.0] * len(lengths), held),
+        synthetic_sweep(card, "width", gate, drains, [0.0], [0.13] * 3, [0.42, 0.84, 1.0], [False, True, False]),
+        synthetic_sweep(card, "body", gate, [0.05, 1.2], [0.0, 0.3, 0.45, 0.9], [0.13] * 2, [0.42, 0.84],
+                        [False, True], [False, False, True, False]),
+        synthetic_sweep(card, "output", [0.3, 0.6, 0.9, 1.2, 1.5], np.round(np.arange(0, 1.5 + 1e-9, 0.25), 12), [0.0],
+                        lengths, [1.0] * len(lengths), held),
+    ]
+    return sweeps
+
+
+@pytest.fixture(scope="module")
+def recovered():
+    card = known_card()
+    points = fit.combine([fit.gather(sweep) for sweep in recovery_sweeps(card)])
+    return fit.fit_device(points, card.temp_c, FIT, 1.0)
+
+
+def test_recovered_current_within_a_tenth_of_a_percent(recovered):
+    for points, current in ((recovered.fitted, recovered.fitted_current),
+                            (recovered.held_out, recovered.held_out_current)):
+        judged = points.judged
+        error = np.abs(current[judged] / points.current[judged] - 1)
+        assert error.max() <= 1e-3, error.max()
+    judged = recovered.held_out.judged
+    assert all((recovered.held_out.held[name] & judged).any() for name in fit.CLASSES)
+
+
+def test_recovered_vth0_knots_within_one_millivolt(recovered):
+    error = np.abs(np.array(recovered.card.vth0) - VTH0)
+    assert error.max() <= 1e-3, error
+
+
+def test_recovered_n0_within_two_percent(recovered):
+    assert recovered.card.values["n0"] == pytest.approx(VALUES["n0"], rel=0.02)
+
+
+def test_held_out_points_do_not_move_the_fit(recovered):
+    # Every held-out current tripled, and the threshold of each point kept, gives the same card to the bit.
+    card = known_card()
+    points = fit.combine([fit.gather(sweep) for sweep in recovery_sweeps(card)])
+    unseen = points.unseen
+    assert unseen.any() and (~unseen).any()
+    changed = dataclasses.replace(points, current=np.where(unseen, 3 * points.current, points.current))
+    again = fit.fit_device(changed, card.temp_c, FIT, 1.0)
+    assert again.card == recovered.card
+    assert np.array_equal(again.held_out.current, 3 * recovered.held_out.current)

@@ -3,9 +3,9 @@
 caswing measures the IHP SG13G2 low-voltage MOS models the way a library team needs them. It sweeps
 `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice on the kit's own PSP models, extracts the threshold by five
 methods, and reports threshold, swing and DIBL for every device, length, width and body bias at the three
-sign-off corners, with findings a designer can act on. The single-equation fit, the emitted Verilog-A model,
-the rebuilt cells and their Liberty come in later parts, and each stands on `signoff/pending` until it is
-built.
+sign-off corners, with findings a designer can act on. It fits the single-equation model of the
+subthreshold-swing paper to the sweeps and judges it on held-out points. The emitted Verilog-A model, the
+rebuilt cells and their Liberty come in later parts, and each stands on `signoff/pending` until it is built.
 
 ## Set-up
 
@@ -31,15 +31,17 @@ that everything that failed stands on `signoff/pending`.
 | `caswing extract` | sweeps | `build/extract/thresholds-*.csv`, one a transfer, width or body sweep, and `build/extract/series-*.json`, one a device and corner |
 | `caswing bench level3` | `caswing/decks/level3.sp.j2` | `build/bench/level3.json`, and prints its two figures |
 | `caswing bench sections` | plan, kit | `build/bench/sections.json`, and prints `order_faults` |
-| `caswing report` | sweeps, extraction, benches | `build/report/`: `index.md`, `findings.csv`, `series.csv`, one `thresholds-*.csv` a sweep kind and the PNG plots |
+| `caswing fit` | sweeps | `build/fit/<corner>.json`, one a corner, and `build/fit/<corner>-<device>-held-out.npz` |
+| `caswing report` | sweeps, extraction, fits, benches | `build/report/`: `index.md`, `findings.csv`, `series.csv`, one `thresholds-*.csv` a sweep kind and the PNG plots |
 | `caswing run` | plan | all of the above, in that order, and `build/run.log` |
 
 Each stage is a module under `caswing/stages/` with one entry point, `run(plan, build, selection)`, and the
-stages that run ngspice, extract thresholds or draw figures also take the number of workers. A stage writes
-only into its own folder under `build/`, and the stages share the run folders and the cache. `run`, `sweep`,
-`extract` and `report` take `--corner` and `--device` to work on a slice, and every command takes `--plan`,
-`--build`, `--jobs` (workers of ngspice, extraction and figures, by default the core count) and `--cache` (the
-ngspice result cache, by default `build/cache`). A stage that finds its input missing stops with an error that
+stages that run ngspice, extract thresholds, fit or draw figures also take the number of workers. A stage
+writes only into its own folder under `build/`, and the stages share the run folders and the cache. `run`,
+`sweep`, `extract`, `fit` and `report` take `--corner` and `--device` to work on a slice, and every command
+takes `--plan`, `--build`, `--jobs` (workers of ngspice, extraction, fits and figures, by default the core
+count) and `--cache` (the ngspice result cache, by default `build/cache`). A fit of one device alone keeps the
+other device's entry in the corner's record. A stage that finds its input missing stops with an error that
 names the file. A corner slice also runs that corner again at the order temperature, and a report of a slice
 that lacks one of the three sections says that the corner order was not judged.
 
@@ -125,6 +127,7 @@ its own, since there is one a device and corner.
 | swing not monotone | n at one drain bias rises and falls again, or falls and rises again, along the length series by more than 0.02 |
 | method spread | the five thresholds of one curve spread by more than the stated spread |
 | series resistance | one a device and corner: dL and the common value of the constant-current length regression beside PSP's own Rs + Rd, with the regression's error, the gate voltages used, the lines left out and why, and the shift that the added resistance makes; a regression more than 20% from PSP's own gives no series resistance |
+| model misses | one a device range (device, corner, length interval and region) where the fit misses its bound on held-out points, with its worst error and point; its value is that error, in % above threshold and in decades below |
 | extrapolated | a device and corner at a temperature outside -40 C to 125 C, which every table and plot also marks |
 
 ## Capacitance
@@ -201,6 +204,84 @@ the current factor per square also moves with length on this kit. On the shipped
 The NMOS figure at tt and Vg 1.2 V, 175.6 ohm at 1 um and 175.2 ohm at 10 um, lies 4 to 5% under twice the
 card's `rsw1` (130 ohm) times the section's multiplier (0.72) at the effective width of 1.02 um, which is
 183.5 ohm.
+
+## Fit of the single-equation model
+
+`caswing fit` fits the drain-current model of the subthreshold-swing paper to the sweeps of each device at
+each corner with lmfit, and judges it on the points that the fit never saw. `caswing/model.py` holds the
+model, `caswing/fit.py` the fit and `caswing/judge.py` the judging. Every figure is in magnitudes, so the
+PMOS is fitted as an NMOS-like device.
+
+| part | equation | parameters |
+|---|---|---|
+| drain current | Eq. (1) with Vgs - Vth replaced by Vgte, and Rds in series as Ids0 / (1 + Rds Ids0 / Vdsx) | `kp` knots, `theta1`, `theta2`, `ec`, `a`, `ld`, `rds`, `dl` |
+| effective overdrive | Eq. (5), Vgte = g ln(1 + exp((Vgs - Vth) / g)), with g = n Vt of Eq. (6) | none |
+| swing | Eq. (8), n = n0 + a1 exp(-Leff / l0) (a2 + Vds) | `n0`, `a1`, `a2`, `l0` |
+| threshold | Eq. (9), Vth = Vth0(L) - (r0 + r1 Vsb) Leff^-m V1 (exp(-0.05/V1) - exp(-Vds/V1)) | `vth0` knots, `r0`, `r1`, `m`, `v1` |
+| effective drain voltage | Vdsx = Vds / (1 + (Vds / Vk)^s)^(1/s), Vk = Vdsat (1 - exp(-Vds / (2 Vt + k Vdsat))) | `smoothing`, `knee` |
+
+Vdsat is where Eq. (1) peaks in Vdsx. Vth0 and the current factor are taken at each fit length and between
+fit lengths as a monotone cubic (PCHIP) in log L, which `model.pchip` writes out so that the Verilog-A module
+can carry the same expression. A length outside the fit lengths raises.
+
+The terms that are not in the paper are our own, and the report names them. The drain term of Eq. (9)
+saturates with `v1`, because the kit's DIBL falls from 130 mV/V at low drain bias to about 23 mV/V at 1.5 V.
+A body term raises Vth by `gamma` (sqrt(`phi` + Vsb) - sqrt(`phi`)) and lowers n and the current factor
+with `nbody` and `kbody`, because the cells run with source-bulk bias. A width term adds `wvth`/W to Vth0 and
+`wbeta` to the width of the current factor. The current factor is knotted in length, because PSP's mobility
+falls at short lengths, and the mobility reduction has 1/Leff terms, `theta1l` and `theta2l`. The mobility
+falls with the overdrive less a share (`mobility_share`) of the drain term a Vdsx / 2, since the inversion
+charge falls along the channel in saturation. n rises below threshold with `ngate`, since PSP's swing widens
+in deep subthreshold. The knee of Vdsx (`knee`) gives the diffusion factor 1 - exp(-Vds / Vt) below
+threshold, where Eq. (1) alone saturates within microvolts of drain voltage.
+
+The fit runs in the paper's two stages and a last pass. The first stage fits Vth, n and a current factor to
+each transfer, width and body curve, from the 10 pA floor up to 30 times its constant-current level. The
+second fits Eq. (8) to those n, Eq. (9) with its drain term to the transfer curves' Vth, and then the width
+and body terms. A third fits the current factor knots and the strong-inversion terms to every fit point with
+the threshold terms held, and the last pass frees every parameter. Residuals are log(Id,fit / Id,PSP)
+divided by ln(1.05) above threshold and by 0.05 ln(10) below it, so that a point at its bound weighs 1 in
+either region. Each stage stops at a count of lmfit evaluations (200 a curve, 400, 600 and 1500), and the
+record gives the count and lmfit's message.
+
+The fit leaves out every point at a held-out length, at the held-out width, at the held-out source-bulk bias
+or in a held-out drain-bias band, and every point under the floor. `build/fit/<corner>.json` holds, for each
+device, the parameters with their standard errors where lmfit gives them, the first-stage curves, the
+residuals by sweep kind and region, and the judgement. `build/fit/<corner>-<device>-held-out.npz` holds the
+held-out points with the model's current. `caswing fit` prints the CPU time of each fit, which the record
+leaves out so that a refit of the same sweeps writes the same record.
+
+### Judging and validity
+
+A held-out point is judged on drain current at the drain terminal. It is above threshold when Vgs is at or
+above the constant-current threshold of its curve, the curve of the same device, drain and body bias across
+the gate. For an output sweep that curve runs across its 0.1 V gate steps. Above threshold the error is the
+magnitude of Id,fit / Id,PSP - 1, with a bound of 5%, and below it the magnitude of log10(Id,fit / Id,PSP),
+with a bound of 0.05 decade. A point under the 10 pA floor is counted and not judged. A point held out for two
+reasons counts in both classes.
+
+A device range is a device, corner, length interval between neighbouring fit lengths, and region. The report's
+validity table gives each range its worst error and its point, and the model is claimed valid only in the
+ranges that meet their bound. Each range that misses stands on `signoff/pending` as a `range:` row with its
+worst error, and `python -m caswing.pending ... --fit build/fit` fails when a missed range has no row or a
+row names a range that does not miss.
+
+On the shipped plan, `caswing fit --jobs 6` gives the figures below.
+
+| device | corner | points fitted | worst held-out error above threshold | worst held-out error below threshold | ranges that miss |
+|---|---|---|---|---|---|
+| `sg13_lv_nmos` | tt | 43765 | 13.27% at L 0.13 um, W 1.12 um, Vgs 0.48 V, Vds 1.2 V, Vsb 0.45 V | 0.106 dec at L 0.13 um, W 0.42 um, Vgs 0.145 V, Vds 0.3 V, Vsb 0 V | 9 of 14 |
+| `sg13_lv_pmos` | tt | 43672 | 10.69% at L 7 um, W 1 um, Vgs 0.37 V, Vds 0.05 V, Vsb 0 V | 0.257 dec at L 0.35 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 14 of 14 |
+| `sg13_lv_nmos` | ff | 43140 | 14.45% at L 0.13 um, W 1.12 um, Vgs 0.45 V, Vds 1.2 V, Vsb 0.45 V | 0.134 dec at L 0.13 um, W 0.84 um, Vgs 0.005 V, Vds 1.5 V, Vsb 0 V | 13 of 14 |
+| `sg13_lv_pmos` | ff | 43095 | 11.43% at L 7 um, W 1 um, Vgs 0.36 V, Vds 0.05 V, Vsb 0 V | 0.160 dec at L 0.35 um, W 1 um, Vgs 0.07 V, Vds 1.5 V, Vsb 0 V | 14 of 14 |
+| `sg13_lv_nmos` | ss | 44549 | 15.53% at L 0.15 um, W 1 um, Vgs 0.4 V, Vds 0.13 V, Vsb 0 V | 0.090 dec at L 0.13 um, W 0.42 um, Vgs 0.115 V, Vds 0.3 V, Vsb 0 V | 9 of 14 |
+| `sg13_lv_pmos` | ss | 44944 | 11.07% at L 0.13 um, W 0.42 um, Vgs 0.495 V, Vds 0.3 V, Vsb 0 V | 0.839 dec at L 7 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 14 of 14 |
+
+Only NMOS ranges below threshold meet their bound. The worst points above threshold lie just above the
+constant-current threshold, where Eq. (5) turns from exponential to linear over a width set by n alone, and
+at the shortest length with source-bulk bias. The PMOS errors below threshold at high drain bias and
+Vgs = 0 come from currents that this model does not carry: at 125 C PSP's drain current at Vgs = 0 and
+Vds = 1.5 V is 0.84 decade above the channel current of the fit.
 
 ## The sections bench
 
