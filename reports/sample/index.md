@@ -1,8 +1,8 @@
 # caswing report
 
-This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the other plots and `findings.csv` are left out.
+This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the fit tables of the other devices and corners, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 d5782e605bcf), commit ddb5a35a7a2d, 2026-12-20 00:14 UTC.
+Run: plan `default` (default.toml, sha256 d5782e605bcf), commit 9b794ad01a5a, 2026-12-20 01:41 UTC.
 
 ## Devices and sweeps
 
@@ -36,6 +36,7 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | swing not monotone | Along the length series at one drain bias, n does not rise and fall again, or fall and rise again, by more than 0.02. | 7 | 2 |
 | method spread | The five thresholds of one curve spread by no more than 100 mV. | 242 | 7 |
 | series resistance | Source plus drain resistance and dL from the common intersection of the lines of drain voltage against mask length at constant drain current (the constant-current paper, sections 2 and 4), per device and corner. A regression more than 20% from PSP's own Rs + Rd misses it and gives no series resistance. | 6 | 6 |
+| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 73 | 12 |
 | extrapolated | Results lie inside the kit's characterised range of -40 C to 125 C. | 0 | 0 |
 
 #### Corner order, 17 findings in 2 groups
@@ -74,6 +75,23 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | sg13_lv_pmos | ff | -40 | 1, 2, 5, 10 | 1 | forced Id 0.176 to 0.573 uA, Vd 4.9 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at 922.4 ohm and dL 0.1177 um, spread 10.3 nm, against PSP's own Rs + Rd 462.7 ohm, the mean of 414.7 to 519.3 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_pmos_rsw1 at 0, +99.4% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.3 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 13.4 mV higher at 1 um than at 10 um, which the method takes as constant |
 | sg13_lv_nmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.433 to 1.24 uA, Vd 5.2 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at -628.7 ohm and dL -0.1844 um, spread 16.9 nm, against PSP's own Rs + Rd 187.0 ohm, the mean of 181.5 to 193.6 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_nmos_rsw1 at 0, -436.2% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.0 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 73.7 mV higher at 1 um than at 10 um, which the method takes as constant |
 | sg13_lv_pmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.0923 to 0.376 uA, Vd 4.7 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at 1955.3 ohm and dL 0.1573 um, spread 14.3 nm, against PSP's own Rs + Rd 1066.2 ohm, the mean of 952.4 to 1196.8 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_pmos_rsw1 at 0, +83.4% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.2 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 10.8 mV higher at 1 um than at 10 um, which the method takes as constant |
+
+#### Model misses, 73 findings in 12 groups
+
+| device | corner | temperature (C) | region | L (um) | W (um) | bias | count | largest worst error | at |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 25 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.24 to 0.48 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 7 | 13.2727% | L 0.13 to 0.18 um, W 1.12 um, Vgs 0.48 V, Vds 1.2 V, Vsb 0.45 V |
+| sg13_lv_nmos | tt | 25 | below | 0.13 to 0.5 | 0.42 to 1 | Vgs 0.005 to 0.145 V, Vds 0.3 V, Vsb 0 V | 2 | 0.1062 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.145 V, Vds 0.3 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | above | 0.13 to 10 | 0.42 to 1 | Vgs 0.37 to 0.5 V, Vds 0.01 to 0.3 V, Vsb 0 V | 7 | 10.6910% | L 5 to 10 um, W 1 um, Vgs 0.37 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | below | 0.13 to 10 | 1 to 1.12 | Vgs 0 to 0.1 V, Vds 0.9 to 1.5 V, Vsb 0 to 0.45 V | 7 | 0.2574 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.4 to 1.5 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 7 | 14.4470% | L 0.13 to 0.18 um, W 1.12 um, Vgs 0.45 V, Vds 1.2 V, Vsb 0.45 V |
+| sg13_lv_nmos | ff | -40 | below | 0.13 to 10 | 0.84 to 1 | Vgs 0 to 0.12 V, Vds 0.05 to 1.5 V, Vsb 0 V | 6 | 0.1338 dec | L 0.13 to 0.18 um, W 0.84 um, Vgs 0.005 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | above | 0.13 to 10 | 0.42 to 1 | Vgs 0.36 to 0.5 V, Vds 0.01 to 0.3 V, Vsb 0 V | 7 | 11.4336% | L 5 to 10 um, W 1 um, Vgs 0.36 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 0.42 to 1 | Vgs 0.04 to 0.14 V, Vds 0.05 to 1.5 V, Vsb 0 V | 7 | 0.1604 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0.07 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | above | 0.13 to 10 | 1 | Vgs 0.17 to 0.4 V, Vds 0.05 to 0.3 V, Vsb 0 V | 7 | 15.5333% | L 0.13 to 0.18 um, W 1 um, Vgs 0.4 V, Vds 0.13 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | below | 0.13 to 0.28 | 0.42 to 1 | Vgs 0.115 to 0.3 V, Vds 0.12 to 0.3 V, Vsb 0 V | 2 | 0.0904 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.115 V, Vds 0.3 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | above | 0.13 to 10 | 0.42 to 1 | Vgs 0.34 to 0.495 V, Vds 0.05 to 0.3 V, Vsb 0 V | 7 | 11.0701% | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.495 V, Vds 0.3 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | below | 0.13 to 10 | 0.84 to 1 | Vgs 0 V, Vds 0.05 to 1.5 V, Vsb 0 to 1.2 V | 7 | 0.8386 dec | L 5 to 10 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
 
 ## Section order
 
@@ -249,6 +267,181 @@ PSP's operating-point capacitances of the reference device (L 0.13 um, W 1 um) a
 | sg13_lv_pmos | ss | 125 | 0.6 | 0.4797 | 0.4007 | 0.0485 | 0.5066 | 0.4914 |
 | sg13_lv_pmos | ss | 125 | 1.2 | 0.4276 | 0.3869 | -0.0008 | 0.5066 | 0.4611 |
 
+## Fit of the single-equation model
+
+Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the two stages of the subthreshold-swing paper and a last pass over all fit curves. The fit never sees the held-out lengths, width, body bias or drain-bias bands, and the model is judged on those points alone. Each point is judged on drain current at the drain terminal. At or above the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of 5%, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of 0.05 decades. Points under the 10 pA floor are counted and not judged. The fit record leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and `caswing fit` prints it instead.
+
+Seven terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`), the diffusion knee of Vdsx (`knee`), the gate term (`ngate`), the width term (`wvth`, `wbeta`), the mobility drain share (`mobility_share`) and the mobility length term (`theta1l`, `theta2l`). The current factor at each fit length is our own as well. Each parameter table gives the source of every parameter.
+
+| device | corner | points fitted | worst error above threshold | worst error below threshold | ranges that miss |
+|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 43765 | 13.273% at sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.48 V Vds 1.2 V Vsb 0.45 V tt | 0.1062 dec at sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.145 V Vds 0.3 V Vsb 0 V tt | 9 of 14 |
+| sg13_lv_pmos | tt | 43672 | 10.691% at sg13_lv_pmos L 7 um W 1 um Vgs 0.37 V Vds 0.05 V Vsb 0 V tt | 0.2574 dec at sg13_lv_pmos L 0.35 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V tt | 14 of 14 |
+| sg13_lv_nmos | ff | 43140 | 14.447% at sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.45 V Vds 1.2 V Vsb 0.45 V ff | 0.1338 dec at sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.005 V Vds 1.5 V Vsb 0 V ff | 13 of 14 |
+| sg13_lv_pmos | ff | 43095 | 11.434% at sg13_lv_pmos L 7 um W 1 um Vgs 0.36 V Vds 0.05 V Vsb 0 V ff | 0.1604 dec at sg13_lv_pmos L 0.35 um W 1 um Vgs 0.07 V Vds 1.5 V Vsb 0 V ff | 14 of 14 |
+| sg13_lv_nmos | ss | 44549 | 15.533% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.4 V Vds 0.13 V Vsb 0 V ss | 0.0904 dec at sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.115 V Vds 0.3 V Vsb 0 V ss | 9 of 14 |
+| sg13_lv_pmos | ss | 44944 | 11.070% at sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.495 V Vds 0.3 V Vsb 0 V ss | 0.8386 dec at sg13_lv_pmos L 7 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V ss | 14 of 14 |
+
+#### sg13_lv_nmos, tt (mos_tt), 25 C
+
+The fit used 43765 points, and its last pass ended after 1368 lmfit evaluations with the message "`ftol` termination condition is satisfied.".
+
+| parameter | value | standard error | source | meaning |
+|---|---|---|---|---|
+| `theta1` | -0.580266 | 0.00436 | subthreshold-swing paper | first-order mobility reduction (1/V) of the effective mobility in Eq. (1) |
+| `theta2` | 0.442119 | 0.00274 | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
+| `ec` | 9.82486 | 0.155 | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
+| `a` | 1.18897 | 0.00125 | subthreshold-swing paper | bulk-charge factor a of Eq. (1) |
+| `ld` | 0.00778787 | 0.000154 | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
+| `rds` | 14.979 | 3.95 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
+| `dl` | 0.016344 | 0.00163 | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
+| `n0` | 2.10652 | 0.00148 | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
+| `a1` | 0.0415018 | 0.00232 | subthreshold-swing paper | coefficient a1 of Eq. (8) |
+| `a2` | 20 | not given | subthreshold-swing paper | coefficient a2 (V) of Eq. (8) |
+| `l0` | 0.0957969 | 0.00149 | subthreshold-swing paper | critical length l0 (um) of Eq. (8) |
+| `r0` | 0.0375915 | 0.00019 | subthreshold-swing paper | drain coefficient r0 of Eq. (9) (V/V um^m) |
+| `r1` | 0.0123936 | 8.97e-05 | subthreshold-swing paper | body part r1 of the drain coefficient of Eq. (9) (1/V um^m) |
+| `m` | 0.293035 | 0.00235 | subthreshold-swing paper | length exponent m of Eq. (9) |
+| `smoothing` | 30.5421 | 1.89 | subthreshold-swing paper | exponent of the smooth effective drain voltage Vdsx |
+| `v1` | 1.2419 | 0.00907 | our own | saturating drain term: the drain voltage (V) at which the drain term of Eq. (9) saturates |
+| `gamma` | 0.222893 | 0.000726 | our own | body term: body coefficient (V^0.5) on Vth |
+| `phi` | 0.790487 | 0.00754 | our own | body term: surface potential (V) of the body term |
+| `knee` | 0.590929 | 0.00163 | our own | diffusion knee of Vdsx: share of Vdsat added to 2Vt in the drain voltage over which Vdsx reaches Vdsat |
+| `ngate` | 0.299126 | 0.00185 | our own | gate term: rise of n (1/V) with the gate voltage below threshold |
+| `nbody` | 0.113918 | 0.000805 | our own | body term: coefficient (1/V^0.5) by which n falls with source-bulk bias |
+| `kbody` | 0.251813 | 0.00208 | our own | body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias |
+| `wvth` | 0.00784533 | 4.82e-05 | our own | width term: 1/W coefficient (V um) on Vth0 |
+| `wbeta` | -0.0352327 | 0.000432 | our own | width term: 1/W coefficient (um) on the current factor |
+| `mobility_share` | 0.478747 | 0.00351 | our own | mobility drain share: share of the drain term a Vdsx / 2 taken off the overdrive in the mobility |
+| `theta1l` | -0.0846689 | 0.00137 | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
+| `theta2l` | 0.0487246 | 0.000888 | our own | mobility length term: 1/Leff coefficient (um/V^2) on theta2 |
+
+The knots by length, between which the model takes a monotone cubic in log L. Vth0 is the paper's and the current factor is our own.
+
+| L (um) | Vth0 (V) | standard error | current factor (A/V^2) | standard error |
+|---|---|---|---|---|
+| 0.13 | 0.431567 | 0.000179 | 0.000119819 | 1.72e-06 |
+| 0.18 | 0.371421 | 0.000191 | 0.000162988 | 1.47e-06 |
+| 0.28 | 0.31022 | 0.000175 | 0.000212708 | 1.2e-06 |
+| 0.5 | 0.263244 | 0.000168 | 0.000260449 | 9.18e-07 |
+| 1 | 0.230529 | 0.000176 | 0.000292399 | 7.56e-07 |
+| 2 | 0.208968 | 0.000182 | 0.000307975 | 7.43e-07 |
+| 5 | 0.188254 | 0.000189 | 0.000317127 | 7.81e-07 |
+| 10 | 0.175519 | 0.000191 | 0.000320284 | 8.02e-07 |
+
+Errors on the held-out points by class. A point held out for more than one reason counts in each of its classes.
+
+| class | region | points judged | under the floor | worst error | bound | status | worst point |
+|---|---|---|---|---|---|---|---|
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 10.969% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0754 dec | 0.05 dec | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.025 V Vds 1.5 V Vsb 0 V tt (transfer sweep) |
+| held-out width (0.84 um) | above | 3775 | 0 | 10.293% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.56 V Vds 1.2 V Vsb 1.2 V tt (body sweep) |
+| held-out width (0.84 um) | below | 1432 | 211 | 0.0521 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.035 V Vds 1.5 V Vsb 0 V tt (width sweep) |
+| held-out body bias (0.45 V) | above | 2889 | 0 | 13.273% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.48 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
+| held-out body bias (0.45 V) | below | 1105 | 220 | 0.0673 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.23 V Vds 0.05 V Vsb 0.45 V tt (body sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 18199 | 0 | 10.969% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 2603 | 30 | 0.1062 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.145 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+
+### Error histograms
+
+The histograms pool the errors on held-out points of every device and corner, one for each region, with the bound drawn in. Each is made by the run named above.
+
+![drain-current error above threshold](error_above.png)
+![drain-current error below threshold](error_below.png)
+
+## Validity of the single-equation model
+
+A device range is a device, corner, length interval between neighbouring fit lengths, and region. Each interval holds its lower end, and the last one holds both ends. The table gives each range with its worst error on held-out points against its bound.
+
+| device | corner | L (um) | region | points judged | under the floor | worst error | bound | status | pending row |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 12494 | 0 | 13.273% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 4017 | 446 | 0.1062 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/below` |
+| sg13_lv_nmos | tt | 0.18 to 0.28 | above | 4267 | 0 | 7.823% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
+| sg13_lv_nmos | tt | 0.18 to 0.28 | below | 637 | 13 | 0.0483 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 0.28 to 0.5 | above | 4475 | 0 | 8.521% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
+| sg13_lv_nmos | tt | 0.28 to 0.5 | below | 429 | 13 | 0.0618 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/below` |
+| sg13_lv_nmos | tt | 0.5 to 1 | above | 4547 | 0 | 6.908% | 5% | misses | `range:sg13_lv_nmos/tt/L0.5-1/above` |
+| sg13_lv_nmos | tt | 0.5 to 1 | below | 357 | 13 | 0.0453 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 1 to 2 | above | 4588 | 0 | 6.564% | 5% | misses | `range:sg13_lv_nmos/tt/L1-2/above` |
+| sg13_lv_nmos | tt | 1 to 2 | below | 316 | 13 | 0.0346 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 2 to 5 | above | 4620 | 0 | 6.572% | 5% | misses | `range:sg13_lv_nmos/tt/L2-5/above` |
+| sg13_lv_nmos | tt | 2 to 5 | below | 284 | 13 | 0.0287 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 5 to 10 | above | 5732 | 0 | 6.871% | 5% | misses | `range:sg13_lv_nmos/tt/L5-10/above` |
+| sg13_lv_nmos | tt | 5 to 10 | below | 320 | 13 | 0.0273 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 12330 | 0 | 8.250% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 4295 | 332 | 0.1193 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
+| sg13_lv_pmos | tt | 0.18 to 0.28 | above | 4042 | 0 | 5.731% | 5% | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
+| sg13_lv_pmos | tt | 0.18 to 0.28 | below | 854 | 21 | 0.0829 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/below` |
+| sg13_lv_pmos | tt | 0.28 to 0.5 | above | 4102 | 0 | 6.545% | 5% | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/above` |
+| sg13_lv_pmos | tt | 0.28 to 0.5 | below | 769 | 46 | 0.2574 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/below` |
+| sg13_lv_pmos | tt | 0.5 to 1 | above | 4128 | 0 | 6.504% | 5% | misses | `range:sg13_lv_pmos/tt/L0.5-1/above` |
+| sg13_lv_pmos | tt | 0.5 to 1 | below | 712 | 77 | 0.2306 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.5-1/below` |
+| sg13_lv_pmos | tt | 1 to 2 | above | 4147 | 0 | 8.444% | 5% | misses | `range:sg13_lv_pmos/tt/L1-2/above` |
+| sg13_lv_pmos | tt | 1 to 2 | below | 663 | 107 | 0.1689 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L1-2/below` |
+| sg13_lv_pmos | tt | 2 to 5 | above | 4155 | 0 | 9.994% | 5% | misses | `range:sg13_lv_pmos/tt/L2-5/above` |
+| sg13_lv_pmos | tt | 2 to 5 | below | 621 | 141 | 0.1224 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L2-5/below` |
+| sg13_lv_pmos | tt | 5 to 10 | above | 5125 | 0 | 10.691% | 5% | misses | `range:sg13_lv_pmos/tt/L5-10/above` |
+| sg13_lv_pmos | tt | 5 to 10 | below | 709 | 231 | 0.0861 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L5-10/below` |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 12654 | 0 | 14.447% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 3496 | 807 | 0.1338 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/below` |
+| sg13_lv_nmos | ff | 0.18 to 0.28 | above | 4278 | 0 | 7.720% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
+| sg13_lv_nmos | ff | 0.18 to 0.28 | below | 602 | 37 | 0.0591 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/below` |
+| sg13_lv_nmos | ff | 0.28 to 0.5 | above | 4472 | 0 | 8.383% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
+| sg13_lv_nmos | ff | 0.28 to 0.5 | below | 427 | 18 | 0.0866 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/below` |
+| sg13_lv_nmos | ff | 0.5 to 1 | above | 4537 | 0 | 9.195% | 5% | misses | `range:sg13_lv_nmos/ff/L0.5-1/above` |
+| sg13_lv_nmos | ff | 0.5 to 1 | below | 367 | 13 | 0.0755 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.5-1/below` |
+| sg13_lv_nmos | ff | 1 to 2 | above | 4574 | 0 | 9.038% | 5% | misses | `range:sg13_lv_nmos/ff/L1-2/above` |
+| sg13_lv_nmos | ff | 1 to 2 | below | 330 | 13 | 0.0517 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L1-2/below` |
+| sg13_lv_nmos | ff | 2 to 5 | above | 4598 | 0 | 8.065% | 5% | misses | `range:sg13_lv_nmos/ff/L2-5/above` |
+| sg13_lv_nmos | ff | 2 to 5 | below | 306 | 13 | 0.0438 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 5 to 10 | above | 5694 | 0 | 7.641% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
+| sg13_lv_nmos | ff | 5 to 10 | below | 355 | 16 | 0.0854 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L5-10/below` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 12584 | 0 | 10.184% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 3859 | 514 | 0.1571 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
+| sg13_lv_pmos | ff | 0.18 to 0.28 | above | 4094 | 0 | 9.378% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
+| sg13_lv_pmos | ff | 0.18 to 0.28 | below | 721 | 102 | 0.0939 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
+| sg13_lv_pmos | ff | 0.28 to 0.5 | above | 4121 | 0 | 8.150% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
+| sg13_lv_pmos | ff | 0.28 to 0.5 | below | 658 | 138 | 0.1604 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/below` |
+| sg13_lv_pmos | ff | 0.5 to 1 | above | 4152 | 0 | 6.377% | 5% | misses | `range:sg13_lv_pmos/ff/L0.5-1/above` |
+| sg13_lv_pmos | ff | 0.5 to 1 | below | 600 | 165 | 0.1517 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.5-1/below` |
+| sg13_lv_pmos | ff | 1 to 2 | above | 4170 | 0 | 7.962% | 5% | misses | `range:sg13_lv_pmos/ff/L1-2/above` |
+| sg13_lv_pmos | ff | 1 to 2 | below | 560 | 187 | 0.0760 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L1-2/below` |
+| sg13_lv_pmos | ff | 2 to 5 | above | 4179 | 0 | 10.451% | 5% | misses | `range:sg13_lv_pmos/ff/L2-5/above` |
+| sg13_lv_pmos | ff | 2 to 5 | below | 527 | 211 | 0.0616 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
+| sg13_lv_pmos | ff | 5 to 10 | above | 5157 | 0 | 11.434% | 5% | misses | `range:sg13_lv_pmos/ff/L5-10/above` |
+| sg13_lv_pmos | ff | 5 to 10 | below | 604 | 304 | 0.0624 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 12614 | 0 | 15.533% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 4229 | 114 | 0.0904 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/below` |
+| sg13_lv_nmos | ss | 0.18 to 0.28 | above | 4385 | 0 | 12.323% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
+| sg13_lv_nmos | ss | 0.18 to 0.28 | below | 519 | 13 | 0.0605 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/below` |
+| sg13_lv_nmos | ss | 0.28 to 0.5 | above | 4532 | 0 | 11.970% | 5% | misses | `range:sg13_lv_nmos/ss/L0.28-0.5/above` |
+| sg13_lv_nmos | ss | 0.28 to 0.5 | below | 372 | 13 | 0.0413 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 0.5 to 1 | above | 4614 | 0 | 7.724% | 5% | misses | `range:sg13_lv_nmos/ss/L0.5-1/above` |
+| sg13_lv_nmos | ss | 0.5 to 1 | below | 290 | 13 | 0.0302 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 1 to 2 | above | 4666 | 0 | 5.063% | 5% | misses | `range:sg13_lv_nmos/ss/L1-2/above` |
+| sg13_lv_nmos | ss | 1 to 2 | below | 238 | 13 | 0.0250 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 2 to 5 | above | 4703 | 0 | 6.695% | 5% | misses | `range:sg13_lv_nmos/ss/L2-5/above` |
+| sg13_lv_nmos | ss | 2 to 5 | below | 201 | 13 | 0.0203 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 5 to 10 | above | 5846 | 0 | 7.698% | 5% | misses | `range:sg13_lv_nmos/ss/L5-10/above` |
+| sg13_lv_nmos | ss | 5 to 10 | below | 206 | 13 | 0.0237 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 12462 | 0 | 11.070% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 4482 | 13 | 0.6644 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/below` |
+| sg13_lv_pmos | ss | 0.18 to 0.28 | above | 4116 | 0 | 6.458% | 5% | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/above` |
+| sg13_lv_pmos | ss | 0.18 to 0.28 | below | 788 | 13 | 0.2143 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/below` |
+| sg13_lv_pmos | ss | 0.28 to 0.5 | above | 4148 | 0 | 5.159% | 5% | misses | `range:sg13_lv_pmos/ss/L0.28-0.5/above` |
+| sg13_lv_pmos | ss | 0.28 to 0.5 | below | 756 | 13 | 0.2346 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.28-0.5/below` |
+| sg13_lv_pmos | ss | 0.5 to 1 | above | 4174 | 0 | 6.979% | 5% | misses | `range:sg13_lv_pmos/ss/L0.5-1/above` |
+| sg13_lv_pmos | ss | 0.5 to 1 | below | 730 | 13 | 0.2450 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.5-1/below` |
+| sg13_lv_pmos | ss | 1 to 2 | above | 4191 | 0 | 7.117% | 5% | misses | `range:sg13_lv_pmos/ss/L1-2/above` |
+| sg13_lv_pmos | ss | 1 to 2 | below | 713 | 13 | 0.2926 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L1-2/below` |
+| sg13_lv_pmos | ss | 2 to 5 | above | 4197 | 0 | 6.520% | 5% | misses | `range:sg13_lv_pmos/ss/L2-5/above` |
+| sg13_lv_pmos | ss | 2 to 5 | below | 707 | 13 | 0.5328 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L2-5/below` |
+| sg13_lv_pmos | ss | 5 to 10 | above | 5183 | 0 | 9.890% | 5% | misses | `range:sg13_lv_pmos/ss/L5-10/above` |
+| sg13_lv_pmos | ss | 5 to 10 | below | 869 | 13 | 0.8386 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L5-10/below` |
+
+The model is claimed valid only in the ranges that meet their bound, 11 of 84: sg13_lv_nmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold. The 73 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). Every range has judged points.
+
 ## Threshold methods
 
 The constant-current threshold is the gate voltage at 100 nA x W/L. The second derivative is the peak of d2Id/dVg2 within 150 mV of the constant-current threshold, and a second peak within 10% of it is a failed extraction. Linear extrapolation takes the tangent at peak gm, the ratio method extrapolates Id/sqrt(gm), and the integral function fits D(Vgg) of the overview paper's section 3.2.
@@ -257,7 +450,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 d5782e605bcf), commit ddb5a35a7a2d, 2026-12-20 00:14 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 d5782e605bcf), commit 9b794ad01a5a, 2026-12-20 01:41 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
