@@ -3,7 +3,7 @@ import json
 import math
 import time
 import warnings
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Sequence
 
@@ -11,9 +11,8 @@ import lmfit
 import numpy as np
 
 from caswing import files, model, threshold
+from caswing.judge import CLASSES, Points
 from caswing.sweep import Sweep, SweepError, read_arrays
-
-CLASSES = ("length", "width", "body", "drain")
 
 # Residuals are scaled to the judging bounds, so that a point at its bound weighs 1 in either region.
 SCALE_ABOVE = math.log(1.05)
@@ -31,43 +30,6 @@ LAST_EVALUATIONS = 1500
 
 class FitError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Points:
-    """Bias points of one device at one corner, in magnitudes, with what holds each out of the fit."""
-    kind: np.ndarray
-    length: np.ndarray
-    width: np.ndarray
-    vgs: np.ndarray
-    vds: np.ndarray
-    vsb: np.ndarray
-    current: np.ndarray
-    threshold: np.ndarray
-    held: dict = field(default_factory=dict)
-
-    def __len__(self) -> int:
-        return len(self.current)
-
-    @property
-    def unseen(self) -> np.ndarray:
-        return np.any([self.held[name] for name in CLASSES], axis=0)
-
-    @property
-    def judged(self) -> np.ndarray:
-        return self.current >= threshold.FLOOR
-
-    @property
-    def above(self) -> np.ndarray:
-        return self.vgs >= self.threshold
-
-    def subset(self, mask: np.ndarray) -> "Points":
-        arrays = {name: getattr(self, name)[mask] for name in
-                  ("kind", "length", "width", "vgs", "vds", "vsb", "current", "threshold")}
-        return Points(**arrays, held={name: flags[mask] for name, flags in self.held.items()})
-
-    def bias(self) -> tuple[np.ndarray, ...]:
-        return self.vgs, self.vds, self.vsb, self.length, self.width
 
 
 def curve_threshold(vg: np.ndarray, current: np.ndarray, vd: float, w_over_l: float) -> float:

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from numbers import Real
 
 import numpy as np
@@ -27,19 +27,49 @@ class JudgeError(Exception):
 
 
 @dataclass(frozen=True)
-class HeldOut:
-    device: str
-    corner: str
+class Points:
+    """Bias points of one device at one corner, in magnitudes, with what holds each out of the fit."""
     kind: np.ndarray
     length: np.ndarray
     width: np.ndarray
     vgs: np.ndarray
     vds: np.ndarray
     vsb: np.ndarray
+    current: np.ndarray
     threshold: np.ndarray
-    id_psp: np.ndarray
-    id_model: np.ndarray
-    held: dict[str, np.ndarray]
+    held: dict = field(default_factory=dict)
+
+    def __len__(self) -> int:
+        return len(self.current)
+
+    @property
+    def unseen(self) -> np.ndarray:
+        return np.any([self.held[name] for name in CLASSES], axis=0)
+
+    @property
+    def judged(self) -> np.ndarray:
+        return self.current >= FLOOR
+
+    @property
+    def above(self) -> np.ndarray:
+        return self.vgs >= self.threshold
+
+    def subset(self, mask: np.ndarray) -> "Points":
+        arrays = {name: getattr(self, name)[mask] for name in
+                  ("kind", "length", "width", "vgs", "vds", "vsb", "current", "threshold")}
+        return Points(**arrays, held={name: flags[mask] for name, flags in self.held.items()})
+
+    def bias(self) -> tuple[np.ndarray, ...]:
+        return self.vgs, self.vds, self.vsb, self.length, self.width
+
+
+@dataclass(frozen=True)
+class HeldOut:
+    """The held-out points of one device at one corner, with PSP's current and the model's."""
+    device: str
+    corner: str
+    points: Points
+    model: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -291,17 +321,20 @@ def _refuse(arrays: dict, bad: np.ndarray, where: str, what: str, column: str = 
                          f"{_describe(arrays, first)}{value}")
 
 
-def _checked(points: HeldOut) -> dict:
-    if not isinstance(points.device, str) or not points.device or not isinstance(points.corner, str) \
-            or not points.corner:
-        raise JudgeError(f"held-out set names no device or corner ({points.device!r} at {points.corner!r})")
-    where = f"{points.device} at {points.corner}"
+def _checked(held_out: HeldOut) -> dict:
+    if not isinstance(held_out.device, str) or not held_out.device or not isinstance(held_out.corner, str) \
+            or not held_out.corner:
+        raise JudgeError(f"held-out set names no device or corner ({held_out.device!r} at {held_out.corner!r})")
+    where = f"{held_out.device} at {held_out.corner}"
 
     # Shapes and classes
+    points = held_out.points
+    columns = {name: getattr(points, name) for name in ("length", "width", "vgs", "vds", "vsb", "threshold")}
+    columns |= {"id_psp": points.current, "id_model": held_out.model}
     arrays = {}
-    for name in ("length", "width", "vgs", "vds", "vsb", "threshold", "id_psp", "id_model"):
+    for name, column in columns.items():
         try:
-            arrays[name] = np.asarray(getattr(points, name), dtype=float)
+            arrays[name] = np.asarray(column, dtype=float)
         except (TypeError, ValueError):
             raise JudgeError(f"{where}: {name} is not an array of numbers") from None
     arrays["kind"] = np.asarray(points.kind)
@@ -360,18 +393,18 @@ def _errors(arrays: dict) -> tuple[np.ndarray, np.ndarray]:
     return above, error
 
 
-def errors(points: HeldOut) -> tuple[np.ndarray, np.ndarray]:
-    return _errors(_checked(points))
+def errors(held_out: HeldOut) -> tuple[np.ndarray, np.ndarray]:
+    return _errors(_checked(held_out))
 
 
-def _point(points: HeldOut, arrays: dict, index: int, error: float, region: str) -> Point:
-    return Point(points.device, points.corner, str(arrays["kind"][index]),
+def _point(held_out: HeldOut, arrays: dict, index: int, error: float, region: str) -> Point:
+    return Point(held_out.device, held_out.corner, str(arrays["kind"][index]),
                  *(float(arrays[name][index]) for name in ("length", "width", "vgs", "vds", "vsb", "id_psp",
                                                            "id_model")),
                  float(error), region)
 
 
-def _group(points: HeldOut, arrays: dict, error: np.ndarray, member: np.ndarray, region: str) -> tuple:
+def _group(held_out: HeldOut, arrays: dict, error: np.ndarray, member: np.ndarray, region: str) -> tuple:
     # Judged count, count under the floor, worst error and worst point of the members
     judged = member & ~np.isnan(error)
     count = int(judged.sum())
@@ -379,14 +412,14 @@ def _group(points: HeldOut, arrays: dict, error: np.ndarray, member: np.ndarray,
     if not count:
         return 0, under_floor, None, None
     worst_error = float(error[judged].max())
-    tied = [_point(points, arrays, index, worst_error, region)
+    tied = [_point(held_out, arrays, index, worst_error, region)
             for index in np.flatnonzero(judged & (error == worst_error))]
     return count, under_floor, worst_error, min(tied, key=_order)
 
 
-def judge(points: HeldOut, fit_lengths) -> Judgement:
-    arrays = _checked(points)
-    where = f"{points.device} at {points.corner}"
+def judge(held_out: HeldOut, fit_lengths) -> Judgement:
+    arrays = _checked(held_out)
+    where = f"{held_out.device} at {held_out.corner}"
 
     # Length intervals
     try:
@@ -408,15 +441,15 @@ def judge(points: HeldOut, fit_lengths) -> Judgement:
     tallies = []
     for held in CLASSES:
         for region in REGIONS:
-            found = _group(points, arrays, error, arrays[f"held {held}"] & regions[region], region)
+            found = _group(held_out, arrays, error, arrays[f"held {held}"] & regions[region], region)
             tallies.append(Tally(held, region, *found, BOUNDS[region], _status(found[0], found[2], BOUNDS[region])))
 
     ranges = []
     for index, (low, high) in enumerate(zip(edges, edges[1:])):
         for region in REGIONS:
-            found = _group(points, arrays, error, (interval == index) & regions[region], region)
-            ranges.append(Range(points.device, points.corner, float(low), float(high), region, *found,
+            found = _group(held_out, arrays, error, (interval == index) & regions[region], region)
+            ranges.append(Range(held_out.device, held_out.corner, float(low), float(high), region, *found,
                                 BOUNDS[region], _status(found[0], found[2], BOUNDS[region])))
 
-    return Judgement(points.device, points.corner, tuple(float(one) for one in edges), tuple(tallies),
+    return Judgement(held_out.device, held_out.corner, tuple(float(one) for one in edges), tuple(tallies),
                      tuple(ranges))

@@ -30,9 +30,7 @@ def read_points(path: Path = POINTS) -> tuple[fit.Points, np.ndarray]:
 
 def held_out(device: str = DEVICE, corner: str = CORNER.name) -> judge.HeldOut:
     points, current = read_points()
-    return judge.HeldOut(device=device, corner=corner, kind=points.kind, length=points.length, width=points.width,
-                         vgs=points.vgs, vds=points.vds, vsb=points.vsb, threshold=points.threshold,
-                         id_psp=points.current, id_model=current, held=points.held)
+    return judge.HeldOut(device, corner, points, current)
 
 
 def judgement(device: str = DEVICE, corner: str = CORNER.name) -> judge.Judgement:

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from caswing import judge
-from caswing.judge import HeldOut, Judgement, JudgeError
+from caswing.judge import HeldOut, Judgement, JudgeError, Points
 
 FIT = (0.13, 0.18, 0.28, 0.5)
 
@@ -18,11 +18,22 @@ def point(classes=("length",), **values):
     return one
 
 
+COLUMNS = ("length", "width", "vgs", "vds", "vsb", "threshold", "id_psp", "id_model")
+
+
+def build(device, corner, fields) -> HeldOut:
+    # The test's flat fields, as the held-out set holds them
+    numbers = {name: fields[name] for name in ("length", "width", "vgs", "vds", "vsb", "threshold")}
+    points = Points(kind=fields["kind"], **numbers, current=fields["id_psp"], held=fields["held"])
+    return HeldOut(device, corner, points, fields["id_model"])
+
+
 def held_out(points, device="sg13_lv_nmos", corner="tt") -> HeldOut:
-    columns = {name: np.array([one[name] for one in points], dtype=float)
-               for name in ("length", "width", "vgs", "vds", "vsb", "threshold", "id_psp", "id_model")}
-    held = {name: np.array([name in one["classes"] for one in points], dtype=bool) for name in judge.CLASSES}
-    return HeldOut(device, corner, np.array([one["kind"] for one in points], dtype=str), **columns, held=held)
+    fields = {name: np.array([one[name] for one in points], dtype=float) for name in COLUMNS}
+    fields["kind"] = np.array([one["kind"] for one in points], dtype=str)
+    fields["held"] = {name: np.array([name in one["classes"] for one in points], dtype=bool)
+                      for name in judge.CLASSES}
+    return build(device, corner, fields)
 
 
 def judged(points, fit=FIT) -> Judgement:
@@ -159,10 +170,13 @@ def test_empty_held_out_set_raises():
 
 
 def garbled(change):
-    points = held_out([point(), point(length=0.35)])
-    fields = dict(vars(points), held=dict(points.held))
+    given = held_out([point(), point(length=0.35)])
+    points = given.points
+    fields = {name: getattr(points, name) for name in ("kind", "length", "width", "vgs", "vds", "vsb", "threshold")}
+    fields |= {"id_psp": points.current, "id_model": given.model, "held": dict(points.held),
+               "device": given.device, "corner": given.corner}
     change(fields)
-    return HeldOut(**fields)
+    return build(fields["device"], fields["corner"], fields)
 
 
 def set_value(name, value):

@@ -17,12 +17,6 @@ def points_path(build: Path, corner: Corner, device: Device, part: str) -> Path:
     return build / "fit" / f"{corner.name}-{device.name}-{part}.npz"
 
 
-def held_out_set(device: str, corner: str, points: fit.Points, current) -> judge.HeldOut:
-    return judge.HeldOut(device=device, corner=corner, kind=points.kind, length=points.length, width=points.width,
-                         vgs=points.vgs, vds=points.vds, vsb=points.vsb, threshold=points.threshold,
-                         id_psp=points.current, id_model=current, held=points.held)
-
-
 def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device) -> dict:
     parts = []
     for kind in KINDS:
@@ -37,7 +31,7 @@ def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device) -> dict:
         result = fit.fit_device(fit.combine(parts), corner.temp, plan.transfer.lengths_fit, plan.transfer.width)
     except fit.FitError as error:
         raise fit.FitError(f"{where}: {error}") from None
-    judgement = judge.judge(held_out_set(device.name, corner.name, result.held_out, result.held_out_current),
+    judgement = judge.judge(judge.HeldOut(device.name, corner.name, result.held_out, result.held_out_current),
                             plan.transfer.lengths_fit)
     fit.save_points(points_path(build, corner, device, "held-out"), result.held_out, result.held_out_current)
     return fit.entry(device.name, device.polarity, result, judgement.to_dict()), result.seconds

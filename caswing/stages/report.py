@@ -5,7 +5,7 @@ from caswing.plan import Plan
 from caswing.selection import Selection
 from caswing.sections import ORDER
 from caswing.stages.extract import series_result_path, table_path
-from caswing.stages.fit import held_out_set, points_path, record_path
+from caswing.stages.fit import points_path, record_path
 from caswing.stages.level3 import results_path as level3_path
 from caswing.stages.sections import results_path as sections_path
 from caswing.sweep import GATE_KINDS, ORDER_KINDS, Sweep, check_slice, grid, sweep_path
@@ -35,7 +35,7 @@ def run(plan: Plan, build: Path, selection: Selection, workers: int | None = Non
         for device, entry in zip(selection.devices, entries):
             path = points_path(build, corner, device, "held-out")
             points, current = fit.load_points(path)
-            held_out = held_out_set(device.name, corner.name, points, current)
+            held_out = judge.HeldOut(device.name, corner.name, points, current)
             try:
                 judged = judge.judge(held_out, entry.judgement.fit_lengths)
                 above, error = judge.errors(held_out)
