@@ -19,6 +19,24 @@ finds its six decks in the cache that the sweep stage filled. Each stage plans t
 The earlier figure of this table, 55 runs in 40.9 s and 41.8 s at commit 1a3024e, ran extraction on one core
 and drew the figures with `tight_layout`. Extraction and figures now run over the workers.
 
+## Fit
+
+`caswing fit --jobs 2` ran under `taskset -c 2,3` on a build folder that held only the sweeps of the shipped
+plan, at commit 1542153, while a clean-clone CI run used cores 0 and 1. Each device and corner is one worker,
+and `caswing fit` prints the CPU time of each fit.
+
+| device | corner | lmfit evaluations in the last pass | CPU time |
+|---|---|---|---|
+| sg13_lv_nmos | tt | 1368 | 25.8 s |
+| sg13_lv_pmos | tt | 1500 | 31.4 s |
+| sg13_lv_nmos | ff | 1372 | 26.7 s |
+| sg13_lv_pmos | ff | 1500 | 29.3 s |
+| sg13_lv_nmos | ss | 1367 | 22.7 s |
+| sg13_lv_pmos | ss | 1500 | 28.0 s |
+
+The six fits took 163.9 s of CPU, 2.7 of the 5 CPU minutes that the plan gives all fits, and the stage took
+91 s of wall time on the two cores. Each PMOS fit ends at the count of 1500 evaluations of its last pass.
+
 ## Slices
 
 Each slice ran `caswing sweep --corner C --device D` and then `caswing extract --corner C --device D` on an
