@@ -54,7 +54,8 @@ def parser() -> argparse.ArgumentParser:
     def common(sub, slices=True):
         sub.add_argument("--plan", help="plan file (default: the plan shipped in the package)")
         sub.add_argument("--build", default="build", help="build folder (default: build)")
-        sub.add_argument("--jobs", type=int, default=None, help="workers of ngspice, extraction, fits and figures (default: the core count)")
+        sub.add_argument("--jobs", type=int, default=None,
+                         help="workers of ngspice, extraction, fits and figures (default: the core count)")
         sub.add_argument("--cache", default=None, help="ngspice result cache (default: BUILD/cache)")
         if slices:
             sub.add_argument("--corner", action="append", help="only this corner (repeatable)")

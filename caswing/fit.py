@@ -85,9 +85,9 @@ BOUNDS = {
     "theta1l": (-1.0, 1.0), "theta2l": (-1.0, 1.0), "nbody": (-1.0, 1.0), "kbody": (-1.0, 1.0),
     "ngate": (-1.0, 5.0), "knee": (0.0, 2.0), "mobility_share": (0.0, 1.5),
 }
-THRESHOLD_TERMS = ("n0", "a1", "a2", "l0", "r0", "r1", "m", "v1", "gamma", "phi", "wvth", "nbody")
-CURRENT_TERMS = ("theta1", "theta2", "theta1l", "theta2l", "ec", "a", "ld", "rds", "smoothing", "knee", "wbeta", "kbody", "ngate",
-                 "mobility_share")
+# The terms of the third stage, fitted with the current factor knots while the threshold terms are held
+CURRENT_TERMS = ("theta1", "theta2", "theta1l", "theta2l", "ec", "a", "ld", "rds", "smoothing", "knee", "wbeta",
+                 "kbody", "ngate", "mobility_share")
 
 
 def _scale(points: Points) -> np.ndarray:

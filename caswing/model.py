@@ -38,7 +38,8 @@ OWN = {
     "kbody": "body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias",
     "wvth": "width term: 1/W coefficient (V um) on Vth0",
     "wbeta": "width term: 1/W coefficient (um) on the current factor",
-    "mobility_share": "mobility drain share: share of the drain term a Vdsx / 2 taken off the overdrive in the mobility",
+    "mobility_share": "mobility drain share: share of the drain term a Vdsx / 2 taken off the overdrive in the "
+                      "mobility",
     "theta1l": "mobility length term: 1/Leff coefficient (um/V) on theta1",
     "theta2l": "mobility length term: 1/Leff coefficient (um/V^2) on theta2",
 }

@@ -63,7 +63,8 @@ def test_swing_slope_and_intercept_are_not_interchangeable():
     assert slope + intercept * 0.6 == pytest.approx(1.08623, abs=1e-5)
     swapped = dict(VALUES, n0=slope, a1=intercept / decay, a2=0.0)
     card = model.Card(temp_c=25.0, lengths=(0.1, 1.0), vth0=(0.45, 0.40), kp=(2e-4, 3e-4), values=swapped)
-    assert float(model.evaluate(card, 0.1, 0.6, 0.0, 1.0, 1.0).n) < float(model.evaluate(CARD, 0.1, 0.6, 0.0, 1.0, 1.0).n)
+    assert float(model.evaluate(card, 0.1, 0.6, 0.0, 1.0, 1.0).n) < \
+        float(model.evaluate(CARD, 0.1, 0.6, 0.0, 1.0, 1.0).n)
     right = float(model.drain_current(CARD, 0.1, 0.6, 0.0, 1.0, 1.0))
     wrong = float(model.drain_current(card, 0.1, 0.6, 0.0, 1.0, 1.0))
     assert abs(math.log10(wrong / right)) > 1

@@ -150,7 +150,10 @@ def test_series_footer_and_panels_apart():
     drawing.canvas.draw()
     renderer = drawing.canvas.get_renderer()
     page = drawing.bbox
-    boxes = [panel.get_tightbbox(renderer) for panel in drawing.axes] + [drawing.texts[0].get_window_extent(renderer)]
+    # The figure's texts are its title and its footer, in that order.
+    assert [text.get_text()[:5] for text in drawing.texts][1] == "Solid"
+    boxes = [panel.get_tightbbox(renderer) for panel in drawing.axes] + [text.get_window_extent(renderer)
+                                                                          for text in drawing.texts]
     assert boxes_apart(boxes)
     assert all(page.x0 <= box.x0 and box.x1 <= page.x1 and page.y0 <= box.y0 and box.y1 <= page.y1 for box in boxes)
 
@@ -187,8 +190,10 @@ def test_fixed_margins_keep_panels_legend_and_footer_apart(quantity):
     renderer = drawing.canvas.get_renderer()
     page = drawing.bbox
     panels = [panel.get_tightbbox(renderer) for panel in drawing.axes]
-    others = [drawing.texts[0].get_window_extent(renderer)] + [legend.get_window_extent(renderer)
-                                                                for legend in drawing.legends]
+    # The figure's texts are its title and its footer.
+    assert drawing.texts[1].get_text().startswith("Run:")
+    others = [text.get_window_extent(renderer) for text in drawing.texts] + [legend.get_window_extent(renderer)
+                                                                              for legend in drawing.legends]
     assert len(panels) == 10
     if quantity == "n":
         assert len(drawing.legends[0].get_texts()) == 21
