@@ -17,7 +17,7 @@ def points_path(build: Path, corner: Corner, device: Device, part: str) -> Path:
     return build / "fit" / f"{corner.name}-{device.name}-{part}.npz"
 
 
-def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device) -> dict:
+def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device) -> tuple[dict, float]:
     parts = []
     for kind in KINDS:
         source = sweep_path(build, kind, device, corner)
