@@ -1,5 +1,4 @@
 import dataclasses
-import json
 import math
 import time
 import warnings
@@ -10,7 +9,7 @@ from typing import Sequence
 import lmfit
 import numpy as np
 
-from caswing import files, model, threshold
+from caswing import files, judge, model, threshold
 from caswing.judge import CLASSES, Points
 from caswing.sweep import Sweep, SweepError, read_arrays
 
@@ -422,53 +421,136 @@ def entry(device: str, polarity: str, result: Result, judgement: dict) -> dict:
     }
 
 
-def _number(data, keys: tuple, where: str) -> float:
-    value = data
-    for key in keys:
-        try:
+class _Reader:
+    """Reads one fit record; each failure names the file and the key."""
+
+    def __init__(self, path):
+        self.path = path
+
+    def fail(self, keys: tuple, problem: str):
+        raise FitError(f"{self.path}: key {_dotted(keys)}: {problem}")
+
+    def find(self, data, keys: tuple):
+        value = data
+        for key in keys:
+            if isinstance(key, int):
+                found = isinstance(value, list) and key < len(value)
+            else:
+                found = isinstance(value, dict) and key in value
+            if not found:
+                self.fail(keys, "missing")
             value = value[key]
-        except (KeyError, IndexError, TypeError):
-            raise FitError(f"{where}: no key {'.'.join(map(str, keys))}") from None
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise FitError(f"{where}: {'.'.join(map(str, keys))} is {value!r}, not a number")
-    if not math.isfinite(value):
-        raise FitError(f"{where}: {'.'.join(map(str, keys))} is {value}, not finite")
-    return float(value)
+        return value
+
+    def number(self, data, keys: tuple) -> float:
+        value = self.find(data, keys)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            self.fail(keys, f"{value!r} is not a number")
+        if not math.isfinite(value):
+            self.fail(keys, f"{value} is not finite")
+        return float(value)
+
+    def count(self, data, keys: tuple) -> int:
+        value = self.find(data, keys)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            self.fail(keys, f"{value!r} is not a count")
+        return value
+
+    def items(self, data, keys: tuple) -> list:
+        value = self.find(data, keys)
+        if not isinstance(value, list):
+            self.fail(keys, "not a list")
+        return value
+
+    def text(self, data, keys: tuple) -> str:
+        value = self.find(data, keys)
+        if not isinstance(value, str):
+            self.fail(keys, f"{value!r} is not text")
+        return value
+
+    def stderr(self, data, keys: tuple) -> float | None:
+        value = self.find(data, keys)
+        if value is None:
+            return None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            self.fail(keys, f"{value!r} is neither a standard error nor null")
+        return float(value)
 
 
-def _count(data, keys: tuple, where: str) -> int:
-    value = data
+def _dotted(keys: tuple) -> str:
+    text = ""
     for key in keys:
-        try:
-            value = value[key]
-        except (KeyError, TypeError):
-            raise FitError(f"{where}: no key {'.'.join(keys)}") from None
-    if not isinstance(value, list):
-        raise FitError(f"{where}: {'.'.join(keys)} is not a list")
-    return len(value)
+        text += f"[{key}]" if isinstance(key, int) else (f".{key}" if text else key)
+    return text
 
 
-def card_of(data: dict, where: str) -> model.Card:
-    """The model card of one device entry of a fit record; a missing or garbled key raises, naming it."""
-    lengths = tuple(_number(data, ("lengths", k), where) for k in range(_count(data, ("lengths",), where)))
-    knots = {name: tuple(_number(data, ("knots", name, k, "value"), where)
-                         for k in range(_count(data, ("knots", name), where)))
+@dataclass(frozen=True)
+class Entry:
+    """One device of a fit record as read back: its card, standard errors, fit summary and judgement."""
+    device: str
+    card: model.Card
+    stderr: dict
+    points: int
+    evaluations: int
+    message: str
+    judgement: judge.Judgement
+
+
+def _read_card(read: _Reader, data: dict, device: str) -> model.Card:
+    at = ("devices", device)
+    read.find(data, at)
+    lengths = tuple(read.number(data, (*at, "lengths", k)) for k in range(len(read.items(data, (*at, "lengths")))))
+    knots = {name: tuple(read.number(data, (*at, "knots", name, k, "value"))
+                         for k in range(len(read.items(data, (*at, "knots", name)))))
              for name in model.KNOTTED}
-    values = {name: _number(data, ("parameters", name, "value"), where) for name in model.SCALARS}
-    temp_c = _number(data, ("temp_c",), where)
+    values = {name: read.number(data, (*at, "parameters", name, "value")) for name in model.SCALARS}
+    temp_c = read.number(data, (*at, "temp_c"))
     try:
         return model.Card(temp_c=temp_c, lengths=lengths, vth0=knots["vth0"], kp=knots["kp"], values=values)
     except model.ModelError as error:
-        raise FitError(f"{where}: {error}") from None
+        raise FitError(f"{read.path}: key {_dotted(at)}: {error}") from None
+
+
+def read_entry(path, data: dict, device: str, corner: str) -> Entry:
+    """One device of a fit record, every key checked; a missing or garbled key raises, naming it."""
+    read = _Reader(path)
+    at = ("devices", device)
+    card = _read_card(read, data, device)
+
+    stderr = {name: read.stderr(data, (*at, "parameters", name, "stderr")) for name in model.SCALARS}
+    for name in model.KNOTTED:
+        if len(read.items(data, (*at, "knots", name))) != len(card.lengths):
+            read.fail((*at, "knots", name), f"not one knot for each of the {len(card.lengths)} lengths")
+        for k in range(len(card.lengths)):
+            stderr[f"{name}_{k}"] = read.stderr(data, (*at, "knots", name, k, "stderr"))
+
+    points = read.count(data, (*at, "fit", "points"))
+    evaluations = read.count(data, (*at, "fit", "evaluations"))
+    message = read.text(data, (*at, "fit", "message"))
+
+    where = f"{path}: {_dotted((*at, 'judgement'))}"
+    judgement = judge.Judgement.from_dict(read.find(data, (*at, "judgement")), where)
+    if (judgement.device, judgement.corner) != (device, corner):
+        read.fail((*at, "judgement"), f"judges {judgement.device} at {judgement.corner}, not {device} at {corner}")
+    if judgement.fit_lengths != card.lengths:
+        read.fail((*at, "judgement", "fit_lengths"), "not the knot lengths of the fit")
+    return Entry(device, card, stderr, points, evaluations, message, judgement)
 
 
 def read_record(path) -> dict:
+    """A fit record whose every device entry gives a model card; a missing or garbled key raises."""
     data = files.read_json(Path(path), FitError, "fit record", "caswing fit")
     if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
         raise FitError(f"{path}: not a fit record (no devices)")
-    for name, device in data["devices"].items():
-        card_of(device, f"{path}: {name}")
+    read = _Reader(path)
+    for name in data["devices"]:
+        _read_card(read, data, name)
     return data
+
+
+def card_of(path, data: dict, device: str) -> model.Card:
+    """The model card of one device of a fit record read by read_record."""
+    return _read_card(_Reader(path), data, device)
 
 
 def save_points(path, points: Points, current: np.ndarray) -> None:

@@ -92,9 +92,9 @@ class Point:
                 f"Vsb {self.vsb:g} V {self.corner}")
 
 
-@dataclass(frozen=True)
-class Tally:
-    held: str
+@dataclass(frozen=True, kw_only=True)
+class Measure:
+    """The worst error of a set of held-out points in one region, against its bound."""
     region: str
     judged: int
     under_floor: int
@@ -102,24 +102,6 @@ class Tally:
     worst: Point | None
     bound: float
     status: str
-
-
-@dataclass(frozen=True)
-class Range:
-    device: str
-    corner: str
-    low: float
-    high: float
-    region: str
-    judged: int
-    under_floor: int
-    worst_error: float | None
-    worst: Point | None
-    bound: float
-    status: str
-
-    def key(self) -> str:
-        return f"range:{self.device}/{self.corner}/L{self.low:g}-{self.high:g}/{self.region}"
 
     def text(self) -> str:
         if self.worst is None:
@@ -127,6 +109,22 @@ class Range:
         unit = UNITS[self.region]
         digits = DIGITS[self.region]
         return f"worst {self.worst_error:.{digits}f}{unit} against {self.bound:g}{unit} at {self.worst.text()}"
+
+
+@dataclass(frozen=True)
+class Tally(Measure):
+    held: str
+
+
+@dataclass(frozen=True)
+class Range(Measure):
+    device: str
+    corner: str
+    low: float
+    high: float
+
+    def key(self) -> str:
+        return f"range:{self.device}/{self.corner}/L{self.low:g}-{self.high:g}/{self.region}"
 
 
 @dataclass(frozen=True)
@@ -179,7 +177,7 @@ class Judgement:
             path = f"tallies[{index}]"
             read.mapping(record, path)
             held = read.text(record, "held", path, CLASSES)
-            tallies.append(Tally(held, *read.judged(record, path)))
+            tallies.append(Tally(held, **read.measure(record, path)))
         found = [(one.held, one.region) for one in tallies]
         if found != [(held, region) for held in CLASSES for region in REGIONS]:
             raise JudgeError(f"{where}: key tallies: not one tally for each class and region in order")
@@ -197,7 +195,7 @@ class Judgement:
                                  f"{device} at {corner}")
             if not low < high:
                 raise JudgeError(f"{where}: key {path}.high: {high!r} is not above low {low!r}")
-            ranges.append(Range(one_device, one_corner, low, high, *read.judged(record, path)))
+            ranges.append(Range(one_device, one_corner, low, high, **read.measure(record, path)))
         expected = [(low, high, region) for low, high in zip(fit_lengths, fit_lengths[1:]) for region in REGIONS]
         if [(one.low, one.high, one.region) for one in ranges] != expected:
             raise JudgeError(f"{where}: key ranges: not one range for each interval of fit_lengths and region in order")
@@ -213,6 +211,13 @@ def _status(judged: int, worst_error: float | None, bound: float) -> str:
     if judged == 0:
         return NOT_JUDGED
     return MEETS if worst_error <= bound else MISSES
+
+
+def _measure(region: str, found: tuple) -> dict:
+    judged, under_floor, worst_error, worst = found
+    bound = BOUNDS[region]
+    return dict(region=region, judged=judged, under_floor=under_floor, worst_error=worst_error, worst=worst,
+                bound=bound, status=_status(judged, worst_error, bound))
 
 
 def _record_dict(record) -> dict:
@@ -281,7 +286,7 @@ class _Reader:
             self.fail(f"{name}.region", f"{texts['region']!r} is not one of {', '.join(REGIONS)}")
         return Point(**texts, **numbers)
 
-    def judged(self, record: dict, path: str) -> tuple:
+    def measure(self, record: dict, path: str) -> dict:
         # The fields after the name of a tally or range, checked against each other
         region = self.text(record, "region", path, REGIONS)
         judged = self.count(record, "judged", path)
@@ -303,7 +308,8 @@ class _Reader:
         if status != _status(judged, worst_error, bound):
             self.fail(f"{path}.status", f"{status!r} does not follow from worst error {worst_error!r} against "
                                         f"bound {bound:g}")
-        return region, judged, under_floor, worst_error, worst, bound, status
+        return dict(region=region, judged=judged, under_floor=under_floor, worst_error=worst_error, worst=worst,
+                    bound=bound, status=status)
 
 
 # Checks of the held-out set
@@ -442,14 +448,14 @@ def judge(held_out: HeldOut, fit_lengths) -> Judgement:
     for held in CLASSES:
         for region in REGIONS:
             found = _group(held_out, arrays, error, arrays[f"held {held}"] & regions[region], region)
-            tallies.append(Tally(held, region, *found, BOUNDS[region], _status(found[0], found[2], BOUNDS[region])))
+            tallies.append(Tally(held, **_measure(region, found)))
 
     ranges = []
     for index, (low, high) in enumerate(zip(edges, edges[1:])):
         for region in REGIONS:
             found = _group(held_out, arrays, error, (interval == index) & regions[region], region)
-            ranges.append(Range(held_out.device, held_out.corner, float(low), float(high), region, *found,
-                                BOUNDS[region], _status(found[0], found[2], BOUNDS[region])))
+            ranges.append(Range(held_out.device, held_out.corner, float(low), float(high),
+                                **_measure(region, found)))
 
     return Judgement(held_out.device, held_out.corner, tuple(float(one) for one in edges), tuple(tallies),
                      tuple(ranges))

@@ -84,16 +84,11 @@ def fit_ranges(folder: Path) -> list:
         except fit.FitError as error:
             raise PendingError(str(error)) from None
         corner = data.get("corner")
-        for name, entry in data["devices"].items():
-            if "judgement" not in entry:
-                raise PendingError(f"{path}: key devices.{name}.judgement: missing")
+        for name in data["devices"]:
             try:
-                judgement = judge.Judgement.from_dict(entry["judgement"], f"{path}: devices.{name}.judgement")
-            except judge.JudgeError as error:
+                judgement = fit.read_entry(path, data, name, corner).judgement
+            except (fit.FitError, judge.JudgeError) as error:
                 raise PendingError(str(error)) from None
-            if (judgement.device, judgement.corner) != (name, corner):
-                raise PendingError(f"{path}: key devices.{name}.judgement: judges {judgement.device} at "
-                                   f"{judgement.corner}, not {name} at {corner}")
             ranges += judgement.ranges
     return ranges
 

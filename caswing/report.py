@@ -1,10 +1,8 @@
 import datetime
 import hashlib
-import math
 import subprocess
 from collections.abc import Sequence
 from dataclasses import dataclass
-from numbers import Real
 from pathlib import Path
 
 import numpy as np
@@ -396,79 +394,20 @@ class FitEntry:
     judgement: judge.Judgement
 
 
-class _RecordReader:
-    def __init__(self, path: Path):
-        self.path = path
-
-    def fail(self, key: str, problem: str):
-        raise fit.FitError(f"{self.path}: key {key}: {problem}")
-
-    def mapping(self, data: dict, key: str, name: str) -> dict:
-        if key not in data:
-            self.fail(name, "missing")
-        if not isinstance(data[key], dict):
-            self.fail(name, "not a mapping")
-        return data[key]
-
-    def count(self, data: dict, key: str, name: str) -> int:
-        value = data.get(key)
-        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
-            self.fail(name, f"{value!r} is not a count")
-        return value
-
-    def stderr(self, data, name: str) -> float | None:
-        if not isinstance(data, dict) or "stderr" not in data:
-            self.fail(f"{name}.stderr", "missing")
-        value = data["stderr"]
-        if value is None:
-            return None
-        if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value < 0:
-            self.fail(f"{name}.stderr", f"{value!r} is neither a standard error nor null")
-        return float(value)
-
-
 def read_fit(path: Path, corner: Corner, devices: Sequence[str]) -> list[FitEntry]:
     """The entries of the named devices in the fit record of one corner; a missing or garbled key raises."""
     data = fit.read_record(path)
-    read = _RecordReader(path)
     if data.get("corner") != corner.name:
-        read.fail("corner", f"{data.get('corner')!r} is not the corner {corner.name}")
+        raise fit.FitError(f"{path}: key corner: {data.get('corner')!r} is not the corner {corner.name}")
     entries = []
     for device in devices:
-        where = f"devices.{device}"
-        entry = read.mapping(data["devices"], device, where)
-        card = fit.card_of(entry, f"{path}: {where}")
-
-        # Summary of the fit
-        summary = read.mapping(entry, "fit", f"{where}.fit")
-        points = read.count(summary, "points", f"{where}.fit.points")
-        evaluations = read.count(summary, "evaluations", f"{where}.fit.evaluations")
-        message = summary.get("message")
-        if not isinstance(message, str):
-            read.fail(f"{where}.fit.message", f"{message!r} is not text")
-
-        # Parameters and knots
-        parameters = {name: (card.values[name], read.stderr(entry["parameters"][name], f"{where}.parameters.{name}"))
-                      for name in model.SCALARS}
-        knots = {}
-        for name in model.KNOTTED:
-            items = entry["knots"][name]
-            if not isinstance(items, list) or len(items) != len(card.lengths):
-                read.fail(f"{where}.knots.{name}", f"not one knot for each of the {len(card.lengths)} lengths")
-            knots[name] = tuple((value, read.stderr(item, f"{where}.knots.{name}[{index}]"))
-                                for index, (value, item) in enumerate(zip(getattr(card, name), items)))
-
-        # Judgement of the held-out points
-        if "judgement" not in entry:
-            read.fail(f"{where}.judgement", "missing")
-        judgement = judge.Judgement.from_dict(entry["judgement"], f"{path}: {where}.judgement")
-        if (judgement.device, judgement.corner) != (device, corner.name):
-            read.fail(f"{where}.judgement", f"judges {judgement.device} at {judgement.corner}, not {device} at "
-                                            f"{corner.name}")
-        if judgement.fit_lengths != card.lengths:
-            read.fail(f"{where}.judgement.fit_lengths", "not the knot lengths of the fit")
-        entries.append(FitEntry(device, corner, points, evaluations, message, parameters, card.lengths, knots,
-                                judgement))
+        entry = fit.read_entry(path, data, device, corner.name)
+        card = entry.card
+        parameters = {name: (card.values[name], entry.stderr[name]) for name in model.SCALARS}
+        knots = {name: tuple((value, entry.stderr[f"{name}_{k}"]) for k, value in enumerate(getattr(card, name)))
+                 for name in model.KNOTTED}
+        entries.append(FitEntry(device, corner, entry.points, entry.evaluations, entry.message, parameters,
+                                card.lengths, knots, entry.judgement))
     return entries
 
 

@@ -216,7 +216,7 @@ def write_record(path, change=None, allow_nan=False):
 def test_a_record_round_trips_into_the_same_card(tmp_path):
     data = fit.read_record(write_record(tmp_path / "tt.json"))
     device = data["devices"]["sg13_lv_nmos"]
-    assert fit.card_of(device, "tt.json") == known_card()
+    assert fit.card_of("tt.json", data, "sg13_lv_nmos") == known_card()
     assert device["parameters"]["n0"]["stderr"] == 0.012
     assert device["knots"]["vth0"][0]["stderr"] == 3e-4 and device["knots"]["kp"][7]["stderr"] is None
 
@@ -255,9 +255,9 @@ def test_a_damaged_record_names_the_file_and_key(tmp_path, change, key):
     with pytest.raises(fit.FitError) as raised:
         fit.read_record(path)
     message = str(raised.value)
-    assert message.startswith(f"{path}: sg13_lv_nmos: ") and "\n" not in message
-    said = message.removeprefix(f"{path}: sg13_lv_nmos: ")
-    assert key in re.split(r"[ .']", said), message
+    assert message.startswith(f"{path}: key devices.sg13_lv_nmos.") and "\n" not in message
+    said = message.removeprefix(f"{path}: key devices.sg13_lv_nmos.")
+    assert key in re.split(r"[ .:'\[]", said), message
 
 
 @pytest.mark.parametrize("content", [

@@ -226,6 +226,8 @@ def test_validity_claims_nothing_when_no_range_meets(hand_made):
     (lambda data: data["devices"]["sg13_lv_nmos"]["fit"].update(points="many"),
      "key devices.sg13_lv_nmos.fit.points: 'many' is not a count"),
     (lambda data: data["devices"]["sg13_lv_nmos"]["fit"].pop("message"),
+     "key devices.sg13_lv_nmos.fit.message: missing"),
+    (lambda data: data["devices"]["sg13_lv_nmos"]["fit"].update(message=None),
      "key devices.sg13_lv_nmos.fit.message: None is not text"),
     (lambda data: data["devices"]["sg13_lv_nmos"]["parameters"]["n0"].update(stderr="small"),
      "key devices.sg13_lv_nmos.parameters.n0.stderr: 'small' is neither a standard error nor null"),
@@ -234,7 +236,7 @@ def test_validity_claims_nothing_when_no_range_meets(hand_made):
     (lambda data: data["devices"]["sg13_lv_nmos"].pop("judgement"), "key devices.sg13_lv_nmos.judgement: missing"),
     (lambda data: data["devices"]["sg13_lv_nmos"]["judgement"]["tallies"][0].update(judged=-1),
      "devices.sg13_lv_nmos.judgement: key tallies[0].judged: -1 is not a count"),
-], ids=["corner", "device", "points", "message", "stderr", "knot stderr", "judgement", "tally"])
+], ids=["corner", "device", "points", "no message", "message", "stderr", "knot stderr", "judgement", "tally"])
 def test_garbled_record_fails_in_one_line(tmp_path, change, message):
     data = fit_records.record({fit_records.DEVICE: fit_records.entry()})
     change(data)
