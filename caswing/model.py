@@ -34,6 +34,8 @@ OWN = {
     "phi": "body term: surface potential (V) of the body term",
     "knee": "diffusion knee of Vdsx: share of Vdsat added to 2Vt in the drain voltage over which Vdsx reaches Vdsat",
     "ngate": "gate term: rise of n (1/V) with the gate voltage below threshold",
+    "ngate2": "gate term: second-order rise of n (1/V^2) with the gate voltage below threshold",
+    "nwidth": "width term: 1/W coefficient (um) on n",
     "nbody": "body term: coefficient (1/V^0.5) by which n falls with source-bulk bias",
     "kbody": "body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias",
     "wvth": "width term: 1/W coefficient (V um) on Vth0",
@@ -174,9 +176,10 @@ def evaluate(card: Card, vgs, vds, vsb, length, width) -> Terms:
     n = (p["n0"] + p["a1"] * np.exp(-leff / p["l0"]) * (p["a2"] + vds)) / (1 + p["nbody"] * depletion)
 
     # Gate term (our own). PSP's swing widens in deep subthreshold as the surface potential falls, so n rises
-    # with the gate voltage below threshold, taken smoothly over a thermal voltage.
+    # with the gate voltage below threshold, taken smoothly over a thermal voltage. It is an exponential so that
+    # n stays positive however far below threshold the gate goes.
     below = vt * np.logaddexp(0.0, (vth - vgs) / vt)
-    n = n * (1 + p["ngate"] * below)
+    n = n * np.exp(p["ngate"] * below + p["ngate2"] * below ** 2) * (1 + p["nwidth"] / width)
     g = n * vt
 
     # Effective overdrive, Eq. (5)
