@@ -9,7 +9,8 @@ from caswing import console, plan as plan_module
 from caswing.kit import find_kit, once_a_run
 from caswing.lock import LockError, hold
 from caswing.pipeline import COMMANDS
-from caswing.records import Run
+from caswing.pending import PROJECT_PENDING
+from caswing.records import Run, content_hash
 from caswing.selection import select
 
 class Terminated(BaseException):
@@ -36,7 +37,8 @@ FAILURES = {
     "caswing.sweep": "SweepError", "caswing.threshold": "ExtractionError", "caswing.level3": "BenchError",
     "caswing.sections": "SectionsError", "caswing.extract": "TableError", "caswing.findings": "FindingError",
     "caswing.series": "SeriesError", "caswing.fit": "FitError", "caswing.judge": "JudgeError",
-    "caswing.model": "ModelError",
+    "caswing.model": "ModelError", "caswing.devices": "DevicesError",
+    "caswing.veriloga": "VerilogAError",
 }
 
 
@@ -65,10 +67,16 @@ def parser() -> argparse.ArgumentParser:
     common(commands.add_parser("sweep", help="run the sweeps"))
     common(commands.add_parser("extract", help="extract thresholds, swing and DIBL"))
     common(commands.add_parser("fit", help="fit the single-equation model and judge it on held-out points"))
+    common(commands.add_parser("emit", help="write the model cards and compile the Verilog-A module"))
     common(commands.add_parser("report", help="write build/report with the findings"))
     bench = commands.add_parser("bench", help="run a bench and print its figures")
-    bench.add_argument("name", choices=["level3", "sections"])
+    bench.add_argument("name", choices=["level3", "sections", "devices"])
+    bench.add_argument("--va", default=None,
+                       help="devices: folder of the compiled module and its cards (default: BUILD/va)")
     common(bench, slices=False)
+    bench.add_argument("--corner", action="append", help="devices: only this corner (repeatable)")
+    bench.add_argument("--pending", default=None,
+                       help="devices: the pending list whose range rows are left out (default: signoff/pending)")
     return parser
 
 
@@ -112,16 +120,37 @@ def main(argv=None) -> int:
 def dispatch(arguments, build: Path) -> None:
     command = arguments.command
     plan = plan_module.load(arguments.plan)
+    corners = getattr(arguments, "corner", None)
+    named = bool(corners)
+
+    # signoff runs the devices bench once a corner and names it in SIGNOFF_CORNER. A corner that the plan lacks is
+    # left to the bench, which refuses it.
+    devices_bench = command == "bench" and arguments.name == "devices"
+    signoff_corner = os.environ.get("SIGNOFF_CORNER")
+    if devices_bench and not corners and signoff_corner in {corner.name for corner in plan.corners}:
+        corners, named = [signoff_corner], True
+
     with once_a_run():
         kit = find_kit(name=plan.kit)
-        selection = select(plan, kit, getattr(arguments, "corner", None), getattr(arguments, "device", None))
+        selection = select(plan, kit, corners, getattr(arguments, "device", None))
         cache = Path(arguments.cache) if arguments.cache else None
+        va = Path(arguments.va) if getattr(arguments, "va", None) else build / "va"
+        pending = Path(arguments.pending) if getattr(arguments, "pending", None) else None
+
+        # The devices bench reads the module, its cards and the pending list, which may lie outside the build
+        # folder, so their hashes go into its key.
+        extras = {"devices": lambda: {"va": {path.name: content_hash(path) for path in sorted(va.glob("*"))
+                                             if path.is_file()},
+                                      "pending": content_hash(pending or PROJECT_PENDING)}}
 
         # Each stage is called with its module, once its key shows that it has work to do.
         calls = {
             "sweep": lambda module: module.run(plan, build, selection, jobs=arguments.jobs, cache=cache),
             "extract": lambda module: module.run(plan, build, selection, workers=arguments.jobs),
             "fit": lambda module: module.run(plan, build, selection, workers=arguments.jobs),
+            "emit": lambda module: module.run(plan, build, selection),
+            "devices": lambda module: module.run(plan, build, selection, jobs=arguments.jobs, cache=cache, va=va,
+                                                 pending=pending, corner_named=named),
             "level3": lambda module: module.run(plan, build, selection, jobs=arguments.jobs, cache=cache),
             "sections": lambda module: module.run(plan, build, jobs=arguments.jobs, cache=cache),
             "report": lambda module: console.say(
@@ -129,7 +158,7 @@ def dispatch(arguments, build: Path) -> None:
         }
         stages = Run(plan, kit, build, selection, replay=command == "bench")
         for name in COMMANDS.get(command, (getattr(arguments, "name", None),)):
-            stages.stage(name, calls[name])
+            stages.stage(name, calls[name], extras.get(name))
 
     if command in ("run", "sweep", "bench"):
         from caswing.pool import run_counts

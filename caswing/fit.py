@@ -75,7 +75,7 @@ START = {
     "n0": 2.4, "a1": 1.0, "a2": 0.5, "l0": 0.05, "r0": 0.02, "r1": 0.0, "m": 1.0, "smoothing": 2.0,
     "v1": 0.6, "gamma": 0.3, "phi": 0.8, "wvth": 0.0, "wbeta": 0.0, "theta1l": 0.0, "theta2l": 0.0,
     "nbody": 0.0, "kbody": 0.0, "ngate": 0.0, "knee": 0.0, "mobility_share": 0.5,
-    "ngate2": 0.0, "nwidth": 0.0,
+    "nwidth": 0.0,
 }
 BOUNDS = {
     "theta1": (-2.0, 10.0), "theta2": (-1.0, 10.0), "ec": (0.1, 100.0), "a": (0.2, 3.0), "ld": (1e-4, 1.0),
@@ -84,11 +84,11 @@ BOUNDS = {
     "v1": (0.02, 10.0), "gamma": (0.0, 2.0), "phi": (0.1, 2.0), "wvth": (-0.2, 0.2), "wbeta": (-0.3, 1.0),
     "theta1l": (-1.0, 1.0), "theta2l": (-1.0, 1.0), "nbody": (-1.0, 1.0), "kbody": (-1.0, 1.0),
     "ngate": (-1.0, 5.0), "knee": (0.0, 2.0), "mobility_share": (0.0, 1.5),
-    "ngate2": (0.0, 20.0), "nwidth": (-0.5, 0.5),
+    "nwidth": (-0.5, 0.5),
 }
 # The terms of the third stage, fitted with the current factor knots while the threshold terms are held
 CURRENT_TERMS = ("theta1", "theta2", "theta1l", "theta2l", "ec", "a", "ld", "rds", "smoothing", "knee", "wbeta",
-                 "kbody", "ngate", "ngate2", "nwidth", "mobility_share")
+                 "kbody", "ngate", "nwidth", "mobility_share")
 
 
 def _scale(points: Points) -> np.ndarray:
@@ -151,7 +151,7 @@ class Curve:
 def _curve_card(temp_c: float, length: float, vth: float, n: float, kp: float) -> model.Card:
     values = dict(START, n0=n, a1=0.0, r0=0.0, r1=0.0, gamma=0.0, wvth=0.0, wbeta=0.0, rds=0.0, dl=0.0,
                   theta1=0.0, theta2=0.0, theta1l=0.0, theta2l=0.0, nbody=0.0, kbody=0.0,
-                  ngate=0.0, ngate2=0.0, nwidth=0.0, knee=0.0, mobility_share=0.0)
+                  ngate=0.0, nwidth=0.0, knee=0.0, mobility_share=0.0)
     return model.Card(temp_c=temp_c, lengths=(length / 2, length * 2), vth0=(vth, vth), kp=(kp, kp), values=values)
 
 

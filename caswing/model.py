@@ -8,6 +8,9 @@ from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
 # Vth0 is the threshold at this drain bias, as in Eq. (9) of the subthreshold-swing paper.
 VDS_REFERENCE = 0.05
 
+# Share of phi at which the body term holds a forward source-bulk bias, as the Verilog-A module does
+FORWARD_SHARE = 0.9
+
 # The paper's parameters, in the units of this module (um, V, A, ohm).
 PAPER = {
     "theta1": "first-order mobility reduction (1/V) of the effective mobility in Eq. (1)",
@@ -34,7 +37,6 @@ OWN = {
     "phi": "body term: surface potential (V) of the body term",
     "knee": "diffusion knee of Vdsx: share of Vdsat added to 2Vt in the drain voltage over which Vdsx reaches Vdsat",
     "ngate": "gate term: rise of n (1/V) with the gate voltage below threshold",
-    "ngate2": "gate term: second-order rise of n (1/V^2) with the gate voltage below threshold",
     "nwidth": "width term: 1/W coefficient (um) on n",
     "nbody": "body term: coefficient (1/V^0.5) by which n falls with source-bulk bias",
     "kbody": "body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias",
@@ -169,17 +171,19 @@ def evaluate(card: Card, vgs, vds, vsb, length, width) -> Terms:
     sigma = (p["r0"] + p["r1"] * vsb) * leff ** (-p["m"])
     v1 = p["v1"]
     drain = sigma * v1 * (np.exp(-VDS_REFERENCE / v1) - np.exp(-vds / v1))
-    depletion = np.sqrt(p["phi"] + vsb) - math.sqrt(p["phi"])
+    # A forward source-bulk bias is held at this share of phi in the root, which keeps it real; it lies far
+    # beyond any bias that a cell reaches.
+    depletion = np.sqrt(p["phi"] + np.maximum(vsb, -FORWARD_SHARE * p["phi"])) - math.sqrt(p["phi"])
     vth = vth0 + p["wvth"] / width - drain + p["gamma"] * depletion
 
     # Swing, Eq. (8) and (6)
     n = (p["n0"] + p["a1"] * np.exp(-leff / p["l0"]) * (p["a2"] + vds)) / (1 + p["nbody"] * depletion)
 
     # Gate term (our own). PSP's swing widens in deep subthreshold as the surface potential falls, so n rises
-    # with the gate voltage below threshold, taken smoothly over a thermal voltage. It is an exponential so that
-    # n stays positive however far below threshold the gate goes.
+    # with the gate voltage below threshold, taken smoothly over a thermal voltage. It stays linear, since an n
+    # that grows faster than the gate voltage falls would turn the current up again far below threshold.
     below = vt * np.logaddexp(0.0, (vth - vgs) / vt)
-    n = n * np.exp(p["ngate"] * below + p["ngate2"] * below ** 2) * (1 + p["nwidth"] / width)
+    n = n * (1 + p["ngate"] * below) * (1 + p["nwidth"] / width)
     g = n * vt
 
     # Effective overdrive, Eq. (5)

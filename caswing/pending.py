@@ -13,6 +13,9 @@ BANNED_WHILE_DEFINED = {
 }
 
 
+# The project's pending list, beside the package, so that a run from another folder reads the same list
+PROJECT_PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+
 # The locked list's pattern row, under which the project names each range that misses.
 RANGE_PATTERN = "range:*"
 
@@ -93,6 +96,27 @@ def fit_ranges(folder: Path) -> list:
     return ranges
 
 
+def devices_ranges(folder: Path) -> list:
+    """Every device range judged in the devices records (*.json) of a folder; a missing or garbled record raises."""
+    from caswing import devices
+
+    if not folder.is_dir():
+        raise PendingError(f"{folder}: no devices folder; run `caswing run` or `caswing bench devices` first")
+    paths = sorted(folder.glob("*.json"))
+    if not paths:
+        raise PendingError(f"{folder}: no devices record (*.json); run `caswing run` or `caswing bench devices` "
+                           "first")
+    ranges = []
+    for path in paths:
+        try:
+            record = devices.read_record(path)
+        except devices.DevicesError as error:
+            raise PendingError(str(error)) from None
+        for result in record.devices.values():
+            ranges += result.judgement.ranges
+    return ranges
+
+
 def range_violations(rows: list[tuple[str, str]], ranges: list) -> list[str]:
     """Ranges that miss without a named row, and named range rows of ranges that do not miss."""
     from caswing.judge import MEETS, MISSES
@@ -104,7 +128,7 @@ def range_violations(rows: list[tuple[str, str]], ranges: list) -> list[str]:
              for key in missing if key not in named]
     for key in named:
         if key not in judged:
-            found.append(f"{key} stands pending, but no fit record judges that range")
+            found.append(f"{key} stands pending, but no record judges that range")
         elif judged[key].status == MEETS:
             found.append(f"{key} stands pending, but the range meets its bound ({judged[key].text()})")
         elif judged[key].status != MISSES:
@@ -116,13 +140,22 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m caswing.pending")
     parser.add_argument("config", type=Path)
     parser.add_argument("pending", type=Path)
-    parser.add_argument("--fit", type=Path, metavar="FOLDER",
-                        help="also check the range rows against the fit records (*.json) in FOLDER")
+    checked = parser.add_mutually_exclusive_group()
+    checked.add_argument("--fit", type=Path, metavar="FOLDER",
+                         help="also check the range rows against the fit records (*.json) in FOLDER")
+    checked.add_argument("--devices", type=Path, metavar="FOLDER",
+                         help="also check the range rows against the compiled model's devices records (*.json) "
+                              "in FOLDER")
     arguments = parser.parse_args(argv)
+    folder = arguments.devices if arguments.devices is not None else arguments.fit
     try:
         rows = read_rows(arguments.pending)
         found = violations(rows, defined_benches(arguments.config))
-        ranges = fit_ranges(arguments.fit) if arguments.fit is not None else None
+        ranges = None
+        if arguments.devices is not None:
+            ranges = devices_ranges(arguments.devices)
+        elif arguments.fit is not None:
+            ranges = fit_ranges(arguments.fit)
     except PendingError as error:
         print(f"pending: error: {error}", file=sys.stderr)
         return 2
@@ -135,7 +168,7 @@ def main(argv=None) -> int:
     print("pending: no accuracy row stands pending while its bench is defined")
     if ranges is not None:
         misses = sum(one.status == "misses" for one in ranges)
-        print(f"pending: each of the {misses} ranges that miss, of {len(ranges)} judged in {arguments.fit}, stands "
+        print(f"pending: each of the {misses} ranges that miss, of {len(ranges)} judged in {folder}, stands "
               "on the pending list by name, and no named range row is stale")
     return 0
 

@@ -18,6 +18,8 @@ class Stage:
     sliced: bool = True
     decks: bool = False
     ngspice: bool = False
+    # Files beside the package, relative to its parent folder, that the stage's key also takes
+    data: tuple[str, ...] = ()
 
 
 STAGES = {stage.name: stage for stage in (
@@ -28,12 +30,16 @@ STAGES = {stage.name: stage for stage in (
           plan=("kit", "corner", "device", "order", "fit", "transfer", "width", "body", "series")),
     Stage("fit", "caswing.stages.fit", writes=("fit",), reads=("sweep",),
           plan=("kit", "corner", "device", "order", "fit", "transfer", "width", "body", "output")),
+    Stage("emit", "caswing.stages.emit", writes=("va",), reads=("fit",), plan=("kit", "corner", "device"),
+          data=("veriloga/caswing_mos.va",)),
     Stage("level3", "caswing.stages.level3", writes=("bench/level3.json",), sliced=False, decks=True, ngspice=True,
           plan=("kit",)),
     Stage("sections", "caswing.stages.sections", writes=("bench/sections.json",), sliced=False, decks=True,
           ngspice=True, plan=("kit", "corner", "device", "order", "fit", "transfer")),
+    Stage("devices", "caswing.stages.devices", writes=("bench/devices",), reads=("emit",), decks=True, ngspice=True,
+          plan=("kit", "corner", "device", "fit", "transfer", "width", "body", "output")),
     Stage("report", "caswing.stages.report", writes=("report",),
-          reads=("sweep", "extract", "fit", "level3", "sections"),
+          reads=("sweep", "extract", "fit", "level3", "sections", "devices"),
           plan=("name", "findings", PLAN_TEXT)),
 )}
 
@@ -41,9 +47,10 @@ STAGES = {stage.name: stage for stage in (
 UNREAD = ("limits",)
 
 COMMANDS = {
-    "run": ("sweep", "extract", "fit", "level3", "sections", "report"),
+    "run": ("sweep", "extract", "fit", "emit", "level3", "sections", "devices", "report"),
     "sweep": ("sweep",),
     "extract": ("extract",),
     "fit": ("fit",),
+    "emit": ("emit",),
     "report": ("report",),
 }

@@ -200,6 +200,7 @@ class Run:
             raise FileNotFoundError(f"{self.source_root}: no source of stage module {stage.module}")
         sources = self.sources.closure(stage.module)
         paths = sources + (self.sources.templates(sources) if stage.decks else [])
+        paths += [self.source_root.parent / name for name in stage.data]
         return {path.relative_to(self.source_root.parent).as_posix(): self._hash(path) for path in paths}
 
     def _ngspice_part(self) -> dict:
@@ -258,10 +259,16 @@ class Run:
                 return None
         return record
 
-    def stage(self, name: str, call) -> bool:
-        """Run the stage through call(module) unless its record shows it done; True when it ran."""
+    def stage(self, name: str, call, extra=None) -> bool:
+        """Run the stage through call(module) unless its record shows it done; True when it ran.
+
+        extra() gives what else the stage reads, such as files outside the build folder, with their hashes. It is
+        called as the stage comes up, after the stages before it have written their files.
+        """
         stage = STAGES[name]
         parts = self.parts(stage)
+        if extra is not None:
+            parts["extra"] = extra()
         key = _digest({"format": FORMAT, **parts})
         inputs = self.inputs(stage)
         record = self.kept(stage, key, inputs)

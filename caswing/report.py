@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caswing import files, findings, fit, judge, model, plots, threshold
+from caswing import devices as devices_module, files, findings, fit, judge, model, plots, threshold
 from caswing.extract import FAILED, bias_tag
 from caswing.level3 import FIGURES, PAPER_INTEGRAL_V, RESISTANCES, Level3Result, ohms
 from caswing.plan import Corner, Plan
@@ -545,11 +545,50 @@ def fit_section(plan: Plan, entries: Sequence[FitEntry]) -> list[str]:
     return lines
 
 
-def validity_section(entries: Sequence[FitEntry]) -> list[str]:
-    ranges = [one for entry in entries for one in entry.judgement.ranges]
+def devices_section(benches: Sequence) -> list[str]:
+    lines = ["Each fitted card is written as a `.model` card of the Verilog-A module `veriloga/caswing_mos.va`, which "
+             "OpenVAF compiles and ngspice loads. The devices bench runs the transfer, width, body and output decks "
+             "of the sweeps twice, on PSP and on the compiled module, with identical netlists, and judges the "
+             "held-out points as the fit is judged. Each figure is the worst error over the kept points: those of "
+             "every range that `signoff/pending` does not name, and those of the range that the rebuilt cells use, "
+             "which is never left out.", ""]
+    lines += ["| corner | nmos above (%) | nmos below (dec) | pmos above (%) | pmos below (dec) | ranges kept | "
+              "ranges left out | decks run | decks cached |", "|---|---|---|---|---|---|---|---|---|"]
+    for result in benches:
+        values = [devices_module.shown(name, result.figures[name]) for name in
+                  ("nmos_above_pct", "nmos_below_dec", "pmos_above_pct", "pmos_below_dec")]
+        lines.append(f"| {result.corner} | " + " | ".join(values) + f" | {len(result.kept_ranges())} | "
+                     f"{len(result.left_out_ranges())} | {result.runs['ran']} | {result.runs['cached']} |")
+    lines.append("")
+
+    lines += ["The range of the rebuilt cells at each corner is L {length}, the cell widths, |Vds| up to the corner's "
+              "supply and |Vsb| up to {vsb:g} V. A miss there fails the bench.".format(
+                  length=f"{benches[0].cells.length:g} um" if benches else "of the cells",
+                  vsb=devices_module.CELL_VSB_MAX), ""]
+    lines += ["| device | corner | region | points judged | under the floor | worst error | bound | status | "
+              "worst point |", "|---|---|---|---|---|---|---|---|---|"]
+    for result in benches:
+        for name, device in result.devices.items():
+            for region in judge.REGIONS:
+                found = [one for one in device.cells.ranges if one.region == region]
+                judged = sum(one.judged for one in found)
+                under = sum(one.under_floor for one in found)
+                point = device.cells.worst(region)
+                error = None if point is None else point.error
+                status = judge.NOT_JUDGED if point is None else \
+                    (judge.MEETS if error <= judge.BOUNDS[region] else judge.MISSES)
+                lines.append(f"| {name} | {result.corner} | {region} | {judged} | {under} | "
+                             f"{_error(error, region)} | {_bound(region)} | {status} | {_where(point)} |")
+    lines.append("")
+    return lines
+
+
+def validity_section(judgements: Sequence[judge.Judgement]) -> list[str]:
+    ranges = [one for judgement in judgements for one in judgement.ranges]
     lines = ["A device range is a device, corner, length interval between neighbouring fit lengths, and region. "
              "Each interval holds its lower end, and the last one holds both ends. The table gives each range with "
-             "its worst error on held-out points against its bound.", ""]
+             "the worst error of the compiled model on held-out points against its bound, from the devices "
+             "bench.", ""]
     lines += ["| device | corner | L (um) | region | points judged | under the floor | worst error | bound | status | "
               "pending row |", "|---|---|---|---|---|---|---|---|---|---|"]
     for one in ranges:
@@ -589,8 +628,9 @@ def validity_section(entries: Sequence[FitEntry]) -> list[str]:
 
 def histograms_section(samples, folder: Path, run: str) -> list[str]:
     pictures = plots.error_histograms(samples, folder, run)
-    lines = ["The histograms pool the errors on held-out points of every device and corner, one for each region, "
-             "with the bound drawn in. Each is made by the run named above.", ""]
+    lines = ["The histograms pool the errors of the compiled model on held-out points of every device and corner, "
+             "from the devices bench, one for each region, with the bound drawn in. Each is made by the run named "
+             "above.", ""]
     lines += [f"![drain-current error {path.stem.removeprefix('error_')} threshold]({path.name})" for path in pictures]
     lines.append("")
     return lines
@@ -598,8 +638,8 @@ def histograms_section(samples, folder: Path, run: str) -> list[str]:
 
 def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.Finding], notes: list[str],
           sections_result: SectionsResult, bench: Level3Result, folder: Path,
-          series_results: list[SeriesResult], capacitances: list, fits: Sequence[FitEntry], error_samples: list,
-          workers: int | None = None) -> Path:
+          series_results: list[SeriesResult], capacitances: list, fits: Sequence[FitEntry], benches: Sequence,
+          error_samples: list, workers: int | None = None) -> Path:
     run = run_line(plan)
     lines = ["# caswing report", "", f"Run: {run}.", ""]
     lines += ["## Devices and sweeps", ""]
@@ -627,10 +667,12 @@ def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.F
 
     lines += ["## Fit of the single-equation model", ""]
     lines += fit_section(plan, fits)
+    lines += ["## Emitted model against PSP", ""]
+    lines += devices_section(benches)
     lines += ["### Error histograms", ""]
     lines += histograms_section(error_samples, folder, run)
     lines += ["## Validity of the single-equation model", ""]
-    lines += validity_section(fits)
+    lines += validity_section([device.judgement for result in benches for device in result.devices.values()])
 
     lines += ["## Threshold methods", ""]
     lines += ["The constant-current threshold is the gate voltage at 100 nA x W/L. The second derivative is the "

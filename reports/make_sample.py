@@ -1,7 +1,7 @@
 """Cuts the report of `caswing run` on the shipped plan down to the committed sample in reports/sample/.
 
 Run from the project's root after `caswing run`. The sample keeps the report up to its first threshold table,
-with the fit section cut to its first device and corner, that table, the level-3 section, the threshold plot
+with the fit section cut to its first device and corner, the emitted model's section, that table, the level-3 section, the threshold plot
 against length, the plot of the constant-current lines and the two error histograms.
 """
 import re
@@ -19,10 +19,10 @@ level3 = "## The level-3 check" + text.split("## The level-3 check", 1)[1]
 
 # Keep the fit section's summary, its first device and corner, and what follows them.
 fit_head, fit_rest = head.split("## Fit of the single-equation model\n", 1)
-fit_body, after_fit = fit_rest.split("\n### Error histograms\n", 1)
+fit_body, after_fit = fit_rest.split("\n## Emitted model against PSP\n", 1)
 parts = fit_body.split("\n#### ")
 head = (fit_head + "## Fit of the single-equation model\n" + parts[0] + "\n#### " + parts[1]
-        + "\n### Error histograms\n" + after_fit)
+        + "\n## Emitted model against PSP\n" + after_fit)
 
 # Keep the pictures that the sample carries.
 kept = "|".join(re.escape(name) for name in PICTURES)

@@ -42,9 +42,13 @@ def test_run_log_and_progress(elsewhere, built):
     assert "integral_spread_mv = " in run.stdout and "order_faults = 0" in run.stdout
     assert "sweep: decks 62 done, 0 cached, 0 failed of 62" in log
     # The sections bench runs the transfer decks of the order temperature again, and finds them cached.
+    # The devices bench finds its PSP decks in the cache too, and runs the compiled ones.
     assert (built / "progress.txt").read_text() == ("sweep: decks 62 done, 0 cached, 0 failed of 62\n"
                                                     "level3: decks 5 done, 0 cached, 0 failed of 5\n"
-                                                    "sections: decks 6 done, 6 cached, 0 failed of 6\n")
+                                                    "sections: decks 6 done, 6 cached, 0 failed of 6\n"
+                                                    "devices tt: decks 16 done, 8 cached, 0 failed of 16\n"
+                                                    "devices ff: decks 16 done, 8 cached, 0 failed of 16\n"
+                                                    "devices ss: decks 16 done, 8 cached, 0 failed of 16\n")
 
 
 def test_each_stage_writes_its_own_folder(built):
@@ -61,7 +65,7 @@ def test_each_stage_writes_its_own_folder(built):
     assert sorted(name for name in tables if not name.startswith("thresholds-")) == [
         f"series-{device}-{corner}.json" for device in ("sg13_lv_nmos", "sg13_lv_pmos")
         for corner in ("ff--40", "ss-125", "tt-25")]
-    assert sorted(path.name for path in (built / "bench").iterdir()) == ["level3.json", "sections.json"]
+    assert sorted(path.name for path in (built / "bench").iterdir()) == ["devices", "level3.json", "sections.json"]
     report = sorted(path.name for path in (built / "report").iterdir())
     assert [name for name in report if not name.endswith(".png")] == [
         "findings.csv", "index.md", "series.csv", "thresholds-body.csv", "thresholds-transfer.csv", "thresholds-width.csv"]

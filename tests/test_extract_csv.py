@@ -66,6 +66,8 @@ def test_good_file_passes(nmos):
 
 def test_report_of_good_files(build, capsys):
     assert main(["fit", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
+    assert main(["emit", "--plan", SMALL, "--build", str(build)]) == 0
+    assert main(["bench", "devices", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
     assert main(["report", "--plan", SMALL, "--build", str(build)]) == 0
     assert "report:" in capsys.readouterr().out
     # The three sign-off corners and ff and ss again at 25 C, two devices, three lengths

@@ -11,7 +11,7 @@ from caswing.sweep import Sweep
 
 FIT = (0.13, 0.18, 0.28, 0.5, 1.0, 2.0, 5.0, 10.0)
 
-# Values near the fit of sg13_lv_nmos at tt. The body terms of n and of the current factor, the gate terms and
+# Values near the fit of sg13_lv_nmos at tt. The body terms of n and of the current factor, the gate term and
 # the width term of n, the diffusion knee and the mobility drain share came after that fit, so they take values
 # of our own.
 VTH0 = (0.4546, 0.3978, 0.3324, 0.2787, 0.2417, 0.2188, 0.1973, 0.1843)
@@ -19,7 +19,7 @@ KP = (1.064e-4, 1.713e-4, 2.307e-4, 2.763e-4, 3.018e-4, 3.131e-4, 3.191e-4, 3.21
 VALUES = dict(theta1=-0.4667, theta2=0.2866, ec=7.233, a=1.168, ld=0.006102, rds=217.6, dl=0.05073, n0=2.255,
               a1=0.02825, a2=20.0, l0=0.1911, r0=0.04652, r1=0.01568, m=0.2198, smoothing=2.904, v1=1.012,
               gamma=0.2525, phi=0.7451, wvth=0.007646, wbeta=-0.03839, theta1l=-0.05617, theta2l=0.02199,
-              nbody=0.05, kbody=0.05, ngate=0.1, ngate2=0.3, nwidth=0.01, knee=0.3, mobility_share=0.4)
+              nbody=0.05, kbody=0.05, ngate=0.1, nwidth=0.01, knee=0.3, mobility_share=0.4)
 
 
 def known_card() -> model.Card:

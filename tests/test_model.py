@@ -9,7 +9,7 @@ from caswing import model
 VALUES = {
     "theta1": 0.3, "theta2": 0.1, "ec": 5.0, "a": 1.2, "ld": 0.02, "rds": 100.0, "dl": 0.02,
     "n0": 1.2, "a1": 2.0, "a2": 0.5, "l0": 0.5, "r0": 0.05, "r1": 0.0, "m": 1.0, "smoothing": 2.0,
-    "v1": 0.8, "gamma": 0.3, "phi": 0.8, "knee": 0.5, "ngate": 0.2, "ngate2": 0.5, "nwidth": 0.02, "nbody": 0.1, "kbody": 0.2,
+    "v1": 0.8, "gamma": 0.3, "phi": 0.8, "knee": 0.5, "ngate": 0.2, "nwidth": 0.02, "nbody": 0.1, "kbody": 0.2,
     "wvth": 0.01, "wbeta": 0.0, "theta1l": 0.0, "theta2l": 0.0, "mobility_share": 0.5,
 }
 CARD = model.Card(temp_c=25.0, lengths=(0.1, 1.0), vth0=(0.45, 0.40), kp=(2e-4, 3e-4), values=VALUES)
@@ -23,7 +23,7 @@ def by_hand(vgs: float, vds: float) -> dict:
     slope = 2.0 * math.exp(-leff / 0.5)
     intercept = 1.2 + slope * 0.5
     below = VT * math.log(1 + math.exp((vth - vgs) / VT))
-    n = (intercept + slope * vds) * math.exp(0.2 * below + 0.5 * below ** 2) * (1 + 0.02 / 1.0)
+    n = (intercept + slope * vds) * (1 + 0.2 * below) * (1 + 0.02 / 1.0)
     g = n * VT
     vgte = g * math.log(1 + math.exp((vgs - vth) / g))
     field = leff * 5.0
@@ -123,5 +123,15 @@ def test_body_term_raises_the_threshold_and_lowers_n_and_the_current_factor():
     below_zero = VT * math.log1p(math.exp((float(low.vth[0]) - 0.0) / VT))
     below_biased = VT * math.log1p(math.exp((float(low.vth[1]) - 0.0) / VT))
     ratio = float(low.n[1] / low.n[0])
-    gate = math.exp(0.2 * (below_biased - below_zero) + 0.5 * (below_biased ** 2 - below_zero ** 2))
+    gate = (1 + 0.2 * below_biased) / (1 + 0.2 * below_zero)
     assert ratio == pytest.approx(gate / (1 + 0.1 * root), rel=1e-12)
+
+
+@pytest.mark.parametrize("vds", [0.05, 1.2])
+def test_current_falls_all_the_way_below_threshold(vds):
+    # An off device of a cell sees Vgs down to minus the supply, where the gate term must not turn the current up.
+    values = dict(VALUES, ngate=1.2)
+    card = model.Card(temp_c=125.0, lengths=(0.1, 1.0), vth0=(0.45, 0.40), kp=(2e-4, 3e-4), values=values)
+    vgs = np.linspace(0.45, -2.0, 491)
+    current = model.drain_current(card, vgs, vds, 0.0, 0.13, 0.42)
+    assert np.all(np.diff(current) < 0)

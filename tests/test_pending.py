@@ -111,7 +111,7 @@ def test_pattern_row_names_no_range(fit_folder):
 @pytest.mark.parametrize("stale, why", [
     (MEETS, "the range meets its bound (worst 4.900% against 5% at sg13_lv_nmos L 0.7 um"),
     (UNJUDGED, "the range has no judged point (1 under the floor)"),
-    ("range:sg13_lv_nmos/ss/L0.13-0.35/above", "no fit record judges that range"),
+    ("range:sg13_lv_nmos/ss/L0.13-0.35/above", "no record judges that range"),
 ], ids=["meets", "not judged", "no such range"])
 def test_stale_row_fails(fit_folder, stale, why):
     pmos = MISSED.replace("nmos", "pmos")
@@ -173,3 +173,53 @@ def test_command_with_fit_records(fit_folder, tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().err == "pending: error: absent: no fit folder; run `caswing fit` first\n"
     # Without the option the range rows are not read.
     assert main(["c.toml", "short"]) == 0
+
+
+# Range rows against the devices records of the compiled model
+
+from caswing import devices  # noqa: E402
+from caswing.pending import devices_ranges  # noqa: E402
+from test_devices import CELL_POINTS, CELLS, above, below, judged, key  # noqa: E402
+
+DEVICES_MISSED = "range:sg13_lv_pmos/tt/L0.18-0.28/above"
+
+
+@pytest.fixture
+def devices_folder(tmp_path):
+    # One record, in which the PMOS misses above threshold at L 0.22 um and nothing else misses
+    folder = tmp_path / "devices"
+    found = {"sg13_lv_nmos": judged(CELL_POINTS + [above(1.02), below(0.01)]),
+             "sg13_lv_pmos": judged(CELL_POINTS + [above(1.08), below(0.03)], {DEVICES_MISSED},
+                                    device="sg13_lv_pmos", polarity="p")}
+    result = devices.CornerResult("tt", "mos_tt", 25.0, 1.2, "va/tt.mod", "va/caswing_mos.osdi", "pending", CELLS,
+                                  found, devices.figures(found), {"decks": 16, "planned": 16, "ran": 8, "cached": 8})
+    devices.write_record(folder / "tt.json", result)
+    return folder
+
+
+def test_devices_ranges_read_from_every_record(devices_folder):
+    ranges = devices_ranges(devices_folder)
+    assert {one.device for one in ranges} == {"sg13_lv_nmos", "sg13_lv_pmos"}
+    assert [one.key() for one in ranges if one.status == "misses"] == [DEVICES_MISSED]
+    assert key("0.18-0.28", "above", "sg13_lv_pmos") == DEVICES_MISSED
+
+
+def test_devices_range_that_misses_needs_its_row(devices_folder):
+    ranges = devices_ranges(devices_folder)
+    found = range_violations(rows("range:*"), ranges)
+    assert len(found) == 1 and found[0].startswith(f"{DEVICES_MISSED} misses and is not on the pending list")
+    assert not range_violations(rows("range:*", DEVICES_MISSED), ranges)
+
+
+def test_garbled_devices_record_fails_naming_the_file(devices_folder):
+    (devices_folder / "ff.json").write_text('{"corner": "ff", ')
+    with pytest.raises(PendingError, match=r"devices/ff\.json"):
+        devices_ranges(devices_folder)
+
+
+def test_missing_devices_folder_or_record_fails(tmp_path):
+    with pytest.raises(PendingError, match="no devices folder"):
+        devices_ranges(tmp_path / "absent")
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(PendingError, match="no devices record"):
+        devices_ranges(tmp_path / "empty")

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 import fit_records
-from caswing import fit, judge, model, plan as plan_module, report
+from caswing import devices, fit, judge, model, plan as plan_module, report
 from caswing.cli import main
 
 CASES = Path(__file__).parent / "cases"
@@ -23,6 +23,9 @@ def fitted(small_build, tmp_path_factory):
     for folder in ("sweeps", "extract", "bench"):
         shutil.copytree(small_build / folder, build / folder)
     assert main(["fit", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
+    assert main(["emit", "--plan", SMALL, "--build", str(build)]) == 0
+    assert main(["bench", "devices", "--plan", SMALL, "--build", str(build), "--jobs", "2",
+                 "--cache", str(small_build / "cache")]) == 0
     return build
 
 
@@ -80,6 +83,9 @@ def test_extrapolated_corners_are_marked(small_build, tmp_path):
                  "--cache", str(small_build / "cache")]) == 0
     assert main(["extract", "--plan", EXTRAPOLATED, "--build", str(build)]) == 0
     assert main(["fit", "--plan", EXTRAPOLATED, "--build", str(build), "--jobs", "2"]) == 0
+    assert main(["emit", "--plan", EXTRAPOLATED, "--build", str(build)]) == 0
+    assert main(["bench", "devices", "--plan", EXTRAPOLATED, "--build", str(build), "--jobs", "2",
+                 "--cache", str(small_build / "cache")]) == 0
     assert main(["report", "--plan", EXTRAPOLATED, "--build", str(build)]) == 0
 
     marked = [(row["device"], row["corner"], row["temp_c"]) for row in findings(build / "report")
@@ -196,7 +202,7 @@ def test_worst_error_of_a_class_by_hand(hand_made, small_plan):
 
 
 def test_validity_table_and_claim(hand_made):
-    lines = report.validity_section(hand_made)
+    lines = report.validity_section([entry.judgement for entry in hand_made])
     assert table(lines, "device") == [
         ["sg13_lv_nmos", "tt", "0.13 to 0.35", "above", "3", "0", "8.000%", "5%", "misses",
          "`range:sg13_lv_nmos/tt/L0.13-0.35/above`"],
@@ -216,7 +222,7 @@ def test_validity_claims_nothing_when_no_range_meets(hand_made):
     judgement = hand_made[0].judgement
     ranges = tuple(one for one in judgement.ranges if one.status != judge.MEETS)
     entry = dataclasses.replace(hand_made[0], judgement=dataclasses.replace(judgement, ranges=ranges))
-    claim = report.validity_section([entry])[-2]
+    claim = report.validity_section([entry.judgement])[-2]
     assert claim.startswith("The model is claimed valid in none of the 2 ranges, because none meets its bound. ")
 
 
@@ -275,9 +281,9 @@ def test_validity_table_matches_the_records_and_the_findings(reported):
     build = reported.parent
     ranges = []
     for corner in ("tt", "ff", "ss"):
-        data = json.loads((build / "fit" / f"{corner}.json").read_text())
-        for name, entry in data["devices"].items():
-            ranges += judge.Judgement.from_dict(entry["judgement"]).ranges
+        record = devices.read_record(build / "bench" / "devices" / f"{corner}.json")
+        for result in record.devices.values():
+            ranges += result.judgement.ranges
     assert len(rows) == len(ranges) == 12
     assert sorted(row[-1].strip("`") for row in rows if row[8] == "misses") == sorted(
         one.key() for one in ranges if one.status == "misses")
@@ -328,3 +334,18 @@ def test_held_out_points_that_do_not_match_the_record_stop_the_report(fitted, tm
     points.unlink()
     assert main(["report", "--plan", SMALL, "--build", str(build)]) == 1
     assert error_line().startswith(f"{points}: cannot read ")
+
+
+def test_devices_points_that_do_not_match_the_record_stop_the_report(fitted, tmp_path, error_line):
+    build = damaged_copy(fitted, tmp_path)
+    folder = build / "bench" / "devices"
+    (folder / "ff.json").unlink()
+    assert main(["report", "--plan", SMALL, "--build", str(build)]) == 1
+    assert error_line().startswith(f"{folder / 'ff.json'}: ")
+
+    # The corners are read in order, so tt's points are checked before ff's record is missed.
+    points = folder / "tt-sg13_lv_nmos.npz"
+    shutil.copy(folder / "tt-sg13_lv_pmos.npz", points)
+    assert main(["report", "--plan", SMALL, "--build", str(build)]) == 1
+    assert error_line() == (f"{points}: the held-out points do not give the judgement of sg13_lv_nmos in "
+                            f"{folder / 'tt.json'}; run `caswing run` again")

@@ -26,6 +26,7 @@ def frozen(tmp_path_factory):
     # the tests run changes no key.
     copy = tmp_path_factory.mktemp("frozen") / "caswing"
     shutil.copytree(records.SOURCE_ROOT, copy, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(records.SOURCE_ROOT.parent / "veriloga", copy.parent / "veriloga")
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(records, "SOURCE_ROOT", copy)
         yield copy
@@ -95,7 +96,7 @@ def test_records_list_each_stage_outputs(build):
     assert set(read(build, "extract")["inputs"]) == outputs["sweep"]
     assert set(read(build, "fit")["inputs"]) == outputs["sweep"]
     assert set(read(build, "report")["inputs"]) == outputs["sweep"] | outputs["extract"] | outputs["fit"] \
-        | outputs["level3"] | outputs["sections"]
+        | outputs["level3"] | outputs["sections"] | outputs["devices"]
     assert read(build, "sweep")["inputs"] == {} and read(build, "level3")["inputs"] == {}
 
 
@@ -139,6 +140,7 @@ def source(monkeypatch, tmp_path):
     # A copy of caswing's source stands for the real one in the keys, and the real code still runs.
     copy = tmp_path / "source" / "caswing"
     shutil.copytree(records.SOURCE_ROOT, copy, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(Path(__file__).parent.parent / "veriloga", copy.parent / "veriloga")
     monkeypatch.setattr(records, "SOURCE_ROOT", copy)
     return copy
 
@@ -148,7 +150,10 @@ def source(monkeypatch, tmp_path):
     ("plots.py", {"report"}),
     ("level3.py", {"level3", "report"}),
     ("decks/level3.sp.j2", {"level3"}),
-    ("model.py", {"fit", "report"}),
+    ("model.py", {"fit", "emit", "devices", "report"}),
+    # The emit stage's key takes the module's text. The real module compiles, and it is unchanged, so the
+    # compiled file and the cards come out the same and nothing after emit runs again.
+    ("../veriloga/caswing_mos.va", {"emit"}),
     # The sweep stage writes the same sweeps again, so the extraction that reads them is kept.
     ("capacitance.py", {"sweep", "report"}),
 ])

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from caswing import capacitance, extract, findings, fit, judge, level3, report, sections, series
+from caswing import capacitance, devices, extract, findings, fit, judge, level3, report, sections, series
 from caswing.plan import Plan
 from caswing.selection import Selection
 from caswing.sections import ORDER
@@ -28,24 +28,33 @@ def run(plan: Plan, build: Path, selection: Selection, workers: int | None = Non
         capacitances.append(record)
 
     # Fit records and the held-out points they were judged on
-    fits, error_samples = [], []
+    fits = []
     for corner in selection.corners:
         record = record_path(build, corner)
         entries = report.read_fit(record, corner, [device.name for device in selection.devices])
         for device, entry in zip(selection.devices, entries):
             path = points_path(build, corner, device, "held-out")
             points, current = fit.load_points(path)
-            held_out = judge.HeldOut(device.name, corner.name, points, current)
-            try:
-                judged = judge.judge(held_out, entry.judgement.fit_lengths)
-                above, error = judge.errors(held_out)
-            except judge.JudgeError as problem:
-                raise judge.JudgeError(f"{path}: {problem}") from None
-            if judged != entry.judgement:
-                raise fit.FitError(f"{path}: the held-out points do not give the judgement of {device.name} in "
-                                   f"{record}; run `caswing fit` again")
+            _check_points(path, device.name, corner.name, points, current, entry.judgement,
+                          f"the judgement of {device.name} in {record}; run `caswing fit` again")
             fits.append(entry)
+
+    # The compiled model on the same held-out points, from the devices bench
+    benches, error_samples = [], []
+    for corner in selection.corners:
+        record = devices.record_path(build, corner.name)
+        result = devices.read_record(record)
+        missing = [device.name for device in selection.devices if device.name not in result.devices]
+        if missing:
+            raise devices.DevicesError(f"{record}: no result for {', '.join(missing)}; run `caswing run` again")
+        for device in selection.devices:
+            path = devices.points_path(build, corner.name, device.name)
+            points, current = devices.read_points(path)
+            above, error = _check_points(path, device.name, corner.name, points, current,
+                                         result.devices[device.name].judgement,
+                                         f"the judgement of {device.name} in {record}; run `caswing run` again")
             error_samples.append((device.name, corner.name, above, error))
+        benches.append(result)
 
     # Findings
     found, notes = [], []
@@ -73,8 +82,9 @@ def run(plan: Plan, build: Path, selection: Selection, workers: int | None = Non
         found += findings.method_spread(rows, plan.method_spread_mv)
     found += [findings.series_resistance(result, plan.series.min_lines, plan.series.intersection_spread_um)
               for result in series_results]
-    for entry in fits:
-        found += findings.model_misses(entry.judgement, entry.corner.temp)
+    for result in benches:
+        for device in selection.devices:
+            found += findings.model_misses(result.devices[device.name].judgement, result.temp_c)
     slices = {(device.name, corner.name, corner.temp) for _, corner, device in tables}
     found += findings.extrapolated_slices(sorted(slices))
 
@@ -85,4 +95,17 @@ def run(plan: Plan, build: Path, selection: Selection, workers: int | None = Non
     findings.write_csv(folder / "findings.csv", found)
     series.write_lines(folder / "series.csv", series_results)
     return report.write(plan, selection, tables, found, notes, sections_result, level3_result, folder,
-                        series_results, capacitances, fits, error_samples, workers=workers)
+                        series_results, capacitances, fits, benches, error_samples, workers=workers)
+
+
+def _check_points(path: Path, device: str, corner: str, points, current, judgement: judge.Judgement,
+                  expected: str) -> tuple:
+    held_out = judge.HeldOut(device, corner, points, current)
+    try:
+        judged = judge.judge(held_out, judgement.fit_lengths)
+        above, error = judge.errors(held_out)
+    except judge.JudgeError as problem:
+        raise judge.JudgeError(f"{path}: {problem}") from None
+    if judged != judgement:
+        raise judge.JudgeError(f"{path}: the held-out points do not give {expected}")
+    return above, error

@@ -1,0 +1,271 @@
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import time
+from pathlib import Path
+from typing import Sequence
+
+import numpy as np
+
+from caswing import files, fit, model
+
+MODULE = "caswing_mos"
+SOURCE = Path(__file__).resolve().parent.parent / "veriloga" / f"{MODULE}.va"
+
+# The module holds this many knots in length; a card gives how many it uses.
+KNOTS_MAX = 12
+
+# Card names of the model's scalars where model.py's own name cannot be used. ngspice takes a module parameter
+# named m as its instance multiplier, so the length exponent m of Eq. (9) goes by another name.
+RENAMED = {"m": "lexp"}
+
+# Parameters that each instance gives, not the card.
+INSTANCE = ("w", "l", "ng", "as", "ad", "ps", "pd")
+
+TYPES = {"n": 1, "p": -1}
+
+# OpenVAF tunes for the compiling machine's processor unless told otherwise.
+OPENVAF_OPTIONS = ("--target_cpu", "generic")
+
+PARAMETER = re.compile(r"\bparameter\s+(?:real|integer)\s+(\w+)")
+KNOT_MACRO = re.compile(r"`KNOT_PARAMETERS\(([^)]*)\)")
+COLOUR = re.compile(r"\x1b\[[0-9;]*m")
+
+
+class VerilogAError(Exception):
+    pass
+
+
+def _name(item) -> str:
+    return item if isinstance(item, str) else item.name
+
+
+def model_name(device, corner) -> str:
+    """The card's model name of a device (name or plan device) at a corner (name or plan corner)."""
+    return f"caswing_{_name(device)}_{_name(corner)}"
+
+
+def card_path(folder, corner) -> Path:
+    return Path(folder) / f"{_name(corner)}.mod"
+
+
+def osdi_path(folder) -> Path:
+    return Path(folder) / f"{MODULE}.osdi"
+
+
+def card_name(name: str) -> str:
+    return RENAMED.get(name, name)
+
+
+# Cards
+
+def card_parameters(card: model.Card, polarity: str) -> dict:
+    """The card's parameters of one device, in the module's names and the model's units (um, V, A, ohm)."""
+    count = len(card.lengths)
+    if count > KNOTS_MAX:
+        raise VerilogAError(f"{count} knot lengths; the module holds at most {KNOTS_MAX}")
+    parameters = {"type": TYPES[polarity], "tfit": card.temp_c, "knots": count}
+
+    # Knot slopes in ln L, of Vth0 and of the logarithm of the current factor, as model.pchip takes them
+    at = np.log(np.asarray(card.lengths, float))
+    vth0 = np.asarray(card.vth0, float)
+    kp = np.asarray(card.kp, float)
+    vth0_slopes = model.pchip_slopes(at, vth0)
+    kp_slopes = model.pchip_slopes(at, np.log(kp))
+    for k in range(count):
+        parameters |= {f"length{k}": card.lengths[k], f"vth0_{k}": vth0[k], f"vth0_slope{k}": vth0_slopes[k],
+                       f"kp{k}": kp[k], f"kp_slope{k}": kp_slopes[k]}
+
+    values = dict(card.values)
+    parameters |= {card_name(name): values[name] for name in model.SCALARS}
+    return parameters
+
+
+def _number(value) -> str:
+    if isinstance(value, (int, np.integer)) and not isinstance(value, bool):
+        return str(int(value))
+    return repr(float(value))
+
+
+def card_text(name: str, parameters: dict) -> str:
+    # A line for the type, temperature and knot count, one for each knot, and the scalars five to a line.
+    words = [f"{key}={_number(value)}" for key, value in parameters.items()]
+    count = int(parameters["knots"])
+    lines = [f".model {name} {MODULE}", "+ " + " ".join(words[:3])]
+    lines += ["+ " + " ".join(words[3 + 5 * k:8 + 5 * k]) for k in range(count)]
+    scalars = words[3 + 5 * count:]
+    lines += ["+ " + " ".join(scalars[start:start + 5]) for start in range(0, len(scalars), 5)]
+    return "\n".join(lines) + "\n"
+
+
+def _polarity(path, data: dict, device: str) -> str:
+    polarity = data["devices"][device].get("polarity")
+    if polarity not in TYPES:
+        raise VerilogAError(f"{path}: key devices.{device}.polarity: {polarity!r} is not n or p")
+    return polarity
+
+
+def write_cards(record_path, folder, devices: Sequence[str] | None = None, corner: str | None = None,
+                source: Path = SOURCE) -> Path:
+    """One .model card a device of a corner's fit record, written to FOLDER/<corner>.mod, each checked against
+    the parameters that the module at SOURCE declares. DEVICES and CORNER, when given, must be in the record."""
+    record_path = Path(record_path)
+    try:
+        data = fit.read_record(record_path)
+    except fit.FitError as error:
+        raise VerilogAError(str(error)) from None
+    named = data.get("corner")
+    if not isinstance(named, str) or not re.fullmatch(r"\w+", named):
+        raise VerilogAError(f"{record_path}: key corner: {named!r} is not a corner name")
+    if corner is not None and named != corner:
+        raise VerilogAError(f"{record_path}: key corner: a fit of {named}, not of {corner}")
+    corner = named
+    names = list(data["devices"]) if devices is None else list(devices)
+    missing = [name for name in names if name not in data["devices"]]
+    if missing:
+        raise VerilogAError(f"{record_path}: no fit of {', '.join(missing)}; run `caswing fit` first")
+    if not names:
+        raise VerilogAError(f"{record_path}: no device to write")
+
+    cards = []
+    for device in names:
+        try:
+            card = fit.card_of(record_path, data, device)
+            parameters = card_parameters(card, _polarity(record_path, data, device))
+        except (fit.FitError, VerilogAError) as error:
+            text = str(error)
+            raise VerilogAError(text if text.startswith(str(record_path)) else f"{record_path}: {text}") from None
+        bad = [key for key, value in parameters.items() if not math.isfinite(value)]
+        if bad:
+            raise VerilogAError(f"{record_path}: {device}: {', '.join(bad)} not finite on the card")
+        check_card(source, parameters)
+        cards.append(card_text(model_name(device, corner), parameters))
+
+    path = card_path(folder, corner)
+    files.write_text(path, f"* caswing model cards of corner {corner}, from the fit record {record_path.name}\n\n"
+                     + "\n".join(cards))
+    return path
+
+
+# The module
+
+def declared(text: str) -> tuple[set[str], set[str]]:
+    """The module's model and instance parameters, from its source text."""
+    # Macro definitions and comments declare nothing.
+    text = re.sub(r"//[^\n]*", "", text)
+    text = re.sub(r"`define(?:[^\n]*\\\n)*[^\n]*", "", text)
+    names = set(PARAMETER.findall(text))
+    for arguments in KNOT_MACRO.findall(text):
+        names.update(word.strip() for word in arguments.split(","))
+    names.discard("")
+    instance = {name for name in names if name in INSTANCE}
+    return names - instance, instance
+
+
+def check_card(source: Path, parameters: dict) -> None:
+    """The card gives every model parameter that the module declares, and no other."""
+    text = _read_source(source)
+    model_parameters, instance = declared(text)
+    undeclared = sorted(set(parameters) - model_parameters)
+    if undeclared:
+        raise VerilogAError(f"{source}: declares no parameter {', '.join(undeclared)} of the card")
+    absent = sorted(name for name in model_parameters - set(parameters)
+                    if not re.fullmatch(r"(length|vth0_|vth0_slope|kp|kp_slope)\d+", name))
+    if absent:
+        raise VerilogAError(f"{source}: parameter {', '.join(absent)} is not on the card")
+    if instance != set(INSTANCE):
+        raise VerilogAError(f"{source}: instance parameters {', '.join(sorted(instance))}, expected "
+                            f"{', '.join(INSTANCE)}")
+
+
+def _read_source(source: Path) -> str:
+    try:
+        return Path(source).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise VerilogAError(f"{source}: cannot read the module ({error})") from None
+
+
+def _sha256(data: bytes) -> str:
+    return hashlib.sha256(data).hexdigest()
+
+
+def openvaf() -> tuple[str, str]:
+    """The OpenVAF executable and what identifies its build: its --version line and the executable's hash."""
+    found = shutil.which("openvaf")
+    if found is None:
+        raise VerilogAError("openvaf not found on PATH")
+    try:
+        version = subprocess.run([found, "--version"], capture_output=True, text=True, check=True).stdout.strip()
+        binary = _sha256(Path(found).resolve().read_bytes())
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise VerilogAError(f"{found} --version failed ({error})") from None
+    # This build of OpenVAF reports its version as "unknown", so the executable's hash is kept beside it.
+    return found, f"{version} ({binary[:16]})"
+
+
+def _first_error(output: str) -> str:
+    # OpenVAF gives an error line, then its place as "--> file:line:column".
+    lines = [line.strip() for line in COLOUR.sub("", output).splitlines() if line.strip()]
+    for number, line in enumerate(lines):
+        if line.startswith("error"):
+            place = lines[number + 1] if number + 1 < len(lines) else ""
+            where = re.search(r":(\d+):(\d+)$", place) if place.startswith("-->") else None
+            return line + (f" (line {where.group(1)}, column {where.group(2)})" if where else "")
+    return lines[0] if lines else "no message"
+
+
+def _stamp_path(target: Path) -> Path:
+    return target.with_name(target.name + ".json")
+
+
+def _kept(target: Path, key: str) -> bool:
+    try:
+        stamp = json.loads(_stamp_path(target).read_text())
+        return stamp == {"key": key, "osdi": _sha256(target.read_bytes())}
+    except (OSError, ValueError):
+        return False
+
+
+def compile_module(source: Path, folder: Path) -> tuple[Path, float | None]:
+    """The compiled module in FOLDER and OpenVAF's wall time, or None when the file of the same module text
+    and OpenVAF build was kept."""
+    source = Path(source)
+    text = _read_source(source)
+    try:
+        executable, version = openvaf()
+    except VerilogAError as error:
+        raise VerilogAError(f"{source}: {error}") from None
+    key = _sha256(json.dumps({"module": _sha256(text.encode()), "openvaf": version,
+                              "options": OPENVAF_OPTIONS}).encode())
+    target = osdi_path(folder)
+    if _kept(target, key):
+        # The kept file and its stamp are written again, so that the stage's record lists them among the files
+        # that this run gives.
+        for path in (target, _stamp_path(target)):
+            data = path.read_bytes()
+            with files.replacing(path, "wb") as stream:
+                stream.write(data)
+        target.chmod(0o755)
+        return target, None
+
+    # OpenVAF writes a crash log to the temporary folder on some errors, so it is given one of ours.
+    target.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=target.parent, prefix=".openvaf.") as work:
+        output = Path(work) / target.name
+        environment = dict(os.environ, NO_COLOR="1", TMPDIR=work)
+        start = time.perf_counter()
+        done = subprocess.run([executable, *OPENVAF_OPTIONS, str(source), "-o", str(output)],
+                              capture_output=True, text=True, env=environment)
+        seconds = time.perf_counter() - start
+        if done.returncode != 0 or not output.is_file():
+            raise VerilogAError(f"{source}: openvaf failed with status {done.returncode}: "
+                                f"{_first_error(done.stderr + done.stdout)}")
+        os.replace(output, target)
+    with files.replacing(_stamp_path(target)) as stream:
+        json.dump({"key": key, "osdi": _sha256(target.read_bytes())}, stream)
+    return target, seconds

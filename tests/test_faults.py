@@ -1,0 +1,79 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from caswing import judge
+from caswing.cli import main
+from misses import miss
+
+ROOT = Path(__file__).parent.parent
+SMALL = str(ROOT / "tests" / "cases" / "plan_small.toml")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+# Each planted fault of the emitted model, the bench figure that must catch it, and its bound
+FAULTS = {
+    "threshold_mv_as_v": ("nmos_above_pct", judge.BOUND_ABOVE_PCT),
+    "swing_terms_swapped": ("nmos_below_dec", judge.BOUND_BELOW_DEC),
+}
+
+
+def figures(text: str) -> dict[str, float]:
+    found = dict(match.groups() for match in map(FIGURE.match, text.splitlines()) if match)
+    return {name: float(value) for name, value in found.items()}
+
+
+@pytest.fixture(scope="module")
+def clean(small_build, tmp_path_factory):
+    # The fit, cards and devices bench of the test plan at tt, on the unpatched source
+    build = tmp_path_factory.mktemp("faults") / "build"
+    shutil.copytree(small_build, build)
+    for words in (["fit"], ["emit"]):
+        assert main([*words, "--plan", SMALL, "--build", str(build), "--corner", "tt", "--jobs", "2"]) == 0
+    return build
+
+
+def bench(root: Path, build: Path, *commands: list[str]) -> str:
+    # python -m runs the package of the folder it starts in, so a patched copy runs its own source.
+    output = ""
+    for words in commands:
+        done = subprocess.run([sys.executable, "-m", "caswing", *words, "--plan", SMALL, "--build", str(build),
+                               "--corner", "tt", "--jobs", "2"], cwd=root, capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        output += done.stdout
+    return output
+
+
+# signoff counts a fault as caught only where its row passes without the fault and fails with it.
+@pytest.mark.parametrize("fault", [
+    pytest.param("threshold_mv_as_v", marks=miss(
+        "miss:fault_threshold_mv_as_v",
+        "the unpatched compiled model already misses nmos_above_pct, so signoff can catch nothing (74.9% on "
+        "the test plan at tt, 10.6 to 13.8% on the shipped plan); under the patch the shipped plan gives "
+        "100.0% at tt, ff and ss")),
+    pytest.param("swing_terms_swapped", marks=miss(
+        "miss:fault_swing_terms_swapped",
+        "the unpatched compiled model already misses nmos_below_dec, so signoff can catch nothing (0.728 "
+        "decade on the test plan at tt, 0.072 to 0.098 decade on the shipped plan); under the patch the "
+        "shipped plan gives 5.27, 5.18 and 1.90 decades at tt, ff and ss")),
+])
+def test_fault_is_caught_by_the_devices_bench(fault, clean, tmp_path):
+    name, bound = FAULTS[fault]
+    before = figures(bench(ROOT, clean, ["bench", "devices"]))
+
+    # A copy of the source with the patch, run on a copy of the build
+    copy = tmp_path / "project"
+    for folder in ("caswing", "veriloga", "signoff", "tests/faults"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patched = subprocess.run(["patch", "-p1", "-s", "-i", str(copy / "tests" / "faults" / f"{fault}.patch")],
+                             cwd=copy, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    build = tmp_path / "build"
+    shutil.copytree(clean, build, ignore=shutil.ignore_patterns("runs"))
+    after = figures(bench(copy, build, ["emit"], ["bench", "devices"]))
+
+    assert after[name] > bound
+    assert before[name] <= bound

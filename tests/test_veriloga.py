@@ -1,0 +1,363 @@
+import json
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from caswing import fit, model, veriloga
+from caswing.cli import main
+
+CASES = Path(__file__).parent / "cases"
+
+# A made-up fit record of corner tt at 60 C, with values near those of a fit; the PMOS Vth0 has a minimum at
+# knot 6.
+RECORD = CASES / "veriloga" / "record.json"
+SMALL = str(CASES / "plan_small.toml")
+
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+SIGN = {NMOS: 1, PMOS: -1}
+
+
+def card_values(text: str, name: str) -> dict:
+    """The parameters of one .model card of a card file, from its text."""
+    lines = text.splitlines()
+    start = lines.index(f".model {name} caswing_mos")
+    values = {}
+    for line in lines[start + 1:]:
+        if not line.startswith("+ "):
+            break
+        for word in line[2:].split():
+            key, value = word.split("=")
+            values[key] = float(value)
+    return values
+
+
+def edited_record(tmp_path, edit) -> Path:
+    data = json.loads(RECORD.read_text())
+    edit(data)
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.fixture(scope="session")
+def compiled(tmp_path_factory):
+    """The module compiled once for the session, beside the cards of the made-up record."""
+    folder = tmp_path_factory.mktemp("va")
+    veriloga.compile_module(veriloga.SOURCE, folder)
+    veriloga.write_cards(RECORD, folder)
+    return folder
+
+
+def simulate(folder: Path, name: str, body: str) -> tuple[dict, str]:
+    """Currents into the drains, by label, of one ngspice operating point on the compiled module and the cards."""
+    (folder / name).mkdir()
+    deck = folder / name / "deck.sp"
+    labels = re.findall(r"^vd(\w+) ", body, flags=re.M)
+    deck.write_text(f"* {name}\n.include {veriloga.card_path(folder, 'tt')}\n{body}\n.control\n"
+                    f"pre_osdi {veriloga.osdi_path(folder)}\nset num_threads=1\nset numdgt=15\nop\n"
+                    + "".join(f"print i(vd{label})\n" for label in labels) + ".endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    values = {}
+    for line in done.stdout.splitlines():
+        found = re.fullmatch(r"i\(vd(\w+)\) = (\S+)", line.strip())
+        if found:
+            values[found.group(1)] = -float(found.group(2))
+    return values, done.stdout + done.stderr
+
+
+def instance(label: str, device: str, length: float, width: float, vd, vg, vs, vb, extra: str = "") -> str:
+    """Four sources and one instance; the drain current is read from the drain source."""
+    return (f"vd{label} d{label} 0 {vd!r}\nvg{label} g{label} 0 {vg!r}\nvs{label} s{label} 0 {vs!r}\n"
+            f"vb{label} b{label} 0 {vb!r}\n"
+            f"n{label} d{label} g{label} s{label} b{label} {veriloga.model_name(device, 'tt')} "
+            f"w={width!r}u l={length!r}u{extra}\n")
+
+
+def expected(card: model.Card, device: str, length, width, vd, vg, vs, vb) -> float:
+    """model.py's current into the drain terminal, with drain and source exchanged where Vds < 0."""
+    sign = SIGN[device]
+    vds = sign * (vd - vs)
+    if vds >= 0:
+        return sign * float(model.drain_current(card, sign * (vg - vs), vds, sign * (vs - vb), length, width))
+    return -sign * float(model.drain_current(card, sign * (vg - vd), -vds, sign * (vd - vb), length, width))
+
+
+# Device, length (um), width (um) and the terminal voltages d, g, s, b: both types, both signs of Vds, below
+# and above threshold, with source-bulk bias, at knot lengths (0.13, 0.5, 1, 10) and between them.
+POINTS = [
+    (NMOS, 0.13, 1.0, 1.2, 1.2, 0.0, 0.0),
+    (NMOS, 0.13, 0.42, 0.05, 0.9, 0.0, 0.0),
+    (NMOS, 0.13, 1.0, 0.6, 0.15, 0.0, 0.0),
+    (NMOS, 0.35, 2.0, 1.0, 0.8, 0.3, 0.0),
+    (NMOS, 0.35, 1.0, 0.0, 1.0, 0.7, 0.0),
+    (NMOS, 0.5, 0.5, 0.3, 0.2, 0.9, -0.4),
+    (NMOS, 1.0, 1.0, 0.8, 0.25, 0.1, -0.5),
+    (NMOS, 3.0, 5.0, 1.2, 0.6, 0.0, -0.9),
+    (NMOS, 10.0, 1.0, -0.4, 0.1, 0.0, -0.2),
+    (NMOS, 0.2, 0.15, 0.4, 1.3, 0.45, 0.0),
+    (PMOS, 0.13, 1.0, -1.2, -1.2, 0.0, 0.0),
+    (PMOS, 0.13, 0.42, -0.05, -0.9, 0.0, 0.0),
+    (PMOS, 0.13, 1.0, -0.6, -0.15, 0.0, 0.0),
+    (PMOS, 0.35, 2.0, 0.2, 0.5, 1.2, 1.2),
+    (PMOS, 0.35, 1.0, 1.2, 0.1, 0.4, 1.2),
+    (PMOS, 0.5, 0.5, -0.3, -0.2, -0.9, 0.4),
+    (PMOS, 1.0, 1.0, -0.8, -0.2, -0.1, 0.5),
+    (PMOS, 3.0, 5.0, -1.2, -0.7, 0.0, 0.9),
+    (PMOS, 10.0, 1.0, 0.3, -0.1, 0.0, 0.2),
+    (PMOS, 0.2, 0.15, -0.4, -1.3, -0.45, 0.0),
+]
+
+
+# Cards
+
+def test_card_by_hand(tmp_path):
+    path = veriloga.write_cards(RECORD, tmp_path)
+    assert path == tmp_path / "tt.mod"
+    text = path.read_text()
+    nmos = card_values(text, "caswing_sg13_lv_nmos_tt")
+    pmos = card_values(text, "caswing_sg13_lv_pmos_tt")
+
+    # Type, temperature and knot count
+    assert (nmos["type"], pmos["type"]) == (1, -1)
+    assert nmos["tfit"] == pmos["tfit"] == 60
+    assert nmos["knots"] == 8
+
+    # A knot, a scalar, and the length exponent m under its card name
+    assert (nmos["length3"], nmos["vth0_3"], nmos["kp3"]) == (0.5, 0.26, 2.6e-4)
+    assert nmos["theta1"] == -0.58 and pmos["rds"] == 805
+    assert pmos["lexp"] == 2.65 and "m" not in pmos
+
+    # Knot slopes: zero at the PMOS minimum of Vth0, and the secant slope in ln L at both ends of two knots
+    assert pmos["vth0_slope6"] == 0
+
+    def two_knots(data):
+        for entry in data["devices"].values():
+            entry["lengths"] = entry["lengths"][:2]
+            entry["knots"] = {name: values[:2] for name, values in entry["knots"].items()}
+
+    two = card_values(veriloga.write_cards(edited_record(tmp_path, two_knots), tmp_path / "two").read_text(),
+                      "caswing_sg13_lv_nmos_tt")
+    secant = (0.37 - 0.43) / math.log(0.18 / 0.13)
+    assert two["knots"] == 2
+    assert two["vth0_slope0"] == pytest.approx(secant, rel=1e-12)
+    assert two["vth0_slope1"] == pytest.approx(secant, rel=1e-12)
+
+
+def knots(count: int):
+    def edit(data):
+        for entry in data["devices"].values():
+            entry["lengths"] = [round(0.13 * 1.6 ** k, 6) for k in range(count)]
+            entry["knots"] = {"vth0": [{"value": 0.45 - 0.02 * k, "stderr": None} for k in range(count)],
+                              "kp": [{"value": 1e-4 * (1 + 0.1 * k), "stderr": None} for k in range(count)]}
+    return edit
+
+
+def test_more_knots_than_the_module_holds_fail(tmp_path):
+    record = edited_record(tmp_path, knots(13))
+    with pytest.raises(veriloga.VerilogAError, match=re.escape(f"{record}: 13 knot lengths; the module holds at "
+                                                               "most 12")):
+        veriloga.write_cards(record, tmp_path / "va")
+
+
+def test_model_name_and_paths():
+    assert veriloga.model_name("sg13_lv_nmos", "ff") == "caswing_sg13_lv_nmos_ff"
+    assert veriloga.card_path(Path("va"), "ss") == Path("va/ss.mod")
+    assert veriloga.osdi_path(Path("va")) == Path("va/caswing_mos.osdi")
+
+
+@pytest.mark.parametrize("edit, key", [
+    (lambda data: data["devices"][NMOS]["parameters"].pop("gamma"), "devices.sg13_lv_nmos.parameters.gamma.value"),
+    (lambda data: data["devices"][PMOS]["parameters"]["a1"].update(value=float("nan")),
+     "devices.sg13_lv_pmos.parameters.a1.value"),
+    (lambda data: data["devices"][NMOS]["knots"]["vth0"][2].update(value=float("nan")),
+     "devices.sg13_lv_nmos.knots.vth0[2].value"),
+    (lambda data: data["devices"][PMOS].pop("temp_c"), "devices.sg13_lv_pmos.temp_c"),
+    (lambda data: data["devices"][NMOS].update(polarity="x"), "devices.sg13_lv_nmos.polarity"),
+    (lambda data: data.update(corner=None), "corner"),
+])
+def test_missing_or_garbled_parameter_fails(tmp_path, edit, key):
+    record = edited_record(tmp_path, edit)
+    with pytest.raises(veriloga.VerilogAError, match=re.escape(f"{record}: key {key}:")):
+        veriloga.write_cards(record, tmp_path / "va")
+    assert not (tmp_path / "va").exists()
+
+
+def test_record_of_another_corner_or_without_a_device_fails(tmp_path):
+    with pytest.raises(veriloga.VerilogAError, match="a fit of tt, not of ss"):
+        veriloga.write_cards(RECORD, tmp_path, corner="ss")
+    with pytest.raises(veriloga.VerilogAError, match="no fit of sg13_lv_hv_nmos"):
+        veriloga.write_cards(RECORD, tmp_path, devices=[NMOS, "sg13_lv_hv_nmos"])
+    with pytest.raises(veriloga.VerilogAError, match="cannot read"):
+        veriloga.write_cards(tmp_path / "absent.json", tmp_path)
+    assert not (tmp_path / "tt.mod").exists()
+
+
+def test_card_and_module_parameters_agree():
+    card = fit.card_of(RECORD, json.loads(RECORD.read_text()), NMOS)
+    parameters = veriloga.card_parameters(card, "n")
+    veriloga.check_card(veriloga.SOURCE, parameters)
+
+    # A new term on the card that the module lacks, and a module parameter missing from the card
+    with pytest.raises(veriloga.VerilogAError, match="declares no parameter vth_new of the card"):
+        veriloga.check_card(veriloga.SOURCE, parameters | {"vth_new": 0.1})
+    with pytest.raises(veriloga.VerilogAError, match="parameter gamma is not on the card"):
+        veriloga.check_card(veriloga.SOURCE, {key: value for key, value in parameters.items() if key != "gamma"})
+
+    model_parameters, instance = veriloga.declared(veriloga.SOURCE.read_text())
+    assert instance == set(veriloga.INSTANCE) and "m" not in model_parameters | instance
+    assert {f"vth0_slope{k}" for k in range(veriloga.KNOTS_MAX)} <= model_parameters
+
+
+# Compilation
+
+def test_compile_is_kept_for_the_same_text(compiled):
+    before = veriloga.osdi_path(compiled).read_bytes()
+    osdi, seconds = veriloga.compile_module(veriloga.SOURCE, compiled)
+    assert seconds is None and osdi.read_bytes() == before
+
+
+@pytest.mark.parametrize("change", ["module text", "compiled file"])
+def test_compile_again_for_other_text_or_a_damaged_file(tmp_path, compiled, change):
+    osdi = shutil.copy(veriloga.osdi_path(compiled), tmp_path)
+    shutil.copy(veriloga.osdi_path(compiled).with_suffix(".osdi.json"), tmp_path)
+    source = tmp_path / "caswing_mos.va"
+    source.write_text(veriloga.SOURCE.read_text() + ("// one more line\n" if change == "module text" else ""))
+    if change == "compiled file":
+        Path(osdi).write_bytes(Path(osdi).read_bytes()[:1000])
+    _, seconds = veriloga.compile_module(source, tmp_path)
+    assert seconds is not None
+
+
+def test_compile_error_names_the_file(tmp_path):
+    source = tmp_path / "caswing_mos.va"
+    source.write_text(veriloga.SOURCE.read_text().replace("vt = `BOLTZMANN", "vt = undeclared_name * `BOLTZMANN"))
+    with pytest.raises(veriloga.VerilogAError, match=re.escape(f"{source}: openvaf failed") + ".*undeclared_name"):
+        veriloga.compile_module(source, tmp_path / "va")
+    assert not veriloga.osdi_path(tmp_path / "va").exists()
+
+
+def test_missing_openvaf_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(veriloga.VerilogAError, match=re.escape(f"{veriloga.SOURCE}: openvaf not found")):
+        veriloga.compile_module(veriloga.SOURCE, tmp_path / "va")
+
+
+# Python against the compiled module
+
+def test_model_against_compiled_module(compiled):
+    data = json.loads(RECORD.read_text())
+    cards = {device: fit.card_of(RECORD, data, device) for device in (NMOS, PMOS)}
+
+    # The card's temperature is 60 C and ngspice runs at its own 27 C, which the module must not take.
+    body = "".join(instance(str(k), *point) for k, point in enumerate(POINTS))
+    currents, said = simulate(compiled, "points", body)
+    assert len(currents) == len(POINTS), said
+
+    errors = []
+    for k, point in enumerate(POINTS):
+        want = expected(cards[point[0]], *point)
+        assert math.copysign(1, currents[str(k)]) == math.copysign(1, want), (point, currents[str(k)], want)
+        errors.append(abs(currents[str(k)] / want - 1))
+    assert max(errors) < 1e-3, dict(zip(range(len(POINTS)), errors))
+
+    # Below and above threshold at both signs of Vds, for both types
+    magnitudes = [abs(currents[str(k)]) for k in range(len(POINTS))]
+    for device in (NMOS, PMOS):
+        for forward in (True, False):
+            chosen = [magnitude for point, magnitude in zip(POINTS, magnitudes)
+                      if point[0] == device and (SIGN[device] * (point[3] - point[5]) > 0) == forward]
+            assert min(chosen) < 1e-8 < 1e-5 < max(chosen), (device, forward, chosen)
+
+
+def test_last_knots_of_the_module(tmp_path, compiled):
+    # Twelve knots, the most that the module holds, up to 0.13 um * 1.6^11 = 22.9 um
+    record = edited_record(tmp_path, knots(12))
+    veriloga.write_cards(record, tmp_path)
+    shutil.copy(veriloga.osdi_path(compiled), tmp_path)
+    card = fit.card_of(record, json.loads(record.read_text()), NMOS)
+    points = [(NMOS, length, 1.0, 0.6, 0.9, 0.0, 0.0) for length in (card.lengths[9], 11.0, 15.0, card.lengths[11])]
+    currents, said = simulate(tmp_path, "knots", "".join(instance(str(k), *point) for k, point in enumerate(points)))
+    for k, point in enumerate(points):
+        assert currents[str(k)] == pytest.approx(expected(card, *point), rel=1e-9), said
+
+
+def test_fingers_share_the_width_and_the_multiplier_holds(compiled):
+    # Each of ng fingers has the width w / ng, and ngspice's m multiplies the instance, as the module declares
+    # no m of its own.
+    body = (instance("one", NMOS, 0.13, 1.0, 0.6, 0.9, 0.0, 0.0)
+            + instance("fingers", NMOS, 0.13, 2.0, 0.6, 0.9, 0.0, 0.0, " ng=2")
+            + instance("multiplied", NMOS, 0.13, 1.0, 0.6, 0.9, 0.0, 0.0, " m=3"))
+    currents, said = simulate(compiled, "fingers", body)
+    assert currents["fingers"] == pytest.approx(2 * currents["one"], rel=1e-12), said
+    assert currents["multiplied"] == pytest.approx(3 * currents["one"], rel=1e-12), said
+
+
+def test_length_outside_the_knots_stops_ngspice(compiled):
+    _, said = simulate(compiled, "outside", instance("short", NMOS, 0.12, 1.0, 0.6, 0.9, 0.0, 0.0))
+    assert "length 0.12 um is below the shortest fitted length 0.13 um" in said
+
+
+# Symmetry
+
+SYMMETRY = [
+    (NMOS, 0.13, 1.0, 0.9, 1.1, 0.2, 0.0),
+    (NMOS, 0.5, 0.42, 0.6, 0.3, 0.1, -0.3),
+    (PMOS, 0.13, 1.0, 0.3, 0.1, 1.0, 1.2),
+    (PMOS, 1.0, 0.42, 0.5, 0.4, 0.6, 1.0),
+]
+
+
+def test_exchanged_drain_and_source_give_the_opposite_current(compiled):
+    body = ""
+    for k, (device, length, width, vd, vg, vs, vb) in enumerate(SYMMETRY):
+        body += instance(f"{k}a", device, length, width, vd, vg, vs, vb)
+        body += instance(f"{k}b", device, length, width, vs, vg, vd, vb)
+    currents, said = simulate(compiled, "exchange", body)
+    for k in range(len(SYMMETRY)):
+        assert abs(currents[f"{k}a"]) > 1e-12, said
+        assert currents[f"{k}b"] == pytest.approx(-currents[f"{k}a"], rel=1e-12)
+
+
+def test_drain_conductance_is_continuous_at_zero(compiled):
+    # Difference quotients just either side of Vds = 0. Their curvature makes them differ by about 3e-6 of the
+    # conductance above threshold and 3e-5 below at this step, and a jump in the derivative would not shrink.
+    step = 1e-6
+    body = ""
+    for k, (device, length, width, _, vg, vs, vb) in enumerate(SYMMETRY):
+        for side, offset in (("below", -step), ("at", 0.0), ("above", step)):
+            body += instance(f"{k}{side}", device, length, width, vs + offset, vg, vs, vb)
+    currents, said = simulate(compiled, "conductance", body)
+    for k in range(len(SYMMETRY)):
+        assert currents[f"{k}at"] == 0, said
+        below = (currents[f"{k}at"] - currents[f"{k}below"]) / step
+        above = (currents[f"{k}above"] - currents[f"{k}at"]) / step
+        assert below > 0 and above == pytest.approx(below, rel=1e-3), (SYMMETRY[k], below, above)
+
+
+# The stage
+
+def test_emit_writes_cards_and_keeps_the_compiled_module(tmp_path, capsys, error_line):
+    build = tmp_path / "build"
+    (build / "fit").mkdir(parents=True)
+    shutil.copy(RECORD, build / "fit" / "tt.json")
+    assert main(["emit", "--plan", SMALL, "--build", str(build), "--corner", "tt"]) == 0
+    said = capsys.readouterr().out
+    assert re.fullmatch(re.escape(f"emit: 2 cards at each of tt in {build / 'va'}, caswing_mos.osdi compiled by "
+                                  "OpenVAF in ") + r"\d+\.\d s\n", said), said
+    assert "caswing_sg13_lv_pmos_tt" in (build / "va" / "tt.mod").read_text()
+
+    # A changed fit record runs the stage again, on the kept module.
+    record = json.loads(RECORD.read_text())
+    record["devices"][NMOS]["parameters"]["gamma"]["value"] = 0.25
+    (build / "fit" / "tt.json").write_text(json.dumps(record))
+    assert main(["emit", "--plan", SMALL, "--build", str(build), "--corner", "tt"]) == 0
+    assert capsys.readouterr().out.endswith("caswing_mos.osdi kept, same module text and OpenVAF\n")
+    assert card_values((build / "va" / "tt.mod").read_text(), "caswing_sg13_lv_nmos_tt")["gamma"] == 0.25
+
+    # A corner without a fit record stops the stage with the record's name.
+    assert main(["emit", "--plan", SMALL, "--build", str(build), "--corner", "ff"]) == 1
+    assert error_line().startswith(f"{build / 'fit' / 'ff.json'}: cannot read")

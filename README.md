@@ -4,8 +4,9 @@ caswing measures the IHP SG13G2 low-voltage MOS models the way a library team ne
 `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice on the kit's own PSP models, extracts the threshold by five
 methods, and reports threshold, swing and DIBL for every device, length, width and body bias at the three
 sign-off corners, with findings a designer can act on. It fits the single-equation model of the
-subthreshold-swing paper to the sweeps and judges it on held-out points. The emitted Verilog-A model, the
-rebuilt cells and their Liberty come in later parts, and each stands on `signoff/pending` until it is built.
+subthreshold-swing paper to the sweeps, emits it as a Verilog-A module that OpenVAF compiles and ngspice
+loads, and judges the compiled model against PSP on held-out points. The rebuilt cells and their Liberty come
+in later parts, and each stands on `signoff/pending` until it is built.
 
 ## Set-up
 
@@ -16,7 +17,7 @@ On a fresh machine, from the project's root:
 | `make run` | creates `.venv`, installs caswing, and runs `caswing run` on the plan shipped in the package |
 | `make test` | creates `.venv`, installs caswing with its test dependencies, and runs pytest |
 
-caswing needs Python 3.11, ngspice, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. It sets
+caswing needs Python 3.11, ngspice, OpenVAF (`openvaf`), and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. It sets
 `PDK=ihp-sg13g2` for its own ngspice runs and copies the kit's `.spiceinit` into each run folder.
 
 The project also needs `signoff`, the sign-off tool of this machine. `signoff run signoff/caswing.toml`
@@ -32,7 +33,9 @@ that everything that failed stands on `signoff/pending`.
 | `caswing bench level3` | `caswing/decks/level3.sp.j2` | `build/bench/level3.json`, and prints its two figures |
 | `caswing bench sections` | plan, kit | `build/bench/sections.json`, and prints `order_faults` |
 | `caswing fit` | sweeps | `build/fit/<corner>.json`, one a corner, and `build/fit/<corner>-<device>-held-out.npz` |
-| `caswing report` | sweeps, extraction, fits, benches | `build/report/`: `index.md`, `findings.csv`, `series.csv`, one `thresholds-*.csv` a sweep kind and the PNG plots |
+| `caswing emit` | fits, `veriloga/caswing_mos.va` | `build/va/<corner>.mod`, one card a device, and `build/va/caswing_mos.osdi` |
+| `caswing bench devices` | compiled module and cards (`--va`, default `build/va`), `signoff/pending` (`--pending`) | `build/bench/devices/<corner>.json` and `<corner>-<device>.npz`, and prints the four figures |
+| `caswing report` | sweeps, extraction, fits, benches, devices records | `build/report/`: `index.md`, `findings.csv`, `series.csv`, one `thresholds-*.csv` a sweep kind and the PNG plots |
 | `caswing run` | plan | all of the above, in that order, and `build/run.log` |
 
 Each stage is a module under `caswing/stages/` with one entry point, `run(plan, build, selection)`, and the
@@ -127,7 +130,7 @@ its own, since there is one a device and corner.
 | swing not monotone | n at one drain bias rises and falls again, or falls and rises again, along the length series by more than 0.02 |
 | method spread | the five thresholds of one curve spread by more than the stated spread |
 | series resistance | one a device and corner: dL and the common value of the constant-current length regression beside PSP's own Rs + Rd, with the regression's error, the gate voltages used, the lines left out and why, and the shift that the added resistance makes; a regression more than 20% from PSP's own gives no series resistance |
-| model misses | one a device range (device, corner, length interval and region) where the fit misses its bound on held-out points, with its worst error and point; its value is that error, in % above threshold and in decades below |
+| model misses | one a device range (device, corner, length interval and region) where the compiled model misses its bound on held-out points in the devices bench, with its worst error and point; its value is that error, in % above threshold and in decades below |
 | extrapolated | a device and corner at a temperature outside -40 C to 125 C, which every table and plot also marks |
 
 ## Capacitance
@@ -231,8 +234,11 @@ with `nbody` and `kbody`, because the cells run with source-bulk bias. A width t
 `wbeta` to the width of the current factor. The current factor is knotted in length, because PSP's mobility
 falls at short lengths, and the mobility reduction has 1/Leff terms, `theta1l` and `theta2l`. The mobility
 falls with the overdrive less a share (`mobility_share`) of the drain term a Vdsx / 2, since the inversion
-charge falls along the channel in saturation. n rises below threshold with `ngate`, since PSP's swing widens
-in deep subthreshold. The knee of Vdsx (`knee`) gives the diffusion factor 1 - exp(-Vds / Vt) below
+charge falls along the channel in saturation. n rises below threshold by the factor 1 + `ngate` b, where b
+is the gate voltage below threshold taken smoothly over Vt, since PSP's swing widens in deep subthreshold. The
+factor stays linear, since an n that grows faster than b would turn the current up again far below
+threshold. A width term multiplies n by 1 + `nwidth`/W. A forward source-bulk bias is held at 0.9 `phi` in the body term's root,
+which keeps it real far beyond any bias that a cell reaches. The knee of Vdsx (`knee`) gives the diffusion factor 1 - exp(-Vds / Vt) below
 threshold, where Eq. (1) alone saturates within microvolts of drain voltage.
 
 The fit runs in the paper's two stages and a last pass. The first stage fits Vth, n and a current factor to
@@ -263,25 +269,81 @@ reasons counts in both classes.
 A device range is a device, corner, length interval between neighbouring fit lengths, and region. The report's
 validity table gives each range its worst error and its point, and the model is claimed valid only in the
 ranges that meet their bound. Each range that misses stands on `signoff/pending` as a `range:` row with its
-worst error, and `python -m caswing.pending ... --fit build/fit` fails when a missed range has no row or a
-row names a range that does not miss.
+worst error. The ranges are judged on the compiled model in the devices bench, which agrees with the fit's
+own judgement of `model.py` range by range, and `python -m caswing.pending ... --devices build/bench/devices`
+fails when a missed range has no row or a row names a range that does not miss.
 
-On the shipped plan, `caswing fit --jobs 6` gives the figures below.
+On the shipped plan, `caswing fit --jobs 4` gives the figures below, judged on `model.py`.
 
 | device | corner | points fitted | worst held-out error above threshold | worst held-out error below threshold | ranges that miss |
 |---|---|---|---|---|---|
-| `sg13_lv_nmos` | tt | 43765 | 13.27% at L 0.13 um, W 1.12 um, Vgs 0.48 V, Vds 1.2 V, Vsb 0.45 V | 0.106 dec at L 0.13 um, W 0.42 um, Vgs 0.145 V, Vds 0.3 V, Vsb 0 V | 9 of 14 |
-| `sg13_lv_pmos` | tt | 43672 | 10.69% at L 7 um, W 1 um, Vgs 0.37 V, Vds 0.05 V, Vsb 0 V | 0.257 dec at L 0.35 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 14 of 14 |
-| `sg13_lv_nmos` | ff | 43140 | 14.45% at L 0.13 um, W 1.12 um, Vgs 0.45 V, Vds 1.2 V, Vsb 0.45 V | 0.134 dec at L 0.13 um, W 0.84 um, Vgs 0.005 V, Vds 1.5 V, Vsb 0 V | 13 of 14 |
-| `sg13_lv_pmos` | ff | 43095 | 11.43% at L 7 um, W 1 um, Vgs 0.36 V, Vds 0.05 V, Vsb 0 V | 0.160 dec at L 0.35 um, W 1 um, Vgs 0.07 V, Vds 1.5 V, Vsb 0 V | 14 of 14 |
-| `sg13_lv_nmos` | ss | 44549 | 15.53% at L 0.15 um, W 1 um, Vgs 0.4 V, Vds 0.13 V, Vsb 0 V | 0.090 dec at L 0.13 um, W 0.42 um, Vgs 0.115 V, Vds 0.3 V, Vsb 0 V | 9 of 14 |
-| `sg13_lv_pmos` | ss | 44944 | 11.07% at L 0.13 um, W 0.42 um, Vgs 0.495 V, Vds 0.3 V, Vsb 0 V | 0.839 dec at L 7 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 14 of 14 |
+| `sg13_lv_nmos` | tt | 43765 | 12.49% at L 0.13 um, W 1.12 um, Vgs 0.48 V, Vds 1.2 V, Vsb 0.45 V | 0.089 dec at L 0.13 um, W 0.42 um, Vgs 0.175 V, Vds 0.3 V, Vsb 0 V | 9 of 14 |
+| `sg13_lv_pmos` | tt | 43672 | 10.53% at L 7 um, W 1 um, Vgs 0.37 V, Vds 0.05 V, Vsb 0 V | 0.238 dec at L 0.35 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 14 of 14 |
+| `sg13_lv_nmos` | ff | 43140 | 13.81% at L 0.13 um, W 1.12 um, Vgs 0.45 V, Vds 1.2 V, Vsb 0.45 V | 0.137 dec at L 0.13 um, W 0.84 um, Vgs 0.005 V, Vds 1.5 V, Vsb 0 V | 13 of 14 |
+| `sg13_lv_pmos` | ff | 43095 | 11.21% at L 7 um, W 1 um, Vgs 0.36 V, Vds 0.05 V, Vsb 0 V | 0.151 dec at L 0.7 um, W 1 um, Vgs 0.09 V, Vds 1.5 V, Vsb 0 V | 14 of 14 |
+| `sg13_lv_nmos` | ss | 44549 | 15.85% at L 0.15 um, W 1 um, Vgs 0.4 V, Vds 0.13 V, Vsb 0 V | 0.094 dec at L 0.13 um, W 0.42 um, Vgs 0 V, Vds 1.2 V, Vsb 0.45 V | 9 of 14 |
+| `sg13_lv_pmos` | ss | 44944 | 10.04% at L 10 um, W 1 um, Vgs 0.34 V, Vds 0.3 V, Vsb 0 V | 0.844 dec at L 7 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 14 of 14 |
 
-Only NMOS ranges below threshold meet their bound. The worst points above threshold lie just above the
+Only some NMOS ranges below threshold meet their bound. The worst points above threshold lie just above the
 constant-current threshold, where Eq. (5) turns from exponential to linear over a width set by n alone, and
-at the shortest length with source-bulk bias. The PMOS errors below threshold at high drain bias and
-Vgs = 0 come from currents that this model does not carry: at 125 C PSP's drain current at Vgs = 0 and
-Vds = 1.5 V is 0.84 decade above the channel current of the fit.
+at the shortest length with source-bulk bias. The PMOS errors below threshold at high drain bias and Vgs = 0
+come from currents that this model does not carry: at 125 C PSP's drain current at Vgs = 0 and
+Vds = 1.5 V is 0.84 decade above the channel current of the fit. In the body sweep at ss (L 0.13 um, W 0.84 um,
+Vsb 0.9 V, Vds 0.05 V) PSP's drain current stays between 77 and 98 pA from Vgs = 0 to 0.1 V, a current that
+barely follows the gate and that the channel model does not carry.
+
+## The emitted model
+
+`veriloga/caswing_mos.va` is one module, `caswing_mos`, with terminals d, g, s and b and a `type` parameter
+(1 for NMOS, -1 for PMOS). Its channel current is `model.evaluate` term for term, and `tests/test_veriloga.py`
+checks the compiled module against `model.py` at 20 bias points of both types, both signs of Vds, below and
+above threshold, with source-bulk bias and at lengths on and between knots, within 0.1% (they agree to about
+1e-13). The module carries no charges, junctions or gate current yet.
+
+| instance parameter | meaning |
+|---|---|
+| `w`, `l` | finger width times `ng`, and length, in metres as the kit's netlists give them |
+| `ng` | number of fingers; each carries the current of width `w`/`ng` |
+| `as`, `ad`, `ps`, `pd` | junction areas and perimeters, taken and not yet used |
+
+The module declares no `m`, so that ngspice's `m=` multiplies the device. The length exponent `m` of Eq. (9) is
+`lexp` on the card for that reason. The thermal voltage comes from the card's `tfit`, the fit's temperature,
+so the current is the fit's whatever the simulator's temperature. Vth0 and the current factor are monotone
+cubics in ln L through up to 12 knots, whose lengths, values and slopes (from `model.pchip_slopes`) are on the
+card. A length outside the knots stops ngspice with a message. The device is symmetric: with Vds < 0 drain
+and source exchange, and current and its first derivative are continuous through Vds = 0, which the tests
+check in ngspice.
+
+`caswing emit` writes `build/va/<corner>.mod` with one `.model` card a device, named with its corner, such as
+`caswing_sg13_lv_nmos_tt`, because ngspice keeps the first `.model` of a name that it reads. It compiles the
+module once into `build/va/caswing_mos.osdi` with `openvaf --target_cpu generic`, and keeps the compiled file
+while the module text and the OpenVAF executable are unchanged. A card parameter that the module lacks, a
+module parameter that the card lacks, a missing or NaN fit value and a compile error each stop the stage with
+the file's name. A netlist loads the module with `pre_osdi build/va/caswing_mos.osdi` and includes its
+corner's card.
+
+## The devices bench
+
+`caswing bench devices` runs the transfer, width, body and output decks of the sweeps twice at each corner:
+on PSP exactly as the sweep writes them, so that the cache gives them back, and on the compiled module, where
+each kit instance becomes an instance of the corner's card. It judges the compiled model's drain current on the
+held-out points as the fit is judged and prints `nmos_above_pct`, `nmos_below_dec`, `pmos_above_pct` and
+`pmos_below_dec`, the worst error over the kept points. A point is kept unless its range is named on
+`signoff/pending`. The range of the rebuilt cells (L 0.13 um, the seven cells' widths, |Vds| up to the
+corner's supply and |Vsb| up to 0.9 V) is never left out, so a miss there shows in the figures. signoff runs
+the bench once a corner with `SIGNOFF_CORNER`, in a build folder of its own, on the project's `build/va`.
+
+On the shipped plan, `caswing run` gives the figures below. Each worst point lies in the range of the rebuilt
+cells, so every figure misses its bound and the four `devices` rows fail `signoff run`.
+
+| corner | nmos_above_pct | nmos_below_dec | pmos_above_pct | pmos_below_dec |
+|---|---|---|---|---|
+| tt | 12.4907 | 0.08874 | 6.1603 | 0.09772 |
+| ff | 13.8095 | 0.09818 | 7.3317 | 0.11004 |
+| ss | 10.5875 | 0.07238 | 9.8263 | 0.41788 |
+
+The bench runs 16 decks a corner, 8 on PSP and 8 on the compiled model, and fails past that count. With PSP's
+decks in the cache the compiled decks of three corners take about 10 s of CPU.
 
 ## The sections bench
 
@@ -363,5 +425,11 @@ prints `signoff/pending`. `signoff` runs each bench once for each corner, all at
 benches' commands in `signoff/caswing.toml` give each run a build folder of its own under `$SIGNOFF_DIR` and
 share the cache that `caswing run` filled. The planted fault `sections_swapped`
 (`tests/faults/sections_swapped.patch`) maps the fast corner to `mos_ss` and the slow one to `mos_ff`, and
-its build runs `caswing sweep` again with the patch.
+its build runs `caswing sweep` again with the patch. The planted faults `threshold_mv_as_v` and
+`swing_terms_swapped` change the card writer, the first to write the NMOS Vth0 knots in millivolts as volts and
+the second to exchange the Vds slope `a1` and intercept `a2` of n, and their builds run `caswing emit` again.
+signoff catches a fault only where its row passes without it, and the `devices` rows fail on the model as it is,
+so both stand as `miss:` rows with what the bench measured under each patch
+(`tests/test_faults.py`). The commands of the devices bench and of these faults run `python -m caswing` from
+the project's root, so that a fault's copy runs its own patched source.
 The design review and the test that covers each of its findings are in `doc/design_review.rst`.

@@ -75,3 +75,43 @@ run of the same three steps while other work shared the machine.
 
 The other figures of this page come from runs of the working tree of issue 19 before it was committed, with
 nothing else running on the machine.
+
+## Compiled model against PSP
+
+`benchmarks/model_speed.py` runs two decks at tt, each on PSP and on the compiled model with one ngspice thread.
+The two netlists of a deck differ only in their model lines, the kit's subcircuits through
+`.lib cornerMOSlv.lib mos_tt` on PSP, and `pre_osdi` of the compiled module, the tt card and `N` instances on the
+compiled model. Both use caswing's `reltol=1e-5` and `abstol=1e-14`. The DC deck is caswing's NMOS transfer
+sweep, one device a length at W 1 um for the 15 lengths from 0.13 to 10 um, with the gate from 0 to 1.5 V in
+5 mV steps at six drain biases, saving the drain currents only. The transient deck is a five-stage chain of
+inverters with the transistors of `sg13g2_inv_1` as the kit's cell netlist gives them (NMOS W 0.74 um, PMOS W
+1.12 um, L 0.13 um) at 1.2 V, driven by a pulse with 20 ps edges and run for 4 ns with a maximum step of 1 ps.
+The compiled model has channel current only and no charges yet, so in both netlists every stage output carries
+5 fF and the last one a load of 20 fF more.
+
+The script runs each deck once unmeasured and then five times, the two models taking turns. The CPU time of a
+run is the user and system time of its ngspice process, and the analysis rows give ngspice's own `rusage`
+analysis time, which leaves out reading the netlist and the kit's libraries. Each ratio is the compiled run's
+time over that of the PSP run just before it, averaged over the five pairs. Times and ratios are the mean and
+standard deviation. The runs used commit 127f0aa with the working tree of issue 10 and its compiled module and
+tt cards, on core 6:
+
+`taskset -c 6 .venv/bin/python benchmarks/model_speed.py --va build/va --runs 5`
+
+| what | PSP CPU s | compiled CPU s | ratio | runs |
+|---|---|---|---|---|
+| DC transfer sweep, whole run | 1.113 ± 0.162 | 0.192 ± 0.032 | 0.174 ± 0.033 | 5 |
+| DC transfer sweep, analysis | 0.843 ± 0.105 | 0.158 ± 0.027 | 0.189 ± 0.037 | 5 |
+| inverter chain transient, whole run | 1.470 ± 0.104 | 0.220 ± 0.047 | 0.152 ± 0.038 | 5 |
+| inverter chain transient, analysis | 1.174 ± 0.101 | 0.187 ± 0.040 | 0.162 ± 0.043 | 5 |
+
+The compiled model needs 0.15 to 0.19 of PSP's CPU time for the same work, so it runs five to seven times as
+fast. The DC sweep took 5429 Newton iterations on PSP and 5378 on the compiled model, and the chain 4029 and 4026
+accepted time points. The script checks every run's output. Each swept device draws more than 1 uA, and each
+stage of the chain swings past 10 % and 90 % of the supply and crosses 0.6 V once for every input edge,
+inverting, after the stage that drives it. The first edge reaches the last stage after 267.4 ps on PSP and
+150.3 ps on the compiled model, since PSP adds its own gate and junction charge to the node capacitors. The
+chain's ratio therefore holds for the compiled model without charges only.
+
+On this machine the standard deviation of one deck's CPU time was 7 to 21 % of its mean. A second run of the
+same command gave ratios of 0.184, 0.206, 0.162 and 0.169 for the four rows.

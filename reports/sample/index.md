@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the fit tables of the other devices and corners, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 d5782e605bcf), commit 9b794ad01a5a, 2026-12-20 01:41 UTC.
+Run: plan `default` (default.toml, sha256 d5782e605bcf), commit 127f0aa48ba7 with uncommitted changes, 2026-12-20 04:38 UTC.
 
 ## Devices and sweeps
 
@@ -80,18 +80,18 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 
 | device | corner | temperature (C) | region | L (um) | W (um) | bias | count | largest worst error | at |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 25 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.24 to 0.48 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 7 | 13.2727% | L 0.13 to 0.18 um, W 1.12 um, Vgs 0.48 V, Vds 1.2 V, Vsb 0.45 V |
-| sg13_lv_nmos | tt | 25 | below | 0.13 to 0.5 | 0.42 to 1 | Vgs 0.005 to 0.145 V, Vds 0.3 V, Vsb 0 V | 2 | 0.1062 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.145 V, Vds 0.3 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | above | 0.13 to 10 | 0.42 to 1 | Vgs 0.37 to 0.5 V, Vds 0.01 to 0.3 V, Vsb 0 V | 7 | 10.6910% | L 5 to 10 um, W 1 um, Vgs 0.37 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | below | 0.13 to 10 | 1 to 1.12 | Vgs 0 to 0.1 V, Vds 0.9 to 1.5 V, Vsb 0 to 0.45 V | 7 | 0.2574 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.4 to 1.5 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 7 | 14.4470% | L 0.13 to 0.18 um, W 1.12 um, Vgs 0.45 V, Vds 1.2 V, Vsb 0.45 V |
-| sg13_lv_nmos | ff | -40 | below | 0.13 to 10 | 0.84 to 1 | Vgs 0 to 0.12 V, Vds 0.05 to 1.5 V, Vsb 0 V | 6 | 0.1338 dec | L 0.13 to 0.18 um, W 0.84 um, Vgs 0.005 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_pmos | ff | -40 | above | 0.13 to 10 | 0.42 to 1 | Vgs 0.36 to 0.5 V, Vds 0.01 to 0.3 V, Vsb 0 V | 7 | 11.4336% | L 5 to 10 um, W 1 um, Vgs 0.36 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 0.42 to 1 | Vgs 0.04 to 0.14 V, Vds 0.05 to 1.5 V, Vsb 0 V | 7 | 0.1604 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0.07 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_nmos | ss | 125 | above | 0.13 to 10 | 1 | Vgs 0.17 to 0.4 V, Vds 0.05 to 0.3 V, Vsb 0 V | 7 | 15.5333% | L 0.13 to 0.18 um, W 1 um, Vgs 0.4 V, Vds 0.13 V, Vsb 0 V |
-| sg13_lv_nmos | ss | 125 | below | 0.13 to 0.28 | 0.42 to 1 | Vgs 0.115 to 0.3 V, Vds 0.12 to 0.3 V, Vsb 0 V | 2 | 0.0904 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.115 V, Vds 0.3 V, Vsb 0 V |
-| sg13_lv_pmos | ss | 125 | above | 0.13 to 10 | 0.42 to 1 | Vgs 0.34 to 0.495 V, Vds 0.05 to 0.3 V, Vsb 0 V | 7 | 11.0701% | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.495 V, Vds 0.3 V, Vsb 0 V |
-| sg13_lv_pmos | ss | 125 | below | 0.13 to 10 | 0.84 to 1 | Vgs 0 V, Vds 0.05 to 1.5 V, Vsb 0 to 1.2 V | 7 | 0.8386 dec | L 5 to 10 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | tt | 25 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.24 to 0.48 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 7 | 12.4907% | L 0.13 to 0.18 um, W 1.12 um, Vgs 0.48 V, Vds 1.2 V, Vsb 0.45 V |
+| sg13_lv_nmos | tt | 25 | below | 0.13 to 0.5 | 0.42 to 1 | Vgs 0.005 to 0.175 V, Vds 0.3 V, Vsb 0 V | 2 | 0.0887 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.175 V, Vds 0.3 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | above | 0.13 to 10 | 1 | Vgs 0.37 to 0.5 V, Vds 0.01 to 0.05 V, Vsb 0 V | 7 | 10.5251% | L 5 to 10 um, W 1 um, Vgs 0.37 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | below | 0.13 to 10 | 0.42 to 1 | Vgs 0 to 0.1 V, Vds 1.2 to 1.5 V, Vsb 0 to 0.45 V | 7 | 0.2380 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.4 to 1.5 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 7 | 13.8095% | L 0.13 to 0.18 um, W 1.12 um, Vgs 0.45 V, Vds 1.2 V, Vsb 0.45 V |
+| sg13_lv_nmos | ff | -40 | below | 0.13 to 10 | 0.84 to 1 | Vgs 0 to 0.12 V, Vds 0.05 to 1.5 V, Vsb 0 V | 6 | 0.1368 dec | L 0.13 to 0.18 um, W 0.84 um, Vgs 0.005 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.36 to 0.5 V, Vds 0.01 to 0.2 V, Vsb 0 V | 7 | 11.2102% | L 5 to 10 um, W 1 um, Vgs 0.36 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 0.42 to 1 | Vgs 0.04 to 0.3 V, Vds 0.01 to 1.5 V, Vsb 0 to 0.45 V | 7 | 0.1514 dec | L 0.5 to 1 um, W 1 um, Vgs 0.09 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | above | 0.13 to 10 | 1 | Vgs 0.17 to 0.4 V, Vds 0.05 to 0.3 V, Vsb 0 V | 7 | 15.8508% | L 0.13 to 0.18 um, W 1 um, Vgs 0.4 V, Vds 0.13 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | below | 0.13 to 0.28 | 0.42 to 1 | Vgs 0 to 0.3 V, Vds 0.12 to 1.2 V, Vsb 0 to 0.45 V | 2 | 0.0939 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0 V, Vds 1.2 V, Vsb 0.45 V |
+| sg13_lv_pmos | ss | 125 | above | 0.13 to 10 | 0.42 to 1 | Vgs 0.34 to 0.5 V, Vds 0.05 to 0.3 V, Vsb 0 V | 7 | 10.0405% | L 5 to 10 um, W 1 um, Vgs 0.34 V, Vds 0.3 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | below | 0.13 to 10 | 0.84 to 1 | Vgs 0 V, Vds 0.05 to 1.5 V, Vsb 0 to 1.2 V | 7 | 0.8437 dec | L 5 to 10 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
 
 ## Section order
 
@@ -271,174 +271,202 @@ PSP's operating-point capacitances of the reference device (L 0.13 um, W 1 um) a
 
 Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the two stages of the subthreshold-swing paper and a last pass over all fit curves. The fit never sees the held-out lengths, width, body bias or drain-bias bands, and the model is judged on those points alone. Each point is judged on drain current at the drain terminal. At or above the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of 5%, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of 0.05 decades. Points under the 10 pA floor are counted and not judged. The fit record leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and `caswing fit` prints it instead.
 
-Seven terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`), the diffusion knee of Vdsx (`knee`), the gate term (`ngate`), the width term (`wvth`, `wbeta`), the mobility drain share (`mobility_share`) and the mobility length term (`theta1l`, `theta2l`). The current factor at each fit length is our own as well. Each parameter table gives the source of every parameter.
+Seven terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`), the diffusion knee of Vdsx (`knee`), the gate term (`ngate`), the width term (`nwidth`, `wvth`, `wbeta`), the mobility drain share (`mobility_share`) and the mobility length term (`theta1l`, `theta2l`). The current factor at each fit length is our own as well. Each parameter table gives the source of every parameter.
 
 | device | corner | points fitted | worst error above threshold | worst error below threshold | ranges that miss |
 |---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 43765 | 13.273% at sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.48 V Vds 1.2 V Vsb 0.45 V tt | 0.1062 dec at sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.145 V Vds 0.3 V Vsb 0 V tt | 9 of 14 |
-| sg13_lv_pmos | tt | 43672 | 10.691% at sg13_lv_pmos L 7 um W 1 um Vgs 0.37 V Vds 0.05 V Vsb 0 V tt | 0.2574 dec at sg13_lv_pmos L 0.35 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V tt | 14 of 14 |
-| sg13_lv_nmos | ff | 43140 | 14.447% at sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.45 V Vds 1.2 V Vsb 0.45 V ff | 0.1338 dec at sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.005 V Vds 1.5 V Vsb 0 V ff | 13 of 14 |
-| sg13_lv_pmos | ff | 43095 | 11.434% at sg13_lv_pmos L 7 um W 1 um Vgs 0.36 V Vds 0.05 V Vsb 0 V ff | 0.1604 dec at sg13_lv_pmos L 0.35 um W 1 um Vgs 0.07 V Vds 1.5 V Vsb 0 V ff | 14 of 14 |
-| sg13_lv_nmos | ss | 44549 | 15.533% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.4 V Vds 0.13 V Vsb 0 V ss | 0.0904 dec at sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.115 V Vds 0.3 V Vsb 0 V ss | 9 of 14 |
-| sg13_lv_pmos | ss | 44944 | 11.070% at sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.495 V Vds 0.3 V Vsb 0 V ss | 0.8386 dec at sg13_lv_pmos L 7 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V ss | 14 of 14 |
+| sg13_lv_nmos | tt | 43765 | 12.491% at sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.48 V Vds 1.2 V Vsb 0.45 V tt | 0.0887 dec at sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.175 V Vds 0.3 V Vsb 0 V tt | 9 of 14 |
+| sg13_lv_pmos | tt | 43672 | 10.525% at sg13_lv_pmos L 7 um W 1 um Vgs 0.37 V Vds 0.05 V Vsb 0 V tt | 0.2380 dec at sg13_lv_pmos L 0.35 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V tt | 14 of 14 |
+| sg13_lv_nmos | ff | 43140 | 13.810% at sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.45 V Vds 1.2 V Vsb 0.45 V ff | 0.1368 dec at sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.005 V Vds 1.5 V Vsb 0 V ff | 13 of 14 |
+| sg13_lv_pmos | ff | 43095 | 11.210% at sg13_lv_pmos L 7 um W 1 um Vgs 0.36 V Vds 0.05 V Vsb 0 V ff | 0.1514 dec at sg13_lv_pmos L 0.7 um W 1 um Vgs 0.09 V Vds 1.5 V Vsb 0 V ff | 14 of 14 |
+| sg13_lv_nmos | ss | 44549 | 15.851% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.4 V Vds 0.13 V Vsb 0 V ss | 0.0939 dec at sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0 V Vds 1.2 V Vsb 0.45 V ss | 9 of 14 |
+| sg13_lv_pmos | ss | 44944 | 10.041% at sg13_lv_pmos L 10 um W 1 um Vgs 0.34 V Vds 0.3 V Vsb 0 V ss | 0.8437 dec at sg13_lv_pmos L 7 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V ss | 14 of 14 |
 
 #### sg13_lv_nmos, tt (mos_tt), 25 C
 
-The fit used 43765 points, and its last pass ended after 1368 lmfit evaluations with the message "`ftol` termination condition is satisfied.".
+The fit used 43765 points, and its last pass ended after 1447 lmfit evaluations with the message "`ftol` termination condition is satisfied.".
 
 | parameter | value | standard error | source | meaning |
 |---|---|---|---|---|
-| `theta1` | -0.580266 | 0.00436 | subthreshold-swing paper | first-order mobility reduction (1/V) of the effective mobility in Eq. (1) |
-| `theta2` | 0.442119 | 0.00274 | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
-| `ec` | 9.82486 | 0.155 | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
-| `a` | 1.18897 | 0.00125 | subthreshold-swing paper | bulk-charge factor a of Eq. (1) |
-| `ld` | 0.00778787 | 0.000154 | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
-| `rds` | 14.979 | 3.95 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
-| `dl` | 0.016344 | 0.00163 | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
-| `n0` | 2.10652 | 0.00148 | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
-| `a1` | 0.0415018 | 0.00232 | subthreshold-swing paper | coefficient a1 of Eq. (8) |
+| `theta1` | -0.581882 | 0.00432 | subthreshold-swing paper | first-order mobility reduction (1/V) of the effective mobility in Eq. (1) |
+| `theta2` | 0.442699 | 0.00271 | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
+| `ec` | 9.82996 | 0.154 | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
+| `a` | 1.18915 | 0.00124 | subthreshold-swing paper | bulk-charge factor a of Eq. (1) |
+| `ld` | 0.00772222 | 0.000152 | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
+| `rds` | 16.0908 | 3.93 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
+| `dl` | 0.0162741 | 0.00162 | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
+| `n0` | 2.08886 | 0.00158 | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
+| `a1` | 0.0381825 | 0.00214 | subthreshold-swing paper | coefficient a1 of Eq. (8) |
 | `a2` | 20 | not given | subthreshold-swing paper | coefficient a2 (V) of Eq. (8) |
-| `l0` | 0.0957969 | 0.00149 | subthreshold-swing paper | critical length l0 (um) of Eq. (8) |
-| `r0` | 0.0375915 | 0.00019 | subthreshold-swing paper | drain coefficient r0 of Eq. (9) (V/V um^m) |
-| `r1` | 0.0123936 | 8.97e-05 | subthreshold-swing paper | body part r1 of the drain coefficient of Eq. (9) (1/V um^m) |
-| `m` | 0.293035 | 0.00235 | subthreshold-swing paper | length exponent m of Eq. (9) |
-| `smoothing` | 30.5421 | 1.89 | subthreshold-swing paper | exponent of the smooth effective drain voltage Vdsx |
-| `v1` | 1.2419 | 0.00907 | our own | saturating drain term: the drain voltage (V) at which the drain term of Eq. (9) saturates |
-| `gamma` | 0.222893 | 0.000726 | our own | body term: body coefficient (V^0.5) on Vth |
-| `phi` | 0.790487 | 0.00754 | our own | body term: surface potential (V) of the body term |
-| `knee` | 0.590929 | 0.00163 | our own | diffusion knee of Vdsx: share of Vdsat added to 2Vt in the drain voltage over which Vdsx reaches Vdsat |
-| `ngate` | 0.299126 | 0.00185 | our own | gate term: rise of n (1/V) with the gate voltage below threshold |
-| `nbody` | 0.113918 | 0.000805 | our own | body term: coefficient (1/V^0.5) by which n falls with source-bulk bias |
-| `kbody` | 0.251813 | 0.00208 | our own | body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias |
-| `wvth` | 0.00784533 | 4.82e-05 | our own | width term: 1/W coefficient (V um) on Vth0 |
-| `wbeta` | -0.0352327 | 0.000432 | our own | width term: 1/W coefficient (um) on the current factor |
-| `mobility_share` | 0.478747 | 0.00351 | our own | mobility drain share: share of the drain term a Vdsx / 2 taken off the overdrive in the mobility |
-| `theta1l` | -0.0846689 | 0.00137 | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
-| `theta2l` | 0.0487246 | 0.000888 | our own | mobility length term: 1/Leff coefficient (um/V^2) on theta2 |
+| `l0` | 0.099885 | 0.00159 | subthreshold-swing paper | critical length l0 (um) of Eq. (8) |
+| `r0` | 0.0375535 | 0.000188 | subthreshold-swing paper | drain coefficient r0 of Eq. (9) (V/V um^m) |
+| `r1` | 0.0123895 | 8.88e-05 | subthreshold-swing paper | body part r1 of the drain coefficient of Eq. (9) (1/V um^m) |
+| `m` | 0.293532 | 0.00233 | subthreshold-swing paper | length exponent m of Eq. (9) |
+| `smoothing` | 30.5383 | 1.87 | subthreshold-swing paper | exponent of the smooth effective drain voltage Vdsx |
+| `v1` | 1.24496 | 0.00902 | our own | saturating drain term: the drain voltage (V) at which the drain term of Eq. (9) saturates |
+| `gamma` | 0.222976 | 0.000722 | our own | body term: body coefficient (V^0.5) on Vth |
+| `phi` | 0.793495 | 0.00751 | our own | body term: surface potential (V) of the body term |
+| `knee` | 0.590984 | 0.00161 | our own | diffusion knee of Vdsx: share of Vdsat added to 2Vt in the drain voltage over which Vdsx reaches Vdsat |
+| `ngate` | 0.302071 | 0.00184 | our own | gate term: rise of n (1/V) with the gate voltage below threshold |
+| `nwidth` | 0.00749739 | 0.000263 | our own | width term: 1/W coefficient (um) on n |
+| `nbody` | 0.114707 | 0.0008 | our own | body term: coefficient (1/V^0.5) by which n falls with source-bulk bias |
+| `kbody` | 0.253258 | 0.00207 | our own | body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias |
+| `wvth` | 0.00934236 | 7.06e-05 | our own | width term: 1/W coefficient (V um) on Vth0 |
+| `wbeta` | -0.0298812 | 0.000476 | our own | width term: 1/W coefficient (um) on the current factor |
+| `mobility_share` | 0.477601 | 0.00348 | our own | mobility drain share: share of the drain term a Vdsx / 2 taken off the overdrive in the mobility |
+| `theta1l` | -0.0846055 | 0.00136 | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
+| `theta2l` | 0.0486328 | 0.000878 | our own | mobility length term: 1/Leff coefficient (um/V^2) on theta2 |
 
 The knots by length, between which the model takes a monotone cubic in log L. Vth0 is the paper's and the current factor is our own.
 
 | L (um) | Vth0 (V) | standard error | current factor (A/V^2) | standard error |
 |---|---|---|---|---|
-| 0.13 | 0.431567 | 0.000179 | 0.000119819 | 1.72e-06 |
-| 0.18 | 0.371421 | 0.000191 | 0.000162988 | 1.47e-06 |
-| 0.28 | 0.31022 | 0.000175 | 0.000212708 | 1.2e-06 |
-| 0.5 | 0.263244 | 0.000168 | 0.000260449 | 9.18e-07 |
-| 1 | 0.230529 | 0.000176 | 0.000292399 | 7.56e-07 |
-| 2 | 0.208968 | 0.000182 | 0.000307975 | 7.43e-07 |
-| 5 | 0.188254 | 0.000189 | 0.000317127 | 7.81e-07 |
-| 10 | 0.175519 | 0.000191 | 0.000320284 | 8.02e-07 |
+| 0.13 | 0.429413 | 0.000192 | 0.000118924 | 1.69e-06 |
+| 0.18 | 0.369783 | 0.000197 | 0.000162046 | 1.45e-06 |
+| 0.28 | 0.308732 | 0.000182 | 0.000211533 | 1.18e-06 |
+| 0.5 | 0.261684 | 0.000174 | 0.000258877 | 9.06e-07 |
+| 1 | 0.228926 | 0.000182 | 0.000290538 | 7.47e-07 |
+| 2 | 0.207357 | 0.000189 | 0.000305978 | 7.35e-07 |
+| 5 | 0.186637 | 0.000195 | 0.000315047 | 7.72e-07 |
+| 10 | 0.1739 | 0.000197 | 0.000318176 | 7.93e-07 |
 
 Errors on the held-out points by class. A point held out for more than one reason counts in each of its classes.
 
 | class | region | points judged | under the floor | worst error | bound | status | worst point |
 |---|---|---|---|---|---|---|---|
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 10.969% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0754 dec | 0.05 dec | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.025 V Vds 1.5 V Vsb 0 V tt (transfer sweep) |
-| held-out width (0.84 um) | above | 3775 | 0 | 10.293% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.56 V Vds 1.2 V Vsb 1.2 V tt (body sweep) |
-| held-out width (0.84 um) | below | 1432 | 211 | 0.0521 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.035 V Vds 1.5 V Vsb 0 V tt (width sweep) |
-| held-out body bias (0.45 V) | above | 2889 | 0 | 13.273% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.48 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
-| held-out body bias (0.45 V) | below | 1105 | 220 | 0.0673 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.23 V Vds 0.05 V Vsb 0.45 V tt (body sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 18199 | 0 | 10.969% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 2603 | 30 | 0.1062 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.145 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 11.286% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0699 dec | 0.05 dec | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.025 V Vds 1.5 V Vsb 0 V tt (transfer sweep) |
+| held-out width (0.84 um) | above | 3775 | 0 | 10.439% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.54 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| held-out width (0.84 um) | below | 1432 | 211 | 0.0470 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.035 V Vds 1.5 V Vsb 0 V tt (width sweep) |
+| held-out body bias (0.45 V) | above | 2889 | 0 | 12.491% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.48 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
+| held-out body bias (0.45 V) | below | 1105 | 220 | 0.0759 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.075 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 18199 | 0 | 11.286% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 2603 | 30 | 0.0887 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.175 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+
+## Emitted model against PSP
+
+Each fitted card is written as a `.model` card of the Verilog-A module `veriloga/caswing_mos.va`, which OpenVAF compiles and ngspice loads. The devices bench runs the transfer, width, body and output decks of the sweeps twice, on PSP and on the compiled module, with identical netlists, and judges the held-out points as the fit is judged. Each figure is the worst error over the kept points: those of every range that `signoff/pending` does not name, and those of the range that the rebuilt cells use, which is never left out.
+
+| corner | nmos above (%) | nmos below (dec) | pmos above (%) | pmos below (dec) | ranges kept | ranges left out | decks run | decks cached |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12.4907 | 0.08874 | 6.1603 | 0.09772 | 5 | 23 | 8 | 8 |
+| ff | 13.8095 | 0.09818 | 7.3317 | 0.11004 | 0 | 28 | 8 | 8 |
+| ss | 10.5875 | 0.07238 | 9.8263 | 0.41788 | 5 | 23 | 8 | 8 |
+
+The range of the rebuilt cells at each corner is L 0.13 um, the cell widths, |Vds| up to the corner's supply and |Vsb| up to 0.9 V. A miss there fails the bench.
+
+| device | corner | region | points judged | under the floor | worst error | bound | status | worst point |
+|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | above | 8747 | 0 | 12.491% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.48 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
+| sg13_lv_nmos | tt | below | 3168 | 370 | 0.0887 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.175 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| sg13_lv_pmos | tt | above | 8688 | 0 | 6.160% | 5% | misses | sg13_lv_pmos L 0.13 um W 1.12 um Vgs 0.425 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| sg13_lv_pmos | tt | below | 3339 | 258 | 0.0977 dec | 0.05 dec | misses | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.05 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
+| sg13_lv_nmos | ff | above | 8875 | 0 | 13.810% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.45 V Vds 1.2 V Vsb 0.45 V ff (body sweep) |
+| sg13_lv_nmos | ff | below | 2730 | 680 | 0.0982 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.19 V Vds 0.3 V Vsb 0 V ff (width sweep) |
+| sg13_lv_pmos | ff | above | 8864 | 0 | 7.332% | 5% | misses | sg13_lv_pmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V ff (output sweep) |
+| sg13_lv_pmos | ff | below | 3019 | 402 | 0.1100 dec | 0.05 dec | misses | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.065 V Vds 1.2 V Vsb 0.45 V ff (body sweep) |
+| sg13_lv_nmos | ss | above | 6205 | 0 | 10.588% | 5% | misses | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V ss (output sweep) |
+| sg13_lv_nmos | ss | below | 2393 | 75 | 0.0724 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.15 V Vds 0.3 V Vsb 0 V ss (width sweep) |
+| sg13_lv_pmos | ss | above | 6164 | 0 | 9.826% | 5% | misses | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.5 V Vds 0.3 V Vsb 0 V ss (width sweep) |
+| sg13_lv_pmos | ss | below | 2509 | 0 | 0.4179 dec | 0.05 dec | misses | sg13_lv_pmos L 0.13 um W 0.84 um Vgs 0 V Vds 0.05 V Vsb 0.9 V ss (body sweep) |
 
 ### Error histograms
 
-The histograms pool the errors on held-out points of every device and corner, one for each region, with the bound drawn in. Each is made by the run named above.
+The histograms pool the errors of the compiled model on held-out points of every device and corner, from the devices bench, one for each region, with the bound drawn in. Each is made by the run named above.
 
 ![drain-current error above threshold](error_above.png)
 ![drain-current error below threshold](error_below.png)
 
 ## Validity of the single-equation model
 
-A device range is a device, corner, length interval between neighbouring fit lengths, and region. Each interval holds its lower end, and the last one holds both ends. The table gives each range with its worst error on held-out points against its bound.
+A device range is a device, corner, length interval between neighbouring fit lengths, and region. Each interval holds its lower end, and the last one holds both ends. The table gives each range with the worst error of the compiled model on held-out points against its bound, from the devices bench.
 
 | device | corner | L (um) | region | points judged | under the floor | worst error | bound | status | pending row |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 12494 | 0 | 13.273% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
-| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 4017 | 446 | 0.1062 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/below` |
-| sg13_lv_nmos | tt | 0.18 to 0.28 | above | 4267 | 0 | 7.823% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
-| sg13_lv_nmos | tt | 0.18 to 0.28 | below | 637 | 13 | 0.0483 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 0.28 to 0.5 | above | 4475 | 0 | 8.521% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
-| sg13_lv_nmos | tt | 0.28 to 0.5 | below | 429 | 13 | 0.0618 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/below` |
-| sg13_lv_nmos | tt | 0.5 to 1 | above | 4547 | 0 | 6.908% | 5% | misses | `range:sg13_lv_nmos/tt/L0.5-1/above` |
-| sg13_lv_nmos | tt | 0.5 to 1 | below | 357 | 13 | 0.0453 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 1 to 2 | above | 4588 | 0 | 6.564% | 5% | misses | `range:sg13_lv_nmos/tt/L1-2/above` |
-| sg13_lv_nmos | tt | 1 to 2 | below | 316 | 13 | 0.0346 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 2 to 5 | above | 4620 | 0 | 6.572% | 5% | misses | `range:sg13_lv_nmos/tt/L2-5/above` |
-| sg13_lv_nmos | tt | 2 to 5 | below | 284 | 13 | 0.0287 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 5 to 10 | above | 5732 | 0 | 6.871% | 5% | misses | `range:sg13_lv_nmos/tt/L5-10/above` |
-| sg13_lv_nmos | tt | 5 to 10 | below | 320 | 13 | 0.0273 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 12330 | 0 | 8.250% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 4295 | 332 | 0.1193 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
-| sg13_lv_pmos | tt | 0.18 to 0.28 | above | 4042 | 0 | 5.731% | 5% | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
-| sg13_lv_pmos | tt | 0.18 to 0.28 | below | 854 | 21 | 0.0829 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/below` |
-| sg13_lv_pmos | tt | 0.28 to 0.5 | above | 4102 | 0 | 6.545% | 5% | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/above` |
-| sg13_lv_pmos | tt | 0.28 to 0.5 | below | 769 | 46 | 0.2574 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/below` |
-| sg13_lv_pmos | tt | 0.5 to 1 | above | 4128 | 0 | 6.504% | 5% | misses | `range:sg13_lv_pmos/tt/L0.5-1/above` |
-| sg13_lv_pmos | tt | 0.5 to 1 | below | 712 | 77 | 0.2306 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.5-1/below` |
-| sg13_lv_pmos | tt | 1 to 2 | above | 4147 | 0 | 8.444% | 5% | misses | `range:sg13_lv_pmos/tt/L1-2/above` |
-| sg13_lv_pmos | tt | 1 to 2 | below | 663 | 107 | 0.1689 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L1-2/below` |
-| sg13_lv_pmos | tt | 2 to 5 | above | 4155 | 0 | 9.994% | 5% | misses | `range:sg13_lv_pmos/tt/L2-5/above` |
-| sg13_lv_pmos | tt | 2 to 5 | below | 621 | 141 | 0.1224 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L2-5/below` |
-| sg13_lv_pmos | tt | 5 to 10 | above | 5125 | 0 | 10.691% | 5% | misses | `range:sg13_lv_pmos/tt/L5-10/above` |
-| sg13_lv_pmos | tt | 5 to 10 | below | 709 | 231 | 0.0861 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L5-10/below` |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 12654 | 0 | 14.447% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 3496 | 807 | 0.1338 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/below` |
-| sg13_lv_nmos | ff | 0.18 to 0.28 | above | 4278 | 0 | 7.720% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
-| sg13_lv_nmos | ff | 0.18 to 0.28 | below | 602 | 37 | 0.0591 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/below` |
-| sg13_lv_nmos | ff | 0.28 to 0.5 | above | 4472 | 0 | 8.383% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
-| sg13_lv_nmos | ff | 0.28 to 0.5 | below | 427 | 18 | 0.0866 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/below` |
-| sg13_lv_nmos | ff | 0.5 to 1 | above | 4537 | 0 | 9.195% | 5% | misses | `range:sg13_lv_nmos/ff/L0.5-1/above` |
-| sg13_lv_nmos | ff | 0.5 to 1 | below | 367 | 13 | 0.0755 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.5-1/below` |
-| sg13_lv_nmos | ff | 1 to 2 | above | 4574 | 0 | 9.038% | 5% | misses | `range:sg13_lv_nmos/ff/L1-2/above` |
-| sg13_lv_nmos | ff | 1 to 2 | below | 330 | 13 | 0.0517 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L1-2/below` |
-| sg13_lv_nmos | ff | 2 to 5 | above | 4598 | 0 | 8.065% | 5% | misses | `range:sg13_lv_nmos/ff/L2-5/above` |
-| sg13_lv_nmos | ff | 2 to 5 | below | 306 | 13 | 0.0438 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ff | 5 to 10 | above | 5694 | 0 | 7.641% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
-| sg13_lv_nmos | ff | 5 to 10 | below | 355 | 16 | 0.0854 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L5-10/below` |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 12584 | 0 | 10.184% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 3859 | 514 | 0.1571 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
-| sg13_lv_pmos | ff | 0.18 to 0.28 | above | 4094 | 0 | 9.378% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
-| sg13_lv_pmos | ff | 0.18 to 0.28 | below | 721 | 102 | 0.0939 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
-| sg13_lv_pmos | ff | 0.28 to 0.5 | above | 4121 | 0 | 8.150% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
-| sg13_lv_pmos | ff | 0.28 to 0.5 | below | 658 | 138 | 0.1604 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/below` |
-| sg13_lv_pmos | ff | 0.5 to 1 | above | 4152 | 0 | 6.377% | 5% | misses | `range:sg13_lv_pmos/ff/L0.5-1/above` |
-| sg13_lv_pmos | ff | 0.5 to 1 | below | 600 | 165 | 0.1517 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.5-1/below` |
-| sg13_lv_pmos | ff | 1 to 2 | above | 4170 | 0 | 7.962% | 5% | misses | `range:sg13_lv_pmos/ff/L1-2/above` |
-| sg13_lv_pmos | ff | 1 to 2 | below | 560 | 187 | 0.0760 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L1-2/below` |
-| sg13_lv_pmos | ff | 2 to 5 | above | 4179 | 0 | 10.451% | 5% | misses | `range:sg13_lv_pmos/ff/L2-5/above` |
-| sg13_lv_pmos | ff | 2 to 5 | below | 527 | 211 | 0.0616 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
-| sg13_lv_pmos | ff | 5 to 10 | above | 5157 | 0 | 11.434% | 5% | misses | `range:sg13_lv_pmos/ff/L5-10/above` |
-| sg13_lv_pmos | ff | 5 to 10 | below | 604 | 304 | 0.0624 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 12614 | 0 | 15.533% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 4229 | 114 | 0.0904 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/below` |
-| sg13_lv_nmos | ss | 0.18 to 0.28 | above | 4385 | 0 | 12.323% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
-| sg13_lv_nmos | ss | 0.18 to 0.28 | below | 519 | 13 | 0.0605 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/below` |
-| sg13_lv_nmos | ss | 0.28 to 0.5 | above | 4532 | 0 | 11.970% | 5% | misses | `range:sg13_lv_nmos/ss/L0.28-0.5/above` |
-| sg13_lv_nmos | ss | 0.28 to 0.5 | below | 372 | 13 | 0.0413 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 0.5 to 1 | above | 4614 | 0 | 7.724% | 5% | misses | `range:sg13_lv_nmos/ss/L0.5-1/above` |
-| sg13_lv_nmos | ss | 0.5 to 1 | below | 290 | 13 | 0.0302 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 1 to 2 | above | 4666 | 0 | 5.063% | 5% | misses | `range:sg13_lv_nmos/ss/L1-2/above` |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 12494 | 0 | 12.491% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 4017 | 446 | 0.0887 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/below` |
+| sg13_lv_nmos | tt | 0.18 to 0.28 | above | 4267 | 0 | 7.782% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
+| sg13_lv_nmos | tt | 0.18 to 0.28 | below | 637 | 13 | 0.0471 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 0.28 to 0.5 | above | 4475 | 0 | 8.458% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
+| sg13_lv_nmos | tt | 0.28 to 0.5 | below | 429 | 13 | 0.0587 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/below` |
+| sg13_lv_nmos | tt | 0.5 to 1 | above | 4547 | 0 | 6.905% | 5% | misses | `range:sg13_lv_nmos/tt/L0.5-1/above` |
+| sg13_lv_nmos | tt | 0.5 to 1 | below | 357 | 13 | 0.0443 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 1 to 2 | above | 4588 | 0 | 6.558% | 5% | misses | `range:sg13_lv_nmos/tt/L1-2/above` |
+| sg13_lv_nmos | tt | 1 to 2 | below | 316 | 13 | 0.0340 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 2 to 5 | above | 4620 | 0 | 6.539% | 5% | misses | `range:sg13_lv_nmos/tt/L2-5/above` |
+| sg13_lv_nmos | tt | 2 to 5 | below | 284 | 13 | 0.0281 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 5 to 10 | above | 5732 | 0 | 6.833% | 5% | misses | `range:sg13_lv_nmos/tt/L5-10/above` |
+| sg13_lv_nmos | tt | 5 to 10 | below | 320 | 13 | 0.0269 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 12330 | 0 | 7.175% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 4295 | 332 | 0.0977 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
+| sg13_lv_pmos | tt | 0.18 to 0.28 | above | 4042 | 0 | 5.834% | 5% | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
+| sg13_lv_pmos | tt | 0.18 to 0.28 | below | 854 | 21 | 0.0804 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/below` |
+| sg13_lv_pmos | tt | 0.28 to 0.5 | above | 4102 | 0 | 6.385% | 5% | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/above` |
+| sg13_lv_pmos | tt | 0.28 to 0.5 | below | 769 | 46 | 0.2380 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/below` |
+| sg13_lv_pmos | tt | 0.5 to 1 | above | 4128 | 0 | 6.530% | 5% | misses | `range:sg13_lv_pmos/tt/L0.5-1/above` |
+| sg13_lv_pmos | tt | 0.5 to 1 | below | 712 | 77 | 0.2280 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.5-1/below` |
+| sg13_lv_pmos | tt | 1 to 2 | above | 4147 | 0 | 8.279% | 5% | misses | `range:sg13_lv_pmos/tt/L1-2/above` |
+| sg13_lv_pmos | tt | 1 to 2 | below | 663 | 107 | 0.1743 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L1-2/below` |
+| sg13_lv_pmos | tt | 2 to 5 | above | 4155 | 0 | 9.828% | 5% | misses | `range:sg13_lv_pmos/tt/L2-5/above` |
+| sg13_lv_pmos | tt | 2 to 5 | below | 621 | 141 | 0.1277 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L2-5/below` |
+| sg13_lv_pmos | tt | 5 to 10 | above | 5125 | 0 | 10.525% | 5% | misses | `range:sg13_lv_pmos/tt/L5-10/above` |
+| sg13_lv_pmos | tt | 5 to 10 | below | 709 | 231 | 0.0910 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L5-10/below` |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 12654 | 0 | 13.810% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 3496 | 807 | 0.1368 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/below` |
+| sg13_lv_nmos | ff | 0.18 to 0.28 | above | 4278 | 0 | 7.731% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
+| sg13_lv_nmos | ff | 0.18 to 0.28 | below | 602 | 37 | 0.0566 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/below` |
+| sg13_lv_nmos | ff | 0.28 to 0.5 | above | 4472 | 0 | 8.343% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
+| sg13_lv_nmos | ff | 0.28 to 0.5 | below | 427 | 18 | 0.0834 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/below` |
+| sg13_lv_nmos | ff | 0.5 to 1 | above | 4537 | 0 | 9.185% | 5% | misses | `range:sg13_lv_nmos/ff/L0.5-1/above` |
+| sg13_lv_nmos | ff | 0.5 to 1 | below | 367 | 13 | 0.0740 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.5-1/below` |
+| sg13_lv_nmos | ff | 1 to 2 | above | 4574 | 0 | 9.031% | 5% | misses | `range:sg13_lv_nmos/ff/L1-2/above` |
+| sg13_lv_nmos | ff | 1 to 2 | below | 330 | 13 | 0.0511 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L1-2/below` |
+| sg13_lv_nmos | ff | 2 to 5 | above | 4598 | 0 | 8.054% | 5% | misses | `range:sg13_lv_nmos/ff/L2-5/above` |
+| sg13_lv_nmos | ff | 2 to 5 | below | 306 | 13 | 0.0431 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 5 to 10 | above | 5694 | 0 | 7.630% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
+| sg13_lv_nmos | ff | 5 to 10 | below | 355 | 16 | 0.0858 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L5-10/below` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 12584 | 0 | 10.540% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 3859 | 514 | 0.1100 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
+| sg13_lv_pmos | ff | 0.18 to 0.28 | above | 4094 | 0 | 9.401% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
+| sg13_lv_pmos | ff | 0.18 to 0.28 | below | 721 | 102 | 0.0725 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
+| sg13_lv_pmos | ff | 0.28 to 0.5 | above | 4121 | 0 | 7.990% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
+| sg13_lv_pmos | ff | 0.28 to 0.5 | below | 658 | 138 | 0.1322 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/below` |
+| sg13_lv_pmos | ff | 0.5 to 1 | above | 4152 | 0 | 6.013% | 5% | misses | `range:sg13_lv_pmos/ff/L0.5-1/above` |
+| sg13_lv_pmos | ff | 0.5 to 1 | below | 600 | 165 | 0.1514 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.5-1/below` |
+| sg13_lv_pmos | ff | 1 to 2 | above | 4170 | 0 | 7.684% | 5% | misses | `range:sg13_lv_pmos/ff/L1-2/above` |
+| sg13_lv_pmos | ff | 1 to 2 | below | 560 | 187 | 0.0840 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L1-2/below` |
+| sg13_lv_pmos | ff | 2 to 5 | above | 4179 | 0 | 10.203% | 5% | misses | `range:sg13_lv_pmos/ff/L2-5/above` |
+| sg13_lv_pmos | ff | 2 to 5 | below | 527 | 211 | 0.0659 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
+| sg13_lv_pmos | ff | 5 to 10 | above | 5157 | 0 | 11.210% | 5% | misses | `range:sg13_lv_pmos/ff/L5-10/above` |
+| sg13_lv_pmos | ff | 5 to 10 | below | 604 | 304 | 0.0582 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 12614 | 0 | 15.851% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 4229 | 114 | 0.0939 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/below` |
+| sg13_lv_nmos | ss | 0.18 to 0.28 | above | 4385 | 0 | 12.294% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
+| sg13_lv_nmos | ss | 0.18 to 0.28 | below | 519 | 13 | 0.0600 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/below` |
+| sg13_lv_nmos | ss | 0.28 to 0.5 | above | 4532 | 0 | 11.923% | 5% | misses | `range:sg13_lv_nmos/ss/L0.28-0.5/above` |
+| sg13_lv_nmos | ss | 0.28 to 0.5 | below | 372 | 13 | 0.0412 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 0.5 to 1 | above | 4614 | 0 | 7.697% | 5% | misses | `range:sg13_lv_nmos/ss/L0.5-1/above` |
+| sg13_lv_nmos | ss | 0.5 to 1 | below | 290 | 13 | 0.0303 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 1 to 2 | above | 4666 | 0 | 5.038% | 5% | misses | `range:sg13_lv_nmos/ss/L1-2/above` |
 | sg13_lv_nmos | ss | 1 to 2 | below | 238 | 13 | 0.0250 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 2 to 5 | above | 4703 | 0 | 6.695% | 5% | misses | `range:sg13_lv_nmos/ss/L2-5/above` |
+| sg13_lv_nmos | ss | 2 to 5 | above | 4703 | 0 | 6.675% | 5% | misses | `range:sg13_lv_nmos/ss/L2-5/above` |
 | sg13_lv_nmos | ss | 2 to 5 | below | 201 | 13 | 0.0203 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 5 to 10 | above | 5846 | 0 | 7.698% | 5% | misses | `range:sg13_lv_nmos/ss/L5-10/above` |
-| sg13_lv_nmos | ss | 5 to 10 | below | 206 | 13 | 0.0237 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 12462 | 0 | 11.070% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 4482 | 13 | 0.6644 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/below` |
-| sg13_lv_pmos | ss | 0.18 to 0.28 | above | 4116 | 0 | 6.458% | 5% | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/above` |
-| sg13_lv_pmos | ss | 0.18 to 0.28 | below | 788 | 13 | 0.2143 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/below` |
-| sg13_lv_pmos | ss | 0.28 to 0.5 | above | 4148 | 0 | 5.159% | 5% | misses | `range:sg13_lv_pmos/ss/L0.28-0.5/above` |
-| sg13_lv_pmos | ss | 0.28 to 0.5 | below | 756 | 13 | 0.2346 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.28-0.5/below` |
-| sg13_lv_pmos | ss | 0.5 to 1 | above | 4174 | 0 | 6.979% | 5% | misses | `range:sg13_lv_pmos/ss/L0.5-1/above` |
-| sg13_lv_pmos | ss | 0.5 to 1 | below | 730 | 13 | 0.2450 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.5-1/below` |
-| sg13_lv_pmos | ss | 1 to 2 | above | 4191 | 0 | 7.117% | 5% | misses | `range:sg13_lv_pmos/ss/L1-2/above` |
-| sg13_lv_pmos | ss | 1 to 2 | below | 713 | 13 | 0.2926 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L1-2/below` |
-| sg13_lv_pmos | ss | 2 to 5 | above | 4197 | 0 | 6.520% | 5% | misses | `range:sg13_lv_pmos/ss/L2-5/above` |
-| sg13_lv_pmos | ss | 2 to 5 | below | 707 | 13 | 0.5328 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L2-5/below` |
-| sg13_lv_pmos | ss | 5 to 10 | above | 5183 | 0 | 9.890% | 5% | misses | `range:sg13_lv_pmos/ss/L5-10/above` |
-| sg13_lv_pmos | ss | 5 to 10 | below | 869 | 13 | 0.8386 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L5-10/below` |
+| sg13_lv_nmos | ss | 5 to 10 | above | 5846 | 0 | 7.671% | 5% | misses | `range:sg13_lv_nmos/ss/L5-10/above` |
+| sg13_lv_nmos | ss | 5 to 10 | below | 206 | 13 | 0.0236 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 12462 | 0 | 9.826% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 4482 | 13 | 0.6747 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/below` |
+| sg13_lv_pmos | ss | 0.18 to 0.28 | above | 4116 | 0 | 6.396% | 5% | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/above` |
+| sg13_lv_pmos | ss | 0.18 to 0.28 | below | 788 | 13 | 0.2064 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/below` |
+| sg13_lv_pmos | ss | 0.28 to 0.5 | above | 4148 | 0 | 5.061% | 5% | misses | `range:sg13_lv_pmos/ss/L0.28-0.5/above` |
+| sg13_lv_pmos | ss | 0.28 to 0.5 | below | 756 | 13 | 0.2282 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.28-0.5/below` |
+| sg13_lv_pmos | ss | 0.5 to 1 | above | 4174 | 0 | 6.828% | 5% | misses | `range:sg13_lv_pmos/ss/L0.5-1/above` |
+| sg13_lv_pmos | ss | 0.5 to 1 | below | 730 | 13 | 0.2393 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.5-1/below` |
+| sg13_lv_pmos | ss | 1 to 2 | above | 4191 | 0 | 6.957% | 5% | misses | `range:sg13_lv_pmos/ss/L1-2/above` |
+| sg13_lv_pmos | ss | 1 to 2 | below | 713 | 13 | 0.2979 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L1-2/below` |
+| sg13_lv_pmos | ss | 2 to 5 | above | 4197 | 0 | 6.328% | 5% | misses | `range:sg13_lv_pmos/ss/L2-5/above` |
+| sg13_lv_pmos | ss | 2 to 5 | below | 707 | 13 | 0.5378 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L2-5/below` |
+| sg13_lv_pmos | ss | 5 to 10 | above | 5183 | 0 | 10.041% | 5% | misses | `range:sg13_lv_pmos/ss/L5-10/above` |
+| sg13_lv_pmos | ss | 5 to 10 | below | 869 | 13 | 0.8437 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L5-10/below` |
 
 The model is claimed valid only in the ranges that meet their bound, 11 of 84: sg13_lv_nmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold. The 73 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). Every range has judged points.
 
@@ -450,7 +478,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 d5782e605bcf), commit 9b794ad01a5a, 2026-12-20 01:41 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 d5782e605bcf), commit 127f0aa48ba7 with uncommitted changes, 2026-12-20 04:38 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
