@@ -70,18 +70,22 @@ def violations(rows: list[tuple[str, str]], benches: set[str]) -> list[str]:
     return found
 
 
+def _records(folder: Path, kind: str, command: str) -> list[Path]:
+    if not folder.is_dir():
+        raise PendingError(f"{folder}: no {kind} folder; run {command} first")
+    paths = sorted(folder.glob("*.json"))
+    if not paths:
+        raise PendingError(f"{folder}: no {kind} record (*.json); run {command} first")
+    return paths
+
+
 def fit_ranges(folder: Path) -> list:
     """Every device range judged in the fit records (*.json) of a folder; a missing or garbled record raises."""
     # The fit and judging modules load lmfit and numpy, which the bench check does without.
     from caswing import fit, judge
 
-    if not folder.is_dir():
-        raise PendingError(f"{folder}: no fit folder; run `caswing fit` first")
-    paths = sorted(folder.glob("*.json"))
-    if not paths:
-        raise PendingError(f"{folder}: no fit record (*.json); run `caswing fit` first")
     ranges = []
-    for path in paths:
+    for path in _records(folder, "fit", "`caswing fit`"):
         try:
             data = fit.read_record(path)
         except fit.FitError as error:
@@ -100,14 +104,8 @@ def devices_ranges(folder: Path) -> list:
     """Every device range judged in the devices records (*.json) of a folder; a missing or garbled record raises."""
     from caswing import devices
 
-    if not folder.is_dir():
-        raise PendingError(f"{folder}: no devices folder; run `caswing run` or `caswing bench devices` first")
-    paths = sorted(folder.glob("*.json"))
-    if not paths:
-        raise PendingError(f"{folder}: no devices record (*.json); run `caswing run` or `caswing bench devices` "
-                           "first")
     ranges = []
-    for path in paths:
+    for path in _records(folder, "devices", "`caswing run` or `caswing bench devices`"):
         try:
             record = devices.read_record(path)
         except devices.DevicesError as error:

@@ -45,7 +45,7 @@ def edited_record(tmp_path, edit) -> Path:
 
 @pytest.fixture(scope="session")
 def compiled(tmp_path_factory):
-    """The module compiled once for the session, beside the cards of the made-up record."""
+    """The module compiled once for the whole test run, beside the cards of the made-up record."""
     folder = tmp_path_factory.mktemp("va")
     veriloga.compile_module(veriloga.SOURCE, folder)
     veriloga.write_cards(RECORD, folder)

@@ -93,25 +93,47 @@ The script runs each deck once unmeasured and then five times, the two models ta
 run is the user and system time of its ngspice process, and the analysis rows give ngspice's own `rusage`
 analysis time, which leaves out reading the netlist and the kit's libraries. Each ratio is the compiled run's
 time over that of the PSP run just before it, averaged over the five pairs. Times and ratios are the mean and
-standard deviation. The runs used commit 127f0aa with the working tree of issue 10 and its compiled module and
-tt cards, on core 6:
+standard deviation. The runs used commit 7937398 and its compiled module and tt cards, on core 6, while a
+clean-clone CI run used cores 2 and 3:
 
 `taskset -c 6 .venv/bin/python benchmarks/model_speed.py --va build/va --runs 5`
 
 | what | PSP CPU s | compiled CPU s | ratio | runs |
 |---|---|---|---|---|
-| DC transfer sweep, whole run | 1.113 ± 0.162 | 0.192 ± 0.032 | 0.174 ± 0.033 | 5 |
-| DC transfer sweep, analysis | 0.843 ± 0.105 | 0.158 ± 0.027 | 0.189 ± 0.037 | 5 |
-| inverter chain transient, whole run | 1.470 ± 0.104 | 0.220 ± 0.047 | 0.152 ± 0.038 | 5 |
-| inverter chain transient, analysis | 1.174 ± 0.101 | 0.187 ± 0.040 | 0.162 ± 0.043 | 5 |
+| DC transfer sweep, whole run | 1.240 ± 0.054 | 0.204 ± 0.022 | 0.164 ± 0.013 | 5 |
+| DC transfer sweep, analysis | 0.969 ± 0.036 | 0.167 ± 0.018 | 0.172 ± 0.015 | 5 |
+| inverter chain transient, whole run | 1.489 ± 0.087 | 0.204 ± 0.027 | 0.137 ± 0.015 | 5 |
+| inverter chain transient, analysis | 1.214 ± 0.057 | 0.168 ± 0.024 | 0.138 ± 0.017 | 5 |
 
-The compiled model needs 0.15 to 0.19 of PSP's CPU time for the same work, so it runs five to seven times as
-fast. The DC sweep took 5429 Newton iterations on PSP and 5378 on the compiled model, and the chain 4029 and 4026
+The compiled model needs 0.14 to 0.17 of PSP's CPU time for the same work, so it runs six to seven times as
+fast. The DC sweep took 5429 Newton iterations on PSP and 5379 on the compiled model, and the chain 4029 and 4026
 accepted time points. The script checks every run's output. Each swept device draws more than 1 uA, and each
 stage of the chain swings past 10 % and 90 % of the supply and crosses 0.6 V once for every input edge,
 inverting, after the stage that drives it. The first edge reaches the last stage after 267.4 ps on PSP and
-150.3 ps on the compiled model, since PSP adds its own gate and junction charge to the node capacitors. The
+150.2 ps on the compiled model, since PSP adds its own gate and junction charge to the node capacitors. The
 chain's ratio therefore holds for the compiled model without charges only.
 
-On this machine the standard deviation of one deck's CPU time was 7 to 21 % of its mean. A second run of the
-same command gave ratios of 0.184, 0.206, 0.162 and 0.169 for the four rows.
+On this machine the standard deviation of one deck's CPU time was 4 to 13 % of its mean. An earlier run of the
+same command on the working tree before commit 7937398, with the same channel current but for the form of the
+gate term of n, gave ratios of 0.174, 0.189, 0.152 and 0.162 for the four rows.
+
+## Emitted model and devices bench
+
+Each command ran under `taskset -c 0,1` on a build folder that held only the sweeps of the shipped plan, at
+commit 7937398, while a clean-clone CI run used cores 2 and 3.
+
+| command | ngspice runs | cache hits | wall time | CPU time |
+|---|---|---|---|---|
+| `caswing fit --jobs 2` | 0 | 0 | 174.8 s | 320.3 s, the six fits |
+| `caswing emit` | 0 | 0 | 4.0 s | OpenVAF compile 0.6 s |
+| `caswing bench devices --jobs 2`, empty cache | 48 | 0 | 24.2 s | 39.6 s user and system |
+| `caswing bench devices --jobs 2`, PSP decks from the main cache | 24 | 24 | 9.8 s | 12.1 s user and system |
+
+The six fits took 47.1 to 64.4 s of CPU each, 5.3 CPU minutes in all, past the 5 minutes that the plan gives
+all fits. The machine ran slower than at the fit's first measurement: run side by side, one core each, the fit
+of `sg13_lv_nmos` at tt took 51.8 s at commit 64ea1ee (25.8 s in the table above) and 57.3 s at commit 7937398,
+whose model adds the width term of n and whose fit took 1447 evaluations against 1326. The devices bench runs
+16 decks a corner, the eight sweep decks of both devices on PSP and on the compiled model. signoff runs it once
+a corner from the project's root on the cache and the `build/va` that `caswing run` filled, and the compiled
+decks name the module and card by the same absolute paths there, so each of its runs finds all 16 decks in the
+cache.
