@@ -342,8 +342,8 @@ ERROR_BINS = 40
 # Each axis runs to four times its bound, so that the bound stands at a quarter of it.
 ERROR_REACH = 4
 ERROR_REGIONS = {
-    "above": ("error_above.png", judge.BOUND_ABOVE_PCT, "%", "|Id,fit / Id,PSP - 1| (%)"),
-    "below": ("error_below.png", judge.BOUND_BELOW_DEC, " dec", "|log10(Id,fit / Id,PSP)| (decades)"),
+    "above": ("error_above.png", judge.BOUND_ABOVE_PCT, "%", "|Id,model / Id,PSP - 1| (%)"),
+    "below": ("error_below.png", judge.BOUND_BELOW_DEC, " dec", "|log10(Id,model / Id,PSP)| (decades)"),
 }
 
 
@@ -394,7 +394,7 @@ def error_figure(samples, region: str, run: str) -> Figure:
     drawing = Figure(figsize=ERROR_SIZE, dpi=DPI)
     FigureCanvasAgg(drawing)
     panel = drawing.add_subplot()
-    drawing.suptitle(f"Drain-current error {region} threshold on held-out points, corners pooled "
+    drawing.suptitle(f"Compiled-model drain-current error {region} threshold on held-out points, corners pooled "
                      f"({', '.join(corners)})", fontsize=10)
     spill = (f"{past} point{'s' if past != 1 else ''} past {top:g}{unit} {'are' if past != 1 else 'is'} drawn "
              f"in the last bin." if past else f"No point lies past {top:g}{unit}.")
