@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the fit tables of the other devices and corners, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 d5782e605bcf), commit f47e494d4351, 2026-12-20 05:28 UTC.
+Run: plan `default` (default.toml, sha256 d5782e605bcf), commit 7a1ac802419c, 2026-12-20 05:29 UTC.
 
 ## Devices and sweeps
 
@@ -478,7 +478,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 d5782e605bcf), commit f47e494d4351, 2026-12-20 05:28 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 d5782e605bcf), commit 7a1ac802419c, 2026-12-20 05:29 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
