@@ -149,30 +149,29 @@ def test_check_chain_gives_the_delay(tmp_path):
     assert speed.check_chain(path) == pytest.approx(speed.STAGES * 20e-12, abs=2e-12)
 
 
-def test_check_chain_stuck_stage_fails(tmp_path):
-    time, waves = chain_waves()
-    waves[3] = np.full_like(time, 0.7)
-    path = tmp_path / "out.txt"
-    write_table(path, speed.chain_vectors(), [time, *waves])
-    with pytest.raises(speed.BenchmarkError, match="v\\(n3\\) swings only"):
-        speed.check_chain(path)
+def stuck(waves):
+    waves[3] = np.full_like(waves[3], 0.7)
 
 
-def test_check_chain_stage_that_does_not_invert_fails(tmp_path):
-    time, waves = chain_waves()
+def not_inverting(waves):
     waves[2] = waves[1]
-    path = tmp_path / "out.txt"
-    write_table(path, speed.chain_vectors(), [time, *waves])
-    with pytest.raises(speed.BenchmarkError, match="not inverting"):
-        speed.check_chain(path)
 
 
-def test_check_chain_stage_ahead_of_its_driver_fails(tmp_path):
-    time, waves = chain_waves()
+def ahead_of_its_driver(waves):
     waves[4] = chain_waves(delay=-1e-12)[1][4]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (stuck, "v\\(n3\\) swings only"),
+    (not_inverting, "not inverting"),
+    (ahead_of_its_driver, "before the stage"),
+])
+def test_check_chain_bad_stage_fails(tmp_path, damage, message):
+    time, waves = chain_waves()
+    damage(waves)
     path = tmp_path / "out.txt"
     write_table(path, speed.chain_vectors(), [time, *waves])
-    with pytest.raises(speed.BenchmarkError, match="before the stage"):
+    with pytest.raises(speed.BenchmarkError, match=message):
         speed.check_chain(path)
 
 
