@@ -1,5 +1,6 @@
 import argparse
 import os
+import platform
 import shlex
 import signal
 import sys
@@ -12,6 +13,11 @@ from caswing.pipeline import COMMANDS
 from caswing.pending import PROJECT_PENDING
 from caswing.records import Run, content_hash
 from caswing.selection import select
+
+# numpy's names of the AVX-512 kernels that it may dispatch to on x86-64
+AVX512_FEATURES = ("AVX512F", "AVX512CD", "AVX512_KNL", "AVX512_KNM", "AVX512_SKX", "AVX512_CLX", "AVX512_CNL",
+                   "AVX512_ICL", "AVX512_SPR")
+
 
 class Terminated(BaseException):
     pass
@@ -85,6 +91,13 @@ def main(argv=None) -> int:
     # numpy loads.
     for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
         os.environ.setdefault(name, "1")
+
+    # The fits ended on different parameters on two x86-64 hosts (a PMOS range at ss missed by 5.061% on one and
+    # by 4.469% on the other). numpy and OpenBLAS choose their kernels by CPU, so both are held to the AVX2
+    # kernels, which every such host has.
+    if platform.machine() in ("x86_64", "AMD64"):
+        os.environ.setdefault("OPENBLAS_CORETYPE", "Haswell")
+        os.environ.setdefault("NPY_DISABLE_CPU_FEATURES", " ".join(AVX512_FEATURES))
     argv = sys.argv[1:] if argv is None else list(argv)
     options = parser()
     arguments = options.parse_args(argv)

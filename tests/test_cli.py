@@ -1,4 +1,5 @@
 import csv
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +7,7 @@ from pathlib import Path
 import pytest
 from ngspice_op import operating_point
 
+from caswing import cli
 from caswing.cli import main
 
 SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
@@ -128,3 +130,31 @@ def test_report_needs_every_extraction(built, tmp_path, capsys):
     (build / "bench" / "level3.json").write_bytes((built / "bench" / "level3.json").read_bytes())
     assert main(["report", "--plan", str(SMALL), "--build", str(build)]) == 1
     assert "thresholds-transfer-sg13_lv_nmos-tt-25.csv: cannot read" in capsys.readouterr().err
+
+
+def test_x86_hosts_are_held_to_avx2_kernels(monkeypatch):
+    monkeypatch.delenv("OPENBLAS_CORETYPE", raising=False)
+    monkeypatch.delenv("NPY_DISABLE_CPU_FEATURES", raising=False)
+    monkeypatch.setattr(cli.platform, "machine", lambda: "x86_64")
+    with pytest.raises(SystemExit):
+        cli.main(["--help"])
+    assert os.environ["OPENBLAS_CORETYPE"] == "Haswell"
+    assert "AVX512F" in os.environ["NPY_DISABLE_CPU_FEATURES"].split()
+
+
+def test_other_hosts_keep_their_kernels(monkeypatch):
+    monkeypatch.delenv("OPENBLAS_CORETYPE", raising=False)
+    monkeypatch.delenv("NPY_DISABLE_CPU_FEATURES", raising=False)
+    monkeypatch.setattr(cli.platform, "machine", lambda: "aarch64")
+    with pytest.raises(SystemExit):
+        cli.main(["--help"])
+    assert "OPENBLAS_CORETYPE" not in os.environ
+    assert "NPY_DISABLE_CPU_FEATURES" not in os.environ
+
+
+def test_a_kernel_setting_of_the_environment_stands(monkeypatch):
+    monkeypatch.setenv("OPENBLAS_CORETYPE", "Zen")
+    monkeypatch.setattr(cli.platform, "machine", lambda: "x86_64")
+    with pytest.raises(SystemExit):
+        cli.main(["--help"])
+    assert os.environ["OPENBLAS_CORETYPE"] == "Zen"

@@ -1,0 +1,122 @@
+import math
+
+import numpy as np
+
+from caswing.model import FORWARD_SHARE, VDS_REFERENCE, Card, pchip
+
+# Charge-sheet variant of the channel current, measured against the shipped form by model_form.py. It differs
+# from caswing.model.evaluate in the source charge (2q + ln q in place of Eq. (5)), the velocity-saturation cap
+# on the drain charge, a Coulomb term in the mobility, a drain term that falls with the source charge, and body
+# and width terms on the drain term. The bulk-charge factor a and the diffusion knee are not used.
+
+CHARGE_STEPS = 6
+CHARGE_FLOOR = -600.0
+SATURATION_SHARE = 0.01
+
+OWN = ("theta1body", "coulomb", "cbulk", "dcharge", "dwidth", "v1body")
+UNUSED = ("a", "knee")
+
+
+def ln_softplus(x) -> np.ndarray:
+    """ln(ln(1 + exp(x))), which stays finite where exp(x) underflows"""
+    x = np.asarray(x, float)
+    low = x < -40
+    return np.where(low, x, np.log(np.logaddexp(0.0, np.where(low, 0.0, x))))
+
+
+def charge(v) -> np.ndarray:
+    """Normalized inversion charge q with 2q + ln q = v, by Newton steps on ln q."""
+    # Far below threshold the charge is held at exp(-600), where the current is nil and ln q stays finite.
+    v = np.maximum(np.asarray(v, float), CHARGE_FLOOR)
+    y = np.log(0.5 * np.logaddexp(0.0, v))
+    for _ in range(CHARGE_STEPS):
+        e = np.exp(y)
+        y = y - (2 * e + y - v) / (2 * e + 1)
+    return np.exp(y)
+
+
+def drain_current(card: Card, vgs, vds, vsb, length, width) -> np.ndarray:
+    p = card.values
+    vgs, vds, vsb, length, width = np.broadcast_arrays(*(np.asarray(v, float) for v in
+                                                         (vgs, vds, vsb, length, width)))
+    vt = card.thermal_voltage
+    leff = length - p["dl"]
+
+    # The knotted terms are taken once for each distinct length, since a sweep holds only a few.
+    distinct, where = np.unique(length, return_inverse=True)
+    where = where.reshape(length.shape)
+
+    # Threshold, Eq. (9)
+    vth0 = pchip(card.lengths, card.vth0, distinct)[where]
+    # A forward source-bulk bias is held at this share of phi in the root, which keeps it real; it lies far
+    # beyond any bias that a cell reaches.
+    depletion = np.sqrt(p["phi"] + np.maximum(vsb, -FORWARD_SHARE * p["phi"])) - math.sqrt(p["phi"])
+    sigma = (p["r0"] + p["r1"] * depletion) * leff ** (-p["m"]) * (1 + p["dwidth"] / width)
+    v1 = p["v1"] * (1 + p["v1body"] * depletion)
+    drain = sigma * v1 * (np.exp(-VDS_REFERENCE / v1) - np.exp(-vds / v1))
+    static = vth0 + p["wvth"] / width + p["gamma"] * depletion
+
+    # Swing, Eq. (8) and (6)
+    n_bias = (p["n0"] + p["a1"] * np.exp(-leff / p["l0"]) * (p["a2"] + vds)) / (1 + p["nbody"] * depletion)
+    n_bias = n_bias * (1 + p["nwidth"] / width)
+
+    def swing(vth):
+        # Gate term (our own). PSP's swing widens in deep subthreshold as the surface potential falls, so n
+        # rises with the gate voltage below threshold, taken smoothly over a thermal voltage.
+        below = vt * np.logaddexp(0.0, (vth - vgs) / vt)
+        return n_bias * (1 + p["ngate"] * below)
+
+    # Source charge (our own, in place of Eq. (5)). The charge-sheet relation 2q + ln q = (Vgs - Vth) / (n Vt)
+    # takes the current through moderate inversion, where Eq. (5) misses PSP by 8 to 10% on a single curve.
+    vth = static - drain
+    n = swing(vth)
+    qs = charge((vgs - vth) / (n * vt))
+
+    # Charge term (our own). The drain lowers the barrier less once the channel holds charge, so the drain
+    # term falls with the source charge, taken from a first pass at the full drain term.
+    vth = static - drain / (1 + p["dcharge"] * qs)
+    n = swing(vth)
+    qs = charge((vgs - vth) / (n * vt))
+    vgte = 2 * n * vt * qs
+
+    # Drain charge at which velocity saturation caps the current, where (q^2 + q) falls over 1 + lam (qs - qd)
+    # peaks. Its positive part is taken over 1% of qs, so that the cap fades out smoothly where it is negative.
+    field = leff * p["ec"]
+    lam = 2 * vt / field
+    total = 2 * qs + 1
+    qdsat = qs - total / (1 + np.sqrt(1 + lam * total))
+    spread = SATURATION_SHARE * qs
+    ln_qdsat = np.log(spread) + ln_softplus(qdsat / spread)
+    vdsat = vt * (2 * (qs - np.exp(ln_qdsat)) + np.log(qs) - ln_qdsat)
+
+    # Smooth effective drain voltage. Vds / (1 + (Vds/Vdsat)^s)^(1/s) is taken in logarithms, since
+    # (Vds/Vdsat)^s overflows.
+    smoothing = p["smoothing"]
+    conducting = vds > 0
+    ratio = np.log(np.where(conducting, vds, 1.0)) - np.log(vdsat)
+    vdsx = np.where(conducting, vds * np.exp(-np.logaddexp(0.0, smoothing * ratio) / smoothing), 0.0)
+    qd = charge((vgs - vth) / (n * vt) - vdsx / vt)
+    vgtd = 2 * n * vt * qd
+
+    # Effective mobility, with its drain share, length, body and Coulomb terms (our own). Coulomb scattering
+    # lowers the mobility near threshold until the inversion charge screens the depletion charge.
+    field_charge = vgte - p["mobility_share"] * 0.5 * (vgte - vgtd)
+    theta1 = p["theta1"] + p["theta1l"] / leff + p["theta1body"] * depletion
+    theta2 = p["theta2"] + p["theta2l"] / leff
+    bulk = p["cbulk"] * np.sqrt(p["phi"] + np.maximum(vsb, -FORWARD_SHARE * p["phi"]))
+    coulomb = p["coulomb"] * (bulk / (bulk + field_charge)) ** 2
+    mobility = 1 / (1 + theta1 * field_charge + theta2 * field_charge ** 2 + coulomb)
+    kp = np.exp(pchip(card.lengths, np.log(card.kp), distinct))[where]
+    factor = kp * mobility * (width + p["wbeta"]) / leff / (1 + p["kbody"] * depletion)
+
+    # Drain current, Eq. (1) in charges: drift and diffusion, over the velocity-saturation factor, with
+    # channel-length modulation and Rds in series as Ids0 / (1 + Rds Ids0 / Vdsx)
+    ld = p["ld"]
+    modulation = 1 + (ld / leff) * np.log1p((vds - vdsx) / (ld * p["ec"]))
+    sheet = 2 * n * vt * vt * (qs * qs + qs - qd * qd - qd)
+    channel = factor * sheet / (1 + lam * (qs - qd)) * modulation
+    conductance = channel / np.where(conducting, vdsx, 1.0)
+    resistance = p["rds"] / (width + p["wbeta"])
+    current = np.where(conducting, channel / (1 + resistance * conductance), 0.0)
+
+    return current

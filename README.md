@@ -255,7 +255,9 @@ or in a held-out drain-bias band, and every point under the floor. `build/fit/<c
 device, the parameters with their standard errors where lmfit gives them, the first-stage curves, the
 residuals by sweep kind and region, and the judgement. `build/fit/<corner>-<device>-held-out.npz` holds the
 held-out points with the model's current. `caswing fit` prints the CPU time of each fit, which the record
-leaves out so that a refit of the same sweeps writes the same record.
+leaves out so that a refit of the same sweeps writes the same record. The fits ended on different parameters
+on two hosts, so `caswing` holds numpy and OpenBLAS to their AVX2 kernels on x86-64 (`OPENBLAS_CORETYPE` and
+`NPY_DISABLE_CPU_FEATURES`, unless the environment sets them).
 
 ### Judging and validity
 
@@ -290,7 +292,8 @@ at the shortest length with source-bulk bias. The PMOS errors below threshold at
 come from currents that this model does not carry: at 125 C PSP's drain current at Vgs = 0 and
 Vds = 1.5 V is 0.84 decade above the channel current of the fit. In the body sweep at ss (L 0.13 um, W 0.84 um,
 Vsb 0.9 V, Vds 0.05 V) PSP's drain current stays between 77 and 98 pA from Vgs = 0 to 0.1 V, a current that
-barely follows the gate and that the channel model does not carry.
+barely follows the gate and that the channel model does not carry. `reports/model-form.md` measures a
+charge-sheet form of the channel current against the shipped one at the cells' length.
 
 ## The emitted model
 
@@ -338,9 +341,9 @@ cells, so every figure misses its bound and the four `devices` rows fail `signof
 
 | corner | nmos_above_pct | nmos_below_dec | pmos_above_pct | pmos_below_dec |
 |---|---|---|---|---|
-| tt | 12.4907 | 0.08874 | 6.1603 | 0.09772 |
-| ff | 13.8095 | 0.09818 | 7.3317 | 0.11004 |
-| ss | 10.5875 | 0.07238 | 9.8263 | 0.41788 |
+| tt | 12.4907 | 0.08874 | 6.1573 | 0.09764 |
+| ff | 13.8095 | 0.09818 | 7.3185 | 0.10921 |
+| ss | 10.5875 | 0.07238 | 10.5147 | 0.41574 |
 
 The bench runs 16 decks a corner, 8 on PSP and 8 on the compiled model, and fails past that count. With PSP's
 decks in the cache the compiled decks of three corners take about 10 s of CPU.

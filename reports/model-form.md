@@ -1,0 +1,64 @@
+# Channel-current form at the cells' length
+
+The devices bench misses at every corner, and each worst point lies in the range of the rebuilt cells (L 0.13
+um). This report measures how much of that miss comes from the form of the channel current and how much from
+the way its parameters follow width, source-bulk bias and drain bias. All figures are for `sg13_lv_nmos` at
+`tt`, on the sweeps of `caswing run` with the shipped plan, from `benchmarks/model_form/model_form.py`.
+
+## Forms
+
+The shipped form is `caswing.model.evaluate`: Eq. (1) of the subthreshold-swing paper with the overdrive of
+Eq. (5) and our own terms. The charge form, `benchmarks/model_form/charge_model.py`, keeps Eq. (8), Eq. (9)
+with our terms, the mobility and Rds, and changes five things.
+
+| change | reason |
+|---|---|
+| the source and drain charges solve 2q + ln q = (Vgs - Vth - Vdsx) / (n Vt), in place of Eq. (5) | Eq. (5) gives a current that goes as Vgte squared below threshold, so n is twice the physical swing and moderate inversion takes a fixed shape |
+| the current is drift plus diffusion, 2 n Vt^2 (qs^2 + qs - qd^2 - qd), over 1 + lam (qs - qd) with lam = 2 Vt / (Leff Ec) | the diffusion part carries the current below threshold without the diffusion knee |
+| Vdsat comes from the drain charge at which the velocity-saturated current peaks | the knee of Vdsx follows the charge, not a share of Vdsat |
+| a Coulomb term in the mobility, coulomb (cbulk sqrt(phi + Vsb) / (cbulk sqrt(phi + Vsb) + Q))^2 | the mobility near threshold falls with the depletion charge, more so with source-bulk bias |
+| the drain term of Eq. (9) falls as 1 / (1 + dcharge qs), with width and body terms on it | the drain lowers the barrier less once the channel holds charge |
+
+## Single curves
+
+Each form is fitted to one body curve (L 0.13 um) at a time, with the swing, threshold, current factor, mobility,
+critical field, Rds, smoothing and drain terms free. The charge form starts from six fixed sets of its Coulomb
+terms and keeps the best. Command:
+
+    python benchmarks/model_form/model_form.py curves 1.0,0,0.05 1.0,0,1.2 1.0,0.9,1.2 0.42,0,0.05 0.42,0.9,1.2
+
+| W (um) | Vsb (V) | Vds (V) | shipped, above (%) | below (decade) | charge form, above (%) | below (decade) |
+|---|---|---|---|---|---|---|
+| 1 | 0 | 0.05 | 1.35 | 0.0149 | 0.03 | 0.0006 |
+| 1 | 0 | 1.2 | 3.17 | 0.0224 | 0.21 | 0.0089 |
+| 1 | 0.9 | 1.2 | 5.83 | 0.0423 | 0.92 | 0.0081 |
+| 0.42 | 0 | 0.05 | 1.62 | 0.0098 | 0.04 | 0.0004 |
+| 0.42 | 0.9 | 1.2 | 3.68 | 0.0319 | 0.51 | 0.0043 |
+
+The charge form takes the shape of every curve to within 1%, where the shipped form misses by up to 5.8% on the
+curve that the cells' stacks see (Vsb 0.9 V, Vds 1.2 V).
+
+## Every curve at the cells' length
+
+Each form is then fitted to every fit point at L 0.13 um (transfer, width, body and output sweeps, Vsb up to
+1.2 V), with every scalar free but the length terms, and judged on the held-out points of the cells' range
+(the width 0.84 um, Vsb 0.45 V and the drain bands, |Vds| up to 1.2 V and |Vsb| up to 0.9 V). Command:
+
+    python benchmarks/model_form/model_form.py --evaluations 3000 cells --form paper
+    python benchmarks/model_form/model_form.py --evaluations 3000 cells --form charge
+
+| form | evaluations | fit points, above (%) | below (decade) | held-out cells' points, above (%) | below (decade) |
+|---|---|---|---|---|---|
+| shipped | 1030 | 16.01 | 0.0917 | 12.18 | 0.0875 |
+| charge | 3000 | 15.77 | 0.0755 | 11.25 | 0.0747 |
+
+Fitted together, the charge form gains little. Its worst points lie in the body sweep at Vds 1.2 V just above
+threshold, and at the narrowest width at Vds 0.05 and 0.3 V. The parameters that each single curve wants differ
+with width and with source-bulk bias in ways that the width, body and drain terms do not follow.
+
+## Not yet done
+
+The charge form is not in `model.py` or the Verilog-A module, since on the whole fit it does not bring the
+cells' range within the devices bounds. The next steps are terms in width and source-bulk bias that the single
+curves ask for, and a fit that weighs the cells' range. PSP's drain junction, overlap tunnelling and GIDL
+currents, which neither form carries, are not in the module yet.
