@@ -132,24 +132,15 @@ def test_report_needs_every_extraction(built, tmp_path, capsys):
     assert "thresholds-transfer-sg13_lv_nmos-tt-25.csv: cannot read" in capsys.readouterr().err
 
 
-def test_x86_hosts_are_held_to_avx2_kernels(monkeypatch):
+@pytest.mark.parametrize("machine, held", [("x86_64", True), ("aarch64", False)])
+def test_x86_hosts_alone_are_held_to_avx2_kernels(monkeypatch, machine, held):
     monkeypatch.delenv("OPENBLAS_CORETYPE", raising=False)
     monkeypatch.delenv("NPY_DISABLE_CPU_FEATURES", raising=False)
-    monkeypatch.setattr(cli.platform, "machine", lambda: "x86_64")
+    monkeypatch.setattr(cli.platform, "machine", lambda: machine)
     with pytest.raises(SystemExit):
         cli.main(["--help"])
-    assert os.environ["OPENBLAS_CORETYPE"] == "Haswell"
-    assert "AVX512F" in os.environ["NPY_DISABLE_CPU_FEATURES"].split()
-
-
-def test_other_hosts_keep_their_kernels(monkeypatch):
-    monkeypatch.delenv("OPENBLAS_CORETYPE", raising=False)
-    monkeypatch.delenv("NPY_DISABLE_CPU_FEATURES", raising=False)
-    monkeypatch.setattr(cli.platform, "machine", lambda: "aarch64")
-    with pytest.raises(SystemExit):
-        cli.main(["--help"])
-    assert "OPENBLAS_CORETYPE" not in os.environ
-    assert "NPY_DISABLE_CPU_FEATURES" not in os.environ
+    assert os.environ.get("OPENBLAS_CORETYPE") == ("Haswell" if held else None)
+    assert ("AVX512F" in os.environ.get("NPY_DISABLE_CPU_FEATURES", "").split()) == held
 
 
 def test_a_kernel_setting_of_the_environment_stands(monkeypatch):
