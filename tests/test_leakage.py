@@ -1,0 +1,306 @@
+import dataclasses
+import json
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from caswing import leakage, leakage_fit, veriloga
+from caswing import plan as plan_module
+from caswing.leakage import Leakage, LeakageError
+from caswing.leakage_fit import LeakageFitError
+from caswing.plan import Corner, Device
+from caswing.pool import RunError, parse_wrdata
+
+VAMS = Path(veriloga.SOURCE).parent / "caswing_leakage.vams"
+
+# Round values near the fit of the NMOS at ss, 125 C
+VALUES = {
+    "edge_offset": 0.02,
+    "bottom_diffusion": 2e-14, "bottom_generation": 4e-15, "bottom_knee": 0.4, "bottom_power": 0.75,
+    "bottom_forward_diffusion": 2.5e-14, "bottom_forward_recombination": 1e-16,
+    "sti_diffusion": 1e-14, "sti_generation": 1e-13, "sti_knee": 0.5, "sti_power": 0.5,
+    "sti_forward_diffusion": 1e-14, "sti_forward_recombination": 1e-15,
+    "gate_edge_diffusion": 1e-14, "gate_edge_generation": 4e-13, "gate_edge_knee": 0.9, "gate_edge_power": 0.9,
+    "gate_edge_forward_diffusion": 1e-17, "gate_edge_forward_recombination": 3e-13,
+    "overlap_scale": 2e-15, "overlap_saturation": 0.4, "overlap_linear": 6.8, "overlap_square": -1.1,
+    "overlap_skew": 0.25, "overlap_kink": 0.1, "overlap_rounding": 0.1,
+    "gidl_scale": 1e-6, "gidl_field": 25.0, "gidl_body": 0.086, "gidl_onset": -0.02,
+}
+COEFFICIENTS = Leakage.from_mapping(VALUES)
+TEMP = 125.0
+VT = 1.380649e-23 * (TEMP + 273.15) / 1.602176634e-19
+
+NMOS = Device("sg13_lv_nmos", "n")
+PMOS = Device("sg13_lv_pmos", "p")
+TT = Corner("tt", "mos_tt", 25.0, 1.2)
+SS = Corner("ss", "mos_ss", TEMP, 1.08)
+
+
+# Coefficients
+
+def test_names_agree_between_the_dataclass_the_list_and_the_verilog_a_file():
+    assert tuple(field.name for field in dataclasses.fields(Leakage)) == tuple(leakage.PARAMETERS)
+    declared = re.findall(r"^parameter real (\w+)", VAMS.read_text(), flags=re.M)
+    assert declared == list(leakage.PARAMETERS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda values: values.pop("sti_knee"), "leakage coefficients lack sti_knee"),
+    (lambda values: values.update(gidl_field=float("nan")), "leakage coefficient gidl_field is nan"),
+    (lambda values: values.update(overlap_scale="1e-15"), "leakage coefficient overlap_scale: '1e-15' is not a"),
+    (lambda values: values.update(bottom_knee=0.0), "leakage coefficient bottom_knee is 0.0, not positive"),
+    (lambda values: values.update(junction_scale=1.0), "unknown leakage coefficient junction_scale"),
+])
+def test_missing_unknown_or_nan_coefficient_fails(change, message):
+    values = dict(VALUES)
+    change(values)
+    with pytest.raises(LeakageError, match=re.escape(message)):
+        Leakage.from_mapping(values)
+
+
+def test_record_with_a_nan_coefficient_fails_naming_it(tmp_path):
+    record = {"devices": {NMOS.name: {"coefficients": VALUES | {"overlap_kink": float("nan")}}}}
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(LeakageError, match=re.escape(f"{path}: {NMOS.name}: leakage coefficient overlap_kink is nan")):
+        leakage_fit.read_leakage(path, NMOS.name)
+    with pytest.raises(LeakageError, match=re.escape(f"{path}: no leakage coefficients of {PMOS.name}")):
+        leakage_fit.read_leakage(path, PMOS.name)
+
+
+# Forms
+
+def density(vdb, diffusion, generation, knee, power, forward_diffusion, forward_recombination):
+    if vdb >= 0:
+        return diffusion * (1 - math.exp(-vdb / VT)) + generation * vdb / (vdb + knee) * (1 + vdb) ** power
+    x = -vdb / VT
+    slope = diffusion / VT + generation / knee
+    return (slope * vdb - forward_diffusion * (math.exp(x) - 1 - x)
+            - forward_recombination * (math.exp(x / 2) - 1 - x / 2))
+
+
+def by_hand(vgd: float, vdb: float) -> dict:
+    # W 1 um of one finger: AD 0.34 um², PD 2.68 um, gate edge 1.02 um, STI perimeter 1.66 um
+    terms = {component: [VALUES[f"{component}_{term}"] for term in leakage.JUNCTION_TERMS]
+             for component in leakage.JUNCTION_COMPONENTS}
+    oxide = math.sqrt((vgd - 0.1) ** 2 + 0.01)
+    overlap = -1.02 * 2e-15 * 0.4 * math.tanh(vgd / 0.4) * math.exp(6.8 * oxide - 1.1 * oxide ** 2 + 0.25 * vgd)
+    gate_oxide = 0.05 * math.log(1 + math.exp((-0.02 - vgd) / 0.05))
+    field = math.sqrt(gate_oxide ** 2 + (0.086 * vdb) ** 2 + 1e-6)
+    gidl = 1.02 * 1e-6 * vdb * gate_oxide * field * math.exp(-25 / field)
+    return {"bottom": 0.34 * density(vdb, *terms["bottom"]), "sti": 1.66 * density(vdb, *terms["sti"]),
+            "gate_edge": 1.02 * density(vdb, *terms["gate_edge"]), "overlap": overlap, "gidl": gidl}
+
+
+@pytest.mark.parametrize("vgd, vdb", [(-1.2, 1.0), (0.6, -0.3)])
+def test_forms_on_a_hand_computed_point(vgd, vdb):
+    area, perimeter = leakage.kit_drain_geometry(1.0)
+    assert (float(area), float(perimeter)) == pytest.approx((0.34, 2.68), rel=1e-15)
+    found = leakage.parts(COEFFICIENTS, leakage.thermal_voltage(TEMP), vgd, vdb, 1.0, area, perimeter)
+    wanted = by_hand(vgd, vdb)
+    for name, value in wanted.items():
+        assert float(getattr(found, name)) == pytest.approx(value, rel=1e-12), name
+    assert float(found.total) == pytest.approx(sum(wanted.values()), rel=1e-12)
+
+    # The bench's magnitudes give the same drain current: Vgd = Vgs - Vds, Vdb = Vds + Vsb.
+    vds = 0.7
+    total = leakage.drain_leakage(COEFFICIENTS, VT, vgd + vds, vds, vdb - vds, 1.0, area, perimeter)
+    assert float(total) == pytest.approx(sum(wanted.values()), rel=1e-12)
+
+
+def test_kit_geometry_of_several_fingers():
+    # The kit's totals for W 2 um: ng 2 gives AD 0.38 um² and PD 2.76 um, ng 3 gives AD 0.48 um² and PD 4.1067 um.
+    assert np.allclose(leakage.kit_drain_geometry(2.0, 2), (0.38 / 2, 2.76 / 2), rtol=1e-12)
+    assert np.allclose(leakage.kit_drain_geometry(2.0, 3), (0.48 / 3, 2 * (4 / 3 + 0.72) / 3), rtol=1e-12)
+
+
+@pytest.mark.parametrize("component", leakage.JUNCTION_COMPONENTS)
+def test_junction_and_its_slope_are_continuous_through_zero(component):
+    terms = COEFFICIENTS.junction_terms(component)
+    step = 1e-7
+    below, at, above = leakage.junction_density(np.array([-step, 0.0, step]), VT, *terms)
+    assert at == 0
+    slope = terms[0] / VT + terms[1] / terms[2]
+    # Either side's difference quotient is off the slope at 0 V by its curvature times the step, below 1e-4 here.
+    assert (at - below) / step == pytest.approx(slope, rel=1e-4)
+    assert (above - at) / step == pytest.approx(slope, rel=1e-4)
+
+    # The diode exponential's straight continuation far into forward bias joins it with its slope.
+    edge = -leakage.FORWARD_EXPONENT_LIMIT * VT
+    values = leakage.junction_density(np.array([edge - 1e-6, edge, edge + 1e-6]), VT, *terms)
+    assert (values[1] - values[0]) / 1e-6 == pytest.approx((values[2] - values[1]) / 1e-6, rel=1e-4)
+    assert np.all(np.isfinite(leakage.junction_density(np.array([-20.0, -5.0, 5.0]), VT, *terms)))
+
+
+# The fit's input
+
+def psp_vectors(plan, device: Device) -> dict[str, np.ndarray]:
+    """PSP outputs of a leakage deck as the pool gives them, made from the forms with the test coefficients."""
+    axes = leakage_fit.leakage_grid(plan)
+    sign = device.sign
+    vdb, vgd = np.meshgrid(axes.vdb, axes.vgd, indexing="ij")
+    vectors = {"scale": sign * vgd.ravel(), "v(b)": -sign * vdb.ravel()}
+    area, perimeter = leakage.kit_drain_geometry(axes.widths)
+    for index, width in enumerate(axes.widths):
+        found = leakage.parts(COEFFICIENTS, VT, vgd, vdb, width, area[index], perimeter[index])
+        outputs = {"ids": 0 * vgd, "iavl": 0 * vgd, "igidl": found.gidl, "igcd": 1e-3 * found.overlap,
+                   "igd": -found.overlap + 1e-3 * found.overlap, "ijd": -found.junction, "ijdbot": -found.bottom,
+                   "ijdsti": -found.sti, "ijdgat": -found.gate_edge,
+                   "weff": (width + VALUES["edge_offset"]) * 1e-6 + 0 * vgd}
+        outputs["ide"] = outputs["igidl"] - outputs["ijd"] - outputs["igd"]
+        vectors[f"i(vd{index})"] = (-sign * outputs["ide"]).ravel()
+        for name in leakage_fit.OUTPUTS:
+            vectors[leakage_fit.output_vector(index, device, name)] = np.asarray(outputs[name], float).ravel()
+    return vectors
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return plan_module.load()
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_fit_input_reads_as_the_parts(plan, device):
+    sweep = leakage_fit.load_parts(plan, device, TT, psp_vectors(plan, device), "deck")
+    assert sweep.edge_offset == VALUES["edge_offset"]
+    area, perimeter = leakage.kit_drain_geometry(sweep.widths[-1])
+    found = leakage.parts(COEFFICIENTS, VT, sweep.vgd[10], sweep.vdb[40], sweep.widths[-1], area, perimeter)
+    assert sweep.overlap[-1, 40, 10] == pytest.approx(float(found.overlap), rel=1e-12)
+    assert sweep.gate_edge[-1, 40, 10] == pytest.approx(float(found.gate_edge), rel=1e-12)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda vectors, name: vectors.pop(name), "deck: the run lacks the vector {name}"),
+    (lambda vectors, name: vectors[name].__setitem__(7, np.nan), "deck: {name} holds a value that is not finite"),
+    (lambda vectors, name: vectors.__setitem__(name, vectors[name][::-1].copy()),
+     "deck: sg13_lv_nmos W 0.74 um: ijd against ijdbot + ijdsti + ijdgat differ at Vdb -0.5 V, Vgd -1.6 V"),
+])
+def test_missing_or_garbled_psp_output_fails(plan, damage, message):
+    vectors = psp_vectors(plan, NMOS)
+    name = leakage_fit.output_vector(1, NMOS, "ijdsti")
+    damage(vectors, name)
+    with pytest.raises(LeakageFitError, match=re.escape(message.format(name=name))):
+        leakage_fit.load_parts(plan, NMOS, TT, vectors, "deck")
+
+
+def test_fit_reproduces_its_own_forms(plan):
+    sweep = leakage_fit.load_parts(plan, PMOS, SS, psp_vectors(plan, PMOS), "deck")
+    found, points = leakage_fit.fit_parts(sweep)
+    assert points["bottom"] == 3 * 66 and points["overlap"] == 3 * 56 * 160
+    for forward in (False, True):
+        for name, error in leakage_fit.errors(sweep, found, forward=forward, floor=0.0).items():
+            assert error["worst_dec"] < 1e-4, (name, forward, error)
+
+
+def test_garbled_column_of_the_run_output_fails(plan, tmp_path):
+    job = leakage_fit.leakage_job(plan, NMOS, TT)
+    vectors = psp_vectors(plan, NMOS)
+    table = np.column_stack([vectors["scale"]] + [vectors[name] for name in job.vectors])
+    path = tmp_path / "out.txt"
+    header = " ".join(["v-sweep", *job.vectors])
+    np.savetxt(path, table, fmt="%.9e", header=header, comments="")
+    assert set(parse_wrdata(path, job.vectors, job.points)) == {"scale", *job.vectors}
+
+    # A column of another name, and a field that is not a number
+    path.write_text(path.read_text().replace("[ijdsti]", "[ijdsdi]", 1))
+    with pytest.raises(RunError, match=r"header names .*\[ijdsdi\].*, expected"):
+        parse_wrdata(path, job.vectors, job.points)
+    lines = path.read_text().replace("[ijdsdi]", "[ijdsti]", 1).splitlines()
+    fields = lines[5].split()
+    fields[3] = "1.2.3e-15"
+    lines[5] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RunError, match="line 6 is not numeric"):
+        parse_wrdata(path, job.vectors, job.points)
+
+
+def test_deck_sweeps_the_plan_grid(plan):
+    job = leakage_fit.leakage_job(plan, PMOS, TT)
+    axes = leakage_fit.leakage_grid(plan)
+    assert job.points == 161 * 67 and list(axes.widths) == [0.42, 0.74, 1.12] and axes.length == 0.13
+    assert "dc vg 1.6 -1.6 -0.02 vb -0.5 2.8 0.05" in job.deck
+    assert job.deck.count("sg13_lv_pmos w=") == 3 and "set num_threads=1" in job.deck
+
+
+# Verilog-A against Python
+
+PROBE = """`include "disciplines.vams"
+
+module leakage_probe(d, g, b);
+    inout d, g, b;
+    electrical d, g, b;
+    parameter real tfit = 25 from (-273.15:inf);
+    (*type="instance"*) parameter real w = 1 from (0:inf);
+    (*type="instance"*) parameter integer ng = 1 from [1:inf);
+    (*type="instance"*) parameter real ad = 0 from [0:inf);
+    (*type="instance"*) parameter real pd = 0 from [0:inf);
+
+    `include "caswing_leakage.vams"
+
+    real vt, width, area, perimeter;
+
+    analog begin
+        vt = 1.380649e-23 * (tfit + 273.15) / 1.602176634e-19;
+
+        // One finger; without ad, the kit's drain of one finger
+        width = w / ng;
+        area = ad > 0 ? ad / ng : leakage_kit_area(w, ng);
+        perimeter = ad > 0 ? pd / ng : leakage_kit_perimeter(w, ng);
+        I(d, b) <+ ng * (`LEAKAGE_JUNCTION(V(d, b), vt, width, area, perimeter) + `LEAKAGE_GIDL(V(g, d), V(d, b), width));
+        I(d, g) <+ ng * `LEAKAGE_OVERLAP(V(g, d), width);
+    end
+endmodule
+"""
+
+# Width (um), fingers, Vgd and Vdb (V): reverse and forward drain-bulk bias, forward beyond the exponential's
+# limit, both signs of Vgd, and Vgd 0 V, where the overlap current is zero. Instances of two and three fingers
+# take the kit's drain geometry; the others are given the kit's AD and PD.
+POINTS = [
+    (0.42, 1, -1.5, 2.7), (0.42, 1, -1.2, 1.5), (0.42, 1, -0.6, 0.3), (0.42, 1, -0.05, 0.05), (0.42, 1, 0.0, 1.2),
+    (0.42, 1, 0.3, 0.6), (0.42, 1, 1.2, 0.02), (0.74, 1, -1.5, 1.0), (0.74, 1, -0.9, -0.1), (0.74, 1, 0.9, -0.3),
+    (0.74, 1, 1.5, -0.5), (0.74, 1, -0.3, -0.01), (0.74, 1, 0.6, 0.0), (1.12, 1, -1.5, -1.6), (1.12, 1, -1.3, 2.0),
+    (1.12, 1, -0.7, 0.9), (1.12, 1, 0.05, 0.2), (1.12, 1, 0.7, 2.7), (1.12, 1, 1.5, 1.5), (1.12, 1, -1.0, 0.0),
+    (2.24, 2, -1.4, 2.4), (2.0, 3, 0.4, -0.2),
+]
+
+
+def test_verilog_a_forms_equal_the_python_forms(tmp_path):
+    source = tmp_path / "leakage_probe.va"
+    source.write_text(PROBE)
+    osdi = tmp_path / "leakage_probe.osdi"
+    done = subprocess.run([shutil.which("openvaf") or "openvaf", *veriloga.OPENVAF_OPTIONS, "-I", str(VAMS.parent),
+                           str(source), "-o", str(osdi)], capture_output=True, text=True)
+    assert done.returncode == 0 and osdi.is_file(), done.stderr + done.stdout
+
+    card = " ".join(f"{name}={value!r}" for name, value in VALUES.items())
+    lines = ["* leakage probe", f".model probe leakage_probe tfit={TEMP!r} {card}"]
+    for k, (width, fingers, vgd, vdb) in enumerate(POINTS):
+        area, perimeter = (float(value) for value in leakage.kit_drain_geometry(width))
+        geometry = f" ad={area!r} pd={perimeter!r}" if fingers == 1 else ""
+        lines += [f"vd{k} d{k} 0 0", f"vg{k} g{k} 0 {vgd!r}", f"vb{k} b{k} 0 {-vdb!r}",
+                  f"n{k} d{k} g{k} b{k} probe w={width!r} ng={fingers}{geometry}"]
+    prints = "".join(f"print i(vd{k}) i(vg{k}) i(vb{k})\n" for k in range(len(POINTS)))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("\n".join(lines) + f"\n.control\npre_osdi {osdi}\nset num_threads=1\nset numdgt=15\nop\n"
+                    + prints + ".endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    currents = {name: float(value) for name, value in
+                re.findall(r"^\s*(i\(v[dgb]\d+\)) = (\S+)", done.stdout, flags=re.M)}
+    assert len(currents) == 3 * len(POINTS), done.stdout + done.stderr
+
+    # Currents into the device are the negatives of the sources' currents. The drain current is held to the
+    # sum of its parts' magnitudes, since the overlap current can cancel the others.
+    for k, (width, fingers, vgd, vdb) in enumerate(POINTS):
+        area, perimeter = leakage.kit_drain_geometry(width, fingers)
+        found = leakage.parts(COEFFICIENTS, leakage.thermal_voltage(TEMP), vgd, vdb, width / fingers, area, perimeter)
+        bulk = fingers * float(found.junction + found.gidl)
+        overlap = fingers * float(found.overlap)
+        assert -currents[f"i(vb{k})"] == pytest.approx(-bulk, rel=1e-3, abs=1e-30), (k, POINTS[k])
+        assert -currents[f"i(vg{k})"] == pytest.approx(-overlap, rel=1e-3, abs=1e-30), (k, POINTS[k])
+        drain = -currents[f"i(vd{k})"]
+        assert abs(drain - fingers * float(found.total)) <= 1e-3 * (abs(bulk) + abs(overlap)), (k, POINTS[k])
