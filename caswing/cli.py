@@ -44,7 +44,7 @@ FAILURES = {
     "caswing.sections": "SectionsError", "caswing.extract": "TableError", "caswing.findings": "FindingError",
     "caswing.series": "SeriesError", "caswing.fit": "FitError", "caswing.judge": "JudgeError",
     "caswing.model": "ModelError", "caswing.devices": "DevicesError",
-    "caswing.veriloga": "VerilogAError",
+    "caswing.veriloga": "VerilogAError", "caswing.leakage": "LeakageError", "caswing.leakage_fit": "LeakageFitError",
 }
 
 
@@ -71,6 +71,7 @@ def parser() -> argparse.ArgumentParser:
 
     common(commands.add_parser("run", help="sweep, extract, fit, both benches and report"))
     common(commands.add_parser("sweep", help="run the sweeps"))
+    common(commands.add_parser("leakage", help="fit the drain leakage forms to PSP's part currents"))
     common(commands.add_parser("extract", help="extract thresholds, swing and DIBL"))
     common(commands.add_parser("fit", help="fit the single-equation model and judge it on held-out points"))
     common(commands.add_parser("emit", help="write the model cards and compile the Verilog-A module"))
@@ -159,6 +160,7 @@ def dispatch(arguments, build: Path) -> None:
         # Each stage is called with its module, once its key shows that it has work to do.
         calls = {
             "sweep": lambda module: module.run(plan, build, selection, jobs=arguments.jobs, cache=cache),
+            "leakage": lambda module: module.run(plan, build, selection, jobs=arguments.jobs, cache=cache),
             "extract": lambda module: module.run(plan, build, selection, workers=arguments.jobs),
             "fit": lambda module: module.run(plan, build, selection, workers=arguments.jobs),
             "emit": lambda module: module.run(plan, build, selection),
@@ -173,7 +175,7 @@ def dispatch(arguments, build: Path) -> None:
         for name in COMMANDS.get(command, (getattr(arguments, "name", None),)):
             stages.stage(name, calls[name], extras.get(name))
 
-    if command in ("run", "sweep", "bench"):
+    if command in ("run", "sweep", "leakage", "bench"):
         from caswing.pool import run_counts
 
         counts = run_counts()

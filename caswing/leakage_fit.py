@@ -1,20 +1,15 @@
-import argparse
 import dataclasses
-import json
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from caswing import files, plan as plan_module, template
-from caswing.kit import find_kit, once_a_run
+from caswing import files, template
 from caswing.leakage import (JUNCTION_COMPONENTS, Leakage, LeakageError, gidl_current,
                              junction_density, kit_drain_geometry, overlap_current, parts, thermal_voltage)
-from caswing.plan import Corner, Device, Plan
-from caswing.pool import Job, run_jobs
-from caswing.selection import Selection, select
+from caswing.plan import LEAKAGE_VDB, LEAKAGE_VGD, Corner, Device, Plan, leakage_widths
+from caswing.pool import Job
 from caswing.sweep import sweep_name
 
 KIND = "leakage"
@@ -24,12 +19,8 @@ KIND = "leakage"
 OUTPUTS = ("ide", "ids", "iavl", "igidl", "igd", "igcd", "ijd", "ijdbot", "ijdsti", "ijdgat", "weff")
 COMPONENT_OUTPUTS = {"bottom": "ijdbot", "sti": "ijdsti", "gate_edge": "ijdgat"}
 
-# Gate-drain and drain-bulk biases (start, stop, step in V). The devices bench reaches Vgd -1.5 to 1.5 V and
-# Vdb 0 to 2.7 V. The forward rows fit the junction form's forward branch, which the bench never reaches.
-VGD = (-1.6, 1.6, 0.02)
-VDB = (-0.5, 2.8, 0.05)
-
-# Bench reach, over which the errors are given
+# Bench reach, over which the errors are given. The forward rows of the sweep (plan.LEAKAGE_VDB) fit the junction
+# form's forward branch, which the bench never reaches.
 BENCH_VGD = 1.5
 BENCH_VDB = 2.7
 
@@ -76,10 +67,8 @@ def _axis(start: float, stop: float, step: float) -> np.ndarray:
 
 
 def leakage_grid(plan: Plan) -> LeakageGrid:
-    # The narrowest, a middle and the widest of the cells' widths, at their length
-    widths = sorted(plan.body.widths)
-    chosen = np.array([widths[0], widths[len(widths) // 2], widths[-1]])
-    return LeakageGrid(vgd=_axis(*VGD), vdb=_axis(*VDB), length=plan.body.length, widths=chosen)
+    return LeakageGrid(vgd=_axis(*LEAKAGE_VGD, plan.leakage.vgd_step), vdb=_axis(*LEAKAGE_VDB, plan.leakage.vdb_step),
+                       length=plan.body.length, widths=np.array(leakage_widths(plan)))
 
 
 def output_vector(index: int, device: Device, name: str) -> str:
@@ -95,10 +84,13 @@ def leakage_job(plan: Plan, device: Device, corner: Corner) -> Job:
         vectors += [f"i(vd{index})"] + [output_vector(index, device, name) for name in OUTPUTS]
 
     # The drains sit at 0 V, so the gate voltage is Vgd and the bulk voltage is -Vdb, each with the type's sign.
+    (vgd_start, vgd_stop), vgd_step = LEAKAGE_VGD, plan.leakage.vgd_step
+    (vdb_start, vdb_stop), vdb_step = LEAKAGE_VDB, plan.leakage.vdb_step
     deck = template.render(
         "leakage.sp.j2", device=device.name, section=corner.section, temp=f"{corner.temp:g}", instances=instances,
-        vectors=vectors, vg_start=f"{sign * VGD[0]:g}", vg_stop=f"{sign * VGD[1]:g}", vg_step=f"{sign * VGD[2]:g}",
-        vb_start=f"{-sign * VDB[0]:g}", vb_stop=f"{-sign * VDB[1]:g}", vb_step=f"{-sign * VDB[2]:g}")
+        vectors=vectors, vg_start=f"{sign * vgd_start:g}", vg_stop=f"{sign * vgd_stop:g}",
+        vg_step=f"{sign * vgd_step:g}", vb_start=f"{-sign * vdb_start:g}", vb_stop=f"{-sign * vdb_stop:g}",
+        vb_step=f"{-sign * vdb_step:g}")
     return Job(name=sweep_name(KIND, device, corner), deck=deck, vectors=tuple(vectors),
                points=len(axes.vgd) * len(axes.vdb), labels={"kind": KIND})
 
@@ -139,10 +131,12 @@ def load_parts(plan: Plan, device: Device, corner: Corner, vectors: dict[str, np
     # Axes as ngspice ran them
     gate = sign * vectors["scale"].reshape(bulks, gates)
     if not np.all(np.abs(gate - axes.vgd) < 1e-9):
-        raise LeakageFitError(f"{source}: gate sweep is not {VGD[0]:g} to {VGD[1]:g} V in {VGD[2]:g} V steps")
+        raise LeakageFitError(f"{source}: gate sweep is not {LEAKAGE_VGD[0]:g} to {LEAKAGE_VGD[1]:g} V in "
+                              f"{plan.leakage.vgd_step:g} V steps")
     bulk = -sign * vectors["v(b)"].reshape(bulks, gates)
     if not np.all(np.abs(bulk - axes.vdb[:, None]) < 1e-9):
-        raise LeakageFitError(f"{source}: bulk sweep is not {VDB[0]:g} to {VDB[1]:g} V in {VDB[2]:g} V steps")
+        raise LeakageFitError(f"{source}: bulk sweep is not {LEAKAGE_VDB[0]:g} to {LEAKAGE_VDB[1]:g} V in "
+                              f"{plan.leakage.vdb_step:g} V steps")
 
     arrays = {name: np.empty(axes.shape) for name in ("bottom", "sti", "gate_edge", "overlap", "gidl")}
     offsets = []
@@ -364,8 +358,8 @@ def entry(sweep: PartSweep, leakage: Leakage, points: dict[str, int]) -> dict:
         "temp_c": sweep.temp,
         "coefficients": leakage.to_dict(),
         "fit": {"length": sweep.length, "widths": sweep.widths.tolist(),
-                "vgd": [float(sweep.vgd[0]), float(sweep.vgd[-1]), VGD[2]],
-                "vdb": [float(sweep.vdb[0]), float(sweep.vdb[-1]), VDB[2]], "points": points},
+                "vgd": [float(sweep.vgd[0]), float(sweep.vgd[-1]), _step(sweep.vgd)],
+                "vdb": [float(sweep.vdb[0]), float(sweep.vdb[-1]), _step(sweep.vdb)], "points": points},
         "errors": errors(sweep, leakage),
         "forward_errors": errors(sweep, leakage, forward=True),
         # Each junction component against PSP's however small, since at tt and ff none reaches 1 pA at
@@ -375,9 +369,11 @@ def entry(sweep: PartSweep, leakage: Leakage, points: dict[str, int]) -> dict:
     }
 
 
-def read_leakage(path, device: str) -> Leakage:
-    """The coefficients of one device in a leakage record; a missing, unknown or NaN coefficient raises."""
-    data = files.read_json(Path(path), LeakageError, "leakage record", "python -m caswing.leakage_fit")
+def _step(axis: np.ndarray) -> float:
+    return round(float(axis[1] - axis[0]), 9)
+
+
+def _coefficients(path, data, device: str) -> Leakage:
     try:
         values = data["devices"][device]["coefficients"]
     except (KeyError, TypeError):
@@ -387,48 +383,25 @@ def read_leakage(path, device: str) -> Leakage:
     return Leakage.from_mapping(values, f"{path}: {device}")
 
 
-def run(plan: Plan, build: Path, selection: Selection, jobs: int | None = None,
-        cache: Path | None = None) -> list[Path]:
-    """Run the leakage decks, fit each device at each corner and write one record a corner."""
-    kit = find_kit(name=plan.kit)
-    slices = selection.slices()
-    job_list = [leakage_job(plan, device, corner) for corner, device in slices]
-    results = run_jobs(job_list, kit=kit, build=build, workers=jobs, stage=KIND, planned=len(job_list), cache=cache)
-
-    records: dict[str, dict] = {}
-    for (corner, device), job in zip(slices, job_list):
-        sweep = load_parts(plan, device, corner, results[job.name], source=f"deck {job.name}")
-        record = records.setdefault(corner.name, {"corner": corner.name, "section": corner.section,
-                                                  "temp_c": corner.temp, "devices": {}})
-        record["devices"][device.name] = entry(sweep, *fit_parts(sweep))
-
-    written = []
-    for corner in selection.corners:
-        path = leakage_path(build, corner)
-        files.write_text(path, json.dumps(records[corner.name], indent=1) + "\n")
-        written.append(path)
-    return written
+def read_record(path) -> dict:
+    """A leakage record whose every device gives its coefficients; a missing or garbled one raises."""
+    data = files.read_json(Path(path), LeakageError, "leakage record", "caswing leakage")
+    if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
+        raise LeakageError(f"{path}: not a leakage record (no devices)")
+    for device in data["devices"]:
+        _coefficients(path, data, device)
+    return data
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m caswing.leakage_fit",
-                                     description="Fit the drain leakage forms to PSP's part currents")
-    parser.add_argument("--plan", help="plan file (default: the plan shipped in the package)")
-    parser.add_argument("--build", default="build", help="build folder (default: build)")
-    parser.add_argument("--jobs", type=int, default=None, help="ngspice workers (default: the core count)")
-    parser.add_argument("--cache", default=None, help="ngspice result cache (default: BUILD/cache)")
-    parser.add_argument("--corner", action="append", help="only this corner (repeatable)")
-    parser.add_argument("--device", action="append", help="only this device (repeatable)")
-    arguments = parser.parse_args(argv)
-    plan = plan_module.load(arguments.plan)
-    with once_a_run():
-        selection = select(plan, find_kit(name=plan.kit), arguments.corner, arguments.device)
-        written = run(plan, Path(arguments.build), selection, jobs=arguments.jobs,
-                      cache=Path(arguments.cache) if arguments.cache else None)
-    for path in written:
-        print(path)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+def read_leakage(path, device: str, corner: str | None = None, temp_c: float | None = None) -> Leakage:
+    """The coefficients of one device in a leakage record; a missing, unknown or NaN coefficient raises, and so
+    does a record of another corner or temperature than those given."""
+    data = files.read_json(Path(path), LeakageError, "leakage record", "caswing leakage")
+    if corner is not None and (not isinstance(data, dict) or data.get("corner") != corner):
+        found = data.get("corner") if isinstance(data, dict) else None
+        raise LeakageError(f"{path}: key corner: {found!r} is not {corner}; run `caswing leakage` again")
+    if temp_c is not None and (not isinstance(data, dict) or data.get("temp_c") != temp_c):
+        found = data.get("temp_c") if isinstance(data, dict) else None
+        raise LeakageError(f"{path}: key temp_c: {found!r} is not the corner's {temp_c:g} C; run `caswing leakage` "
+                           "again")
+    return _coefficients(path, data, device)

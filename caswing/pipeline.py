@@ -26,6 +26,8 @@ STAGES = {stage.name: stage for stage in (
     Stage("sweep", "caswing.stages.sweep", writes=("sweeps",), decks=True, ngspice=True,
           plan=("kit", "corner", "device", "order", "fit", "transfer", "width", "body", "output", "series",
                 "capacitance")),
+    Stage("leakage", "caswing.stages.leakage", writes=("leakage",), decks=True, ngspice=True,
+          plan=("kit", "corner", "device", "body", "leakage")),
     Stage("extract", "caswing.stages.extract", writes=("extract",), reads=("sweep",),
           plan=("kit", "corner", "device", "order", "fit", "transfer", "width", "body", "series")),
     Stage("fit", "caswing.stages.fit", writes=("fit",), reads=("sweep",),
@@ -47,8 +49,9 @@ STAGES = {stage.name: stage for stage in (
 UNREAD = ("limits",)
 
 COMMANDS = {
-    "run": ("sweep", "extract", "fit", "emit", "level3", "sections", "devices", "report"),
+    "run": ("sweep", "leakage", "extract", "fit", "emit", "level3", "sections", "devices", "report"),
     "sweep": ("sweep",),
+    "leakage": ("leakage",),
     "extract": ("extract",),
     "fit": ("fit",),
     "emit": ("emit",),

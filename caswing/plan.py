@@ -132,6 +132,26 @@ class CapacitanceSweep:
         return tuple(sorted(self.lengths_fit + self.lengths_held_out))
 
 
+# The leakage deck's reach (V). Gate-drain bias runs past the bench's -1.5 to 1.5 V, and drain-bulk bias past its
+# 0 to 2.7 V, down to a forward bias for the junction's forward branch. The plan sets only the steps.
+LEAKAGE_VGD = (-1.6, 1.6)
+LEAKAGE_VDB = (-0.5, 2.8)
+
+
+@dataclass(frozen=True)
+class LeakageSweep:
+    vgd_step: float
+    vdb_step: float
+
+    @property
+    def vgd_points(self) -> int:
+        return int(round((LEAKAGE_VGD[1] - LEAKAGE_VGD[0]) / self.vgd_step)) + 1
+
+    @property
+    def vdb_points(self) -> int:
+        return int(round((LEAKAGE_VDB[1] - LEAKAGE_VDB[0]) / self.vdb_step)) + 1
+
+
 @dataclass(frozen=True)
 class Plan:
     name: str
@@ -147,6 +167,7 @@ class Plan:
     output: OutputSweep
     series: SeriesSweep
     capacitance: CapacitanceSweep
+    leakage: LeakageSweep
     path: Path
     text: str
 
@@ -157,12 +178,12 @@ class Plan:
 
 METHOD_SPREAD_MV = 100.0
 
-# The largest deck of the shipped plan, the output deck, holds 29,445 points, so this is about seven times it.
+# The largest deck of the shipped plan, the leakage deck, holds 32,361 points, so this is about six times it.
 DECK_POINTS = 200_000
 
 KEYS = {
     "": {"name", "kit", "corner", "device", "order", "findings", "fit", "transfer", "width", "body", "output",
-         "series", "capacitance", "limits"},
+         "series", "capacitance", "leakage", "limits"},
     "corner": {"name", "temp", "vdd"},
     "device": {"name", "polarity"},
     "order": {"temp"},
@@ -176,6 +197,7 @@ KEYS = {
                "intersection_spread_um", "min_lines"},
     "capacitance": {"vg_step", "vd", "width", "lengths_fit", "lengths_held_out", "length", "widths",
                     "widths_held_out"},
+    "leakage": {"vgd_step", "vdb_step"},
     "limits": {"deck_points"},
 }
 OPTIONAL = {"": {"limits"}, "findings": {"method_spread_mv"}, "limits": {"deck_points"}}
@@ -469,6 +491,15 @@ def load(path: str | Path | None = None) -> Plan:
     if missing:
         raise PlanError(f"{path}: {where} widths_held_out {', '.join(missing)} um is not one of the widths")
 
+    table, where = _table(data, "leakage", path)
+    leakage = LeakageSweep(read_number(table, "vgd_step", where, path), read_number(table, "vdb_step", where, path))
+
+    # Each axis holds 0 V, where the overlap current and the junction's branches change.
+    for key, (low, high), what in (("vgd_step", LEAKAGE_VGD, "gate-drain"), ("vdb_step", LEAKAGE_VDB, "drain-bulk")):
+        step = getattr(leakage, key)
+        _steps(low, 0.0, step, f"{where} {what} sweep from {low:g} to 0 V", path)
+        _steps(0.0, high, step, f"{where} {what} sweep from 0 to {high:g} V", path)
+
     deck_limit = DECK_POINTS
     if "limits" in data:
         table, where = _table(data, "limits", path)
@@ -478,7 +509,7 @@ def load(path: str | Path | None = None) -> Plan:
                 raise PlanError(f"{path}: {where} deck_points must be positive")
 
     plan = Plan(name, kit, tuple(corners), tuple(devices), order_temp, method_spread_mv, vd_held_out, transfer,
-                width, body, output, series, capacitance, path, text)
+                width, body, output, series, capacitance, leakage, path, text)
     check_deck_points(plan, deck_limit)
     return plan
 
@@ -504,7 +535,14 @@ def deck_sizes(plan: Plan) -> dict[str, tuple[tuple[int, ...], int]]:
         "output": ((output.vg_points, output.vd_points), len(transfer.lengths)),
         "series": ((series.vg_points,), probed),
         "capacitance": ((capacitance_points, len(capacitance.vd)), len(capacitance.lengths) + cells),
+        "leakage": ((plan.leakage.vgd_points, plan.leakage.vdb_points), len(leakage_widths(plan))),
     }
+
+
+def leakage_widths(plan: Plan) -> tuple[float, ...]:
+    """The narrowest, a middle and the widest of the cells' widths, each once, as the leakage deck places them."""
+    widths = sorted(plan.body.widths)
+    return tuple(sorted({widths[0], widths[len(widths) // 2], widths[-1]}))
 
 
 def check_deck_points(plan: Plan, limit: int):

@@ -18,6 +18,7 @@ def small_build(tmp_path_factory):
     # One real run of the small plan; tests that damage its files work on copies.
     build = tmp_path_factory.mktemp("small") / "build"
     assert main(["sweep", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
+    assert main(["leakage", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
     assert main(["extract", "--plan", SMALL, "--build", str(build)]) == 0
     assert main(["bench", "level3", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
     assert main(["bench", "sections", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0

@@ -46,6 +46,7 @@ def test_run_log_and_progress(elsewhere, built):
     # The sections bench runs the transfer decks of the order temperature again, and finds them cached.
     # The devices bench finds its PSP decks in the cache too, and runs the compiled ones.
     assert (built / "progress.txt").read_text() == ("sweep: decks 62 done, 0 cached, 0 failed of 62\n"
+                                                    "leakage: decks 6 done, 0 cached, 0 failed of 6\n"
                                                     "level3: decks 5 done, 0 cached, 0 failed of 5\n"
                                                     "sections: decks 6 done, 6 cached, 0 failed of 6\n"
                                                     "devices tt: decks 16 done, 8 cached, 0 failed of 16\n"
@@ -75,6 +76,7 @@ def test_each_stage_writes_its_own_folder(built):
     assert "error_above.png" in report and "error_below.png" in report
     assert sorted(path.name for path in (built / "fit").iterdir() if path.suffix == ".json") == [
         "ff.json", "ss.json", "tt.json"]
+    assert sorted(path.name for path in (built / "leakage").iterdir()) == ["ff.json", "ss.json", "tt.json"]
 
 
 def rows(build):

@@ -11,10 +11,12 @@ import pytest
 
 from caswing import leakage, leakage_fit, veriloga
 from caswing import plan as plan_module
+from caswing.cli import main
 from caswing.leakage import Leakage, LeakageError
 from caswing.leakage_fit import LeakageFitError
 from caswing.plan import Corner, Device
 from caswing.pool import RunError, parse_wrdata
+from caswing.stages import leakage as leakage_stage
 
 VAMS = Path(veriloga.SOURCE).parent / "caswing_leakage.vams"
 
@@ -34,6 +36,8 @@ VALUES = {
 COEFFICIENTS = Leakage.from_mapping(VALUES)
 TEMP = 125.0
 VT = 1.380649e-23 * (TEMP + 273.15) / 1.602176634e-19
+
+SMALL = str(Path(__file__).parent / "cases" / "plan_small.toml")
 
 NMOS = Device("sg13_lv_nmos", "n")
 PMOS = Device("sg13_lv_pmos", "p")
@@ -63,6 +67,16 @@ def test_missing_unknown_or_nan_coefficient_fails(change, message):
         Leakage.from_mapping(values)
 
 
+def test_record_of_another_corner_or_temperature_fails(tmp_path):
+    path = tmp_path / "ss.json"
+    path.write_text(json.dumps({"corner": "ss", "temp_c": 125.0, "devices": {NMOS.name: {"coefficients": VALUES}}}))
+    assert leakage_fit.read_leakage(path, NMOS.name, "ss", 125.0) == COEFFICIENTS
+    with pytest.raises(LeakageError, match=re.escape(f"{path}: key corner: 'ss' is not tt; run `caswing leakage`")):
+        leakage_fit.read_leakage(path, NMOS.name, "tt", 125.0)
+    with pytest.raises(LeakageError, match=re.escape(f"{path}: key temp_c: 125.0 is not the corner's 25 C")):
+        leakage_fit.read_leakage(path, NMOS.name, "ss", 25.0)
+
+
 def test_record_with_a_nan_coefficient_fails_naming_it(tmp_path):
     record = {"devices": {NMOS.name: {"coefficients": VALUES | {"overlap_kink": float("nan")}}}}
     path = tmp_path / "tt.json"
@@ -71,6 +85,14 @@ def test_record_with_a_nan_coefficient_fails_naming_it(tmp_path):
         leakage_fit.read_leakage(path, NMOS.name)
     with pytest.raises(LeakageError, match=re.escape(f"{path}: no leakage coefficients of {PMOS.name}")):
         leakage_fit.read_leakage(path, PMOS.name)
+    with pytest.raises(LeakageError, match=re.escape(f"{path}: {NMOS.name}: leakage coefficient overlap_kink is nan")):
+        leakage_fit.read_record(path)
+    path.write_text(json.dumps({"devices": [NMOS.name]}))
+    with pytest.raises(LeakageError, match=re.escape(f"{path}: not a leakage record (no devices)")):
+        leakage_fit.read_record(path)
+    path.write_text("{")
+    with pytest.raises(LeakageError, match=re.escape(f"{path}: not a leakage record")):
+        leakage_fit.read_record(path)
 
 
 # Forms
@@ -226,6 +248,12 @@ def test_deck_sweeps_the_plan_grid(plan):
     assert "dc vg 1.6 -1.6 -0.02 vb -0.5 2.8 0.05" in job.deck
     assert job.deck.count("sg13_lv_pmos w=") == 3 and "set num_threads=1" in job.deck
 
+    # The test plan's one cell width is placed once, on its coarse steps.
+    small = plan_module.load(SMALL)
+    job = leakage_fit.leakage_job(small, NMOS, TT)
+    assert job.points == 33 * 34 and job.deck.count("sg13_lv_nmos w=0.74u l=0.13u ng=1") == 1
+    assert "dc vg -1.6 1.6 0.1 vb 0.5 -2.8 -0.1" in job.deck
+
 
 # Verilog-A against Python
 
@@ -304,3 +332,56 @@ def test_verilog_a_forms_equal_the_python_forms(tmp_path):
         assert -currents[f"i(vg{k})"] == pytest.approx(-overlap, rel=1e-3, abs=1e-30), (k, POINTS[k])
         drain = -currents[f"i(vd{k})"]
         assert abs(drain - fingers * float(found.total)) <= 1e-3 * (abs(bulk) + abs(overlap)), (k, POINTS[k])
+
+
+# The stage
+
+def test_stage_writes_a_record_a_corner(small_build):
+    for corner, temp in (("tt", 25.0), ("ff", -40.0), ("ss", 125.0)):
+        path = small_build / "leakage" / f"{corner}.json"
+        data = leakage_fit.read_record(path)
+        assert (data["corner"], data["temp_c"], sorted(data["devices"])) == (corner, temp, [NMOS.name, PMOS.name])
+        for device in (NMOS, PMOS):
+            entry = data["devices"][device.name]
+            assert entry["fit"]["widths"] == [0.74] and entry["fit"]["vgd"] == [-1.6, 1.6, 0.1]
+            assert entry["errors"]["total"]["worst_dec"] < 0.02, (corner, device)
+            assert leakage_fit.read_leakage(path, device.name, corner, temp).edge_offset == pytest.approx(
+                0.02 if device is NMOS else -0.03, abs=1e-3)
+
+
+@pytest.fixture
+def build(small_build, tmp_path):
+    copy = tmp_path / "build"
+    shutil.copytree(small_build, copy)
+    return copy
+
+
+def test_one_device_keeps_the_other_in_its_record(build):
+    path = build / "leakage" / "tt.json"
+    before = path.read_text()
+    assert main(["leakage", "--plan", SMALL, "--build", str(build), "--corner", "tt", "--device", NMOS.name]) == 0
+    assert path.read_text() == before
+
+    # A record that no longer reads is made afresh with the selected device.
+    path.write_text("{")
+    assert main(["leakage", "--plan", SMALL, "--build", str(build), "--corner", "tt", "--device", NMOS.name]) == 0
+    assert list(leakage_fit.read_record(path)["devices"]) == [NMOS.name]
+
+
+def test_garbled_run_output_stops_the_stage(build, capsys, monkeypatch):
+    # The run of the NMOS deck at tt comes back with a value that is not a number.
+    name = leakage_fit.output_vector(0, NMOS, "ijdsti")
+    real = leakage_stage.run_jobs
+
+    def garbled(jobs, **options):
+        results = real(jobs, **options)
+        results[jobs[0].name][name][3] = np.nan
+        return results
+
+    monkeypatch.setattr(leakage_stage, "run_jobs", garbled)
+    before = (build / "leakage" / "tt.json").read_text()
+    assert main(["leakage", "--plan", SMALL, "--build", str(build), "--corner", "tt", "--device", NMOS.name]) == 1
+    job = leakage_fit.leakage_job(plan_module.load(SMALL), NMOS, TT)
+    said = capsys.readouterr().err.splitlines()
+    assert said[-1] == f"caswing: error: deck {job.name}: {name} holds a value that is not finite"
+    assert (build / "leakage" / "tt.json").read_text() == before

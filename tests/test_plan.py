@@ -9,6 +9,7 @@ from caswing import plan as plan_module
 from caswing.cli import main
 from caswing.kit import find_kit
 from caswing.capacitance import capacitance_job
+from caswing.leakage_fit import leakage_job
 from caswing.plan import PlanError, check_held_out_intervals, read_number, read_numbers, read_string
 from caswing.selection import select
 from caswing.series import series_job
@@ -214,6 +215,18 @@ def test_typed_readers():
     ("vg_step = 0.3", "vg_step = 0.4", "[series] gate sweep does not span a whole number of steps"),
     ("widths = [0.74, 0.84, 1.0]", "widths = [0.74, 1.0]",
      "[capacitance] widths_held_out 0.84 um is not one of the widths"),
+    ("vgd_step = 0.1", "vgd_step = 0.3",
+     "[leakage] gate-drain sweep from -1.6 to 0 V does not span a whole number of steps"),
+    ("vdb_step = 0.1", "vdb_step = 0.3",
+     "[leakage] drain-bulk sweep from -0.5 to 0 V does not span a whole number of steps"),
+    ("vdb_step = 0.1", "vdb_step = 0.5", "[leakage] drain-bulk sweep from 0 to 2.8 V does not span a whole number of "
+     "steps"),
+    ("vdb_step = 0.1", "vdb_step = 0", "[leakage] drain-bulk sweep from -0.5 to 0 V must run upwards in a positive "
+     "step"),
+    ("vgd_step = 0.1", "vgd_step = -0.1", "[leakage] gate-drain sweep from -1.6 to 0 V must run upwards in a positive "
+     "step"),
+    ("vdb_step = 0.1", 'vdb_step = "0.1"', '[leakage] vdb_step: "0.1" is not a number'),
+    ("vdb_step = 0.1\n", "", "missing key ['vdb_step'] at [leakage]"),
     ("vg_step = 0.1", "vg_step = 0.07",
      "[capacitance] gate sweep to the transfer's vg_stop does not span a whole number of steps"),
     ("vd = [0, 0.3, 1.2]", "vd = [0.3, 0]", "[capacitance] vd must be a non-empty ascending list"),
@@ -257,7 +270,8 @@ def test_body_widths_are_the_cell_widths():
     assert sorted(widths) == list(plan_module.load().body.widths) == list(plan_module.load().capacitance.widths)
 
 
-SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 25284, "output": 29445, "series": 50, "capacitance": 4864}
+SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 25284, "output": 29445, "series": 50, "capacitance": 4864,
+                 "leakage": 32361}
 
 
 def with_limit(tmp_path, old: str, new: str, limit: int | None) -> Path:
@@ -284,6 +298,7 @@ def test_deck_sizes_match_the_decks(path):
     jobs = {kind: sweep_job(plan, kind, device, corner) for kind in KINDS}
     jobs["series"] = series_job(plan, device, corner)
     jobs["capacitance"] = capacitance_job(plan, device, corner)
+    jobs["leakage"] = leakage_job(plan, device, corner)
     for kind, (axes, instances) in plan_module.deck_sizes(plan).items():
         placed = len(re.findall(r"^x\w* ", jobs[kind].deck, re.M))
         assert (math.prod(axes), instances) == (jobs[kind].points, placed), kind
@@ -293,14 +308,15 @@ def test_deck_sizes_match_the_decks(path):
 LARGEST_DECKS = [
     ("transfer", "vg_step = 0.005", "vg_step = 0.001", "135090 points (1501 x 6 on 15 instances)"),
     ("width", "widths_fit = [0.42, 0.55, 0.74, 1.0, 1.12]",
-     "widths_fit = [0.42, 0.5, 0.55, 0.6, 0.65, 0.74, 0.8, 0.9, 1.0, 1.12, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7]",
-     "30702 points (301 x 6 on 17 instances)"),
+     "widths_fit = [0.42, 0.5, 0.55, 0.6, 0.65, 0.74, 0.8, 0.9, 1.0, 1.12, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8]",
+     "32508 points (301 x 6 on 18 instances)"),
     ("body", "vsb_fit = [0, 0.3, 0.6, 0.9, 1.2]", "vsb_fit = [0, 0.1, 0.2, 0.3, 0.6, 0.9, 1.2]",
      "33712 points (301 x 2 x 8 on 7 instances)"),
-    ("output", "[output]", "[output]", "29445 points (13 x 151 on 15 instances)"),
+    ("output", "vd_step = 0.01", "vd_step = 0.005", "58695 points (13 x 301 on 15 instances)"),
     ("series", "vg_stop = 1.5\nvg_step = 0.1\nlengths", "vg_stop = 1.5\nvg_step = 0.0001\nlengths",
      "45005 points (9001 on 5 instances)"),
     ("capacitance", "vg_step = 0.02", "vg_step = 0.002", "48064 points (751 x 4 on 16 instances)"),
+    ("leakage", "vgd_step = 0.02", "vgd_step = 0.02", "32361 points (161 x 67 on 3 instances)"),
 ]
 
 

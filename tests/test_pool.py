@@ -13,6 +13,7 @@ from caswing.kit import find_kit
 from caswing.plan import Corner
 from caswing.pool import Job, RunError, error_lines, parse_wrdata, run_counts, run_jobs
 from caswing.selection import select
+from caswing.stages import leakage as leakage_stage
 from caswing.stages import level3 as level3_stage
 from caswing.stages import sections as sections_stage
 from caswing.stages import sweep as sweep_stage
@@ -309,12 +310,18 @@ def test_shipped_benches_fit_their_counts(kit, tmp_path, monkeypatch):
     counts = []
     monkeypatch.setattr(level3_stage, "run_jobs", counting_run_jobs(counts))
     monkeypatch.setattr(sections_stage, "run_jobs", counting_run_jobs(counts))
+    monkeypatch.setattr(leakage_stage, "run_jobs", counting_run_jobs(counts))
     with pytest.raises(Counted):
         level3_stage.run(plan, tmp_path, select(plan, kit))
     with pytest.raises(Counted):
         sections_stage.run(plan, tmp_path)
+    for corners, devices in ((None, None), (["ss"], ["sg13_lv_pmos"])):
+        with pytest.raises(Counted):
+            leakage_stage.run(plan, tmp_path, select(plan, kit, corners, devices))
     assert counts == [("level3", 5, 5, level3_stage.planned_runs()),
-                      ("sections", 6, 6, sections_stage.planned_runs(plan))]
+                      ("sections", 6, 6, sections_stage.planned_runs(plan)),
+                      ("leakage", 6, 6, leakage_stage.planned_runs(select(plan, kit))),
+                      ("leakage", 1, 1, 1)]
 
 
 def test_stage_one_run_past_its_count_fails(kit, tmp_path, monkeypatch):
@@ -323,9 +330,11 @@ def test_stage_one_run_past_its_count_fails(kit, tmp_path, monkeypatch):
     sweep_count = sweep_stage.planned_runs(plan, selection)
     level3_count = level3_stage.planned_runs()
     sections_count = sections_stage.planned_runs(plan)
+    leakage_count = leakage_stage.planned_runs(selection)
     monkeypatch.setattr(sweep_stage, "planned_runs", lambda *arguments: sweep_count - 1)
     monkeypatch.setattr(level3_stage, "planned_runs", lambda: level3_count - 1)
     monkeypatch.setattr(sections_stage, "planned_runs", lambda plan: sections_count - 1)
+    monkeypatch.setattr(leakage_stage, "planned_runs", lambda selection: leakage_count - 1)
 
     before = run_counts()
     with pytest.raises(RunError, match=f"^sweep: {sweep_count} decks to run, above the {sweep_count - 1} that"):
@@ -334,6 +343,8 @@ def test_stage_one_run_past_its_count_fails(kit, tmp_path, monkeypatch):
         level3_stage.run(plan, tmp_path, selection, jobs=2)
     with pytest.raises(RunError, match=f"^sections: {sections_count} decks to run, above the {sections_count - 1}"):
         sections_stage.run(plan, tmp_path, jobs=2)
+    with pytest.raises(RunError, match=f"^leakage: {leakage_count} decks to run, above the {leakage_count - 1} that"):
+        leakage_stage.run(plan, tmp_path, selection, jobs=2)
     assert runs_made(before) == 0
 
 

@@ -90,6 +90,7 @@ def test_records_list_each_stage_outputs(build):
     outputs = {name: set(read(build, name)["outputs"]) for name in STAGE_NAMES}
     assert NMOS_SWEEP in outputs["sweep"] and NMOS_TABLE in outputs["extract"]
     assert outputs["level3"] == {"bench/level3.json"} and outputs["sections"] == {"bench/sections.json"}
+    assert outputs["leakage"] == {f"leakage/{corner}.json" for corner in ("tt", "ff", "ss")}
     assert "report/index.md" in outputs["report"] and "fit/tt.json" in outputs["fit"]
 
     # Downstream inputs are the outputs of the stages they read, from those stages' records.
@@ -98,6 +99,7 @@ def test_records_list_each_stage_outputs(build):
     assert set(read(build, "report")["inputs"]) == outputs["sweep"] | outputs["extract"] | outputs["fit"] \
         | outputs["level3"] | outputs["sections"] | outputs["devices"]
     assert read(build, "sweep")["inputs"] == {} and read(build, "level3")["inputs"] == {}
+    assert read(build, "leakage")["inputs"] == {}
 
 
 def test_bench_that_is_kept_prints_its_figures(build, warm, capsys):
@@ -150,6 +152,7 @@ def source(monkeypatch, tmp_path):
     ("plots.py", {"report"}),
     ("level3.py", {"level3", "report"}),
     ("decks/level3.sp.j2", {"level3"}),
+    ("decks/leakage.sp.j2", {"leakage"}),
     ("model.py", {"fit", "emit", "devices", "report"}),
     # The emit stage's key takes the module's text. The real module compiles, and it is unchanged, so the
     # compiled file and the cards come out the same and nothing after emit runs again.
@@ -180,6 +183,7 @@ def cut(path):
     ("bench/level3.json", delete, "level3"),
     ("fit/tt.json", cut, "fit"),
     ("bench/sections.json", cut, "sections"),
+    ("leakage/ss.json", cut, "leakage"),
     ("report/index.md", delete, "report"),
 ])
 def test_missing_or_damaged_output_reruns_its_stage(build, command, name, damage, rerun):

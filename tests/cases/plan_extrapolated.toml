@@ -81,3 +81,7 @@ lengths_held_out = [0.5]
 length = 0.13
 widths = [0.74, 0.84, 1.0]
 widths_held_out = [0.84]
+
+[leakage]
+vgd_step = 0.1
+vdb_step = 0.1

@@ -29,6 +29,7 @@ that everything that failed stands on `signoff/pending`.
 | command | reads | writes |
 |---|---|---|
 | `caswing sweep` | plan, kit | `build/sweeps/*.npz`, one a sweep kind, device, corner and temperature |
+| `caswing leakage` | plan, kit | `build/leakage/<corner>.json`, the drain leakage coefficients of each device and their errors against PSP's parts |
 | `caswing extract` | sweeps | `build/extract/thresholds-*.csv`, one a transfer, width or body sweep, and `build/extract/series-*.json`, one a device and corner |
 | `caswing bench level3` | `caswing/decks/level3.sp.j2` | `build/bench/level3.json`, and prints its two figures |
 | `caswing bench sections` | plan, kit | `build/bench/sections.json`, and prints `order_faults` |
@@ -41,10 +42,10 @@ that everything that failed stands on `signoff/pending`.
 Each stage is a module under `caswing/stages/` with one entry point, `run(plan, build, selection)`, and the
 stages that run ngspice, extract thresholds, fit or draw figures also take the number of workers. A stage
 writes only into its own folder under `build/`, and the stages share the run folders and the cache. `run`,
-`sweep`, `extract`, `fit` and `report` take `--corner` and `--device` to work on a slice, and every command
+`sweep`, `leakage`, `extract`, `fit` and `report` take `--corner` and `--device` to work on a slice, and every command
 takes `--plan`, `--build`, `--jobs` (workers of ngspice, extraction, fits and figures, by default the core
-count) and `--cache` (the ngspice result cache, by default `build/cache`). A fit of one device alone keeps the
-other device's entry in the corner's record. A stage that finds its input missing stops with an error that
+count) and `--cache` (the ngspice result cache, by default `build/cache`). A fit or leakage run of one device
+alone keeps the other device's entry in the corner's record. A stage that finds its input missing stops with an error that
 names the file. A corner slice also runs that corner again at the order temperature, and a report of a slice
 that lacks one of the three sections says that the corner order was not judged.
 
@@ -81,10 +82,10 @@ temperature and supply) and hands it to every stage.
 The shipped plan holds all three. Its `[order]` table names the temperature (25 C) at which every corner is
 swept again for the corner-order check, `[findings]` the stated spread of the methods (100 mV when the key is
 left out), and `[fit]` the drain-bias bands that every fit leaves out (0.2 to 0.4 V and 0.8 to 1.0 V, ends
-included). The tables `[transfer]`, `[width]`, `[body]`, `[output]`, `[series]` and `[capacitance]` hold the
-sweeps. An optional `[limits]` table may set `deck_points`, the most points that one deck may hold, counted as
-its nested sweep points times its instances. It is 200,000 when the key is left out, about seven times the
-output deck of the shipped plan, and a plan with a larger deck is refused as it is read. Every device of the
+included). The tables `[transfer]`, `[width]`, `[body]`, `[output]`, `[series]`, `[capacitance]` and
+`[leakage]` hold the sweeps. An optional `[limits]` table may set `deck_points`, the most points that one deck
+may hold, counted as its nested sweep points times its instances. It is 200,000 when the key is left out,
+about six times the leakage deck of the shipped plan, and a plan with a larger deck is refused as it is read. Every device of the
 plan must be a subcircuit of each corner's section of the kit's `cornerMOSlv.lib`.
 
 | sweep | gate | drain | devices | held out |
@@ -95,8 +96,11 @@ plan must be a subcircuit of each corner's section of the kit's `cornerMOSlv.lib
 | output | 0.3 to 1.5 V, 0.1 V steps | 0 to 1.5 V, 10 mV steps | the transfer lengths at W 1 um | the held-out lengths and bands |
 | constant current | 0.6 to 1.5 V, 0.1 V steps | a forced current, at most 50 mV | L 1, 2, 5 and 10 um at W 1 um | none |
 | capacitance | 0 to 1.5 V, 20 mV steps | 0, 0.3, 0.6, 1.2 V | 0.13 um and the fit lengths at W 1 um, and the seven cells' widths at L 0.13 um | L 0.15 and 0.22 um, W 0.84 um, 0.3 V |
+| leakage | Vgd -1.6 to 1.6 V, 20 mV steps | drain and source at 0 V, Vdb -0.5 to 2.8 V, 50 mV steps | W 0.42, 0.74 and 1.12 um at L 0.13 um | none |
 
 Every sign-off corner runs every sweep. The transfer and width sweeps run again at 25 C at ff and ss.
+`caswing leakage` fits the drain junction, gate-drain overlap tunnelling and GIDL forms of `doc/leakage.md` to
+PSP's own part currents in the leakage deck.
 Each sweep file marks its held-out lengths, widths, body biases and drain biases, as the fit will leave them
 out.
 

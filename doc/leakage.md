@@ -45,12 +45,14 @@ the same per finger.
 ## Fit
 
 One deck a device and corner (`leakage.sp.j2`) ties drain and source to 0 V, so the channel carries nothing,
-and sweeps the gate and the bulk. It places the narrowest, a middle and the widest cell width (0.42, 0.74 and
-1.12 um) at the cells' length of 0.13 um, and saves `ide`, `ids`, `iavl`, `igidl`, `igd`, `igcd`, `ijd` with its
-three components, and `weff`. The loader refuses a run whose parts do not add up to `ide`, whose junction
-components do not add up to `ijd`, or whose drain source disagrees with `ide`. Each fit is SciPy's
-`least_squares` on log10(form/PSP) from two to six fixed starts with at most 4000 evaluations each, so the
-coefficients are the same on every run.
+and sweeps the gate from -1.6 to 1.6 V and the bulk so that Vdb runs from -0.5 to 2.8 V, in the steps of the
+plan's `[leakage]` table. It places the narrowest, a middle and the widest cell width of the plan's `[body]`
+table (0.42, 0.74 and 1.12 um on the shipped plan) at the cells' length of 0.13 um, and saves `ide`, `ids`,
+`iavl`, `igidl`, `igd`, `igcd`, `ijd` with its three components, and `weff`. The loader refuses a run whose
+parts do not add up to `ide`, whose junction components do not add up to `ijd`, or whose drain source disagrees
+with `ide`. Each fit is SciPy's `least_squares` on log10(form/PSP) from two to six fixed starts with at most
+4000 evaluations each, so the coefficients are the same on every run. The points of the shipped plan, with its
+steps of 20 mV in Vgd and 50 mV in Vdb, are these.
 
 | part | points fitted, each device and corner |
 |---|---|
@@ -83,8 +85,10 @@ figures for every part.
 
 ## Running
 
-    python -m caswing.leakage_fit --build build [--corner tt] [--device sg13_lv_nmos] [--jobs 2]
+    caswing leakage [--corner tt] [--device sg13_lv_nmos] [--jobs 2]
 
-runs the decks through caswing's job pool and cache and writes one record a corner. `leakage_fit.read_leakage`
-reads the coefficients of one device from a record into `leakage.Leakage`, which refuses a missing, unknown,
-non-numeric or non-finite coefficient by name.
+runs the decks through caswing's job pool and cache, fits each device and corner in a worker of its own and
+writes one record a corner. A device left out of the selection keeps its entry from the last run.
+`leakage_fit.read_leakage` reads the coefficients of one device from a record into `leakage.Leakage`, which
+refuses a missing, unknown, non-numeric or non-finite coefficient by name, and refuses a record of another
+corner or temperature when it is given them.
