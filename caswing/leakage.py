@@ -1,9 +1,13 @@
 import math
 from dataclasses import dataclass
+from pathlib import Path
 from typing import Mapping
 
 import numpy as np
 from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
+
+from caswing import files
+from caswing.plan import Corner
 
 # The coefficients of one device at one corner, in the units of this module (um, V, A). Each junction component
 # has a density per um² of drain area (bottom), per um of STI perimeter (sti) or per um of gate edge
@@ -222,3 +226,43 @@ def drain_leakage(leakage: Leakage, vt: float, vgs, vds, vsb, width, area, perim
     to be added to the channel current."""
     vgs, vds, vsb = (np.asarray(v, float) for v in (vgs, vds, vsb))
     return parts(leakage, vt, vgs - vds, vds + vsb, width, area, perimeter).total
+
+
+# Records of the leakage stage, which caswing.stages.leakage writes
+
+def leakage_path(build: Path, corner: Corner) -> Path:
+    return Path(build) / "leakage" / f"{corner.name}.json"
+
+
+def _coefficients(path, data, device: str) -> Leakage:
+    try:
+        values = data["devices"][device]["coefficients"]
+    except (KeyError, TypeError):
+        raise LeakageError(f"{path}: no leakage coefficients of {device}") from None
+    if not isinstance(values, dict):
+        raise LeakageError(f"{path}: the leakage coefficients of {device} are not a table")
+    return Leakage.from_mapping(values, f"{path}: {device}")
+
+
+def read_record(path) -> dict:
+    """A leakage record whose every device gives its coefficients; a missing or garbled one raises."""
+    data = files.read_json(Path(path), LeakageError, "leakage record", "caswing leakage")
+    if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
+        raise LeakageError(f"{path}: not a leakage record (no devices)")
+    for device in data["devices"]:
+        _coefficients(path, data, device)
+    return data
+
+
+def read_leakage(path, device: str, corner: str | None = None, temp_c: float | None = None) -> Leakage:
+    """The coefficients of one device in a leakage record; a missing, unknown or NaN coefficient raises, and so
+    does a record of another corner or temperature than those given."""
+    data = files.read_json(Path(path), LeakageError, "leakage record", "caswing leakage")
+    if corner is not None and (not isinstance(data, dict) or data.get("corner") != corner):
+        found = data.get("corner") if isinstance(data, dict) else None
+        raise LeakageError(f"{path}: key corner: {found!r} is not {corner}; run `caswing leakage` again")
+    if temp_c is not None and (not isinstance(data, dict) or data.get("temp_c") != temp_c):
+        found = data.get("temp_c") if isinstance(data, dict) else None
+        raise LeakageError(f"{path}: key temp_c: {found!r} is not the corner's {temp_c:g} C; run `caswing leakage` "
+                           "again")
+    return _coefficients(path, data, device)

@@ -1,12 +1,11 @@
 import dataclasses
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from caswing import files, template
-from caswing.leakage import (JUNCTION_COMPONENTS, Leakage, LeakageError, gidl_current,
+from caswing import template
+from caswing.leakage import (JUNCTION_COMPONENTS, Leakage, gidl_current,
                              junction_density, kit_drain_geometry, overlap_current, parts, thermal_voltage)
 from caswing.plan import LEAKAGE_VDB, LEAKAGE_VGD, Corner, Device, Plan, leakage_widths
 from caswing.pool import Job
@@ -348,10 +347,6 @@ def errors(sweep: PartSweep, leakage: Leakage, forward: bool = False, floor: flo
 
 # Records
 
-def leakage_path(build: Path, corner: Corner) -> Path:
-    return Path(build) / "leakage" / f"{corner.name}.json"
-
-
 def entry(sweep: PartSweep, leakage: Leakage, points: dict[str, int]) -> dict:
     return {
         "polarity": sweep.polarity,
@@ -371,37 +366,3 @@ def entry(sweep: PartSweep, leakage: Leakage, points: dict[str, int]) -> dict:
 
 def _step(axis: np.ndarray) -> float:
     return round(float(axis[1] - axis[0]), 9)
-
-
-def _coefficients(path, data, device: str) -> Leakage:
-    try:
-        values = data["devices"][device]["coefficients"]
-    except (KeyError, TypeError):
-        raise LeakageError(f"{path}: no leakage coefficients of {device}") from None
-    if not isinstance(values, dict):
-        raise LeakageError(f"{path}: the leakage coefficients of {device} are not a table")
-    return Leakage.from_mapping(values, f"{path}: {device}")
-
-
-def read_record(path) -> dict:
-    """A leakage record whose every device gives its coefficients; a missing or garbled one raises."""
-    data = files.read_json(Path(path), LeakageError, "leakage record", "caswing leakage")
-    if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
-        raise LeakageError(f"{path}: not a leakage record (no devices)")
-    for device in data["devices"]:
-        _coefficients(path, data, device)
-    return data
-
-
-def read_leakage(path, device: str, corner: str | None = None, temp_c: float | None = None) -> Leakage:
-    """The coefficients of one device in a leakage record; a missing, unknown or NaN coefficient raises, and so
-    does a record of another corner or temperature than those given."""
-    data = files.read_json(Path(path), LeakageError, "leakage record", "caswing leakage")
-    if corner is not None and (not isinstance(data, dict) or data.get("corner") != corner):
-        found = data.get("corner") if isinstance(data, dict) else None
-        raise LeakageError(f"{path}: key corner: {found!r} is not {corner}; run `caswing leakage` again")
-    if temp_c is not None and (not isinstance(data, dict) or data.get("temp_c") != temp_c):
-        found = data.get("temp_c") if isinstance(data, dict) else None
-        raise LeakageError(f"{path}: key temp_c: {found!r} is not the corner's {temp_c:g} C; run `caswing leakage` "
-                           "again")
-    return _coefficients(path, data, device)

@@ -70,11 +70,11 @@ def test_missing_unknown_or_nan_coefficient_fails(change, message):
 def test_record_of_another_corner_or_temperature_fails(tmp_path):
     path = tmp_path / "ss.json"
     path.write_text(json.dumps({"corner": "ss", "temp_c": 125.0, "devices": {NMOS.name: {"coefficients": VALUES}}}))
-    assert leakage_fit.read_leakage(path, NMOS.name, "ss", 125.0) == COEFFICIENTS
+    assert leakage.read_leakage(path, NMOS.name, "ss", 125.0) == COEFFICIENTS
     with pytest.raises(LeakageError, match=re.escape(f"{path}: key corner: 'ss' is not tt; run `caswing leakage`")):
-        leakage_fit.read_leakage(path, NMOS.name, "tt", 125.0)
+        leakage.read_leakage(path, NMOS.name, "tt", 125.0)
     with pytest.raises(LeakageError, match=re.escape(f"{path}: key temp_c: 125.0 is not the corner's 25 C")):
-        leakage_fit.read_leakage(path, NMOS.name, "ss", 25.0)
+        leakage.read_leakage(path, NMOS.name, "ss", 25.0)
 
 
 def test_record_with_a_nan_coefficient_fails_naming_it(tmp_path):
@@ -82,17 +82,17 @@ def test_record_with_a_nan_coefficient_fails_naming_it(tmp_path):
     path = tmp_path / "tt.json"
     path.write_text(json.dumps(record))
     with pytest.raises(LeakageError, match=re.escape(f"{path}: {NMOS.name}: leakage coefficient overlap_kink is nan")):
-        leakage_fit.read_leakage(path, NMOS.name)
+        leakage.read_leakage(path, NMOS.name)
     with pytest.raises(LeakageError, match=re.escape(f"{path}: no leakage coefficients of {PMOS.name}")):
-        leakage_fit.read_leakage(path, PMOS.name)
+        leakage.read_leakage(path, PMOS.name)
     with pytest.raises(LeakageError, match=re.escape(f"{path}: {NMOS.name}: leakage coefficient overlap_kink is nan")):
-        leakage_fit.read_record(path)
+        leakage.read_record(path)
     path.write_text(json.dumps({"devices": [NMOS.name]}))
     with pytest.raises(LeakageError, match=re.escape(f"{path}: not a leakage record (no devices)")):
-        leakage_fit.read_record(path)
+        leakage.read_record(path)
     path.write_text("{")
     with pytest.raises(LeakageError, match=re.escape(f"{path}: not a leakage record")):
-        leakage_fit.read_record(path)
+        leakage.read_record(path)
 
 
 # Forms
@@ -339,13 +339,13 @@ def test_verilog_a_forms_equal_the_python_forms(tmp_path):
 def test_stage_writes_a_record_a_corner(small_build):
     for corner, temp in (("tt", 25.0), ("ff", -40.0), ("ss", 125.0)):
         path = small_build / "leakage" / f"{corner}.json"
-        data = leakage_fit.read_record(path)
+        data = leakage.read_record(path)
         assert (data["corner"], data["temp_c"], sorted(data["devices"])) == (corner, temp, [NMOS.name, PMOS.name])
         for device in (NMOS, PMOS):
             entry = data["devices"][device.name]
             assert entry["fit"]["widths"] == [0.74] and entry["fit"]["vgd"] == [-1.6, 1.6, 0.1]
             assert entry["errors"]["total"]["worst_dec"] < 0.02, (corner, device)
-            assert leakage_fit.read_leakage(path, device.name, corner, temp).edge_offset == pytest.approx(
+            assert leakage.read_leakage(path, device.name, corner, temp).edge_offset == pytest.approx(
                 0.02 if device is NMOS else -0.03, abs=1e-3)
 
 
@@ -365,7 +365,7 @@ def test_one_device_keeps_the_other_in_its_record(build):
     # A record that no longer reads is made afresh with the selected device.
     path.write_text("{")
     assert main(["leakage", "--plan", SMALL, "--build", str(build), "--corner", "tt", "--device", NMOS.name]) == 0
-    assert list(leakage_fit.read_record(path)["devices"]) == [NMOS.name]
+    assert list(leakage.read_record(path)["devices"]) == [NMOS.name]
 
 
 def test_garbled_run_output_stops_the_stage(build, capsys, monkeypatch):

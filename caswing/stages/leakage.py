@@ -5,7 +5,7 @@ from pathlib import Path
 from caswing import console, files, leakage_fit
 from caswing.extract import forked_map
 from caswing.kit import find_kit
-from caswing.leakage import LeakageError
+from caswing.leakage import LeakageError, leakage_path, read_record
 from caswing.plan import Plan
 from caswing.pool import run_jobs
 from caswing.selection import Selection
@@ -40,14 +40,14 @@ def run(plan: Plan, build: Path, selection: Selection, jobs: int | None = None,
 
     written = []
     for corner in selection.corners:
-        path = leakage_fit.leakage_path(build, corner)
+        path = leakage_path(build, corner)
 
         # A device left out of the selection keeps its entry from the last run of this corner, unless that
         # record no longer reads, in which case the file is made afresh.
         devices = {}
         if path.exists():
             try:
-                kept = leakage_fit.read_record(path)["devices"]
+                kept = read_record(path)["devices"]
             except LeakageError:
                 kept = {}
             devices = {name: entry for name, entry in kept.items()

@@ -89,6 +89,6 @@ figures for every part.
 
 runs the decks through caswing's job pool and cache, fits each device and corner in a worker of its own and
 writes one record a corner. A device left out of the selection keeps its entry from the last run.
-`leakage_fit.read_leakage` reads the coefficients of one device from a record into `leakage.Leakage`, which
+`leakage.read_leakage` reads the coefficients of one device from a record into `leakage.Leakage`, which
 refuses a missing, unknown, non-numeric or non-finite coefficient by name, and refuses a record of another
 corner or temperature when it is given them.
