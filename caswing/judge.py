@@ -381,10 +381,10 @@ def _checked(held_out: HeldOut) -> dict:
     # The sweep loader holds no sign at zero drain bias, where the current is noise around zero.
     _refuse(arrays, ~np.isfinite(arrays["id_psp"]) | ((arrays["vds"] > 0) & (arrays["id_psp"] < -RESOLUTION)),
             where, "PSP current not finite or negative", "id_psp", " A")
-    # At zero drain bias both currents are zero, under the floor and not judged, so only a judged point needs
-    # a positive model current.
-    _refuse(arrays, ~(np.isfinite(arrays["id_model"]) & (arrays["id_model"] >= 0)), where,
-            "model current not finite or negative", "id_model", " A")
+    # At zero drain bias both currents are the drain's leakage alone, of either sign and under the floor, so the
+    # model current is held to its sign only where the drain is biased, as PSP's is.
+    _refuse(arrays, ~np.isfinite(arrays["id_model"]) | ((arrays["vds"] > 0) & (arrays["id_model"] < -RESOLUTION)),
+            where, "model current not finite or negative", "id_model", " A")
     _refuse(arrays, (arrays["id_psp"] >= FLOOR) & ~(arrays["id_model"] > 0), where,
             "model current zero where PSP's is above the floor", "id_model", " A")
     return arrays

@@ -125,6 +125,13 @@ def test_point_under_the_floor_is_counted_not_judged():
     assert np.isnan(judge.errors(held_out([point(id_psp=9e-12)]))[1]).all()
 
 
+def test_leakage_of_either_sign_at_zero_drain_bias_is_counted_not_judged():
+    # The gate above the drain draws the drain's overlap current out of it, which only zero drain bias leaves
+    # uncovered by the channel.
+    result = judged([point(vds=0.0, vgs=1.0, id_psp=-3e-12, id_model=-2.9e-12), above(1.0)])
+    assert (result.tally("length", "above").judged, result.tally("length", "above").under_floor) == (1, 1)
+
+
 def test_range_without_a_judged_point_is_not_judged():
     result = judged([point()])
     assert [(one.key(), one.status) for one in result.ranges] == [
@@ -197,6 +204,7 @@ def set_value(name, value):
     (set_value("id_model", math.nan), "model current not finite or negative"),
     (set_value("id_model", math.inf), "model current not finite or negative"),
     (set_value("id_model", -1e-9), "model current not finite or negative"),
+    (set_value("id_model", -2e-14), "model current not finite or negative"),
     (set_value("id_model", 0.0), "model current zero where PSP's is above the floor"),
     (set_value("id_psp", math.nan), "PSP current not finite or negative"),
     (set_value("id_psp", -2e-14), "PSP current not finite or negative"),
