@@ -5,6 +5,9 @@ from typing import Mapping
 import numpy as np
 from scipy.constants import Boltzmann, elementary_charge, zero_Celsius
 
+from caswing import leakage as leakage_forms
+from caswing.leakage import Leakage
+
 # Vth0 is the threshold at this drain bias, as in Eq. (9) of the subthreshold-swing paper.
 VDS_REFERENCE = 0.05
 
@@ -226,3 +229,29 @@ def evaluate(card: Card, vgs, vds, vsb, length, width) -> Terms:
 
 def drain_current(card: Card, vgs, vds, vsb, length, width) -> np.ndarray:
     return evaluate(card, vgs, vds, vsb, length, width).current
+
+
+# The current at the drain terminal, as the devices bench measures it
+
+def leakage_current(card: Card, leakage: Leakage, vgs, vds, vsb, width, fingers: int = 1, area=None,
+                    perimeter=None) -> np.ndarray:
+    """Drain leakage (A) of an NMOS-like device at Vgs, Vds and Vsb in its own sense, of either sign, with
+    fingers of the given width (um). Area and perimeter are the instance's AD (um^2) and PD (um) over its
+    fingers, and each that is not given is the kit's drain, as the module takes it."""
+    kit_area, kit_perimeter = leakage_forms.kit_drain_geometry(np.asarray(width, float) * fingers, fingers)
+    finger_area = kit_area if area is None else np.asarray(area, float) / fingers
+    finger_perimeter = kit_perimeter if perimeter is None else np.asarray(perimeter, float) / fingers
+    return fingers * leakage_forms.drain_leakage(leakage, card.thermal_voltage, vgs, vds, vsb, width, finger_area,
+                                                 finger_perimeter)
+
+
+def terminal_current(card: Card, leakage: Leakage, vgs, vds, vsb, length, width, fingers: int = 1, area=None,
+                     perimeter=None) -> np.ndarray:
+    """Current (A) into the drain terminal of an NMOS-like device, channel current and drain leakage, at Vgs,
+    Vds and Vsb in its own sense. With Vds < 0 drain and source exchange for the channel, as in the module."""
+    vgs, vds, vsb = (np.asarray(value, float) for value in (vgs, vds, vsb))
+    forward = vds >= 0
+    channel = drain_current(card, np.where(forward, vgs, vgs - vds), np.abs(vds), np.where(forward, vsb, vsb + vds),
+                            length, width)
+    return (fingers * np.where(forward, channel, -channel)
+            + leakage_current(card, leakage, vgs, vds, vsb, width, fingers, area, perimeter))

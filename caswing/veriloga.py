@@ -13,6 +13,7 @@ from typing import Sequence
 import numpy as np
 
 from caswing import files, fit, model
+from caswing.leakage import Leakage, LeakageError, read_leakage
 
 MODULE = "caswing_mos"
 SOURCE = Path(__file__).resolve().parent.parent / "veriloga" / f"{MODULE}.va"
@@ -32,7 +33,11 @@ TYPES = {"n": 1, "p": -1}
 # OpenVAF tunes for the compiling machine's processor unless told otherwise.
 OPENVAF_OPTIONS = ("--target_cpu", "generic")
 
+# Files that OpenVAF itself provides. Every other included file lies beside the module.
+STANDARD_INCLUDES = ("disciplines.vams", "constants.vams")
+
 PARAMETER = re.compile(r"\bparameter\s+(?:real|integer)\s+(\w+)")
+INCLUDE = re.compile(r'^[ \t]*`include\s+"([^"]+)"[^\n]*$', re.M)
 KNOT_MACRO = re.compile(r"`KNOT_PARAMETERS\(([^)]*)\)")
 COLOUR = re.compile(r"\x1b\[[0-9;]*m")
 
@@ -86,6 +91,11 @@ def card_parameters(card: model.Card, polarity: str) -> dict:
     return parameters
 
 
+def leakage_parameters(leakage: Leakage) -> dict:
+    """The card's leakage coefficients of one device, under the names of leakage.PARAMETERS."""
+    return leakage.to_dict()
+
+
 def _number(value) -> str:
     if isinstance(value, (int, np.integer)) and not isinstance(value, bool):
         return str(int(value))
@@ -110,11 +120,13 @@ def _polarity(path, data: dict, device: str) -> str:
     return polarity
 
 
-def write_cards(record_path, folder, devices: Sequence[str] | None = None, corner: str | None = None,
+def write_cards(record_path, leakage_path, folder, devices: Sequence[str] | None = None, corner: str | None = None,
                 source: Path = SOURCE) -> Path:
-    """One .model card a device of a corner's fit record, written to FOLDER/<corner>.mod, each checked against
-    the parameters that the module at SOURCE declares. DEVICES and CORNER, when given, must be in the record."""
+    """One .model card a device of a corner's fit record and leakage record, written to FOLDER/<corner>.mod, each
+    checked against the parameters that the module at SOURCE declares. DEVICES and CORNER, when given, must be in
+    the records."""
     record_path = Path(record_path)
+    leakage_path = Path(leakage_path)
     try:
         data = fit.read_record(record_path)
     except fit.FitError as error:
@@ -140,6 +152,15 @@ def write_cards(record_path, folder, devices: Sequence[str] | None = None, corne
         except (fit.FitError, VerilogAError) as error:
             text = str(error)
             raise VerilogAError(text if text.startswith(str(record_path)) else f"{record_path}: {text}") from None
+
+        # The leakage must be of the same corner and temperature, since the card's tfit sets the thermal voltage
+        # of both parts.
+        try:
+            leakage = read_leakage(leakage_path, device, corner, card.temp_c)
+        except LeakageError as error:
+            raise VerilogAError(str(error)) from None
+        parameters |= leakage_parameters(leakage)
+
         bad = [key for key, value in parameters.items() if not math.isfinite(value)]
         if bad:
             raise VerilogAError(f"{record_path}: {device}: {', '.join(bad)} not finite on the card")
@@ -147,15 +168,33 @@ def write_cards(record_path, folder, devices: Sequence[str] | None = None, corne
         cards.append(card_text(model_name(device, corner), parameters))
 
     path = card_path(folder, corner)
-    files.write_text(path, f"* caswing model cards of corner {corner}, from the fit record {record_path.name}\n\n"
-                     + "\n".join(cards))
+    files.write_text(path, f"* caswing model cards of corner {corner}, from the fit record {record_path.name} and the "
+                     f"leakage record {leakage_path.name}\n\n" + "\n".join(cards))
     return path
 
 
 # The module
 
+def module_text(source: Path) -> str:
+    """The module's source text with each of its own included files in place of its include line."""
+    source = Path(source)
+    text = _read_source(source)
+
+    def included(match) -> str:
+        name = match.group(1)
+        if name in STANDARD_INCLUDES:
+            return match.group(0)
+        path = source.parent / name
+        try:
+            return path.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise VerilogAError(f"{source}: cannot read the included file {path} ({error})") from None
+
+    return INCLUDE.sub(included, text)
+
+
 def declared(text: str) -> tuple[set[str], set[str]]:
-    """The module's model and instance parameters, from its source text."""
+    """The module's model and instance parameters, from its source text with its included files in place."""
     # Macro definitions and comments declare nothing.
     text = re.sub(r"//[^\n]*", "", text)
     text = re.sub(r"`define(?:[^\n]*\\\n)*[^\n]*", "", text)
@@ -168,9 +207,8 @@ def declared(text: str) -> tuple[set[str], set[str]]:
 
 
 def check_card(source: Path, parameters: dict) -> None:
-    """The card gives every model parameter that the module declares, and no other."""
-    text = _read_source(source)
-    model_parameters, instance = declared(text)
+    """The card gives every model parameter that the module and its included files declare, and no other."""
+    model_parameters, instance = declared(module_text(source))
     undeclared = sorted(set(parameters) - model_parameters)
     if undeclared:
         raise VerilogAError(f"{source}: declares no parameter {', '.join(undeclared)} of the card")
@@ -232,10 +270,10 @@ def _kept(target: Path, key: str) -> bool:
 
 
 def compile_module(source: Path, folder: Path) -> tuple[Path, float | None]:
-    """The compiled module in FOLDER and OpenVAF's wall time, or None when the file of the same module text
-    and OpenVAF build was kept."""
+    """The compiled module in FOLDER and OpenVAF's wall time, or None when the file of the same module text,
+    included files and OpenVAF build was kept."""
     source = Path(source)
-    text = _read_source(source)
+    text = module_text(source)
     try:
         executable, version = openvaf()
     except VerilogAError as error:

@@ -23,6 +23,7 @@ def build(small_build, tmp_path):
     shutil.copytree(small_build / "sweeps", build / "sweeps")
     shutil.copytree(small_build / "extract", build / "extract")
     shutil.copytree(small_build / "bench", build / "bench")
+    shutil.copytree(small_build / "leakage", build / "leakage")
     return build
 
 

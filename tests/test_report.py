@@ -20,7 +20,7 @@ EXTRAPOLATED = str(CASES / "plan_extrapolated.toml")
 @pytest.fixture(scope="module")
 def fitted(small_build, tmp_path_factory):
     build = tmp_path_factory.mktemp("fitted") / "build"
-    for folder in ("sweeps", "extract", "bench"):
+    for folder in ("sweeps", "leakage", "extract", "bench"):
         shutil.copytree(small_build / folder, build / folder)
     assert main(["fit", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
     assert main(["emit", "--plan", SMALL, "--build", str(build)]) == 0
@@ -80,6 +80,8 @@ def test_extrapolated_corners_are_marked(small_build, tmp_path):
     build = tmp_path / "build"
     shutil.copytree(small_build / "bench", build / "bench")
     assert main(["sweep", "--plan", EXTRAPOLATED, "--build", str(build), "--jobs", "2",
+                 "--cache", str(small_build / "cache")]) == 0
+    assert main(["leakage", "--plan", EXTRAPOLATED, "--build", str(build), "--jobs", "2",
                  "--cache", str(small_build / "cache")]) == 0
     assert main(["extract", "--plan", EXTRAPOLATED, "--build", str(build)]) == 0
     assert main(["fit", "--plan", EXTRAPOLATED, "--build", str(build), "--jobs", "2"]) == 0

@@ -96,6 +96,7 @@ def test_records_list_each_stage_outputs(build):
     # Downstream inputs are the outputs of the stages they read, from those stages' records.
     assert set(read(build, "extract")["inputs"]) == outputs["sweep"]
     assert set(read(build, "fit")["inputs"]) == outputs["sweep"]
+    assert set(read(build, "emit")["inputs"]) == outputs["fit"] | outputs["leakage"]
     assert set(read(build, "report")["inputs"]) == outputs["sweep"] | outputs["extract"] | outputs["fit"] \
         | outputs["level3"] | outputs["sections"] | outputs["devices"]
     assert read(build, "sweep")["inputs"] == {} and read(build, "level3")["inputs"] == {}
@@ -157,6 +158,7 @@ def source(monkeypatch, tmp_path):
     # The emit stage's key takes the module's text. The real module compiles, and it is unchanged, so the
     # compiled file and the cards come out the same and nothing after emit runs again.
     ("../veriloga/caswing_mos.va", {"emit"}),
+    ("../veriloga/caswing_leakage.vams", {"emit"}),
     # The sweep stage writes the same sweeps again, so the extraction that reads them is kept.
     ("capacitance.py", {"sweep", "report"}),
 ])

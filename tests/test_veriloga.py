@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from caswing import fit, model, veriloga
+from caswing.leakage import Leakage
 from caswing.cli import main
 
 CASES = Path(__file__).parent / "cases"
@@ -16,6 +17,10 @@ CASES = Path(__file__).parent / "cases"
 # knot 6.
 RECORD = CASES / "veriloga" / "record.json"
 SMALL = str(CASES / "plan_small.toml")
+
+# A made-up leakage record of the same corner and temperature, with values near those of the fit at ss
+LEAKAGE = CASES / "veriloga" / "leakage.json"
+VAMS = veriloga.SOURCE.parent / "caswing_leakage.vams"
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 SIGN = {NMOS: 1, PMOS: -1}
@@ -35,29 +40,54 @@ def card_values(text: str, name: str) -> dict:
     return values
 
 
-def edited_record(tmp_path, edit) -> Path:
-    data = json.loads(RECORD.read_text())
+def edited_record(tmp_path, edit, source: Path = RECORD) -> Path:
+    data = json.loads(source.read_text())
     edit(data)
-    path = tmp_path / "tt.json"
+    path = tmp_path / source.name
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data))
     return path
 
 
+def at_ss(data):
+    # The made-up records as if of corner ss at 125 C
+    data["corner"], data["temp_c"] = "ss", 125.0
+    for entry in data["devices"].values():
+        entry["temp_c"] = 125.0
+
+
 @pytest.fixture(scope="session")
 def compiled(tmp_path_factory):
-    """The module compiled once for the whole test run, beside the cards of the made-up record."""
+    """The module compiled once for the whole test run, beside the cards of the made-up records at tt and ss."""
     folder = tmp_path_factory.mktemp("va")
     veriloga.compile_module(veriloga.SOURCE, folder)
-    veriloga.write_cards(RECORD, folder)
+    veriloga.write_cards(RECORD, LEAKAGE, folder)
+    ss_records = tmp_path_factory.mktemp("ss")
+    veriloga.write_cards(edited_record(ss_records, at_ss), edited_record(ss_records, at_ss, LEAKAGE), folder)
     return folder
 
 
-def simulate(folder: Path, name: str, body: str) -> tuple[dict, str]:
+def records(corner: str = "tt") -> tuple[dict, dict]:
+    """The fit and leakage records of the compiled cards, as data."""
+    data = [json.loads(path.read_text()) for path in (RECORD, LEAKAGE)]
+    if corner == "ss":
+        for one in data:
+            at_ss(one)
+    return data[0], data[1]
+
+
+def coefficients(device: str, corner: str = "tt"):
+    fit_data, leakage_data = records(corner)
+    return fit.card_of(RECORD, fit_data, device), Leakage.from_mapping(
+        leakage_data["devices"][device]["coefficients"])
+
+
+def simulate(folder: Path, name: str, body: str, corner: str = "tt") -> tuple[dict, str]:
     """Currents into the drains, by label, of one ngspice operating point on the compiled module and the cards."""
     (folder / name).mkdir()
     deck = folder / name / "deck.sp"
     labels = re.findall(r"^vd(\w+) ", body, flags=re.M)
-    deck.write_text(f"* {name}\n.include {veriloga.card_path(folder, 'tt')}\n{body}\n.control\n"
+    deck.write_text(f"* {name}\n.include {veriloga.card_path(folder, corner)}\n{body}\n.control\n"
                     f"pre_osdi {veriloga.osdi_path(folder)}\nset num_threads=1\nset numdgt=15\nop\n"
                     + "".join(f"print i(vd{label})\n" for label in labels) + ".endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
@@ -69,21 +99,21 @@ def simulate(folder: Path, name: str, body: str) -> tuple[dict, str]:
     return values, done.stdout + done.stderr
 
 
-def instance(label: str, device: str, length: float, width: float, vd, vg, vs, vb, extra: str = "") -> str:
+def instance(label: str, device: str, length: float, width: float, vd, vg, vs, vb, extra: str = "",
+             corner: str = "tt") -> str:
     """Four sources and one instance; the drain current is read from the drain source."""
     return (f"vd{label} d{label} 0 {vd!r}\nvg{label} g{label} 0 {vg!r}\nvs{label} s{label} 0 {vs!r}\n"
             f"vb{label} b{label} 0 {vb!r}\n"
-            f"n{label} d{label} g{label} s{label} b{label} {veriloga.model_name(device, 'tt')} "
+            f"n{label} d{label} g{label} s{label} b{label} {veriloga.model_name(device, corner)} "
             f"w={width!r}u l={length!r}u{extra}\n")
 
 
-def expected(card: model.Card, device: str, length, width, vd, vg, vs, vb) -> float:
-    """model.py's current into the drain terminal, with drain and source exchanged where Vds < 0."""
+def expected(card: model.Card, leakage, device: str, length, width, vd, vg, vs, vb, fingers: int = 1, area=None,
+             perimeter=None) -> float:
+    """model.py's current into the drain terminal, channel and leakage, for an instance of total width WIDTH."""
     sign = SIGN[device]
-    vds = sign * (vd - vs)
-    if vds >= 0:
-        return sign * float(model.drain_current(card, sign * (vg - vs), vds, sign * (vs - vb), length, width))
-    return -sign * float(model.drain_current(card, sign * (vg - vd), -vds, sign * (vd - vb), length, width))
+    return sign * float(model.terminal_current(card, leakage, sign * (vg - vs), sign * (vd - vs), sign * (vs - vb),
+                                               length, width / fingers, fingers, area, perimeter))
 
 
 # Device, length (um), width (um) and the terminal voltages d, g, s, b: both types, both signs of Vds, below
@@ -111,11 +141,31 @@ POINTS = [
     (PMOS, 0.2, 0.15, -0.4, -1.3, -0.45, 0.0),
 ]
 
+# Points at ss (125 C) far below threshold, where the drain leakage carries more than 90% of the current. One
+# instance gives AD and PD (in um^2 and um) and one has two fingers; the others take the kit's drain of one
+# finger.
+LEAKAGE_POINTS = [
+    (NMOS, 10.0, 1.0, 1.2, -0.3, 0.0, -0.9, {}),
+    (NMOS, 10.0, 0.42, 1.2, -0.3, 0.0, -0.9, {}),
+    (NMOS, 10.0, 1.0, 0.6, -0.3, 0.0, -0.9, {"area": 0.5, "perimeter": 3.0}),
+    (PMOS, 0.13, 1.0, 1.15, 1.5, 1.2, 2.1, {}),
+    (PMOS, 1.0, 0.42, -1.2, 0.0, 0.0, 0.9, {}),
+    (PMOS, 10.0, 1.0, -0.6, 0.1, 0.0, 0.0, {}),
+    (PMOS, 10.0, 1.0, -1.2, 0.3, 0.0, 0.9, {"area": 0.5, "perimeter": 3.0}),
+    (PMOS, 1.0, 2.0, -0.6, 0.3, 0.0, 0.9, {"fingers": 2}),
+]
+
+
+def geometry(given: dict) -> str:
+    """The instance parameters of a point's geometry, AD in square metres and PD in metres."""
+    words = {"fingers": "ng={}", "area": "ad={}p", "perimeter": "pd={}u"}
+    return "".join(f" {words[name].format(value)}" for name, value in given.items())
+
 
 # Cards
 
 def test_card_by_hand(tmp_path):
-    path = veriloga.write_cards(RECORD, tmp_path)
+    path = veriloga.write_cards(RECORD, LEAKAGE, tmp_path)
     assert path == tmp_path / "tt.mod"
     text = path.read_text()
     nmos = card_values(text, "caswing_sg13_lv_nmos_tt")
@@ -131,6 +181,10 @@ def test_card_by_hand(tmp_path):
     assert nmos["theta1"] == -0.58 and pmos["rds"] == 805
     assert pmos["lexp"] == 2.65 and "m" not in pmos
 
+    # Leakage coefficients under their own names
+    assert nmos["gidl_field"] == 24.8 and pmos["gate_edge_generation"] == 1.06e-10
+    assert pmos["edge_offset"] == -0.03
+
     # Knot slopes: zero at the PMOS minimum of Vth0, and the secant slope in ln L at both ends of two knots
     assert pmos["vth0_slope6"] == 0
 
@@ -139,7 +193,7 @@ def test_card_by_hand(tmp_path):
             entry["lengths"] = entry["lengths"][:2]
             entry["knots"] = {name: values[:2] for name, values in entry["knots"].items()}
 
-    two = card_values(veriloga.write_cards(edited_record(tmp_path, two_knots), tmp_path / "two").read_text(),
+    two = card_values(veriloga.write_cards(edited_record(tmp_path, two_knots), LEAKAGE, tmp_path / "two").read_text(),
                       "caswing_sg13_lv_nmos_tt")
     secant = (0.37 - 0.43) / math.log(0.18 / 0.13)
     assert two["knots"] == 2
@@ -160,7 +214,7 @@ def test_more_knots_than_the_module_holds_fail(tmp_path):
     record = edited_record(tmp_path, knots(13))
     with pytest.raises(veriloga.VerilogAError, match=re.escape(f"{record}: 13 knot lengths; the module holds at "
                                                                "most 12")):
-        veriloga.write_cards(record, tmp_path / "va")
+        veriloga.write_cards(record, LEAKAGE, tmp_path / "va")
 
 
 def test_model_name_and_paths():
@@ -182,34 +236,59 @@ def test_model_name_and_paths():
 def test_missing_or_garbled_parameter_fails(tmp_path, edit, key):
     record = edited_record(tmp_path, edit)
     with pytest.raises(veriloga.VerilogAError, match=re.escape(f"{record}: key {key}:")):
-        veriloga.write_cards(record, tmp_path / "va")
+        veriloga.write_cards(record, LEAKAGE, tmp_path / "va")
+    assert not (tmp_path / "va").exists()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda data: data["devices"][PMOS]["coefficients"].pop("gidl_onset"),
+     f"{PMOS}: leakage coefficients lack gidl_onset"),
+    (lambda data: data["devices"][NMOS]["coefficients"].update(overlap_linear=float("nan")),
+     f"{NMOS}: leakage coefficient overlap_linear is nan"),
+    (lambda data: data["devices"][NMOS]["coefficients"].update(overlap_rounding=-0.1),
+     f"{NMOS}: leakage coefficient overlap_rounding is -0.1, not positive"),
+    (lambda data: data["devices"].pop(PMOS), f"no leakage coefficients of {PMOS}"),
+    (lambda data: data.update(corner="ss"), "key corner: 'ss' is not tt"),
+    (lambda data: data.update(temp_c=25.0), "key temp_c: 25.0 is not the corner's 60 C"),
+])
+def test_missing_or_garbled_leakage_fails(tmp_path, edit, message):
+    leakage = edited_record(tmp_path, edit, LEAKAGE)
+    with pytest.raises(veriloga.VerilogAError, match=re.escape(f"{leakage}: {message}")):
+        veriloga.write_cards(RECORD, leakage, tmp_path / "va")
     assert not (tmp_path / "va").exists()
 
 
 def test_record_of_another_corner_or_without_a_device_fails(tmp_path):
     with pytest.raises(veriloga.VerilogAError, match="a fit of tt, not of ss"):
-        veriloga.write_cards(RECORD, tmp_path, corner="ss")
+        veriloga.write_cards(RECORD, LEAKAGE, tmp_path, corner="ss")
     with pytest.raises(veriloga.VerilogAError, match="no fit of sg13_lv_hv_nmos"):
-        veriloga.write_cards(RECORD, tmp_path, devices=[NMOS, "sg13_lv_hv_nmos"])
+        veriloga.write_cards(RECORD, LEAKAGE, tmp_path, devices=[NMOS, "sg13_lv_hv_nmos"])
     with pytest.raises(veriloga.VerilogAError, match="cannot read"):
-        veriloga.write_cards(tmp_path / "absent.json", tmp_path)
+        veriloga.write_cards(tmp_path / "absent.json", LEAKAGE, tmp_path)
+    with pytest.raises(veriloga.VerilogAError, match=re.escape(f"{tmp_path / 'absent.json'}: cannot read")):
+        veriloga.write_cards(RECORD, tmp_path / "absent.json", tmp_path)
     assert not (tmp_path / "tt.mod").exists()
 
 
 def test_card_and_module_parameters_agree():
-    card = fit.card_of(RECORD, json.loads(RECORD.read_text()), NMOS)
-    parameters = veriloga.card_parameters(card, "n")
+    card, leakage = coefficients(NMOS)
+    parameters = veriloga.card_parameters(card, "n") | veriloga.leakage_parameters(leakage)
     veriloga.check_card(veriloga.SOURCE, parameters)
 
     # A new term on the card that the module lacks, and a module parameter missing from the card
     with pytest.raises(veriloga.VerilogAError, match="declares no parameter vth_new of the card"):
         veriloga.check_card(veriloga.SOURCE, parameters | {"vth_new": 0.1})
-    with pytest.raises(veriloga.VerilogAError, match="parameter gamma is not on the card"):
-        veriloga.check_card(veriloga.SOURCE, {key: value for key, value in parameters.items() if key != "gamma"})
+    for name in ("gamma", "gidl_field"):
+        with pytest.raises(veriloga.VerilogAError, match=f"parameter {name} is not on the card"):
+            veriloga.check_card(veriloga.SOURCE, {key: value for key, value in parameters.items() if key != name})
 
-    model_parameters, instance = veriloga.declared(veriloga.SOURCE.read_text())
+    # The leakage coefficients are declared in the included file, and the channel's and leakage's names differ.
+    model_parameters, instance = veriloga.declared(veriloga.module_text(veriloga.SOURCE))
     assert instance == set(veriloga.INSTANCE) and "m" not in model_parameters | instance
     assert {f"vth0_slope{k}" for k in range(veriloga.KNOTS_MAX)} <= model_parameters
+    leakage_names = set(veriloga.leakage_parameters(leakage))
+    assert leakage_names <= model_parameters and not leakage_names & set(veriloga.card_parameters(card, "n"))
+    assert not leakage_names & veriloga.declared(veriloga.SOURCE.read_text())[0]
 
 
 # Compilation
@@ -220,23 +299,45 @@ def test_compile_is_kept_for_the_same_text(compiled):
     assert seconds is None and osdi.read_bytes() == before
 
 
-@pytest.mark.parametrize("change", ["module text", "compiled file"])
+@pytest.mark.parametrize("change", ["module text", "included file", "compiled file"])
 def test_compile_again_for_other_text_or_a_damaged_file(tmp_path, compiled, change):
     osdi = shutil.copy(veriloga.osdi_path(compiled), tmp_path)
     shutil.copy(veriloga.osdi_path(compiled).with_suffix(".osdi.json"), tmp_path)
     source = tmp_path / "caswing_mos.va"
     source.write_text(veriloga.SOURCE.read_text() + ("// one more line\n" if change == "module text" else ""))
+    (tmp_path / VAMS.name).write_text(VAMS.read_text() + ("// one more line\n" if change == "included file" else ""))
     if change == "compiled file":
         Path(osdi).write_bytes(Path(osdi).read_bytes()[:1000])
     _, seconds = veriloga.compile_module(source, tmp_path)
     assert seconds is not None
 
 
+def test_compile_is_kept_for_a_copy_of_the_same_texts(tmp_path, compiled):
+    for path in (veriloga.osdi_path(compiled), veriloga.osdi_path(compiled).with_suffix(".osdi.json"),
+                 veriloga.SOURCE, VAMS):
+        shutil.copy(path, tmp_path)
+    _, seconds = veriloga.compile_module(tmp_path / veriloga.SOURCE.name, tmp_path)
+    assert seconds is None
+
+
 def test_compile_error_names_the_file(tmp_path):
     source = tmp_path / "caswing_mos.va"
     source.write_text(veriloga.SOURCE.read_text().replace("vt = `BOLTZMANN", "vt = undeclared_name * `BOLTZMANN"))
+    shutil.copy(VAMS, tmp_path)
     with pytest.raises(veriloga.VerilogAError, match=re.escape(f"{source}: openvaf failed") + ".*undeclared_name"):
         veriloga.compile_module(source, tmp_path / "va")
+    assert not veriloga.osdi_path(tmp_path / "va").exists()
+
+
+def test_missing_included_file_fails_naming_it(tmp_path):
+    source = tmp_path / "caswing_mos.va"
+    shutil.copy(veriloga.SOURCE, source)
+    message = re.escape(f"{source}: cannot read the included file {tmp_path / VAMS.name}")
+    with pytest.raises(veriloga.VerilogAError, match=message):
+        veriloga.compile_module(source, tmp_path / "va")
+    card, leakage = coefficients(NMOS)
+    with pytest.raises(veriloga.VerilogAError, match=message):
+        veriloga.check_card(source, veriloga.card_parameters(card, "n") | veriloga.leakage_parameters(leakage))
     assert not veriloga.osdi_path(tmp_path / "va").exists()
 
 
@@ -249,8 +350,7 @@ def test_missing_openvaf_fails(tmp_path, monkeypatch):
 # Python against the compiled module
 
 def test_model_against_compiled_module(compiled):
-    data = json.loads(RECORD.read_text())
-    cards = {device: fit.card_of(RECORD, data, device) for device in (NMOS, PMOS)}
+    cards = {device: coefficients(device) for device in (NMOS, PMOS)}
 
     # The card's temperature is 60 C and ngspice runs at its own 27 C, which the module must not take.
     body = "".join(instance(str(k), *point) for k, point in enumerate(POINTS))
@@ -259,7 +359,7 @@ def test_model_against_compiled_module(compiled):
 
     errors = []
     for k, point in enumerate(POINTS):
-        want = expected(cards[point[0]], *point)
+        want = expected(*cards[point[0]], *point)
         assert math.copysign(1, currents[str(k)]) == math.copysign(1, want), (point, currents[str(k)], want)
         errors.append(abs(currents[str(k)] / want - 1))
     assert max(errors) < 1e-3, dict(zip(range(len(POINTS)), errors))
@@ -273,24 +373,44 @@ def test_model_against_compiled_module(compiled):
             assert min(chosen) < 1e-8 < 1e-5 < max(chosen), (device, forward, chosen)
 
 
+def test_leakage_far_below_threshold_against_compiled_module(compiled):
+    cards = {device: coefficients(device, "ss") for device in (NMOS, PMOS)}
+    body = "".join(instance(str(k), *point[:7], geometry(point[7]), "ss") for k, point in enumerate(LEAKAGE_POINTS))
+    currents, said = simulate(compiled, "leakage", body, "ss")
+    assert len(currents) == len(LEAKAGE_POINTS), said
+
+    for k, (device, length, width, vd, vg, vs, vb, given) in enumerate(LEAKAGE_POINTS):
+        card, leakage = cards[device]
+        want = expected(card, leakage, device, length, width, vd, vg, vs, vb, **given)
+        assert currents[str(k)] == pytest.approx(want, rel=1e-3), (LEAKAGE_POINTS[k], currents[str(k)], want)
+
+        # The point tests the leakage, which carries more than 90% of the current there.
+        sign = SIGN[device]
+        fingers = given.get("fingers", 1)
+        drain = sign * float(model.leakage_current(card, leakage, sign * (vg - vs), sign * (vd - vs), sign * (vs - vb),
+                                                   width / fingers, **given))
+        assert drain / want > 0.9, LEAKAGE_POINTS[k]
+
+
 def test_last_knots_of_the_module(tmp_path, compiled):
     # Twelve knots, the most that the module holds, up to 0.13 um * 1.6^11 = 22.9 um
     record = edited_record(tmp_path, knots(12))
-    veriloga.write_cards(record, tmp_path)
+    veriloga.write_cards(record, LEAKAGE, tmp_path)
     shutil.copy(veriloga.osdi_path(compiled), tmp_path)
     card = fit.card_of(record, json.loads(record.read_text()), NMOS)
+    leakage = coefficients(NMOS)[1]
     points = [(NMOS, length, 1.0, 0.6, 0.9, 0.0, 0.0) for length in (card.lengths[9], 11.0, 15.0, card.lengths[11])]
     currents, said = simulate(tmp_path, "knots", "".join(instance(str(k), *point) for k, point in enumerate(points)))
     for k, point in enumerate(points):
-        assert currents[str(k)] == pytest.approx(expected(card, *point), rel=1e-9), said
+        assert currents[str(k)] == pytest.approx(expected(card, leakage, *point), rel=1e-9), said
 
 
 def test_fingers_share_the_width_and_the_multiplier_holds(compiled):
-    # Each of ng fingers has the width w / ng, and ngspice's m multiplies the instance, as the module declares
-    # no m of its own.
-    body = (instance("one", NMOS, 0.13, 1.0, 0.6, 0.9, 0.0, 0.0)
+    # Each of ng fingers has the width w / ng and its share of the kit's drain, here AD 0.19 um^2 and PD 1.38 um,
+    # and ngspice's m multiplies the instance, as the module declares no m of its own.
+    body = (instance("one", NMOS, 0.13, 1.0, 0.6, 0.9, 0.0, 0.0, " ad=0.19p pd=1.38u")
             + instance("fingers", NMOS, 0.13, 2.0, 0.6, 0.9, 0.0, 0.0, " ng=2")
-            + instance("multiplied", NMOS, 0.13, 1.0, 0.6, 0.9, 0.0, 0.0, " m=3"))
+            + instance("multiplied", NMOS, 0.13, 1.0, 0.6, 0.9, 0.0, 0.0, " ad=0.19p pd=1.38u m=3"))
     currents, said = simulate(compiled, "fingers", body)
     assert currents["fingers"] == pytest.approx(2 * currents["one"], rel=1e-12), said
     assert currents["multiplied"] == pytest.approx(3 * currents["one"], rel=1e-12), said
@@ -311,15 +431,27 @@ SYMMETRY = [
 ]
 
 
+def drain_leakage(device: str, width: float, vd, vg, vs, vb) -> float:
+    """model.py's drain leakage at the drain terminal, which stays with the drain when the channel reverses."""
+    card, leakage = coefficients(device)
+    sign = SIGN[device]
+    return sign * float(model.leakage_current(card, leakage, sign * (vg - vs), sign * (vd - vs), sign * (vs - vb),
+                                              width))
+
+
 def test_exchanged_drain_and_source_give_the_opposite_current(compiled):
     body = ""
     for k, (device, length, width, vd, vg, vs, vb) in enumerate(SYMMETRY):
         body += instance(f"{k}a", device, length, width, vd, vg, vs, vb)
         body += instance(f"{k}b", device, length, width, vs, vg, vd, vb)
     currents, said = simulate(compiled, "exchange", body)
-    for k in range(len(SYMMETRY)):
-        assert abs(currents[f"{k}a"]) > 1e-12, said
-        assert currents[f"{k}b"] == pytest.approx(-currents[f"{k}a"], rel=1e-12)
+
+    # The channel current reverses, and each drain keeps its own leakage.
+    for k, (device, length, width, vd, vg, vs, vb) in enumerate(SYMMETRY):
+        forward = currents[f"{k}a"] - drain_leakage(device, width, vd, vg, vs, vb)
+        reverse = currents[f"{k}b"] - drain_leakage(device, width, vs, vg, vd, vb)
+        assert abs(forward) > 1e-12, said
+        assert reverse == pytest.approx(-forward, rel=1e-12)
 
 
 def test_drain_conductance_is_continuous_at_zero(compiled):
@@ -331,8 +463,9 @@ def test_drain_conductance_is_continuous_at_zero(compiled):
         for side, offset in (("below", -step), ("at", 0.0), ("above", step)):
             body += instance(f"{k}{side}", device, length, width, vs + offset, vg, vs, vb)
     currents, said = simulate(compiled, "conductance", body)
-    for k in range(len(SYMMETRY)):
-        assert currents[f"{k}at"] == 0, said
+    for k, (device, length, width, _, vg, vs, vb) in enumerate(SYMMETRY):
+        # At Vds = 0 the channel carries nothing and the drain current is its leakage alone.
+        assert currents[f"{k}at"] == pytest.approx(drain_leakage(device, width, vs, vg, vs, vb), rel=1e-9), said
         below = (currents[f"{k}at"] - currents[f"{k}below"]) / step
         above = (currents[f"{k}above"] - currents[f"{k}at"]) / step
         assert below > 0 and above == pytest.approx(below, rel=1e-3), (SYMMETRY[k], below, above)
@@ -342,8 +475,9 @@ def test_drain_conductance_is_continuous_at_zero(compiled):
 
 def test_emit_writes_cards_and_keeps_the_compiled_module(tmp_path, capsys, error_line):
     build = tmp_path / "build"
-    (build / "fit").mkdir(parents=True)
-    shutil.copy(RECORD, build / "fit" / "tt.json")
+    for folder, record in (("fit", RECORD), ("leakage", LEAKAGE)):
+        (build / folder).mkdir(parents=True)
+        shutil.copy(record, build / folder / "tt.json")
     assert main(["emit", "--plan", SMALL, "--build", str(build), "--corner", "tt"]) == 0
     said = capsys.readouterr().out
     assert re.fullmatch(re.escape(f"emit: 2 cards at each of tt in {build / 'va'}, caswing_mos.osdi compiled by "
@@ -358,6 +492,10 @@ def test_emit_writes_cards_and_keeps_the_compiled_module(tmp_path, capsys, error
     assert capsys.readouterr().out.endswith("caswing_mos.osdi kept, same module text and OpenVAF\n")
     assert card_values((build / "va" / "tt.mod").read_text(), "caswing_sg13_lv_nmos_tt")["gamma"] == 0.25
 
-    # A corner without a fit record stops the stage with the record's name.
+    # A corner without a fit or leakage record stops the stage with the record's name.
     assert main(["emit", "--plan", SMALL, "--build", str(build), "--corner", "ff"]) == 1
     assert error_line().startswith(f"{build / 'fit' / 'ff.json'}: cannot read")
+    (build / "leakage" / "tt.json").unlink()
+    assert main(["emit", "--plan", SMALL, "--build", str(build), "--corner", "tt"]) == 1
+    assert error_line() == (f"{build / 'leakage' / 'tt.json'}: cannot read (No such file or directory); run "
+                            "`caswing leakage` first")

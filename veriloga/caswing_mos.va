@@ -1,5 +1,6 @@
 // Single-equation MOS model of caswing, the channel current of caswing/model.py (model.evaluate), term for
-// term. The card writer (caswing/veriloga.py) gives every parameter below except the instance ones.
+// term. The card writer (caswing/veriloga.py) gives every parameter below except the instance ones. The drain
+// leakage of caswing/leakage.py comes from caswing_leakage.vams, which lies beside this file.
 
 `include "disciplines.vams"
 
@@ -100,6 +101,9 @@ module caswing_mos(d, g, s, b);
     parameter real theta1l = 0;
     parameter real theta2l = 0;
 
+    // Drain leakage coefficients, with their analog functions and macros
+    `include "caswing_leakage.vams"
+
     // ln(1 + e) for 0 <= e <= 1; Verilog-A has no log1p, and ln(1 + e) loses e's digits when e is small.
     analog function real log_one_plus;
         input e;
@@ -145,6 +149,7 @@ module caswing_mos(d, g, s, b);
     real field, square_root, vdsat, ln_vdsat, spread, y, diffusion, ln_ratio, vdsx;
     real charge, field_charge, theta1_length, theta2_length, mobility, factor;
     real modulation, conductance, resistance, current;
+    real vgd_drain, vdb_drain, drain_area, drain_perimeter;
 
     analog begin
         vt = `BOLTZMANN * (tfit + `ZERO_CELSIUS) / `CHARGE;
@@ -250,5 +255,17 @@ module caswing_mos(d, g, s, b);
         current = conductance * vdsx / (1 + resistance * conductance);
 
         I(d, s) <+ type * ng * (reversed ? -current : current);
+
+        // Drain leakage of each finger at the drain's own Vgd and Vdb, whichever way the channel conducts
+        // (leakage.parts). The junction current and GIDL flow from drain to bulk, and the overlap current from
+        // drain to gate. An instance without ad or pd takes the kit's drain, as its subcircuit sets AD and PD
+        // from w and ng.
+        vgd_drain = type * V(g, d);
+        vdb_drain = type * V(d, b);
+        drain_area = ad > 0 ? ad * 1e12 / ng : leakage_kit_area(w * 1e6, ng);
+        drain_perimeter = pd > 0 ? pd * 1e6 / ng : leakage_kit_perimeter(w * 1e6, ng);
+        I(d, b) <+ type * ng * (`LEAKAGE_JUNCTION(vdb_drain, vt, width, drain_area, drain_perimeter)
+            + `LEAKAGE_GIDL(vgd_drain, vdb_drain, width));
+        I(d, g) <+ type * ng * `LEAKAGE_OVERLAP(vgd_drain, width);
     end
 endmodule

@@ -34,7 +34,7 @@ that everything that failed stands on `signoff/pending`.
 | `caswing bench level3` | `caswing/decks/level3.sp.j2` | `build/bench/level3.json`, and prints its two figures |
 | `caswing bench sections` | plan, kit | `build/bench/sections.json`, and prints `order_faults` |
 | `caswing fit` | sweeps | `build/fit/<corner>.json`, one a corner, and `build/fit/<corner>-<device>-held-out.npz` |
-| `caswing emit` | fits, `veriloga/caswing_mos.va` | `build/va/<corner>.mod`, one card a device, and `build/va/caswing_mos.osdi` |
+| `caswing emit` | fits, leakage records, `veriloga/caswing_mos.va` and `veriloga/caswing_leakage.vams` | `build/va/<corner>.mod`, one card a device, and `build/va/caswing_mos.osdi` |
 | `caswing bench devices` | compiled module and cards (`--va`, default `build/va`), `signoff/pending` (`--pending`) | `build/bench/devices/<corner>.json` and `<corner>-<device>.npz`, and prints the four figures |
 | `caswing report` | sweeps, extraction, fits, benches, devices records | `build/report/`: `index.md`, `findings.csv`, `series.csv`, one `thresholds-*.csv` a sweep kind and the PNG plots |
 | `caswing run` | plan | all of the above, in that order, and `build/run.log` |
@@ -302,16 +302,21 @@ charge-sheet form of the channel current against the shipped one at the cells' l
 ## The emitted model
 
 `veriloga/caswing_mos.va` is one module, `caswing_mos`, with terminals d, g, s and b and a `type` parameter
-(1 for NMOS, -1 for PMOS). Its channel current is `model.evaluate` term for term, and `tests/test_veriloga.py`
-checks the compiled module against `model.py` at 20 bias points of both types, both signs of Vds, below and
-above threshold, with source-bulk bias and at lengths on and between knots, within 0.1% (they agree to about
-1e-13). The module carries no charges, junctions or gate current yet.
+(1 for NMOS, -1 for PMOS). Its channel current is `model.evaluate` term for term. It includes
+`veriloga/caswing_leakage.vams` and adds the drain leakage of `doc/leakage.md`, the drain junction and GIDL
+from drain to bulk and the gate-drain overlap current from drain to gate, at the drain's own biases.
+`tests/test_veriloga.py` checks the compiled module against `model.terminal_current`, channel and leakage, at 20
+bias points of both types, both signs of Vds, below and above threshold, with source-bulk bias and at lengths on
+and between knots, and at 8 points at ss far below threshold where the leakage carries more than 90% of the
+current, within 0.1% (they agree to about 1e-13). The module carries no charges, source-side leakage or
+gate-channel current yet.
 
 | instance parameter | meaning |
 |---|---|
 | `w`, `l` | finger width times `ng`, and length, in metres as the kit's netlists give them |
-| `ng` | number of fingers; each carries the current of width `w`/`ng` |
-| `as`, `ad`, `ps`, `pd` | junction areas and perimeters, taken and not yet used |
+| `ng` | number of fingers; each carries the current of width `w`/`ng` and its share of the drain |
+| `ad`, `pd` | drain area and perimeter over all fingers, in m² and m; when zero, the kit's drain for `w` and `ng` |
+| `as`, `ps` | source area and perimeter, taken and not yet used |
 
 The module declares no `m`, so that ngspice's `m=` multiplies the device. The length exponent `m` of Eq. (9) is
 `lexp` on the card for that reason. The thermal voltage comes from the card's `tfit`, the fit's temperature,
@@ -322,11 +327,13 @@ and source exchange, and current and its first derivative are continuous through
 check in ngspice.
 
 `caswing emit` writes `build/va/<corner>.mod` with one `.model` card a device, named with its corner, such as
-`caswing_sg13_lv_nmos_tt`, because ngspice keeps the first `.model` of a name that it reads. It compiles the
-module once into `build/va/caswing_mos.osdi` with `openvaf --target_cpu generic`, and keeps the compiled file
-while the module text and the OpenVAF executable are unchanged. A card parameter that the module lacks, a
-module parameter that the card lacks, a missing or NaN fit value and a compile error each stop the stage with
-the file's name. A netlist loads the module with `pre_osdi build/va/caswing_mos.osdi` and includes its
+`caswing_sg13_lv_nmos_tt`, because ngspice keeps the first `.model` of a name that it reads. Each card holds
+the fit's parameters and the leakage coefficients of `build/leakage/<corner>.json`. It compiles the module
+once into `build/va/caswing_mos.osdi` with `openvaf --target_cpu generic`, and keeps the compiled file while
+the module text, the text of its included file and the OpenVAF executable are unchanged. A card parameter that
+the module and its included file lack, a module parameter that the card lacks, a missing or NaN fit value or
+leakage coefficient, a leakage record of another corner or temperature and a compile error each stop the stage
+with the file's name. A netlist loads the module with `pre_osdi build/va/caswing_mos.osdi` and includes its
 corner's card.
 
 ## The devices bench

@@ -83,6 +83,32 @@ within 0.0027 decade of PSP's in reverse bias and within 0.062 decade in forward
 decade wherever it exceeds 1 pA. The record of each corner (`build/leakage/<corner>.json`) holds these
 figures for every part.
 
+## In the emitted model
+
+`veriloga/caswing_mos.va` includes `caswing_leakage.vams` and adds the drain leakage of each finger at the
+drain's own Vgd and Vdb, whichever way the channel conducts. The junction current and GIDL flow from drain to
+bulk, and the overlap current from drain to gate. An instance without `ad` or `pd` (totals over its fingers,
+in m² and m) takes the kit's drain of its w and ng, as the devices bench's instances do. The card carries the
+coefficients of the leakage record of its corner, and `caswing emit` refuses a record of another corner or
+temperature than the fit's. In Python `model.terminal_current` gives the same drain-terminal current and
+`model.leakage_current` the leakage alone.
+
+The module carries no source-side leakage, since none of it reaches the drain terminal that the devices bench
+judges. We ran PSP over the bench's reach at L 0.13 and 10 um (W 0.42, 0.74 and 1.12 um, Vgs 0 to 1.5 V in
+10 mV steps, Vds 0.05 to 1.5 V, Vsb 0 to 1.2 V). At every point of 10 pA and more `ide` equals the drain-side
+sum `ids + iavl + igidl - ijd - igd` within 1e-9 of itself, and the drain source's current equals `ide` within
+1.5e-4. The source parts (`ijs`, `igs` and `igisl`) are large beside the drain current only for the PMOS at
+ss, where the source junction at Vsb 1.2 V reaches 124 pA.
+
+| device | corner | largest source-side share of the drain current, L 0.13 um | the same, L 10 um |
+|---|---|---|---|
+| nmos | tt | 0.0003 | 0.005 |
+| nmos | ff | 0.0008 | 0.007 |
+| nmos | ss | 0.068 | 0.048 |
+| pmos | tt | 0.010 | 0.017 |
+| pmos | ff | 0.021 | 0.035 |
+| pmos | ss | 0.95 | 0.96 |
+
 ## Running
 
     caswing leakage [--corner tt] [--device sg13_lv_nmos] [--jobs 2]
