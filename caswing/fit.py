@@ -11,6 +11,7 @@ import numpy as np
 
 from caswing import files, judge, model, threshold
 from caswing.judge import CLASSES, Points
+from caswing.leakage import Leakage
 from caswing.sweep import Sweep, SweepError, read_arrays
 
 # Residuals are scaled to the judging bounds, so that a point at its bound weighs 1 in either region.
@@ -19,6 +20,10 @@ SCALE_BELOW = 0.05 * math.log(10)
 
 # The first stage fits each curve from the floor up to this multiple of its constant-current level.
 FIRST_STAGE_LEVELS = 30.0
+
+# The channel is fitted only where it carries at least this share of PSP's current. Elsewhere the leakage
+# forms' error of up to 0.01 decade would move the channel's target by more than 0.02 decade.
+CHANNEL_SHARE = 1 / 3
 
 # Function evaluations allowed to each stage, counted by lmfit.
 CURVE_EVALUATIONS = 200
@@ -343,6 +348,7 @@ class Result:
     fitted_current: np.ndarray
     held_out_current: np.ndarray
     seconds: float
+    left_to_leakage: int = 0
 
 
 def combine(parts: Sequence[Points]) -> Points:
@@ -351,10 +357,22 @@ def combine(parts: Sequence[Points]) -> Points:
                   held={name: np.concatenate([part.held[name] for part in parts]) for name in CLASSES})
 
 
-def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: float) -> Result:
-    """The paper's two stages and a last pass over every fit curve, on the points that no class holds out."""
+def channel_points(points: Points, leakage: np.ndarray) -> tuple[Points, np.ndarray]:
+    """The points with PSP's current less the drain leakage, which the channel current of Eq. (1) is fitted to,
+    and the points where the channel carries enough of PSP's current to be fitted."""
+    channel = dataclasses.replace(points, current=points.current - leakage)
+    carried = points.judged & channel.judged & (channel.current >= CHANNEL_SHARE * points.current)
+    return channel, carried
+
+
+def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: float, leakage: Leakage) -> Result:
+    """The paper's two stages and a last pass over every fit curve, on the points that no class holds out, of
+    the channel current less the fitted drain leakage. The held-out points judge channel and leakage together
+    against PSP's current, as the devices bench does."""
     started = time.process_time()
-    fitted = points.subset(~points.unseen & points.judged)
+    drain = model.leakage_current(leakage, temp_c, points.vgs, points.vds, points.vsb, points.width)
+    channel, carried = channel_points(points, drain)
+    fitted = channel.subset(~points.unseen & carried)
     if not len(fitted):
         raise FitError("no fit point above the current floor")
     curves = first_stage(fitted, temp_c)
@@ -373,8 +391,9 @@ def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: f
     return Result(card=card, stderr=stderr, curves=tuple(curves), evaluations=int(result.nfev),
                   message=str(result.message), fitted=fitted, held_out=held_out,
                   fitted_current=model.drain_current(card, *fitted.bias()),
-                  held_out_current=model.drain_current(card, *held_out.bias()),
-                  seconds=time.process_time() - started)
+                  held_out_current=model.terminal_current(card, leakage, *held_out.bias()),
+                  seconds=time.process_time() - started,
+                  left_to_leakage=int(np.count_nonzero(~points.unseen & points.judged & ~carried)))
 
 
 # Records
@@ -417,7 +436,9 @@ def entry(device: str, polarity: str, result: Result, judgement: dict) -> dict:
         "knots": {name: [_parameter(getattr(card, name)[k], result.stderr.get(f"{name}_{k}")) for k in range(count)]
                   for name in model.KNOTTED},
         "curves": [dataclasses.asdict(curve) for curve in result.curves],
-        "fit": {"points": len(result.fitted), "evaluations": result.evaluations, "message": result.message,
+        # The residuals are the channel's against PSP's current less the leakage, on the points it was fitted to.
+        "fit": {"points": len(result.fitted), "left_to_leakage": result.left_to_leakage,
+                "evaluations": result.evaluations, "message": result.message,
                 "residuals": residual_table(result.fitted, result.fitted_current)},
         "judgement": judgement,
     }

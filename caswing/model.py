@@ -233,16 +233,16 @@ def drain_current(card: Card, vgs, vds, vsb, length, width) -> np.ndarray:
 
 # The current at the drain terminal, as the devices bench measures it
 
-def leakage_current(card: Card, leakage: Leakage, vgs, vds, vsb, width, fingers: int = 1, area=None,
+def leakage_current(leakage: Leakage, temp_c: float, vgs, vds, vsb, width, fingers: int = 1, area=None,
                     perimeter=None) -> np.ndarray:
-    """Drain leakage (A) of an NMOS-like device at Vgs, Vds and Vsb in its own sense, of either sign, with
-    fingers of the given width (um). Area and perimeter are the instance's AD (um^2) and PD (um) over its
-    fingers, and each that is not given is the kit's drain, as the module takes it."""
+    """Drain leakage (A) of an NMOS-like device at temp_c (C) and at Vgs, Vds and Vsb in its own sense, of
+    either sign, with fingers of the given width (um). Area and perimeter are the instance's AD (um^2) and PD
+    (um) over its fingers, and each that is not given is the kit's drain, as the module takes it."""
     kit_area, kit_perimeter = leakage_forms.kit_drain_geometry(np.asarray(width, float) * fingers, fingers)
     finger_area = kit_area if area is None else np.asarray(area, float) / fingers
     finger_perimeter = kit_perimeter if perimeter is None else np.asarray(perimeter, float) / fingers
-    return fingers * leakage_forms.drain_leakage(leakage, card.thermal_voltage, vgs, vds, vsb, width, finger_area,
-                                                 finger_perimeter)
+    return fingers * leakage_forms.drain_leakage(leakage, leakage_forms.thermal_voltage(temp_c), vgs, vds, vsb,
+                                                 width, finger_area, finger_perimeter)
 
 
 def terminal_current(card: Card, leakage: Leakage, vgs, vds, vsb, length, width, fingers: int = 1, area=None,
@@ -254,4 +254,4 @@ def terminal_current(card: Card, leakage: Leakage, vgs, vds, vsb, length, width,
     channel = drain_current(card, np.where(forward, vgs, vgs - vds), np.abs(vds), np.where(forward, vsb, vsb + vds),
                             length, width)
     return (fingers * np.where(forward, channel, -channel)
-            + leakage_current(card, leakage, vgs, vds, vsb, width, fingers, area, perimeter))
+            + leakage_current(leakage, card.temp_c, vgs, vds, vsb, width, fingers, area, perimeter))

@@ -30,7 +30,7 @@ STAGES = {stage.name: stage for stage in (
           plan=("kit", "corner", "device", "body", "leakage")),
     Stage("extract", "caswing.stages.extract", writes=("extract",), reads=("sweep",),
           plan=("kit", "corner", "device", "order", "fit", "transfer", "width", "body", "series")),
-    Stage("fit", "caswing.stages.fit", writes=("fit",), reads=("sweep",),
+    Stage("fit", "caswing.stages.fit", writes=("fit",), reads=("sweep", "leakage"),
           plan=("kit", "corner", "device", "order", "fit", "transfer", "width", "body", "output")),
     Stage("emit", "caswing.stages.emit", writes=("va",), reads=("fit", "leakage"), plan=("kit", "corner", "device"),
           data=("veriloga/caswing_mos.va", "veriloga/caswing_leakage.vams")),

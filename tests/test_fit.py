@@ -6,7 +6,10 @@ import re
 import numpy as np
 import pytest
 
+from pathlib import Path
+
 from caswing import fit, model, threshold
+from caswing.leakage import Leakage
 from caswing.sweep import Sweep
 
 FIT = (0.13, 0.18, 0.28, 0.5, 1.0, 2.0, 5.0, 10.0)
@@ -25,6 +28,14 @@ VALUES = dict(theta1=-0.4667, theta2=0.2866, ec=7.233, a=1.168, ld=0.006102, rds
 def known_card() -> model.Card:
     # Built in each test, so that a parameter the model gains fails only the tests that need a card.
     return model.Card(temp_c=25.0, lengths=FIT, vth0=VTH0, kp=KP, values=VALUES)
+
+
+def known_leakage() -> Leakage:
+    # The NMOS coefficients of the made-up leakage record with a gate-edge junction a thousand times the kit's
+    # at ss, so that at 25 C the leakage carries the current of every curve at its lowest gate voltages.
+    path = Path(__file__).parent / "cases" / "veriloga" / "leakage.json"
+    values = json.loads(path.read_text())["devices"]["sg13_lv_nmos"]["coefficients"]
+    return Leakage.from_mapping(values | {"gate_edge_generation": 1e3 * values["gate_edge_generation"]})
 
 
 # The plan's drain-bias bands, ends included
@@ -202,7 +213,7 @@ def made_result() -> fit.Result:
     curve = fit.Curve("transfer", 0.13, 1.0, 0.0, 0.05, 0.4546, 2.3, 1.1e-4)
     return fit.Result(card=known_card(), stderr=stderr, curves=(curve,), evaluations=12, message="done", fitted=fitted,
                       held_out=held_out, fitted_current=fitted.current * 1.01,
-                      held_out_current=held_out.current * 0.99, seconds=0.5)
+                      held_out_current=held_out.current * 0.99, seconds=0.5, left_to_leakage=7)
 
 
 def write_record(path, change=None, allow_nan=False):
@@ -312,7 +323,7 @@ HELD_LENGTHS = (0.15, 0.7)
 def synthetic_sweep(card, kind, vg, vd, vsb, lengths, widths, held_out=None, vsb_held_out=None) -> Sweep:
     vg, vd, vsb, lengths, widths = (np.array(values, float) for values in (vg, vd, vsb, lengths, widths))
     instance, body, drain, gate = np.meshgrid(np.arange(len(lengths)), vsb, vd, vg, indexing="ij")
-    current = model.drain_current(card, gate, drain, body, lengths[instance], widths[instance])
+    current = model.terminal_current(card, known_leakage(), gate, drain, body, lengths[instance], widths[instance])
     return make_sweep(kind, vg, vd, vsb, lengths, widths, current, held_out, vsb_held_out)
 
 
@@ -337,7 +348,7 @@ def recovery_sweeps(card) -> list[Sweep]:
 def recovered():
     card = known_card()
     points = fit.combine([fit.gather(sweep) for sweep in recovery_sweeps(card)])
-    return fit.fit_device(points, card.temp_c, FIT, 1.0)
+    return fit.fit_device(points, card.temp_c, FIT, 1.0, known_leakage())
 
 
 def test_recovered_current_within_a_tenth_of_a_percent(recovered):
@@ -348,6 +359,30 @@ def test_recovered_current_within_a_tenth_of_a_percent(recovered):
         assert error.max() <= 1e-3, error.max()
     judged = recovered.held_out.judged
     assert all((recovered.held_out.held[name] & judged).any() for name in fit.CLASSES)
+
+
+def test_recovered_channel_leaves_the_leakage_floor_to_the_leakage(recovered):
+    # The fitted points carry the channel alone, and the points left to the leakage are judged with it.
+    card = known_card()
+    assert np.allclose(recovered.fitted.current, model.drain_current(card, *recovered.fitted.bias()), rtol=1e-9)
+    assert recovered.left_to_leakage > 20
+    held = recovered.held_out
+    drain = model.leakage_current(known_leakage(), card.temp_c, held.vgs, held.vds, held.vsb, held.width)
+    dominated = held.judged & (drain > 0.9 * held.current)
+    assert dominated.sum() > 10
+    assert np.allclose(recovered.held_out_current[dominated], held.current[dominated], rtol=1e-3)
+
+
+def test_channel_is_fitted_where_it_carries_a_third_of_the_current():
+    # Just over and just under a third, a leakage of the other sign, and a channel or a PSP current under the floor
+    current = np.array([3e-9, 3e-9, 3e-9, 1.2e-11, 0.9e-11])
+    leakage = np.array([1.999e-9, 2.001e-9, -1e-9, 0.3e-11, -0.2e-11])
+    points = fit.Points(kind=np.full(5, "transfer"), length=np.full(5, 0.13), width=np.ones(5), vgs=np.zeros(5),
+                        vds=np.full(5, 0.05), vsb=np.zeros(5), current=current, threshold=np.full(5, 0.4),
+                        held={name: np.zeros(5, bool) for name in fit.CLASSES})
+    channel, carried = fit.channel_points(points, leakage)
+    assert np.allclose(channel.current, current - leakage, rtol=1e-15)
+    assert list(carried) == [True, False, True, False, False]
 
 
 def test_recovered_vth0_knots_within_one_millivolt(recovered):
@@ -366,6 +401,6 @@ def test_held_out_points_do_not_move_the_fit(recovered):
     unseen = points.unseen
     assert unseen.any() and (~unseen).any()
     changed = dataclasses.replace(points, current=np.where(unseen, 3 * points.current, points.current))
-    again = fit.fit_device(changed, card.temp_c, FIT, 1.0)
+    again = fit.fit_device(changed, card.temp_c, FIT, 1.0, known_leakage())
     assert again.card == recovered.card
     assert np.array_equal(again.held_out.current, 3 * recovered.held_out.current)

@@ -95,7 +95,7 @@ def test_records_list_each_stage_outputs(build):
 
     # Downstream inputs are the outputs of the stages they read, from those stages' records.
     assert set(read(build, "extract")["inputs"]) == outputs["sweep"]
-    assert set(read(build, "fit")["inputs"]) == outputs["sweep"]
+    assert set(read(build, "fit")["inputs"]) == outputs["sweep"] | outputs["leakage"]
     assert set(read(build, "emit")["inputs"]) == outputs["fit"] | outputs["leakage"]
     assert set(read(build, "report")["inputs"]) == outputs["sweep"] | outputs["extract"] | outputs["fit"] \
         | outputs["level3"] | outputs["sections"] | outputs["devices"]
@@ -224,11 +224,27 @@ def test_changed_input_reruns_the_stage_that_reads_it(build, command):
     assert command(build, "run") == {"sweep", "extract", "report"}
 
 
-@pytest.mark.parametrize("name, word", [(NMOS_SWEEP, "extract"), (NMOS_TABLE, "report")])
+@pytest.mark.parametrize("name, word", [(NMOS_SWEEP, "extract"), (NMOS_TABLE, "report"), ("leakage/tt.json", "fit"),
+                                        ("leakage/ss.json", "emit")])
 def test_missing_input_fails_naming_the_file(build, error_line, name, word):
     (build / name).unlink()
     assert main([word, "--plan", str(SMALL), "--build", str(build)]) == 1
     assert error_line().startswith(f"{build / name}: ")
+
+
+def test_leakage_of_another_temperature_or_garbled_stops_the_fit(build, error_line):
+    path = build / "leakage" / "ff.json"
+    before = (build / "fit" / "ff.json").read_text()
+    record = json.loads(path.read_text())
+    path.write_text(json.dumps(record | {"temp_c": 25.0}))
+    assert main(["fit", "--plan", str(SMALL), "--build", str(build)]) == 1
+    assert error_line() == f"{path}: key temp_c: 25.0 is not the corner's -40 C; run `caswing leakage` again"
+
+    record["devices"]["sg13_lv_pmos"]["coefficients"]["gidl_body"] = "0.03"
+    path.write_text(json.dumps(record))
+    assert main(["fit", "--plan", str(SMALL), "--build", str(build)]) == 1
+    assert error_line() == f"{path}: sg13_lv_pmos: leakage coefficient gidl_body: '0.03' is not a number"
+    assert (build / "fit" / "ff.json").read_text() == before
 
 
 # Declarations

@@ -387,8 +387,8 @@ def test_leakage_far_below_threshold_against_compiled_module(compiled):
         # The point tests the leakage, which carries more than 90% of the current there.
         sign = SIGN[device]
         fingers = given.get("fingers", 1)
-        drain = sign * float(model.leakage_current(card, leakage, sign * (vg - vs), sign * (vd - vs), sign * (vs - vb),
-                                                   width / fingers, **given))
+        drain = sign * float(model.leakage_current(leakage, card.temp_c, sign * (vg - vs), sign * (vd - vs),
+                                                   sign * (vs - vb), width / fingers, **given))
         assert drain / want > 0.9, LEAKAGE_POINTS[k]
 
 
@@ -435,8 +435,8 @@ def drain_leakage(device: str, width: float, vd, vg, vs, vb) -> float:
     """model.py's drain leakage at the drain terminal, which stays with the drain when the channel reverses."""
     card, leakage = coefficients(device)
     sign = SIGN[device]
-    return sign * float(model.leakage_current(card, leakage, sign * (vg - vs), sign * (vd - vs), sign * (vs - vb),
-                                              width))
+    return sign * float(model.leakage_current(leakage, card.temp_c, sign * (vg - vs), sign * (vd - vs),
+                                              sign * (vs - vb), width))
 
 
 def test_exchanged_drain_and_source_give_the_opposite_current(compiled):

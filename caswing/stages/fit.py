@@ -4,6 +4,7 @@ from pathlib import Path
 
 from caswing import console, files, fit, judge
 from caswing.extract import forked_map
+from caswing.leakage import Leakage, leakage_path, read_leakage
 from caswing.plan import Corner, Device, Plan
 from caswing.selection import Selection
 from caswing.sweep import KINDS, Sweep, SweepError, check_slice, sweep_path
@@ -17,7 +18,7 @@ def points_path(build: Path, corner: Corner, device: Device, part: str) -> Path:
     return build / "fit" / f"{corner.name}-{device.name}-{part}.npz"
 
 
-def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device) -> tuple[dict, float]:
+def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device, leakage: Leakage) -> tuple[dict, float]:
     parts = []
     for kind in KINDS:
         source = sweep_path(build, kind, device, corner)
@@ -28,7 +29,8 @@ def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device) -> tuple
         parts.append(fit.gather(sweep))
     where = f"{device.name} at {corner.name}"
     try:
-        result = fit.fit_device(fit.combine(parts), corner.temp, plan.transfer.lengths_fit, plan.transfer.width)
+        result = fit.fit_device(fit.combine(parts), corner.temp, plan.transfer.lengths_fit, plan.transfer.width,
+                                leakage)
     except fit.FitError as error:
         raise fit.FitError(f"{where}: {error}") from None
     judgement = judge.judge(judge.HeldOut(device.name, corner.name, result.held_out, result.held_out_current),
@@ -42,13 +44,18 @@ def run(plan: Plan, build: Path, selection: Selection, workers: int | None = Non
     if workers is None:
         workers = len(os.sched_getaffinity(0))
     slices = selection.slices()
-    done = forked_map(_fit_slice, [(plan, build, corner, device) for corner, device in slices], workers)
+
+    # The drain leakage of each slice, which the channel is fitted without, is read before any fit starts.
+    leakages = [read_leakage(leakage_path(build, corner), device.name, corner.name, corner.temp)
+                for corner, device in slices]
+    done = forked_map(_fit_slice, [(plan, build, corner, device, leakage)
+                                   for (corner, device), leakage in zip(slices, leakages)], workers)
     entries = [entry for entry, _ in done]
 
     # The CPU time of a fit is said, not recorded, so that a refit of the same sweeps writes the same record.
     for (corner, device), (entry, seconds) in zip(slices, done):
         console.say(f"fit: {device.name} at {corner.name}, {entry['fit']['evaluations']} evaluations, "
-                    f"{seconds:.1f} s of CPU")
+                    f"{entry['fit']['left_to_leakage']} points left to the leakage, {seconds:.1f} s of CPU")
 
     written = []
     for corner in selection.corners:

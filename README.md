@@ -33,7 +33,7 @@ that everything that failed stands on `signoff/pending`.
 | `caswing extract` | sweeps | `build/extract/thresholds-*.csv`, one a transfer, width or body sweep, and `build/extract/series-*.json`, one a device and corner |
 | `caswing bench level3` | `caswing/decks/level3.sp.j2` | `build/bench/level3.json`, and prints its two figures |
 | `caswing bench sections` | plan, kit | `build/bench/sections.json`, and prints `order_faults` |
-| `caswing fit` | sweeps | `build/fit/<corner>.json`, one a corner, and `build/fit/<corner>-<device>-held-out.npz` |
+| `caswing fit` | sweeps, leakage records | `build/fit/<corner>.json`, one a corner, and `build/fit/<corner>-<device>-held-out.npz` |
 | `caswing emit` | fits, leakage records, `veriloga/caswing_mos.va` and `veriloga/caswing_leakage.vams` | `build/va/<corner>.mod`, one card a device, and `build/va/caswing_mos.osdi` |
 | `caswing bench devices` | compiled module and cards (`--va`, default `build/va`), `signoff/pending` (`--pending`) | `build/bench/devices/<corner>.json` and `<corner>-<device>.npz`, and prints the four figures |
 | `caswing report` | sweeps, extraction, fits, benches, devices records | `build/report/`: `index.md`, `findings.csv`, `series.csv`, one `thresholds-*.csv` a sweep kind and the PNG plots |
@@ -245,12 +245,19 @@ threshold. A width term multiplies n by 1 + `nwidth`/W. A forward source-bulk bi
 which keeps it real far beyond any bias that a cell reaches. The knee of Vdsx (`knee`) gives the diffusion factor 1 - exp(-Vds / Vt) below
 threshold, where Eq. (1) alone saturates within microvolts of drain voltage.
 
+Eq. (1) is a channel current, and far below threshold PSP's drain current also carries the drain junction,
+gate-drain overlap and GIDL currents of `doc/leakage.md`. The fit takes the corner's leakage record, subtracts
+that leakage from PSP's current at every point and fits the channel to the rest, so that the channel does not
+take up the leakage floor. It fits only where the channel carries at least a third of PSP's current, since
+elsewhere the leakage forms' error of up to 0.01 decade would move the channel's target by more than 0.02
+decade, and the record counts the points left to the leakage.
+
 The fit runs in the paper's two stages and a last pass. The first stage fits Vth, n and a current factor to
 each transfer, width and body curve, from the 10 pA floor up to 30 times its constant-current level. The
 second fits Eq. (8) to those n, Eq. (9) with its drain term to the transfer curves' Vth, and then the width
 and body terms. A third fits the current factor knots and the strong-inversion terms to every fit point with
-the threshold terms held, and the last pass frees every parameter. Residuals are log(Id,fit / Id,PSP)
-divided by ln(1.05) above threshold and by 0.05 ln(10) below it, so that a point at its bound weighs 1 in
+the threshold terms held, and the last pass frees every parameter. Residuals are the logarithm of the
+channel current over PSP's current less the leakage, divided by ln(1.05) above threshold and by 0.05 ln(10) below it, so that a point at its bound weighs 1 in
 either region. Each stage stops at a count of lmfit evaluations (200 a curve, 400, 600 and 1500), and the
 record gives the count and lmfit's message.
 
@@ -258,14 +265,15 @@ The fit leaves out every point at a held-out length, at the held-out width, at t
 or in a held-out drain-bias band, and every point under the floor. `build/fit/<corner>.json` holds, for each
 device, the parameters with their standard errors where lmfit gives them, the first-stage curves, the
 residuals by sweep kind and region, and the judgement. `build/fit/<corner>-<device>-held-out.npz` holds the
-held-out points with the model's current. `caswing fit` prints the CPU time of each fit, which the record
+held-out points with the model's current, channel and leakage. `caswing fit` prints the CPU time of each fit, which the record
 leaves out so that a refit of the same sweeps writes the same record. The fits ended on different parameters
 on two hosts, so `caswing` holds numpy and OpenBLAS to their AVX2 kernels on x86-64 (`OPENBLAS_CORETYPE` and
 `NPY_DISABLE_CPU_FEATURES`, unless the environment sets them).
 
 ### Judging and validity
 
-A held-out point is judged on drain current at the drain terminal. It is above threshold when Vgs is at or
+A held-out point is judged on drain current at the drain terminal, the channel and the leakage together
+(`model.terminal_current`), as the devices bench judges the compiled model. It is above threshold when Vgs is at or
 above the constant-current threshold of its curve, the curve of the same device, drain and body bias across
 the gate. For an output sweep that curve runs across its 0.1 V gate steps. Above threshold the error is the
 magnitude of Id,fit / Id,PSP - 1, with a bound of 5%, and below it the magnitude of log10(Id,fit / Id,PSP),
