@@ -287,25 +287,28 @@ worst error. The ranges are judged on the compiled model in the devices bench, w
 own judgement of `model.py` range by range, and `python -m caswing.pending ... --devices build/bench/devices`
 fails when a missed range has no row or a row names a range that does not miss.
 
-On the shipped plan, `caswing fit --jobs 4` gives the figures below, judged on `model.py`.
+On the shipped plan, `caswing run --jobs 4` gives the fit figures below, judged on `model.py` with the
+leakage. The points left to the leakage are those that the channel is not fitted to.
 
-| device | corner | points fitted | worst held-out error above threshold | worst held-out error below threshold | ranges that miss |
-|---|---|---|---|---|---|
-| `sg13_lv_nmos` | tt | 43765 | 12.49% at L 0.13 um, W 1.12 um, Vgs 0.48 V, Vds 1.2 V, Vsb 0.45 V | 0.089 dec at L 0.13 um, W 0.42 um, Vgs 0.175 V, Vds 0.3 V, Vsb 0 V | 9 of 14 |
-| `sg13_lv_pmos` | tt | 43672 | 10.53% at L 7 um, W 1 um, Vgs 0.37 V, Vds 0.05 V, Vsb 0 V | 0.238 dec at L 0.35 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 14 of 14 |
-| `sg13_lv_nmos` | ff | 43140 | 13.81% at L 0.13 um, W 1.12 um, Vgs 0.45 V, Vds 1.2 V, Vsb 0.45 V | 0.137 dec at L 0.13 um, W 0.84 um, Vgs 0.005 V, Vds 1.5 V, Vsb 0 V | 13 of 14 |
-| `sg13_lv_pmos` | ff | 43095 | 11.21% at L 7 um, W 1 um, Vgs 0.36 V, Vds 0.05 V, Vsb 0 V | 0.151 dec at L 0.7 um, W 1 um, Vgs 0.09 V, Vds 1.5 V, Vsb 0 V | 14 of 14 |
-| `sg13_lv_nmos` | ss | 44549 | 15.85% at L 0.15 um, W 1 um, Vgs 0.4 V, Vds 0.13 V, Vsb 0 V | 0.094 dec at L 0.13 um, W 0.42 um, Vgs 0 V, Vds 1.2 V, Vsb 0.45 V | 9 of 14 |
-| `sg13_lv_pmos` | ss | 44944 | 10.04% at L 10 um, W 1 um, Vgs 0.34 V, Vds 0.3 V, Vsb 0 V | 0.844 dec at L 7 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 14 of 14 |
+| device | corner | points fitted | points left to the leakage | worst held-out error above threshold | worst held-out error below threshold | ranges that miss |
+|---|---|---|---|---|---|---|
+| `sg13_lv_nmos` | tt | 43751 | 14 | 12.56% at L 0.13 um, W 1.12 um, Vgs 0.485 V, Vds 1.2 V, Vsb 0.45 V | 0.089 dec at L 0.13 um, W 0.42 um, Vgs 0.165 V, Vds 0.3 V, Vsb 0 V | 9 of 14 |
+| `sg13_lv_pmos` | tt | 43634 | 38 | 10.52% at L 7 um, W 1 um, Vgs 0.37 V, Vds 0.05 V, Vsb 0 V | 0.102 dec at L 0.13 um, W 0.42 um, Vgs 0.05 V, Vds 1.2 V, Vsb 0.45 V | 9 of 14 |
+| `sg13_lv_nmos` | ff | 43095 | 45 | 13.97% at L 0.13 um, W 1.12 um, Vgs 0.45 V, Vds 1.2 V, Vsb 0.45 V | 0.102 dec at L 0.15 um, W 1 um, Vgs 0.04 V, Vds 1.5 V, Vsb 0 V | 11 of 14 |
+| `sg13_lv_pmos` | ff | 43048 | 47 | 11.24% at L 7 um, W 1 um, Vgs 0.36 V, Vds 0.05 V, Vsb 0 V | 0.121 dec at L 0.13 um, W 0.42 um, Vgs 0.065 V, Vds 1.2 V, Vsb 0.45 V | 13 of 14 |
+| `sg13_lv_nmos` | ss | 44530 | 19 | 15.97% at L 0.15 um, W 1 um, Vgs 0.4 V, Vds 0.13 V, Vsb 0 V | 0.105 dec at L 0.13 um, W 0.42 um, Vgs 0 V, Vds 1.2 V, Vsb 0.45 V | 9 of 14 |
+| `sg13_lv_pmos` | ss | 44132 | 812 | 8.25% at L 7 um, W 1 um, Vgs 0.335 V, Vds 0.05 V, Vsb 0 V | 0.038 dec at L 7 um, W 1 um, Vgs 0.3 V, Vds 0.03 V, Vsb 0 V | 7 of 14 |
 
-Only some NMOS ranges below threshold meet their bound. The worst points above threshold lie just above the
-constant-current threshold, where Eq. (5) turns from exponential to linear over a width set by n alone, and
-at the shortest length with source-bulk bias. The PMOS errors below threshold at high drain bias and Vgs = 0
-come from currents that this model does not carry: at 125 C PSP's drain current at Vgs = 0 and
-Vds = 1.5 V is 0.84 decade above the channel current of the fit. In the body sweep at ss (L 0.13 um, W 0.84 um,
-Vsb 0.9 V, Vds 0.05 V) PSP's drain current stays between 77 and 98 pA from Vgs = 0 to 0.1 V, a current that
-barely follows the gate and that the channel model does not carry. `reports/model-form.md` measures a
-charge-sheet form of the channel current against the shipped one at the cells' length.
+Every range above threshold misses its bound, and 16 of the 42 below it do. The worst points above threshold
+lie just above the constant-current threshold, where Eq. (5) turns from exponential to linear over a width set
+by n alone, and at the shortest length with source-bulk bias. Far below threshold the PMOS current at ss is
+mostly its drain junction. In the body sweep (L 0.13 um, W 0.84 um, Vsb 0.9 V, Vds 0.05 V) PSP's drain current
+stays between 77 and 98 pA from Vgs = 0 to 0.1 V. Against PSP's own channel current at L 0.13 um, over the
+bench's drain and body biases at Vgs up to 0.3 V and currents of 10 pA and more, the fitted PMOS channel at ss
+stands at most 0.12 decade above it, where a fit to PSP's current without the leakage stood 0.99 decade above.
+The worst PMOS points below threshold at tt and ff lie at the narrowest width with source-bulk bias, where
+the leakage carries 6% of PSP's current or less. `reports/model-form.md` measures a charge-sheet form of the
+channel current against the shipped one at the cells' length.
 
 ## The emitted model
 
@@ -355,14 +358,16 @@ held-out points as the fit is judged and prints `nmos_above_pct`, `nmos_below_de
 corner's supply and |Vsb| up to 0.9 V) is never left out, so a miss there shows in the figures. signoff runs
 the bench once a corner with `SIGNOFF_CORNER`, in a build folder of its own, on the project's `build/va`.
 
-On the shipped plan, `caswing run` gives the figures below. Each worst point lies in the range of the rebuilt
-cells, so every figure misses its bound and the four `devices` rows fail `signoff run`.
+The compiled model carries the drain leakage, so the bench judges channel and leakage together against PSP's
+drain current. On the shipped plan, `caswing run` gives the figures below. Every worst point but that of the
+PMOS below threshold at ss lies in the range of the rebuilt cells. That figure meets its bound, and every
+other misses it, so the four `devices` rows fail `signoff run` at tt and ff and three of them at ss.
 
 | corner | nmos_above_pct | nmos_below_dec | pmos_above_pct | pmos_below_dec |
 |---|---|---|---|---|
-| tt | 12.4907 | 0.08874 | 6.1573 | 0.09764 |
-| ff | 13.8095 | 0.09818 | 7.3185 | 0.10921 |
-| ss | 10.5875 | 0.07238 | 10.5147 | 0.41574 |
+| tt | 12.5554 | 0.08931 | 6.3220 | 0.10151 |
+| ff | 13.9673 | 0.09848 | 7.4022 | 0.12105 |
+| ss | 10.5399 | 0.07162 | 5.7893 | 0.03820 |
 
 The bench runs 16 decks a corner, 8 on PSP and 8 on the compiled model, and fails past that count. With PSP's
 decks in the cache the compiled decks of three corners take about 10 s of CPU.
