@@ -35,7 +35,8 @@ def charge(v) -> np.ndarray:
     return np.exp(y)
 
 
-def drain_current(card: Card, vgs, vds, vsb, length, width) -> np.ndarray:
+def drain_current(card: Card, vgs, vds, vsb, length, width, shift=0.0, swing_scale=1.0, factor_scale=1.0) -> np.ndarray:
+    """Channel current; shift, swing_scale and factor_scale move Vth, n and the current factor point by point."""
     p = card.values
     vgs, vds, vsb, length, width = np.broadcast_arrays(*(np.asarray(v, float) for v in
                                                          (vgs, vds, vsb, length, width)))
@@ -54,11 +55,11 @@ def drain_current(card: Card, vgs, vds, vsb, length, width) -> np.ndarray:
     sigma = (p["r0"] + p["r1"] * depletion) * leff ** (-p["m"]) * (1 + p["dwidth"] / width)
     v1 = p["v1"] * (1 + p["v1body"] * depletion)
     drain = sigma * v1 * (np.exp(-VDS_REFERENCE / v1) - np.exp(-vds / v1))
-    static = vth0 + p["wvth"] / width + p["gamma"] * depletion
+    static = vth0 + p["wvth"] / width + p["gamma"] * depletion + shift
 
     # Swing, Eq. (8) and (6)
     n_bias = (p["n0"] + p["a1"] * np.exp(-leff / p["l0"]) * (p["a2"] + vds)) / (1 + p["nbody"] * depletion)
-    n_bias = n_bias * (1 + p["nwidth"] / width)
+    n_bias = n_bias * (1 + p["nwidth"] / width) * swing_scale
 
     def swing(vth):
         # Gate term (our own). PSP's swing widens in deep subthreshold as the surface potential falls, so n
@@ -107,7 +108,7 @@ def drain_current(card: Card, vgs, vds, vsb, length, width) -> np.ndarray:
     coulomb = p["coulomb"] * (bulk / (bulk + field_charge)) ** 2
     mobility = 1 / (1 + theta1 * field_charge + theta2 * field_charge ** 2 + coulomb)
     kp = np.exp(pchip(card.lengths, np.log(card.kp), distinct))[where]
-    factor = kp * mobility * (width + p["wbeta"]) / leff / (1 + p["kbody"] * depletion)
+    factor = factor_scale * kp * mobility * (width + p["wbeta"]) / leff / (1 + p["kbody"] * depletion)
 
     # Drain current, Eq. (1) in charges: drift and diffusion, over the velocity-saturation factor, with
     # channel-length modulation and Rds in series as Ids0 / (1 + Rds Ids0 / Vdsx)

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import lmfit
 import numpy as np
+from scipy.optimize import least_squares
+from scipy.sparse import lil_matrix
 
 from caswing import fit, model
 from caswing.sweep import KINDS, Sweep
@@ -156,6 +158,76 @@ def cells(arguments):
         arguments.save.write_text(json.dumps(saved, indent=1))
 
 
+# Scalars of the charge form shared by every curve in the shape fit; each curve has its own Vth, n and
+# current factor, and the body and width terms are held at zero since those three take their place.
+SHAPE_SHARED = ("theta1", "theta2", "ec", "ld", "rds", "smoothing", "ngate", "mobility_share", "coulomb", "cbulk",
+                "dcharge", "r0", "v1")
+SHAPE_ZERO = ("gamma", "wvth", "nbody", "kbody", "nwidth", "wbeta", "dwidth", "r1", "v1body", "theta1body")
+SHIFT_BOUND = 0.3
+SWING_BOUNDS = (0.5, 2.0)
+FACTOR_BOUNDS = (0.2, 5.0)
+
+
+def shape(arguments):
+    points = load_points(arguments.build, arguments.corner, arguments.device)
+    points = points.subset((points.kind == "body") & (points.vsb <= 1.2 + 1e-9))
+    keys = list(zip(np.round(points.width, 3), np.round(points.vsb, 3), np.round(points.vds, 3)))
+    curves = sorted(set(keys))
+    index = np.array([curves.index(key) for key in keys])
+    count = len(curves)
+    start = start_values(arguments.build, arguments.corner, arguments.device, "charge", arguments.start)
+    start |= {name: 0.0 for name in SHAPE_ZERO}
+    extra = tuple(arguments.extra)
+    shared = [name for name in SHAPE_SHARED if name not in extra]
+    bounds = CHARGE_BOUNDS | fit.BOUNDS
+
+    def block(value, low, high):
+        return np.full(count, value), np.full(count, low), np.full(count, high)
+
+    blocks = [block(0.0, -SHIFT_BOUND, SHIFT_BOUND), block(1.0, *SWING_BOUNDS), block(1.0, *FACTOR_BOUNDS)]
+    blocks += [block(start[name], *bounds[name]) for name in extra]
+    low = np.concatenate([[bounds[name][0] for name in shared]] + [b[1] for b in blocks])
+    high = np.concatenate([[bounds[name][1] for name in shared]] + [b[2] for b in blocks])
+    first = np.concatenate([[start[name] for name in shared]] + [b[0] for b in blocks])
+    first = np.clip(first, low + 1e-9, high - 1e-9)
+    size = len(shared)
+
+    def unpack(x):
+        per_curve = [x[size + k * count:size + (k + 1) * count][index] for k in range(3 + len(extra))]
+        values = dict(start) | dict(zip(shared, x[:size])) | dict(zip(extra, per_curve[3:]))
+        card = make_card(values, start["temp_c"])
+        return card, per_curve[:3]
+
+    scale = fit._scale(points)
+
+    def residual(x):
+        card, (shift, swing, factor) = unpack(x)
+        with np.errstate(all="ignore"):
+            found = charge_model.drain_current(card, *points.bias(), shift, swing, factor)
+            error = (np.log(found) - np.log(points.current)) / scale
+        return np.where(np.isfinite(error), error, 1e3)
+
+    # Each residual depends on the shared scalars and on its own curve's terms alone.
+    sparsity = lil_matrix((len(points.vgs), len(first)), dtype=int)
+    sparsity[:, :size] = 1
+    rows = np.arange(len(points.vgs))
+    for k in range(3 + len(extra)):
+        sparsity[rows, size + k * count + index] = 1
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        result = least_squares(residual, first, bounds=(low, high), jac_sparsity=sparsity, x_scale="jac",
+                               max_nfev=arguments.evaluations)
+    card, (shift, swing, factor) = unpack(result.x)
+    found = charge_model.drain_current(card, *points.bias(), shift, swing, factor)
+    ratio = found / points.current
+    errors = np.where(points.above, 100 * np.abs(ratio - 1), np.abs(np.log10(ratio)))
+    width, vsb, vds = curves[index[np.argmax(np.where(points.above, errors, -1))]]
+    print("| terms of each curve | curves | evaluations | above (%) | below (decade) | worst curve above (W, Vsb, Vds) |")
+    print("|---|---|---|---|---|---|")
+    print(f"| Vth, n, current factor{''.join(', ' + name for name in extra)} | {count} | {result.nfev} | "
+          f"{errors[points.above].max():.2f} | {errors[~points.above].max():.4f} | {width:g}, {vsb:g}, {vds:g} |")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fits of the channel-current forms at the cells' length")
     parser.add_argument("--build", type=Path, default=Path("build"))
@@ -171,6 +243,12 @@ def main(argv=None):
     joint.add_argument("--form", nargs="+", default=list(FORMS), choices=list(FORMS))
     joint.add_argument("--save", type=Path, help="write the fitted values of each form to this file")
     joint.set_defaults(run=cells)
+    body = commands.add_parser("shape", help="the charge form on every body curve, shared shape, each curve with "
+                                             "its own Vth, n and current factor")
+    body.add_argument("--extra", nargs="*", default=[], choices=list(SHAPE_SHARED),
+                      help="shared scalars that each curve takes for its own")
+    body.add_argument("--start", type=Path, help="start from the values that `cells --save` wrote")
+    body.set_defaults(run=shape)
     arguments = parser.parse_args(argv)
     arguments.run(arguments)
 

@@ -56,6 +56,28 @@ Fitted together, the charge form gains little. Its worst points lie in the body 
 threshold, and at the narrowest width at Vds 0.05 and 0.3 V. The parameters that each single curve wants differ
 with width and with source-bulk bias in ways that the width, body and drain terms do not follow.
 
+## Shared shape, terms of each curve
+
+To find which terms must follow width and source-bulk bias, the charge form is fitted to all 84 body curves at
+once (seven widths, Vsb 0 to 1.2 V, Vds 0.05 and 1.2 V). Each curve has its own threshold shift, swing factor
+and current-factor scale, the width and body terms are held at zero, and the mobility, velocity-saturation,
+Coulomb and drain terms are shared, or taken curve by curve where the table says. Commands:
+
+    python benchmarks/model_form/model_form.py --evaluations 3000 cells --form charge --save charge.json
+    python benchmarks/model_form/model_form.py --evaluations 800 shape --start charge.json
+    python benchmarks/model_form/model_form.py --evaluations 800 shape --start charge.json --extra coulomb ec dcharge
+
+| terms of each curve | curves | evaluations | above (%) | below (decade) | worst curve above (W, Vsb, Vds) |
+|---|---|---|---|---|---|
+| Vth, n, current factor | 84 | 114 | 6.55 | 0.0326 | 1.12, 1.2, 1.2 |
+| Vth, n, current factor, coulomb, ec, dcharge | 84 | 800 | 2.53 | 0.0279 | 1.12, 1.2, 1.2 |
+
+A threshold, swing and current factor of its own for every curve still leave 6.55% at Vsb 1.2 V and Vds
+1.2 V. The curve's error there is a narrow S about its threshold, the model's current rising too early and
+then too late. Only when the Coulomb term, the critical field and the charge term of the drain also go curve
+by curve does the worst error fall to 2.5%. So the shape of the current near threshold, and not only its
+threshold, swing and size, has to follow source-bulk bias and drain bias.
+
 ## Not yet done
 
 The charge form is not in `model.py` or the Verilog-A module, since on the whole fit it does not bring the
