@@ -13,6 +13,12 @@ CHARGE_STEPS = 6
 CHARGE_FLOOR = -600.0
 SATURATION_SHARE = 0.01
 
+# Drain voltage over which the drain parts of the shape terms saturate (V)
+DRAIN_SPREAD = 0.3
+
+# Shape terms that follow source-bulk bias, drain bias and width, all zero unless a fit frees them
+SHAPE_TERMS = ("dcharge_body", "ec_body", "ec_drain", "ec_width", "coulomb_body", "coulomb_drain", "coulomb_width")
+
 OWN = ("theta1body", "coulomb", "cbulk", "dcharge", "dwidth", "v1body")
 UNUSED = ("a", "knee")
 
@@ -75,14 +81,17 @@ def drain_current(card: Card, vgs, vds, vsb, length, width, shift=0.0, swing_sca
 
     # Charge term (our own). The drain lowers the barrier less once the channel holds charge, so the drain
     # term falls with the source charge, taken from a first pass at the full drain term.
-    vth = static - drain / (1 + p["dcharge"] * qs)
+    saturating = 1 - np.exp(-vds / DRAIN_SPREAD)
+    dcharge = p["dcharge"] * (1 + p.get("dcharge_body", 0.0) * depletion)
+    vth = static - drain / (1 + dcharge * qs)
     n = swing(vth)
     qs = charge((vgs - vth) / (n * vt))
     vgte = 2 * n * vt * qs
 
     # Drain charge at which velocity saturation caps the current, where (q^2 + q) falls over 1 + lam (qs - qd)
     # peaks. Its positive part is taken over 1% of qs, so that the cap fades out smoothly where it is negative.
-    field = leff * p["ec"]
+    field = leff * p["ec"] * (1 + p.get("ec_body", 0.0) * depletion + p.get("ec_drain", 0.0) * saturating
+                              + p.get("ec_width", 0.0) / width)
     lam = 2 * vt / field
     total = 2 * qs + 1
     qdsat = qs - total / (1 + np.sqrt(1 + lam * total))
@@ -105,7 +114,9 @@ def drain_current(card: Card, vgs, vds, vsb, length, width, shift=0.0, swing_sca
     theta1 = p["theta1"] + p["theta1l"] / leff + p["theta1body"] * depletion
     theta2 = p["theta2"] + p["theta2l"] / leff
     bulk = p["cbulk"] * np.sqrt(p["phi"] + np.maximum(vsb, -FORWARD_SHARE * p["phi"]))
-    coulomb = p["coulomb"] * (bulk / (bulk + field_charge)) ** 2
+    strength = p["coulomb"] * (1 + p.get("coulomb_body", 0.0) * depletion + p.get("coulomb_drain", 0.0) * saturating
+                               + p.get("coulomb_width", 0.0) / width)
+    coulomb = strength * (bulk / (bulk + field_charge)) ** 2
     mobility = 1 / (1 + theta1 * field_charge + theta2 * field_charge ** 2 + coulomb)
     kp = np.exp(pchip(card.lengths, np.log(card.kp), distinct))[where]
     factor = factor_scale * kp * mobility * (width + p["wbeta"]) / leff / (1 + p["kbody"] * depletion)

@@ -31,6 +31,7 @@ CURVE_FREE = ("theta1", "theta2", "ec", "ld", "rds", "n0", "smoothing", "ngate",
 FORMS = {
     "paper": (model.drain_current, ()),
     "charge": (charge_model.drain_current, charge_model.OWN),
+    "shaped": (charge_model.drain_current, charge_model.OWN + charge_model.SHAPE_TERMS),
 }
 
 # The charge form's swing is the physical n, about half of the shipped form's fitted n.
@@ -41,7 +42,7 @@ CHARGE_START = {"n0": 1.4, "a1": -0.05, "ngate": 0.1, "theta1": 0.0, "theta2": 0
 CURVE_STARTS = tuple({"coulomb": coulomb, "cbulk": cbulk, "dcharge": 0.3}
                      for coulomb in (0.5, 2.0, 5.0) for cbulk in (0.1, 0.4))
 
-CHARGE_BOUNDS = {"coulomb": (0.0, 20.0), "cbulk": (0.001, 5.0), "dcharge": (0.0, 10.0), "dwidth": (-0.5, 0.5),
+CHARGE_BOUNDS = {**{name: (-5.0, 5.0) for name in charge_model.SHAPE_TERMS},"coulomb": (0.0, 20.0), "cbulk": (0.001, 5.0), "dcharge": (0.0, 10.0), "dwidth": (-0.5, 0.5),
                  "v1body": (-1.0, 1.0), "theta1body": (-2.0, 2.0)}
 
 
@@ -61,13 +62,15 @@ def start_values(build: Path, corner: str, device: str, form: str, saved: Path |
         kept = json.loads(saved.read_text())
         if form in kept:
             return kept[form]
+        if form == "shaped" and "charge" in kept:
+            return kept["charge"] | {name: 0.0 for name in charge_model.SHAPE_TERMS}
     record = json.loads((build / "fit" / f"{corner}.json").read_text())
     entry = record["devices"][device]
     values = {name: entry["parameters"][name]["value"] for name in model.SCALARS}
     values["vth0"] = entry["knots"]["vth0"][0]["value"]
     values["kp"] = entry["knots"]["kp"][0]["value"]
-    if form == "charge":
-        values |= CHARGE_START
+    if form in ("charge", "shaped"):
+        values |= CHARGE_START | {name: 0.0 for name in charge_model.SHAPE_TERMS}
     return values | {"temp_c": record["temp_c"]}
 
 
@@ -148,7 +151,7 @@ def cells(arguments):
     print("|---|---|---|---|---|---|")
     saved = {}
     for form in arguments.form:
-        start = start_values(arguments.build, arguments.corner, arguments.device, form)
+        start = start_values(arguments.build, arguments.corner, arguments.device, form, arguments.start)
         card, evaluations = fit_form(form, fitted, start, arguments.evaluations)
         fit_above, fit_below = worst(form, card, fitted)
         above, below = worst(form, card, unseen)
@@ -240,8 +243,9 @@ def main(argv=None):
     one.add_argument("--start", type=Path, help="start from the values that `cells --save` wrote")
     one.set_defaults(run=curves)
     joint = commands.add_parser("cells", help="each form fitted to every fit point at the cells' length")
-    joint.add_argument("--form", nargs="+", default=list(FORMS), choices=list(FORMS))
+    joint.add_argument("--form", nargs="+", default=["paper", "charge"], choices=list(FORMS))
     joint.add_argument("--save", type=Path, help="write the fitted values of each form to this file")
+    joint.add_argument("--start", type=Path, help="start from the values that an earlier `cells --save` wrote")
     joint.set_defaults(run=cells)
     body = commands.add_parser("shape", help="the charge form on every body curve, shared shape, each curve with "
                                              "its own Vth, n and current factor")
