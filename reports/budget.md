@@ -137,3 +137,15 @@ whose model adds the width term of n and whose fit took 1447 evaluations against
 a corner from the project's root on the cache and the `build/va` that `caswing run` filled, and the compiled
 decks name the module and card by the same absolute paths there, so each of its runs finds all 16 decks in the
 cache.
+
+## Leakage stage
+
+`caswing leakage --jobs 2` ran under `taskset -c 0,1` with an empty build folder and cache, at commit 6fbbac7,
+and `/usr/bin/time` measured it.
+
+| command | ngspice runs | cache hits | wall time | CPU time |
+|---|---|---|---|---|
+| `caswing leakage --jobs 2` | 6 | 0 | 21.7 s | 36.1 s user, 1.0 s system |
+
+The stage runs one deck a device and corner and fits the junction, overlap and GIDL forms of each in a worker
+of its own.
