@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the fit tables of the other devices and corners, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 d5782e605bcf), commit 214d27f3bd44 with uncommitted changes, 2026-12-20 16:26 UTC.
+Run: plan `default` (default.toml, sha256 31443febe54c), commit 3c044d6948f0 with uncommitted changes, 2026-12-20 17:37 UTC.
 
 ## Devices and sweeps
 
@@ -36,7 +36,7 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | swing not monotone | Along the length series at one drain bias, n does not rise and fall again, or fall and rise again, by more than 0.02. | 7 | 2 |
 | method spread | The five thresholds of one curve spread by no more than 100 mV. | 242 | 7 |
 | series resistance | Source plus drain resistance and dL from the common intersection of the lines of drain voltage against mask length at constant drain current (the constant-current paper, sections 2 and 4), per device and corner. A regression more than 20% from PSP's own Rs + Rd misses it and gives no series resistance. | 6 | 6 |
-| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 72 | 12 |
+| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 58 | 11 |
 | extrapolated | Results lie inside the kit's characterised range of -40 C to 125 C. | 0 | 0 |
 
 #### Corner order, 17 findings in 2 groups
@@ -76,22 +76,21 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | sg13_lv_nmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.433 to 1.24 uA, Vd 5.2 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at -628.7 ohm and dL -0.1844 um, spread 16.9 nm, against PSP's own Rs + Rd 187.0 ohm, the mean of 181.5 to 193.6 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_nmos_rsw1 at 0, -436.2% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.0 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 73.7 mV higher at 1 um than at 10 um, which the method takes as constant |
 | sg13_lv_pmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.0923 to 0.376 uA, Vd 4.7 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at 1955.3 ohm and dL 0.1573 um, spread 14.3 nm, against PSP's own Rs + Rd 1066.2 ohm, the mean of 952.4 to 1196.8 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_pmos_rsw1 at 0, +83.4% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.2 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 10.8 mV higher at 1 um than at 10 um, which the method takes as constant |
 
-#### Model misses, 72 findings in 12 groups
+#### Model misses, 58 findings in 11 groups
 
 | device | corner | temperature (C) | region | L (um) | W (um) | bias | count | largest worst error | at |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 25 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.24 to 0.48 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 7 | 12.4907% | L 0.13 to 0.18 um, W 1.12 um, Vgs 0.48 V, Vds 1.2 V, Vsb 0.45 V |
-| sg13_lv_nmos | tt | 25 | below | 0.13 to 0.5 | 0.42 to 1 | Vgs 0.005 to 0.175 V, Vds 0.3 V, Vsb 0 V | 2 | 0.0887 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.175 V, Vds 0.3 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | above | 0.13 to 10 | 1 | Vgs 0.37 to 0.5 V, Vds 0.01 to 0.05 V, Vsb 0 V | 7 | 10.5260% | L 5 to 10 um, W 1 um, Vgs 0.37 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | below | 0.13 to 10 | 0.42 to 1 | Vgs 0 to 0.1 V, Vds 1.2 to 1.5 V, Vsb 0 to 0.45 V | 7 | 0.2380 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.4 to 1.5 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 7 | 13.8095% | L 0.13 to 0.18 um, W 1.12 um, Vgs 0.45 V, Vds 1.2 V, Vsb 0.45 V |
-| sg13_lv_nmos | ff | -40 | below | 0.13 to 10 | 0.84 to 1 | Vgs 0 to 0.12 V, Vds 0.05 to 1.5 V, Vsb 0 V | 6 | 0.1368 dec | L 0.13 to 0.18 um, W 0.84 um, Vgs 0.005 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_pmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.36 to 0.5 V, Vds 0.01 to 0.2 V, Vsb 0 V | 7 | 11.2085% | L 5 to 10 um, W 1 um, Vgs 0.36 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 0.42 to 1 | Vgs 0.04 to 0.3 V, Vds 0.01 to 1.5 V, Vsb 0 to 0.45 V | 7 | 0.1516 dec | L 0.5 to 1 um, W 1 um, Vgs 0.09 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_nmos | ss | 125 | above | 0.13 to 10 | 1 | Vgs 0.17 to 0.4 V, Vds 0.05 to 0.3 V, Vsb 0 V | 7 | 15.8508% | L 0.13 to 0.18 um, W 1 um, Vgs 0.4 V, Vds 0.13 V, Vsb 0 V |
-| sg13_lv_nmos | ss | 125 | below | 0.13 to 0.28 | 0.42 to 1 | Vgs 0 to 0.3 V, Vds 0.12 to 1.2 V, Vsb 0 to 0.45 V | 2 | 0.0939 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0 V, Vds 1.2 V, Vsb 0.45 V |
-| sg13_lv_pmos | ss | 125 | above | 0.13 to 10 | 1 | Vgs 0.345 to 1.5 V, Vds 0.05 to 0.3 V, Vsb 0 V | 6 | 10.5147% | L 0.13 to 0.18 um, W 1 um, Vgs 0.5 V, Vds 0.2 V, Vsb 0 V |
-| sg13_lv_pmos | ss | 125 | below | 0.13 to 10 | 0.84 to 1 | Vgs 0 V, Vds 0.05 to 1.5 V, Vsb 0 to 1.2 V | 7 | 0.7797 dec | L 5 to 10 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | tt | 25 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.24 to 0.485 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 7 | 12.5554% | L 0.13 to 0.18 um, W 1.12 um, Vgs 0.485 V, Vds 1.2 V, Vsb 0.45 V |
+| sg13_lv_nmos | tt | 25 | below | 0.13 to 0.5 | 0.42 to 1 | Vgs 0 to 0.165 V, Vds 0.3 V, Vsb 0 V | 2 | 0.0893 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.165 V, Vds 0.3 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | above | 0.13 to 10 | 1 | Vgs 0.37 to 0.5 V, Vds 0.01 to 0.05 V, Vsb 0 V | 7 | 10.5173% | L 5 to 10 um, W 1 um, Vgs 0.37 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | below | 0.13 to 0.28 | 0.42 to 1 | Vgs 0 to 0.05 V, Vds 1.2 V, Vsb 0 to 0.45 V | 2 | 0.1015 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.05 V, Vds 1.2 V, Vsb 0.45 V |
+| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.4 to 1.5 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 7 | 13.9673% | L 0.13 to 0.18 um, W 1.12 um, Vgs 0.45 V, Vds 1.2 V, Vsb 0.45 V |
+| sg13_lv_nmos | ff | -40 | below | 0.13 to 1 | 1 | Vgs 0 to 0.095 V, Vds 0.05 to 1.5 V, Vsb 0 V | 4 | 0.1023 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.04 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.36 to 0.5 V, Vds 0.01 to 0.2 V, Vsb 0 V | 7 | 11.2368% | L 5 to 10 um, W 1 um, Vgs 0.36 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 0.42 to 1 | Vgs 0.04 to 0.3 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 6 | 0.1210 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.065 V, Vds 1.2 V, Vsb 0.45 V |
+| sg13_lv_nmos | ss | 125 | above | 0.13 to 10 | 1 | Vgs 0.17 to 0.4 V, Vds 0.05 to 0.3 V, Vsb 0 V | 7 | 15.9697% | L 0.13 to 0.18 um, W 1 um, Vgs 0.4 V, Vds 0.13 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | below | 0.13 to 0.28 | 0.42 to 1 | Vgs 0 to 0.3 V, Vds 0.12 to 1.2 V, Vsb 0 to 0.45 V | 2 | 0.1054 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0 V, Vds 1.2 V, Vsb 0.45 V |
+| sg13_lv_pmos | ss | 125 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.335 to 0.5 V, Vds 0.02 to 0.3 V, Vsb 0 V | 7 | 8.2471% | L 5 to 10 um, W 1 um, Vgs 0.335 V, Vds 0.05 V, Vsb 0 V |
 
 ## Section order
 
@@ -275,73 +274,73 @@ Seven terms are not in the subthreshold-swing paper, and each is our own: the sa
 
 | device | corner | points fitted | worst error above threshold | worst error below threshold | ranges that miss |
 |---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 43765 | 12.491% at sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.48 V Vds 1.2 V Vsb 0.45 V tt | 0.0887 dec at sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.175 V Vds 0.3 V Vsb 0 V tt | 9 of 14 |
-| sg13_lv_pmos | tt | 43672 | 10.526% at sg13_lv_pmos L 7 um W 1 um Vgs 0.37 V Vds 0.05 V Vsb 0 V tt | 0.2380 dec at sg13_lv_pmos L 0.35 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V tt | 14 of 14 |
-| sg13_lv_nmos | ff | 43140 | 13.809% at sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.45 V Vds 1.2 V Vsb 0.45 V ff | 0.1368 dec at sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.005 V Vds 1.5 V Vsb 0 V ff | 13 of 14 |
-| sg13_lv_pmos | ff | 43095 | 11.209% at sg13_lv_pmos L 7 um W 1 um Vgs 0.36 V Vds 0.05 V Vsb 0 V ff | 0.1516 dec at sg13_lv_pmos L 0.7 um W 1 um Vgs 0.09 V Vds 1.5 V Vsb 0 V ff | 14 of 14 |
-| sg13_lv_nmos | ss | 44549 | 15.851% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.4 V Vds 0.13 V Vsb 0 V ss | 0.0939 dec at sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0 V Vds 1.2 V Vsb 0.45 V ss | 9 of 14 |
-| sg13_lv_pmos | ss | 44944 | 10.515% at sg13_lv_pmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V ss | 0.7797 dec at sg13_lv_pmos L 7 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V ss | 13 of 14 |
+| sg13_lv_nmos | tt | 43751 | 12.555% at sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.485 V Vds 1.2 V Vsb 0.45 V tt | 0.0893 dec at sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.165 V Vds 0.3 V Vsb 0 V tt | 9 of 14 |
+| sg13_lv_pmos | tt | 43634 | 10.517% at sg13_lv_pmos L 7 um W 1 um Vgs 0.37 V Vds 0.05 V Vsb 0 V tt | 0.1015 dec at sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.05 V Vds 1.2 V Vsb 0.45 V tt | 9 of 14 |
+| sg13_lv_nmos | ff | 43095 | 13.967% at sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.45 V Vds 1.2 V Vsb 0.45 V ff | 0.1023 dec at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.04 V Vds 1.5 V Vsb 0 V ff | 11 of 14 |
+| sg13_lv_pmos | ff | 43048 | 11.237% at sg13_lv_pmos L 7 um W 1 um Vgs 0.36 V Vds 0.05 V Vsb 0 V ff | 0.1210 dec at sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.065 V Vds 1.2 V Vsb 0.45 V ff | 13 of 14 |
+| sg13_lv_nmos | ss | 44530 | 15.970% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.4 V Vds 0.13 V Vsb 0 V ss | 0.1054 dec at sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0 V Vds 1.2 V Vsb 0.45 V ss | 9 of 14 |
+| sg13_lv_pmos | ss | 44132 | 8.247% at sg13_lv_pmos L 7 um W 1 um Vgs 0.335 V Vds 0.05 V Vsb 0 V ss | 0.0382 dec at sg13_lv_pmos L 7 um W 1 um Vgs 0.3 V Vds 0.03 V Vsb 0 V ss | 7 of 14 |
 
 #### sg13_lv_nmos, tt (mos_tt), 25 C
 
-The fit used 43765 points, and its last pass ended after 1447 lmfit evaluations with the message "`ftol` termination condition is satisfied.".
+The fit used 43751 points, and its last pass ended after 1399 lmfit evaluations with the message "`ftol` termination condition is satisfied.".
 
 | parameter | value | standard error | source | meaning |
 |---|---|---|---|---|
-| `theta1` | -0.581882 | 0.00432 | subthreshold-swing paper | first-order mobility reduction (1/V) of the effective mobility in Eq. (1) |
-| `theta2` | 0.442698 | 0.00271 | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
-| `ec` | 9.82993 | 0.154 | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
-| `a` | 1.18915 | 0.00124 | subthreshold-swing paper | bulk-charge factor a of Eq. (1) |
-| `ld` | 0.00772224 | 0.000152 | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
-| `rds` | 16.0913 | 3.93 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
-| `dl` | 0.0162738 | 0.00162 | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
-| `n0` | 2.08886 | 0.00158 | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
-| `a1` | 0.0381825 | 0.00214 | subthreshold-swing paper | coefficient a1 of Eq. (8) |
+| `theta1` | -0.578686 | 0.00438 | subthreshold-swing paper | first-order mobility reduction (1/V) of the effective mobility in Eq. (1) |
+| `theta2` | 0.441319 | 0.00275 | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
+| `ec` | 9.76118 | 0.154 | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
+| `a` | 1.18845 | 0.00125 | subthreshold-swing paper | bulk-charge factor a of Eq. (1) |
+| `ld` | 0.00788296 | 0.000156 | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
+| `rds` | 15.2699 | 3.99 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
+| `dl` | 0.0157853 | 0.00164 | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
+| `n0` | 2.09197 | 0.0016 | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
+| `a1` | 0.0382343 | 0.00217 | subthreshold-swing paper | coefficient a1 of Eq. (8) |
 | `a2` | 20 | not given | subthreshold-swing paper | coefficient a2 (V) of Eq. (8) |
-| `l0` | 0.0998851 | 0.00159 | subthreshold-swing paper | critical length l0 (um) of Eq. (8) |
-| `r0` | 0.0375535 | 0.000188 | subthreshold-swing paper | drain coefficient r0 of Eq. (9) (V/V um^m) |
-| `r1` | 0.0123895 | 8.88e-05 | subthreshold-swing paper | body part r1 of the drain coefficient of Eq. (9) (1/V um^m) |
-| `m` | 0.293532 | 0.00233 | subthreshold-swing paper | length exponent m of Eq. (9) |
-| `smoothing` | 30.5383 | 1.87 | subthreshold-swing paper | exponent of the smooth effective drain voltage Vdsx |
-| `v1` | 1.24496 | 0.00902 | our own | saturating drain term: the drain voltage (V) at which the drain term of Eq. (9) saturates |
-| `gamma` | 0.222976 | 0.000722 | our own | body term: body coefficient (V^0.5) on Vth |
-| `phi` | 0.793495 | 0.00751 | our own | body term: surface potential (V) of the body term |
-| `knee` | 0.590984 | 0.00161 | our own | diffusion knee of Vdsx: share of Vdsat added to 2Vt in the drain voltage over which Vdsx reaches Vdsat |
-| `ngate` | 0.30207 | 0.00184 | our own | gate term: rise of n (1/V) with the gate voltage below threshold |
-| `nwidth` | 0.00749739 | 0.000263 | our own | width term: 1/W coefficient (um) on n |
-| `nbody` | 0.114707 | 0.0008 | our own | body term: coefficient (1/V^0.5) by which n falls with source-bulk bias |
-| `kbody` | 0.253258 | 0.00207 | our own | body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias |
-| `wvth` | 0.00934236 | 7.06e-05 | our own | width term: 1/W coefficient (V um) on Vth0 |
-| `wbeta` | -0.0298812 | 0.000476 | our own | width term: 1/W coefficient (um) on the current factor |
-| `mobility_share` | 0.477601 | 0.00348 | our own | mobility drain share: share of the drain term a Vdsx / 2 taken off the overdrive in the mobility |
-| `theta1l` | -0.0846057 | 0.00136 | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
-| `theta2l` | 0.0486329 | 0.000878 | our own | mobility length term: 1/Leff coefficient (um/V^2) on theta2 |
+| `l0` | 0.100415 | 0.00161 | subthreshold-swing paper | critical length l0 (um) of Eq. (8) |
+| `r0` | 0.0376015 | 0.00019 | subthreshold-swing paper | drain coefficient r0 of Eq. (9) (V/V um^m) |
+| `r1` | 0.0124634 | 9.03e-05 | subthreshold-swing paper | body part r1 of the drain coefficient of Eq. (9) (1/V um^m) |
+| `m` | 0.292928 | 0.00235 | subthreshold-swing paper | length exponent m of Eq. (9) |
+| `smoothing` | 30.7715 | 1.92 | subthreshold-swing paper | exponent of the smooth effective drain voltage Vdsx |
+| `v1` | 1.23789 | 0.00905 | our own | saturating drain term: the drain voltage (V) at which the drain term of Eq. (9) saturates |
+| `gamma` | 0.223009 | 0.000729 | our own | body term: body coefficient (V^0.5) on Vth |
+| `phi` | 0.79359 | 0.00759 | our own | body term: surface potential (V) of the body term |
+| `knee` | 0.591556 | 0.00162 | our own | diffusion knee of Vdsx: share of Vdsat added to 2Vt in the drain voltage over which Vdsx reaches Vdsat |
+| `ngate` | 0.294139 | 0.00186 | our own | gate term: rise of n (1/V) with the gate voltage below threshold |
+| `nwidth` | 0.00768263 | 0.000267 | our own | width term: 1/W coefficient (um) on n |
+| `nbody` | 0.114635 | 0.000811 | our own | body term: coefficient (1/V^0.5) by which n falls with source-bulk bias |
+| `kbody` | 0.253158 | 0.0021 | our own | body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias |
+| `wvth` | 0.00936839 | 7.15e-05 | our own | width term: 1/W coefficient (V um) on Vth0 |
+| `wbeta` | -0.0297961 | 0.000481 | our own | width term: 1/W coefficient (um) on the current factor |
+| `mobility_share` | 0.479758 | 0.00352 | our own | mobility drain share: share of the drain term a Vdsx / 2 taken off the overdrive in the mobility |
+| `theta1l` | -0.0851296 | 0.00138 | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
+| `theta2l` | 0.048944 | 0.000893 | our own | mobility length term: 1/Leff coefficient (um/V^2) on theta2 |
 
 The knots by length, between which the model takes a monotone cubic in log L. Vth0 is the paper's and the current factor is our own.
 
 | L (um) | Vth0 (V) | standard error | current factor (A/V^2) | standard error |
 |---|---|---|---|---|
-| 0.13 | 0.429413 | 0.000192 | 0.000118924 | 1.69e-06 |
-| 0.18 | 0.369783 | 0.000197 | 0.000162047 | 1.45e-06 |
-| 0.28 | 0.308732 | 0.000182 | 0.000211533 | 1.18e-06 |
-| 0.5 | 0.261684 | 0.000174 | 0.000258877 | 9.06e-07 |
-| 1 | 0.228926 | 0.000182 | 0.000290538 | 7.47e-07 |
-| 2 | 0.207357 | 0.000189 | 0.000305978 | 7.35e-07 |
-| 5 | 0.186637 | 0.000195 | 0.000315047 | 7.72e-07 |
-| 10 | 0.1739 | 0.000197 | 0.000318175 | 7.93e-07 |
+| 0.13 | 0.429493 | 0.000195 | 0.00011956 | 1.71e-06 |
+| 0.18 | 0.369898 | 0.0002 | 0.000162705 | 1.47e-06 |
+| 0.28 | 0.308863 | 0.000184 | 0.000212195 | 1.2e-06 |
+| 0.5 | 0.261817 | 0.000177 | 0.000259515 | 9.19e-07 |
+| 1 | 0.229072 | 0.000185 | 0.000291146 | 7.58e-07 |
+| 2 | 0.207518 | 0.000191 | 0.000306565 | 7.46e-07 |
+| 5 | 0.186812 | 0.000197 | 0.000315621 | 7.83e-07 |
+| 10 | 0.174086 | 0.000199 | 0.000318749 | 8.05e-07 |
 
 Errors on the held-out points by class. A point held out for more than one reason counts in each of its classes.
 
 | class | region | points judged | under the floor | worst error | bound | status | worst point |
 |---|---|---|---|---|---|---|---|
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 11.286% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0699 dec | 0.05 dec | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.025 V Vds 1.5 V Vsb 0 V tt (transfer sweep) |
-| held-out width (0.84 um) | above | 3775 | 0 | 10.439% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.54 V Vds 0.3 V Vsb 0 V tt (width sweep) |
-| held-out width (0.84 um) | below | 1432 | 211 | 0.0470 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.035 V Vds 1.5 V Vsb 0 V tt (width sweep) |
-| held-out body bias (0.45 V) | above | 2889 | 0 | 12.491% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.48 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
-| held-out body bias (0.45 V) | below | 1105 | 220 | 0.0759 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.075 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 18199 | 0 | 11.286% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 2603 | 30 | 0.0887 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.175 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 11.332% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0876 dec | 0.05 dec | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V tt (transfer sweep) |
+| held-out width (0.84 um) | above | 3775 | 0 | 10.501% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.54 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| held-out width (0.84 um) | below | 1432 | 211 | 0.0701 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0 V Vds 1.5 V Vsb 0 V tt (width sweep) |
+| held-out body bias (0.45 V) | above | 2889 | 0 | 12.555% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.485 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
+| held-out body bias (0.45 V) | below | 1105 | 220 | 0.0821 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.075 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 18199 | 0 | 11.332% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 2603 | 30 | 0.0893 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.165 V Vds 0.3 V Vsb 0 V tt (width sweep) |
 
 ## Emitted model against PSP
 
@@ -349,26 +348,26 @@ Each fitted card is written as a `.model` card of the Verilog-A module `veriloga
 
 | corner | nmos above (%) | nmos below (dec) | pmos above (%) | pmos below (dec) | ranges kept | ranges left out | decks run | decks cached |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.4907 | 0.08874 | 6.1573 | 0.09764 | 5 | 23 | 0 | 16 |
-| ff | 13.8095 | 0.09818 | 7.3185 | 0.10921 | 1 | 27 | 0 | 16 |
-| ss | 10.5875 | 0.07238 | 10.5147 | 0.41574 | 6 | 22 | 0 | 16 |
+| tt | 12.5554 | 0.08931 | 6.3220 | 0.10151 | 10 | 18 | 0 | 16 |
+| ff | 13.9673 | 0.09848 | 7.4022 | 0.12105 | 4 | 24 | 0 | 16 |
+| ss | 10.5399 | 0.07162 | 5.7893 | 0.03820 | 12 | 16 | 0 | 16 |
 
 The range of the rebuilt cells at each corner is L 0.13 um, the cell widths, |Vds| up to the corner's supply and |Vsb| up to 0.9 V. A miss there fails the bench.
 
 | device | corner | region | points judged | under the floor | worst error | bound | status | worst point |
 |---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | above | 8747 | 0 | 12.491% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.48 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
-| sg13_lv_nmos | tt | below | 3168 | 370 | 0.0887 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.175 V Vds 0.3 V Vsb 0 V tt (width sweep) |
-| sg13_lv_pmos | tt | above | 8688 | 0 | 6.157% | 5% | misses | sg13_lv_pmos L 0.13 um W 1.12 um Vgs 0.425 V Vds 0.3 V Vsb 0 V tt (width sweep) |
-| sg13_lv_pmos | tt | below | 3339 | 258 | 0.0976 dec | 0.05 dec | misses | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.05 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
-| sg13_lv_nmos | ff | above | 8875 | 0 | 13.809% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.45 V Vds 1.2 V Vsb 0.45 V ff (body sweep) |
-| sg13_lv_nmos | ff | below | 2730 | 680 | 0.0982 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.19 V Vds 0.3 V Vsb 0 V ff (width sweep) |
-| sg13_lv_pmos | ff | above | 8864 | 0 | 7.318% | 5% | misses | sg13_lv_pmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V ff (output sweep) |
-| sg13_lv_pmos | ff | below | 3019 | 402 | 0.1092 dec | 0.05 dec | misses | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.065 V Vds 1.2 V Vsb 0.45 V ff (body sweep) |
-| sg13_lv_nmos | ss | above | 6205 | 0 | 10.588% | 5% | misses | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V ss (output sweep) |
-| sg13_lv_nmos | ss | below | 2393 | 75 | 0.0724 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.15 V Vds 0.3 V Vsb 0 V ss (width sweep) |
-| sg13_lv_pmos | ss | above | 6164 | 0 | 10.515% | 5% | misses | sg13_lv_pmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V ss (output sweep) |
-| sg13_lv_pmos | ss | below | 2509 | 0 | 0.4157 dec | 0.05 dec | misses | sg13_lv_pmos L 0.13 um W 0.84 um Vgs 0 V Vds 0.05 V Vsb 0.9 V ss (body sweep) |
+| sg13_lv_nmos | tt | above | 8747 | 0 | 12.555% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.485 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
+| sg13_lv_nmos | tt | below | 3168 | 370 | 0.0893 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.165 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| sg13_lv_pmos | tt | above | 8688 | 0 | 6.322% | 5% | misses | sg13_lv_pmos L 0.13 um W 1.12 um Vgs 0.425 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| sg13_lv_pmos | tt | below | 3339 | 258 | 0.1015 dec | 0.05 dec | misses | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.05 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
+| sg13_lv_nmos | ff | above | 8875 | 0 | 13.967% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.45 V Vds 1.2 V Vsb 0.45 V ff (body sweep) |
+| sg13_lv_nmos | ff | below | 2730 | 680 | 0.0985 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.17 V Vds 0.3 V Vsb 0 V ff (width sweep) |
+| sg13_lv_pmos | ff | above | 8864 | 0 | 7.402% | 5% | misses | sg13_lv_pmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V ff (output sweep) |
+| sg13_lv_pmos | ff | below | 3019 | 402 | 0.1210 dec | 0.05 dec | misses | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.065 V Vds 1.2 V Vsb 0.45 V ff (body sweep) |
+| sg13_lv_nmos | ss | above | 6205 | 0 | 10.540% | 5% | misses | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V ss (output sweep) |
+| sg13_lv_nmos | ss | below | 2393 | 75 | 0.0716 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.145 V Vds 0.3 V Vsb 0 V ss (width sweep) |
+| sg13_lv_pmos | ss | above | 6164 | 0 | 5.789% | 5% | misses | sg13_lv_pmos L 0.13 um W 1.12 um Vgs 0.41 V Vds 0.3 V Vsb 0 V ss (width sweep) |
+| sg13_lv_pmos | ss | below | 2509 | 0 | 0.0288 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 1.12 um Vgs 0.335 V Vds 0.3 V Vsb 0 V ss (width sweep) |
 
 ### Error histograms
 
@@ -383,92 +382,92 @@ A device range is a device, corner, length interval between neighbouring fit len
 
 | device | corner | L (um) | region | points judged | under the floor | worst error | bound | status | pending row |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 12494 | 0 | 12.491% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
-| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 4017 | 446 | 0.0887 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/below` |
-| sg13_lv_nmos | tt | 0.18 to 0.28 | above | 4267 | 0 | 7.782% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
-| sg13_lv_nmos | tt | 0.18 to 0.28 | below | 637 | 13 | 0.0471 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 0.28 to 0.5 | above | 4475 | 0 | 8.458% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
-| sg13_lv_nmos | tt | 0.28 to 0.5 | below | 429 | 13 | 0.0587 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/below` |
-| sg13_lv_nmos | tt | 0.5 to 1 | above | 4547 | 0 | 6.905% | 5% | misses | `range:sg13_lv_nmos/tt/L0.5-1/above` |
-| sg13_lv_nmos | tt | 0.5 to 1 | below | 357 | 13 | 0.0443 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 1 to 2 | above | 4588 | 0 | 6.558% | 5% | misses | `range:sg13_lv_nmos/tt/L1-2/above` |
-| sg13_lv_nmos | tt | 1 to 2 | below | 316 | 13 | 0.0340 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 2 to 5 | above | 4620 | 0 | 6.539% | 5% | misses | `range:sg13_lv_nmos/tt/L2-5/above` |
-| sg13_lv_nmos | tt | 2 to 5 | below | 284 | 13 | 0.0281 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 5 to 10 | above | 5732 | 0 | 6.833% | 5% | misses | `range:sg13_lv_nmos/tt/L5-10/above` |
-| sg13_lv_nmos | tt | 5 to 10 | below | 320 | 13 | 0.0269 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 12330 | 0 | 7.172% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 4295 | 332 | 0.0976 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
-| sg13_lv_pmos | tt | 0.18 to 0.28 | above | 4042 | 0 | 5.835% | 5% | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
-| sg13_lv_pmos | tt | 0.18 to 0.28 | below | 854 | 21 | 0.0804 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/below` |
-| sg13_lv_pmos | tt | 0.28 to 0.5 | above | 4102 | 0 | 6.387% | 5% | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/above` |
-| sg13_lv_pmos | tt | 0.28 to 0.5 | below | 769 | 46 | 0.2380 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/below` |
-| sg13_lv_pmos | tt | 0.5 to 1 | above | 4128 | 0 | 6.529% | 5% | misses | `range:sg13_lv_pmos/tt/L0.5-1/above` |
-| sg13_lv_pmos | tt | 0.5 to 1 | below | 712 | 77 | 0.2280 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.5-1/below` |
-| sg13_lv_pmos | tt | 1 to 2 | above | 4147 | 0 | 8.278% | 5% | misses | `range:sg13_lv_pmos/tt/L1-2/above` |
-| sg13_lv_pmos | tt | 1 to 2 | below | 663 | 107 | 0.1743 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L1-2/below` |
-| sg13_lv_pmos | tt | 2 to 5 | above | 4155 | 0 | 9.828% | 5% | misses | `range:sg13_lv_pmos/tt/L2-5/above` |
-| sg13_lv_pmos | tt | 2 to 5 | below | 621 | 141 | 0.1277 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L2-5/below` |
-| sg13_lv_pmos | tt | 5 to 10 | above | 5125 | 0 | 10.526% | 5% | misses | `range:sg13_lv_pmos/tt/L5-10/above` |
-| sg13_lv_pmos | tt | 5 to 10 | below | 709 | 231 | 0.0910 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L5-10/below` |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 12654 | 0 | 13.809% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 3496 | 807 | 0.1368 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/below` |
-| sg13_lv_nmos | ff | 0.18 to 0.28 | above | 4278 | 0 | 7.731% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
-| sg13_lv_nmos | ff | 0.18 to 0.28 | below | 602 | 37 | 0.0566 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/below` |
-| sg13_lv_nmos | ff | 0.28 to 0.5 | above | 4472 | 0 | 8.343% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
-| sg13_lv_nmos | ff | 0.28 to 0.5 | below | 427 | 18 | 0.0834 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/below` |
-| sg13_lv_nmos | ff | 0.5 to 1 | above | 4537 | 0 | 9.185% | 5% | misses | `range:sg13_lv_nmos/ff/L0.5-1/above` |
-| sg13_lv_nmos | ff | 0.5 to 1 | below | 367 | 13 | 0.0740 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.5-1/below` |
-| sg13_lv_nmos | ff | 1 to 2 | above | 4574 | 0 | 9.031% | 5% | misses | `range:sg13_lv_nmos/ff/L1-2/above` |
-| sg13_lv_nmos | ff | 1 to 2 | below | 330 | 13 | 0.0511 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L1-2/below` |
-| sg13_lv_nmos | ff | 2 to 5 | above | 4598 | 0 | 8.054% | 5% | misses | `range:sg13_lv_nmos/ff/L2-5/above` |
-| sg13_lv_nmos | ff | 2 to 5 | below | 306 | 13 | 0.0431 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ff | 5 to 10 | above | 5694 | 0 | 7.630% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
-| sg13_lv_nmos | ff | 5 to 10 | below | 355 | 16 | 0.0858 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L5-10/below` |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 12584 | 0 | 10.545% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 3859 | 514 | 0.1092 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
-| sg13_lv_pmos | ff | 0.18 to 0.28 | above | 4094 | 0 | 9.435% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
-| sg13_lv_pmos | ff | 0.18 to 0.28 | below | 721 | 102 | 0.0724 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
-| sg13_lv_pmos | ff | 0.28 to 0.5 | above | 4121 | 0 | 8.011% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
-| sg13_lv_pmos | ff | 0.28 to 0.5 | below | 658 | 138 | 0.1318 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/below` |
-| sg13_lv_pmos | ff | 0.5 to 1 | above | 4152 | 0 | 6.017% | 5% | misses | `range:sg13_lv_pmos/ff/L0.5-1/above` |
-| sg13_lv_pmos | ff | 0.5 to 1 | below | 600 | 165 | 0.1516 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.5-1/below` |
-| sg13_lv_pmos | ff | 1 to 2 | above | 4170 | 0 | 7.672% | 5% | misses | `range:sg13_lv_pmos/ff/L1-2/above` |
-| sg13_lv_pmos | ff | 1 to 2 | below | 560 | 187 | 0.0843 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L1-2/below` |
-| sg13_lv_pmos | ff | 2 to 5 | above | 4179 | 0 | 10.194% | 5% | misses | `range:sg13_lv_pmos/ff/L2-5/above` |
-| sg13_lv_pmos | ff | 2 to 5 | below | 527 | 211 | 0.0662 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
-| sg13_lv_pmos | ff | 5 to 10 | above | 5157 | 0 | 11.209% | 5% | misses | `range:sg13_lv_pmos/ff/L5-10/above` |
-| sg13_lv_pmos | ff | 5 to 10 | below | 604 | 304 | 0.0581 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 12614 | 0 | 15.851% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 4229 | 114 | 0.0939 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/below` |
-| sg13_lv_nmos | ss | 0.18 to 0.28 | above | 4385 | 0 | 12.294% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
-| sg13_lv_nmos | ss | 0.18 to 0.28 | below | 519 | 13 | 0.0600 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/below` |
-| sg13_lv_nmos | ss | 0.28 to 0.5 | above | 4532 | 0 | 11.923% | 5% | misses | `range:sg13_lv_nmos/ss/L0.28-0.5/above` |
-| sg13_lv_nmos | ss | 0.28 to 0.5 | below | 372 | 13 | 0.0412 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 0.5 to 1 | above | 4614 | 0 | 7.697% | 5% | misses | `range:sg13_lv_nmos/ss/L0.5-1/above` |
-| sg13_lv_nmos | ss | 0.5 to 1 | below | 290 | 13 | 0.0303 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 1 to 2 | above | 4666 | 0 | 5.038% | 5% | misses | `range:sg13_lv_nmos/ss/L1-2/above` |
-| sg13_lv_nmos | ss | 1 to 2 | below | 238 | 13 | 0.0250 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 2 to 5 | above | 4703 | 0 | 6.675% | 5% | misses | `range:sg13_lv_nmos/ss/L2-5/above` |
-| sg13_lv_nmos | ss | 2 to 5 | below | 201 | 13 | 0.0203 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 5 to 10 | above | 5846 | 0 | 7.671% | 5% | misses | `range:sg13_lv_nmos/ss/L5-10/above` |
-| sg13_lv_nmos | ss | 5 to 10 | below | 206 | 13 | 0.0236 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 12462 | 0 | 10.515% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 4482 | 13 | 0.6621 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/below` |
-| sg13_lv_pmos | ss | 0.18 to 0.28 | above | 4116 | 0 | 6.018% | 5% | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/above` |
-| sg13_lv_pmos | ss | 0.18 to 0.28 | below | 788 | 13 | 0.2731 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/below` |
-| sg13_lv_pmos | ss | 0.28 to 0.5 | above | 4148 | 0 | 4.469% | 5% | meets |  |
-| sg13_lv_pmos | ss | 0.28 to 0.5 | below | 756 | 13 | 0.2964 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.28-0.5/below` |
-| sg13_lv_pmos | ss | 0.5 to 1 | above | 4174 | 0 | 5.624% | 5% | misses | `range:sg13_lv_pmos/ss/L0.5-1/above` |
-| sg13_lv_pmos | ss | 0.5 to 1 | below | 730 | 13 | 0.3070 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.5-1/below` |
-| sg13_lv_pmos | ss | 1 to 2 | above | 4191 | 0 | 5.610% | 5% | misses | `range:sg13_lv_pmos/ss/L1-2/above` |
-| sg13_lv_pmos | ss | 1 to 2 | below | 713 | 13 | 0.2904 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L1-2/below` |
-| sg13_lv_pmos | ss | 2 to 5 | above | 4197 | 0 | 5.234% | 5% | misses | `range:sg13_lv_pmos/ss/L2-5/above` |
-| sg13_lv_pmos | ss | 2 to 5 | below | 707 | 13 | 0.4717 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L2-5/below` |
-| sg13_lv_pmos | ss | 5 to 10 | above | 5183 | 0 | 7.085% | 5% | misses | `range:sg13_lv_pmos/ss/L5-10/above` |
-| sg13_lv_pmos | ss | 5 to 10 | below | 869 | 13 | 0.7797 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L5-10/below` |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 12494 | 0 | 12.555% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 4017 | 446 | 0.0893 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/below` |
+| sg13_lv_nmos | tt | 0.18 to 0.28 | above | 4267 | 0 | 7.829% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
+| sg13_lv_nmos | tt | 0.18 to 0.28 | below | 637 | 13 | 0.0480 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 0.28 to 0.5 | above | 4475 | 0 | 8.466% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
+| sg13_lv_nmos | tt | 0.28 to 0.5 | below | 429 | 13 | 0.0609 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/below` |
+| sg13_lv_nmos | tt | 0.5 to 1 | above | 4547 | 0 | 6.911% | 5% | misses | `range:sg13_lv_nmos/tt/L0.5-1/above` |
+| sg13_lv_nmos | tt | 0.5 to 1 | below | 357 | 13 | 0.0463 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 1 to 2 | above | 4588 | 0 | 6.575% | 5% | misses | `range:sg13_lv_nmos/tt/L1-2/above` |
+| sg13_lv_nmos | tt | 1 to 2 | below | 316 | 13 | 0.0343 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 2 to 5 | above | 4620 | 0 | 6.580% | 5% | misses | `range:sg13_lv_nmos/tt/L2-5/above` |
+| sg13_lv_nmos | tt | 2 to 5 | below | 284 | 13 | 0.0288 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 5 to 10 | above | 5732 | 0 | 6.893% | 5% | misses | `range:sg13_lv_nmos/tt/L5-10/above` |
+| sg13_lv_nmos | tt | 5 to 10 | below | 320 | 13 | 0.0273 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 12330 | 0 | 7.151% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 4295 | 332 | 0.1015 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
+| sg13_lv_pmos | tt | 0.18 to 0.28 | above | 4042 | 0 | 6.106% | 5% | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
+| sg13_lv_pmos | tt | 0.18 to 0.28 | below | 854 | 21 | 0.0691 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/below` |
+| sg13_lv_pmos | tt | 0.28 to 0.5 | above | 4102 | 0 | 6.507% | 5% | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/above` |
+| sg13_lv_pmos | tt | 0.28 to 0.5 | below | 769 | 46 | 0.0374 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 0.5 to 1 | above | 4128 | 0 | 6.268% | 5% | misses | `range:sg13_lv_pmos/tt/L0.5-1/above` |
+| sg13_lv_pmos | tt | 0.5 to 1 | below | 712 | 77 | 0.0418 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 1 to 2 | above | 4147 | 0 | 8.062% | 5% | misses | `range:sg13_lv_pmos/tt/L1-2/above` |
+| sg13_lv_pmos | tt | 1 to 2 | below | 663 | 107 | 0.0353 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 2 to 5 | above | 4155 | 0 | 9.713% | 5% | misses | `range:sg13_lv_pmos/tt/L2-5/above` |
+| sg13_lv_pmos | tt | 2 to 5 | below | 621 | 141 | 0.0428 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 5 to 10 | above | 5125 | 0 | 10.517% | 5% | misses | `range:sg13_lv_pmos/tt/L5-10/above` |
+| sg13_lv_pmos | tt | 5 to 10 | below | 709 | 231 | 0.0472 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 12654 | 0 | 13.967% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 3496 | 807 | 0.1023 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/below` |
+| sg13_lv_nmos | ff | 0.18 to 0.28 | above | 4278 | 0 | 7.630% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
+| sg13_lv_nmos | ff | 0.18 to 0.28 | below | 602 | 37 | 0.0565 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/below` |
+| sg13_lv_nmos | ff | 0.28 to 0.5 | above | 4472 | 0 | 8.399% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
+| sg13_lv_nmos | ff | 0.28 to 0.5 | below | 427 | 18 | 0.1021 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/below` |
+| sg13_lv_nmos | ff | 0.5 to 1 | above | 4537 | 0 | 9.284% | 5% | misses | `range:sg13_lv_nmos/ff/L0.5-1/above` |
+| sg13_lv_nmos | ff | 0.5 to 1 | below | 367 | 13 | 0.0908 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.5-1/below` |
+| sg13_lv_nmos | ff | 1 to 2 | above | 4574 | 0 | 9.134% | 5% | misses | `range:sg13_lv_nmos/ff/L1-2/above` |
+| sg13_lv_nmos | ff | 1 to 2 | below | 330 | 13 | 0.0490 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 2 to 5 | above | 4598 | 0 | 8.156% | 5% | misses | `range:sg13_lv_nmos/ff/L2-5/above` |
+| sg13_lv_nmos | ff | 2 to 5 | below | 306 | 13 | 0.0407 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 5 to 10 | above | 5694 | 0 | 7.717% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
+| sg13_lv_nmos | ff | 5 to 10 | below | 355 | 16 | 0.0349 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 12584 | 0 | 10.682% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 3859 | 514 | 0.1210 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
+| sg13_lv_pmos | ff | 0.18 to 0.28 | above | 4094 | 0 | 9.795% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
+| sg13_lv_pmos | ff | 0.18 to 0.28 | below | 721 | 102 | 0.0864 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
+| sg13_lv_pmos | ff | 0.28 to 0.5 | above | 4121 | 0 | 8.190% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
+| sg13_lv_pmos | ff | 0.28 to 0.5 | below | 658 | 138 | 0.0625 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/below` |
+| sg13_lv_pmos | ff | 0.5 to 1 | above | 4152 | 0 | 6.264% | 5% | misses | `range:sg13_lv_pmos/ff/L0.5-1/above` |
+| sg13_lv_pmos | ff | 0.5 to 1 | below | 600 | 165 | 0.0698 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.5-1/below` |
+| sg13_lv_pmos | ff | 1 to 2 | above | 4170 | 0 | 7.532% | 5% | misses | `range:sg13_lv_pmos/ff/L1-2/above` |
+| sg13_lv_pmos | ff | 1 to 2 | below | 560 | 187 | 0.0403 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ff | 2 to 5 | above | 4179 | 0 | 10.112% | 5% | misses | `range:sg13_lv_pmos/ff/L2-5/above` |
+| sg13_lv_pmos | ff | 2 to 5 | below | 527 | 211 | 0.0524 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
+| sg13_lv_pmos | ff | 5 to 10 | above | 5157 | 0 | 11.237% | 5% | misses | `range:sg13_lv_pmos/ff/L5-10/above` |
+| sg13_lv_pmos | ff | 5 to 10 | below | 604 | 304 | 0.0584 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 12614 | 0 | 15.970% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 4229 | 114 | 0.1054 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/below` |
+| sg13_lv_nmos | ss | 0.18 to 0.28 | above | 4385 | 0 | 12.319% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
+| sg13_lv_nmos | ss | 0.18 to 0.28 | below | 519 | 13 | 0.0607 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/below` |
+| sg13_lv_nmos | ss | 0.28 to 0.5 | above | 4532 | 0 | 12.002% | 5% | misses | `range:sg13_lv_nmos/ss/L0.28-0.5/above` |
+| sg13_lv_nmos | ss | 0.28 to 0.5 | below | 372 | 13 | 0.0422 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 0.5 to 1 | above | 4614 | 0 | 7.691% | 5% | misses | `range:sg13_lv_nmos/ss/L0.5-1/above` |
+| sg13_lv_nmos | ss | 0.5 to 1 | below | 290 | 13 | 0.0312 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 1 to 2 | above | 4666 | 0 | 5.153% | 5% | misses | `range:sg13_lv_nmos/ss/L1-2/above` |
+| sg13_lv_nmos | ss | 1 to 2 | below | 238 | 13 | 0.0258 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 2 to 5 | above | 4703 | 0 | 6.711% | 5% | misses | `range:sg13_lv_nmos/ss/L2-5/above` |
+| sg13_lv_nmos | ss | 2 to 5 | below | 201 | 13 | 0.0211 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 5 to 10 | above | 5846 | 0 | 7.710% | 5% | misses | `range:sg13_lv_nmos/ss/L5-10/above` |
+| sg13_lv_nmos | ss | 5 to 10 | below | 206 | 13 | 0.0233 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 12462 | 0 | 5.789% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 4482 | 13 | 0.0345 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.18 to 0.28 | above | 4116 | 0 | 5.395% | 5% | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/above` |
+| sg13_lv_pmos | ss | 0.18 to 0.28 | below | 788 | 13 | 0.0278 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.28 to 0.5 | above | 4148 | 0 | 5.412% | 5% | misses | `range:sg13_lv_pmos/ss/L0.28-0.5/above` |
+| sg13_lv_pmos | ss | 0.28 to 0.5 | below | 756 | 13 | 0.0314 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.5 to 1 | above | 4174 | 0 | 6.463% | 5% | misses | `range:sg13_lv_pmos/ss/L0.5-1/above` |
+| sg13_lv_pmos | ss | 0.5 to 1 | below | 730 | 13 | 0.0323 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 1 to 2 | above | 4191 | 0 | 6.956% | 5% | misses | `range:sg13_lv_pmos/ss/L1-2/above` |
+| sg13_lv_pmos | ss | 1 to 2 | below | 713 | 13 | 0.0329 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 2 to 5 | above | 4197 | 0 | 7.753% | 5% | misses | `range:sg13_lv_pmos/ss/L2-5/above` |
+| sg13_lv_pmos | ss | 2 to 5 | below | 707 | 13 | 0.0360 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 5 to 10 | above | 5183 | 0 | 8.247% | 5% | misses | `range:sg13_lv_pmos/ss/L5-10/above` |
+| sg13_lv_pmos | ss | 5 to 10 | below | 869 | 13 | 0.0382 dec | 0.05 dec | meets |  |
 
-The model is claimed valid only in the ranges that meet their bound, 12 of 84: sg13_lv_nmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, above threshold. The 72 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). Every range has judged points.
+The model is claimed valid only in the ranges that meet their bound, 26 of 84: sg13_lv_nmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, below threshold; sg13_lv_nmos at ff, L 2 to 5 um, below threshold; sg13_lv_nmos at ff, L 5 to 10 um, below threshold; sg13_lv_pmos at ff, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.13 to 0.18 um, below threshold; sg13_lv_pmos at ss, L 0.18 to 0.28 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 58 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). Every range has judged points.
 
 ## Threshold methods
 
@@ -478,7 +477,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 d5782e605bcf), commit 214d27f3bd44 with uncommitted changes, 2026-12-20 16:26 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 31443febe54c), commit 3c044d6948f0 with uncommitted changes, 2026-12-20 17:37 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
