@@ -144,6 +144,18 @@ def kit_drain_geometry(width, fingers: int = 1) -> tuple[np.ndarray, np.ndarray]
     return finger * KIT_EXTENSION_EVEN, finger + KIT_PITCH
 
 
+def kit_source_geometry(width, fingers: int = 1) -> tuple[np.ndarray, np.ndarray]:
+    """AS (um²) and PS (um) of one finger, as the kit's subcircuit sets them with no as given, over ng. With an
+    odd finger count source and drain are alike; with an even one the source takes both outer ends."""
+    if fingers % 2:
+        return kit_drain_geometry(width, fingers)
+    finger = np.maximum(np.asarray(width, float) / fingers, KIT_WIDTH_MIN)
+    inner = max(fingers - 2, 0) / 2
+    area = finger * (2 * KIT_EXTENSION_ODD + inner * KIT_PITCH) / fingers
+    perimeter = 2 * (finger * (2 + inner) + 2 * KIT_EXTENSION_ODD + inner * KIT_PITCH) / fingers
+    return area, perimeter
+
+
 # Forms on NMOS-like magnitudes: Vdb > 0 is reverse bias of the drain junction, currents flow into the drain.
 
 def _exp(x):

@@ -245,6 +245,18 @@ def leakage_current(leakage: Leakage, temp_c: float, vgs, vds, vsb, width, finge
                                                  width, finger_area, finger_perimeter)
 
 
+def source_leakage_current(leakage: Leakage, temp_c: float, vgs, vsb, width, fingers: int = 1, area=None,
+                           perimeter=None) -> np.ndarray:
+    """Source leakage (A), the drain's forms at the source's own Vgs and Vsb, into the source terminal. Area and
+    perimeter are the instance's AS and PS over its fingers, and each that is not given is the kit's source."""
+    kit_area, kit_perimeter = leakage_forms.kit_source_geometry(np.asarray(width, float) * fingers, fingers)
+    finger_area = kit_area if area is None else np.asarray(area, float) / fingers
+    finger_perimeter = kit_perimeter if perimeter is None else np.asarray(perimeter, float) / fingers
+    found = leakage_forms.parts(leakage, leakage_forms.thermal_voltage(temp_c), vgs, vsb, width, finger_area,
+                                finger_perimeter)
+    return fingers * found.total
+
+
 def terminal_current(card: Card, leakage: Leakage, vgs, vds, vsb, length, width, fingers: int = 1, area=None,
                      perimeter=None) -> np.ndarray:
     """Current (A) into the drain terminal of an NMOS-like device, channel current and drain leakage, at Vgs,

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from caswing import fit, model, veriloga
+from caswing import leakage as leakage_forms
 from caswing.leakage import Leakage
 from caswing.cli import main
 
@@ -82,18 +83,19 @@ def coefficients(device: str, corner: str = "tt"):
         leakage_data["devices"][device]["coefficients"])
 
 
-def simulate(folder: Path, name: str, body: str, corner: str = "tt") -> tuple[dict, str]:
-    """Currents into the drains, by label, of one ngspice operating point on the compiled module and the cards."""
+def simulate(folder: Path, name: str, body: str, corner: str = "tt", terminal: str = "d") -> tuple[dict, str]:
+    """Currents into one terminal (the drains by default), by label, of one ngspice operating point on the
+    compiled module and the cards."""
     (folder / name).mkdir()
     deck = folder / name / "deck.sp"
-    labels = re.findall(r"^vd(\w+) ", body, flags=re.M)
+    labels = re.findall(rf"^v{terminal}(\w+) ", body, flags=re.M)
     deck.write_text(f"* {name}\n.include {veriloga.card_path(folder, corner)}\n{body}\n.control\n"
                     f"pre_osdi {veriloga.osdi_path(folder)}\nset num_threads=1\nset numdgt=15\nop\n"
-                    + "".join(f"print i(vd{label})\n" for label in labels) + ".endc\n.end\n")
+                    + "".join(f"print i(v{terminal}{label})\n" for label in labels) + ".endc\n.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     values = {}
     for line in done.stdout.splitlines():
-        found = re.fullmatch(r"i\(vd(\w+)\) = (\S+)", line.strip())
+        found = re.fullmatch(rf"i\(v{terminal}(\w+)\) = (\S+)", line.strip())
         if found:
             values[found.group(1)] = -float(found.group(2))
     return values, done.stdout + done.stderr
@@ -390,6 +392,50 @@ def test_leakage_far_below_threshold_against_compiled_module(compiled):
         drain = sign * float(model.leakage_current(leakage, card.temp_c, sign * (vg - vs), sign * (vd - vs),
                                                    sign * (vs - vb), width / fingers, **given))
         assert drain / want > 0.9, LEAKAGE_POINTS[k]
+
+
+# Points at ss with drain and source at one voltage, so that the channel carries nothing and the source
+# terminal takes its own leakage alone: reverse and forward source-bulk bias, both signs of Vgs, an instance
+# with AS and PS, and two fingers, whose kit source differs from the drain.
+SOURCE_POINTS = [
+    (NMOS, 0.13, 1.0, 0.9, 0.0, 0.9, 0.0, {}),
+    (NMOS, 0.13, 0.42, 1.2, -0.3, 1.2, 0.0, {}),
+    (NMOS, 0.13, 1.0, 0.0, 0.3, 0.0, 0.2, {}),
+    (PMOS, 0.13, 1.0, 0.0, 1.2, 0.0, 0.9, {}),
+    (PMOS, 0.13, 1.0, 0.0, 1.0, 0.0, 1.2, {"area": 0.5, "perimeter": 3.0}),
+    (PMOS, 0.13, 2.0, 0.0, 0.0, 0.0, 1.08, {"fingers": 2}),
+]
+
+
+def test_source_leakage_against_compiled_module(compiled):
+    cards = {device: coefficients(device, "ss") for device in (NMOS, PMOS)}
+    body = "".join(instance(str(k), *point[:7], source_geometry(point[7]), "ss")
+                   for k, point in enumerate(SOURCE_POINTS))
+    currents, said = simulate(compiled, "source", body, "ss", terminal="s")
+    assert len(currents) == len(SOURCE_POINTS), said
+
+    for k, (device, length, width, vd, vg, vs, vb, given) in enumerate(SOURCE_POINTS):
+        card, leakage = cards[device]
+        sign = SIGN[device]
+        fingers = given.get("fingers", 1)
+        want = sign * float(model.source_leakage_current(leakage, card.temp_c, sign * (vg - vs), sign * (vs - vb),
+                                                         width / fingers, **given))
+        assert want != 0
+        assert currents[str(k)] == pytest.approx(want, rel=1e-3), (SOURCE_POINTS[k], currents[str(k)], want)
+
+
+def source_geometry(given: dict) -> str:
+    """The instance parameters of a point's source geometry, AS in square metres and PS in metres."""
+    words = {"fingers": "ng={}", "area": "as={}p", "perimeter": "ps={}u"}
+    return "".join(f" {words[name].format(value)}" for name, value in given.items())
+
+
+def test_kit_source_of_even_fingers_takes_both_ends():
+    # Two fingers of 1 um: AS = 1 (2 * 0.34) and PS = 2 (2 * 1 + 2 * 0.34), each over two fingers
+    area, perimeter = leakage_forms.kit_source_geometry(2.0, 2)
+    assert area == pytest.approx(0.34)
+    assert perimeter == pytest.approx(2.68)
+    assert leakage_forms.kit_source_geometry(3.0, 3) == leakage_forms.kit_drain_geometry(3.0, 3)
 
 
 def test_last_knots_of_the_module(tmp_path, compiled):

@@ -109,6 +109,37 @@ analog function real leakage_kit_perimeter;
 endfunction
 
 // Junction current of one component per unit of its geometry (leakage.junction_density)
+// AS (um²) and PS (um) of one finger (leakage.kit_source_geometry); with an odd finger count as the drain's
+analog function real leakage_kit_source_area;
+    input width, fingers;
+    real width;
+    integer fingers;
+    real finger;
+    begin
+        finger = max(width / fingers, `LEAKAGE_KIT_WIDTH_MIN);
+        if (fingers % 2 == 1)
+            leakage_kit_source_area = leakage_kit_area(width, fingers);
+        else
+            leakage_kit_source_area = finger * (2 * `LEAKAGE_KIT_EXTENSION_ODD
+                + max(fingers - 2, 0) / 2.0 * `LEAKAGE_KIT_PITCH) / fingers;
+    end
+endfunction
+
+analog function real leakage_kit_source_perimeter;
+    input width, fingers;
+    real width;
+    integer fingers;
+    real finger;
+    begin
+        finger = max(width / fingers, `LEAKAGE_KIT_WIDTH_MIN);
+        if (fingers % 2 == 1)
+            leakage_kit_source_perimeter = leakage_kit_perimeter(width, fingers);
+        else
+            leakage_kit_source_perimeter = 2 * (finger * (2 + max(fingers - 2, 0) / 2.0)
+                + 2 * `LEAKAGE_KIT_EXTENSION_ODD + max(fingers - 2, 0) / 2.0 * `LEAKAGE_KIT_PITCH) / fingers;
+    end
+endfunction
+
 analog function real leakage_junction_density;
     input vdb, vt, diffusion, generation, knee, power, forward_diffusion, forward_recombination;
     real vdb, vt, diffusion, generation, knee, power, forward_diffusion, forward_recombination;

@@ -150,6 +150,7 @@ module caswing_mos(d, g, s, b);
     real charge, field_charge, theta1_length, theta2_length, mobility, factor;
     real modulation, conductance, resistance, current;
     real vgd_drain, vdb_drain, drain_area, drain_perimeter;
+    real vgs_source, vsb_source, source_area, source_perimeter;
 
     analog begin
         vt = `BOLTZMANN * (tfit + `ZERO_CELSIUS) / `CHARGE;
@@ -267,5 +268,15 @@ module caswing_mos(d, g, s, b);
         I(d, b) <+ type * ng * (`LEAKAGE_JUNCTION(vdb_drain, vt, width, drain_area, drain_perimeter)
             + `LEAKAGE_GIDL(vgd_drain, vdb_drain, width));
         I(d, g) <+ type * ng * `LEAKAGE_OVERLAP(vgd_drain, width);
+
+        // The same parts at the source, from as and ps or the kit's source, since PSP's source is the drain's
+        // mirror and a cell's off device leaks through both.
+        vgs_source = type * V(g, s);
+        vsb_source = type * V(s, b);
+        source_area = as > 0 ? as * 1e12 / ng : leakage_kit_source_area(w * 1e6, ng);
+        source_perimeter = ps > 0 ? ps * 1e6 / ng : leakage_kit_source_perimeter(w * 1e6, ng);
+        I(s, b) <+ type * ng * (`LEAKAGE_JUNCTION(vsb_source, vt, width, source_area, source_perimeter)
+            + `LEAKAGE_GIDL(vgs_source, vsb_source, width));
+        I(s, g) <+ type * ng * `LEAKAGE_OVERLAP(vgs_source, width);
     end
 endmodule

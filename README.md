@@ -315,12 +315,13 @@ channel current against the shipped one at the cells' length.
 `veriloga/caswing_mos.va` is one module, `caswing_mos`, with terminals d, g, s and b and a `type` parameter
 (1 for NMOS, -1 for PMOS). Its channel current is `model.evaluate` term for term. It includes
 `veriloga/caswing_leakage.vams` and adds the drain leakage of `doc/leakage.md`, the drain junction and GIDL
-from drain to bulk and the gate-drain overlap current from drain to gate, at the drain's own biases.
+from drain to bulk and the gate-drain overlap current from drain to gate, at the drain's own biases, and the
+same parts at the source.
 `tests/test_veriloga.py` checks the compiled module against `model.terminal_current`, channel and leakage, at 20
 bias points of both types, both signs of Vds, below and above threshold, with source-bulk bias and at lengths on
 and between knots, and at 8 points at ss far below threshold where the leakage carries more than 90% of the
-current, within 0.1% (they agree to about 1e-13). The module carries no charges, source-side leakage or
-gate-channel current yet.
+current, within 0.1% (they agree to about 1e-13), and the source leakage at 6 points at ss. The module carries
+no charges or gate-channel current yet.
 
 | instance parameter | meaning |
 |---|---|

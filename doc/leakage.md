@@ -93,8 +93,12 @@ coefficients of the leakage record of its corner, and `caswing emit` refuses a r
 temperature than the fit's. In Python `model.terminal_current` gives the same drain-terminal current and
 `model.leakage_current` the leakage alone.
 
-The module carries no source-side leakage, since none of it reaches the drain terminal that the devices bench
-judges. We ran PSP over the bench's reach at L 0.13 and 10 um (W 0.42, 0.74 and 1.12 um, Vgs 0 to 1.5 V in
+The module adds the same parts at the source, at the source's own Vgs and Vsb, from `as` and `ps` or the kit's
+source, which differs from its drain with an even finger count (`leakage.kit_source_geometry`). PSP's source
+mirrors its drain, and a cell's off device leaks through both. `model.source_leakage_current` gives the same
+in Python, and `tests/test_veriloga.py` checks it against the compiled module at six points at ss with drain
+and source at one voltage. None of the source leakage reaches the drain terminal that the devices bench judges.
+We ran PSP over the bench's reach at L 0.13 and 10 um (W 0.42, 0.74 and 1.12 um, Vgs 0 to 1.5 V in
 10 mV steps, Vds 0.05 to 1.5 V, Vsb 0 to 1.2 V). At every point of 10 pA and more `ide` equals the drain-side
 sum `ids + iavl + igidl - ijd - igd` within 1e-9 of itself, and the drain source's current equals `ide` within
 1.5e-4. The source parts (`ijs`, `igs` and `igisl`) are large beside the drain current only for the PMOS at
