@@ -17,6 +17,7 @@ SATURATION_SHARE = 0.01
 DRAIN_SPREAD = 0.3
 
 # Shape terms that follow source-bulk bias, drain bias and width, all zero unless a fit frees them
+FIELD_TERMS = ("mue", "eta", "themu")
 SHAPE_TERMS = ("dcharge_body", "ec_body", "ec_drain", "ec_width", "coulomb_body", "coulomb_drain", "coulomb_width")
 
 OWN = ("theta1body", "coulomb", "cbulk", "dcharge", "dwidth", "v1body")
@@ -117,7 +118,14 @@ def drain_current(card: Card, vgs, vds, vsb, length, width, shift=0.0, swing_sca
     strength = p["coulomb"] * (1 + p.get("coulomb_body", 0.0) * depletion + p.get("coulomb_drain", 0.0) * saturating
                                + p.get("coulomb_width", 0.0) / width)
     coulomb = strength * (bulk / (bulk + field_charge)) ** 2
-    mobility = 1 / (1 + theta1 * field_charge + theta2 * field_charge ** 2 + coulomb)
+    # With the field term on, the mobility falls with the effective field of the depletion and inversion
+    # charges, (mue (bulk + eta Q))^themu, as in surface-potential models, in place of the theta terms.
+    if p.get("mue", 0.0) > 0:
+        effective = p["mue"] * (bulk + p["eta"] * field_charge)
+        reduction = effective ** p["themu"]
+    else:
+        reduction = theta1 * field_charge + theta2 * field_charge ** 2
+    mobility = 1 / (1 + reduction + coulomb)
     kp = np.exp(pchip(card.lengths, np.log(card.kp), distinct))[where]
     factor = factor_scale * kp * mobility * (width + p["wbeta"]) / leff / (1 + p["kbody"] * depletion)
 

@@ -52,11 +52,16 @@ Each form is then fitted to every fit point at L 0.13 um (transfer, width, body 
 | shipped | 1030 | 16.01 | 0.0917 | 12.18 | 0.0875 |
 | charge | 3000 | 15.77 | 0.0755 | 11.25 | 0.0747 |
 | shaped | 3000 | 14.02 | 0.0649 | 9.48 | 0.0632 |
+| field | 3000 | 14.10 | 0.0686 | 9.95 | 0.0640 |
 
 The shaped form is the charge form with the Coulomb strength and the critical field each scaled by
 (1 + body term + drain term + width term) and the charge term of the drain by (1 + body term), the body terms
 on the depletion of the body term and the drain terms on 1 - exp(-Vds / 0.3 V). It ran from the charge form's
-fitted values (`cells --form shaped --start charge.json`, with `charge.json` from the run below).
+fitted values (`cells --form shaped --start charge.json --save shaped.json`, with `charge.json` from the run
+below). The field form is the shaped form with the theta terms replaced by a mobility that falls as
+(mue (bulk + eta Q))^themu with the effective field of the depletion and inversion charges, as surface-potential
+models take it, so that source-bulk bias changes how the mobility follows the inversion charge. It ran from the
+shaped form's values (`cells --form field --start shaped.json`) and gains nothing.
 
 Fitted together, the charge form gains little. Its worst points lie in the body sweep at Vds 1.2 V just above
 threshold, and at the narrowest width at Vds 0.05 and 0.3 V. The parameters that each single curve wants differ
