@@ -7,6 +7,7 @@ from caswing.extract import forked_map
 from caswing.leakage import Leakage, leakage_path, read_leakage
 from caswing.plan import Corner, Device, Plan
 from caswing.selection import Selection
+from caswing.stages.corners import corner_record
 from caswing.sweep import KINDS, Sweep, SweepError, check_slice, sweep_path
 
 
@@ -39,6 +40,13 @@ def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device, leakage:
     return fit.entry(device.name, device.polarity, result, judgement.to_dict()), result.seconds
 
 
+def _kept_fits(path: Path) -> dict:
+    try:
+        return fit.read_record(path)["devices"]
+    except fit.FitError:
+        return {}
+
+
 def run(plan: Plan, build: Path, selection: Selection, workers: int | None = None) -> list[Path]:
     # Each device and corner is fitted in a worker of its own, one BLAS thread each.
     if workers is None:
@@ -63,19 +71,7 @@ def run(plan: Plan, build: Path, selection: Selection, workers: int | None = Non
 
         # A device left out of the selection keeps its entry from the last fit of this corner, unless that
         # record no longer reads as a fit of the present model, in which case the file is made afresh.
-        devices = {}
-        if path.exists():
-            try:
-                kept = fit.read_record(path)["devices"]
-            except fit.FitError:
-                kept = {}
-            devices = {name: entry for name, entry in kept.items()
-                       if name not in {device.name for device in selection.devices}}
-        for (owner, device), entry in zip(slices, entries):
-            if owner is corner:
-                devices[device.name] = entry
-        record = {"corner": corner.name, "section": corner.section, "temp_c": corner.temp,
-                  "devices": dict(sorted(devices.items()))}
+        record = corner_record(path, corner, selection, slices, entries, _kept_fits)
         with files.replacing(path, "w") as stream:
             json.dump(record, stream, indent=1, allow_nan=False)
         written.append(path)

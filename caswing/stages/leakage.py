@@ -9,6 +9,7 @@ from caswing.leakage import LeakageError, leakage_path, read_record
 from caswing.plan import Plan
 from caswing.pool import run_jobs
 from caswing.selection import Selection
+from caswing.stages.corners import corner_record
 
 
 def planned_runs(selection: Selection) -> int:
@@ -18,6 +19,13 @@ def planned_runs(selection: Selection) -> int:
 
 def _fit_slice(sweep: leakage_fit.PartSweep) -> dict:
     return leakage_fit.entry(sweep, *leakage_fit.fit_parts(sweep))
+
+
+def _kept_parts(path: Path) -> dict:
+    try:
+        return read_record(path)["devices"]
+    except LeakageError:
+        return {}
 
 
 def run(plan: Plan, build: Path, selection: Selection, jobs: int | None = None,
@@ -44,19 +52,7 @@ def run(plan: Plan, build: Path, selection: Selection, jobs: int | None = None,
 
         # A device left out of the selection keeps its entry from the last run of this corner, unless that
         # record no longer reads, in which case the file is made afresh.
-        devices = {}
-        if path.exists():
-            try:
-                kept = read_record(path)["devices"]
-            except LeakageError:
-                kept = {}
-            devices = {name: entry for name, entry in kept.items()
-                       if name not in {device.name for device in selection.devices}}
-        for (owner, device), entry in zip(slices, entries):
-            if owner is corner:
-                devices[device.name] = entry
-        record = {"corner": corner.name, "section": corner.section, "temp_c": corner.temp,
-                  "devices": dict(sorted(devices.items()))}
+        record = corner_record(path, corner, selection, slices, entries, _kept_parts)
         files.write_text(path, json.dumps(record, indent=1, allow_nan=False) + "\n")
         written.append(path)
     return written
