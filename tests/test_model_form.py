@@ -81,3 +81,21 @@ def test_charge_form_takes_the_shipped_card_with_its_own_terms():
     card = model.Card(25.0, (0.13, 0.26), (0.4, 0.4), (3e-4, 3e-4), values)
     current = charge_model.drain_current(card, [0.0, 0.4, 1.2], 0.6, 0.0, 0.13, 1.0)
     assert np.all(np.diff(current) > 0) and np.all(current > 0)
+
+
+def test_split_terms_at_zero_give_the_charge_form():
+    values = {name: 0.0 for name in model.SCALARS} | {
+        "ec": 3.0, "ld": 0.01, "n0": 1.4, "l0": 0.1, "m": 1.0, "smoothing": 2.0, "v1": 0.8, "phi": 0.8,
+        "a": 1.0, "cbulk": 0.2, "coulomb": 1.0, "dcharge": 0.2, "gamma": 0.2}
+    values |= {name: values.get(name, 0.0) for name in charge_model.OWN}
+    bias = ([0.2, 0.45, 1.2], [0.05, 1.2, 0.6], [0.0, 0.9, 0.45], 0.13, 1.0)
+    plain = charge_model.drain_current(model.Card(25.0, (0.13, 0.26), (0.4, 0.4), (3e-4, 3e-4), values), *bias)
+    split = values | {"saturation_sharp": 0.0, "bulk_share": 0.0, "bulk_gamma": 0.3}
+    found = charge_model.drain_current(model.Card(25.0, (0.13, 0.26), (0.4, 0.4), (3e-4, 3e-4), split), *bias)
+    assert np.array_equal(found, plain)
+
+    # At the same critical field PSP's law, (1 + sqrt(1 + 2 x^2)) / 2, takes less off than 1 + x
+    card = model.Card(25.0, (0.13, 0.26), (0.4, 0.4), (3e-4, 3e-4), values)
+    sharp = model.Card(25.0, (0.13, 0.26), (0.4, 0.4), (3e-4, 3e-4), values | {"saturation_sharp": 1.0})
+    strong = (1.2, 1.2, 0.0, 0.13, 1.0)
+    assert charge_model.drain_current(sharp, *strong) > charge_model.drain_current(card, *strong)

@@ -20,6 +20,13 @@ DRAIN_SPREAD = 0.3
 FIELD_TERMS = ("mue", "eta", "themu")
 SHAPE_TERMS = ("dcharge_body", "ec_body", "ec_drain", "ec_width", "coulomb_body", "coulomb_drain", "coulomb_width")
 
+# Share of the swing's bulk-charge factor taken from the body (bulk_share) and the body coefficient of it
+BULK_TERMS = ("bulk_share", "bulk_gamma")
+
+# Share of PSP's velocity-saturation law, (1 + sqrt(1 + 2 x^2)) / 2, taken in place of 1 + x
+SATURATION_TERMS = ("saturation_sharp",)
+SATURATION_STEPS = 4
+
 OWN = ("theta1body", "coulomb", "cbulk", "dcharge", "dwidth", "v1body")
 UNUSED = ("a", "knee")
 
@@ -89,16 +96,41 @@ def drain_current(card: Card, vgs, vds, vsb, length, width, shift=0.0, swing_sca
     qs = charge((vgs - vth) / (n * vt))
     vgte = 2 * n * vt * qs
 
+    # Bulk-charge factor. As in PSP, the swing beyond the body factor (interface traps, short-channel swing)
+    # widens the thermal voltage of the charge relation and leaves the body factor alpha, which sets the drain
+    # charge in strong inversion, at 1 + g / (2 sqrt(phi + Vsb)). A share of 0 gives alpha = n.
+    root_body = np.sqrt(p["phi"] + np.maximum(vsb, -FORWARD_SHARE * p["phi"]))
+    alpha = n + p.get("bulk_share", 0.0) * (1 + p.get("bulk_gamma", 0.0) / (2 * root_body) - n)
+    thermal = vt * n / alpha
+
     # Drain charge at which velocity saturation caps the current, where (q^2 + q) falls over 1 + lam (qs - qd)
     # peaks. Its positive part is taken over 1% of qs, so that the cap fades out smoothly where it is negative.
     field = leff * p["ec"] * (1 + p.get("ec_body", 0.0) * depletion + p.get("ec_drain", 0.0) * saturating
                               + p.get("ec_width", 0.0) / width)
-    lam = 2 * vt / field
+    lam = 2 * thermal / field
     total = 2 * qs + 1
     qdsat = qs - total / (1 + np.sqrt(1 + lam * total))
+
+    # Velocity-saturation factor G(x), x = lam (qs - qd). PSP's law sets in quadratically, so that the cap acts
+    # later near threshold and harder in strong inversion. The drain charge at which the current peaks, where
+    # h = (2 qd + 1) G - lam F G' is nil, is found by Newton steps from the cap of the law 1 + x. h rises with
+    # qd, since h' = 2 G + lam^2 F G''.
+    sharp = p.get("saturation_sharp", 0.0)
+
+    def saturation(x):
+        root = np.sqrt(1 + 2 * x * x)
+        return ((1 - sharp) * (1 + x) + sharp * 0.5 * (1 + root), (1 - sharp) + sharp * x / root,
+                sharp / root ** 3)
+
+    if sharp > 0:
+        for _ in range(SATURATION_STEPS):
+            g, slope, curvature = saturation(lam * (qs - qdsat))
+            sheet = qs * qs + qs - qdsat * qdsat - qdsat
+            peak = (2 * qdsat + 1) * g - lam * sheet * slope
+            qdsat = np.minimum(qdsat - peak / (2 * g + lam * lam * sheet * curvature), qs)
     spread = SATURATION_SHARE * qs
     ln_qdsat = np.log(spread) + ln_softplus(qdsat / spread)
-    vdsat = vt * (2 * (qs - np.exp(ln_qdsat)) + np.log(qs) - ln_qdsat)
+    vdsat = thermal * (2 * (qs - np.exp(ln_qdsat)) + np.log(qs) - ln_qdsat)
 
     # Smooth effective drain voltage. Vds / (1 + (Vds/Vdsat)^s)^(1/s) is taken in logarithms, since
     # (Vds/Vdsat)^s overflows.
@@ -106,8 +138,8 @@ def drain_current(card: Card, vgs, vds, vsb, length, width, shift=0.0, swing_sca
     conducting = vds > 0
     ratio = np.log(np.where(conducting, vds, 1.0)) - np.log(vdsat)
     vdsx = np.where(conducting, vds * np.exp(-np.logaddexp(0.0, smoothing * ratio) / smoothing), 0.0)
-    qd = charge((vgs - vth) / (n * vt) - vdsx / vt)
-    vgtd = 2 * n * vt * qd
+    qd = charge((vgs - vth) / (n * vt) - vdsx / thermal)
+    vgtd = 2 * alpha * thermal * qd
 
     # Effective mobility, with its drain share, length, body and Coulomb terms (our own). Coulomb scattering
     # lowers the mobility near threshold until the inversion charge screens the depletion charge.
@@ -133,8 +165,8 @@ def drain_current(card: Card, vgs, vds, vsb, length, width, shift=0.0, swing_sca
     # channel-length modulation and Rds in series as Ids0 / (1 + Rds Ids0 / Vdsx)
     ld = p["ld"]
     modulation = 1 + (ld / leff) * np.log1p((vds - vdsx) / (ld * p["ec"]))
-    sheet = 2 * n * vt * vt * (qs * qs + qs - qd * qd - qd)
-    channel = factor * sheet / (1 + lam * (qs - qd)) * modulation
+    sheet = 2 * alpha * thermal * thermal * (qs * qs + qs - qd * qd - qd)
+    channel = factor * sheet / saturation(lam * (qs - qd))[0] * modulation
     conductance = channel / np.where(conducting, vdsx, 1.0)
     resistance = p["rds"] / (width + p["wbeta"])
     current = np.where(conducting, channel / (1 + resistance * conductance), 0.0)

@@ -33,6 +33,8 @@ FORMS = {
     "charge": (charge_model.drain_current, charge_model.OWN),
     "shaped": (charge_model.drain_current, charge_model.OWN + charge_model.SHAPE_TERMS),
     "field": (charge_model.drain_current, charge_model.OWN + charge_model.SHAPE_TERMS + charge_model.FIELD_TERMS),
+    "split": (charge_model.drain_current, charge_model.OWN + charge_model.SHAPE_TERMS + charge_model.SATURATION_TERMS
+              + charge_model.BULK_TERMS),
 }
 
 # The charge form's swing is the physical n, about half of the shipped form's fitted n.
@@ -46,7 +48,7 @@ CURVE_STARTS = tuple({"coulomb": coulomb, "cbulk": cbulk, "dcharge": 0.3}
 # The field form starts with no theta terms and a mobility that halves at an effective field of 1 V.
 FIELD_START = {"mue": 1.0, "eta": 0.5, "themu": 1.5, "theta1": 0.0, "theta2": 0.0, "theta1body": 0.0}
 
-CHARGE_BOUNDS = {"mue": (0.01, 20.0), "eta": (0.05, 2.0), "themu": (0.5, 3.0),**{name: (-5.0, 5.0) for name in charge_model.SHAPE_TERMS},"coulomb": (0.0, 20.0), "cbulk": (0.001, 5.0), "dcharge": (0.0, 10.0), "dwidth": (-0.5, 0.5),
+CHARGE_BOUNDS = {"saturation_sharp": (0.0, 1.0), "bulk_share": (0.0, 1.0), "bulk_gamma": (0.0, 2.0), "mue": (0.01, 20.0), "eta": (0.05, 2.0), "themu": (0.5, 3.0),**{name: (-5.0, 5.0) for name in charge_model.SHAPE_TERMS},"coulomb": (0.0, 20.0), "cbulk": (0.001, 5.0), "dcharge": (0.0, 10.0), "dwidth": (-0.5, 0.5),
                  "v1body": (-1.0, 1.0), "theta1body": (-2.0, 2.0)}
 
 
@@ -70,6 +72,8 @@ def start_values(build: Path, corner: str, device: str, form: str, saved: Path |
             return kept["charge"] | {name: 0.0 for name in charge_model.SHAPE_TERMS}
         if form == "field" and "shaped" in kept:
             return kept["shaped"] | FIELD_START
+        if form == "split" and "shaped" in kept:
+            return kept["shaped"] | {"saturation_sharp": 0.0, "bulk_share": 0.0, "bulk_gamma": kept["shaped"]["gamma"]}
     record = json.loads((build / "fit" / f"{corner}.json").read_text())
     entry = record["devices"][device]
     values = {name: entry["parameters"][name]["value"] for name in model.SCALARS}

@@ -91,6 +91,13 @@ threshold, swing and size, has to follow source-bulk bias and drain bias.
 
 ## Not yet done
 
+The charge, shaped and field fits above end at their count of 3000 evaluations, about 65 Jacobians for some
+45 scalars, so they are not converged, and forms should be compared at a larger count. The benchmark also
+holds the split form, the shaped form with PSP's velocity-saturation law, (1 + sqrt(1 + 2 x^2)) / 2 in place of
+1 + x, and with the bulk-charge factor of strong inversion taken apart from the swing. It has not been run on
+this tree's build.
+
+
 The charge form is not in `model.py` or the Verilog-A module, since on the whole fit it does not bring the
 cells' range within the devices bounds. The next steps are terms in width and source-bulk bias that the single
 curves ask for, and a fit that weighs the cells' range. PSP's drain junction, overlap tunnelling and GIDL
