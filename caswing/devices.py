@@ -176,9 +176,11 @@ def held_out(plan: Plan, device: Device, corner: Corner, pairs: list[Decks], res
         sweep = load_sweep(plan, pair.kind, device, corner, psp, source=f"deck {pair.psp.name}")
 
         # The compiled model's sweep is loaded with PSP's vth, which the bench does not read, so that one loader
-        # checks and arranges both.
+        # checks and arranges both. Its current keeps its sign, since a current of the wrong sign is the model's
+        # miss and the judging takes it as such.
         vth = {name: psp[name] for name in pair.psp.vectors if _PSP_VTH.match(name)}
-        model = load_sweep(plan, pair.kind, device, corner, {**compiled, **vth}, source=f"deck {pair.compiled.name}")
+        model = load_sweep(plan, pair.kind, device, corner, {**compiled, **vth}, source=f"deck {pair.compiled.name}",
+                           check_sign=False)
         parts.append(fit.gather(sweep))
         currents.append(model.id.ravel())
     points = fit.combine(parts)

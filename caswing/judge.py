@@ -381,12 +381,8 @@ def _checked(held_out: HeldOut) -> dict:
     # The sweep loader holds no sign at zero drain bias, where the current is noise around zero.
     _refuse(arrays, ~np.isfinite(arrays["id_psp"]) | ((arrays["vds"] > 0) & (arrays["id_psp"] < -RESOLUTION)),
             where, "PSP current not finite or negative", "id_psp", " A")
-    # At zero drain bias both currents are the drain's leakage alone, of either sign and under the floor, so the
-    # model current is held to its sign only where the drain is biased, as PSP's is.
-    _refuse(arrays, ~np.isfinite(arrays["id_model"]) | ((arrays["vds"] > 0) & (arrays["id_model"] < -RESOLUTION)),
-            where, "model current not finite or negative", "id_model", " A")
-    _refuse(arrays, (arrays["id_psp"] >= FLOOR) & ~(arrays["id_model"] > 0), where,
-            "model current zero where PSP's is above the floor", "id_model", " A")
+    # A model current of the wrong sign is judged, not refused: it is the model's miss, not a broken deck.
+    _refuse(arrays, ~np.isfinite(arrays["id_model"]), where, "model current not finite", "id_model", " A")
     return arrays
 
 
@@ -394,8 +390,13 @@ def _errors(arrays: dict) -> tuple[np.ndarray, np.ndarray]:
     above = arrays["vgs"] >= arrays["threshold"]
     error = np.full(len(above), np.nan)
     judged = arrays["id_psp"] >= FLOOR
-    ratio = arrays["id_model"][judged] / arrays["id_psp"][judged]
-    error[judged] = np.where(above[judged], 100 * np.abs(ratio - 1), np.abs(np.log10(ratio)))
+    model = arrays["id_model"][judged]
+    ratio = model / arrays["id_psp"][judged]
+    # Below threshold a model current at or under the resolution, zero or of the wrong sign, is taken at the
+    # resolution. It has no decades of its own, and there it lies at least log10(FLOOR / RESOLUTION) = 3 decades
+    # from PSP's, far past the bound.
+    resolved = np.maximum(model, RESOLUTION) / arrays["id_psp"][judged]
+    error[judged] = np.where(above[judged], 100 * np.abs(ratio - 1), np.abs(np.log10(resolved)))
     return above, error
 
 

@@ -258,7 +258,7 @@ def sweep_job(plan: Plan, kind: str, device: Device, corner: Corner) -> Job:
 
 
 def load_sweep(plan: Plan, kind: str, device: Device, corner: Corner, vectors: dict[str, np.ndarray],
-               source: str) -> Sweep:
+               source: str, check_sign: bool = True) -> Sweep:
     # Turn the run into magnitudes once, here; nothing downstream sees a sign.
     axes = grid(plan, kind)
     sign = device.sign
@@ -296,7 +296,7 @@ def load_sweep(plan: Plan, kind: str, device: Device, corner: Corner, vectors: d
     for index in range(lengths):
         current = current_sign * arranged(current_name.format(index))
         bad = ~(current[:, axes.vd > 0] >= -RESOLUTION)
-        if bad.any():
+        if check_sign and bad.any():
             body, drain, gate_index = np.argwhere(bad)[0]
             drain = np.flatnonzero(axes.vd > 0)[drain]
             raise SweepError(

@@ -69,6 +69,25 @@ def test_errors_in_percent_above_and_decades_below():
     assert error == pytest.approx([5.01, 0.0501])
 
 
+@pytest.mark.parametrize("model, expected", [
+    (0.0, 5.0), (-1e-9, 5.0), (-1e-20, 5.0), (1e-14, 5.0), (1.0001e-14, 5.0 - math.log10(1.0001)),
+])
+def test_model_current_at_or_under_the_resolution_is_taken_at_it_below_threshold(model, expected):
+    # PSP's 1 nA lies 5 decades above the 10 fA resolution, so a model current of zero or of the wrong sign
+    # misses by at least those 5 decades; just above the resolution it counts for itself.
+    region, error = judge.errors(held_out([point(vgs=0.2, id_psp=1e-9, id_model=model)]))
+    assert list(region) == [False]
+    assert error[0] == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("model, expected", [(0.0, 100.0), (-1e-6, 110.0), (-1e-20, 100.0)])
+def test_model_current_of_the_wrong_sign_above_threshold_misses_by_its_ratio(model, expected):
+    region, error = judge.errors(held_out([point(vgs=1.0, id_psp=1e-5, id_model=model)]))
+    assert list(region) == [True]
+    assert error[0] == pytest.approx(expected, rel=1e-9)
+    assert judged([point(vgs=1.0, id_psp=1e-5, id_model=model)]).tally("length", "above").status == "misses"
+
+
 def test_point_at_the_threshold_voltage_is_above():
     # 10% above reads 0.041 decade below, which would meet, so the status tells the regions apart.
     result = judged([point(vgs=0.5, threshold=0.5, id_model=1.1e-5)])
@@ -201,11 +220,9 @@ def set_value(name, value):
     (lambda fields: fields["held"].update(length=fields["held"]["length"].astype(int)), "not bool"),
     (lambda fields: fields["held"].update(length=np.array([True, False])), "held out for no class at 1 of 2 points"),
     (lambda fields: fields.update(kind=np.array(["transfer", "capacitance"])), "kind 'capacitance'"),
-    (set_value("id_model", math.nan), "model current not finite or negative"),
-    (set_value("id_model", math.inf), "model current not finite or negative"),
-    (set_value("id_model", -1e-9), "model current not finite or negative"),
-    (set_value("id_model", -2e-14), "model current not finite or negative"),
-    (set_value("id_model", 0.0), "model current zero where PSP's is above the floor"),
+    (set_value("id_model", math.nan), "model current not finite"),
+    (set_value("id_model", math.inf), "model current not finite"),
+    (set_value("id_model", -math.inf), "model current not finite"),
     (set_value("id_psp", math.nan), "PSP current not finite or negative"),
     (set_value("id_psp", -2e-14), "PSP current not finite or negative"),
     (set_value("threshold", math.nan), "threshold is NaN"),

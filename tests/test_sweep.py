@@ -109,6 +109,9 @@ def test_loader_refuses_wrong_sign_and_gate_scale():
     vectors = fake_vectors(plan, device, currents, np.zeros(shape))
     with pytest.raises(SweepError, match="L 0.5 um W 1 um drain current has the wrong sign.*Vd 1.2 V, Vg 0.35 V"):
         load_sweep(plan, "transfer", device, corner, vectors, "test")
+    # A compiled model's sweep keeps the sign, for the bench to judge.
+    kept = load_sweep(plan, "transfer", device, corner, vectors, "test", check_sign=False)
+    assert kept.id[1, 0, 2, 7] == -1e-12
     currents[1, 0, 2, 7] = -0.99e-14
     sweep = load_sweep(plan, "transfer", device, corner, fake_vectors(plan, device, currents, np.zeros(shape)), "test")
     assert sweep.id[1, 0, 2, 7] == -0.99e-14
