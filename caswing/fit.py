@@ -8,6 +8,7 @@ from typing import Sequence
 
 import lmfit
 import numpy as np
+from scipy.optimize import least_squares
 
 from caswing import files, judge, model, threshold
 from caswing.judge import CLASSES, Points
@@ -30,6 +31,19 @@ CURVE_EVALUATIONS = 200
 TERM_EVALUATIONS = 400
 CURRENT_EVALUATIONS = 600
 LAST_EVALUATIONS = 1500
+
+# Iterations of the cells' length pass, each one evaluation and a Jacobian of six more
+CELL_ITERATIONS = 400
+
+# Starting swing of each first-stage curve; the charge form's n is the physical swing.
+START_N = 1.4
+
+# The cells' length pass stops at its iteration count, not at SciPy's default tolerances, which end it after a
+# few steps on this problem.
+CELL_TOLERANCE = 1e-15
+
+# Steps of the cells' length pass's forward differences, in V for the shift and in the logarithm for the rest
+CELL_STEP = 1e-6
 
 
 class FitError(Exception):
@@ -76,24 +90,36 @@ def gather(sweep: Sweep) -> Points:
 
 # Starting values and bounds of the scalar parameters; the knots start from the first two stages.
 START = {
-    "theta1": 0.0, "theta2": 0.3, "ec": 5.0, "a": 1.0, "ld": 0.01, "rds": 150.0, "dl": 0.0,
-    "n0": 2.4, "a1": 1.0, "a2": 0.5, "l0": 0.05, "r0": 0.02, "r1": 0.0, "m": 1.0, "smoothing": 2.0,
+    "theta1": 0.0, "theta2": 0.3, "ec": 10.0, "ld": 0.01, "rds": 150.0, "dl": 0.0,
+    "n0": 1.4, "a1": 1.0, "a2": 0.5, "l0": 0.05, "r0": 0.02, "r1": 0.0, "m": 1.0, "smoothing": 2.0,
     "v1": 0.6, "gamma": 0.3, "phi": 0.8, "wvth": 0.0, "wbeta": 0.0, "theta1l": 0.0, "theta2l": 0.0,
-    "nbody": 0.0, "kbody": 0.0, "ngate": 0.0, "knee": 0.0, "mobility_share": 0.5,
-    "nwidth": 0.0,
-}
+    "nbody": 0.0, "kbody": 0.0, "ngate": 0.0, "mobility_share": 0.5,
+    "nwidth": 0.0, "theta1body": 0.0, "coulomb": 1.0, "cbulk": 0.2, "dcharge": 0.2, "dwidth": 0.0, "v1body": 0.0,
+} | {name: 0.0 for name in model.SURFACES}
 BOUNDS = {
-    "theta1": (-2.0, 10.0), "theta2": (-1.0, 10.0), "ec": (0.1, 100.0), "a": (0.2, 3.0), "ld": (1e-4, 1.0),
+    "theta1": (-2.0, 10.0), "theta2": (-1.0, 10.0), "ec": (0.1, 100.0), "ld": (1e-4, 1.0),
     "rds": (0.0, 5000.0), "dl": (-0.1, 0.1), "n0": (1.0, 6.0), "a1": (-100.0, 100.0), "a2": (-20.0, 20.0),
     "l0": (0.005, 1.0), "r0": (-1.0, 1.0), "r1": (-1.0, 1.0), "m": (0.1, 3.0), "smoothing": (0.5, 50.0),
     "v1": (0.02, 10.0), "gamma": (0.0, 2.0), "phi": (0.1, 2.0), "wvth": (-0.2, 0.2), "wbeta": (-0.3, 1.0),
     "theta1l": (-1.0, 1.0), "theta2l": (-1.0, 1.0), "nbody": (-1.0, 1.0), "kbody": (-1.0, 1.0),
-    "ngate": (-1.0, 5.0), "knee": (0.0, 2.0), "mobility_share": (0.0, 1.5),
-    "nwidth": (-0.5, 0.5),
-}
+    "ngate": (-1.0, 5.0), "mobility_share": (0.0, 1.5),
+    "nwidth": (-0.5, 0.5), "theta1body": (-2.0, 2.0), "coulomb": (0.0, 20.0), "cbulk": (0.001, 5.0),
+    "dcharge": (0.0, 10.0), "dwidth": (-0.5, 0.5), "v1body": (-1.0, 1.0),
+} | {name: ((-0.3, 0.3) if name.startswith("cells_shift_") else (-3.0, 3.0)) for name in model.SURFACES}
+BOUNDS |= {f"{name}_cells": BOUNDS[name] for name in model.TWINNED}
 # The terms of the third stage, fitted with the current factor knots while the threshold terms are held
-CURRENT_TERMS = ("theta1", "theta2", "theta1l", "theta2l", "ec", "a", "ld", "rds", "smoothing", "knee", "wbeta",
-                 "kbody", "ngate", "nwidth", "mobility_share")
+CURRENT_TERMS = ("theta1", "theta2", "theta1l", "theta2l", "ec", "ld", "rds", "smoothing", "wbeta", "kbody",
+                 "ngate", "nwidth", "mobility_share", "theta1body", "coulomb", "cbulk")
+# Every scalar of the last pass over all lengths; the cells' length terms have their own pass.
+# The body and width terms act only at the cells' length, the one length with body and width sweeps, where the
+# cells' length terms take their place, so the last pass holds them at the values of the first stages.
+BODY_WIDTH_TERMS = ("r1", "gamma", "phi", "nbody", "kbody", "wvth", "wbeta", "nwidth", "dwidth", "v1body",
+                    "theta1body")
+GLOBAL_TERMS = tuple(name for name in tuple(model.PAPER) + tuple(model.OWN) if name not in BODY_WIDTH_TERMS)
+
+# Terms that set how the model follows length, held by a last pass with fewer lengths than this to act on
+LENGTH_TERMS = ("dl", "m", "l0", "a1", "theta1l", "theta2l")
+LENGTHS_FOR_LENGTH_TERMS = 3
 
 
 def _scale(points: Points) -> np.ndarray:
@@ -119,6 +145,10 @@ def _card(values: dict, temp_c: float, lengths: Sequence[float]) -> model.Card:
 def _parameters(values: dict, lengths: Sequence[float], free: Sequence[str]) -> lmfit.Parameters:
     parameters = lmfit.Parameters()
     for name in model.SCALARS:
+        # Until the cells' length pass, each cells' length value follows its scalar.
+        if name in model.TWINS:
+            parameters.add(name, expr=name.removesuffix("_cells"))
+            continue
         low, high = BOUNDS[name]
         parameters.add(name, value=min(max(values[name], low), high), min=low, max=high, vary=name in free)
     for k in range(len(lengths)):
@@ -156,7 +186,9 @@ class Curve:
 def _curve_card(temp_c: float, length: float, vth: float, n: float, kp: float) -> model.Card:
     values = dict(START, n0=n, a1=0.0, r0=0.0, r1=0.0, gamma=0.0, wvth=0.0, wbeta=0.0, rds=0.0, dl=0.0,
                   theta1=0.0, theta2=0.0, theta1l=0.0, theta2l=0.0, nbody=0.0, kbody=0.0,
-                  ngate=0.0, nwidth=0.0, knee=0.0, mobility_share=0.0)
+                  ngate=0.0, nwidth=0.0, mobility_share=0.0, theta1body=0.0, coulomb=0.0, dcharge=0.0,
+                  dwidth=0.0, v1body=0.0)
+    values |= {f"{name}_cells": values[name] for name in model.TWINNED}
     return model.Card(temp_c=temp_c, lengths=(length / 2, length * 2), vth0=(vth, vth), kp=(kp, kp), values=values)
 
 
@@ -187,12 +219,12 @@ def _fit_curve(curve: Points, kind: str, temp_c: float) -> Curve:
         raise FitError(f"{where}: the curve has no constant-current threshold")
     scale = _scale(curve)
     start_vth = float(finite[0]) + 0.075
-    unit = model.drain_current(_curve_card(temp_c, length, start_vth, 2.4, 1.0), *curve.bias())
+    unit = model.drain_current(_curve_card(temp_c, length, start_vth, START_N, 1.0), *curve.bias())
     start_kp = float(np.median(curve.current / unit))
 
     parameters = lmfit.Parameters()
     parameters.add("vth", value=start_vth, min=start_vth - 0.4, max=start_vth + 0.4)
-    parameters.add("n", value=2.4, min=0.8, max=8.0)
+    parameters.add("n", value=START_N, min=0.8, max=8.0)
     parameters.add("kp", value=start_kp, min=start_kp / 100, max=start_kp * 100)
 
     def function(parameters):
@@ -227,8 +259,9 @@ def swing_stage(curves: Sequence[Curve], values: dict) -> dict:
 
 
 def _drain_term(p: dict, leff, vds, vsb) -> np.ndarray:
-    sigma = (p["r0"] + p["r1"] * vsb) * leff ** (-p["m"])
-    return sigma * p["v1"] * (np.exp(-model.VDS_REFERENCE / p["v1"]) - np.exp(-vds / p["v1"]))
+    depletion = np.sqrt(p["phi"] + vsb) - math.sqrt(p["phi"])
+    sigma = (p["r0"] + p["r1"] * depletion) * leff ** (-p["m"])
+    return sigma * p["v1"] * np.log((1 + vds / p["v1"]) / (1 + model.VDS_REFERENCE / p["v1"]))
 
 
 def _knot(lengths: Sequence[float], length: float) -> int:
@@ -331,8 +364,72 @@ def current_stage(points: Points, values: dict, temp_c: float, lengths: Sequence
 
 
 def last_pass(points: Points, values: dict, temp_c: float, lengths: Sequence[float]):
-    parameters = _parameters(values, lengths, ("vth0", "kp") + tuple(model.SCALARS))
-    return _minimize(_points_residual(points, temp_c, lengths), parameters, LAST_EVALUATIONS, "last pass")
+    """Every scalar but the body and width terms, and every knot but the first, on the points beyond the first
+    fit length. The first knot keeps the value of the first stages."""
+    beyond = points.subset(points.length > lengths[0] + 1e-9)
+    if not len(beyond):
+        raise FitError(f"no fit point beyond the cells' length {lengths[0]:g} um")
+    free = GLOBAL_TERMS
+    if len(set(beyond.length.tolist())) < LENGTHS_FOR_LENGTH_TERMS:
+        free = tuple(name for name in free if name not in LENGTH_TERMS)
+    parameters = _parameters(values, lengths, ("vth0", "kp") + free)
+    for name in ("vth0_0", "kp_0"):
+        parameters[name].set(vary=False)
+    return _minimize(_points_residual(beyond, temp_c, lengths), parameters, LAST_EVALUATIONS, "last pass")
+
+
+def cell_pass(points: Points, values: dict, temp_c: float, lengths: Sequence[float]) -> tuple[dict, int, str]:
+    """The cells' length terms and values on the points at the first knot, with every other parameter held. Each
+    term is a coefficient times a basis on one of six quantities, so its column of the Jacobian comes from one
+    forward difference of its quantity."""
+    at = points.subset(np.isclose(points.length, lengths[0], rtol=0, atol=1e-9))
+    if not len(at):
+        raise FitError(f"no fit point at the cells' length {lengths[0]:g} um")
+    names = list(model.CELLS)
+    twins = [index for index, name in enumerate(names) if name in model.TWINS]
+    scale = _scale(at)
+    target = np.log(at.current)
+    depletion = np.sqrt(values["phi"] + at.vsb) - math.sqrt(values["phi"])
+    bases = model.cell_bases(at.width, depletion, at.vds)
+    columns = [(quantity, bases[basis]) for quantity in model.CELL_TARGETS for basis in model.CELL_TERMS[quantity]]
+    low = np.array([BOUNDS[name][0] for name in names])
+    high = np.array([BOUNDS[name][1] for name in names])
+
+    def unpack(x) -> dict:
+        return values | dict(zip(names, x))
+
+    def current(x, offsets=None):
+        card = _card(unpack(x), temp_c, lengths)
+        with np.errstate(all="ignore"):
+            return np.log(model.drain_current(card, *at.bias(), offsets))
+
+    def function(x):
+        error = (current(x) - target) / scale
+        return np.where(np.isfinite(error), error, 1e3)
+
+    def jacobian(x):
+        base = current(x)
+        slopes = {name: (current(x, {name: CELL_STEP}) - base) / CELL_STEP / scale for name in model.CELL_TARGETS}
+        found = np.zeros((len(base), len(x)))
+        terms = [index for index in range(len(x)) if index not in twins]
+        found[:, terms] = np.stack([slopes[name] * basis for name, basis in columns], axis=1)
+        for index in twins:
+            step = CELL_STEP * max(1.0, abs(x[index]))
+            moved = x.copy()
+            moved[index] += step
+            found[:, index] = (current(moved) - base) / step / scale
+        return np.where(np.isfinite(found), found, 0.0)
+
+    start = np.clip([values[name] for name in names], low, high)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        result = least_squares(function, start, jac=jacobian, bounds=(low, high), x_scale="jac",
+                               max_nfev=CELL_ITERATIONS, ftol=CELL_TOLERANCE, xtol=CELL_TOLERANCE,
+                               gtol=CELL_TOLERANCE)
+    if not np.all(np.isfinite(result.fun)):
+        raise FitError("cells' length pass: the fit ended on a residual that is not finite")
+    evaluations = result.nfev + result.njev * (1 + len(model.CELL_TARGETS) + len(twins))
+    return {name: float(value) for name, value in unpack(result.x).items()}, int(evaluations), str(result.message)
 
 
 @dataclass(frozen=True)
@@ -379,17 +476,24 @@ def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: f
     values = swing_stage(curves, dict(START))
     values = threshold_stage(curves, values, lengths, width)
     values = current_stage(fitted, values, temp_c, lengths)
+    body_lengths = set(fitted.length[fitted.kind == "body"].tolist())
+    if len(body_lengths) != 1 or not np.isclose(body_lengths.pop(), lengths[0], rtol=0, atol=1e-9):
+        raise FitError(f"the body sweep is not at the first fit length {lengths[0]:g} um alone, where the cells' "
+                       "length terms act")
     result = last_pass(fitted, values, temp_c, lengths)
-    card = _card(result.params.valuesdict(), temp_c, lengths)
+    values, cell_evaluations, cell_message = cell_pass(fitted, result.params.valuesdict(), temp_c, lengths)
+    card = _card(values, temp_c, lengths)
     # lmfit's covariance does not hold for a parameter that ends on a bound, so none is recorded for it.
     stderr = {name: (None if parameter.stderr is None or not math.isfinite(parameter.stderr)
                      or np.isclose(parameter.value, parameter.min, rtol=1e-9, atol=0)
                      or np.isclose(parameter.value, parameter.max, rtol=1e-9, atol=0)
                      else float(parameter.stderr))
               for name, parameter in result.params.items()}
+    stderr |= {name: None for name in model.CELLS}
     held_out = points.subset(points.unseen)
-    return Result(card=card, stderr=stderr, curves=tuple(curves), evaluations=int(result.nfev),
-                  message=str(result.message), fitted=fitted, held_out=held_out,
+    return Result(card=card, stderr=stderr, curves=tuple(curves), evaluations=int(result.nfev) + cell_evaluations,
+                  message=f"last pass: {result.message} cells' length pass: {cell_message}", fitted=fitted,
+                  held_out=held_out,
                   fitted_current=model.drain_current(card, *fitted.bias()),
                   held_out_current=model.terminal_current(card, leakage, *held_out.bias()),
                   seconds=time.process_time() - started,
@@ -421,12 +525,11 @@ def _parameter(value: float, stderr: float | None) -> dict:
     return {"value": float(value), "stderr": stderr}
 
 
-def entry(device: str, polarity: str, result: Result, judgement: dict) -> dict:
+def entry(device: str, polarity: str, result: Result, judgement: dict, fall: model.Fall) -> dict:
     card = result.card
     parameters = {}
     for name in model.SCALARS:
-        source = "paper" if name in model.PAPER else "own"
-        about = model.PAPER.get(name) or model.OWN[name]
+        source, about = model.describe(name)
         parameters[name] = _parameter(card.values[name], result.stderr.get(name)) | {"source": source,
                                                                                       "about": about}
     count = len(card.lengths)
@@ -441,6 +544,7 @@ def entry(device: str, polarity: str, result: Result, judgement: dict) -> dict:
                 "evaluations": result.evaluations, "message": result.message,
                 "residuals": residual_table(result.fitted, result.fitted_current)},
         "judgement": judgement,
+        "output_fall": dataclasses.asdict(fall),
     }
 
 
@@ -517,6 +621,7 @@ class Entry:
     evaluations: int
     message: str
     judgement: judge.Judgement
+    fall: model.Fall
 
 
 def _read_card(read: _Reader, data: dict, device: str) -> model.Card:
@@ -532,6 +637,19 @@ def _read_card(read: _Reader, data: dict, device: str) -> model.Card:
         return model.Card(temp_c=temp_c, lengths=lengths, vth0=knots["vth0"], kp=knots["kp"], values=values)
     except model.ModelError as error:
         raise FitError(f"{read.path}: key {_dotted(at)}: {error}") from None
+
+
+def _read_fall(read: _Reader, data: dict, at: tuple) -> model.Fall:
+    fall = read.number(data, (*at, "fall"))
+    if fall < 0:
+        read.fail((*at, "fall"), f"{fall} is negative")
+    names = ("width", "vsb", "vgs", "vds")
+    if fall == 0:
+        for name in names:
+            if read.find(data, (*at, name)) is not None:
+                read.fail((*at, name), "given where the current never falls")
+        return model.Fall(0.0)
+    return model.Fall(fall, *(read.number(data, (*at, name)) for name in names))
 
 
 def read_entry(path, data: dict, device: str, corner: str) -> Entry:
@@ -550,6 +668,7 @@ def read_entry(path, data: dict, device: str, corner: str) -> Entry:
     points = read.count(data, (*at, "fit", "points"))
     evaluations = read.count(data, (*at, "fit", "evaluations"))
     message = read.text(data, (*at, "fit", "message"))
+    fall = _read_fall(read, data, (*at, "output_fall"))
 
     where = f"{path}: {_dotted((*at, 'judgement'))}"
     judgement = judge.Judgement.from_dict(read.find(data, (*at, "judgement")), where)
@@ -557,7 +676,7 @@ def read_entry(path, data: dict, device: str, corner: str) -> Entry:
         read.fail((*at, "judgement"), f"judges {judgement.device} at {judgement.corner}, not {device} at {corner}")
     if judgement.fit_lengths != card.lengths:
         read.fail((*at, "judgement", "fit_lengths"), "not the knot lengths of the fit")
-    return Entry(device, card, stderr, points, evaluations, message, judgement)
+    return Entry(device, card, stderr, points, evaluations, message, judgement, fall)
 
 
 def read_record(path) -> dict:
@@ -568,6 +687,7 @@ def read_record(path) -> dict:
     read = _Reader(path)
     for name in data["devices"]:
         _read_card(read, data, name)
+        _read_fall(read, data, ("devices", name, "output_fall"))
     return data
 
 

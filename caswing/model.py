@@ -14,12 +14,24 @@ VDS_REFERENCE = 0.05
 # Share of phi at which the body term holds a forward source-bulk bias, as the Verilog-A module does
 FORWARD_SHARE = 0.9
 
+# Newton steps on ln q for the inversion charge; six take any start of the sweeps' range to machine precision.
+CHARGE_STEPS = 6
+# The floor of 2q + ln q. Below it the channel current is under exp(-100) of its size at threshold, and a lower
+# floor lets the derivatives of the compiled module overflow where a card's threshold lies far beyond the supply.
+CHARGE_FLOOR = -100.0
+
+# The drain charge at saturation is held positive over this share of the source charge.
+SATURATION_SHARE = 0.01
+
+# Width (um) and drain bias (V) about which the cells' length terms are taken
+WIDTH_REFERENCE = 1.0
+DRAIN_SCALE = 1.2
+
 # The paper's parameters, in the units of this module (um, V, A, ohm).
 PAPER = {
     "theta1": "first-order mobility reduction (1/V) of the effective mobility in Eq. (1)",
     "theta2": "second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1)",
     "ec": "critical field Ec (V/um) of Eq. (1)",
-    "a": "bulk-charge factor a of Eq. (1)",
     "ld": "velocity-saturation region length ld (um) of Eq. (1)",
     "rds": "source plus drain resistance Rds (ohm um) of Eq. (1)",
     "dl": "channel length reduction dL (um), Leff = L - dL",
@@ -28,28 +40,70 @@ PAPER = {
     "a2": "coefficient a2 (V) of Eq. (8)",
     "l0": "critical length l0 (um) of Eq. (8)",
     "r0": "drain coefficient r0 of Eq. (9) (V/V um^m)",
-    "r1": "body part r1 of the drain coefficient of Eq. (9) (1/V um^m)",
+    "r1": "body part r1 of the drain coefficient of Eq. (9) (1/V^0.5 um^m)",
     "m": "length exponent m of Eq. (9)",
     "smoothing": "exponent of the smooth effective drain voltage Vdsx",
 }
 
 # Terms that are not in the paper, each fitted on its own sweep.
 OWN = {
-    "v1": "saturating drain term: the drain voltage (V) at which the drain term of Eq. (9) saturates",
+    "v1": "saturating drain term: the drain voltage (V) over which the slope of the drain term of Eq. (9) falls "
+          "as 1 / (1 + Vds / v1)",
     "gamma": "body term: body coefficient (V^0.5) on Vth",
     "phi": "body term: surface potential (V) of the body term",
-    "knee": "diffusion knee of Vdsx: share of Vdsat added to 2Vt in the drain voltage over which Vdsx reaches Vdsat",
     "ngate": "gate term: rise of n (1/V) with the gate voltage below threshold",
     "nwidth": "width term: 1/W coefficient (um) on n",
     "nbody": "body term: coefficient (1/V^0.5) by which n falls with source-bulk bias",
     "kbody": "body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias",
     "wvth": "width term: 1/W coefficient (V um) on Vth0",
     "wbeta": "width term: 1/W coefficient (um) on the current factor",
-    "mobility_share": "mobility drain share: share of the drain term a Vdsx / 2 taken off the overdrive in the "
-                      "mobility",
+    "mobility_share": "mobility drain share: share of the fall of the charge from source to drain taken off the "
+                      "source charge in the mobility",
     "theta1l": "mobility length term: 1/Leff coefficient (um/V) on theta1",
     "theta2l": "mobility length term: 1/Leff coefficient (um/V^2) on theta2",
+    "theta1body": "mobility body term: coefficient (1/V^1.5) by which theta1 rises with the body term's depletion",
+    "coulomb": "Coulomb term: mobility reduction by Coulomb scattering at zero inversion charge",
+    "cbulk": "Coulomb term: depletion charge (V^0.5) over Cox, times sqrt(phi + Vsb), against which the inversion "
+             "charge screens",
+    "dcharge": "charge term: the drain term of Eq. (9) falls as 1 / (1 + dcharge qs) with the source charge qs",
+    "dwidth": "width term: 1/W coefficient (um) on the drain term of Eq. (9)",
+    "v1body": "body term: coefficient (1/V^0.5) by which v1 changes with the body term's depletion",
 }
+
+# Terms of the cells' length (our own), a second-order polynomial in width, body depletion and drain bias on six
+# quantities, taken at the shortest fit length and not from the next one on. The bases are
+# w = 1/W - 1/WIDTH_REFERENCE (1/um), s, the body term's depletion (V^0.5), and d = Vds / DRAIN_SCALE.
+CELL_TARGETS = {
+    "shift": "threshold shift (V)",
+    "swing": "logarithm of the factor on n",
+    "factor": "logarithm of the factor on the current factor",
+    "coulomb": "logarithm of the factor on the Coulomb strength",
+    "field": "logarithm of the factor on the critical field",
+    "smoothing": "logarithm of the factor on the smoothing exponent of Vdsx",
+}
+CELL_BASES = ("1", "w", "s", "d", "ww", "ss", "dd", "ws", "wd", "sd")
+# The current factor, Coulomb strength, critical field and smoothing take Vds to first order only. With a
+# curvature in Vds there, fits that the fit points could not tell apart differed by up to 3% in the drain band
+# that the fit leaves out.
+FIRST_ORDER = tuple(basis for basis in CELL_BASES if basis != "dd")
+CELL_TERMS = {target: CELL_BASES if target in ("shift", "swing") else FIRST_ORDER for target in CELL_TARGETS}
+SURFACES = {f"cells_{target}_{basis}": f"cells' length term: {about}, {'constant' if basis == '1' else basis} part"
+            for target, about in CELL_TARGETS.items() for basis in CELL_TERMS[target]}
+
+# Scalars with a value of their own at the cells' length, name_cells. The rest are length terms or have a cells'
+# length term in their place.
+TWINNED = ("theta1", "theta2", "ec", "ld", "rds", "smoothing", "r0", "r1", "v1", "ngate", "mobility_share",
+           "theta1body", "cbulk", "dcharge", "dwidth", "v1body")
+TWINS = {f"{name}_cells": "cells' length value of " + name for name in TWINNED}
+CELLS = SURFACES | TWINS
+
+
+def cell_bases(width, depletion, vds) -> dict:
+    w = 1 / width - 1 / WIDTH_REFERENCE
+    s = depletion
+    d = vds / DRAIN_SCALE
+    return {"1": np.ones(np.shape(w)), "w": w, "s": s, "d": d, "ww": w * w, "ss": s * s, "dd": d * d, "ws": w * s,
+            "wd": w * d, "sd": s * d}
 
 # Knotted terms, one value a fit length, taken between lengths as a monotone cubic in log L. Vth0 is the
 # paper's. A current factor at each length is our own, as PSP's mobility falls at short lengths.
@@ -59,7 +113,16 @@ KNOTS = {
     "kp": ("own", "current factor mu0 Cox (A/V^2) of Eq. (1) at each fit length"),
 }
 
-SCALARS = tuple(PAPER) + tuple(OWN)
+SCALARS = tuple(PAPER) + tuple(OWN) + tuple(CELLS)
+
+
+def describe(name: str) -> tuple[str, str]:
+    """Whose a scalar is (paper or own) and what it means."""
+    if name in PAPER:
+        return "paper", PAPER[name]
+    if name in OWN:
+        return "own", OWN[name]
+    return "own", CELLS[name]
 
 
 class ModelError(Exception):
@@ -151,84 +214,180 @@ class Terms:
     leff: np.ndarray
     vth: np.ndarray
     n: np.ndarray
+    qs: np.ndarray
+    qd: np.ndarray
     vgte: np.ndarray
     vdsat: np.ndarray
     vdsx: np.ndarray
     current: np.ndarray
 
 
-def evaluate(card: Card, vgs, vds, vsb, length, width) -> Terms:
-    """Drain current magnitude (A) of an NMOS-like device at magnitudes of Vgs, Vds >= 0 and Vsb >= 0."""
-    p = card.values
+def ln_softplus(x) -> np.ndarray:
+    """ln(ln(1 + exp(x))), which stays finite where exp(x) underflows"""
+    x = np.asarray(x, float)
+    low = x < -40
+    return np.where(low, x, np.log(np.logaddexp(0.0, np.where(low, 0.0, x))))
+
+
+def charge(v) -> np.ndarray:
+    """Normalized inversion charge q with 2q + ln q = v, by Newton steps on ln q."""
+    # Far below threshold the charge is held at its floor, where the current is nil and ln q stays finite.
+    v = np.maximum(np.asarray(v, float), CHARGE_FLOOR)
+    y = np.log(0.5 * np.logaddexp(0.0, v))
+    for _ in range(CHARGE_STEPS):
+        e = np.exp(y)
+        y = y - (2 * e + y - v) / (2 * e + 1)
+    return np.exp(y)
+
+
+def cell_taper(lengths, length) -> np.ndarray:
+    """Weight of the cells' length terms: 1 at the shortest knot, 0 from the next knot on, a monotone cubic in
+    log L between them."""
+    return pchip(lengths, (1.0,) + (0.0,) * (len(lengths) - 1), length)
+
+
+def blended(values: Mapping[str, float], weight) -> dict:
+    """The scalars at each point, each twinned one taken from its cells' length value at weight 1 and from the
+    scalar at weight 0."""
+    return dict(values) | {name: weight * values[f"{name}_cells"] + (1 - weight) * values[name] for name in TWINNED}
+
+
+def cell_terms(p: Mapping[str, float], weight, width, depletion, vds, offsets=None) -> dict:
+    """The six quantities of the cells' length terms, each times the weight of the cells' set. The fit adds
+    offsets to them to take their derivatives."""
+    bases = cell_bases(width, depletion, vds)
+    offsets = offsets or {}
+    return {target: weight * (sum(p[f"cells_{target}_{basis}"] * bases[basis] for basis in CELL_TERMS[target])
+                             + offsets.get(target, 0.0))
+            for target in CELL_TARGETS}
+
+
+def evaluate(card: Card, vgs, vds, vsb, length, width, offsets=None) -> Terms:
+    """Drain current magnitude (A) of an NMOS-like device at magnitudes of Vgs, Vds >= 0 and Vsb >= 0. Offsets,
+    by name of CELL_TARGETS, are added to the cells' length terms.
+
+    At the first knot the model takes the cells' length terms and values, and from the second knot on the
+    scalars alone. Between them it takes both and blends the logarithms of their currents by the taper, and
+    every other quantity of Terms linearly."""
     vgs, vds, vsb, length, width = np.broadcast_arrays(*(np.asarray(v, float) for v in
                                                          (vgs, vds, vsb, length, width)))
+    distinct, where = np.unique(length, return_inverse=True)
+    where = where.reshape(length.shape)
+    taper = cell_taper(card.lengths, distinct)[where]
+    between = (taper > 0) & (taper < 1)
+    terms = _channel(card, vgs, vds, vsb, length, width, np.where(between, 0.0, taper), offsets)
+    if not between.any():
+        return terms
+
+    # Both parameter sets at the lengths between the first two knots
+    share = taper[between]
+    biases = (vgs[between], vds[between], vsb[between], length[between], width[between])
+    cells = _channel(card, *biases, np.ones(share.shape), offsets)
+    scalars = _channel(card, *biases, np.zeros(share.shape), offsets)
+    found = {}
+    for name in Terms.__dataclass_fields__:
+        value = np.array(getattr(terms, name), float, copy=True)
+        one, other = getattr(cells, name), getattr(scalars, name)
+        if name == "current":
+            with np.errstate(divide="ignore"):
+                mixed = np.exp(share * np.log(one) + (1 - share) * np.log(other))
+            value[between] = np.where((one > 0) & (other > 0), mixed, 0.0)
+        else:
+            value[between] = share * one + (1 - share) * other
+        found[name] = value
+    return Terms(**found)
+
+
+def _channel(card: Card, vgs, vds, vsb, length, width, weight, offsets=None) -> Terms:
+    """The channel of evaluate with the cells' length terms and values at this weight, 0 or 1 in use."""
     vt = card.thermal_voltage
-    leff = length - p["dl"]
 
     # The knotted terms are taken once for each distinct length, since a sweep holds only a few.
     distinct, where = np.unique(length, return_inverse=True)
     where = where.reshape(length.shape)
+    p = blended(card.values, weight)
+    leff = length - p["dl"]
 
-    # Threshold, Eq. (9)
+    # Threshold, Eq. (9), with the saturating drain term, body, width and cells' length terms. A forward
+    # source-bulk bias is held at this share of phi in the root, which keeps it real; it lies far beyond any
+    # bias that a cell reaches.
+    root = np.sqrt(p["phi"] + np.maximum(vsb, -FORWARD_SHARE * p["phi"]))
+    depletion = root - math.sqrt(p["phi"])
+    cells = cell_terms(p, weight, width, depletion, vds, offsets)
     vth0 = pchip(card.lengths, card.vth0, distinct)[where]
-    sigma = (p["r0"] + p["r1"] * vsb) * leff ** (-p["m"])
-    v1 = p["v1"]
-    drain = sigma * v1 * (np.exp(-VDS_REFERENCE / v1) - np.exp(-vds / v1))
-    # A forward source-bulk bias is held at this share of phi in the root, which keeps it real; it lies far
-    # beyond any bias that a cell reaches.
-    depletion = np.sqrt(p["phi"] + np.maximum(vsb, -FORWARD_SHARE * p["phi"])) - math.sqrt(p["phi"])
-    vth = vth0 + p["wvth"] / width - drain + p["gamma"] * depletion
+    sigma = (p["r0"] + p["r1"] * depletion) * leff ** (-p["m"]) * (1 + p["dwidth"] / width)
+    v1 = p["v1"] * (1 + p["v1body"] * depletion)
+    drain = sigma * v1 * np.log((1 + vds / v1) / (1 + VDS_REFERENCE / v1))
+    static = vth0 + p["wvth"] / width + p["gamma"] * depletion + cells["shift"]
 
     # Swing, Eq. (8) and (6)
-    n = (p["n0"] + p["a1"] * np.exp(-leff / p["l0"]) * (p["a2"] + vds)) / (1 + p["nbody"] * depletion)
+    n_bias = (p["n0"] + p["a1"] * np.exp(-leff / p["l0"]) * (p["a2"] + vds)) / (1 + p["nbody"] * depletion)
+    n_bias = n_bias * (1 + p["nwidth"] / width) * np.exp(cells["swing"])
 
-    # Gate term (our own). PSP's swing widens in deep subthreshold as the surface potential falls, so n rises
-    # with the gate voltage below threshold, taken smoothly over a thermal voltage. It stays linear, since an n
-    # that grows faster than the gate voltage falls would turn the current up again far below threshold.
-    below = vt * np.logaddexp(0.0, (vth - vgs) / vt)
-    n = n * (1 + p["ngate"] * below) * (1 + p["nwidth"] / width)
-    g = n * vt
+    def swing(vth):
+        # Gate term (our own). PSP's swing widens in deep subthreshold as the surface potential falls, so n
+        # rises with the gate voltage below threshold, taken smoothly over a thermal voltage.
+        below = vt * np.logaddexp(0.0, (vth - vgs) / vt)
+        return n_bias * (1 + p["ngate"] * below)
 
-    # Effective overdrive, Eq. (5)
-    vgte = g * np.logaddexp(0.0, (vgs - vth) / g)
+    # Source charge (our own, in place of Eq. (5)). The charge-sheet relation 2q + ln q = (Vgs - Vth) / (n Vt)
+    # takes the current through moderate inversion, where Eq. (5) misses PSP by up to 6% on a single curve.
+    vth = static - drain
+    n = swing(vth)
+    qs = charge((vgs - vth) / (n * vt))
 
-    # Saturation voltage where Eq. (1) peaks in Vdsx
-    field = leff * p["ec"]
-    a = p["a"]
-    vdsat = field * (np.sqrt(1 + 2 * vgte / (a * field)) - 1)
+    # Charge term (our own). The drain lowers the barrier less once the channel holds charge, so the drain
+    # term falls with the source charge, taken from a first pass at the full drain term.
+    vth = static - drain / (1 + p["dcharge"] * qs)
+    n = swing(vth)
+    qs = charge((vgs - vth) / (n * vt))
+    vgte = 2 * n * vt * qs
 
-    # Smooth effective drain voltage, with its diffusion knee (our own). Below threshold Eq. (1) saturates
-    # within microvolts, so Vdsat is scaled by 1 - exp(-Vds / (2Vt + knee Vdsat)). Where Vdsat is small
-    # against 2Vt this gives the diffusion factor 1 - exp(-Vds/Vt), and in strong inversion it tends to 1.
-    knee = vdsat * -np.expm1(-vds / (2 * vt + p["knee"] * vdsat))
-    # Vds / (1 + (Vds/Vk)^s)^(1/s) is taken in logarithms, since (Vds/Vk)^s overflows far below threshold.
-    smoothing = p["smoothing"]
+    # Drain charge at which velocity saturation caps the current, where (q^2 + q) falls over 1 + lam (qs - qd)
+    # peaks. Its positive part is taken over 1% of qs, so that the cap fades out smoothly where it is negative.
+    field = leff * p["ec"] * np.exp(cells["field"])
+    lam = 2 * vt / field
+    total = 2 * qs + 1
+    qdsat = qs - total / (1 + np.sqrt(1 + lam * total))
+    spread = SATURATION_SHARE * qs
+    ln_qdsat = np.log(spread) + ln_softplus(qdsat / spread)
+    vdsat = vt * (2 * (qs - np.exp(ln_qdsat)) + np.log(qs) - ln_qdsat)
+
+    # Smooth effective drain voltage. Vds / (1 + (Vds/Vdsat)^s)^(1/s) is taken in logarithms, since
+    # (Vds/Vdsat)^s overflows.
+    smoothing = p["smoothing"] * np.exp(cells["smoothing"])
     conducting = vds > 0
-    ratio = np.log(np.where(conducting, vds, 1.0)) - np.log(np.where(conducting, knee, 1.0))
+    ratio = np.log(np.where(conducting, vds, 1.0)) - np.log(vdsat)
     vdsx = np.where(conducting, vds * np.exp(-np.logaddexp(0.0, smoothing * ratio) / smoothing), 0.0)
+    qd = charge((vgs - vth) / (n * vt) - vdsx / vt)
+    vgtd = 2 * n * vt * qd
 
-    # Effective mobility (its drain share is our own). It falls with the inversion charge, which along the
-    # channel is lower in saturation than at the source, so part of the drain term of Eq. (1) is taken off.
-    charge = vgte - 0.5 * a * vdsx
-    field_charge = vgte - p["mobility_share"] * 0.5 * a * vdsx
-    theta1 = p["theta1"] + p["theta1l"] / leff
+    # Effective mobility, with its drain share, length, body and Coulomb terms (our own). Coulomb scattering
+    # lowers the mobility near threshold until the inversion charge screens the depletion charge.
+    field_charge = vgte - p["mobility_share"] * 0.5 * (vgte - vgtd)
+    theta1 = p["theta1"] + p["theta1l"] / leff + p["theta1body"] * depletion
     theta2 = p["theta2"] + p["theta2l"] / leff
-    mobility = 1 / (1 + theta1 * field_charge + theta2 * field_charge ** 2)
+    bulk = p["cbulk"] * root
+    coulomb = p["coulomb"] * np.exp(cells["coulomb"]) * (bulk / (bulk + field_charge)) ** 2
+    mobility = 1 / (1 + theta1 * field_charge + theta2 * field_charge ** 2 + coulomb)
     kp = np.exp(pchip(card.lengths, np.log(card.kp), distinct))[where]
-    factor = kp * mobility * (width + p["wbeta"]) / leff / (1 + p["kbody"] * depletion)
+    factor = kp * np.exp(cells["factor"]) * mobility * (width + p["wbeta"]) / leff / (1 + p["kbody"] * depletion)
 
-    # Drain current, Eq. (1), with Rds in series as Ids0 / (1 + Rds Ids0 / Vdsx)
+    # Drain current, Eq. (1) in charges: drift and diffusion, over the velocity-saturation factor, with
+    # channel-length modulation and Rds in series as Ids0 / (1 + Rds Ids0 / Vdsx)
     ld = p["ld"]
     modulation = 1 + (ld / leff) * np.log1p((vds - vdsx) / (ld * p["ec"]))
-    conductance = factor * charge / (1 + vdsx / field) * modulation
+    sheet = 2 * n * vt * vt * (qs * qs + qs - qd * qd - qd)
+    channel = factor * sheet / (1 + lam * (qs - qd)) * modulation
+    conductance = channel / np.where(conducting, vdsx, 1.0)
     resistance = p["rds"] / (width + p["wbeta"])
-    current = conductance * vdsx / (1 + resistance * conductance)
+    current = np.where(conducting, channel / (1 + resistance * conductance), 0.0)
 
-    return Terms(leff=leff, vth=vth, n=n, vgte=vgte, vdsat=vdsat, vdsx=vdsx, current=current)
+    return Terms(leff=leff, vth=vth, n=n, qs=qs, qd=qd, vgte=vgte, vdsat=vdsat, vdsx=vdsx, current=current)
 
 
-def drain_current(card: Card, vgs, vds, vsb, length, width) -> np.ndarray:
-    return evaluate(card, vgs, vds, vsb, length, width).current
+def drain_current(card: Card, vgs, vds, vsb, length, width, offsets=None) -> np.ndarray:
+    return evaluate(card, vgs, vds, vsb, length, width, offsets).current
 
 
 # The current at the drain terminal, as the devices bench measures it
@@ -267,3 +426,43 @@ def terminal_current(card: Card, leakage: Leakage, vgs, vds, vsb, length, width,
                             length, width)
     return (fingers * np.where(forward, channel, -channel)
             + leakage_current(leakage, card.temp_c, vgs, vds, vsb, width, fingers, area, perimeter))
+
+
+# Output conductance over the cells' reach
+
+# Steps (V) of the gate, drain and source-bulk grids of output_fall
+REACH_GATE_STEP = 0.025
+REACH_DRAIN_STEP = 0.005
+REACH_BODY_STEP = 0.15
+
+
+@dataclass(frozen=True)
+class Fall:
+    """The largest relative fall of the channel current as Vds rises, and the curve where it lies."""
+    fall: float
+    width: float | None = None
+    vsb: float | None = None
+    vgs: float | None = None
+    vds: float | None = None
+
+
+def output_fall(card: Card, length: float, widths, vdd: float, vsb_max: float, floor: float) -> Fall:
+    """The largest fall of the channel current below its running maximum as Vds rises, relative to the current,
+    over the biases that a cell of this supply reaches: Vsb from 0 to vsb_max, Vgs from 0 and Vds from 0 to
+    vdd - Vsb, on currents at or above the floor (A)."""
+    if not (vdd > 0 and 0 <= vsb_max < vdd and floor > 0 and len(widths)):
+        raise ModelError(f"no cells' reach at supply {vdd:g} V, source-bulk bias up to {vsb_max:g} V, floor "
+                         f"{floor:g} A and {len(widths)} widths")
+    found = Fall(0.0)
+    for width in widths:
+        for vsb in np.arange(0.0, vsb_max + 1e-9, REACH_BODY_STEP):
+            top = vdd - vsb
+            vds = np.linspace(0.0, top, int(round(top / REACH_DRAIN_STEP)) + 1)[1:]
+            vgs = np.arange(0.0, top + 1e-9, REACH_GATE_STEP)
+            current = drain_current(card, vgs[:, None], vds[None, :], vsb, length, width)
+            running = np.maximum.accumulate(current, axis=1)
+            fall = np.where(current >= floor, running / current - 1, 0.0)
+            gate, drain = np.unravel_index(np.argmax(fall), fall.shape)
+            if fall[gate, drain] > found.fall:
+                found = Fall(float(fall[gate, drain]), float(width), float(vsb), float(vgs[gate]), float(vds[drain]))
+    return found

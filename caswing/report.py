@@ -392,6 +392,17 @@ class FitEntry:
     lengths: tuple[float, ...]
     knots: dict[str, tuple[tuple[float, float | None], ...]]
     judgement: judge.Judgement
+    fall: model.Fall
+
+
+def _fall_sentence(fall: model.Fall, corner: Corner) -> str:
+    reach = (f"over the biases that a cell reaches at {corner.vdd:g} V (Vsb up to "
+             f"{devices_module.CELL_VSB_MAX:g} V, Vgs and Vds up to the supply less Vsb, currents from "
+             f"{judge.FLOOR * 1e12:g} pA)")
+    if fall.fall == 0:
+        return f"At the cells' length the channel current rises with Vds {reach}."
+    return (f"At the cells' length the channel current falls as Vds rises {reach}, by up to {100 * fall.fall:.3g}% "
+            f"at W {fall.width:g} um, Vsb {fall.vsb:g} V, Vgs {fall.vgs:g} V and Vds {fall.vds:g} V.")
 
 
 def read_fit(path: Path, corner: Corner, devices: Sequence[str]) -> list[FitEntry]:
@@ -407,7 +418,7 @@ def read_fit(path: Path, corner: Corner, devices: Sequence[str]) -> list[FitEntr
         knots = {name: tuple((value, entry.stderr[f"{name}_{k}"]) for k, value in enumerate(getattr(card, name)))
                  for name in model.KNOTTED}
         entries.append(FitEntry(device, corner, entry.points, entry.evaluations, entry.message, parameters,
-                                card.lengths, knots, entry.judgement))
+                                card.lengths, knots, entry.judgement, entry.fall))
     return entries
 
 
@@ -468,7 +479,8 @@ def fit_section(plan: Plan, entries: Sequence[FitEntry]) -> list[str]:
     if unknown:
         raise model.ModelError(f"the report has no column for the knotted term {unknown[0]}")
     lines = ["Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the "
-             "two stages of the subthreshold-swing paper and a last pass over all fit curves. The fit never sees the "
+             "two stages of the subthreshold-swing paper, a last pass over the fit curves beyond the first fit length "
+             "and a pass of the cells' length terms over the fit curves at that length. The fit never sees the "
              "held-out lengths, width, body bias or drain-bias bands, and the model is judged on those points alone. "
              "Each point is judged on drain current at the drain terminal. At or above the constant-current "
              f"threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of {_bound('above')}, and "
@@ -490,6 +502,12 @@ def fit_section(plan: Plan, entries: Sequence[FitEntry]) -> list[str]:
         own = "Every scalar parameter is the subthreshold-swing paper's. "
     if knotted:
         own += f"{_sentence(_listed(knotted))} at each fit length is our own{' as well' if terms else ''}. "
+    own += ("At the cells' length the model takes our own cells' length terms, a second-order polynomial in 1/W, "
+            "the body depletion and Vds on the threshold and on the logarithms of n, the current factor, the Coulomb "
+            "strength, the critical field and the smoothing exponent, the last four first order in Vds, and a value "
+            "of its own for each of " + _listed([f"`{name}`" for name in model.TWINNED]) + ". They are fitted on the "
+            "points at the first fit length alone. Between the first two fit lengths the model blends the "
+            "logarithms of the currents of that set and of the scalars alone. ")
     lines += [own + "Each parameter table gives the source of every parameter.", ""]
 
     # Summary over devices and corners
@@ -511,12 +529,25 @@ def fit_section(plan: Plan, entries: Sequence[FitEntry]) -> list[str]:
                   f"evaluations with the message \"{entry.message}\".", ""]
 
         lines += ["| parameter | value | standard error | source | meaning |", "|---|---|---|---|---|"]
-        for name in model.SCALARS:
+        for name in tuple(model.PAPER) + tuple(model.OWN):
             value, stderr = entry.parameters[name]
-            source = "paper" if name in model.PAPER else "own"
-            meaning = model.PAPER.get(name) or model.OWN[name]
+            source, meaning = model.describe(name)
             lines.append(f"| `{name}` | {value:.6g} | {_stderr(stderr)} | {SOURCES[source]} | {meaning} |")
         lines.append("")
+
+        bases = model.CELL_BASES
+        lines += ["The cells' length terms (our own), `cells_<quantity>_<basis>`, by quantity and basis.", "",
+                  "| quantity | " + " | ".join(bases) + " |", "|---|" + "---|" * len(bases)]
+        for target in model.CELL_TARGETS:
+            values = [f"{entry.parameters[f'cells_{target}_{basis}'][0]:.4g}" if basis in model.CELL_TERMS[target]
+                      else "" for basis in bases]
+            lines.append(f"| {target} | " + " | ".join(values) + " |")
+        lines += ["", "The cells' length values (our own), which the model takes at the first knot and blends "
+                  "into the scalars by the next.", "", "| scalar | value | cells' length value |", "|---|---|---|"]
+        for name in model.TWINNED:
+            lines.append(f"| `{name}` | {entry.parameters[name][0]:.6g} | "
+                         f"{entry.parameters[f'{name}_cells'][0]:.6g} |")
+        lines += ["", _fall_sentence(entry.fall, entry.corner), ""]
 
         sources = [f"{KNOTS[name][1]} is {OWNERS[model.KNOTS[name][0]]}" for name in model.KNOTTED]
         lines += [f"The knots by length, between which the model takes a monotone cubic in log L. "

@@ -88,6 +88,15 @@ def card_parameters(card: model.Card, polarity: str) -> dict:
 
     values = dict(card.values)
     parameters |= {card_name(name): values[name] for name in model.SCALARS}
+
+    # The module takes the cells' taper as 1 at the first knot and 0 at the others, whose slopes are zero from
+    # the third knot on, so it needs the first two.
+    taper = model.cell_taper(card.lengths, card.lengths)
+    taper_slopes = model.pchip_slopes(at, taper)
+    if taper[0] != 1 or taper[1:].any() or taper_slopes[2:].any():
+        raise VerilogAError("the cells' taper is not 1 at the first knot and 0 from the second on, as the module "
+                            "takes it")
+    parameters |= {"taper_slope0": taper_slopes[0], "taper_slope1": taper_slopes[1]}
     return parameters
 
 

@@ -41,16 +41,17 @@ def entry(device: str = DEVICE, corner: str = CORNER.name) -> dict:
     """A device entry of a fit record with made-up parameters and the judgement of the hand-made points."""
     parameters = {}
     for index, name in enumerate(model.SCALARS):
-        source = "paper" if name in model.PAPER else "own"
+        source, about = model.describe(name)
         parameters[name] = {"value": 0.5 + index, "stderr": None if name == NO_STDERR else 0.001 * (index + 1),
-                            "source": source, "about": model.PAPER.get(name) or model.OWN[name]}
+                            "source": source, "about": about}
     knots = {"vth0": [{"value": value, "stderr": 2e-4} for value in (0.46, 0.44, 0.43)],
              "kp": [{"value": value, "stderr": None} for value in (1.1e-4, 1.3e-4, 1.4e-4)]}
     return {"device": device, "polarity": "n", "temp_c": 25.0, "lengths": list(FIT_LENGTHS), "parameters": parameters,
             "knots": knots, "curves": [],
             "fit": {"points": 1234, "evaluations": 321, "message": "`ftol` termination condition is satisfied.",
                     "residuals": {}},
-            "judgement": judgement(device, corner).to_dict()}
+            "judgement": judgement(device, corner).to_dict(),
+            "output_fall": {"fall": 0.0, "width": None, "vsb": None, "vgs": None, "vds": None}}
 
 
 def record(devices: dict, corner: Corner = CORNER) -> dict:

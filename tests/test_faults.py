@@ -51,14 +51,15 @@ def bench(root: Path, build: Path, *commands: list[str]) -> str:
 @pytest.mark.parametrize("fault", [
     pytest.param("threshold_mv_as_v", marks=miss(
         "miss:fault_threshold_mv_as_v",
-        "the unpatched compiled model already misses nmos_above_pct, so signoff can catch nothing (75.8% on the "
-        "test plan at tt, 10.54 to 13.97% on the shipped plan); under the patch the NMOS carries only its drain "
-        "leakage and the shipped plan's bench stops at tt on a drain current of the wrong sign")),
+        "on the test plan the unpatched compiled model already misses nmos_above_pct (87.65% at tt), since its two "
+        "fit lengths leave the held-out 0.5 um far off and no range row of the test plan is pending, so the test "
+        "can catch nothing; on the shipped plan signoff catches the fault (4.81% unpatched, 100.0% patched at tt)")),
     pytest.param("swing_terms_swapped", marks=miss(
         "miss:fault_swing_terms_swapped",
-        "the unpatched compiled model already misses nmos_below_dec, so signoff can catch nothing (0.745 decade on "
-        "the test plan at tt, 0.0716 to 0.0985 decade on the shipped plan); under the patch the shipped plan gives "
-        "5.27, 5.13 and 2.04 decades at tt, ff and ss")),
+        "on the test plan the unpatched compiled model already misses nmos_below_dec (1.024 decade at tt), since its "
+        "two fit lengths leave the held-out 0.5 um far off and no range row of the test plan is pending, so the "
+        "test can catch nothing; on the shipped plan signoff catches the fault (0.0469 decade unpatched, 6.35 "
+        "decades patched at tt)")),
 ])
 def test_fault_is_caught_by_the_devices_bench(fault, clean, tmp_path):
     name, bound = FAULTS[fault]

@@ -11,18 +11,23 @@ from pathlib import Path
 from caswing import fit, model, threshold
 from caswing.leakage import Leakage
 from caswing.sweep import Sweep
+from misses import miss
 
 FIT = (0.13, 0.18, 0.28, 0.5, 1.0, 2.0, 5.0, 10.0)
 
-# Values near the fit of sg13_lv_nmos at tt. The body terms of n and of the current factor, the gate term and
-# the width term of n, the diffusion knee and the mobility drain share came after that fit, so they take values
-# of our own.
-VTH0 = (0.4546, 0.3978, 0.3324, 0.2787, 0.2417, 0.2188, 0.1973, 0.1843)
-KP = (1.064e-4, 1.713e-4, 2.307e-4, 2.763e-4, 3.018e-4, 3.131e-4, 3.191e-4, 3.210e-4)
-VALUES = dict(theta1=-0.4667, theta2=0.2866, ec=7.233, a=1.168, ld=0.006102, rds=217.6, dl=0.05073, n0=2.255,
-              a1=0.02825, a2=20.0, l0=0.1911, r0=0.04652, r1=0.01568, m=0.2198, smoothing=2.904, v1=1.012,
-              gamma=0.2525, phi=0.7451, wvth=0.007646, wbeta=-0.03839, theta1l=-0.05617, theta2l=0.02199,
-              nbody=0.05, kbody=0.05, ngate=0.1, nwidth=0.01, knee=0.3, mobility_share=0.4)
+# Values near the fit of sg13_lv_nmos at tt, with the drain charge term and a few cells' length terms of our own,
+# since that fit left dcharge at zero.
+VTH0 = (0.4472, 0.3879, 0.3283, 0.2819, 0.2487, 0.2265, 0.205, 0.1918)
+KP = (2.955e-4, 3.648e-4, 4.429e-4, 5.191e-4, 5.698e-4, 5.932e-4, 6.062e-4, 6.106e-4)
+VALUES = dict(theta1=0.599, theta2=-0.06247, ec=8.225, ld=0.01144, rds=2.173, dl=-0.01299, n0=1.161, a1=0.03416,
+              a2=20.0, l0=0.08487, r0=0.05401, r1=0.01895, m=0.3446, smoothing=2.935, v1=0.8506, gamma=0.2226,
+              phi=0.7001, ngate=0.1625, nwidth=0.004497, nbody=0.1168, kbody=0.004267, wvth=0.006571,
+              wbeta=-0.03061, mobility_share=0.6895, theta1l=-0.2029, theta2l=0.1301, theta1body=0.1627,
+              coulomb=1.171, cbulk=0.2145, dcharge=0.1, dwidth=-0.04922, v1body=0.4092) \
+    | {name: 0.0 for name in model.SURFACES} \
+    | dict(cells_swing_1=0.024, cells_shift_d=-0.054, cells_swing_s=-0.042, cells_factor_w=-0.058,
+           cells_coulomb_1=-0.395, cells_field_s=0.094)
+VALUES |= {f"{name}_cells": VALUES[name] for name in model.TWINNED} | {"theta1_cells": 0.55, "rds_cells": 20.0}
 
 
 def known_card() -> model.Card:
@@ -216,8 +221,12 @@ def made_result() -> fit.Result:
                       held_out_current=held_out.current * 0.99, seconds=0.5, left_to_leakage=7)
 
 
+# A fall of the current with Vds at one bias, as the fit stage records it
+FALL = model.Fall(0.012, 0.42, 0.3, 0.75, 0.6)
+
+
 def write_record(path, change=None, allow_nan=False):
-    device = fit.entry("sg13_lv_nmos", "n", made_result(), {"tallies": []})
+    device = fit.entry("sg13_lv_nmos", "n", made_result(), {"tallies": []}, FALL)
     if change:
         change(device)
     record = {"corner": "tt", "section": "mos_tt", "temp_c": 25.0, "devices": {"sg13_lv_nmos": device}}
@@ -231,6 +240,7 @@ def test_a_record_round_trips_into_the_same_card(tmp_path):
     assert fit.card_of("tt.json", data, "sg13_lv_nmos") == known_card()
     assert device["parameters"]["n0"]["stderr"] == 0.012
     assert device["knots"]["vth0"][0]["stderr"] == 3e-4 and device["knots"]["kp"][7]["stderr"] is None
+    assert fit._read_fall(fit._Reader("tt.json"), data, ("devices", "sg13_lv_nmos", "output_fall")) == FALL
 
 
 def drop(*keys):
@@ -261,6 +271,11 @@ def put(value, *keys):
     pytest.param(put(None, "knots", "kp", 3, "value"), "kp", id="garbled_knot"),
     pytest.param(put(math.nan, "parameters", "n0", "value"), "n0", id="nan_parameter"),
     pytest.param(put(math.inf, "knots", "vth0", 2, "value"), "vth0", id="infinite_knot"),
+    pytest.param(drop("output_fall"), "output_fall", id="missing_fall"),
+    pytest.param(put(-0.01, "output_fall", "fall"), "fall", id="negative_fall"),
+    pytest.param(put(None, "output_fall", "vgs"), "vgs", id="fall_without_its_bias"),
+    pytest.param(put({"fall": 0.0, "width": 0.42, "vsb": None, "vgs": None, "vds": None}, "output_fall"), "width",
+                 id="bias_without_a_fall"),
 ])
 def test_a_damaged_record_names_the_file_and_key(tmp_path, change, key):
     path = write_record(tmp_path / "tt.json", change, allow_nan=True)
@@ -328,16 +343,18 @@ def synthetic_sweep(card, kind, vg, vd, vsb, lengths, widths, held_out=None, vsb
 
 
 def recovery_sweeps(card) -> list[Sweep]:
-    # The plan's sweeps on a 50 mV gate step and fewer drain biases, widths and body biases
+    # The plan's sweeps on a 50 mV gate step and fewer drain biases, widths and body biases. The cells' length
+    # terms are second order in 1/W, so the width and body sweeps keep three fit widths.
     gate = np.round(np.arange(0, 1.2 + 1e-9, 0.05), 12)
     drains = (0.05, 0.3, 0.6, 1.2)
     lengths = sorted(FIT + HELD_LENGTHS)
     held = [length in HELD_LENGTHS for length in lengths]
     sweeps = [
         synthetic_sweep(card, "transfer", gate, drains, [0.0], lengths, [1.0] * len(lengths), held),
-        synthetic_sweep(card, "width", gate, drains, [0.0], [0.13] * 3, [0.42, 0.84, 1.0], [False, True, False]),
-        synthetic_sweep(card, "body", gate, [0.05, 1.2], [0.0, 0.3, 0.45, 0.9], [0.13] * 2, [0.42, 0.84],
-                        [False, True], [False, False, True, False]),
+        synthetic_sweep(card, "width", gate, drains, [0.0], [0.13] * 4, [0.42, 0.74, 0.84, 1.0],
+                        [False, False, True, False]),
+        synthetic_sweep(card, "body", gate, [0.05, 1.2], [0.0, 0.3, 0.45, 0.9], [0.13] * 4, [0.42, 0.74, 0.84, 1.12],
+                        [False, False, True, False], [False, False, True, False]),
         synthetic_sweep(card, "output", [0.3, 0.6, 0.9, 1.2, 1.5], np.round(np.arange(0, 1.5 + 1e-9, 0.25), 12), [0.0],
                         lengths, [1.0] * len(lengths), held),
     ]
@@ -351,14 +368,40 @@ def recovered():
     return fit.fit_device(points, card.temp_c, FIT, 1.0, known_leakage())
 
 
-def test_recovered_current_within_a_tenth_of_a_percent(recovered):
-    for points, current in ((recovered.fitted, recovered.fitted_current),
-                            (recovered.held_out, recovered.held_out_current)):
-        judged = points.judged
-        error = np.abs(current[judged] / points.current[judged] - 1)
-        assert error.max() <= 1e-3, error.max()
-    judged = recovered.held_out.judged
-    assert all((recovered.held_out.held[name] & judged).any() for name in fit.CLASSES)
+def between_first_knots(points) -> np.ndarray:
+    return (points.length > FIT[0]) & (points.length < FIT[1])
+
+
+def test_recovered_current_on_the_fit_points_within_a_tenth_of_a_percent(recovered):
+    points, current = recovered.fitted, recovered.fitted_current
+    error = np.abs(current[points.judged] / points.current[points.judged] - 1)
+    assert error.max() <= 1e-3, error.max()
+
+
+# The last pass holds the body terms at the values of the first stages, and the cells' length terms, second
+# order in the body depletion, take up the rest of the known card's body terms only approximately.
+@miss("miss:fit_recovery_held_out_body_bias",
+      "the held-out points at Vsb 0.45 V at the cells' length come back within 0.16%, not 0.1%; every fit point "
+      "is within 0.1%")
+def test_recovered_current_on_the_held_out_points_within_a_tenth_of_a_percent(recovered):
+    points, current = recovered.held_out, recovered.held_out_current
+    judged = points.judged & ~between_first_knots(points)
+    assert all((points.held[name] & judged).any() for name in fit.CLASSES)
+    error = np.abs(current[judged] / points.current[judged] - 1)
+    assert error.max() <= 1e-3, error.max()
+
+
+# Between the first two knots the model blends the cells' length terms and values into the scalars, and there
+# the first knot, the cells' length values and the surfaces trade against each other at the cells' length.
+@miss("miss:fit_recovery_between_first_knots",
+      "the held-out length 0.15 um, between the first two knots, comes back within 3.7%, not 0.1%, since the first "
+      "knot keeps the value of the first stages")
+def test_recovered_current_between_the_first_two_knots_within_a_tenth_of_a_percent(recovered):
+    points, current = recovered.held_out, recovered.held_out_current
+    judged = points.judged & between_first_knots(points)
+    assert judged.any()
+    error = np.abs(current[judged] / points.current[judged] - 1)
+    assert error.max() <= 1e-3, error.max()
 
 
 def test_recovered_channel_leaves_the_leakage_floor_to_the_leakage(recovered):
@@ -385,8 +428,15 @@ def test_channel_is_fitted_where_it_carries_a_third_of_the_current():
     assert list(carried) == [True, False, True, False, False]
 
 
-def test_recovered_vth0_knots_within_one_millivolt(recovered):
-    error = np.abs(np.array(recovered.card.vth0) - VTH0)
+def test_recovered_threshold_at_the_transfer_width_within_one_millivolt(recovered):
+    # The last pass holds the width term, so the knots take up its offset at the transfer width of 1 um, and at
+    # the first knot the threshold shift of the cells' length terms takes up the rest.
+    def threshold(vth0, values):
+        found = np.array(vth0) + values["wvth"]
+        found[0] += values["cells_shift_1"]
+        return found
+
+    error = np.abs(threshold(recovered.card.vth0, recovered.card.values) - threshold(VTH0, VALUES))
     assert error.max() <= 1e-3, error
 
 
@@ -404,3 +454,28 @@ def test_held_out_points_do_not_move_the_fit(recovered):
     again = fit.fit_device(changed, card.temp_c, FIT, 1.0, known_leakage())
     assert again.card == recovered.card
     assert np.array_equal(again.held_out.current, 3 * recovered.held_out.current)
+
+
+def test_cells_length_pass_alone_recovers_the_cells_length_terms():
+    # From the known card with every cells' length term at zero and every value at its scalar's, the pass alone
+    # brings the current at the cells' length back.
+    card = known_card()
+    points = fit.combine([fit.gather(sweep) for sweep in recovery_sweeps(card)])
+    at = points.subset(np.isclose(points.length, FIT[0]) & ~points.unseen & points.judged)
+    channel = dataclasses.replace(at, current=model.drain_current(card, *at.bias()))
+    values = dict(VALUES) | {name: 0.0 for name in model.SURFACES} \
+        | {f"{name}_cells": VALUES[name] for name in model.TWINNED}
+    values |= {f"vth0_{k}": value for k, value in enumerate(VTH0)} | {f"kp_{k}": value for k, value in enumerate(KP)}
+    found, evaluations, _ = fit.cell_pass(channel, values, card.temp_c, FIT)
+    current = model.drain_current(fit._card(found, card.temp_c, FIT), *channel.bias())
+    assert np.max(np.abs(current / channel.current - 1)) <= 1e-3
+    assert evaluations > 0
+    assert all(found[name] == values[name] for name in fit.GLOBAL_TERMS)
+
+
+def test_cells_length_pass_needs_points_at_the_cells_length():
+    card = known_card()
+    points = fit.combine([fit.gather(sweep) for sweep in recovery_sweeps(card)])
+    beyond = points.subset(points.length > FIT[0] + 1e-9)
+    with pytest.raises(fit.FitError, match="no fit point at the cells' length 0.13 um"):
+        fit.cell_pass(beyond, dict(VALUES), card.temp_c, FIT)

@@ -155,13 +155,25 @@ def test_fit_section_gives_every_parameter_with_its_source(hand_made, small_plan
     assert ("The fit used 1234 points, and its last pass ended after 321 lmfit evaluations with the message "
             "\"`ftol` termination condition is satisfied.\".") in text
 
-    # Every parameter of the model, in its order, with the paper or ourselves as source
+    # Every scalar of the paper's and our own terms, in its order, with the paper or ourselves as source
     rows = table(lines, "parameter")
-    assert [row[0] for row in rows] == [f"`{name}`" for name in model.SCALARS]
-    for index, (name, row) in enumerate(zip(model.SCALARS, rows)):
+    named = tuple(model.PAPER) + tuple(model.OWN)
+    assert [row[0] for row in rows] == [f"`{name}`" for name in named]
+    for index, (name, row) in enumerate(zip(named, rows)):
         source = "subthreshold-swing paper" if name in model.PAPER else "our own"
         stderr = "not given" if name == fit_records.NO_STDERR else f"{0.001 * (index + 1):.3g}"
         assert row[1:] == [f"{0.5 + index:g}", stderr, source, model.PAPER.get(name) or model.OWN[name]]
+
+    # The cells' length terms by quantity and basis, and the cells' length values beside their scalars
+    value = {name: 0.5 + index for index, name in enumerate(model.SCALARS)}
+    terms = table(lines, "quantity")
+    assert [row[0] for row in terms] == list(model.CELL_TARGETS)
+    for row in terms:
+        assert row[1:] == [f"{value[f'cells_{row[0]}_{basis}']:.4g}" if basis in model.CELL_TERMS[row[0]] else ""
+                           for basis in model.CELL_BASES]
+    twins = table(lines, "scalar")
+    assert twins == [[f"`{name}`", f"{value[name]:.6g}", f"{value[f'{name}_cells']:.6g}"] for name in model.TWINNED]
+    assert "the channel current rises with Vds over the biases that a cell reaches at 1.2 V" in text
 
     # The sentence above the table names each of our own parameters
     own = next(line for line in lines if "terms are not in the subthreshold-swing paper" in line)
@@ -351,3 +363,11 @@ def test_devices_points_that_do_not_match_the_record_stop_the_report(fitted, tmp
     assert main(["report", "--plan", SMALL, "--build", str(build)]) == 1
     assert error_line() == (f"{points}: the held-out points do not give the judgement of sg13_lv_nmos in "
                             f"{folder / 'tt.json'}; run `caswing run` again")
+
+
+def test_fall_of_the_current_with_vds_is_told_with_where_it_lies(small_plan):
+    corner = small_plan.corners[0]
+    said = report._fall_sentence(model.Fall(0.0123, 0.42, 0.3, 0.75, 0.6), corner)
+    assert said == ("At the cells' length the channel current falls as Vds rises over the biases that a cell reaches "
+                    f"at {corner.vdd:g} V (Vsb up to 0.9 V, Vgs and Vds up to the supply less Vsb, currents from "
+                    "10 pA), by up to 1.23% at W 0.42 um, Vsb 0.3 V, Vgs 0.75 V and Vds 0.6 V.")

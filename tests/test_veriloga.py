@@ -15,7 +15,7 @@ from caswing.cli import main
 CASES = Path(__file__).parent / "cases"
 
 # A made-up fit record of corner tt at 60 C, with values near those of a fit; the PMOS Vth0 has a minimum at
-# knot 6.
+# knot 6. It predates the charge form, whose terms record_data adds.
 RECORD = CASES / "veriloga" / "record.json"
 SMALL = str(CASES / "plan_small.toml")
 
@@ -41,13 +41,58 @@ def card_values(text: str, name: str) -> dict:
     return values
 
 
+# Terms of the charge form that the record lacks, near those of a fit. The swing terms are replaced too, since
+# the charge form's n is about half the old form's.
+CHARGE_TERMS = {
+    NMOS: {"theta1body": 0.14, "coulomb": 1.5, "cbulk": 0.19, "dcharge": 0.08, "dwidth": -0.05, "v1body": -0.14,
+           "n0": 1.16, "a1": 0.034, "ngate": 0.16},
+    PMOS: {"theta1body": 0.1, "coulomb": 0.8, "cbulk": 0.25, "dcharge": 0.05, "dwidth": 0.02, "v1body": 0.1,
+           "n0": 1.08, "a1": 0.02, "ngate": 0.2},
+}
+
+# Cells' length terms, every coefficient nonzero: a scale for each quantity times a weight for each basis. The
+# weights of the width bases are small, since 1/W - 1 reaches 5.7 at the narrowest width.
+CELL_SCALES = {"shift": 0.02, "swing": -0.05, "factor": 0.08, "coulomb": -0.3, "field": 0.2, "smoothing": 0.1}
+CELL_WEIGHTS = {"1": 1.0, "w": 0.2, "s": -0.5, "d": 0.6, "ww": -0.03, "ss": 0.4, "dd": -0.5, "ws": 0.1, "wd": -0.15,
+                "sd": 0.3}
+CELLS = {device: {name: sign * CELL_SCALES[name.split("_")[1]] * CELL_WEIGHTS[name.split("_")[2]]
+                  for name in model.SURFACES}
+         for device, sign in ((NMOS, 1.0), (PMOS, -0.5))}
+
+# Each cells' length value a tenth above its scalar, or 0.01 where the scalar is zero
+TWIN_SCALE = 1.1
+TWIN_OFFSET = 0.01
+
+
+def record_data() -> dict:
+    """The made-up fit record with the charge form's terms and the cells' length terms, and without the
+    parameters that the model no longer has."""
+    data = json.loads(RECORD.read_text())
+    for device, entry in data["devices"].items():
+        parameters = {name: value for name, value in entry["parameters"].items() if name in model.SCALARS}
+        for name, value in (CHARGE_TERMS[device] | CELLS[device]).items():
+            source, about = model.describe(name)
+            parameters[name] = {"value": value, "stderr": None, "source": source, "about": about}
+        for name in model.TWINNED:
+            value = parameters[name]["value"]
+            source, about = model.describe(f"{name}_cells")
+            parameters[f"{name}_cells"] = {"value": value * TWIN_SCALE if value else TWIN_OFFSET, "stderr": None,
+                                           "source": source, "about": about}
+        entry["parameters"] = parameters
+    return data
+
+
 def edited_record(tmp_path, edit, source: Path = RECORD) -> Path:
-    data = json.loads(source.read_text())
+    data = record_data() if source == RECORD else json.loads(source.read_text())
     edit(data)
     path = tmp_path / source.name
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data))
     return path
+
+
+def unchanged(data):
+    pass
 
 
 def at_ss(data):
@@ -62,7 +107,7 @@ def compiled(tmp_path_factory):
     """The module compiled once for the whole test run, beside the cards of the made-up records at tt and ss."""
     folder = tmp_path_factory.mktemp("va")
     veriloga.compile_module(veriloga.SOURCE, folder)
-    veriloga.write_cards(RECORD, LEAKAGE, folder)
+    veriloga.write_cards(edited_record(tmp_path_factory.mktemp("tt"), unchanged), LEAKAGE, folder)
     ss_records = tmp_path_factory.mktemp("ss")
     veriloga.write_cards(edited_record(ss_records, at_ss), edited_record(ss_records, at_ss, LEAKAGE), folder)
     return folder
@@ -70,7 +115,7 @@ def compiled(tmp_path_factory):
 
 def records(corner: str = "tt") -> tuple[dict, dict]:
     """The fit and leakage records of the compiled cards, as data."""
-    data = [json.loads(path.read_text()) for path in (RECORD, LEAKAGE)]
+    data = [record_data(), json.loads(LEAKAGE.read_text())]
     if corner == "ss":
         for one in data:
             at_ss(one)
@@ -119,13 +164,14 @@ def expected(card: model.Card, leakage, device: str, length, width, vd, vg, vs, 
 
 
 # Device, length (um), width (um) and the terminal voltages d, g, s, b: both types, both signs of Vds, below
-# and above threshold, with source-bulk bias, at knot lengths (0.13, 0.5, 1, 10) and between them.
+# and above threshold, with source-bulk bias, at knot lengths (0.13, 0.5, 1, 10) and between them. The cells'
+# length terms are full at the first knot, 0.13 um, tapered between it and the second, 0.18 um, and gone beyond.
 POINTS = [
     (NMOS, 0.13, 1.0, 1.2, 1.2, 0.0, 0.0),
     (NMOS, 0.13, 0.42, 0.05, 0.9, 0.0, 0.0),
-    (NMOS, 0.13, 1.0, 0.6, 0.15, 0.0, 0.0),
-    (NMOS, 0.35, 2.0, 1.0, 0.8, 0.3, 0.0),
-    (NMOS, 0.35, 1.0, 0.0, 1.0, 0.7, 0.0),
+    (NMOS, 0.13, 0.42, 0.6, 0.15, 0.0, -0.6),
+    (NMOS, 0.15, 2.0, 1.0, 0.8, 0.3, 0.0),
+    (NMOS, 0.16, 1.0, 0.0, 1.0, 0.7, 0.0),
     (NMOS, 0.5, 0.5, 0.3, 0.2, 0.9, -0.4),
     (NMOS, 1.0, 1.0, 0.8, 0.25, 0.1, -0.5),
     (NMOS, 3.0, 5.0, 1.2, 0.6, 0.0, -0.9),
@@ -133,9 +179,9 @@ POINTS = [
     (NMOS, 0.2, 0.15, 0.4, 1.3, 0.45, 0.0),
     (PMOS, 0.13, 1.0, -1.2, -1.2, 0.0, 0.0),
     (PMOS, 0.13, 0.42, -0.05, -0.9, 0.0, 0.0),
-    (PMOS, 0.13, 1.0, -0.6, -0.15, 0.0, 0.0),
-    (PMOS, 0.35, 2.0, 0.2, 0.5, 1.2, 1.2),
-    (PMOS, 0.35, 1.0, 1.2, 0.1, 0.4, 1.2),
+    (PMOS, 0.13, 0.42, -0.6, -0.15, 0.0, 0.6),
+    (PMOS, 0.15, 2.0, 0.2, 0.5, 1.2, 1.2),
+    (PMOS, 0.17, 1.0, 1.2, 0.1, 0.4, 1.2),
     (PMOS, 0.5, 0.5, -0.3, -0.2, -0.9, 0.4),
     (PMOS, 1.0, 1.0, -0.8, -0.2, -0.1, 0.5),
     (PMOS, 3.0, 5.0, -1.2, -0.7, 0.0, 0.9),
@@ -167,7 +213,7 @@ def geometry(given: dict) -> str:
 # Cards
 
 def test_card_by_hand(tmp_path):
-    path = veriloga.write_cards(RECORD, LEAKAGE, tmp_path)
+    path = veriloga.write_cards(edited_record(tmp_path, unchanged), LEAKAGE, tmp_path)
     assert path == tmp_path / "tt.mod"
     text = path.read_text()
     nmos = card_values(text, "caswing_sg13_lv_nmos_tt")
@@ -178,29 +224,38 @@ def test_card_by_hand(tmp_path):
     assert nmos["tfit"] == pmos["tfit"] == 60
     assert nmos["knots"] == 8
 
-    # A knot, a scalar, and the length exponent m under its card name
+    # A knot, scalars of the paper, the charge form and the cells' length terms, and the length exponent m under
+    # its card name. Every scalar of the model is on the card, and none that it no longer has.
     assert (nmos["length3"], nmos["vth0_3"], nmos["kp3"]) == (0.5, 0.26, 2.6e-4)
     assert nmos["theta1"] == -0.58 and pmos["rds"] == 805
+    assert nmos["dcharge"] == 0.08 and pmos["cells_field_ws"] == -0.5 * 0.2 * 0.1
     assert pmos["lexp"] == 2.65 and "m" not in pmos
+    assert {veriloga.card_name(name) for name in model.SCALARS} <= set(nmos)
+    assert not {"a", "knee"} & set(nmos)
 
     # Leakage coefficients under their own names
     assert nmos["gidl_field"] == 24.8 and pmos["gate_edge_generation"] == 1.06e-10
     assert pmos["edge_offset"] == -0.03
 
-    # Knot slopes: zero at the PMOS minimum of Vth0, and the secant slope in ln L at both ends of two knots
+    # Knot slopes: zero at the PMOS minimum of Vth0, and the secant slope in ln L at both ends of two knots.
+    # The taper's first slope is the three-point end slope of Fritsch and Carlson, and its second zero.
     assert pmos["vth0_slope6"] == 0
-
-    def two_knots(data):
-        for entry in data["devices"].values():
-            entry["lengths"] = entry["lengths"][:2]
-            entry["knots"] = {name: values[:2] for name, values in entry["knots"].items()}
-
+    first, second = math.log(0.18 / 0.13), math.log(0.28 / 0.18)
+    assert nmos["taper_slope0"] == pytest.approx(-(2 * first + second) / (first + second) / first, rel=1e-12)
+    assert nmos["taper_slope1"] == 0
     two = card_values(veriloga.write_cards(edited_record(tmp_path, two_knots), LEAKAGE, tmp_path / "two").read_text(),
                       "caswing_sg13_lv_nmos_tt")
     secant = (0.37 - 0.43) / math.log(0.18 / 0.13)
     assert two["knots"] == 2
     assert two["vth0_slope0"] == pytest.approx(secant, rel=1e-12)
     assert two["vth0_slope1"] == pytest.approx(secant, rel=1e-12)
+    assert two["taper_slope0"] == two["taper_slope1"] == pytest.approx(-1 / first, rel=1e-12)
+
+
+def two_knots(data):
+    for entry in data["devices"].values():
+        entry["lengths"] = entry["lengths"][:2]
+        entry["knots"] = {name: values[:2] for name, values in entry["knots"].items()}
 
 
 def knots(count: int):
@@ -229,6 +284,10 @@ def test_model_name_and_paths():
     (lambda data: data["devices"][NMOS]["parameters"].pop("gamma"), "devices.sg13_lv_nmos.parameters.gamma.value"),
     (lambda data: data["devices"][PMOS]["parameters"]["a1"].update(value=float("nan")),
      "devices.sg13_lv_pmos.parameters.a1.value"),
+    (lambda data: data["devices"][NMOS]["parameters"].pop("dcharge"),
+     "devices.sg13_lv_nmos.parameters.dcharge.value"),
+    (lambda data: data["devices"][PMOS]["parameters"]["cells_swing_wd"].update(value=float("nan")),
+     "devices.sg13_lv_pmos.parameters.cells_swing_wd.value"),
     (lambda data: data["devices"][NMOS]["knots"]["vth0"][2].update(value=float("nan")),
      "devices.sg13_lv_nmos.knots.vth0[2].value"),
     (lambda data: data["devices"][PMOS].pop("temp_c"), "devices.sg13_lv_pmos.temp_c"),
@@ -256,19 +315,20 @@ def test_missing_or_garbled_parameter_fails(tmp_path, edit, key):
 def test_missing_or_garbled_leakage_fails(tmp_path, edit, message):
     leakage = edited_record(tmp_path, edit, LEAKAGE)
     with pytest.raises(veriloga.VerilogAError, match=re.escape(f"{leakage}: {message}")):
-        veriloga.write_cards(RECORD, leakage, tmp_path / "va")
+        veriloga.write_cards(edited_record(tmp_path, unchanged), leakage, tmp_path / "va")
     assert not (tmp_path / "va").exists()
 
 
 def test_record_of_another_corner_or_without_a_device_fails(tmp_path):
+    record = edited_record(tmp_path, unchanged)
     with pytest.raises(veriloga.VerilogAError, match="a fit of tt, not of ss"):
-        veriloga.write_cards(RECORD, LEAKAGE, tmp_path, corner="ss")
+        veriloga.write_cards(record, LEAKAGE, tmp_path, corner="ss")
     with pytest.raises(veriloga.VerilogAError, match="no fit of sg13_lv_hv_nmos"):
-        veriloga.write_cards(RECORD, LEAKAGE, tmp_path, devices=[NMOS, "sg13_lv_hv_nmos"])
+        veriloga.write_cards(record, LEAKAGE, tmp_path, devices=[NMOS, "sg13_lv_hv_nmos"])
     with pytest.raises(veriloga.VerilogAError, match="cannot read"):
         veriloga.write_cards(tmp_path / "absent.json", LEAKAGE, tmp_path)
     with pytest.raises(veriloga.VerilogAError, match=re.escape(f"{tmp_path / 'absent.json'}: cannot read")):
-        veriloga.write_cards(RECORD, tmp_path / "absent.json", tmp_path)
+        veriloga.write_cards(record, tmp_path / "absent.json", tmp_path)
     assert not (tmp_path / "tt.mod").exists()
 
 
@@ -373,6 +433,51 @@ def test_model_against_compiled_module(compiled):
             chosen = [magnitude for point, magnitude in zip(POINTS, magnitudes)
                       if point[0] == device and (SIGN[device] * (point[3] - point[5]) > 0) == forward]
             assert min(chosen) < 1e-8 < 1e-5 < max(chosen), (device, forward, chosen)
+
+
+def only_factor_term(value: float, count: int):
+    """A record edit that leaves the current factor's width term alone of the cells' length terms, at VALUE, keeps
+    the first COUNT knots, and sets Rds to zero."""
+    def edit(data):
+        if count == 2:
+            two_knots(data)
+        for entry in data["devices"].values():
+            parameters = entry["parameters"]
+            for name in model.SURFACES:
+                parameters[name]["value"] = 0.0
+            for name in model.TWINNED:
+                parameters[f"{name}_cells"]["value"] = parameters[name]["value"]
+            parameters["cells_factor_w"]["value"] = value
+            parameters["rds"]["value"] = 0.0
+            parameters["rds_cells"]["value"] = 0.0
+    return edit
+
+
+@pytest.mark.parametrize("count", [8, 2])
+def test_taper_of_the_module_is_the_models(tmp_path, compiled, count):
+    # Without Rds the channel current is in proportion to the current factor, so at W 0.5 um, where the width
+    # basis is 1, the logarithm of the currents' ratio with the factor's width term at 1 and at 0 is the taper.
+    # Two knots give the taper nonzero slopes at both ends.
+    lengths = (0.13, 0.14, 0.15, 0.16, 0.17, 0.18) + ((0.2, 1.0) if count == 8 else ())
+    points = [(device, length, 0.5, SIGN[device] * 0.6, SIGN[device] * 0.9, 0.0, 0.0)
+              for device in (NMOS, PMOS) for length in lengths]
+    currents = []
+    for value in (0.0, 1.0):
+        folder = tmp_path / f"factor{value:g}"
+        veriloga.write_cards(edited_record(folder, only_factor_term(value, count)), LEAKAGE, folder)
+        shutil.copy(veriloga.osdi_path(compiled), folder)
+        found, said = simulate(folder, "taper", "".join(instance(str(k), *point) for k, point in enumerate(points)))
+        assert len(found) == len(points), said
+        currents.append(found)
+
+    card_lengths = (0.13, 0.18, 0.28, 0.5, 1.0, 2.0, 5.0, 10.0)[:count]
+    tapers = []
+    for k, (device, length, width, vd, vg, vs, vb) in enumerate(points):
+        leakage = drain_leakage(device, width, vd, vg, vs, vb)
+        tapers.append(math.log((currents[1][str(k)] - leakage) / (currents[0][str(k)] - leakage)))
+        assert tapers[-1] == pytest.approx(float(model.cell_taper(card_lengths, length)), abs=1e-9), points[k]
+    assert tapers[0] == pytest.approx(1, abs=1e-9) and tapers[5] == pytest.approx(0, abs=1e-9)
+    assert all(0.01 < taper < 0.99 for taper in tapers[1:5])
 
 
 def test_leakage_far_below_threshold_against_compiled_module(compiled):
@@ -521,7 +626,7 @@ def test_drain_conductance_is_continuous_at_zero(compiled):
 
 def test_emit_writes_cards_and_keeps_the_compiled_module(tmp_path, capsys, error_line):
     build = tmp_path / "build"
-    for folder, record in (("fit", RECORD), ("leakage", LEAKAGE)):
+    for folder, record in (("fit", edited_record(tmp_path, unchanged)), ("leakage", LEAKAGE)):
         (build / folder).mkdir(parents=True)
         shutil.copy(record, build / folder / "tt.json")
     assert main(["emit", "--plan", SMALL, "--build", str(build), "--corner", "tt"]) == 0
@@ -531,7 +636,7 @@ def test_emit_writes_cards_and_keeps_the_compiled_module(tmp_path, capsys, error
     assert "caswing_sg13_lv_pmos_tt" in (build / "va" / "tt.mod").read_text()
 
     # A changed fit record runs the stage again, on the kept module.
-    record = json.loads(RECORD.read_text())
+    record = record_data()
     record["devices"][NMOS]["parameters"]["gamma"]["value"] = 0.25
     (build / "fit" / "tt.json").write_text(json.dumps(record))
     assert main(["emit", "--plan", SMALL, "--build", str(build), "--corner", "tt"]) == 0

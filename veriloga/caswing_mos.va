@@ -20,6 +20,19 @@
 // real; it lies far beyond any bias that a cell reaches.
 `define FORWARD_SHARE 0.9
 
+// Newton steps on ln q for the inversion charge, and the floor of 2q + ln q, as model.CHARGE_STEPS and
+// model.CHARGE_FLOOR
+`define CHARGE_STEPS 6
+`define CHARGE_FLOOR -100
+
+// The drain charge at saturation is held positive over this share of the source charge.
+`define SATURATION_SHARE 0.01
+
+// Width (um) and drain bias (V) about which the cells' length terms are taken, as model.WIDTH_REFERENCE and
+// model.DRAIN_SCALE
+`define WIDTH_REFERENCE 1.0
+`define DRAIN_SCALE 1.2
+
 // One knot of the two cubics in ln L: its length (um), Vth0 (V) and current factor (A/V^2), with the slopes
 // in ln L of Vth0 and of ln(current factor) that model.pchip_slopes gives.
 `define KNOT_PARAMETERS(length, vth, vth_slope, kp, kp_slope) \
@@ -70,12 +83,16 @@ module caswing_mos(d, g, s, b);
     `KNOT_PARAMETERS(length10, vth0_10, vth0_slope10, kp10, kp_slope10)
     `KNOT_PARAMETERS(length11, vth0_11, vth0_slope11, kp11, kp_slope11)
 
+    // Slopes in ln L of the cells' length taper (model.cell_taper) at the first two knots. The taper is 1 at
+    // the first knot and 0 at the others, so its slopes from the third knot on are zero.
+    parameter real taper_slope0 = 0;
+    parameter real taper_slope1 = 0;
+
     // Scalars of model.SCALARS, in its units (um, V, A, ohm). The length exponent m of Eq. (9) is named lexp
     // here, since ngspice takes a module parameter named m as its instance multiplier.
     parameter real theta1 = 0;
     parameter real theta2 = 0;
     parameter real ec = 1 from (0:inf);
-    parameter real a = 1 from (0:inf);
     parameter real ld = 1 from (0:inf);
     parameter real rds = 0;
     parameter real dl = 0;
@@ -90,7 +107,6 @@ module caswing_mos(d, g, s, b);
     parameter real v1 = 1 from (0:inf);
     parameter real gamma = 0;
     parameter real phi = 1 from (0:inf);
-    parameter real knee = 0;
     parameter real ngate = 0;
     parameter real nwidth = 0;
     parameter real nbody = 0;
@@ -100,6 +116,94 @@ module caswing_mos(d, g, s, b);
     parameter real mobility_share = 0;
     parameter real theta1l = 0;
     parameter real theta2l = 0;
+    parameter real theta1body = 0;
+    parameter real coulomb = 0;
+    parameter real cbulk = 1 from (0:inf);
+    parameter real dcharge = 0;
+    parameter real dwidth = 0;
+    parameter real v1body = 0;
+
+    // Cells' length terms of model.CELLS: coefficients of 1, w, s, d, ww, ss, dd, ws, wd and sd on the threshold
+    // shift and the swing, and of 1, w, s, ww, ss and ws on the current factor, Coulomb strength and field
+    // Cells' length values of the twinned scalars (model.TWINS)
+    parameter real theta1_cells = 0;
+    parameter real theta2_cells = 0;
+    parameter real ec_cells = 0;
+    parameter real ld_cells = 0;
+    parameter real rds_cells = 0;
+    parameter real smoothing_cells = 0;
+    parameter real r0_cells = 0;
+    parameter real r1_cells = 0;
+    parameter real v1_cells = 0;
+    parameter real ngate_cells = 0;
+    parameter real mobility_share_cells = 0;
+    parameter real theta1body_cells = 0;
+    parameter real cbulk_cells = 0;
+    parameter real dcharge_cells = 0;
+    parameter real dwidth_cells = 0;
+    parameter real v1body_cells = 0;
+
+    parameter real cells_shift_1 = 0;
+    parameter real cells_shift_w = 0;
+    parameter real cells_shift_s = 0;
+    parameter real cells_shift_d = 0;
+    parameter real cells_shift_ww = 0;
+    parameter real cells_shift_ss = 0;
+    parameter real cells_shift_dd = 0;
+    parameter real cells_shift_ws = 0;
+    parameter real cells_shift_wd = 0;
+    parameter real cells_shift_sd = 0;
+
+    parameter real cells_swing_1 = 0;
+    parameter real cells_swing_w = 0;
+    parameter real cells_swing_s = 0;
+    parameter real cells_swing_d = 0;
+    parameter real cells_swing_ww = 0;
+    parameter real cells_swing_ss = 0;
+    parameter real cells_swing_dd = 0;
+    parameter real cells_swing_ws = 0;
+    parameter real cells_swing_wd = 0;
+    parameter real cells_swing_sd = 0;
+
+    parameter real cells_factor_1 = 0;
+    parameter real cells_factor_w = 0;
+    parameter real cells_factor_s = 0;
+    parameter real cells_factor_d = 0;
+    parameter real cells_factor_ww = 0;
+    parameter real cells_factor_ss = 0;
+    parameter real cells_factor_ws = 0;
+    parameter real cells_factor_wd = 0;
+    parameter real cells_factor_sd = 0;
+
+    parameter real cells_coulomb_1 = 0;
+    parameter real cells_coulomb_w = 0;
+    parameter real cells_coulomb_s = 0;
+    parameter real cells_coulomb_d = 0;
+    parameter real cells_coulomb_ww = 0;
+    parameter real cells_coulomb_ss = 0;
+    parameter real cells_coulomb_ws = 0;
+    parameter real cells_coulomb_wd = 0;
+    parameter real cells_coulomb_sd = 0;
+
+    parameter real cells_field_1 = 0;
+    parameter real cells_field_w = 0;
+    parameter real cells_field_s = 0;
+    parameter real cells_field_d = 0;
+    parameter real cells_field_ww = 0;
+    parameter real cells_field_ss = 0;
+    parameter real cells_field_ws = 0;
+    parameter real cells_field_wd = 0;
+    parameter real cells_field_sd = 0;
+
+    parameter real cells_smoothing_1 = 0;
+    parameter real cells_smoothing_w = 0;
+    parameter real cells_smoothing_s = 0;
+    parameter real cells_smoothing_d = 0;
+    parameter real cells_smoothing_ww = 0;
+    parameter real cells_smoothing_ss = 0;
+    parameter real cells_smoothing_ws = 0;
+    parameter real cells_smoothing_wd = 0;
+    parameter real cells_smoothing_sd = 0;
 
     // Drain leakage coefficients, with their analog functions and macros
     `include "caswing_leakage.vams"
@@ -140,15 +244,50 @@ module caswing_mos(d, g, s, b);
         end
     endfunction
 
+    // Normalized inversion charge q with 2q + ln q = v (model.charge)
+    analog function real charge;
+        input v;
+        real v;
+        real x, y, e;
+        integer step;
+        begin
+            x = max(v, `CHARGE_FLOOR);
+            y = ln(0.5 * softplus(x));
+            for (step = 0; step < `CHARGE_STEPS; step = step + 1) begin
+                e = exp(y);
+                y = y - (2 * e + y - x) / (2 * e + 1);
+            end
+            charge = exp(y);
+        end
+    endfunction
+
+    // One quantity of the cells' length terms before the taper (model.cell_terms), from its coefficients of 1, w,
+    // s, d, ww, ss, dd, ws, wd and sd, summed in that order
+    analog function real cell_polynomial;
+        input c1, cw, cs, cd, cww, css, cdd, cws, cwd, csd, w_basis, s_basis, d_basis;
+        real c1, cw, cs, cd, cww, css, cdd, cws, cwd, csd, w_basis, s_basis, d_basis;
+        begin
+            cell_polynomial = c1 + cw * w_basis + cs * s_basis + cd * d_basis + cww * (w_basis * w_basis)
+                + css * (s_basis * s_basis) + cdd * (d_basis * d_basis) + cws * (w_basis * s_basis)
+                + cwd * (w_basis * d_basis) + csd * (s_basis * d_basis);
+        end
+    endfunction
+
     real vt, length, width, leff, at;
     real x_lower, x_upper, vth_lower, vth_upper, vth_slope_lower, vth_slope_upper;
     real kp_lower, kp_upper, kp_slope_lower, kp_slope_upper;
-    real h, t, h00, h10, h01, h11, vth0, kp;
+    real h, t, h00, h10, h01, h11, vth0, kp, taper;
+    real theta1_at, theta2_at, ec_at, ld_at, rds_at, smoothing_at, r0_at, r1_at, v1_at, ngate_at, mobility_share_at,
+        theta1body_at, cbulk_at, dcharge_at, dwidth_at, v1body_at;
     real vds_device, vgs, vds, vsb, reversed;
-    real sigma, drain, depletion, vth, n, below, gswing, vgte, ln_vgte;
-    real field, square_root, vdsat, ln_vdsat, spread, y, diffusion, ln_ratio, vdsx;
-    real charge, field_charge, theta1_length, theta2_length, mobility, factor;
-    real modulation, conductance, resistance, current;
+    real weight, share, current_set, ln_current;
+    integer which, vanished;
+    real body_root, depletion, width_basis, drain_basis;
+    real cell_shift, cell_swing, cell_factor, cell_coulomb, cell_field, cell_smoothing, smoothing_cell;
+    real sigma, v1_body, drain, static, n_bias, vth, below, n, qs, vgte;
+    real field, lam, total, qdsat, spread, ln_qdsat, vdsat, ratio, vdsx, qd, vgtd;
+    real field_charge, theta1_total, theta2_total, bulk, scattering, mobility, factor;
+    real modulation, sheet, channel, conductance, resistance, current;
     real vgd_drain, vdb_drain, drain_area, drain_perimeter;
     real vgs_source, vsb_source, source_area, source_perimeter;
 
@@ -193,6 +332,13 @@ module caswing_mos(d, g, s, b);
         vth0 = h00 * vth_lower + h10 * h * vth_slope_lower + h01 * vth_upper + h11 * h * vth_slope_upper;
         kp = exp(h00 * kp_lower + h10 * h * kp_slope_lower + h01 * kp_upper + h11 * h * kp_slope_upper);
 
+        // Taper of the cells' length terms, the same cubic of 1 at the first knot and 0 at the others. Beyond the
+        // second knot both ends of the interval have value and slope zero, and so has the taper.
+        if (x_lower > ln(length0))
+            taper = 0;
+        else
+            taper = h00 + h10 * h * taper_slope0 + h11 * h * taper_slope1;
+
         // Biases in the device's own sense; with Vds < 0 drain and source exchange.
         vds_device = type * V(d, s);
         if (vds_device >= 0) begin
@@ -207,53 +353,129 @@ module caswing_mos(d, g, s, b);
             reversed = 1;
         end
 
-        // Threshold, Eq. (9), with the saturating drain term, body term and width term
-        sigma = (r0 + r1 * vsb) * pow(leff, -lexp);
-        drain = sigma * v1 * (exp(-`VDS_REFERENCE / v1) - exp(-vds / v1));
-        depletion = sqrt(phi + max(vsb, -`FORWARD_SHARE * phi)) - sqrt(phi);
-        vth = vth0 + wvth / width - drain + gamma * depletion;
+        // The cells' length set alone at the first knot, the scalars alone from the second knot on, and between
+        // them the logarithms of both sets' currents blended by the taper (model.evaluate)
+        current = 0;
+        ln_current = 0;
+        vanished = 0;
+        for (which = 0; which < 2; which = which + 1) begin
+            weight = which;
+            share = which ? taper : 1 - taper;
+            if (share > 0) begin
+                // Twinned scalars, the cells' length values in the cells' set (model.blended)
+                theta1_at = weight * theta1_cells + (1 - weight) * theta1;
+                theta2_at = weight * theta2_cells + (1 - weight) * theta2;
+                ec_at = weight * ec_cells + (1 - weight) * ec;
+                ld_at = weight * ld_cells + (1 - weight) * ld;
+                rds_at = weight * rds_cells + (1 - weight) * rds;
+                smoothing_at = weight * smoothing_cells + (1 - weight) * smoothing;
+                r0_at = weight * r0_cells + (1 - weight) * r0;
+                r1_at = weight * r1_cells + (1 - weight) * r1;
+                v1_at = weight * v1_cells + (1 - weight) * v1;
+                ngate_at = weight * ngate_cells + (1 - weight) * ngate;
+                mobility_share_at = weight * mobility_share_cells + (1 - weight) * mobility_share;
+                theta1body_at = weight * theta1body_cells + (1 - weight) * theta1body;
+                cbulk_at = weight * cbulk_cells + (1 - weight) * cbulk;
+                dcharge_at = weight * dcharge_cells + (1 - weight) * dcharge;
+                dwidth_at = weight * dwidth_cells + (1 - weight) * dwidth;
+                v1body_at = weight * v1body_cells + (1 - weight) * v1body;
 
-        // Swing, Eq. (8) and (6), with the body term, the gate term and the width term
-        n = (n0 + a1 * exp(-leff / l0) * (a2 + vds)) / (1 + nbody * depletion);
-        below = vt * softplus((vth - vgs) / vt);
-        n = n * (1 + ngate * below) * (1 + nwidth / width);
-        gswing = n * vt;
+                // Cells' length terms, each a second-order polynomial in w, s and d, in the cells' set
+                body_root = sqrt(phi + max(vsb, -`FORWARD_SHARE * phi));
+                depletion = body_root - sqrt(phi);
+                width_basis = 1 / width - 1 / `WIDTH_REFERENCE;
+                drain_basis = vds / `DRAIN_SCALE;
+                cell_shift = weight * cell_polynomial(cells_shift_1, cells_shift_w, cells_shift_s, cells_shift_d,
+                    cells_shift_ww, cells_shift_ss, cells_shift_dd, cells_shift_ws, cells_shift_wd, cells_shift_sd,
+                    width_basis, depletion, drain_basis);
+                cell_swing = weight * cell_polynomial(cells_swing_1, cells_swing_w, cells_swing_s, cells_swing_d,
+                    cells_swing_ww, cells_swing_ss, cells_swing_dd, cells_swing_ws, cells_swing_wd, cells_swing_sd,
+                    width_basis, depletion, drain_basis);
+                cell_factor = weight * cell_polynomial(cells_factor_1, cells_factor_w, cells_factor_s,
+                    cells_factor_d, cells_factor_ww, cells_factor_ss, 0, cells_factor_ws,
+                    cells_factor_wd, cells_factor_sd, width_basis, depletion, drain_basis);
+                cell_coulomb = weight * cell_polynomial(cells_coulomb_1, cells_coulomb_w, cells_coulomb_s,
+                    cells_coulomb_d, cells_coulomb_ww, cells_coulomb_ss, 0, cells_coulomb_ws,
+                    cells_coulomb_wd, cells_coulomb_sd, width_basis, depletion, drain_basis);
+                cell_field = weight * cell_polynomial(cells_field_1, cells_field_w, cells_field_s, cells_field_d,
+                    cells_field_ww, cells_field_ss, 0, cells_field_ws, cells_field_wd, cells_field_sd,
+                    width_basis, depletion, drain_basis);
+                cell_smoothing = weight * cell_polynomial(cells_smoothing_1, cells_smoothing_w, cells_smoothing_s,
+                    cells_smoothing_d, cells_smoothing_ww, cells_smoothing_ss, 0, cells_smoothing_ws,
+                    cells_smoothing_wd, cells_smoothing_sd, width_basis, depletion, drain_basis);
 
-        // Effective overdrive, Eq. (5), and its logarithm, which stays finite far below threshold
-        vgte = gswing * softplus((vgs - vth) / gswing);
-        ln_vgte = ln(gswing) + ln_softplus((vgs - vth) / gswing);
+                // Threshold, Eq. (9), with the saturating drain term, body, width and cells' length terms
+                sigma = (r0_at + r1_at * depletion) * pow(leff, -lexp) * (1 + dwidth_at / width);
+                v1_body = v1_at * (1 + v1body_at * depletion);
+                drain = sigma * v1_body * ln((1 + vds / v1_body) / (1 + `VDS_REFERENCE / v1_body));
+                static = vth0 + wvth / width + gamma * depletion + cell_shift;
 
-        // Saturation voltage field (sqrt(1 + 2 Vgte / (a field)) - 1), written without the difference
-        field = leff * ec;
-        square_root = sqrt(1 + 2 * vgte / (a * field));
-        vdsat = 2 * vgte / (a * (square_root + 1));
-        ln_vdsat = ln(2 / a) + ln_vgte - ln(square_root + 1);
+                // Swing, Eq. (8) and (6), with the body, width and cells' length terms
+                n_bias = (n0 + a1 * exp(-leff / l0) * (a2 + vds)) / (1 + nbody * depletion) * (1 + nwidth / width)
+                         * exp(cell_swing);
 
-        // Smooth effective drain voltage with its diffusion knee: Vds / (1 + (Vds / knee)^s)^(1/s), where
-        // knee = Vdsat (1 - exp(-Vds / spread)). The ratio Vds / knee is taken in logarithms, as
-        // (y / (1 - exp(-y))) spread / Vdsat with y = Vds / spread, which stays finite at Vds = 0.
-        spread = 2 * vt + knee * vdsat;
-        y = vds / spread;
-        if (y < 1e-4)
-            diffusion = 1 + y * (1.0 / 2 + y / 12);
-        else
-            diffusion = y / (1 - exp(-y));
-        ln_ratio = ln(diffusion) + ln(spread) - ln_vdsat;
-        vdsx = vds * exp(-softplus(smoothing * ln_ratio) / smoothing);
+                // Source charge from a first pass at the full drain term, then the drain term that falls with it. The
+                // gate term raises n below threshold.
+                vth = static - drain;
+                below = vt * softplus((vth - vgs) / vt);
+                n = n_bias * (1 + ngate_at * below);
+                qs = charge((vgs - vth) / (n * vt));
+                vth = static - drain / (1 + dcharge_at * qs);
+                below = vt * softplus((vth - vgs) / vt);
+                n = n_bias * (1 + ngate_at * below);
+                qs = charge((vgs - vth) / (n * vt));
+                vgte = 2 * n * vt * qs;
 
-        // Effective mobility with its drain share and length terms, and the current factor
-        charge = vgte - 0.5 * a * vdsx;
-        field_charge = vgte - mobility_share * 0.5 * a * vdsx;
-        theta1_length = theta1 + theta1l / leff;
-        theta2_length = theta2 + theta2l / leff;
-        mobility = 1 / (1 + theta1_length * field_charge + theta2_length * field_charge * field_charge);
-        factor = kp * mobility * (width + wbeta) / leff / (1 + kbody * depletion);
+                // Drain charge where velocity saturation caps the current, its positive part over 1% of qs
+                field = leff * ec_at * exp(cell_field);
+                lam = 2 * vt / field;
+                total = 2 * qs + 1;
+                qdsat = qs - total / (1 + sqrt(1 + lam * total));
+                spread = `SATURATION_SHARE * qs;
+                ln_qdsat = ln(spread) + ln_softplus(qdsat / spread);
+                vdsat = vt * (2 * (qs - exp(ln_qdsat)) + ln(qs) - ln_qdsat);
 
-        // Drain current, Eq. (1), with channel-length modulation and Rds in series
-        modulation = 1 + (ld / leff) * ln(1 + (vds - vdsx) / (ld * ec));
-        conductance = factor * charge / (1 + vdsx / field) * modulation;
-        resistance = rds / (width + wbeta);
-        current = conductance * vdsx / (1 + resistance * conductance);
+                // Smooth effective drain voltage, Vds / (1 + (Vds / Vdsat)^s)^(1/s) in logarithms
+                if (vds > 0) begin
+                    ratio = ln(vds) - ln(vdsat);
+                    smoothing_cell = smoothing_at * exp(cell_smoothing);
+                    vdsx = vds * exp(-softplus(smoothing_cell * ratio) / smoothing_cell);
+                end else
+                    vdsx = 0;
+                qd = charge((vgs - vth) / (n * vt) - vdsx / vt);
+                vgtd = 2 * n * vt * qd;
+
+                // Effective mobility with its drain share, length, body and Coulomb terms
+                field_charge = vgte - mobility_share_at * 0.5 * (vgte - vgtd);
+                theta1_total = theta1_at + theta1l / leff + theta1body_at * depletion;
+                theta2_total = theta2_at + theta2l / leff;
+                bulk = cbulk_at * body_root;
+                scattering = coulomb * exp(cell_coulomb) * pow(bulk / (bulk + field_charge), 2);
+                mobility = 1 / (1 + theta1_total * field_charge + theta2_total * field_charge * field_charge
+                                + scattering);
+                factor = kp * exp(cell_factor) * mobility * (width + wbeta) / leff / (1 + kbody * depletion);
+
+                // Drain current, Eq. (1) in charges, with channel-length modulation and Rds in series
+                modulation = 1 + (ld_at / leff) * ln(1 + (vds - vdsx) / (ld_at * ec_at));
+                sheet = 2 * n * vt * vt * (qs * qs + qs - qd * qd - qd);
+                channel = factor * sheet / (1 + lam * (qs - qd)) * modulation;
+                if (vds > 0) begin
+                    conductance = channel / vdsx;
+                    resistance = rds_at / (width + wbeta);
+                    current_set = channel / (1 + resistance * conductance);
+                end else
+                    current_set = 0;
+
+                if (share == 1)
+                    current = current_set;
+                else if (current_set > 0)
+                    ln_current = ln_current + share * ln(current_set);
+                else
+                    vanished = 1;
+            end
+        end
+        if (taper > 0 && taper < 1 && !vanished)
+            current = exp(ln_current);
 
         I(d, s) <+ type * ng * (reversed ? -current : current);
 

@@ -2,15 +2,12 @@ import math
 
 import numpy as np
 
-from caswing.model import FORWARD_SHARE, VDS_REFERENCE, Card, pchip
+from caswing.model import FORWARD_SHARE, VDS_REFERENCE, Card, charge, ln_softplus, pchip
 
-# Charge-sheet variant of the channel current, measured against the shipped form by model_form.py. It differs
-# from caswing.model.evaluate in the source charge (2q + ln q in place of Eq. (5)), the velocity-saturation cap
-# on the drain charge, a Coulomb term in the mobility, a drain term that falls with the source charge, and body
-# and width terms on the drain term. The bulk-charge factor a and the diffusion knee are not used.
+# Charge-sheet variants of the channel current, measured by model_form.py. The plain charge form is the channel
+# of caswing.model.evaluate without its cells' length terms and with the exponential drain term of Eq. (9) that the
+# model had when these forms were measured. The variants add the shape, field, bulk and saturation terms below.
 
-CHARGE_STEPS = 6
-CHARGE_FLOOR = -600.0
 SATURATION_SHARE = 0.01
 
 # Drain voltage over which the drain parts of the shape terms saturate (V)
@@ -29,24 +26,6 @@ SATURATION_STEPS = 4
 
 OWN = ("theta1body", "coulomb", "cbulk", "dcharge", "dwidth", "v1body")
 UNUSED = ("a", "knee")
-
-
-def ln_softplus(x) -> np.ndarray:
-    """ln(ln(1 + exp(x))), which stays finite where exp(x) underflows"""
-    x = np.asarray(x, float)
-    low = x < -40
-    return np.where(low, x, np.log(np.logaddexp(0.0, np.where(low, 0.0, x))))
-
-
-def charge(v) -> np.ndarray:
-    """Normalized inversion charge q with 2q + ln q = v, by Newton steps on ln q."""
-    # Far below threshold the charge is held at exp(-600), where the current is nil and ln q stays finite.
-    v = np.maximum(np.asarray(v, float), CHARGE_FLOOR)
-    y = np.log(0.5 * np.logaddexp(0.0, v))
-    for _ in range(CHARGE_STEPS):
-        e = np.exp(y)
-        y = y - (2 * e + y - v) / (2 * e + 1)
-    return np.exp(y)
 
 
 def drain_current(card: Card, vgs, vds, vsb, length, width, shift=0.0, swing_scale=1.0, factor_scale=1.0) -> np.ndarray:

@@ -29,7 +29,7 @@ CURVE_FREE = ("theta1", "theta2", "ec", "ld", "rds", "n0", "smoothing", "ngate",
               "dcharge", "coulomb", "cbulk")
 
 FORMS = {
-    "paper": (model.drain_current, ()),
+    "shipped": (model.drain_current, ()),
     "charge": (charge_model.drain_current, charge_model.OWN),
     "shaped": (charge_model.drain_current, charge_model.OWN + charge_model.SHAPE_TERMS),
     "field": (charge_model.drain_current, charge_model.OWN + charge_model.SHAPE_TERMS + charge_model.FIELD_TERMS),
@@ -255,7 +255,7 @@ def main(argv=None):
     one.add_argument("--start", type=Path, help="start from the values that `cells --save` wrote")
     one.set_defaults(run=curves)
     joint = commands.add_parser("cells", help="each form fitted to every fit point at the cells' length")
-    joint.add_argument("--form", nargs="+", default=["paper", "charge"], choices=list(FORMS))
+    joint.add_argument("--form", nargs="+", default=["shipped", "charge"], choices=list(FORMS))
     joint.add_argument("--save", type=Path, help="write the fitted values of each form to this file")
     joint.add_argument("--start", type=Path, help="start from the values that an earlier `cells --save` wrote")
     joint.set_defaults(run=cells)

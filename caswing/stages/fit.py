@@ -2,7 +2,7 @@ import json
 import os
 from pathlib import Path
 
-from caswing import console, files, fit, judge
+from caswing import console, devices, files, fit, judge, model
 from caswing.extract import forked_map
 from caswing.leakage import Leakage, leakage_path, read_leakage
 from caswing.plan import Corner, Device, Plan
@@ -37,7 +37,9 @@ def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device, leakage:
     judgement = judge.judge(judge.HeldOut(device.name, corner.name, result.held_out, result.held_out_current),
                             plan.transfer.lengths_fit)
     fit.save_points(points_path(build, corner, device, "held-out"), result.held_out, result.held_out_current)
-    return fit.entry(device.name, device.polarity, result, judgement.to_dict()), result.seconds
+    fall = model.output_fall(result.card, plan.body.length, plan.body.widths, corner.vdd, devices.CELL_VSB_MAX,
+                             judge.FLOOR)
+    return fit.entry(device.name, device.polarity, result, judgement.to_dict(), fall), result.seconds
 
 
 def _kept_fits(path: Path) -> dict:

@@ -21,21 +21,25 @@ and drew the figures with `tight_layout`. Extraction and figures now run over th
 
 ## Fit
 
-`caswing fit --jobs 2` ran under `taskset -c 2,3` on a build folder that held only the sweeps of the shipped
-plan, at commit 1542153, while a clean-clone CI run used cores 0 and 1. Each device and corner is one worker,
-and `caswing fit` prints the CPU time of each fit.
+`caswing fit --jobs 2` ran under `taskset -c 4,5` on a build folder that held only the sweeps and the leakage
+records of the shipped plan, on the working tree of the change that brought the cells' length pass, before
+its commit, while other jobs used cores 0 to 3, 6 and 7. Each device and corner is one worker, and `caswing fit` prints the CPU time of each fit.
 
-| device | corner | lmfit evaluations in the last pass | CPU time |
+| device | corner | evaluations, last pass and cells' length pass | CPU time |
 |---|---|---|---|
-| sg13_lv_nmos | tt | 1368 | 25.8 s |
-| sg13_lv_pmos | tt | 1500 | 31.4 s |
-| sg13_lv_nmos | ff | 1372 | 26.7 s |
-| sg13_lv_pmos | ff | 1500 | 29.3 s |
-| sg13_lv_nmos | ss | 1367 | 22.7 s |
-| sg13_lv_pmos | ss | 1500 | 28.0 s |
+| sg13_lv_nmos | tt | 9162 | 211.7 s |
+| sg13_lv_pmos | tt | 10226 | 241.6 s |
+| sg13_lv_nmos | ff | 10226 | 262.9 s |
+| sg13_lv_pmos | ff | 9996 | 253.2 s |
+| sg13_lv_nmos | ss | 10709 | 272.9 s |
+| sg13_lv_pmos | ss | 10157 | 242.6 s |
 
-The six fits took 163.9 s of CPU, 2.7 of the 5 CPU minutes that the plan gives all fits, and the stage took
-91 s of wall time on the two cores. Each PMOS fit ends at the count of 1500 evaluations of its last pass.
+The six fits took 1484.9 s of CPU, 24.7 CPU minutes against the 5 that the plan gives all fits, and the stage
+took 750 s of wall time on the two cores. The last pass stops at its count of 1500 lmfit evaluations, and the
+cells' length pass takes the rest: 23 evaluations an iteration, up to 400 iterations, on the 25,000 points at
+the first fit length. That pass carries the model into the devices bounds at the cells' length, and it is what
+the fit's time goes to. The plan's budget for the fit is not met; the CI plan has time for it today, since the
+stages of the later parts are not built yet.
 
 ## Slices
 

@@ -44,7 +44,7 @@ Each form is then fitted to every fit point at L 0.13 um (transfer, width, body 
 1.2 V), with every scalar free but the length terms, and judged on the held-out points of the cells' range
 (the width 0.84 um, Vsb 0.45 V and the drain bands, |Vds| up to 1.2 V and |Vsb| up to 0.9 V). Command:
 
-    python benchmarks/model_form/model_form.py --evaluations 3000 cells --form paper
+    python benchmarks/model_form/model_form.py --evaluations 3000 cells --form shipped
     python benchmarks/model_form/model_form.py --evaluations 3000 cells --form charge
 
 | form | evaluations | fit points, above (%) | below (decade) | held-out cells' points, above (%) | below (decade) |
@@ -89,16 +89,22 @@ then too late. Only when the Coulomb term, the critical field and the charge ter
 by curve does the worst error fall to 2.5%. So the shape of the current near threshold, and not only its
 threshold, swing and size, has to follow source-bulk bias and drain bias.
 
+## What the model took from this
+
+`model.py` and the Verilog-A module now carry the charge form without the shaped, field and split variants,
+with a drain term that saturates as 1 / (1 + Vds / v1) in place of the exponential, and with the cells' length
+terms of the README: a second-order polynomial in width, body depletion and drain bias on the threshold and
+on the logarithms of n, the current factor, the Coulomb strength, the critical field and the smoothing
+exponent, and a value of its own at the cells' length for sixteen scalars. They take the place of the curve by
+curve terms above. The devices bench gives the figures of the README on that model.
+
+The rows named shipped in the tables above were measured on the model that this report started from, Eq. (5)
+with the terms of its time, before the charge form went in (commit e464d87, where the form was named `paper`). The benchmark's `shipped` form is now the model in
+`model.py`, so rerunning those rows measures the new model, whose cells' length terms the `cells` fit leaves
+at their start of zero.
+
 ## Not yet done
 
 The charge, shaped and field fits above end at their count of 3000 evaluations, about 65 Jacobians for some
-45 scalars, so they are not converged, and forms should be compared at a larger count. The benchmark also
-holds the split form, the shaped form with PSP's velocity-saturation law, (1 + sqrt(1 + 2 x^2)) / 2 in place of
-1 + x, and with the bulk-charge factor of strong inversion taken apart from the swing. It has not been run on
-this tree's build.
-
-
-The charge form is not in `model.py` or the Verilog-A module, since on the whole fit it does not bring the
-cells' range within the devices bounds. The next steps are terms in width and source-bulk bias that the single
-curves ask for, and a fit that weighs the cells' range. PSP's drain junction, overlap tunnelling and GIDL
-currents, which neither form carries, are not in the module yet.
+45 scalars, so they are not converged, and forms should be compared at a larger count. The split form has not
+been run on this tree's build.

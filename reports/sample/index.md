@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the fit tables of the other devices and corners, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 31443febe54c), commit 3c044d6948f0 with uncommitted changes, 2026-12-20 17:37 UTC.
+Run: plan `default` (default.toml, sha256 31443febe54c), commit e464d87d99c1 with uncommitted changes, 2026-12-20 21:56 UTC.
 
 ## Devices and sweeps
 
@@ -36,7 +36,7 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | swing not monotone | Along the length series at one drain bias, n does not rise and fall again, or fall and rise again, by more than 0.02. | 7 | 2 |
 | method spread | The five thresholds of one curve spread by no more than 100 mV. | 242 | 7 |
 | series resistance | Source plus drain resistance and dL from the common intersection of the lines of drain voltage against mask length at constant drain current (the constant-current paper, sections 2 and 4), per device and corner. A regression more than 20% from PSP's own Rs + Rd misses it and gives no series resistance. | 6 | 6 |
-| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 58 | 11 |
+| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 37 | 11 |
 | extrapolated | Results lie inside the kit's characterised range of -40 C to 125 C. | 0 | 0 |
 
 #### Corner order, 17 findings in 2 groups
@@ -76,21 +76,21 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | sg13_lv_nmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.433 to 1.24 uA, Vd 5.2 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at -628.7 ohm and dL -0.1844 um, spread 16.9 nm, against PSP's own Rs + Rd 187.0 ohm, the mean of 181.5 to 193.6 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_nmos_rsw1 at 0, -436.2% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.0 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 73.7 mV higher at 1 um than at 10 um, which the method takes as constant |
 | sg13_lv_pmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.0923 to 0.376 uA, Vd 4.7 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at 1955.3 ohm and dL 0.1573 um, spread 14.3 nm, against PSP's own Rs + Rd 1066.2 ohm, the mean of 952.4 to 1196.8 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_pmos_rsw1 at 0, +83.4% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.2 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 10.8 mV higher at 1 um than at 10 um, which the method takes as constant |
 
-#### Model misses, 58 findings in 11 groups
+#### Model misses, 37 findings in 11 groups
 
 | device | corner | temperature (C) | region | L (um) | W (um) | bias | count | largest worst error | at |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 25 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.24 to 0.485 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 7 | 12.5554% | L 0.13 to 0.18 um, W 1.12 um, Vgs 0.485 V, Vds 1.2 V, Vsb 0.45 V |
-| sg13_lv_nmos | tt | 25 | below | 0.13 to 0.5 | 0.42 to 1 | Vgs 0 to 0.165 V, Vds 0.3 V, Vsb 0 V | 2 | 0.0893 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.165 V, Vds 0.3 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | above | 0.13 to 10 | 1 | Vgs 0.37 to 0.5 V, Vds 0.01 to 0.05 V, Vsb 0 V | 7 | 10.5173% | L 5 to 10 um, W 1 um, Vgs 0.37 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | below | 0.13 to 0.28 | 0.42 to 1 | Vgs 0 to 0.05 V, Vds 1.2 V, Vsb 0 to 0.45 V | 2 | 0.1015 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.05 V, Vds 1.2 V, Vsb 0.45 V |
-| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.4 to 1.5 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 7 | 13.9673% | L 0.13 to 0.18 um, W 1.12 um, Vgs 0.45 V, Vds 1.2 V, Vsb 0.45 V |
-| sg13_lv_nmos | ff | -40 | below | 0.13 to 1 | 1 | Vgs 0 to 0.095 V, Vds 0.05 to 1.5 V, Vsb 0 V | 4 | 0.1023 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.04 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_pmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.36 to 0.5 V, Vds 0.01 to 0.2 V, Vsb 0 V | 7 | 11.2368% | L 5 to 10 um, W 1 um, Vgs 0.36 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 0.42 to 1 | Vgs 0.04 to 0.3 V, Vds 0.01 to 1.2 V, Vsb 0 to 0.45 V | 6 | 0.1210 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0.065 V, Vds 1.2 V, Vsb 0.45 V |
-| sg13_lv_nmos | ss | 125 | above | 0.13 to 10 | 1 | Vgs 0.17 to 0.4 V, Vds 0.05 to 0.3 V, Vsb 0 V | 7 | 15.9697% | L 0.13 to 0.18 um, W 1 um, Vgs 0.4 V, Vds 0.13 V, Vsb 0 V |
-| sg13_lv_nmos | ss | 125 | below | 0.13 to 0.28 | 0.42 to 1 | Vgs 0 to 0.3 V, Vds 0.12 to 1.2 V, Vsb 0 to 0.45 V | 2 | 0.1054 dec | L 0.13 to 0.18 um, W 0.42 um, Vgs 0 V, Vds 1.2 V, Vsb 0.45 V |
-| sg13_lv_pmos | ss | 125 | above | 0.13 to 10 | 1 to 1.12 | Vgs 0.335 to 0.5 V, Vds 0.02 to 0.3 V, Vsb 0 V | 7 | 8.2471% | L 5 to 10 um, W 1 um, Vgs 0.335 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_nmos | tt | 25 | above | 0.13 to 0.5 | 1 | Vgs 0.4 to 1.5 V, Vds 0.1 to 0.2 V, Vsb 0 V | 3 | 8.0497% | L 0.13 to 0.18 um, W 1 um, Vgs 0.5 V, Vds 0.1 V, Vsb 0 V |
+| sg13_lv_nmos | tt | 25 | below | 0.18 to 1 | 1 | Vgs 0 V, Vds 0.05 to 1.5 V, Vsb 0 V | 3 | 0.0677 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | above | 0.13 to 1 | 1 | Vgs 0.4 to 1.475 V, Vds 0.1 to 0.6 V, Vsb 0 V | 4 | 9.5161% | L 0.18 to 0.28 um, W 1 um, Vgs 0.5 V, Vds 0.1 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | below | 0.13 to 0.28 | 1 | Vgs 0.005 to 0.265 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.0632 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.005 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.21 to 1.5 V, Vds 0.01 to 1.5 V, Vsb 0 V | 5 | 12.1411% | L 0.13 to 0.18 um, W 1 um, Vgs 0.385 V, Vds 1.2 V, Vsb 0 V |
+| sg13_lv_nmos | ff | -40 | below | 0.13 to 1 | 1 | Vgs 0 to 0.085 V, Vds 0.05 to 1.5 V, Vsb 0 V | 4 | 0.0923 dec | L 0.5 to 1 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | above | 0.13 to 2 | 1 | Vgs 0.4 to 0.48 V, Vds 0.05 to 0.11 V, Vsb 0 V | 5 | 13.2958% | L 0.18 to 0.28 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 1 | Vgs 0.055 to 0.165 V, Vds 0.05 to 1.2 V, Vsb 0 V | 5 | 0.0836 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0.055 V, Vds 1.2 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | above | 0.13 to 0.28 | 1 | Vgs 0.6 to 1.5 V, Vds 0.14 to 1.5 V, Vsb 0 V | 2 | 8.4370% | L 0.13 to 0.18 um, W 1 um, Vgs 0.6 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | above | 0.13 to 0.28 | 1 | Vgs 0.365 to 0.5 V, Vds 0.13 to 1.5 V, Vsb 0 V | 2 | 22.8207% | L 0.13 to 0.18 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | below | 0.13 to 0.28 | 1 | Vgs 0 to 0.325 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.1142 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.325 V, Vds 1.5 V, Vsb 0 V |
 
 ## Section order
 
@@ -268,79 +268,117 @@ PSP's operating-point capacitances of the reference device (L 0.13 um, W 1 um) a
 
 ## Fit of the single-equation model
 
-Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the two stages of the subthreshold-swing paper and a last pass over all fit curves. The fit never sees the held-out lengths, width, body bias or drain-bias bands, and the model is judged on those points alone. Each point is judged on drain current at the drain terminal. At or above the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of 5%, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of 0.05 decades. Points under the 10 pA floor are counted and not judged. The fit record leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and `caswing fit` prints it instead.
+Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the two stages of the subthreshold-swing paper, a last pass over the fit curves beyond the first fit length and a pass of the cells' length terms over the fit curves at that length. The fit never sees the held-out lengths, width, body bias or drain-bias bands, and the model is judged on those points alone. Each point is judged on drain current at the drain terminal. At or above the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of 5%, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of 0.05 decades. Points under the 10 pA floor are counted and not judged. The fit record leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and `caswing fit` prints it instead.
 
-Seven terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`), the diffusion knee of Vdsx (`knee`), the gate term (`ngate`), the width term (`nwidth`, `wvth`, `wbeta`), the mobility drain share (`mobility_share`) and the mobility length term (`theta1l`, `theta2l`). The current factor at each fit length is our own as well. Each parameter table gives the source of every parameter.
+Nine terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`, `v1body`), the gate term (`ngate`), the width term (`nwidth`, `wvth`, `wbeta`, `dwidth`), the mobility drain share (`mobility_share`), the mobility length term (`theta1l`, `theta2l`), the mobility body term (`theta1body`), the Coulomb term (`coulomb`, `cbulk`) and the charge term (`dcharge`). The current factor at each fit length is our own as well. At the cells' length the model takes our own cells' length terms, a second-order polynomial in 1/W, the body depletion and Vds on the threshold and on the logarithms of n, the current factor, the Coulomb strength, the critical field and the smoothing exponent, the last four first order in Vds, and a value of its own for each of `theta1`, `theta2`, `ec`, `ld`, `rds`, `smoothing`, `r0`, `r1`, `v1`, `ngate`, `mobility_share`, `theta1body`, `cbulk`, `dcharge`, `dwidth` and `v1body`. They are fitted on the points at the first fit length alone. Between the first two fit lengths the model blends the logarithms of the currents of that set and of the scalars alone. Each parameter table gives the source of every parameter.
 
 | device | corner | points fitted | worst error above threshold | worst error below threshold | ranges that miss |
 |---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 43751 | 12.555% at sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.485 V Vds 1.2 V Vsb 0.45 V tt | 0.0893 dec at sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.165 V Vds 0.3 V Vsb 0 V tt | 9 of 14 |
-| sg13_lv_pmos | tt | 43634 | 10.517% at sg13_lv_pmos L 7 um W 1 um Vgs 0.37 V Vds 0.05 V Vsb 0 V tt | 0.1015 dec at sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.05 V Vds 1.2 V Vsb 0.45 V tt | 9 of 14 |
-| sg13_lv_nmos | ff | 43095 | 13.967% at sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.45 V Vds 1.2 V Vsb 0.45 V ff | 0.1023 dec at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.04 V Vds 1.5 V Vsb 0 V ff | 11 of 14 |
-| sg13_lv_pmos | ff | 43048 | 11.237% at sg13_lv_pmos L 7 um W 1 um Vgs 0.36 V Vds 0.05 V Vsb 0 V ff | 0.1210 dec at sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.065 V Vds 1.2 V Vsb 0.45 V ff | 13 of 14 |
-| sg13_lv_nmos | ss | 44530 | 15.970% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.4 V Vds 0.13 V Vsb 0 V ss | 0.1054 dec at sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0 V Vds 1.2 V Vsb 0.45 V ss | 9 of 14 |
-| sg13_lv_pmos | ss | 44132 | 8.247% at sg13_lv_pmos L 7 um W 1 um Vgs 0.335 V Vds 0.05 V Vsb 0 V ss | 0.0382 dec at sg13_lv_pmos L 7 um W 1 um Vgs 0.3 V Vds 0.03 V Vsb 0 V ss | 7 of 14 |
+| sg13_lv_nmos | tt | 43751 | 8.050% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.1 V Vsb 0 V tt | 0.0677 dec at sg13_lv_nmos L 0.35 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V tt | 6 of 14 |
+| sg13_lv_pmos | tt | 43634 | 9.516% at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.5 V Vds 0.1 V Vsb 0 V tt | 0.0632 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.005 V Vds 0.05 V Vsb 0 V tt | 6 of 14 |
+| sg13_lv_nmos | ff | 43095 | 12.141% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.385 V Vds 1.2 V Vsb 0 V ff | 0.0923 dec at sg13_lv_nmos L 0.7 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V ff | 9 of 14 |
+| sg13_lv_pmos | ff | 43048 | 13.296% at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.435 V Vds 0.05 V Vsb 0 V ff | 0.0836 dec at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.055 V Vds 1.2 V Vsb 0 V ff | 10 of 14 |
+| sg13_lv_nmos | ss | 44530 | 8.437% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.6 V Vds 1.5 V Vsb 0 V ss | 0.0449 dec at sg13_lv_nmos L 0.28 um W 1 um Vgs 0 V Vds 0.3 V Vsb 0 V ss | 2 of 14 |
+| sg13_lv_pmos | ss | 44132 | 22.821% at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.365 V Vds 1.5 V Vsb 0 V ss | 0.1142 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.325 V Vds 1.5 V Vsb 0 V ss | 4 of 14 |
 
 #### sg13_lv_nmos, tt (mos_tt), 25 C
 
-The fit used 43751 points, and its last pass ended after 1399 lmfit evaluations with the message "`ftol` termination condition is satisfied.".
+The fit used 43751 points, and its last pass ended after 9162 lmfit evaluations with the message "last pass: Fit aborted: number of function evaluations > 1500 cells' length pass: `xtol` termination condition is satisfied.".
 
 | parameter | value | standard error | source | meaning |
 |---|---|---|---|---|
-| `theta1` | -0.578686 | 0.00438 | subthreshold-swing paper | first-order mobility reduction (1/V) of the effective mobility in Eq. (1) |
-| `theta2` | 0.441319 | 0.00275 | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
-| `ec` | 9.76118 | 0.154 | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
-| `a` | 1.18845 | 0.00125 | subthreshold-swing paper | bulk-charge factor a of Eq. (1) |
-| `ld` | 0.00788296 | 0.000156 | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
-| `rds` | 15.2699 | 3.99 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
-| `dl` | 0.0157853 | 0.00164 | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
-| `n0` | 2.09197 | 0.0016 | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
-| `a1` | 0.0382343 | 0.00217 | subthreshold-swing paper | coefficient a1 of Eq. (8) |
+| `theta1` | 1.61107 | not given | subthreshold-swing paper | first-order mobility reduction (1/V) of the effective mobility in Eq. (1) |
+| `theta2` | -0.084539 | not given | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
+| `ec` | 8.82632 | not given | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
+| `ld` | 0.0103074 | not given | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
+| `rds` | 2.35588e-24 | not given | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
+| `dl` | 0.0125523 | not given | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
+| `n0` | 1.18003 | not given | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
+| `a1` | 0.0146539 | not given | subthreshold-swing paper | coefficient a1 of Eq. (8) |
 | `a2` | 20 | not given | subthreshold-swing paper | coefficient a2 (V) of Eq. (8) |
-| `l0` | 0.100415 | 0.00161 | subthreshold-swing paper | critical length l0 (um) of Eq. (8) |
-| `r0` | 0.0376015 | 0.00019 | subthreshold-swing paper | drain coefficient r0 of Eq. (9) (V/V um^m) |
-| `r1` | 0.0124634 | 9.03e-05 | subthreshold-swing paper | body part r1 of the drain coefficient of Eq. (9) (1/V um^m) |
-| `m` | 0.292928 | 0.00235 | subthreshold-swing paper | length exponent m of Eq. (9) |
-| `smoothing` | 30.7715 | 1.92 | subthreshold-swing paper | exponent of the smooth effective drain voltage Vdsx |
-| `v1` | 1.23789 | 0.00905 | our own | saturating drain term: the drain voltage (V) at which the drain term of Eq. (9) saturates |
-| `gamma` | 0.223009 | 0.000729 | our own | body term: body coefficient (V^0.5) on Vth |
-| `phi` | 0.79359 | 0.00759 | our own | body term: surface potential (V) of the body term |
-| `knee` | 0.591556 | 0.00162 | our own | diffusion knee of Vdsx: share of Vdsat added to 2Vt in the drain voltage over which Vdsx reaches Vdsat |
-| `ngate` | 0.294139 | 0.00186 | our own | gate term: rise of n (1/V) with the gate voltage below threshold |
-| `nwidth` | 0.00768263 | 0.000267 | our own | width term: 1/W coefficient (um) on n |
-| `nbody` | 0.114635 | 0.000811 | our own | body term: coefficient (1/V^0.5) by which n falls with source-bulk bias |
-| `kbody` | 0.253158 | 0.0021 | our own | body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias |
-| `wvth` | 0.00936839 | 7.15e-05 | our own | width term: 1/W coefficient (V um) on Vth0 |
-| `wbeta` | -0.0297961 | 0.000481 | our own | width term: 1/W coefficient (um) on the current factor |
-| `mobility_share` | 0.479758 | 0.00352 | our own | mobility drain share: share of the drain term a Vdsx / 2 taken off the overdrive in the mobility |
-| `theta1l` | -0.0851296 | 0.00138 | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
-| `theta2l` | 0.048944 | 0.000893 | our own | mobility length term: 1/Leff coefficient (um/V^2) on theta2 |
+| `l0` | 0.127701 | not given | subthreshold-swing paper | critical length l0 (um) of Eq. (8) |
+| `r0` | 0.062536 | not given | subthreshold-swing paper | drain coefficient r0 of Eq. (9) (V/V um^m) |
+| `r1` | 0.0805021 | not given | subthreshold-swing paper | body part r1 of the drain coefficient of Eq. (9) (1/V^0.5 um^m) |
+| `m` | 0.303546 | not given | subthreshold-swing paper | length exponent m of Eq. (9) |
+| `smoothing` | 4.74469 | not given | subthreshold-swing paper | exponent of the smooth effective drain voltage Vdsx |
+| `v1` | 0.382908 | not given | our own | saturating drain term: the drain voltage (V) over which the slope of the drain term of Eq. (9) falls as 1 / (1 + Vds / v1) |
+| `gamma` | 0.24767 | not given | our own | body term: body coefficient (V^0.5) on Vth |
+| `phi` | 1.07338 | not given | our own | body term: surface potential (V) of the body term |
+| `ngate` | 0.0978422 | not given | our own | gate term: rise of n (1/V) with the gate voltage below threshold |
+| `nwidth` | 0.00234174 | not given | our own | width term: 1/W coefficient (um) on n |
+| `nbody` | 0.141594 | not given | our own | body term: coefficient (1/V^0.5) by which n falls with source-bulk bias |
+| `kbody` | 0.226733 | not given | our own | body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias |
+| `wvth` | 0.00828458 | not given | our own | width term: 1/W coefficient (V um) on Vth0 |
+| `wbeta` | -0.033085 | not given | our own | width term: 1/W coefficient (um) on the current factor |
+| `mobility_share` | 0.670295 | not given | our own | mobility drain share: share of the fall of the charge from source to drain taken off the source charge in the mobility |
+| `theta1l` | -0.27324 | not given | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
+| `theta2l` | 0.165597 | not given | our own | mobility length term: 1/Leff coefficient (um/V^2) on theta2 |
+| `theta1body` | -0.3518 | not given | our own | mobility body term: coefficient (1/V^1.5) by which theta1 rises with the body term's depletion |
+| `coulomb` | 1.43778 | not given | our own | Coulomb term: mobility reduction by Coulomb scattering at zero inversion charge |
+| `cbulk` | 0.80095 | not given | our own | Coulomb term: depletion charge (V^0.5) over Cox, times sqrt(phi + Vsb), against which the inversion charge screens |
+| `dcharge` | 3.21585e-37 | not given | our own | charge term: the drain term of Eq. (9) falls as 1 / (1 + dcharge qs) with the source charge qs |
+| `dwidth` | 0 | not given | our own | width term: 1/W coefficient (um) on the drain term of Eq. (9) |
+| `v1body` | 0 | not given | our own | body term: coefficient (1/V^0.5) by which v1 changes with the body term's depletion |
+
+The cells' length terms (our own), `cells_<quantity>_<basis>`, by quantity and basis.
+
+| quantity | 1 | w | s | d | ww | ss | dd | ws | wd | sd |
+|---|---|---|---|---|---|---|---|---|---|---|
+| shift | -0.04092 | -0.003448 | 0.03876 | 0.2303 | -0.002711 | -0.0176 | -0.03339 | 0.0008578 | -0.007089 | 0.1095 |
+| swing | 0.06769 | 0.004521 | -0.03831 | -0.04806 | -0.003222 | 0.1283 | 0.01878 | -0.006452 | 0.001109 | 0.01259 |
+| factor | -0.8356 | -0.02349 | -0.1284 | 1.135 | 0.03777 | 0.4089 |  | -0.06621 | -0.07086 | 1.326 |
+| coulomb | 0.2114 | 0.1748 | -1.582 | -1.953 | -0.01711 | 0.07538 |  | 0.1516 | 0.007377 | 0.2733 |
+| field | 3 | -0.02396 | -2.921 | -1.415 | -0.01517 | -0.04595 |  | 0.04232 | 0.1208 | 0.9916 |
+| smoothing | -0.2742 | -0.417 | 0.3472 | 0.1692 | 0.06001 | 1.286 |  | 0.3965 | 0.6928 | -0.9546 |
+
+The cells' length values (our own), which the model takes at the first knot and blends into the scalars by the next.
+
+| scalar | value | cells' length value |
+|---|---|---|
+| `theta1` | 1.61107 | 2.31494 |
+| `theta2` | -0.084539 | -1 |
+| `ec` | 8.82632 | 0.3862 |
+| `ld` | 0.0103074 | 0.0016417 |
+| `rds` | 2.35588e-24 | 1.76648e-18 |
+| `smoothing` | 4.74469 | 2.42138 |
+| `r0` | 0.062536 | 0.137364 |
+| `r1` | 0.0805021 | 0.121219 |
+| `v1` | 0.382908 | 1.02469 |
+| `ngate` | 0.0978422 | 0.0447397 |
+| `mobility_share` | 0.670295 | 0.743597 |
+| `theta1body` | -0.3518 | -0.341541 |
+| `cbulk` | 0.80095 | 0.207538 |
+| `dcharge` | 3.21585e-37 | 0.280705 |
+| `dwidth` | 0 | -0.0553298 |
+| `v1body` | 0 | -0.352253 |
+
+At the cells' length the channel current rises with Vds over the biases that a cell reaches at 1.2 V (Vsb up to 0.9 V, Vgs and Vds up to the supply less Vsb, currents from 10 pA).
 
 The knots by length, between which the model takes a monotone cubic in log L. Vth0 is the paper's and the current factor is our own.
 
 | L (um) | Vth0 (V) | standard error | current factor (A/V^2) | standard error |
 |---|---|---|---|---|
-| 0.13 | 0.429493 | 0.000195 | 0.00011956 | 1.71e-06 |
-| 0.18 | 0.369898 | 0.0002 | 0.000162705 | 1.47e-06 |
-| 0.28 | 0.308863 | 0.000184 | 0.000212195 | 1.2e-06 |
-| 0.5 | 0.261817 | 0.000177 | 0.000259515 | 9.19e-07 |
-| 1 | 0.229072 | 0.000185 | 0.000291146 | 7.58e-07 |
-| 2 | 0.207518 | 0.000191 | 0.000306565 | 7.46e-07 |
-| 5 | 0.186812 | 0.000197 | 0.000315621 | 7.83e-07 |
-| 10 | 0.174086 | 0.000199 | 0.000318749 | 8.05e-07 |
+| 0.13 | 0.493254 | not given | 0.000790265 | not given |
+| 0.18 | 0.405779 | not given | 0.000593437 | not given |
+| 0.28 | 0.345984 | not given | 0.000755232 | not given |
+| 0.5 | 0.298434 | not given | 0.000903832 | not given |
+| 1 | 0.265051 | not given | 0.00100673 | not given |
+| 2 | 0.243007 | not given | 0.00105839 | not given |
+| 5 | 0.221698 | not given | 0.00108858 | not given |
+| 10 | 0.208588 | not given | 0.00109889 | not given |
 
 Errors on the held-out points by class. A point held out for more than one reason counts in each of its classes.
 
 | class | region | points judged | under the floor | worst error | bound | status | worst point |
 |---|---|---|---|---|---|---|---|
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 11.332% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0876 dec | 0.05 dec | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V tt (transfer sweep) |
-| held-out width (0.84 um) | above | 3775 | 0 | 10.501% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.54 V Vds 0.3 V Vsb 0 V tt (width sweep) |
-| held-out width (0.84 um) | below | 1432 | 211 | 0.0701 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0 V Vds 1.5 V Vsb 0 V tt (width sweep) |
-| held-out body bias (0.45 V) | above | 2889 | 0 | 12.555% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.485 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
-| held-out body bias (0.45 V) | below | 1105 | 220 | 0.0821 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.075 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 18199 | 0 | 11.332% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 2603 | 30 | 0.0893 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.165 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 8.050% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.1 V Vsb 0 V tt (output sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0677 dec | 0.05 dec | misses | sg13_lv_nmos L 0.35 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V tt (transfer sweep) |
+| held-out width (0.84 um) | above | 3775 | 0 | 1.712% | 5% | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.65 V Vds 0.9 V Vsb 0 V tt (width sweep) |
+| held-out width (0.84 um) | below | 1432 | 211 | 0.0168 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.105 V Vds 1.2 V Vsb 1.2 V tt (body sweep) |
+| held-out body bias (0.45 V) | above | 2889 | 0 | 1.704% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.53 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
+| held-out body bias (0.45 V) | below | 1105 | 220 | 0.0082 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.14 V Vds 0.05 V Vsb 0.45 V tt (body sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 18199 | 0 | 7.383% | 5% | misses | sg13_lv_nmos L 0.22 um W 1 um Vgs 1.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 2603 | 30 | 0.0410 dec | 0.05 dec | meets | sg13_lv_nmos L 0.18 um W 1 um Vgs 0.04 V Vds 0.3 V Vsb 0 V tt (transfer sweep) |
 
 ## Emitted model against PSP
 
@@ -348,26 +386,26 @@ Each fitted card is written as a `.model` card of the Verilog-A module `veriloga
 
 | corner | nmos above (%) | nmos below (dec) | pmos above (%) | pmos below (dec) | ranges kept | ranges left out | decks run | decks cached |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12.5554 | 0.08931 | 6.3220 | 0.10151 | 10 | 18 | 0 | 16 |
-| ff | 13.9673 | 0.09848 | 7.4022 | 0.12105 | 4 | 24 | 0 | 16 |
-| ss | 10.5399 | 0.07162 | 5.7893 | 0.03820 | 12 | 16 | 0 | 16 |
+| tt | 4.8140 | 0.04689 | 3.8716 | 0.04661 | 16 | 12 | 0 | 16 |
+| ff | 4.5248 | 0.04985 | 3.4239 | 0.04803 | 9 | 19 | 0 | 16 |
+| ss | 4.9555 | 0.04487 | 4.2674 | 0.03951 | 22 | 6 | 0 | 16 |
 
 The range of the rebuilt cells at each corner is L 0.13 um, the cell widths, |Vds| up to the corner's supply and |Vsb| up to 0.9 V. A miss there fails the bench.
 
 | device | corner | region | points judged | under the floor | worst error | bound | status | worst point |
 |---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | above | 8747 | 0 | 12.555% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.485 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
-| sg13_lv_nmos | tt | below | 3168 | 370 | 0.0893 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.165 V Vds 0.3 V Vsb 0 V tt (width sweep) |
-| sg13_lv_pmos | tt | above | 8688 | 0 | 6.322% | 5% | misses | sg13_lv_pmos L 0.13 um W 1.12 um Vgs 0.425 V Vds 0.3 V Vsb 0 V tt (width sweep) |
-| sg13_lv_pmos | tt | below | 3339 | 258 | 0.1015 dec | 0.05 dec | misses | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.05 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
-| sg13_lv_nmos | ff | above | 8875 | 0 | 13.967% | 5% | misses | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.45 V Vds 1.2 V Vsb 0.45 V ff (body sweep) |
-| sg13_lv_nmos | ff | below | 2730 | 680 | 0.0985 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.17 V Vds 0.3 V Vsb 0 V ff (width sweep) |
-| sg13_lv_pmos | ff | above | 8864 | 0 | 7.402% | 5% | misses | sg13_lv_pmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V ff (output sweep) |
-| sg13_lv_pmos | ff | below | 3019 | 402 | 0.1210 dec | 0.05 dec | misses | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.065 V Vds 1.2 V Vsb 0.45 V ff (body sweep) |
-| sg13_lv_nmos | ss | above | 6205 | 0 | 10.540% | 5% | misses | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V ss (output sweep) |
-| sg13_lv_nmos | ss | below | 2393 | 75 | 0.0716 dec | 0.05 dec | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.145 V Vds 0.3 V Vsb 0 V ss (width sweep) |
-| sg13_lv_pmos | ss | above | 6164 | 0 | 5.789% | 5% | misses | sg13_lv_pmos L 0.13 um W 1.12 um Vgs 0.41 V Vds 0.3 V Vsb 0 V ss (width sweep) |
-| sg13_lv_pmos | ss | below | 2509 | 0 | 0.0288 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 1.12 um Vgs 0.335 V Vds 0.3 V Vsb 0 V ss (width sweep) |
+| sg13_lv_nmos | tt | above | 8747 | 0 | 2.693% | 5% | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 1.5 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| sg13_lv_nmos | tt | below | 3168 | 370 | 0.0144 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.3 V Vds 0.2 V Vsb 0 V tt (output sweep) |
+| sg13_lv_pmos | tt | above | 8688 | 0 | 3.710% | 5% | meets | sg13_lv_pmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
+| sg13_lv_pmos | tt | below | 3339 | 258 | 0.0212 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 1.12 um Vgs 0.245 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| sg13_lv_nmos | ff | above | 8875 | 0 | 2.013% | 5% | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 1.5 V Vds 0.3 V Vsb 0 V ff (width sweep) |
+| sg13_lv_nmos | ff | below | 2730 | 680 | 0.0102 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.305 V Vds 0.9 V Vsb 0 V ff (width sweep) |
+| sg13_lv_pmos | ff | above | 8864 | 0 | 3.407% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.445 V Vds 0.3 V Vsb 0 V ff (width sweep) |
+| sg13_lv_pmos | ff | below | 3019 | 402 | 0.0226 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.125 V Vds 0.05 V Vsb 0.45 V ff (body sweep) |
+| sg13_lv_nmos | ss | above | 6205 | 0 | 3.027% | 5% | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V ss (output sweep) |
+| sg13_lv_nmos | ss | below | 2393 | 75 | 0.0262 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.175 V Vds 0.3 V Vsb 0 V ss (width sweep) |
+| sg13_lv_pmos | ss | above | 6164 | 0 | 4.267% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.445 V Vds 0.3 V Vsb 0 V ss (width sweep) |
+| sg13_lv_pmos | ss | below | 2509 | 0 | 0.0184 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.42 V Vds 0.3 V Vsb 0 V ss (width sweep) |
 
 ### Error histograms
 
@@ -382,92 +420,92 @@ A device range is a device, corner, length interval between neighbouring fit len
 
 | device | corner | L (um) | region | points judged | under the floor | worst error | bound | status | pending row |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 12494 | 0 | 12.555% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
-| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 4017 | 446 | 0.0893 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/below` |
-| sg13_lv_nmos | tt | 0.18 to 0.28 | above | 4267 | 0 | 7.829% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
-| sg13_lv_nmos | tt | 0.18 to 0.28 | below | 637 | 13 | 0.0480 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 0.28 to 0.5 | above | 4475 | 0 | 8.466% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
-| sg13_lv_nmos | tt | 0.28 to 0.5 | below | 429 | 13 | 0.0609 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/below` |
-| sg13_lv_nmos | tt | 0.5 to 1 | above | 4547 | 0 | 6.911% | 5% | misses | `range:sg13_lv_nmos/tt/L0.5-1/above` |
-| sg13_lv_nmos | tt | 0.5 to 1 | below | 357 | 13 | 0.0463 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 1 to 2 | above | 4588 | 0 | 6.575% | 5% | misses | `range:sg13_lv_nmos/tt/L1-2/above` |
-| sg13_lv_nmos | tt | 1 to 2 | below | 316 | 13 | 0.0343 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 2 to 5 | above | 4620 | 0 | 6.580% | 5% | misses | `range:sg13_lv_nmos/tt/L2-5/above` |
-| sg13_lv_nmos | tt | 2 to 5 | below | 284 | 13 | 0.0288 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 5 to 10 | above | 5732 | 0 | 6.893% | 5% | misses | `range:sg13_lv_nmos/tt/L5-10/above` |
-| sg13_lv_nmos | tt | 5 to 10 | below | 320 | 13 | 0.0273 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 12330 | 0 | 7.151% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 4295 | 332 | 0.1015 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
-| sg13_lv_pmos | tt | 0.18 to 0.28 | above | 4042 | 0 | 6.106% | 5% | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
-| sg13_lv_pmos | tt | 0.18 to 0.28 | below | 854 | 21 | 0.0691 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/below` |
-| sg13_lv_pmos | tt | 0.28 to 0.5 | above | 4102 | 0 | 6.507% | 5% | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/above` |
-| sg13_lv_pmos | tt | 0.28 to 0.5 | below | 769 | 46 | 0.0374 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 0.5 to 1 | above | 4128 | 0 | 6.268% | 5% | misses | `range:sg13_lv_pmos/tt/L0.5-1/above` |
-| sg13_lv_pmos | tt | 0.5 to 1 | below | 712 | 77 | 0.0418 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 1 to 2 | above | 4147 | 0 | 8.062% | 5% | misses | `range:sg13_lv_pmos/tt/L1-2/above` |
-| sg13_lv_pmos | tt | 1 to 2 | below | 663 | 107 | 0.0353 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 2 to 5 | above | 4155 | 0 | 9.713% | 5% | misses | `range:sg13_lv_pmos/tt/L2-5/above` |
-| sg13_lv_pmos | tt | 2 to 5 | below | 621 | 141 | 0.0428 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 5 to 10 | above | 5125 | 0 | 10.517% | 5% | misses | `range:sg13_lv_pmos/tt/L5-10/above` |
-| sg13_lv_pmos | tt | 5 to 10 | below | 709 | 231 | 0.0472 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 12654 | 0 | 13.967% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 3496 | 807 | 0.1023 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/below` |
-| sg13_lv_nmos | ff | 0.18 to 0.28 | above | 4278 | 0 | 7.630% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
-| sg13_lv_nmos | ff | 0.18 to 0.28 | below | 602 | 37 | 0.0565 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/below` |
-| sg13_lv_nmos | ff | 0.28 to 0.5 | above | 4472 | 0 | 8.399% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
-| sg13_lv_nmos | ff | 0.28 to 0.5 | below | 427 | 18 | 0.1021 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/below` |
-| sg13_lv_nmos | ff | 0.5 to 1 | above | 4537 | 0 | 9.284% | 5% | misses | `range:sg13_lv_nmos/ff/L0.5-1/above` |
-| sg13_lv_nmos | ff | 0.5 to 1 | below | 367 | 13 | 0.0908 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.5-1/below` |
-| sg13_lv_nmos | ff | 1 to 2 | above | 4574 | 0 | 9.134% | 5% | misses | `range:sg13_lv_nmos/ff/L1-2/above` |
-| sg13_lv_nmos | ff | 1 to 2 | below | 330 | 13 | 0.0490 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ff | 2 to 5 | above | 4598 | 0 | 8.156% | 5% | misses | `range:sg13_lv_nmos/ff/L2-5/above` |
-| sg13_lv_nmos | ff | 2 to 5 | below | 306 | 13 | 0.0407 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ff | 5 to 10 | above | 5694 | 0 | 7.717% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
-| sg13_lv_nmos | ff | 5 to 10 | below | 355 | 16 | 0.0349 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 12584 | 0 | 10.682% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 3859 | 514 | 0.1210 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
-| sg13_lv_pmos | ff | 0.18 to 0.28 | above | 4094 | 0 | 9.795% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
-| sg13_lv_pmos | ff | 0.18 to 0.28 | below | 721 | 102 | 0.0864 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
-| sg13_lv_pmos | ff | 0.28 to 0.5 | above | 4121 | 0 | 8.190% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
-| sg13_lv_pmos | ff | 0.28 to 0.5 | below | 658 | 138 | 0.0625 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/below` |
-| sg13_lv_pmos | ff | 0.5 to 1 | above | 4152 | 0 | 6.264% | 5% | misses | `range:sg13_lv_pmos/ff/L0.5-1/above` |
-| sg13_lv_pmos | ff | 0.5 to 1 | below | 600 | 165 | 0.0698 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.5-1/below` |
-| sg13_lv_pmos | ff | 1 to 2 | above | 4170 | 0 | 7.532% | 5% | misses | `range:sg13_lv_pmos/ff/L1-2/above` |
-| sg13_lv_pmos | ff | 1 to 2 | below | 560 | 187 | 0.0403 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ff | 2 to 5 | above | 4179 | 0 | 10.112% | 5% | misses | `range:sg13_lv_pmos/ff/L2-5/above` |
-| sg13_lv_pmos | ff | 2 to 5 | below | 527 | 211 | 0.0524 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
-| sg13_lv_pmos | ff | 5 to 10 | above | 5157 | 0 | 11.237% | 5% | misses | `range:sg13_lv_pmos/ff/L5-10/above` |
-| sg13_lv_pmos | ff | 5 to 10 | below | 604 | 304 | 0.0584 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 12614 | 0 | 15.970% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 4229 | 114 | 0.1054 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/below` |
-| sg13_lv_nmos | ss | 0.18 to 0.28 | above | 4385 | 0 | 12.319% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
-| sg13_lv_nmos | ss | 0.18 to 0.28 | below | 519 | 13 | 0.0607 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/below` |
-| sg13_lv_nmos | ss | 0.28 to 0.5 | above | 4532 | 0 | 12.002% | 5% | misses | `range:sg13_lv_nmos/ss/L0.28-0.5/above` |
-| sg13_lv_nmos | ss | 0.28 to 0.5 | below | 372 | 13 | 0.0422 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 0.5 to 1 | above | 4614 | 0 | 7.691% | 5% | misses | `range:sg13_lv_nmos/ss/L0.5-1/above` |
-| sg13_lv_nmos | ss | 0.5 to 1 | below | 290 | 13 | 0.0312 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 1 to 2 | above | 4666 | 0 | 5.153% | 5% | misses | `range:sg13_lv_nmos/ss/L1-2/above` |
-| sg13_lv_nmos | ss | 1 to 2 | below | 238 | 13 | 0.0258 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 2 to 5 | above | 4703 | 0 | 6.711% | 5% | misses | `range:sg13_lv_nmos/ss/L2-5/above` |
-| sg13_lv_nmos | ss | 2 to 5 | below | 201 | 13 | 0.0211 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 5 to 10 | above | 5846 | 0 | 7.710% | 5% | misses | `range:sg13_lv_nmos/ss/L5-10/above` |
-| sg13_lv_nmos | ss | 5 to 10 | below | 206 | 13 | 0.0233 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 12462 | 0 | 5.789% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 4482 | 13 | 0.0345 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 0.18 to 0.28 | above | 4116 | 0 | 5.395% | 5% | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/above` |
-| sg13_lv_pmos | ss | 0.18 to 0.28 | below | 788 | 13 | 0.0278 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 0.28 to 0.5 | above | 4148 | 0 | 5.412% | 5% | misses | `range:sg13_lv_pmos/ss/L0.28-0.5/above` |
-| sg13_lv_pmos | ss | 0.28 to 0.5 | below | 756 | 13 | 0.0314 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 0.5 to 1 | above | 4174 | 0 | 6.463% | 5% | misses | `range:sg13_lv_pmos/ss/L0.5-1/above` |
-| sg13_lv_pmos | ss | 0.5 to 1 | below | 730 | 13 | 0.0323 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 1 to 2 | above | 4191 | 0 | 6.956% | 5% | misses | `range:sg13_lv_pmos/ss/L1-2/above` |
-| sg13_lv_pmos | ss | 1 to 2 | below | 713 | 13 | 0.0329 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 2 to 5 | above | 4197 | 0 | 7.753% | 5% | misses | `range:sg13_lv_pmos/ss/L2-5/above` |
-| sg13_lv_pmos | ss | 2 to 5 | below | 707 | 13 | 0.0360 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 5 to 10 | above | 5183 | 0 | 8.247% | 5% | misses | `range:sg13_lv_pmos/ss/L5-10/above` |
-| sg13_lv_pmos | ss | 5 to 10 | below | 869 | 13 | 0.0382 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 12494 | 0 | 8.050% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 4017 | 446 | 0.0324 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 0.18 to 0.28 | above | 4267 | 0 | 7.392% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
+| sg13_lv_nmos | tt | 0.18 to 0.28 | below | 637 | 13 | 0.0649 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/below` |
+| sg13_lv_nmos | tt | 0.28 to 0.5 | above | 4475 | 0 | 5.992% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
+| sg13_lv_nmos | tt | 0.28 to 0.5 | below | 429 | 13 | 0.0677 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/below` |
+| sg13_lv_nmos | tt | 0.5 to 1 | above | 4547 | 0 | 4.814% | 5% | meets |  |
+| sg13_lv_nmos | tt | 0.5 to 1 | below | 357 | 13 | 0.0502 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.5-1/below` |
+| sg13_lv_nmos | tt | 1 to 2 | above | 4588 | 0 | 3.778% | 5% | meets |  |
+| sg13_lv_nmos | tt | 1 to 2 | below | 316 | 13 | 0.0469 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 2 to 5 | above | 4620 | 0 | 3.028% | 5% | meets |  |
+| sg13_lv_nmos | tt | 2 to 5 | below | 284 | 13 | 0.0397 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 5 to 10 | above | 5732 | 0 | 3.159% | 5% | meets |  |
+| sg13_lv_nmos | tt | 5 to 10 | below | 320 | 13 | 0.0312 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 12330 | 0 | 5.389% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 4295 | 332 | 0.0632 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
+| sg13_lv_pmos | tt | 0.18 to 0.28 | above | 4042 | 0 | 9.516% | 5% | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
+| sg13_lv_pmos | tt | 0.18 to 0.28 | below | 854 | 21 | 0.0617 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/below` |
+| sg13_lv_pmos | tt | 0.28 to 0.5 | above | 4102 | 0 | 5.647% | 5% | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/above` |
+| sg13_lv_pmos | tt | 0.28 to 0.5 | below | 769 | 46 | 0.0466 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 0.5 to 1 | above | 4128 | 0 | 5.365% | 5% | misses | `range:sg13_lv_pmos/tt/L0.5-1/above` |
+| sg13_lv_pmos | tt | 0.5 to 1 | below | 712 | 77 | 0.0244 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 1 to 2 | above | 4147 | 0 | 3.872% | 5% | meets |  |
+| sg13_lv_pmos | tt | 1 to 2 | below | 663 | 107 | 0.0305 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 2 to 5 | above | 4155 | 0 | 2.790% | 5% | meets |  |
+| sg13_lv_pmos | tt | 2 to 5 | below | 621 | 141 | 0.0372 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 5 to 10 | above | 5125 | 0 | 2.252% | 5% | meets |  |
+| sg13_lv_pmos | tt | 5 to 10 | below | 709 | 231 | 0.0336 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 12654 | 0 | 12.141% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 3496 | 807 | 0.0568 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/below` |
+| sg13_lv_nmos | ff | 0.18 to 0.28 | above | 4278 | 0 | 10.754% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
+| sg13_lv_nmos | ff | 0.18 to 0.28 | below | 602 | 37 | 0.0836 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/below` |
+| sg13_lv_nmos | ff | 0.28 to 0.5 | above | 4472 | 0 | 6.267% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
+| sg13_lv_nmos | ff | 0.28 to 0.5 | below | 427 | 18 | 0.0723 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/below` |
+| sg13_lv_nmos | ff | 0.5 to 1 | above | 4537 | 0 | 6.299% | 5% | misses | `range:sg13_lv_nmos/ff/L0.5-1/above` |
+| sg13_lv_nmos | ff | 0.5 to 1 | below | 367 | 13 | 0.0923 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.5-1/below` |
+| sg13_lv_nmos | ff | 1 to 2 | above | 4574 | 0 | 4.525% | 5% | meets |  |
+| sg13_lv_nmos | ff | 1 to 2 | below | 330 | 13 | 0.0498 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 2 to 5 | above | 4598 | 0 | 4.054% | 5% | meets |  |
+| sg13_lv_nmos | ff | 2 to 5 | below | 306 | 13 | 0.0420 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 5 to 10 | above | 5694 | 0 | 5.342% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
+| sg13_lv_nmos | ff | 5 to 10 | below | 355 | 16 | 0.0393 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 12584 | 0 | 7.083% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 3859 | 514 | 0.0788 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
+| sg13_lv_pmos | ff | 0.18 to 0.28 | above | 4094 | 0 | 13.296% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
+| sg13_lv_pmos | ff | 0.18 to 0.28 | below | 721 | 102 | 0.0836 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
+| sg13_lv_pmos | ff | 0.28 to 0.5 | above | 4121 | 0 | 7.333% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
+| sg13_lv_pmos | ff | 0.28 to 0.5 | below | 658 | 138 | 0.0705 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/below` |
+| sg13_lv_pmos | ff | 0.5 to 1 | above | 4152 | 0 | 7.738% | 5% | misses | `range:sg13_lv_pmos/ff/L0.5-1/above` |
+| sg13_lv_pmos | ff | 0.5 to 1 | below | 600 | 165 | 0.0395 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ff | 1 to 2 | above | 4170 | 0 | 5.265% | 5% | misses | `range:sg13_lv_pmos/ff/L1-2/above` |
+| sg13_lv_pmos | ff | 1 to 2 | below | 560 | 187 | 0.0480 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ff | 2 to 5 | above | 4179 | 0 | 3.424% | 5% | meets |  |
+| sg13_lv_pmos | ff | 2 to 5 | below | 527 | 211 | 0.0603 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
+| sg13_lv_pmos | ff | 5 to 10 | above | 5157 | 0 | 2.874% | 5% | meets |  |
+| sg13_lv_pmos | ff | 5 to 10 | below | 604 | 304 | 0.0532 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 12614 | 0 | 8.437% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 4229 | 114 | 0.0292 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 0.18 to 0.28 | above | 4385 | 0 | 7.587% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
+| sg13_lv_nmos | ss | 0.18 to 0.28 | below | 519 | 13 | 0.0391 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 0.28 to 0.5 | above | 4532 | 0 | 4.956% | 5% | meets |  |
+| sg13_lv_nmos | ss | 0.28 to 0.5 | below | 372 | 13 | 0.0449 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 0.5 to 1 | above | 4614 | 0 | 3.765% | 5% | meets |  |
+| sg13_lv_nmos | ss | 0.5 to 1 | below | 290 | 13 | 0.0369 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 1 to 2 | above | 4666 | 0 | 2.488% | 5% | meets |  |
+| sg13_lv_nmos | ss | 1 to 2 | below | 238 | 13 | 0.0161 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 2 to 5 | above | 4703 | 0 | 2.349% | 5% | meets |  |
+| sg13_lv_nmos | ss | 2 to 5 | below | 201 | 13 | 0.0348 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 5 to 10 | above | 5846 | 0 | 1.789% | 5% | meets |  |
+| sg13_lv_nmos | ss | 5 to 10 | below | 206 | 13 | 0.0321 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 12462 | 0 | 22.821% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 4482 | 13 | 0.1142 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/below` |
+| sg13_lv_pmos | ss | 0.18 to 0.28 | above | 4116 | 0 | 6.357% | 5% | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/above` |
+| sg13_lv_pmos | ss | 0.18 to 0.28 | below | 788 | 13 | 0.0521 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/below` |
+| sg13_lv_pmos | ss | 0.28 to 0.5 | above | 4148 | 0 | 4.164% | 5% | meets |  |
+| sg13_lv_pmos | ss | 0.28 to 0.5 | below | 756 | 13 | 0.0395 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.5 to 1 | above | 4174 | 0 | 3.782% | 5% | meets |  |
+| sg13_lv_pmos | ss | 0.5 to 1 | below | 730 | 13 | 0.0160 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 1 to 2 | above | 4191 | 0 | 2.841% | 5% | meets |  |
+| sg13_lv_pmos | ss | 1 to 2 | below | 713 | 13 | 0.0076 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 2 to 5 | above | 4197 | 0 | 1.984% | 5% | meets |  |
+| sg13_lv_pmos | ss | 2 to 5 | below | 707 | 13 | 0.0098 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 5 to 10 | above | 5183 | 0 | 1.581% | 5% | meets |  |
+| sg13_lv_pmos | ss | 5 to 10 | below | 869 | 13 | 0.0082 dec | 0.05 dec | meets |  |
 
-The model is claimed valid only in the ranges that meet their bound, 26 of 84: sg13_lv_nmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, below threshold; sg13_lv_nmos at ff, L 2 to 5 um, below threshold; sg13_lv_nmos at ff, L 5 to 10 um, below threshold; sg13_lv_pmos at ff, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.13 to 0.18 um, below threshold; sg13_lv_pmos at ss, L 0.18 to 0.28 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 58 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). Every range has judged points.
+The model is claimed valid only in the ranges that meet their bound, 47 of 84: sg13_lv_nmos at tt, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, above threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, above threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, above threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, above threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, above threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, above threshold; sg13_lv_nmos at ff, L 1 to 2 um, below threshold; sg13_lv_nmos at ff, L 2 to 5 um, above threshold; sg13_lv_nmos at ff, L 2 to 5 um, below threshold; sg13_lv_nmos at ff, L 5 to 10 um, below threshold; sg13_lv_pmos at ff, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ff, L 1 to 2 um, below threshold; sg13_lv_pmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at ss, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, above threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, above threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, above threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, above threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, above threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 37 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). Every range has judged points.
 
 ## Threshold methods
 
@@ -477,7 +515,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 31443febe54c), commit 3c044d6948f0 with uncommitted changes, 2026-12-20 17:37 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 31443febe54c), commit e464d87d99c1 with uncommitted changes, 2026-12-20 21:56 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
