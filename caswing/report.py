@@ -504,10 +504,11 @@ def fit_section(plan: Plan, entries: Sequence[FitEntry]) -> list[str]:
         own += f"{_sentence(_listed(knotted))} at each fit length is our own{' as well' if terms else ''}. "
     own += ("At the cells' length the model takes our own cells' length terms, a second-order polynomial in 1/W, "
             "the body depletion and Vds on the threshold and on the logarithms of n, the current factor, the Coulomb "
-            "strength, the critical field and the smoothing exponent, the last four first order in Vds, and a value "
-            "of its own for each of " + _listed([f"`{name}`" for name in model.TWINNED]) + ". They are fitted on the "
-            "points at the first fit length alone. Between the first two fit lengths the model blends the "
-            "logarithms of the currents of that set and of the scalars alone. ")
+            "strength, the critical field and the smoothing exponent, the last four first order in Vds, and values of "
+            f"its own for {_number_word(len(model.TWINS))} scalars, "
+            + _listed([f"`{name}`" for name in model.TWINS]) + ". They are fitted on the points at the first fit "
+            "length alone. Between the first two fit lengths the model blends the logarithms of the currents of that "
+            "set and of the scalars alone. ")
     lines += [own + "Each parameter table gives the source of every parameter.", ""]
 
     # Summary over devices and corners

@@ -357,13 +357,15 @@ no charges or gate-channel current yet.
 | `w`, `l` | finger width times `ng`, and length, in metres as the kit's netlists give them |
 | `ng` | number of fingers; each carries the current of width `w`/`ng` and its share of the drain |
 | `ad`, `pd` | drain area and perimeter over all fingers, in m² and m; when zero, the kit's drain for `w` and `ng` |
-| `as`, `ps` | source area and perimeter, taken and not yet used |
+| `as`, `ps` | source area and perimeter over all fingers, in m² and m; when zero, the kit's source for `w` and `ng` |
 
 The module declares no `m`, so that ngspice's `m=` multiplies the device. The length exponent `m` of Eq. (9) is
 `lexp` on the card for that reason. The thermal voltage comes from the card's `tfit`, the fit's temperature,
 so the current is the fit's whatever the simulator's temperature. Vth0 and the current factor are monotone
 cubics in ln L through up to 12 knots, whose lengths, values and slopes (from `model.pchip_slopes`) are on the
-card. A length outside the knots stops ngspice with a message. The device is symmetric: with Vds < 0 drain
+card. A length outside the knots stops ngspice with a message. Between the first two knots the module runs
+the channel twice, once with the cells' length set and once with the scalars alone, and blends the logarithms
+of the two currents by the taper, as `model.evaluate` does. The device is symmetric: with Vds < 0 drain
 and source exchange, and current and its first derivative are continuous through Vds = 0, which the tests
 check in ngspice.
 
@@ -387,6 +389,12 @@ held-out points as the fit is judged and prints `nmos_above_pct`, `nmos_below_de
 `signoff/pending`. The range of the rebuilt cells (L 0.13 um, the seven cells' widths, |Vds| up to the
 corner's supply and |Vsb| up to 0.9 V) is never left out, so a miss there shows in the figures. signoff runs
 the bench once a corner with `SIGNOFF_CORNER`, in a build folder of its own, on the project's `build/va`.
+
+The compiled model's current keeps its sign. Above threshold a current of the wrong sign misses by its ratio to
+PSP's, 100% or more. Below threshold a current at or under the decks' resolution of 10 fA, zero or of the wrong
+sign, is taken at the resolution, which lies at least 3 decades from any PSP current above the 10 pA floor. A
+model with its NMOS threshold in millivolts written as volts thus gives 100.0% and 7.93 decades at tt in place
+of a stopped bench.
 
 The compiled model carries the drain leakage, so the bench judges channel and leakage together against PSP's
 drain current. On the shipped plan, `caswing run --jobs 6` and `caswing bench devices` at each corner give the

@@ -121,6 +121,25 @@ On this machine the standard deviation of one deck's CPU time was 4 to 13 % of i
 same command on the working tree before commit 7937398, with the same channel current but for the form of the
 gate term of n, gave ratios of 0.174, 0.189, 0.152 and 0.162 for the four rows.
 
+The same script on commit bc2d302, whose channel current is the charge-sheet form with the cells' length
+terms, and its compiled module and tt cards, while a clean-clone CI run used cores 2 and 3:
+
+`taskset -c 7 .venv/bin/python benchmarks/model_speed.py --va build/va --runs 5`
+
+| what | PSP CPU s | compiled CPU s | ratio | runs |
+|---|---|---|---|---|
+| DC transfer sweep, whole run | 0.901 ± 0.225 | 0.294 ± 0.094 | 0.326 ± 0.057 | 5 |
+| DC transfer sweep, analysis | 0.681 ± 0.187 | 0.270 ± 0.088 | 0.398 ± 0.068 | 5 |
+| inverter chain transient, whole run | 0.737 ± 0.096 | 0.260 ± 0.035 | 0.361 ± 0.086 | 5 |
+| inverter chain transient, analysis | 0.566 ± 0.078 | 0.240 ± 0.033 | 0.436 ± 0.106 | 5 |
+
+The compiled model now needs 0.33 to 0.44 of PSP's CPU time, two to three times what the form of Eq. (5) took.
+Each evaluation solves the source and drain charges by six Newton steps each, twice for the source, and the
+transfer sweep's device at 0.15 um runs the channel twice for the blend between the first two knots. The
+deviations are wider than before, 12 to 32 % of a mean, since the machine was loaded. The DC sweep took 5332
+Newton iterations on the compiled model and the chain 9501 iterations over 4026 time points, against 5429 and
+9943 over 4029 on PSP. The first edge reaches the last stage after 152.0 ps on the compiled model.
+
 ## Emitted model and devices bench
 
 Each command ran under `taskset -c 0,1` on a build folder that held only the sweeps of the shipped plan, at

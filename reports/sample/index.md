@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the fit tables of the other devices and corners, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 31443febe54c), commit e464d87d99c1 with uncommitted changes, 2026-12-20 21:56 UTC.
+Run: plan `default` (default.toml, sha256 31443febe54c), commit bc2d3025cae3 with uncommitted changes, 2026-12-20 22:26 UTC.
 
 ## Devices and sweeps
 
@@ -270,7 +270,7 @@ PSP's operating-point capacitances of the reference device (L 0.13 um, W 1 um) a
 
 Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the two stages of the subthreshold-swing paper, a last pass over the fit curves beyond the first fit length and a pass of the cells' length terms over the fit curves at that length. The fit never sees the held-out lengths, width, body bias or drain-bias bands, and the model is judged on those points alone. Each point is judged on drain current at the drain terminal. At or above the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of 5%, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of 0.05 decades. Points under the 10 pA floor are counted and not judged. The fit record leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and `caswing fit` prints it instead.
 
-Nine terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`, `v1body`), the gate term (`ngate`), the width term (`nwidth`, `wvth`, `wbeta`, `dwidth`), the mobility drain share (`mobility_share`), the mobility length term (`theta1l`, `theta2l`), the mobility body term (`theta1body`), the Coulomb term (`coulomb`, `cbulk`) and the charge term (`dcharge`). The current factor at each fit length is our own as well. At the cells' length the model takes our own cells' length terms, a second-order polynomial in 1/W, the body depletion and Vds on the threshold and on the logarithms of n, the current factor, the Coulomb strength, the critical field and the smoothing exponent, the last four first order in Vds, and a value of its own for each of `theta1`, `theta2`, `ec`, `ld`, `rds`, `smoothing`, `r0`, `r1`, `v1`, `ngate`, `mobility_share`, `theta1body`, `cbulk`, `dcharge`, `dwidth` and `v1body`. They are fitted on the points at the first fit length alone. Between the first two fit lengths the model blends the logarithms of the currents of that set and of the scalars alone. Each parameter table gives the source of every parameter.
+Nine terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`, `v1body`), the gate term (`ngate`), the width term (`nwidth`, `wvth`, `wbeta`, `dwidth`), the mobility drain share (`mobility_share`), the mobility length term (`theta1l`, `theta2l`), the mobility body term (`theta1body`), the Coulomb term (`coulomb`, `cbulk`) and the charge term (`dcharge`). The current factor at each fit length is our own as well. At the cells' length the model takes our own cells' length terms, a second-order polynomial in 1/W, the body depletion and Vds on the threshold and on the logarithms of n, the current factor, the Coulomb strength, the critical field and the smoothing exponent, the last four first order in Vds, and values of its own for 16 scalars, `theta1_cells`, `theta2_cells`, `ec_cells`, `ld_cells`, `rds_cells`, `smoothing_cells`, `r0_cells`, `r1_cells`, `v1_cells`, `ngate_cells`, `mobility_share_cells`, `theta1body_cells`, `cbulk_cells`, `dcharge_cells`, `dwidth_cells` and `v1body_cells`. They are fitted on the points at the first fit length alone. Between the first two fit lengths the model blends the logarithms of the currents of that set and of the scalars alone. Each parameter table gives the source of every parameter.
 
 | device | corner | points fitted | worst error above threshold | worst error below threshold | ranges that miss |
 |---|---|---|---|---|---|
@@ -515,7 +515,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 31443febe54c), commit e464d87d99c1 with uncommitted changes, 2026-12-20 21:56 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 31443febe54c), commit bc2d3025cae3 with uncommitted changes, 2026-12-20 22:26 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
