@@ -495,8 +495,10 @@ share the cache that `caswing run` filled. The planted fault `sections_swapped`
 its build runs `caswing sweep` again with the patch. The planted faults `threshold_mv_as_v` and
 `swing_terms_swapped` change the card writer, the first to write the NMOS Vth0 knots in millivolts as volts and
 the second to exchange the Vds slope `a1` and intercept `a2` of n, and their builds run `caswing emit` again.
-signoff catches a fault only where its row passes without it, and the `devices` rows fail on the model as it is,
-so both stand as `miss:` rows with what the bench measured under each patch
-(`tests/test_faults.py`). The commands of the devices bench and of these faults run `python -m caswing` from
+signoff catches a fault only where its row passes without it. On the shipped plan it catches both: the
+unpatched model meets the `devices` rows, and the patched ones miss them at every corner (100.0% and 7.93
+decades at tt under the first, 8142% and 6.35 decades under the second). `tests/test_faults.py` runs the same
+check on the two-length test plan, whose unpatched model already misses, so its two cases stand as `miss:` rows
+with what they measured. The commands of the devices bench and of these faults run `python -m caswing` from
 the project's root, so that a fault's copy runs its own patched source.
 The design review and the test that covers each of its findings are in `doc/design_review.rst`.
