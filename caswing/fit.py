@@ -463,23 +463,23 @@ def channel_points(points: Points, leakage: np.ndarray) -> tuple[Points, np.ndar
 
 
 def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: float, leakage: Leakage) -> Result:
-    """The paper's two stages and a last pass over every fit curve, on the points that no class holds out, of
-    the channel current less the fitted drain leakage. The held-out points judge channel and leakage together
-    against PSP's current, as the devices bench does."""
+    """The paper's two stages, a last pass beyond the first fit length and the cells' length pass at it, on the
+    points that no class holds out, of the channel current less the fitted drain leakage. The held-out points
+    judge channel and leakage together against PSP's current, as the devices bench does."""
     started = time.process_time()
     drain = model.leakage_current(leakage, temp_c, points.vgs, points.vds, points.vsb, points.width)
     channel, carried = channel_points(points, drain)
     fitted = channel.subset(~points.unseen & carried)
     if not len(fitted):
         raise FitError("no fit point above the current floor")
-    curves = first_stage(fitted, temp_c)
-    values = swing_stage(curves, dict(START))
-    values = threshold_stage(curves, values, lengths, width)
-    values = current_stage(fitted, values, temp_c, lengths)
     body_lengths = set(fitted.length[fitted.kind == "body"].tolist())
     if len(body_lengths) != 1 or not np.isclose(body_lengths.pop(), lengths[0], rtol=0, atol=1e-9):
         raise FitError(f"the body sweep is not at the first fit length {lengths[0]:g} um alone, where the cells' "
                        "length terms act")
+    curves = first_stage(fitted, temp_c)
+    values = swing_stage(curves, dict(START))
+    values = threshold_stage(curves, values, lengths, width)
+    values = current_stage(fitted, values, temp_c, lengths)
     result = last_pass(fitted, values, temp_c, lengths)
     values, cell_evaluations, cell_message = cell_pass(fitted, result.params.valuesdict(), temp_c, lengths)
     card = _card(values, temp_c, lengths)

@@ -279,15 +279,14 @@ def evaluate(card: Card, vgs, vds, vsb, length, width, offsets=None) -> Terms:
     if not between.any():
         return terms
 
-    # Both parameter sets at the lengths between the first two knots
+    # The cells' length set at the lengths between the first two knots, where terms holds the scalars' set
     share = taper[between]
     biases = (vgs[between], vds[between], vsb[between], length[between], width[between])
     cells = _channel(card, *biases, np.ones(share.shape), offsets)
-    scalars = _channel(card, *biases, np.zeros(share.shape), offsets)
     found = {}
     for name in Terms.__dataclass_fields__:
         value = np.array(getattr(terms, name), float, copy=True)
-        one, other = getattr(cells, name), getattr(scalars, name)
+        one, other = getattr(cells, name), value[between]
         if name == "current":
             with np.errstate(divide="ignore"):
                 mixed = np.exp(share * np.log(one) + (1 - share) * np.log(other))

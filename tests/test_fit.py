@@ -479,3 +479,12 @@ def test_cells_length_pass_needs_points_at_the_cells_length():
     beyond = points.subset(points.length > FIT[0] + 1e-9)
     with pytest.raises(fit.FitError, match="no fit point at the cells' length 0.13 um"):
         fit.cell_pass(beyond, dict(VALUES), card.temp_c, FIT)
+
+
+def test_a_body_sweep_away_from_the_first_fit_length_stops_the_fit():
+    # The cells' length terms are fitted where the body sweep lies, so it must lie at the first knot.
+    card = known_card()
+    points = fit.combine([fit.gather(sweep) for sweep in recovery_sweeps(card)])
+    moved = dataclasses.replace(points, length=np.where(points.kind == "body", FIT[1], points.length))
+    with pytest.raises(fit.FitError, match="the body sweep is not at the first fit length 0.13 um alone"):
+        fit.fit_device(moved, card.temp_c, FIT, 1.0, known_leakage())
