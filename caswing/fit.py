@@ -26,24 +26,48 @@ FIRST_STAGE_LEVELS = 30.0
 # forms' error of up to 0.01 decade would move the channel's target by more than 0.02 decade.
 CHANNEL_SHARE = 1 / 3
 
-# Function evaluations allowed to each stage, counted by lmfit.
+# Planned counts of the passes. A curve or term fit may take this many lmfit evaluations, and a pass over the
+# points this many function evaluations of SciPy's trust-region solver, each with at most one Jacobian. A pass
+# that reaches its count without converging fails the fit. On the shipped plan the passes over the points took at
+# most 61, 343 and 842 steps.
 CURVE_EVALUATIONS = 200
-TERM_EVALUATIONS = 400
-CURRENT_EVALUATIONS = 600
+TERM_EVALUATIONS = 4000
+CURRENT_EVALUATIONS = 1000
 LAST_EVALUATIONS = 1500
+CELL_EVALUATIONS = 3000
 
-# Iterations of the cells' length pass, each one evaluation and a Jacobian of six more
-CELL_ITERATIONS = 400
+# Every pass ends on these tolerances of the relative fall of the cost in a step, the step against the parameters
+# and the scaled gradient. The cells' length pass of sg13_lv_nmos at tt crosses a plateau on which the cost falls
+# by about 1e-4 of itself a step, 27% above where it ends, so a tolerance near that would end it there.
+TOLERANCE = 1e-8
 
 # Starting swing of each first-stage curve; the charge form's n is the physical swing.
 START_N = 1.4
 
-# The cells' length pass stops at its iteration count, not at SciPy's default tolerances, which end it after a
-# few steps on this problem.
-CELL_TOLERANCE = 1e-15
+# The last pass and the cells' length pass add for each free scalar a residual of its distance from where the pass
+# takes it from, over a share of its bounds' span. The points leave some directions nearly free, and in them a start
+# moved by one part in 10^4 ended elsewhere. With these shares and Eq. (8)'s l0 held, no range of the six fits of the
+# shipped plan moved by more than 0.05 t (t the agreement tolerance of judge.AGREEMENT) when the starts moved. Without
+# the cells' length pass's share the PMOS at ss moved by 0.81 t, and its pass ended at a cost on its points 0.2%
+# under the cost with it.
+LAST_PRIOR = 0.3
+CELL_PRIOR = 1.0
 
-# Steps of the cells' length pass's forward differences, in V for the shift and in the logarithm for the rest
-CELL_STEP = 1e-6
+# Eq. (8)'s critical length keeps the value of the swing stage in the last pass. There l0 can shrink until the
+# length term of n vanishes at every fit length and leaves a1 and a2 free (sg13_lv_nmos at ss, from a start moved
+# by one part in 10^4, at l0 = 0.014 um).
+LAST_HELD = ("l0",)
+
+# A parameter that ends within this share of its bounds' span from a bound is named in the record.
+BOUND_SHARE = 0.001
+
+# Every pass starts from its values times this factor. The one-answer check (reports/one_answer.py) sets it to
+# 1 + 1e-4 and expects the same figures.
+START_SCALE = 1.0
+
+
+def _started(value: float, low: float = -math.inf, high: float = math.inf) -> float:
+    return min(max(value * START_SCALE, low), high)
 
 
 class FitError(Exception):
@@ -150,23 +174,45 @@ def _parameters(values: dict, lengths: Sequence[float], free: Sequence[str]) -> 
             parameters.add(name, expr=name.removesuffix("_cells"))
             continue
         low, high = BOUNDS[name]
-        parameters.add(name, value=min(max(values[name], low), high), min=low, max=high, vary=name in free)
+        value = _started(values[name], low, high) if name in free else min(max(values[name], low), high)
+        parameters.add(name, value=value, min=low, max=high, vary=name in free)
     for k in range(len(lengths)):
         vth0, kp = values[f"vth0_{k}"], values[f"kp_{k}"]
-        parameters.add(f"vth0_{k}", value=vth0, min=vth0 - 0.5, max=vth0 + 0.5, vary="vth0" in free)
-        parameters.add(f"kp_{k}", value=kp, min=kp / 20, max=kp * 20, vary="kp" in free)
+        parameters.add(f"vth0_{k}", value=_started(vth0) if "vth0" in free else vth0, min=vth0 - 0.5,
+                       max=vth0 + 0.5, vary="vth0" in free)
+        parameters.add(f"kp_{k}", value=_started(kp) if "kp" in free else kp, min=kp / 20, max=kp * 20,
+                       vary="kp" in free)
     return parameters
 
 
-def _minimize(function, parameters: lmfit.Parameters, evaluations: int, what: str) -> lmfit.minimizer.MinimizerResult:
+@dataclass(frozen=True)
+class Pass:
+    """How one pass of the fit ended: its model evaluations, its iterations and the solver's message, and each
+    free parameter's end value between its bounds as (name, value, low, high)."""
+    name: str
+    evaluations: int
+    iterations: int
+    ended: str
+    ends: tuple = ()
+
+
+def _minimize(function, parameters: lmfit.Parameters, evaluations: int, what: str,
+              passes: list | None = None) -> lmfit.minimizer.MinimizerResult:
     # lmfit warns when the covariance has a negative diagonal term, and that standard error is then recorded
     # as not given, so the warning is not shown.
     with warnings.catch_warnings():
         warnings.simplefilter("ignore", RuntimeWarning)
         result = lmfit.minimize(function, parameters, method="least_squares", max_nfev=evaluations,
-                                x_scale="jac")
+                                x_scale="jac", ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE)
+    if result.aborted or not result.success:
+        raise FitError(f"{what}: reached its planned count of {evaluations} evaluations without converging")
     if not np.all(np.isfinite(result.residual)):
         raise FitError(f"{what}: the fit ended on a residual that is not finite")
+    if passes is not None:
+        ends = tuple((name, float(one.value), float(one.min), float(one.max)) for name, one in result.params.items()
+                     if one.vary)
+        passes.append(Pass(what, int(result.nfev), int(getattr(result, "njev", result.nfev)), str(result.message),
+                           ends))
     return result
 
 
@@ -189,12 +235,13 @@ def _curve_card(temp_c: float, length: float, vth: float, n: float, kp: float) -
                   ngate=0.0, nwidth=0.0, mobility_share=0.0, theta1body=0.0, coulomb=0.0, dcharge=0.0,
                   dwidth=0.0, v1body=0.0)
     values |= {f"{name}_cells": values[name] for name in model.TWINNED}
-    return model.Card(temp_c=temp_c, lengths=(length / 2, length * 2), vth0=(vth, vth), kp=(kp, kp), values=values)
+    # The curve's length is the last knot, where the model takes the scalars alone and runs the channel once.
+    return model.Card(temp_c=temp_c, lengths=(length / 2, length), vth0=(vth, vth), kp=(kp, kp), values=values)
 
 
-def first_stage(points: Points, temp_c: float) -> list[Curve]:
+def first_stage(points: Points, temp_c: float, passes: list | None = None) -> list[Curve]:
     """n and Vth of every fitted gate curve, from the floor to a little above its constant-current level."""
-    curves = []
+    curves, steps = [], []
     gate = np.isin(points.kind, ("transfer", "width", "body"))
     level = threshold.CURRENT_PER_SQUARE * points.width / points.length
     chosen = gate & ~points.unseen & points.judged & (points.current <= FIRST_STAGE_LEVELS * level)
@@ -205,11 +252,16 @@ def first_stage(points: Points, temp_c: float) -> list[Curve]:
         of_kind = chosen & (points.kind == kind)
         for key in sorted({tuple(column) for column in keys[:, of_kind].T}):
             mask = of_kind & np.all(keys == np.array(key)[:, None], axis=0)
-            curves.append(_fit_curve(points.subset(mask), kind, temp_c))
+            curve, result = _fit_curve(points.subset(mask), kind, temp_c)
+            curves.append(curve)
+            steps.append(result)
+    if passes is not None:
+        passes.append(Pass("first stage", sum(one.evaluations for one in steps), sum(one.iterations for one in steps),
+                           f"each of the {len(steps)} curves on its tolerance"))
     return curves
 
 
-def _fit_curve(curve: Points, kind: str, temp_c: float) -> Curve:
+def _fit_curve(curve: Points, kind: str, temp_c: float) -> tuple[Curve, Pass]:
     length, width, vsb, vds = (float(getattr(curve, name)[0]) for name in ("length", "width", "vsb", "vds"))
     where = f"{kind} L {length:g} um W {width:g} um Vsb {vsb:g} V Vds {vds:g} V"
     if len(curve) < 5:
@@ -223,16 +275,17 @@ def _fit_curve(curve: Points, kind: str, temp_c: float) -> Curve:
     start_kp = float(np.median(curve.current / unit))
 
     parameters = lmfit.Parameters()
-    parameters.add("vth", value=start_vth, min=start_vth - 0.4, max=start_vth + 0.4)
-    parameters.add("n", value=START_N, min=0.8, max=8.0)
-    parameters.add("kp", value=start_kp, min=start_kp / 100, max=start_kp * 100)
+    parameters.add("vth", value=_started(start_vth), min=start_vth - 0.4, max=start_vth + 0.4)
+    parameters.add("n", value=_started(START_N), min=0.8, max=8.0)
+    parameters.add("kp", value=_started(start_kp), min=start_kp / 100, max=start_kp * 100)
 
     def function(parameters):
         values = parameters.valuesdict()
         return residual(_curve_card(temp_c, length, values["vth"], values["n"], values["kp"]), curve, scale)
 
-    values = _minimize(function, parameters, CURVE_EVALUATIONS, where).params.valuesdict()
-    return Curve(kind, length, width, vsb, vds, values["vth"], values["n"], values["kp"])
+    passes = []
+    values = _minimize(function, parameters, CURVE_EVALUATIONS, f"first stage, {where}", passes).params.valuesdict()
+    return Curve(kind, length, width, vsb, vds, values["vth"], values["n"], values["kp"]), passes[0]
 
 
 def _curves_of(curves: Sequence[Curve], kind: str) -> list[Curve]:
@@ -242,20 +295,20 @@ def _curves_of(curves: Sequence[Curve], kind: str) -> list[Curve]:
     return chosen
 
 
-def swing_stage(curves: Sequence[Curve], values: dict) -> dict:
+def swing_stage(curves: Sequence[Curve], values: dict, passes: list | None = None) -> dict:
     """Eq. (8) across length and drain bias, on the first-stage n of the transfer curves."""
     transfer = _curves_of(curves, "transfer")
     leff = np.array([curve.length for curve in transfer]) - values["dl"]
     vds = np.array([curve.vds for curve in transfer])
     found = np.array([curve.n for curve in transfer])
     parameters = _parameters(values, [], ("n0", "a1", "a2", "l0"))
-    parameters["n0"].set(value=float(found.min()))
+    parameters["n0"].set(value=_started(float(found.min()), *BOUNDS["n0"]))
 
     def function(parameters):
         p = parameters.valuesdict()
         return p["n0"] + p["a1"] * np.exp(-leff / p["l0"]) * (p["a2"] + vds) - found
 
-    return values | _minimize(function, parameters, TERM_EVALUATIONS, "Eq. (8)").params.valuesdict()
+    return values | _minimize(function, parameters, TERM_EVALUATIONS, "Eq. (8)", passes).params.valuesdict()
 
 
 def _drain_term(p: dict, leff, vds, vsb) -> np.ndarray:
@@ -271,7 +324,8 @@ def _knot(lengths: Sequence[float], length: float) -> int:
     return int(found[0])
 
 
-def threshold_stage(curves: Sequence[Curve], values: dict, lengths: Sequence[float], width: float) -> dict:
+def threshold_stage(curves: Sequence[Curve], values: dict, lengths: Sequence[float], width: float,
+                    passes: list | None = None) -> dict:
     """Eq. (9) with its saturating drain term on the transfer curves, then the width and body terms."""
     transfer = _curves_of(curves, "transfer")
     index = np.array([_knot(lengths, curve.length) for curve in transfer])
@@ -291,7 +345,7 @@ def threshold_stage(curves: Sequence[Curve], values: dict, lengths: Sequence[flo
         knots = np.array([p[f"vth0_{k}"] for k in range(len(lengths))])
         return knots[index] - _drain_term(p, leff, vds, 0.0) - found
 
-    values = values | _minimize(function, parameters, TERM_EVALUATIONS, "Eq. (9)").params.valuesdict()
+    values = values | _minimize(function, parameters, TERM_EVALUATIONS, "Eq. (9)", passes).params.valuesdict()
 
     # Width term, on the width curves at the shortest length, keeping the transfer width's threshold
     widths = _curves_of(curves, "width")
@@ -306,7 +360,7 @@ def threshold_stage(curves: Sequence[Curve], values: dict, lengths: Sequence[flo
         p = parameters.valuesdict()
         return p[f"vth0_{first}"] + p["wvth"] * (1 / w - 1 / width) - _drain_term(p, wl, wvds, 0.0) - wfound
 
-    found_width = _minimize(width_function, parameters, TERM_EVALUATIONS, "width term").params.valuesdict()
+    found_width = _minimize(width_function, parameters, TERM_EVALUATIONS, "width term", passes).params.valuesdict()
     values = values | {"wvth": found_width["wvth"]}
     for k in range(len(lengths)):
         values[f"vth0_{k}"] -= values["wvth"] / width
@@ -327,7 +381,7 @@ def threshold_stage(curves: Sequence[Curve], values: dict, lengths: Sequence[flo
         shift = p["gamma"] * (np.sqrt(p["phi"] + bvsb) - math.sqrt(p["phi"]))
         return knots[bk] + p["wvth"] / bw - _drain_term(p, bl, bvds, bvsb) + shift - bfound
 
-    found_body = _minimize(body_function, parameters, TERM_EVALUATIONS, "body term").params.valuesdict()
+    found_body = _minimize(body_function, parameters, TERM_EVALUATIONS, "body term", passes).params.valuesdict()
     values = values | {name: found_body[name] for name in ("gamma", "phi", "r1")}
 
     # The fall of n with source-bulk bias, against each curve's own n at zero bias
@@ -342,94 +396,181 @@ def threshold_stage(curves: Sequence[Curve], values: dict, lengths: Sequence[flo
     def swing_function(parameters):
         return 1 + parameters["nbody"].value * depletion - ratio
 
-    found_swing = _minimize(swing_function, parameters, TERM_EVALUATIONS, "body term of n").params.valuesdict()
+    found_swing = _minimize(swing_function, parameters, TERM_EVALUATIONS, "body term of n", passes).params.valuesdict()
     return values | {"nbody": found_swing["nbody"]}
 
 
-def _points_residual(points: Points, temp_c: float, lengths: Sequence[float]):
+def _knot_bounds(values: dict, name: str) -> tuple[float, float]:
+    # Each pass holds a knot within its own reach of where the pass starts it.
+    value = values[name]
+    if name.startswith("vth0_"):
+        return value - 0.5, value + 0.5
+    return value / 20, value * 20
+
+
+@dataclass(frozen=True)
+class Solution:
+    """The values after one pass over the points, the pass's record, the bounds it held its free parameters to
+    and the Jacobian at its end, scaled as the residuals are."""
+    values: dict
+    record: Pass
+    bounds: dict
+    jacobian: np.ndarray
+    cost: float
+
+
+def solve(what: str, points: Points, values: dict, free: Sequence[str], temp_c: float, lengths: Sequence[float],
+          count: int, tied: bool, centres: dict | None = None, prior: float = 0.0) -> Solution:
+    """One pass of SciPy's trust-region solver over the points, with the Jacobian of model.Sensitivities. With
+    tied, each cells' length value follows its scalar. Centres, by name, add a residual of each parameter's
+    distance from its centre over prior times its bounds' span. A pass that reaches its count of function
+    evaluations without converging fails."""
+    free = list(free)
+    centres = centres or {}
+    bounds = {name: _knot_bounds(values, name) if name.partition("_")[0] in model.KNOTTED and name[-1].isdigit()
+              else BOUNDS[name] for name in free}
+    low = np.array([bounds[name][0] for name in free])
+    high = np.array([bounds[name][1] for name in free])
+    held = np.array([index for index, name in enumerate(free) if name in centres and prior > 0], int)
+    centre = np.array([centres[free[index]] for index in held])
+    weight = np.array([1 / (prior * (high[index] - low[index])) for index in held])
+    start = np.array([_started(values[name], *bounds[name]) for name in free])
     scale = _scale(points)
+    target = np.log(points.current)
+    state = {"key": None, "evaluations": 0}
 
-    def function(parameters):
-        return residual(_card(parameters.valuesdict(), temp_c, lengths), points, scale)
+    def unpack(x) -> dict:
+        found = values | dict(zip(free, (float(value) for value in x)))
+        if tied:
+            found |= {f"{name}_cells": found[name] for name in model.TWINNED}
+        return found
 
-    return function
+    def evaluated(x) -> model.Sensitivities:
+        key = x.tobytes()
+        if state["key"] != key:
+            if state["key"] is not None:
+                state["evaluations"] += state["sensitivities"].evaluations
+            state["sensitivities"] = model.Sensitivities(_card(unpack(x), temp_c, lengths), *points.bias())
+            state["key"] = key
+        return state["sensitivities"]
+
+    def function(x):
+        with np.errstate(all="ignore"):
+            error = (evaluated(x).log_current - target) / scale
+        # A parameter set that gives no finite current is turned back by a large residual, not a crash.
+        return np.concatenate([np.where(np.isfinite(error), error, 1e3), (x[held] - centre) * weight])
+
+    def jacobian(x):
+        with np.errstate(all="ignore"):
+            found = evaluated(x).jacobian(free, tied) / scale[:, None]
+        rows = np.zeros((len(held), len(free)))
+        rows[np.arange(len(held)), held] = weight
+        return np.vstack([np.where(np.isfinite(found), found, 0.0), rows])
+
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", RuntimeWarning)
+        result = least_squares(function, start, jac=jacobian, bounds=(low, high), method="trf", x_scale="jac",
+                               ftol=TOLERANCE, xtol=TOLERANCE, gtol=TOLERANCE, max_nfev=count)
+    if result.status <= 0:
+        raise FitError(f"{what}: reached its planned count of {count} evaluations without converging")
+    if not np.all(np.isfinite(result.fun)) or np.any(result.fun[:len(points)] == 1e3):
+        raise FitError(f"{what}: the fit ended on a residual that is not finite")
+    evaluations = state["evaluations"] + state["sensitivities"].evaluations
+    found = unpack(result.x)
+    ends = tuple((name, found[name], *bounds[name]) for name in free)
+    record = Pass(what, int(evaluations), int(result.njev), str(result.message), ends)
+    return Solution(found, record, bounds, np.asarray(result.jac), float(result.cost))
 
 
-def current_stage(points: Points, values: dict, temp_c: float, lengths: Sequence[float]) -> dict:
+def current_stage(points: Points, values: dict, temp_c: float, lengths: Sequence[float]) -> Solution:
     """The current factor knots and the strong-inversion terms of Eq. (1), with the threshold terms held."""
-    parameters = _parameters(values, lengths, ("kp",) + CURRENT_TERMS)
-    result = _minimize(_points_residual(points, temp_c, lengths), parameters, CURRENT_EVALUATIONS,
-                       "current terms")
-    return values | result.params.valuesdict()
+    free = [f"kp_{k}" for k in range(len(lengths))] + list(CURRENT_TERMS)
+    return solve("current terms", points, values, free, temp_c, lengths, CURRENT_EVALUATIONS, tied=True)
 
 
-def last_pass(points: Points, values: dict, temp_c: float, lengths: Sequence[float]):
+def last_pass(points: Points, values: dict, temp_c: float, lengths: Sequence[float]) -> Solution:
     """Every scalar but the body and width terms, and every knot but the first, on the points beyond the first
     fit length. The first knot keeps the value of the first stages."""
     beyond = points.subset(points.length > lengths[0] + 1e-9)
     if not len(beyond):
         raise FitError(f"no fit point beyond the cells' length {lengths[0]:g} um")
-    free = GLOBAL_TERMS
+    free = tuple(name for name in GLOBAL_TERMS if name not in LAST_HELD)
     if len(set(beyond.length.tolist())) < LENGTHS_FOR_LENGTH_TERMS:
         free = tuple(name for name in free if name not in LENGTH_TERMS)
-    parameters = _parameters(values, lengths, ("vth0", "kp") + free)
-    for name in ("vth0_0", "kp_0"):
-        parameters[name].set(vary=False)
-    return _minimize(_points_residual(beyond, temp_c, lengths), parameters, LAST_EVALUATIONS, "last pass")
+    free = list(free) + [f"{name}_{k}" for name in model.KNOTTED for k in range(1, len(lengths))]
+    centres = {name: values[name] for name in free if name in BOUNDS}
+    return solve("last pass", beyond, values, free, temp_c, lengths, LAST_EVALUATIONS, tied=True, centres=centres,
+                 prior=LAST_PRIOR)
 
 
-def cell_pass(points: Points, values: dict, temp_c: float, lengths: Sequence[float]) -> tuple[dict, int, str]:
-    """The cells' length terms and values on the points at the first knot, with every other parameter held. Each
-    term is a coefficient times a basis on one of six quantities, so its column of the Jacobian comes from one
-    forward difference of its quantity."""
+# The cells' length value of the smoothing exponent is left to the constant cells' length term of the smoothing,
+# which scales it alike, since with both free the pass has a direction of no change.
+CELL_HELD = ("smoothing_cells",)
+
+
+def cell_pass(points: Points, values: dict, temp_c: float, lengths: Sequence[float]) -> Solution:
+    """The cells' length terms and values on the points at the first knot, with every other parameter held."""
     at = points.subset(np.isclose(points.length, lengths[0], rtol=0, atol=1e-9))
     if not len(at):
         raise FitError(f"no fit point at the cells' length {lengths[0]:g} um")
-    names = list(model.CELLS)
-    twins = [index for index, name in enumerate(names) if name in model.TWINS]
-    scale = _scale(at)
-    target = np.log(at.current)
-    depletion = np.sqrt(values["phi"] + at.vsb) - math.sqrt(values["phi"])
-    bases = model.cell_bases(at.width, depletion, at.vds)
-    columns = [(quantity, bases[basis]) for quantity in model.CELL_TARGETS for basis in model.CELL_TERMS[quantity]]
-    low = np.array([BOUNDS[name][0] for name in names])
-    high = np.array([BOUNDS[name][1] for name in names])
+    free = [name for name in model.CELLS if name not in CELL_HELD]
+    centres = {name: values[name.removesuffix("_cells")] if name in model.TWINS else 0.0 for name in free}
+    return solve("cells' length pass", at, values, free, temp_c, lengths, CELL_EVALUATIONS, tied=False,
+                 centres=centres, prior=CELL_PRIOR)
 
-    def unpack(x) -> dict:
-        return values | dict(zip(names, x))
 
-    def current(x, offsets=None):
-        card = _card(unpack(x), temp_c, lengths)
-        with np.errstate(all="ignore"):
-            return np.log(model.drain_current(card, *at.bias(), offsets))
+def standard_errors(solution: Solution, points: int) -> dict:
+    """Standard errors of a pass's free parameters from its Jacobian, as lmfit takes them, scaled by the reduced
+    chi-square. A parameter on a bound, where the covariance does not hold, has none."""
+    names = list(solution.bounds)
+    found = {name: None for name in names}
+    freedom = points - len(names)
+    if freedom <= 0:
+        return found
+    try:
+        covariance = np.linalg.inv(solution.jacobian.T @ solution.jacobian) * (2 * solution.cost / freedom)
+    except np.linalg.LinAlgError:
+        return found
+    for index, name in enumerate(names):
+        low, high = solution.bounds[name]
+        value = solution.values[name]
+        variance = covariance[index, index]
+        if math.isfinite(variance) and variance >= 0 and not np.isclose(value, low, rtol=1e-9, atol=0) \
+                and not np.isclose(value, high, rtol=1e-9, atol=0):
+            found[name] = float(math.sqrt(variance))
+    return found
 
-    def function(x):
-        error = (current(x) - target) / scale
-        return np.where(np.isfinite(error), error, 1e3)
 
-    def jacobian(x):
-        base = current(x)
-        slopes = {name: (current(x, {name: CELL_STEP}) - base) / CELL_STEP / scale for name in model.CELL_TARGETS}
-        found = np.zeros((len(base), len(x)))
-        terms = [index for index in range(len(x)) if index not in twins]
-        found[:, terms] = np.stack([slopes[name] * basis for name, basis in columns], axis=1)
-        for index in twins:
-            step = CELL_STEP * max(1.0, abs(x[index]))
-            moved = x.copy()
-            moved[index] += step
-            found[:, index] = (current(moved) - base) / step / scale
-        return np.where(np.isfinite(found), found, 0.0)
+@dataclass(frozen=True)
+class Bound:
+    """A parameter that ended near a bound of its last pass, with its distance as a share of the bounds' span."""
+    name: str
+    value: float
+    low: float
+    high: float
+    distance: float
 
-    start = np.clip([values[name] for name in names], low, high)
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore", RuntimeWarning)
-        result = least_squares(function, start, jac=jacobian, bounds=(low, high), x_scale="jac",
-                               max_nfev=CELL_ITERATIONS, ftol=CELL_TOLERANCE, xtol=CELL_TOLERANCE,
-                               gtol=CELL_TOLERANCE)
-    if not np.all(np.isfinite(result.fun)):
-        raise FitError("cells' length pass: the fit ended on a residual that is not finite")
-    evaluations = result.nfev + result.njev * (1 + len(model.CELL_TARGETS) + len(twins))
-    return {name: float(value) for name, value in unpack(result.x).items()}, int(evaluations), str(result.message)
+
+def near_bounds(passes: Sequence[Pass]) -> list[Bound]:
+    """Parameters that ended within BOUND_SHARE of their bounds' span from a bound, each judged at the end of the
+    last pass that freed it, in the order of the card."""
+    last = {}
+    for one in passes:
+        for name, value, low, high in one.ends:
+            last[name] = (value, low, high)
+    order = {name: index for index, name in enumerate(list(model.SCALARS) + [
+        f"{knot}_{k}" for knot in model.KNOTTED for k in range(len(last))])}
+    found = []
+    for name, (value, low, high) in last.items():
+        # Bounds of one sign on both sides, such as a current factor's twentieth to twentyfold, are spans of
+        # ratios, so the distance is taken on the logarithm there.
+        if low > 0:
+            value, low, high = (math.log(one) for one in (value, low, high))
+        distance = max(min(value - low, high - value), 0.0) / (high - low)
+        value, low, high = last[name]
+        if distance < BOUND_SHARE:
+            found.append(Bound(name, value, low, high, distance))
+    return sorted(found, key=lambda one: (order.get(one.name, len(order)), one.name))
 
 
 @dataclass(frozen=True)
@@ -438,14 +579,18 @@ class Result:
     card: model.Card
     stderr: dict
     curves: tuple[Curve, ...]
-    evaluations: int
-    message: str
+    passes: tuple[Pass, ...]
+    bounds: tuple[Bound, ...]
     fitted: Points
     held_out: Points
     fitted_current: np.ndarray
     held_out_current: np.ndarray
     seconds: float
     left_to_leakage: int = 0
+
+    @property
+    def evaluations(self) -> int:
+        return sum(one.evaluations for one in self.passes)
 
 
 def combine(parts: Sequence[Points]) -> Points:
@@ -462,38 +607,50 @@ def channel_points(points: Points, leakage: np.ndarray) -> tuple[Points, np.ndar
     return channel, carried
 
 
-def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: float, leakage: Leakage) -> Result:
+def on_grid(points: Points, vg_step: float | None, vd_step: float | None) -> np.ndarray:
+    """The points of the gate sweeps whose gate voltage, and of the output sweep whose drain voltage, lies on the
+    fit's grid, a whole multiple of its step."""
+    def on(values, step):
+        if step is None:
+            return np.ones(len(values), bool)
+        ratio = values / step
+        return np.abs(ratio - np.round(ratio)) < 1e-6
+
+    output = points.kind == "output"
+    return np.where(output, on(points.vds, vd_step), on(points.vgs, vg_step))
+
+
+def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: float, leakage: Leakage,
+               vg_step: float | None = None, vd_step: float | None = None) -> Result:
     """The paper's two stages, a last pass beyond the first fit length and the cells' length pass at it, on the
-    points that no class holds out, of the channel current less the fitted drain leakage. The held-out points
-    judge channel and leakage together against PSP's current, as the devices bench does."""
+    points of the fit's grid that no class holds out, of the channel current less the fitted drain leakage. The
+    held-out points judge channel and leakage together against PSP's current, as the devices bench does."""
     started = time.process_time()
     drain = model.leakage_current(leakage, temp_c, points.vgs, points.vds, points.vsb, points.width)
     channel, carried = channel_points(points, drain)
-    fitted = channel.subset(~points.unseen & carried)
+    fitted = channel.subset(~points.unseen & carried & on_grid(points, vg_step, vd_step))
     if not len(fitted):
         raise FitError("no fit point above the current floor")
     body_lengths = set(fitted.length[fitted.kind == "body"].tolist())
     if len(body_lengths) != 1 or not np.isclose(body_lengths.pop(), lengths[0], rtol=0, atol=1e-9):
         raise FitError(f"the body sweep is not at the first fit length {lengths[0]:g} um alone, where the cells' "
                        "length terms act")
-    curves = first_stage(fitted, temp_c)
-    values = swing_stage(curves, dict(START))
-    values = threshold_stage(curves, values, lengths, width)
-    values = current_stage(fitted, values, temp_c, lengths)
-    result = last_pass(fitted, values, temp_c, lengths)
-    values, cell_evaluations, cell_message = cell_pass(fitted, result.params.valuesdict(), temp_c, lengths)
-    card = _card(values, temp_c, lengths)
-    # lmfit's covariance does not hold for a parameter that ends on a bound, so none is recorded for it.
-    stderr = {name: (None if parameter.stderr is None or not math.isfinite(parameter.stderr)
-                     or np.isclose(parameter.value, parameter.min, rtol=1e-9, atol=0)
-                     or np.isclose(parameter.value, parameter.max, rtol=1e-9, atol=0)
-                     else float(parameter.stderr))
-              for name, parameter in result.params.items()}
-    stderr |= {name: None for name in model.CELLS}
+    passes = []
+    curves = first_stage(fitted, temp_c, passes)
+    values = swing_stage(curves, dict(START), passes)
+    values = threshold_stage(curves, values, lengths, width, passes)
+    values |= {f"{name}_cells": values[name] for name in model.TWINNED}
+    current = current_stage(fitted, values, temp_c, lengths)
+    last = last_pass(fitted, current.values, temp_c, lengths)
+    cells = cell_pass(fitted, last.values, temp_c, lengths)
+    passes += [current.record, last.record, cells.record]
+    card = _card(cells.values, temp_c, lengths)
+    stderr = {name: None for name in list(model.SCALARS)
+              + [f"{knot}_{k}" for knot in model.KNOTTED for k in range(len(lengths))]}
+    stderr |= standard_errors(last, int(np.count_nonzero(fitted.length > lengths[0] + 1e-9)))
     held_out = points.subset(points.unseen)
-    return Result(card=card, stderr=stderr, curves=tuple(curves), evaluations=int(result.nfev) + cell_evaluations,
-                  message=f"last pass: {result.message} cells' length pass: {cell_message}", fitted=fitted,
-                  held_out=held_out,
+    return Result(card=card, stderr=stderr, curves=tuple(curves), passes=tuple(passes),
+                  bounds=tuple(near_bounds(passes)), fitted=fitted, held_out=held_out,
                   fitted_current=model.drain_current(card, *fitted.bias()),
                   held_out_current=model.terminal_current(card, leakage, *held_out.bias()),
                   seconds=time.process_time() - started,
@@ -541,7 +698,11 @@ def entry(device: str, polarity: str, result: Result, judgement: dict, fall: mod
         "curves": [dataclasses.asdict(curve) for curve in result.curves],
         # The residuals are the channel's against PSP's current less the leakage, on the points it was fitted to.
         "fit": {"points": len(result.fitted), "left_to_leakage": result.left_to_leakage,
-                "evaluations": result.evaluations, "message": result.message,
+                "evaluations": result.evaluations,
+                "message": " ".join(f"{one.name}: {one.ended}" for one in result.passes[-3:]),
+                "passes": [{"name": one.name, "evaluations": one.evaluations, "iterations": one.iterations,
+                            "ended": one.ended} for one in result.passes],
+                "bounds": [dataclasses.asdict(one) for one in result.bounds],
                 "residuals": residual_table(result.fitted, result.fitted_current)},
         "judgement": judgement,
         "output_fall": dataclasses.asdict(fall),
@@ -622,6 +783,8 @@ class Entry:
     message: str
     judgement: judge.Judgement
     fall: model.Fall
+    passes: tuple[Pass, ...] = ()
+    bounds: tuple[Bound, ...] = ()
 
 
 def _read_card(read: _Reader, data: dict, device: str) -> model.Card:
@@ -669,6 +832,8 @@ def read_entry(path, data: dict, device: str, corner: str) -> Entry:
     evaluations = read.count(data, (*at, "fit", "evaluations"))
     message = read.text(data, (*at, "fit", "message"))
     fall = _read_fall(read, data, (*at, "output_fall"))
+    passes = read_passes(read, data, (*at, "fit", "passes"))
+    bounds = read_bounds(read, data, (*at, "fit", "bounds"))
 
     where = f"{path}: {_dotted((*at, 'judgement'))}"
     judgement = judge.Judgement.from_dict(read.find(data, (*at, "judgement")), where)
@@ -676,7 +841,31 @@ def read_entry(path, data: dict, device: str, corner: str) -> Entry:
         read.fail((*at, "judgement"), f"judges {judgement.device} at {judgement.corner}, not {device} at {corner}")
     if judgement.fit_lengths != card.lengths:
         read.fail((*at, "judgement", "fit_lengths"), "not the knot lengths of the fit")
-    return Entry(device, card, stderr, points, evaluations, message, judgement, fall)
+    return Entry(device, card, stderr, points, evaluations, message, judgement, fall, passes, bounds)
+
+
+def read_passes(read: "_Reader", data: dict, at: tuple) -> tuple[Pass, ...]:
+    found = []
+    for index in range(len(read.items(data, at))):
+        one = (*at, index)
+        found.append(Pass(read.text(data, (*one, "name")), read.count(data, (*one, "evaluations")),
+                          read.count(data, (*one, "iterations")), read.text(data, (*one, "ended"))))
+    if not found:
+        read.fail(at, "no pass")
+    return tuple(found)
+
+
+def read_bounds(read: "_Reader", data: dict, at: tuple) -> tuple[Bound, ...]:
+    found = []
+    for index in range(len(read.items(data, at))):
+        one = (*at, index)
+        name = read.text(data, (*one, "name"))
+        value, low, high, distance = (read.number(data, (*one, key)) for key in ("value", "low", "high", "distance"))
+        if not low < high or not 0 <= distance < BOUND_SHARE:
+            read.fail((*one, "distance"), f"{distance!r} is not a distance under {BOUND_SHARE:g} between bounds "
+                                          f"{low!r} and {high!r}")
+        found.append(Bound(name, value, low, high, distance))
+    return tuple(found)
 
 
 def read_record(path) -> dict:

@@ -8,6 +8,8 @@ from caswing.threshold import FLOOR, RESOLUTION
 
 BOUND_ABOVE_PCT = 5.0
 BOUND_BELOW_DEC = 0.05
+# The tolerance within which two fits of the same sweeps must agree, in percentage points and decades
+AGREEMENT = {"above": 0.05, "below": 0.001}
 CLASSES = ("length", "width", "body", "drain")
 REGIONS = ("above", "below")
 KINDS = ("transfer", "width", "body", "output")
@@ -200,6 +202,20 @@ class Judgement:
         if [(one.low, one.high, one.region) for one in ranges] != expected:
             raise JudgeError(f"{where}: key ranges: not one range for each interval of fit_lengths and region in order")
         return cls(device, corner, fit_lengths, tuple(tallies), tuple(ranges))
+
+
+def guard_band(one: Measure) -> tuple[bool, bool]:
+    """Whether a range must stand on the pending list, and whether a row that names it is stale.
+
+    A range must stand when its worst error lies above the bound less the agreement tolerance, and a row is stale
+    when the worst error lies below the bound less twice the tolerance. On a host whose fit agrees within the
+    tolerance, a listed range is then never stale and a range left off still meets its bound. A range with no
+    judged point gives neither.
+    """
+    if one.worst_error is None:
+        return False, False
+    tolerance = AGREEMENT[one.region]
+    return one.worst_error > one.bound - tolerance, one.worst_error < one.bound - 2 * tolerance
 
 
 def _order(point: Point) -> tuple:

@@ -14,8 +14,13 @@ VDS_REFERENCE = 0.05
 # Share of phi at which the body term holds a forward source-bulk bias, as the Verilog-A module does
 FORWARD_SHARE = 0.9
 
-# Newton steps on ln q for the inversion charge; six take any start of the sweeps' range to machine precision.
-CHARGE_STEPS = 6
+# Newton steps on ln q for the inversion charge. From the start that charge takes, four bring any 2q + ln q from
+# the floor to 60 within 1.1e-15 of the converged charge, and six within 2.2e-16.
+CHARGE_STEPS = 4
+
+# Below this 2q + ln q the Newton steps start from ln(e^v / 2) rather than from softplus.
+START_DEEP = -30.0
+
 # The floor of 2q + ln q. Below it the channel current is under exp(-100) of its size at threshold, and a lower
 # floor lets the derivatives of the compiled module overflow where a card's threshold lies far beyond the supply.
 CHARGE_FLOOR = -100.0
@@ -229,11 +234,17 @@ def ln_softplus(x) -> np.ndarray:
     return np.where(low, x, np.log(np.logaddexp(0.0, np.where(low, 0.0, x))))
 
 
+def softplus(x) -> np.ndarray:
+    """ln(1 + exp(x)) to within 2.3e-16 absolute; where the relative size of a small result matters, as in ln_softplus,
+    numpy's logaddexp is taken instead."""
+    return np.maximum(x, 0.0) + np.log(1.0 + np.exp(-np.abs(x)))
+
+
 def charge(v) -> np.ndarray:
     """Normalized inversion charge q with 2q + ln q = v, by Newton steps on ln q."""
     # Far below threshold the charge is held at its floor, where the current is nil and ln q stays finite.
     v = np.maximum(np.asarray(v, float), CHARGE_FLOOR)
-    y = np.log(0.5 * np.logaddexp(0.0, v))
+    y = np.where(v < START_DEEP, v - math.log(2.0), np.log(0.5 * softplus(np.maximum(v, START_DEEP))))
     for _ in range(CHARGE_STEPS):
         e = np.exp(y)
         y = y - (2 * e + y - v) / (2 * e + 1)
@@ -252,19 +263,17 @@ def blended(values: Mapping[str, float], weight) -> dict:
     return dict(values) | {name: weight * values[f"{name}_cells"] + (1 - weight) * values[name] for name in TWINNED}
 
 
-def cell_terms(p: Mapping[str, float], weight, width, depletion, vds, offsets=None) -> dict:
-    """The six quantities of the cells' length terms, each times the weight of the cells' set. The fit adds
-    offsets to them to take their derivatives."""
+def cell_terms(p: Mapping[str, float], weight, width, depletion, vds) -> dict:
+    """The six quantities of the cells' length terms, each times the weight of the cells' set."""
+    if np.ndim(weight) == 0 and weight == 0:
+        return {target: 0.0 for target in CELL_TARGETS}
     bases = cell_bases(width, depletion, vds)
-    offsets = offsets or {}
-    return {target: weight * (sum(p[f"cells_{target}_{basis}"] * bases[basis] for basis in CELL_TERMS[target])
-                             + offsets.get(target, 0.0))
+    return {target: weight * sum(p[f"cells_{target}_{basis}"] * bases[basis] for basis in CELL_TERMS[target])
             for target in CELL_TARGETS}
 
 
-def evaluate(card: Card, vgs, vds, vsb, length, width, offsets=None) -> Terms:
-    """Drain current magnitude (A) of an NMOS-like device at magnitudes of Vgs, Vds >= 0 and Vsb >= 0. Offsets,
-    by name of CELL_TARGETS, are added to the cells' length terms.
+def evaluate(card: Card, vgs, vds, vsb, length, width) -> Terms:
+    """Drain current magnitude (A) of an NMOS-like device at magnitudes of Vgs, Vds >= 0 and Vsb >= 0.
 
     At the first knot the model takes the cells' length terms and values, and from the second knot on the
     scalars alone. Between them it takes both and blends the logarithms of their currents by the taper, and
@@ -275,14 +284,18 @@ def evaluate(card: Card, vgs, vds, vsb, length, width, offsets=None) -> Terms:
     where = where.reshape(length.shape)
     taper = cell_taper(card.lengths, distinct)[where]
     between = (taper > 0) & (taper < 1)
-    terms = _channel(card, vgs, vds, vsb, length, width, np.where(between, 0.0, taper), offsets)
+    weight = np.where(between, 0.0, taper)
+    # A weight that all points share is passed as a number, so that a set at one weight skips the other.
+    if weight.size and np.all(weight == weight.flat[0]):
+        weight = float(weight.flat[0])
+    terms = _channel(card, vgs, vds, vsb, length, width, weight)
     if not between.any():
         return terms
 
     # The cells' length set at the lengths between the first two knots, where terms holds the scalars' set
     share = taper[between]
     biases = (vgs[between], vds[between], vsb[between], length[between], width[between])
-    cells = _channel(card, *biases, np.ones(share.shape), offsets)
+    cells = _channel(card, *biases, np.ones(share.shape))
     found = {}
     for name in Terms.__dataclass_fields__:
         value = np.array(getattr(terms, name), float, copy=True)
@@ -297,10 +310,100 @@ def evaluate(card: Card, vgs, vds, vsb, length, width, offsets=None) -> Terms:
     return Terms(**found)
 
 
-def _channel(card: Card, vgs, vds, vsb, length, width, weight, offsets=None) -> Terms:
-    """The channel of evaluate with the cells' length terms and values at this weight, 0 or 1 in use."""
+def _channel(card: Card, vgs, vds, vsb, length, width, weight, probes=None, inner=None, fixed=None,
+             resume=None) -> Terms:
+    """The channel of evaluate with the cells' length terms and values at this weight, 0 or 1 in use. Probes,
+    by name of PROBES, are added to inner quantities to take derivatives, and inner, where given, is filled with
+    the quantities that the derivatives are taken from. Fixed, the quantities of _fixed for the same card and
+    biases, and resume, the inner quantities of an evaluation of them without probes, spare the steps that the
+    probes do not reach."""
     vt = card.thermal_voltage
+    probes = probes or {}
+    moved = set(probes)
+    state = _fixed(card, vgs, vds, vsb, length, width, weight) if fixed is None else fixed
+    p, leff, root, depletion, cells = (state[name] for name in ("p", "leff", "root", "depletion", "cells"))
 
+    # Threshold and swing, with their probes
+    drain = state["drain_base"] + probes.get("drain", 0.0)
+    static = state["static_base"] + probes.get("vth", 0.0)
+    n_bias = state["n_pre"] * np.exp(cells["swing"] + probes.get("swing", 0.0))
+
+    def swing(vth):
+        # Gate term (our own). PSP's swing widens in deep subthreshold as the surface potential falls, so n
+        # rises with the gate voltage below threshold, taken smoothly over a thermal voltage.
+        below = vt * softplus((vth - vgs) / vt)
+        return n_bias * (1 + p["ngate"] * below)
+
+    if resume is not None and moved <= {"field", "smoothing"}:
+        vth, n, qs, vgte = (resume[name] for name in ("vth", "n", "qs", "vgte"))
+    else:
+        # Source charge (our own, in place of Eq. (5)). The charge-sheet relation 2q + ln q = (Vgs - Vth) / (n Vt)
+        # takes the current through moderate inversion, where Eq. (5) misses PSP by up to 6% on a single curve.
+        vth = static - drain
+        n = swing(vth)
+        qs = charge((vgs - vth) / (n * vt))
+
+        # Charge term (our own). The drain lowers the barrier less once the channel holds charge, so the drain
+        # term falls with the source charge, taken from a first pass at the full drain term.
+        vth = static - drain / (1 + p["dcharge"] * qs)
+        n = swing(vth)
+        qs = charge((vgs - vth) / (n * vt))
+        vgte = 2 * n * vt * qs
+
+    if resume is not None and moved <= {"smoothing"}:
+        lam, vdsat = resume["lam"], resume["vdsat"]
+    else:
+        # Drain charge at which velocity saturation caps the current, where (q^2 + q) falls over
+        # 1 + lam (qs - qd) peaks. Its positive part is taken over 1% of qs, so that the cap fades out smoothly
+        # where it is negative.
+        field = leff * p["ec"] * np.exp(cells["field"] + probes.get("field", 0.0))
+        lam = 2 * vt / field
+        total = 2 * qs + 1
+        qdsat = qs - total / (1 + np.sqrt(1 + lam * total))
+        spread = SATURATION_SHARE * qs
+        ln_qdsat = np.log(spread) + ln_softplus(qdsat / spread)
+        vdsat = vt * (2 * (qs - np.exp(ln_qdsat)) + np.log(qs) - ln_qdsat)
+
+    # Smooth effective drain voltage. Vds / (1 + (Vds/Vdsat)^s)^(1/s) is taken in logarithms, since
+    # (Vds/Vdsat)^s overflows.
+    smoothing = p["smoothing"] * np.exp(cells["smoothing"] + probes.get("smoothing", 0.0))
+    conducting = vds > 0
+    ratio = np.log(np.where(conducting, vds, 1.0)) - np.log(vdsat)
+    vdsx = np.where(conducting, vds * np.exp(-softplus(smoothing * ratio) / smoothing), 0.0)
+    qd = charge((vgs - vth) / (n * vt) - vdsx / vt)
+    vgtd = 2 * n * vt * qd
+
+    # Effective mobility, with its drain share, length, body and Coulomb terms (our own). Coulomb scattering
+    # lowers the mobility near threshold until the inversion charge screens the depletion charge.
+    field_charge = vgte - p["mobility_share"] * 0.5 * (vgte - vgtd)
+    theta1, theta2, bulk, strength = (state[name] for name in ("theta1", "theta2", "bulk", "strength"))
+    coulomb = strength * (bulk / (bulk + field_charge)) ** 2
+    denominator = 1 + theta1 * field_charge + theta2 * field_charge ** 2 + coulomb
+    mobility = 1 / denominator
+    factor = state["kp"] * np.exp(cells["factor"]) * mobility * (width + p["wbeta"]) / leff \
+        / (1 + p["kbody"] * depletion)
+
+    # Drain current, Eq. (1) in charges: drift and diffusion, over the velocity-saturation factor, with
+    # channel-length modulation and Rds in series as Ids0 / (1 + Rds Ids0 / Vdsx)
+    ld = p["ld"]
+    excess = (vds - vdsx) / (ld * p["ec"])
+    modulation = 1 + (ld / leff) * np.log1p(excess)
+    sheet = 2 * n * vt * vt * (qs * qs + qs - qd * qd - qd)
+    channel = factor * sheet / (1 + lam * (qs - qd)) * modulation
+    conductance = channel / np.where(conducting, vdsx, 1.0)
+    resistance = p["rds"] / (width + p["wbeta"])
+    current = np.where(conducting, channel / (1 + resistance * conductance), 0.0)
+
+    if inner is not None:
+        inner.update(state)
+        inner.update(width=width, vds=vds, drain=drain, vth=vth, n=n, qs=qs, vgte=vgte, lam=lam, vdsat=vdsat,
+                     field_charge=field_charge, vgtd=vgtd, coulomb=coulomb, denominator=denominator, excess=excess,
+                     modulation=modulation, conducting=conducting, conductance=conductance, resistance=resistance)
+    return Terms(leff=leff, vth=vth, n=n, qs=qs, qd=qd, vgte=vgte, vdsat=vdsat, vdsx=vdsx, current=current)
+
+
+def _fixed(card: Card, vgs, vds, vsb, length, width, weight) -> dict:
+    """The quantities of _channel that depend on the card and the biases alone, which no probe moves."""
     # The knotted terms are taken once for each distinct length, since a sweep holds only a few.
     distinct, where = np.unique(length, return_inverse=True)
     where = where.reshape(length.shape)
@@ -312,81 +415,225 @@ def _channel(card: Card, vgs, vds, vsb, length, width, weight, offsets=None) -> 
     # bias that a cell reaches.
     root = np.sqrt(p["phi"] + np.maximum(vsb, -FORWARD_SHARE * p["phi"]))
     depletion = root - math.sqrt(p["phi"])
-    cells = cell_terms(p, weight, width, depletion, vds, offsets)
+    cells = cell_terms(p, weight, width, depletion, vds)
     vth0 = pchip(card.lengths, card.vth0, distinct)[where]
-    sigma = (p["r0"] + p["r1"] * depletion) * leff ** (-p["m"]) * (1 + p["dwidth"] / width)
+    coefficient = p["r0"] + p["r1"] * depletion
+    reach = leff ** (-p["m"]) * (1 + p["dwidth"] / width)
+    sigma = coefficient * leff ** (-p["m"]) * (1 + p["dwidth"] / width)
     v1 = p["v1"] * (1 + p["v1body"] * depletion)
-    drain = sigma * v1 * np.log((1 + vds / v1) / (1 + VDS_REFERENCE / v1))
-    static = vth0 + p["wvth"] / width + p["gamma"] * depletion + cells["shift"]
+    saturating = np.log((1 + vds / v1) / (1 + VDS_REFERENCE / v1))
+    drain_base = sigma * v1 * saturating
+    static_base = vth0 + p["wvth"] / width + p["gamma"] * depletion + cells["shift"]
 
-    # Swing, Eq. (8) and (6)
-    n_bias = (p["n0"] + p["a1"] * np.exp(-leff / p["l0"]) * (p["a2"] + vds)) / (1 + p["nbody"] * depletion)
-    n_bias = n_bias * (1 + p["nwidth"] / width) * np.exp(cells["swing"])
+    # Swing, Eq. (8) and (6), before the cells' length term
+    decay = np.exp(-leff / p["l0"])
+    n_core = p["n0"] + p["a1"] * decay * (p["a2"] + vds)
+    n_pre = n_core / (1 + p["nbody"] * depletion) * (1 + p["nwidth"] / width)
 
-    def swing(vth):
-        # Gate term (our own). PSP's swing widens in deep subthreshold as the surface potential falls, so n
-        # rises with the gate voltage below threshold, taken smoothly over a thermal voltage.
-        below = vt * np.logaddexp(0.0, (vth - vgs) / vt)
-        return n_bias * (1 + p["ngate"] * below)
-
-    # Source charge (our own, in place of Eq. (5)). The charge-sheet relation 2q + ln q = (Vgs - Vth) / (n Vt)
-    # takes the current through moderate inversion, where Eq. (5) misses PSP by up to 6% on a single curve.
-    vth = static - drain
-    n = swing(vth)
-    qs = charge((vgs - vth) / (n * vt))
-
-    # Charge term (our own). The drain lowers the barrier less once the channel holds charge, so the drain
-    # term falls with the source charge, taken from a first pass at the full drain term.
-    vth = static - drain / (1 + p["dcharge"] * qs)
-    n = swing(vth)
-    qs = charge((vgs - vth) / (n * vt))
-    vgte = 2 * n * vt * qs
-
-    # Drain charge at which velocity saturation caps the current, where (q^2 + q) falls over 1 + lam (qs - qd)
-    # peaks. Its positive part is taken over 1% of qs, so that the cap fades out smoothly where it is negative.
-    field = leff * p["ec"] * np.exp(cells["field"])
-    lam = 2 * vt / field
-    total = 2 * qs + 1
-    qdsat = qs - total / (1 + np.sqrt(1 + lam * total))
-    spread = SATURATION_SHARE * qs
-    ln_qdsat = np.log(spread) + ln_softplus(qdsat / spread)
-    vdsat = vt * (2 * (qs - np.exp(ln_qdsat)) + np.log(qs) - ln_qdsat)
-
-    # Smooth effective drain voltage. Vds / (1 + (Vds/Vdsat)^s)^(1/s) is taken in logarithms, since
-    # (Vds/Vdsat)^s overflows.
-    smoothing = p["smoothing"] * np.exp(cells["smoothing"])
-    conducting = vds > 0
-    ratio = np.log(np.where(conducting, vds, 1.0)) - np.log(vdsat)
-    vdsx = np.where(conducting, vds * np.exp(-np.logaddexp(0.0, smoothing * ratio) / smoothing), 0.0)
-    qd = charge((vgs - vth) / (n * vt) - vdsx / vt)
-    vgtd = 2 * n * vt * qd
-
-    # Effective mobility, with its drain share, length, body and Coulomb terms (our own). Coulomb scattering
-    # lowers the mobility near threshold until the inversion charge screens the depletion charge.
-    field_charge = vgte - p["mobility_share"] * 0.5 * (vgte - vgtd)
+    # Mobility terms and the current factor
     theta1 = p["theta1"] + p["theta1l"] / leff + p["theta1body"] * depletion
     theta2 = p["theta2"] + p["theta2l"] / leff
     bulk = p["cbulk"] * root
-    coulomb = p["coulomb"] * np.exp(cells["coulomb"]) * (bulk / (bulk + field_charge)) ** 2
-    mobility = 1 / (1 + theta1 * field_charge + theta2 * field_charge ** 2 + coulomb)
+    coulomb_scale = np.exp(cells["coulomb"])
+    strength = p["coulomb"] * coulomb_scale
     kp = np.exp(pchip(card.lengths, np.log(card.kp), distinct))[where]
-    factor = kp * np.exp(cells["factor"]) * mobility * (width + p["wbeta"]) / leff / (1 + p["kbody"] * depletion)
-
-    # Drain current, Eq. (1) in charges: drift and diffusion, over the velocity-saturation factor, with
-    # channel-length modulation and Rds in series as Ids0 / (1 + Rds Ids0 / Vdsx)
-    ld = p["ld"]
-    modulation = 1 + (ld / leff) * np.log1p((vds - vdsx) / (ld * p["ec"]))
-    sheet = 2 * n * vt * vt * (qs * qs + qs - qd * qd - qd)
-    channel = factor * sheet / (1 + lam * (qs - qd)) * modulation
-    conductance = channel / np.where(conducting, vdsx, 1.0)
-    resistance = p["rds"] / (width + p["wbeta"])
-    current = np.where(conducting, channel / (1 + resistance * conductance), 0.0)
-
-    return Terms(leff=leff, vth=vth, n=n, qs=qs, qd=qd, vgte=vgte, vdsat=vdsat, vdsx=vdsx, current=current)
+    return dict(p=p, weight=weight, leff=leff, root=root, depletion=depletion, cells=cells, coefficient=coefficient,
+                reach=reach, v1=v1, saturating=saturating, drain_base=drain_base, static_base=static_base,
+                decay=decay, n_core=n_core, n_pre=n_pre, theta1=theta1, theta2=theta2, bulk=bulk,
+                coulomb_scale=coulomb_scale, strength=strength, kp=kp)
 
 
-def drain_current(card: Card, vgs, vds, vsb, length, width, offsets=None) -> np.ndarray:
-    return evaluate(card, vgs, vds, vsb, length, width, offsets).current
+def drain_current(card: Card, vgs, vds, vsb, length, width) -> np.ndarray:
+    return evaluate(card, vgs, vds, vsb, length, width).current
+
+
+# Derivatives of the channel current by the card's parameters, for the fit
+
+# Step of a probe of an inner quantity, the threshold (V), the logarithms of n, of the critical field and of the
+# smoothing exponent, or the drain term of Eq. (9) (V), and of a parameter relative to its size
+PROBE_STEP = 1e-6
+
+# Scalars that the quantities of _fixed do not use, so that a step of one keeps them
+AFTER_FIXED = ("ngate", "dcharge", "mobility_share", "ld", "ec", "rds", "wbeta", "kbody", "smoothing")
+
+CELL_PROBE = {"shift": "vth", "swing": "swing", "field": "field", "smoothing": "smoothing"}
+
+
+class Sensitivities:
+    """The channel current at points that lie on knots, kept with the inner quantities that its derivatives by the
+    card's parameters are taken from. A parameter that acts through one inner quantity takes one step of that
+    quantity for all of them, and the mobility, current factor, resistance and modulation terms are taken in
+    closed form, so that a Jacobian of many parameters costs a few evaluations."""
+
+    def __init__(self, card: Card, vgs, vds, vsb, length, width):
+        self.card = card
+        self.biases = np.broadcast_arrays(*(np.atleast_1d(np.asarray(value, float))
+                                            for value in (vgs, vds, vsb, length, width)))
+        length = self.biases[3]
+        self.distinct, where = np.unique(length, return_inverse=True)
+        self.where = where.reshape(length.shape)
+        taper = cell_taper(card.lengths, self.distinct)[self.where]
+        if np.any((taper > 0) & (taper < 1)):
+            raise ModelError("a point lies between the first two knots, where the model blends two sets")
+        # A weight that all points share is passed as a number, so that a set at one weight skips the other.
+        uniform = taper.size and np.all(taper == taper.flat[0])
+        self.weight = float(taper.flat[0]) if uniform else taper
+        self.cells_weight = np.broadcast_to(taper, length.shape)
+        self.inner = {}
+        current = _channel(card, *self.biases, self.weight, inner=self.inner).current
+        with np.errstate(divide="ignore"):
+            self.log_current = np.log(current)
+        self.evaluations = 1
+        self._probed = {}
+        self._steps = {}
+        self._derived = None
+        self._knot_slopes = {}
+
+    def _probe(self, name: str) -> np.ndarray:
+        if name not in self._probed:
+            moved = _channel(self.card, *self.biases, self.weight, probes={name: PROBE_STEP}, fixed=self.inner,
+                             resume=self.inner).current
+            self.evaluations += 1
+            with np.errstate(divide="ignore", invalid="ignore"):
+                self._probed[name] = (np.log(moved) - self.log_current) / PROBE_STEP
+        return self._probed[name]
+
+    def _stepped(self, name: str) -> np.ndarray:
+        # A twinned scalar moves with its cells' length value, so that it moves wherever the points use it.
+        if name in self._steps:
+            return self._steps[name]
+        card = self.card
+        values = dict(card.values)
+        step = PROBE_STEP * max(1.0, abs(values[name]))
+        values[name] += step
+        if name in TWINNED:
+            values[f"{name}_cells"] += step
+        moved = Card(card.temp_c, card.lengths, card.vth0, card.kp, values)
+        fixed = None
+        if name in AFTER_FIXED:
+            fixed = dict(self.inner, p=blended(values, self.weight))
+        current = _channel(moved, *self.biases, self.weight, fixed=fixed).current
+        self.evaluations += 1
+        with np.errstate(divide="ignore", invalid="ignore"):
+            self._steps[name] = (np.log(current) - self.log_current) / step
+        return self._steps[name]
+
+    def _effective(self, name: str) -> np.ndarray:
+        """Derivative by the parameter's value as the points use it, after the blend of the two sets."""
+        q = self.inner
+        p = q["p"]
+        vds, width = q["vds"], q["width"]
+        leff, depletion = q["leff"], q["depletion"]
+        gain, by_resistance, by_denominator, by_modulation, wide, charge_sum, one_plus, drain_by_v1 = self._slopes()
+        probe = self._probe
+        closed = {
+            "theta1": lambda: by_denominator * q["field_charge"],
+            "theta1l": lambda: by_denominator * q["field_charge"] / leff,
+            "theta1body": lambda: by_denominator * q["field_charge"] * depletion,
+            "theta2": lambda: by_denominator * q["field_charge"] ** 2,
+            "theta2l": lambda: by_denominator * q["field_charge"] ** 2 / leff,
+            "coulomb": lambda: by_denominator * q["coulomb_scale"] * (q["bulk"] / charge_sum) ** 2,
+            "cbulk": lambda: by_denominator * 2 * q["strength"] * q["bulk"] * q["field_charge"] / charge_sum ** 3
+            * q["root"],
+            "mobility_share": lambda: by_denominator * -0.5 * (q["vgte"] - q["vgtd"])
+            * (q["theta1"] + 2 * q["theta2"] * q["field_charge"]
+               - 2 * q["strength"] * q["bulk"] ** 2 / charge_sum ** 3),
+            "kbody": lambda: -gain * depletion / (1 + p["kbody"] * depletion),
+            "wbeta": lambda: gain / wide - by_resistance * p["rds"] / wide ** 2,
+            "rds": lambda: by_resistance / wide,
+            "ld": lambda: by_modulation * (np.log1p(q["excess"]) - q["excess"] / one_plus) / leff,
+            "ec": lambda: probe("field") / p["ec"] - by_modulation * (p["ld"] / leff) * q["excess"]
+            / (one_plus * p["ec"]),
+            "wvth": lambda: probe("vth") / width,
+            "gamma": lambda: probe("vth") * depletion,
+            "n0": lambda: probe("swing") / q["n_core"],
+            "a1": lambda: probe("swing") * q["decay"] * (p["a2"] + vds) / q["n_core"],
+            "a2": lambda: probe("swing") * p["a1"] * q["decay"] / q["n_core"],
+            "l0": lambda: probe("swing") * p["a1"] * q["decay"] * (p["a2"] + vds) * leff / p["l0"] ** 2
+            / q["n_core"],
+            "nbody": lambda: -probe("swing") * depletion / (1 + p["nbody"] * depletion),
+            "nwidth": lambda: probe("swing") / (width + p["nwidth"]),
+            "smoothing": lambda: probe("smoothing") / p["smoothing"],
+            "r0": lambda: probe("drain") * q["reach"] * q["v1"] * q["saturating"],
+            "r1": lambda: probe("drain") * depletion * q["reach"] * q["v1"] * q["saturating"],
+            "m": lambda: -probe("drain") * np.log(leff) * q["drain"],
+            "dwidth": lambda: probe("drain") * q["coefficient"] * leff ** (-p["m"]) / width * q["v1"]
+            * q["saturating"],
+            "v1": lambda: probe("drain") * drain_by_v1 * (1 + p["v1body"] * depletion),
+            "v1body": lambda: probe("drain") * drain_by_v1 * p["v1"] * depletion,
+        }
+        if name in closed:
+            return closed[name]()
+        return self._stepped(name)
+
+    def _slopes(self) -> tuple:
+        """Derivatives of ln of the current by ln of the channel, the resistance, the mobility's denominator and ln
+        of the modulation, in closed form, and the inner sums that the closed forms share."""
+        if self._derived is None:
+            q = self.inner
+            p = q["p"]
+            gain = np.where(q["conducting"], 1 / (1 + q["resistance"] * q["conductance"]), 0.0)
+            ratio = q["vds"] / q["v1"]
+            reference = VDS_REFERENCE / q["v1"]
+            drain_by_v1 = q["coefficient"] * q["reach"] * (q["saturating"] - ratio / (1 + ratio)
+                                                           + reference / (1 + reference))
+            self._derived = (gain, -q["conductance"] * gain, -gain / q["denominator"], gain / q["modulation"],
+                             q["width"] + p["wbeta"], q["bulk"] + q["field_charge"], 1 + q["excess"], drain_by_v1)
+        return self._derived
+
+    def _knots(self, kind: str) -> np.ndarray:
+        """Derivative of the monotone cubic of Vth0 or of ln kp at each point by each knot value, one column a
+        knot."""
+        if kind in self._knot_slopes:
+            return self._knot_slopes[kind]
+        values = np.asarray(self.card.vth0 if kind == "vth0" else np.log(self.card.kp), float)
+        base = pchip(self.card.lengths, values, self.distinct)
+        found = np.empty((len(self.distinct), len(values)))
+        for k in range(len(values)):
+            step = PROBE_STEP * max(1.0, abs(values[k]))
+            moved = values.copy()
+            moved[k] += step
+            found[:, k] = (pchip(self.card.lengths, moved, self.distinct) - base) / step
+        self._knot_slopes[kind] = found[self.where]
+        return self._knot_slopes[kind]
+
+    def jacobian(self, names, tied: bool = False) -> np.ndarray:
+        """Derivative of ln of the current by each named parameter, one column a name. Names are scalars of the
+        card and knots such as vth0_3 or kp_0. With tied, each cells' length value follows its scalar, as before
+        the cells' length pass."""
+        q = self.inner
+        gain = self._slopes()[0]
+        cells = self.cells_weight
+        bases = None
+        found = np.zeros((len(self.log_current), len(names)))
+        for column, name in enumerate(names):
+            head, _, index = name.rpartition("_")
+            if head in KNOTTED and index.isdigit():
+                k = int(index)
+                if head == "vth0":
+                    found[:, column] = self._probe("vth") * self._knots("vth0")[:, k]
+                else:
+                    found[:, column] = gain * self._knots("kp")[:, k] / self.card.kp[k]
+            elif name in SURFACES:
+                _, target, basis = name.split("_", 2)
+                if bases is None:
+                    bases = cell_bases(q["width"], q["depletion"], q["vds"])
+                if target == "factor":
+                    slope = gain
+                elif target == "coulomb":
+                    slope = -gain / q["denominator"] * q["coulomb"]
+                else:
+                    slope = self._probe(CELL_PROBE[target])
+                found[:, column] = slope * bases[basis] * cells
+            elif name in TWINS:
+                found[:, column] = np.where(cells == 1, self._effective(name.removesuffix("_cells")), 0.0)
+            elif name in TWINNED:
+                found[:, column] = self._effective(name) if tied else np.where(cells == 0, self._effective(name), 0.0)
+            elif name in SCALARS:
+                found[:, column] = self._effective(name)
+            else:
+                raise ModelError(f"no parameter {name!r} on the card")
+        return found
 
 
 # The current at the drain terminal, as the devices bench measures it

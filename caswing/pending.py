@@ -19,6 +19,9 @@ PROJECT_PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 # The locked list's pattern row, under which the project names each range that misses.
 RANGE_PATTERN = "range:*"
 
+# Rows of fit parameters that ended near a bound, under the locked list's pattern row miss:*
+BOUND_PREFIX = "miss:bound/"
+
 
 class PendingError(Exception):
     pass
@@ -115,22 +118,65 @@ def devices_ranges(folder: Path) -> list:
     return ranges
 
 
+def fit_bounds(folder: Path) -> dict[str, str]:
+    """Every fit parameter that ended near a bound in the fit records (*.json) of a folder, by its row's key, with
+    what the row says of it; a missing or garbled record raises."""
+    from caswing import fit, judge
+
+    found = {}
+    for path in _records(folder, "fit", "`caswing fit`"):
+        try:
+            data = fit.read_record(path)
+            corner = data.get("corner")
+            for name in data["devices"]:
+                for one in fit.read_entry(path, data, name, corner).bounds:
+                    found[f"{BOUND_PREFIX}{name}/{corner}/{one.name}"] = (
+                        f"{one.name} = {one.value:.6g} ends {one.distance:.3g} of its span from the bounds "
+                        f"{one.low:g} to {one.high:g}")
+        except (fit.FitError, judge.JudgeError) as error:
+            raise PendingError(str(error)) from None
+    return found
+
+
+def bound_violations(rows: list[tuple[str, str]], bounds: dict[str, str]) -> list[str]:
+    """Parameters near a bound without a named row, and bound rows of parameters that are not near one."""
+    named = sorted(key for key, _ in rows if key.startswith(BOUND_PREFIX))
+    found = [f"{key} is not on the pending list ({bounds[key]})" for key in sorted(bounds) if key not in named]
+    found += [f"{key} stands pending, but no fit record has that parameter near a bound" for key in named
+              if key not in bounds]
+    return found
+
+
 def range_violations(rows: list[tuple[str, str]], ranges: list) -> list[str]:
-    """Ranges that miss without a named row, and named range rows of ranges that do not miss."""
-    from caswing.judge import MEETS, MISSES
+    """Ranges that miss or lie within the agreement tolerance of their bound without a named row, and stale rows."""
+    from caswing.judge import AGREEMENT, MISSES, NOT_JUDGED, UNITS, guard_band
 
     named = sorted({key for key, _ in rows if key.startswith("range:") and key != RANGE_PATTERN})
     judged = {one.key(): one for one in ranges}
-    missing = sorted(one.key() for one in ranges if one.status == MISSES)
-    found = [f"{key} misses and is not on the pending list ({judged[key].text()})"
-             for key in missing if key not in named]
+
+    # Ranges that must stand
+    found = []
+    for key in sorted(one.key() for one in ranges if guard_band(one)[0]):
+        if key in named:
+            continue
+        one = judged[key]
+        if one.status == MISSES:
+            found.append(f"{key} misses and is not on the pending list ({one.text()})")
+        else:
+            within = f"{AGREEMENT[one.region]:g}{UNITS[one.region]}"
+            found.append(f"{key} lies within {within} of its bound and is not on the pending list ({one.text()})")
+
+    # Stale rows
     for key in named:
-        if key not in judged:
+        one = judged.get(key)
+        if one is None:
             found.append(f"{key} stands pending, but no record judges that range")
-        elif judged[key].status == MEETS:
-            found.append(f"{key} stands pending, but the range meets its bound ({judged[key].text()})")
-        elif judged[key].status != MISSES:
-            found.append(f"{key} stands pending, but the range has {judged[key].text()}")
+        elif one.status == NOT_JUDGED:
+            found.append(f"{key} stands pending, but the range has {one.text()}")
+        elif guard_band(one)[1]:
+            inside = f"{2 * AGREEMENT[one.region]:g}{UNITS[one.region]}"
+            found.append(f"{key} stands pending, but the range lies more than {inside} inside its bound "
+                         f"({one.text()})")
     return found
 
 
@@ -144,6 +190,9 @@ def main(argv=None) -> int:
     checked.add_argument("--devices", type=Path, metavar="FOLDER",
                          help="also check the range rows against the compiled model's devices records (*.json) "
                               "in FOLDER")
+    parser.add_argument("--bounds", type=Path, metavar="FOLDER",
+                        help="also check the bound rows against the parameters near a bound in the fit records "
+                             "(*.json) in FOLDER")
     arguments = parser.parse_args(argv)
     folder = arguments.devices if arguments.devices is not None else arguments.fit
     try:
@@ -154,20 +203,29 @@ def main(argv=None) -> int:
             ranges = devices_ranges(arguments.devices)
         elif arguments.fit is not None:
             ranges = fit_ranges(arguments.fit)
+        bounds = fit_bounds(arguments.bounds) if arguments.bounds is not None else None
     except PendingError as error:
         print(f"pending: error: {error}", file=sys.stderr)
         return 2
     if ranges is not None:
         found += range_violations(rows, ranges)
+    if bounds is not None:
+        found += bound_violations(rows, bounds)
     for line in found:
         print(f"pending: {line}", file=sys.stderr)
     if found:
         return 1
     print("pending: no accuracy row stands pending while its bench is defined")
     if ranges is not None:
-        misses = sum(one.status == "misses" for one in ranges)
-        print(f"pending: each of the {misses} ranges that miss, of {len(ranges)} judged in {folder}, stands "
-              "on the pending list by name, and no named range row is stale")
+        from caswing.judge import guard_band
+
+        listed = sum(guard_band(one)[0] for one in ranges)
+        print(f"pending: each of the {listed} ranges that miss or lie within the agreement tolerance of their "
+              f"bound, of {len(ranges)} judged in {folder}, stands on the pending list by name, and no named range "
+              "row is stale")
+    if bounds is not None:
+        print(f"pending: each of the {len(bounds)} fit parameters near a bound in {arguments.bounds} stands on the "
+              "pending list by name, and no bound row is stale")
     return 0
 
 

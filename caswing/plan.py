@@ -170,6 +170,9 @@ class Plan:
     leakage: LeakageSweep
     path: Path
     text: str
+    # Gate step of the gate sweeps' points and drain step of the output sweep's points that the fit takes
+    fit_vg_step: float = 0.0
+    fit_vd_step: float = 0.0
 
     def drain_held_out(self, vd: float) -> bool:
         # Bands hold their ends, so a band of 0.2 to 0.4 V leaves no fit point within 100 mV of 0.3 V.
@@ -188,7 +191,7 @@ KEYS = {
     "device": {"name", "polarity"},
     "order": {"temp"},
     "findings": {"method_spread_mv"},
-    "fit": {"vd_held_out"},
+    "fit": {"vd_held_out", "vg_step", "vd_step"},
     "transfer": {"vg_stop", "vg_step", "vd", "width", "lengths_fit", "lengths_held_out"},
     "width": {"length", "widths_fit", "widths_held_out"},
     "body": {"length", "vd", "widths", "vsb_fit", "vsb_held_out"},
@@ -200,7 +203,8 @@ KEYS = {
     "leakage": {"vgd_step", "vdb_step"},
     "limits": {"deck_points"},
 }
-OPTIONAL = {"": {"limits"}, "findings": {"method_spread_mv"}, "limits": {"deck_points"}}
+OPTIONAL = {"": {"limits"}, "findings": {"method_spread_mv"}, "limits": {"deck_points"},
+            "fit": {"vg_step", "vd_step"}}
 
 
 def shipped_plan() -> Path:
@@ -346,6 +350,18 @@ def _bands(data: dict, path: Path) -> tuple[tuple[float, float], ...]:
     return bands
 
 
+def _grid(table: dict, key: str, where: str, sweep_step: float, sweep_key: str, path: Path) -> float:
+    """A step of the fit's points, a whole multiple of the sweep's own step, which it is when not given."""
+    if key not in table:
+        return sweep_step
+    step = read_number(table, key, where, path)
+    multiple = step / sweep_step
+    if step <= 0 or abs(multiple - round(multiple)) > 1e-9:
+        raise PlanError(f"{path}: {where} {key}: {shown(table[key])} is not a whole multiple of the {sweep_key} "
+                        f"{sweep_step:g}")
+    return step
+
+
 def _table(data: dict, key: str, path: Path) -> tuple[dict, str]:
     table = read_section(data, key, path)
     _check_keys(table, key, path)
@@ -395,6 +411,7 @@ def load(path: str | Path | None = None) -> Plan:
 
     table, where = _table(data, "fit", path)
     vd_held_out = _bands(table, path)
+    fit_table, fit_where = table, where
 
     table, where = _table(data, "transfer", path)
     transfer = Transfer(
@@ -447,6 +464,9 @@ def load(path: str | Path | None = None) -> Plan:
         raise PlanError(f"{path}: {where} vg_start must be zero or positive")
     _steps(output.vg_start, output.vg_stop, output.vg_step, f"{where} gate sweep", path)
     _steps(0.0, output.vd_stop, output.vd_step, f"{where} drain sweep", path)
+
+    fit_vg_step = _grid(fit_table, "vg_step", fit_where, transfer.vg_step, "transfer vg_step", path)
+    fit_vd_step = _grid(fit_table, "vd_step", fit_where, output.vd_step, "output vd_step", path)
 
     table, where = _table(data, "series", path)
     series = SeriesSweep(
@@ -509,7 +529,7 @@ def load(path: str | Path | None = None) -> Plan:
                 raise PlanError(f"{path}: {where} deck_points must be positive")
 
     plan = Plan(name, kit, tuple(corners), tuple(devices), order_temp, method_spread_mv, vd_held_out, transfer,
-                width, body, output, series, capacitance, leakage, path, text)
+                width, body, output, series, capacitance, leakage, path, text, fit_vg_step, fit_vd_step)
     check_deck_points(plan, deck_limit)
     return plan
 

@@ -393,6 +393,8 @@ class FitEntry:
     knots: dict[str, tuple[tuple[float, float | None], ...]]
     judgement: judge.Judgement
     fall: model.Fall
+    passes: tuple = ()
+    bounds: tuple = ()
 
 
 def _fall_sentence(fall: model.Fall, corner: Corner) -> str:
@@ -418,7 +420,7 @@ def read_fit(path: Path, corner: Corner, devices: Sequence[str]) -> list[FitEntr
         knots = {name: tuple((value, entry.stderr[f"{name}_{k}"]) for k, value in enumerate(getattr(card, name)))
                  for name in model.KNOTTED}
         entries.append(FitEntry(device, corner, entry.points, entry.evaluations, entry.message, parameters,
-                                card.lengths, knots, entry.judgement, entry.fall))
+                                card.lengths, knots, entry.judgement, entry.fall, entry.passes, entry.bounds))
     return entries
 
 
@@ -526,8 +528,21 @@ def fit_section(plan: Plan, entries: Sequence[FitEntry]) -> list[str]:
     classes = held_out_classes(plan)
     for entry in entries:
         lines += [f"#### {heading(entry.device, entry.corner)}", ""]
-        lines += [f"The fit used {entry.points} points, and its last pass ended after {entry.evaluations} lmfit "
-                  f"evaluations with the message \"{entry.message}\".", ""]
+        lines += [f"The fit took {entry.points} points on its grid, and every pass ended on its tolerance after "
+                  f"{entry.evaluations} model evaluations in all.", "",
+                  "| pass | evaluations | iterations | how it ended |", "|---|---|---|---|"]
+        lines += [f"| {one.name} | {one.evaluations} | {one.iterations} | {one.ended} |" for one in entry.passes]
+        lines.append("")
+        if entry.bounds:
+            lines += [f"These parameters ended within {100 * fit.BOUND_SHARE:g}% of their bounds' span from a bound, "
+                      "taken on the logarithm where both bounds are positive, and each stands on `signoff/pending` "
+                      "as a `miss:bound/` row.", "",
+                      "| parameter near a bound | value | bounds | distance |", "|---|---|---|---|"]
+            lines += [f"| `{one.name}` | {one.value:.6g} | {one.low:g} to {one.high:g} | {one.distance:.3g} |"
+                      for one in entry.bounds]
+        else:
+            lines.append(f"No parameter ended within {100 * fit.BOUND_SHARE:g}% of its bounds' span from a bound.")
+        lines.append("")
 
         lines += ["| parameter | value | standard error | source | meaning |", "|---|---|---|---|---|"]
         for name in tuple(model.PAPER) + tuple(model.OWN):
@@ -624,20 +639,25 @@ def validity_section(judgements: Sequence[judge.Judgement]) -> list[str]:
     lines += ["| device | corner | L (um) | region | points judged | under the floor | worst error | bound | status | "
               "pending row |", "|---|---|---|---|---|---|---|---|---|---|"]
     for one in ranges:
-        row = f"`{one.key()}`" if one.status == judge.MISSES else ""
+        row = f"`{one.key()}`" if judge.guard_band(one)[0] else ""
         lines.append(f"| {one.device} | {one.corner} | {one.low:g} to {one.high:g} | {one.region} | {one.judged} | "
                      f"{one.under_floor} | {_error(one.worst_error, one.region)} | {_bound(one.region)} | "
                      f"{one.status} | {row} |")
     lines.append("")
 
-    meets = [one for one in ranges if one.status == judge.MEETS]
+    # A range that meets its bound by less than the agreement tolerance is listed and not claimed, since another
+    # host's fit may take it past the bound.
+    meets = [one for one in ranges if one.status == judge.MEETS and not judge.guard_band(one)[0]]
+    near = [one for one in ranges if one.status == judge.MEETS and judge.guard_band(one)[0]]
     misses = [one for one in ranges if one.status == judge.MISSES]
     unjudged = [one for one in ranges if one.status == judge.NOT_JUDGED]
+    tolerance = " and ".join(f"{judge.AGREEMENT[region]:g}{judge.UNITS[region]} {region} threshold"
+                             for region in judge.REGIONS)
     if meets:
         claimed = [f"{one.device} at {one.corner}, L {one.low:g} to {one.high:g} um, {one.region} threshold"
                    for one in meets]
-        claim = (f"The model is claimed valid only in the ranges that meet their bound, {len(meets)} of "
-                 f"{len(ranges)}: {'; '.join(claimed)}.")
+        claim = (f"The model is claimed valid only in the ranges that meet their bound by more than the agreement "
+                 f"tolerance ({tolerance}), {len(meets)} of {len(ranges)}: {'; '.join(claimed)}.")
     else:
         claim = f"The model is claimed valid in none of the {len(ranges)} ranges, because none meets its bound."
     if len(misses) == 1:
@@ -648,6 +668,12 @@ def validity_section(judgements: Sequence[judge.Judgement]) -> list[str]:
                   "`range:` row with its worst measured error (the last column gives the row).")
     else:
         missed = "No range misses its bound."
+    if len(near) == 1:
+        missed += (" The one range that meets its bound within the agreement tolerance is not claimed either, and it "
+                   "is named there too.")
+    elif near:
+        missed += (f" The {len(near)} ranges that meet their bound within the agreement tolerance are not claimed "
+                   "either, and each is named there too.")
     if len(unjudged) == 1:
         empty = "The one range with no judged point is not claimed either."
     elif unjudged:

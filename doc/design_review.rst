@@ -7,7 +7,7 @@ its severity, the fix, and the test or run that covers it. A finding whose part 
 part that will cover it. A second review of the plan added four cases on the Liberty, playback and budget
 parts, and building the sweeps turned up two more. Both sets follow the first table. The cases of a review
 of the first landing, those found while building the corners, the series resistance and the capacitance
-sweep, and a review of those landings close the page.
+sweep, a review of those landings and the repair of the fit close the page.
 
 First review
 ------------
@@ -500,3 +500,78 @@ and measured PSP's own series resistance by a second simulation. Its ids are tho
      - ``tests/test_findings.py``: ``test_group_picks_the_largest_in_any_order``,
        ``test_group_ranges_of_unsorted_findings``; ``tests/test_report.py``:
        ``test_summary_groups_hold_every_row_of_the_table``
+
+Review of the fit and the emitted model: one answer and the budgets
+-------------------------------------------------------------------
+
+A review ran a clean clone of the fit's landing on another host, set the compiled model against PSP on curves
+drawn inside the cells' box, and read the plan again. Its ids are those of the plan's review. This section
+holds the cases of the repair that makes the fit converge to one answer within its budget. T1, T4, T7, T8 and
+T9, the cells' box and the paper's form beside ours, belong to the repair that follows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - id
+     - case
+     - fix
+     - covered by
+   * - T2
+     - The same commit gave another fit on another host (ss ``nmos_above_pct`` 4.9555 against 6.9111), four
+       ranges flipped and CI was red there. Python packages installed at whatever version was served, the
+       passes ended on their counts (1500 lmfit evaluations, 400 iterations of the cells' length pass), and
+       several parameters ended on a bound.
+     - ``constraints.txt`` pins every package that ``make`` installs. Every pass ends on its tolerance (1e-8)
+       or stops the fit stage at its planned count, naming device, corner and pass. The last pass and the
+       cells' length pass pull each free scalar weakly towards where they take it from, the last pass holds
+       Eq. (8)'s ``l0`` at the swing stage's value and the cells' length pass the cells' length value of the
+       smoothing exponent, since each of these left a direction that a start moved by one part in 10^4 ended
+       elsewhere in. A parameter within 0.1% of its bounds' span from a bound is named in the record and the
+       report and stands as a ``miss:bound/`` row, which ``python -m caswing.pending --bounds`` checks.
+     - ``tests/test_fit.py``: ``test_a_pass_that_reaches_its_count_fails_naming_the_pass``,
+       ``test_a_parameter_within_a_thousandth_of_its_span_is_near_a_bound``,
+       ``test_positive_bounds_are_taken_on_the_logarithm``,
+       ``test_the_last_pass_that_frees_a_parameter_decides_in_either_order``,
+       ``test_damaged_passes_or_bounds_name_the_key``; ``tests/test_pending.py``:
+       ``test_a_parameter_near_a_bound_needs_its_row_in_either_order``,
+       ``test_a_bound_row_of_a_parameter_not_near_its_bound_is_stale``,
+       ``test_command_with_bound_rows``; the one-answer run of ``reports/one_answer.py`` in
+       ``reports/budget.md``
+   * - T3
+     - The six fits took 25 to 50 CPU minutes against 5, and the test suite 23.5 minutes on two cores, which left
+       CI no room for the cell stages.
+     - The fit takes every third gate point and every third drain point (``[fit] vg_step`` and ``vd_step``).
+       ``model.Sensitivities`` gives the passes over the points their Jacobian from one step of each of five
+       inner quantities and closed forms, eight to ten evaluations whatever the number of parameters, and
+       spares the steps that a probe does not reach. The charge takes four Newton steps from its start. The
+       test suite runs in two workers around one session build of the test plan.
+     - ``tests/test_model.py``: ``test_every_derivative_agrees_with_a_central_difference``,
+       ``test_a_scalar_acts_on_the_scalars_set_and_its_twin_on_the_cells_length_set``,
+       ``test_a_jacobian_costs_a_few_evaluations_whatever_its_parameters``,
+       ``test_softplus_and_the_charge_against_their_exact_forms``; ``tests/test_plan.py``:
+       ``test_fit_grid_a_whole_multiple_of_the_sweep_step``; ``tests/test_fit.py``:
+       ``test_on_grid_takes_gate_steps_of_gate_sweeps_and_drain_steps_of_output_sweeps``; the fit and test
+       budgets in ``reports/budget.md``
+   * - T5
+     - The one-answer check varied only start values and kernels at tt, while the hosts differed at ss and ff
+       with the kernels already held.
+     - ``reports/one_answer.py`` fits every corner in four arms (as shipped, starts times 1 + 1e-4, numpy's and
+       OpenBLAS's own kernels, one worker against two), emits and benches each, and compares the four devices
+       figures, every range's worst error and the set of pending rows within t. The closing note of the
+       repair gives the SHA-256 of the sweeps and fit records.
+     - ``tests/test_one_answer.py``: ``test_an_arm_agrees_within_the_tolerance_and_not_past_it``,
+       ``test_the_largest_range_difference_is_found_in_either_order``,
+       ``test_a_pending_row_added_or_dropped_disagrees``, ``test_a_figure_or_range_that_one_arm_lacks_fails``,
+       ``test_the_four_arms_give_one_answer_on_the_test_plan`` (a listed miss,
+       ``miss:one_answer_test_plan``); the run on the shipped plan in ``reports/budget.md``
+   * - T6
+     - A tolerance of t still let a figure at 4.9555% cross 5% on another host, and a range at 0.0501 decade
+       flip either way.
+     - The range check lists a range whose worst error lies above the bound less t and calls a row stale only
+       below the bound less 2t. The report claims valid only the ranges below the bound less t.
+     - ``tests/test_pending.py``: ``test_unlisted_range_just_past_the_bound_less_t_fails``,
+       ``test_unlisted_range_just_inside_the_bound_less_t_passes``,
+       ``test_listed_range_just_inside_the_bound_less_2t_stands``,
+       ``test_listed_range_just_past_the_bound_less_2t_is_stale``; ``tests/test_report.py``:
+       ``test_validity_leaves_out_a_range_within_the_agreement_tolerance_of_its_bound``

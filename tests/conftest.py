@@ -1,4 +1,8 @@
+import fcntl
+import json
 import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -8,21 +12,42 @@ import pytest
 for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
-from caswing.cli import main
-
 SMALL = str(Path(__file__).parent / "cases" / "plan_small.toml")
 
 
-@pytest.fixture(scope="package")
-def small_build(tmp_path_factory):
-    # One real run of the small plan; tests that damage its files work on copies.
-    build = tmp_path_factory.mktemp("small") / "build"
-    assert main(["sweep", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
-    assert main(["leakage", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
-    assert main(["extract", "--plan", SMALL, "--build", str(build)]) == 0
-    assert main(["bench", "level3", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
-    assert main(["bench", "sections", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
-    return build
+def session_folder(tmp_path_factory) -> Path:
+    # Each pytest-xdist worker has a temporary folder of its own inside the session's.
+    base = tmp_path_factory.getbasetemp()
+    return base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+
+
+@pytest.fixture(scope="session")
+def small_run(tmp_path_factory):
+    # A whole caswing run of the small plan, from a folder that is not the project's root, with the default build
+    # folder. Under pytest-xdist the first worker to need it makes it while the others wait on the lock, and each
+    # reads its status and output from run.json.
+    folder = session_folder(tmp_path_factory) / "small"
+    command = [sys.executable, "-m", "caswing", "run", "--plan", SMALL, "--jobs", "2"]
+    saved = folder / "run.json"
+    folder.mkdir(exist_ok=True)
+    with open(folder.parent / "small.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not saved.exists():
+            run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+            part = saved.with_name(saved.name + ".part")
+            part.write_text(json.dumps({"status": run.returncode, "out": run.stdout, "err": run.stderr}))
+            part.rename(saved)
+        result = json.loads(saved.read_text())
+    return folder, subprocess.CompletedProcess(command, result["status"], result["out"], result["err"])
+
+
+@pytest.fixture(scope="session")
+def small_build(small_run):
+    # Every stage's outputs, records and cache, shared by the whole session. No test writes into it: a test
+    # that changes its files or may add to its cache works on a copy.
+    folder, run = small_run
+    assert run.returncode == 0, run.stderr
+    return folder / "build"
 
 
 @pytest.fixture

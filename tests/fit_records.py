@@ -15,6 +15,11 @@ DEVICE = "sg13_lv_nmos"
 # The parameter whose standard error lmfit did not give in the hand-made record
 NO_STDERR = "a2"
 
+# One pass and one parameter near a bound of the hand-made record
+PASS = {"name": "cells' length pass", "evaluations": 321, "iterations": 40,
+        "ended": "`ftol` termination condition is satisfied."}
+BOUND = {"name": "a2", "value": 19.99, "low": -20.0, "high": 20.0, "distance": 0.00025}
+
 
 def read_points(path: Path = POINTS) -> tuple[fit.Points, np.ndarray]:
     with open(path, newline="") as stream:
@@ -49,7 +54,7 @@ def entry(device: str = DEVICE, corner: str = CORNER.name) -> dict:
     return {"device": device, "polarity": "n", "temp_c": 25.0, "lengths": list(FIT_LENGTHS), "parameters": parameters,
             "knots": knots, "curves": [],
             "fit": {"points": 1234, "evaluations": 321, "message": "`ftol` termination condition is satisfied.",
-                    "residuals": {}},
+                    "passes": [dict(PASS)], "bounds": [dict(BOUND)], "residuals": {}},
             "judgement": judgement(device, corner).to_dict(),
             "output_fall": {"fall": 0.0, "width": None, "vsb": None, "vgs": None, "vds": None}}
 

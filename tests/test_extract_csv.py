@@ -65,10 +65,9 @@ def test_good_file_passes(nmos):
     assert {row["device"] for row in rows} == {"sg13_lv_nmos"}
 
 
-def test_report_of_good_files(build, capsys):
-    assert main(["fit", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
-    assert main(["emit", "--plan", SMALL, "--build", str(build)]) == 0
-    assert main(["bench", "devices", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
+def test_report_of_good_files(build, small_build, capsys):
+    # The fits and the devices bench come from the session's run.
+    shutil.copytree(small_build / "fit", build / "fit")
     assert main(["report", "--plan", SMALL, "--build", str(build)]) == 0
     assert "report:" in capsys.readouterr().out
     # The three sign-off corners and ff and ss again at 25 C, two devices, three lengths

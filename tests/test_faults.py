@@ -7,7 +7,6 @@ from pathlib import Path
 import pytest
 
 from caswing import judge
-from caswing.cli import main
 from misses import miss
 
 ROOT = Path(__file__).parent.parent
@@ -28,11 +27,9 @@ def figures(text: str) -> dict[str, float]:
 
 @pytest.fixture(scope="module")
 def clean(small_build, tmp_path_factory):
-    # The fit, cards and devices bench of the test plan at tt, on the unpatched source
+    # The fits, cards and compiled module of the session's run, made on the unpatched source
     build = tmp_path_factory.mktemp("faults") / "build"
     shutil.copytree(small_build, build)
-    for words in (["fit"], ["emit"]):
-        assert main([*words, "--plan", SMALL, "--build", str(build), "--corner", "tt", "--jobs", "2"]) == 0
     return build
 
 
@@ -51,14 +48,15 @@ def bench(root: Path, build: Path, *commands: list[str]) -> str:
 @pytest.mark.parametrize("fault", [
     pytest.param("threshold_mv_as_v", marks=miss(
         "miss:fault_threshold_mv_as_v",
-        "on the test plan the unpatched compiled model already misses nmos_above_pct (87.65% at tt), since its two "
+        "on the test plan the unpatched compiled model already misses nmos_above_pct (89.56% at tt), since its two "
         "fit lengths leave the held-out 0.5 um far off and no range row of the test plan is pending, so the test "
-        "can catch nothing; on the shipped plan signoff catches the fault (4.81% unpatched, 100.0% patched at tt)")),
+        "can catch nothing; on the shipped plan signoff catches the fault (4.89% unpatched, 1867.5% patched at "
+        "tt)")),
     pytest.param("swing_terms_swapped", marks=miss(
         "miss:fault_swing_terms_swapped",
-        "on the test plan the unpatched compiled model already misses nmos_below_dec (1.024 decade at tt), since its "
+        "on the test plan the unpatched compiled model already misses nmos_below_dec (1.078 decade at tt), since its "
         "two fit lengths leave the held-out 0.5 um far off and no range row of the test plan is pending, so the "
-        "test can catch nothing; on the shipped plan signoff catches the fault (0.0469 decade unpatched, 6.35 "
+        "test can catch nothing; on the shipped plan signoff catches the fault (0.0473 decade unpatched, 6.27 "
         "decades patched at tt)")),
 ])
 def test_fault_is_caught_by_the_devices_bench(fault, clean, tmp_path):

@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from caswing.pending import read_rows
+from caswing.pending import BOUND_PREFIX, read_rows
 
 TESTS = Path(__file__).parent
 PENDING = TESTS.parent / "signoff" / "pending"
@@ -22,9 +22,10 @@ def test_every_listed_case_stands_on_the_pending_list():
 
 
 def test_every_named_miss_row_has_its_case_or_part():
-    # A named miss: row belongs to a test case that fails, or to a part that is not built yet.
+    # A named miss: row belongs to a test case that fails, or to a part that is not built yet. A bound row belongs
+    # to a fit parameter near a bound, which `python -m caswing.pending --bounds` checks against the fit records.
     used = keys_in_tests()
     stray = [key for key, reason in read_rows(PENDING)
              if key.startswith("miss:") and "*" not in key and key not in used
-             and not reason.startswith("not built yet")]
+             and not reason.startswith("not built yet") and not key.startswith(BOUND_PREFIX)]
     assert not stray, f"miss rows with no case in the tests: {stray}"

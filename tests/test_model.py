@@ -292,3 +292,83 @@ def test_between_the_first_knots_the_logarithms_of_both_sets_currents_blend():
         model._channel(CELL_CARD, *bias(0.1), np.ones(3)).current, rel=1e-15)
     assert model.drain_current(CELL_CARD, *bias(1.0)) == pytest.approx(
         model._channel(CELL_CARD, *bias(1.0), np.zeros(3)).current, rel=1e-15)
+
+
+# Derivatives for the fit
+
+# Bias points on both knots, below and above threshold, with source-bulk bias and at two widths
+JACOBIAN_BIASES = tuple(np.array(values, float) for values in zip(*[
+    (vgs, vds, vsb, length, width)
+    for vgs in (0.2, 0.45, 0.9, 1.4) for vds in (0.05, 0.6, 1.2) for vsb in (0.0, 0.6)
+    for length, width in ((0.1, 0.42), (0.1, 1.0), (1.0, 1.0))]))
+KNOT_NAMES = tuple(f"{name}_{k}" for name in model.KNOTTED for k in range(2))
+
+
+def moved_card(card: model.Card, name: str, step: float, tied: bool) -> model.Card:
+    head, _, index = name.rpartition("_")
+    if head in model.KNOTTED and index.isdigit():
+        knots = list(getattr(card, head))
+        knots[int(index)] += step
+        return model.Card(card.temp_c, card.lengths, *(tuple(knots) if one == head else getattr(card, one)
+                                                         for one in ("vth0", "kp")), card.values)
+    values = dict(card.values)
+    values[name] += step
+    if tied and name in model.TWINNED:
+        values[f"{name}_cells"] += step
+    return model.Card(card.temp_c, card.lengths, card.vth0, card.kp, values)
+
+
+def central_difference(card: model.Card, name: str, tied: bool, biases) -> np.ndarray:
+    value = dict(zip(("vth0", "kp"), (card.vth0, card.kp))).get(name.rpartition("_")[0])
+    size = value[int(name.rpartition("_")[2])] if value is not None else card.values[name]
+    step = 1e-5 * max(abs(size), 1e-3 if name.startswith("kp") else 1.0)
+    up, down = (np.log(model.drain_current(moved_card(card, name, sign * step, tied), *biases)) for sign in (1, -1))
+    return (up - down) / (2 * step)
+
+
+@pytest.mark.parametrize("tied", [False, True])
+def test_every_derivative_agrees_with_a_central_difference(tied):
+    # Both knots, so that the cells' length set and the scalars' are each in play at some points.
+    card = CELL_CARD
+    names = tuple(model.SCALARS) + KNOT_NAMES
+    sensitivities = model.Sensitivities(card, *JACOBIAN_BIASES)
+    found = sensitivities.jacobian(names, tied)
+    assert np.allclose(sensitivities.log_current, np.log(model.drain_current(card, *JACOBIAN_BIASES)), rtol=0,
+                       atol=1e-12)
+    worst = []
+    for column, name in enumerate(names):
+        expected = central_difference(card, name, tied, JACOBIAN_BIASES)
+        size = max(np.abs(expected).max(), 1e-6)
+        worst.append((np.abs(found[:, column] - expected).max() / size, name))
+    assert max(worst) <= (1e-4, ""), sorted(worst)[-5:]
+
+
+def test_a_scalar_acts_on_the_scalars_set_and_its_twin_on_the_cells_length_set():
+    sensitivities = model.Sensitivities(CELL_CARD, *JACOBIAN_BIASES)
+    cells = JACOBIAN_BIASES[3] == 0.1
+    scalar, twin = sensitivities.jacobian(("theta1", "theta1_cells")).T
+    assert np.all(scalar[cells] == 0) and np.all(scalar[~cells] != 0)
+    assert np.all(twin[~cells] == 0) and np.all(twin[cells] != 0)
+    tied = sensitivities.jacobian(("theta1",), tied=True)[:, 0]
+    assert np.array_equal(tied, scalar + twin)
+
+
+def test_a_jacobian_costs_a_few_evaluations_whatever_its_parameters():
+    sensitivities = model.Sensitivities(CELL_CARD, *JACOBIAN_BIASES)
+    sensitivities.jacobian(tuple(model.CELLS) + tuple(model.PAPER) + tuple(model.OWN))
+    # One evaluation, five probes and one step each of dl, phi, ngate and dcharge
+    assert sensitivities.evaluations == 10
+
+
+def test_points_between_the_first_knots_or_an_unknown_name_are_refused():
+    with pytest.raises(model.ModelError, match="between the first two knots"):
+        model.Sensitivities(CELL_CARD, 0.8, 0.6, 0.0, 0.3, 1.0)
+    with pytest.raises(model.ModelError, match="no parameter 'theta3'"):
+        model.Sensitivities(CELL_CARD, 0.8, 0.6, 0.0, 1.0, 1.0).jacobian(("theta3",))
+
+
+def test_softplus_and_the_charge_against_their_exact_forms():
+    x = np.array([-745.0, -40.0, -30.0, -1e-3, 0.0, 2.0, 40.0, 700.0])
+    assert np.allclose(model.softplus(x), np.logaddexp(0.0, x), rtol=0, atol=2.3e-16)
+    for v in (-100.0, -30.5, -29.5, -4.1, 0.0, 7.36, 60.0):
+        assert model.charge(v) == pytest.approx(solve_charge(v), rel=2e-15)

@@ -109,10 +109,10 @@ def test_pattern_row_names_no_range(fit_folder):
 
 
 @pytest.mark.parametrize("stale, why", [
-    (MEETS, "the range meets its bound (worst 4.900% against 5% at sg13_lv_nmos L 0.7 um"),
+    (MEETS, "the range lies more than 0.1% inside its bound (worst 4.900% against 5% at sg13_lv_nmos L 0.7 um"),
     (UNJUDGED, "the range has no judged point (1 under the floor)"),
     ("range:sg13_lv_nmos/ss/L0.13-0.35/above", "no record judges that range"),
-], ids=["meets", "not judged", "no such range"])
+], ids=["more than 2t inside", "not judged", "no such range"])
 def test_stale_row_fails(fit_folder, stale, why):
     pmos = MISSED.replace("nmos", "pmos")
     found = range_violations(rows(MISSED, pmos, stale), fit_ranges(fit_folder))
@@ -164,7 +164,8 @@ def test_command_with_fit_records(fit_folder, tmp_path, monkeypatch, capsys):
     write(tmp_path / "named", f"range:*  a range left out\n{MISSED}  8.000%\n{pmos}  8.000%\n")
     write(tmp_path / "short", f"range:*  a range left out\n{MISSED}  8.000%\n")
     assert main(["c.toml", "named", "--fit", "fit"]) == 0
-    assert "each of the 2 ranges that miss, of 8 judged in fit" in capsys.readouterr().out
+    assert ("each of the 2 ranges that miss or lie within the agreement tolerance of their bound, of 8 judged in fit"
+            in capsys.readouterr().out)
     assert main(["c.toml", "short", "--fit", "fit"]) == 1
     assert capsys.readouterr().err.splitlines() == [
         f"pending: {pmos} misses and is not on the pending list (worst 8.000% against 5% at sg13_lv_pmos L 0.15 "
@@ -223,3 +224,90 @@ def test_missing_devices_folder_or_record_fails(tmp_path):
     (tmp_path / "empty").mkdir()
     with pytest.raises(PendingError, match="no devices record"):
         devices_ranges(tmp_path / "empty")
+
+
+# The guard band of the range rows
+
+def edge_ranges(region, worst):
+    point = above(1 + worst / 100) if region == "above" else below(worst)
+    ranges = judged(CELL_POINTS + [point]).judgement.ranges
+    found = [one for one in ranges if one.key() == key("0.18-0.28", region)]
+    assert found[0].worst_error == pytest.approx(worst, rel=1e-9)
+    return ranges
+
+
+@pytest.mark.parametrize("region, worst, within", [("above", 4.9501, "0.05%"), ("below", 0.04901, "0.001 dec")])
+def test_unlisted_range_just_past_the_bound_less_t_fails(region, worst, within):
+    ranges = edge_ranges(region, worst)
+    row = key("0.18-0.28", region)
+    found = range_violations(rows("range:*"), ranges)
+    assert len(found) == 1
+    assert found[0].startswith(f"{row} lies within {within} of its bound and is not on the pending list (worst ")
+    assert not range_violations(rows("range:*", row), ranges)
+
+
+@pytest.mark.parametrize("region, worst", [("above", 4.9499), ("below", 0.04899)])
+def test_unlisted_range_just_inside_the_bound_less_t_passes(region, worst):
+    assert not range_violations(rows("range:*"), edge_ranges(region, worst))
+
+
+@pytest.mark.parametrize("region, worst", [("above", 4.9001), ("below", 0.04801)])
+def test_listed_range_just_inside_the_bound_less_2t_stands(region, worst):
+    assert not range_violations(rows("range:*", key("0.18-0.28", region)), edge_ranges(region, worst))
+
+
+@pytest.mark.parametrize("region, worst, inside", [("above", 4.8999, "0.1%"), ("below", 0.04799, "0.002 dec")])
+def test_listed_range_just_past_the_bound_less_2t_is_stale(region, worst, inside):
+    row = key("0.18-0.28", region)
+    found = range_violations(rows("range:*", row), edge_ranges(region, worst))
+    assert len(found) == 1
+    assert found[0].startswith(f"{row} stands pending, but the range lies more than {inside} inside its bound "
+                               "(worst ")
+
+
+# Bound rows against the fit records
+
+from caswing.pending import bound_violations, fit_bounds  # noqa: E402
+
+NMOS_BOUND = "miss:bound/sg13_lv_nmos/tt/a2"
+PMOS_BOUND = "miss:bound/sg13_lv_pmos/tt/a2"
+
+
+def test_bounds_read_from_every_record(fit_folder):
+    found = fit_bounds(fit_folder)
+    assert sorted(found) == [NMOS_BOUND, PMOS_BOUND]
+    assert found[NMOS_BOUND] == "a2 = 19.99 ends 0.00025 of its span from the bounds -20 to 20"
+
+
+def test_a_parameter_near_a_bound_needs_its_row_in_either_order(fit_folder):
+    bounds = fit_bounds(fit_folder)
+    assert bound_violations(rows(NMOS_BOUND, PMOS_BOUND), bounds) == []
+    assert bound_violations(rows(PMOS_BOUND, NMOS_BOUND), bounds) == []
+    assert bound_violations(rows(NMOS_BOUND), bounds) == [
+        f"{PMOS_BOUND} is not on the pending list (a2 = 19.99 ends 0.00025 of its span from the bounds -20 to 20)"]
+
+
+def test_a_bound_row_of_a_parameter_not_near_its_bound_is_stale(fit_folder):
+    stale = "miss:bound/sg13_lv_nmos/tt/n0"
+    assert bound_violations(rows(NMOS_BOUND, PMOS_BOUND, stale), fit_bounds(fit_folder)) == [
+        f"{stale} stands pending, but no fit record has that parameter near a bound"]
+
+
+def test_a_garbled_bound_fails_naming_the_file_and_key(fit_folder):
+    data = json.loads((fit_folder / "tt.json").read_text())
+    data["devices"]["sg13_lv_pmos"]["fit"]["bounds"][0]["distance"] = "small"
+    fit_records.write(fit_folder / "tt.json", data)
+    with pytest.raises(PendingError, match=r"tt.json: key devices.sg13_lv_pmos.fit.bounds\[0\].distance"):
+        fit_bounds(fit_folder)
+
+
+def test_command_with_bound_rows(fit_folder, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path / "c.toml", '[[bench]]\nname = "level3"\ncommand = "x"\n')
+    write(tmp_path / "named", f"miss:*  a case\n{NMOS_BOUND}  at 19.99\n{PMOS_BOUND}  at 19.99\n")
+    write(tmp_path / "short", f"miss:*  a case\n{NMOS_BOUND}  at 19.99\n")
+    assert main(["c.toml", "named", "--bounds", "fit"]) == 0
+    assert "each of the 2 fit parameters near a bound in fit stands on the pending list" in capsys.readouterr().out
+    assert main(["c.toml", "short", "--bounds", "fit"]) == 1
+    assert capsys.readouterr().err.startswith(f"pending: {PMOS_BOUND} is not on the pending list")
+    assert main(["c.toml", "named", "--bounds", "absent"]) == 2

@@ -419,3 +419,28 @@ def test_device_the_kit_lacks(tmp_path, error_line, old, new, number):
     assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build"), "--jobs", "2"]) == 1
     assert error_line() == f"{path}: {message}"
     assert not (tmp_path / "build" / "runs").exists()
+
+
+def test_fit_grid_is_the_sweep_step_by_default():
+    plan = plan_module.load(SMALL)
+    assert (plan.fit_vg_step, plan.fit_vd_step) == (plan.transfer.vg_step, plan.output.vd_step)
+    shipped = plan_module.load()
+    assert (shipped.fit_vg_step, shipped.fit_vd_step) == (0.015, 0.03)
+
+
+@pytest.mark.parametrize("new, message", [
+    ("vg_step = 0.15\nvd_step = 0.1", None),
+    ("vg_step = 0.075", "[fit] vg_step: 0.075 is not a whole multiple of the transfer vg_step 0.05"),
+    ("vd_step = 0.07", "[fit] vd_step: 0.07 is not a whole multiple of the output vd_step 0.05"),
+    ("vg_step = -0.1", "[fit] vg_step: -0.1 is not a whole multiple of the transfer vg_step 0.05"),
+    ('vd_step = "0.1"', '[fit] vd_step: "0.1" is not a number'),
+])
+def test_fit_grid_a_whole_multiple_of_the_sweep_step(tmp_path, new, message):
+    old = "vd_held_out = [[0.2, 0.4], [0.8, 1.0]]"
+    path = edited(tmp_path, old, f"{old}\n{new}")
+    if message is None:
+        assert (plan_module.load(path).fit_vg_step, plan_module.load(path).fit_vd_step) == (0.15, 0.1)
+        return
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: {message}"

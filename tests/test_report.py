@@ -17,25 +17,10 @@ SMALL = str(CASES / "plan_small.toml")
 EXTRAPOLATED = str(CASES / "plan_extrapolated.toml")
 
 
-@pytest.fixture(scope="module")
-def fitted(small_build, tmp_path_factory):
-    build = tmp_path_factory.mktemp("fitted") / "build"
-    for folder in ("sweeps", "leakage", "extract", "bench"):
-        shutil.copytree(small_build / folder, build / folder)
-    assert main(["fit", "--plan", SMALL, "--build", str(build), "--jobs", "2"]) == 0
-    assert main(["emit", "--plan", SMALL, "--build", str(build)]) == 0
-    assert main(["bench", "devices", "--plan", SMALL, "--build", str(build), "--jobs", "2",
-                 "--cache", str(small_build / "cache")]) == 0
-    return build
-
-
-@pytest.fixture(scope="module")
-def reported(fitted, tmp_path_factory):
-    build = tmp_path_factory.mktemp("report") / "build"
-    for folder in ("sweeps", "extract", "bench", "fit"):
-        shutil.copytree(fitted / folder, build / folder)
-    assert main(["report", "--plan", SMALL, "--build", str(build)]) == 0
-    return build / "report"
+@pytest.fixture
+def reported(small_build):
+    # The report of the session's whole run
+    return small_build / "report"
 
 
 def findings(folder):
@@ -77,17 +62,18 @@ def test_every_finding_names_its_place(reported):
 
 
 def test_extrapolated_corners_are_marked(small_build, tmp_path):
-    build = tmp_path / "build"
-    shutil.copytree(small_build / "bench", build / "bench")
-    assert main(["sweep", "--plan", EXTRAPOLATED, "--build", str(build), "--jobs", "2",
-                 "--cache", str(small_build / "cache")]) == 0
-    assert main(["leakage", "--plan", EXTRAPOLATED, "--build", str(build), "--jobs", "2",
-                 "--cache", str(small_build / "cache")]) == 0
+    # The level-3 and sections benches come from the session's run, since the plan's temperatures change neither.
+    # A copy of its cache gives back the decks at 25 C.
+    build, cache = tmp_path / "build", tmp_path / "cache"
+    shutil.copytree(small_build / "bench", build / "bench", ignore=shutil.ignore_patterns("devices"))
+    shutil.copytree(small_build / "cache", cache)
+    assert main(["sweep", "--plan", EXTRAPOLATED, "--build", str(build), "--jobs", "2", "--cache", str(cache)]) == 0
+    assert main(["leakage", "--plan", EXTRAPOLATED, "--build", str(build), "--jobs", "2", "--cache", str(cache)]) == 0
     assert main(["extract", "--plan", EXTRAPOLATED, "--build", str(build)]) == 0
     assert main(["fit", "--plan", EXTRAPOLATED, "--build", str(build), "--jobs", "2"]) == 0
     assert main(["emit", "--plan", EXTRAPOLATED, "--build", str(build)]) == 0
     assert main(["bench", "devices", "--plan", EXTRAPOLATED, "--build", str(build), "--jobs", "2",
-                 "--cache", str(small_build / "cache")]) == 0
+                 "--cache", str(cache)]) == 0
     assert main(["report", "--plan", EXTRAPOLATED, "--build", str(build)]) == 0
 
     marked = [(row["device"], row["corner"], row["temp_c"]) for row in findings(build / "report")
@@ -152,8 +138,10 @@ def small_plan():
 def test_fit_section_gives_every_parameter_with_its_source(hand_made, small_plan):
     lines = report.fit_section(small_plan, hand_made)
     text = "\n".join(lines)
-    assert ("The fit used 1234 points, and its last pass ended after 321 lmfit evaluations with the message "
-            "\"`ftol` termination condition is satisfied.\".") in text
+    assert ("The fit took 1234 points on its grid, and every pass ended on its tolerance after 321 model "
+            "evaluations in all.") in text
+    assert table(lines, "pass") == [["cells' length pass", "321", "40", "`ftol` termination condition is satisfied."]]
+    assert table(lines, "parameter near a bound") == [["`a2`", "19.99", "-20 to 20", "0.00025"]]
 
     # Every scalar of the paper's and our own terms, in its order, with the paper or ourselves as source
     rows = table(lines, "parameter")
@@ -225,11 +213,27 @@ def test_validity_table_and_claim(hand_made):
         ["sg13_lv_nmos", "tt", "0.35 to 1", "below", "0", "1", "none", "0.05 dec", "not judged", ""],
     ]
     claim = lines[-2]
-    assert claim == ("The model is claimed valid only in the ranges that meet their bound, 2 of 4: sg13_lv_nmos at tt, "
+    assert claim == ("The model is claimed valid only in the ranges that meet their bound by more than the agreement "
+                     "tolerance (0.05% above threshold and 0.001 dec below threshold), 2 of 4: sg13_lv_nmos at tt, "
                      "L 0.13 to 0.35 um, below threshold; sg13_lv_nmos at tt, L 0.35 to 1 um, above threshold. The one "
                      "range that misses is not claimed, and it is named on `signoff/pending` as a `range:` row with "
                      "its worst measured error (the last column gives the row). The one range with no judged point "
                      "is not claimed either.")
+
+
+def test_validity_leaves_out_a_range_within_the_agreement_tolerance_of_its_bound(hand_made):
+    # 4.96% meets the 5% bound by less than 0.05 percentage point, and 4.94% by more.
+    judgement = hand_made[0].judgement
+    claims = []
+    for error in (4.96, 4.94):
+        ranges = tuple(dataclasses.replace(one, worst_error=error, worst=dataclasses.replace(one.worst, error=error))
+                       if one.low == 0.35 and one.region == "above" else one for one in judgement.ranges)
+        lines = report.validity_section([dataclasses.replace(judgement, ranges=ranges)])
+        claims.append((table(lines, "device")[2][-1], lines[-2]))
+    assert claims[0][0] == "`range:sg13_lv_nmos/tt/L0.35-1/above`" and claims[1][0] == ""
+    assert ", 1 of 4: " in claims[0][1]
+    assert "The one range that meets its bound within the agreement tolerance is not claimed either" in claims[0][1]
+    assert ", 2 of 4: " in claims[1][1] and "within the agreement tolerance" not in claims[1][1].split(". ", 1)[1]
 
 
 def test_validity_claims_nothing_when_no_range_meets(hand_made):
@@ -319,15 +323,15 @@ def test_worst_drain_bias_error_by_hand_from_the_points(reported):
     assert row[4] == f"{errors.max():.3f}%"
 
 
-def damaged_copy(fitted, tmp_path):
+def damaged_copy(small_build, tmp_path):
     build = tmp_path / "build"
     for folder in ("sweeps", "extract", "bench", "fit"):
-        shutil.copytree(fitted / folder, build / folder)
+        shutil.copytree(small_build / folder, build / folder)
     return build
 
 
-def test_missing_or_garbled_record_stops_the_report(fitted, tmp_path, error_line):
-    build = damaged_copy(fitted, tmp_path)
+def test_missing_or_garbled_record_stops_the_report(small_build, tmp_path, error_line):
+    build = damaged_copy(small_build, tmp_path)
     record = build / "fit" / "ss.json"
     record.unlink()
     assert main(["report", "--plan", SMALL, "--build", str(build)]) == 1
@@ -338,8 +342,8 @@ def test_missing_or_garbled_record_stops_the_report(fitted, tmp_path, error_line
     assert not (build / "report" / "index.md").exists()
 
 
-def test_held_out_points_that_do_not_match_the_record_stop_the_report(fitted, tmp_path, error_line):
-    build = damaged_copy(fitted, tmp_path)
+def test_held_out_points_that_do_not_match_the_record_stop_the_report(small_build, tmp_path, error_line):
+    build = damaged_copy(small_build, tmp_path)
     points = build / "fit" / "tt-sg13_lv_nmos-held-out.npz"
     shutil.copy(build / "fit" / "tt-sg13_lv_pmos-held-out.npz", points)
     assert main(["report", "--plan", SMALL, "--build", str(build)]) == 1
@@ -350,8 +354,8 @@ def test_held_out_points_that_do_not_match_the_record_stop_the_report(fitted, tm
     assert error_line().startswith(f"{points}: cannot read ")
 
 
-def test_devices_points_that_do_not_match_the_record_stop_the_report(fitted, tmp_path, error_line):
-    build = damaged_copy(fitted, tmp_path)
+def test_devices_points_that_do_not_match_the_record_stop_the_report(small_build, tmp_path, error_line):
+    build = damaged_copy(small_build, tmp_path)
     folder = build / "bench" / "devices"
     (folder / "ff.json").unlink()
     assert main(["report", "--plan", SMALL, "--build", str(build)]) == 1

@@ -1,5 +1,6 @@
 import json
 import re
+import shutil
 from itertools import permutations
 from pathlib import Path
 
@@ -139,9 +140,11 @@ def test_report_currents_by_hand(small_build):
 
 
 def test_bench_prints_its_figure_from_a_shared_cache(small_build, tmp_path, capsys):
-    # A bench in a build folder of its own, as signoff runs it, finds the decks in the cache of another.
+    # A bench in a build folder of its own, as signoff runs it, finds the decks in the cache of another. That
+    # cache is a copy of the session's, since a deck that missed would be added to it.
+    shutil.copytree(small_build / "cache", tmp_path / "cache")
     assert main(["bench", "sections", "--plan", SMALL, "--build", str(tmp_path / "build"),
-                 "--cache", str(small_build / "cache")]) == 0
+                 "--cache", str(tmp_path / "cache")]) == 0
     captured = capsys.readouterr()
     assert "order_faults = 0" in captured.out.splitlines()
     assert "sections: decks 6 done, 6 cached, 0 failed of 6" in captured.err

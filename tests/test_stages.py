@@ -34,7 +34,8 @@ def frozen(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def warm(small_build, tmp_path_factory):
-    # The shared build has its sweeps, tables and benches, and one run adds the report and every record.
+    # A copy of the session's whole run, run again under the frozen source. That run keeps every stage unless the
+    # source changed after the session's run.
     build = tmp_path_factory.mktemp("warm") / "build"
     shutil.copytree(small_build, build)
     assert main(["run", "--plan", str(SMALL), "--build", str(build), "--jobs", "2"]) == 0

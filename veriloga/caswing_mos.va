@@ -22,7 +22,7 @@
 
 // Newton steps on ln q for the inversion charge, and the floor of 2q + ln q, as model.CHARGE_STEPS and
 // model.CHARGE_FLOOR
-`define CHARGE_STEPS 6
+`define CHARGE_STEPS 4
 `define CHARGE_FLOOR -100
 
 // The drain charge at saturation is held positive over this share of the source charge.

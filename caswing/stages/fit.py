@@ -31,7 +31,7 @@ def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device, leakage:
     where = f"{device.name} at {corner.name}"
     try:
         result = fit.fit_device(fit.combine(parts), corner.temp, plan.transfer.lengths_fit, plan.transfer.width,
-                                leakage)
+                                leakage, plan.fit_vg_step, plan.fit_vd_step)
     except fit.FitError as error:
         raise fit.FitError(f"{where}: {error}") from None
     judgement = judge.judge(judge.HeldOut(device.name, corner.name, result.held_out, result.held_out_current),

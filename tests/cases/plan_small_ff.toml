@@ -1,0 +1,78 @@
+# The small plan of the tests at its fast corner alone, for the one-answer check, whose four arms each fit it.
+name = "small-ff"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "ff"
+temp = -40
+vdd = 1.32
+
+[[device]]
+name = "sg13_lv_nmos"
+polarity = "n"
+
+[[device]]
+name = "sg13_lv_pmos"
+polarity = "p"
+
+[order]
+temp = 25
+
+[findings]
+method_spread_mv = 100
+
+[fit]
+vd_held_out = [[0.2, 0.4], [0.8, 1.0]]
+
+[transfer]
+vg_stop = 1.5
+vg_step = 0.05
+vd = [0.05, 0.6, 1.2]
+width = 1.0
+lengths_fit = [0.13, 1]
+lengths_held_out = [0.5]
+
+[width]
+length = 0.13
+widths_fit = [0.42, 1.12]
+widths_held_out = [0.84]
+
+[body]
+length = 0.13
+vd = [0.05, 1.2]
+widths = [0.74]
+vsb_fit = [0, 1.2]
+vsb_held_out = [0.45]
+
+[output]
+vg_start = 0.3
+vg_stop = 1.5
+vg_step = 0.6
+vd_stop = 1.5
+vd_step = 0.05
+
+[series]
+vg_start = 0.6
+vg_stop = 1.5
+vg_step = 0.3
+lengths = [1, 2, 5, 10]
+width = 1.0
+vd_linear = 0.05
+added_ohms = 100
+min_correlation = 0.999
+intersection_spread_um = 0.01
+min_lines = 3
+
+[capacitance]
+vg_step = 0.1
+vd = [0, 0.3, 1.2]
+width = 1.0
+lengths_fit = [0.13, 1]
+lengths_held_out = [0.5]
+length = 0.13
+widths = [0.74, 0.84, 1.0]
+widths_held_out = [0.84]
+
+[leakage]
+vgd_step = 0.1
+vdb_step = 0.1

@@ -17,6 +17,13 @@ On a fresh machine, from the project's root:
 | `make run` | creates `.venv`, installs caswing, and runs `caswing run` on the plan shipped in the package |
 | `make test` | creates `.venv`, installs caswing with its test dependencies, and runs pytest |
 
+`make` installs every Python package at the one version that `constraints.txt` pins, dependencies, pip,
+setuptools and wheel included. It builds caswing without build isolation, so that the build uses the pinned
+setuptools and wheel of `.venv`, and it installs again whenever `constraints.txt` or `pyproject.toml` changes.
+To move to other versions, we install them into `.venv` with pip, run the tests and write the file again with
+`.venv/bin/pip freeze --all --exclude-editable > constraints.txt`. A change of versions is a change of the
+fit's answer, so the new file lands only when the one-answer check passes on it again.
+
 caswing needs Python 3.11, ngspice, OpenVAF (`openvaf`), and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. It sets
 `PDK=ihp-sg13g2` for its own ngspice runs and copies the kit's `.spiceinit` into each run folder.
 
@@ -82,7 +89,7 @@ temperature and supply) and hands it to every stage.
 The shipped plan holds all three. Its `[order]` table names the temperature (25 C) at which every corner is
 swept again for the corner-order check, `[findings]` the stated spread of the methods (100 mV when the key is
 left out), and `[fit]` the drain-bias bands that every fit leaves out (0.2 to 0.4 V and 0.8 to 1.0 V, ends
-included). The tables `[transfer]`, `[width]`, `[body]`, `[output]`, `[series]`, `[capacitance]` and
+included) and the gate and drain steps of the points that the fit takes. The tables `[transfer]`, `[width]`, `[body]`, `[output]`, `[series]`, `[capacitance]` and
 `[leakage]` hold the sweeps. An optional `[limits]` table may set `deck_points`, the most points that one deck
 may hold, counted as its nested sweep points times its instances. It is 200,000 when the key is left out,
 about six times the leakage deck of the shipped plan, and a plan with a larger deck is refused as it is read. Every device of the
@@ -273,16 +280,41 @@ constant-current level. The second fits Eq. (8) to those n, Eq. (9) with its dra
 curves' Vth, and then the width and body terms. A third fits the current factor knots and the
 strong-inversion terms to every fit point with the threshold terms held. The last pass frees every knot but
 the first and every scalar but the body and width terms, on the points beyond the first fit length, and holds
-the length terms when they have fewer than three lengths to act on. The first knot keeps the values of the
-first stages. The cells' length pass then fits the cells' length terms and values on every point at the
-first fit length, the width and body sweeps included, with every other parameter held. Each cells' length
-term is a coefficient times a basis on one of six quantities, so its column of the Jacobian comes from one
-forward difference of that quantity, and the pass takes 23 evaluations an iteration for 72 parameters.
+the length terms when they have fewer than three lengths to act on. It also holds Eq. (8)'s critical length
+`l0` at the swing stage's value, since in the last pass `l0` can shrink until the length term of n vanishes at
+every fit length and leaves `a1` and `a2` free. The first knot keeps the values of the first stages. The cells'
+length pass then fits the cells' length terms and values on every point at the
+first fit length, the width and body sweeps included, with every other parameter held. It holds the cells'
+length value of the smoothing exponent at the scalar's, since the constant cells' length term of the smoothing
+scales it alike and the two together leave the pass a direction of no change.
 
-Residuals are the logarithm of the channel current over PSP's current less the leakage, divided by ln(1.05)
-above threshold and by 0.05 ln(10) below it, so that a point at its bound weighs 1 in either region. Each
-stage stops at a count (lmfit evaluations of 200 a curve, 400, 600 and 1500, and 400 iterations of the cells'
-length pass), and the record gives the count and the messages of the last two passes.
+The fit takes the points of a grid coarser than the sweeps where the curves are smooth: every point on a gate
+step of `[fit] vg_step` (15 mV on the shipped plan, every third point) in the gate sweeps, and on a drain step
+of `[fit] vd_step` (30 mV) in the output sweep. Each key is a whole multiple of its sweep's step, and without it
+the fit takes every point. Residuals are the logarithm of the channel current over PSP's current less the
+leakage, divided by ln(1.05) above threshold and by 0.05 ln(10) below it, so that a point at its bound weighs 1
+in either region.
+
+Every pass ends on its tolerance: a relative fall of the cost under 1e-8 in a step, a step under 1e-8 of the
+parameters, or a scaled gradient under 1e-8. The curve and term fits run lmfit and the three passes over the
+points run SciPy's trust-region solver, each with a planned count (lmfit evaluations of 200 a curve and 4,000 a
+term fit, and 1,000, 1,500 and 3,000 function evaluations of the passes over the points). A pass that reaches
+its count without converging stops the fit stage with one line that names the device, the corner and the pass.
+The last pass and the cells' length pass add for each free scalar a residual of its distance from where the pass
+takes it from (the first stages' value, or for a cells' length value its scalar's and for a cells' length term
+zero) over a share of its bounds' span, 0.3 in the last pass and 1.0 in the cells' length pass. The points leave
+some directions nearly free, and without these residuals a start moved by one part in 10^4 ended at another
+point. The passes over the points take their Jacobian from `model.Sensitivities`. A parameter that acts on the current
+through one inner quantity (the threshold, the logarithms of n, the critical field and the smoothing exponent,
+or the drain term of Eq. (9)) takes its column from one forward step of that quantity, and the mobility, current
+factor, resistance and modulation terms are taken in closed form, so that a Jacobian costs eight to ten
+evaluations whatever its number of parameters. The record gives each pass with its evaluations, its iterations
+and how it ended.
+
+A parameter that ends within 0.1% of its bounds' span from a bound, taken on the logarithm where both bounds are
+positive, is named in the record with its distance, and the report lists it. Each stands on `signoff/pending`
+as a `miss:bound/<device>/<corner>/<parameter>` row, and `python -m caswing.pending ... --bounds build/fit`
+fails when such a parameter has no row or a row names one that is not near a bound.
 
 The fit stage also records how the channel current follows Vds at the cells' length over the biases that a
 cell of the corner's supply reaches: Vsb from 0 to 0.9 V, and Vgs and Vds from 0 to the supply less Vsb,
@@ -296,9 +328,17 @@ or in a held-out drain-bias band, and every point under the floor. `build/fit/<c
 device, the parameters with their standard errors where lmfit gives them, the first-stage curves, the
 residuals by sweep kind and region, and the judgement. `build/fit/<corner>-<device>-held-out.npz` holds the
 held-out points with the model's current, channel and leakage. `caswing fit` prints the CPU time of each fit, which the record
-leaves out so that a refit of the same sweeps writes the same record. The fits ended on different parameters
-on two hosts, so `caswing` holds numpy and OpenBLAS to their AVX2 kernels on x86-64 (`OPENBLAS_CORETYPE` and
-`NPY_DISABLE_CPU_FEATURES`, unless the environment sets them).
+leaves out so that a refit of the same sweeps writes the same record. `caswing` holds numpy and OpenBLAS to
+their AVX2 kernels on x86-64 (`OPENBLAS_CORETYPE` and `NPY_DISABLE_CPU_FEATURES`, unless the environment sets
+them), and each fit runs on one BLAS thread.
+
+`reports/one_answer.py` checks that the fit gives one answer. It fits the same sweeps in four arms: as shipped,
+with every start value of every pass times 1 + 1e-4 (`fit.START_SCALE`), with numpy and OpenBLAS on kernels of
+their own choosing, and with one worker in place of two. Each arm emits its cards and runs the devices bench,
+and the arms agree when the four devices figures and the worst error of every range lie within t of the
+shipped arm's (0.05 percentage point and 0.001 decade, `judge.AGREEMENT`) and the ranges and parameters that
+must stand on the pending list are the same. `reports/budget.md` gives its table on the shipped plan, and
+`tests/test_one_answer.py` runs it on the test plan.
 
 ### Judging and validity
 
@@ -315,24 +355,33 @@ validity table gives each range its worst error and its point, and the model is 
 ranges that meet their bound. Each range that misses stands on `signoff/pending` as a `range:` row with its
 worst error. The ranges are judged on the compiled model in the devices bench, which agrees with the fit's
 own judgement of `model.py` range by range, and `python -m caswing.pending ... --devices build/bench/devices`
-fails when a missed range has no row or a row names a range that does not miss.
+checks the rows with a guard band of t, the tolerance within which two fits of the same sweeps must agree
+(0.05 percentage point above threshold and 0.001 decade below, `judge.AGREEMENT`). It fails when a range whose
+worst error lies above the bound less t has no row, and when a row names a range whose worst error lies below
+the bound less 2t. A row between the two may stand, so that the rows written on one host still hold on a host
+whose fit agrees within t.
 
-On the shipped plan, `caswing run --jobs 6` gives the fit figures below, judged on `model.py` with the
-leakage. The points left to the leakage are those that the channel is not fitted to.
+On the shipped plan, `caswing run --jobs 6` on the working tree of the change that made every pass converge gives
+the fit figures below, judged on `model.py` with the leakage. The points fitted are those on the fit's grid,
+and the points left to the leakage are those that the channel is not fitted to. A range counts as missing where
+its worst error lies above the bound less the agreement tolerance.
 
 | device | corner | points fitted | points left to the leakage | worst held-out error above threshold | worst held-out error below threshold | ranges that miss |
 |---|---|---|---|---|---|---|
-| `sg13_lv_nmos` | tt | 43751 | 14 | 8.05% at L 0.15 um, W 1 um, Vgs 0.5 V, Vds 0.1 V, Vsb 0 V | 0.068 dec at L 0.35 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
-| `sg13_lv_pmos` | tt | 43634 | 38 | 9.52% at L 0.22 um, W 1 um, Vgs 0.5 V, Vds 0.1 V, Vsb 0 V | 0.063 dec at L 0.15 um, W 1 um, Vgs 0.005 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
-| `sg13_lv_nmos` | ff | 43095 | 45 | 12.14% at L 0.15 um, W 1 um, Vgs 0.385 V, Vds 1.2 V, Vsb 0 V | 0.092 dec at L 0.7 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V | 9 of 14 |
-| `sg13_lv_pmos` | ff | 43048 | 47 | 13.30% at L 0.22 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V | 0.084 dec at L 0.22 um, W 1 um, Vgs 0.055 V, Vds 1.2 V, Vsb 0 V | 10 of 14 |
-| `sg13_lv_nmos` | ss | 44530 | 19 | 8.44% at L 0.15 um, W 1 um, Vgs 0.6 V, Vds 1.5 V, Vsb 0 V | 0.045 dec at L 0.28 um, W 1 um, Vgs 0 V, Vds 0.3 V, Vsb 0 V | 2 of 14 |
-| `sg13_lv_pmos` | ss | 44132 | 812 | 22.82% at L 0.15 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V | 0.114 dec at L 0.15 um, W 1 um, Vgs 0.325 V, Vds 1.5 V, Vsb 0 V | 4 of 14 |
+| `sg13_lv_nmos` | tt | 14646 | 14 | 11.96% at L 0.15 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V | 0.069 dec at L 0.35 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
+| `sg13_lv_pmos` | tt | 14596 | 38 | 20.41% at L 0.15 um, W 1 um, Vgs 1.5 V, Vds 0.03 V, Vsb 0 V | 0.063 dec at L 0.15 um, W 1 um, Vgs 0.005 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
+| `sg13_lv_nmos` | ff | 14409 | 45 | 12.41% at L 0.15 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V | 0.102 dec at L 0.35 um, W 1 um, Vgs 0.015 V, Vds 0.05 V, Vsb 0 V | 11 of 14 |
+| `sg13_lv_pmos` | ff | 14394 | 47 | 13.50% at L 0.22 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V | 0.083 dec at L 0.22 um, W 1 um, Vgs 0.055 V, Vds 1.2 V, Vsb 0 V | 10 of 14 |
+| `sg13_lv_nmos` | ss | 14906 | 19 | 8.48% at L 0.22 um, W 1 um, Vgs 0.355 V, Vds 1.2 V, Vsb 0 V | 0.060 dec at L 0.22 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 5 of 14 |
+| `sg13_lv_pmos` | ss | 14768 | 812 | 36.36% at L 0.15 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V | 0.202 dec at L 0.15 um, W 1 um, Vgs 0.315 V, Vds 1.5 V, Vsb 0 V | 4 of 14 |
 
-Every held-out point at the cells' length meets its bounds, and the worst errors lie at the other lengths:
-at 0.15 um, between the first two knots, where the model blends its two sets, and at 0.22 to 0.7 um. 37 of the 84 ranges miss,
-against 58 on the earlier form of Eq. (5). Far below threshold the PMOS current at ss is mostly its drain
-junction, which the fit leaves to the leakage forms.
+Every held-out point at the cells' length meets its bounds, and the worst errors lie at the other lengths: at
+0.15 um, between the first two knots, where the model blends its two sets, and at 0.22 to 0.7 um. 42 of the 84
+ranges miss or lie within the agreement tolerance of their bound, against 37 that missed at the fit's landing,
+whose passes ended on their counts. The converged cells' length pass leaves the PMOS set at the cells' length
+further from the scalars' (`theta2_cells` at its bound of -1 and `cells_field_1` at 3 at tt), and the blend of
+the two at 0.15 um misses PSP by up to 36% at ss, against 23% at the landing. Far below threshold the PMOS
+current at ss is mostly its drain junction, which the fit leaves to the leakage forms.
 
 The cells' length terms were chosen among variants by the worst error on the held-out points at the cells'
 length, run by run, so those points judged the choice of terms as well as the model. The fit itself never sees
@@ -393,21 +442,22 @@ the bench once a corner with `SIGNOFF_CORNER`, in a build folder of its own, on 
 The compiled model's current keeps its sign. Above threshold a current of the wrong sign misses by its ratio to
 PSP's, 100% or more. Below threshold a current at or under the decks' resolution of 10 fA, zero or of the wrong
 sign, is taken at the resolution, which lies at least 3 decades from any PSP current above the 10 pA floor. A
-model with its NMOS threshold in millivolts written as volts thus gives 100.0% and 7.93 decades at tt in place
-of a stopped bench.
+model with its NMOS threshold in millivolts written as volts thus gives 1867.5% and 7.93 decades at tt in place
+of a stopped bench. There the gate term of n, whose cells' length value is negative, turns n negative hundreds of
+volts below threshold, and the model draws 6.4 uA of the wrong sign where PSP draws 0.36 uA.
 
 The compiled model carries the drain leakage, so the bench judges channel and leakage together against PSP's
-drain current. On the shipped plan, `caswing run --jobs 6` and `caswing bench devices` at each corner give the
-figures below, and every one meets its bound. The worst errors in the range of the rebuilt cells are 2.69% and
-0.014 decade (NMOS) and 3.71% and 0.021 decade (PMOS) at tt, 2.01% and 0.010 decade and 3.41% and 0.023 decade
-at ff, and 3.03% and 0.026 decade and 4.27% and 0.018 decade at ss. The larger figures of the table come from
-kept ranges at other lengths.
+drain current. On the shipped plan, `caswing run --jobs 6` on the working tree of the change that made every
+pass converge gives the figures below, with the range rows of that change on the pending list, and every one meets
+its bound. The worst errors in the range of the rebuilt cells are 3.30% and 0.018 decade (NMOS) and 3.71% and
+0.021 decade (PMOS) at tt, 2.64% and 0.015 decade and 3.41% and 0.023 decade at ff, and 3.86% and 0.028 decade
+and 3.13% and 0.012 decade at ss. The larger figures of the table come from kept ranges at other lengths.
 
 | corner | nmos_above_pct | nmos_below_dec | pmos_above_pct | pmos_below_dec |
 |---|---|---|---|---|
-| tt | 4.8140 | 0.04689 | 3.8716 | 0.04661 |
-| ff | 4.5248 | 0.04985 | 3.4239 | 0.04803 |
-| ss | 4.9555 | 0.04487 | 4.2674 | 0.03951 |
+| tt | 4.8853 | 0.04727 | 3.9196 | 0.04399 |
+| ff | 4.3617 | 0.03773 | 3.4807 | 0.04808 |
+| ss | 4.8547 | 0.03808 | 3.8723 | 0.03429 |
 
 The bench runs 16 decks a corner, 8 on PSP and 8 on the compiled model, and fails past that count. With PSP's
 decks in the cache the compiled decks of three corners take about 10 s of CPU.
@@ -483,12 +533,15 @@ level-3 table from that file.
 
 ## Tests and CI
 
-`make test` runs the unit tests. A test case that fails stays in as a strict xfail whose reason is a `miss:`
-row of `signoff/pending` with what the case measured, and `tests/test_misses.py` holds the two lists
-together. `pytest -s tests/test_second_derivative_window.py` prints the distance of the second-derivative
+`make test` runs the unit tests in two pytest workers, each taking whole modules, around one whole
+`caswing run` of the test plan that the session makes once and that tests which change files copy. A test case
+that fails stays in as a strict xfail whose reason is a `miss:` row of `signoff/pending` with what the case
+measured, and `tests/test_misses.py` holds the two lists together. A `miss:bound/` row belongs to a fit
+parameter near a bound and is checked against the fit records instead. `pytest -s tests/test_second_derivative_window.py` prints the distance of the second-derivative
 threshold from the constant-current one at every length of the shipped plan at tt. `.ci/run` installs what it uses, runs `make test`, `caswing run` and
-`signoff run signoff/caswing.toml`, refuses an accuracy row of a defined bench on the pending list, and
-prints `signoff/pending`. `signoff` runs each bench once for each corner, all at the same time, so the
+`signoff run signoff/caswing.toml`, refuses an accuracy row of a defined bench on the pending list, checks the
+range rows against the devices records and the bound rows against the fit records, and prints
+`signoff/pending`. `signoff` runs each bench once for each corner, all at the same time, so the
 benches' commands in `signoff/caswing.toml` give each run a build folder of its own under `$SIGNOFF_DIR` and
 share the cache that `caswing run` filled. The planted fault `sections_swapped`
 (`tests/faults/sections_swapped.patch`) maps the fast corner to `mos_ss` and the slow one to `mos_ff`, and
@@ -496,8 +549,8 @@ its build runs `caswing sweep` again with the patch. The planted faults `thresho
 `swing_terms_swapped` change the card writer, the first to write the NMOS Vth0 knots in millivolts as volts and
 the second to exchange the Vds slope `a1` and intercept `a2` of n, and their builds run `caswing emit` again.
 signoff catches a fault only where its row passes without it. On the shipped plan it catches both: the
-unpatched model meets the `devices` rows, and the patched ones miss them at every corner (100.0% and 7.93
-decades at tt under the first, 8142% and 6.35 decades under the second). `tests/test_faults.py` runs the same
+unpatched model meets the `devices` rows, and the patched ones miss them at every corner (1867.5% and 7.93
+decades at tt under the first, 7588% and 6.27 decades under the second). `tests/test_faults.py` runs the same
 check on the two-length test plan, whose unpatched model already misses, so its two cases stand as `miss:` rows
 with what they measured. The commands of the devices bench and of these faults run `python -m caswing` from
 the project's root, so that a fault's copy runs its own patched source.
