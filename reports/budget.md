@@ -21,29 +21,30 @@ and drew the figures with `tight_layout`. Extraction and figures now run over th
 
 ## Fit
 
-`taskset -c 0,1 caswing fit --jobs 2` ran on a build folder that held only the sweeps and the leakage records
-of the shipped plan, on the working tree of the change that made every pass converge, before its commit, while
-other jobs used cores 4 to 7. Each device and corner is one worker, and `caswing fit` prints the CPU time of each
-fit. The evaluations count every evaluation of the model, those of the Jacobians included, and the iterations
-count the solver's steps.
+`taskset -c 0,1 caswing fit --jobs 2` ran on a clean clone of commit db2e06f, on a build folder that held only the
+sweeps, the leakage records and their stage records of the shipped plan from that clone's `.ci/run`, while other
+jobs used cores 2 to 7. Each device and corner is one worker, and `caswing fit` prints the CPU time of each fit.
+The evaluations count every evaluation of the model, those of the Jacobians included, and the steps count the
+solver's iterations. The pass columns come from the fit records, which are equal to the bit to those of the
+clone's `.ci/run`.
 
 | device | corner | evaluations | first stage | current terms | last pass | cells' length pass | CPU time |
 |---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 6084 | 3361 in 832 steps | 259 in 51, ftol | 189 in 21, ftol | 1789 in 221, ftol | 21.2 s |
-| sg13_lv_pmos | tt | 8346 | 3476 in 863 steps | 208 in 41, ftol | 872 in 96, ftol | 3132 in 387, xtol | 34.8 s |
-| sg13_lv_nmos | ff | 6391 | 4170 in 1027 steps | 293 in 57, ftol | 556 in 61, ftol | 967 in 119, ftol | 17.1 s |
-| sg13_lv_pmos | ff | 8152 | 4334 in 1067 steps | 233 in 46, ftol | 303 in 33, ftol | 2661 in 326, ftol | 29.3 s |
-| sg13_lv_nmos | ss | 5841 | 3138 in 782 steps | 151 in 30, ftol | 245 in 27, ftol | 1934 in 240, ftol | 22.1 s |
-| sg13_lv_pmos | ss | 10323 | 2688 in 672 steps | 293 in 58, ftol | 715 in 79, ftol | 6055 in 749, xtol | 57.0 s |
+| sg13_lv_nmos | tt | 6084 | 3361 in 832 steps | 259 in 51, ftol | 189 in 21, ftol | 1789 in 221, ftol | 20.6 s |
+| sg13_lv_pmos | tt | 8346 | 3476 in 863 steps | 208 in 41, ftol | 872 in 96, ftol | 3132 in 387, xtol | 33.7 s |
+| sg13_lv_nmos | ff | 6391 | 4170 in 1027 steps | 293 in 57, ftol | 556 in 61, ftol | 967 in 119, ftol | 16.4 s |
+| sg13_lv_pmos | ff | 8152 | 4334 in 1067 steps | 233 in 46, ftol | 303 in 33, ftol | 2661 in 326, ftol | 28.9 s |
+| sg13_lv_nmos | ss | 5841 | 3138 in 782 steps | 151 in 30, ftol | 245 in 27, ftol | 1934 in 240, ftol | 21.5 s |
+| sg13_lv_pmos | ss | 10323 | 2688 in 672 steps | 293 in 58, ftol | 715 in 79, ftol | 6055 in 749, xtol | 55.8 s |
 
-The six fits took 181.5 s of CPU, 3.0 CPU minutes against the 5 that the plan gives them, and the stage took
-120 s of wall time on the two cores. Every pass ended on its tolerance, each curve and term fit of the first
-stages included. ftol is a fall of the cost under 1e-8 of itself in a step, xtol a step under 1e-8 of the
-parameters. The same stage at the fit's landing took 1484.9 s (the table of this page before this change), and
-on another host 463 to 537 s a fit.
+The six fits took 176.9 s of CPU, 2.9 CPU minutes against the 5 that the plan gives them, and the stage took
+116.6 s of wall time on the two cores. Every pass ended on its tolerance, each of the 112 curve fits of the
+first stage and the four term fits of the second included. ftol is a fall of the cost under 1e-8 of itself in a
+step, and xtol a step under 1e-8 of the parameters. The same stage at the fit's landing took 1484.9 s (the table
+of this page before this change), and on another host 463 to 537 s a fit.
 
 Three things took the time down. The fit takes every third point of the gate sweeps and of the output sweep's
-drain steps, 14,409 to 14,906 points a device and corner against 43,095 to 44,530. The passes over the points
+drain steps, 14,394 to 14,906 points a device and corner against 43,048 to 44,530. The passes over the points
 take their Jacobian from `model.Sensitivities`, in eight to ten evaluations of the model against one a
 parameter, and the probes of the critical field and the smoothing exponent start where they act. The charge takes
 four Newton steps from a start that needs no `logaddexp`. The cells' length pass still takes most of the time,
@@ -51,31 +52,41 @@ and in it the solver's own singular value decomposition of the 8,542 by 71 Jacob
 
 ## One answer
 
-`reports/one_answer.py --build build` ran the four arms one after the other under `taskset -c 4-7`, each with
-its fit on two workers (one in the last arm), on the sweeps of the shipped plan and the same working tree. The
-largest range differences are against the shipped arm, over the 28 ranges of a corner, and the pending rows are
-the ranges that must stand by the guard band together with the parameters near a bound.
+`taskset -c 4-7 .venv/bin/python reports/one_answer.py --build build` ran the four arms one after the other at
+commit db2e06f, each with its fit on two workers (one in the last arm), on the sweeps of the shipped plan and the
+pending list of that commit. The largest range differences are against the shipped arm, over the 28 ranges of a
+corner, and the pending rows are the ranges that must stand by the guard band together with the parameters near
+a bound. The fit CPU time is that of the six fits of the arm.
 
-| corner | arm | `nmos_above_pct` | `nmos_below_dec` | `pmos_above_pct` | `pmos_below_dec` | largest range difference above (%) | below (dec) | pending rows |
-|---|---|---|---|---|---|---|---|---|
-| tt | shipped | 4.8853 | 0.04727 | 3.9196 | 0.04399 | | | 28 |
-| tt | starts times 1 + 1e-4 | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0.002 | 1.8e-06 | same |
-| tt | own kernels | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0 | 0 | same |
-| tt | one worker | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0 | 0 | same |
-| ff | shipped | 4.3617 | 0.05373 | 3.4807 | 0.04808 | | | 37 |
-| ff | starts times 1 + 1e-4 | 4.3617 | 0.05373 | 3.4807 | 0.04808 | 0.00061 | 1.7e-06 | same |
-| ff | own kernels | 4.3617 | 0.05373 | 3.4807 | 0.04808 | 0 | 0 | same |
-| ff | one worker | 4.3617 | 0.05373 | 3.4807 | 0.04808 | 0 | 0 | same |
-| ss | shipped | 6.8141 | 0.05957 | 3.8723 | 0.03429 | | | 23 |
-| ss | starts times 1 + 1e-4 | 6.8141 | 0.05957 | 3.8717 | 0.03429 | 0.002 | 1.5e-05 | same |
-| ss | own kernels | 6.8141 | 0.05957 | 3.8723 | 0.03429 | 0 | 0 | same |
-| ss | one worker | 6.8141 | 0.05957 | 3.8723 | 0.03429 | 0 | 0 | same |
+| corner | arm | `nmos_above_pct` | `nmos_below_dec` | `pmos_above_pct` | `pmos_below_dec` | largest range difference above (%) | below (dec) | pending rows | fit CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | shipped | 4.8853 | 0.04727 | 3.9196 | 0.04399 | | | 28 | 185.9 s |
+| tt | starts times 1 + 1e-4 | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0.002 | 1.8e-06 | same | 181.0 s |
+| tt | own kernels | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0 | 0 | same | 184.9 s |
+| tt | one worker | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0 | 0 | same | 180.3 s |
+| ff | shipped | 4.3617 | 0.03773 | 3.4807 | 0.04808 | | | 37 | |
+| ff | starts times 1 + 1e-4 | 4.3617 | 0.03773 | 3.4807 | 0.04808 | 0.00061 | 1.7e-06 | same | |
+| ff | own kernels | 4.3617 | 0.03773 | 3.4807 | 0.04808 | 0 | 0 | same | |
+| ff | one worker | 4.3617 | 0.03773 | 3.4807 | 0.04808 | 0 | 0 | same | |
+| ss | shipped | 4.8547 | 0.03808 | 3.8723 | 0.03429 | | | 23 | |
+| ss | starts times 1 + 1e-4 | 4.8547 | 0.03808 | 3.8717 | 0.03429 | 0.002 | 1.5e-05 | same | |
+| ss | own kernels | 4.8547 | 0.03808 | 3.8723 | 0.03429 | 0 | 0 | same | |
+| ss | one worker | 4.8547 | 0.03808 | 3.8723 | 0.03429 | 0 | 0 | same | |
 
 The arms agree within t, 0.05 percentage point and 0.001 decade. The kernel and worker arms wrote fit records
-equal to the bit to the shipped arm's, on this host, whose AMD EPYC has no AVX-512, so that numpy takes its AVX2
-kernels whether held or not. The devices figures of this table take the pending list as it stood before this
-change's range rows, which is why some lie past their bounds. With the range rows of this change the bench gives
-the figures of the README.
+equal to the bit to the shipped arm's on this host, whose AMD EPYC has no AVX-512, so that numpy takes its AVX2
+kernels whether they are held or not. On the test plan, at its fast corner alone, the start arm moves
+`pmos_below_dec` by 0.0019 decade, and that case stands as `miss:one_answer_test_plan`.
+
+## Tests and CI
+
+On a clean clone of commit db2e06f with an empty `HOME`, under `taskset -c 0,1`, `make test` took 198.4 s of wall
+time (1413 passed, 16 listed misses) against the 5 minutes that the plan gives it. The same command at commit
+30c1f27, before this change, took 844 s here (1354 s of CPU). The suite runs in two pytest workers, and one whole
+`caswing run` of the test plan in the session serves every test that needs a finished build. The slowest test is
+the one-answer check of the test plan (53.8 s), which fits the plan's fast corner four times. `.ci/run` on a clean
+clone of commit db2e06f, with an empty `HOME`, under `taskset -c 2,3`, took 436 s of wall time and ended in
+SIGNOFF OPEN with its three faults caught.
 
 ## Slices
 

@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the fit tables of the other devices and corners, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 31443febe54c), commit bc2d3025cae3 with uncommitted changes, 2026-12-20 22:26 UTC.
+Run: plan `default` (default.toml, sha256 dc8c3e40ebcc), commit db2e06f4e893, 2026-12-21 04:29 UTC.
 
 ## Devices and sweeps
 
@@ -36,7 +36,7 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | swing not monotone | Along the length series at one drain bias, n does not rise and fall again, or fall and rise again, by more than 0.02. | 7 | 2 |
 | method spread | The five thresholds of one curve spread by no more than 100 mV. | 242 | 7 |
 | series resistance | Source plus drain resistance and dL from the common intersection of the lines of drain voltage against mask length at constant drain current (the constant-current paper, sections 2 and 4), per device and corner. A regression more than 20% from PSP's own Rs + Rd misses it and gives no series resistance. | 6 | 6 |
-| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 37 | 11 |
+| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 40 | 12 |
 | extrapolated | Results lie inside the kit's characterised range of -40 C to 125 C. | 0 | 0 |
 
 #### Corner order, 17 findings in 2 groups
@@ -76,21 +76,22 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | sg13_lv_nmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.433 to 1.24 uA, Vd 5.2 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at -628.7 ohm and dL -0.1844 um, spread 16.9 nm, against PSP's own Rs + Rd 187.0 ohm, the mean of 181.5 to 193.6 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_nmos_rsw1 at 0, -436.2% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.0 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 73.7 mV higher at 1 um than at 10 um, which the method takes as constant |
 | sg13_lv_pmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.0923 to 0.376 uA, Vd 4.7 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at 1955.3 ohm and dL 0.1573 um, spread 14.3 nm, against PSP's own Rs + Rd 1066.2 ohm, the mean of 952.4 to 1196.8 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_pmos_rsw1 at 0, +83.4% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.2 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 10.8 mV higher at 1 um than at 10 um, which the method takes as constant |
 
-#### Model misses, 37 findings in 11 groups
+#### Model misses, 40 findings in 12 groups
 
 | device | corner | temperature (C) | region | L (um) | W (um) | bias | count | largest worst error | at |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 25 | above | 0.13 to 0.5 | 1 | Vgs 0.4 to 1.5 V, Vds 0.1 to 0.2 V, Vsb 0 V | 3 | 8.0497% | L 0.13 to 0.18 um, W 1 um, Vgs 0.5 V, Vds 0.1 V, Vsb 0 V |
-| sg13_lv_nmos | tt | 25 | below | 0.18 to 1 | 1 | Vgs 0 V, Vds 0.05 to 1.5 V, Vsb 0 V | 3 | 0.0677 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | above | 0.13 to 1 | 1 | Vgs 0.4 to 1.475 V, Vds 0.1 to 0.6 V, Vsb 0 V | 4 | 9.5161% | L 0.18 to 0.28 um, W 1 um, Vgs 0.5 V, Vds 0.1 V, Vsb 0 V |
+| sg13_lv_nmos | tt | 25 | above | 0.13 to 0.5 | 1 | Vgs 0.4 to 1.5 V, Vds 0.01 to 0.2 V, Vsb 0 V | 3 | 11.9635% | L 0.13 to 0.18 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V |
+| sg13_lv_nmos | tt | 25 | below | 0.18 to 0.5 | 1 | Vgs 0 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.0692 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | above | 0.13 to 1 | 1 | Vgs 0.4 to 1.5 V, Vds 0.03 to 0.13 V, Vsb 0 V | 4 | 20.4059% | L 0.13 to 0.18 um, W 1 um, Vgs 1.5 V, Vds 0.03 V, Vsb 0 V |
 | sg13_lv_pmos | tt | 25 | below | 0.13 to 0.28 | 1 | Vgs 0.005 to 0.265 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.0632 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.005 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.21 to 1.5 V, Vds 0.01 to 1.5 V, Vsb 0 V | 5 | 12.1411% | L 0.13 to 0.18 um, W 1 um, Vgs 0.385 V, Vds 1.2 V, Vsb 0 V |
-| sg13_lv_nmos | ff | -40 | below | 0.13 to 1 | 1 | Vgs 0 to 0.085 V, Vds 0.05 to 1.5 V, Vsb 0 V | 4 | 0.0923 dec | L 0.5 to 1 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | ff | -40 | above | 0.13 to 2 | 1 | Vgs 0.4 to 0.48 V, Vds 0.05 to 0.11 V, Vsb 0 V | 5 | 13.2958% | L 0.18 to 0.28 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 1 | Vgs 0.055 to 0.165 V, Vds 0.05 to 1.2 V, Vsb 0 V | 5 | 0.0836 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0.055 V, Vds 1.2 V, Vsb 0 V |
-| sg13_lv_nmos | ss | 125 | above | 0.13 to 0.28 | 1 | Vgs 0.6 to 1.5 V, Vds 0.14 to 1.5 V, Vsb 0 V | 2 | 8.4370% | L 0.13 to 0.18 um, W 1 um, Vgs 0.6 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_pmos | ss | 125 | above | 0.13 to 0.28 | 1 | Vgs 0.365 to 0.5 V, Vds 0.13 to 1.5 V, Vsb 0 V | 2 | 22.8207% | L 0.13 to 0.18 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_pmos | ss | 125 | below | 0.13 to 0.28 | 1 | Vgs 0 to 0.325 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.1142 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.325 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.21 to 1.5 V, Vds 0.01 to 1.5 V, Vsb 0 V | 5 | 12.4074% | L 0.13 to 0.18 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V |
+| sg13_lv_nmos | ff | -40 | below | 0.18 to 5 | 1 | Vgs 0 to 0.03 V, Vds 0.05 to 1.5 V, Vsb 0 V | 5 | 0.1024 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0.015 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | above | 0.13 to 2 | 1 | Vgs 0.4 to 0.485 V, Vds 0.05 to 0.11 V, Vsb 0 V | 5 | 13.5017% | L 0.18 to 0.28 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 1 | Vgs 0.055 to 0.165 V, Vds 0.05 to 1.2 V, Vsb 0 V | 5 | 0.0833 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0.055 V, Vds 1.2 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | above | 0.13 to 0.5 | 1 | Vgs 0.355 to 0.4 V, Vds 0.2 to 1.34 V, Vsb 0 V | 3 | 8.4824% | L 0.18 to 0.28 um, W 1 um, Vgs 0.355 V, Vds 1.2 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | below | 0.18 to 0.5 | 1 | Vgs 0 V, Vds 1.5 V, Vsb 0 V | 2 | 0.0596 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | above | 0.13 to 0.28 | 1 | Vgs 0.365 to 0.5 V, Vds 0.13 to 1.5 V, Vsb 0 V | 2 | 36.3570% | L 0.13 to 0.18 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | below | 0.13 to 0.28 | 1 | Vgs 0 to 0.315 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.2024 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.315 V, Vds 1.5 V, Vsb 0 V |
 
 ## Section order
 
@@ -274,49 +275,75 @@ Nine terms are not in the subthreshold-swing paper, and each is our own: the sat
 
 | device | corner | points fitted | worst error above threshold | worst error below threshold | ranges that miss |
 |---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 43751 | 8.050% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.1 V Vsb 0 V tt | 0.0677 dec at sg13_lv_nmos L 0.35 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V tt | 6 of 14 |
-| sg13_lv_pmos | tt | 43634 | 9.516% at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.5 V Vds 0.1 V Vsb 0 V tt | 0.0632 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.005 V Vds 0.05 V Vsb 0 V tt | 6 of 14 |
-| sg13_lv_nmos | ff | 43095 | 12.141% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.385 V Vds 1.2 V Vsb 0 V ff | 0.0923 dec at sg13_lv_nmos L 0.7 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V ff | 9 of 14 |
-| sg13_lv_pmos | ff | 43048 | 13.296% at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.435 V Vds 0.05 V Vsb 0 V ff | 0.0836 dec at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.055 V Vds 1.2 V Vsb 0 V ff | 10 of 14 |
-| sg13_lv_nmos | ss | 44530 | 8.437% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.6 V Vds 1.5 V Vsb 0 V ss | 0.0449 dec at sg13_lv_nmos L 0.28 um W 1 um Vgs 0 V Vds 0.3 V Vsb 0 V ss | 2 of 14 |
-| sg13_lv_pmos | ss | 44132 | 22.821% at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.365 V Vds 1.5 V Vsb 0 V ss | 0.1142 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.325 V Vds 1.5 V Vsb 0 V ss | 4 of 14 |
+| sg13_lv_nmos | tt | 14646 | 11.964% at sg13_lv_nmos L 0.15 um W 1 um Vgs 1.2 V Vds 0.01 V Vsb 0 V tt | 0.0692 dec at sg13_lv_nmos L 0.35 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V tt | 5 of 14 |
+| sg13_lv_pmos | tt | 14596 | 20.406% at sg13_lv_pmos L 0.15 um W 1 um Vgs 1.5 V Vds 0.03 V Vsb 0 V tt | 0.0632 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.005 V Vds 0.05 V Vsb 0 V tt | 6 of 14 |
+| sg13_lv_nmos | ff | 14409 | 12.407% at sg13_lv_nmos L 0.15 um W 1 um Vgs 1.2 V Vds 0.01 V Vsb 0 V ff | 0.1024 dec at sg13_lv_nmos L 0.35 um W 1 um Vgs 0.015 V Vds 0.05 V Vsb 0 V ff | 10 of 14 |
+| sg13_lv_pmos | ff | 14394 | 13.502% at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.435 V Vds 0.05 V Vsb 0 V ff | 0.0833 dec at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.055 V Vds 1.2 V Vsb 0 V ff | 10 of 14 |
+| sg13_lv_nmos | ss | 14906 | 8.482% at sg13_lv_nmos L 0.22 um W 1 um Vgs 0.355 V Vds 1.2 V Vsb 0 V ss | 0.0596 dec at sg13_lv_nmos L 0.22 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V ss | 5 of 14 |
+| sg13_lv_pmos | ss | 14768 | 36.357% at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.365 V Vds 1.5 V Vsb 0 V ss | 0.2024 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.315 V Vds 1.5 V Vsb 0 V ss | 4 of 14 |
 
 #### sg13_lv_nmos, tt (mos_tt), 25 C
 
-The fit used 43751 points, and its last pass ended after 9162 lmfit evaluations with the message "last pass: Fit aborted: number of function evaluations > 1500 cells' length pass: `xtol` termination condition is satisfied.".
+The fit took 14646 points on its grid, and every pass ended on its tolerance after 6084 model evaluations in all.
+
+| pass | evaluations | iterations | how it ended |
+|---|---|---|---|
+| first stage | 3361 | 832 | each of the 112 curves on its tolerance |
+| Eq. (8) | 140 | 27 | `ftol` termination condition is satisfied. |
+| Eq. (9) | 296 | 24 | `gtol` termination condition is satisfied. |
+| width term | 8 | 4 | `gtol` termination condition is satisfied. |
+| body term | 32 | 8 | `gtol` termination condition is satisfied. |
+| body term of n | 10 | 5 | `gtol` termination condition is satisfied. |
+| current terms | 259 | 51 | `ftol` termination condition is satisfied. |
+| last pass | 189 | 21 | `ftol` termination condition is satisfied. |
+| cells' length pass | 1789 | 221 | `ftol` termination condition is satisfied. |
+
+These parameters ended within 0.1% of their bounds' span from a bound, taken on the logarithm where both bounds are positive, and each stands on `signoff/pending` as a `miss:bound/` row.
+
+| parameter near a bound | value | bounds | distance |
+|---|---|---|---|
+| `rds` | 6.01653e-11 | 0 to 5000 | 1.2e-14 |
+| `a2` | 20 | -20 to 20 | 8.88e-17 |
+| `dcharge` | 3.51859e-24 | 0 to 10 | 3.52e-25 |
+| `cells_shift_d` | 0.3 | -0.3 to 0.3 | 9.25e-17 |
+| `cells_shift_sd` | 0.3 | -0.3 to 0.3 | 9.25e-17 |
+| `cells_field_1` | 3 | -3 to 3 | 2.22e-16 |
+| `theta1_cells` | 10 | -2 to 10 | 1.48e-16 |
+| `theta2_cells` | -1 | -1 to 10 | 1.01e-17 |
+| `theta1body_cells` | -2 | -2 to 2 | 1.67e-16 |
 
 | parameter | value | standard error | source | meaning |
 |---|---|---|---|---|
-| `theta1` | 1.61107 | not given | subthreshold-swing paper | first-order mobility reduction (1/V) of the effective mobility in Eq. (1) |
-| `theta2` | -0.084539 | not given | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
-| `ec` | 8.82632 | not given | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
-| `ld` | 0.0103074 | not given | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
-| `rds` | 2.35588e-24 | not given | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
-| `dl` | 0.0125523 | not given | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
-| `n0` | 1.18003 | not given | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
-| `a1` | 0.0146539 | not given | subthreshold-swing paper | coefficient a1 of Eq. (8) |
+| `theta1` | 7.09358 | 0.717 | subthreshold-swing paper | first-order mobility reduction (1/V) of the effective mobility in Eq. (1) |
+| `theta2` | -0.914367 | 0.126 | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
+| `ec` | 8.79481 | 0.169 | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
+| `ld` | 0.0103134 | 0.000349 | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
+| `rds` | 6.01653e-11 | 6.49 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
+| `dl` | 0.0123978 | 0.00344 | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
+| `n0` | 1.17953 | 0.00156 | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
+| `a1` | 0.0153885 | 0.00221 | subthreshold-swing paper | coefficient a1 of Eq. (8) |
 | `a2` | 20 | not given | subthreshold-swing paper | coefficient a2 (V) of Eq. (8) |
-| `l0` | 0.127701 | not given | subthreshold-swing paper | critical length l0 (um) of Eq. (8) |
-| `r0` | 0.062536 | not given | subthreshold-swing paper | drain coefficient r0 of Eq. (9) (V/V um^m) |
-| `r1` | 0.0805021 | not given | subthreshold-swing paper | body part r1 of the drain coefficient of Eq. (9) (1/V^0.5 um^m) |
-| `m` | 0.303546 | not given | subthreshold-swing paper | length exponent m of Eq. (9) |
-| `smoothing` | 4.74469 | not given | subthreshold-swing paper | exponent of the smooth effective drain voltage Vdsx |
-| `v1` | 0.382908 | not given | our own | saturating drain term: the drain voltage (V) over which the slope of the drain term of Eq. (9) falls as 1 / (1 + Vds / v1) |
-| `gamma` | 0.24767 | not given | our own | body term: body coefficient (V^0.5) on Vth |
-| `phi` | 1.07338 | not given | our own | body term: surface potential (V) of the body term |
-| `ngate` | 0.0978422 | not given | our own | gate term: rise of n (1/V) with the gate voltage below threshold |
-| `nwidth` | 0.00234174 | not given | our own | width term: 1/W coefficient (um) on n |
-| `nbody` | 0.141594 | not given | our own | body term: coefficient (1/V^0.5) by which n falls with source-bulk bias |
-| `kbody` | 0.226733 | not given | our own | body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias |
-| `wvth` | 0.00828458 | not given | our own | width term: 1/W coefficient (V um) on Vth0 |
-| `wbeta` | -0.033085 | not given | our own | width term: 1/W coefficient (um) on the current factor |
-| `mobility_share` | 0.670295 | not given | our own | mobility drain share: share of the fall of the charge from source to drain taken off the source charge in the mobility |
-| `theta1l` | -0.27324 | not given | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
-| `theta2l` | 0.165597 | not given | our own | mobility length term: 1/Leff coefficient (um/V^2) on theta2 |
-| `theta1body` | -0.3518 | not given | our own | mobility body term: coefficient (1/V^1.5) by which theta1 rises with the body term's depletion |
-| `coulomb` | 1.43778 | not given | our own | Coulomb term: mobility reduction by Coulomb scattering at zero inversion charge |
-| `cbulk` | 0.80095 | not given | our own | Coulomb term: depletion charge (V^0.5) over Cox, times sqrt(phi + Vsb), against which the inversion charge screens |
-| `dcharge` | 3.21585e-37 | not given | our own | charge term: the drain term of Eq. (9) falls as 1 / (1 + dcharge qs) with the source charge qs |
+| `l0` | 0.122803 | not given | subthreshold-swing paper | critical length l0 (um) of Eq. (8) |
+| `r0` | 0.0625808 | 0.000659 | subthreshold-swing paper | drain coefficient r0 of Eq. (9) (V/V um^m) |
+| `r1` | 0.081119 | not given | subthreshold-swing paper | body part r1 of the drain coefficient of Eq. (9) (1/V^0.5 um^m) |
+| `m` | 0.303224 | 0.00276 | subthreshold-swing paper | length exponent m of Eq. (9) |
+| `smoothing` | 4.78212 | 0.11 | subthreshold-swing paper | exponent of the smooth effective drain voltage Vdsx |
+| `v1` | 0.382498 | 0.00701 | our own | saturating drain term: the drain voltage (V) over which the slope of the drain term of Eq. (9) falls as 1 / (1 + Vds / v1) |
+| `gamma` | 0.246995 | not given | our own | body term: body coefficient (V^0.5) on Vth |
+| `phi` | 1.06501 | not given | our own | body term: surface potential (V) of the body term |
+| `ngate` | 0.100738 | 0.00442 | our own | gate term: rise of n (1/V) with the gate voltage below threshold |
+| `nwidth` | 0.0022111 | not given | our own | width term: 1/W coefficient (um) on n |
+| `nbody` | 0.141759 | not given | our own | body term: coefficient (1/V^0.5) by which n falls with source-bulk bias |
+| `kbody` | 0.221407 | not given | our own | body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias |
+| `wvth` | 0.00823241 | not given | our own | width term: 1/W coefficient (V um) on Vth0 |
+| `wbeta` | -0.033384 | not given | our own | width term: 1/W coefficient (um) on the current factor |
+| `mobility_share` | 0.666354 | 0.00698 | our own | mobility drain share: share of the fall of the charge from source to drain taken off the source charge in the mobility |
+| `theta1l` | -0.873472 | 0.0802 | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
+| `theta2l` | 0.525523 | 0.0487 | our own | mobility length term: 1/Leff coefficient (um/V^2) on theta2 |
+| `theta1body` | -1.85417 | not given | our own | mobility body term: coefficient (1/V^1.5) by which theta1 rises with the body term's depletion |
+| `coulomb` | 6.74384 | 0.702 | our own | Coulomb term: mobility reduction by Coulomb scattering at zero inversion charge |
+| `cbulk` | 1.05472 | 0.0256 | our own | Coulomb term: depletion charge (V^0.5) over Cox, times sqrt(phi + Vsb), against which the inversion charge screens |
+| `dcharge` | 3.51859e-24 | 0.00211 | our own | charge term: the drain term of Eq. (9) falls as 1 / (1 + dcharge qs) with the source charge qs |
 | `dwidth` | 0 | not given | our own | width term: 1/W coefficient (um) on the drain term of Eq. (9) |
 | `v1body` | 0 | not given | our own | body term: coefficient (1/V^0.5) by which v1 changes with the body term's depletion |
 
@@ -324,33 +351,33 @@ The cells' length terms (our own), `cells_<quantity>_<basis>`, by quantity and b
 
 | quantity | 1 | w | s | d | ww | ss | dd | ws | wd | sd |
 |---|---|---|---|---|---|---|---|---|---|---|
-| shift | -0.04092 | -0.003448 | 0.03876 | 0.2303 | -0.002711 | -0.0176 | -0.03339 | 0.0008578 | -0.007089 | 0.1095 |
-| swing | 0.06769 | 0.004521 | -0.03831 | -0.04806 | -0.003222 | 0.1283 | 0.01878 | -0.006452 | 0.001109 | 0.01259 |
-| factor | -0.8356 | -0.02349 | -0.1284 | 1.135 | 0.03777 | 0.4089 |  | -0.06621 | -0.07086 | 1.326 |
-| coulomb | 0.2114 | 0.1748 | -1.582 | -1.953 | -0.01711 | 0.07538 |  | 0.1516 | 0.007377 | 0.2733 |
-| field | 3 | -0.02396 | -2.921 | -1.415 | -0.01517 | -0.04595 |  | 0.04232 | 0.1208 | 0.9916 |
-| smoothing | -0.2742 | -0.417 | 0.3472 | 0.1692 | 0.06001 | 1.286 |  | 0.3965 | 0.6928 | -0.9546 |
+| shift | -0.02295 | -0.002066 | 0.001925 | 0.3 | -0.002863 | 0.0005464 | -0.0325 | 0.000617 | 0.0007175 | 0.3 |
+| swing | 0.09911 | 0.004674 | -0.04801 | -0.03798 | -0.003041 | 0.1436 | 0.01433 | -0.004173 | 0.006937 | 0.01262 |
+| factor | 0.5415 | 0.002532 | 0.1348 | 0.3007 | 0.05448 | 0.5998 |  | -0.05981 | 0.09628 | 0.5142 |
+| coulomb | 1.104 | 0.1011 | -0.05089 | -0.953 | 0.01906 | 0.217 |  | 0.04967 | 0.07688 | -0.7766 |
+| field | 3 | 0.1314 | -2.923 | -0.7579 | 0.03983 | -0.466 |  | 0.1132 | -0.04434 | 1.765 |
+| smoothing | -1.105 | -0.1715 | 2.393 | -0.3035 | 0.01747 | 0.106 |  | -0.06608 | -0.0686 | -2.395 |
 
 The cells' length values (our own), which the model takes at the first knot and blends into the scalars by the next.
 
 | scalar | value | cells' length value |
 |---|---|---|
-| `theta1` | 1.61107 | 2.31494 |
-| `theta2` | -0.084539 | -1 |
-| `ec` | 8.82632 | 0.3862 |
-| `ld` | 0.0103074 | 0.0016417 |
-| `rds` | 2.35588e-24 | 1.76648e-18 |
-| `smoothing` | 4.74469 | 2.42138 |
-| `r0` | 0.062536 | 0.137364 |
-| `r1` | 0.0805021 | 0.121219 |
-| `v1` | 0.382908 | 1.02469 |
-| `ngate` | 0.0978422 | 0.0447397 |
-| `mobility_share` | 0.670295 | 0.743597 |
-| `theta1body` | -0.3518 | -0.341541 |
-| `cbulk` | 0.80095 | 0.207538 |
-| `dcharge` | 3.21585e-37 | 0.280705 |
-| `dwidth` | 0 | -0.0553298 |
-| `v1body` | 0 | -0.352253 |
+| `theta1` | 7.09358 | 10 |
+| `theta2` | -0.914367 | -1 |
+| `ec` | 8.79481 | 0.512082 |
+| `ld` | 0.0103134 | 0.00369828 |
+| `rds` | 6.01653e-11 | 190.046 |
+| `smoothing` | 4.78212 | 4.78212 |
+| `r0` | 0.0625808 | 0.178357 |
+| `r1` | 0.081119 | 0.201584 |
+| `v1` | 0.382498 | 1.48861 |
+| `ngate` | 0.100738 | -0.0090251 |
+| `mobility_share` | 0.666354 | 0.877 |
+| `theta1body` | -1.85417 | -2 |
+| `cbulk` | 1.05472 | 0.838823 |
+| `dcharge` | 3.51859e-24 | 0.158655 |
+| `dwidth` | 0 | -0.0245381 |
+| `v1body` | 0 | -0.168625 |
 
 At the cells' length the channel current rises with Vds over the biases that a cell reaches at 1.2 V (Vsb up to 0.9 V, Vgs and Vds up to the supply less Vsb, currents from 10 pA).
 
@@ -358,27 +385,27 @@ The knots by length, between which the model takes a monotone cubic in log L. Vt
 
 | L (um) | Vth0 (V) | standard error | current factor (A/V^2) | standard error |
 |---|---|---|---|---|
-| 0.13 | 0.493254 | not given | 0.000790265 | not given |
-| 0.18 | 0.405779 | not given | 0.000593437 | not given |
-| 0.28 | 0.345984 | not given | 0.000755232 | not given |
-| 0.5 | 0.298434 | not given | 0.000903832 | not given |
-| 1 | 0.265051 | not given | 0.00100673 | not given |
-| 2 | 0.243007 | not given | 0.00105839 | not given |
-| 5 | 0.221698 | not given | 0.00108858 | not given |
-| 10 | 0.208588 | not given | 0.00109889 | not given |
+| 0.13 | 0.493324 | not given | 0.00249452 | not given |
+| 0.18 | 0.405929 | 0.000405 | 0.00189627 | 0.000176 |
+| 0.28 | 0.346044 | 0.000297 | 0.00241109 | 0.00022 |
+| 0.5 | 0.298586 | 0.000268 | 0.00288706 | 0.000263 |
+| 1 | 0.265286 | 0.000276 | 0.00321748 | 0.000293 |
+| 2 | 0.243237 | 0.000287 | 0.00338229 | 0.000308 |
+| 5 | 0.221937 | 0.000299 | 0.00347867 | 0.000317 |
+| 10 | 0.208822 | 0.000304 | 0.00351154 | 0.00032 |
 
 Errors on the held-out points by class. A point held out for more than one reason counts in each of its classes.
 
 | class | region | points judged | under the floor | worst error | bound | status | worst point |
 |---|---|---|---|---|---|---|---|
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 8.050% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.5 V Vds 0.1 V Vsb 0 V tt (output sweep) |
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0677 dec | 0.05 dec | misses | sg13_lv_nmos L 0.35 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V tt (transfer sweep) |
-| held-out width (0.84 um) | above | 3775 | 0 | 1.712% | 5% | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.65 V Vds 0.9 V Vsb 0 V tt (width sweep) |
-| held-out width (0.84 um) | below | 1432 | 211 | 0.0168 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.105 V Vds 1.2 V Vsb 1.2 V tt (body sweep) |
-| held-out body bias (0.45 V) | above | 2889 | 0 | 1.704% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.53 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
-| held-out body bias (0.45 V) | below | 1105 | 220 | 0.0082 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.14 V Vds 0.05 V Vsb 0.45 V tt (body sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 18199 | 0 | 7.383% | 5% | misses | sg13_lv_nmos L 0.22 um W 1 um Vgs 1.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 2603 | 30 | 0.0410 dec | 0.05 dec | meets | sg13_lv_nmos L 0.18 um W 1 um Vgs 0.04 V Vds 0.3 V Vsb 0 V tt (transfer sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 11.964% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 1.2 V Vds 0.01 V Vsb 0 V tt (output sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0692 dec | 0.05 dec | misses | sg13_lv_nmos L 0.35 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V tt (transfer sweep) |
+| held-out width (0.84 um) | above | 3775 | 0 | 3.004% | 5% | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 1.5 V Vds 1.5 V Vsb 0 V tt (width sweep) |
+| held-out width (0.84 um) | below | 1432 | 211 | 0.0161 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.04 V Vds 0.05 V Vsb 0 V tt (body sweep) |
+| held-out body bias (0.45 V) | above | 2889 | 0 | 2.203% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.515 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
+| held-out body bias (0.45 V) | below | 1105 | 220 | 0.0107 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.55 um Vgs 0.46 V Vds 0.05 V Vsb 0.45 V tt (body sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 18199 | 0 | 9.164% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.4 V Vds 1 V Vsb 0 V tt (output sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 2603 | 30 | 0.0395 dec | 0.05 dec | meets | sg13_lv_nmos L 0.18 um W 1 um Vgs 0.055 V Vds 0.3 V Vsb 0 V tt (transfer sweep) |
 
 ## Emitted model against PSP
 
@@ -386,26 +413,26 @@ Each fitted card is written as a `.model` card of the Verilog-A module `veriloga
 
 | corner | nmos above (%) | nmos below (dec) | pmos above (%) | pmos below (dec) | ranges kept | ranges left out | decks run | decks cached |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.8140 | 0.04689 | 3.8716 | 0.04661 | 16 | 12 | 0 | 16 |
-| ff | 4.5248 | 0.04985 | 3.4239 | 0.04803 | 9 | 19 | 0 | 16 |
-| ss | 4.9555 | 0.04487 | 4.2674 | 0.03951 | 22 | 6 | 0 | 16 |
+| tt | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 16 | 12 | 8 | 8 |
+| ff | 4.3617 | 0.03773 | 3.4807 | 0.04808 | 7 | 21 | 8 | 8 |
+| ss | 4.8547 | 0.03808 | 3.8723 | 0.03429 | 19 | 9 | 8 | 8 |
 
 The range of the rebuilt cells at each corner is L 0.13 um, the cell widths, |Vds| up to the corner's supply and |Vsb| up to 0.9 V. A miss there fails the bench.
 
 | device | corner | region | points judged | under the floor | worst error | bound | status | worst point |
 |---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | above | 8747 | 0 | 2.693% | 5% | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 1.5 V Vds 0.3 V Vsb 0 V tt (width sweep) |
-| sg13_lv_nmos | tt | below | 3168 | 370 | 0.0144 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.3 V Vds 0.2 V Vsb 0 V tt (output sweep) |
-| sg13_lv_pmos | tt | above | 8688 | 0 | 3.710% | 5% | meets | sg13_lv_pmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
-| sg13_lv_pmos | tt | below | 3339 | 258 | 0.0212 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 1.12 um Vgs 0.245 V Vds 0.3 V Vsb 0 V tt (width sweep) |
-| sg13_lv_nmos | ff | above | 8875 | 0 | 2.013% | 5% | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 1.5 V Vds 0.3 V Vsb 0 V ff (width sweep) |
-| sg13_lv_nmos | ff | below | 2730 | 680 | 0.0102 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.305 V Vds 0.9 V Vsb 0 V ff (width sweep) |
-| sg13_lv_pmos | ff | above | 8864 | 0 | 3.407% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.445 V Vds 0.3 V Vsb 0 V ff (width sweep) |
-| sg13_lv_pmos | ff | below | 3019 | 402 | 0.0226 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.125 V Vds 0.05 V Vsb 0.45 V ff (body sweep) |
-| sg13_lv_nmos | ss | above | 6205 | 0 | 3.027% | 5% | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V ss (output sweep) |
-| sg13_lv_nmos | ss | below | 2393 | 75 | 0.0262 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.175 V Vds 0.3 V Vsb 0 V ss (width sweep) |
-| sg13_lv_pmos | ss | above | 6164 | 0 | 4.267% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.445 V Vds 0.3 V Vsb 0 V ss (width sweep) |
-| sg13_lv_pmos | ss | below | 2509 | 0 | 0.0184 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.42 V Vds 0.3 V Vsb 0 V ss (width sweep) |
+| sg13_lv_nmos | tt | above | 8747 | 0 | 3.298% | 5% | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 1.5 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| sg13_lv_nmos | tt | below | 3168 | 370 | 0.0179 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| sg13_lv_pmos | tt | above | 8688 | 0 | 3.714% | 5% | meets | sg13_lv_pmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
+| sg13_lv_pmos | tt | below | 3339 | 258 | 0.0211 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 1.12 um Vgs 0.245 V Vds 0.3 V Vsb 0 V tt (width sweep) |
+| sg13_lv_nmos | ff | above | 8875 | 0 | 2.643% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.41 V Vds 0.3 V Vsb 0 V ff (width sweep) |
+| sg13_lv_nmos | ff | below | 2730 | 680 | 0.0151 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.21 V Vds 0.9 V Vsb 0 V ff (width sweep) |
+| sg13_lv_pmos | ff | above | 8864 | 0 | 3.410% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.45 V Vds 0.3 V Vsb 0 V ff (width sweep) |
+| sg13_lv_pmos | ff | below | 3019 | 402 | 0.0230 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.125 V Vds 0.05 V Vsb 0.45 V ff (body sweep) |
+| sg13_lv_nmos | ss | above | 6205 | 0 | 3.857% | 5% | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.7 V Vds 0.2 V Vsb 0 V ss (output sweep) |
+| sg13_lv_nmos | ss | below | 2393 | 75 | 0.0283 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0 V Vds 0.05 V Vsb 0 V ss (body sweep) |
+| sg13_lv_pmos | ss | above | 6164 | 0 | 3.132% | 5% | meets | sg13_lv_pmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.24 V Vsb 0 V ss (output sweep) |
+| sg13_lv_pmos | ss | below | 2509 | 0 | 0.0121 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0 V Vds 0.3 V Vsb 0 V ss (width sweep) |
 
 ### Error histograms
 
@@ -420,92 +447,92 @@ A device range is a device, corner, length interval between neighbouring fit len
 
 | device | corner | L (um) | region | points judged | under the floor | worst error | bound | status | pending row |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 12494 | 0 | 8.050% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
-| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 4017 | 446 | 0.0324 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 0.18 to 0.28 | above | 4267 | 0 | 7.392% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
-| sg13_lv_nmos | tt | 0.18 to 0.28 | below | 637 | 13 | 0.0649 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/below` |
-| sg13_lv_nmos | tt | 0.28 to 0.5 | above | 4475 | 0 | 5.992% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
-| sg13_lv_nmos | tt | 0.28 to 0.5 | below | 429 | 13 | 0.0677 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/below` |
-| sg13_lv_nmos | tt | 0.5 to 1 | above | 4547 | 0 | 4.814% | 5% | meets |  |
-| sg13_lv_nmos | tt | 0.5 to 1 | below | 357 | 13 | 0.0502 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.5-1/below` |
-| sg13_lv_nmos | tt | 1 to 2 | above | 4588 | 0 | 3.778% | 5% | meets |  |
-| sg13_lv_nmos | tt | 1 to 2 | below | 316 | 13 | 0.0469 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 2 to 5 | above | 4620 | 0 | 3.028% | 5% | meets |  |
-| sg13_lv_nmos | tt | 2 to 5 | below | 284 | 13 | 0.0397 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 5 to 10 | above | 5732 | 0 | 3.159% | 5% | meets |  |
-| sg13_lv_nmos | tt | 5 to 10 | below | 320 | 13 | 0.0312 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 12330 | 0 | 5.389% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 12494 | 0 | 11.964% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 4017 | 446 | 0.0337 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 0.18 to 0.28 | above | 4267 | 0 | 7.284% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
+| sg13_lv_nmos | tt | 0.18 to 0.28 | below | 637 | 13 | 0.0636 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/below` |
+| sg13_lv_nmos | tt | 0.28 to 0.5 | above | 4475 | 0 | 6.148% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
+| sg13_lv_nmos | tt | 0.28 to 0.5 | below | 429 | 13 | 0.0692 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/below` |
+| sg13_lv_nmos | tt | 0.5 to 1 | above | 4547 | 0 | 4.885% | 5% | meets |  |
+| sg13_lv_nmos | tt | 0.5 to 1 | below | 357 | 13 | 0.0497 dec | 0.05 dec | meets | `range:sg13_lv_nmos/tt/L0.5-1/below` |
+| sg13_lv_nmos | tt | 1 to 2 | above | 4588 | 0 | 3.784% | 5% | meets |  |
+| sg13_lv_nmos | tt | 1 to 2 | below | 316 | 13 | 0.0473 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 2 to 5 | above | 4620 | 0 | 3.053% | 5% | meets |  |
+| sg13_lv_nmos | tt | 2 to 5 | below | 284 | 13 | 0.0400 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 5 to 10 | above | 5732 | 0 | 3.425% | 5% | meets |  |
+| sg13_lv_nmos | tt | 5 to 10 | below | 320 | 13 | 0.0314 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 12330 | 0 | 20.406% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
 | sg13_lv_pmos | tt | 0.13 to 0.18 | below | 4295 | 332 | 0.0632 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
-| sg13_lv_pmos | tt | 0.18 to 0.28 | above | 4042 | 0 | 9.516% | 5% | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
-| sg13_lv_pmos | tt | 0.18 to 0.28 | below | 854 | 21 | 0.0617 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/below` |
-| sg13_lv_pmos | tt | 0.28 to 0.5 | above | 4102 | 0 | 5.647% | 5% | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/above` |
-| sg13_lv_pmos | tt | 0.28 to 0.5 | below | 769 | 46 | 0.0466 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 0.5 to 1 | above | 4128 | 0 | 5.365% | 5% | misses | `range:sg13_lv_pmos/tt/L0.5-1/above` |
-| sg13_lv_pmos | tt | 0.5 to 1 | below | 712 | 77 | 0.0244 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 1 to 2 | above | 4147 | 0 | 3.872% | 5% | meets |  |
-| sg13_lv_pmos | tt | 1 to 2 | below | 663 | 107 | 0.0305 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 2 to 5 | above | 4155 | 0 | 2.790% | 5% | meets |  |
-| sg13_lv_pmos | tt | 2 to 5 | below | 621 | 141 | 0.0372 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 5 to 10 | above | 5125 | 0 | 2.252% | 5% | meets |  |
-| sg13_lv_pmos | tt | 5 to 10 | below | 709 | 231 | 0.0336 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 12654 | 0 | 12.141% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 3496 | 807 | 0.0568 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/below` |
-| sg13_lv_nmos | ff | 0.18 to 0.28 | above | 4278 | 0 | 10.754% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
-| sg13_lv_nmos | ff | 0.18 to 0.28 | below | 602 | 37 | 0.0836 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/below` |
-| sg13_lv_nmos | ff | 0.28 to 0.5 | above | 4472 | 0 | 6.267% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
-| sg13_lv_nmos | ff | 0.28 to 0.5 | below | 427 | 18 | 0.0723 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/below` |
-| sg13_lv_nmos | ff | 0.5 to 1 | above | 4537 | 0 | 6.299% | 5% | misses | `range:sg13_lv_nmos/ff/L0.5-1/above` |
-| sg13_lv_nmos | ff | 0.5 to 1 | below | 367 | 13 | 0.0923 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.5-1/below` |
-| sg13_lv_nmos | ff | 1 to 2 | above | 4574 | 0 | 4.525% | 5% | meets |  |
-| sg13_lv_nmos | ff | 1 to 2 | below | 330 | 13 | 0.0498 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ff | 2 to 5 | above | 4598 | 0 | 4.054% | 5% | meets |  |
-| sg13_lv_nmos | ff | 2 to 5 | below | 306 | 13 | 0.0420 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ff | 5 to 10 | above | 5694 | 0 | 5.342% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
-| sg13_lv_nmos | ff | 5 to 10 | below | 355 | 16 | 0.0393 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 12584 | 0 | 7.083% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 3859 | 514 | 0.0788 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
-| sg13_lv_pmos | ff | 0.18 to 0.28 | above | 4094 | 0 | 13.296% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
-| sg13_lv_pmos | ff | 0.18 to 0.28 | below | 721 | 102 | 0.0836 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
-| sg13_lv_pmos | ff | 0.28 to 0.5 | above | 4121 | 0 | 7.333% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
-| sg13_lv_pmos | ff | 0.28 to 0.5 | below | 658 | 138 | 0.0705 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/below` |
-| sg13_lv_pmos | ff | 0.5 to 1 | above | 4152 | 0 | 7.738% | 5% | misses | `range:sg13_lv_pmos/ff/L0.5-1/above` |
-| sg13_lv_pmos | ff | 0.5 to 1 | below | 600 | 165 | 0.0395 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ff | 1 to 2 | above | 4170 | 0 | 5.265% | 5% | misses | `range:sg13_lv_pmos/ff/L1-2/above` |
-| sg13_lv_pmos | ff | 1 to 2 | below | 560 | 187 | 0.0480 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ff | 2 to 5 | above | 4179 | 0 | 3.424% | 5% | meets |  |
-| sg13_lv_pmos | ff | 2 to 5 | below | 527 | 211 | 0.0603 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
-| sg13_lv_pmos | ff | 5 to 10 | above | 5157 | 0 | 2.874% | 5% | meets |  |
-| sg13_lv_pmos | ff | 5 to 10 | below | 604 | 304 | 0.0532 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 12614 | 0 | 8.437% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 4229 | 114 | 0.0292 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 0.18 to 0.28 | above | 4385 | 0 | 7.587% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
-| sg13_lv_nmos | ss | 0.18 to 0.28 | below | 519 | 13 | 0.0391 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 0.28 to 0.5 | above | 4532 | 0 | 4.956% | 5% | meets |  |
-| sg13_lv_nmos | ss | 0.28 to 0.5 | below | 372 | 13 | 0.0449 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 0.5 to 1 | above | 4614 | 0 | 3.765% | 5% | meets |  |
-| sg13_lv_nmos | ss | 0.5 to 1 | below | 290 | 13 | 0.0369 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 1 to 2 | above | 4666 | 0 | 2.488% | 5% | meets |  |
-| sg13_lv_nmos | ss | 1 to 2 | below | 238 | 13 | 0.0161 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 2 to 5 | above | 4703 | 0 | 2.349% | 5% | meets |  |
-| sg13_lv_nmos | ss | 2 to 5 | below | 201 | 13 | 0.0348 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 5 to 10 | above | 5846 | 0 | 1.789% | 5% | meets |  |
-| sg13_lv_nmos | ss | 5 to 10 | below | 206 | 13 | 0.0321 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 12462 | 0 | 22.821% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 4482 | 13 | 0.1142 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/below` |
-| sg13_lv_pmos | ss | 0.18 to 0.28 | above | 4116 | 0 | 6.357% | 5% | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/above` |
-| sg13_lv_pmos | ss | 0.18 to 0.28 | below | 788 | 13 | 0.0521 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/below` |
-| sg13_lv_pmos | ss | 0.28 to 0.5 | above | 4148 | 0 | 4.164% | 5% | meets |  |
-| sg13_lv_pmos | ss | 0.28 to 0.5 | below | 756 | 13 | 0.0395 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 0.5 to 1 | above | 4174 | 0 | 3.782% | 5% | meets |  |
-| sg13_lv_pmos | ss | 0.5 to 1 | below | 730 | 13 | 0.0160 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 1 to 2 | above | 4191 | 0 | 2.841% | 5% | meets |  |
-| sg13_lv_pmos | ss | 1 to 2 | below | 713 | 13 | 0.0076 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 2 to 5 | above | 4197 | 0 | 1.984% | 5% | meets |  |
-| sg13_lv_pmos | ss | 2 to 5 | below | 707 | 13 | 0.0098 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 5 to 10 | above | 5183 | 0 | 1.581% | 5% | meets |  |
-| sg13_lv_pmos | ss | 5 to 10 | below | 869 | 13 | 0.0082 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 0.18 to 0.28 | above | 4042 | 0 | 8.419% | 5% | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
+| sg13_lv_pmos | tt | 0.18 to 0.28 | below | 854 | 21 | 0.0573 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/below` |
+| sg13_lv_pmos | tt | 0.28 to 0.5 | above | 4102 | 0 | 5.660% | 5% | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/above` |
+| sg13_lv_pmos | tt | 0.28 to 0.5 | below | 769 | 46 | 0.0440 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 0.5 to 1 | above | 4128 | 0 | 5.299% | 5% | misses | `range:sg13_lv_pmos/tt/L0.5-1/above` |
+| sg13_lv_pmos | tt | 0.5 to 1 | below | 712 | 77 | 0.0231 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 1 to 2 | above | 4147 | 0 | 3.920% | 5% | meets |  |
+| sg13_lv_pmos | tt | 1 to 2 | below | 663 | 107 | 0.0271 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 2 to 5 | above | 4155 | 0 | 2.798% | 5% | meets |  |
+| sg13_lv_pmos | tt | 2 to 5 | below | 621 | 141 | 0.0342 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 5 to 10 | above | 5125 | 0 | 2.333% | 5% | meets |  |
+| sg13_lv_pmos | tt | 5 to 10 | below | 709 | 231 | 0.0313 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 12654 | 0 | 12.407% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 3496 | 807 | 0.0377 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 0.18 to 0.28 | above | 4278 | 0 | 7.962% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
+| sg13_lv_nmos | ff | 0.18 to 0.28 | below | 602 | 37 | 0.0555 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/below` |
+| sg13_lv_nmos | ff | 0.28 to 0.5 | above | 4472 | 0 | 6.566% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
+| sg13_lv_nmos | ff | 0.28 to 0.5 | below | 427 | 18 | 0.1024 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/below` |
+| sg13_lv_nmos | ff | 0.5 to 1 | above | 4537 | 0 | 6.590% | 5% | misses | `range:sg13_lv_nmos/ff/L0.5-1/above` |
+| sg13_lv_nmos | ff | 0.5 to 1 | below | 367 | 13 | 0.0872 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.5-1/below` |
+| sg13_lv_nmos | ff | 1 to 2 | above | 4574 | 0 | 4.362% | 5% | meets |  |
+| sg13_lv_nmos | ff | 1 to 2 | below | 330 | 13 | 0.0535 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L1-2/below` |
+| sg13_lv_nmos | ff | 2 to 5 | above | 4598 | 0 | 4.294% | 5% | meets |  |
+| sg13_lv_nmos | ff | 2 to 5 | below | 306 | 13 | 0.0537 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L2-5/below` |
+| sg13_lv_nmos | ff | 5 to 10 | above | 5694 | 0 | 5.466% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
+| sg13_lv_nmos | ff | 5 to 10 | below | 355 | 16 | 0.0499 dec | 0.05 dec | meets | `range:sg13_lv_nmos/ff/L5-10/below` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 12584 | 0 | 7.357% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 3859 | 514 | 0.0769 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
+| sg13_lv_pmos | ff | 0.18 to 0.28 | above | 4094 | 0 | 13.502% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
+| sg13_lv_pmos | ff | 0.18 to 0.28 | below | 721 | 102 | 0.0833 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
+| sg13_lv_pmos | ff | 0.28 to 0.5 | above | 4121 | 0 | 7.581% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
+| sg13_lv_pmos | ff | 0.28 to 0.5 | below | 658 | 138 | 0.0715 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/below` |
+| sg13_lv_pmos | ff | 0.5 to 1 | above | 4152 | 0 | 7.879% | 5% | misses | `range:sg13_lv_pmos/ff/L0.5-1/above` |
+| sg13_lv_pmos | ff | 0.5 to 1 | below | 600 | 165 | 0.0407 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ff | 1 to 2 | above | 4170 | 0 | 5.277% | 5% | misses | `range:sg13_lv_pmos/ff/L1-2/above` |
+| sg13_lv_pmos | ff | 1 to 2 | below | 560 | 187 | 0.0481 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ff | 2 to 5 | above | 4179 | 0 | 3.481% | 5% | meets |  |
+| sg13_lv_pmos | ff | 2 to 5 | below | 527 | 211 | 0.0609 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
+| sg13_lv_pmos | ff | 5 to 10 | above | 5157 | 0 | 2.891% | 5% | meets |  |
+| sg13_lv_pmos | ff | 5 to 10 | below | 604 | 304 | 0.0543 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 12614 | 0 | 8.086% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 4229 | 114 | 0.0381 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 0.18 to 0.28 | above | 4385 | 0 | 8.482% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
+| sg13_lv_nmos | ss | 0.18 to 0.28 | below | 519 | 13 | 0.0596 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/below` |
+| sg13_lv_nmos | ss | 0.28 to 0.5 | above | 4532 | 0 | 6.814% | 5% | misses | `range:sg13_lv_nmos/ss/L0.28-0.5/above` |
+| sg13_lv_nmos | ss | 0.28 to 0.5 | below | 372 | 13 | 0.0507 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.28-0.5/below` |
+| sg13_lv_nmos | ss | 0.5 to 1 | above | 4614 | 0 | 4.855% | 5% | meets |  |
+| sg13_lv_nmos | ss | 0.5 to 1 | below | 290 | 13 | 0.0292 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 1 to 2 | above | 4666 | 0 | 3.241% | 5% | meets |  |
+| sg13_lv_nmos | ss | 1 to 2 | below | 238 | 13 | 0.0285 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 2 to 5 | above | 4703 | 0 | 2.173% | 5% | meets |  |
+| sg13_lv_nmos | ss | 2 to 5 | below | 201 | 13 | 0.0320 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 5 to 10 | above | 5846 | 0 | 1.777% | 5% | meets |  |
+| sg13_lv_nmos | ss | 5 to 10 | below | 206 | 13 | 0.0312 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 12462 | 0 | 36.357% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 4482 | 13 | 0.2024 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/below` |
+| sg13_lv_pmos | ss | 0.18 to 0.28 | above | 4116 | 0 | 6.278% | 5% | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/above` |
+| sg13_lv_pmos | ss | 0.18 to 0.28 | below | 788 | 13 | 0.0505 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/below` |
+| sg13_lv_pmos | ss | 0.28 to 0.5 | above | 4148 | 0 | 3.872% | 5% | meets |  |
+| sg13_lv_pmos | ss | 0.28 to 0.5 | below | 756 | 13 | 0.0343 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.5 to 1 | above | 4174 | 0 | 3.704% | 5% | meets |  |
+| sg13_lv_pmos | ss | 0.5 to 1 | below | 730 | 13 | 0.0143 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 1 to 2 | above | 4191 | 0 | 2.862% | 5% | meets |  |
+| sg13_lv_pmos | ss | 1 to 2 | below | 713 | 13 | 0.0068 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 2 to 5 | above | 4197 | 0 | 2.018% | 5% | meets |  |
+| sg13_lv_pmos | ss | 2 to 5 | below | 707 | 13 | 0.0083 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 5 to 10 | above | 5183 | 0 | 1.559% | 5% | meets |  |
+| sg13_lv_pmos | ss | 5 to 10 | below | 869 | 13 | 0.0072 dec | 0.05 dec | meets |  |
 
-The model is claimed valid only in the ranges that meet their bound, 47 of 84: sg13_lv_nmos at tt, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, above threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, above threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, above threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, above threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, above threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, above threshold; sg13_lv_nmos at ff, L 1 to 2 um, below threshold; sg13_lv_nmos at ff, L 2 to 5 um, above threshold; sg13_lv_nmos at ff, L 2 to 5 um, below threshold; sg13_lv_nmos at ff, L 5 to 10 um, below threshold; sg13_lv_pmos at ff, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ff, L 1 to 2 um, below threshold; sg13_lv_pmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at ss, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, above threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, above threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, above threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, above threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, above threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 37 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). Every range has judged points.
+The model is claimed valid only in the ranges that meet their bound by more than the agreement tolerance (0.05% above threshold and 0.001 dec below threshold), 42 of 84: sg13_lv_nmos at tt, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, above threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, above threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, above threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, above threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, above threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, above threshold; sg13_lv_nmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ff, L 1 to 2 um, below threshold; sg13_lv_pmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, above threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, above threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, above threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, above threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, above threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 40 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). The 2 ranges that meet their bound within the agreement tolerance are not claimed either, and each is named there too. Every range has judged points.
 
 ## Threshold methods
 
@@ -515,7 +542,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 31443febe54c), commit bc2d3025cae3 with uncommitted changes, 2026-12-20 22:26 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 dc8c3e40ebcc), commit db2e06f4e893, 2026-12-21 04:29 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
