@@ -29,7 +29,7 @@ CHANNEL_SHARE = 1 / 3
 # Planned counts of the passes. A curve or term fit may take this many lmfit evaluations, and a pass over the
 # points this many function evaluations of SciPy's trust-region solver, each with at most one Jacobian. A pass
 # that reaches its count without converging fails the fit. On the shipped plan the passes over the points took at
-# most 61, 343 and 842 steps.
+# most 58, 96 and 749 steps.
 CURVE_EVALUATIONS = 200
 TERM_EVALUATIONS = 4000
 CURRENT_EVALUATIONS = 1000
@@ -37,8 +37,9 @@ LAST_EVALUATIONS = 1500
 CELL_EVALUATIONS = 3000
 
 # Every pass ends on these tolerances of the relative fall of the cost in a step, the step against the parameters
-# and the scaled gradient. The cells' length pass of sg13_lv_nmos at tt crosses a plateau on which the cost falls
-# by about 1e-4 of itself a step, 27% above where it ends, so a tolerance near that would end it there.
+# and the scaled gradient. Without the priors below, the cells' length pass of sg13_lv_nmos at tt crossed a plateau
+# on which the cost fell by about 1e-4 of itself a step, 27% above where it ended, so a tolerance near that would
+# end a pass on such a plateau.
 TOLERANCE = 1e-8
 
 # Starting swing of each first-stage curve; the charge form's n is the physical swing.
@@ -551,6 +552,14 @@ class Bound:
     distance: float
 
 
+def _card_order(name: str) -> tuple:
+    # Scalars in the card's order, then the knots of Vth0 and of the current factor, each by length
+    if name in model.SCALARS:
+        return (model.SCALARS.index(name), 0)
+    head, _, index = name.rpartition("_")
+    return (len(model.SCALARS) + model.KNOTTED.index(head), int(index))
+
+
 def near_bounds(passes: Sequence[Pass]) -> list[Bound]:
     """Parameters that ended within BOUND_SHARE of their bounds' span from a bound, each judged at the end of the
     last pass that freed it, in the order of the card."""
@@ -558,19 +567,15 @@ def near_bounds(passes: Sequence[Pass]) -> list[Bound]:
     for one in passes:
         for name, value, low, high in one.ends:
             last[name] = (value, low, high)
-    order = {name: index for index, name in enumerate(list(model.SCALARS) + [
-        f"{knot}_{k}" for knot in model.KNOTTED for k in range(len(last))])}
     found = []
     for name, (value, low, high) in last.items():
         # Bounds of one sign on both sides, such as a current factor's twentieth to twentyfold, are spans of
         # ratios, so the distance is taken on the logarithm there.
-        if low > 0:
-            value, low, high = (math.log(one) for one in (value, low, high))
-        distance = max(min(value - low, high - value), 0.0) / (high - low)
-        value, low, high = last[name]
+        at, below, above = (math.log(one) for one in (value, low, high)) if low > 0 else (value, low, high)
+        distance = max(min(at - below, above - at), 0.0) / (above - below)
         if distance < BOUND_SHARE:
             found.append(Bound(name, value, low, high, distance))
-    return sorted(found, key=lambda one: (order.get(one.name, len(order)), one.name))
+    return sorted(found, key=lambda one: _card_order(one.name))
 
 
 @dataclass(frozen=True)

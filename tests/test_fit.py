@@ -582,3 +582,10 @@ def test_the_last_pass_that_frees_a_parameter_decides_in_either_order():
     at_bound, inside = ended("a2", 20.0, -20.0, 20.0), ended("a2", 0.5, -20.0, 20.0)
     assert [one.name for one in fit.near_bounds([inside, at_bound])] == ["a2"]
     assert fit.near_bounds([at_bound, inside]) == []
+
+
+def test_parameters_near_a_bound_come_in_the_order_of_the_card():
+    passes = [ended("kp_2", 5e-6, 5e-6, 2e-3), ended("vth0_1", -0.1, -0.1, 0.9), ended("a2", 20.0, -20.0, 20.0),
+              ended("theta1", -2.0, -2.0, 10.0)]
+    assert [one.name for one in fit.near_bounds(passes)] == ["theta1", "a2", "vth0_1", "kp_2"]
+    assert [one.name for one in fit.near_bounds(passes[::-1])] == ["theta1", "a2", "vth0_1", "kp_2"]
