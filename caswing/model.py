@@ -272,6 +272,13 @@ def cell_terms(p: Mapping[str, float], weight, width, depletion, vds) -> dict:
             for target in CELL_TARGETS}
 
 
+def _shared(weight: np.ndarray):
+    # A weight that all points share is passed as a number, so that a set at one weight skips the other.
+    if weight.size and np.all(weight == weight.flat[0]):
+        return float(weight.flat[0])
+    return weight
+
+
 def evaluate(card: Card, vgs, vds, vsb, length, width) -> Terms:
     """Drain current magnitude (A) of an NMOS-like device at magnitudes of Vgs, Vds >= 0 and Vsb >= 0.
 
@@ -284,11 +291,7 @@ def evaluate(card: Card, vgs, vds, vsb, length, width) -> Terms:
     where = where.reshape(length.shape)
     taper = cell_taper(card.lengths, distinct)[where]
     between = (taper > 0) & (taper < 1)
-    weight = np.where(between, 0.0, taper)
-    # A weight that all points share is passed as a number, so that a set at one weight skips the other.
-    if weight.size and np.all(weight == weight.flat[0]):
-        weight = float(weight.flat[0])
-    terms = _channel(card, vgs, vds, vsb, length, width, weight)
+    terms = _channel(card, vgs, vds, vsb, length, width, _shared(np.where(between, 0.0, taper)))
     if not between.any():
         return terms
 
@@ -475,9 +478,7 @@ class Sensitivities:
         taper = cell_taper(card.lengths, self.distinct)[self.where]
         if np.any((taper > 0) & (taper < 1)):
             raise ModelError("a point lies between the first two knots, where the model blends two sets")
-        # A weight that all points share is passed as a number, so that a set at one weight skips the other.
-        uniform = taper.size and np.all(taper == taper.flat[0])
-        self.weight = float(taper.flat[0]) if uniform else taper
+        self.weight = _shared(taper)
         self.cells_weight = np.broadcast_to(taper, length.shape)
         self.inner = {}
         current = _channel(card, *self.biases, self.weight, inner=self.inner).current
