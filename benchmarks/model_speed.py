@@ -147,7 +147,8 @@ def transfer_decks(plan, kit: Kit, card: Path, osdi: Path) -> tuple[dict[str, st
     deck = _one(r"^save .*$", lambda match: "save " + listed, job.deck, "save lines")
     deck = _one(r"^wrdata out\.txt .*$", lambda match: "wrdata out.txt " + listed, deck, "wrdata lines")
     psp = dataclasses.replace(job, deck=deck, vectors=currents)
-    compiled = devices.compiled_job(psp, device, corner, card, osdi, len(sweep.grid(plan, "transfer").lengths))
+    sizes = sweep.instance_sizes(sweep.grid(plan, "transfer"))
+    compiled = devices.compiled_job(psp, device, corner, card, osdi, sizes)
     return {"psp": with_rusage(psp.deck), "compiled": with_rusage(compiled.deck)}, currents, job.points
 
 

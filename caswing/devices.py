@@ -11,7 +11,7 @@ from caswing import files, fit, judge, pending, veriloga
 from caswing.judge import REGIONS, HeldOut, Judgement, JudgeError, Points
 from caswing.plan import Corner, Device, Plan
 from caswing.pool import Job
-from caswing.sweep import KINDS, grid, load_sweep, sweep_job
+from caswing.sweep import KINDS, grid, instance_sizes, load_sweep, sweep_job
 
 # The cells run their transistors with source-bulk bias up to this, in stacks and transmission gates.
 CELL_VSB_MAX = 0.9
@@ -116,8 +116,9 @@ def _replace(lines: list[str], pattern: str, make, count: int, what: str, name: 
     return result
 
 
-def compiled_job(psp: Job, device: Device, corner: Corner, card: Path, osdi: Path, instances: int) -> Job:
-    """The PSP deck of a sweep with every kit instance turned into an instance of the compiled model."""
+def compiled_job(psp: Job, device: Device, corner: Corner, card: Path, osdi: Path, sizes: list[str]) -> Job:
+    """The PSP deck of a sweep with every kit instance turned into an instance of the compiled model, with the
+    same size. Sizes are the instances' as the sweep's grid gives them (sweep.instance_sizes), in order."""
     model = veriloga.model_name(device.name, corner.name)
     vectors = tuple(vector for vector in psp.vectors if not _PSP_VTH.match(vector))
     lines = psp.deck.splitlines()
@@ -127,9 +128,18 @@ def compiled_job(psp: Job, device: Device, corner: Corner, card: Path, osdi: Pat
                      1, "title lines", psp.name)
     lines = _replace(lines, rf"\.lib cornerMOSlv\.lib {re.escape(corner.section)}", lambda match: [f".include {card}"],
                      1, "library lines", psp.name)
-    lines = _replace(lines, rf"x(\d+) (\S+ \S+ \S+ \S+) {re.escape(device.name)} (w=\S+ l=\S+ ng=1)",
-                     lambda match: [f"n{match.group(1)} {match.group(2)} {model} {match.group(3)}"], instances,
+    found = []
+
+    def instance(match):
+        found.append(match.group(3))
+        return [f"n{match.group(1)} {match.group(2)} {model} {match.group(3)}"]
+
+    size = r"w=\S+ l=\S+ ng=\d+(?: ad=\S+ as=\S+ pd=\S+ ps=\S+)?"
+    lines = _replace(lines, rf"x(\d+) (\S+ \S+ \S+ \S+) {re.escape(device.name)} ({size})", instance, len(sizes),
                      "kit instances", psp.name)
+    for number, (given, wanted) in enumerate(zip(found, sizes), 1):
+        if given != wanted:
+            raise DevicesError(f"{psp.name}: kit instance {number} of the PSP deck is {given}, expected {wanted}")
     lines = _replace(lines, r"set num_threads=1", lambda match: [f"pre_osdi {osdi}", match.group(0)], 1,
                      "thread settings", psp.name)
 
@@ -160,8 +170,8 @@ def decks(plan: Plan, corner: Corner, device: Device, card: Path, osdi: Path) ->
     found = []
     for kind in KINDS:
         psp = sweep_job(plan, kind, device, corner)
-        instances = len(grid(plan, kind).lengths)
-        found.append(Decks(kind, device, corner, psp, compiled_job(psp, device, corner, card, osdi, instances)))
+        sizes = instance_sizes(grid(plan, kind))
+        found.append(Decks(kind, device, corner, psp, compiled_job(psp, device, corner, card, osdi, sizes)))
     return found
 
 

@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from caswing import files, judge, model, threshold
-from caswing.judge import CLASSES, Points
+from caswing.judge import ARRAYS, CLASSES, Points
 from caswing.leakage import Leakage
 from caswing.sweep import Sweep, SweepError, read_arrays
 
@@ -92,7 +92,8 @@ def gather(sweep: Sweep) -> Points:
     lengths, biases, drains, gates = sweep.id.shape
     limits = np.empty((lengths, biases, drains))
     for index in range(lengths):
-        w_over_l = sweep.widths[index] / sweep.lengths[index]
+        # The level is the current per square of the whole instance, over all its fingers.
+        w_over_l = sweep.fingers[index] * sweep.widths[index] / sweep.lengths[index]
         # An output sweep holds the same axes with a coarse gate step, and its curves in gate are read alike.
         for body in range(biases):
             for drain in range(drains):
@@ -107,10 +108,13 @@ def gather(sweep: Sweep) -> Points:
         "width": held_instance if sweep.kind in ("width", "body") else np.zeros(len(instance), bool),
         "body": sweep.vsb_held_out[body],
         "drain": sweep.vd_held_out[drain],
+        "cells": held_instance if sweep.kind == "cells" else np.zeros(len(instance), bool),
     }
     return Points(kind=np.full(len(instance), sweep.kind), length=sweep.lengths[instance],
                   width=sweep.widths[instance], vgs=sweep.vg[gate], vds=sweep.vd[drain], vsb=sweep.vsb[body],
-                  current=sweep.id.ravel(), threshold=limits[instance, body, drain], held=held)
+                  current=sweep.id.ravel(), threshold=limits[instance, body, drain], held=held,
+                  fingers=sweep.fingers[instance], drain_area=sweep.drain_area[instance],
+                  drain_perimeter=sweep.drain_perimeter[instance])
 
 
 # Starting values and bounds of the scalar parameters; the knots start from the first two stages.
@@ -599,8 +603,7 @@ class Result:
 
 
 def combine(parts: Sequence[Points]) -> Points:
-    names = ("kind", "length", "width", "vgs", "vds", "vsb", "current", "threshold")
-    return Points(**{name: np.concatenate([getattr(part, name) for part in parts]) for name in names},
+    return Points(**{name: np.concatenate([getattr(part, name) for part in parts]) for name in ARRAYS},
                   held={name: np.concatenate([part.held[name] for part in parts]) for name in CLASSES})
 
 
@@ -631,11 +634,17 @@ def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: f
     points of the fit's grid that no class holds out, of the channel current less the fitted drain leakage. The
     held-out points judge channel and leakage together against PSP's current, as the devices bench does."""
     started = time.process_time()
-    drain = model.leakage_current(leakage, temp_c, points.vgs, points.vds, points.vsb, points.width)
+    drain = model.leakage_current(leakage, temp_c, points.vgs, points.vds, points.vsb, points.width,
+                                  *points.geometry())
     channel, carried = channel_points(points, drain)
     fitted = channel.subset(~points.unseen & carried & on_grid(points, vg_step, vd_step))
     if not len(fitted):
         raise FitError("no fit point above the current floor")
+
+    # The passes take a point's current as one finger's with the kit's drain, so every fit point must be one.
+    if np.any(fitted.fingers != 1) or np.any(fitted.drain_area != 0) or np.any(fitted.drain_perimeter != 0):
+        raise FitError("a fit point has more than one finger or a drain geometry of its own; only held-out points "
+                       "may")
     body_lengths = set(fitted.length[fitted.kind == "body"].tolist())
     if len(body_lengths) != 1 or not np.isclose(body_lengths.pop(), lengths[0], rtol=0, atol=1e-9):
         raise FitError(f"the body sweep is not at the first fit length {lengths[0]:g} um alone, where the cells' "
@@ -657,7 +666,7 @@ def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: f
     return Result(card=card, stderr=stderr, curves=tuple(curves), passes=tuple(passes),
                   bounds=tuple(near_bounds(passes)), fitted=fitted, held_out=held_out,
                   fitted_current=model.drain_current(card, *fitted.bias()),
-                  held_out_current=model.terminal_current(card, leakage, *held_out.bias()),
+                  held_out_current=model.terminal_current(card, leakage, *held_out.bias(), *held_out.geometry()),
                   seconds=time.process_time() - started,
                   left_to_leakage=int(np.count_nonzero(~points.unseen & points.judged & ~carried)))
 
@@ -891,18 +900,18 @@ def card_of(path, data: dict, device: str) -> model.Card:
 
 
 def save_points(path, points: Points, current: np.ndarray) -> None:
-    arrays = {name: getattr(points, name) for name in
-              ("kind", "length", "width", "vgs", "vds", "vsb", "current", "threshold")}
+    arrays = {name: getattr(points, name) for name in ARRAYS}
     arrays |= {f"held_{name}": points.held[name] for name in CLASSES}
     with files.replacing(Path(path), "wb") as stream:
         np.savez(stream, **arrays, model=current)
 
 
 def load_points(path) -> tuple[Points, np.ndarray]:
-    numbers = ("length", "width", "vgs", "vds", "vsb", "current", "threshold", "model")
+    numbers = ("length", "width", "vgs", "vds", "vsb", "current", "threshold", "drain_area", "drain_perimeter",
+               "model")
     flags = tuple(f"held_{name}" for name in CLASSES)
     try:
-        arrays = read_arrays(Path(path), ["kind", *numbers, *flags])
+        arrays = read_arrays(Path(path), ["kind", "fingers", *numbers, *flags])
     except SweepError as error:
         raise FitError(str(error)) from None
     shapes = {array.shape for array in arrays.values()}
@@ -916,6 +925,8 @@ def load_points(path) -> tuple[Points, np.ndarray]:
             raise FitError(f"{path}: {name} has dtype {arrays[name].dtype}, expected bool")
     if arrays["kind"].dtype.kind != "U":
         raise FitError(f"{path}: kind has dtype {arrays['kind'].dtype}, expected text")
-    points = Points(**{name: arrays[name] for name in ("kind", *numbers[:-1])},
+    if arrays["fingers"].dtype.kind != "i":
+        raise FitError(f"{path}: fingers has dtype {arrays['fingers'].dtype}, expected integer")
+    points = Points(**{name: arrays[name] for name in ARRAYS},
                     held={name: arrays[f"held_{name}"] for name in CLASSES})
     return points, arrays["model"]

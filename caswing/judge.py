@@ -10,9 +10,9 @@ BOUND_ABOVE_PCT = 5.0
 BOUND_BELOW_DEC = 0.05
 # The tolerance within which two fits of the same sweeps must agree, in percentage points and decades
 AGREEMENT = {"above": 0.05, "below": 0.001}
-CLASSES = ("length", "width", "body", "drain")
+CLASSES = ("length", "width", "body", "drain", "cells")
 REGIONS = ("above", "below")
-KINDS = ("transfer", "width", "body", "output")
+KINDS = ("transfer", "width", "body", "output", "cells")
 BOUNDS = {"above": BOUND_ABOVE_PCT, "below": BOUND_BELOW_DEC}
 UNITS = {"above": "%", "below": " dec"}
 DIGITS = {"above": 3, "below": 4}
@@ -22,6 +22,9 @@ STATUSES = (MEETS, MISSES, NOT_JUDGED)
 
 POINT_TEXTS = ("device", "corner", "kind", "region")
 POINT_NUMBERS = ("length", "width", "vgs", "vds", "vsb", "id_psp", "id_model", "error")
+# The instance's drain geometry of each point: its finger count, and its drain area (um²) and perimeter (um) over
+# the fingers, zero where the kit's subcircuit sets them
+GEOMETRY = ("fingers", "drain_area", "drain_perimeter")
 
 
 class JudgeError(Exception):
@@ -30,7 +33,11 @@ class JudgeError(Exception):
 
 @dataclass(frozen=True)
 class Points:
-    """Bias points of one device at one corner, in magnitudes, with what holds each out of the fit."""
+    """Bias points of one device at one corner, in magnitudes, with what holds each out of the fit.
+
+    Width is the finger width (um) and current the instance's drain current over all its fingers. Each point has
+    one finger and the kit's drain geometry unless fingers, drain_area and drain_perimeter say otherwise.
+    """
     kind: np.ndarray
     length: np.ndarray
     width: np.ndarray
@@ -40,6 +47,17 @@ class Points:
     current: np.ndarray
     threshold: np.ndarray
     held: dict = field(default_factory=dict)
+    fingers: np.ndarray = None
+    drain_area: np.ndarray = None
+    drain_perimeter: np.ndarray = None
+
+    def __post_init__(self):
+        count = len(self.current)
+        if self.fingers is None:
+            object.__setattr__(self, "fingers", np.ones(count, int))
+        for name in ("drain_area", "drain_perimeter"):
+            if getattr(self, name) is None:
+                object.__setattr__(self, name, np.zeros(count))
 
     def __len__(self) -> int:
         return len(self.current)
@@ -57,12 +75,18 @@ class Points:
         return self.vgs >= self.threshold
 
     def subset(self, mask: np.ndarray) -> "Points":
-        arrays = {name: getattr(self, name)[mask] for name in
-                  ("kind", "length", "width", "vgs", "vds", "vsb", "current", "threshold")}
+        arrays = {name: getattr(self, name)[mask] for name in ARRAYS}
         return Points(**arrays, held={name: flags[mask] for name, flags in self.held.items()})
 
     def bias(self) -> tuple[np.ndarray, ...]:
         return self.vgs, self.vds, self.vsb, self.length, self.width
+
+    def geometry(self) -> tuple[np.ndarray, ...]:
+        return self.fingers, self.drain_area, self.drain_perimeter
+
+
+# The arrays of a set of points, one value a point
+ARRAYS = ("kind", "length", "width", "vgs", "vds", "vsb", "current", "threshold", *GEOMETRY)
 
 
 @dataclass(frozen=True)
@@ -88,10 +112,13 @@ class Point:
     id_model: float
     error: float
     region: str
+    fingers: int = 1
 
     def text(self) -> str:
-        return (f"{self.device} L {self.length:g} um W {self.width:g} um Vgs {self.vgs:g} V Vds {self.vds:g} V "
-                f"Vsb {self.vsb:g} V {self.corner}")
+        # The finger count is named only past one finger, so that the points of one-finger devices read as before.
+        fingers = "" if self.fingers == 1 else f" ng {self.fingers}"
+        return (f"{self.device} L {self.length:g} um W {self.width:g} um{fingers} Vgs {self.vgs:g} V "
+                f"Vds {self.vds:g} V Vsb {self.vsb:g} V {self.corner}")
 
 
 @dataclass(frozen=True, kw_only=True)
@@ -220,7 +247,8 @@ def guard_band(one: Measure) -> tuple[bool, bool]:
 
 def _order(point: Point) -> tuple:
     # Ties between equal errors go to this order, so that the worst never depends on the order of the points.
-    return (point.length, point.width, point.vsb, point.vds, point.vgs, point.kind, point.id_psp, point.id_model)
+    return (point.length, point.width, point.fingers, point.vsb, point.vds, point.vgs, point.kind, point.id_psp,
+            point.id_model)
 
 
 def _status(judged: int, worst_error: float | None, bound: float) -> str:
@@ -296,11 +324,14 @@ class _Reader:
         self.mapping(value, name)
         texts = {key: self.text(value, key, name) for key in POINT_TEXTS}
         numbers = {key: self.number(value, key, name) for key in POINT_NUMBERS}
+        fingers = self.count(value, "fingers", name)
+        if fingers < 1:
+            self.fail(f"{name}.fingers", f"{fingers!r} is not a finger count")
         if texts["kind"] not in KINDS:
             self.fail(f"{name}.kind", f"{texts['kind']!r} is not one of {', '.join(KINDS)}")
         if texts["region"] not in REGIONS:
             self.fail(f"{name}.region", f"{texts['region']!r} is not one of {', '.join(REGIONS)}")
-        return Point(**texts, **numbers)
+        return Point(**texts, **numbers, fingers=fingers)
 
     def measure(self, record: dict, path: str) -> dict:
         # The fields after the name of a tally or range, checked against each other
@@ -351,7 +382,8 @@ def _checked(held_out: HeldOut) -> dict:
 
     # Shapes and classes
     points = held_out.points
-    columns = {name: getattr(points, name) for name in ("length", "width", "vgs", "vds", "vsb", "threshold")}
+    columns = {name: getattr(points, name) for name in ("length", "width", "vgs", "vds", "vsb", "threshold",
+                                                         "drain_area", "drain_perimeter")}
     columns |= {"id_psp": points.current, "id_model": held_out.model}
     arrays = {}
     for name, column in columns.items():
@@ -360,6 +392,9 @@ def _checked(held_out: HeldOut) -> dict:
         except (TypeError, ValueError):
             raise JudgeError(f"{where}: {name} is not an array of numbers") from None
     arrays["kind"] = np.asarray(points.kind)
+    arrays["fingers"] = np.asarray(points.fingers)
+    if arrays["fingers"].dtype.kind not in "iu":
+        raise JudgeError(f"{where}: fingers is {arrays['fingers'].dtype}, not an array of whole numbers")
     if not isinstance(points.held, dict):
         raise JudgeError(f"{where}: held is not a mapping of class to array")
     for name in points.held:
@@ -393,6 +428,10 @@ def _checked(held_out: HeldOut) -> dict:
     for name in ("vgs", "vds", "vsb"):
         _refuse(arrays, ~(np.isfinite(arrays[name]) & (arrays[name] >= 0)), where,
                 f"{name} not a finite magnitude", name, " V")
+    _refuse(arrays, arrays["fingers"] < 1, where, "fingers under 1", "fingers")
+    for name, unit in (("drain_area", " um²"), ("drain_perimeter", " um")):
+        _refuse(arrays, ~(np.isfinite(arrays[name]) & (arrays[name] >= 0)), where,
+                f"{name} not zero or positive and finite", name, unit)
     _refuse(arrays, np.isnan(arrays["threshold"]), where, "threshold is NaN", "threshold", " V")
     # The sweep loader holds no sign at zero drain bias, where the current is noise around zero.
     _refuse(arrays, ~np.isfinite(arrays["id_psp"]) | ((arrays["vds"] > 0) & (arrays["id_psp"] < -RESOLUTION)),
@@ -424,7 +463,7 @@ def _point(held_out: HeldOut, arrays: dict, index: int, error: float, region: st
     return Point(held_out.device, held_out.corner, str(arrays["kind"][index]),
                  *(float(arrays[name][index]) for name in ("length", "width", "vgs", "vds", "vsb", "id_psp",
                                                            "id_model")),
-                 float(error), region)
+                 float(error), region, int(arrays["fingers"][index]))
 
 
 def _group(held_out: HeldOut, arrays: dict, error: np.ndarray, member: np.ndarray, region: str) -> tuple:

@@ -132,28 +132,31 @@ def thermal_voltage(temp_c: float) -> float:
     return Boltzmann * (temp_c + zero_Celsius) / elementary_charge
 
 
-def kit_drain_geometry(width, fingers: int = 1) -> tuple[np.ndarray, np.ndarray]:
+def kit_drain_geometry(width, fingers=1) -> tuple[np.ndarray, np.ndarray]:
     """AD (um²) and PD (um) of one finger, as the kit's subcircuit sets them from w (um) and ng when the
-    instance gives no as, and divided by ng. PSP takes the instance's totals over its fingers."""
+    instance gives no as, and divided by ng. PSP takes the instance's totals over its fingers. The finger count
+    may be an array, one a width."""
+    fingers = np.asarray(fingers)
     finger = np.maximum(np.asarray(width, float) / fingers, KIT_WIDTH_MIN)
-    if fingers % 2:
-        area = finger * (KIT_EXTENSION_ODD + (fingers - 1) / 2 * KIT_PITCH) / fingers
-        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + KIT_EXTENSION_ODD
+    odd_area = finger * (KIT_EXTENSION_ODD + (fingers - 1) / 2 * KIT_PITCH) / fingers
+    odd_perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + KIT_EXTENSION_ODD
                          + (fingers - 1) / 2 * KIT_PITCH) / fingers
-        return area, perimeter
-    return finger * KIT_EXTENSION_EVEN, finger + KIT_PITCH
+    odd = fingers % 2 == 1
+    return (np.where(odd, odd_area, finger * KIT_EXTENSION_EVEN),
+            np.where(odd, odd_perimeter, finger + KIT_PITCH))
 
 
-def kit_source_geometry(width, fingers: int = 1) -> tuple[np.ndarray, np.ndarray]:
+def kit_source_geometry(width, fingers=1) -> tuple[np.ndarray, np.ndarray]:
     """AS (um²) and PS (um) of one finger, as the kit's subcircuit sets them with no as given, over ng. With an
     odd finger count source and drain are alike; with an even one the source takes both outer ends."""
-    if fingers % 2:
-        return kit_drain_geometry(width, fingers)
+    fingers = np.asarray(fingers)
+    drain_area, drain_perimeter = kit_drain_geometry(width, fingers)
     finger = np.maximum(np.asarray(width, float) / fingers, KIT_WIDTH_MIN)
-    inner = max(fingers - 2, 0) / 2
+    inner = np.maximum(fingers - 2, 0) / 2
     area = finger * (2 * KIT_EXTENSION_ODD + inner * KIT_PITCH) / fingers
     perimeter = 2 * (finger * (2 + inner) + 2 * KIT_EXTENSION_ODD + inner * KIT_PITCH) / fingers
-    return area, perimeter
+    odd = fingers % 2 == 1
+    return np.where(odd, drain_area, area), np.where(odd, drain_perimeter, perimeter)
 
 
 # Forms on NMOS-like magnitudes: Vdb > 0 is reverse bias of the drain junction, currents flow into the drain.

@@ -639,14 +639,18 @@ class Sensitivities:
 
 # The current at the drain terminal, as the devices bench measures it
 
-def leakage_current(leakage: Leakage, temp_c: float, vgs, vds, vsb, width, fingers: int = 1, area=None,
+def leakage_current(leakage: Leakage, temp_c: float, vgs, vds, vsb, width, fingers=1, area=None,
                     perimeter=None) -> np.ndarray:
     """Drain leakage (A) of an NMOS-like device at temp_c (C) and at Vgs, Vds and Vsb in its own sense, of
     either sign, with fingers of the given width (um). Area and perimeter are the instance's AD (um^2) and PD
-    (um) over its fingers, and each that is not given is the kit's drain, as the module takes it."""
+    (um) over its fingers, and each that is not given, or zero at a point, is the kit's drain, as the module
+    takes it. Fingers, area and perimeter may be arrays, one value a point."""
+    fingers = np.asarray(fingers)
     kit_area, kit_perimeter = leakage_forms.kit_drain_geometry(np.asarray(width, float) * fingers, fingers)
-    finger_area = kit_area if area is None else np.asarray(area, float) / fingers
-    finger_perimeter = kit_perimeter if perimeter is None else np.asarray(perimeter, float) / fingers
+    area = np.asarray(0.0 if area is None else area, float)
+    perimeter = np.asarray(0.0 if perimeter is None else perimeter, float)
+    finger_area = np.where(area > 0, area / fingers, kit_area)
+    finger_perimeter = np.where(perimeter > 0, perimeter / fingers, kit_perimeter)
     return fingers * leakage_forms.drain_leakage(leakage, leakage_forms.thermal_voltage(temp_c), vgs, vds, vsb,
                                                  width, finger_area, finger_perimeter)
 
@@ -663,7 +667,7 @@ def source_leakage_current(leakage: Leakage, temp_c: float, vgs, vsb, width, fin
     return fingers * found.total
 
 
-def terminal_current(card: Card, leakage: Leakage, vgs, vds, vsb, length, width, fingers: int = 1, area=None,
+def terminal_current(card: Card, leakage: Leakage, vgs, vds, vsb, length, width, fingers=1, area=None,
                      perimeter=None) -> np.ndarray:
     """Current (A) into the drain terminal of an NMOS-like device, channel current and drain leakage, at Vgs,
     Vds and Vsb in its own sense. With Vds < 0 drain and source exchange for the channel, as in the module."""

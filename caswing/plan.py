@@ -82,6 +82,30 @@ class BodySweep:
 
 
 @dataclass(frozen=True)
+class CellInstance:
+    """One transistor line of the cells' netlist: total width (um) over its fingers, and drain and source area
+    (m²) and perimeter (m) as the netlist gives them."""
+    width: float
+    fingers: int
+    drain_area: float
+    source_area: float
+    drain_perimeter: float
+    source_perimeter: float
+
+    @property
+    def finger_width(self) -> float:
+        return self.width / self.fingers
+
+
+@dataclass(frozen=True)
+class CellsSweep:
+    length: float
+    vd: tuple[float, ...]
+    vsb: tuple[float, ...]
+    instances: tuple[CellInstance, ...]
+
+
+@dataclass(frozen=True)
 class OutputSweep:
     vg_start: float
     vg_stop: float
@@ -164,6 +188,7 @@ class Plan:
     transfer: Transfer
     width: WidthSweep
     body: BodySweep
+    cells: CellsSweep
     output: OutputSweep
     series: SeriesSweep
     capacitance: CapacitanceSweep
@@ -181,12 +206,12 @@ class Plan:
 
 METHOD_SPREAD_MV = 100.0
 
-# The largest deck of the shipped plan, the leakage deck, holds 32,361 points, so this is about six times it.
-DECK_POINTS = 200_000
+# The largest deck of the shipped plan, the cells' deck, holds 328,692 points, so this is about six times it.
+DECK_POINTS = 2_000_000
 
 KEYS = {
-    "": {"name", "kit", "corner", "device", "order", "findings", "fit", "transfer", "width", "body", "output",
-         "series", "capacitance", "leakage", "limits"},
+    "": {"name", "kit", "corner", "device", "order", "findings", "fit", "transfer", "width", "body", "cells",
+         "output", "series", "capacitance", "leakage", "limits"},
     "corner": {"name", "temp", "vdd"},
     "device": {"name", "polarity"},
     "order": {"temp"},
@@ -195,6 +220,8 @@ KEYS = {
     "transfer": {"vg_stop", "vg_step", "vd", "width", "lengths_fit", "lengths_held_out"},
     "width": {"length", "widths_fit", "widths_held_out"},
     "body": {"length", "vd", "widths", "vsb_fit", "vsb_held_out"},
+    "cells": {"length", "vd", "vsb", "instances"},
+    "cells instance": {"w", "ng", "ad", "as", "pd", "ps"},
     "output": {"vg_start", "vg_stop", "vg_step", "vd_stop", "vd_step"},
     "series": {"vg_start", "vg_stop", "vg_step", "lengths", "width", "vd_linear", "added_ohms", "min_correlation",
                "intersection_spread_um", "min_lines"},
@@ -211,10 +238,11 @@ def shipped_plan() -> Path:
     return Path(str(resources.files("caswing") / "plans" / "default.toml"))
 
 
-def _check_keys(table: dict, section: str, path: Path):
+def _check_keys(table: dict, section: str, path: Path, where: str | None = None):
     unknown = set(table) - KEYS[section]
     missing = KEYS[section] - set(table) - OPTIONAL.get(section, set())
-    where = f"[{section}]" if section else "top level"
+    if where is None:
+        where = f"[{section}]" if section else "top level"
     if unknown:
         raise PlanError(f"{path}: unknown key {sorted(unknown)} at {where}")
     if missing:
@@ -368,6 +396,50 @@ def _table(data: dict, key: str, path: Path) -> tuple[dict, str]:
     return table, f"[{key}]"
 
 
+def _cells(data: dict, transfer: Transfer, path: Path) -> CellsSweep:
+    table, where = _table(data, "cells", path)
+    length = read_number(table, "length", where, path)
+    if length <= 0:
+        raise PlanError(f"{path}: {where} length must be positive")
+    # The compiled model stops ngspice at a length outside its knots, so the cells' length must lie within them.
+    low, high = transfer.lengths_fit[0], transfer.lengths_fit[-1]
+    if not low - 1e-9 <= length <= high + 1e-9:
+        raise PlanError(f"{path}: {where} length {length:g} um lies outside the fit lengths {low:g} to {high:g} um")
+    vd = _ascending(read_numbers(table, "vd", where, path), f"{where} vd", path)
+    vsb = _ascending(read_numbers(table, "vsb", where, path), f"{where} vsb", path, zero=True)
+
+    # Instances, each a distinct line of the cells' netlist
+    entries = table["instances"]
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise PlanError(f"{path}: {where} instances: {shown(entries)} is not a list of tables")
+    if not entries:
+        raise PlanError(f"{path}: {where} instances: the list is empty")
+    instances, seen = [], {}
+    for number, entry in enumerate(entries, 1):
+        at = f"{where} instances item {number}"
+        _check_keys(entry, "cells instance", path, at)
+        fingers = read_count(entry, "ng", at, path)
+        if fingers < 1:
+            raise PlanError(f"{path}: {at} ng must be 1 or more")
+        values = {key: read_number(entry, key, at, path) for key in ("w", "ad", "as", "pd", "ps")}
+        for key, value in values.items():
+            if value <= 0:
+                raise PlanError(f"{path}: {at} {key} must be positive")
+        if not values["w"] / fingers > 0:
+            raise PlanError(f"{path}: {at} finger width w/ng must be positive")
+        instance = CellInstance(values["w"], fingers, values["ad"], values["as"], values["pd"], values["ps"])
+
+        # Decks write each value at six digits, so two lines are the same when they read alike there.
+        written = tuple(f"{value:g}" for value in (instance.width, instance.fingers, instance.drain_area,
+                                                   instance.source_area, instance.drain_perimeter,
+                                                   instance.source_perimeter))
+        if written in seen:
+            raise PlanError(f"{path}: {where} instances items {seen[written]} and {number} are the same line")
+        seen[written] = number
+        instances.append(instance)
+    return CellsSweep(length, vd, vsb, tuple(instances))
+
+
 def load(path: str | Path | None = None) -> Plan:
     path = Path(path) if path is not None else shipped_plan()
     text = read_utf8(path, PlanError, "plan")
@@ -457,6 +529,8 @@ def load(path: str | Path | None = None) -> Plan:
         raise PlanError(f"{path}: {where} length must be positive")
     _apart(body.vsb_fit, body.vsb_held_out, f"{where} vsb", "V", path)
 
+    cells = _cells(data, transfer, path)
+
     table, where = _table(data, "output", path)
     output = OutputSweep(*(read_number(table, key, where, path)
                            for key in ("vg_start", "vg_stop", "vg_step", "vd_stop", "vd_step")))
@@ -529,7 +603,7 @@ def load(path: str | Path | None = None) -> Plan:
                 raise PlanError(f"{path}: {where} deck_points must be positive")
 
     plan = Plan(name, kit, tuple(corners), tuple(devices), order_temp, method_spread_mv, vd_held_out, transfer,
-                width, body, output, series, capacitance, leakage, path, text, fit_vg_step, fit_vd_step)
+                width, body, cells, output, series, capacitance, leakage, path, text, fit_vg_step, fit_vd_step)
     check_deck_points(plan, deck_limit)
     return plan
 
@@ -552,6 +626,7 @@ def deck_sizes(plan: Plan) -> dict[str, tuple[tuple[int, ...], int]]:
         "transfer": (gate, len(transfer.lengths)),
         "width": (gate, len(plan.width.widths)),
         "body": ((transfer.vg_points, len(body.vd), len(body.vsb)), len(body.widths)),
+        "cells": ((transfer.vg_points, len(plan.cells.vd), len(plan.cells.vsb)), len(plan.cells.instances)),
         "output": ((output.vg_points, output.vd_points), len(transfer.lengths)),
         "series": ((series.vg_points,), probed),
         "capacitance": ((capacitance_points, len(capacitance.vd)), len(capacitance.lengths) + cells),

@@ -1,7 +1,7 @@
 import dataclasses
 import zipfile
 import zlib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -16,16 +16,30 @@ class SweepError(Exception):
     pass
 
 
-KINDS = ("transfer", "width", "body", "output")
+# The fit takes its points from these kinds, and the cells' sweep is held out of it as a whole.
+FIT_KINDS = ("transfer", "width", "body", "output")
+KINDS = (*FIT_KINDS, "cells")
+
+# The gate sweeps that are extracted. The cells' sweep runs on the gate deck too, but it is only judged.
 GATE_KINDS = ("transfer", "width", "body")
 
 # The corner-order check compares the sections over these sweeps at the order temperature.
 ORDER_KINDS = ("transfer", "width")
 
 
+# Instance geometry, its unit in the grid against the deck's, and its name in the deck
+GEOMETRY = {"drain_area": (1e-12, "ad"), "source_area": (1e-12, "as"), "drain_perimeter": (1e-6, "pd"),
+            "source_perimeter": (1e-6, "ps")}
+
+
 @dataclass(frozen=True)
 class Grid:
-    """What the plan asks of one sweep: its axes, its devices and what is held out of the fit."""
+    """What the plan asks of one sweep: its axes, its devices and what is held out of the fit.
+
+    Each instance has its finger width (um) in widths and its finger count in fingers, one when not given. Its drain
+    and source area (um²) and perimeter (um) are totals over its fingers, and zero, the default, where the deck gives
+    none and the kit's subcircuit sets them.
+    """
     kind: str
     vg: np.ndarray
     vd: np.ndarray
@@ -35,10 +49,35 @@ class Grid:
     held_out: np.ndarray
     vd_held_out: np.ndarray
     vsb_held_out: np.ndarray
+    fingers: np.ndarray = field(default=None, kw_only=True)
+    drain_area: np.ndarray = field(default=None, kw_only=True)
+    drain_perimeter: np.ndarray = field(default=None, kw_only=True)
+    source_area: np.ndarray = field(default=None, kw_only=True)
+    source_perimeter: np.ndarray = field(default=None, kw_only=True)
+
+    def __post_init__(self):
+        count = len(self.lengths)
+        if self.fingers is None:
+            object.__setattr__(self, "fingers", np.ones(count, int))
+        for name in GEOMETRY:
+            if getattr(self, name) is None:
+                object.__setattr__(self, name, np.zeros(count))
 
     @property
     def shape(self) -> tuple[int, int, int, int]:
         return len(self.lengths), len(self.vsb), len(self.vd), len(self.vg)
+
+
+def instance_sizes(axes: Grid) -> list[str]:
+    """The size of each instance as its deck line gives it, with its total width over the fingers."""
+    sizes = []
+    for index in range(len(axes.lengths)):
+        fingers = int(axes.fingers[index])
+        size = f"w={axes.widths[index] * fingers:g}u l={axes.lengths[index]:g}u ng={fingers}"
+        if axes.drain_area[index] > 0:
+            size += "".join(f" {name}={getattr(axes, key)[index] * scale:g}" for key, (scale, name) in GEOMETRY.items())
+        sizes.append(size)
+    return sizes
 
 
 def grid(plan: Plan, kind: str) -> Grid:
@@ -72,10 +111,28 @@ def grid(plan: Plan, kind: str) -> Grid:
         vg = np.round(output.vg_start + np.arange(output.vg_points) * output.vg_step, 12)
         vd = np.round(np.arange(output.vd_points) * output.vd_step, 12)
         vsb, vsb_held_out = zero, np.zeros(1, bool)
+    elif kind == "cells":
+        return _cells_grid(plan, gate)
     else:
         raise SweepError(f"no sweep kind {kind!r} (kinds are {', '.join(KINDS)})")
     vd_held_out = np.array([plan.drain_held_out(float(v)) for v in vd], bool)
     return Grid(kind, vg, vd, vsb, lengths, widths, held_out, vd_held_out, vsb_held_out)
+
+
+def _cells_grid(plan: Plan, gate: np.ndarray) -> Grid:
+    cells = plan.cells
+    instances = cells.instances
+    count = len(instances)
+
+    def each(name: str) -> np.ndarray:
+        return np.array([getattr(instance, name) / GEOMETRY[name][0] for instance in instances])
+
+    # The whole sweep is held out by its own class, so no drain or body bias is marked on its own.
+    return Grid("cells", gate, np.array(cells.vd), np.array(cells.vsb), np.full(count, cells.length),
+                np.round([instance.finger_width for instance in instances], 12), np.ones(count, bool),
+                np.zeros(len(cells.vd), bool), np.zeros(len(cells.vsb), bool),
+                fingers=np.array([instance.fingers for instance in instances], int),
+                **{name: each(name) for name in GEOMETRY})
 
 
 @dataclass(frozen=True)
@@ -139,6 +196,16 @@ class Sweep(Grid):
         widths = checked_array(arrays, "widths", path, "f", lengths.shape)
         if not np.all(widths > 0):
             raise SweepError(f"{path}: widths holds a width that is not positive")
+        fingers = checked_array(arrays, "fingers", path, "i", lengths.shape)
+        if not np.all(fingers >= 1):
+            raise SweepError(f"{path}: fingers holds a count under 1")
+        geometry = {name: checked_array(arrays, name, path, "f", lengths.shape) for name in GEOMETRY}
+        for name, values in geometry.items():
+            if not np.all(values >= 0):
+                raise SweepError(f"{path}: {name} holds a negative value")
+        given = np.array([values > 0 for values in geometry.values()])
+        if not np.all(given.all(axis=0) | ~given.any(axis=0)):
+            raise SweepError(f"{path}: an instance gives some of its drain and source geometry and not the rest")
         held_out = checked_array(arrays, "held_out", path, "b", lengths.shape)
         vd_held_out = checked_array(arrays, "vd_held_out", path, "b", vd.shape)
         vsb_held_out = checked_array(arrays, "vsb_held_out", path, "b", vsb.shape)
@@ -149,8 +216,8 @@ class Sweep(Grid):
         vth_psp = checked_array(arrays, "vth_psp", path, "f", shape)
 
         return cls(kind=kind, device=device, polarity=polarity, corner=corner, section=section, temp=temp, vg=vg,
-                   vd=vd, vsb=vsb, lengths=lengths, widths=widths, held_out=held_out, vd_held_out=vd_held_out,
-                   vsb_held_out=vsb_held_out, id=current, vth_psp=vth_psp)
+                   vd=vd, vsb=vsb, lengths=lengths, widths=widths, fingers=fingers, **geometry, held_out=held_out,
+                   vd_held_out=vd_held_out, vsb_held_out=vsb_held_out, id=current, vth_psp=vth_psp)
 
 
 def read_arrays(path: Path, names: list[str]) -> dict[str, np.ndarray]:
@@ -181,7 +248,7 @@ def read_arrays(path: Path, names: list[str]) -> dict[str, np.ndarray]:
 
 def checked_array(arrays: dict, name: str, path: Path, kind: str, shape: tuple) -> np.ndarray:
     value = arrays[name]
-    kinds = {"f": "float", "b": "bool", "U": "text"}
+    kinds = {"f": "float", "b": "bool", "U": "text", "i": "integer"}
     if value.dtype.kind != kind:
         raise SweepError(f"{path}: {name} has dtype {value.dtype}, expected {kinds[kind]}")
     if value.shape != shape:
@@ -224,7 +291,7 @@ def _vth_vector(index: int, device: Device) -> str:
 def sweep_job(plan: Plan, kind: str, device: Device, corner: Corner) -> Job:
     axes = grid(plan, kind)
     sign = device.sign
-    instances = [{"length": f"{length:g}", "width": f"{width:g}"} for length, width in zip(axes.lengths, axes.widths)]
+    instances = instance_sizes(axes)
     name = sweep_name(kind, device, corner)
     settings = dict(kind=kind, device=device.name, section=corner.section, temp=f"{corner.temp:g}",
                     instances=instances)
@@ -299,9 +366,10 @@ def load_sweep(plan: Plan, kind: str, device: Device, corner: Corner, vectors: d
         if check_sign and bad.any():
             body, drain, gate_index = np.argwhere(bad)[0]
             drain = np.flatnonzero(axes.vd > 0)[drain]
+            fingers = "" if axes.fingers[index] == 1 else f" ng {axes.fingers[index]}"
             raise SweepError(
-                f"{source}: {device.name} L {axes.lengths[index]:g} um W {axes.widths[index]:g} um drain current has "
-                f"the wrong sign at Vsb {axes.vsb[body]:g} V, Vd {axes.vd[drain]:g} V, "
+                f"{source}: {device.name} L {axes.lengths[index]:g} um W {axes.widths[index]:g} um{fingers} drain "
+                f"current has the wrong sign at Vsb {axes.vsb[body]:g} V, Vd {axes.vd[drain]:g} V, "
                 f"Vg {axes.vg[gate_index]:g} V"
             )
         currents[index] = current
@@ -325,11 +393,11 @@ def check_slice(sweep: Sweep, plan: Plan, kind: str, device: Device, corner: Cor
         if found != wanted:
             raise SweepError(f"{path}: sweep has {name} {found}, the plan {wanted}; run `caswing sweep` again")
     axes = grid(plan, kind)
-    for name in ("vg", "vd", "vsb", "lengths", "widths"):
+    for name in ("vg", "vd", "vsb", "lengths", "widths", *GEOMETRY):
         found, wanted = getattr(sweep, name), getattr(axes, name)
         if np.shape(found) != np.shape(wanted) or not np.allclose(found, wanted, rtol=0, atol=1e-9):
             raise SweepError(f"{path}: sweep {name} differs from the plan's; run `caswing sweep` again")
-    for name in ("held_out", "vd_held_out", "vsb_held_out"):
+    for name in ("fingers", "held_out", "vd_held_out", "vsb_held_out"):
         if not np.array_equal(getattr(sweep, name), getattr(axes, name)):
             raise SweepError(f"{path}: sweep {name} differs from the plan's; run `caswing sweep` again")
 

@@ -1,6 +1,8 @@
+import dataclasses
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,7 +17,7 @@ from caswing.plan import Corner
 from caswing.pool import RunError, _cache_key
 from caswing.selection import select
 from caswing.stages import devices as devices_stage
-from caswing.sweep import KINDS, grid, sweep_job
+from caswing.sweep import KINDS, grid, instance_sizes, sweep_job
 
 SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
 FAKE_NGSPICE = Path(__file__).parent / "cases" / "devices" / "fake_ngspice.py"
@@ -281,8 +283,41 @@ def test_compiled_deck_refuses_a_psp_deck_of_other_instances(tmp_path):
     plan = plan_module.load(SMALL)
     card, osdi = devices.model_files(model_folder(tmp_path), TT)
     psp = sweep_job(plan, "transfer", plan.devices[0], TT)
+    sizes = instance_sizes(grid(plan, "transfer"))
     with pytest.raises(DevicesError, match="3 kit instances in the PSP deck, expected 4"):
-        devices.compiled_job(psp, plan.devices[0], TT, card, osdi, 4)
+        devices.compiled_job(psp, plan.devices[0], TT, card, osdi, sizes + ["w=1u l=2u ng=1"])
+    with pytest.raises(DevicesError, match="3 kit instances in the PSP deck, expected 2"):
+        devices.compiled_job(psp, plan.devices[0], TT, card, osdi, sizes[:2])
+
+
+def test_compiled_deck_of_the_cells_carries_each_line_over(tmp_path):
+    plan = plan_module.load(SMALL)
+    nmos = plan.devices[0]
+    card, osdi = devices.model_files(model_folder(tmp_path), TT)
+    pair, = [one for one in devices.decks(plan, TT, nmos, card, osdi) if one.kind == "cells"]
+    assert [line for line in pair.compiled.deck.splitlines() if line.startswith("n")] == [
+        "n0 d0 g 0 b caswing_sg13_lv_nmos_tt w=0.42u l=0.13u ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06",
+        "n1 d1 g 0 b caswing_sg13_lv_nmos_tt w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06",
+        "n2 d2 g 0 b caswing_sg13_lv_nmos_tt w=2.22u l=0.13u ng=3 ad=5.328e-13 as=5.328e-13 pd=4.4e-06 ps=4.4e-06"]
+    assert pair.compiled.points == pair.psp.points == 31 * 4
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (" ng=3 ", " ng=2 ", "kit instance 3 of the PSP deck is w=2.22u l=0.13u ng=2 ad=5.328e-13 as=5.328e-13 "
+     "pd=4.4e-06 ps=4.4e-06, expected w=2.22u l=0.13u ng=3 ad=5.328e-13 as=5.328e-13 pd=4.4e-06 ps=4.4e-06"),
+    (" ad=2.516e-13 ", " ad=2.5e-13 ", "kit instance 2 of the PSP deck is w=0.74u l=0.13u ng=1 ad=2.5e-13"),
+    (" ps=1.52e-06", " ps=1.52e-06 m=2", "2 kit instances in the PSP deck, expected 3"),
+    (" as=1.428e-13 pd=1.52e-06", " pd=1.52e-06", "2 kit instances in the PSP deck, expected 3"),
+], ids=["fingers", "drain area", "a multiplier", "no source area"])
+def test_compiled_deck_refuses_a_cells_line_that_differs(tmp_path, old, new, message):
+    plan = plan_module.load(SMALL)
+    nmos = plan.devices[0]
+    card, osdi = devices.model_files(model_folder(tmp_path), TT)
+    psp = sweep_job(plan, "cells", nmos, TT)
+    assert psp.deck.count(old) == 1
+    changed = dataclasses.replace(psp, deck=psp.deck.replace(old, new))
+    with pytest.raises(DevicesError, match=re.escape(message)):
+        devices.compiled_job(changed, nmos, TT, card, osdi, instance_sizes(grid(plan, "cells")))
 
 
 def test_cache_key_follows_the_card_and_the_module(tmp_path):
@@ -388,7 +423,7 @@ def test_stage_judges_the_compiled_decks_against_psp(tmp_path, stand_in, monkeyp
                      "pmos_below_dec = 0.01284"]
     assert results[0].figures["nmos_above_pct"] == pytest.approx(3.0)
     assert results[0].figures["pmos_below_dec"] == pytest.approx(math.log10(1.03))
-    assert results[0].runs == {"decks": 16, "planned": 16, "ran": 16, "cached": 0}
+    assert results[0].runs == {"decks": 20, "planned": 20, "ran": 20, "cached": 0}
 
     # The record and the points read back.
     build = tmp_path / "build"
@@ -398,8 +433,17 @@ def test_stage_judges_the_compiled_decks_against_psp(tmp_path, stand_in, monkeyp
     assert np.all(points.unseen)
     assert model == pytest.approx(1.03 * points.current, rel=1e-8, abs=1e-20)
 
+    # Every point of the cells' sweep is held out by its class, and those of the cells' finger width (0.74 um on
+    # the small plan) lie in the cells' range whatever their finger count.
+    cells = points.kind == "cells"
+    assert np.array_equal(points.held["cells"], cells) and cells.sum() == 3 * 2 * 2 * 31
+    assert sorted(set(points.fingers[cells])) == [1, 3]
+    in_range = devices.cell_range(plan_module.load(SMALL), TT).holds(points)
+    assert np.array_equal(in_range[cells], points.width[cells] == 0.74)
+    assert record.devices["sg13_lv_nmos"].judgement.tally("cells", "above").judged > 0
+
     # A second run takes every deck from the cache.
-    assert bench(tmp_path, stand_in)[0].runs == {"decks": 16, "planned": 16, "ran": 0, "cached": 16}
+    assert bench(tmp_path, stand_in)[0].runs == {"decks": 20, "planned": 20, "ran": 0, "cached": 20}
 
 
 def test_stage_prints_each_corner_under_its_name(tmp_path, stand_in, capsys):
@@ -427,11 +471,11 @@ def test_missing_or_garbled_psp_output_fails(tmp_path, stand_in, monkeypatch, sp
     message = str(raised.value)
     reason = "line 3 is not numeric" if spoiled == "garbled" else "cannot read"
     assert f"out.txt: {reason}" in message
-    assert message.count("out.txt") == 8
+    assert message.count("out.txt") == 10
     assert not (tmp_path / "build" / "bench" / "devices" / "tt.json").exists()
 
 
 def test_runs_past_the_planned_count_fail(tmp_path, stand_in, monkeypatch):
-    monkeypatch.setattr(devices_stage, "planned_runs", lambda count: 15)
-    with pytest.raises(RunError, match="16 decks to run, above the 15 that the stage plans"):
+    monkeypatch.setattr(devices_stage, "planned_runs", lambda count: 19)
+    with pytest.raises(RunError, match="20 decks to run, above the 19 that the stage plans"):
         bench(tmp_path, stand_in)

@@ -54,15 +54,18 @@ def drain_held_out(vd) -> np.ndarray:
     return np.array([any(low - 1e-9 <= v <= high + 1e-9 for low, high in BANDS) for v in vd], bool)
 
 
-def make_sweep(kind, vg, vd, vsb, lengths, widths, current, held_out=None, vsb_held_out=None) -> Sweep:
+def make_sweep(kind, vg, vd, vsb, lengths, widths, current, held_out=None, vsb_held_out=None,
+               **geometry) -> Sweep:
+    # The cells' sweep is held out as a whole, with no drain bias marked on its own.
     vd = np.array(vd, float)
     return Sweep(kind=kind, vg=np.array(vg, float), vd=vd, vsb=np.array(vsb, float),
                  lengths=np.array(lengths, float), widths=np.array(widths, float),
                  held_out=np.zeros(len(lengths), bool) if held_out is None else np.array(held_out, bool),
-                 vd_held_out=drain_held_out(vd),
+                 vd_held_out=np.zeros(len(vd), bool) if kind == "cells" else drain_held_out(vd),
                  vsb_held_out=np.zeros(len(vsb), bool) if vsb_held_out is None else np.array(vsb_held_out, bool),
                  device="sg13_lv_nmos", polarity="n", corner="tt", section="mos_tt", temp=25.0, id=current,
-                 vth_psp=np.zeros(current.shape))
+                 vth_psp=np.zeros(current.shape),
+                 **{name: np.array(values, int if name == "fingers" else float) for name, values in geometry.items()})
 
 
 # Per-curve threshold
@@ -97,6 +100,25 @@ def test_threshold_is_plus_infinity_at_zero_drain_bias():
     assert fit.curve_threshold(VG, exponential(0.234), 0.0, 1.0) == math.inf
 
 
+def test_threshold_of_two_fingers_is_one_finger_at_half_the_current():
+    # Two fingers of 0.74 um at L 0.13 um: the level is 100 nA x 2 x 0.74 / 0.13 = 1.1384615 uA. Between 1 uA at
+    # 0.35 V and 10 uA at 0.4 V it lies log10(1.1384615) = 0.0563184 decade up, at 0.35 + 0.05 x 0.0563184 =
+    # 0.3528159 V. One finger of 0.74 um at half the current reaches half the level at the same gate voltage.
+    current = np.array([1e-7, 1e-6, 1e-5])
+    sweep = make_sweep("cells", [0.3, 0.35, 0.4], [0.3], [0.0], [0.13, 0.13], [0.74, 0.74],
+                       np.stack([current / 2, current])[:, None, None, :], held_out=(True, True), fingers=(1, 2),
+                       drain_area=(0.2516, 0.2736), drain_perimeter=(2.16, 2.2), source_area=(0.2516, 0.4896),
+                       source_perimeter=(2.16, 4.24))
+    points = fit.gather(sweep)
+    one, two = points.threshold[0], points.threshold[3]
+    assert two == pytest.approx(0.3528159, abs=1e-7)
+    assert one == pytest.approx(two, abs=1e-12)
+    assert list(points.fingers) == [1, 1, 1, 2, 2, 2]
+    assert list(points.width) == [0.74] * 6
+    assert points.drain_area.tolist() == [0.2516] * 3 + [0.2736] * 3
+    assert points.drain_perimeter.tolist() == [2.16] * 3 + [2.2] * 3
+
+
 # Gathering
 
 GATHERED = {
@@ -108,12 +130,16 @@ GATHERED = {
                  held_out=(False, True), vsb_held_out=(False, True, False)),
     "output": dict(vg=(0.3, 0.5, 0.7, 0.9), vd=(0.0, 0.25, 0.5, 1.5), vsb=(0.0,), lengths=(0.13, 0.15),
                    widths=(1.0, 1.0), held_out=(False, True)),
+    "cells": dict(vg=VG, vd=(0.1, 0.3), vsb=(0.0, 0.45), lengths=(0.13, 0.13), widths=(0.42, 0.74),
+                  held_out=(True, True), fingers=(1, 3), drain_area=(0.1428, 0.5328), drain_perimeter=(1.52, 4.4),
+                  source_area=(0.1428, 0.5328), source_perimeter=(1.52, 4.4)),
 }
 
 # Each curve's threshold, as the first one's and its steps by instance, body bias and drain bias. The output
 # sweep's last drain bias puts the level below the first gate step, and zero drain bias draws no current.
 THRESHOLDS = {"transfer": (0.253, 0.01, 0.0, -0.03), "width": (0.253, 0.01, 0.0, -0.03),
-              "body": (0.253, 0.01, 0.02, -0.03), "output": (0.81, 0.01, 0.0, -0.2)}
+              "body": (0.253, 0.01, 0.02, -0.03), "output": (0.81, 0.01, 0.0, -0.2),
+              "cells": (0.253, 0.01, 0.02, -0.03)}
 
 
 def curve_thresholds(kind) -> np.ndarray:
@@ -126,7 +152,7 @@ def curve_thresholds(kind) -> np.ndarray:
 def gathered_sweep(kind) -> Sweep:
     axes = GATHERED[kind]
     vg, vd = np.array(axes["vg"]), np.array(axes["vd"])
-    w_over_l = np.array(axes["widths"]) / np.array(axes["lengths"])
+    w_over_l = np.array(axes.get("fingers", 1)) * np.array(axes["widths"]) / np.array(axes["lengths"])
     level = threshold.CURRENT_PER_SQUARE * w_over_l[:, None, None, None]
     current = level * 10 ** ((vg - curve_thresholds(kind)[..., None]) / SWING)
     current = np.where(vd[:, None] > 0, current, 0.0)
@@ -161,10 +187,15 @@ def test_gather_gives_one_point_per_bias_with_its_classes_and_curve_threshold(ki
         assert points.threshold[p] == pytest.approx(expected_threshold(sweep, limits[where[:3]], drain),
                                                     abs=1e-12), where
         by_length = kind in ("transfer", "output")
+        by_width = kind in ("width", "body")
         assert points.held["length"][p] == (by_length and sweep.held_out[instance])
-        assert points.held["width"][p] == (not by_length and sweep.held_out[instance])
+        assert points.held["width"][p] == (by_width and sweep.held_out[instance])
+        assert points.held["cells"][p] == (kind == "cells" and sweep.held_out[instance])
         assert points.held["body"][p] == sweep.vsb_held_out[body]
         assert points.held["drain"][p] == sweep.vd_held_out[drain]
+        assert points.fingers[p] == sweep.fingers[instance]
+        assert points.drain_area[p] == sweep.drain_area[instance]
+        assert points.drain_perimeter[p] == sweep.drain_perimeter[instance]
     assert len(seen) == sweep.id.size
 
 
@@ -200,13 +231,20 @@ def test_a_point_held_out_for_two_reasons_is_in_both_classes(kind, classes, bias
 
 
 def test_combine_keeps_each_part_in_order():
-    parts = [fit.gather(gathered_sweep(kind)) for kind in ("width", "transfer")]
+    parts = [fit.gather(gathered_sweep(kind)) for kind in ("width", "cells", "transfer")]
     points = fit.combine(parts)
-    assert len(points) == len(parts[0]) + len(parts[1])
-    assert list(points.kind) == ["width"] * len(parts[0]) + ["transfer"] * len(parts[1])
+    assert len(points) == sum(len(part) for part in parts)
+    assert list(points.kind) == [kind for part in parts for kind in part.kind]
     for name in fit.CLASSES:
-        assert points.held[name].tolist() == parts[0].held[name].tolist() + parts[1].held[name].tolist()
-    assert points.threshold.tolist() == parts[0].threshold.tolist() + parts[1].threshold.tolist()
+        assert points.held[name].tolist() == [flag for part in parts for flag in part.held[name]]
+    for name in ("threshold", "fingers", "drain_area", "drain_perimeter"):
+        assert getattr(points, name).tolist() == [value for part in parts for value in getattr(part, name)], name
+
+    # A subset and a replaced copy keep each point's fingers and drain.
+    three = points.fingers == 3
+    kept = points.subset(three)
+    assert len(kept) == int(three.sum()) > 0 and set(kept.drain_area) == {0.5328}
+    assert dataclasses.replace(kept, current=kept.current * 2).drain_perimeter.tolist() == kept.drain_perimeter.tolist()
 
 
 # Records
@@ -341,7 +379,9 @@ def test_a_points_file_round_trips_exactly(tmp_path):
     path = tmp_path / "tt-sg13_lv_nmos-held-out.npz"
     fit.save_points(path, points, current)
     loaded, model_current = fit.load_points(path)
-    for name in ("kind", "length", "width", "vgs", "vds", "vsb", "current", "threshold"):
+    assert (points.fingers == 3).any()
+    for name in ("kind", "length", "width", "vgs", "vds", "vsb", "current", "threshold", "fingers", "drain_area",
+                 "drain_perimeter"):
         expected, found = getattr(points, name), getattr(loaded, name)
         assert found.dtype == expected.dtype and np.array_equal(found, expected), name
     assert set(loaded.held) == set(fit.CLASSES)
@@ -367,11 +407,21 @@ def test_a_truncated_points_file_raises(tmp_path, keep):
 HELD_LENGTHS = (0.15, 0.7)
 
 
-def synthetic_sweep(card, kind, vg, vd, vsb, lengths, widths, held_out=None, vsb_held_out=None) -> Sweep:
+def synthetic_sweep(card, kind, vg, vd, vsb, lengths, widths, held_out=None, vsb_held_out=None,
+                    fingers=None, area=None, perimeter=None) -> Sweep:
     vg, vd, vsb, lengths, widths = (np.array(values, float) for values in (vg, vd, vsb, lengths, widths))
     instance, body, drain, gate = np.meshgrid(np.arange(len(lengths)), vsb, vd, vg, indexing="ij")
-    current = model.terminal_current(card, known_leakage(), gate, drain, body, lengths[instance], widths[instance])
-    return make_sweep(kind, vg, vd, vsb, lengths, widths, current, held_out, vsb_held_out)
+    if fingers is None:
+        current = model.terminal_current(card, known_leakage(), gate, drain, body, lengths[instance],
+                                         widths[instance])
+        return make_sweep(kind, vg, vd, vsb, lengths, widths, current, held_out, vsb_held_out)
+
+    # The source's geometry is carried but not read, so it is made the drain's.
+    fingers, area, perimeter = np.array(fingers), np.array(area, float), np.array(perimeter, float)
+    current = model.terminal_current(card, known_leakage(), gate, drain, body, lengths[instance], widths[instance],
+                                     fingers[instance], area[instance], perimeter[instance])
+    return make_sweep(kind, vg, vd, vsb, lengths, widths, current, held_out, vsb_held_out, fingers=fingers,
+                      drain_area=area, drain_perimeter=perimeter, source_area=area, source_perimeter=perimeter)
 
 
 def recovery_sweeps(card) -> list[Sweep]:
@@ -389,6 +439,8 @@ def recovery_sweeps(card) -> list[Sweep]:
                         [False, False, True, False], [False, False, True, False]),
         synthetic_sweep(card, "output", [0.3, 0.6, 0.9, 1.2, 1.5], np.round(np.arange(0, 1.5 + 1e-9, 0.25), 12), [0.0],
                         lengths, [1.0] * len(lengths), held),
+        synthetic_sweep(card, "cells", gate, [0.1, 0.6], [0.0, 0.6], [0.13] * 3, [0.74, 0.74, 0.42], [True] * 3,
+                        fingers=[1, 3, 1], area=[0.2516, 0.5328, 0.0], perimeter=[2.16, 4.4, 0.0]),
     ]
     return sweeps
 
@@ -421,9 +473,10 @@ def test_recovered_current_on_the_fit_points_within_a_tenth_of_a_percent(recover
 @miss("miss:fit_recovery_held_out_body_bias",
       "the held-out points away from 0.15 um come back within 0.69%, not 0.1%, as the fit points within 1.2%")
 def test_recovered_current_on_the_held_out_points_within_a_tenth_of_a_percent(recovered):
+    # The cells' sweep, at body and drain biases that no fit curve holds, is judged on its own below.
     points, current = recovered.held_out, recovered.held_out_current
-    judged = points.judged & ~between_first_knots(points)
-    assert all((points.held[name] & judged).any() for name in fit.CLASSES)
+    judged = points.judged & ~between_first_knots(points) & (points.kind != "cells")
+    assert all((points.held[name] & judged).any() for name in fit.CLASSES if name != "cells")
     error = np.abs(current[judged] / points.current[judged] - 1)
     assert error.max() <= 1e-3, error.max()
 
@@ -451,6 +504,34 @@ def test_recovered_channel_leaves_the_leakage_floor_to_the_leakage(recovered):
     dominated = held.judged & (drain > 0.9 * held.current)
     assert dominated.sum() > 10
     assert np.allclose(recovered.held_out_current[dominated], held.current[dominated], rtol=1e-3)
+
+
+def test_fit_judges_the_cells_points_with_their_fingers_and_drains(recovered):
+    # The held-out points of the cells' sweep come back as the instance's current over its fingers, with its own
+    # drain, or the kit's where the sweep gives none, as the devices bench takes them.
+    card, held = recovered.card, recovered.held_out
+    cells = held.kind == "cells"
+    assert np.all(held.held["cells"] == cells) and cells.sum() == 3 * 2 * 2 * 25
+    points = held.subset(cells)
+    assert set(points.fingers) == {1, 3}
+    found = recovered.held_out_current[cells]
+    assert np.array_equal(found, model.terminal_current(card, known_leakage(), *points.bias(), *points.geometry()))
+
+    # Three fingers draw three times the channel of one, each with a third of the instance's drain.
+    one, three = (points.fingers == 1) & (points.width == 0.74), points.fingers == 3
+    bias = (points.vgs[one], points.vds[one], points.vsb[one])
+    channel = model.drain_current(card, *bias, 0.13, 0.74)
+    leakage = model.leakage_current(known_leakage(), card.temp_c, *bias, 0.74, 3, 0.5328, 4.4)
+    assert np.allclose(found[three], 3 * channel + leakage, rtol=1e-12, atol=0)
+    assert np.allclose(found[one], channel + model.leakage_current(known_leakage(), card.temp_c, *bias, 0.74),
+                       rtol=1e-12, atol=0)
+
+
+def test_fit_refuses_a_fit_point_of_several_fingers():
+    sweep = gathered_sweep("cells")
+    points = fit.gather(dataclasses.replace(sweep, held_out=np.zeros(2, bool)))
+    with pytest.raises(fit.FitError, match="a fit point has more than one finger or a drain geometry of its own"):
+        fit.fit_device(points, 25.0, FIT, 1.0, known_leakage())
 
 
 def test_channel_is_fitted_where_it_carries_a_third_of_the_current():

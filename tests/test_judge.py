@@ -24,12 +24,14 @@ COLUMNS = ("length", "width", "vgs", "vds", "vsb", "threshold", "id_psp", "id_mo
 def build(device, corner, fields) -> HeldOut:
     # The test's flat fields, as the held-out set holds them
     numbers = {name: fields[name] for name in ("length", "width", "vgs", "vds", "vsb", "threshold")}
-    points = Points(kind=fields["kind"], **numbers, current=fields["id_psp"], held=fields["held"])
+    geometry = {name: fields[name] for name in judge.GEOMETRY if name in fields}
+    points = Points(kind=fields["kind"], **numbers, current=fields["id_psp"], held=fields["held"], **geometry)
     return HeldOut(device, corner, points, fields["id_model"])
 
 
 def held_out(points, device="sg13_lv_nmos", corner="tt") -> HeldOut:
     fields = {name: np.array([one[name] for one in points], dtype=float) for name in COLUMNS}
+    fields["fingers"] = np.array([one.get("fingers", 1) for one in points], dtype=int)
     fields["kind"] = np.array([one["kind"] for one in points], dtype=str)
     fields["held"] = {name: np.array([name in one["classes"] for one in points], dtype=bool)
                       for name in judge.CLASSES}
@@ -130,7 +132,7 @@ def test_worst_of_the_region_across_ranges_in_both_orders():
 
 def test_point_of_several_classes_counts_in_each():
     result = judged([point(classes=("length", "drain"))])
-    assert [result.tally(held, "above").judged for held in judge.CLASSES] == [1, 0, 0, 1]
+    assert [result.tally(held, "above").judged for held in judge.CLASSES] == [1, 0, 0, 1, 0]
 
 
 # floor and empty ranges
@@ -167,6 +169,19 @@ def test_range_without_a_judged_point_is_not_judged():
 def test_point_text():
     worst = judged([point(vgs=0.61, id_model=1.1e-5)]).worst("above")
     assert worst.text() == "sg13_lv_nmos L 0.15 um W 1 um Vgs 0.61 V Vds 0.3 V Vsb 0 V tt"
+    worst = judged([point(("cells",), kind="cells", length=0.13, width=0.74, fingers=8, vsb=0.9,
+                          id_model=1.2e-5)]).worst("above")
+    assert worst.text() == "sg13_lv_nmos L 0.13 um W 0.74 um ng 8 Vgs 1 V Vds 0.3 V Vsb 0.9 V tt"
+    assert (worst.kind, worst.fingers) == ("cells", 8)
+
+
+def test_cells_class_holds_the_cells_points_alone():
+    result = judged([point(("cells",), kind="cells", length=0.13, fingers=3, id_model=1.06e-5),
+                     point(("drain",), length=0.13, id_model=1.02e-5)])
+    assert result.tally("cells", "above").judged == 1
+    assert result.tally("cells", "above").worst_error == pytest.approx(6.0)
+    assert result.tally("drain", "above").worst_error == pytest.approx(2.0)
+    assert result.worst("above").fingers == 3
 
 
 # length intervals
@@ -198,7 +213,8 @@ def test_empty_held_out_set_raises():
 def garbled(change):
     given = held_out([point(), point(length=0.35)])
     points = given.points
-    fields = {name: getattr(points, name) for name in ("kind", "length", "width", "vgs", "vds", "vsb", "threshold")}
+    fields = {name: getattr(points, name) for name in ("kind", "length", "width", "vgs", "vds", "vsb", "threshold",
+                                                        *judge.GEOMETRY)}
     fields |= {"id_psp": points.current, "id_model": given.model, "held": dict(points.held),
                "device": given.device, "corner": given.corner}
     change(fields)
@@ -228,6 +244,13 @@ def set_value(name, value):
     (set_value("threshold", math.nan), "threshold is NaN"),
     (set_value("vgs", -0.1), "vgs not a finite magnitude"),
     (set_value("width", 0.0), "width not positive and finite"),
+    (lambda fields: fields["held"].pop("cells"), "no held array for class 'cells'"),
+    (set_value("fingers", 0), "fingers under 1 at 1 of 2 points"),
+    (lambda fields: fields.update(fingers=fields["fingers"].astype(float)),
+     "fingers is float64, not an array of whole numbers"),
+    (lambda fields: fields.update(drain_area=fields["drain_area"][:1]), "arrays of unequal length"),
+    (set_value("drain_area", -0.1), "drain_area not zero or positive and finite"),
+    (set_value("drain_perimeter", math.nan), "drain_perimeter not zero or positive and finite"),
 ])
 def test_garbled_held_out_set_raises_one_line(change, message):
     with pytest.raises(JudgeError) as raised:
@@ -245,7 +268,9 @@ def test_fewer_than_two_fit_lengths_raises(fit):
 # stored form
 
 def judgement():
-    return judged([above(1.07), below(0.02), point(length=0.35, vgs=0.1, id_psp=1e-12), point(length=0.5)])
+    return judged([above(1.07), below(0.02), point(length=0.35, vgs=0.1, id_psp=1e-12), point(length=0.5),
+                   point(("cells",), kind="cells", length=0.13, width=0.74, fingers=3, vgs=0.2, id_psp=1e-9,
+                         id_model=1.02e-9)])
 
 
 def test_round_trip_through_json_is_exact():
@@ -287,6 +312,11 @@ def put(path, value):
     (put(["ranges", 0, "bound"], 50.0), "key ranges[0].bound: 50.0 is not the above-threshold bound 5"),
     (put(["tallies", 0, "held"], "drain"), "key tallies: not one tally for each class and region in order"),
     (put(["ranges"], {}), "key ranges: not a list"),
+    (drop(["ranges", 1, "worst", "fingers"]), "key ranges[1].worst.fingers: missing"),
+    (put(["ranges", 1, "worst", "fingers"], 0), "key ranges[1].worst.fingers: 0 is not a finger count"),
+    (put(["ranges", 1, "worst", "fingers"], 3.0), "key ranges[1].worst.fingers: 3.0 is not a count"),
+    (put(["tallies", 9, "held"], "cell"), "key tallies[9].held: 'cell' is not one of"),
+    (drop(["tallies", 9]), "key tallies: not one tally for each class and region in order"),
     (drop(["ranges", 5]), "key ranges: not one range for each interval of fit_lengths and region in order"),
 ])
 def test_garbled_dict_raises_naming_the_key(change, message):

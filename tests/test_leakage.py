@@ -141,6 +141,40 @@ def test_kit_geometry_of_several_fingers():
     assert np.allclose(leakage.kit_drain_geometry(2.0, 3), (0.48 / 3, 2 * (4 / 3 + 0.72) / 3), rtol=1e-12)
 
 
+def test_kit_geometry_takes_a_finger_count_for_each_width():
+    # One array of widths and finger counts gives each pair the geometry of its own count.
+    widths, fingers = np.array([1.0, 2.0, 2.0, 5.92]), np.array([1, 2, 3, 8])
+    area, perimeter = leakage.kit_drain_geometry(widths, fingers)
+    source_area, source_perimeter = leakage.kit_source_geometry(widths, fingers)
+    for index, (width, count) in enumerate(zip(widths, fingers)):
+        assert (area[index], perimeter[index]) == leakage.kit_drain_geometry(width, int(count))
+        assert (source_area[index], source_perimeter[index]) == leakage.kit_source_geometry(width, int(count))
+
+
+def test_drain_leakage_of_area_zero_is_the_kits_drain():
+    # Zero area and perimeter at a point mean the kit's drain for the instance's width and fingers, as the module
+    # takes ad=0, and a point with its own drain keeps it.
+    from caswing import model
+    vgs, vds, vsb = np.array([0.0, 0.0, 0.1]), np.array([1.2, 0.6, 1.0]), np.array([0.0, 0.45, 0.9])
+    width, fingers = np.array([0.74, 0.74, 1.12]), np.array([1, 3, 8])
+    kit = model.leakage_current(COEFFICIENTS, TEMP, vgs, vds, vsb, width, fingers)
+    area, perimeter = leakage.kit_drain_geometry(width * fingers, fingers)
+    given = model.leakage_current(COEFFICIENTS, TEMP, vgs, vds, vsb, width, fingers, area * fingers,
+                                  perimeter * fingers)
+    zero = model.leakage_current(COEFFICIENTS, TEMP, vgs, vds, vsb, width, fingers, np.zeros(3), np.zeros(3))
+    assert np.array_equal(zero, kit)
+    assert np.allclose(given, kit, rtol=1e-12, atol=0)
+
+    # A point with a drain of its own, and one finger with the kit's drain given as zero
+    own = model.leakage_current(COEFFICIENTS, TEMP, vgs, vds, vsb, width, fingers, np.array([0.0, 0.9, 0.0]),
+                                np.array([0.0, 6.0, 0.0]))
+    assert own[0] == kit[0] and own[2] == kit[2] and own[1] != kit[1]
+    alone = model.leakage_current(COEFFICIENTS, TEMP, vgs[1], vds[1], vsb[1], 0.74, 3, 0.9, 6.0)
+    assert own[1] == pytest.approx(float(alone), rel=1e-15)
+    assert model.leakage_current(COEFFICIENTS, TEMP, 0.0, 1.2, 0.0, 0.74, 1, 0.0, 0.0) == \
+        model.leakage_current(COEFFICIENTS, TEMP, 0.0, 1.2, 0.0, 0.74)
+
+
 @pytest.mark.parametrize("component", leakage.JUNCTION_COMPONENTS)
 def test_junction_and_its_slope_are_continuous_through_zero(component):
     terms = COEFFICIENTS.junction_terms(component)

@@ -270,12 +270,20 @@ def test_body_widths_are_the_cell_widths():
     assert sorted(widths) == list(plan_module.load().body.widths) == list(plan_module.load().capacitance.widths)
 
 
-SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 25284, "output": 29445, "series": 50, "capacitance": 4864,
-                 "leakage": 32361}
+SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 25284, "cells": 328692, "output": 29445, "series": 50,
+                 "capacitance": 4864, "leakage": 32361}
+
+# The cells' deck is the largest of the shipped plan, so the cases of the other kinds take it down to one drain and
+# one body bias (3612 points).
+SHIPPED_CELLS = ("vd = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]\n"
+                 "vsb = [0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9]")
+FEW_CELLS = "vd = [0.3]\nvsb = [0]"
 
 
-def with_limit(tmp_path, old: str, new: str, limit: int | None) -> Path:
+def with_limit(tmp_path, old: str, new: str, limit: int | None, cells: str = FEW_CELLS) -> Path:
     text = plan_module.shipped_plan().read_text()
+    assert text.count(SHIPPED_CELLS) == 1
+    text = text.replace(SHIPPED_CELLS, cells)
     assert text.count(old) == 1
     path = tmp_path / "plan.toml"
     path.write_text(text.replace(old, new) + ("" if limit is None else f"\n[limits]\ndeck_points = {limit}\n"))
@@ -317,15 +325,17 @@ LARGEST_DECKS = [
      "45005 points (9001 on 5 instances)"),
     ("capacitance", "vg_step = 0.02", "vg_step = 0.002", "48064 points (751 x 4 on 16 instances)"),
     ("leakage", "vgd_step = 0.02", "vgd_step = 0.02", "32361 points (161 x 67 on 3 instances)"),
+    ("cells", "vgd_step = 0.02", "vgd_step = 0.02", "328692 points (301 x 13 x 7 on 12 instances)"),
 ]
 
 
 @pytest.mark.parametrize("kind, old, new, points", LARGEST_DECKS, ids=[case[0] for case in LARGEST_DECKS])
 def test_deck_points_at_and_past_the_limit(tmp_path, error_line, kind, old, new, points):
     limit = int(points.split()[0])
-    plan_module.load(with_limit(tmp_path, old, new, limit))
+    cells = SHIPPED_CELLS if kind == "cells" else FEW_CELLS
+    plan_module.load(with_limit(tmp_path, old, new, limit, cells))
 
-    path = with_limit(tmp_path, old, new, limit - 1)
+    path = with_limit(tmp_path, old, new, limit - 1, cells)
     message = f"[{kind}] one deck holds {points}, above [limits] deck_points {limit - 1}"
     with pytest.raises(PlanError) as raised:
         plan_module.load(path)
@@ -336,9 +346,10 @@ def test_deck_points_at_and_past_the_limit(tmp_path, error_line, kind, old, new,
 
 @pytest.mark.parametrize("old, new, message", [
     ("vg_step = 0.005", "vg_step = 1e-7",
-     "[transfer] one deck holds 1350000090 points (15000001 x 6 on 15 instances), above [limits] deck_points 200000"),
+     "[transfer] one deck holds 1350000090 points (15000001 x 6 on 15 instances), above [limits] deck_points "
+     "2000000"),
     ("vg_step = 0.1\nvd_stop", "vg_step = 1e-4\nvd_stop",
-     "[output] one deck holds 27182265 points (12001 x 151 on 15 instances), above [limits] deck_points 200000"),
+     "[output] one deck holds 27182265 points (12001 x 151 on 15 instances), above [limits] deck_points 2000000"),
 ], ids=["transfer vg_step 1e-7", "output vg_step 1e-4"])
 def test_large_decks_refused_before_any_array(tmp_path, error_line, old, new, message):
     # A gate axis of 15 million points takes 120 MB, so a reading that built one would pass 10 MB.
@@ -357,8 +368,8 @@ def test_large_decks_refused_before_any_array(tmp_path, error_line, old, new, me
 
 
 @pytest.mark.parametrize("limits, message", [
-    ('deck_points = "200000"', '[limits] deck_points: "200000" is not a whole number'),
-    ("deck_points = 2e5", "[limits] deck_points: 200000.0 is not a whole number"),
+    ('deck_points = "2000000"', '[limits] deck_points: "2000000" is not a whole number'),
+    ("deck_points = 2e6", "[limits] deck_points: 2000000.0 is not a whole number"),
     ("deck_points = true", "[limits] deck_points: true is not a whole number"),
     ("deck_points = 0", "[limits] deck_points must be positive"),
     ("deck_points = -29445", "[limits] deck_points must be positive"),
@@ -384,17 +395,17 @@ def test_limits_not_a_table(tmp_path, error_line):
 @pytest.mark.parametrize("limits", ["", "\n[limits]\n"], ids=["no table", "empty table"])
 def test_deck_limit_by_default(tmp_path, limits):
     old = "vg_stop = 1.5\nvg_step = 0.1\nlengths"
-    path = with_limit(tmp_path, old, "vg_stop = 0.99999\nvg_step = 1e-5\nlengths", None)
+    path = with_limit(tmp_path, old, "vg_stop = 0.999999\nvg_step = 1e-6\nlengths", None)
     path.write_text(path.read_text() + limits)
     sizes = plan_module.deck_sizes(plan_module.load(path))
-    assert sizes["series"] == ((40000,), 5)
+    assert sizes["series"] == ((400000,), 5)
 
-    path = with_limit(tmp_path, old, "vg_stop = 1.0\nvg_step = 1e-5\nlengths", None)
+    path = with_limit(tmp_path, old, "vg_stop = 1.0\nvg_step = 1e-6\nlengths", None)
     path.write_text(path.read_text() + limits)
     with pytest.raises(PlanError) as raised:
         plan_module.load(path)
-    assert str(raised.value) == (f"{path}: [series] one deck holds 200005 points (40001 on 5 instances), "
-                                 "above [limits] deck_points 200000")
+    assert str(raised.value) == (f"{path}: [series] one deck holds 2000005 points (400001 on 5 instances), "
+                                 "above [limits] deck_points 2000000")
 
 
 def test_shipped_plan_devices_in_the_kit():
@@ -444,3 +455,143 @@ def test_fit_grid_a_whole_multiple_of_the_sweep_step(tmp_path, new, message):
     with pytest.raises(PlanError) as raised:
         plan_module.load(path)
     assert str(raised.value) == f"{path}: {message}"
+
+
+# The cells' sweep
+
+SPICE_SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9}
+
+
+def spice_number(text: str) -> float:
+    number, suffix = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([un]?)", text, re.I).groups()
+    return float(number) * SPICE_SCALE[suffix.lower()]
+
+
+def test_cells_instances_are_the_distinct_lines_of_the_seven_cells():
+    # Every transistor line of both devices in the seven cells of the specification, read from the kit's netlist,
+    # each distinct line once.
+    import tomllib
+    kit = find_kit()
+    cells = tomllib.loads(Path("signoff/caswing.limits.toml").read_text())["library"]["cells"]
+    assert len(cells) == 7
+    text = (kit.root / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice").read_text()
+    lines = set()
+    for cell in cells:
+        body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
+        for line in body.splitlines():
+            if not re.search(r"\bsg13_lv_[np]mos\b", line):
+                continue
+            values = dict(re.findall(r"\b(w|l|ng|ad|as|pd|ps)=(\S+)", line))
+            assert set(values) == {"w", "l", "ng", "ad", "as", "pd", "ps"}, line
+            assert spice_number(values["l"]) == pytest.approx(0.13e-6, rel=1e-12), line
+            lines.add((round(spice_number(values["w"]) * 1e6, 6), int(values["ng"]),
+                       *(float(f"{spice_number(values[key]):.6g}") for key in ("ad", "as", "pd", "ps"))))
+
+    plan = plan_module.load()
+    assert plan.cells.length == 0.13
+    shipped = [(round(one.width, 6), one.fingers, one.drain_area, one.source_area, one.drain_perimeter,
+                one.source_perimeter) for one in plan.cells.instances]
+    assert len(shipped) == len(set(shipped)) == len(lines) == 12
+    assert set(shipped) == lines
+    assert sorted({round(one.finger_width, 6) for one in plan.cells.instances}) == list(plan.body.widths)
+
+
+CELLS_TABLE = "[cells]\nlength = 0.13"
+FIRST_INSTANCE = "{w = 0.42, ng = 1, ad = 1.428e-13, as = 1.428e-13, pd = 1.52e-6, ps = 1.52e-6}"
+MULTI_FINGER = "{w = 2.22, ng = 3, ad = 5.328e-13, as = 5.328e-13, pd = 4.4e-6, ps = 4.4e-6}"
+
+
+def test_small_plan_cells_read():
+    cells = plan_module.load(SMALL).cells
+    assert (cells.length, cells.vd, cells.vsb) == (0.13, (0.3, 1.2), (0.0, 0.6))
+    assert [(one.width, one.fingers) for one in cells.instances] == [(0.42, 1), (0.74, 1), (2.22, 3)]
+    assert cells.instances[2] == plan_module.CellInstance(2.22, 3, 5.328e-13, 5.328e-13, 4.4e-6, 4.4e-6)
+    assert cells.instances[2].finger_width == pytest.approx(0.74, rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new", [
+    (CELLS_TABLE, "[cells]\nlength = 1"),
+    ("vsb = [0, 0.6]", "vsb = [0]"),
+    ("vd = [0.3, 1.2]\nvsb", "vd = [0.0001]\nvsb"),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace("w = 0.42", "w = 1e-300")),
+    (MULTI_FINGER, MULTI_FINGER.replace("ng = 3", "ng = 1000")),
+], ids=["length at the last fit length", "one body bias", "one small drain bias", "narrow", "many fingers"])
+def test_cells_just_inside_load(tmp_path, old, new):
+    plan_module.load(edited(tmp_path, old, new))
+
+
+CELLS_WRONG = [
+    (CELLS_TABLE, "[cells]\nlength = 0", "[cells] length must be positive"),
+    (CELLS_TABLE, "[cells]\nlength = 0.1299", "[cells] length 0.1299 um lies outside the fit lengths 0.13 to 1 um"),
+    (CELLS_TABLE, "[cells]\nlength = 1.0001", "[cells] length 1.0001 um lies outside the fit lengths 0.13 to 1 um"),
+    ("vd = [0.3, 1.2]\nvsb", "vd = [0, 1.2]\nvsb", "[cells] vd must be positive"),
+    ("vd = [0.3, 1.2]\nvsb", "vd = [1.2, 0.3]\nvsb", "[cells] vd must be a non-empty ascending list"),
+    ("vd = [0.3, 1.2]\nvsb", "vd = []\nvsb", "[cells] vd must be a non-empty ascending list"),
+    ("vsb = [0, 0.6]", "vsb = [-0.0001, 0.6]", "[cells] vsb must be zero or positive"),
+    ("vsb = [0, 0.6]", "vsb = [0.6, 0.6]", "[cells] vsb must be a non-empty ascending list"),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace("ng = 1", "ng = 0"), "[cells] instances item 1 ng must be 1 or more"),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace("ng = 1", "ng = 1.0"),
+     "[cells] instances item 1 ng: 1.0 is not a whole number"),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace("w = 0.42", "w = 0"), "[cells] instances item 1 w must be positive"),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace("ad = 1.428e-13", "ad = 0"),
+     "[cells] instances item 1 ad must be positive"),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace("as = 1.428e-13", "as = -1.428e-13"),
+     "[cells] instances item 1 as must be positive"),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace("pd = 1.52e-6", "pd = 0"), "[cells] instances item 1 pd must be positive"),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace("ps = 1.52e-6", "ps = 0"), "[cells] instances item 1 ps must be positive"),
+    # The smallest number above zero over two fingers rounds to zero.
+    (MULTI_FINGER, MULTI_FINGER.replace("w = 2.22, ng = 3", "w = 5e-324, ng = 3"),
+     "[cells] instances item 3 finger width w/ng must be positive"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", CELLS_WRONG, ids=[case[2] for case in CELLS_WRONG])
+def test_cells_just_past_a_limit_fails(tmp_path, old, new, message):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: {message}"
+
+
+CELLS_GARBLED = [
+    (CELLS_TABLE, "[cells]\nlength = 0.13\nwidth = 1", "unknown key ['width'] at [cells]"),
+    ("vsb = [0, 0.6]\n", "", "missing key ['vsb'] at [cells]"),
+    (CELLS_TABLE, '[cells]\nlength = "0.13"', '[cells] length: "0.13" is not a number'),
+    ("vd = [0.3, 1.2]\nvsb", 'vd = [0.3, "1.2"]\nvsb', '[cells] vd item 2: "1.2" is not a number'),
+    ("vsb = [0, 0.6]", "vsb = 0.6", "[cells] vsb: 0.6 is not a list of numbers"),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace("ng = 1", 'ng = "1"'),
+     '[cells] instances item 1 ng: "1" is not a whole number'),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace("ng = 1", "ng = true"),
+     "[cells] instances item 1 ng: true is not a whole number"),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace("ad = 1.428e-13", 'ad = "1.428e-13"'),
+     '[cells] instances item 1 ad: "1.428e-13" is not a number'),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace(", ps = 1.52e-6", ""), "missing key ['ps'] at [cells] instances item 1"),
+    (FIRST_INSTANCE, FIRST_INSTANCE.replace("}", ", m = 2}"), "unknown key ['m'] at [cells] instances item 1"),
+    (MULTI_FINGER, MULTI_FINGER.replace("w = 2.22, ng = 3", "w = 0.42, ng = 1").replace("5.328e-13", "1.428e-13")
+     .replace("4.4e-6", "1.52e-6"), "[cells] instances items 1 and 3 are the same line"),
+    (FIRST_INSTANCE + ",", "[0.42],", "[cells] instances: [[0.42], a table, a table] is not a list of tables"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", CELLS_GARBLED, ids=[case[2] for case in CELLS_GARBLED])
+def test_cells_missing_or_garbled_key_fails(tmp_path, old, new, message):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: {message}"
+
+
+def test_cells_table_missing_or_empty_fails(tmp_path, error_line):
+    text = open(SMALL).read()
+    start = text.index("[cells]")
+    path = tmp_path / "plan.toml"
+    path.write_text(text[:start] + text[text.index("[output]"):])
+    with pytest.raises(PlanError, match=re.escape("missing key ['cells'] at top level")):
+        plan_module.load(path)
+    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert error_line() == f"{path}: missing key ['cells'] at top level"
+
+    start = text.index("instances = [")
+    path.write_text(text[:start] + "instances = []\n\n" + text[text.index("[output]"):])
+    with pytest.raises(PlanError, match=re.escape("[cells] instances: the list is empty")):
+        plan_module.load(path)

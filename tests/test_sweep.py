@@ -13,7 +13,8 @@ from caswing.kit import find_kit
 from caswing.plan import Corner
 from caswing.selection import select
 from caswing.stages import sweep as sweep_stage
-from caswing.sweep import Sweep, SweepError, grid, level_expression, load_sweep, read_arrays, sweep_job, sweep_path
+from caswing.sweep import (Sweep, SweepError, check_slice, grid, instance_sizes, level_expression, load_sweep,
+                           read_arrays, sweep_job, sweep_path)
 
 SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
 TT = Corner("tt", "mos_tt", 25.0, 1.2)
@@ -166,6 +167,14 @@ def test_sweep_matches_operating_point(tmp_path):
     assert sweep.id[sweep.index(0.13, 0.74), 1, 1, index] == pytest.approx(-expected, rel=1e-3)
     assert sweep.vth_psp[sweep.index(0.13, 0.74), 1, 1, index] == pytest.approx(vth, rel=1e-3)
 
+    # Cells' sweep: the NMOS of three fingers at 0.3 V drain, 0.6 V body bias and 0.6 V gate, over its fingers
+    sweep = Sweep.load(sweep_path(tmp_path / "build", "cells", nmos, corner))
+    index = int(np.flatnonzero(np.isclose(sweep.vg, 0.6))[0])
+    size = "w=2.22u l=0.13u ng=3 ad=5.328e-13 as=5.328e-13 pd=4.4e-06 ps=4.4e-06"
+    expected, _ = operating_point(tmp_path / "cells", "sg13_lv_nmos", 0.13, 0.3, 0.6, vb=-0.6, size=size)
+    assert list(sweep.fingers) == [1, 1, 3] and sweep.widths[2] == pytest.approx(0.74)
+    assert sweep.id[2, 1, 0, index] == pytest.approx(expected, rel=1e-3)
+
     # Output sweep: NMOS at 0.35 V drain, 0.9 V gate
     sweep = Sweep.load(sweep_path(tmp_path / "build", "output", nmos, corner))
     drain = int(np.flatnonzero(np.isclose(sweep.vd, 0.35))[0])
@@ -225,6 +234,20 @@ DAMAGED_SWEEPS = {
     "vg descending": (rewritten(assign("vg", lambda a: a["vg"][::-1].copy())), "vg is not strictly ascending"),
     "vd not positive": (rewritten(assign("vd", lambda a: a["vd"] - 0.05)),
                         "vd is not positive and strictly ascending"),
+    "fingers missing": (rewritten(remove("fingers")), "sweep lacks the array fingers"),
+    "fingers as numbers": (rewritten(assign("fingers", lambda a: a["fingers"].astype(float))),
+                           "fingers has dtype float64, expected integer"),
+    "fingers of none": (rewritten(assign("fingers", lambda a: a["fingers"] - 1)), "fingers holds a count under 1"),
+    "fingers short of a length": (rewritten(assign("fingers", lambda a: a["fingers"][:2])),
+                                  "fingers has shape (2,), expected (3,)"),
+    "drain_area negative": (rewritten(assign("drain_area", lambda a: a["drain_area"] - 0.1)),
+                            "drain_area holds a negative value"),
+    "source_perimeter not finite": (rewritten(assign("source_perimeter", lambda a: a["source_perimeter"] + np.inf)),
+                                    "source_perimeter holds a value that is not finite"),
+    "drain_perimeter as text": (rewritten(assign("drain_perimeter", lambda a: a["drain_perimeter"].astype(str))),
+                                "drain_perimeter has dtype <U"),
+    "drain area alone": (rewritten(assign("drain_area", lambda a: a["drain_area"] + 0.2)),
+                         "an instance gives some of its drain and source geometry and not the rest"),
 }
 
 
@@ -252,7 +275,8 @@ def test_good_sweep_reads(small_build):
     sweep = Sweep.load(small_build / "sweeps" / NMOS_SWEEP)
     assert sweep.id.shape == (3, 1, 3, 31) and sweep.polarity == "n" and sweep.temp == 25.0
     names = ["kind", "device", "polarity", "corner", "section", "temp", "vg", "vd", "vsb", "lengths", "widths",
-             "held_out", "vd_held_out", "vsb_held_out", "id", "vth_psp"]
+             "fingers", "drain_area", "drain_perimeter", "source_area", "source_perimeter", "held_out", "vd_held_out",
+             "vsb_held_out", "id", "vth_psp"]
     assert set(read_arrays(small_build / "sweeps" / NMOS_SWEEP, names)) == set(names)
 
 
@@ -275,3 +299,89 @@ def test_extract_refuses_a_sweep_of_another_plan(sweeps, tmp_path, error_line, p
     assert main(["extract", "--plan", str(changed), "--build", str(sweeps), "--device", "sg13_lv_nmos"]) == 1
     assert message in error_line()
     assert not (sweeps / "extract").exists()
+
+
+# The cells' sweep
+
+def test_cells_deck_steps_drain_within_body_bias_with_the_netlist_lines():
+    plan = plan_module.load(SMALL)
+    nmos, pmos = plan.devices
+    job = sweep_job(plan, "cells", nmos, TT)
+    assert "bd2 d2 0 V = V(sel) < 0.5 ? 0.3 : V(sel) < 1.5 ? 1.2 : V(sel) < 2.5 ? 0.3 : 1.2" in job.deck
+    assert "bb b 0 V = V(sel) < 0.5 ? -0 : V(sel) < 1.5 ? -0 : V(sel) < 2.5 ? -0.6 : -0.6" in job.deck
+    assert "dc vg 0 1.5 0.05 vsel 0 3 1" in job.deck
+    assert [line.split(" ", 6)[6] for line in job.deck.splitlines() if line.startswith("x")] == [
+        "w=0.42u l=0.13u ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06",
+        "w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06",
+        "w=2.22u l=0.13u ng=3 ad=5.328e-13 as=5.328e-13 pd=4.4e-06 ps=4.4e-06"]
+    assert job.points == 31 * 4
+    assert "sg13_lv_pmos w=2.22u" in sweep_job(plan, "cells", pmos, TT).deck
+
+
+def test_cells_deck_of_the_shipped_plan_holds_every_line():
+    plan = plan_module.load()
+    axes = grid(plan, "cells")
+    sizes = instance_sizes(axes)
+    assert len(sizes) == 12
+    assert "w=5.92u l=0.13u ng=8 ad=1.125e-12 as=1.347e-12 pd=8.96e-06 ps=1.104e-05" in sizes
+    assert "w=2.24u l=0.13u ng=2 ad=4.256e-13 as=7.616e-13 pd=3e-06 ps=5.84e-06" in sizes
+    assert list(axes.vd_held_out) == [False] * 13 and not axes.vsb_held_out.any() and axes.held_out.all()
+
+    # The other kinds keep their one finger and the kit's geometry, so their decks are those of before.
+    assert instance_sizes(grid(plan, "body"))[0] == "w=0.42u l=0.13u ng=1"
+
+
+def cells_sweep(plan, device):
+    axes = grid(plan, "cells")
+    currents = np.arange(1, np.prod(axes.shape) + 1, dtype=float).reshape(axes.shape) * 1e-9
+    return load_sweep(plan, "cells", device, TT, fake_vectors(plan, device, currents, currents * 1e6, "cells"),
+                      "test")
+
+
+@pytest.mark.parametrize("polarity", ["n", "p"])
+def test_cells_sweep_round_trip(tmp_path, polarity):
+    plan = plan_module.load(SMALL)
+    device = next(d for d in plan.devices if d.polarity == polarity)
+    sweep = cells_sweep(plan, device)
+    path = tmp_path / "cells.npz"
+    sweep.save(path)
+    loaded = Sweep.load(path)
+    check_slice(loaded, plan, "cells", device, TT, path)
+    assert list(loaded.fingers) == [1, 1, 3] and loaded.fingers.dtype.kind == "i"
+    assert loaded.drain_area == pytest.approx([0.1428, 0.2516, 0.5328])
+    assert loaded.source_perimeter == pytest.approx([1.52, 2.16, 4.4])
+    assert np.array_equal(loaded.id, sweep.id)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (assign("fingers", lambda a: a["fingers"].astype(float)), "fingers has dtype float64, expected integer"),
+    (assign("fingers", lambda a: np.array([1, 1, 0])), "fingers holds a count under 1"),
+    (assign("drain_area", lambda a: a["drain_area"][:2]), "drain_area has shape (2,), expected (3,)"),
+    (assign("source_area", lambda a: np.array([0.1428, 0.2516, -0.5328])), "source_area holds a negative value"),
+    (assign("drain_perimeter", lambda a: np.array([1.52, 0.0, 4.4])),
+     "an instance gives some of its drain and source geometry and not the rest"),
+], ids=["fingers as numbers", "fingers of none", "area short", "area negative", "perimeter missing"])
+def test_garbled_cells_sweep_fails(tmp_path, damage, message):
+    plan = plan_module.load(SMALL)
+    path = tmp_path / "cells.npz"
+    cells_sweep(plan, plan.devices[0]).save(path)
+    rewritten(damage)(path)
+    with pytest.raises(SweepError) as raised:
+        Sweep.load(path)
+    assert str(raised.value) == f"{path}: {message}"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w = 2.22, ng = 3", "w = 1.48, ng = 2", "sweep fingers differs"),
+    ("ad = 5.328e-13", "ad = 5.329e-13", "sweep drain_area differs"),
+    ("ps = 4.4e-6}", "ps = 4.5e-6}", "sweep source_perimeter differs"),
+])
+def test_cells_sweep_of_another_plan_refused(tmp_path, old, new, message):
+    plan = plan_module.load(SMALL)
+    path = tmp_path / "cells.npz"
+    cells_sweep(plan, plan.devices[0]).save(path)
+    changed = tmp_path / "changed.toml"
+    assert SMALL.read_text().count(old) == 1
+    changed.write_text(SMALL.read_text().replace(old, new))
+    with pytest.raises(SweepError, match=message):
+        check_slice(Sweep.load(path), plan_module.load(changed), "cells", plan.devices[0], TT, path)

@@ -10,7 +10,7 @@ from scipy.optimize import least_squares
 from scipy.sparse import lil_matrix
 
 from caswing import fit, model
-from caswing.sweep import KINDS, Sweep
+from caswing.sweep import FIT_KINDS, Sweep
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import charge_model  # noqa: E402
@@ -54,7 +54,7 @@ CHARGE_BOUNDS = {"saturation_sharp": (0.0, 1.0), "bulk_share": (0.0, 1.0), "bulk
 
 def load_points(build: Path, corner: str, device: str):
     parts = []
-    for kind in KINDS:
+    for kind in FIT_KINDS:
         found = sorted((build / "sweeps").glob(f"{kind}-{device}-{corner}-*.npz"))
         if len(found) != 1:
             raise SystemExit(f"{build}/sweeps: {len(found)} {kind} sweeps of {device} at {corner}, one needed")

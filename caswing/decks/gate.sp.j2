@@ -9,9 +9,9 @@ vsel sel 0 0
 bb b 0 V = {{ bulk_expression }}
 
 * One device an instance, each drain set from the selector
-{% for inst in instances %}
+{% for size in instances %}
 bd{{ loop.index0 }} d{{ loop.index0 }} 0 V = {{ drain_expression }}
-x{{ loop.index0 }} d{{ loop.index0 }} g 0 b {{ device }} w={{ inst.width }}u l={{ inst.length }}u ng=1
+x{{ loop.index0 }} d{{ loop.index0 }} g 0 b {{ device }} {{ size }}
 {% endfor %}
 
 .control

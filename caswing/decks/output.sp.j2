@@ -8,9 +8,9 @@ vg g 0 0
 vd d 0 0
 
 * One device a length, each drain through a 0 V source that reads its current
-{% for inst in instances %}
+{% for size in instances %}
 vm{{ loop.index0 }} d d{{ loop.index0 }} 0
-x{{ loop.index0 }} d{{ loop.index0 }} g 0 0 {{ device }} w={{ inst.width }}u l={{ inst.length }}u ng=1
+x{{ loop.index0 }} d{{ loop.index0 }} g 0 0 {{ device }} {{ size }}
 {% endfor %}
 
 .control

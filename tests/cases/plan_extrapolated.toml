@@ -54,6 +54,16 @@ widths = [0.74]
 vsb_fit = [0, 1.2]
 vsb_held_out = [0.45]
 
+[cells]
+length = 0.13
+vd = [0.3, 1.2]
+vsb = [0, 0.6]
+instances = [
+    {w = 0.42, ng = 1, ad = 1.428e-13, as = 1.428e-13, pd = 1.52e-6, ps = 1.52e-6},
+    {w = 0.74, ng = 1, ad = 2.516e-13, as = 2.516e-13, pd = 2.16e-6, ps = 2.16e-6},
+    {w = 2.22, ng = 3, ad = 5.328e-13, as = 5.328e-13, pd = 4.4e-6, ps = 4.4e-6},
+]
+
 [output]
 vg_start = 0.3
 vg_stop = 1.5

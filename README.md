@@ -35,9 +35,9 @@ that everything that failed stands on `signoff/pending`.
 
 | command | reads | writes |
 |---|---|---|
-| `caswing sweep` | plan, kit | `build/sweeps/*.npz`, one a sweep kind, device, corner and temperature |
+| `caswing sweep` | plan, kit | `build/sweeps/*.npz`, one a sweep kind, device, corner and temperature, the cells' sweep included |
 | `caswing leakage` | plan, kit | `build/leakage/<corner>.json`, the drain leakage coefficients of each device and their errors against PSP's parts |
-| `caswing extract` | sweeps | `build/extract/thresholds-*.csv`, one a transfer, width or body sweep, and `build/extract/series-*.json`, one a device and corner |
+| `caswing extract` | sweeps | `build/extract/thresholds-*.csv`, one a transfer, width or body sweep, and `build/extract/series-*.json`, one a device and corner; the cells' sweep is judged and not extracted |
 | `caswing bench level3` | `caswing/decks/level3.sp.j2` | `build/bench/level3.json`, and prints its two figures |
 | `caswing bench sections` | plan, kit | `build/bench/sections.json`, and prints `order_faults` |
 | `caswing fit` | sweeps, leakage records | `build/fit/<corner>.json`, one a corner, and `build/fit/<corner>-<device>-held-out.npz` |
@@ -89,17 +89,19 @@ temperature and supply) and hands it to every stage.
 The shipped plan holds all three. Its `[order]` table names the temperature (25 C) at which every corner is
 swept again for the corner-order check, `[findings]` the stated spread of the methods (100 mV when the key is
 left out), and `[fit]` the drain-bias bands that every fit leaves out (0.2 to 0.4 V and 0.8 to 1.0 V, ends
-included) and the gate and drain steps of the points that the fit takes. The tables `[transfer]`, `[width]`, `[body]`, `[output]`, `[series]`, `[capacitance]` and
-`[leakage]` hold the sweeps. An optional `[limits]` table may set `deck_points`, the most points that one deck
-may hold, counted as its nested sweep points times its instances. It is 200,000 when the key is left out,
-about six times the leakage deck of the shipped plan, and a plan with a larger deck is refused as it is read. Every device of the
-plan must be a subcircuit of each corner's section of the kit's `cornerMOSlv.lib`.
+included) and the gate and drain steps of the points that the fit takes. The tables `[transfer]`, `[width]`,
+`[body]`, `[cells]`, `[output]`, `[series]`, `[capacitance]` and `[leakage]` hold the sweeps. An optional `[limits]`
+table may set `deck_points`, the most points that one deck may hold, counted as its nested sweep points times its
+instances. It is 2,000,000 when the key is left out, about six times the cells' deck of the shipped plan (328,692
+points), and a plan with a larger deck is refused as it is read. Every device of the plan must be a subcircuit of
+each corner's section of the kit's `cornerMOSlv.lib`.
 
 | sweep | gate | drain | devices | held out |
 |---|---|---|---|---|
 | transfer | 0 to 1.5 V, 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 15 lengths at W 1 um | 7 lengths, 0.3 and 0.9 V |
 | width | as transfer | as transfer | widths 0.42 to 1.12 um at L 0.13 um | W 0.84 um, 0.3 and 0.9 V |
 | body | as transfer | 0.05 and 1.2 V | the seven cells' per-finger widths at L 0.13 um, Vsb 0 to 1.2 V | Vsb 0.45 V, and W 0.84 um at every Vsb |
+| cells | as transfer | 0.1 to 1.3 V, 0.1 V steps | the 12 distinct transistor lines of the seven cells at L 0.13 um, both devices' lines on each device, Vsb 0 to 0.9 V in 0.15 V steps | the whole sweep |
 | output | 0.3 to 1.5 V, 0.1 V steps | 0 to 1.5 V, 10 mV steps | the transfer lengths at W 1 um | the held-out lengths and bands |
 | constant current | 0.6 to 1.5 V, 0.1 V steps | a forced current, at most 50 mV | L 1, 2, 5 and 10 um at W 1 um | none |
 | capacitance | 0 to 1.5 V, 20 mV steps | 0, 0.3, 0.6, 1.2 V | 0.13 um and the fit lengths at W 1 um, and the seven cells' widths at L 0.13 um | L 0.15 and 0.22 um, W 0.84 um, 0.3 V |
@@ -110,6 +112,13 @@ Every sign-off corner runs every sweep. The transfer and width sweeps run again 
 PSP's own part currents in the leakage deck.
 Each sweep file marks its held-out lengths, widths, body biases and drain biases, as the fit will leave them
 out.
+
+The `[cells]` table gives the length, the drain and body biases and, in `instances`, each distinct transistor line
+of the seven cells of `signoff/caswing.limits.toml` as the kit's netlist `sg13g2_stdcell.spice` gives it: `w`, the
+total width over the fingers in um, `ng`, and `ad`, `as` (m²), `pd` and `ps` (m). The cells' deck writes each line
+as `w=..u l=..u ng=N ad=.. as=.. pd=.. ps=..`, and its points keep the finger width as their width and the
+instance's whole current. `tests/test_plan.py` checks the shipped instances against the kit's netlist. The fit never
+sees the cells' sweep, and the devices bench judges it.
 
 ## Threshold methods
 
@@ -348,7 +357,10 @@ above the constant-current threshold of its curve, the curve of the same device,
 the gate. For an output sweep that curve runs across its 0.1 V gate steps. Above threshold the error is the
 magnitude of Id,fit / Id,PSP - 1, with a bound of 5%, and below it the magnitude of log10(Id,fit / Id,PSP),
 with a bound of 0.05 decade. A point under the 10 pA floor is counted and not judged. A point held out for two
-reasons counts in both classes.
+reasons counts in both classes. The held-out classes are the lengths, the width, the body bias, the drain-bias bands
+and the cells, which holds every point of the cells' sweep and no other. A point of several fingers is judged on
+the instance's current, with each finger taking its share of the instance's drain area and perimeter, and its
+constant-current threshold is taken at the instance's whole W/L.
 
 A device range is a device, corner, length interval between neighbouring fit lengths, and region. The report's
 validity table gives each range its worst error and its point, and the model is claimed valid only in the
@@ -375,13 +387,15 @@ its worst error lies above the bound less the agreement tolerance.
 | `sg13_lv_nmos` | ss | 14906 | 19 | 8.48% at L 0.22 um, W 1 um, Vgs 0.355 V, Vds 1.2 V, Vsb 0 V | 0.060 dec at L 0.22 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 5 of 14 |
 | `sg13_lv_pmos` | ss | 14768 | 812 | 36.36% at L 0.15 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V | 0.202 dec at L 0.15 um, W 1 um, Vgs 0.315 V, Vds 1.5 V, Vsb 0 V | 4 of 14 |
 
-Every held-out point at the cells' length meets its bounds, and the worst errors lie at the other lengths: at
-0.15 um, between the first two knots, where the model blends its two sets, and at 0.22 to 0.7 um. 42 of the 84
-ranges miss or lie within the agreement tolerance of their bound, against 37 that missed at the fit's landing,
-whose passes ended on their counts. The converged cells' length pass leaves the PMOS set at the cells' length
-further from the scalars' (`theta2_cells` at its bound of -1 and `cells_field_1` at 3 at tt), and the blend of
-the two at 0.15 um misses PSP by up to 36% at ss, against 23% at the landing. Far below threshold the PMOS
-current at ss is mostly its drain junction, which the fit leaves to the leakage forms.
+The table predates the cells' sweep, which the fit stage now judges as held-out points too, and whose misses at
+the cells' length the devices bench shows below. Every held-out point at the cells' length of that run meets its
+bounds, and the worst errors lie at the other lengths: at 0.15 um, between the first two knots, where the model
+blends its two sets, and at 0.22 to 0.7 um. 42 of the 84 ranges miss or lie within the agreement tolerance of
+their bound, against 37 that missed at the fit's landing, whose passes ended on their counts. The converged cells'
+length pass leaves the PMOS set at the cells' length further from the scalars' (`theta2_cells` at its bound of -1
+and `cells_field_1` at 3 at tt), and the blend of the two at 0.15 um misses PSP by up to 36% at ss, against 23% at
+the landing. Far below threshold the PMOS current at ss is mostly its drain junction, which the fit leaves to the
+leakage forms.
 
 The cells' length terms were chosen among variants by the worst error on the held-out points at the cells'
 length, run by run, so those points judged the choice of terms as well as the model. The fit itself never sees
@@ -430,7 +444,7 @@ corner's card.
 
 ## The devices bench
 
-`caswing bench devices` runs the transfer, width, body and output decks of the sweeps twice at each corner:
+`caswing bench devices` runs the transfer, width, body, cells and output decks of the sweeps twice at each corner:
 on PSP exactly as the sweep writes them, so that the cache gives them back, and on the compiled module, where
 each kit instance becomes an instance of the corner's card. It judges the compiled model's drain current on the
 held-out points as the fit is judged and prints `nmos_above_pct`, `nmos_below_dec`, `pmos_above_pct` and
@@ -459,8 +473,21 @@ and 3.13% and 0.012 decade at ss. The larger figures of the table come from kept
 | ff | 4.3617 | 0.03773 | 3.4807 | 0.04808 |
 | ss | 4.8547 | 0.03808 | 3.8723 | 0.03429 |
 
-The bench runs 16 decks a corner, 8 on PSP and 8 on the compiled model, and fails past that count. With PSP's
-decks in the cache the compiled decks of three corners take about 10 s of CPU.
+Those figures predate the cells' sweep. With it, the same cards give the figures below (`caswing sweep --jobs 4`,
+then `caswing bench devices --jobs 4`). Each is the worst error of a point of the cells' sweep in the range of the
+rebuilt cells, at |Vsb| 0.9 V, and all but the PMOS below threshold at ss miss their bound. The worst, 40.01%, is
+the PMOS at ff at W 1.12 um, |Vgs| 0.52 V and |Vds| 0.4 V, a middle drain bias that no other sweep holds at
+source-bulk bias. Without the cells' sweep the figures are those of the table above, to the last digit.
+
+| corner | nmos_above_pct | nmos_below_dec | pmos_above_pct | pmos_below_dec |
+|---|---|---|---|---|
+| tt | 10.5798 | 0.07247 | 16.7449 | 0.12202 |
+| ff | 17.8944 | 0.08414 | 40.0131 | 0.20965 |
+| ss | 9.4571 | 0.05261 | 8.2120 | 0.04140 |
+
+The bench runs 20 decks a corner, 10 on PSP and 10 on the compiled model, and fails past that count. With PSP's
+decks in the cache the compiled decks of three corners took about 10 s of CPU before the cells' decks came in. One
+cells' deck (the PMOS at ff) takes 21.6 s of CPU on PSP and 8.8 s on the compiled model.
 
 ## The sections bench
 
@@ -473,11 +500,11 @@ plan without 1.2 V on its gate and drain grids, fails the bench.
 
 ## Sweeps and cache
 
-Each deck holds one device at one corner and temperature, with one instance a length or width. The
-transfer, width and body decks (`caswing/decks/gate.sp.j2`) sweep the gate inside a selector that steps
-through every body bias and, within each, every drain bias, so one nested `dc` sweep covers them all. The
-output deck (`caswing/decks/output.sp.j2`) sweeps the drain inside the gate steps and reads each drain
-current through a 0 V source. Every deck runs in its own folder under
+Each deck holds one device at one corner and temperature, with one instance a length or width, or in the cells'
+deck a transistor line of the cells. The transfer, width, body and cells decks (`caswing/decks/gate.sp.j2`) sweep
+the gate inside a selector that steps through every body bias and, within each, every drain bias, so one nested
+`dc` sweep covers them all. The output deck (`caswing/decks/output.sp.j2`) sweeps the drain inside the gate steps
+and reads each drain current through a 0 V source. Every deck runs in its own folder under
 `build/runs/` with one ngspice thread. A finished run is cached under `build/cache/`, keyed by the deck,
 every file that ngspice reads for it, the ngspice version and the output parser's version. A failed run
 is never cached. The stage's other decks still run, and the stage then stops with one line a failed deck, in
