@@ -87,18 +87,23 @@ def parser() -> argparse.ArgumentParser:
     return parser
 
 
-def main(argv=None) -> int:
-    # Work runs in parallel workers, so each keeps numpy's linear algebra to one thread. This must be set before
-    # numpy loads.
+def hold_kernels(environ=os.environ) -> None:
+    """One BLAS thread a process, and numpy and OpenBLAS on their AVX2 kernels on x86-64, unless the environment
+    says otherwise. This must run before numpy loads."""
+    # Work runs in parallel workers, so each keeps numpy's linear algebra to one thread.
     for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-        os.environ.setdefault(name, "1")
+        environ.setdefault(name, "1")
 
     # The fits ended on different parameters on two x86-64 hosts (a PMOS range at ss missed by 5.061% on one and
     # by 4.469% on the other). numpy and OpenBLAS choose their kernels by CPU, so both are held to the AVX2
     # kernels, which every such host has.
     if platform.machine() in ("x86_64", "AMD64"):
-        os.environ.setdefault("OPENBLAS_CORETYPE", "Haswell")
-        os.environ.setdefault("NPY_DISABLE_CPU_FEATURES", " ".join(AVX512_FEATURES))
+        environ.setdefault("OPENBLAS_CORETYPE", "Haswell")
+        environ.setdefault("NPY_DISABLE_CPU_FEATURES", " ".join(AVX512_FEATURES))
+
+
+def main(argv=None) -> int:
+    hold_kernels()
     argv = sys.argv[1:] if argv is None else list(argv)
     options = parser()
     arguments = options.parse_args(argv)

@@ -607,11 +607,12 @@ def combine(parts: Sequence[Points]) -> Points:
                   held={name: np.concatenate([part.held[name] for part in parts]) for name in CLASSES})
 
 
-def channel_points(points: Points, leakage: np.ndarray) -> tuple[Points, np.ndarray]:
+def channel_points(points: Points, leakage: np.ndarray, floor: float = threshold.FLOOR) -> tuple[Points, np.ndarray]:
     """The points with PSP's current less the drain leakage, which the channel current of Eq. (1) is fitted to,
-    and the points where the channel carries enough of PSP's current to be fitted."""
+    and the points at or above the floor where the channel carries enough of PSP's current to be fitted."""
     channel = dataclasses.replace(points, current=points.current - leakage)
-    carried = points.judged & channel.judged & (channel.current >= CHANNEL_SHARE * points.current)
+    carried = (points.current >= floor) & (channel.current >= floor) \
+        & (channel.current >= CHANNEL_SHARE * points.current)
     return channel, carried
 
 
@@ -628,8 +629,21 @@ def on_grid(points: Points, vg_step: float | None, vd_step: float | None) -> np.
     return np.where(output, on(points.vds, vd_step), on(points.vgs, vg_step))
 
 
+def stage_points(points: Points, body_vd: Sequence[float]) -> Points:
+    """The points that the stages before the cells' length pass take: the body sweep at the drain biases of
+    body_vd alone, and every point of the other sweeps."""
+    body = points.kind == "body"
+    listed = np.isclose(points.vds[:, None], np.asarray(body_vd, float)[None, :], rtol=0, atol=1e-9).any(axis=1)
+    staged = points.subset(~body | listed)
+    if body.any() and not (staged.kind == "body").any():
+        raise FitError(f"no fit point of the body sweep at the drain biases {', '.join(f'{v:g}' for v in body_vd)} V "
+                       "that the stages before the cells' length pass take")
+    return staged
+
+
 def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: float, leakage: Leakage,
-               vg_step: float | None = None, vd_step: float | None = None) -> Result:
+               vg_step: float | None = None, vd_step: float | None = None,
+               body_vd: Sequence[float] | None = None, cells_floor: float = threshold.FLOOR) -> Result:
     """The paper's two stages, a last pass beyond the first fit length and the cells' length pass at it, on the
     points of the fit's grid that no class holds out, of the channel current less the fitted drain leakage. The
     held-out points judge channel and leakage together against PSP's current, as the devices bench does."""
@@ -637,7 +651,14 @@ def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: f
     drain = model.leakage_current(leakage, temp_c, points.vgs, points.vds, points.vsb, points.width,
                                   *points.geometry())
     channel, carried = channel_points(points, drain)
-    fitted = channel.subset(~points.unseen & carried & on_grid(points, vg_step, vd_step))
+    taken = ~points.unseen & on_grid(points, vg_step, vd_step)
+
+    # The cells draw their transistors with several fingers, and the bench judges an instance's whole current down
+    # to the floor. The cells' length pass therefore takes the points at the first fit length down to cells_floor,
+    # the floor over the most fingers that a cell draws.
+    _, deep = channel_points(points, drain, cells_floor)
+    first = np.isclose(points.length, lengths[0], rtol=0, atol=1e-9)
+    fitted = channel.subset(taken & (carried | (deep & first)))
     if not len(fitted):
         raise FitError("no fit point above the current floor")
 
@@ -649,13 +670,19 @@ def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: f
     if len(body_lengths) != 1 or not np.isclose(body_lengths.pop(), lengths[0], rtol=0, atol=1e-9):
         raise FitError(f"the body sweep is not at the first fit length {lengths[0]:g} um alone, where the cells' "
                        "length terms act")
+    # The stages before the cells' length pass take the body sweep at the drain biases of body_vd, where the body
+    # terms are fitted, so that the further drain biases that the cells' length pass needs do not outweigh the
+    # other sweeps there.
+    staged = channel.subset(taken & carried)
+    if body_vd is not None:
+        staged = stage_points(staged, body_vd)
     passes = []
-    curves = first_stage(fitted, temp_c, passes)
+    curves = first_stage(staged, temp_c, passes)
     values = swing_stage(curves, dict(START), passes)
     values = threshold_stage(curves, values, lengths, width, passes)
     values |= {f"{name}_cells": values[name] for name in model.TWINNED}
-    current = current_stage(fitted, values, temp_c, lengths)
-    last = last_pass(fitted, current.values, temp_c, lengths)
+    current = current_stage(staged, values, temp_c, lengths)
+    last = last_pass(staged, current.values, temp_c, lengths)
     cells = cell_pass(fitted, last.values, temp_c, lengths)
     passes += [current.record, last.record, cells.record]
     card = _card(cells.values, temp_c, lengths)

@@ -75,6 +75,7 @@ class BodySweep:
     widths: tuple[float, ...]
     vsb_fit: tuple[float, ...]
     vsb_held_out: tuple[float, ...]
+    vd_stages: tuple[float, ...]
 
     @property
     def vsb(self) -> tuple[float, ...]:
@@ -219,7 +220,7 @@ KEYS = {
     "fit": {"vd_held_out", "vg_step", "vd_step"},
     "transfer": {"vg_stop", "vg_step", "vd", "width", "lengths_fit", "lengths_held_out"},
     "width": {"length", "widths_fit", "widths_held_out"},
-    "body": {"length", "vd", "widths", "vsb_fit", "vsb_held_out"},
+    "body": {"length", "vd", "vd_stages", "widths", "vsb_fit", "vsb_held_out"},
     "cells": {"length", "vd", "vsb", "instances"},
     "cells instance": {"w", "ng", "ad", "as", "pd", "ps"},
     "output": {"vg_start", "vg_stop", "vg_step", "vd_stop", "vd_step"},
@@ -524,10 +525,16 @@ def load(path: str | Path | None = None) -> Plan:
         widths=_ascending(read_numbers(table, "widths", where, path), f"{where} widths", path),
         vsb_fit=_ascending(read_numbers(table, "vsb_fit", where, path), f"{where} vsb_fit", path, zero=True),
         vsb_held_out=_ascending(read_numbers(table, "vsb_held_out", where, path), f"{where} vsb_held_out", path),
+        vd_stages=_ascending(read_numbers(table, "vd_stages", where, path), f"{where} vd_stages", path),
     )
     if body.length <= 0:
         raise PlanError(f"{path}: {where} length must be positive")
     _apart(body.vsb_fit, body.vsb_held_out, f"{where} vsb", "V", path)
+    for drain in body.vd_stages:
+        if not any(abs(drain - value) <= 1e-9 for value in body.vd):
+            raise PlanError(f"{path}: {where} vd_stages {drain:g} V is not a drain bias of vd")
+        if any(low - 1e-9 <= drain <= high + 1e-9 for low, high in vd_held_out):
+            raise PlanError(f"{path}: {where} vd_stages {drain:g} V lies in a drain-bias band that [fit] holds out")
 
     cells = _cells(data, transfer, path)
 

@@ -575,3 +575,7 @@ T9, the cells' box and the paper's form beside ours, belong to the repair that f
        ``test_listed_range_just_inside_the_bound_less_2t_stands``,
        ``test_listed_range_just_past_the_bound_less_2t_is_stale``; ``tests/test_report.py``:
        ``test_validity_leaves_out_a_range_within_the_agreement_tolerance_of_its_bound``
+   * - body
+     - The body sweep held two drain biases, and the model missed PSP by 40% between them.
+     - Five fitted drain biases, a held-out cells' sweep, and a lower floor in the cells' length pass.
+     - The devices bench and ``tests/test_fit.py``

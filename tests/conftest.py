@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
-# Tests run beside other work on the machine, and the fits' linear algebra runs best on one thread each.
-# This must be set before numpy loads.
-for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(name, "1")
+from caswing.cli import hold_kernels
+
+# Tests call caswing in this process and compare what it writes with the session build's subprocess, so numpy
+# takes the same kernels and one thread here. This must run before numpy loads.
+hold_kernels()
 
 SMALL = str(Path(__file__).parent / "cases" / "plan_small.toml")
 

@@ -626,6 +626,46 @@ def test_a_body_sweep_away_from_the_first_fit_length_stops_the_fit():
         fit.fit_device(moved, card.temp_c, FIT, 1.0, known_leakage())
 
 
+
+def staged_points(kind, vds):
+    count = len(kind)
+    return fit.Points(kind=np.array(kind), length=np.full(count, 0.13), width=np.ones(count), vgs=np.full(count, 0.5),
+                      vds=np.array(vds), vsb=np.zeros(count), current=np.full(count, 1e-6),
+                      threshold=np.full(count, 0.4), held={name: np.zeros(count, bool) for name in fit.CLASSES})
+
+
+def test_stages_take_the_body_sweep_at_its_listed_drain_biases_alone():
+    points = staged_points(["body", "body", "body", "body", "transfer", "width"],
+                           [0.05, 0.15, 1.2 + 2e-9, 1.2, 0.15, 0.45])
+    staged = fit.stage_points(points, (0.05, 1.2))
+    assert list(zip(staged.kind.tolist(), staged.vds.tolist())) == [("body", 0.05), ("body", 1.2),
+                                                                    ("transfer", 0.15), ("width", 0.45)]
+
+
+
+@pytest.mark.parametrize("floor", [threshold.FLOOR, threshold.FLOOR / 8])
+def test_channel_points_are_taken_down_to_the_floor_given(floor):
+    points = staged_points(["body"] * 4, [0.05] * 4)
+    points = dataclasses.replace(points, current=np.array([floor * 0.999, floor * 1.001, 2 * floor, 1e-6]))
+    leakage = np.array([0.0, 0.0, 1.5 * floor, 0.0])
+    _, carried = fit.channel_points(points, leakage, floor)
+    assert carried.tolist() == [False, True, False, True]
+
+
+def test_cells_floor_is_the_floor_over_the_most_fingers_of_a_cells_instance():
+    from caswing import plan as plan_module
+    from caswing.stages import fit as fit_stage
+
+    plan = plan_module.load(plan_module.shipped_plan())
+    assert max(one.fingers for one in plan.cells.instances) == 8
+    assert fit_stage.cells_floor(plan) == threshold.FLOOR / 8
+
+def test_stages_without_a_body_point_at_their_drain_biases_stop_the_fit():
+    points = staged_points(["body", "transfer"], [0.15, 0.05])
+    with pytest.raises(fit.FitError, match="no fit point of the body sweep at the drain biases 0.05, 1.2 V"):
+        fit.stage_points(points, (0.05, 1.2))
+
+
 # The fit's grid and parameters near a bound
 
 def test_on_grid_takes_gate_steps_of_gate_sweeps_and_drain_steps_of_output_sweeps():

@@ -88,10 +88,12 @@ def fast_build(tmp_path_factory):
 
 
 # The test plan's two fit lengths leave its fit far from PSP (95% above threshold), and there a start moved by one
-# part in 10^4 moves the worst PMOS error below threshold by more than t.
+# part in 10^4 moves the worst PMOS error below threshold by more than t on the AMD EPYC host and by less on the
+# Intel Xeon host, so the case is listed without strict.
 @miss("miss:one_answer_test_plan",
       "on the test plan at ff the start arm moves pmos_below_dec from 1.91068 to 1.90882 decades, 0.0019 decade "
-      "against t = 0.001; the kernel and worker arms give the same fit records to the bit")
+      "against t = 0.001, on the AMD EPYC host; on the Intel Xeon host (AVX-512, kernels held to AVX2) the four "
+      "arms agree within t, so the case differs from host to host and is listed without strict", strict=False)
 def test_the_four_arms_give_one_answer_on_the_test_plan(fast_build, tmp_path, capsys):
     status = one_answer.main(["--plan", FAST, "--build", str(fast_build), "--folder", str(tmp_path)])
     output = capsys.readouterr().out

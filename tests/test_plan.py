@@ -201,6 +201,11 @@ def test_typed_readers():
     ("widths_held_out = [0.84]", "widths_held_out = [1.5]", "[width] width held out [1.5] lie outside the fit values"),
     ("vsb_held_out = [0.45]", "vsb_held_out = [0]", "[body] vsb_held_out must be positive"),
     ("vsb_fit = [0, 1.2]", "vsb_fit = [-0.1, 1.2]", "[body] vsb_fit must be zero or positive"),
+    ("vd_stages = [0.05, 1.2]", "vd_stages = [0.05, 0.6]", "[body] vd_stages 0.6 V is not a drain bias of vd"),
+    ("vd = [0.05, 1.2]\nvd_stages = [0.05, 1.2]", "vd = [0.05, 0.2, 1.2]\nvd_stages = [0.05, 0.2]",
+     "[body] vd_stages 0.2 V lies in a drain-bias band that [fit] holds out"),
+    ("vd_stages = [0.05, 1.2]", "vd_stages = [1.2, 0.05]", "[body] vd_stages must be a non-empty ascending list"),
+    ("vd_stages = [0.05, 1.2]\n", "", "missing key ['vd_stages'] at [body]"),
     ("vd_step = 0.05", "vd_step = 0.07", "[output] drain sweep does not span a whole number of steps"),
     ("vg_start = 0.3", "vg_start = 1.6", "[output] gate sweep must run upwards in a positive step"),
     ("method_spread_mv = 100", "method_spread_mv = 0", "[findings] method_spread_mv must be positive"),
@@ -270,7 +275,7 @@ def test_body_widths_are_the_cell_widths():
     assert sorted(widths) == list(plan_module.load().body.widths) == list(plan_module.load().capacitance.widths)
 
 
-SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 25284, "cells": 328692, "output": 29445, "series": 50,
+SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 88494, "cells": 328692, "output": 29445, "series": 50,
                  "capacitance": 4864, "leakage": 32361}
 
 # The cells' deck is the largest of the shipped plan, so the cases of the other kinds take it down to one drain and
@@ -279,11 +284,16 @@ SHIPPED_CELLS = ("vd = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1
                  "vsb = [0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9]")
 FEW_CELLS = "vd = [0.3]\nvsb = [0]"
 
+# The body deck comes next, so the cases of the other kinds take it down to its stages' two drain biases.
+SHIPPED_BODY = "vd = [0.05, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2]\nvd_stages"
+FEW_BODY = "vd = [0.05, 1.2]\nvd_stages"
 
-def with_limit(tmp_path, old: str, new: str, limit: int | None, cells: str = FEW_CELLS) -> Path:
+
+def with_limit(tmp_path, old: str, new: str, limit: int | None, cells: str = FEW_CELLS,
+               body: str = FEW_BODY) -> Path:
     text = plan_module.shipped_plan().read_text()
-    assert text.count(SHIPPED_CELLS) == 1
-    text = text.replace(SHIPPED_CELLS, cells)
+    assert text.count(SHIPPED_CELLS) == 1 and text.count(SHIPPED_BODY) == 1
+    text = text.replace(SHIPPED_CELLS, cells).replace(SHIPPED_BODY, body)
     assert text.count(old) == 1
     path = tmp_path / "plan.toml"
     path.write_text(text.replace(old, new) + ("" if limit is None else f"\n[limits]\ndeck_points = {limit}\n"))
@@ -319,7 +329,7 @@ LARGEST_DECKS = [
      "widths_fit = [0.42, 0.5, 0.55, 0.6, 0.65, 0.74, 0.8, 0.9, 1.0, 1.12, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8]",
      "32508 points (301 x 6 on 18 instances)"),
     ("body", "vsb_fit = [0, 0.3, 0.6, 0.9, 1.2]", "vsb_fit = [0, 0.1, 0.2, 0.3, 0.6, 0.9, 1.2]",
-     "33712 points (301 x 2 x 8 on 7 instances)"),
+     "117992 points (301 x 7 x 8 on 7 instances)"),
     ("output", "vd_step = 0.01", "vd_step = 0.005", "58695 points (13 x 301 on 15 instances)"),
     ("series", "vg_stop = 1.5\nvg_step = 0.1\nlengths", "vg_stop = 1.5\nvg_step = 0.0001\nlengths",
      "45005 points (9001 on 5 instances)"),
@@ -333,9 +343,10 @@ LARGEST_DECKS = [
 def test_deck_points_at_and_past_the_limit(tmp_path, error_line, kind, old, new, points):
     limit = int(points.split()[0])
     cells = SHIPPED_CELLS if kind == "cells" else FEW_CELLS
-    plan_module.load(with_limit(tmp_path, old, new, limit, cells))
+    body = SHIPPED_BODY if kind == "body" else FEW_BODY
+    plan_module.load(with_limit(tmp_path, old, new, limit, cells, body))
 
-    path = with_limit(tmp_path, old, new, limit - 1, cells)
+    path = with_limit(tmp_path, old, new, limit - 1, cells, body)
     message = f"[{kind}] one deck holds {points}, above [limits] deck_points {limit - 1}"
     with pytest.raises(PlanError) as raised:
         plan_module.load(path)

@@ -19,6 +19,11 @@ def points_path(build: Path, corner: Corner, device: Device, part: str) -> Path:
     return build / "fit" / f"{corner.name}-{device.name}-{part}.npz"
 
 
+def cells_floor(plan: Plan) -> float:
+    """The current floor over the most fingers of a cells' instance, down to which the cells' length pass fits."""
+    return judge.FLOOR / max(instance.fingers for instance in plan.cells.instances)
+
+
 def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device, leakage: Leakage) -> tuple[dict, float]:
     parts = []
     for kind in KINDS:
@@ -31,7 +36,8 @@ def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device, leakage:
     where = f"{device.name} at {corner.name}"
     try:
         result = fit.fit_device(fit.combine(parts), corner.temp, plan.transfer.lengths_fit, plan.transfer.width,
-                                leakage, plan.fit_vg_step, plan.fit_vd_step)
+                                leakage, plan.fit_vg_step, plan.fit_vd_step, plan.body.vd_stages,
+                                cells_floor(plan))
     except fit.FitError as error:
         raise fit.FitError(f"{where}: {error}") from None
     judgement = judge.judge(judge.HeldOut(device.name, corner.name, result.held_out, result.held_out_current),

@@ -50,6 +50,7 @@ widths_held_out = [0.84]
 [body]
 length = 0.13
 vd = [0.05, 1.2]
+vd_stages = [0.05, 1.2]
 widths = [0.74]
 vsb_fit = [0, 1.2]
 vsb_held_out = [0.45]

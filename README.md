@@ -100,7 +100,7 @@ each corner's section of the kit's `cornerMOSlv.lib`.
 |---|---|---|---|---|
 | transfer | 0 to 1.5 V, 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 15 lengths at W 1 um | 7 lengths, 0.3 and 0.9 V |
 | width | as transfer | as transfer | widths 0.42 to 1.12 um at L 0.13 um | W 0.84 um, 0.3 and 0.9 V |
-| body | as transfer | 0.05 and 1.2 V | the seven cells' per-finger widths at L 0.13 um, Vsb 0 to 1.2 V | Vsb 0.45 V, and W 0.84 um at every Vsb |
+| body | as transfer | 0.05, 0.15, 0.3, 0.45, 0.6, 0.9 and 1.2 V | the seven cells' per-finger widths at L 0.13 um, Vsb 0 to 1.2 V | Vsb 0.45 V, W 0.84 um at every Vsb, 0.3 and 0.9 V |
 | cells | as transfer | 0.1 to 1.3 V, 0.1 V steps | the 12 distinct transistor lines of the seven cells at L 0.13 um, both devices' lines on each device, Vsb 0 to 0.9 V in 0.15 V steps | the whole sweep |
 | output | 0.3 to 1.5 V, 0.1 V steps | 0 to 1.5 V, 10 mV steps | the transfer lengths at W 1 um | the held-out lengths and bands |
 | constant current | 0.6 to 1.5 V, 0.1 V steps | a forced current, at most 50 mV | L 1, 2, 5 and 10 um at W 1 um | none |
@@ -297,6 +297,15 @@ first fit length, the width and body sweeps included, with every other parameter
 length value of the smoothing exponent at the scalar's, since the constant cells' length term of the smoothing
 scales it alike and the two together leave the pass a direction of no change.
 
+The body sweep runs at five drain biases outside the held-out bands, 0.05, 0.15, 0.45, 0.6 and 1.2 V, so that
+the cells' length terms follow the drain at every source-bulk bias, through the knee from the linear region
+into saturation. The stages before the cells' length pass take the body sweep at 0.05 and 1.2 V alone
+(`[body] vd_stages`), where the body terms are fitted, so that the further drain biases do not outweigh the other
+sweeps in the current stage. The cells draw up to eight fingers, and the bench judges an instance's whole current
+down to the 10 pA floor, so a finger is judged down to 1.25 pA. The cells' length pass therefore takes the points
+at the first fit length down to the floor over the most fingers of a `[cells]` instance, and the other stages
+down to the floor itself.
+
 The fit takes the points of a grid coarser than the sweeps where the curves are smooth: every point on a gate
 step of `[fit] vg_step` (15 mV on the shipped plan, every third point) in the gate sweeps, and on a drain step
 of `[fit] vd_step` (30 mV) in the output sweep. Each key is a whole multiple of its sweep's step, and without it
@@ -332,8 +341,9 @@ as Vds rises, which is nil where the output conductance is never negative, and t
 each device and corner. The cells' length terms act on Vds, so this is where a negative output conductance
 would show.
 
-The fit leaves out every point at a held-out length, at the held-out width, at the held-out source-bulk bias
-or in a held-out drain-bias band, and every point under the floor. `build/fit/<corner>.json` holds, for each
+The fit leaves out every point at a held-out length, at the held-out width, at the held-out source-bulk bias,
+in a held-out drain-bias band or of the cells' sweep, and every point under the floor, which at the first fit
+length is the cells' length pass's lower floor. `build/fit/<corner>.json` holds, for each
 device, the parameters with their standard errors where lmfit gives them, the first-stage curves, the
 residuals by sweep kind and region, and the judgement. `build/fit/<corner>-<device>-held-out.npz` holds the
 held-out points with the model's current, channel and leakage. `caswing fit` prints the CPU time of each fit, which the record
@@ -373,29 +383,26 @@ worst error lies above the bound less t has no row, and when a row names a range
 the bound less 2t. A row between the two may stand, so that the rows written on one host still hold on a host
 whose fit agrees within t.
 
-On the shipped plan, `caswing run --jobs 6` on the working tree of the change that made every pass converge gives
-the fit figures below, judged on `model.py` with the leakage. The points fitted are those on the fit's grid,
+On the shipped plan, `caswing run --jobs 6` on the working tree of the change that fitted the body sweep across
+the drain gives the fit figures below, judged on `model.py` with the leakage. The points fitted are those on the fit's grid,
 and the points left to the leakage are those that the channel is not fitted to. A range counts as missing where
 its worst error lies above the bound less the agreement tolerance.
 
 | device | corner | points fitted | points left to the leakage | worst held-out error above threshold | worst held-out error below threshold | ranges that miss |
 |---|---|---|---|---|---|---|
-| `sg13_lv_nmos` | tt | 14646 | 14 | 11.96% at L 0.15 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V | 0.069 dec at L 0.35 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
-| `sg13_lv_pmos` | tt | 14596 | 38 | 20.41% at L 0.15 um, W 1 um, Vgs 1.5 V, Vds 0.03 V, Vsb 0 V | 0.063 dec at L 0.15 um, W 1 um, Vgs 0.005 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
-| `sg13_lv_nmos` | ff | 14409 | 45 | 12.41% at L 0.15 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V | 0.102 dec at L 0.35 um, W 1 um, Vgs 0.015 V, Vds 0.05 V, Vsb 0 V | 11 of 14 |
-| `sg13_lv_pmos` | ff | 14394 | 47 | 13.50% at L 0.22 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V | 0.083 dec at L 0.22 um, W 1 um, Vgs 0.055 V, Vds 1.2 V, Vsb 0 V | 10 of 14 |
-| `sg13_lv_nmos` | ss | 14906 | 19 | 8.48% at L 0.22 um, W 1 um, Vgs 0.355 V, Vds 1.2 V, Vsb 0 V | 0.060 dec at L 0.22 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 5 of 14 |
-| `sg13_lv_pmos` | ss | 14768 | 812 | 36.36% at L 0.15 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V | 0.202 dec at L 0.15 um, W 1 um, Vgs 0.315 V, Vds 1.5 V, Vsb 0 V | 4 of 14 |
+| `sg13_lv_nmos` | tt | 23772 | 16 | 11.19% at L 0.15 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V | 0.069 dec at L 0.35 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
+| `sg13_lv_pmos` | tt | 23702 | 44 | 25.56% at L 0.15 um, W 1 um, Vgs 1.5 V, Vds 0.01 V, Vsb 0 V | 0.065 dec at L 0.15 um, W 1 um, Vgs 0.005 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
+| `sg13_lv_nmos` | ff | 23356 | 47 | 12.33% at L 0.15 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V | 0.102 dec at L 0.35 um, W 1 um, Vgs 0.015 V, Vds 0.05 V, Vsb 0 V | 11 of 14 |
+| `sg13_lv_pmos` | ff | 23383 | 60 | 13.50% at L 0.22 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V | 0.083 dec at L 0.22 um, W 1 um, Vgs 0.055 V, Vds 1.2 V, Vsb 0 V | 10 of 14 |
+| `sg13_lv_nmos` | ss | 24106 | 44 | 8.48% at L 0.22 um, W 1 um, Vgs 0.355 V, Vds 1.2 V, Vsb 0 V | 0.060 dec at L 0.22 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 6 of 14 |
+| `sg13_lv_pmos` | ss | 23468 | 1915 | 32.19% at L 0.15 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V | 0.173 dec at L 0.15 um, W 1 um, Vgs 0.32 V, Vds 1.5 V, Vsb 0 V | 4 of 14 |
 
-The table predates the cells' sweep, which the fit stage now judges as held-out points too, and whose misses at
-the cells' length the devices bench shows below. Every held-out point at the cells' length of that run meets its
-bounds, and the worst errors lie at the other lengths: at 0.15 um, between the first two knots, where the model
-blends its two sets, and at 0.22 to 0.7 um. 42 of the 84 ranges miss or lie within the agreement tolerance of
-their bound, against 37 that missed at the fit's landing, whose passes ended on their counts. The converged cells'
-length pass leaves the PMOS set at the cells' length further from the scalars' (`theta2_cells` at its bound of -1
-and `cells_field_1` at 3 at tt), and the blend of the two at 0.15 um misses PSP by up to 36% at ss, against 23% at
-the landing. Far below threshold the PMOS current at ss is mostly its drain junction, which the fit leaves to the
-leakage forms.
+Every held-out point at the cells' length meets its bounds, the cells' sweep included, and the worst errors lie
+at the other lengths: at 0.15 um, between the first two knots, where the model blends its two sets, and at 0.22
+to 0.7 um. 43 of the 84 ranges miss or lie within the agreement tolerance of their bound. At 0.15 um the blend
+of the two sets misses PSP by up to 32% (PMOS at ss), and each set alone misses by more, in opposite senses.
+Far below threshold the PMOS current at ss is mostly its drain junction, which the fit leaves to the leakage
+forms.
 
 The cells' length terms were chosen among variants by the worst error on the held-out points at the cells'
 length, run by run, so those points judged the choice of terms as well as the model. The fit itself never sees
@@ -461,33 +468,30 @@ of a stopped bench. There the gate term of n, whose cells' length value is negat
 volts below threshold, and the model draws 6.4 uA of the wrong sign where PSP draws 0.36 uA.
 
 The compiled model carries the drain leakage, so the bench judges channel and leakage together against PSP's
-drain current. On the shipped plan, `caswing run --jobs 6` on the working tree of the change that made every
-pass converge gives the figures below, with the range rows of that change on the pending list, and every one meets
-its bound. The worst errors in the range of the rebuilt cells are 3.30% and 0.018 decade (NMOS) and 3.71% and
-0.021 decade (PMOS) at tt, 2.64% and 0.015 decade and 3.41% and 0.023 decade at ff, and 3.86% and 0.028 decade
-and 3.13% and 0.012 decade at ss. The larger figures of the table come from kept ranges at other lengths.
+drain current. On the shipped plan, `caswing run --jobs 6` on the working tree of the change that fitted the
+body sweep across the drain, followed by `caswing bench devices` with that change's range rows on the pending
+list, gives the figures below, and every one meets its bound. The worst errors in the range of the rebuilt cells,
+all of them points of the cells' sweep, are given in the second table. The larger figures of the first come from
+kept ranges at other lengths.
 
 | corner | nmos_above_pct | nmos_below_dec | pmos_above_pct | pmos_below_dec |
 |---|---|---|---|---|
 | tt | 4.8853 | 0.04727 | 3.9196 | 0.04399 |
-| ff | 4.3617 | 0.03773 | 3.4807 | 0.04808 |
-| ss | 4.8547 | 0.03808 | 3.8723 | 0.03429 |
+| ff | 4.3617 | 0.03784 | 3.4807 | 0.04808 |
+| ss | 4.8547 | 0.03321 | 3.8725 | 0.03429 |
 
-Those figures predate the cells' sweep. With it, the same cards give the figures below (`caswing sweep --jobs 4`,
-then `caswing bench devices --jobs 4`). Each is the worst error of a point of the cells' sweep in the range of the
-rebuilt cells, at |Vsb| 0.9 V, and all but the PMOS below threshold at ss miss their bound. The worst, 40.01%, is
-the PMOS at ff at W 1.12 um, |Vgs| 0.52 V and |Vds| 0.4 V, a middle drain bias that no other sweep holds at
-source-bulk bias. Without the cells' sweep the figures are those of the table above, to the last digit.
+| corner | device | above threshold | below threshold |
+|---|---|---|---|
+| tt | NMOS | 4.26% at W 1.12 um, Vgs 0.56 V, Vds 0.8 V, Vsb 0.9 V | 0.025 dec at W 1 um, Vgs 0.405 V, Vds 0.9 V, Vsb 0.9 V |
+| tt | PMOS | 2.86% at W 1 um, Vgs 0.54 V, Vds 0.2 V, Vsb 0 V | 0.020 dec at W 1 um, Vgs 0 V, Vds 1 V, Vsb 0 V |
+| ff | NMOS | 3.85% at W 0.42 um, Vgs 0.465 V, Vds 1.3 V, Vsb 0.9 V | 0.031 dec at W 0.42 um, Vgs 0.35 V, Vds 1.3 V, Vsb 0.9 V |
+| ff | PMOS | 2.84% at W 0.42 um, Vgs 0.585 V, Vds 0.2 V, Vsb 0.75 V | 0.024 dec at W 0.74 um, eight fingers, Vgs 0 V, Vds 0.3 V, Vsb 0.3 V |
+| ss | NMOS | 4.78% at W 1 um, Vgs 0.465 V, Vds 1 V, Vsb 0.9 V | 0.033 dec at W 0.42 um, Vgs 0.135 V, Vds 0.1 V, Vsb 0.3 V |
+| ss | PMOS | 2.18% at W 0.42 um, Vgs 0.45 V, Vds 0.2 V, Vsb 0 V | 0.013 dec at W 0.42 um, Vgs 0 V, Vds 0.3 V, Vsb 0 V |
 
-| corner | nmos_above_pct | nmos_below_dec | pmos_above_pct | pmos_below_dec |
-|---|---|---|---|---|
-| tt | 10.5798 | 0.07247 | 16.7449 | 0.12202 |
-| ff | 17.8944 | 0.08414 | 40.0131 | 0.20965 |
-| ss | 9.4571 | 0.05261 | 8.2120 | 0.04140 |
-
-The bench runs 20 decks a corner, 10 on PSP and 10 on the compiled model, and fails past that count. With PSP's
-decks in the cache the compiled decks of three corners took about 10 s of CPU before the cells' decks came in. One
-cells' deck (the PMOS at ff) takes 21.6 s of CPU on PSP and 8.8 s on the compiled model.
+The bench runs 20 decks a corner, 10 on PSP and 10 on the compiled model, and fails past that count. A cells' deck
+(the PMOS at ff) takes 21.6 s of CPU on PSP and 8.8 s on the compiled model, and the other compiled decks of three
+corners about 10 s together.
 
 ## The sections bench
 
