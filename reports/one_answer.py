@@ -26,12 +26,13 @@ ROOT = Path(__file__).resolve().parent.parent
 from caswing import devices, fit, judge, plan as plan_module  # noqa: E402
 from caswing.pending import BOUND_PREFIX  # noqa: E402
 
-# Code run before the command line in each arm. The start arm moves every start value of the fit by one part in
-# 10^4; the kernel arm loads numpy and SciPy before caswing can hold them to their AVX2 kernels, so that they
-# choose their own.
+# Code run before the command line in each arm. The start arm holds the kernels first, since caswing.fit loads
+# numpy, and then moves every start value of the fit by one part in 10^4; the kernel arm loads numpy and SciPy
+# before caswing can hold them to their AVX2 kernels, so that they choose their own.
 PRELUDES = {
     "shipped": "",
-    "started": "import caswing.fit\ncaswing.fit.START_SCALE = 1 + 1e-4\n",
+    "started": ("from caswing.cli import hold_kernels\nhold_kernels()\nimport caswing.fit\n"
+                "caswing.fit.START_SCALE = 1 + 1e-4\n"),
     "native kernels": ("import os\nfor name in ('OPENBLAS_CORETYPE', 'NPY_DISABLE_CPU_FEATURES'):\n"
                        "    os.environ.pop(name, None)\nimport numpy, scipy.linalg, scipy.optimize\n"),
     "one worker": "",

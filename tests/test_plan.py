@@ -556,14 +556,6 @@ CELLS_WRONG = [
 ]
 
 
-@pytest.mark.parametrize("old, new, message", CELLS_WRONG, ids=[case[2] for case in CELLS_WRONG])
-def test_cells_just_past_a_limit_fails(tmp_path, old, new, message):
-    path = edited(tmp_path, old, new)
-    with pytest.raises(PlanError) as raised:
-        plan_module.load(path)
-    assert str(raised.value) == f"{path}: {message}"
-
-
 CELLS_GARBLED = [
     (CELLS_TABLE, "[cells]\nlength = 0.13\nwidth = 1", "unknown key ['width'] at [cells]"),
     ("vsb = [0, 0.6]\n", "", "missing key ['vsb'] at [cells]"),
@@ -584,8 +576,9 @@ CELLS_GARBLED = [
 ]
 
 
-@pytest.mark.parametrize("old, new, message", CELLS_GARBLED, ids=[case[2] for case in CELLS_GARBLED])
-def test_cells_missing_or_garbled_key_fails(tmp_path, old, new, message):
+@pytest.mark.parametrize("old, new, message", CELLS_WRONG + CELLS_GARBLED,
+                         ids=[case[2] for case in CELLS_WRONG + CELLS_GARBLED])
+def test_cells_just_past_a_limit_missing_or_garbled_fails(tmp_path, old, new, message):
     path = edited(tmp_path, old, new)
     with pytest.raises(PlanError) as raised:
         plan_module.load(path)

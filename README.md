@@ -357,7 +357,10 @@ their own choosing, and with one worker in place of two. Each arm emits its card
 and the arms agree when the four devices figures and the worst error of every range lie within t of the
 shipped arm's (0.05 percentage point and 0.001 decade, `judge.AGREEMENT`) and the ranges and parameters that
 must stand on the pending list are the same. `reports/budget.md` gives its table on the shipped plan, and
-`tests/test_one_answer.py` runs it on the test plan.
+`tests/test_one_answer.py` runs it on the test plan. On the shipped plan the start and worker arms agree, and the
+kernel arm does not: on an AVX-512 host the PMOS cells' length pass at ss ends in another minimum, which moves
+the range `sg13_lv_pmos/ss/L0.13-0.18` (pending in both) by 9.9 percentage points and two parameters onto a
+bound.
 
 ### Judging and validity
 
@@ -397,17 +400,23 @@ its worst error lies above the bound less the agreement tolerance.
 | `sg13_lv_nmos` | ss | 24106 | 44 | 8.48% at L 0.22 um, W 1 um, Vgs 0.355 V, Vds 1.2 V, Vsb 0 V | 0.060 dec at L 0.22 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 6 of 14 |
 | `sg13_lv_pmos` | ss | 23468 | 1915 | 32.19% at L 0.15 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V | 0.173 dec at L 0.15 um, W 1 um, Vgs 0.32 V, Vds 1.5 V, Vsb 0 V | 4 of 14 |
 
-Every held-out point at the cells' length meets its bounds, the cells' sweep included, and the worst errors lie
+Every held-out point of the range of the rebuilt cells meets its bounds, the cells' sweep included. Beyond it, at
+|Vsb| 1.2 V, the body sweep's held-out points at the cells' length miss by up to 6.51% (NMOS at ss, Vds 0.9 V),
+and the ranges that hold them stand on the pending list for their worst points at 0.15 um. The worst errors lie
 at the other lengths: at 0.15 um, between the first two knots, where the model blends its two sets, and at 0.22
 to 0.7 um. 43 of the 84 ranges miss or lie within the agreement tolerance of their bound. At 0.15 um the blend
-of the two sets misses PSP by up to 32% (PMOS at ss), and each set alone misses by more, in opposite senses.
+of the two sets misses PSP by up to 32% (PMOS at ss). There the two sets miss in opposite senses and the blend
+holds only as far as they cancel: at the NMOS's worst point at ss (Vgs 0 V, Vds 1.5 V, 0.059 decade) the cells'
+length set alone misses by -0.177 decade and the scalars' set by +0.208 decade.
 Far below threshold the PMOS current at ss is mostly its drain junction, which the fit leaves to the leakage
 forms.
 
 The cells' length terms were chosen among variants by the worst error on the held-out points at the cells'
 length, run by run, so those points judged the choice of terms as well as the model. The fit itself never sees
 them. The variants we tried and left out gave 5 to 8% on one or another device and corner, mostly at the
-narrowest width in the held-out drain band at 0.3 V.
+narrowest width in the held-out drain band at 0.3 V. The body sweep's drain biases were chosen between five and
+seven fitted ones on the fit's CPU time, after both had been judged on `model.py` on a crossed body and drain
+sweep of the seven widths at one finger, where both met the bounds.
 
 ## The emitted model
 
@@ -463,9 +472,9 @@ the bench once a corner with `SIGNOFF_CORNER`, in a build folder of its own, on 
 The compiled model's current keeps its sign. Above threshold a current of the wrong sign misses by its ratio to
 PSP's, 100% or more. Below threshold a current at or under the decks' resolution of 10 fA, zero or of the wrong
 sign, is taken at the resolution, which lies at least 3 decades from any PSP current above the 10 pA floor. A
-model with its NMOS threshold in millivolts written as volts thus gives 1867.5% and 7.93 decades at tt in place
-of a stopped bench. There the gate term of n, whose cells' length value is negative, turns n negative hundreds of
-volts below threshold, and the model draws 6.4 uA of the wrong sign where PSP draws 0.36 uA.
+model with its NMOS threshold in millivolts written as volts thus gives 100.0006% and 8.84 decades at tt in
+place of a stopped bench. At L 7 um, Vgs 1.5 V and Vds 0.01 V it draws 3.2 pA of the wrong sign, the drain's
+leakage alone, where PSP draws 0.57 uA.
 
 The compiled model carries the drain leakage, so the bench judges channel and leakage together against PSP's
 drain current. On the shipped plan, `caswing run --jobs 6` on the working tree of the change that fitted the
@@ -567,7 +576,10 @@ level-3 table from that file.
 `make test` runs the unit tests in two pytest workers, each taking whole modules, around one whole
 `caswing run` of the test plan that the session makes once and that tests which change files copy. A test case
 that fails stays in as a strict xfail whose reason is a `miss:` row of `signoff/pending` with what the case
-measured, and `tests/test_misses.py` holds the two lists together. A `miss:bound/` row belongs to a fit
+measured, and `tests/test_misses.py` holds the two lists together. A case that fails on one host and passes on
+another is listed without strict, and its row says so. The tests hold numpy and OpenBLAS to the kernels and the
+single thread that `caswing` takes (`cli.hold_kernels`), since they compare what caswing writes in the test
+process with what the session build wrote in its own. A `miss:bound/` row belongs to a fit
 parameter near a bound and is checked against the fit records instead. `pytest -s tests/test_second_derivative_window.py` prints the distance of the second-derivative
 threshold from the constant-current one at every length of the shipped plan at tt. `.ci/run` installs what it uses, runs `make test`, `caswing run` and
 `signoff run signoff/caswing.toml`, refuses an accuracy row of a defined bench on the pending list, checks the
@@ -580,8 +592,8 @@ its build runs `caswing sweep` again with the patch. The planted faults `thresho
 `swing_terms_swapped` change the card writer, the first to write the NMOS Vth0 knots in millivolts as volts and
 the second to exchange the Vds slope `a1` and intercept `a2` of n, and their builds run `caswing emit` again.
 signoff catches a fault only where its row passes without it. On the shipped plan it catches both: the
-unpatched model meets the `devices` rows, and the patched ones miss them at every corner (1867.5% and 7.93
-decades at tt under the first, 7588% and 6.27 decades under the second). `tests/test_faults.py` runs the same
+unpatched model meets the `devices` rows, and the patched ones miss them at every corner (100.0006% and 8.84
+decades at tt under the first, 9297% and 6.93 decades under the second). `tests/test_faults.py` runs the same
 check on the two-length test plan, whose unpatched model already misses, so its two cases stand as `miss:` rows
 with what they measured. The commands of the devices bench and of these faults run `python -m caswing` from
 the project's root, so that a fault's copy runs its own patched source.

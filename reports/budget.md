@@ -21,72 +21,79 @@ and drew the figures with `tight_layout`. Extraction and figures now run over th
 
 ## Fit
 
-`taskset -c 0,1 caswing fit --jobs 2` ran on a clean clone of commit db2e06f, on a build folder that held only the
-sweeps, the leakage records and their stage records of the shipped plan from that clone's `.ci/run`, while other
-jobs used cores 2 to 7. Each device and corner is one worker, and `caswing fit` prints the CPU time of each fit.
-The evaluations count every evaluation of the model, those of the Jacobians included, and the steps count the
-solver's iterations. The pass columns come from the fit records, which are equal to the bit to those of the
-clone's `.ci/run`.
+`taskset -c 0,1 caswing fit --jobs 2` ran at commit 88ec099 on a build folder that held only the sweeps, the
+leakage records and their stage records of the shipped plan, while other jobs used cores 2 to 7. This host is an
+Intel Xeon at 2.0 GHz with AVX-512. Each device and corner is one worker, and `caswing fit` prints the CPU time of
+each fit. The evaluations count every evaluation of the model, those of the Jacobians included, and the steps
+count the solver's iterations. The fit records are equal to the bit to those of `caswing run --jobs 6` on the
+same sweeps.
 
 | device | corner | evaluations | first stage | current terms | last pass | cells' length pass | CPU time |
 |---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 6084 | 3361 in 832 steps | 259 in 51, ftol | 189 in 21, ftol | 1789 in 221, ftol | 20.6 s |
-| sg13_lv_pmos | tt | 8346 | 3476 in 863 steps | 208 in 41, ftol | 872 in 96, ftol | 3132 in 387, xtol | 33.7 s |
-| sg13_lv_nmos | ff | 6391 | 4170 in 1027 steps | 293 in 57, ftol | 556 in 61, ftol | 967 in 119, ftol | 16.4 s |
-| sg13_lv_pmos | ff | 8152 | 4334 in 1067 steps | 233 in 46, ftol | 303 in 33, ftol | 2661 in 326, ftol | 28.9 s |
-| sg13_lv_nmos | ss | 5841 | 3138 in 782 steps | 151 in 30, ftol | 245 in 27, ftol | 1934 in 240, ftol | 21.5 s |
-| sg13_lv_pmos | ss | 10323 | 2688 in 672 steps | 293 in 58, ftol | 715 in 79, ftol | 6055 in 749, xtol | 55.8 s |
+| sg13_lv_nmos | tt | 5857 | 3844 in 899 steps | 259 in 51, ftol | 189 in 21, ftol | 1565 in 195, ftol | 79.9 s |
+| sg13_lv_pmos | tt | 8495 | 4143 in 951 steps | 213 in 42, ftol | 742 in 82, ftol | 3397 in 419, ftol | 157.0 s |
+| sg13_lv_nmos | ff | 7782 | 4575 in 1086 steps | 293 in 57, ftol | 556 in 61, ftol | 2358 in 291, ftol | 116.9 s |
+| sg13_lv_pmos | ff | 8640 | 4955 in 1146 steps | 233 in 46, ftol | 303 in 33, ftol | 3149 in 386, xtol | 149.4 s |
+| sg13_lv_nmos | ss | 4975 | 3505 in 837 steps | 151 in 30, ftol | 245 in 27, ftol | 1074 in 132, ftol | 60.6 s |
+| sg13_lv_pmos | ss | 8046 | 3260 in 754 steps | 293 in 58, ftol | 731 in 81, ftol | 3762 in 460, ftol | 163.4 s |
 
-The six fits took 176.9 s of CPU, 2.9 CPU minutes against the 5 that the plan gives them, and the stage took
-116.6 s of wall time on the two cores. Every pass ended on its tolerance, each of the 112 curve fits of the
+The six fits took 727.2 s of CPU, 12.1 CPU minutes against the 5 that the plan gives them, and the stage took
+432 s of wall time on the two cores. The budget is not met on this host. The same command with the body sweep of
+commit f25be71 (0.05 and 1.2 V alone) took 459.5 s of CPU here, so this host alone takes the fit past its budget,
+and the body sweep's further drain biases add 58%. On the AMD EPYC host of commit db2e06f the six fits of that
+body sweep took 176.9 s; this change was not run there. Every pass ended on its tolerance, each curve fit of the
 first stage and the four term fits of the second included. ftol is a fall of the cost under 1e-8 of itself in a
-step, and xtol a step under 1e-8 of the parameters. The same stage at the fit's landing took 1484.9 s (the table
-of this page before this change), and on another host 463 to 537 s a fit.
+step, and xtol a step under 1e-8 of the parameters.
 
-Three things took the time down. The fit takes every third point of the gate sweeps and of the output sweep's
-drain steps, 14,394 to 14,906 points a device and corner against 43,048 to 44,530. The passes over the points
-take their Jacobian from `model.Sensitivities`, in eight to ten evaluations of the model against one a
-parameter, and the probes of the critical field and the smoothing exponent start where they act. The charge takes
-four Newton steps from a start that needs no `logaddexp`. The cells' length pass still takes most of the time,
-and in it the solver's own singular value decomposition of the 8,542 by 71 Jacobian takes about a third.
+The fit takes every third point of the gate sweeps and of the output sweep's drain steps, 23,356 to 24,106 points
+a device and corner, of which the cells' length pass takes those at 0.13 um. The stages before it take the body
+sweep at 0.05 and 1.2 V alone, and their evaluations are those of commit f25be71 to the count. The cells' length
+pass takes most of the time, and it grows with the body sweep's points at the first fit length.
 
 ## One answer
 
-`taskset -c 4-7 .venv/bin/python reports/one_answer.py --build build` ran the four arms one after the other at
-commit db2e06f, each with its fit on two workers (one in the last arm), on the sweeps of the shipped plan and the
-pending list of that commit. The largest range differences are against the shipped arm, over the 28 ranges of a
-corner, and the pending rows are the ranges that must stand by the guard band together with the parameters near
-a bound. The fit CPU time is that of the six fits of the arm.
+`taskset -c 2-7 .venv/bin/python reports/one_answer.py --build build` ran the four arms one after the other at
+commit 88ec099 on the Intel Xeon host, each with its fit on two workers (one in the last arm), on the sweeps of
+the shipped plan and the pending list of that commit. The start arm of that run loaded numpy before caswing held
+its kernels, so on this host it also ran numpy's own AVX-512 kernels. The start arm was run again with the
+kernels held (`--arm started`, after the fix of its prelude), and its rows below are from that run. The largest
+range differences are against the shipped arm, over the 28 ranges of a corner, and the pending rows are the
+ranges that must stand by the guard band together with the parameters near a bound. The fit CPU time is that of
+the six fits of the arm.
 
 | corner | arm | `nmos_above_pct` | `nmos_below_dec` | `pmos_above_pct` | `pmos_below_dec` | largest range difference above (%) | below (dec) | pending rows | fit CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | shipped | 4.8853 | 0.04727 | 3.9196 | 0.04399 | | | 28 | 185.9 s |
-| tt | starts times 1 + 1e-4 | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0.002 | 1.8e-06 | same | 181.0 s |
-| tt | own kernels | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0 | 0 | same | 184.9 s |
-| tt | one worker | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0 | 0 | same | 180.3 s |
-| ff | shipped | 4.3617 | 0.03773 | 3.4807 | 0.04808 | | | 37 | |
-| ff | starts times 1 + 1e-4 | 4.3617 | 0.03773 | 3.4807 | 0.04808 | 0.00061 | 1.7e-06 | same | |
-| ff | own kernels | 4.3617 | 0.03773 | 3.4807 | 0.04808 | 0 | 0 | same | |
-| ff | one worker | 4.3617 | 0.03773 | 3.4807 | 0.04808 | 0 | 0 | same | |
-| ss | shipped | 4.8547 | 0.03808 | 3.8723 | 0.03429 | | | 23 | |
-| ss | starts times 1 + 1e-4 | 4.8547 | 0.03808 | 3.8717 | 0.03429 | 0.002 | 1.5e-05 | same | |
-| ss | own kernels | 4.8547 | 0.03808 | 3.8723 | 0.03429 | 0 | 0 | same | |
-| ss | one worker | 4.8547 | 0.03808 | 3.8723 | 0.03429 | 0 | 0 | same | |
+| tt | shipped | 4.8853 | 0.04727 | 3.9196 | 0.04399 | | | 29 | 719.4 s |
+| tt | starts times 1 + 1e-4 | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0.0006 | 4.5e-07 | same | 778.6 s |
+| tt | own kernels | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0.00048 | 1.5e-07 | same | 732.4 s |
+| tt | one worker | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0 | 0 | same | 663.5 s |
+| ff | shipped | 4.3617 | 0.03784 | 3.4807 | 0.04808 | | | 36 | |
+| ff | starts times 1 + 1e-4 | 4.3617 | 0.03784 | 3.4807 | 0.04808 | 0.0029 | 1e-05 | same | |
+| ff | own kernels | 4.3617 | 0.03784 | 3.4807 | 0.04808 | 0.00055 | 8.3e-06 | same | |
+| ff | one worker | 4.3617 | 0.03784 | 3.4807 | 0.04808 | 0 | 0 | same | |
+| ss | shipped | 4.8547 | 0.03321 | 3.8725 | 0.03429 | | | 19 | |
+| ss | starts times 1 + 1e-4 | 4.8547 | 0.03321 | 3.8725 | 0.03429 | 0.0075 | 4.9e-05 | same | |
+| ss | own kernels | 4.8547 | 0.03321 | 3.8697 | 0.03429 | 9.9 | 0.11 | 2 differ | |
+| ss | one worker | 4.8547 | 0.03321 | 3.8725 | 0.03429 | 0 | 0 | same | |
 
-The arms agree within t, 0.05 percentage point and 0.001 decade. The kernel and worker arms wrote fit records
-equal to the bit to the shipped arm's on this host, whose AMD EPYC has no AVX-512, so that numpy takes its AVX2
-kernels whether they are held or not. On the test plan, at its fast corner alone, the start arm moves
-`pmos_below_dec` by 0.0019 decade, and that case stands as `miss:one_answer_test_plan`.
+The start and worker arms agree within t, 0.05 percentage point and 0.001 decade, and the worker arm wrote fit
+records equal to the bit to the shipped arm's. The kernel arm does not agree at ss. There the cells' length pass
+of the PMOS ends in another minimum on numpy's AVX-512 kernels: the range `sg13_lv_pmos/ss/L0.13-0.18` misses by
+22.1% and 0.064 decade against 32.2% and 0.173 decade, and `cbulk_cells` and `cells_field_1` end at a bound. The
+range stands on the pending list in both arms, and the four devices figures agree within t. With the pass's
+prior at 0.3 of the span in place of 1.0, the PMOS at ss ended in one minimum on both kernels but still 0.2
+percentage point apart in that range, and the change was not taken. On the test plan, at its fast corner alone,
+the start arm moves `pmos_below_dec` by 0.0019 decade on the AMD EPYC host of commit db2e06f and by less than t
+here, and that case stands as `miss:one_answer_test_plan`.
 
 ## Tests and CI
 
-On a clean clone of commit db2e06f with an empty `HOME`, under `taskset -c 0,1`, `make test` took 198.4 s of wall
-time (1413 passed, 16 listed misses) against the 5 minutes that the plan gives it. The same command at commit
-30c1f27, before this change, took 844 s here (1354 s of CPU). The suite runs in two pytest workers, and one whole
-`caswing run` of the test plan in the session serves every test that needs a finished build. The slowest test is
-the one-answer check of the test plan (53.8 s), which fits the plan's fast corner four times. `.ci/run` on a clean
-clone of commit db2e06f, with an empty `HOME`, under `taskset -c 2,3`, took 436 s of wall time and ended in
-SIGNOFF OPEN with its three faults caught.
+On a clean clone of commit 88ec099 with an empty `HOME`, `taskset -c 0,1 bash .ci/run` took 1505 s of wall time on
+the Intel Xeon host and ended in SIGNOFF OPEN with its three faults caught. In it `make test` took 553.5 s (1513
+passed, 15 listed misses that failed and one, `miss:one_answer_test_plan`, that passed, as it does on this host)
+against the 5 minutes that the plan gives it. The budget is not met on this host. At commit db2e06f, on the AMD
+EPYC host, the same suite took 198.4 s and `.ci/run` 436 s. The suite runs in two pytest workers, and one whole
+`caswing run` of the test plan in the session serves every test that needs a finished build.
 
 ## Slices
 

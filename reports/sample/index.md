@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the fit tables of the other devices and corners, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 dc8c3e40ebcc), commit db2e06f4e893, 2026-12-21 04:29 UTC.
+Run: plan `default` (default.toml, sha256 8ad9bdb33f59), commit 88ec099ff89d, 2026-12-21 09:10 UTC.
 
 ## Devices and sweeps
 
@@ -19,7 +19,8 @@ Run: plan `default` (default.toml, sha256 dc8c3e40ebcc), commit db2e06f4e893, 20
 |---|---|---|---|---|---|---|
 | transfer | 0 to 1.5 V in 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 0.13, 0.18, 0.28, 0.5, 1, 2, 5, 10 um | 1 um | 0 V | lengths 0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um |
 | width | 0 to 1.5 V in 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 0.13 um | 0.42, 0.55, 0.74, 1, 1.12 um | 0 V | widths 0.84 um |
-| body | 0 to 1.5 V in 5 mV steps | 0.05, 1.2 V | 0.13 um | 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0, 0.3, 0.6, 0.9, 1.2 V | body bias 0.45 V, and the held-out widths at every body bias |
+| body | 0 to 1.5 V in 5 mV steps | 0.05, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2 V | 0.13 um | 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0, 0.3, 0.6, 0.9, 1.2 V | body bias 0.45 V, and the held-out widths at every body bias |
+| cells | 0 to 1.5 V in 5 mV steps | 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3 V | 0.13 um | 12 transistor lines of the cells, fingers of 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9 V | the whole sweep |
 | output | 0.3 to 1.5 V in 0.1 V steps | 0 to 1.5 V in 10 mV steps | as transfer | 1 um | 0 V | lengths as transfer |
 | constant current | 0.6 to 1.5 V in 0.1 V steps | a forced current, at most 50 mV | 1, 2, 5, 10 um | 1 um | 0 V | none |
 | capacitance | 0 to 1.5 V in 20 mV steps | 0, 0.3, 0.6, 1.2 V | 0.13, 0.18, 0.28, 0.5, 1, 2, 5, 10 um at W 1 um, and the widths at L 0.13 um | 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0 V | lengths 0.15, 0.22 um, widths 0.84 um |
@@ -36,7 +37,7 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | swing not monotone | Along the length series at one drain bias, n does not rise and fall again, or fall and rise again, by more than 0.02. | 7 | 2 |
 | method spread | The five thresholds of one curve spread by no more than 100 mV. | 242 | 7 |
 | series resistance | Source plus drain resistance and dL from the common intersection of the lines of drain voltage against mask length at constant drain current (the constant-current paper, sections 2 and 4), per device and corner. A regression more than 20% from PSP's own Rs + Rd misses it and gives no series resistance. | 6 | 6 |
-| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 40 | 12 |
+| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 41 | 12 |
 | extrapolated | Results lie inside the kit's characterised range of -40 C to 125 C. | 0 | 0 |
 
 #### Corner order, 17 findings in 2 groups
@@ -76,22 +77,22 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | sg13_lv_nmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.433 to 1.24 uA, Vd 5.2 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at -628.7 ohm and dL -0.1844 um, spread 16.9 nm, against PSP's own Rs + Rd 187.0 ohm, the mean of 181.5 to 193.6 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_nmos_rsw1 at 0, -436.2% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.0 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 73.7 mV higher at 1 um than at 10 um, which the method takes as constant |
 | sg13_lv_pmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.0923 to 0.376 uA, Vd 4.7 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at 1955.3 ohm and dL 0.1573 um, spread 14.3 nm, against PSP's own Rs + Rd 1066.2 ohm, the mean of 952.4 to 1196.8 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_pmos_rsw1 at 0, +83.4% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.2 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 10.8 mV higher at 1 um than at 10 um, which the method takes as constant |
 
-#### Model misses, 40 findings in 12 groups
+#### Model misses, 41 findings in 12 groups
 
 | device | corner | temperature (C) | region | L (um) | W (um) | bias | count | largest worst error | at |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 25 | above | 0.13 to 0.5 | 1 | Vgs 0.4 to 1.5 V, Vds 0.01 to 0.2 V, Vsb 0 V | 3 | 11.9635% | L 0.13 to 0.18 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V |
+| sg13_lv_nmos | tt | 25 | above | 0.13 to 0.5 | 1 | Vgs 0.4 to 1.5 V, Vds 0.01 to 0.2 V, Vsb 0 V | 3 | 11.1921% | L 0.13 to 0.18 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V |
 | sg13_lv_nmos | tt | 25 | below | 0.18 to 0.5 | 1 | Vgs 0 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.0692 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | above | 0.13 to 1 | 1 | Vgs 0.4 to 1.5 V, Vds 0.03 to 0.13 V, Vsb 0 V | 4 | 20.4059% | L 0.13 to 0.18 um, W 1 um, Vgs 1.5 V, Vds 0.03 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | below | 0.13 to 0.28 | 1 | Vgs 0.005 to 0.265 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.0632 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.005 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.21 to 1.5 V, Vds 0.01 to 1.5 V, Vsb 0 V | 5 | 12.4074% | L 0.13 to 0.18 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | above | 0.13 to 1 | 1 | Vgs 0.4 to 1.5 V, Vds 0.01 to 0.13 V, Vsb 0 V | 4 | 25.5554% | L 0.13 to 0.18 um, W 1 um, Vgs 1.5 V, Vds 0.01 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | below | 0.13 to 0.28 | 1 | Vgs 0.005 to 0.265 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.0651 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.005 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.21 to 1.5 V, Vds 0.01 to 1.5 V, Vsb 0 V | 5 | 12.3285% | L 0.13 to 0.18 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V |
 | sg13_lv_nmos | ff | -40 | below | 0.18 to 5 | 1 | Vgs 0 to 0.03 V, Vds 0.05 to 1.5 V, Vsb 0 V | 5 | 0.1024 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0.015 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | ff | -40 | above | 0.13 to 2 | 1 | Vgs 0.4 to 0.485 V, Vds 0.05 to 0.11 V, Vsb 0 V | 5 | 13.5017% | L 0.18 to 0.28 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | above | 0.13 to 2 | 1 | Vgs 0.4 to 0.48 V, Vds 0.05 to 0.11 V, Vsb 0 V | 5 | 13.5017% | L 0.18 to 0.28 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V |
 | sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 1 | Vgs 0.055 to 0.165 V, Vds 0.05 to 1.2 V, Vsb 0 V | 5 | 0.0833 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0.055 V, Vds 1.2 V, Vsb 0 V |
-| sg13_lv_nmos | ss | 125 | above | 0.13 to 0.5 | 1 | Vgs 0.355 to 0.4 V, Vds 0.2 to 1.34 V, Vsb 0 V | 3 | 8.4824% | L 0.18 to 0.28 um, W 1 um, Vgs 0.355 V, Vds 1.2 V, Vsb 0 V |
-| sg13_lv_nmos | ss | 125 | below | 0.18 to 0.5 | 1 | Vgs 0 V, Vds 1.5 V, Vsb 0 V | 2 | 0.0596 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_pmos | ss | 125 | above | 0.13 to 0.28 | 1 | Vgs 0.365 to 0.5 V, Vds 0.13 to 1.5 V, Vsb 0 V | 2 | 36.3570% | L 0.13 to 0.18 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_pmos | ss | 125 | below | 0.13 to 0.28 | 1 | Vgs 0 to 0.315 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.2024 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.315 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | above | 0.13 to 0.5 | 1 | Vgs 0.355 to 0.62 V, Vds 0.2 to 1.5 V, Vsb 0 V | 3 | 8.4824% | L 0.18 to 0.28 um, W 1 um, Vgs 0.355 V, Vds 1.2 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | below | 0.13 to 0.5 | 1 | Vgs 0 V, Vds 1.5 V, Vsb 0 V | 3 | 0.0596 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | above | 0.13 to 0.28 | 1 | Vgs 0.365 to 0.5 V, Vds 0.13 to 1.5 V, Vsb 0 V | 2 | 32.1853% | L 0.13 to 0.18 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | below | 0.13 to 0.28 | 1 | Vgs 0 to 0.32 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.1733 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.32 V, Vds 1.5 V, Vsb 0 V |
 
 ## Section order
 
@@ -269,26 +270,26 @@ PSP's operating-point capacitances of the reference device (L 0.13 um, W 1 um) a
 
 ## Fit of the single-equation model
 
-Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the two stages of the subthreshold-swing paper, a last pass over the fit curves beyond the first fit length and a pass of the cells' length terms over the fit curves at that length. The fit never sees the held-out lengths, width, body bias or drain-bias bands, and the model is judged on those points alone. Each point is judged on drain current at the drain terminal. At or above the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of 5%, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of 0.05 decades. Points under the 10 pA floor are counted and not judged. The fit record leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and `caswing fit` prints it instead.
+Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the two stages of the subthreshold-swing paper, a last pass over the fit curves beyond the first fit length and a pass of the cells' length terms over the fit curves at that length. The fit never sees the held-out lengths, width, body bias, drain-bias bands or cells' sweep, and the model is judged on those points alone. Each point is judged on drain current at the drain terminal. At or above the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of 5%, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of 0.05 decades. Points under the 10 pA floor are counted and not judged. The fit record leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and `caswing fit` prints it instead.
 
 Nine terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`, `v1body`), the gate term (`ngate`), the width term (`nwidth`, `wvth`, `wbeta`, `dwidth`), the mobility drain share (`mobility_share`), the mobility length term (`theta1l`, `theta2l`), the mobility body term (`theta1body`), the Coulomb term (`coulomb`, `cbulk`) and the charge term (`dcharge`). The current factor at each fit length is our own as well. At the cells' length the model takes our own cells' length terms, a second-order polynomial in 1/W, the body depletion and Vds on the threshold and on the logarithms of n, the current factor, the Coulomb strength, the critical field and the smoothing exponent, the last four first order in Vds, and values of its own for 16 scalars, `theta1_cells`, `theta2_cells`, `ec_cells`, `ld_cells`, `rds_cells`, `smoothing_cells`, `r0_cells`, `r1_cells`, `v1_cells`, `ngate_cells`, `mobility_share_cells`, `theta1body_cells`, `cbulk_cells`, `dcharge_cells`, `dwidth_cells` and `v1body_cells`. They are fitted on the points at the first fit length alone. Between the first two fit lengths the model blends the logarithms of the currents of that set and of the scalars alone. Each parameter table gives the source of every parameter.
 
 | device | corner | points fitted | worst error above threshold | worst error below threshold | ranges that miss |
 |---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 14646 | 11.964% at sg13_lv_nmos L 0.15 um W 1 um Vgs 1.2 V Vds 0.01 V Vsb 0 V tt | 0.0692 dec at sg13_lv_nmos L 0.35 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V tt | 5 of 14 |
-| sg13_lv_pmos | tt | 14596 | 20.406% at sg13_lv_pmos L 0.15 um W 1 um Vgs 1.5 V Vds 0.03 V Vsb 0 V tt | 0.0632 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.005 V Vds 0.05 V Vsb 0 V tt | 6 of 14 |
-| sg13_lv_nmos | ff | 14409 | 12.407% at sg13_lv_nmos L 0.15 um W 1 um Vgs 1.2 V Vds 0.01 V Vsb 0 V ff | 0.1024 dec at sg13_lv_nmos L 0.35 um W 1 um Vgs 0.015 V Vds 0.05 V Vsb 0 V ff | 10 of 14 |
-| sg13_lv_pmos | ff | 14394 | 13.502% at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.435 V Vds 0.05 V Vsb 0 V ff | 0.0833 dec at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.055 V Vds 1.2 V Vsb 0 V ff | 10 of 14 |
-| sg13_lv_nmos | ss | 14906 | 8.482% at sg13_lv_nmos L 0.22 um W 1 um Vgs 0.355 V Vds 1.2 V Vsb 0 V ss | 0.0596 dec at sg13_lv_nmos L 0.22 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V ss | 5 of 14 |
-| sg13_lv_pmos | ss | 14768 | 36.357% at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.365 V Vds 1.5 V Vsb 0 V ss | 0.2024 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.315 V Vds 1.5 V Vsb 0 V ss | 4 of 14 |
+| sg13_lv_nmos | tt | 23772 | 11.192% at sg13_lv_nmos L 0.15 um W 1 um Vgs 1.2 V Vds 0.01 V Vsb 0 V tt | 0.0692 dec at sg13_lv_nmos L 0.35 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V tt | 5 of 14 |
+| sg13_lv_pmos | tt | 23702 | 25.555% at sg13_lv_pmos L 0.15 um W 1 um Vgs 1.5 V Vds 0.01 V Vsb 0 V tt | 0.0651 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.005 V Vds 0.05 V Vsb 0 V tt | 6 of 14 |
+| sg13_lv_nmos | ff | 23356 | 12.329% at sg13_lv_nmos L 0.15 um W 1 um Vgs 1.2 V Vds 0.01 V Vsb 0 V ff | 0.1024 dec at sg13_lv_nmos L 0.35 um W 1 um Vgs 0.015 V Vds 0.05 V Vsb 0 V ff | 10 of 14 |
+| sg13_lv_pmos | ff | 23383 | 13.502% at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.435 V Vds 0.05 V Vsb 0 V ff | 0.0833 dec at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.055 V Vds 1.2 V Vsb 0 V ff | 10 of 14 |
+| sg13_lv_nmos | ss | 24106 | 8.482% at sg13_lv_nmos L 0.22 um W 1 um Vgs 0.355 V Vds 1.2 V Vsb 0 V ss | 0.0596 dec at sg13_lv_nmos L 0.22 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V ss | 6 of 14 |
+| sg13_lv_pmos | ss | 23468 | 32.185% at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.365 V Vds 1.5 V Vsb 0 V ss | 0.1733 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.32 V Vds 1.5 V Vsb 0 V ss | 4 of 14 |
 
 #### sg13_lv_nmos, tt (mos_tt), 25 C
 
-The fit took 14646 points on its grid, and every pass ended on its tolerance after 6084 model evaluations in all.
+The fit took 23772 points on its grid, and every pass ended on its tolerance after 5857 model evaluations in all.
 
 | pass | evaluations | iterations | how it ended |
 |---|---|---|---|
-| first stage | 3361 | 832 | each of the 112 curves on its tolerance |
+| first stage | 3358 | 831 | each of the 112 curves on its tolerance |
 | Eq. (8) | 140 | 27 | `ftol` termination condition is satisfied. |
 | Eq. (9) | 296 | 24 | `gtol` termination condition is satisfied. |
 | width term | 8 | 4 | `gtol` termination condition is satisfied. |
@@ -296,21 +297,20 @@ The fit took 14646 points on its grid, and every pass ended on its tolerance aft
 | body term of n | 10 | 5 | `gtol` termination condition is satisfied. |
 | current terms | 259 | 51 | `ftol` termination condition is satisfied. |
 | last pass | 189 | 21 | `ftol` termination condition is satisfied. |
-| cells' length pass | 1789 | 221 | `ftol` termination condition is satisfied. |
+| cells' length pass | 1565 | 195 | `ftol` termination condition is satisfied. |
 
 These parameters ended within 0.1% of their bounds' span from a bound, taken on the logarithm where both bounds are positive, and each stands on `signoff/pending` as a `miss:bound/` row.
 
 | parameter near a bound | value | bounds | distance |
 |---|---|---|---|
-| `rds` | 6.01653e-11 | 0 to 5000 | 1.2e-14 |
+| `rds` | 6.01671e-11 | 0 to 5000 | 1.2e-14 |
 | `a2` | 20 | -20 to 20 | 8.88e-17 |
-| `dcharge` | 3.51859e-24 | 0 to 10 | 3.52e-25 |
+| `dcharge` | 3.51886e-24 | 0 to 10 | 3.52e-25 |
 | `cells_shift_d` | 0.3 | -0.3 to 0.3 | 9.25e-17 |
 | `cells_shift_sd` | 0.3 | -0.3 to 0.3 | 9.25e-17 |
-| `cells_field_1` | 3 | -3 to 3 | 2.22e-16 |
 | `theta1_cells` | 10 | -2 to 10 | 1.48e-16 |
 | `theta2_cells` | -1 | -1 to 10 | 1.01e-17 |
-| `theta1body_cells` | -2 | -2 to 2 | 1.67e-16 |
+| `theta1body_cells` | -2 | -2 to 2 | 5.55e-17 |
 
 | parameter | value | standard error | source | meaning |
 |---|---|---|---|---|
@@ -318,7 +318,7 @@ These parameters ended within 0.1% of their bounds' span from a bound, taken on 
 | `theta2` | -0.914367 | 0.126 | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
 | `ec` | 8.79481 | 0.169 | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
 | `ld` | 0.0103134 | 0.000349 | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
-| `rds` | 6.01653e-11 | 6.49 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
+| `rds` | 6.01671e-11 | 6.49 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
 | `dl` | 0.0123978 | 0.00344 | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
 | `n0` | 1.17953 | 0.00156 | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
 | `a1` | 0.0153885 | 0.00221 | subthreshold-swing paper | coefficient a1 of Eq. (8) |
@@ -335,7 +335,7 @@ These parameters ended within 0.1% of their bounds' span from a bound, taken on 
 | `nwidth` | 0.0022111 | not given | our own | width term: 1/W coefficient (um) on n |
 | `nbody` | 0.141759 | not given | our own | body term: coefficient (1/V^0.5) by which n falls with source-bulk bias |
 | `kbody` | 0.221407 | not given | our own | body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias |
-| `wvth` | 0.00823241 | not given | our own | width term: 1/W coefficient (V um) on Vth0 |
+| `wvth` | 0.0082324 | not given | our own | width term: 1/W coefficient (V um) on Vth0 |
 | `wbeta` | -0.033384 | not given | our own | width term: 1/W coefficient (um) on the current factor |
 | `mobility_share` | 0.666354 | 0.00698 | our own | mobility drain share: share of the fall of the charge from source to drain taken off the source charge in the mobility |
 | `theta1l` | -0.873472 | 0.0802 | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
@@ -343,7 +343,7 @@ These parameters ended within 0.1% of their bounds' span from a bound, taken on 
 | `theta1body` | -1.85417 | not given | our own | mobility body term: coefficient (1/V^1.5) by which theta1 rises with the body term's depletion |
 | `coulomb` | 6.74384 | 0.702 | our own | Coulomb term: mobility reduction by Coulomb scattering at zero inversion charge |
 | `cbulk` | 1.05472 | 0.0256 | our own | Coulomb term: depletion charge (V^0.5) over Cox, times sqrt(phi + Vsb), against which the inversion charge screens |
-| `dcharge` | 3.51859e-24 | 0.00211 | our own | charge term: the drain term of Eq. (9) falls as 1 / (1 + dcharge qs) with the source charge qs |
+| `dcharge` | 3.51886e-24 | 0.00211 | our own | charge term: the drain term of Eq. (9) falls as 1 / (1 + dcharge qs) with the source charge qs |
 | `dwidth` | 0 | not given | our own | width term: 1/W coefficient (um) on the drain term of Eq. (9) |
 | `v1body` | 0 | not given | our own | body term: coefficient (1/V^0.5) by which v1 changes with the body term's depletion |
 
@@ -351,12 +351,12 @@ The cells' length terms (our own), `cells_<quantity>_<basis>`, by quantity and b
 
 | quantity | 1 | w | s | d | ww | ss | dd | ws | wd | sd |
 |---|---|---|---|---|---|---|---|---|---|---|
-| shift | -0.02295 | -0.002066 | 0.001925 | 0.3 | -0.002863 | 0.0005464 | -0.0325 | 0.000617 | 0.0007175 | 0.3 |
-| swing | 0.09911 | 0.004674 | -0.04801 | -0.03798 | -0.003041 | 0.1436 | 0.01433 | -0.004173 | 0.006937 | 0.01262 |
-| factor | 0.5415 | 0.002532 | 0.1348 | 0.3007 | 0.05448 | 0.5998 |  | -0.05981 | 0.09628 | 0.5142 |
-| coulomb | 1.104 | 0.1011 | -0.05089 | -0.953 | 0.01906 | 0.217 |  | 0.04967 | 0.07688 | -0.7766 |
-| field | 3 | 0.1314 | -2.923 | -0.7579 | 0.03983 | -0.466 |  | 0.1132 | -0.04434 | 1.765 |
-| smoothing | -1.105 | -0.1715 | 2.393 | -0.3035 | 0.01747 | 0.106 |  | -0.06608 | -0.0686 | -2.395 |
+| shift | -0.02509 | -0.001718 | -0.003093 | 0.3 | -0.002525 | -0.00253 | -0.02439 | 0.002388 | -0.004872 | 0.3 |
+| swing | 0.08871 | 0.00379 | -0.04204 | -0.08029 | -0.002346 | 0.1246 | 0.04288 | -0.00571 | 0.004069 | 0.02074 |
+| factor | 0.438 | 0.003712 | 0.357 | 0.7507 | 0.03071 | -0.2744 |  | 0.07366 | -0.187 | 0.1732 |
+| coulomb | 1.033 | 0.1006 | 0.2983 | -0.6117 | -0.01135 | -0.4758 |  | 0.1339 | -0.2051 | -1.48 |
+| field | 0.1227 | 0.006976 | -0.696 | -0.9209 | 0.00167 | -0.145 |  | -0.0241 | 0.1334 | -0.1881 |
+| smoothing | -0.5883 | -0.07099 | 1.966 | -0.611 | -0.01525 | 2.031 |  | -0.3531 | 0.165 | -2.708 |
 
 The cells' length values (our own), which the model takes at the first knot and blends into the scalars by the next.
 
@@ -364,20 +364,20 @@ The cells' length values (our own), which the model takes at the first knot and 
 |---|---|---|
 | `theta1` | 7.09358 | 10 |
 | `theta2` | -0.914367 | -1 |
-| `ec` | 8.79481 | 0.512082 |
-| `ld` | 0.0103134 | 0.00369828 |
-| `rds` | 6.01653e-11 | 190.046 |
+| `ec` | 8.79481 | 6.47433 |
+| `ld` | 0.0103134 | 0.0050157 |
+| `rds` | 6.01671e-11 | 160.72 |
 | `smoothing` | 4.78212 | 4.78212 |
-| `r0` | 0.0625808 | 0.178357 |
-| `r1` | 0.081119 | 0.201584 |
-| `v1` | 0.382498 | 1.48861 |
-| `ngate` | 0.100738 | -0.0090251 |
-| `mobility_share` | 0.666354 | 0.877 |
+| `r0` | 0.0625808 | 0.184813 |
+| `r1` | 0.081119 | 0.158792 |
+| `v1` | 0.382498 | 1.48857 |
+| `ngate` | 0.100738 | 0.017192 |
+| `mobility_share` | 0.666354 | 0.298492 |
 | `theta1body` | -1.85417 | -2 |
-| `cbulk` | 1.05472 | 0.838823 |
-| `dcharge` | 3.51859e-24 | 0.158655 |
-| `dwidth` | 0 | -0.0245381 |
-| `v1body` | 0 | -0.168625 |
+| `cbulk` | 1.05472 | 0.853787 |
+| `dcharge` | 3.51886e-24 | 0.163564 |
+| `dwidth` | 0 | -0.0316089 |
+| `v1body` | 0 | 0.441675 |
 
 At the cells' length the channel current rises with Vds over the biases that a cell reaches at 1.2 V (Vsb up to 0.9 V, Vgs and Vds up to the supply less Vsb, currents from 10 pA).
 
@@ -398,41 +398,43 @@ Errors on the held-out points by class. A point held out for more than one reaso
 
 | class | region | points judged | under the floor | worst error | bound | status | worst point |
 |---|---|---|---|---|---|---|---|
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 11.964% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 1.2 V Vds 0.01 V Vsb 0 V tt (output sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 11.192% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 1.2 V Vds 0.01 V Vsb 0 V tt (output sweep) |
 | held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0692 dec | 0.05 dec | misses | sg13_lv_nmos L 0.35 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V tt (transfer sweep) |
-| held-out width (0.84 um) | above | 3775 | 0 | 3.004% | 5% | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 1.5 V Vds 1.5 V Vsb 0 V tt (width sweep) |
-| held-out width (0.84 um) | below | 1432 | 211 | 0.0161 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.04 V Vds 0.05 V Vsb 0 V tt (body sweep) |
-| held-out body bias (0.45 V) | above | 2889 | 0 | 2.203% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.515 V Vds 1.2 V Vsb 0.45 V tt (body sweep) |
-| held-out body bias (0.45 V) | below | 1105 | 220 | 0.0107 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.55 um Vgs 0.46 V Vds 0.05 V Vsb 0.45 V tt (body sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 18199 | 0 | 9.164% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.4 V Vds 1 V Vsb 0 V tt (output sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 2603 | 30 | 0.0395 dec | 0.05 dec | meets | sg13_lv_nmos L 0.18 um W 1 um Vgs 0.055 V Vds 0.3 V Vsb 0 V tt (transfer sweep) |
+| held-out width (0.84 um) | above | 9956 | 0 | 5.271% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.5 V Vds 0.9 V Vsb 1.2 V tt (body sweep) |
+| held-out width (0.84 um) | below | 3812 | 680 | 0.0355 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.425 V Vds 0.9 V Vsb 1.2 V tt (body sweep) |
+| held-out body bias (0.45 V) | above | 10155 | 0 | 3.087% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.505 V Vds 0.6 V Vsb 0.45 V tt (body sweep) |
+| held-out body bias (0.45 V) | below | 3847 | 747 | 0.0167 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.355 V Vds 0.9 V Vsb 0.45 V tt (body sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 35600 | 0 | 8.831% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.4 V Vds 1 V Vsb 0 V tt (output sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 9157 | 1359 | 0.0395 dec | 0.05 dec | meets | sg13_lv_nmos L 0.18 um W 1 um Vgs 0.055 V Vds 0.3 V Vsb 0 V tt (transfer sweep) |
+| the cells' transistors (12 lines at L 0.13 um) | above | 229846 | 0 | 5.211% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.48 V Vds 1.3 V Vsb 0.9 V tt (cells sweep) |
+| the cells' transistors (12 lines at L 0.13 um) | below | 89671 | 9175 | 0.0333 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.395 V Vds 1.3 V Vsb 0.9 V tt (cells sweep) |
 
 ## Emitted model against PSP
 
-Each fitted card is written as a `.model` card of the Verilog-A module `veriloga/caswing_mos.va`, which OpenVAF compiles and ngspice loads. The devices bench runs the transfer, width, body and output decks of the sweeps twice, on PSP and on the compiled module, with identical netlists, and judges the held-out points as the fit is judged. Each figure is the worst error over the kept points: those of every range that `signoff/pending` does not name, and those of the range that the rebuilt cells use, which is never left out.
+Each fitted card is written as a `.model` card of the Verilog-A module `veriloga/caswing_mos.va`, which OpenVAF compiles and ngspice loads. The devices bench runs the transfer, width, body, cells and output decks of the sweeps twice, on PSP and on the compiled module, with identical netlists, and judges the held-out points as the fit is judged. Each figure is the worst error over the kept points: those of every range that `signoff/pending` does not name, and those of the range that the rebuilt cells use, which is never left out.
 
 | corner | nmos above (%) | nmos below (dec) | pmos above (%) | pmos below (dec) | ranges kept | ranges left out | decks run | decks cached |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 16 | 12 | 8 | 8 |
-| ff | 4.3617 | 0.03773 | 3.4807 | 0.04808 | 7 | 21 | 8 | 8 |
-| ss | 4.8547 | 0.03808 | 3.8723 | 0.03429 | 19 | 9 | 8 | 8 |
+| tt | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 16 | 12 | 10 | 10 |
+| ff | 4.3617 | 0.03784 | 3.4807 | 0.04808 | 7 | 21 | 10 | 10 |
+| ss | 4.8547 | 0.03321 | 3.8725 | 0.03429 | 18 | 10 | 10 | 10 |
 
 The range of the rebuilt cells at each corner is L 0.13 um, the cell widths, |Vds| up to the corner's supply and |Vsb| up to 0.9 V. A miss there fails the bench.
 
 | device | corner | region | points judged | under the floor | worst error | bound | status | worst point |
 |---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | above | 8747 | 0 | 3.298% | 5% | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 1.5 V Vds 0.3 V Vsb 0 V tt (width sweep) |
-| sg13_lv_nmos | tt | below | 3168 | 370 | 0.0179 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0 V Vds 0.3 V Vsb 0 V tt (width sweep) |
-| sg13_lv_pmos | tt | above | 8688 | 0 | 3.714% | 5% | meets | sg13_lv_pmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
-| sg13_lv_pmos | tt | below | 3339 | 258 | 0.0211 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 1.12 um Vgs 0.245 V Vds 0.3 V Vsb 0 V tt (width sweep) |
-| sg13_lv_nmos | ff | above | 8875 | 0 | 2.643% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.41 V Vds 0.3 V Vsb 0 V ff (width sweep) |
-| sg13_lv_nmos | ff | below | 2730 | 680 | 0.0151 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.21 V Vds 0.9 V Vsb 0 V ff (width sweep) |
-| sg13_lv_pmos | ff | above | 8864 | 0 | 3.410% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.45 V Vds 0.3 V Vsb 0 V ff (width sweep) |
-| sg13_lv_pmos | ff | below | 3019 | 402 | 0.0230 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.125 V Vds 0.05 V Vsb 0.45 V ff (body sweep) |
-| sg13_lv_nmos | ss | above | 6205 | 0 | 3.857% | 5% | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.7 V Vds 0.2 V Vsb 0 V ss (output sweep) |
-| sg13_lv_nmos | ss | below | 2393 | 75 | 0.0283 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0 V Vds 0.05 V Vsb 0 V ss (body sweep) |
-| sg13_lv_pmos | ss | above | 6164 | 0 | 3.132% | 5% | meets | sg13_lv_pmos L 0.13 um W 1 um Vgs 0.5 V Vds 0.24 V Vsb 0 V ss (output sweep) |
-| sg13_lv_pmos | ss | below | 2509 | 0 | 0.0121 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0 V Vds 0.3 V Vsb 0 V ss (width sweep) |
+| sg13_lv_nmos | tt | above | 241959 | 0 | 4.260% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.555 V Vds 0.8 V Vsb 0.9 V tt (cells sweep) |
+| sg13_lv_nmos | tt | below | 94146 | 10591 | 0.0248 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.405 V Vds 0.9 V Vsb 0.9 V tt (body sweep) |
+| sg13_lv_pmos | tt | above | 238191 | 0 | 2.859% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.84 um Vgs 0.525 V Vds 0.2 V Vsb 0 V tt (cells sweep) |
+| sg13_lv_pmos | tt | below | 99520 | 8985 | 0.0195 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 1 um Vgs 0 V Vds 1 V Vsb 0 V tt (cells sweep) |
+| sg13_lv_nmos | ff | above | 263605 | 0 | 3.848% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.49 V Vds 0.4 V Vsb 0.9 V ff (cells sweep) |
+| sg13_lv_nmos | ff | below | 88103 | 20272 | 0.0307 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.35 V Vds 1.3 V Vsb 0.9 V ff (cells sweep) |
+| sg13_lv_pmos | ff | above | 261095 | 0 | 2.843% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.585 V Vds 0.2 V Vsb 0.75 V ff (cells sweep) |
+| sg13_lv_pmos | ff | below | 96483 | 14402 | 0.0242 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.74 um ng 8 Vgs 0 V Vds 0.3 V Vsb 0.3 V ff (cells sweep) |
+| sg13_lv_nmos | ss | above | 205358 | 0 | 4.779% | 5% | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.46 V Vds 1 V Vsb 0.9 V ss (cells sweep) |
+| sg13_lv_nmos | ss | below | 85831 | 1327 | 0.0332 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.135 V Vds 0.1 V Vsb 0.3 V ss (cells sweep) |
+| sg13_lv_pmos | ss | above | 201608 | 0 | 2.180% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.45 V Vds 0.2 V Vsb 0 V ss (cells sweep) |
+| sg13_lv_pmos | ss | below | 90908 | 0 | 0.0127 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0 V Vds 0.3 V Vsb 0 V ss (body sweep) |
 
 ### Error histograms
 
@@ -447,8 +449,8 @@ A device range is a device, corner, length interval between neighbouring fit len
 
 | device | corner | L (um) | region | points judged | under the floor | worst error | bound | status | pending row |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 12494 | 0 | 11.964% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
-| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 4017 | 446 | 0.0337 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 267150 | 0 | 11.192% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 103083 | 11536 | 0.0369 dec | 0.05 dec | meets |  |
 | sg13_lv_nmos | tt | 0.18 to 0.28 | above | 4267 | 0 | 7.284% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
 | sg13_lv_nmos | tt | 0.18 to 0.28 | below | 637 | 13 | 0.0636 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/below` |
 | sg13_lv_nmos | tt | 0.28 to 0.5 | above | 4475 | 0 | 6.148% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
@@ -461,8 +463,8 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_nmos | tt | 2 to 5 | below | 284 | 13 | 0.0400 dec | 0.05 dec | meets |  |
 | sg13_lv_nmos | tt | 5 to 10 | above | 5732 | 0 | 3.425% | 5% | meets |  |
 | sg13_lv_nmos | tt | 5 to 10 | below | 320 | 13 | 0.0314 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 12330 | 0 | 20.406% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 4295 | 332 | 0.0632 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 262946 | 0 | 25.555% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 108968 | 9855 | 0.0651 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
 | sg13_lv_pmos | tt | 0.18 to 0.28 | above | 4042 | 0 | 8.419% | 5% | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
 | sg13_lv_pmos | tt | 0.18 to 0.28 | below | 854 | 21 | 0.0573 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/below` |
 | sg13_lv_pmos | tt | 0.28 to 0.5 | above | 4102 | 0 | 5.660% | 5% | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/above` |
@@ -475,8 +477,8 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_pmos | tt | 2 to 5 | below | 621 | 141 | 0.0342 dec | 0.05 dec | meets |  |
 | sg13_lv_pmos | tt | 5 to 10 | above | 5125 | 0 | 2.333% | 5% | meets |  |
 | sg13_lv_pmos | tt | 5 to 10 | below | 709 | 231 | 0.0313 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 12654 | 0 | 12.407% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 3496 | 807 | 0.0377 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 270765 | 0 | 12.329% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 89981 | 21023 | 0.0378 dec | 0.05 dec | meets |  |
 | sg13_lv_nmos | ff | 0.18 to 0.28 | above | 4278 | 0 | 7.962% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
 | sg13_lv_nmos | ff | 0.18 to 0.28 | below | 602 | 37 | 0.0555 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/below` |
 | sg13_lv_nmos | ff | 0.28 to 0.5 | above | 4472 | 0 | 6.566% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
@@ -489,8 +491,8 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_nmos | ff | 2 to 5 | below | 306 | 13 | 0.0537 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L2-5/below` |
 | sg13_lv_nmos | ff | 5 to 10 | above | 5694 | 0 | 5.466% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
 | sg13_lv_nmos | ff | 5 to 10 | below | 355 | 16 | 0.0499 dec | 0.05 dec | meets | `range:sg13_lv_nmos/ff/L5-10/below` |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 12584 | 0 | 7.357% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 3859 | 514 | 0.0769 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 268083 | 0 | 7.406% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 98550 | 15136 | 0.0769 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
 | sg13_lv_pmos | ff | 0.18 to 0.28 | above | 4094 | 0 | 13.502% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
 | sg13_lv_pmos | ff | 0.18 to 0.28 | below | 721 | 102 | 0.0833 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
 | sg13_lv_pmos | ff | 0.28 to 0.5 | above | 4121 | 0 | 7.581% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
@@ -503,8 +505,8 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_pmos | ff | 2 to 5 | below | 527 | 211 | 0.0609 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
 | sg13_lv_pmos | ff | 5 to 10 | above | 5157 | 0 | 2.891% | 5% | meets |  |
 | sg13_lv_pmos | ff | 5 to 10 | below | 604 | 304 | 0.0543 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 12614 | 0 | 8.086% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 4229 | 114 | 0.0381 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 270102 | 0 | 7.892% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 110034 | 1633 | 0.0593 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/below` |
 | sg13_lv_nmos | ss | 0.18 to 0.28 | above | 4385 | 0 | 8.482% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
 | sg13_lv_nmos | ss | 0.18 to 0.28 | below | 519 | 13 | 0.0596 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/below` |
 | sg13_lv_nmos | ss | 0.28 to 0.5 | above | 4532 | 0 | 6.814% | 5% | misses | `range:sg13_lv_nmos/ss/L0.28-0.5/above` |
@@ -517,8 +519,8 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_nmos | ss | 2 to 5 | below | 201 | 13 | 0.0320 dec | 0.05 dec | meets |  |
 | sg13_lv_nmos | ss | 5 to 10 | above | 5846 | 0 | 1.777% | 5% | meets |  |
 | sg13_lv_nmos | ss | 5 to 10 | below | 206 | 13 | 0.0312 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 12462 | 0 | 36.357% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 4482 | 13 | 0.2024 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/below` |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 265059 | 0 | 32.185% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 116697 | 13 | 0.1733 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/below` |
 | sg13_lv_pmos | ss | 0.18 to 0.28 | above | 4116 | 0 | 6.278% | 5% | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/above` |
 | sg13_lv_pmos | ss | 0.18 to 0.28 | below | 788 | 13 | 0.0505 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/below` |
 | sg13_lv_pmos | ss | 0.28 to 0.5 | above | 4148 | 0 | 3.872% | 5% | meets |  |
@@ -527,12 +529,12 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_pmos | ss | 0.5 to 1 | below | 730 | 13 | 0.0143 dec | 0.05 dec | meets |  |
 | sg13_lv_pmos | ss | 1 to 2 | above | 4191 | 0 | 2.862% | 5% | meets |  |
 | sg13_lv_pmos | ss | 1 to 2 | below | 713 | 13 | 0.0068 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 2 to 5 | above | 4197 | 0 | 2.018% | 5% | meets |  |
+| sg13_lv_pmos | ss | 2 to 5 | above | 4197 | 0 | 2.017% | 5% | meets |  |
 | sg13_lv_pmos | ss | 2 to 5 | below | 707 | 13 | 0.0083 dec | 0.05 dec | meets |  |
 | sg13_lv_pmos | ss | 5 to 10 | above | 5183 | 0 | 1.559% | 5% | meets |  |
 | sg13_lv_pmos | ss | 5 to 10 | below | 869 | 13 | 0.0072 dec | 0.05 dec | meets |  |
 
-The model is claimed valid only in the ranges that meet their bound by more than the agreement tolerance (0.05% above threshold and 0.001 dec below threshold), 42 of 84: sg13_lv_nmos at tt, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, above threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, above threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, above threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, above threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, above threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, above threshold; sg13_lv_nmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ff, L 1 to 2 um, below threshold; sg13_lv_pmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, above threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, above threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, above threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, above threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, above threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 40 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). The 2 ranges that meet their bound within the agreement tolerance are not claimed either, and each is named there too. Every range has judged points.
+The model is claimed valid only in the ranges that meet their bound by more than the agreement tolerance (0.05% above threshold and 0.001 dec below threshold), 41 of 84: sg13_lv_nmos at tt, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, above threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, above threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, above threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, above threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, above threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, above threshold; sg13_lv_nmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ff, L 1 to 2 um, below threshold; sg13_lv_pmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, above threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, above threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, above threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, above threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, above threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 41 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). The 2 ranges that meet their bound within the agreement tolerance are not claimed either, and each is named there too. Every range has judged points.
 
 ## Threshold methods
 
@@ -542,7 +544,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 dc8c3e40ebcc), commit db2e06f4e893, 2026-12-21 04:29 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 8ad9bdb33f59), commit 88ec099ff89d, 2026-12-21 09:10 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
