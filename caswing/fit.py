@@ -616,6 +616,16 @@ def channel_points(points: Points, leakage: np.ndarray, floor: float = threshold
     return channel, carried
 
 
+def channel_sets(points: Points, leakage: np.ndarray, first_length: float,
+                 cells_floor: float) -> tuple[Points, np.ndarray, np.ndarray]:
+    """The channel points, those that every stage fits, and those that the cells' length pass fits, which adds the
+    points at the first fit length down to cells_floor."""
+    channel, carried = channel_points(points, leakage)
+    _, deep = channel_points(points, leakage, cells_floor)
+    first = np.isclose(points.length, first_length, rtol=0, atol=1e-9)
+    return channel, carried, carried | (deep & first)
+
+
 def on_grid(points: Points, vg_step: float | None, vd_step: float | None) -> np.ndarray:
     """The points of the gate sweeps whose gate voltage, and of the output sweep whose drain voltage, lies on the
     fit's grid, a whole multiple of its step."""
@@ -650,15 +660,13 @@ def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: f
     started = time.process_time()
     drain = model.leakage_current(leakage, temp_c, points.vgs, points.vds, points.vsb, points.width,
                                   *points.geometry())
-    channel, carried = channel_points(points, drain)
     taken = ~points.unseen & on_grid(points, vg_step, vd_step)
 
     # The cells draw their transistors with several fingers, and the bench judges an instance's whole current down
     # to the floor. The cells' length pass therefore takes the points at the first fit length down to cells_floor,
     # the floor over the most fingers that a cell draws.
-    _, deep = channel_points(points, drain, cells_floor)
-    first = np.isclose(points.length, lengths[0], rtol=0, atol=1e-9)
-    fitted = channel.subset(taken & (carried | (deep & first)))
+    channel, carried, channelled = channel_sets(points, drain, lengths[0], cells_floor)
+    fitted = channel.subset(taken & channelled)
     if not len(fitted):
         raise FitError("no fit point above the current floor")
 
@@ -695,7 +703,7 @@ def fit_device(points: Points, temp_c: float, lengths: Sequence[float], width: f
                   fitted_current=model.drain_current(card, *fitted.bias()),
                   held_out_current=model.terminal_current(card, leakage, *held_out.bias(), *held_out.geometry()),
                   seconds=time.process_time() - started,
-                  left_to_leakage=int(np.count_nonzero(~points.unseen & points.judged & ~carried)))
+                  left_to_leakage=int(np.count_nonzero(~points.unseen & points.judged & ~channelled)))
 
 
 # Records

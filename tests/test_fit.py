@@ -652,6 +652,20 @@ def test_channel_points_are_taken_down_to_the_floor_given(floor):
     assert carried.tolist() == [False, True, False, True]
 
 
+def test_cells_pass_takes_the_first_fit_length_down_to_its_own_floor():
+    # A channel under the floor but over the cells' floor, at the first fit length and beyond it, and a channel
+    # just under and just over the cells' floor at the first fit length
+    floor = threshold.FLOOR / 8
+    points = staged_points(["body"] * 4, [0.05] * 4)
+    points = dataclasses.replace(points, length=np.array([0.13, 0.18, 0.13, 0.13]),
+                                 current=np.array([1.2e-11, 1.2e-11, 3 * floor * 0.999, 3 * floor * 1.001]))
+    leakage = np.array([0.7e-11, 0.7e-11, 2 * floor, 2 * floor])
+    channel, carried, channelled = fit.channel_sets(points, leakage, 0.13, floor)
+    assert np.allclose(channel.current, points.current - leakage, rtol=1e-15)
+    assert carried.tolist() == [False, False, False, False]
+    assert channelled.tolist() == [True, False, False, True]
+
+
 def test_cells_floor_is_the_floor_over_the_most_fingers_of_a_cells_instance():
     from caswing import plan as plan_module
     from caswing.stages import fit as fit_stage

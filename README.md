@@ -386,18 +386,19 @@ worst error lies above the bound less t has no row, and when a row names a range
 the bound less 2t. A row between the two may stand, so that the rows written on one host still hold on a host
 whose fit agrees within t.
 
-On the shipped plan, `caswing run --jobs 6` on the working tree of the change that fitted the body sweep across
-the drain gives the fit figures below, judged on `model.py` with the leakage. The points fitted are those on the fit's grid,
-and the points left to the leakage are those that the channel is not fitted to. A range counts as missing where
-its worst error lies above the bound less the agreement tolerance.
+On the shipped plan, `caswing run --jobs 6` on the working tree of the change that counted the points left to the
+leakage after the cells' length pass gives the fit figures below, judged on `model.py` with the leakage. The points
+fitted are those on the fit's grid, and the points left to the leakage are those that the channel is not fitted
+to, in any pass. A range counts as missing where its worst error lies above the bound less the agreement
+tolerance.
 
 | device | corner | points fitted | points left to the leakage | worst held-out error above threshold | worst held-out error below threshold | ranges that miss |
 |---|---|---|---|---|---|---|
-| `sg13_lv_nmos` | tt | 23772 | 16 | 11.19% at L 0.15 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V | 0.069 dec at L 0.35 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
-| `sg13_lv_pmos` | tt | 23702 | 44 | 25.56% at L 0.15 um, W 1 um, Vgs 1.5 V, Vds 0.01 V, Vsb 0 V | 0.065 dec at L 0.15 um, W 1 um, Vgs 0.005 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
-| `sg13_lv_nmos` | ff | 23356 | 47 | 12.33% at L 0.15 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V | 0.102 dec at L 0.35 um, W 1 um, Vgs 0.015 V, Vds 0.05 V, Vsb 0 V | 11 of 14 |
-| `sg13_lv_pmos` | ff | 23383 | 60 | 13.50% at L 0.22 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V | 0.083 dec at L 0.22 um, W 1 um, Vgs 0.055 V, Vds 1.2 V, Vsb 0 V | 10 of 14 |
-| `sg13_lv_nmos` | ss | 24106 | 44 | 8.48% at L 0.22 um, W 1 um, Vgs 0.355 V, Vds 1.2 V, Vsb 0 V | 0.060 dec at L 0.22 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 6 of 14 |
+| `sg13_lv_nmos` | tt | 23772 | 0 | 11.19% at L 0.15 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V | 0.069 dec at L 0.35 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
+| `sg13_lv_pmos` | tt | 23702 | 27 | 25.56% at L 0.15 um, W 1 um, Vgs 1.5 V, Vds 0.01 V, Vsb 0 V | 0.065 dec at L 0.15 um, W 1 um, Vgs 0.005 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
+| `sg13_lv_nmos` | ff | 23356 | 3 | 12.33% at L 0.15 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V | 0.102 dec at L 0.35 um, W 1 um, Vgs 0.015 V, Vds 0.05 V, Vsb 0 V | 11 of 14 |
+| `sg13_lv_pmos` | ff | 23383 | 23 | 13.50% at L 0.22 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V | 0.083 dec at L 0.22 um, W 1 um, Vgs 0.055 V, Vds 1.2 V, Vsb 0 V | 10 of 14 |
+| `sg13_lv_nmos` | ss | 24106 | 0 | 8.48% at L 0.22 um, W 1 um, Vgs 0.355 V, Vds 1.2 V, Vsb 0 V | 0.060 dec at L 0.22 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 6 of 14 |
 | `sg13_lv_pmos` | ss | 23468 | 1915 | 32.19% at L 0.15 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V | 0.173 dec at L 0.15 um, W 1 um, Vgs 0.32 V, Vds 1.5 V, Vsb 0 V | 4 of 14 |
 
 Every held-out point of the range of the rebuilt cells meets its bounds, the cells' sweep included. Beyond it, at
