@@ -10,9 +10,9 @@ BOUND_ABOVE_PCT = 5.0
 BOUND_BELOW_DEC = 0.05
 # The tolerance within which two fits of the same sweeps must agree, in percentage points and decades
 AGREEMENT = {"above": 0.05, "below": 0.001}
-CLASSES = ("length", "width", "body", "drain", "cells")
+CLASSES = ("length", "width", "body", "drain", "cells", "knots")
 REGIONS = ("above", "below")
-KINDS = ("transfer", "width", "body", "output", "cells")
+KINDS = ("transfer", "width", "body", "output", "cells", "knots")
 BOUNDS = {"above": BOUND_ABOVE_PCT, "below": BOUND_BELOW_DEC}
 UNITS = {"above": "%", "below": " dec"}
 DIGITS = {"above": 3, "below": 4}

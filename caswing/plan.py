@@ -107,6 +107,31 @@ class CellsSweep:
 
 
 @dataclass(frozen=True)
+class KnotsSweep:
+    """Gate sweeps at the transfer width at every knot, the transfer's fit lengths, and at the lengths inset from
+    both knots of each interval by the factor 1 + inset, rounded to 0.1 nm."""
+    inset: float
+    vd: tuple[float, ...]
+    knots: tuple[float, ...]
+
+    @property
+    def lengths_held_out(self) -> tuple[float, ...]:
+        return inset_lengths(self.knots, self.inset)
+
+    @property
+    def lengths(self) -> tuple[float, ...]:
+        return tuple(sorted(self.knots + self.lengths_held_out))
+
+
+def inset_lengths(knots: tuple[float, ...], inset: float) -> tuple[float, ...]:
+    """Both inset lengths of each interval of neighbouring knots, in the order of the intervals."""
+    found = []
+    for low, high in zip(knots, knots[1:]):
+        found += [round(low * (1 + inset), 4), round(high / (1 + inset), 4)]
+    return tuple(found)
+
+
+@dataclass(frozen=True)
 class OutputSweep:
     vg_start: float
     vg_stop: float
@@ -190,6 +215,7 @@ class Plan:
     width: WidthSweep
     body: BodySweep
     cells: CellsSweep
+    knots: KnotsSweep
     output: OutputSweep
     series: SeriesSweep
     capacitance: CapacitanceSweep
@@ -212,7 +238,7 @@ DECK_POINTS = 2_000_000
 
 KEYS = {
     "": {"name", "kit", "corner", "device", "order", "findings", "fit", "transfer", "width", "body", "cells",
-         "output", "series", "capacitance", "leakage", "limits"},
+         "knots", "output", "series", "capacitance", "leakage", "limits"},
     "corner": {"name", "temp", "vdd"},
     "device": {"name", "polarity"},
     "order": {"temp"},
@@ -223,6 +249,7 @@ KEYS = {
     "body": {"length", "vd", "vd_stages", "widths", "vsb_fit", "vsb_held_out"},
     "cells": {"length", "vd", "vsb", "instances"},
     "cells instance": {"w", "ng", "ad", "as", "pd", "ps"},
+    "knots": {"inset", "vd"},
     "output": {"vg_start", "vg_stop", "vg_step", "vd_stop", "vd_step"},
     "series": {"vg_start", "vg_stop", "vg_step", "lengths", "width", "vd_linear", "added_ohms", "min_correlation",
                "intersection_spread_um", "min_lines"},
@@ -441,6 +468,34 @@ def _cells(data: dict, transfer: Transfer, path: Path) -> CellsSweep:
     return CellsSweep(length, vd, vsb, tuple(instances))
 
 
+def _knots(data: dict, transfer: Transfer, path: Path) -> KnotsSweep:
+    table, where = _table(data, "knots", path)
+    inset = read_number(table, "inset", where, path)
+    if inset <= 0:
+        raise PlanError(f"{path}: {where} inset must be positive")
+    vd = _ascending(read_numbers(table, "vd", where, path), f"{where} vd", path)
+    if vd[-1] > transfer.vd[-1] + 1e-9:
+        raise PlanError(f"{path}: {where} vd {vd[-1]:g} V lies above the largest transfer drain bias "
+                        f"{transfer.vd[-1]:g} V")
+    knots = KnotsSweep(inset, vd, transfer.lengths_fit)
+
+    # Each interval's two inset lengths, checked as the deck writes them
+    insets = knots.lengths_held_out
+    swept = {f"{length:g}" for length in transfer.lengths}
+    for number, (low, high) in enumerate(zip(transfer.lengths_fit, transfer.lengths_fit[1:])):
+        first, second = insets[2 * number], insets[2 * number + 1]
+        if not low < first < second < high:
+            raise PlanError(f"{path}: {where} inset {inset:g} gives {first:g} and {second:g} um in the fit-length "
+                            f"interval {low:g} to {high:g} um, which do not lie apart and strictly inside it")
+        for length in (first, second):
+            if f"{length:g}" in swept:
+                raise PlanError(f"{path}: {where} inset length {length:g} um falls on a length of the transfer sweep")
+    written = [f"{length:g}" for length in knots.lengths]
+    if len(set(written)) != len(written):
+        raise PlanError(f"{path}: {where} inset {inset:g} gives two lengths that read alike at six digits")
+    return knots
+
+
 def load(path: str | Path | None = None) -> Plan:
     path = Path(path) if path is not None else shipped_plan()
     text = read_utf8(path, PlanError, "plan")
@@ -537,6 +592,7 @@ def load(path: str | Path | None = None) -> Plan:
             raise PlanError(f"{path}: {where} vd_stages {drain:g} V lies in a drain-bias band that [fit] holds out")
 
     cells = _cells(data, transfer, path)
+    knots = _knots(data, transfer, path)
 
     table, where = _table(data, "output", path)
     output = OutputSweep(*(read_number(table, key, where, path)
@@ -610,7 +666,8 @@ def load(path: str | Path | None = None) -> Plan:
                 raise PlanError(f"{path}: {where} deck_points must be positive")
 
     plan = Plan(name, kit, tuple(corners), tuple(devices), order_temp, method_spread_mv, vd_held_out, transfer,
-                width, body, cells, output, series, capacitance, leakage, path, text, fit_vg_step, fit_vd_step)
+                width, body, cells, knots, output, series, capacitance, leakage, path, text, fit_vg_step,
+                fit_vd_step)
     check_deck_points(plan, deck_limit)
     return plan
 
@@ -634,6 +691,7 @@ def deck_sizes(plan: Plan) -> dict[str, tuple[tuple[int, ...], int]]:
         "width": (gate, len(plan.width.widths)),
         "body": ((transfer.vg_points, len(body.vd), len(body.vsb)), len(body.widths)),
         "cells": ((transfer.vg_points, len(plan.cells.vd), len(plan.cells.vsb)), len(plan.cells.instances)),
+        "knots": ((transfer.vg_points, len(plan.knots.vd)), len(plan.knots.lengths)),
         "output": ((output.vg_points, output.vd_points), len(transfer.lengths)),
         "series": ((series.vg_points,), probed),
         "capacitance": ((capacitance_points, len(capacitance.vd)), len(capacitance.lengths) + cells),

@@ -16,11 +16,12 @@ class SweepError(Exception):
     pass
 
 
-# The fit takes its points from these kinds, and the cells' sweep is held out of it as a whole.
+# The fit takes its points from these kinds. The cells' and knots' sweeps are held out of it.
 FIT_KINDS = ("transfer", "width", "body", "output")
-KINDS = (*FIT_KINDS, "cells")
+KINDS = (*FIT_KINDS, "cells", "knots")
 
-# The gate sweeps that are extracted. The cells' sweep runs on the gate deck too, but it is only judged.
+# The gate sweeps that are extracted. The cells' and knots' sweeps run on the gate deck too, but they are only
+# judged.
 GATE_KINDS = ("transfer", "width", "body")
 
 # The corner-order check compares the sections over these sweeps at the order temperature.
@@ -39,6 +40,9 @@ class Grid:
     Each instance has its finger width (um) in widths and its finger count in fingers, one when not given. Its drain
     and source area (um²) and perimeter (um) are totals over its fingers, and zero, the default, where the deck gives
     none and the kit's subcircuit sets them.
+
+    In the knots' sweep, held_out marks the lengths inset from the knots and vd_held_out the drain biases that the
+    transfer sweep does not hold. The fit's classes of lengths and drain biases do not take these flags.
     """
     kind: str
     vg: np.ndarray
@@ -113,6 +117,8 @@ def grid(plan: Plan, kind: str) -> Grid:
         vsb, vsb_held_out = zero, np.zeros(1, bool)
     elif kind == "cells":
         return _cells_grid(plan, gate)
+    elif kind == "knots":
+        return _knots_grid(plan, gate)
     else:
         raise SweepError(f"no sweep kind {kind!r} (kinds are {', '.join(KINDS)})")
     vd_held_out = np.array([plan.drain_held_out(float(v)) for v in vd], bool)
@@ -133,6 +139,16 @@ def _cells_grid(plan: Plan, gate: np.ndarray) -> Grid:
                 np.zeros(len(cells.vd), bool), np.zeros(len(cells.vsb), bool),
                 fingers=np.array([instance.fingers for instance in instances], int),
                 **{name: each(name) for name in GEOMETRY})
+
+
+def _knots_grid(plan: Plan, gate: np.ndarray) -> Grid:
+    knots, transfer = plan.knots, plan.transfer
+    lengths = np.array(knots.lengths)
+    vd = np.array(knots.vd)
+    held_out = np.isclose(lengths[:, None], np.array(knots.lengths_held_out)[None, :], rtol=0, atol=1e-9).any(axis=1)
+    vd_held_out = ~np.isclose(vd[:, None], np.array(transfer.vd)[None, :], rtol=0, atol=1e-9).any(axis=1)
+    return Grid("knots", gate, vd, np.zeros(1), lengths, np.full(len(lengths), transfer.width), held_out,
+                vd_held_out, np.zeros(1, bool))
 
 
 @dataclass(frozen=True)

@@ -8,10 +8,16 @@ import pytest
 
 from pathlib import Path
 
-from caswing import fit, model, threshold
+from caswing import fit, judge, model, threshold
+from caswing import plan as plan_module
 from caswing.leakage import Leakage
+from caswing.plan import Corner
+from caswing.stages import fit as fit_stage
 from caswing.sweep import Sweep
 from misses import miss
+
+SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
+TT = Corner("tt", "mos_tt", 25.0, 1.2)
 
 FIT = (0.13, 0.18, 0.28, 0.5, 1.0, 2.0, 5.0, 10.0)
 
@@ -54,14 +60,17 @@ def drain_held_out(vd) -> np.ndarray:
     return np.array([any(low - 1e-9 <= v <= high + 1e-9 for low, high in BANDS) for v in vd], bool)
 
 
-def make_sweep(kind, vg, vd, vsb, lengths, widths, current, held_out=None, vsb_held_out=None,
+def make_sweep(kind, vg, vd, vsb, lengths, widths, current, held_out=None, vsb_held_out=None, vd_held_out=None,
                **geometry) -> Sweep:
-    # The cells' sweep is held out as a whole, with no drain bias marked on its own.
+    # The cells' sweep is held out as a whole, with no drain bias marked on its own. The knots' sweep marks the
+    # drain biases that the transfer sweep lacks, and they are given.
     vd = np.array(vd, float)
+    if vd_held_out is None:
+        vd_held_out = np.zeros(len(vd), bool) if kind == "cells" else drain_held_out(vd)
     return Sweep(kind=kind, vg=np.array(vg, float), vd=vd, vsb=np.array(vsb, float),
                  lengths=np.array(lengths, float), widths=np.array(widths, float),
                  held_out=np.zeros(len(lengths), bool) if held_out is None else np.array(held_out, bool),
-                 vd_held_out=np.zeros(len(vd), bool) if kind == "cells" else drain_held_out(vd),
+                 vd_held_out=np.array(vd_held_out, bool),
                  vsb_held_out=np.zeros(len(vsb), bool) if vsb_held_out is None else np.array(vsb_held_out, bool),
                  device="sg13_lv_nmos", polarity="n", corner="tt", section="mos_tt", temp=25.0, id=current,
                  vth_psp=np.zeros(current.shape),
@@ -133,13 +142,17 @@ GATHERED = {
     "cells": dict(vg=VG, vd=(0.1, 0.3), vsb=(0.0, 0.45), lengths=(0.13, 0.13), widths=(0.42, 0.74),
                   held_out=(True, True), fingers=(1, 3), drain_area=(0.1428, 0.5328), drain_perimeter=(1.52, 4.4),
                   source_area=(0.1428, 0.5328), source_perimeter=(1.52, 4.4)),
+    # The first knot and its inset length, and the last inset length and knot of a plan of knots 0.13 and 0.18 um,
+    # at two transfer drain biases and one that the transfer sweep lacks, in a held-out band
+    "knots": dict(vg=VG, vd=(0.05, 0.3, 1.2), vsb=(0.0,), lengths=(0.13, 0.1326, 0.1765, 0.18),
+                  widths=(1.0, 1.0, 1.0, 1.0), held_out=(False, True, True, False), vd_held_out=(False, True, False)),
 }
 
 # Each curve's threshold, as the first one's and its steps by instance, body bias and drain bias. The output
 # sweep's last drain bias puts the level below the first gate step, and zero drain bias draws no current.
 THRESHOLDS = {"transfer": (0.253, 0.01, 0.0, -0.03), "width": (0.253, 0.01, 0.0, -0.03),
               "body": (0.253, 0.01, 0.02, -0.03), "output": (0.81, 0.01, 0.0, -0.2),
-              "cells": (0.253, 0.01, 0.02, -0.03)}
+              "cells": (0.253, 0.01, 0.02, -0.03), "knots": (0.253, -0.005, 0.0, -0.03)}
 
 
 def curve_thresholds(kind) -> np.ndarray:
@@ -191,8 +204,10 @@ def test_gather_gives_one_point_per_bias_with_its_classes_and_curve_threshold(ki
         assert points.held["length"][p] == (by_length and sweep.held_out[instance])
         assert points.held["width"][p] == (by_width and sweep.held_out[instance])
         assert points.held["cells"][p] == (kind == "cells" and sweep.held_out[instance])
-        assert points.held["body"][p] == sweep.vsb_held_out[body]
-        assert points.held["drain"][p] == sweep.vd_held_out[drain]
+        knots = kind == "knots"
+        assert points.held["knots"][p] == (knots and (sweep.held_out[instance] or sweep.vd_held_out[drain]))
+        assert points.held["body"][p] == (not knots and sweep.vsb_held_out[body])
+        assert points.held["drain"][p] == (not knots and sweep.vd_held_out[drain])
         assert points.fingers[p] == sweep.fingers[instance]
         assert points.drain_area[p] == sweep.drain_area[instance]
         assert points.drain_perimeter[p] == sweep.drain_perimeter[instance]
@@ -228,6 +243,20 @@ def test_a_point_held_out_for_two_reasons_is_in_both_classes(kind, classes, bias
     for name in fit.CLASSES:
         assert np.all(points.held[name][at] == (name in classes)), name
     assert np.all(points.unseen[at])
+
+
+def test_knots_points_are_held_in_their_class_alone():
+    points = fit.gather(gathered_sweep("knots"))
+    others = [name for name in fit.CLASSES if name != "knots"]
+    assert not np.any([points.held[name] for name in others])
+
+    # A knot at a transfer drain bias is no class's, the transfer fit point again; 0.3 V lies in a held-out band
+    # and is held as a drain bias that the transfer sweep lacks.
+    knot = np.isin(points.length, (0.13, 0.18))
+    fitted = np.isin(points.vds, (0.05, 1.2))
+    assert np.array_equal(points.unseen, ~(knot & fitted))
+    assert np.array_equal(points.held["knots"], points.unseen)
+    assert points.unseen[knot & (points.vds == 0.3)].all() and points.unseen[~knot].all()
 
 
 def test_combine_keeps_each_part_in_order():
@@ -473,10 +502,11 @@ def test_recovered_current_on_the_fit_points_within_a_tenth_of_a_percent(recover
 @miss("miss:fit_recovery_held_out_body_bias",
       "the held-out points away from 0.15 um come back within 0.69%, not 0.1%, as the fit points within 1.2%")
 def test_recovered_current_on_the_held_out_points_within_a_tenth_of_a_percent(recovered):
-    # The cells' sweep, at body and drain biases that no fit curve holds, is judged on its own below.
+    # The cells' sweep, at body and drain biases that no fit curve holds, is judged on its own below. The knots'
+    # sweep is not among these sweeps, since the fit stage drops its points that no class holds out (see below).
     points, current = recovered.held_out, recovered.held_out_current
     judged = points.judged & ~between_first_knots(points) & (points.kind != "cells")
-    assert all((points.held[name] & judged).any() for name in fit.CLASSES if name != "cells")
+    assert all((points.held[name] & judged).any() for name in fit.CLASSES if name not in ("cells", "knots"))
     error = np.abs(current[judged] / points.current[judged] - 1)
     assert error.max() <= 1e-3, error.max()
 
@@ -532,6 +562,70 @@ def test_fit_refuses_a_fit_point_of_several_fingers():
     points = fit.gather(dataclasses.replace(sweep, held_out=np.zeros(2, bool)))
     with pytest.raises(fit.FitError, match="a fit point has more than one finger or a drain geometry of its own"):
         fit.fit_device(points, 25.0, FIT, 1.0, known_leakage())
+
+
+# The knots' sweep in the fit stage
+
+def test_fit_stage_drops_the_knots_points_that_no_class_holds():
+    parts = [fit.gather(gathered_sweep(kind)) for kind in ("transfer", "knots", "cells")]
+    points = fit_stage.fit_points(fit.combine(parts))
+    transfer, knots, cells = (points.kind == kind for kind in ("transfer", "knots", "cells"))
+    assert transfer.sum() == len(parts[0]) and cells.sum() == len(parts[2])
+    assert np.all(points.unseen[knots]) and np.array_equal(points.held["knots"], knots)
+
+    # At a knot the transfer's drain biases are gone and the band's 0.3 V stays; the inset lengths keep every bias.
+    def at(length, vds):
+        return knots & (points.length == length) & (points.vds == vds)
+
+    assert not any(at(length, vds).any() for length in (0.13, 0.18) for vds in (0.05, 1.2))
+    assert all(at(length, 0.3).sum() == len(VG) for length in (0.13, 0.18))
+    assert all(at(length, vds).sum() == len(VG) for length in (0.1326, 0.1765) for vds in (0.05, 0.3, 1.2))
+    assert knots.sum() == len(VG) * (2 + 2 * 3)
+
+
+class Stopped(Exception):
+    pass
+
+
+def test_fit_stage_passes_no_knots_fit_point_to_the_fit(small_build, monkeypatch):
+    # The session build's sweeps of the test plan, whose knots' sweep holds 0.13, 0.1326, 0.9804 and 1 um at
+    # 0.05, 0.15, 0.3 and 1.2 V, as the stage hands them to the fit
+    plan = plan_module.load(SMALL)
+    taken = []
+
+    def stopped(points, *arguments, **options):
+        taken.append(points)
+        raise Stopped
+
+    monkeypatch.setattr(fit, "fit_device", stopped)
+    with pytest.raises(Stopped):
+        fit_stage._fit_slice(plan, small_build, TT, plan.devices[0], known_leakage())
+    points, = taken
+    knots = points.kind == "knots"
+    assert np.all(points.unseen[knots]) and np.array_equal(points.held["knots"], knots)
+    pairs = {(float(length), float(vds)) for length, vds in zip(points.length[knots], points.vds[knots])}
+    assert pairs == {(0.13, 0.15), (0.13, 0.3), (1.0, 0.15), (1.0, 0.3)} | {
+        (length, vds) for length in (0.1326, 0.9804) for vds in (0.05, 0.15, 0.3, 1.2)}
+    assert knots.sum() == 12 * plan.transfer.vg_points
+    assert set(points.kind) == {"transfer", "width", "body", "output", "cells", "knots"}
+
+
+def test_fit_judges_the_knots_points_in_their_class(small_build):
+    # The held-out points that the session's fit judged: a knot at 0.15 V and an inset length at 0.05 V are in
+    # class knots, and a knot at a fitted drain bias is not there.
+    for device in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        points, _ = fit.load_points(small_build / "fit" / f"tt-{device}-held-out.npz")
+        knots = points.kind == "knots"
+        assert np.array_equal(points.held["knots"], knots)
+        for length, vds, found in ((0.13, 0.15, True), (0.1326, 0.05, True), (0.13, 0.05, False),
+                                   (1.0, 1.2, False), (0.9804, 1.2, True)):
+            at = knots & (points.length == length) & (points.vds == vds)
+            assert at.any() == found, (device, length, vds)
+
+        record = json.loads((small_build / "fit" / "tt.json").read_text())
+        judgement = judge.Judgement.from_dict(record["devices"][device]["judgement"])
+        judged = sum(judgement.tally("knots", region).judged for region in judge.REGIONS)
+        assert judged == int((knots & points.judged).sum()) > 0
 
 
 def test_channel_is_fitted_where_it_carries_a_third_of_the_current():

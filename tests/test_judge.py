@@ -132,7 +132,7 @@ def test_worst_of_the_region_across_ranges_in_both_orders():
 
 def test_point_of_several_classes_counts_in_each():
     result = judged([point(classes=("length", "drain"))])
-    assert [result.tally(held, "above").judged for held in judge.CLASSES] == [1, 0, 0, 1, 0]
+    assert [result.tally(held, "above").judged for held in judge.CLASSES] == [1, 0, 0, 1, 0, 0]
 
 
 # floor and empty ranges
@@ -182,6 +182,23 @@ def test_cells_class_holds_the_cells_points_alone():
     assert result.tally("cells", "above").worst_error == pytest.approx(6.0)
     assert result.tally("drain", "above").worst_error == pytest.approx(2.0)
     assert result.worst("above").fingers == 3
+
+
+def test_knots_class_holds_the_knots_points_alone():
+    # An inset length at a transfer drain bias, and a knot at a drain bias that the transfer sweep lacks
+    result = judged([point(("knots",), kind="knots", length=0.1326, vds=0.05, id_model=1.07e-5),
+                     point(("knots",), kind="knots", length=0.18, vds=0.15, vgs=0.2, id_psp=1e-9, id_model=1.1e-9),
+                     point(("drain",), length=0.13, id_model=1.02e-5)])
+    assert [(one.judged, one.region) for one in result.tallies if one.held == "knots"] == [(1, "above"),
+                                                                                           (1, "below")]
+    assert result.tally("knots", "above").worst_error == pytest.approx(7.0)
+    assert result.tally("knots", "above").status == "misses"
+    assert result.tally("knots", "below").worst_error == pytest.approx(math.log10(1.1))
+    assert result.tally("drain", "above").worst_error == pytest.approx(2.0)
+    assert result.tally("cells", "above").judged == 0
+    worst = result.worst("above")
+    assert (worst.kind, worst.length) == ("knots", 0.1326)
+    assert worst.text() == "sg13_lv_nmos L 0.1326 um W 1 um Vgs 1 V Vds 0.05 V Vsb 0 V tt"
 
 
 # length intervals
@@ -270,7 +287,8 @@ def test_fewer_than_two_fit_lengths_raises(fit):
 def judgement():
     return judged([above(1.07), below(0.02), point(length=0.35, vgs=0.1, id_psp=1e-12), point(length=0.5),
                    point(("cells",), kind="cells", length=0.13, width=0.74, fingers=3, vgs=0.2, id_psp=1e-9,
-                         id_model=1.02e-9)])
+                         id_model=1.02e-9),
+                   point(("knots",), kind="knots", length=0.1836, vds=0.15, id_model=1.01e-5)])
 
 
 def test_round_trip_through_json_is_exact():
@@ -280,6 +298,7 @@ def test_round_trip_through_json_is_exact():
     assert result.misses()[0].text() == ("worst 7.000% against 5% at sg13_lv_nmos L 0.15 um W 1 um Vgs 1 V "
                                          "Vds 0.3 V Vsb 0 V tt")
     assert result.ranges[-1].text() == "no judged point (1 under the floor)"
+    assert result.tally("knots", "above").worst.kind == "knots"
 
 
 def drop(path):
@@ -317,6 +336,10 @@ def put(path, value):
     (put(["ranges", 1, "worst", "fingers"], 3.0), "key ranges[1].worst.fingers: 3.0 is not a count"),
     (put(["tallies", 9, "held"], "cell"), "key tallies[9].held: 'cell' is not one of"),
     (drop(["tallies", 9]), "key tallies: not one tally for each class and region in order"),
+    (put(["tallies", 11, "held"], "knot"), "key tallies[11].held: 'knot' is not one of"),
+    (put(["tallies", 10, "worst", "kind"], "knot"), "key tallies[10].worst.kind: 'knot' is not one of"),
+    (lambda data: data.update(tallies=data["tallies"][:10]),
+     "key tallies: not one tally for each class and region in order"),
     (drop(["ranges", 5]), "key ranges: not one range for each interval of fit_lengths and region in order"),
 ])
 def test_garbled_dict_raises_naming_the_key(change, message):

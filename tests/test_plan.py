@@ -3,6 +3,7 @@ import re
 import tracemalloc
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from caswing import plan as plan_module
@@ -275,8 +276,8 @@ def test_body_widths_are_the_cell_widths():
     assert sorted(widths) == list(plan_module.load().body.widths) == list(plan_module.load().capacitance.widths)
 
 
-SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 88494, "cells": 328692, "output": 29445, "series": 50,
-                 "capacitance": 4864, "leakage": 32361}
+SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 88494, "cells": 328692, "knots": 59598, "output": 29445,
+                 "series": 50, "capacitance": 4864, "leakage": 32361}
 
 # The cells' deck is the largest of the shipped plan, so the cases of the other kinds take it down to one drain and
 # one body bias (3612 points).
@@ -288,12 +289,16 @@ FEW_CELLS = "vd = [0.3]\nvsb = [0]"
 SHIPPED_BODY = "vd = [0.05, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2]\nvd_stages"
 FEW_BODY = "vd = [0.05, 1.2]\nvd_stages"
 
+# The knots' deck follows, so the cases of the other kinds take it down to one drain bias (6622 points).
+SHIPPED_KNOTS = "inset = 0.02\nvd = [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]"
+FEW_KNOTS = "inset = 0.02\nvd = [0.15]"
+
 
 def with_limit(tmp_path, old: str, new: str, limit: int | None, cells: str = FEW_CELLS,
-               body: str = FEW_BODY) -> Path:
+               body: str = FEW_BODY, knots: str = FEW_KNOTS) -> Path:
     text = plan_module.shipped_plan().read_text()
-    assert text.count(SHIPPED_CELLS) == 1 and text.count(SHIPPED_BODY) == 1
-    text = text.replace(SHIPPED_CELLS, cells).replace(SHIPPED_BODY, body)
+    assert text.count(SHIPPED_CELLS) == 1 and text.count(SHIPPED_BODY) == 1 and text.count(SHIPPED_KNOTS) == 1
+    text = text.replace(SHIPPED_CELLS, cells).replace(SHIPPED_BODY, body).replace(SHIPPED_KNOTS, knots)
     assert text.count(old) == 1
     path = tmp_path / "plan.toml"
     path.write_text(text.replace(old, new) + ("" if limit is None else f"\n[limits]\ndeck_points = {limit}\n"))
@@ -336,6 +341,7 @@ LARGEST_DECKS = [
     ("capacitance", "vg_step = 0.02", "vg_step = 0.002", "48064 points (751 x 4 on 16 instances)"),
     ("leakage", "vgd_step = 0.02", "vgd_step = 0.02", "32361 points (161 x 67 on 3 instances)"),
     ("cells", "vgd_step = 0.02", "vgd_step = 0.02", "328692 points (301 x 13 x 7 on 12 instances)"),
+    ("knots", "vgd_step = 0.02", "vgd_step = 0.02", "59598 points (301 x 9 on 22 instances)"),
 ]
 
 
@@ -344,9 +350,10 @@ def test_deck_points_at_and_past_the_limit(tmp_path, error_line, kind, old, new,
     limit = int(points.split()[0])
     cells = SHIPPED_CELLS if kind == "cells" else FEW_CELLS
     body = SHIPPED_BODY if kind == "body" else FEW_BODY
-    plan_module.load(with_limit(tmp_path, old, new, limit, cells, body))
+    knots = SHIPPED_KNOTS if kind == "knots" else FEW_KNOTS
+    plan_module.load(with_limit(tmp_path, old, new, limit, cells, body, knots))
 
-    path = with_limit(tmp_path, old, new, limit - 1, cells, body)
+    path = with_limit(tmp_path, old, new, limit - 1, cells, body, knots)
     message = f"[{kind}] one deck holds {points}, above [limits] deck_points {limit - 1}"
     with pytest.raises(PlanError) as raised:
         plan_module.load(path)
@@ -589,13 +596,130 @@ def test_cells_table_missing_or_empty_fails(tmp_path, error_line):
     text = open(SMALL).read()
     start = text.index("[cells]")
     path = tmp_path / "plan.toml"
-    path.write_text(text[:start] + text[text.index("[output]"):])
+    path.write_text(text[:start] + text[text.index("[knots]"):])
     with pytest.raises(PlanError, match=re.escape("missing key ['cells'] at top level")):
         plan_module.load(path)
     assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
     assert error_line() == f"{path}: missing key ['cells'] at top level"
 
     start = text.index("instances = [")
-    path.write_text(text[:start] + "instances = []\n\n" + text[text.index("[output]"):])
+    path.write_text(text[:start] + "instances = []\n\n" + text[text.index("[knots]"):])
     with pytest.raises(PlanError, match=re.escape("[cells] instances: the list is empty")):
         plan_module.load(path)
+
+
+# The knots' sweep
+
+SHIPPED_LENGTHS = [0.13, 0.1326, 0.1765, 0.18, 0.1836, 0.2745, 0.28, 0.2856, 0.4902, 0.5, 0.51, 0.9804, 1, 1.02, 1.9608,
+                   2, 2.04, 4.902, 5, 5.1, 9.8039, 10]
+
+
+def shipped_edited(tmp_path, old, new):
+    text = plan_module.shipped_plan().read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "plan.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_shipped_knots_read():
+    plan = plan_module.load()
+    knots = plan.knots
+    assert knots.inset == 0.02
+    assert knots.vd == (0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5)
+    assert knots.knots == plan.transfer.lengths_fit
+    assert list(knots.lengths) == SHIPPED_LENGTHS
+    assert list(knots.lengths_held_out) == [0.1326, 0.1765, 0.1836, 0.2745, 0.2856, 0.4902, 0.51, 0.9804, 1.02, 1.9608,
+                                            2.04, 4.902, 5.1, 9.8039]
+
+    # Each inset length is the knot's times or over 1 + inset, rounded to 0.1 nm.
+    fit = plan.transfer.lengths_fit
+    expected = [np.round(low * 1.02, 4) for low in fit[:-1]] + [np.round(high / 1.02, 4) for high in fit[1:]]
+    assert sorted(knots.lengths_held_out) == sorted(expected)
+
+
+def test_small_plan_knots_read():
+    knots = plan_module.load(SMALL).knots
+    assert (knots.inset, knots.vd) == (0.02, (0.05, 0.15, 0.3, 1.2))
+    assert knots.lengths == (0.13, 0.1326, 0.9804, 1.0) and knots.lengths_held_out == (0.1326, 0.9804)
+
+
+# The narrowest interval, 0.13 to 0.18 um, holds 0.1529 and 0.1531 um at an inset of 0.176 and 0.153 um twice at
+# 0.1767. An inset of 0.1534 puts 0.1499 um next to the transfer's held-out 0.15 um, and 0.1538462 puts it on it.
+@pytest.mark.parametrize("old, new, lengths", [
+    ("inset = 0.02", "inset = 0.176", (0.1529, 0.1531)),
+    ("inset = 0.02", "inset = 0.1534", (0.1499, 0.1561)),
+    ("inset = 0.02", "inset = 1e-3", (0.1301, 0.1798)),
+], ids=["narrowest interval just apart", "just off a transfer length", "small inset"])
+def test_knots_just_inside_load(tmp_path, old, new, lengths):
+    knots = plan_module.load(shipped_edited(tmp_path, old, new)).knots
+    assert knots.lengths_held_out[:2] == lengths
+
+
+KNOTS_WRONG = [
+    ("inset = 0.02", "inset = 0", "[knots] inset must be positive"),
+    ("inset = 0.02", "inset = -0.02", "[knots] inset must be positive"),
+    ("inset = 0.02", "inset = 0.1767", "[knots] inset 0.1767 gives 0.153 and 0.153 um in the fit-length interval 0.13 "
+     "to 0.18 um, which do not lie apart and strictly inside it"),
+    ("inset = 0.02", "inset = 0.5", "[knots] inset 0.5 gives 0.195 and 0.12 um in the fit-length interval 0.13 to "
+     "0.18 um, which do not lie apart and strictly inside it"),
+    # At 0.1 nm a knot times 1 + 1e-4 rounds back onto the knot.
+    ("inset = 0.02", "inset = 1e-4", "[knots] inset 0.0001 gives 0.13 and 0.18 um in the fit-length interval 0.13 "
+     "to 0.18 um, which do not lie apart and strictly inside it"),
+    ("inset = 0.02", "inset = 0.1538462", "[knots] inset length 0.15 um falls on a length of the transfer sweep"),
+    ("vd = [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]", "vd = [0.05, 0.1, 0.15, 1.5001]",
+     "[knots] vd 1.5001 V lies above the largest transfer drain bias 1.5 V"),
+    ("vd = [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]", "vd = [0.05, 0.15, 0.1, 1.5]",
+     "[knots] vd must be a non-empty ascending list"),
+    ("vd = [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]", "vd = [0.05, 0.15, 0.15, 1.5]",
+     "[knots] vd must be a non-empty ascending list"),
+    ("vd = [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]", "vd = []",
+     "[knots] vd must be a non-empty ascending list"),
+    ("vd = [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]", "vd = [0, 0.15]", "[knots] vd must be positive"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", KNOTS_WRONG, ids=[case[1] for case in KNOTS_WRONG])
+def test_knots_just_past_a_limit_fails(tmp_path, old, new, message):
+    path = shipped_edited(tmp_path, old, new)
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: {message}"
+
+
+KNOTS_GARBLED = [
+    ("inset = 0.02\n", "", "missing key ['inset'] at [knots]"),
+    ("vd = [0.05, 0.15, 0.3, 1.2]\n", "", "missing key ['vd'] at [knots]"),
+    ("inset = 0.02", 'inset = "0.02"', '[knots] inset: "0.02" is not a number'),
+    ("inset = 0.02", "inset = inf", "[knots] inset: inf is not a finite number"),
+    ("inset = 0.02", "inset = true", "[knots] inset: true is not a number"),
+    ("vd = [0.05, 0.15, 0.3, 1.2]", 'vd = [0.05, "0.15", 0.3, 1.2]', '[knots] vd item 2: "0.15" is not a number'),
+    ("vd = [0.05, 0.15, 0.3, 1.2]", "vd = 0.15", "[knots] vd: 0.15 is not a list of numbers"),
+    ("inset = 0.02", "inset = 0.02\nlengths = [0.2]", "unknown key ['lengths'] at [knots]"),
+]
+
+
+@pytest.mark.parametrize("old, new, message", KNOTS_GARBLED, ids=[case[2] for case in KNOTS_GARBLED])
+def test_knots_missing_or_garbled_key_fails(tmp_path, error_line, old, new, message):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: {message}"
+    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert error_line() == f"{path}: {message}"
+
+
+def test_knots_table_missing_fails(tmp_path, error_line):
+    text = open(SMALL).read()
+    path = tmp_path / "plan.toml"
+    path.write_text(text[:text.index("[knots]")] + text[text.index("[output]"):])
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: missing key ['knots'] at top level"
+    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert error_line() == f"{path}: missing key ['knots'] at top level"
+
+    path = without_table(tmp_path, "[knots]", "knots = 0.02")
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: knots: 0.02 is not a [knots] table"

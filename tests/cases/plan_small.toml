@@ -65,6 +65,10 @@ instances = [
     {w = 2.22, ng = 3, ad = 5.328e-13, as = 5.328e-13, pd = 4.4e-6, ps = 4.4e-6},
 ]
 
+[knots]
+inset = 0.02
+vd = [0.05, 0.15, 0.3, 1.2]
+
 [output]
 vg_start = 0.3
 vg_stop = 1.5
