@@ -175,6 +175,7 @@ def _card(values: dict, temp_c: float, lengths: Sequence[float]) -> model.Card:
     return model.Card(temp_c=temp_c, lengths=tuple(lengths),
                       vth0=tuple(values[f"vth0_{k}"] for k in range(count)),
                       kp=tuple(values[f"kp_{k}"] for k in range(count)),
+                      **{name: tuple(values[f"{name}_{k}"] for k in range(count)) for name in model.DRAIN_KNOTTED},
                       values={name: values[name] for name in model.SCALARS})
 
 
@@ -350,6 +351,7 @@ def threshold_stage(curves: Sequence[Curve], values: dict, lengths: Sequence[flo
             raise FitError(f"no fitted transfer curve at the fit length {lengths[k]:g} um")
         values[f"vth0_{k}"] = float(found[at][np.argmin(vds[at])])
         values[f"kp_{k}"] = float(np.median([curve.kp for curve, at_knot in zip(transfer, at) if at_knot]))
+        values |= {f"{name}_{k}": 0.0 for name in model.DRAIN_KNOTTED}
     parameters = _parameters(values, lengths, ("vth0", "r0", "m", "v1"))
 
     def function(parameters):
@@ -412,9 +414,15 @@ def threshold_stage(curves: Sequence[Curve], values: dict, lengths: Sequence[flo
     return values | {"nbody": found_swing["nbody"]}
 
 
+# Bounds of the knots of the drain terms, which start at zero
+DRAIN_KNOT_BOUNDS = (-1.0, 1.0)
+
+
 def _knot_bounds(values: dict, name: str) -> tuple[float, float]:
-    # Each pass holds a knot within its own reach of where the pass starts it.
+    # Each pass holds a knot of Vth0 or the current factor within its own reach of where the pass starts it.
     value = values[name]
+    if name.partition("_")[0] in model.DRAIN_KNOTTED:
+        return DRAIN_KNOT_BOUNDS
     if name.startswith("vth0_"):
         return value - 0.5, value + 0.5
     return value / 20, value * 20
@@ -439,6 +447,8 @@ def solve(what: str, points: Points, values: dict, free: Sequence[str], temp_c: 
     evaluations without converging fails."""
     free = list(free)
     centres = centres or {}
+    # The first knot of a drain term follows the second, as the scalars' set is fitted from the second knot on.
+    following = {f"{name}_0": f"{name}_1" for name in model.DRAIN_KNOTTED if f"{name}_1" in free}
     bounds = {name: _knot_bounds(values, name) if name.partition("_")[0] in model.KNOTTED and name[-1].isdigit()
               else BOUNDS[name] for name in free}
     low = np.array([bounds[name][0] for name in free])
@@ -455,6 +465,7 @@ def solve(what: str, points: Points, values: dict, free: Sequence[str], temp_c: 
         found = values | dict(zip(free, (float(value) for value in x)))
         if tied:
             found |= {f"{name}_cells": found[name] for name in model.TWINNED}
+        found |= {first: found[second] for first, second in following.items()}
         return found
 
     def evaluated(x) -> model.Sensitivities:
@@ -475,6 +486,10 @@ def solve(what: str, points: Points, values: dict, free: Sequence[str], temp_c: 
     def jacobian(x):
         with np.errstate(all="ignore"):
             found = evaluated(x).jacobian(free, tied) / scale[:, None]
+            if following:
+                firsts = evaluated(x).jacobian(list(following), tied) / scale[:, None]
+                for index, second in enumerate(following.values()):
+                    found[:, free.index(second)] += firsts[:, index]
         rows = np.zeros((len(held), len(free)))
         rows[np.arange(len(held)), held] = weight
         return np.vstack([np.where(np.isfinite(found), found, 0.0), rows])
@@ -502,7 +517,8 @@ def current_stage(points: Points, values: dict, temp_c: float, lengths: Sequence
 
 def last_pass(points: Points, values: dict, temp_c: float, lengths: Sequence[float]) -> Solution:
     """Every scalar but the body and width terms, and every knot but the first, on the points beyond the first
-    fit length. The first knot keeps the value of the first stages."""
+    fit length. The first knot of Vth0 and of the current factor keeps the value of the first stages, and the first
+    knot of each drain term follows the second."""
     beyond = points.subset(points.length > lengths[0] + 1e-9)
     if not len(beyond):
         raise FitError(f"no fit point beyond the cells' length {lengths[0]:g} um")
@@ -510,14 +526,17 @@ def last_pass(points: Points, values: dict, temp_c: float, lengths: Sequence[flo
     if len(set(beyond.length.tolist())) < LENGTHS_FOR_LENGTH_TERMS:
         free = tuple(name for name in free if name not in LENGTH_TERMS)
     free = list(free) + [f"{name}_{k}" for name in model.KNOTTED for k in range(1, len(lengths))]
-    centres = {name: values[name] for name in free if name in BOUNDS}
+    centres = {name: values[name] for name in free
+               if name in BOUNDS or name.partition("_")[0] in model.DRAIN_KNOTTED}
     return solve("last pass", beyond, values, free, temp_c, lengths, LAST_EVALUATIONS, tied=True, centres=centres,
                  prior=LAST_PRIOR)
 
 
 # The cells' length value of the smoothing exponent is left to the constant cells' length term of the smoothing,
-# which scales it alike, since with both free the pass has a direction of no change.
-CELL_HELD = ("smoothing_cells",)
+# which scales it alike, since with both free the pass has a direction of no change. The constant Coulomb term is
+# held at zero for the same reason, and its cells' length value is left free, since the last pass may take the
+# scalar to zero, where no factor on it acts.
+CELL_HELD = ("smoothing_cells", "cells_coulomb_1")
 
 
 def cell_pass(points: Points, values: dict, temp_c: float, lengths: Sequence[float]) -> Solution:
@@ -853,7 +872,7 @@ def _read_card(read: _Reader, data: dict, device: str) -> model.Card:
     values = {name: read.number(data, (*at, "parameters", name, "value")) for name in model.SCALARS}
     temp_c = read.number(data, (*at, "temp_c"))
     try:
-        return model.Card(temp_c=temp_c, lengths=lengths, vth0=knots["vth0"], kp=knots["kp"], values=values)
+        return model.Card(temp_c=temp_c, lengths=lengths, values=values, **knots)
     except model.ModelError as error:
         raise FitError(f"{read.path}: key {_dotted(at)}: {error}") from None
 

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass
 from typing import Mapping
@@ -98,7 +99,7 @@ SURFACES = {f"cells_{target}_{basis}": f"cells' length term: {about}, {'constant
 # Scalars with a value of their own at the cells' length, name_cells. The rest are length terms or have a cells'
 # length term in their place.
 TWINNED = ("theta1", "theta2", "ec", "ld", "rds", "smoothing", "r0", "r1", "v1", "ngate", "mobility_share",
-           "theta1body", "cbulk", "dcharge", "dwidth", "v1body")
+           "theta1body", "cbulk", "dcharge", "dwidth", "v1body", "coulomb")
 TWINS = {f"{name}_cells": "cells' length value of " + name for name in TWINNED}
 CELLS = SURFACES | TWINS
 
@@ -111,12 +112,19 @@ def cell_bases(width, depletion, vds) -> dict:
             "wd": w * d, "sd": s * d}
 
 # Knotted terms, one value a fit length, taken between lengths as a monotone cubic in log L. Vth0 is the
-# paper's. A current factor at each length is our own, as PSP's mobility falls at short lengths.
-KNOTTED = ("vth0", "kp")
+# paper's. A current factor at each length is our own, as PSP's mobility falls at short lengths. The drain terms
+# are our own too: PSP's swing falls with Vds at every length, where Eq. (8) lets it rise, and the power law of
+# Eq. (9) in Leff leaves its drain term off at single lengths.
+KNOTTED = ("vth0", "kp", "ndrain", "dibl")
 KNOTS = {
     "vth0": ("paper", "threshold Vth0 (V) of Eq. (9) at Vds = 50 mV, at each fit length"),
     "kp": ("own", "current factor mu0 Cox (A/V^2) of Eq. (1) at each fit length"),
+    "ndrain": ("own", "slope of ln n in (Vds - 50 mV) / 1.2 V, at each fit length"),
+    "dibl": ("own", "logarithm of the factor on the drain term of Eq. (9), at each fit length"),
 }
+# The knotted drain terms act on the scalars' set alone, since the cells' length terms carry the drain at the
+# first knot.
+DRAIN_KNOTTED = ("ndrain", "dibl")
 
 SCALARS = tuple(PAPER) + tuple(OWN) + tuple(CELLS)
 
@@ -142,14 +150,22 @@ class Card:
     vth0: tuple[float, ...]
     kp: tuple[float, ...]
     values: Mapping[str, float]
+    # Knots of the drain terms, zero at every knot when not given
+    ndrain: tuple[float, ...] = None
+    dibl: tuple[float, ...] = None
 
     def __post_init__(self):
         missing = [name for name in SCALARS if name not in self.values]
         if missing:
             raise ModelError(f"card lacks {', '.join(missing)}")
-        if len(self.lengths) < 2 or not len(self.lengths) == len(self.vth0) == len(self.kp):
-            raise ModelError(f"{len(self.lengths)} knot lengths against {len(self.vth0)} Vth0 and {len(self.kp)} "
-                             "current-factor values; at least two of each needed")
+        for name in DRAIN_KNOTTED:
+            if getattr(self, name) is None:
+                object.__setattr__(self, name, (0.0,) * len(self.lengths))
+        counts = {name: len(getattr(self, name)) for name in KNOTTED}
+        if len(self.lengths) < 2 or any(count != len(self.lengths) for count in counts.values()):
+            raise ModelError(f"{len(self.lengths)} knot lengths against "
+                             + ", ".join(f"{count} {name}" for name, count in counts.items())
+                             + " values; at least two of each needed")
         if not all(value > 0 for value in self.kp):
             raise ModelError("a current factor is not positive")
         if not all(b > a > 0 for a, b in zip(self.lengths, self.lengths[1:])):
@@ -421,8 +437,10 @@ def _fixed(card: Card, vgs, vds, vsb, length, width, weight) -> dict:
     cells = cell_terms(p, weight, width, depletion, vds)
     vth0 = pchip(card.lengths, card.vth0, distinct)[where]
     coefficient = p["r0"] + p["r1"] * depletion
-    reach = leff ** (-p["m"]) * (1 + p["dwidth"] / width)
-    sigma = coefficient * leff ** (-p["m"]) * (1 + p["dwidth"] / width)
+    drain_knots = _drain_knots(card, distinct, where, weight)
+    dibl = np.exp(drain_knots["dibl"])
+    reach = leff ** (-p["m"]) * (1 + p["dwidth"] / width) * dibl
+    sigma = coefficient * reach
     v1 = p["v1"] * (1 + p["v1body"] * depletion)
     saturating = np.log((1 + vds / v1) / (1 + VDS_REFERENCE / v1))
     drain_base = sigma * v1 * saturating
@@ -431,7 +449,8 @@ def _fixed(card: Card, vgs, vds, vsb, length, width, weight) -> dict:
     # Swing, Eq. (8) and (6), before the cells' length term
     decay = np.exp(-leff / p["l0"])
     n_core = p["n0"] + p["a1"] * decay * (p["a2"] + vds)
-    n_pre = n_core / (1 + p["nbody"] * depletion) * (1 + p["nwidth"] / width)
+    n_drain = np.exp(drain_knots["ndrain"] * (vds - VDS_REFERENCE) / DRAIN_SCALE)
+    n_pre = n_core / (1 + p["nbody"] * depletion) * (1 + p["nwidth"] / width) * n_drain
 
     # Mobility terms and the current factor
     theta1 = p["theta1"] + p["theta1l"] / leff + p["theta1body"] * depletion
@@ -441,9 +460,21 @@ def _fixed(card: Card, vgs, vds, vsb, length, width, weight) -> dict:
     strength = p["coulomb"] * coulomb_scale
     kp = np.exp(pchip(card.lengths, np.log(card.kp), distinct))[where]
     return dict(p=p, weight=weight, leff=leff, root=root, depletion=depletion, cells=cells, coefficient=coefficient,
-                reach=reach, v1=v1, saturating=saturating, drain_base=drain_base, static_base=static_base,
+                reach=reach, dibl=dibl, v1=v1, saturating=saturating, drain_base=drain_base, static_base=static_base,
                 decay=decay, n_core=n_core, n_pre=n_pre, theta1=theta1, theta2=theta2, bulk=bulk,
                 coulomb_scale=coulomb_scale, strength=strength, kp=kp)
+
+
+def _drain_knots(card: Card, distinct, where, weight) -> dict:
+    # The cells' set, at weight 1, takes none of the knotted drain terms.
+    found = {}
+    for name in DRAIN_KNOTTED:
+        values = getattr(card, name)
+        if not any(values) or (np.ndim(weight) == 0 and weight == 1):
+            found[name] = 0.0
+        else:
+            found[name] = pchip(card.lengths, values, distinct)[where] * (1 - weight)
+    return found
 
 
 def drain_current(card: Card, vgs, vds, vsb, length, width) -> np.ndarray:
@@ -509,7 +540,7 @@ class Sensitivities:
         values[name] += step
         if name in TWINNED:
             values[f"{name}_cells"] += step
-        moved = Card(card.temp_c, card.lengths, card.vth0, card.kp, values)
+        moved = dataclasses.replace(card, values=values)
         fixed = None
         if name in AFTER_FIXED:
             fixed = dict(self.inner, p=blended(values, self.weight))
@@ -558,7 +589,7 @@ class Sensitivities:
             "r0": lambda: probe("drain") * q["reach"] * q["v1"] * q["saturating"],
             "r1": lambda: probe("drain") * depletion * q["reach"] * q["v1"] * q["saturating"],
             "m": lambda: -probe("drain") * np.log(leff) * q["drain"],
-            "dwidth": lambda: probe("drain") * q["coefficient"] * leff ** (-p["m"]) / width * q["v1"]
+            "dwidth": lambda: probe("drain") * q["coefficient"] * leff ** (-p["m"]) * q["dibl"] / width * q["v1"]
             * q["saturating"],
             "v1": lambda: probe("drain") * drain_by_v1 * (1 + p["v1body"] * depletion),
             "v1body": lambda: probe("drain") * drain_by_v1 * p["v1"] * depletion,
@@ -583,11 +614,13 @@ class Sensitivities:
         return self._derived
 
     def _knots(self, kind: str) -> np.ndarray:
-        """Derivative of the monotone cubic of Vth0 or of ln kp at each point by each knot value, one column a
-        knot."""
+        """Derivative of the monotone cubic of a knotted term at each point by each knot value, one column a knot.
+        The current factor is taken in ln kp."""
         if kind in self._knot_slopes:
             return self._knot_slopes[kind]
-        values = np.asarray(self.card.vth0 if kind == "vth0" else np.log(self.card.kp), float)
+        values = np.asarray(getattr(self.card, kind), float)
+        if kind == "kp":
+            values = np.log(values)
         base = pchip(self.card.lengths, values, self.distinct)
         found = np.empty((len(self.distinct), len(values)))
         for k in range(len(values)):
@@ -613,8 +646,13 @@ class Sensitivities:
                 k = int(index)
                 if head == "vth0":
                     found[:, column] = self._probe("vth") * self._knots("vth0")[:, k]
-                else:
+                elif head == "kp":
                     found[:, column] = gain * self._knots("kp")[:, k] / self.card.kp[k]
+                elif head == "ndrain":
+                    found[:, column] = self._probe("swing") * self._knots("ndrain")[:, k] * (1 - cells) \
+                        * (q["vds"] - VDS_REFERENCE) / DRAIN_SCALE
+                else:
+                    found[:, column] = self._probe("drain") * q["drain_base"] * self._knots("dibl")[:, k] * (1 - cells)
             elif name in SURFACES:
                 _, target, basis = name.split("_", 2)
                 if bases is None:

@@ -384,7 +384,9 @@ def sections_table(result: SectionsResult) -> list[str]:
 SOURCES = {"paper": "subthreshold-swing paper", "own": "our own"}
 
 # The knotted terms, with their column and their name in a sentence. Their sources are the model's.
-KNOTS = {"vth0": ("Vth0 (V)", "Vth0"), "kp": ("current factor (A/V^2)", "the current factor")}
+KNOTS = {"vth0": ("Vth0 (V)", "Vth0"), "kp": ("current factor (A/V^2)", "the current factor"),
+         "ndrain": ("drain slope of ln n", "the drain slope of ln n"),
+         "dibl": ("ln of the drain term's factor", "the logarithm of the drain term's factor")}
 OWNERS = {"paper": "the paper's", "own": "our own"}
 
 NUMBER_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten")
@@ -518,7 +520,10 @@ def fit_section(plan: Plan, entries: Sequence[FitEntry]) -> list[str]:
     else:
         own = "Every scalar parameter is the subthreshold-swing paper's. "
     if knotted:
-        own += f"{_sentence(_listed(knotted))} at each fit length is our own{' as well' if terms else ''}. "
+        verb = "is" if len(knotted) == 1 else "are"
+        own += f"{_sentence(_listed(knotted))} at each fit length {verb} our own{' as well' if terms else ''}. "
+    own += ("The knotted drain terms act on the scalars' set alone, and the fit holds their first knot at the value "
+            "of the second. ")
     own += ("At the cells' length the model takes our own cells' length terms, a second-order polynomial in 1/W, "
             "the body depletion and Vds on the threshold and on the logarithms of n, the current factor, the Coulomb "
             "strength, the critical field and the smoothing exponent, the last four first order in Vds, and values of "

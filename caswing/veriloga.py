@@ -76,15 +76,20 @@ def card_parameters(card: model.Card, polarity: str) -> dict:
         raise VerilogAError(f"{count} knot lengths; the module holds at most {KNOTS_MAX}")
     parameters = {"type": TYPES[polarity], "tfit": card.temp_c, "knots": count}
 
-    # Knot slopes in ln L, of Vth0 and of the logarithm of the current factor, as model.pchip takes them
+    # Knot slopes in ln L, of Vth0, the logarithm of the current factor and the drain terms, as model.pchip takes
+    # them
     at = np.log(np.asarray(card.lengths, float))
     vth0 = np.asarray(card.vth0, float)
     kp = np.asarray(card.kp, float)
-    vth0_slopes = model.pchip_slopes(at, vth0)
-    kp_slopes = model.pchip_slopes(at, np.log(kp))
+    ndrain = np.asarray(card.ndrain, float)
+    dibl = np.asarray(card.dibl, float)
+    slopes = {"vth0": model.pchip_slopes(at, vth0), "kp": model.pchip_slopes(at, np.log(kp)),
+              "ndrain": model.pchip_slopes(at, ndrain), "dibl": model.pchip_slopes(at, dibl)}
     for k in range(count):
-        parameters |= {f"length{k}": card.lengths[k], f"vth0_{k}": vth0[k], f"vth0_slope{k}": vth0_slopes[k],
-                       f"kp{k}": kp[k], f"kp_slope{k}": kp_slopes[k]}
+        parameters |= {f"length{k}": card.lengths[k], f"vth0_{k}": vth0[k], f"vth0_slope{k}": slopes["vth0"][k],
+                       f"kp{k}": kp[k], f"kp_slope{k}": slopes["kp"][k], f"ndrain{k}": ndrain[k],
+                       f"ndrain_slope{k}": slopes["ndrain"][k], f"dibl{k}": dibl[k],
+                       f"dibl_slope{k}": slopes["dibl"][k]}
 
     values = dict(card.values)
     parameters |= {card_name(name): values[name] for name in model.SCALARS}
@@ -111,13 +116,18 @@ def _number(value) -> str:
     return repr(float(value))
 
 
+# Parameters of one knot on the card: its length, and the value and slope of each knotted term
+KNOT_WORDS = 9
+KNOT_PARAMETER = re.compile(r"(length|vth0_|vth0_slope|kp|kp_slope|ndrain|ndrain_slope|dibl|dibl_slope)\d+")
+
+
 def card_text(name: str, parameters: dict) -> str:
     # A line for the type, temperature and knot count, one for each knot, and the scalars five to a line.
     words = [f"{key}={_number(value)}" for key, value in parameters.items()]
     count = int(parameters["knots"])
     lines = [f".model {name} {MODULE}", "+ " + " ".join(words[:3])]
-    lines += ["+ " + " ".join(words[3 + 5 * k:8 + 5 * k]) for k in range(count)]
-    scalars = words[3 + 5 * count:]
+    lines += ["+ " + " ".join(words[3 + KNOT_WORDS * k:3 + KNOT_WORDS * (k + 1)]) for k in range(count)]
+    scalars = words[3 + KNOT_WORDS * count:]
     lines += ["+ " + " ".join(scalars[start:start + 5]) for start in range(0, len(scalars), 5)]
     return "\n".join(lines) + "\n"
 
@@ -222,7 +232,7 @@ def check_card(source: Path, parameters: dict) -> None:
     if undeclared:
         raise VerilogAError(f"{source}: declares no parameter {', '.join(undeclared)} of the card")
     absent = sorted(name for name in model_parameters - set(parameters)
-                    if not re.fullmatch(r"(length|vth0_|vth0_slope|kp|kp_slope)\d+", name))
+                    if not KNOT_PARAMETER.fullmatch(name))
     if absent:
         raise VerilogAError(f"{source}: parameter {', '.join(absent)} is not on the card")
     if instance != set(INSTANCE):

@@ -579,3 +579,7 @@ T9, the cells' box and the paper's form beside ours, belong to the repair that f
      - The body sweep held two drain biases, and the model missed PSP by 40% between them.
      - Five fitted drain biases, a held-out cells' sweep, and a lower floor in the cells' length pass.
      - The devices bench and ``tests/test_fit.py``
+   * - knots
+     - Ranges called met missed by up to 0.092 decade near the knots and between the fitted drain biases.
+     - A held-out knots' sweep, and knotted drain terms on n and on Eq. (9).
+     - The devices bench and ``tests/test_model.py``

@@ -50,7 +50,9 @@ def entry(device: str = DEVICE, corner: str = CORNER.name) -> dict:
         parameters[name] = {"value": 0.5 + index, "stderr": None if name == NO_STDERR else 0.001 * (index + 1),
                             "source": source, "about": about}
     knots = {"vth0": [{"value": value, "stderr": 2e-4} for value in (0.46, 0.44, 0.43)],
-             "kp": [{"value": value, "stderr": None} for value in (1.1e-4, 1.3e-4, 1.4e-4)]}
+             "kp": [{"value": value, "stderr": None} for value in (1.1e-4, 1.3e-4, 1.4e-4)],
+             "ndrain": [{"value": value, "stderr": None} for value in (-0.04, -0.04, -0.03)],
+             "dibl": [{"value": value, "stderr": 3e-3} for value in (0.02, 0.02, -0.01)]}
     return {"device": device, "polarity": "n", "temp_c": 25.0, "lengths": list(FIT_LENGTHS), "parameters": parameters,
             "knots": knots, "curves": [],
             "fit": {"points": 1234, "evaluations": 321, "message": "`ftol` termination condition is satisfied.",

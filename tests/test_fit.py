@@ -488,7 +488,7 @@ def between_first_knots(points) -> np.ndarray:
 # The last pass holds Eq. (8)'s l0 at the value that the swing stage fits to the first-stage n, and that value is
 # not the known card's.
 @miss("miss:fit_recovery_fit_points",
-      "the fit points come back within 1.2%, not 0.1%, worst at L 0.28 um, Vgs 0 V and Vds 0.05 V, since the last "
+      "the fit points come back within 1.35%, not 0.1%, worst at L 0.28 um, Vgs 0 V and Vds 0.05 V, since the last "
       "pass holds Eq. (8)'s l0 at the swing stage's value")
 def test_recovered_current_on_the_fit_points_within_a_tenth_of_a_percent(recovered):
     points, current = recovered.fitted, recovered.fitted_current
@@ -500,7 +500,7 @@ def test_recovered_current_on_the_fit_points_within_a_tenth_of_a_percent(recover
 # the cells' length terms, second order in the body depletion, take up the rest of the known card only
 # approximately.
 @miss("miss:fit_recovery_held_out_body_bias",
-      "the held-out points away from 0.15 um come back within 0.69%, not 0.1%, as the fit points within 1.2%")
+      "the held-out points away from 0.15 um come back within 0.50%, not 0.1%, as the fit points within 1.35%")
 def test_recovered_current_on_the_held_out_points_within_a_tenth_of_a_percent(recovered):
     # The cells' sweep, at body and drain biases that no fit curve holds, is judged on its own below. The knots'
     # sweep is not among these sweeps, since the fit stage drops its points that no class holds out (see below).
@@ -514,7 +514,7 @@ def test_recovered_current_on_the_held_out_points_within_a_tenth_of_a_percent(re
 # Between the first two knots the model blends the cells' length terms and values into the scalars, and there
 # the first knot, the cells' length values and the surfaces trade against each other at the cells' length.
 @miss("miss:fit_recovery_between_first_knots",
-      "the held-out length 0.15 um, between the first two knots, comes back within 4.0%, not 0.1%, since the first "
+      "the held-out length 0.15 um, between the first two knots, comes back within 3.9%, not 0.1%, since the first "
       "knot keeps the value of the first stages")
 def test_recovered_current_between_the_first_two_knots_within_a_tenth_of_a_percent(recovered):
     points, current = recovered.held_out, recovered.held_out_current
@@ -641,7 +641,7 @@ def test_channel_is_fitted_where_it_carries_a_third_of_the_current():
 
 
 @miss("miss:fit_recovery_threshold",
-      "the threshold at the transfer width comes back within 1.31 mV, not 1 mV, with Eq. (8)'s l0 held in the last "
+      "the threshold at the transfer width comes back within 1.11 mV, not 1 mV, with Eq. (8)'s l0 held in the last "
       "pass")
 def test_recovered_threshold_at_the_transfer_width_within_one_millivolt(recovered):
     # The last pass holds the width term, so the knots take up its offset at the transfer width of 1 um, and at
@@ -681,6 +681,7 @@ def cells_length_start() -> tuple[fit.Points, dict]:
     values = dict(VALUES) | {name: 0.0 for name in model.SURFACES} \
         | {f"{name}_cells": VALUES[name] for name in model.TWINNED}
     values |= {f"vth0_{k}": value for k, value in enumerate(VTH0)} | {f"kp_{k}": value for k, value in enumerate(KP)}
+    values |= {f"{name}_{k}": 0.0 for name in model.DRAIN_KNOTTED for k in range(len(FIT))}
     return channel, values
 
 
@@ -701,6 +702,30 @@ def test_a_pass_that_reaches_its_count_fails_naming_the_pass():
     with pytest.raises(fit.FitError, match="^cells' length pass: reached its planned count of 3 evaluations without "
                                            "converging$"):
         fit.solve("cells' length pass", channel, values, free, known_card().temp_c, FIT, 3, tied=False)
+
+
+def test_last_pass_frees_the_drain_knots_and_ties_the_first_to_the_second(recovered):
+    for name in model.DRAIN_KNOTTED:
+        knots = getattr(recovered.card, name)
+        assert knots[0] == knots[1]
+        assert any(value != 0 for value in knots[1:]), name
+
+
+def test_a_drain_knot_and_the_first_that_follows_it_are_recovered_together():
+    # The known card with drain knots of its own, from the second fit length on, where the first follows the second.
+    ndrain = (-0.04, -0.04, -0.03, -0.02, -0.02, -0.01, -0.01, 0.0)
+    card = dataclasses.replace(known_card(), ndrain=ndrain)
+    points = fit.combine([fit.gather(sweep) for sweep in recovery_sweeps(card)])
+    beyond = points.subset((points.length > FIT[0] + 1e-9) & ~points.unseen & points.judged)
+    channel = dataclasses.replace(beyond, current=model.drain_current(card, *beyond.bias()))
+    values = dict(VALUES) | {f"vth0_{k}": value for k, value in enumerate(VTH0)} \
+        | {f"kp_{k}": value for k, value in enumerate(KP)} \
+        | {f"{name}_{k}": 0.0 for name in model.DRAIN_KNOTTED for k in range(len(FIT))} \
+        | {f"ndrain_{k}": value for k, value in enumerate(ndrain)}
+    values["ndrain_1"] = values["ndrain_0"] = 0.0
+    solution = fit.solve("last pass", channel, values, ["ndrain_1"], card.temp_c, FIT, 200, tied=True)
+    assert solution.values["ndrain_1"] == pytest.approx(-0.04, abs=1e-6)
+    assert solution.values["ndrain_0"] == solution.values["ndrain_1"]
 
 
 def test_cells_length_pass_needs_points_at_the_cells_length():

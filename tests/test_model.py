@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -33,9 +34,11 @@ def solve_charge(v: float) -> float:
 
 
 def by_hand(vgs: float, vds: float, vsb: float = 0.0, length: float = 1.0, width: float = 1.0,
-            cells: dict | None = None) -> dict:
+            cells: dict | None = None, drain_knots: tuple = (0.0, 0.0)) -> dict:
     # L 1 um and 0.1 um are knots, so Vth0 and mu0 Cox are the knot values there and the cells' taper is 0 or 1.
+    # Drain_knots gives ndrain and dibl at L 1 um, which the scalars' set alone takes.
     vth0, kp, taper = {1.0: (0.40, 3e-4, 0.0), 0.1: (0.45, 2e-4, 1.0)}[length]
+    ndrain, dibl = drain_knots if taper == 0 else (0.0, 0.0)
     p = VALUES | (cells or {})
     w, d = 1 / width - 1.0, vds / 1.2
     root = math.sqrt(0.8 + vsb)
@@ -46,12 +49,12 @@ def by_hand(vgs: float, vds: float, vsb: float = 0.0, length: float = 1.0, width
                                 if name.startswith(f"cells_{target}_"))
             for target in ("shift", "swing", "factor", "coulomb", "field", "smoothing")}
     leff = length - 0.02
-    sigma = (0.05 + 0.02 * s) / leff * (1 + 0.1 / width)
+    sigma = (0.05 + 0.02 * s) / leff * (1 + 0.1 / width) * math.exp(dibl)
     v1 = 0.8 * (1 + 0.1 * s)
     drain = sigma * v1 * math.log((1 + vds / v1) / (1 + 0.05 / v1))
     static = vth0 + 0.01 / width + 0.3 * s + term["shift"]
     n_bias = (1.2 + 0.1 * math.exp(-leff / 0.5) * (0.5 + vds)) / (1 + 0.1 * s) * (1 + 0.02 / width) \
-        * math.exp(term["swing"])
+        * math.exp(term["swing"]) * math.exp(ndrain * (vds - 0.05) / 1.2)
 
     def swing(vth):
         return n_bias * (1 + 0.2 * VT * math.log1p(math.exp((vth - vgs) / VT)))
@@ -107,6 +110,26 @@ def test_each_kind_of_cells_length_term_moves_the_current(name):
     ratio = model.drain_current(card, [0.2, 0.5, 1.2], 0.9, 0.45, 0.1, 0.42) / \
         model.drain_current(CARD, [0.2, 0.5, 1.2], 0.9, 0.45, 0.1, 0.42)
     assert np.max(np.abs(ratio - 1)) > 1e-3
+
+
+# Drain knots of opposite sense at the two knots
+DRAIN_CARD = dataclasses.replace(CELL_CARD, ndrain=(0.04, -0.05), dibl=(0.06, -0.08))
+
+
+@pytest.mark.parametrize("vgs", [0.1, 0.4, 1.2], ids=["deep subthreshold", "threshold", "strong inversion"])
+def test_drain_knots_against_a_hand_calculation(vgs):
+    hand = by_hand(vgs, 1.2, drain_knots=(-0.05, -0.08))
+    terms = model.evaluate(dataclasses.replace(CARD, ndrain=(0.04, -0.05), dibl=(0.06, -0.08)), vgs, 1.2, 0.0, 1.0,
+                           1.0)
+    for name, value in hand.items():
+        assert float(getattr(terms, name)) == pytest.approx(value, rel=1e-9), name
+    # Each term alone moves the current below threshold, and neither moves the cells' length set at the first knot.
+    for name in ("ndrain", "dibl"):
+        alone = dataclasses.replace(CARD, **{name: (0.0, -0.05)})
+        assert abs(float(model.drain_current(alone, 0.1, 1.2, 0.0, 1.0, 1.0) / model.drain_current(
+            CARD, 0.1, 1.2, 0.0, 1.0, 1.0)) - 1) > 1e-3
+    assert model.drain_current(DRAIN_CARD, [0.2, 0.5], 0.9, 0.45, 0.1, 0.42) == pytest.approx(
+        model.drain_current(CELL_CARD, [0.2, 0.5], 0.9, 0.45, 0.1, 0.42), rel=1e-15)
 
 
 def test_cells_length_terms_fade_out_by_the_second_knot():
@@ -309,18 +332,17 @@ def moved_card(card: model.Card, name: str, step: float, tied: bool) -> model.Ca
     if head in model.KNOTTED and index.isdigit():
         knots = list(getattr(card, head))
         knots[int(index)] += step
-        return model.Card(card.temp_c, card.lengths, *(tuple(knots) if one == head else getattr(card, one)
-                                                         for one in ("vth0", "kp")), card.values)
+        return dataclasses.replace(card, **{head: tuple(knots)})
     values = dict(card.values)
     values[name] += step
     if tied and name in model.TWINNED:
         values[f"{name}_cells"] += step
-    return model.Card(card.temp_c, card.lengths, card.vth0, card.kp, values)
+    return dataclasses.replace(card, values=values)
 
 
 def central_difference(card: model.Card, name: str, tied: bool, biases) -> np.ndarray:
-    value = dict(zip(("vth0", "kp"), (card.vth0, card.kp))).get(name.rpartition("_")[0])
-    size = value[int(name.rpartition("_")[2])] if value is not None else card.values[name]
+    head, _, index = name.rpartition("_")
+    size = getattr(card, head)[int(index)] if head in model.KNOTTED else card.values[name]
     step = 1e-5 * max(abs(size), 1e-3 if name.startswith("kp") else 1.0)
     up, down = (np.log(model.drain_current(moved_card(card, name, sign * step, tied), *biases)) for sign in (1, -1))
     return (up - down) / (2 * step)
@@ -329,7 +351,7 @@ def central_difference(card: model.Card, name: str, tied: bool, biases) -> np.nd
 @pytest.mark.parametrize("tied", [False, True])
 def test_every_derivative_agrees_with_a_central_difference(tied):
     # Both knots, so that the cells' length set and the scalars' are each in play at some points.
-    card = CELL_CARD
+    card = DRAIN_CARD
     names = tuple(model.SCALARS) + KNOT_NAMES
     sensitivities = model.Sensitivities(card, *JACOBIAN_BIASES)
     found = sensitivities.jacobian(names, tied)

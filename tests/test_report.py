@@ -171,9 +171,9 @@ def test_fit_section_gives_every_parameter_with_its_source(hand_made, small_plan
         assert f"the {term} (" in own
 
     knots = table(lines, "L (um)")
-    assert knots == [["0.13", "0.46", "0.0002", "0.00011", "not given"],
-                     ["0.35", "0.44", "0.0002", "0.00013", "not given"],
-                     ["1", "0.43", "0.0002", "0.00014", "not given"]]
+    assert knots == [["0.13", "0.46", "0.0002", "0.00011", "not given", "-0.04", "not given", "0.02", "0.003"],
+                     ["0.35", "0.44", "0.0002", "0.00013", "not given", "-0.04", "not given", "0.02", "0.003"],
+                     ["1", "0.43", "0.0002", "0.00014", "not given", "-0.03", "not given", "-0.01", "0.003"]]
 
 
 def test_own_terms_follow_the_model(monkeypatch):

@@ -263,7 +263,9 @@ def knots(count: int):
         for entry in data["devices"].values():
             entry["lengths"] = [round(0.13 * 1.6 ** k, 6) for k in range(count)]
             entry["knots"] = {"vth0": [{"value": 0.45 - 0.02 * k, "stderr": None} for k in range(count)],
-                              "kp": [{"value": 1e-4 * (1 + 0.1 * k), "stderr": None} for k in range(count)]}
+                              "kp": [{"value": 1e-4 * (1 + 0.1 * k), "stderr": None} for k in range(count)],
+                              "ndrain": [{"value": -0.01 * k, "stderr": None} for k in range(count)],
+                              "dibl": [{"value": 0.01 * (-1) ** k, "stderr": None} for k in range(count)]}
     return edit
 
 

@@ -33,22 +33,31 @@
 `define WIDTH_REFERENCE 1.0
 `define DRAIN_SCALE 1.2
 
-// One knot of the two cubics in ln L: its length (um), Vth0 (V) and current factor (A/V^2), with the slopes
-// in ln L of Vth0 and of ln(current factor) that model.pchip_slopes gives.
-`define KNOT_PARAMETERS(length, vth, vth_slope, kp, kp_slope) \
+// One knot of the four cubics in ln L: its length (um), Vth0 (V), current factor (A/V^2), drain slope of ln n
+// and logarithm of the drain term's factor, with the slopes in ln L of each (of ln(current factor) for the current
+// factor) that model.pchip_slopes gives.
+`define KNOT_PARAMETERS(length, vth, vth_slope, kp, kp_slope, nd, nd_slope, dibl, dibl_slope) \
     parameter real length = 1 from (0:inf); \
     parameter real vth = 0; \
     parameter real vth_slope = 0; \
     parameter real kp = 1 from (0:inf); \
-    parameter real kp_slope = 0;
+    parameter real kp_slope = 0; \
+    parameter real nd = 0; \
+    parameter real nd_slope = 0; \
+    parameter real dibl = 0; \
+    parameter real dibl_slope = 0;
 
 // Knot j becomes the upper end of the interval while ln L lies beyond the present upper end.
-`define KNOT_NEXT(j, length, vth, vth_slope, kp, kp_slope) \
+`define KNOT_NEXT(j, length, vth, vth_slope, kp, kp_slope, nd, nd_slope, dibl, dibl_slope) \
     if (knots > j && at > x_upper) begin \
         x_lower = x_upper; vth_lower = vth_upper; vth_slope_lower = vth_slope_upper; \
         kp_lower = kp_upper; kp_slope_lower = kp_slope_upper; \
+        nd_lower = nd_upper; nd_slope_lower = nd_slope_upper; \
+        dibl_lower = dibl_upper; dibl_slope_lower = dibl_slope_upper; \
         x_upper = ln(length); vth_upper = vth; vth_slope_upper = vth_slope; \
         kp_upper = ln(kp); kp_slope_upper = kp_slope; \
+        nd_upper = nd; nd_slope_upper = nd_slope; \
+        dibl_upper = dibl; dibl_slope_upper = dibl_slope; \
     end
 
 module caswing_mos(d, g, s, b);
@@ -70,18 +79,18 @@ module caswing_mos(d, g, s, b);
 
     // Knots in length, at most 12
     parameter integer knots = 2 from [2:12];
-    `KNOT_PARAMETERS(length0, vth0_0, vth0_slope0, kp0, kp_slope0)
-    `KNOT_PARAMETERS(length1, vth0_1, vth0_slope1, kp1, kp_slope1)
-    `KNOT_PARAMETERS(length2, vth0_2, vth0_slope2, kp2, kp_slope2)
-    `KNOT_PARAMETERS(length3, vth0_3, vth0_slope3, kp3, kp_slope3)
-    `KNOT_PARAMETERS(length4, vth0_4, vth0_slope4, kp4, kp_slope4)
-    `KNOT_PARAMETERS(length5, vth0_5, vth0_slope5, kp5, kp_slope5)
-    `KNOT_PARAMETERS(length6, vth0_6, vth0_slope6, kp6, kp_slope6)
-    `KNOT_PARAMETERS(length7, vth0_7, vth0_slope7, kp7, kp_slope7)
-    `KNOT_PARAMETERS(length8, vth0_8, vth0_slope8, kp8, kp_slope8)
-    `KNOT_PARAMETERS(length9, vth0_9, vth0_slope9, kp9, kp_slope9)
-    `KNOT_PARAMETERS(length10, vth0_10, vth0_slope10, kp10, kp_slope10)
-    `KNOT_PARAMETERS(length11, vth0_11, vth0_slope11, kp11, kp_slope11)
+    `KNOT_PARAMETERS(length0, vth0_0, vth0_slope0, kp0, kp_slope0, ndrain0, ndrain_slope0, dibl0, dibl_slope0)
+    `KNOT_PARAMETERS(length1, vth0_1, vth0_slope1, kp1, kp_slope1, ndrain1, ndrain_slope1, dibl1, dibl_slope1)
+    `KNOT_PARAMETERS(length2, vth0_2, vth0_slope2, kp2, kp_slope2, ndrain2, ndrain_slope2, dibl2, dibl_slope2)
+    `KNOT_PARAMETERS(length3, vth0_3, vth0_slope3, kp3, kp_slope3, ndrain3, ndrain_slope3, dibl3, dibl_slope3)
+    `KNOT_PARAMETERS(length4, vth0_4, vth0_slope4, kp4, kp_slope4, ndrain4, ndrain_slope4, dibl4, dibl_slope4)
+    `KNOT_PARAMETERS(length5, vth0_5, vth0_slope5, kp5, kp_slope5, ndrain5, ndrain_slope5, dibl5, dibl_slope5)
+    `KNOT_PARAMETERS(length6, vth0_6, vth0_slope6, kp6, kp_slope6, ndrain6, ndrain_slope6, dibl6, dibl_slope6)
+    `KNOT_PARAMETERS(length7, vth0_7, vth0_slope7, kp7, kp_slope7, ndrain7, ndrain_slope7, dibl7, dibl_slope7)
+    `KNOT_PARAMETERS(length8, vth0_8, vth0_slope8, kp8, kp_slope8, ndrain8, ndrain_slope8, dibl8, dibl_slope8)
+    `KNOT_PARAMETERS(length9, vth0_9, vth0_slope9, kp9, kp_slope9, ndrain9, ndrain_slope9, dibl9, dibl_slope9)
+    `KNOT_PARAMETERS(length10, vth0_10, vth0_slope10, kp10, kp_slope10, ndrain10, ndrain_slope10, dibl10, dibl_slope10)
+    `KNOT_PARAMETERS(length11, vth0_11, vth0_slope11, kp11, kp_slope11, ndrain11, ndrain_slope11, dibl11, dibl_slope11)
 
     // Slopes in ln L of the cells' length taper (model.cell_taper) at the first two knots. The taper is 1 at
     // the first knot and 0 at the others, so its slopes from the third knot on are zero.
@@ -139,6 +148,7 @@ module caswing_mos(d, g, s, b);
     parameter real mobility_share_cells = 0;
     parameter real theta1body_cells = 0;
     parameter real cbulk_cells = 0;
+    parameter real coulomb_cells = 0;
     parameter real dcharge_cells = 0;
     parameter real dwidth_cells = 0;
     parameter real v1body_cells = 0;
@@ -276,9 +286,10 @@ module caswing_mos(d, g, s, b);
     real vt, length, width, leff, at;
     real x_lower, x_upper, vth_lower, vth_upper, vth_slope_lower, vth_slope_upper;
     real kp_lower, kp_upper, kp_slope_lower, kp_slope_upper;
-    real h, t, h00, h10, h01, h11, vth0, kp, taper;
+    real nd_lower, nd_upper, nd_slope_lower, nd_slope_upper, dibl_lower, dibl_upper, dibl_slope_lower, dibl_slope_upper;
+    real h, t, h00, h10, h01, h11, vth0, kp, ndrain, dibl, taper;
     real theta1_at, theta2_at, ec_at, ld_at, rds_at, smoothing_at, r0_at, r1_at, v1_at, ngate_at, mobility_share_at,
-        theta1body_at, cbulk_at, dcharge_at, dwidth_at, v1body_at;
+        theta1body_at, cbulk_at, dcharge_at, dwidth_at, v1body_at, coulomb_at;
     real vds_device, vgs, vds, vsb, reversed;
     real weight, share, current_set, ln_current;
     integer which, vanished;
@@ -303,18 +314,20 @@ module caswing_mos(d, g, s, b);
         at = ln(length);
         x_lower = ln(length0); vth_lower = vth0_0; vth_slope_lower = vth0_slope0;
         kp_lower = ln(kp0); kp_slope_lower = kp_slope0;
+        nd_lower = ndrain0; nd_slope_lower = ndrain_slope0; dibl_lower = dibl0; dibl_slope_lower = dibl_slope0;
         x_upper = ln(length1); vth_upper = vth0_1; vth_slope_upper = vth0_slope1;
         kp_upper = ln(kp1); kp_slope_upper = kp_slope1;
-        `KNOT_NEXT(2, length2, vth0_2, vth0_slope2, kp2, kp_slope2)
-        `KNOT_NEXT(3, length3, vth0_3, vth0_slope3, kp3, kp_slope3)
-        `KNOT_NEXT(4, length4, vth0_4, vth0_slope4, kp4, kp_slope4)
-        `KNOT_NEXT(5, length5, vth0_5, vth0_slope5, kp5, kp_slope5)
-        `KNOT_NEXT(6, length6, vth0_6, vth0_slope6, kp6, kp_slope6)
-        `KNOT_NEXT(7, length7, vth0_7, vth0_slope7, kp7, kp_slope7)
-        `KNOT_NEXT(8, length8, vth0_8, vth0_slope8, kp8, kp_slope8)
-        `KNOT_NEXT(9, length9, vth0_9, vth0_slope9, kp9, kp_slope9)
-        `KNOT_NEXT(10, length10, vth0_10, vth0_slope10, kp10, kp_slope10)
-        `KNOT_NEXT(11, length11, vth0_11, vth0_slope11, kp11, kp_slope11)
+        nd_upper = ndrain1; nd_slope_upper = ndrain_slope1; dibl_upper = dibl1; dibl_slope_upper = dibl_slope1;
+        `KNOT_NEXT(2, length2, vth0_2, vth0_slope2, kp2, kp_slope2, ndrain2, ndrain_slope2, dibl2, dibl_slope2)
+        `KNOT_NEXT(3, length3, vth0_3, vth0_slope3, kp3, kp_slope3, ndrain3, ndrain_slope3, dibl3, dibl_slope3)
+        `KNOT_NEXT(4, length4, vth0_4, vth0_slope4, kp4, kp_slope4, ndrain4, ndrain_slope4, dibl4, dibl_slope4)
+        `KNOT_NEXT(5, length5, vth0_5, vth0_slope5, kp5, kp_slope5, ndrain5, ndrain_slope5, dibl5, dibl_slope5)
+        `KNOT_NEXT(6, length6, vth0_6, vth0_slope6, kp6, kp_slope6, ndrain6, ndrain_slope6, dibl6, dibl_slope6)
+        `KNOT_NEXT(7, length7, vth0_7, vth0_slope7, kp7, kp_slope7, ndrain7, ndrain_slope7, dibl7, dibl_slope7)
+        `KNOT_NEXT(8, length8, vth0_8, vth0_slope8, kp8, kp_slope8, ndrain8, ndrain_slope8, dibl8, dibl_slope8)
+        `KNOT_NEXT(9, length9, vth0_9, vth0_slope9, kp9, kp_slope9, ndrain9, ndrain_slope9, dibl9, dibl_slope9)
+        `KNOT_NEXT(10, length10, vth0_10, vth0_slope10, kp10, kp_slope10, ndrain10, ndrain_slope10, dibl10, dibl_slope10)
+        `KNOT_NEXT(11, length11, vth0_11, vth0_slope11, kp11, kp_slope11, ndrain11, ndrain_slope11, dibl11, dibl_slope11)
         if (at < ln(length0) - `KNOT_EDGE)
             $fatal(0, "caswing_mos: length %g um is below the shortest fitted length %g um", length, length0);
         if (at > x_upper + `KNOT_EDGE)
@@ -322,7 +335,7 @@ module caswing_mos(d, g, s, b);
                    exp(x_upper));
         at = min(max(at, x_lower), x_upper);
 
-        // Vth0 and the current factor, monotone cubics in ln L (model.pchip)
+        // Vth0, the current factor and the drain terms, monotone cubics in ln L (model.pchip)
         h = x_upper - x_lower;
         t = (at - x_lower) / h;
         h00 = (1 + 2 * t) * (1 - t) * (1 - t);
@@ -331,6 +344,8 @@ module caswing_mos(d, g, s, b);
         h11 = t * t * (t - 1);
         vth0 = h00 * vth_lower + h10 * h * vth_slope_lower + h01 * vth_upper + h11 * h * vth_slope_upper;
         kp = exp(h00 * kp_lower + h10 * h * kp_slope_lower + h01 * kp_upper + h11 * h * kp_slope_upper);
+        ndrain = h00 * nd_lower + h10 * h * nd_slope_lower + h01 * nd_upper + h11 * h * nd_slope_upper;
+        dibl = h00 * dibl_lower + h10 * h * dibl_slope_lower + h01 * dibl_upper + h11 * h * dibl_slope_upper;
 
         // Taper of the cells' length terms, the same cubic of 1 at the first knot and 0 at the others. Beyond the
         // second knot both ends of the interval have value and slope zero, and so has the taper.
@@ -376,6 +391,7 @@ module caswing_mos(d, g, s, b);
                 mobility_share_at = weight * mobility_share_cells + (1 - weight) * mobility_share;
                 theta1body_at = weight * theta1body_cells + (1 - weight) * theta1body;
                 cbulk_at = weight * cbulk_cells + (1 - weight) * cbulk;
+                coulomb_at = weight * coulomb_cells + (1 - weight) * coulomb;
                 dcharge_at = weight * dcharge_cells + (1 - weight) * dcharge;
                 dwidth_at = weight * dwidth_cells + (1 - weight) * dwidth;
                 v1body_at = weight * v1body_cells + (1 - weight) * v1body;
@@ -404,15 +420,17 @@ module caswing_mos(d, g, s, b);
                     cells_smoothing_d, cells_smoothing_ww, cells_smoothing_ss, 0, cells_smoothing_ws,
                     cells_smoothing_wd, cells_smoothing_sd, width_basis, depletion, drain_basis);
 
-                // Threshold, Eq. (9), with the saturating drain term, body, width and cells' length terms
-                sigma = (r0_at + r1_at * depletion) * pow(leff, -lexp) * (1 + dwidth_at / width);
+                // Threshold, Eq. (9), with the saturating drain term, body, width and cells' length terms, and the
+                // knotted drain terms in the scalars' set (model._drain_knots)
+                sigma = (r0_at + r1_at * depletion) * pow(leff, -lexp) * (1 + dwidth_at / width)
+                        * exp((1 - weight) * dibl);
                 v1_body = v1_at * (1 + v1body_at * depletion);
                 drain = sigma * v1_body * ln((1 + vds / v1_body) / (1 + `VDS_REFERENCE / v1_body));
                 static = vth0 + wvth / width + gamma * depletion + cell_shift;
 
                 // Swing, Eq. (8) and (6), with the body, width and cells' length terms
                 n_bias = (n0 + a1 * exp(-leff / l0) * (a2 + vds)) / (1 + nbody * depletion) * (1 + nwidth / width)
-                         * exp(cell_swing);
+                         * exp(cell_swing + (1 - weight) * ndrain * (vds - `VDS_REFERENCE) / `DRAIN_SCALE);
 
                 // Source charge from a first pass at the full drain term, then the drain term that falls with it. The
                 // gate term raises n below threshold.
@@ -450,7 +468,7 @@ module caswing_mos(d, g, s, b);
                 theta1_total = theta1_at + theta1l / leff + theta1body_at * depletion;
                 theta2_total = theta2_at + theta2l / leff;
                 bulk = cbulk_at * body_root;
-                scattering = coulomb * exp(cell_coulomb) * pow(bulk / (bulk + field_charge), 2);
+                scattering = coulomb_at * exp(cell_coulomb) * pow(bulk / (bulk + field_charge), 2);
                 mobility = 1 / (1 + theta1_total * field_charge + theta2_total * field_charge * field_charge
                                 + scattering);
                 factor = kp * exp(cell_factor) * mobility * (width + wbeta) / leff / (1 + kbody * depletion);

@@ -129,9 +129,10 @@ and 9.8039 um. The plan is refused when an interval's two inset lengths do not l
 when one falls on a length of the transfer sweep, and when a drain bias lies above the largest of the transfer
 sweep. The sweep file marks the inset lengths as held out, and of the drain biases those that the transfer sweep
 does not hold. At a knot and a transfer drain bias the sweep repeats a fit point of the transfer sweep, and the fit
-stage drops those points, so the fit never sees the knots' sweep either. The devices bench judges the rest. These
-points lie near the knots and between the transfer's drain biases, which the transfer sweep's held-out lengths and
-drain-bias bands do not reach.
+stage drops those points. The devices bench judges the rest. These points lie near the knots and between the
+transfer's drain biases, which the transfer sweep's held-out lengths and drain-bias bands do not reach. At a knot,
+the few points on the output sweep's 0.1 V gate steps and on the fit's 30 mV drain grid are fit points of the
+output sweep as well, and they are judged with the rest.
 
 ## Threshold methods
 
@@ -256,9 +257,9 @@ PMOS is fitted as an NMOS-like device.
 | threshold | Eq. (9), Vth = Vth0(L) - (r0 + r1 s) Leff^-m v1 ln((1 + Vds / v1) / (1 + 0.05 / v1)), with s = sqrt(phi + Vsb) - sqrt(phi) | `vth0` knots, `r0`, `r1`, `m`, `v1` |
 | effective drain voltage | Vdsx = Vds / (1 + (Vds / Vdsat)^s)^(1/s), Vdsat from the drain charge where velocity saturation caps the current | `smoothing` |
 
-Vth0 and the current factor are taken at each fit length and between fit lengths as a monotone cubic (PCHIP)
-in log L, which `model.pchip` writes out so that the Verilog-A module can carry the same expression. A length
-outside the fit lengths raises.
+Vth0, the current factor and the two drain terms are taken at each fit length and between fit lengths as a
+monotone cubic (PCHIP) in log L, which `model.pchip` writes out so that the Verilog-A module can carry the same
+expression. A length outside the fit lengths raises.
 
 The paper's Eq. (5) makes the current go as Vgte squared below threshold, so that its n is twice the physical
 swing and moderate inversion takes one fixed shape. On a single body curve at the cells' length it misses PSP
@@ -275,13 +276,22 @@ terms that are not in the paper are our own, and the report names them.
 | gate term | n rises below threshold by 1 + `ngate` b, where b is the gate voltage below threshold taken smoothly over Vt | `ngate` |
 | mobility terms | the mobility falls with the source charge less a share of its fall to the drain, with 1/Leff and body terms on `theta1` and `theta2`, and with Coulomb scattering, `coulomb` (b / (b + Q))^2 with b = `cbulk` sqrt(phi + Vsb), which the inversion charge screens | `mobility_share`, `theta1l`, `theta2l`, `theta1body`, `coulomb`, `cbulk` |
 | current factor | knotted in length, because PSP's mobility falls at short lengths | `kp` knots |
-| cells' length terms | at the first fit length, a second-order polynomial in w = 1/W - 1/(1 um), s and d = Vds / 1.2 V on the threshold and on the logarithms of n, the current factor, the Coulomb strength, the critical field and the smoothing exponent, the last four first order in d, and a value of its own for sixteen of the scalars; both fade out by the next fit length | `cells_<quantity>_<basis>`, `<scalar>_cells` |
+| drain terms | knotted in length, a slope of ln n in (Vds - 50 mV) / 1.2 V and the logarithm of a factor on the drain term of Eq. (9), in the scalars' set alone | `ndrain` and `dibl` knots |
+| cells' length terms | at the first fit length, a second-order polynomial in w = 1/W - 1/(1 um), s and d = Vds / 1.2 V on the threshold and on the logarithms of n, the current factor, the Coulomb strength, the critical field and the smoothing exponent, the last four first order in d, and a value of its own for seventeen of the scalars; both fade out by the next fit length | `cells_<quantity>_<basis>`, `<scalar>_cells` |
 
 The cells' length terms carry the model where the rebuilt cells use it. Fitted to every point at that length
 with every scalar free, the charge form without them leaves 11.25% above threshold on the held-out points of
 `sg13_lv_nmos` at tt (`reports/model-form.md`), because what each curve wants of the threshold, swing,
 current factor and Coulomb strength changes with width, source-bulk bias and drain bias in ways that the
 other terms do not follow.
+The drain terms carry the model between the fitted drain biases. PSP's swing falls as the drain bias rises, at
+every length: the first stage's n of the NMOS at ss falls from 1.275 at 50 mV to 1.206 at 1.5 V at 0.18 um, and
+from 1.229 to 1.201 at 10 um. Eq. (8) lets n rise with Vds and its drain part fades with length, so the fit of the
+change that counted the points left to the leakage, with scalars alone beyond the first knot, left that NMOS
+0.086 decade above PSP at 0.18 um, a fit length, at Vgs 0 V and Vds 1.5 V. The knotted slope of ln n follows the
+fall at each fit length, and the knotted factor on the drain term of Eq. (9) takes up what its power law in Leff
+leaves at single lengths.
+
 The model takes the cells' length set, the scalars with their cells' length values and the cells' length
 terms, at the first knot, and the scalars alone from the second knot on. Between the two it takes the
 current of each set and blends their logarithms by the taper, a monotone cubic in log L of 1 at the first
@@ -302,13 +312,17 @@ constant-current level. The second fits Eq. (8) to those n, Eq. (9) with its dra
 curves' Vth, and then the width and body terms. A third fits the current factor knots and the
 strong-inversion terms to every fit point with the threshold terms held. The last pass frees every knot but
 the first and every scalar but the body and width terms, on the points beyond the first fit length, and holds
-the length terms when they have fewer than three lengths to act on. It also holds Eq. (8)'s critical length
+the length terms when they have fewer than three lengths to act on. The drain terms start at zero there, and
+their first knot follows the second, since the scalars' set is fitted only from the second knot on. It also holds Eq. (8)'s critical length
 `l0` at the swing stage's value, since in the last pass `l0` can shrink until the length term of n vanishes at
 every fit length and leaves `a1` and `a2` free. The first knot keeps the values of the first stages. The cells'
 length pass then fits the cells' length terms and values on every point at the
 first fit length, the width and body sweeps included, with every other parameter held. It holds the cells'
 length value of the smoothing exponent at the scalar's, since the constant cells' length term of the smoothing
-scales it alike and the two together leave the pass a direction of no change.
+scales it alike and the two together leave the pass a direction of no change. For the same reason it holds the
+constant Coulomb term at zero and frees the cells' length value of the Coulomb strength, which stays free of the
+scalar. The last pass takes that scalar to zero for the NMOS at ss, where a factor on it would leave the cells'
+length set no Coulomb scattering.
 
 The body sweep runs at five drain biases outside the held-out bands, 0.05, 0.15, 0.45, 0.6 and 1.2 V, so that
 the cells' length terms follow the drain at every source-bulk bias, through the knee from the linear region
@@ -333,7 +347,8 @@ term fit, and 1,000, 1,500 and 3,000 function evaluations of the passes over the
 its count without converging stops the fit stage with one line that names the device, the corner and the pass.
 The last pass and the cells' length pass add for each free scalar a residual of its distance from where the pass
 takes it from (the first stages' value, or for a cells' length value its scalar's and for a cells' length term
-zero) over a share of its bounds' span, 0.3 in the last pass and 1.0 in the cells' length pass. The points leave
+zero) over a share of its bounds' span, 0.3 in the last pass and 1.0 in the cells' length pass. The last pass
+adds the same residual for each knot of the drain terms, from zero within bounds of -1 to 1. The points leave
 some directions nearly free, and without these residuals a start moved by one part in 10^4 ended at another
 point. The passes over the points take their Jacobian from `model.Sensitivities`. A parameter that acts on the current
 through one inner quantity (the threshold, the logarithms of n, the critical field and the smoothing exponent,
@@ -400,29 +415,29 @@ worst error lies above the bound less t has no row, and when a row names a range
 the bound less 2t. A row between the two may stand, so that the rows written on one host still hold on a host
 whose fit agrees within t.
 
-On the shipped plan, `caswing run --jobs 6` on the working tree of the change that counted the points left to the
-leakage after the cells' length pass gives the fit figures below, judged on `model.py` with the leakage. The points
-fitted are those on the fit's grid, and the points left to the leakage are those that the channel is not fitted
-to, in any pass. A range counts as missing where its worst error lies above the bound less the agreement
-tolerance.
+On the shipped plan, `caswing run --jobs 6` on the working tree of the change that knotted the drain terms gives
+the fit figures below, judged on `model.py` with the leakage. The points fitted are those on the fit's grid, and
+the points left to the leakage are those that the channel is not fitted to, in any pass. A range counts as missing
+where its worst error lies above the bound less the agreement tolerance.
 
 | device | corner | points fitted | points left to the leakage | worst held-out error above threshold | worst held-out error below threshold | ranges that miss |
 |---|---|---|---|---|---|---|
-| `sg13_lv_nmos` | tt | 23772 | 0 | 11.19% at L 0.15 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V | 0.069 dec at L 0.35 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
-| `sg13_lv_pmos` | tt | 23702 | 27 | 25.56% at L 0.15 um, W 1 um, Vgs 1.5 V, Vds 0.01 V, Vsb 0 V | 0.065 dec at L 0.15 um, W 1 um, Vgs 0.005 V, Vds 0.05 V, Vsb 0 V | 6 of 14 |
-| `sg13_lv_nmos` | ff | 23356 | 3 | 12.33% at L 0.15 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V | 0.102 dec at L 0.35 um, W 1 um, Vgs 0.015 V, Vds 0.05 V, Vsb 0 V | 11 of 14 |
-| `sg13_lv_pmos` | ff | 23383 | 23 | 13.50% at L 0.22 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V | 0.083 dec at L 0.22 um, W 1 um, Vgs 0.055 V, Vds 1.2 V, Vsb 0 V | 10 of 14 |
-| `sg13_lv_nmos` | ss | 24106 | 0 | 8.48% at L 0.22 um, W 1 um, Vgs 0.355 V, Vds 1.2 V, Vsb 0 V | 0.060 dec at L 0.22 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 6 of 14 |
-| `sg13_lv_pmos` | ss | 23468 | 1915 | 32.19% at L 0.15 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V | 0.173 dec at L 0.15 um, W 1 um, Vgs 0.32 V, Vds 1.5 V, Vsb 0 V | 4 of 14 |
+| `sg13_lv_nmos` | tt | 23772 | 0 | 8.17% at L 0.15 um, W 1 um, Vgs 0.405 V, Vds 1.5 V, Vsb 0 V | 0.052 dec at L 0.15 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 4 of 14 |
+| `sg13_lv_pmos` | tt | 23702 | 27 | 22.02% at L 0.15 um, W 1 um, Vgs 1.5 V, Vds 0.01 V, Vsb 0 V | 0.056 dec at L 0.1765 um, W 1 um, Vgs 0.03 V, Vds 1.5 V, Vsb 0 V | 3 of 14 |
+| `sg13_lv_nmos` | ff | 23356 | 3 | 7.91% at L 0.15 um, W 1 um, Vgs 0.395 V, Vds 1.2 V, Vsb 0 V | 0.066 dec at L 7 um, W 1 um, Vgs 0 V, Vds 0.3 V, Vsb 0 V | 9 of 14 |
+| `sg13_lv_pmos` | ff | 23383 | 23 | 9.05% at L 0.22 um, W 1 um, Vgs 0.48 V, Vds 0.05 V, Vsb 0 V | 0.088 dec at L 0.22 um, W 1 um, Vgs 0.065 V, Vds 0.3 V, Vsb 0 V | 11 of 14 |
+| `sg13_lv_nmos` | ss | 24106 | 0 | 8.70% at L 0.1765 um, W 1 um, Vgs 0.29 V, Vds 1.5 V, Vsb 0 V | 0.060 dec at L 0.22 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 5 of 14 |
+| `sg13_lv_pmos` | ss | 23468 | 1915 | 25.21% at L 0.15 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V | 0.142 dec at L 0.15 um, W 1 um, Vgs 0.11 V, Vds 1.5 V, Vsb 0 V | 2 of 14 |
 
 Every held-out point of the range of the rebuilt cells meets its bounds, the cells' sweep included. Beyond it, at
 |Vsb| 1.2 V, the body sweep's held-out points at the cells' length miss by up to 6.51% (NMOS at ss, Vds 0.9 V),
-and the ranges that hold them stand on the pending list for their worst points at 0.15 um. The worst errors lie
-at the other lengths: at 0.15 um, between the first two knots, where the model blends its two sets, and at 0.22
-to 0.7 um. 43 of the 84 ranges miss or lie within the agreement tolerance of their bound. At 0.15 um the blend
-of the two sets misses PSP by up to 32% (PMOS at ss). There the two sets miss in opposite senses and the blend
-holds only as far as they cancel: at the NMOS's worst point at ss (Vgs 0 V, Vds 1.5 V, 0.059 decade) the cells'
-length set alone misses by -0.177 decade and the scalars' set by +0.208 decade.
+and the ranges that hold them stand on the pending list for their worst points between the first two knots. 34 of
+the 84 ranges miss or lie within the agreement tolerance of their bound. The worst errors lie between the first two
+knots, where the model blends its two sets, up to 25% (PMOS at ss at 0.15 um), and in the PMOS at ff, whose
+subthreshold current at |Vds| 0.05 to 0.3 V the model misses by up to 0.088 decade at 0.22 um and by 0.05 to 0.06
+decade from 0.5 to 5 um, at the fit lengths as well as between them. At the NMOS's worst point at tt between the
+first knots (L 0.15 um, Vgs 0 V, Vds 1.5 V, 0.052 decade) the cells' length set alone misses by -0.031 decade and
+the scalars' set by -0.065 decade.
 Far below threshold the PMOS current at ss is mostly its drain junction, which the fit leaves to the leakage
 forms.
 
@@ -431,7 +446,9 @@ length, run by run, so those points judged the choice of terms as well as the mo
 them. The variants we tried and left out gave 5 to 8% on one or another device and corner, mostly at the
 narrowest width in the held-out drain band at 0.3 V. The body sweep's drain biases were chosen between five and
 seven fitted ones on the fit's CPU time, after both had been judged on `model.py` on a crossed body and drain
-sweep of the seven widths at one finger, where both met the bounds.
+sweep of the seven widths at one finger, where both met the bounds. The knotted drain terms and the cells' length
+value of the Coulomb strength were chosen among four variants by the worst errors on the held-out points, the
+knots' sweep included, so those points judged that choice as well.
 
 ## The emitted model
 
@@ -455,8 +472,8 @@ no charges or gate-channel current yet.
 
 The module declares no `m`, so that ngspice's `m=` multiplies the device. The length exponent `m` of Eq. (9) is
 `lexp` on the card for that reason. The thermal voltage comes from the card's `tfit`, the fit's temperature,
-so the current is the fit's whatever the simulator's temperature. Vth0 and the current factor are monotone
-cubics in ln L through up to 12 knots, whose lengths, values and slopes (from `model.pchip_slopes`) are on the
+so the current is the fit's whatever the simulator's temperature. Vth0, the current factor and the two drain terms
+are monotone cubics in ln L through up to 12 knots, whose lengths, values and slopes (from `model.pchip_slopes`) are on the
 card. A length outside the knots stops ngspice with a message. Between the first two knots the module runs
 the channel twice, once with the cells' length set and once with the scalars alone, and blends the logarithms
 of the two currents by the taper, as `model.evaluate` does. The device is symmetric: with Vds < 0 drain
@@ -493,31 +510,31 @@ place of a stopped bench. At L 7 um, Vgs 1.5 V and Vds 0.01 V it draws 3.2 pA of
 leakage alone, where PSP draws 0.57 uA.
 
 The compiled model carries the drain leakage, so the bench judges channel and leakage together against PSP's
-drain current. On the shipped plan, `caswing run --jobs 6` on the working tree of the change that fitted the
-body sweep across the drain, followed by `caswing bench devices` with that change's range rows on the pending
-list, gives the figures below, and every one meets its bound. The worst errors in the range of the rebuilt cells,
-all of them points of the cells' sweep, are given in the second table. The larger figures of the first come from
-kept ranges at other lengths.
+drain current. On the shipped plan, `caswing run --jobs 6` on the working tree of the change that knotted the
+drain terms, followed by `caswing bench devices` with that change's range rows on the pending list, gives the
+figures below, and every one meets its bound. The worst errors in the range of the rebuilt cells are given in the
+second table. Two of them are held-out points of the body sweep and the rest points of the cells' sweep. The
+larger figures of the first table come from kept ranges at other lengths.
 
 | corner | nmos_above_pct | nmos_below_dec | pmos_above_pct | pmos_below_dec |
 |---|---|---|---|---|
-| tt | 4.8853 | 0.04727 | 3.9196 | 0.04399 |
-| ff | 4.3617 | 0.03784 | 3.4807 | 0.04808 |
-| ss | 4.8547 | 0.03321 | 3.8725 | 0.03429 |
+| tt | 4.3265 | 0.03982 | 4.3703 | 0.04771 |
+| ff | 4.7358 | 0.04706 | 4.3029 | 0.02430 |
+| ss | 4.7794 | 0.03941 | 3.8780 | 0.03437 |
 
 | corner | device | above threshold | below threshold |
 |---|---|---|---|
-| tt | NMOS | 4.26% at W 1.12 um, Vgs 0.56 V, Vds 0.8 V, Vsb 0.9 V | 0.025 dec at W 1 um, Vgs 0.405 V, Vds 0.9 V, Vsb 0.9 V |
-| tt | PMOS | 2.86% at W 1 um, Vgs 0.54 V, Vds 0.2 V, Vsb 0 V | 0.020 dec at W 1 um, Vgs 0 V, Vds 1 V, Vsb 0 V |
-| ff | NMOS | 3.85% at W 0.42 um, Vgs 0.465 V, Vds 1.3 V, Vsb 0.9 V | 0.031 dec at W 0.42 um, Vgs 0.35 V, Vds 1.3 V, Vsb 0.9 V |
-| ff | PMOS | 2.84% at W 0.42 um, Vgs 0.585 V, Vds 0.2 V, Vsb 0.75 V | 0.024 dec at W 0.74 um, eight fingers, Vgs 0 V, Vds 0.3 V, Vsb 0.3 V |
-| ss | NMOS | 4.78% at W 1 um, Vgs 0.465 V, Vds 1 V, Vsb 0.9 V | 0.033 dec at W 0.42 um, Vgs 0.135 V, Vds 0.1 V, Vsb 0.3 V |
+| tt | NMOS | 4.29% at W 1.12 um, Vgs 0.555 V, Vds 0.8 V, Vsb 0.9 V | 0.025 dec at W 1 um, Vgs 0.405 V, Vds 0.9 V, Vsb 0.9 V |
+| tt | PMOS | 2.86% at W 0.84 um, Vgs 0.525 V, Vds 0.2 V, Vsb 0 V | 0.019 dec at W 1 um, Vgs 0 V, Vds 1 V, Vsb 0 V |
+| ff | NMOS | 3.88% at W 1.12 um, Vgs 0.49 V, Vds 0.4 V, Vsb 0.9 V | 0.031 dec at W 0.42 um, Vgs 0.355 V, Vds 1.3 V, Vsb 0.9 V |
+| ff | PMOS | 2.81% at W 0.42 um, Vgs 0.585 V, Vds 0.2 V, Vsb 0.75 V | 0.024 dec at W 0.74 um, eight fingers, Vgs 0 V, Vds 0.3 V, Vsb 0.3 V |
+| ss | NMOS | 4.78% at W 1 um, Vgs 0.46 V, Vds 1 V, Vsb 0.9 V | 0.033 dec at W 0.42 um, Vgs 0.135 V, Vds 0.1 V, Vsb 0.3 V |
 | ss | PMOS | 2.18% at W 0.42 um, Vgs 0.45 V, Vds 0.2 V, Vsb 0 V | 0.013 dec at W 0.42 um, Vgs 0 V, Vds 0.3 V, Vsb 0 V |
 
 The bench runs 24 decks a corner, a PSP and a compiled deck of each of the six sweep kinds (transfer, width,
 body, cells, knots and output) for each device, and fails past that count. A cells' deck (the PMOS at ff) takes
-21.6 s of CPU on PSP and 8.8 s on the compiled model, and the other compiled decks of three corners about 10 s
-together.
+21.6 s of CPU on PSP and 8.8 s on the compiled model, a knots' deck (the PMOS at ff) 0.45 s on the compiled model,
+and the transfer, width, body and output decks compiled for three corners about 10 s together.
 
 ## The sections bench
 
@@ -610,7 +627,7 @@ its build runs `caswing sweep` again with the patch. The planted faults `thresho
 the second to exchange the Vds slope `a1` and intercept `a2` of n, and their builds run `caswing emit` again.
 signoff catches a fault only where its row passes without it. On the shipped plan it catches both: the
 unpatched model meets the `devices` rows, and the patched ones miss them at every corner (100.0006% and 8.84
-decades at tt under the first, 9297% and 6.93 decades under the second). `tests/test_faults.py` runs the same
+decades at tt under the first, 6510% and 6.56 decades under the second). `tests/test_faults.py` runs the same
 check on the two-length test plan, whose unpatched model already misses, so its two cases stand as `miss:` rows
 with what they measured. The commands of the devices bench and of these faults run `python -m caswing` from
 the project's root, so that a fault's copy runs its own patched source.

@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the fit tables of the other devices and corners, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 8ad9bdb33f59), commit 88ec099ff89d, 2026-12-21 09:10 UTC.
+Run: plan `default` (default.toml, sha256 903591a3b9b6), commit 1bede597f176 with uncommitted changes, 2026-12-21 11:41 UTC.
 
 ## Devices and sweeps
 
@@ -21,6 +21,7 @@ Run: plan `default` (default.toml, sha256 8ad9bdb33f59), commit 88ec099ff89d, 20
 | width | 0 to 1.5 V in 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 0.13 um | 0.42, 0.55, 0.74, 1, 1.12 um | 0 V | widths 0.84 um |
 | body | 0 to 1.5 V in 5 mV steps | 0.05, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2 V | 0.13 um | 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0, 0.3, 0.6, 0.9, 1.2 V | body bias 0.45 V, and the held-out widths at every body bias |
 | cells | 0 to 1.5 V in 5 mV steps | 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3 V | 0.13 um | 12 transistor lines of the cells, fingers of 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9 V | the whole sweep |
+| knots | 0 to 1.5 V in 5 mV steps | 0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5 V | the fit lengths, and 0.1326, 0.1765, 0.1836, 0.2745, 0.2856, 0.4902, 0.51, 0.9804, 1.02, 1.9608, 2.04, 4.902, 5.1, 9.8039 um, each inset by a factor of 1.02 from a knot | 1 um | 0 V | the inset lengths, and at the knots the drain biases that the transfer sweep lacks |
 | output | 0.3 to 1.5 V in 0.1 V steps | 0 to 1.5 V in 10 mV steps | as transfer | 1 um | 0 V | lengths as transfer |
 | constant current | 0.6 to 1.5 V in 0.1 V steps | a forced current, at most 50 mV | 1, 2, 5, 10 um | 1 um | 0 V | none |
 | capacitance | 0 to 1.5 V in 20 mV steps | 0, 0.3, 0.6, 1.2 V | 0.13, 0.18, 0.28, 0.5, 1, 2, 5, 10 um at W 1 um, and the widths at L 0.13 um | 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0 V | lengths 0.15, 0.22 um, widths 0.84 um |
@@ -37,7 +38,7 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | swing not monotone | Along the length series at one drain bias, n does not rise and fall again, or fall and rise again, by more than 0.02. | 7 | 2 |
 | method spread | The five thresholds of one curve spread by no more than 100 mV. | 242 | 7 |
 | series resistance | Source plus drain resistance and dL from the common intersection of the lines of drain voltage against mask length at constant drain current (the constant-current paper, sections 2 and 4), per device and corner. A regression more than 20% from PSP's own Rs + Rd misses it and gives no series resistance. | 6 | 6 |
-| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 41 | 12 |
+| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 32 | 12 |
 | extrapolated | Results lie inside the kit's characterised range of -40 C to 125 C. | 0 | 0 |
 
 #### Corner order, 17 findings in 2 groups
@@ -77,22 +78,22 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | sg13_lv_nmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.433 to 1.24 uA, Vd 5.2 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at -628.7 ohm and dL -0.1844 um, spread 16.9 nm, against PSP's own Rs + Rd 187.0 ohm, the mean of 181.5 to 193.6 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_nmos_rsw1 at 0, -436.2% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.0 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 73.7 mV higher at 1 um than at 10 um, which the method takes as constant |
 | sg13_lv_pmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.0923 to 0.376 uA, Vd 4.7 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at 1955.3 ohm and dL 0.1573 um, spread 14.3 nm, against PSP's own Rs + Rd 1066.2 ohm, the mean of 952.4 to 1196.8 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_pmos_rsw1 at 0, +83.4% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.2 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 10.8 mV higher at 1 um than at 10 um, which the method takes as constant |
 
-#### Model misses, 41 findings in 12 groups
+#### Model misses, 32 findings in 12 groups
 
 | device | corner | temperature (C) | region | L (um) | W (um) | bias | count | largest worst error | at |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 25 | above | 0.13 to 0.5 | 1 | Vgs 0.4 to 1.5 V, Vds 0.01 to 0.2 V, Vsb 0 V | 3 | 11.1921% | L 0.13 to 0.18 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V |
-| sg13_lv_nmos | tt | 25 | below | 0.18 to 0.5 | 1 | Vgs 0 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.0692 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | above | 0.13 to 1 | 1 | Vgs 0.4 to 1.5 V, Vds 0.01 to 0.13 V, Vsb 0 V | 4 | 25.5554% | L 0.13 to 0.18 um, W 1 um, Vgs 1.5 V, Vds 0.01 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | below | 0.13 to 0.28 | 1 | Vgs 0.005 to 0.265 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.0651 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.005 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.21 to 1.5 V, Vds 0.01 to 1.5 V, Vsb 0 V | 5 | 12.3285% | L 0.13 to 0.18 um, W 1 um, Vgs 1.2 V, Vds 0.01 V, Vsb 0 V |
-| sg13_lv_nmos | ff | -40 | below | 0.18 to 5 | 1 | Vgs 0 to 0.03 V, Vds 0.05 to 1.5 V, Vsb 0 V | 5 | 0.1024 dec | L 0.28 to 0.5 um, W 1 um, Vgs 0.015 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | ff | -40 | above | 0.13 to 2 | 1 | Vgs 0.4 to 0.48 V, Vds 0.05 to 0.11 V, Vsb 0 V | 5 | 13.5017% | L 0.18 to 0.28 um, W 1 um, Vgs 0.435 V, Vds 0.05 V, Vsb 0 V |
-| sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 1 | Vgs 0.055 to 0.165 V, Vds 0.05 to 1.2 V, Vsb 0 V | 5 | 0.0833 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0.055 V, Vds 1.2 V, Vsb 0 V |
-| sg13_lv_nmos | ss | 125 | above | 0.13 to 0.5 | 1 | Vgs 0.355 to 0.62 V, Vds 0.2 to 1.5 V, Vsb 0 V | 3 | 8.4824% | L 0.18 to 0.28 um, W 1 um, Vgs 0.355 V, Vds 1.2 V, Vsb 0 V |
-| sg13_lv_nmos | ss | 125 | below | 0.13 to 0.5 | 1 | Vgs 0 V, Vds 1.5 V, Vsb 0 V | 3 | 0.0596 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_pmos | ss | 125 | above | 0.13 to 0.28 | 1 | Vgs 0.365 to 0.5 V, Vds 0.13 to 1.5 V, Vsb 0 V | 2 | 32.1853% | L 0.13 to 0.18 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_pmos | ss | 125 | below | 0.13 to 0.28 | 1 | Vgs 0 to 0.32 V, Vds 0.05 to 1.5 V, Vsb 0 V | 2 | 0.1733 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.32 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | tt | 25 | above | 0.13 to 0.5 | 1 | Vgs 0.26 to 1.5 V, Vds 0.17 to 1.5 V, Vsb 0 V | 3 | 8.1742% | L 0.13 to 0.18 um, W 1 um, Vgs 0.405 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | tt | 25 | below | 0.13 to 0.18 | 1 | Vgs 0 V, Vds 1.5 V, Vsb 0 V | 1 | 0.0519 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | above | 0.13 to 0.18 | 1 | Vgs 1.5 V, Vds 0.01 V, Vsb 0 V | 1 | 22.0212% | L 0.13 to 0.18 um, W 1 um, Vgs 1.5 V, Vds 0.01 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | below | 0.13 to 0.18 | 1 | Vgs 0.03 V, Vds 1.5 V, Vsb 0 V | 1 | 0.0557 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.03 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.225 to 1.5 V, Vds 0.01 to 1.5 V, Vsb 0 V | 5 | 7.9106% | L 0.13 to 0.18 um, W 1 um, Vgs 0.395 V, Vds 1.2 V, Vsb 0 V |
+| sg13_lv_nmos | ff | -40 | below | 0.5 to 10 | 1 | Vgs 0 to 0.025 V, Vds 0.05 to 0.3 V, Vsb 0 V | 3 | 0.0659 dec | L 5 to 10 um, W 1 um, Vgs 0 V, Vds 0.3 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | above | 0.13 to 1 | 1 | Vgs 0.435 to 0.51 V, Vds 0.05 to 0.1 V, Vsb 0 V | 4 | 9.0506% | L 0.18 to 0.28 um, W 1 um, Vgs 0.48 V, Vds 0.05 V, Vsb 0 V |
+| sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 1 | Vgs 0.065 to 0.19 V, Vds 0.05 to 1.5 V, Vsb 0 V | 7 | 0.0882 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0.065 V, Vds 0.3 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | above | 0.13 to 0.5 | 1 | Vgs 0.22 to 0.365 V, Vds 1.2 to 1.5 V, Vsb 0 V | 3 | 8.6963% | L 0.13 to 0.18 um, W 1 um, Vgs 0.29 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | below | 0.13 to 0.28 | 1 | Vgs 0 V, Vds 0.15 to 1.5 V, Vsb 0 V | 2 | 0.0596 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | above | 0.13 to 0.18 | 1 | Vgs 0.365 V, Vds 1.5 V, Vsb 0 V | 1 | 25.2104% | L 0.13 to 0.18 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | below | 0.13 to 0.18 | 1 | Vgs 0.11 V, Vds 1.5 V, Vsb 0 V | 1 | 0.1424 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.11 V, Vds 1.5 V, Vsb 0 V |
 
 ## Section order
 
@@ -270,22 +271,22 @@ PSP's operating-point capacitances of the reference device (L 0.13 um, W 1 um) a
 
 ## Fit of the single-equation model
 
-Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the two stages of the subthreshold-swing paper, a last pass over the fit curves beyond the first fit length and a pass of the cells' length terms over the fit curves at that length. The fit never sees the held-out lengths, width, body bias, drain-bias bands or cells' sweep, and the model is judged on those points alone. Each point is judged on drain current at the drain terminal. At or above the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of 5%, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of 0.05 decades. Points under the 10 pA floor are counted and not judged. The fit record leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and `caswing fit` prints it instead.
+Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the two stages of the subthreshold-swing paper, a last pass over the fit curves beyond the first fit length and a pass of the cells' length terms over the fit curves at that length. The fit never sees the held-out lengths, width, body bias, drain-bias bands, cells' sweep or knots' sweep, and the model is judged on those points alone. Each point is judged on drain current at the drain terminal. At or above the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of 5%, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of 0.05 decades. Points under the 10 pA floor are counted and not judged. The fit record leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and `caswing fit` prints it instead.
 
-Nine terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`, `v1body`), the gate term (`ngate`), the width term (`nwidth`, `wvth`, `wbeta`, `dwidth`), the mobility drain share (`mobility_share`), the mobility length term (`theta1l`, `theta2l`), the mobility body term (`theta1body`), the Coulomb term (`coulomb`, `cbulk`) and the charge term (`dcharge`). The current factor at each fit length is our own as well. At the cells' length the model takes our own cells' length terms, a second-order polynomial in 1/W, the body depletion and Vds on the threshold and on the logarithms of n, the current factor, the Coulomb strength, the critical field and the smoothing exponent, the last four first order in Vds, and values of its own for 16 scalars, `theta1_cells`, `theta2_cells`, `ec_cells`, `ld_cells`, `rds_cells`, `smoothing_cells`, `r0_cells`, `r1_cells`, `v1_cells`, `ngate_cells`, `mobility_share_cells`, `theta1body_cells`, `cbulk_cells`, `dcharge_cells`, `dwidth_cells` and `v1body_cells`. They are fitted on the points at the first fit length alone. Between the first two fit lengths the model blends the logarithms of the currents of that set and of the scalars alone. Each parameter table gives the source of every parameter.
+Nine terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`, `v1body`), the gate term (`ngate`), the width term (`nwidth`, `wvth`, `wbeta`, `dwidth`), the mobility drain share (`mobility_share`), the mobility length term (`theta1l`, `theta2l`), the mobility body term (`theta1body`), the Coulomb term (`coulomb`, `cbulk`) and the charge term (`dcharge`). The current factor, the drain slope of ln n and the logarithm of the drain term's factor at each fit length are our own as well. The knotted drain terms act on the scalars' set alone, and the fit holds their first knot at the value of the second. At the cells' length the model takes our own cells' length terms, a second-order polynomial in 1/W, the body depletion and Vds on the threshold and on the logarithms of n, the current factor, the Coulomb strength, the critical field and the smoothing exponent, the last four first order in Vds, and values of its own for 17 scalars, `theta1_cells`, `theta2_cells`, `ec_cells`, `ld_cells`, `rds_cells`, `smoothing_cells`, `r0_cells`, `r1_cells`, `v1_cells`, `ngate_cells`, `mobility_share_cells`, `theta1body_cells`, `cbulk_cells`, `dcharge_cells`, `dwidth_cells`, `v1body_cells` and `coulomb_cells`. They are fitted on the points at the first fit length alone. Between the first two fit lengths the model blends the logarithms of the currents of that set and of the scalars alone. Each parameter table gives the source of every parameter.
 
 | device | corner | points fitted | worst error above threshold | worst error below threshold | ranges that miss |
 |---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 23772 | 11.192% at sg13_lv_nmos L 0.15 um W 1 um Vgs 1.2 V Vds 0.01 V Vsb 0 V tt | 0.0692 dec at sg13_lv_nmos L 0.35 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V tt | 5 of 14 |
-| sg13_lv_pmos | tt | 23702 | 25.555% at sg13_lv_pmos L 0.15 um W 1 um Vgs 1.5 V Vds 0.01 V Vsb 0 V tt | 0.0651 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.005 V Vds 0.05 V Vsb 0 V tt | 6 of 14 |
-| sg13_lv_nmos | ff | 23356 | 12.329% at sg13_lv_nmos L 0.15 um W 1 um Vgs 1.2 V Vds 0.01 V Vsb 0 V ff | 0.1024 dec at sg13_lv_nmos L 0.35 um W 1 um Vgs 0.015 V Vds 0.05 V Vsb 0 V ff | 10 of 14 |
-| sg13_lv_pmos | ff | 23383 | 13.502% at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.435 V Vds 0.05 V Vsb 0 V ff | 0.0833 dec at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.055 V Vds 1.2 V Vsb 0 V ff | 10 of 14 |
-| sg13_lv_nmos | ss | 24106 | 8.482% at sg13_lv_nmos L 0.22 um W 1 um Vgs 0.355 V Vds 1.2 V Vsb 0 V ss | 0.0596 dec at sg13_lv_nmos L 0.22 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V ss | 6 of 14 |
-| sg13_lv_pmos | ss | 23468 | 32.185% at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.365 V Vds 1.5 V Vsb 0 V ss | 0.1733 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.32 V Vds 1.5 V Vsb 0 V ss | 4 of 14 |
+| sg13_lv_nmos | tt | 23772 | 8.174% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.405 V Vds 1.5 V Vsb 0 V tt | 0.0519 dec at sg13_lv_nmos L 0.15 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V tt | 4 of 14 |
+| sg13_lv_pmos | tt | 23702 | 22.021% at sg13_lv_pmos L 0.15 um W 1 um Vgs 1.5 V Vds 0.01 V Vsb 0 V tt | 0.0557 dec at sg13_lv_pmos L 0.1765 um W 1 um Vgs 0.03 V Vds 1.5 V Vsb 0 V tt | 2 of 14 |
+| sg13_lv_nmos | ff | 23356 | 7.911% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.395 V Vds 1.2 V Vsb 0 V ff | 0.0659 dec at sg13_lv_nmos L 7 um W 1 um Vgs 0 V Vds 0.3 V Vsb 0 V ff | 8 of 14 |
+| sg13_lv_pmos | ff | 23383 | 9.051% at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.48 V Vds 0.05 V Vsb 0 V ff | 0.0882 dec at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.065 V Vds 0.3 V Vsb 0 V ff | 11 of 14 |
+| sg13_lv_nmos | ss | 24106 | 8.696% at sg13_lv_nmos L 0.1765 um W 1 um Vgs 0.29 V Vds 1.5 V Vsb 0 V ss | 0.0596 dec at sg13_lv_nmos L 0.22 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V ss | 5 of 14 |
+| sg13_lv_pmos | ss | 23468 | 25.210% at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.365 V Vds 1.5 V Vsb 0 V ss | 0.1424 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.11 V Vds 1.5 V Vsb 0 V ss | 2 of 14 |
 
 #### sg13_lv_nmos, tt (mos_tt), 25 C
 
-The fit took 23772 points on its grid, and every pass ended on its tolerance after 5857 model evaluations in all.
+The fit took 23772 points on its grid, and every pass ended on its tolerance after 6198 model evaluations in all.
 
 | pass | evaluations | iterations | how it ended |
 |---|---|---|---|
@@ -296,16 +297,16 @@ The fit took 23772 points on its grid, and every pass ended on its tolerance aft
 | body term | 32 | 8 | `gtol` termination condition is satisfied. |
 | body term of n | 10 | 5 | `gtol` termination condition is satisfied. |
 | current terms | 259 | 51 | `ftol` termination condition is satisfied. |
-| last pass | 189 | 21 | `ftol` termination condition is satisfied. |
-| cells' length pass | 1565 | 195 | `ftol` termination condition is satisfied. |
+| last pass | 246 | 27 | `ftol` termination condition is satisfied. |
+| cells' length pass | 1849 | 229 | `ftol` termination condition is satisfied. |
 
 These parameters ended within 0.1% of their bounds' span from a bound, taken on the logarithm where both bounds are positive, and each stands on `signoff/pending` as a `miss:bound/` row.
 
 | parameter near a bound | value | bounds | distance |
 |---|---|---|---|
-| `rds` | 6.01671e-11 | 0 to 5000 | 1.2e-14 |
-| `a2` | 20 | -20 to 20 | 8.88e-17 |
-| `dcharge` | 3.51886e-24 | 0 to 10 | 3.52e-25 |
+| `rds` | 1.01885e-15 | 0 to 5000 | 2.04e-19 |
+| `a2` | 19.9962 | -20 to 20 | 9.56e-05 |
+| `dcharge` | 0.00523602 | 0 to 10 | 0.000524 |
 | `cells_shift_d` | 0.3 | -0.3 to 0.3 | 9.25e-17 |
 | `cells_shift_sd` | 0.3 | -0.3 to 0.3 | 9.25e-17 |
 | `theta1_cells` | 10 | -2 to 10 | 1.48e-16 |
@@ -314,36 +315,36 @@ These parameters ended within 0.1% of their bounds' span from a bound, taken on 
 
 | parameter | value | standard error | source | meaning |
 |---|---|---|---|---|
-| `theta1` | 7.09358 | 0.717 | subthreshold-swing paper | first-order mobility reduction (1/V) of the effective mobility in Eq. (1) |
-| `theta2` | -0.914367 | 0.126 | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
-| `ec` | 8.79481 | 0.169 | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
-| `ld` | 0.0103134 | 0.000349 | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
-| `rds` | 6.01671e-11 | 6.49 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
-| `dl` | 0.0123978 | 0.00344 | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
-| `n0` | 1.17953 | 0.00156 | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
-| `a1` | 0.0153885 | 0.00221 | subthreshold-swing paper | coefficient a1 of Eq. (8) |
-| `a2` | 20 | not given | subthreshold-swing paper | coefficient a2 (V) of Eq. (8) |
+| `theta1` | 7.32428 | 0.563 | subthreshold-swing paper | first-order mobility reduction (1/V) of the effective mobility in Eq. (1) |
+| `theta2` | -0.910312 | 0.098 | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
+| `ec` | 9.00951 | 0.181 | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
+| `ld` | 0.00621634 | 0.000254 | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
+| `rds` | 1.01885e-15 | 7.79 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
+| `dl` | -0.0114075 | 0.00503 | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
+| `n0` | 1.21061 | 0.00133 | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
+| `a1` | 0.0262754 | 0.00359 | subthreshold-swing paper | coefficient a1 of Eq. (8) |
+| `a2` | 19.9962 | 2.58 | subthreshold-swing paper | coefficient a2 (V) of Eq. (8) |
 | `l0` | 0.122803 | not given | subthreshold-swing paper | critical length l0 (um) of Eq. (8) |
-| `r0` | 0.0625808 | 0.000659 | subthreshold-swing paper | drain coefficient r0 of Eq. (9) (V/V um^m) |
+| `r0` | 0.0702079 | 0.00348 | subthreshold-swing paper | drain coefficient r0 of Eq. (9) (V/V um^m) |
 | `r1` | 0.081119 | not given | subthreshold-swing paper | body part r1 of the drain coefficient of Eq. (9) (1/V^0.5 um^m) |
-| `m` | 0.303224 | 0.00276 | subthreshold-swing paper | length exponent m of Eq. (9) |
-| `smoothing` | 4.78212 | 0.11 | subthreshold-swing paper | exponent of the smooth effective drain voltage Vdsx |
-| `v1` | 0.382498 | 0.00701 | our own | saturating drain term: the drain voltage (V) over which the slope of the drain term of Eq. (9) falls as 1 / (1 + Vds / v1) |
+| `m` | 0.313175 | 0.0353 | subthreshold-swing paper | length exponent m of Eq. (9) |
+| `smoothing` | 5.60242 | 0.141 | subthreshold-swing paper | exponent of the smooth effective drain voltage Vdsx |
+| `v1` | 0.368962 | 0.0048 | our own | saturating drain term: the drain voltage (V) over which the slope of the drain term of Eq. (9) falls as 1 / (1 + Vds / v1) |
 | `gamma` | 0.246995 | not given | our own | body term: body coefficient (V^0.5) on Vth |
 | `phi` | 1.06501 | not given | our own | body term: surface potential (V) of the body term |
-| `ngate` | 0.100738 | 0.00442 | our own | gate term: rise of n (1/V) with the gate voltage below threshold |
+| `ngate` | 0.0487929 | 0.00377 | our own | gate term: rise of n (1/V) with the gate voltage below threshold |
 | `nwidth` | 0.0022111 | not given | our own | width term: 1/W coefficient (um) on n |
 | `nbody` | 0.141759 | not given | our own | body term: coefficient (1/V^0.5) by which n falls with source-bulk bias |
 | `kbody` | 0.221407 | not given | our own | body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias |
 | `wvth` | 0.0082324 | not given | our own | width term: 1/W coefficient (V um) on Vth0 |
 | `wbeta` | -0.033384 | not given | our own | width term: 1/W coefficient (um) on the current factor |
-| `mobility_share` | 0.666354 | 0.00698 | our own | mobility drain share: share of the fall of the charge from source to drain taken off the source charge in the mobility |
-| `theta1l` | -0.873472 | 0.0802 | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
-| `theta2l` | 0.525523 | 0.0487 | our own | mobility length term: 1/Leff coefficient (um/V^2) on theta2 |
+| `mobility_share` | 0.670511 | 0.0059 | our own | mobility drain share: share of the fall of the charge from source to drain taken off the source charge in the mobility |
+| `theta1l` | -0.851114 | 0.0607 | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
+| `theta2l` | 0.543747 | 0.0396 | our own | mobility length term: 1/Leff coefficient (um/V^2) on theta2 |
 | `theta1body` | -1.85417 | not given | our own | mobility body term: coefficient (1/V^1.5) by which theta1 rises with the body term's depletion |
-| `coulomb` | 6.74384 | 0.702 | our own | Coulomb term: mobility reduction by Coulomb scattering at zero inversion charge |
-| `cbulk` | 1.05472 | 0.0256 | our own | Coulomb term: depletion charge (V^0.5) over Cox, times sqrt(phi + Vsb), against which the inversion charge screens |
-| `dcharge` | 3.51886e-24 | 0.00211 | our own | charge term: the drain term of Eq. (9) falls as 1 / (1 + dcharge qs) with the source charge qs |
+| `coulomb` | 6.76538 | 0.539 | our own | Coulomb term: mobility reduction by Coulomb scattering at zero inversion charge |
+| `cbulk` | 1.07239 | 0.021 | our own | Coulomb term: depletion charge (V^0.5) over Cox, times sqrt(phi + Vsb), against which the inversion charge screens |
+| `dcharge` | 0.00523602 | 0.00243 | our own | charge term: the drain term of Eq. (9) falls as 1 / (1 + dcharge qs) with the source charge qs |
 | `dwidth` | 0 | not given | our own | width term: 1/W coefficient (um) on the drain term of Eq. (9) |
 | `v1body` | 0 | not given | our own | body term: coefficient (1/V^0.5) by which v1 changes with the body term's depletion |
 
@@ -351,90 +352,93 @@ The cells' length terms (our own), `cells_<quantity>_<basis>`, by quantity and b
 
 | quantity | 1 | w | s | d | ww | ss | dd | ws | wd | sd |
 |---|---|---|---|---|---|---|---|---|---|---|
-| shift | -0.02509 | -0.001718 | -0.003093 | 0.3 | -0.002525 | -0.00253 | -0.02439 | 0.002388 | -0.004872 | 0.3 |
-| swing | 0.08871 | 0.00379 | -0.04204 | -0.08029 | -0.002346 | 0.1246 | 0.04288 | -0.00571 | 0.004069 | 0.02074 |
-| factor | 0.438 | 0.003712 | 0.357 | 0.7507 | 0.03071 | -0.2744 |  | 0.07366 | -0.187 | 0.1732 |
-| coulomb | 1.033 | 0.1006 | 0.2983 | -0.6117 | -0.01135 | -0.4758 |  | 0.1339 | -0.2051 | -1.48 |
-| field | 0.1227 | 0.006976 | -0.696 | -0.9209 | 0.00167 | -0.145 |  | -0.0241 | 0.1334 | -0.1881 |
-| smoothing | -0.5883 | -0.07099 | 1.966 | -0.611 | -0.01525 | 2.031 |  | -0.3531 | 0.165 | -2.708 |
+| shift | -0.02571 | -0.001787 | -0.00298 | 0.3 | -0.002514 | -0.002765 | -0.02437 | 0.002425 | -0.004885 | 0.3 |
+| swing | 0.02847 | 0.003723 | -0.04213 | -0.08127 | -0.00233 | 0.1242 | 0.04216 | -0.005506 | 0.00391 | 0.02068 |
+| factor | 0.6213 | 0.002669 | 0.3238 | 0.7191 | 0.02796 | -0.2116 |  | 0.05544 | -0.1803 | 0.2576 |
+| coulomb | 0 | 0.1012 | 0.2613 | -0.6449 | -0.01444 | -0.4056 |  | 0.1146 | -0.2014 | -1.378 |
+| field | 0.2838 | 0.005713 | -0.6815 | -0.9398 | 0.002392 | -0.1404 |  | -0.02709 | 0.1434 | -0.2102 |
+| smoothing | -0.7633 | -0.07809 | 1.965 | -0.563 | -0.01706 | 2.299 |  | -0.3884 | 0.2055 | -2.826 |
 
 The cells' length values (our own), which the model takes at the first knot and blends into the scalars by the next.
 
 | scalar | value | cells' length value |
 |---|---|---|
-| `theta1` | 7.09358 | 10 |
-| `theta2` | -0.914367 | -1 |
-| `ec` | 8.79481 | 6.47433 |
-| `ld` | 0.0103134 | 0.0050157 |
-| `rds` | 6.01671e-11 | 160.72 |
-| `smoothing` | 4.78212 | 4.78212 |
-| `r0` | 0.0625808 | 0.184813 |
-| `r1` | 0.081119 | 0.158792 |
-| `v1` | 0.382498 | 1.48857 |
-| `ngate` | 0.100738 | 0.017192 |
-| `mobility_share` | 0.666354 | 0.298492 |
+| `theta1` | 7.32428 | 10 |
+| `theta2` | -0.910312 | -1 |
+| `ec` | 9.00951 | 4.84572 |
+| `ld` | 0.00621634 | 0.00579802 |
+| `rds` | 1.01885e-15 | 141.106 |
+| `smoothing` | 5.60242 | 5.60242 |
+| `r0` | 0.0702079 | 0.191313 |
+| `r1` | 0.081119 | 0.165359 |
+| `v1` | 0.368962 | 1.50056 |
+| `ngate` | 0.0487929 | 0.0188135 |
+| `mobility_share` | 0.670511 | 0.360039 |
 | `theta1body` | -1.85417 | -2 |
-| `cbulk` | 1.05472 | 0.853787 |
-| `dcharge` | 3.51886e-24 | 0.163564 |
-| `dwidth` | 0 | -0.0316089 |
-| `v1body` | 0 | 0.441675 |
+| `cbulk` | 1.07239 | 0.807559 |
+| `dcharge` | 0.00523602 | 0.161561 |
+| `dwidth` | 0 | -0.0317088 |
+| `v1body` | 0 | 0.427493 |
+| `coulomb` | 6.76538 | 19.152 |
 
 At the cells' length the channel current rises with Vds over the biases that a cell reaches at 1.2 V (Vsb up to 0.9 V, Vgs and Vds up to the supply less Vsb, currents from 10 pA).
 
-The knots by length, between which the model takes a monotone cubic in log L. Vth0 is the paper's and the current factor is our own.
+The knots by length, between which the model takes a monotone cubic in log L. Vth0 is the paper's, the current factor is our own, the drain slope of ln n is our own and the logarithm of the drain term's factor is our own.
 
-| L (um) | Vth0 (V) | standard error | current factor (A/V^2) | standard error |
-|---|---|---|---|---|
-| 0.13 | 0.493324 | not given | 0.00249452 | not given |
-| 0.18 | 0.405929 | 0.000405 | 0.00189627 | 0.000176 |
-| 0.28 | 0.346044 | 0.000297 | 0.00241109 | 0.00022 |
-| 0.5 | 0.298586 | 0.000268 | 0.00288706 | 0.000263 |
-| 1 | 0.265286 | 0.000276 | 0.00321748 | 0.000293 |
-| 2 | 0.243237 | 0.000287 | 0.00338229 | 0.000308 |
-| 5 | 0.221937 | 0.000299 | 0.00347867 | 0.000317 |
-| 10 | 0.208822 | 0.000304 | 0.00351154 | 0.00032 |
+| L (um) | Vth0 (V) | standard error | current factor (A/V^2) | standard error | drain slope of ln n | standard error | ln of the drain term's factor | standard error |
+|---|---|---|---|---|---|---|---|---|
+| 0.13 | 0.493324 | not given | 0.00249452 | not given | -0.0433986 | not given | 0.0468512 | not given |
+| 0.18 | 0.416277 | 0.000387 | 0.00239028 | 0.000176 | -0.0433986 | 0.0011 | 0.0468512 | 0.0801 |
+| 0.28 | 0.351859 | 0.000267 | 0.00278834 | 0.000197 | -0.0355517 | 0.000808 | -0.00329823 | 0.0689 |
+| 0.5 | 0.302115 | 0.00023 | 0.00316354 | 0.000221 | -0.0241535 | 0.000829 | -0.039405 | 0.0567 |
+| 1 | 0.268262 | 0.000234 | 0.00341397 | 0.000238 | -0.0235397 | 0.00088 | -0.0346043 | 0.0491 |
+| 2 | 0.246238 | 0.000241 | 0.00354015 | 0.000246 | -0.0220214 | 0.000894 | -0.0186113 | 0.0525 |
+| 5 | 0.225152 | 0.000251 | 0.00361878 | 0.000252 | -0.0185135 | 0.00089 | 0.00985598 | 0.0709 |
+| 10 | 0.212149 | 0.000256 | 0.00364751 | 0.000254 | -0.0164801 | 0.00088 | 0.035553 | 0.0901 |
 
 Errors on the held-out points by class. A point held out for more than one reason counts in each of its classes.
 
 | class | region | points judged | under the floor | worst error | bound | status | worst point |
 |---|---|---|---|---|---|---|---|
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 11.192% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 1.2 V Vds 0.01 V Vsb 0 V tt (output sweep) |
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0692 dec | 0.05 dec | misses | sg13_lv_nmos L 0.35 um W 1 um Vgs 0 V Vds 0.05 V Vsb 0 V tt (transfer sweep) |
-| held-out width (0.84 um) | above | 9956 | 0 | 5.271% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.5 V Vds 0.9 V Vsb 1.2 V tt (body sweep) |
-| held-out width (0.84 um) | below | 3812 | 680 | 0.0355 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.425 V Vds 0.9 V Vsb 1.2 V tt (body sweep) |
-| held-out body bias (0.45 V) | above | 10155 | 0 | 3.087% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.505 V Vds 0.6 V Vsb 0.45 V tt (body sweep) |
-| held-out body bias (0.45 V) | below | 3847 | 747 | 0.0167 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.355 V Vds 0.9 V Vsb 0.45 V tt (body sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 35600 | 0 | 8.831% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.4 V Vds 1 V Vsb 0 V tt (output sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 9157 | 1359 | 0.0395 dec | 0.05 dec | meets | sg13_lv_nmos L 0.18 um W 1 um Vgs 0.055 V Vds 0.3 V Vsb 0 V tt (transfer sweep) |
-| the cells' transistors (12 lines at L 0.13 um) | above | 229846 | 0 | 5.211% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.48 V Vds 1.3 V Vsb 0.9 V tt (cells sweep) |
-| the cells' transistors (12 lines at L 0.13 um) | below | 89671 | 9175 | 0.0333 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.395 V Vds 1.3 V Vsb 0.9 V tt (cells sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 8.174% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.405 V Vds 1.5 V Vsb 0 V tt (transfer sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0519 dec | 0.05 dec | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V tt (transfer sweep) |
+| held-out width (0.84 um) | above | 9956 | 0 | 5.358% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.5 V Vds 0.9 V Vsb 1.2 V tt (body sweep) |
+| held-out width (0.84 um) | below | 3812 | 680 | 0.0359 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.425 V Vds 0.9 V Vsb 1.2 V tt (body sweep) |
+| held-out body bias (0.45 V) | above | 10155 | 0 | 3.108% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.505 V Vds 0.6 V Vsb 0.45 V tt (body sweep) |
+| held-out body bias (0.45 V) | below | 3847 | 747 | 0.0166 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.355 V Vds 0.9 V Vsb 0.45 V tt (body sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 35600 | 0 | 7.016% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.4 V Vds 1 V Vsb 0 V tt (output sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 9157 | 1359 | 0.0398 dec | 0.05 dec | meets | sg13_lv_nmos L 7 um W 1 um Vgs 0 V Vds 0.3 V Vsb 0 V tt (transfer sweep) |
+| the cells' transistors (12 lines at L 0.13 um) | above | 229846 | 0 | 5.272% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.48 V Vds 1.3 V Vsb 0.9 V tt (cells sweep) |
+| the cells' transistors (12 lines at L 0.13 um) | below | 89671 | 9175 | 0.0332 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.395 V Vds 1.3 V Vsb 0.9 V tt (cells sweep) |
+| the lengths at and inset from the knots (22 lengths at W 1 um) | above | 45896 | 0 | 5.688% | 5% | misses | sg13_lv_nmos L 0.2745 um W 1 um Vgs 0.265 V Vds 1.5 V Vsb 0 V tt (knots sweep) |
+| the lengths at and inset from the knots (22 lengths at W 1 um) | below | 8866 | 20 | 0.0385 dec | 0.05 dec | meets | sg13_lv_nmos L 0.1765 um W 1 um Vgs 0.265 V Vds 1.5 V Vsb 0 V tt (knots sweep) |
 
 ## Emitted model against PSP
 
-Each fitted card is written as a `.model` card of the Verilog-A module `veriloga/caswing_mos.va`, which OpenVAF compiles and ngspice loads. The devices bench runs the transfer, width, body, cells and output decks of the sweeps twice, on PSP and on the compiled module, with identical netlists, and judges the held-out points as the fit is judged. Each figure is the worst error over the kept points: those of every range that `signoff/pending` does not name, and those of the range that the rebuilt cells use, which is never left out.
+Each fitted card is written as a `.model` card of the Verilog-A module `veriloga/caswing_mos.va`, which OpenVAF compiles and ngspice loads. The devices bench runs the transfer, width, body, cells, knots and output decks of the sweeps twice, on PSP and on the compiled module, with identical netlists, and judges the held-out points as the fit is judged. Each figure is the worst error over the kept points: those of every range that `signoff/pending` does not name, and those of the range that the rebuilt cells use, which is never left out.
 
 | corner | nmos above (%) | nmos below (dec) | pmos above (%) | pmos below (dec) | ranges kept | ranges left out | decks run | decks cached |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 16 | 12 | 10 | 10 |
-| ff | 4.3617 | 0.03784 | 3.4807 | 0.04808 | 7 | 21 | 10 | 10 |
-| ss | 4.8547 | 0.03321 | 3.8725 | 0.03429 | 18 | 10 | 10 | 10 |
+| tt | 4.3265 | 0.03982 | 4.3703 | 0.04771 | 21 | 7 | 0 | 24 |
+| ff | 4.7358 | 0.04706 | 4.3029 | 0.02430 | 7 | 21 | 0 | 24 |
+| ss | 4.7794 | 0.03941 | 3.8780 | 0.03437 | 21 | 7 | 0 | 24 |
 
 The range of the rebuilt cells at each corner is L 0.13 um, the cell widths, |Vds| up to the corner's supply and |Vsb| up to 0.9 V. A miss there fails the bench.
 
 | device | corner | region | points judged | under the floor | worst error | bound | status | worst point |
 |---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | above | 241959 | 0 | 4.260% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.555 V Vds 0.8 V Vsb 0.9 V tt (cells sweep) |
-| sg13_lv_nmos | tt | below | 94146 | 10591 | 0.0248 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.405 V Vds 0.9 V Vsb 0.9 V tt (body sweep) |
-| sg13_lv_pmos | tt | above | 238191 | 0 | 2.859% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.84 um Vgs 0.525 V Vds 0.2 V Vsb 0 V tt (cells sweep) |
-| sg13_lv_pmos | tt | below | 99520 | 8985 | 0.0195 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 1 um Vgs 0 V Vds 1 V Vsb 0 V tt (cells sweep) |
-| sg13_lv_nmos | ff | above | 263605 | 0 | 3.848% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.49 V Vds 0.4 V Vsb 0.9 V ff (cells sweep) |
-| sg13_lv_nmos | ff | below | 88103 | 20272 | 0.0307 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.35 V Vds 1.3 V Vsb 0.9 V ff (cells sweep) |
-| sg13_lv_pmos | ff | above | 261095 | 0 | 2.843% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.585 V Vds 0.2 V Vsb 0.75 V ff (cells sweep) |
-| sg13_lv_pmos | ff | below | 96483 | 14402 | 0.0242 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.74 um ng 8 Vgs 0 V Vds 0.3 V Vsb 0.3 V ff (cells sweep) |
-| sg13_lv_nmos | ss | above | 205358 | 0 | 4.779% | 5% | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.46 V Vds 1 V Vsb 0.9 V ss (cells sweep) |
-| sg13_lv_nmos | ss | below | 85831 | 1327 | 0.0332 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.135 V Vds 0.1 V Vsb 0.3 V ss (cells sweep) |
-| sg13_lv_pmos | ss | above | 201608 | 0 | 2.180% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.45 V Vds 0.2 V Vsb 0 V ss (cells sweep) |
-| sg13_lv_pmos | ss | below | 90908 | 0 | 0.0127 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0 V Vds 0.3 V Vsb 0 V ss (body sweep) |
+| sg13_lv_nmos | tt | above | 243050 | 0 | 4.292% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.555 V Vds 0.8 V Vsb 0.9 V tt (cells sweep) |
+| sg13_lv_nmos | tt | below | 94553 | 10598 | 0.0250 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.405 V Vds 0.9 V Vsb 0.9 V tt (body sweep) |
+| sg13_lv_pmos | tt | above | 239279 | 0 | 2.859% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.84 um Vgs 0.525 V Vds 0.2 V Vsb 0 V tt (cells sweep) |
+| sg13_lv_pmos | tt | below | 99937 | 8985 | 0.0195 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 1 um Vgs 0 V Vds 1 V Vsb 0 V tt (cells sweep) |
+| sg13_lv_nmos | ff | above | 264709 | 0 | 3.884% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.49 V Vds 0.4 V Vsb 0.9 V ff (cells sweep) |
+| sg13_lv_nmos | ff | below | 88456 | 20320 | 0.0308 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.355 V Vds 1.3 V Vsb 0.9 V ff (cells sweep) |
+| sg13_lv_pmos | ff | above | 262204 | 0 | 2.812% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.585 V Vds 0.2 V Vsb 0.75 V ff (cells sweep) |
+| sg13_lv_pmos | ff | below | 96868 | 14413 | 0.0243 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.74 um ng 8 Vgs 0 V Vds 0.3 V Vsb 0.3 V ff (cells sweep) |
+| sg13_lv_nmos | ss | above | 206461 | 0 | 4.779% | 5% | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.46 V Vds 1 V Vsb 0.9 V ss (cells sweep) |
+| sg13_lv_nmos | ss | below | 86233 | 1327 | 0.0332 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.135 V Vds 0.1 V Vsb 0.3 V ss (cells sweep) |
+| sg13_lv_pmos | ss | above | 202707 | 0 | 2.180% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.45 V Vds 0.2 V Vsb 0 V ss (cells sweep) |
+| sg13_lv_pmos | ss | below | 91314 | 0 | 0.0127 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0 V Vds 0.3 V Vsb 0 V ss (body sweep) |
 
 ### Error histograms
 
@@ -449,92 +453,92 @@ A device range is a device, corner, length interval between neighbouring fit len
 
 | device | corner | L (um) | region | points judged | under the floor | worst error | bound | status | pending row |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 267150 | 0 | 11.192% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
-| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 103083 | 11536 | 0.0369 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 0.18 to 0.28 | above | 4267 | 0 | 7.284% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
-| sg13_lv_nmos | tt | 0.18 to 0.28 | below | 637 | 13 | 0.0636 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/below` |
-| sg13_lv_nmos | tt | 0.28 to 0.5 | above | 4475 | 0 | 6.148% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
-| sg13_lv_nmos | tt | 0.28 to 0.5 | below | 429 | 13 | 0.0692 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/below` |
-| sg13_lv_nmos | tt | 0.5 to 1 | above | 4547 | 0 | 4.885% | 5% | meets |  |
-| sg13_lv_nmos | tt | 0.5 to 1 | below | 357 | 13 | 0.0497 dec | 0.05 dec | meets | `range:sg13_lv_nmos/tt/L0.5-1/below` |
-| sg13_lv_nmos | tt | 1 to 2 | above | 4588 | 0 | 3.784% | 5% | meets |  |
-| sg13_lv_nmos | tt | 1 to 2 | below | 316 | 13 | 0.0473 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 2 to 5 | above | 4620 | 0 | 3.053% | 5% | meets |  |
-| sg13_lv_nmos | tt | 2 to 5 | below | 284 | 13 | 0.0400 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | tt | 5 to 10 | above | 5732 | 0 | 3.425% | 5% | meets |  |
-| sg13_lv_nmos | tt | 5 to 10 | below | 320 | 13 | 0.0314 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 262946 | 0 | 25.555% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 108968 | 9855 | 0.0651 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
-| sg13_lv_pmos | tt | 0.18 to 0.28 | above | 4042 | 0 | 8.419% | 5% | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
-| sg13_lv_pmos | tt | 0.18 to 0.28 | below | 854 | 21 | 0.0573 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.18-0.28/below` |
-| sg13_lv_pmos | tt | 0.28 to 0.5 | above | 4102 | 0 | 5.660% | 5% | misses | `range:sg13_lv_pmos/tt/L0.28-0.5/above` |
-| sg13_lv_pmos | tt | 0.28 to 0.5 | below | 769 | 46 | 0.0440 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 0.5 to 1 | above | 4128 | 0 | 5.299% | 5% | misses | `range:sg13_lv_pmos/tt/L0.5-1/above` |
-| sg13_lv_pmos | tt | 0.5 to 1 | below | 712 | 77 | 0.0231 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 1 to 2 | above | 4147 | 0 | 3.920% | 5% | meets |  |
-| sg13_lv_pmos | tt | 1 to 2 | below | 663 | 107 | 0.0271 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 2 to 5 | above | 4155 | 0 | 2.798% | 5% | meets |  |
-| sg13_lv_pmos | tt | 2 to 5 | below | 621 | 141 | 0.0342 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 5 to 10 | above | 5125 | 0 | 2.333% | 5% | meets |  |
-| sg13_lv_pmos | tt | 5 to 10 | below | 709 | 231 | 0.0313 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 270765 | 0 | 12.329% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 89981 | 21023 | 0.0378 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ff | 0.18 to 0.28 | above | 4278 | 0 | 7.962% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
-| sg13_lv_nmos | ff | 0.18 to 0.28 | below | 602 | 37 | 0.0555 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/below` |
-| sg13_lv_nmos | ff | 0.28 to 0.5 | above | 4472 | 0 | 6.566% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
-| sg13_lv_nmos | ff | 0.28 to 0.5 | below | 427 | 18 | 0.1024 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/below` |
-| sg13_lv_nmos | ff | 0.5 to 1 | above | 4537 | 0 | 6.590% | 5% | misses | `range:sg13_lv_nmos/ff/L0.5-1/above` |
-| sg13_lv_nmos | ff | 0.5 to 1 | below | 367 | 13 | 0.0872 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.5-1/below` |
-| sg13_lv_nmos | ff | 1 to 2 | above | 4574 | 0 | 4.362% | 5% | meets |  |
-| sg13_lv_nmos | ff | 1 to 2 | below | 330 | 13 | 0.0535 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L1-2/below` |
-| sg13_lv_nmos | ff | 2 to 5 | above | 4598 | 0 | 4.294% | 5% | meets |  |
-| sg13_lv_nmos | ff | 2 to 5 | below | 306 | 13 | 0.0537 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L2-5/below` |
-| sg13_lv_nmos | ff | 5 to 10 | above | 5694 | 0 | 5.466% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
-| sg13_lv_nmos | ff | 5 to 10 | below | 355 | 16 | 0.0499 dec | 0.05 dec | meets | `range:sg13_lv_nmos/ff/L5-10/below` |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 268083 | 0 | 7.406% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 98550 | 15136 | 0.0769 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
-| sg13_lv_pmos | ff | 0.18 to 0.28 | above | 4094 | 0 | 13.502% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
-| sg13_lv_pmos | ff | 0.18 to 0.28 | below | 721 | 102 | 0.0833 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
-| sg13_lv_pmos | ff | 0.28 to 0.5 | above | 4121 | 0 | 7.581% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
-| sg13_lv_pmos | ff | 0.28 to 0.5 | below | 658 | 138 | 0.0715 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/below` |
-| sg13_lv_pmos | ff | 0.5 to 1 | above | 4152 | 0 | 7.879% | 5% | misses | `range:sg13_lv_pmos/ff/L0.5-1/above` |
-| sg13_lv_pmos | ff | 0.5 to 1 | below | 600 | 165 | 0.0407 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ff | 1 to 2 | above | 4170 | 0 | 5.277% | 5% | misses | `range:sg13_lv_pmos/ff/L1-2/above` |
-| sg13_lv_pmos | ff | 1 to 2 | below | 560 | 187 | 0.0481 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ff | 2 to 5 | above | 4179 | 0 | 3.481% | 5% | meets |  |
-| sg13_lv_pmos | ff | 2 to 5 | below | 527 | 211 | 0.0609 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
-| sg13_lv_pmos | ff | 5 to 10 | above | 5157 | 0 | 2.891% | 5% | meets |  |
-| sg13_lv_pmos | ff | 5 to 10 | below | 604 | 304 | 0.0543 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 270102 | 0 | 7.892% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 110034 | 1633 | 0.0593 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/below` |
-| sg13_lv_nmos | ss | 0.18 to 0.28 | above | 4385 | 0 | 8.482% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
-| sg13_lv_nmos | ss | 0.18 to 0.28 | below | 519 | 13 | 0.0596 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/below` |
-| sg13_lv_nmos | ss | 0.28 to 0.5 | above | 4532 | 0 | 6.814% | 5% | misses | `range:sg13_lv_nmos/ss/L0.28-0.5/above` |
-| sg13_lv_nmos | ss | 0.28 to 0.5 | below | 372 | 13 | 0.0507 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.28-0.5/below` |
-| sg13_lv_nmos | ss | 0.5 to 1 | above | 4614 | 0 | 4.855% | 5% | meets |  |
-| sg13_lv_nmos | ss | 0.5 to 1 | below | 290 | 13 | 0.0292 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 1 to 2 | above | 4666 | 0 | 3.241% | 5% | meets |  |
-| sg13_lv_nmos | ss | 1 to 2 | below | 238 | 13 | 0.0285 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 2 to 5 | above | 4703 | 0 | 2.173% | 5% | meets |  |
-| sg13_lv_nmos | ss | 2 to 5 | below | 201 | 13 | 0.0320 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ss | 5 to 10 | above | 5846 | 0 | 1.777% | 5% | meets |  |
-| sg13_lv_nmos | ss | 5 to 10 | below | 206 | 13 | 0.0312 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 265059 | 0 | 32.185% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 116697 | 13 | 0.1733 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/below` |
-| sg13_lv_pmos | ss | 0.18 to 0.28 | above | 4116 | 0 | 6.278% | 5% | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/above` |
-| sg13_lv_pmos | ss | 0.18 to 0.28 | below | 788 | 13 | 0.0505 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.18-0.28/below` |
-| sg13_lv_pmos | ss | 0.28 to 0.5 | above | 4148 | 0 | 3.872% | 5% | meets |  |
-| sg13_lv_pmos | ss | 0.28 to 0.5 | below | 756 | 13 | 0.0343 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 0.5 to 1 | above | 4174 | 0 | 3.704% | 5% | meets |  |
-| sg13_lv_pmos | ss | 0.5 to 1 | below | 730 | 13 | 0.0143 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 1 to 2 | above | 4191 | 0 | 2.862% | 5% | meets |  |
-| sg13_lv_pmos | ss | 1 to 2 | below | 713 | 13 | 0.0068 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 2 to 5 | above | 4197 | 0 | 2.017% | 5% | meets |  |
-| sg13_lv_pmos | ss | 2 to 5 | below | 707 | 13 | 0.0083 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 5 to 10 | above | 5183 | 0 | 1.559% | 5% | meets |  |
-| sg13_lv_pmos | ss | 5 to 10 | below | 869 | 13 | 0.0072 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 272759 | 0 | 8.174% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 104979 | 11556 | 0.0519 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/below` |
+| sg13_lv_nmos | tt | 0.18 to 0.28 | above | 10185 | 0 | 5.880% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
+| sg13_lv_nmos | tt | 0.18 to 0.28 | below | 2244 | 13 | 0.0376 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 0.28 to 0.5 | above | 10670 | 0 | 5.380% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
+| sg13_lv_nmos | tt | 0.28 to 0.5 | below | 1759 | 13 | 0.0355 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 0.5 to 1 | above | 10947 | 0 | 4.326% | 5% | meets |  |
+| sg13_lv_nmos | tt | 0.5 to 1 | below | 1482 | 13 | 0.0354 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 1 to 2 | above | 11124 | 0 | 3.041% | 5% | meets |  |
+| sg13_lv_nmos | tt | 1 to 2 | below | 1305 | 13 | 0.0310 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 2 to 5 | above | 11255 | 0 | 2.824% | 5% | meets |  |
+| sg13_lv_nmos | tt | 2 to 5 | below | 1174 | 13 | 0.0369 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 5 to 10 | above | 14335 | 0 | 3.456% | 5% | meets |  |
+| sg13_lv_nmos | tt | 5 to 10 | below | 1349 | 13 | 0.0398 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 268445 | 0 | 22.021% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 110990 | 9859 | 0.0557 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
+| sg13_lv_pmos | tt | 0.18 to 0.28 | above | 9589 | 0 | 4.996% | 5% | meets | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
+| sg13_lv_pmos | tt | 0.18 to 0.28 | below | 2801 | 52 | 0.0477 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 0.28 to 0.5 | above | 9732 | 0 | 4.370% | 5% | meets |  |
+| sg13_lv_pmos | tt | 0.28 to 0.5 | below | 2563 | 147 | 0.0301 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 0.5 to 1 | above | 9836 | 0 | 4.335% | 5% | meets |  |
+| sg13_lv_pmos | tt | 0.5 to 1 | below | 2335 | 271 | 0.0284 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 1 to 2 | above | 9901 | 0 | 3.327% | 5% | meets |  |
+| sg13_lv_pmos | tt | 1 to 2 | below | 2145 | 396 | 0.0313 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 2 to 5 | above | 9938 | 0 | 2.204% | 5% | meets |  |
+| sg13_lv_pmos | tt | 2 to 5 | below | 1962 | 542 | 0.0363 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | tt | 5 to 10 | above | 12545 | 0 | 1.905% | 5% | meets |  |
+| sg13_lv_pmos | tt | 5 to 10 | below | 2230 | 922 | 0.0363 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 276423 | 0 | 7.911% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 91691 | 21180 | 0.0471 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 0.18 to 0.28 | above | 10213 | 0 | 7.123% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
+| sg13_lv_nmos | ff | 0.18 to 0.28 | below | 2114 | 115 | 0.0465 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 0.28 to 0.5 | above | 10661 | 0 | 7.150% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
+| sg13_lv_nmos | ff | 0.28 to 0.5 | below | 1743 | 38 | 0.0494 dec | 0.05 dec | meets | `range:sg13_lv_nmos/ff/L0.28-0.5/below` |
+| sg13_lv_nmos | ff | 0.5 to 1 | above | 10913 | 0 | 6.699% | 5% | misses | `range:sg13_lv_nmos/ff/L0.5-1/above` |
+| sg13_lv_nmos | ff | 0.5 to 1 | below | 1515 | 14 | 0.0501 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.5-1/below` |
+| sg13_lv_nmos | ff | 1 to 2 | above | 11067 | 0 | 4.736% | 5% | meets |  |
+| sg13_lv_nmos | ff | 1 to 2 | below | 1362 | 13 | 0.0488 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 2 to 5 | above | 11167 | 0 | 3.971% | 5% | meets |  |
+| sg13_lv_nmos | ff | 2 to 5 | below | 1261 | 14 | 0.0630 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L2-5/below` |
+| sg13_lv_nmos | ff | 5 to 10 | above | 14183 | 0 | 5.338% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
+| sg13_lv_nmos | ff | 5 to 10 | below | 1485 | 29 | 0.0659 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L5-10/below` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 273670 | 0 | 6.570% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 100386 | 15238 | 0.0749 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
+| sg13_lv_pmos | ff | 0.18 to 0.28 | above | 9700 | 0 | 9.051% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
+| sg13_lv_pmos | ff | 0.18 to 0.28 | below | 2375 | 367 | 0.0882 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
+| sg13_lv_pmos | ff | 0.28 to 0.5 | above | 9811 | 0 | 6.435% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
+| sg13_lv_pmos | ff | 0.28 to 0.5 | below | 2103 | 528 | 0.0500 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/below` |
+| sg13_lv_pmos | ff | 0.5 to 1 | above | 9926 | 0 | 6.368% | 5% | misses | `range:sg13_lv_pmos/ff/L0.5-1/above` |
+| sg13_lv_pmos | ff | 0.5 to 1 | below | 1878 | 638 | 0.0519 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.5-1/below` |
+| sg13_lv_pmos | ff | 1 to 2 | above | 9997 | 0 | 4.303% | 5% | meets |  |
+| sg13_lv_pmos | ff | 1 to 2 | below | 1717 | 728 | 0.0540 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L1-2/below` |
+| sg13_lv_pmos | ff | 2 to 5 | above | 10036 | 0 | 2.868% | 5% | meets |  |
+| sg13_lv_pmos | ff | 2 to 5 | below | 1575 | 831 | 0.0615 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
+| sg13_lv_pmos | ff | 5 to 10 | above | 12675 | 0 | 2.534% | 5% | meets |  |
+| sg13_lv_pmos | ff | 5 to 10 | below | 1791 | 1231 | 0.0616 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 275803 | 0 | 8.696% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | below | 111858 | 1633 | 0.0556 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/below` |
+| sg13_lv_nmos | ss | 0.18 to 0.28 | above | 10446 | 0 | 8.187% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
+| sg13_lv_nmos | ss | 0.18 to 0.28 | below | 1983 | 13 | 0.0596 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/below` |
+| sg13_lv_nmos | ss | 0.28 to 0.5 | above | 10909 | 0 | 5.504% | 5% | misses | `range:sg13_lv_nmos/ss/L0.28-0.5/above` |
+| sg13_lv_nmos | ss | 0.28 to 0.5 | below | 1520 | 13 | 0.0394 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 0.5 to 1 | above | 11227 | 0 | 3.718% | 5% | meets |  |
+| sg13_lv_nmos | ss | 0.5 to 1 | below | 1202 | 13 | 0.0322 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 1 to 2 | above | 11441 | 0 | 2.592% | 5% | meets |  |
+| sg13_lv_nmos | ss | 1 to 2 | below | 988 | 13 | 0.0294 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 2 to 5 | above | 11600 | 0 | 2.045% | 5% | meets |  |
+| sg13_lv_nmos | ss | 2 to 5 | below | 829 | 13 | 0.0259 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ss | 5 to 10 | above | 14827 | 0 | 1.823% | 5% | meets |  |
+| sg13_lv_nmos | ss | 5 to 10 | below | 857 | 13 | 0.0199 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 270636 | 0 | 25.210% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 118645 | 13 | 0.1424 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/below` |
+| sg13_lv_pmos | ss | 0.18 to 0.28 | above | 9798 | 0 | 3.878% | 5% | meets |  |
+| sg13_lv_pmos | ss | 0.18 to 0.28 | below | 2631 | 13 | 0.0344 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.28 to 0.5 | above | 9926 | 0 | 3.054% | 5% | meets |  |
+| sg13_lv_pmos | ss | 0.28 to 0.5 | below | 2503 | 13 | 0.0186 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.5 to 1 | above | 10024 | 0 | 2.476% | 5% | meets |  |
+| sg13_lv_pmos | ss | 0.5 to 1 | below | 2405 | 13 | 0.0151 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 1 to 2 | above | 10089 | 0 | 2.045% | 5% | meets |  |
+| sg13_lv_pmos | ss | 1 to 2 | below | 2340 | 13 | 0.0104 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 2 to 5 | above | 10119 | 0 | 1.512% | 5% | meets |  |
+| sg13_lv_pmos | ss | 2 to 5 | below | 2310 | 13 | 0.0089 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 5 to 10 | above | 12785 | 0 | 1.674% | 5% | meets |  |
+| sg13_lv_pmos | ss | 5 to 10 | below | 2899 | 13 | 0.0096 dec | 0.05 dec | meets |  |
 
-The model is claimed valid only in the ranges that meet their bound by more than the agreement tolerance (0.05% above threshold and 0.001 dec below threshold), 41 of 84: sg13_lv_nmos at tt, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, above threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, above threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, above threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, above threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, above threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, above threshold; sg13_lv_nmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ff, L 1 to 2 um, below threshold; sg13_lv_pmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, above threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, above threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, above threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, above threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, above threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 41 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). The 2 ranges that meet their bound within the agreement tolerance are not claimed either, and each is named there too. Every range has judged points.
+The model is claimed valid only in the ranges that meet their bound by more than the agreement tolerance (0.05% above threshold and 0.001 dec below threshold), 50 of 84: sg13_lv_nmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_nmos at tt, L 1 to 2 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, above threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, above threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, above threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, above threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, above threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at ff, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, above threshold; sg13_lv_nmos at ff, L 1 to 2 um, below threshold; sg13_lv_nmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 1 to 2 um, above threshold; sg13_lv_pmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, above threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, above threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.18 to 0.28 um, above threshold; sg13_lv_pmos at ss, L 0.18 to 0.28 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, above threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, above threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, above threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 32 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). The 2 ranges that meet their bound within the agreement tolerance are not claimed either, and each is named there too. Every range has judged points.
 
 ## Threshold methods
 
@@ -544,7 +548,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 8ad9bdb33f59), commit 88ec099ff89d, 2026-12-21 09:10 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 903591a3b9b6), commit 1bede597f176 with uncommitted changes, 2026-12-21 11:41 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
