@@ -378,20 +378,24 @@ def test_garbled_cells_sweep_fails(tmp_path, damage, message):
     assert str(raised.value) == f"{path}: {message}"
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("w = 2.22, ng = 3", "w = 1.48, ng = 2", "sweep fingers differs"),
-    ("ad = 5.328e-13", "ad = 5.329e-13", "sweep drain_area differs"),
-    ("ps = 4.4e-6}", "ps = 4.5e-6}", "sweep source_perimeter differs"),
-])
-def test_cells_sweep_of_another_plan_refused(tmp_path, old, new, message):
+@pytest.mark.parametrize("kind, old, new, message", [
+    ("cells", "w = 2.22, ng = 3", "w = 1.48, ng = 2", "sweep fingers differs"),
+    ("cells", "ad = 5.328e-13", "ad = 5.329e-13", "sweep drain_area differs"),
+    ("cells", "ps = 4.4e-6}", "ps = 4.5e-6}", "sweep source_perimeter differs"),
+    ("knots", "inset = 0.02", "inset = 0.03", "sweep lengths differs"),
+    ("knots", "vd = [0.05, 0.15, 0.3, 1.2]", "vd = [0.05, 0.15, 0.45, 1.2]", "sweep vd differs"),
+    ("knots", "vd = [0.05, 0.6, 1.2]", "vd = [0.05, 0.3, 0.6, 1.2]", "sweep vd_held_out differs"),
+], ids=["cells fingers", "cells drain area", "cells source perimeter", "knots inset", "knots drain bias",
+        "knots transfer drain bias"])
+def test_held_out_sweep_of_another_plan_refused(tmp_path, kind, old, new, message):
     plan = plan_module.load(SMALL)
-    path = tmp_path / "cells.npz"
-    cells_sweep(plan, plan.devices[0]).save(path)
+    path = tmp_path / f"{kind}.npz"
+    {"cells": cells_sweep, "knots": knots_sweep}[kind](plan, plan.devices[0]).save(path)
     changed = tmp_path / "changed.toml"
     assert SMALL.read_text().count(old) == 1
     changed.write_text(SMALL.read_text().replace(old, new))
     with pytest.raises(SweepError, match=message):
-        check_slice(Sweep.load(path), plan_module.load(changed), "cells", plan.devices[0], TT, path)
+        check_slice(Sweep.load(path), plan_module.load(changed), kind, plan.devices[0], TT, path)
 
 
 # The knots' sweep
@@ -457,19 +461,3 @@ def test_knots_sweep_round_trip(tmp_path):
     assert list(loaded.held_out) == [False, True, True, False]
     assert list(loaded.vd_held_out) == [False, True, True, False]
     assert np.array_equal(loaded.id, sweep.id)
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("inset = 0.02", "inset = 0.03", "sweep lengths differs"),
-    ("vd = [0.05, 0.15, 0.3, 1.2]", "vd = [0.05, 0.15, 0.45, 1.2]", "sweep vd differs"),
-    ("vd = [0.05, 0.6, 1.2]", "vd = [0.05, 0.3, 0.6, 1.2]", "sweep vd_held_out differs"),
-], ids=["inset", "drain bias", "transfer drain bias"])
-def test_knots_sweep_of_another_plan_refused(tmp_path, old, new, message):
-    plan = plan_module.load(SMALL)
-    path = tmp_path / "knots.npz"
-    knots_sweep(plan, plan.devices[0]).save(path)
-    changed = tmp_path / "changed.toml"
-    assert SMALL.read_text().count(old) == 1
-    changed.write_text(SMALL.read_text().replace(old, new))
-    with pytest.raises(SweepError, match=message):
-        check_slice(Sweep.load(path), plan_module.load(changed), "knots", plan.devices[0], TT, path)
