@@ -13,7 +13,7 @@ from scipy.optimize import least_squares
 from caswing import files, judge, model, threshold
 from caswing.judge import ARRAYS, CLASSES, Points
 from caswing.leakage import Leakage
-from caswing.sweep import Sweep, SweepError, read_arrays
+from caswing.sweep import KNOT_KINDS, Sweep, SweepError, read_arrays
 
 # Residuals are scaled to the judging bounds, so that a point at its bound weighs 1 in either region.
 SCALE_ABOVE = math.log(1.05)
@@ -104,18 +104,13 @@ def gather(sweep: Sweep) -> Points:
     instance, body, drain, gate = (axis.ravel() for axis in (instance, body, drain, gate))
     held_instance = sweep.held_out[instance]
     none = np.zeros(len(instance), bool)
-
-    # The knots' sweep marks its inset lengths and the drain biases that the transfer sweep lacks, and holds those
-    # points in its own class alone. A point at a knot and a transfer drain bias is the transfer sweep's fit point
-    # again, and no class holds it.
-    knots = sweep.kind == "knots"
     held = {
         "length": held_instance if sweep.kind in ("transfer", "output") else none,
         "width": held_instance if sweep.kind in ("width", "body") else none,
-        "body": none if knots else sweep.vsb_held_out[body],
-        "drain": none if knots else sweep.vd_held_out[drain],
+        "body": sweep.vsb_held_out[body],
+        "drain": sweep.vd_held_out[drain],
         "cells": held_instance if sweep.kind == "cells" else none,
-        "knots": held_instance | sweep.vd_held_out[drain] if knots else none,
+        "knots": held_instance if sweep.kind in KNOT_KINDS else none,
     }
     return Points(kind=np.full(len(instance), sweep.kind), length=sweep.lengths[instance],
                   width=sweep.widths[instance], vgs=sweep.vg[gate], vds=sweep.vd[drain], vsb=sweep.vsb[body],

@@ -108,11 +108,13 @@ class CellsSweep:
 
 @dataclass(frozen=True)
 class KnotsSweep:
-    """Gate sweeps at the transfer width at every knot, the transfer's fit lengths, and at the lengths inset from
-    both knots of each interval by the factor 1 + inset, rounded to 0.1 nm."""
+    """Gate sweeps at the transfer width at every knot, the transfer's fit lengths, at the drain biases of vd that
+    the transfer sweep lacks, and at the lengths inset from both knots of each interval by the factor 1 + inset,
+    rounded to 0.1 nm, at every drain bias of vd."""
     inset: float
     vd: tuple[float, ...]
     knots: tuple[float, ...]
+    vd_at_knots: tuple[float, ...]
 
     @property
     def lengths_held_out(self) -> tuple[float, ...]:
@@ -477,7 +479,11 @@ def _knots(data: dict, transfer: Transfer, path: Path) -> KnotsSweep:
     if vd[-1] > transfer.vd[-1] + 1e-9:
         raise PlanError(f"{path}: {where} vd {vd[-1]:g} V lies above the largest transfer drain bias "
                         f"{transfer.vd[-1]:g} V")
-    knots = KnotsSweep(inset, vd, transfer.lengths_fit)
+    at_knots = tuple(bias for bias in vd if not any(abs(bias - fitted) <= 1e-9 for fitted in transfer.vd))
+    if not at_knots:
+        raise PlanError(f"{path}: {where} vd holds no drain bias that the transfer sweep lacks, so the sweep at the "
+                        "knots would be empty")
+    knots = KnotsSweep(inset, vd, transfer.lengths_fit, at_knots)
 
     # Each interval's two inset lengths, checked as the deck writes them
     insets = knots.lengths_held_out
@@ -691,7 +697,8 @@ def deck_sizes(plan: Plan) -> dict[str, tuple[tuple[int, ...], int]]:
         "width": (gate, len(plan.width.widths)),
         "body": ((transfer.vg_points, len(body.vd), len(body.vsb)), len(body.widths)),
         "cells": ((transfer.vg_points, len(plan.cells.vd), len(plan.cells.vsb)), len(plan.cells.instances)),
-        "knots": ((transfer.vg_points, len(plan.knots.vd)), len(plan.knots.lengths)),
+        "knots": ((transfer.vg_points, len(plan.knots.vd_at_knots)), len(plan.knots.knots)),
+        "insets": ((transfer.vg_points, len(plan.knots.vd)), len(plan.knots.lengths_held_out)),
         "output": ((output.vg_points, output.vd_points), len(transfer.lengths)),
         "series": ((series.vg_points,), probed),
         "capacitance": ((capacitance_points, len(capacitance.vd)), len(capacitance.lengths) + cells),

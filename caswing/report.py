@@ -172,10 +172,11 @@ def sweep_table(plan: Plan) -> list[str]:
                  f"{len(cells.instances)} transistor lines of the cells, fingers of {', '.join(fingers)} um | "
                  f"{listed(cells.vsb, 'V')} | the whole sweep |")
     knots = plan.knots
-    lengths = listed(knots.lengths_held_out, "um")
-    lines.append(f"| knots | {gate} | {listed(knots.vd, 'V')} | the fit lengths, and {lengths}, each inset by a "
-                 f"factor of {1 + knots.inset:g} from a knot | {transfer.width:g} um | 0 V | the inset lengths, and at "
-                 "the knots the drain biases that the transfer sweep lacks |")
+    lines.append(f"| knots | {gate} | {listed(knots.vd_at_knots, 'V')} | the fit lengths | {transfer.width:g} um | "
+                 "0 V | the whole sweep |")
+    lines.append(f"| insets | {gate} | {listed(knots.vd, 'V')} | {listed(knots.lengths_held_out, 'um')}, each "
+                 f"inset by a factor of {1 + knots.inset:g} from a knot | {transfer.width:g} um | 0 V | "
+                 "the whole sweep |")
     lines.append(f"| output | {output.vg_start:g} to {output.vg_stop:g} V in {output.vg_step:g} V steps | "
                  f"0 to {output.vd_stop:g} V in {output.vd_step * 1e3:g} mV steps | as transfer | "
                  f"{transfer.width:g} um | 0 V | lengths as transfer |")
@@ -499,7 +500,7 @@ def fit_section(plan: Plan, entries: Sequence[FitEntry]) -> list[str]:
     lines = ["Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the "
              "two stages of the subthreshold-swing paper, a last pass over the fit curves beyond the first fit length "
              "and a pass of the cells' length terms over the fit curves at that length. The fit never sees the "
-             "held-out lengths, width, body bias, drain-bias bands, cells' sweep or knots' sweep, and the model is "
+             "held-out lengths, width, body bias, drain-bias bands, cells' sweep or knots' sweeps, and the model is "
              "judged on those points alone. Each point is judged on drain current at the drain terminal. At or above "
              "the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of "
              f"{_bound('above')}, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of "
@@ -614,11 +615,11 @@ def fit_section(plan: Plan, entries: Sequence[FitEntry]) -> list[str]:
 
 def devices_section(benches: Sequence) -> list[str]:
     lines = ["Each fitted card is written as a `.model` card of the Verilog-A module `veriloga/caswing_mos.va`, which "
-             "OpenVAF compiles and ngspice loads. The devices bench runs the transfer, width, body, cells, knots and "
-             "output decks of the sweeps twice, on PSP and on the compiled module, with identical netlists, and judges "
-             "the held-out points as the fit is judged. Each figure is the worst error over the kept points: those of "
-             "every range that `signoff/pending` does not name, and those of the range that the rebuilt cells use, "
-             "which is never left out.", ""]
+             "OpenVAF compiles and ngspice loads. The devices bench runs the transfer, width, body, cells, knots, "
+             "insets and output decks of the sweeps twice, on PSP and on the compiled module, with identical netlists, "
+             "and judges the held-out points as the fit is judged. Each figure is the worst error over the kept "
+             "points: those of every range that `signoff/pending` does not name, and those of the range that the "
+             "rebuilt cells use, which is never left out.", ""]
     lines += ["| corner | nmos above (%) | nmos below (dec) | pmos above (%) | pmos below (dec) | ranges kept | "
               "ranges left out | decks run | decks cached |", "|---|---|---|---|---|---|---|---|---|"]
     for result in benches:

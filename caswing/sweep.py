@@ -16,12 +16,13 @@ class SweepError(Exception):
     pass
 
 
-# The fit takes its points from these kinds. The cells' and knots' sweeps are held out of it.
+# The fit takes its points from these kinds. The cells', knots' and insets' sweeps are held out of it.
 FIT_KINDS = ("transfer", "width", "body", "output")
-KINDS = (*FIT_KINDS, "cells", "knots")
+KNOT_KINDS = ("knots", "insets")
+KINDS = (*FIT_KINDS, "cells", *KNOT_KINDS)
 
-# The gate sweeps that are extracted. The cells' and knots' sweeps run on the gate deck too, but they are only
-# judged.
+# The gate sweeps that are extracted. The cells', knots' and insets' sweeps run on the gate deck too, but they are
+# only judged.
 GATE_KINDS = ("transfer", "width", "body")
 
 # The corner-order check compares the sections over these sweeps at the order temperature.
@@ -40,9 +41,6 @@ class Grid:
     Each instance has its finger width (um) in widths and its finger count in fingers, one when not given. Its drain
     and source area (um²) and perimeter (um) are totals over its fingers, and zero, the default, where the deck gives
     none and the kit's subcircuit sets them.
-
-    In the knots' sweep, held_out marks the lengths inset from the knots and vd_held_out the drain biases that the
-    transfer sweep does not hold. The fit's classes of lengths and drain biases do not take these flags.
     """
     kind: str
     vg: np.ndarray
@@ -117,8 +115,8 @@ def grid(plan: Plan, kind: str) -> Grid:
         vsb, vsb_held_out = zero, np.zeros(1, bool)
     elif kind == "cells":
         return _cells_grid(plan, gate)
-    elif kind == "knots":
-        return _knots_grid(plan, gate)
+    elif kind in KNOT_KINDS:
+        return _knots_grid(plan, kind, gate)
     else:
         raise SweepError(f"no sweep kind {kind!r} (kinds are {', '.join(KINDS)})")
     vd_held_out = np.array([plan.drain_held_out(float(v)) for v in vd], bool)
@@ -141,14 +139,19 @@ def _cells_grid(plan: Plan, gate: np.ndarray) -> Grid:
                 **{name: each(name) for name in GEOMETRY})
 
 
-def _knots_grid(plan: Plan, gate: np.ndarray) -> Grid:
-    knots, transfer = plan.knots, plan.transfer
-    lengths = np.array(knots.lengths)
-    vd = np.array(knots.vd)
-    held_out = np.isclose(lengths[:, None], np.array(knots.lengths_held_out)[None, :], rtol=0, atol=1e-9).any(axis=1)
-    vd_held_out = ~np.isclose(vd[:, None], np.array(transfer.vd)[None, :], rtol=0, atol=1e-9).any(axis=1)
-    return Grid("knots", gate, vd, np.zeros(1), lengths, np.full(len(lengths), transfer.width), held_out,
-                vd_held_out, np.zeros(1, bool))
+def _knots_grid(plan: Plan, kind: str, gate: np.ndarray) -> Grid:
+    # The knots and the inset lengths run in decks of their own. In one deck of 22 PMOS at mos_ss and -40 C,
+    # ngspice found no DC operating point at Vg 0 V, where 16 of them took one.
+    knots = plan.knots
+    if kind == "knots":
+        lengths, vd = np.array(knots.knots), np.array(knots.vd_at_knots)
+    else:
+        lengths, vd = np.array(knots.lengths_held_out), np.array(knots.vd)
+    count = len(lengths)
+
+    # The whole sweep is held out by its own class, so no drain or body bias is marked on its own.
+    return Grid(kind, gate, vd, np.zeros(1), lengths, np.full(count, plan.transfer.width), np.ones(count, bool),
+                np.zeros(len(vd), bool), np.zeros(1, bool))
 
 
 @dataclass(frozen=True)

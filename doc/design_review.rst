@@ -581,5 +581,5 @@ T9, the cells' box and the paper's form beside ours, belong to the repair that f
      - The devices bench and ``tests/test_fit.py``
    * - knots
      - Ranges called met missed by up to 0.092 decade near the knots and between the fitted drain biases.
-     - A held-out knots' sweep, and knotted drain terms on n and on Eq. (9).
+     - Held-out knots' and insets' sweeps, and knotted drain terms on n and on Eq. (9).
      - The devices bench and ``tests/test_model.py``

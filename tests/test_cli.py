@@ -27,27 +27,29 @@ def test_run_log_and_progress(small_run, small_build):
     assert [line for line in log if line in run.stdout.splitlines()] == run.stdout.splitlines()
     assert [line for line in log if line not in run.stdout.splitlines()] == run.stderr.splitlines()
     assert "integral_spread_mv = " in run.stdout and "order_faults = 0" in run.stdout
-    assert "sweep: decks 74 done, 0 cached, 0 failed of 74" in log
+    assert "sweep: decks 80 done, 0 cached, 0 failed of 80" in log
     # The sections bench runs the transfer decks of the order temperature again, and finds them cached.
     # The devices bench finds its PSP decks in the cache too, and runs the compiled ones.
     assert (small_build / "progress.txt").read_text() == (
-        "sweep: decks 74 done, 0 cached, 0 failed of 74\n"
+        "sweep: decks 80 done, 0 cached, 0 failed of 80\n"
         "leakage: decks 6 done, 0 cached, 0 failed of 6\n"
         "level3: decks 5 done, 0 cached, 0 failed of 5\n"
         "sections: decks 6 done, 6 cached, 0 failed of 6\n"
-        "devices tt: decks 24 done, 12 cached, 0 failed of 24\n"
-        "devices ff: decks 24 done, 12 cached, 0 failed of 24\n"
-        "devices ss: decks 24 done, 12 cached, 0 failed of 24\n")
+        "devices tt: decks 28 done, 14 cached, 0 failed of 28\n"
+        "devices ff: decks 28 done, 14 cached, 0 failed of 28\n"
+        "devices ss: decks 28 done, 14 cached, 0 failed of 28\n")
 
 
 def test_each_stage_writes_its_own_folder(small_build):
     sweeps = sorted(path.name for path in (small_build / "sweeps").iterdir())
-    assert len(sweeps) == 68
+    assert len(sweeps) == 74
     for name in ("transfer-sg13_lv_nmos-tt-25.npz", "output-sg13_lv_pmos-ss-125.npz", "width-sg13_lv_nmos-ff-25.npz",
-                 "body-sg13_lv_pmos-ff--40.npz", "cells-sg13_lv_nmos-ss-125.npz", "knots-sg13_lv_pmos-ff--40.npz"):
+                 "body-sg13_lv_pmos-ff--40.npz", "cells-sg13_lv_nmos-ss-125.npz", "knots-sg13_lv_pmos-ff--40.npz",
+                 "insets-sg13_lv_nmos-tt-25.npz"):
         assert name in sweeps
     assert "cells-sg13_lv_pmos-ff-25.npz" not in sweeps and "knots-sg13_lv_nmos-ss-25.npz" not in sweeps
     assert len([name for name in sweeps if name.startswith("knots-")]) == 6
+    assert len([name for name in sweeps if name.startswith("insets-")]) == 6
     assert "capacitance-sg13_lv_pmos-ss-125.npz" in sweeps and "capacitance-sg13_lv_nmos-ff-25.npz" not in sweeps
     assert "body-sg13_lv_nmos-ff-25.npz" not in sweeps and "output-sg13_lv_nmos-ss-25.npz" not in sweeps
     tables = sorted(path.name for path in (small_build / "extract").iterdir())

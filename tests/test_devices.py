@@ -302,20 +302,21 @@ def test_compiled_deck_of_the_cells_carries_each_line_over(tmp_path):
     assert pair.compiled.points == pair.psp.points == 31 * 4
 
 
-def test_compiled_deck_of_the_knots_places_each_length(tmp_path):
+@pytest.mark.parametrize("kind, lengths, drains", [("knots", ("0.13", "1"), 2), ("insets", ("0.1326", "0.9804"), 4)])
+def test_compiled_decks_of_the_knots_and_insets_place_each_length(tmp_path, kind, lengths, drains):
     plan = plan_module.load(SMALL)
     pmos = plan.devices[1]
     card, osdi = devices.model_files(model_folder(tmp_path), TT)
-    pair, = [one for one in devices.decks(plan, TT, pmos, card, osdi) if one.kind == "knots"]
+    pair, = [one for one in devices.decks(plan, TT, pmos, card, osdi) if one.kind == kind]
     assert [line for line in pair.compiled.deck.splitlines() if line.startswith("n")] == [
         f"n{index} d{index} g 0 b caswing_sg13_lv_pmos_tt w=1u l={length}u ng=1"
-        for index, length in enumerate(("0.13", "0.1326", "0.9804", "1"))]
-    assert pair.compiled.points == pair.psp.points == 31 * 4
+        for index, length in enumerate(lengths)]
+    assert pair.compiled.points == pair.psp.points == 31 * drains
 
 
 def test_bench_plans_a_psp_and_a_compiled_deck_of_each_kind():
-    assert KINDS == ("transfer", "width", "body", "output", "cells", "knots")
-    assert devices_stage.planned_runs(2) == 24 and devices_stage.planned_runs(1) == 12
+    assert KINDS == ("transfer", "width", "body", "output", "cells", "knots", "insets")
+    assert devices_stage.planned_runs(2) == 28 and devices_stage.planned_runs(1) == 14
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -439,7 +440,7 @@ def test_stage_judges_the_compiled_decks_against_psp(tmp_path, stand_in, monkeyp
                      "pmos_below_dec = 0.01284"]
     assert results[0].figures["nmos_above_pct"] == pytest.approx(3.0)
     assert results[0].figures["pmos_below_dec"] == pytest.approx(math.log10(1.03))
-    assert results[0].runs == {"decks": 24, "planned": 24, "ran": 24, "cached": 0}
+    assert results[0].runs == {"decks": 28, "planned": 28, "ran": 28, "cached": 0}
 
     # The record and the points read back.
     build = tmp_path / "build"
@@ -458,18 +459,18 @@ def test_stage_judges_the_compiled_decks_against_psp(tmp_path, stand_in, monkeyp
     assert np.array_equal(in_range[cells], points.width[cells] == 0.74)
     assert record.devices["sg13_lv_nmos"].judgement.tally("cells", "above").judged > 0
 
-    # The bench takes the knots' points that their class holds, and leaves those at a knot on a transfer drain
-    # bias (0.05 and 1.2 V on the small plan), which are the transfer sweep's fit points again.
-    knots = points.kind == "knots"
+    # The bench takes every point of the knots' and insets' sweeps, in class knots. At the knots they lie at the
+    # drain biases that the transfer sweep lacks (0.15 and 0.3 V on the small plan).
+    knots = np.isin(points.kind, ("knots", "insets"))
     assert np.array_equal(points.held["knots"], knots) and knots.sum() == 12 * 31
-    at_knot = knots & np.isin(points.length, (0.13, 1.0))
-    assert sorted(set(points.vds[at_knot])) == [0.15, 0.3]
+    at_knot = points.kind == "knots"
+    assert sorted(set(points.vds[at_knot])) == [0.15, 0.3] and sorted(set(points.length[at_knot])) == [0.13, 1.0]
     assert sorted(set(points.vds[knots & ~at_knot])) == [0.05, 0.15, 0.3, 1.2]
     assert sorted(set(points.length[knots])) == [0.13, 0.1326, 0.9804, 1.0]
     assert record.devices["sg13_lv_pmos"].judgement.tally("knots", "above").judged > 0
 
     # A second run takes every deck from the cache.
-    assert bench(tmp_path, stand_in)[0].runs == {"decks": 24, "planned": 24, "ran": 0, "cached": 24}
+    assert bench(tmp_path, stand_in)[0].runs == {"decks": 28, "planned": 28, "ran": 0, "cached": 28}
 
 
 def test_stage_prints_each_corner_under_its_name(tmp_path, stand_in, capsys):
@@ -497,11 +498,11 @@ def test_missing_or_garbled_psp_output_fails(tmp_path, stand_in, monkeypatch, sp
     message = str(raised.value)
     reason = "line 3 is not numeric" if spoiled == "garbled" else "cannot read"
     assert f"out.txt: {reason}" in message
-    assert message.count("out.txt") == 12
+    assert message.count("out.txt") == 14
     assert not (tmp_path / "build" / "bench" / "devices" / "tt.json").exists()
 
 
 def test_runs_past_the_planned_count_fail(tmp_path, stand_in, monkeypatch):
-    monkeypatch.setattr(devices_stage, "planned_runs", lambda count: 23)
-    with pytest.raises(RunError, match="24 decks to run, above the 23 that the stage plans"):
+    monkeypatch.setattr(devices_stage, "planned_runs", lambda count: 27)
+    with pytest.raises(RunError, match="28 decks to run, above the 27 that the stage plans"):
         bench(tmp_path, stand_in)

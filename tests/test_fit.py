@@ -62,11 +62,10 @@ def drain_held_out(vd) -> np.ndarray:
 
 def make_sweep(kind, vg, vd, vsb, lengths, widths, current, held_out=None, vsb_held_out=None, vd_held_out=None,
                **geometry) -> Sweep:
-    # The cells' sweep is held out as a whole, with no drain bias marked on its own. The knots' sweep marks the
-    # drain biases that the transfer sweep lacks, and they are given.
+    # The cells', knots' and insets' sweeps are held out as a whole, with no drain bias marked on its own.
     vd = np.array(vd, float)
     if vd_held_out is None:
-        vd_held_out = np.zeros(len(vd), bool) if kind == "cells" else drain_held_out(vd)
+        vd_held_out = np.zeros(len(vd), bool) if kind in ("cells", "knots", "insets") else drain_held_out(vd)
     return Sweep(kind=kind, vg=np.array(vg, float), vd=vd, vsb=np.array(vsb, float),
                  lengths=np.array(lengths, float), widths=np.array(widths, float),
                  held_out=np.zeros(len(lengths), bool) if held_out is None else np.array(held_out, bool),
@@ -142,17 +141,19 @@ GATHERED = {
     "cells": dict(vg=VG, vd=(0.1, 0.3), vsb=(0.0, 0.45), lengths=(0.13, 0.13), widths=(0.42, 0.74),
                   held_out=(True, True), fingers=(1, 3), drain_area=(0.1428, 0.5328), drain_perimeter=(1.52, 4.4),
                   source_area=(0.1428, 0.5328), source_perimeter=(1.52, 4.4)),
-    # The first knot and its inset length, and the last inset length and knot of a plan of knots 0.13 and 0.18 um,
-    # at two transfer drain biases and one that the transfer sweep lacks, in a held-out band
-    "knots": dict(vg=VG, vd=(0.05, 0.3, 1.2), vsb=(0.0,), lengths=(0.13, 0.1326, 0.1765, 0.18),
-                  widths=(1.0, 1.0, 1.0, 1.0), held_out=(False, True, True, False), vd_held_out=(False, True, False)),
+    # The knots 0.13 and 0.18 um at drain biases that the transfer sweep lacks, and the lengths inset from them at
+    # every drain bias of the knots' table
+    "knots": dict(vg=VG, vd=(0.15, 0.3), vsb=(0.0,), lengths=(0.13, 0.18), widths=(1.0, 1.0), held_out=(True, True)),
+    "insets": dict(vg=VG, vd=(0.05, 0.15, 0.3, 1.2), vsb=(0.0,), lengths=(0.1326, 0.1765), widths=(1.0, 1.0),
+                   held_out=(True, True)),
 }
 
 # Each curve's threshold, as the first one's and its steps by instance, body bias and drain bias. The output
 # sweep's last drain bias puts the level below the first gate step, and zero drain bias draws no current.
 THRESHOLDS = {"transfer": (0.253, 0.01, 0.0, -0.03), "width": (0.253, 0.01, 0.0, -0.03),
               "body": (0.253, 0.01, 0.02, -0.03), "output": (0.81, 0.01, 0.0, -0.2),
-              "cells": (0.253, 0.01, 0.02, -0.03), "knots": (0.253, -0.005, 0.0, -0.03)}
+              "cells": (0.253, 0.01, 0.02, -0.03), "knots": (0.253, -0.005, 0.0, -0.03),
+              "insets": (0.253, -0.005, 0.0, -0.03)}
 
 
 def curve_thresholds(kind) -> np.ndarray:
@@ -204,10 +205,9 @@ def test_gather_gives_one_point_per_bias_with_its_classes_and_curve_threshold(ki
         assert points.held["length"][p] == (by_length and sweep.held_out[instance])
         assert points.held["width"][p] == (by_width and sweep.held_out[instance])
         assert points.held["cells"][p] == (kind == "cells" and sweep.held_out[instance])
-        knots = kind == "knots"
-        assert points.held["knots"][p] == (knots and (sweep.held_out[instance] or sweep.vd_held_out[drain]))
-        assert points.held["body"][p] == (not knots and sweep.vsb_held_out[body])
-        assert points.held["drain"][p] == (not knots and sweep.vd_held_out[drain])
+        assert points.held["knots"][p] == (kind in ("knots", "insets") and sweep.held_out[instance])
+        assert points.held["body"][p] == sweep.vsb_held_out[body]
+        assert points.held["drain"][p] == sweep.vd_held_out[drain]
         assert points.fingers[p] == sweep.fingers[instance]
         assert points.drain_area[p] == sweep.drain_area[instance]
         assert points.drain_perimeter[p] == sweep.drain_perimeter[instance]
@@ -245,18 +245,12 @@ def test_a_point_held_out_for_two_reasons_is_in_both_classes(kind, classes, bias
     assert np.all(points.unseen[at])
 
 
-def test_knots_points_are_held_in_their_class_alone():
-    points = fit.gather(gathered_sweep("knots"))
+@pytest.mark.parametrize("kind", ["knots", "insets"])
+def test_knots_and_insets_points_are_held_in_the_knots_class_alone(kind):
+    points = fit.gather(gathered_sweep(kind))
     others = [name for name in fit.CLASSES if name != "knots"]
     assert not np.any([points.held[name] for name in others])
-
-    # A knot at a transfer drain bias is no class's, the transfer fit point again; 0.3 V lies in a held-out band
-    # and is held as a drain bias that the transfer sweep lacks.
-    knot = np.isin(points.length, (0.13, 0.18))
-    fitted = np.isin(points.vds, (0.05, 1.2))
-    assert np.array_equal(points.unseen, ~(knot & fitted))
-    assert np.array_equal(points.held["knots"], points.unseen)
-    assert points.unseen[knot & (points.vds == 0.3)].all() and points.unseen[~knot].all()
+    assert points.held["knots"].all()
 
 
 def test_combine_keeps_each_part_in_order():
@@ -564,32 +558,15 @@ def test_fit_refuses_a_fit_point_of_several_fingers():
         fit.fit_device(points, 25.0, FIT, 1.0, known_leakage())
 
 
-# The knots' sweep in the fit stage
-
-def test_fit_stage_drops_the_knots_points_that_no_class_holds():
-    parts = [fit.gather(gathered_sweep(kind)) for kind in ("transfer", "knots", "cells")]
-    points = fit_stage.fit_points(fit.combine(parts))
-    transfer, knots, cells = (points.kind == kind for kind in ("transfer", "knots", "cells"))
-    assert transfer.sum() == len(parts[0]) and cells.sum() == len(parts[2])
-    assert np.all(points.unseen[knots]) and np.array_equal(points.held["knots"], knots)
-
-    # At a knot the transfer's drain biases are gone and the band's 0.3 V stays; the inset lengths keep every bias.
-    def at(length, vds):
-        return knots & (points.length == length) & (points.vds == vds)
-
-    assert not any(at(length, vds).any() for length in (0.13, 0.18) for vds in (0.05, 1.2))
-    assert all(at(length, 0.3).sum() == len(VG) for length in (0.13, 0.18))
-    assert all(at(length, vds).sum() == len(VG) for length in (0.1326, 0.1765) for vds in (0.05, 0.3, 1.2))
-    assert knots.sum() == len(VG) * (2 + 2 * 3)
-
+# The knots' and insets' sweeps in the fit stage
 
 class Stopped(Exception):
     pass
 
 
-def test_fit_stage_passes_no_knots_fit_point_to_the_fit(small_build, monkeypatch):
-    # The session build's sweeps of the test plan, whose knots' sweep holds 0.13, 0.1326, 0.9804 and 1 um at
-    # 0.05, 0.15, 0.3 and 1.2 V, as the stage hands them to the fit
+def test_fit_stage_passes_the_knots_points_to_the_fit_as_held_out(small_build, monkeypatch):
+    # The session build's sweeps of the test plan, whose knots' sweep holds 0.13 and 1 um at 0.15 and 0.3 V and
+    # whose insets' sweep holds 0.1326 and 0.9804 um at 0.05, 0.15, 0.3 and 1.2 V, as the stage hands them to the fit
     plan = plan_module.load(SMALL)
     taken = []
 
@@ -601,13 +578,14 @@ def test_fit_stage_passes_no_knots_fit_point_to_the_fit(small_build, monkeypatch
     with pytest.raises(Stopped):
         fit_stage._fit_slice(plan, small_build, TT, plan.devices[0], known_leakage())
     points, = taken
-    knots = points.kind == "knots"
+    knots = np.isin(points.kind, ("knots", "insets"))
     assert np.all(points.unseen[knots]) and np.array_equal(points.held["knots"], knots)
-    pairs = {(float(length), float(vds)) for length, vds in zip(points.length[knots], points.vds[knots])}
-    assert pairs == {(0.13, 0.15), (0.13, 0.3), (1.0, 0.15), (1.0, 0.3)} | {
-        (length, vds) for length in (0.1326, 0.9804) for vds in (0.05, 0.15, 0.3, 1.2)}
+    pairs = {(str(kind), float(length), float(vds))
+             for kind, length, vds in zip(points.kind[knots], points.length[knots], points.vds[knots])}
+    assert pairs == {("knots", length, vds) for length in (0.13, 1.0) for vds in (0.15, 0.3)} | {
+        ("insets", length, vds) for length in (0.1326, 0.9804) for vds in (0.05, 0.15, 0.3, 1.2)}
     assert knots.sum() == 12 * plan.transfer.vg_points
-    assert set(points.kind) == {"transfer", "width", "body", "output", "cells", "knots"}
+    assert set(points.kind) == {"transfer", "width", "body", "output", "cells", "knots", "insets"}
 
 
 def test_fit_judges_the_knots_points_in_their_class(small_build):
@@ -615,7 +593,7 @@ def test_fit_judges_the_knots_points_in_their_class(small_build):
     # class knots, and a knot at a fitted drain bias is not there.
     for device in ("sg13_lv_nmos", "sg13_lv_pmos"):
         points, _ = fit.load_points(small_build / "fit" / f"tt-{device}-held-out.npz")
-        knots = points.kind == "knots"
+        knots = np.isin(points.kind, ("knots", "insets"))
         assert np.array_equal(points.held["knots"], knots)
         for length, vds, found in ((0.13, 0.15, True), (0.1326, 0.05, True), (0.13, 0.05, False),
                                    (1.0, 1.2, False), (0.9804, 1.2, True)):

@@ -276,8 +276,8 @@ def test_body_widths_are_the_cell_widths():
     assert sorted(widths) == list(plan_module.load().body.widths) == list(plan_module.load().capacitance.widths)
 
 
-SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 88494, "cells": 328692, "knots": 59598, "output": 29445,
-                 "series": 50, "capacitance": 4864, "leakage": 32361}
+SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 88494, "cells": 328692, "knots": 16856, "insets": 37926,
+                 "output": 29445, "series": 50, "capacitance": 4864, "leakage": 32361}
 
 # The cells' deck is the largest of the shipped plan, so the cases of the other kinds take it down to one drain and
 # one body bias (3612 points).
@@ -289,7 +289,8 @@ FEW_CELLS = "vd = [0.3]\nvsb = [0]"
 SHIPPED_BODY = "vd = [0.05, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2]\nvd_stages"
 FEW_BODY = "vd = [0.05, 1.2]\nvd_stages"
 
-# The knots' deck follows, so the cases of the other kinds take it down to one drain bias (6622 points).
+# The insets' deck follows, so the cases of the other kinds take it and the knots' deck down to one drain bias (4214
+# and 2408 points). The knots' deck is never the larger of the two.
 SHIPPED_KNOTS = "inset = 0.02\nvd = [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]"
 FEW_KNOTS = "inset = 0.02\nvd = [0.15]"
 
@@ -341,7 +342,7 @@ LARGEST_DECKS = [
     ("capacitance", "vg_step = 0.02", "vg_step = 0.002", "48064 points (751 x 4 on 16 instances)"),
     ("leakage", "vgd_step = 0.02", "vgd_step = 0.02", "32361 points (161 x 67 on 3 instances)"),
     ("cells", "vgd_step = 0.02", "vgd_step = 0.02", "328692 points (301 x 13 x 7 on 12 instances)"),
-    ("knots", "vgd_step = 0.02", "vgd_step = 0.02", "59598 points (301 x 9 on 22 instances)"),
+    ("insets", "vgd_step = 0.02", "vgd_step = 0.02", "37926 points (301 x 9 on 14 instances)"),
 ]
 
 
@@ -350,7 +351,7 @@ def test_deck_points_at_and_past_the_limit(tmp_path, error_line, kind, old, new,
     limit = int(points.split()[0])
     cells = SHIPPED_CELLS if kind == "cells" else FEW_CELLS
     body = SHIPPED_BODY if kind == "body" else FEW_BODY
-    knots = SHIPPED_KNOTS if kind == "knots" else FEW_KNOTS
+    knots = SHIPPED_KNOTS if kind == "insets" else FEW_KNOTS
     plan_module.load(with_limit(tmp_path, old, new, limit, cells, body, knots))
 
     path = with_limit(tmp_path, old, new, limit - 1, cells, body, knots)
@@ -627,6 +628,7 @@ def test_shipped_knots_read():
     knots = plan.knots
     assert knots.inset == 0.02
     assert knots.vd == (0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5)
+    assert knots.vd_at_knots == (0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45)
     assert knots.knots == plan.transfer.lengths_fit
     assert list(knots.lengths) == SHIPPED_LENGTHS
     assert list(knots.lengths_held_out) == [0.1326, 0.1765, 0.1836, 0.2745, 0.2856, 0.4902, 0.51, 0.9804, 1.02, 1.9608,
@@ -640,7 +642,7 @@ def test_shipped_knots_read():
 
 def test_small_plan_knots_read():
     knots = plan_module.load(SMALL).knots
-    assert (knots.inset, knots.vd) == (0.02, (0.05, 0.15, 0.3, 1.2))
+    assert (knots.inset, knots.vd, knots.vd_at_knots) == (0.02, (0.05, 0.15, 0.3, 1.2), (0.15, 0.3))
     assert knots.lengths == (0.13, 0.1326, 0.9804, 1.0) and knots.lengths_held_out == (0.1326, 0.9804)
 
 
@@ -676,6 +678,8 @@ KNOTS_WRONG = [
     ("vd = [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]", "vd = []",
      "[knots] vd must be a non-empty ascending list"),
     ("vd = [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]", "vd = [0, 0.15]", "[knots] vd must be positive"),
+    ("vd = [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]", "vd = [0.05, 0.6, 1.5]",
+     "[knots] vd holds no drain bias that the transfer sweep lacks, so the sweep at the knots would be empty"),
 ]
 
 

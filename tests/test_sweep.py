@@ -56,7 +56,7 @@ def test_body_deck_steps_drain_within_body_bias():
     assert "dc vg 0 1.5 0.05 vsel 0 5 1" in deck
 
 
-@pytest.mark.parametrize("kind", ["width", "body", "output", "knots"])
+@pytest.mark.parametrize("kind", ["width", "body", "output", "knots", "insets"])
 @pytest.mark.parametrize("polarity", ["n", "p"])
 def test_every_kind_loads_in_order(kind, polarity):
     plan = plan_module.load(SMALL)
@@ -175,12 +175,12 @@ def test_sweep_matches_operating_point(tmp_path):
     assert list(sweep.fingers) == [1, 1, 3] and sweep.widths[2] == pytest.approx(0.74)
     assert sweep.id[2, 1, 0, index] == pytest.approx(expected, rel=1e-3)
 
-    # Knots' sweep: the PMOS at the length inset from the knot of 1 um, at 0.15 V drain and 0.6 V gate
-    sweep = Sweep.load(sweep_path(tmp_path / "build", "knots", pmos, corner))
+    # Insets' sweep: the PMOS at the length inset from the knot of 1 um, at 0.15 V drain and 0.6 V gate
+    sweep = Sweep.load(sweep_path(tmp_path / "build", "insets", pmos, corner))
     index = int(np.flatnonzero(np.isclose(sweep.vg, 0.6))[0])
-    expected, _ = operating_point(tmp_path / "knots", "sg13_lv_pmos", 0.9804, -0.15, -0.6)
-    assert list(sweep.lengths) == [0.13, 0.1326, 0.9804, 1.0] and sweep.vd[1] == 0.15
-    assert sweep.id[2, 0, 1, index] == pytest.approx(-expected, rel=1e-3)
+    expected, _ = operating_point(tmp_path / "insets", "sg13_lv_pmos", 0.9804, -0.15, -0.6)
+    assert list(sweep.lengths) == [0.1326, 0.9804] and sweep.vd[1] == 0.15
+    assert sweep.id[1, 0, 1, index] == pytest.approx(-expected, rel=1e-3)
 
     # Output sweep: NMOS at 0.35 V drain, 0.9 V gate
     sweep = Sweep.load(sweep_path(tmp_path / "build", "output", nmos, corner))
@@ -382,15 +382,15 @@ def test_garbled_cells_sweep_fails(tmp_path, damage, message):
     ("cells", "w = 2.22, ng = 3", "w = 1.48, ng = 2", "sweep fingers differs"),
     ("cells", "ad = 5.328e-13", "ad = 5.329e-13", "sweep drain_area differs"),
     ("cells", "ps = 4.4e-6}", "ps = 4.5e-6}", "sweep source_perimeter differs"),
-    ("knots", "inset = 0.02", "inset = 0.03", "sweep lengths differs"),
-    ("knots", "vd = [0.05, 0.15, 0.3, 1.2]", "vd = [0.05, 0.15, 0.45, 1.2]", "sweep vd differs"),
-    ("knots", "vd = [0.05, 0.6, 1.2]", "vd = [0.05, 0.3, 0.6, 1.2]", "sweep vd_held_out differs"),
-], ids=["cells fingers", "cells drain area", "cells source perimeter", "knots inset", "knots drain bias",
+    ("insets", "inset = 0.02", "inset = 0.03", "sweep lengths differs"),
+    ("insets", "vd = [0.05, 0.15, 0.3, 1.2]", "vd = [0.05, 0.15, 0.45, 1.2]", "sweep vd differs"),
+    ("knots", "vd = [0.05, 0.6, 1.2]", "vd = [0.05, 0.3, 0.6, 1.2]", "sweep vd differs"),
+], ids=["cells fingers", "cells drain area", "cells source perimeter", "insets inset", "insets drain bias",
         "knots transfer drain bias"])
 def test_held_out_sweep_of_another_plan_refused(tmp_path, kind, old, new, message):
     plan = plan_module.load(SMALL)
     path = tmp_path / f"{kind}.npz"
-    {"cells": cells_sweep, "knots": knots_sweep}[kind](plan, plan.devices[0]).save(path)
+    (cells_sweep(plan, plan.devices[0]) if kind == "cells" else knots_sweep(plan, plan.devices[0], kind)).save(path)
     changed = tmp_path / "changed.toml"
     assert SMALL.read_text().count(old) == 1
     changed.write_text(SMALL.read_text().replace(old, new))
@@ -398,66 +398,70 @@ def test_held_out_sweep_of_another_plan_refused(tmp_path, kind, old, new, messag
         check_slice(Sweep.load(path), plan_module.load(changed), kind, plan.devices[0], TT, path)
 
 
-# The knots' sweep
+# The knots' and insets' sweeps
 
-def test_knots_grid_of_the_shipped_plan():
+def test_knots_and_insets_grids_of_the_shipped_plan():
     plan = plan_module.load()
-    axes = grid(plan, "knots")
-    assert list(axes.lengths) == [0.13, 0.1326, 0.1765, 0.18, 0.1836, 0.2745, 0.28, 0.2856, 0.4902, 0.5, 0.51, 0.9804,
-                                  1, 1.02, 1.9608, 2, 2.04, 4.902, 5, 5.1, 9.8039, 10]
-    held = dict(zip(axes.lengths.tolist(), axes.held_out.tolist()))
-    assert [length for length, out in held.items() if not out] == list(plan.transfer.lengths_fit)
+    knots, insets = grid(plan, "knots"), grid(plan, "insets")
+    assert list(knots.lengths) == list(plan.transfer.lengths_fit)
+    assert list(insets.lengths) == [0.1326, 0.1765, 0.1836, 0.2745, 0.2856, 0.4902, 0.51, 0.9804, 1.02, 1.9608, 2.04,
+                                    4.902, 5.1, 9.8039]
 
-    # Both ends of the first and of the last interval: each knot stands, and each inset length is held out.
-    assert [held[length] for length in (0.13, 0.1326, 0.1765, 0.18)] == [False, True, True, False]
-    assert [held[length] for length in (5, 5.1, 9.8039, 10)] == [False, True, True, False]
+    # Both ends of the first and of the last interval lie inside it.
+    assert list(insets.lengths[:2]) == [0.1326, 0.1765] and list(insets.lengths[-2:]) == [5.1, 9.8039]
 
-    # At a knot the drain biases that the transfer sweep lacks are held out, the others are its fit points again.
-    assert list(axes.vd) == [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]
-    assert list(axes.vd_held_out) == [False, True, True, True, True, True, True, True, False]
-    assert list(axes.vsb) == [0] and list(axes.vsb_held_out) == [False]
-    assert np.all(axes.widths == plan.transfer.width) and np.all(axes.fingers == 1)
-    assert not axes.drain_area.any() and not axes.source_perimeter.any()
-    assert list(axes.vg) == list(grid(plan, "transfer").vg)
-    sizes = instance_sizes(axes)
-    assert sizes[:3] == ["w=1u l=0.13u ng=1", "w=1u l=0.1326u ng=1", "w=1u l=0.1765u ng=1"]
-    assert sizes[-2:] == ["w=1u l=9.8039u ng=1", "w=1u l=10u ng=1"]
+    # At the knots the drain biases that the transfer sweep lacks, and at the inset lengths every one
+    assert list(knots.vd) == [0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45]
+    assert list(insets.vd) == [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]
+    for axes in (knots, insets):
+        assert axes.held_out.all() and not axes.vd_held_out.any()
+        assert list(axes.vsb) == [0] and list(axes.vsb_held_out) == [False]
+        assert np.all(axes.widths == plan.transfer.width) and np.all(axes.fingers == 1)
+        assert not axes.drain_area.any() and not axes.source_perimeter.any()
+        assert list(axes.vg) == list(grid(plan, "transfer").vg)
+    assert instance_sizes(knots)[:2] == ["w=1u l=0.13u ng=1", "w=1u l=0.18u ng=1"]
+    assert instance_sizes(insets)[-2:] == ["w=1u l=5.1u ng=1", "w=1u l=9.8039u ng=1"]
 
 
-def test_knots_deck_steps_the_drain_at_every_length():
+def test_knots_and_insets_decks_step_the_drain_at_every_length():
     plan = plan_module.load(SMALL)
     nmos, pmos = plan.devices
-    job = sweep_job(plan, "knots", nmos, TT)
-    assert "bd3 d3 0 V = V(sel) < 0.5 ? 0.05 : V(sel) < 1.5 ? 0.15 : V(sel) < 2.5 ? 0.3 : 1.2" in job.deck
-    assert "dc vg 0 1.5 0.05 vsel 0 3 1" in job.deck
-    assert [line.split(" ", 6)[6] for line in job.deck.splitlines() if line.startswith("x")] == [
-        "w=1u l=0.13u ng=1", "w=1u l=0.1326u ng=1", "w=1u l=0.9804u ng=1", "w=1u l=1u ng=1"]
-    assert job.points == 31 * 4
-    assert "bd0 d0 0 V = V(sel) < 0.5 ? -0.05 : V(sel) < 1.5 ? -0.15" in sweep_job(plan, "knots", pmos, TT).deck
+    knots, insets = (sweep_job(plan, kind, nmos, TT) for kind in ("knots", "insets"))
+    assert "bd1 d1 0 V = V(sel) < 0.5 ? 0.15 : 0.3" in knots.deck
+    assert "bd1 d1 0 V = V(sel) < 0.5 ? 0.05 : V(sel) < 1.5 ? 0.15 : V(sel) < 2.5 ? 0.3 : 1.2" in insets.deck
+    assert "dc vg 0 1.5 0.05 vsel 0 1 1" in knots.deck and "dc vg 0 1.5 0.05 vsel 0 3 1" in insets.deck
+    assert [line.split(" ", 6)[6] for line in knots.deck.splitlines() if line.startswith("x")] == [
+        "w=1u l=0.13u ng=1", "w=1u l=1u ng=1"]
+    assert [line.split(" ", 6)[6] for line in insets.deck.splitlines() if line.startswith("x")] == [
+        "w=1u l=0.1326u ng=1", "w=1u l=0.9804u ng=1"]
+    assert (knots.points, insets.points) == (31 * 2, 31 * 4)
+    assert "bd0 d0 0 V = V(sel) < 0.5 ? -0.05 : V(sel) < 1.5 ? -0.15" in sweep_job(plan, "insets", pmos, TT).deck
 
 
-def test_knots_decks_run_once_a_signoff_slice():
+@pytest.mark.parametrize("kind", ["knots", "insets"])
+def test_knots_and_insets_decks_run_once_a_signoff_slice(kind):
     plan = plan_module.load()
     selection = select(plan, find_kit())
-    assert sweep_stage.planned_runs(plan, selection, ("knots",)) == 6
-    assert [(kind, corner.name, corner.temp) for kind, corner, _ in selection.sweeps(("knots",))] == [
-        ("knots", name, temp) for name, temp in (("tt", 25), ("ff", -40), ("ss", 125)) for _ in range(2)]
+    assert sweep_stage.planned_runs(plan, selection, (kind,)) == 6
+    assert [(one, corner.name, corner.temp) for one, corner, _ in selection.sweeps((kind,))] == [
+        (kind, name, temp) for name, temp in (("tt", 25), ("ff", -40), ("ss", 125)) for _ in range(2)]
 
 
-def knots_sweep(plan, device):
-    axes = grid(plan, "knots")
+def knots_sweep(plan, device, kind="insets"):
+    axes = grid(plan, kind)
     currents = np.arange(1, np.prod(axes.shape) + 1, dtype=float).reshape(axes.shape) * 1e-9
-    return load_sweep(plan, "knots", device, TT, fake_vectors(plan, device, currents, currents * 1e6, "knots"),
-                      "test")
+    return load_sweep(plan, kind, device, TT, fake_vectors(plan, device, currents, currents * 1e6, kind), "test")
 
 
-def test_knots_sweep_round_trip(tmp_path):
+@pytest.mark.parametrize("kind, lengths, vd", [("knots", [0.13, 1.0], [0.15, 0.3]),
+                                               ("insets", [0.1326, 0.9804], [0.05, 0.15, 0.3, 1.2])])
+def test_knots_and_insets_sweeps_round_trip(tmp_path, kind, lengths, vd):
     plan = plan_module.load(SMALL)
-    sweep = knots_sweep(plan, plan.devices[1])
-    path = tmp_path / "knots.npz"
+    sweep = knots_sweep(plan, plan.devices[1], kind)
+    path = tmp_path / f"{kind}.npz"
     sweep.save(path)
     loaded = Sweep.load(path)
-    check_slice(loaded, plan, "knots", plan.devices[1], TT, path)
-    assert list(loaded.held_out) == [False, True, True, False]
-    assert list(loaded.vd_held_out) == [False, True, True, False]
+    check_slice(loaded, plan, kind, plan.devices[1], TT, path)
+    assert list(loaded.lengths) == lengths and list(loaded.vd) == vd
+    assert loaded.held_out.all() and not loaded.vd_held_out.any()
     assert np.array_equal(loaded.id, sweep.id)

@@ -2,16 +2,13 @@ import json
 import os
 from pathlib import Path
 
-import numpy as np
-
 from caswing import console, devices, files, fit, judge, model
 from caswing.extract import forked_map
-from caswing.judge import Points
 from caswing.leakage import Leakage, leakage_path, read_leakage
 from caswing.plan import Corner, Device, Plan
 from caswing.selection import Selection
 from caswing.stages.corners import corner_record
-from caswing.sweep import FIT_KINDS, KINDS, Sweep, SweepError, check_slice, sweep_path
+from caswing.sweep import KINDS, Sweep, SweepError, check_slice, sweep_path
 
 
 def record_path(build: Path, corner: Corner) -> Path:
@@ -27,15 +24,6 @@ def cells_floor(plan: Plan) -> float:
     return judge.FLOOR / max(instance.fingers for instance in plan.cells.instances)
 
 
-def fit_points(points: Points) -> Points:
-    """The points that the fit takes or judges: the held-out points and every point of the fit's own kinds.
-
-    A point of the knots' sweep that no class holds out repeats a transfer fit point from a deck of its own, so it
-    is dropped here, lest the fit take that point twice.
-    """
-    return points.subset(points.unseen | np.isin(points.kind, FIT_KINDS))
-
-
 def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device, leakage: Leakage) -> tuple[dict, float]:
     parts = []
     for kind in KINDS:
@@ -47,8 +35,8 @@ def _fit_slice(plan: Plan, build: Path, corner: Corner, device: Device, leakage:
         parts.append(fit.gather(sweep))
     where = f"{device.name} at {corner.name}"
     try:
-        result = fit.fit_device(fit_points(fit.combine(parts)), corner.temp, plan.transfer.lengths_fit,
-                                plan.transfer.width, leakage, plan.fit_vg_step, plan.fit_vd_step, plan.body.vd_stages,
+        result = fit.fit_device(fit.combine(parts), corner.temp, plan.transfer.lengths_fit, plan.transfer.width,
+                                leakage, plan.fit_vg_step, plan.fit_vd_step, plan.body.vd_stages,
                                 cells_floor(plan))
     except fit.FitError as error:
         raise fit.FitError(f"{where}: {error}") from None

@@ -22,6 +22,7 @@ def planned_runs(plan: Plan, selection: Selection, kinds: tuple[str, ...] = STAG
         "body": signoff_slices,
         "cells": signoff_slices,
         "knots": signoff_slices,
+        "insets": signoff_slices,
         "output": signoff_slices,
         # Plain, with the added resistance, and PSP's own as the section has it and with rsw1 at 0
         series.KIND: 4 * signoff_slices,

@@ -35,9 +35,9 @@ that everything that failed stands on `signoff/pending`.
 
 | command | reads | writes |
 |---|---|---|
-| `caswing sweep` | plan, kit | `build/sweeps/*.npz`, one a sweep kind, device, corner and temperature, the cells' and knots' sweeps included |
+| `caswing sweep` | plan, kit | `build/sweeps/*.npz`, one a sweep kind, device, corner and temperature, the cells', knots' and insets' sweeps included |
 | `caswing leakage` | plan, kit | `build/leakage/<corner>.json`, the drain leakage coefficients of each device and their errors against PSP's parts |
-| `caswing extract` | sweeps | `build/extract/thresholds-*.csv`, one a transfer, width or body sweep, and `build/extract/series-*.json`, one a device and corner; the cells' and knots' sweeps are judged and not extracted |
+| `caswing extract` | sweeps | `build/extract/thresholds-*.csv`, one a transfer, width or body sweep, and `build/extract/series-*.json`, one a device and corner; the cells', knots' and insets' sweeps are judged and not extracted |
 | `caswing bench level3` | `caswing/decks/level3.sp.j2` | `build/bench/level3.json`, and prints its two figures |
 | `caswing bench sections` | plan, kit | `build/bench/sections.json`, and prints `order_faults` |
 | `caswing fit` | sweeps, leakage records | `build/fit/<corner>.json`, one a corner, and `build/fit/<corner>-<device>-held-out.npz` |
@@ -102,7 +102,8 @@ subcircuit of each corner's section of the kit's `cornerMOSlv.lib`.
 | width | as transfer | as transfer | widths 0.42 to 1.12 um at L 0.13 um | W 0.84 um, 0.3 and 0.9 V |
 | body | as transfer | 0.05, 0.15, 0.3, 0.45, 0.6, 0.9 and 1.2 V | the seven cells' per-finger widths at L 0.13 um, Vsb 0 to 1.2 V | Vsb 0.45 V, W 0.84 um at every Vsb, 0.3 and 0.9 V |
 | cells | as transfer | 0.1 to 1.3 V, 0.1 V steps | the 12 distinct transistor lines of the seven cells at L 0.13 um, both devices' lines on each device, Vsb 0 to 0.9 V in 0.15 V steps | the whole sweep |
-| knots | as transfer | 0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45 and 1.5 V | the 8 fit lengths and 14 lengths inset from them, 22 lengths at W 1 um | the inset lengths, and at the fit lengths every drain bias but 0.05 and 1.5 V |
+| knots | as transfer | 0.1, 0.15, 0.45, 0.75, 1.05, 1.35 and 1.45 V | the 8 fit lengths at W 1 um | the whole sweep |
+| insets | as transfer | 0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45 and 1.5 V | 14 lengths inset from the fit lengths at W 1 um | the whole sweep |
 | output | 0.3 to 1.5 V, 0.1 V steps | 0 to 1.5 V, 10 mV steps | the transfer lengths at W 1 um | the held-out lengths and bands |
 | constant current | 0.6 to 1.5 V, 0.1 V steps | a forced current, at most 50 mV | L 1, 2, 5 and 10 um at W 1 um | none |
 | capacitance | 0 to 1.5 V, 20 mV steps | 0, 0.3, 0.6, 1.2 V | 0.13 um and the fit lengths at W 1 um, and the seven cells' widths at L 0.13 um | L 0.15 and 0.22 um, W 0.84 um, 0.3 V |
@@ -121,18 +122,20 @@ as `w=..u l=..u ng=N ad=.. as=.. pd=.. ps=..`, and its points keep the finger wi
 instance's whole current. `tests/test_plan.py` checks the shipped instances against the kit's netlist. The fit never
 sees the cells' sweep, and the devices bench judges it.
 
-The `[knots]` table gives `inset` and the drain biases `vd`. The knots' sweep runs at the transfer width at every
-knot, the fit lengths of `[transfer]`, and at two lengths inset from the ends of each interval between neighbouring
-knots, a(1 + `inset`) and b/(1 + `inset`) for the interval from a to b, each rounded to 0.1 nm. With the shipped
-inset of 0.02 these are 0.1326, 0.1765, 0.1836, 0.2745, 0.2856, 0.4902, 0.51, 0.9804, 1.02, 1.9608, 2.04, 4.902, 5.1
-and 9.8039 um. The plan is refused when an interval's two inset lengths do not lie apart and strictly inside it,
-when one falls on a length of the transfer sweep, and when a drain bias lies above the largest of the transfer
-sweep. The sweep file marks the inset lengths as held out, and of the drain biases those that the transfer sweep
-does not hold. At a knot and a transfer drain bias the sweep repeats a fit point of the transfer sweep, and the fit
-stage drops those points. The devices bench judges the rest. These points lie near the knots and between the
+The `[knots]` table gives `inset` and the drain biases `vd`, and two sweeps follow from it at the transfer width.
+The knots' sweep runs at every knot, the fit lengths of `[transfer]`, at the drain biases of `vd` that the
+transfer sweep lacks. The insets' sweep runs at every drain bias of `vd` at two lengths inset from the ends of each
+interval between neighbouring knots, a(1 + `inset`) and b/(1 + `inset`) for the interval from a to b, each rounded
+to 0.1 nm. With the shipped inset of 0.02 these are 0.1326, 0.1765, 0.1836, 0.2745, 0.2856, 0.4902, 0.51, 0.9804,
+1.02, 1.9608, 2.04, 4.902, 5.1 and 9.8039 um. The plan is refused when an interval's two inset lengths do not lie
+apart and strictly inside it, when one falls on a length of the transfer sweep, when a drain bias lies above the
+largest of the transfer sweep, and when no drain bias of `vd` is one that the transfer sweep lacks. Both sweeps are
+held out of the fit as a whole, and the devices bench judges them. Their points lie near the knots and between the
 transfer's drain biases, which the transfer sweep's held-out lengths and drain-bias bands do not reach. At a knot,
 the few points on the output sweep's 0.1 V gate steps and on the fit's 30 mV drain grid are fit points of the
-output sweep as well, and they are judged with the rest.
+output sweep as well, and they are judged with the rest. The two sweeps run in decks of their own, since ngspice
+found no DC operating point at Vg 0 V for one deck of all 22 lengths of the PMOS at `mos_ss` and -40 C, where the
+planted fault `sections_swapped` runs it.
 
 ## Threshold methods
 
@@ -370,7 +373,7 @@ each device and corner. The cells' length terms act on Vds, so this is where a n
 would show.
 
 The fit leaves out every point at a held-out length, at the held-out width, at the held-out source-bulk bias,
-in a held-out drain-bias band or of the cells' or knots' sweep, and every point under the floor, which at the
+in a held-out drain-bias band or of the cells', knots' or insets' sweep, and every point under the floor, which at the
 first fit length is the cells' length pass's lower floor. `build/fit/<corner>.json` holds, for each
 device, the parameters with their standard errors where lmfit gives them, the first-stage curves, the
 residuals by sweep kind and region, and the judgement. `build/fit/<corner>-<device>-held-out.npz` holds the
@@ -385,10 +388,9 @@ their own choosing, and with one worker in place of two. Each arm emits its card
 and the arms agree when the four devices figures and the worst error of every range lie within t of the
 shipped arm's (0.05 percentage point and 0.001 decade, `judge.AGREEMENT`) and the ranges and parameters that
 must stand on the pending list are the same. `reports/budget.md` gives its table on the shipped plan, and
-`tests/test_one_answer.py` runs it on the test plan. On the shipped plan the start and worker arms agree, and the
-kernel arm does not: on an AVX-512 host the PMOS cells' length pass at ss ends in another minimum, which moves
-the range `sg13_lv_pmos/ss/L0.13-0.18` (pending in both) by 9.9 percentage points and two parameters onto a
-bound.
+`tests/test_one_answer.py` runs it on the test plan. On the shipped plan, in the run of the change that knotted
+the drain terms, the four arms agree on an AVX-512 host, the kernel arm included, and the worker arm writes fit
+records equal to the bit to the shipped arm's.
 
 ### Judging and validity
 
@@ -400,7 +402,7 @@ magnitude of Id,fit / Id,PSP - 1, with a bound of 5%, and below it the magnitude
 with a bound of 0.05 decade. A point under the 10 pA floor is counted and not judged. A point held out for two
 reasons counts in both classes. The held-out classes are the lengths, the width, the body bias, the drain-bias
 bands, the cells, which holds every point of the cells' sweep and no other, and the knots, which holds every point
-of the knots' sweep that a fitted sweep does not hold and no other. A point of several fingers is judged on
+of the knots' and insets' sweeps and no other. A point of several fingers is judged on
 the instance's current, with each finger taking its share of the instance's drain area and perimeter, and its
 constant-current threshold is taken at the instance's whole W/L.
 
@@ -448,7 +450,7 @@ narrowest width in the held-out drain band at 0.3 V. The body sweep's drain bias
 seven fitted ones on the fit's CPU time, after both had been judged on `model.py` on a crossed body and drain
 sweep of the seven widths at one finger, where both met the bounds. The knotted drain terms and the cells' length
 value of the Coulomb strength were chosen among four variants by the worst errors on the held-out points, the
-knots' sweep included, so those points judged that choice as well.
+knots' and insets' sweeps included, so those points judged that choice as well.
 
 ## The emitted model
 
@@ -492,8 +494,8 @@ corner's card.
 
 ## The devices bench
 
-`caswing bench devices` runs the transfer, width, body, cells, knots and output decks of the sweeps twice at each
-corner: on PSP exactly as the sweep writes them, so that the cache gives them back, and on the compiled module,
+`caswing bench devices` runs the transfer, width, body, cells, knots, insets and output decks of the sweeps twice
+at each corner: on PSP exactly as the sweep writes them, so that the cache gives them back, and on the compiled module,
 where each kit instance becomes an instance of the corner's card. It judges the compiled model's drain current on
 the held-out points as the fit is judged and prints `nmos_above_pct`, `nmos_below_dec`, `pmos_above_pct` and
 `pmos_below_dec`, the worst error over the kept points. A point is kept unless its range is named on
@@ -531,10 +533,10 @@ larger figures of the first table come from kept ranges at other lengths.
 | ss | NMOS | 4.78% at W 1 um, Vgs 0.46 V, Vds 1 V, Vsb 0.9 V | 0.033 dec at W 0.42 um, Vgs 0.135 V, Vds 0.1 V, Vsb 0.3 V |
 | ss | PMOS | 2.18% at W 0.42 um, Vgs 0.45 V, Vds 0.2 V, Vsb 0 V | 0.013 dec at W 0.42 um, Vgs 0 V, Vds 0.3 V, Vsb 0 V |
 
-The bench runs 24 decks a corner, a PSP and a compiled deck of each of the six sweep kinds (transfer, width,
-body, cells, knots and output) for each device, and fails past that count. A cells' deck (the PMOS at ff) takes
-21.6 s of CPU on PSP and 8.8 s on the compiled model, a knots' deck (the PMOS at ff) 0.45 s on the compiled model,
-and the transfer, width, body and output decks compiled for three corners about 10 s together.
+The bench runs 28 decks a corner, a PSP and a compiled deck of each of the seven sweep kinds (transfer, width,
+body, cells, knots, insets and output) for each device, and fails past that count. A cells' deck (the PMOS at ff)
+takes 21.6 s of CPU on PSP and 8.8 s on the compiled model, and the transfer, width, body and output decks compiled
+for three corners about 10 s together.
 
 ## The sections bench
 
@@ -548,7 +550,7 @@ plan without 1.2 V on its gate and drain grids, fails the bench.
 ## Sweeps and cache
 
 Each deck holds one device at one corner and temperature, with one instance a length or width, or in the cells'
-deck a transistor line of the cells. The transfer, width, body, cells and knots decks
+deck a transistor line of the cells. The transfer, width, body, cells, knots and insets decks
 (`caswing/decks/gate.sp.j2`) sweep the gate inside a selector that steps through every body bias and, within
 each, every drain bias, so one nested `dc` sweep covers them all. The output deck (`caswing/decks/output.sp.j2`)
 sweeps the drain inside the gate steps and reads each drain current through a 0 V source. Every deck runs in its

@@ -52,39 +52,32 @@ pass takes most of the time, and it grows with the body sweep's points at the fi
 
 ## One answer
 
-`taskset -c 2-7 .venv/bin/python reports/one_answer.py --build build` ran the four arms one after the other at
-commit 88ec099 on the Intel Xeon host, each with its fit on two workers (one in the last arm), on the sweeps of
-the shipped plan and the pending list of that commit. The start arm of that run loaded numpy before caswing held
-its kernels, so on this host it also ran numpy's own AVX-512 kernels. The start arm was run again with the
-kernels held (`--arm started`, after the fix of its prelude), and its rows below are from that run. The largest
-range differences are against the shipped arm, over the 28 ranges of a corner, and the pending rows are the
-ranges that must stand by the guard band together with the parameters near a bound. The fit CPU time is that of
-the six fits of the arm.
+`taskset -c 2-7 .venv/bin/python reports/one_answer.py --build build --folder /tmp/d32/oa` ran the four arms one
+after the other at commit 7368149 on the Intel Xeon host, each with its fit on two workers (one in the last arm),
+on the sweeps of the shipped plan and the pending list of that commit. The largest range differences are against
+the shipped arm, over the 28 ranges of a corner, and the pending rows are the ranges that must stand by the guard
+band together with the parameters near a bound. The fit CPU time is that of the six fits of the arm.
 
 | corner | arm | `nmos_above_pct` | `nmos_below_dec` | `pmos_above_pct` | `pmos_below_dec` | largest range difference above (%) | below (dec) | pending rows | fit CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | shipped | 4.8853 | 0.04727 | 3.9196 | 0.04399 | | | 29 | 719.4 s |
-| tt | starts times 1 + 1e-4 | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0.0006 | 4.5e-07 | same | 778.6 s |
-| tt | own kernels | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0.00048 | 1.5e-07 | same | 732.4 s |
-| tt | one worker | 4.8853 | 0.04727 | 3.9196 | 0.04399 | 0 | 0 | same | 663.5 s |
-| ff | shipped | 4.3617 | 0.03784 | 3.4807 | 0.04808 | | | 36 | |
-| ff | starts times 1 + 1e-4 | 4.3617 | 0.03784 | 3.4807 | 0.04808 | 0.0029 | 1e-05 | same | |
-| ff | own kernels | 4.3617 | 0.03784 | 3.4807 | 0.04808 | 0.00055 | 8.3e-06 | same | |
-| ff | one worker | 4.3617 | 0.03784 | 3.4807 | 0.04808 | 0 | 0 | same | |
-| ss | shipped | 4.8547 | 0.03321 | 3.8725 | 0.03429 | | | 19 | |
-| ss | starts times 1 + 1e-4 | 4.8547 | 0.03321 | 3.8725 | 0.03429 | 0.0075 | 4.9e-05 | same | |
-| ss | own kernels | 4.8547 | 0.03321 | 3.8697 | 0.03429 | 9.9 | 0.11 | 2 differ | |
-| ss | one worker | 4.8547 | 0.03321 | 3.8725 | 0.03429 | 0 | 0 | same | |
+| tt | shipped | 4.3265 | 0.03982 | 4.3703 | 0.04771 | | | 24 | 451.8 s |
+| tt | starts times 1 + 1e-4 | 4.3265 | 0.03982 | 4.3703 | 0.04771 | 0.0011 | 6.9e-07 | same | 470.8 s |
+| tt | own kernels | 4.3265 | 0.03982 | 4.3703 | 0.04771 | 0.0007 | 4.5e-07 | same | 454.0 s |
+| tt | one worker | 4.3265 | 0.03982 | 4.3703 | 0.04771 | 0 | 0 | same | 448.5 s |
+| ff | shipped | 4.7358 | 0.04706 | 4.3029 | 0.02430 | | | 34 | |
+| ff | starts times 1 + 1e-4 | 4.7357 | 0.04710 | 4.3029 | 0.02442 | 0.0071 | 3.4e-05 | same | |
+| ff | own kernels | 4.7358 | 0.04706 | 4.3029 | 0.02429 | 5.3e-05 | 3.1e-07 | same | |
+| ff | one worker | 4.7358 | 0.04706 | 4.3029 | 0.02430 | 0 | 0 | same | |
+| ss | shipped | 4.7794 | 0.03941 | 3.8780 | 0.03437 | | | 16 | |
+| ss | starts times 1 + 1e-4 | 4.7795 | 0.03941 | 3.8780 | 0.03437 | 0.012 | 6.7e-05 | same | |
+| ss | own kernels | 4.7792 | 0.03941 | 3.8776 | 0.03437 | 0.016 | 9.5e-05 | same | |
+| ss | one worker | 4.7794 | 0.03941 | 3.8780 | 0.03437 | 0 | 0 | same | |
 
-The start and worker arms agree within t, 0.05 percentage point and 0.001 decade, and the worker arm wrote fit
-records equal to the bit to the shipped arm's. The kernel arm does not agree at ss. There the cells' length pass
-of the PMOS ends in another minimum on numpy's AVX-512 kernels: the range `sg13_lv_pmos/ss/L0.13-0.18` misses by
-22.1% and 0.064 decade against 32.2% and 0.173 decade, and `cbulk_cells` and `cells_field_1` end at a bound. The
-range stands on the pending list in both arms, and the four devices figures agree within t. With the pass's
-prior at 0.3 of the span in place of 1.0, the PMOS at ss ended in one minimum on both kernels but still 0.2
-percentage point apart in that range, and the change was not taken. On the test plan, at its fast corner alone,
-the start arm moves `pmos_below_dec` by 0.0019 decade on the AMD EPYC host of commit db2e06f and by less than t
-here, and that case stands as `miss:one_answer_test_plan`.
+All three arms agree with the shipped arm within t, 0.05 percentage point and 0.001 decade, and the worker arm
+wrote fit records equal to the bit to the shipped arm's. At commit 88ec099 the kernel arm did not agree at ss,
+where the PMOS cells' length pass ended in another minimum on numpy's AVX-512 kernels. On the test plan, at its
+fast corner alone, the start arm moves `pmos_below_dec` by 0.0019 decade on the AMD EPYC host of commit db2e06f and
+by less than t here, and that case stands as `miss:one_answer_test_plan`.
 
 ## Tests and CI
 

@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the fit tables of the other devices and corners, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 903591a3b9b6), commit 1bede597f176 with uncommitted changes, 2026-12-21 11:41 UTC.
+Run: plan `default` (default.toml, sha256 c2833227574b), commit 3bb536ddd13f with uncommitted changes, 2026-12-21 12:29 UTC.
 
 ## Devices and sweeps
 
@@ -21,7 +21,8 @@ Run: plan `default` (default.toml, sha256 903591a3b9b6), commit 1bede597f176 wit
 | width | 0 to 1.5 V in 5 mV steps | 0.05, 0.3, 0.6, 0.9, 1.2, 1.5 V | 0.13 um | 0.42, 0.55, 0.74, 1, 1.12 um | 0 V | widths 0.84 um |
 | body | 0 to 1.5 V in 5 mV steps | 0.05, 0.15, 0.3, 0.45, 0.6, 0.9, 1.2 V | 0.13 um | 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0, 0.3, 0.6, 0.9, 1.2 V | body bias 0.45 V, and the held-out widths at every body bias |
 | cells | 0 to 1.5 V in 5 mV steps | 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3 V | 0.13 um | 12 transistor lines of the cells, fingers of 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9 V | the whole sweep |
-| knots | 0 to 1.5 V in 5 mV steps | 0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5 V | the fit lengths, and 0.1326, 0.1765, 0.1836, 0.2745, 0.2856, 0.4902, 0.51, 0.9804, 1.02, 1.9608, 2.04, 4.902, 5.1, 9.8039 um, each inset by a factor of 1.02 from a knot | 1 um | 0 V | the inset lengths, and at the knots the drain biases that the transfer sweep lacks |
+| knots | 0 to 1.5 V in 5 mV steps | 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45 V | the fit lengths | 1 um | 0 V | the whole sweep |
+| insets | 0 to 1.5 V in 5 mV steps | 0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5 V | 0.1326, 0.1765, 0.1836, 0.2745, 0.2856, 0.4902, 0.51, 0.9804, 1.02, 1.9608, 2.04, 4.902, 5.1, 9.8039 um, each inset by a factor of 1.02 from a knot | 1 um | 0 V | the whole sweep |
 | output | 0.3 to 1.5 V in 0.1 V steps | 0 to 1.5 V in 10 mV steps | as transfer | 1 um | 0 V | lengths as transfer |
 | constant current | 0.6 to 1.5 V in 0.1 V steps | a forced current, at most 50 mV | 1, 2, 5, 10 um | 1 um | 0 V | none |
 | capacitance | 0 to 1.5 V in 20 mV steps | 0, 0.3, 0.6, 1.2 V | 0.13, 0.18, 0.28, 0.5, 1, 2, 5, 10 um at W 1 um, and the widths at L 0.13 um | 0.42, 0.55, 0.72, 0.74, 0.84, 1, 1.12 um | 0 V | lengths 0.15, 0.22 um, widths 0.84 um |
@@ -271,7 +272,7 @@ PSP's operating-point capacitances of the reference device (L 0.13 um, W 1 um) a
 
 ## Fit of the single-equation model
 
-Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the two stages of the subthreshold-swing paper, a last pass over the fit curves beyond the first fit length and a pass of the cells' length terms over the fit curves at that length. The fit never sees the held-out lengths, width, body bias, drain-bias bands, cells' sweep or knots' sweep, and the model is judged on those points alone. Each point is judged on drain current at the drain terminal. At or above the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of 5%, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of 0.05 decades. Points under the 10 pA floor are counted and not judged. The fit record leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and `caswing fit` prints it instead.
+Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the two stages of the subthreshold-swing paper, a last pass over the fit curves beyond the first fit length and a pass of the cells' length terms over the fit curves at that length. The fit never sees the held-out lengths, width, body bias, drain-bias bands, cells' sweep or knots' sweeps, and the model is judged on those points alone. Each point is judged on drain current at the drain terminal. At or above the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of 5%, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of 0.05 decades. Points under the 10 pA floor are counted and not judged. The fit record leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and `caswing fit` prints it instead.
 
 Nine terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`, `v1body`), the gate term (`ngate`), the width term (`nwidth`, `wvth`, `wbeta`, `dwidth`), the mobility drain share (`mobility_share`), the mobility length term (`theta1l`, `theta2l`), the mobility body term (`theta1body`), the Coulomb term (`coulomb`, `cbulk`) and the charge term (`dcharge`). The current factor, the drain slope of ln n and the logarithm of the drain term's factor at each fit length are our own as well. The knotted drain terms act on the scalars' set alone, and the fit holds their first knot at the value of the second. At the cells' length the model takes our own cells' length terms, a second-order polynomial in 1/W, the body depletion and Vds on the threshold and on the logarithms of n, the current factor, the Coulomb strength, the critical field and the smoothing exponent, the last four first order in Vds, and values of its own for 17 scalars, `theta1_cells`, `theta2_cells`, `ec_cells`, `ld_cells`, `rds_cells`, `smoothing_cells`, `r0_cells`, `r1_cells`, `v1_cells`, `ngate_cells`, `mobility_share_cells`, `theta1body_cells`, `cbulk_cells`, `dcharge_cells`, `dwidth_cells`, `v1body_cells` and `coulomb_cells`. They are fitted on the points at the first fit length alone. Between the first two fit lengths the model blends the logarithms of the currents of that set and of the scalars alone. Each parameter table gives the source of every parameter.
 
@@ -410,18 +411,18 @@ Errors on the held-out points by class. A point held out for more than one reaso
 | held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 9157 | 1359 | 0.0398 dec | 0.05 dec | meets | sg13_lv_nmos L 7 um W 1 um Vgs 0 V Vds 0.3 V Vsb 0 V tt (transfer sweep) |
 | the cells' transistors (12 lines at L 0.13 um) | above | 229846 | 0 | 5.272% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.48 V Vds 1.3 V Vsb 0.9 V tt (cells sweep) |
 | the cells' transistors (12 lines at L 0.13 um) | below | 89671 | 9175 | 0.0332 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.395 V Vds 1.3 V Vsb 0.9 V tt (cells sweep) |
-| the lengths at and inset from the knots (22 lengths at W 1 um) | above | 45896 | 0 | 5.688% | 5% | misses | sg13_lv_nmos L 0.2745 um W 1 um Vgs 0.265 V Vds 1.5 V Vsb 0 V tt (knots sweep) |
-| the lengths at and inset from the knots (22 lengths at W 1 um) | below | 8866 | 20 | 0.0385 dec | 0.05 dec | meets | sg13_lv_nmos L 0.1765 um W 1 um Vgs 0.265 V Vds 1.5 V Vsb 0 V tt (knots sweep) |
+| the lengths at and inset from the knots (22 lengths at W 1 um) | above | 45896 | 0 | 5.688% | 5% | misses | sg13_lv_nmos L 0.2745 um W 1 um Vgs 0.265 V Vds 1.5 V Vsb 0 V tt (insets sweep) |
+| the lengths at and inset from the knots (22 lengths at W 1 um) | below | 8866 | 20 | 0.0385 dec | 0.05 dec | meets | sg13_lv_nmos L 0.1765 um W 1 um Vgs 0.265 V Vds 1.5 V Vsb 0 V tt (insets sweep) |
 
 ## Emitted model against PSP
 
-Each fitted card is written as a `.model` card of the Verilog-A module `veriloga/caswing_mos.va`, which OpenVAF compiles and ngspice loads. The devices bench runs the transfer, width, body, cells, knots and output decks of the sweeps twice, on PSP and on the compiled module, with identical netlists, and judges the held-out points as the fit is judged. Each figure is the worst error over the kept points: those of every range that `signoff/pending` does not name, and those of the range that the rebuilt cells use, which is never left out.
+Each fitted card is written as a `.model` card of the Verilog-A module `veriloga/caswing_mos.va`, which OpenVAF compiles and ngspice loads. The devices bench runs the transfer, width, body, cells, knots, insets and output decks of the sweeps twice, on PSP and on the compiled module, with identical netlists, and judges the held-out points as the fit is judged. Each figure is the worst error over the kept points: those of every range that `signoff/pending` does not name, and those of the range that the rebuilt cells use, which is never left out.
 
 | corner | nmos above (%) | nmos below (dec) | pmos above (%) | pmos below (dec) | ranges kept | ranges left out | decks run | decks cached |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.3265 | 0.03982 | 4.3703 | 0.04771 | 21 | 7 | 0 | 24 |
-| ff | 4.7358 | 0.04706 | 4.3029 | 0.02430 | 7 | 21 | 0 | 24 |
-| ss | 4.7794 | 0.03941 | 3.8780 | 0.03437 | 21 | 7 | 0 | 24 |
+| tt | 4.3265 | 0.03982 | 4.3703 | 0.04771 | 21 | 7 | 4 | 24 |
+| ff | 4.7358 | 0.04706 | 4.3029 | 0.02430 | 7 | 21 | 4 | 24 |
+| ss | 4.7794 | 0.03941 | 3.8780 | 0.03437 | 21 | 7 | 4 | 24 |
 
 The range of the rebuilt cells at each corner is L 0.13 um, the cell widths, |Vds| up to the corner's supply and |Vsb| up to 0.9 V. A miss there fails the bench.
 
@@ -548,7 +549,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 903591a3b9b6), commit 1bede597f176 with uncommitted changes, 2026-12-21 11:41 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 c2833227574b), commit 3bb536ddd13f with uncommitted changes, 2026-12-21 12:29 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
