@@ -19,6 +19,15 @@ from caswing.sweep import KINDS, sweep_job
 SMALL = Path(__file__).parent / "cases" / "plan_small.toml"
 
 
+def refused(path: Path, message: str, tmp_path: Path, error_line) -> None:
+    """The plan reader and `caswing sweep` both refuse the plan at PATH, each with the one line of MESSAGE."""
+    with pytest.raises(PlanError) as raised:
+        plan_module.load(path)
+    assert str(raised.value) == f"{path}: {message}"
+    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
+    assert error_line() == f"{path}: {message}"
+
+
 def test_shipped_plan_reads():
     plan = plan_module.load()
     assert [d.name for d in plan.devices] == ["sg13_lv_nmos", "sg13_lv_pmos"]
@@ -108,11 +117,7 @@ WRONG_VALUES = [
 @pytest.mark.parametrize("old, new, message", WRONG_VALUES, ids=[case[1][:40] for case in WRONG_VALUES])
 def test_wrong_value_is_one_line_error(tmp_path, error_line, old, new, message):
     path = edited(tmp_path, old, new)
-    with pytest.raises(PlanError) as raised:
-        plan_module.load(path)
-    assert str(raised.value) == f"{path}: {message}"
-    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
-    assert error_line() == f"{path}: {message}"
+    refused(path, message, tmp_path, error_line)
 
 
 def without_table(tmp_path, table: str, replacement: str):
@@ -356,11 +361,7 @@ def test_deck_points_at_and_past_the_limit(tmp_path, error_line, kind, old, new,
 
     path = with_limit(tmp_path, old, new, limit - 1, cells, body, knots)
     message = f"[{kind}] one deck holds {points}, above [limits] deck_points {limit - 1}"
-    with pytest.raises(PlanError) as raised:
-        plan_module.load(path)
-    assert str(raised.value) == f"{path}: {message}"
-    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
-    assert error_line() == f"{path}: {message}"
+    refused(path, message, tmp_path, error_line)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -397,11 +398,7 @@ def test_large_decks_refused_before_any_array(tmp_path, error_line, old, new, me
 def test_garbled_deck_limit_is_one_line_error(tmp_path, error_line, limits, message):
     path = tmp_path / "plan.toml"
     path.write_text(plan_module.shipped_plan().read_text() + f"\n[limits]\n{limits}\n")
-    with pytest.raises(PlanError) as raised:
-        plan_module.load(path)
-    assert str(raised.value) == f"{path}: {message}"
-    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
-    assert error_line() == f"{path}: {message}"
+    refused(path, message, tmp_path, error_line)
 
 
 def test_limits_not_a_table(tmp_path, error_line):
@@ -706,22 +703,14 @@ KNOTS_GARBLED = [
 @pytest.mark.parametrize("old, new, message", KNOTS_GARBLED, ids=[case[2] for case in KNOTS_GARBLED])
 def test_knots_missing_or_garbled_key_fails(tmp_path, error_line, old, new, message):
     path = edited(tmp_path, old, new)
-    with pytest.raises(PlanError) as raised:
-        plan_module.load(path)
-    assert str(raised.value) == f"{path}: {message}"
-    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
-    assert error_line() == f"{path}: {message}"
+    refused(path, message, tmp_path, error_line)
 
 
 def test_knots_table_missing_fails(tmp_path, error_line):
     text = open(SMALL).read()
     path = tmp_path / "plan.toml"
     path.write_text(text[:text.index("[knots]")] + text[text.index("[output]"):])
-    with pytest.raises(PlanError) as raised:
-        plan_module.load(path)
-    assert str(raised.value) == f"{path}: missing key ['knots'] at top level"
-    assert main(["sweep", "--plan", str(path), "--build", str(tmp_path / "build")]) == 1
-    assert error_line() == f"{path}: missing key ['knots'] at top level"
+    refused(path, "missing key ['knots'] at top level", tmp_path, error_line)
 
     path = without_table(tmp_path, "[knots]", "knots = 0.02")
     with pytest.raises(PlanError) as raised:

@@ -52,11 +52,11 @@ pass takes most of the time, and it grows with the body sweep's points at the fi
 
 ## One answer
 
-`taskset -c 2-7 .venv/bin/python reports/one_answer.py --build build --folder /tmp/d32/oa` ran the four arms one
-after the other at commit 7368149 on the Intel Xeon host, each with its fit on two workers (one in the last arm),
-on the sweeps of the shipped plan and the pending list of that commit. The largest range differences are against
-the shipped arm, over the 28 ranges of a corner, and the pending rows are the ranges that must stand by the guard
-band together with the parameters near a bound. The fit CPU time is that of the six fits of the arm.
+`taskset -c 2-7 .venv/bin/python reports/one_answer.py --build build`, with `--folder` set to a scratch folder, ran
+the four arms one after the other at commit 7368149 on the Intel Xeon host, each with its fit on two workers (one in
+the last arm), on the sweeps of the shipped plan and the pending list of that commit. The largest range differences
+are against the shipped arm, over the 28 ranges of a corner, and the pending rows are the ranges that must stand by
+the guard band together with the parameters near a bound. The fit CPU time is that of the six fits of the arm.
 
 | corner | arm | `nmos_above_pct` | `nmos_below_dec` | `pmos_above_pct` | `pmos_below_dec` | largest range difference above (%) | below (dec) | pending rows | fit CPU |
 |---|---|---|---|---|---|---|---|---|---|
