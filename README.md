@@ -406,16 +406,18 @@ of the knots' and insets' sweeps and no other. A point of several fingers is jud
 the instance's current, with each finger taking its share of the instance's drain area and perimeter, and its
 constant-current threshold is taken at the instance's whole W/L.
 
-A device range is a device, corner, length interval between neighbouring fit lengths, and region. The report's
-validity table gives each range its worst error and its point, and the model is claimed valid only in the
-ranges that meet their bound. Each range that misses stands on `signoff/pending` as a `range:` row with its
-worst error. The ranges are judged on the compiled model in the devices bench, which agrees with the fit's
-own judgement of `model.py` range by range, and `python -m caswing.pending ... --devices build/bench/devices`
-checks the rows with a guard band of t, the tolerance within which two fits of the same sweeps must agree
-(0.05 percentage point above threshold and 0.001 decade below, `judge.AGREEMENT`). It fails when a range whose
-worst error lies above the bound less t has no row, and when a row names a range whose worst error lies below
-the bound less 2t. A row between the two may stand, so that the rows written on one host still hold on a host
-whose fit agrees within t.
+A device range is a device, corner, length interval between neighbouring fit lengths, and region. Away from the
+cells' length a range is fitted and judged at W 1 um and Vsb 0 alone, since the width and body terms are fitted at
+0.13 um. With source-bulk bias there, or at a per-finger width outside 0.42 to 1.12 um at any length, the model is
+not claimed valid and can miss its bounds by far. The report's validity table gives each range its worst error and
+its point, and the model is claimed valid only in the ranges that meet their bound. Each range that misses stands
+on `signoff/pending` as a `range:` row with its worst error. The ranges are judged on the compiled model in the
+devices bench, which agrees with the fit's own judgement of `model.py` range by range, and
+`python -m caswing.pending ... --devices build/bench/devices` checks the rows with a guard band of t, the
+tolerance within which two fits of the same sweeps must agree (0.05 percentage point above threshold and 0.001
+decade below, `judge.AGREEMENT`). It fails when a range whose worst error lies above the bound less t has no row,
+and when a row names a range whose worst error lies below the bound less 2t. A row between the two may stand, so
+that the rows written on one host still hold on a host whose fit agrees within t.
 
 On the shipped plan, `caswing run --jobs 6` on the working tree of the change that knotted the drain terms gives
 the fit figures below, judged on `model.py` with the leakage. The points fitted are those on the fit's grid, and
@@ -463,11 +465,13 @@ same parts at the source.
 bias points of both types, both signs of Vds, below and above threshold, with source-bulk bias and at lengths on
 and between knots, and at 8 points at ss far below threshold where the leakage carries more than 90% of the
 current, within 0.1% (they agree to about 1e-13), and the source leakage at 6 points at ss. The module carries
-no charges or gate-channel current yet.
+no charges or gate-channel current yet. A cell rebuilt on it therefore draws less state leakage than on PSP,
+beyond the bound at tt and ff, because the gate current of its on devices is missing.
 
 | instance parameter | meaning |
 |---|---|
-| `w`, `l` | finger width times `ng`, and length, in metres as the kit's netlists give them |
+| `w` | finger width times `ng`, in metres as the kit's netlists give it; fitted on per-finger widths of 0.42 to 1.12 um |
+| `l` | length, in metres as the kit's netlists give it |
 | `ng` | number of fingers; each carries the current of width `w`/`ng` and its share of the drain |
 | `ad`, `pd` | drain area and perimeter over all fingers, in m² and m; when zero, the kit's drain for `w` and `ng` |
 | `as`, `ps` | source area and perimeter over all fingers, in m² and m; when zero, the kit's source for `w` and `ng` |
