@@ -613,28 +613,28 @@ level-3 table from that file.
 
 ## Tests and CI
 
-`make test` runs the unit tests in two pytest workers, each taking whole modules, around one whole
-`caswing run` of the test plan that the session makes once and that tests which change files copy. A test case
-that fails stays in as a strict xfail whose reason is a `miss:` row of `signoff/pending` with what the case
-measured, and `tests/test_misses.py` holds the two lists together. A case that fails on one host and passes on
-another is listed without strict, and its row says so. The tests hold numpy and OpenBLAS to the kernels and the
-single thread that `caswing` takes (`cli.hold_kernels`), since they compare what caswing writes in the test
-process with what the session build wrote in its own. A `miss:bound/` row belongs to a fit
-parameter near a bound and is checked against the fit records instead. `pytest -s tests/test_second_derivative_window.py` prints the distance of the second-derivative
-threshold from the constant-current one at every length of the shipped plan at tt. `.ci/run` installs what it uses, runs `make test`, `caswing run` and
-`signoff run signoff/caswing.toml`, refuses an accuracy row of a defined bench on the pending list, checks the
-range rows against the devices records and the bound rows against the fit records, and prints
-`signoff/pending`. `signoff` runs each bench once for each corner, all at the same time, so the
-benches' commands in `signoff/caswing.toml` give each run a build folder of its own under `$SIGNOFF_DIR` and
-share the cache that `caswing run` filled. The planted fault `sections_swapped`
-(`tests/faults/sections_swapped.patch`) maps the fast corner to `mos_ss` and the slow one to `mos_ff`, and
-its build runs `caswing sweep` again with the patch. The planted faults `threshold_mv_as_v` and
-`swing_terms_swapped` change the card writer, the first to write the NMOS Vth0 knots in millivolts as volts and
-the second to exchange the Vds slope `a1` and intercept `a2` of n, and their builds run `caswing emit` again.
-signoff catches a fault only where its row passes without it. On the shipped plan it catches both: the
-unpatched model meets the `devices` rows, and the patched ones miss them at every corner (100.0006% and 8.84
-decades at tt under the first, 6510% and 6.56 decades under the second). `tests/test_faults.py` runs the same
-check on the two-length test plan, whose unpatched model already misses, so its two cases stand as `miss:` rows
-with what they measured. The commands of the devices bench and of these faults run `python -m caswing` from
-the project's root, so that a fault's copy runs its own patched source.
-The design review and the test that covers each of its findings are in `doc/design_review.rst`.
+`make test` runs the unit tests in two pytest workers, each taking whole modules, around one whole `caswing run`
+of the test plan that the session makes once and that tests which change files copy. A test case that fails stays
+in as a strict xfail whose reason is a `miss:` row of `signoff/pending` with what the case measured, and
+`tests/test_misses.py` holds the two lists together. A case that fails on one host and passes on another is listed
+without strict, and its row says so. The tests hold numpy and OpenBLAS to the kernels and the single thread that
+`caswing` takes (`cli.hold_kernels`), since they compare what caswing writes in the test process with what the
+session build wrote in its own. A `miss:bound/` row belongs to a fit parameter near a bound and is checked against
+the fit records instead. `pytest -s tests/test_second_derivative_window.py` prints the distance of the
+second-derivative threshold from the constant-current one at every length of the shipped plan at tt. `.ci/run`
+installs what it uses, runs `make test`, `caswing run` and `signoff run signoff/caswing.toml`, refuses an accuracy
+row of a defined bench on the pending list, checks the range rows against the devices records and the bound rows
+against the fit records, and prints `signoff/pending`. `signoff` runs each bench once for each corner, all at the
+same time, so the benches' commands in `signoff/caswing.toml` give each run a build folder of its own under
+`$SIGNOFF_DIR` and share the cache that `caswing run` filled. The planted fault `sections_swapped`
+(`tests/faults/sections_swapped.patch`) maps the fast corner to `mos_ss` and the slow one to `mos_ff`, and its
+build runs `caswing sweep` again with the patch. The planted faults `threshold_mv_as_v` and `swing_terms_swapped`
+change the card writer, the first to write the NMOS Vth0 knots in millivolts as volts and the second to exchange
+the Vds slope `a1` and intercept `a2` of n, and their builds run `caswing emit` again. signoff catches a fault
+only where its row passes without it. On the shipped plan it catches both: the unpatched model meets the `devices`
+rows, and the patched ones miss them at every corner (100.0006% and 8.84 decades at tt under the first, 6510% and
+6.56 decades under the second). `tests/test_faults.py` runs the same check on the two-length test plan, whose
+unpatched model already misses, so its two cases stand as `miss:` rows with what they measured. The commands of
+the devices bench and of these faults run `python -m caswing` from the project's root, so that a fault's copy runs
+its own patched source. The design review and the test that covers each of its findings are in
+`doc/design_review.rst`.
