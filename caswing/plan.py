@@ -108,13 +108,14 @@ class CellsSweep:
 
 @dataclass(frozen=True)
 class KnotsSweep:
-    """Gate sweeps at the transfer width at every knot, the transfer's fit lengths, at the drain biases of vd that
-    the transfer sweep lacks, and at the lengths inset from both knots of each interval by the factor 1 + inset,
-    rounded to 0.1 nm, at every drain bias of vd."""
+    """Gate sweeps at the transfer width at every length of the transfer sweep, the knots and the held-out lengths,
+    at the drain biases of vd that the transfer sweep lacks, and at the lengths inset from both knots of each
+    interval by the factor 1 + inset, rounded to 0.1 nm, at every drain bias of vd."""
     inset: float
     vd: tuple[float, ...]
     knots: tuple[float, ...]
     vd_at_knots: tuple[float, ...]
+    transfer_lengths: tuple[float, ...]
 
     @property
     def lengths_held_out(self) -> tuple[float, ...]:
@@ -122,7 +123,7 @@ class KnotsSweep:
 
     @property
     def lengths(self) -> tuple[float, ...]:
-        return tuple(sorted(self.knots + self.lengths_held_out))
+        return tuple(sorted(self.transfer_lengths + self.lengths_held_out))
 
 
 def inset_lengths(knots: tuple[float, ...], inset: float) -> tuple[float, ...]:
@@ -483,7 +484,7 @@ def _knots(data: dict, transfer: Transfer, path: Path) -> KnotsSweep:
     if not at_knots:
         raise PlanError(f"{path}: {where} vd holds no drain bias that the transfer sweep lacks, so the sweep at the "
                         "knots would be empty")
-    knots = KnotsSweep(inset, vd, transfer.lengths_fit, at_knots)
+    knots = KnotsSweep(inset, vd, transfer.lengths_fit, at_knots, transfer.lengths)
 
     # Each interval's two inset lengths, checked as the deck writes them
     insets = knots.lengths_held_out
@@ -697,7 +698,7 @@ def deck_sizes(plan: Plan) -> dict[str, tuple[tuple[int, ...], int]]:
         "width": (gate, len(plan.width.widths)),
         "body": ((transfer.vg_points, len(body.vd), len(body.vsb)), len(body.widths)),
         "cells": ((transfer.vg_points, len(plan.cells.vd), len(plan.cells.vsb)), len(plan.cells.instances)),
-        "knots": ((transfer.vg_points, len(plan.knots.vd_at_knots)), len(plan.knots.knots)),
+        "knots": ((transfer.vg_points, len(plan.knots.vd_at_knots)), len(plan.knots.transfer_lengths)),
         "insets": ((transfer.vg_points, len(plan.knots.vd)), len(plan.knots.lengths_held_out)),
         "output": ((output.vg_points, output.vd_points), len(transfer.lengths)),
         "series": ((series.vg_points,), probed),

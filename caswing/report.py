@@ -172,7 +172,7 @@ def sweep_table(plan: Plan) -> list[str]:
                  f"{len(cells.instances)} transistor lines of the cells, fingers of {', '.join(fingers)} um | "
                  f"{listed(cells.vsb, 'V')} | the whole sweep |")
     knots = plan.knots
-    lines.append(f"| knots | {gate} | {listed(knots.vd_at_knots, 'V')} | the fit lengths | {transfer.width:g} um | "
+    lines.append(f"| knots | {gate} | {listed(knots.vd_at_knots, 'V')} | lengths as transfer | {transfer.width:g} um | "
                  "0 V | the whole sweep |")
     lines.append(f"| insets | {gate} | {listed(knots.vd, 'V')} | {listed(knots.lengths_held_out, 'um')}, each "
                  f"inset by a factor of {1 + knots.inset:g} from a knot | {transfer.width:g} um | 0 V | "
@@ -489,7 +489,7 @@ def held_out_classes(plan: Plan) -> dict[str, str]:
             "body": f"held-out body bias ({listed(plan.body.vsb_held_out, 'V')})",
             "drain": f"held-out drain biases ({bands})",
             "cells": f"the cells' transistors ({len(cells.instances)} lines at L {cells.length:g} um)",
-            "knots": f"the lengths at and inset from the knots ({len(plan.knots.lengths)} lengths at W "
+            "knots": f"the transfer lengths and those inset from the knots ({len(plan.knots.lengths)} lengths at W "
                      f"{plan.transfer.width:g} um)"}
 
 

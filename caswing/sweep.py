@@ -144,7 +144,7 @@ def _knots_grid(plan: Plan, kind: str, gate: np.ndarray) -> Grid:
     # ngspice found no DC operating point at Vg 0 V, where 16 of them took one.
     knots = plan.knots
     if kind == "knots":
-        lengths, vd = np.array(knots.knots), np.array(knots.vd_at_knots)
+        lengths, vd = np.array(knots.transfer_lengths), np.array(knots.vd_at_knots)
     else:
         lengths, vd = np.array(knots.lengths_held_out), np.array(knots.vd)
     count = len(lengths)

@@ -302,7 +302,7 @@ def test_compiled_deck_of_the_cells_carries_each_line_over(tmp_path):
     assert pair.compiled.points == pair.psp.points == 31 * 4
 
 
-@pytest.mark.parametrize("kind, lengths, drains", [("knots", ("0.13", "1"), 2), ("insets", ("0.1326", "0.9804"), 4)])
+@pytest.mark.parametrize("kind, lengths, drains", [("knots", ("0.13", "0.5", "1"), 2), ("insets", ("0.1326", "0.9804"), 4)])
 def test_compiled_decks_of_the_knots_and_insets_place_each_length(tmp_path, kind, lengths, drains):
     plan = plan_module.load(SMALL)
     pmos = plan.devices[1]
@@ -459,14 +459,15 @@ def test_stage_judges_the_compiled_decks_against_psp(tmp_path, stand_in, monkeyp
     assert np.array_equal(in_range[cells], points.width[cells] == 0.74)
     assert record.devices["sg13_lv_nmos"].judgement.tally("cells", "above").judged > 0
 
-    # The bench takes every point of the knots' and insets' sweeps, in class knots. At the knots they lie at the
-    # drain biases that the transfer sweep lacks (0.15 and 0.3 V on the small plan).
+    # The bench takes every point of the knots' and insets' sweeps, in class knots. At the transfer lengths they lie
+    # at the drain biases that the transfer sweep lacks (0.15 and 0.3 V on the small plan).
     knots = np.isin(points.kind, ("knots", "insets"))
-    assert np.array_equal(points.held["knots"], knots) and knots.sum() == 12 * 31
+    assert np.array_equal(points.held["knots"], knots) and knots.sum() == 14 * 31
     at_knot = points.kind == "knots"
-    assert sorted(set(points.vds[at_knot])) == [0.15, 0.3] and sorted(set(points.length[at_knot])) == [0.13, 1.0]
+    assert sorted(set(points.vds[at_knot])) == [0.15, 0.3]
+    assert sorted(set(points.length[at_knot])) == [0.13, 0.5, 1.0]
     assert sorted(set(points.vds[knots & ~at_knot])) == [0.05, 0.15, 0.3, 1.2]
-    assert sorted(set(points.length[knots])) == [0.13, 0.1326, 0.9804, 1.0]
+    assert sorted(set(points.length[knots])) == [0.13, 0.1326, 0.5, 0.9804, 1.0]
     assert record.devices["sg13_lv_pmos"].judgement.tally("knots", "above").judged > 0
 
     # A second run takes every deck from the cache.

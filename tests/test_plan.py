@@ -281,7 +281,7 @@ def test_body_widths_are_the_cell_widths():
     assert sorted(widths) == list(plan_module.load().body.widths) == list(plan_module.load().capacitance.widths)
 
 
-SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 88494, "cells": 328692, "knots": 16856, "insets": 37926,
+SHIPPED_DECKS = {"transfer": 27090, "width": 10836, "body": 88494, "cells": 328692, "knots": 31605, "insets": 37926,
                  "output": 29445, "series": 50, "capacitance": 4864, "leakage": 32361}
 
 # The cells' deck is the largest of the shipped plan, so the cases of the other kinds take it down to one drain and
@@ -608,8 +608,8 @@ def test_cells_table_missing_or_empty_fails(tmp_path, error_line):
 
 # The knots' sweep
 
-SHIPPED_LENGTHS = [0.13, 0.1326, 0.1765, 0.18, 0.1836, 0.2745, 0.28, 0.2856, 0.4902, 0.5, 0.51, 0.9804, 1, 1.02, 1.9608,
-                   2, 2.04, 4.902, 5, 5.1, 9.8039, 10]
+SHIPPED_LENGTHS = [0.13, 0.1326, 0.15, 0.1765, 0.18, 0.1836, 0.22, 0.2745, 0.28, 0.2856, 0.35, 0.4902, 0.5, 0.51, 0.7,
+                   0.9804, 1, 1.02, 1.4, 1.9608, 2, 2.04, 3, 4.902, 5, 5.1, 7, 9.8039, 10]
 
 
 def shipped_edited(tmp_path, old, new):
@@ -627,6 +627,7 @@ def test_shipped_knots_read():
     assert knots.vd == (0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5)
     assert knots.vd_at_knots == (0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45)
     assert knots.knots == plan.transfer.lengths_fit
+    assert knots.transfer_lengths == plan.transfer.lengths
     assert list(knots.lengths) == SHIPPED_LENGTHS
     assert list(knots.lengths_held_out) == [0.1326, 0.1765, 0.1836, 0.2745, 0.2856, 0.4902, 0.51, 0.9804, 1.02, 1.9608,
                                             2.04, 4.902, 5.1, 9.8039]
@@ -640,7 +641,7 @@ def test_shipped_knots_read():
 def test_small_plan_knots_read():
     knots = plan_module.load(SMALL).knots
     assert (knots.inset, knots.vd, knots.vd_at_knots) == (0.02, (0.05, 0.15, 0.3, 1.2), (0.15, 0.3))
-    assert knots.lengths == (0.13, 0.1326, 0.9804, 1.0) and knots.lengths_held_out == (0.1326, 0.9804)
+    assert knots.lengths == (0.13, 0.1326, 0.5, 0.9804, 1.0) and knots.lengths_held_out == (0.1326, 0.9804)
 
 
 # The narrowest interval, 0.13 to 0.18 um, holds 0.1529 and 0.1531 um at an inset of 0.176 and 0.153 um twice at

@@ -403,23 +403,26 @@ def test_held_out_sweep_of_another_plan_refused(tmp_path, kind, old, new, messag
 def test_knots_and_insets_grids_of_the_shipped_plan():
     plan = plan_module.load()
     knots, insets = grid(plan, "knots"), grid(plan, "insets")
-    assert list(knots.lengths) == list(plan.transfer.lengths_fit)
+    assert list(knots.lengths) == [0.13, 0.15, 0.18, 0.22, 0.28, 0.35, 0.5, 0.7, 1, 1.4, 2, 3, 5, 7, 10]
     assert list(insets.lengths) == [0.1326, 0.1765, 0.1836, 0.2745, 0.2856, 0.4902, 0.51, 0.9804, 1.02, 1.9608, 2.04,
                                     4.902, 5.1, 9.8039]
 
     # Both ends of the first and of the last interval lie inside it.
     assert list(insets.lengths[:2]) == [0.1326, 0.1765] and list(insets.lengths[-2:]) == [5.1, 9.8039]
 
-    # At the knots the drain biases that the transfer sweep lacks, and at the inset lengths every one
+    # At the transfer lengths the drain biases that the transfer sweep lacks, and at the inset lengths every one
     assert list(knots.vd) == [0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45]
     assert list(insets.vd) == [0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45, 1.5]
+
+    # The transfer's held-out lengths at the drain biases that it lacks, 0.15 um at 0.1 V among them
+    assert set(plan.transfer.lengths_held_out) <= set(knots.lengths) and 0.1 in knots.vd
     for axes in (knots, insets):
         assert axes.held_out.all() and not axes.vd_held_out.any()
         assert list(axes.vsb) == [0] and list(axes.vsb_held_out) == [False]
         assert np.all(axes.widths == plan.transfer.width) and np.all(axes.fingers == 1)
         assert not axes.drain_area.any() and not axes.source_perimeter.any()
         assert list(axes.vg) == list(grid(plan, "transfer").vg)
-    assert instance_sizes(knots)[:2] == ["w=1u l=0.13u ng=1", "w=1u l=0.18u ng=1"]
+    assert instance_sizes(knots)[:2] == ["w=1u l=0.13u ng=1", "w=1u l=0.15u ng=1"]
     assert instance_sizes(insets)[-2:] == ["w=1u l=5.1u ng=1", "w=1u l=9.8039u ng=1"]
 
 
@@ -431,7 +434,7 @@ def test_knots_and_insets_decks_step_the_drain_at_every_length():
     assert "bd1 d1 0 V = V(sel) < 0.5 ? 0.05 : V(sel) < 1.5 ? 0.15 : V(sel) < 2.5 ? 0.3 : 1.2" in insets.deck
     assert "dc vg 0 1.5 0.05 vsel 0 1 1" in knots.deck and "dc vg 0 1.5 0.05 vsel 0 3 1" in insets.deck
     assert [line.split(" ", 6)[6] for line in knots.deck.splitlines() if line.startswith("x")] == [
-        "w=1u l=0.13u ng=1", "w=1u l=1u ng=1"]
+        "w=1u l=0.13u ng=1", "w=1u l=0.5u ng=1", "w=1u l=1u ng=1"]
     assert [line.split(" ", 6)[6] for line in insets.deck.splitlines() if line.startswith("x")] == [
         "w=1u l=0.1326u ng=1", "w=1u l=0.9804u ng=1"]
     assert (knots.points, insets.points) == (31 * 2, 31 * 4)
@@ -453,7 +456,7 @@ def knots_sweep(plan, device, kind="insets"):
     return load_sweep(plan, kind, device, TT, fake_vectors(plan, device, currents, currents * 1e6, kind), "test")
 
 
-@pytest.mark.parametrize("kind, lengths, vd", [("knots", [0.13, 1.0], [0.15, 0.3]),
+@pytest.mark.parametrize("kind, lengths, vd", [("knots", [0.13, 0.5, 1.0], [0.15, 0.3]),
                                                ("insets", [0.1326, 0.9804], [0.05, 0.15, 0.3, 1.2])])
 def test_knots_and_insets_sweeps_round_trip(tmp_path, kind, lengths, vd):
     plan = plan_module.load(SMALL)

@@ -102,7 +102,7 @@ subcircuit of each corner's section of the kit's `cornerMOSlv.lib`.
 | width | as transfer | as transfer | widths 0.42 to 1.12 um at L 0.13 um | W 0.84 um, 0.3 and 0.9 V |
 | body | as transfer | 0.05, 0.15, 0.3, 0.45, 0.6, 0.9 and 1.2 V | the seven cells' per-finger widths at L 0.13 um, Vsb 0 to 1.2 V | Vsb 0.45 V, W 0.84 um at every Vsb, 0.3 and 0.9 V |
 | cells | as transfer | 0.1 to 1.3 V, 0.1 V steps | the 12 distinct transistor lines of the seven cells at L 0.13 um, both devices' lines on each device, Vsb 0 to 0.9 V in 0.15 V steps | the whole sweep |
-| knots | as transfer | 0.1, 0.15, 0.45, 0.75, 1.05, 1.35 and 1.45 V | the 8 fit lengths at W 1 um | the whole sweep |
+| knots | as transfer | 0.1, 0.15, 0.45, 0.75, 1.05, 1.35 and 1.45 V | the 15 transfer lengths at W 1 um | the whole sweep |
 | insets | as transfer | 0.05, 0.1, 0.15, 0.45, 0.75, 1.05, 1.35, 1.45 and 1.5 V | 14 lengths inset from the fit lengths at W 1 um | the whole sweep |
 | output | 0.3 to 1.5 V, 0.1 V steps | 0 to 1.5 V, 10 mV steps | the transfer lengths at W 1 um | the held-out lengths and bands |
 | constant current | 0.6 to 1.5 V, 0.1 V steps | a forced current, at most 50 mV | L 1, 2, 5 and 10 um at W 1 um | none |
@@ -123,15 +123,15 @@ instance's whole current. `tests/test_plan.py` checks the shipped instances agai
 sees the cells' sweep, and the devices bench judges it.
 
 The `[knots]` table gives `inset` and the drain biases `vd`, and two sweeps follow from it at the transfer width.
-The knots' sweep runs at every knot, the fit lengths of `[transfer]`, at the drain biases of `vd` that the
-transfer sweep lacks. The insets' sweep runs at every drain bias of `vd` at two lengths inset from the ends of each
+The knots' sweep runs at every length of `[transfer]`, the knots and the held-out lengths, at the drain biases of
+`vd` that the transfer sweep lacks. The insets' sweep runs at every drain bias of `vd` at two lengths inset from the ends of each
 interval between neighbouring knots, a(1 + `inset`) and b/(1 + `inset`) for the interval from a to b, each rounded
 to 0.1 nm. With the shipped inset of 0.02 these are 0.1326, 0.1765, 0.1836, 0.2745, 0.2856, 0.4902, 0.51, 0.9804,
 1.02, 1.9608, 2.04, 4.902, 5.1 and 9.8039 um. The plan is refused when an interval's two inset lengths do not lie
 apart and strictly inside it, when one falls on a length of the transfer sweep, when a drain bias lies above the
 largest of the transfer sweep, and when no drain bias of `vd` is one that the transfer sweep lacks. Both sweeps are
 held out of the fit as a whole, and the devices bench judges them. Their points lie near the knots and between the
-transfer's drain biases, which the transfer sweep's held-out lengths and drain-bias bands do not reach. At a knot,
+transfer's drain biases, which the transfer sweep's drain-bias bands do not reach. At a knot,
 the few points on the output sweep's 0.1 V gate steps and on the fit's 30 mV drain grid are fit points of the
 output sweep as well, and they are judged with the rest. The two sweeps run in decks of their own, since ngspice
 found no DC operating point at Vg 0 V for one deck of all 22 lengths of the PMOS at `mos_ss` and -40 C, where the
