@@ -505,10 +505,11 @@ def test_recovered_current_on_the_held_out_points_within_a_tenth_of_a_percent(re
     assert error.max() <= 1e-3, error.max()
 
 
-# Between the first two knots the model blends the cells' length terms and values into the scalars, and there
-# the first knot, the cells' length values and the surfaces trade against each other at the cells' length.
+# Between the first two knots the model fades the ratio of the cells' length set to the scalars' into the scalars,
+# and there the first knot, the cells' length values and the surfaces trade against each other at the cells'
+# length.
 @miss("miss:fit_recovery_between_first_knots",
-      "the held-out length 0.15 um, between the first two knots, comes back within 3.9%, not 0.1%, since the first "
+      "the held-out length 0.15 um, between the first two knots, comes back within 4.1%, not 0.1%, since the first "
       "knot keeps the value of the first stages")
 def test_recovered_current_between_the_first_two_knots_within_a_tenth_of_a_percent(recovered):
     points, current = recovered.held_out, recovered.held_out_current
@@ -565,7 +566,7 @@ class Stopped(Exception):
 
 
 def test_fit_stage_passes_the_knots_points_to_the_fit_as_held_out(small_build, monkeypatch):
-    # The session build's sweeps of the test plan, whose knots' sweep holds 0.13 and 1 um at 0.15 and 0.3 V and
+    # The session build's sweeps of the test plan, whose knots' sweep holds 0.13, 0.5 and 1 um at 0.15 and 0.3 V and
     # whose insets' sweep holds 0.1326 and 0.9804 um at 0.05, 0.15, 0.3 and 1.2 V, as the stage hands them to the fit
     plan = plan_module.load(SMALL)
     taken = []
@@ -582,9 +583,9 @@ def test_fit_stage_passes_the_knots_points_to_the_fit_as_held_out(small_build, m
     assert np.all(points.unseen[knots]) and np.array_equal(points.held["knots"], knots)
     pairs = {(str(kind), float(length), float(vds))
              for kind, length, vds in zip(points.kind[knots], points.length[knots], points.vds[knots])}
-    assert pairs == {("knots", length, vds) for length in (0.13, 1.0) for vds in (0.15, 0.3)} | {
+    assert pairs == {("knots", length, vds) for length in (0.13, 0.5, 1.0) for vds in (0.15, 0.3)} | {
         ("insets", length, vds) for length in (0.1326, 0.9804) for vds in (0.05, 0.15, 0.3, 1.2)}
-    assert knots.sum() == 12 * plan.transfer.vg_points
+    assert knots.sum() == 14 * plan.transfer.vg_points
     assert set(points.kind) == {"transfer", "width", "body", "output", "cells", "knots", "insets"}
 
 
