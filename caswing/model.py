@@ -315,10 +315,10 @@ def evaluate(card: Card, vgs, vds, vsb, length, width) -> Terms:
     # The ratio is taken at the gate voltage moved by the scalars' threshold shift from the length to the first
     # knot, so that a ratio taken near threshold is applied near threshold.
     share = taper[between]
-    drain, body, at, wide = vds[between], vsb[between], length[between], width[between]
+    given, drain, body, at, wide = vgs[between], vds[between], vsb[between], length[between], width[between]
     first = np.full(at.shape, card.lengths[0])
-    gate = vgs[between] + _static_threshold(card, drain, body, first, wide) \
-        - _static_threshold(card, drain, body, at, wide)
+    gate = given + _static_threshold(card, given, drain, body, first, wide) \
+        - _static_threshold(card, given, drain, body, at, wide)
     cells = _channel(card, gate, drain, body, first, wide, 1.0).current
     scalars = _channel(card, gate, drain, body, first, wide, 0.0).current
     here = terms.current[between]
@@ -329,9 +329,9 @@ def evaluate(card: Card, vgs, vds, vsb, length, width) -> Terms:
     return dataclasses.replace(terms, current=current)
 
 
-def _static_threshold(card: Card, vds, vsb, length, width) -> np.ndarray:
+def _static_threshold(card: Card, vgs, vds, vsb, length, width) -> np.ndarray:
     """The scalars' set's threshold with the full drain term, before the charge term lowers it."""
-    state = _fixed(card, vds, vds, vsb, length, width, 0.0)
+    state = _fixed(card, vgs, vds, vsb, length, width, 0.0)
     return state["static_base"] - state["drain_base"]
 
 
