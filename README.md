@@ -472,7 +472,9 @@ bias points of both types, both signs of Vds, below and above threshold, with so
 and between knots, and at 8 points at ss far below threshold where the leakage carries more than 90% of the
 current, within 0.1% (they agree to about 1e-13), and the source leakage at 6 points at ss. The module carries
 no charges or gate-channel current yet. A cell rebuilt on it therefore draws less state leakage than on PSP,
-beyond the bound at tt and ff, because the gate current of its on devices is missing.
+beyond the bound at tt and ff, because the gate current of its on devices is missing. At ff ngspice can also
+settle a rebuilt cell at a false operating point, because the module's current is not monotone with 11 to 14 V
+across a device (sg13g2_mux2_1 at inputs A0 1, A1 0 and S 0 draws -71 uA from its supply).
 
 | instance parameter | meaning |
 |---|---|
