@@ -299,9 +299,8 @@ def evaluate(card: Card, vgs, vds, vsb, length, width) -> Terms:
     """Drain current magnitude (A) of an NMOS-like device at magnitudes of Vgs, Vds >= 0 and Vsb >= 0.
 
     At the first knot the model takes the cells' length terms and values, and from the second knot on the
-    scalars alone. Between them it takes the scalars' set at the length, and its current times the ratio of the
-    cells' length set to the scalars' set at the first knot, raised to the taper. Every other quantity of Terms is
-    the scalars' set's at the length."""
+    scalars alone. Between them it takes both and blends the logarithms of their currents by the taper, and
+    every other quantity of Terms linearly."""
     vgs, vds, vsb, length, width = np.broadcast_arrays(*(np.asarray(v, float) for v in
                                                          (vgs, vds, vsb, length, width)))
     distinct, where = np.unique(length, return_inverse=True)
@@ -312,27 +311,22 @@ def evaluate(card: Card, vgs, vds, vsb, length, width) -> Terms:
     if not between.any():
         return terms
 
-    # The ratio is taken at the gate voltage moved by the scalars' threshold shift from the length to the first
-    # knot, so that a ratio taken near threshold is applied near threshold.
+    # The cells' length set at the lengths between the first two knots, where terms holds the scalars' set
     share = taper[between]
-    given, drain, body, at, wide = vgs[between], vds[between], vsb[between], length[between], width[between]
-    first = np.full(at.shape, card.lengths[0])
-    gate = given + _static_threshold(card, given, drain, body, first, wide) \
-        - _static_threshold(card, given, drain, body, at, wide)
-    cells = _channel(card, gate, drain, body, first, wide, 1.0).current
-    scalars = _channel(card, gate, drain, body, first, wide, 0.0).current
-    here = terms.current[between]
-    current = np.array(terms.current, float, copy=True)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        faded = here * np.exp(share * (np.log(cells) - np.log(scalars)))
-    current[between] = np.where((here > 0) & (cells > 0) & (scalars > 0), faded, 0.0)
-    return dataclasses.replace(terms, current=current)
-
-
-def _static_threshold(card: Card, vgs, vds, vsb, length, width) -> np.ndarray:
-    """The scalars' set's threshold with the full drain term, before the charge term lowers it."""
-    state = _fixed(card, vgs, vds, vsb, length, width, 0.0)
-    return state["static_base"] - state["drain_base"]
+    biases = (vgs[between], vds[between], vsb[between], length[between], width[between])
+    cells = _channel(card, *biases, np.ones(share.shape))
+    found = {}
+    for name in Terms.__dataclass_fields__:
+        value = np.array(getattr(terms, name), float, copy=True)
+        one, other = getattr(cells, name), value[between]
+        if name == "current":
+            with np.errstate(divide="ignore"):
+                mixed = np.exp(share * np.log(one) + (1 - share) * np.log(other))
+            value[between] = np.where((one > 0) & (other > 0), mixed, 0.0)
+        else:
+            value[between] = share * one + (1 - share) * other
+        found[name] = value
+    return Terms(**found)
 
 
 def _channel(card: Card, vgs, vds, vsb, length, width, weight, probes=None, inner=None, fixed=None,

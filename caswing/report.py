@@ -530,9 +530,8 @@ def fit_section(plan: Plan, entries: Sequence[FitEntry]) -> list[str]:
             "strength, the critical field and the smoothing exponent, the last four first order in Vds, and values of "
             f"its own for {_number_word(len(model.TWINS))} scalars, "
             + _listed([f"`{name}`" for name in model.TWINS]) + ". They are fitted on the points at the first fit "
-            "length alone. Between the first two fit lengths the model takes the scalars alone at the length, times "
-            "the ratio of that set to the scalars at the first fit length raised to a taper that falls from 1 to 0, "
-            "the ratio taken at the gate voltage moved by the scalars' threshold shift between the two lengths. ")
+            "length alone. Between the first two fit lengths the model blends the logarithms of the currents of that "
+            "set and of the scalars alone. ")
     lines += [own + "Each parameter table gives the source of every parameter.", ""]
 
     # Summary over devices and corners
@@ -580,7 +579,7 @@ def fit_section(plan: Plan, entries: Sequence[FitEntry]) -> list[str]:
             values = [f"{entry.parameters[f'cells_{target}_{basis}'][0]:.4g}" if basis in model.CELL_TERMS[target]
                       else "" for basis in bases]
             lines.append(f"| {target} | " + " | ".join(values) + " |")
-        lines += ["", "The cells' length values (our own), which the model takes at the first knot and fades "
+        lines += ["", "The cells' length values (our own), which the model takes at the first knot and blends "
                   "into the scalars by the next.", "", "| scalar | value | cells' length value |", "|---|---|---|"]
         for name in model.TWINNED:
             lines.append(f"| `{name}` | {entry.parameters[name][0]:.6g} | "

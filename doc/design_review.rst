@@ -584,7 +584,7 @@ T9, the cells' box and the paper's form beside ours, belong to the repair that f
      - Held-out knots' and insets' sweeps, and knotted drain terms on n and on Eq. (9).
      - The devices bench and ``tests/test_model.py``
    * - between knots
-     - A held-out length missed by 0.0502 decade at an unjudged drain bias.
-     - Knots' sweep at every transfer length, and the scalars' set times both sets' faded ratio between the
-       first knots.
-     - The devices bench and ``tests/test_model.py``
+     - A held-out length missed by 0.0502 decade. A faded ratio, chosen on held-out points, worsened two listed
+       ranges by 13%.
+     - Knots' sweep at every transfer length. The ratio is undone and the range listed.
+     - The devices bench

@@ -48,15 +48,15 @@ def bench(root: Path, build: Path, *commands: list[str]) -> str:
 @pytest.mark.parametrize("fault", [
     pytest.param("threshold_mv_as_v", marks=miss(
         "miss:fault_threshold_mv_as_v",
-        "on the test plan the unpatched compiled model already misses nmos_above_pct (71.48% at tt), since its two "
+        "on the test plan the unpatched compiled model already misses nmos_above_pct (89.27% at tt), since its two "
         "fit lengths leave the held-out 0.5 um far off and no range row of the test plan is pending, so the test "
         "can catch nothing; on the shipped plan signoff catches the fault (4.33% unpatched, 100.0006% patched at "
         "tt)")),
     pytest.param("swing_terms_swapped", marks=miss(
         "miss:fault_swing_terms_swapped",
-        "on the test plan the unpatched compiled model already misses nmos_below_dec (0.665 decade at tt), since its "
+        "on the test plan the unpatched compiled model already misses nmos_below_dec (1.097 decade at tt), since its "
         "two fit lengths leave the held-out 0.5 um far off and no range row of the test plan is pending, so the "
-        "test can catch nothing; on the shipped plan signoff catches the fault (0.0402 decade unpatched, 6.62 "
+        "test can catch nothing; on the shipped plan signoff catches the fault (0.0398 decade unpatched, 6.56 "
         "decades patched at tt)")),
 ])
 def test_fault_is_caught_by_the_devices_bench(fault, clean, tmp_path):

@@ -505,11 +505,10 @@ def test_recovered_current_on_the_held_out_points_within_a_tenth_of_a_percent(re
     assert error.max() <= 1e-3, error.max()
 
 
-# Between the first two knots the model fades the ratio of the cells' length set to the scalars' into the scalars,
-# and there the first knot, the cells' length values and the surfaces trade against each other at the cells'
-# length.
+# Between the first two knots the model blends the cells' length terms and values into the scalars, and there
+# the first knot, the cells' length values and the surfaces trade against each other at the cells' length.
 @miss("miss:fit_recovery_between_first_knots",
-      "the held-out length 0.15 um, between the first two knots, comes back within 4.1%, not 0.1%, since the first "
+      "the held-out length 0.15 um, between the first two knots, comes back within 3.9%, not 0.1%, since the first "
       "knot keeps the value of the first stages")
 def test_recovered_current_between_the_first_two_knots_within_a_tenth_of_a_percent(recovered):
     points, current = recovered.held_out, recovered.held_out_current

@@ -297,44 +297,24 @@ def test_output_fall_refuses_a_reach_that_is_not_one(vdd, vsb_max, floor, widths
         model.output_fall(CARD, 1.0, widths, vdd, vsb_max, floor)
 
 
-def test_between_the_first_knots_the_scalars_carry_the_ratio_of_both_sets_at_the_first_knot():
+def test_between_the_first_knots_the_logarithms_of_both_sets_currents_blend():
     vgs = np.array([0.2, 0.5, 1.2])
-    vds, vsb, width, length = 0.9, 0.45, 0.42, 0.3
 
-    def bias(gate, at):
-        count = len(gate)
-        return gate, np.full(count, vds), np.full(count, vsb), np.full(count, at), np.full(count, width)
+    def bias(length):
+        return vgs, np.full(3, 0.9), np.full(3, 0.45), np.full(3, length), np.full(3, 0.42)
 
-    # The scalars' threshold with the full drain term, by hand, at the length and at the first knot
-    depletion = math.sqrt(0.8 + vsb) - math.sqrt(0.8)
-    v1 = 0.8 * (1 + 0.1 * depletion)
-    saturating = math.log((1 + vds / v1) / (1 + 0.05 / v1))
-
-    def threshold(at):
-        vth0 = 0.45 - 0.05 * math.log(at / 0.1) / math.log(10)
-        return vth0 - (0.05 + 0.02 * depletion) / (at - 0.02) * (1 + 0.1 / width) * v1 * saturating
-
-    gate = vgs + threshold(0.1) - threshold(length)
-
-    share = float(model.cell_taper(CELL_CARD.lengths, length))
+    share = float(model.cell_taper(CELL_CARD.lengths, 0.3))
     assert 0.1 < share < 0.9
-    here = model._channel(CELL_CARD, *bias(vgs, length), 0.0).current
-    cells = model._channel(CELL_CARD, *bias(gate, 0.1), 1.0).current
-    scalars = model._channel(CELL_CARD, *bias(gate, 0.1), 0.0).current
+    cells = model._channel(CELL_CARD, *bias(0.3), np.ones(3)).current
+    scalars = model._channel(CELL_CARD, *bias(0.3), np.zeros(3)).current
     assert np.all(np.abs(np.log(cells / scalars)) > 1e-3)
-    found = model.drain_current(CELL_CARD, *bias(vgs, length))
-    assert found == pytest.approx(here * (cells / scalars) ** share, rel=1e-12)
-
-    # The ratio at the unmoved gate voltage is told apart.
-    unmoved = model._channel(CELL_CARD, *bias(vgs, 0.1), 1.0).current \
-        / model._channel(CELL_CARD, *bias(vgs, 0.1), 0.0).current
-    assert np.all(np.abs(found / (here * unmoved ** share) - 1) > 1e-3)
-
+    found = model.drain_current(CELL_CARD, *bias(0.3))
+    assert found == pytest.approx(cells ** share * scalars ** (1 - share), rel=1e-12)
     # On the knots each set stands alone.
-    assert model.drain_current(CELL_CARD, *bias(vgs, 0.1)) == pytest.approx(
-        model._channel(CELL_CARD, *bias(vgs, 0.1), np.ones(3)).current, rel=1e-15)
-    assert model.drain_current(CELL_CARD, *bias(vgs, 1.0)) == pytest.approx(
-        model._channel(CELL_CARD, *bias(vgs, 1.0), np.zeros(3)).current, rel=1e-15)
+    assert model.drain_current(CELL_CARD, *bias(0.1)) == pytest.approx(
+        model._channel(CELL_CARD, *bias(0.1), np.ones(3)).current, rel=1e-15)
+    assert model.drain_current(CELL_CARD, *bias(1.0)) == pytest.approx(
+        model._channel(CELL_CARD, *bias(1.0), np.zeros(3)).current, rel=1e-15)
 
 
 # Derivatives for the fit

@@ -291,9 +291,8 @@ module caswing_mos(d, g, s, b);
     real theta1_at, theta2_at, ec_at, ld_at, rds_at, smoothing_at, r0_at, r1_at, v1_at, ngate_at, mobility_share_at,
         theta1body_at, cbulk_at, dcharge_at, dwidth_at, v1body_at, coulomb_at;
     real vds_device, vgs, vds, vsb, reversed;
-    real weight, current_set, current_here, current_first, cells_first, gate, gate_shift, saturating_scalars;
-    real leff_at, vth0_at, kp_at, ndrain_at, dibl_at;
-    integer which, at_length;
+    real weight, share, current_set, ln_current;
+    integer which, vanished;
     real body_root, depletion, width_basis, drain_basis;
     real cell_shift, cell_swing, cell_factor, cell_coulomb, cell_field, cell_smoothing, smoothing_cell;
     real sigma, v1_body, drain, static, n_bias, vth, below, n, qs, vgte;
@@ -369,39 +368,15 @@ module caswing_mos(d, g, s, b);
             reversed = 1;
         end
 
-        // Body and bias bases, the same in every set
-        body_root = sqrt(phi + max(vsb, -`FORWARD_SHARE * phi));
-        depletion = body_root - sqrt(phi);
-        width_basis = 1 / width - 1 / `WIDTH_REFERENCE;
-        drain_basis = vds / `DRAIN_SCALE;
-
-        // The scalars' threshold shift from the length to the first knot, with the full drain term and without the
-        // charge term, which moves the gate voltage of the sets at the first knot (model._static_threshold)
-        v1_body = v1 * (1 + v1body * depletion);
-        saturating_scalars = ln((1 + vds / v1_body) / (1 + `VDS_REFERENCE / v1_body));
-        gate_shift = vth0_0 - vth0 - (r0 + r1 * depletion) * (1 + dwidth / width) * v1_body * saturating_scalars
-                     * (pow(length0 - dl, -lexp) * exp(dibl0) - pow(leff, -lexp) * exp(dibl));
-
-        // The cells' length set alone at the first knot and the scalars alone from the second knot on. Between
-        // them the scalars' set at the length, times the ratio of the cells' length set to the scalars' set at
-        // the first knot raised to the taper, that ratio taken at the moved gate voltage (model.evaluate).
+        // The cells' length set alone at the first knot, the scalars alone from the second knot on, and between
+        // them the logarithms of both sets' currents blended by the taper (model.evaluate)
         current = 0;
-        current_here = 0;
-        current_first = 0;
-        cells_first = 0;
-        for (which = 0; which < 3; which = which + 1) begin
-            if ((which == 0 && taper < 1) || (which == 1 && taper > 0 && taper < 1) || (which == 2 && taper > 0))
-            begin
-                // On a knot each set takes the instance's own length and gate voltage.
-                weight = which == 2;
-                at_length = which == 0 || taper >= 1;
-                leff_at = at_length ? leff : length0 - dl;
-                vth0_at = at_length ? vth0 : vth0_0;
-                kp_at = at_length ? kp : kp0;
-                ndrain_at = at_length ? ndrain : ndrain0;
-                dibl_at = at_length ? dibl : dibl0;
-                gate = at_length ? vgs : vgs + gate_shift;
-
+        ln_current = 0;
+        vanished = 0;
+        for (which = 0; which < 2; which = which + 1) begin
+            weight = which;
+            share = which ? taper : 1 - taper;
+            if (share > 0) begin
                 // Twinned scalars, the cells' length values in the cells' set (model.blended)
                 theta1_at = weight * theta1_cells + (1 - weight) * theta1;
                 theta2_at = weight * theta2_cells + (1 - weight) * theta2;
@@ -422,6 +397,10 @@ module caswing_mos(d, g, s, b);
                 v1body_at = weight * v1body_cells + (1 - weight) * v1body;
 
                 // Cells' length terms, each a second-order polynomial in w, s and d, in the cells' set
+                body_root = sqrt(phi + max(vsb, -`FORWARD_SHARE * phi));
+                depletion = body_root - sqrt(phi);
+                width_basis = 1 / width - 1 / `WIDTH_REFERENCE;
+                drain_basis = vds / `DRAIN_SCALE;
                 cell_shift = weight * cell_polynomial(cells_shift_1, cells_shift_w, cells_shift_s, cells_shift_d,
                     cells_shift_ww, cells_shift_ss, cells_shift_dd, cells_shift_ws, cells_shift_wd, cells_shift_sd,
                     width_basis, depletion, drain_basis);
@@ -443,31 +422,30 @@ module caswing_mos(d, g, s, b);
 
                 // Threshold, Eq. (9), with the saturating drain term, body, width and cells' length terms, and the
                 // knotted drain terms in the scalars' set (model._drain_knots)
-                sigma = (r0_at + r1_at * depletion) * pow(leff_at, -lexp) * (1 + dwidth_at / width)
-                        * exp((1 - weight) * dibl_at);
+                sigma = (r0_at + r1_at * depletion) * pow(leff, -lexp) * (1 + dwidth_at / width)
+                        * exp((1 - weight) * dibl);
                 v1_body = v1_at * (1 + v1body_at * depletion);
                 drain = sigma * v1_body * ln((1 + vds / v1_body) / (1 + `VDS_REFERENCE / v1_body));
-                static = vth0_at + wvth / width + gamma * depletion + cell_shift;
+                static = vth0 + wvth / width + gamma * depletion + cell_shift;
 
                 // Swing, Eq. (8) and (6), with the body, width and cells' length terms
-                n_bias = (n0 + a1 * exp(-leff_at / l0) * (a2 + vds)) / (1 + nbody * depletion)
-                         * (1 + nwidth / width)
-                         * exp(cell_swing + (1 - weight) * ndrain_at * (vds - `VDS_REFERENCE) / `DRAIN_SCALE);
+                n_bias = (n0 + a1 * exp(-leff / l0) * (a2 + vds)) / (1 + nbody * depletion) * (1 + nwidth / width)
+                         * exp(cell_swing + (1 - weight) * ndrain * (vds - `VDS_REFERENCE) / `DRAIN_SCALE);
 
                 // Source charge from a first pass at the full drain term, then the drain term that falls with it. The
                 // gate term raises n below threshold.
                 vth = static - drain;
-                below = vt * softplus((vth - gate) / vt);
+                below = vt * softplus((vth - vgs) / vt);
                 n = n_bias * (1 + ngate_at * below);
-                qs = charge((gate - vth) / (n * vt));
+                qs = charge((vgs - vth) / (n * vt));
                 vth = static - drain / (1 + dcharge_at * qs);
-                below = vt * softplus((vth - gate) / vt);
+                below = vt * softplus((vth - vgs) / vt);
                 n = n_bias * (1 + ngate_at * below);
-                qs = charge((gate - vth) / (n * vt));
+                qs = charge((vgs - vth) / (n * vt));
                 vgte = 2 * n * vt * qs;
 
                 // Drain charge where velocity saturation caps the current, its positive part over 1% of qs
-                field = leff_at * ec_at * exp(cell_field);
+                field = leff * ec_at * exp(cell_field);
                 lam = 2 * vt / field;
                 total = 2 * qs + 1;
                 qdsat = qs - total / (1 + sqrt(1 + lam * total));
@@ -482,21 +460,21 @@ module caswing_mos(d, g, s, b);
                     vdsx = vds * exp(-softplus(smoothing_cell * ratio) / smoothing_cell);
                 end else
                     vdsx = 0;
-                qd = charge((gate - vth) / (n * vt) - vdsx / vt);
+                qd = charge((vgs - vth) / (n * vt) - vdsx / vt);
                 vgtd = 2 * n * vt * qd;
 
                 // Effective mobility with its drain share, length, body and Coulomb terms
                 field_charge = vgte - mobility_share_at * 0.5 * (vgte - vgtd);
-                theta1_total = theta1_at + theta1l / leff_at + theta1body_at * depletion;
-                theta2_total = theta2_at + theta2l / leff_at;
+                theta1_total = theta1_at + theta1l / leff + theta1body_at * depletion;
+                theta2_total = theta2_at + theta2l / leff;
                 bulk = cbulk_at * body_root;
                 scattering = coulomb_at * exp(cell_coulomb) * pow(bulk / (bulk + field_charge), 2);
                 mobility = 1 / (1 + theta1_total * field_charge + theta2_total * field_charge * field_charge
                                 + scattering);
-                factor = kp_at * exp(cell_factor) * mobility * (width + wbeta) / leff_at / (1 + kbody * depletion);
+                factor = kp * exp(cell_factor) * mobility * (width + wbeta) / leff / (1 + kbody * depletion);
 
                 // Drain current, Eq. (1) in charges, with channel-length modulation and Rds in series
-                modulation = 1 + (ld_at / leff_at) * ln(1 + (vds - vdsx) / (ld_at * ec_at));
+                modulation = 1 + (ld_at / leff) * ln(1 + (vds - vdsx) / (ld_at * ec_at));
                 sheet = 2 * n * vt * vt * (qs * qs + qs - qd * qd - qd);
                 channel = factor * sheet / (1 + lam * (qs - qd)) * modulation;
                 if (vds > 0) begin
@@ -506,20 +484,16 @@ module caswing_mos(d, g, s, b);
                 end else
                     current_set = 0;
 
-                if (which == 0)
-                    current_here = current_set;
-                else if (which == 1)
-                    current_first = current_set;
+                if (share == 1)
+                    current = current_set;
+                else if (current_set > 0)
+                    ln_current = ln_current + share * ln(current_set);
                 else
-                    cells_first = current_set;
+                    vanished = 1;
             end
         end
-        if (taper >= 1)
-            current = cells_first;
-        else if (taper <= 0)
-            current = current_here;
-        else if (current_here > 0 && current_first > 0 && cells_first > 0)
-            current = current_here * exp(taper * (ln(cells_first) - ln(current_first)));
+        if (taper > 0 && taper < 1 && !vanished)
+            current = exp(ln_current);
 
         I(d, s) <+ type * ng * (reversed ? -current : current);
 

@@ -296,17 +296,11 @@ fall at each fit length, and the knotted factor on the drain term of Eq. (9) tak
 leaves at single lengths.
 
 The model takes the cells' length set, the scalars with their cells' length values and the cells' length terms, at
-the first knot, and the scalars alone from the second knot on. Between the two it takes the scalars' set at the
-length, whose current it multiplies by the ratio of the cells' length set to the scalars' set at the first knot,
-raised to the taper. The taper is a monotone cubic in log L of 1 at the first knot and 0 at all the others. The
-ratio is taken at the gate voltage moved by the scalars' threshold shift from the length to the first knot, the
-threshold taken with the full drain term and without the charge term, so that a ratio taken near threshold is
-applied near threshold. The cells' length set is fitted at the first knot alone and carries no length dependence of
-its own, so between the knots the scalars' set, fitted at every knot, takes the length. We chose this form over a
-blend of both sets' currents at the length and over the same ratio at the unmoved gate voltage by the worst error on
-the held-out points between the first two knots, so those points judged the choice of form as well as the model. A
-forward source-bulk bias is held at 0.9 `phi` in the body term's root, which keeps it real far beyond any bias that
-a cell reaches.
+the first knot, and the scalars alone from the second knot on. Between the two it takes the current of each set and
+blends their logarithms by the taper, a monotone cubic in log L of 1 at the first knot and 0 at all the others. A
+blend of the two sets' parameters, which we tried first, gave currents far outside both sets' at 0.15 um, up to
+three times PSP's. A forward source-bulk bias is held at 0.9 `phi` in the body term's root, which keeps it real far
+beyond any bias that a cell reaches.
 
 Eq. (1) is a channel current, and far below threshold PSP's drain current also carries the drain junction,
 gate-drain overlap and GIDL currents of `doc/leakage.md`. The fit takes the corner's leakage record, subtracts
@@ -425,29 +419,30 @@ decade below, `judge.AGREEMENT`). It fails when a range whose worst error lies a
 and when a row names a range whose worst error lies below the bound less 2t. A row between the two may stand, so
 that the rows written on one host still hold on a host whose fit agrees within t.
 
-On the shipped plan, `caswing run --jobs 8` on the working tree of the change that fades the ratio of the two sets
-between the first two knots gives the fit figures below, judged on `model.py` with the leakage. The points fitted
-are those on the fit's grid, and the points left to the leakage are those that the channel is not fitted to, in any
-pass. A range counts as missing where its worst error lies above the bound less the agreement tolerance.
+On the shipped plan, `caswing run --jobs 8` on the working tree of the change that restores the blend of the two
+sets' currents between the first two knots gives the fit figures below, judged on `model.py` with the leakage. The
+points fitted are those on the fit's grid, and the points left to the leakage are those that the channel is not
+fitted to, in any pass. A range counts as missing where its worst error lies above the bound less the agreement
+tolerance.
 
 | device | corner | points fitted | points left to the leakage | worst held-out error above threshold | worst held-out error below threshold | ranges that miss |
 |---|---|---|---|---|---|---|
-| `sg13_lv_nmos` | tt | 23772 | 0 | 6.02% at L 0.15 um, W 1 um, Vgs 0.35 V, Vds 1.5 V, Vsb 0 V | 0.040 dec at L 0.1765 um, W 1 um, Vgs 0.265 V, Vds 1.5 V, Vsb 0 V | 3 of 14 |
-| `sg13_lv_pmos` | tt | 23702 | 27 | 7.68% at L 0.15 um, W 1 um, Vgs 1.4 V, Vds 0.52 V, Vsb 0 V | 0.056 dec at L 0.1765 um, W 1 um, Vgs 0.03 V, Vds 1.5 V, Vsb 0 V | 2 of 14 |
-| `sg13_lv_nmos` | ff | 23356 | 3 | 7.15% at L 0.4902 um, W 1 um, Vgs 0.225 V, Vds 1.5 V, Vsb 0 V | 0.066 dec at L 7 um, W 1 um, Vgs 0 V, Vds 0.3 V, Vsb 0 V | 8 of 14 |
+| `sg13_lv_nmos` | tt | 23772 | 0 | 8.18% at L 0.15 um, W 1 um, Vgs 0.405 V, Vds 1.45 V, Vsb 0 V | 0.052 dec at L 0.15 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 4 of 14 |
+| `sg13_lv_pmos` | tt | 23702 | 27 | 22.02% at L 0.15 um, W 1 um, Vgs 1.5 V, Vds 0.01 V, Vsb 0 V | 0.056 dec at L 0.1765 um, W 1 um, Vgs 0.03 V, Vds 1.5 V, Vsb 0 V | 3 of 14 |
+| `sg13_lv_nmos` | ff | 23356 | 3 | 7.93% at L 0.15 um, W 1 um, Vgs 0.385 V, Vds 1.35 V, Vsb 0 V | 0.066 dec at L 7 um, W 1 um, Vgs 0 V, Vds 0.3 V, Vsb 0 V | 10 of 14 |
 | `sg13_lv_pmos` | ff | 23383 | 23 | 9.05% at L 0.22 um, W 1 um, Vgs 0.48 V, Vds 0.05 V, Vsb 0 V | 0.091 dec at L 0.22 um, W 1 um, Vgs 0.065 V, Vds 0.45 V, Vsb 0 V | 11 of 14 |
-| `sg13_lv_nmos` | ss | 24106 | 0 | 9.10% at L 0.15 um, W 1 um, Vgs 0.325 V, Vds 1.5 V, Vsb 0 V | 0.060 dec at L 0.22 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 5 of 14 |
-| `sg13_lv_pmos` | ss | 23468 | 1915 | 6.21% at L 0.15 um, W 1 um, Vgs 1.4 V, Vds 0.52 V, Vsb 0 V | 0.036 dec at L 0.1765 um, W 1 um, Vgs 0.015 V, Vds 1.5 V, Vsb 0 V | 1 of 14 |
+| `sg13_lv_nmos` | ss | 24106 | 0 | 8.70% at L 0.1765 um, W 1 um, Vgs 0.29 V, Vds 1.5 V, Vsb 0 V | 0.060 dec at L 0.22 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V | 5 of 14 |
+| `sg13_lv_pmos` | ss | 23468 | 1915 | 25.20% at L 0.15 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V | 0.142 dec at L 0.15 um, W 1 um, Vgs 0.11 V, Vds 1.5 V, Vsb 0 V | 2 of 14 |
 
 Every held-out point of the range of the rebuilt cells meets its bounds, the cells' sweep included. Beyond it, at
 |Vsb| 1.2 V, the body sweep's held-out points at the cells' length miss by up to 6.51% (NMOS at ss, Vds 0.9 V),
-and the ranges that hold them stand on the pending list for their worst points between the first two knots. 32 of
-the 84 ranges miss or lie within the agreement tolerance of their bound. Above threshold the worst errors lie
-between the first two knots, up to 9.1% (NMOS at ss at 0.15 um), and at 0.22 um in the PMOS at ff. That PMOS
-misses its subthreshold current at |Vds| 0.05 to 0.45 V by up to 0.091 decade at 0.22 um and by 0.05 to 0.06
+and the ranges that hold them stand on the pending list for their worst points between the first two knots. 35 of
+the 84 ranges miss or lie within the agreement tolerance of their bound. The worst errors lie between the first two
+knots, where the model blends its two sets, up to 25% (PMOS at ss at 0.15 um), and in the PMOS at ff, whose
+subthreshold current at |Vds| 0.05 to 0.45 V the model misses by up to 0.091 decade at 0.22 um and by 0.05 to 0.06
 decade from 0.5 to 5 um, at the fit lengths as well as between them. At the worst point of the NMOS at ff below
-threshold between the first knots (L 0.15 um, Vgs 0.06 V, Vds 0.15 V, 0.049 decade) the scalars' set alone
-lies 0.026 decade under PSP, and the faded ratio of the two sets adds 0.075 decade.
+threshold between the first knots (L 0.15 um, Vgs 0.06 V, Vds 0.1 V, 0.0502 decade) the cells' length set alone lies
+0.166 decade above PSP and the scalars' set 0.025 decade under it, and the taper there is 0.393.
 Far below threshold the PMOS current at ss is mostly its drain junction, which the fit leaves to the leakage
 forms.
 
@@ -489,8 +484,8 @@ The module declares no `m`, so that ngspice's `m=` multiplies the device. The le
 so the current is the fit's whatever the simulator's temperature. Vth0, the current factor and the two drain terms
 are monotone cubics in ln L through up to 12 knots, whose lengths, values and slopes (from `model.pchip_slopes`) are on the
 card. A length outside the knots stops ngspice with a message. Between the first two knots the module runs
-the channel three times, with the scalars alone at the length and with both sets at the first knot and the moved
-gate voltage, and combines the three currents as `model.evaluate` does. The device is symmetric: with Vds < 0 drain
+the channel twice, once with the cells' length set and once with the scalars alone, and blends the logarithms
+of the two currents by the taper, as `model.evaluate` does. The device is symmetric: with Vds < 0 drain
 and source exchange, and current and its first derivative are continuous through Vds = 0, which the tests
 check in ngspice.
 
@@ -524,17 +519,17 @@ place of a stopped bench. At L 7 um, Vgs 1.5 V and Vds 0.01 V it draws 3.2 pA of
 leakage alone, where PSP draws 0.57 uA.
 
 The compiled model carries the drain leakage, so the bench judges channel and leakage together against PSP's
-drain current. On the shipped plan, `caswing run --jobs 8` on the working tree of the change that fades the ratio
-of the two sets between the first two knots, with that change's range rows on the pending list, gives the figures
-below, and every one meets its bound. The worst errors in the range of the rebuilt cells are given in the
+drain current. On the shipped plan, `caswing run --jobs 8` on the working tree of the change that restores the
+blend of the two sets' currents between the first two knots, with that change's range rows on the pending list,
+gives the figures below, and every one meets its bound. The worst errors in the range of the rebuilt cells are given in the
 second table. Two of them are held-out points of the body sweep and the rest points of the cells' sweep. The
 larger figures of the first table come from kept ranges at other lengths.
 
 | corner | nmos_above_pct | nmos_below_dec | pmos_above_pct | pmos_below_dec |
 |---|---|---|---|---|
-| tt | 4.3265 | 0.04024 | 4.3703 | 0.04771 |
-| ff | 4.7358 | 0.04894 | 4.3029 | 0.02430 |
-| ss | 4.7794 | 0.03941 | 3.8780 | 0.03580 |
+| tt | 4.3265 | 0.03982 | 4.3703 | 0.04771 |
+| ff | 4.7358 | 0.04650 | 4.3029 | 0.02434 |
+| ss | 4.7792 | 0.03941 | 3.8780 | 0.03437 |
 
 | corner | device | above threshold | below threshold |
 |---|---|---|---|
@@ -641,7 +636,7 @@ change the card writer, the first to write the NMOS Vth0 knots in millivolts as 
 the Vds slope `a1` and intercept `a2` of n, and their builds run `caswing emit` again. signoff catches a fault
 only where its row passes without it. On the shipped plan it catches both: the unpatched model meets the `devices`
 rows, and the patched ones miss them at every corner (100.0006% and 8.84 decades at tt under the first, 6510% and
-6.62 decades under the second). `tests/test_faults.py` runs the same check on the two-length test plan, whose
+6.56 decades under the second). `tests/test_faults.py` runs the same check on the two-length test plan, whose
 unpatched model already misses, so its two cases stand as `miss:` rows with what they measured. The commands of
 the devices bench and of these faults run `python -m caswing` from the project's root, so that a fault's copy runs
 its own patched source. The design review and the test that covers each of its findings are in

@@ -187,23 +187,6 @@ deviations are wider than before, 12 to 32 % of a mean, since the machine was lo
 Newton iterations on the compiled model and the chain 9501 iterations over 4026 time points, against 5429 and
 9943 over 4029 on PSP. The first edge reaches the last stage after 152.0 ps on the compiled model.
 
-The same script on the working tree of the change that fades the ratio of the two sets between the first two
-knots, whose module runs the channel three times at a length between them and once on a knot, with its tt cards,
-on core 7 while a test run used other cores:
-
-`taskset -c 7 .venv/bin/python benchmarks/model_speed.py --va build/va --runs 5`
-
-| what | PSP CPU s | compiled CPU s | ratio | runs |
-|---|---|---|---|---|
-| DC transfer sweep, whole run | 1.289 ± 0.037 | 0.482 ± 0.060 | 0.374 ± 0.037 | 5 |
-| DC transfer sweep, analysis | 0.969 ± 0.018 | 0.440 ± 0.059 | 0.454 ± 0.054 | 5 |
-| inverter chain transient, whole run | 1.527 ± 0.088 | 0.503 ± 0.045 | 0.330 ± 0.035 | 5 |
-| inverter chain transient, analysis | 1.220 ± 0.072 | 0.464 ± 0.044 | 0.381 ± 0.042 | 5 |
-
-The ratios lie within one deviation of those of commit bc2d302. The transfer sweep holds one device between the
-first two knots (0.15 um) among its 15. The DC sweep took 5395 Newton iterations on the compiled model, and the
-chain 9485 over 4026 time points.
-
 ## Emitted model and devices bench
 
 Each command ran under `taskset -c 0,1` on a build folder that held only the sweeps of the shipped plan, at

@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the fit tables of the other devices and corners, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 c2833227574b), commit 01355b4a472c with uncommitted changes, 2026-12-21 15:20 UTC.
+Run: plan `default` (default.toml, sha256 c2833227574b), commit 302334991189 with uncommitted changes, 2026-12-21 18:25 UTC.
 
 ## Devices and sweeps
 
@@ -39,7 +39,7 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | swing not monotone | Along the length series at one drain bias, n does not rise and fall again, or fall and rise again, by more than 0.02. | 7 | 2 |
 | method spread | The five thresholds of one curve spread by no more than 100 mV. | 242 | 7 |
 | series resistance | Source plus drain resistance and dL from the common intersection of the lines of drain voltage against mask length at constant drain current (the constant-current paper, sections 2 and 4), per device and corner. A regression more than 20% from PSP's own Rs + Rd misses it and gives no series resistance. | 6 | 6 |
-| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 30 | 10 |
+| model misses | In each device range (device, corner, length interval and region), the model's drain current on held-out points lies within 5% of PSP's above threshold and within 0.05 decades of it below threshold. | 33 | 12 |
 | extrapolated | Results lie inside the kit's characterised range of -40 C to 125 C. | 0 | 0 |
 
 #### Corner order, 17 findings in 2 groups
@@ -79,20 +79,22 @@ The findings are in `findings.csv`, one a row with device, corner, temperature, 
 | sg13_lv_nmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.433 to 1.24 uA, Vd 5.2 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.7, 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at -628.7 ohm and dL -0.1844 um, spread 16.9 nm, against PSP's own Rs + Rd 187.0 ohm, the mean of 181.5 to 193.6 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_nmos_rsw1 at 0, -436.2% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.0 ohm (within 5% of 200 ohm); lines at Vg 0.6 V off the intersection; PSP's vth is 73.7 mV higher at 1 um than at 10 um, which the method takes as constant |
 | sg13_lv_pmos | ss | 125 | 1, 2, 5, 10 | 1 | forced Id 0.0923 to 0.376 uA, Vd 4.7 to 50.0 mV | the regression misses PSP's own Rs + Rd, so it gives no series resistance: the lines at Vg 0.8, 0.9, 1, 1.1, 1.2, 1.3, 1.4, 1.5 V meet at 1955.3 ohm and dL 0.1573 um, spread 14.3 nm, against PSP's own Rs + Rd 1066.2 ohm, the mean of 952.4 to 1196.8 ohm over the gate voltages used at L 1 and 10 um, from the drop in Vd/Id with sg13g2_lv_pmos_rsw1 at 0, +83.4% from it and outside 20%; 100 ohm added at source and drain moves the regression by 200.2 ohm (within 5% of 200 ohm); lines at Vg 0.6, 0.7 V off the intersection; PSP's vth is 10.8 mV higher at 1 um than at 10 um, which the method takes as constant |
 
-#### Model misses, 30 findings in 10 groups
+#### Model misses, 33 findings in 12 groups
 
 | device | corner | temperature (C) | region | L (um) | W (um) | bias | count | largest worst error | at |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 25 | above | 0.13 to 0.5 | 1 | Vgs 0.26 to 1.5 V, Vds 0.17 to 1.5 V, Vsb 0 V | 3 | 6.0228% | L 0.13 to 0.18 um, W 1 um, Vgs 0.35 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | above | 0.13 to 0.18 | 1 | Vgs 1.4 V, Vds 0.52 V, Vsb 0 V | 1 | 7.6811% | L 0.13 to 0.18 um, W 1 um, Vgs 1.4 V, Vds 0.52 V, Vsb 0 V |
-| sg13_lv_pmos | tt | 25 | below | 0.13 to 0.18 | 1 | Vgs 0.03 V, Vds 1.5 V, Vsb 0 V | 1 | 0.0564 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.03 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.225 to 1.5 V, Vds 0.01 to 1.5 V, Vsb 0 V | 5 | 7.1501% | L 0.28 to 0.5 um, W 1 um, Vgs 0.225 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_nmos | ff | -40 | below | 0.5 to 10 | 1 | Vgs 0 to 0.025 V, Vds 0.05 to 0.3 V, Vsb 0 V | 3 | 0.0659 dec | L 5 to 10 um, W 1 um, Vgs 0 V, Vds 0.3 V, Vsb 0 V |
+| sg13_lv_nmos | tt | 25 | above | 0.13 to 0.5 | 1 | Vgs 0.26 to 1.5 V, Vds 0.17 to 1.45 V, Vsb 0 V | 3 | 8.1807% | L 0.13 to 0.18 um, W 1 um, Vgs 0.405 V, Vds 1.45 V, Vsb 0 V |
+| sg13_lv_nmos | tt | 25 | below | 0.13 to 0.18 | 1 | Vgs 0 V, Vds 1.5 V, Vsb 0 V | 1 | 0.0519 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | above | 0.13 to 0.18 | 1 | Vgs 1.5 V, Vds 0.01 V, Vsb 0 V | 1 | 22.0224% | L 0.13 to 0.18 um, W 1 um, Vgs 1.5 V, Vds 0.01 V, Vsb 0 V |
+| sg13_lv_pmos | tt | 25 | below | 0.13 to 0.18 | 1 | Vgs 0.03 V, Vds 1.5 V, Vsb 0 V | 1 | 0.0557 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.03 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | ff | -40 | above | 0.13 to 10 | 1 | Vgs 0.225 to 1.5 V, Vds 0.01 to 1.5 V, Vsb 0 V | 5 | 7.9265% | L 0.13 to 0.18 um, W 1 um, Vgs 0.385 V, Vds 1.35 V, Vsb 0 V |
+| sg13_lv_nmos | ff | -40 | below | 0.13 to 10 | 1 | Vgs 0 to 0.06 V, Vds 0.05 to 0.3 V, Vsb 0 V | 4 | 0.0659 dec | L 5 to 10 um, W 1 um, Vgs 0 V, Vds 0.3 V, Vsb 0 V |
 | sg13_lv_pmos | ff | -40 | above | 0.13 to 1 | 1 | Vgs 0.435 to 0.51 V, Vds 0.05 to 0.1 V, Vsb 0 V | 4 | 9.0506% | L 0.18 to 0.28 um, W 1 um, Vgs 0.48 V, Vds 0.05 V, Vsb 0 V |
 | sg13_lv_pmos | ff | -40 | below | 0.13 to 10 | 1 | Vgs 0.065 to 0.19 V, Vds 0.05 to 1.5 V, Vsb 0 V | 7 | 0.0906 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0.065 V, Vds 0.45 V, Vsb 0 V |
-| sg13_lv_nmos | ss | 125 | above | 0.13 to 0.5 | 1 | Vgs 0.22 to 0.365 V, Vds 1.2 to 1.5 V, Vsb 0 V | 3 | 9.0975% | L 0.13 to 0.18 um, W 1 um, Vgs 0.325 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_nmos | ss | 125 | above | 0.13 to 0.5 | 1 | Vgs 0.22 to 0.365 V, Vds 1.2 to 1.5 V, Vsb 0 V | 3 | 8.6963% | L 0.13 to 0.18 um, W 1 um, Vgs 0.29 V, Vds 1.5 V, Vsb 0 V |
 | sg13_lv_nmos | ss | 125 | below | 0.13 to 0.28 | 1 | Vgs 0 V, Vds 0.15 to 1.5 V, Vsb 0 V | 2 | 0.0596 dec | L 0.18 to 0.28 um, W 1 um, Vgs 0 V, Vds 1.5 V, Vsb 0 V |
-| sg13_lv_pmos | ss | 125 | above | 0.13 to 0.18 | 1 | Vgs 1.4 V, Vds 0.52 V, Vsb 0 V | 1 | 6.2046% | L 0.13 to 0.18 um, W 1 um, Vgs 1.4 V, Vds 0.52 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | above | 0.13 to 0.18 | 1 | Vgs 0.365 V, Vds 1.5 V, Vsb 0 V | 1 | 25.2047% | L 0.13 to 0.18 um, W 1 um, Vgs 0.365 V, Vds 1.5 V, Vsb 0 V |
+| sg13_lv_pmos | ss | 125 | below | 0.13 to 0.18 | 1 | Vgs 0.11 V, Vds 1.5 V, Vsb 0 V | 1 | 0.1423 dec | L 0.13 to 0.18 um, W 1 um, Vgs 0.11 V, Vds 1.5 V, Vsb 0 V |
 
 ## Section order
 
@@ -272,24 +274,24 @@ PSP's operating-point capacitances of the reference device (L 0.13 um, W 1 um) a
 
 Each device is fitted at each corner with lmfit on its transfer, width, body and output sweeps, in the two stages of the subthreshold-swing paper, a last pass over the fit curves beyond the first fit length and a pass of the cells' length terms over the fit curves at that length. The fit never sees the held-out lengths, width, body bias, drain-bias bands, cells' sweep or knots' sweeps, and the model is judged on those points alone. Each point is judged on drain current at the drain terminal. At or above the constant-current threshold of its curve the error is |Id,fit / Id,PSP - 1|, with a bound of 5%, and below it the error is |log10(Id,fit / Id,PSP)|, with a bound of 0.05 decades. Points under the 10 pA floor are counted and not judged. The fit record leaves out the CPU time of each fit, so that a refit of the same sweeps writes the same record, and `caswing fit` prints it instead.
 
-Nine terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`, `v1body`), the gate term (`ngate`), the width term (`nwidth`, `wvth`, `wbeta`, `dwidth`), the mobility drain share (`mobility_share`), the mobility length term (`theta1l`, `theta2l`), the mobility body term (`theta1body`), the Coulomb term (`coulomb`, `cbulk`) and the charge term (`dcharge`). The current factor, the drain slope of ln n and the logarithm of the drain term's factor at each fit length are our own as well. The knotted drain terms act on the scalars' set alone, and the fit holds their first knot at the value of the second. At the cells' length the model takes our own cells' length terms, a second-order polynomial in 1/W, the body depletion and Vds on the threshold and on the logarithms of n, the current factor, the Coulomb strength, the critical field and the smoothing exponent, the last four first order in Vds, and values of its own for 17 scalars, `theta1_cells`, `theta2_cells`, `ec_cells`, `ld_cells`, `rds_cells`, `smoothing_cells`, `r0_cells`, `r1_cells`, `v1_cells`, `ngate_cells`, `mobility_share_cells`, `theta1body_cells`, `cbulk_cells`, `dcharge_cells`, `dwidth_cells`, `v1body_cells` and `coulomb_cells`. They are fitted on the points at the first fit length alone. Between the first two fit lengths the model takes the scalars alone at the length, times the ratio of that set to the scalars at the first fit length raised to a taper that falls from 1 to 0, the ratio taken at the gate voltage moved by the scalars' threshold shift between the two lengths. Each parameter table gives the source of every parameter.
+Nine terms are not in the subthreshold-swing paper, and each is our own: the saturating drain term (`v1`), the body term (`gamma`, `phi`, `nbody`, `kbody`, `v1body`), the gate term (`ngate`), the width term (`nwidth`, `wvth`, `wbeta`, `dwidth`), the mobility drain share (`mobility_share`), the mobility length term (`theta1l`, `theta2l`), the mobility body term (`theta1body`), the Coulomb term (`coulomb`, `cbulk`) and the charge term (`dcharge`). The current factor, the drain slope of ln n and the logarithm of the drain term's factor at each fit length are our own as well. The knotted drain terms act on the scalars' set alone, and the fit holds their first knot at the value of the second. At the cells' length the model takes our own cells' length terms, a second-order polynomial in 1/W, the body depletion and Vds on the threshold and on the logarithms of n, the current factor, the Coulomb strength, the critical field and the smoothing exponent, the last four first order in Vds, and values of its own for 17 scalars, `theta1_cells`, `theta2_cells`, `ec_cells`, `ld_cells`, `rds_cells`, `smoothing_cells`, `r0_cells`, `r1_cells`, `v1_cells`, `ngate_cells`, `mobility_share_cells`, `theta1body_cells`, `cbulk_cells`, `dcharge_cells`, `dwidth_cells`, `v1body_cells` and `coulomb_cells`. They are fitted on the points at the first fit length alone. Between the first two fit lengths the model blends the logarithms of the currents of that set and of the scalars alone. Each parameter table gives the source of every parameter.
 
 | device | corner | points fitted | worst error above threshold | worst error below threshold | ranges that miss |
 |---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 23772 | 6.023% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.35 V Vds 1.5 V Vsb 0 V tt | 0.0402 dec at sg13_lv_nmos L 0.1765 um W 1 um Vgs 0.265 V Vds 1.5 V Vsb 0 V tt | 3 of 14 |
-| sg13_lv_pmos | tt | 23702 | 7.681% at sg13_lv_pmos L 0.15 um W 1 um Vgs 1.4 V Vds 0.52 V Vsb 0 V tt | 0.0564 dec at sg13_lv_pmos L 0.1765 um W 1 um Vgs 0.03 V Vds 1.5 V Vsb 0 V tt | 2 of 14 |
-| sg13_lv_nmos | ff | 23356 | 7.150% at sg13_lv_nmos L 0.4902 um W 1 um Vgs 0.225 V Vds 1.5 V Vsb 0 V ff | 0.0659 dec at sg13_lv_nmos L 7 um W 1 um Vgs 0 V Vds 0.3 V Vsb 0 V ff | 8 of 14 |
+| sg13_lv_nmos | tt | 23772 | 8.181% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.405 V Vds 1.45 V Vsb 0 V tt | 0.0519 dec at sg13_lv_nmos L 0.15 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V tt | 4 of 14 |
+| sg13_lv_pmos | tt | 23702 | 22.022% at sg13_lv_pmos L 0.15 um W 1 um Vgs 1.5 V Vds 0.01 V Vsb 0 V tt | 0.0557 dec at sg13_lv_pmos L 0.1765 um W 1 um Vgs 0.03 V Vds 1.5 V Vsb 0 V tt | 2 of 14 |
+| sg13_lv_nmos | ff | 23356 | 7.927% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.385 V Vds 1.35 V Vsb 0 V ff | 0.0659 dec at sg13_lv_nmos L 7 um W 1 um Vgs 0 V Vds 0.3 V Vsb 0 V ff | 9 of 14 |
 | sg13_lv_pmos | ff | 23383 | 9.051% at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.48 V Vds 0.05 V Vsb 0 V ff | 0.0906 dec at sg13_lv_pmos L 0.22 um W 1 um Vgs 0.065 V Vds 0.45 V Vsb 0 V ff | 11 of 14 |
-| sg13_lv_nmos | ss | 24106 | 9.098% at sg13_lv_nmos L 0.15 um W 1 um Vgs 0.325 V Vds 1.5 V Vsb 0 V ss | 0.0596 dec at sg13_lv_nmos L 0.22 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V ss | 5 of 14 |
-| sg13_lv_pmos | ss | 23468 | 6.205% at sg13_lv_pmos L 0.15 um W 1 um Vgs 1.4 V Vds 0.52 V Vsb 0 V ss | 0.0358 dec at sg13_lv_pmos L 0.1765 um W 1 um Vgs 0.015 V Vds 1.5 V Vsb 0 V ss | 1 of 14 |
+| sg13_lv_nmos | ss | 24106 | 8.696% at sg13_lv_nmos L 0.1765 um W 1 um Vgs 0.29 V Vds 1.5 V Vsb 0 V ss | 0.0596 dec at sg13_lv_nmos L 0.22 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V ss | 5 of 14 |
+| sg13_lv_pmos | ss | 23468 | 25.205% at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.365 V Vds 1.5 V Vsb 0 V ss | 0.1423 dec at sg13_lv_pmos L 0.15 um W 1 um Vgs 0.11 V Vds 1.5 V Vsb 0 V ss | 2 of 14 |
 
 #### sg13_lv_nmos, tt (mos_tt), 25 C
 
-The fit took 23772 points on its grid, and every pass ended on its tolerance after 6198 model evaluations in all.
+The fit took 23772 points on its grid, and every pass ended on its tolerance after 6225 model evaluations in all.
 
 | pass | evaluations | iterations | how it ended |
 |---|---|---|---|
-| first stage | 3358 | 831 | each of the 112 curves on its tolerance |
+| first stage | 3361 | 832 | each of the 112 curves on its tolerance |
 | Eq. (8) | 140 | 27 | `ftol` termination condition is satisfied. |
 | Eq. (9) | 296 | 24 | `gtol` termination condition is satisfied. |
 | width term | 8 | 4 | `gtol` termination condition is satisfied. |
@@ -297,17 +299,17 @@ The fit took 23772 points on its grid, and every pass ended on its tolerance aft
 | body term of n | 10 | 5 | `gtol` termination condition is satisfied. |
 | current terms | 259 | 51 | `ftol` termination condition is satisfied. |
 | last pass | 246 | 27 | `ftol` termination condition is satisfied. |
-| cells' length pass | 1849 | 229 | `ftol` termination condition is satisfied. |
+| cells' length pass | 1873 | 232 | `ftol` termination condition is satisfied. |
 
 These parameters ended within 0.1% of their bounds' span from a bound, taken on the logarithm where both bounds are positive, and each stands on `signoff/pending` as a `miss:bound/` row.
 
 | parameter near a bound | value | bounds | distance |
 |---|---|---|---|
-| `rds` | 1.01885e-15 | 0 to 5000 | 2.04e-19 |
+| `rds` | 1.01892e-15 | 0 to 5000 | 2.04e-19 |
 | `a2` | 19.9962 | -20 to 20 | 9.56e-05 |
 | `dcharge` | 0.00523602 | 0 to 10 | 0.000524 |
 | `cells_shift_d` | 0.3 | -0.3 to 0.3 | 9.25e-17 |
-| `cells_shift_sd` | 0.3 | -0.3 to 0.3 | 9.25e-17 |
+| `cells_shift_sd` | 0.3 | -0.3 to 0.3 | 1.48e-15 |
 | `theta1_cells` | 10 | -2 to 10 | 1.48e-16 |
 | `theta2_cells` | -1 | -1 to 10 | 1.01e-17 |
 | `theta1body_cells` | -2 | -2 to 2 | 5.55e-17 |
@@ -318,7 +320,7 @@ These parameters ended within 0.1% of their bounds' span from a bound, taken on 
 | `theta2` | -0.910312 | 0.098 | subthreshold-swing paper | second-order mobility reduction (1/V^2) of the effective mobility in Eq. (1) |
 | `ec` | 9.00951 | 0.181 | subthreshold-swing paper | critical field Ec (V/um) of Eq. (1) |
 | `ld` | 0.00621634 | 0.000254 | subthreshold-swing paper | velocity-saturation region length ld (um) of Eq. (1) |
-| `rds` | 1.01885e-15 | 7.79 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
+| `rds` | 1.01892e-15 | 7.79 | subthreshold-swing paper | source plus drain resistance Rds (ohm um) of Eq. (1) |
 | `dl` | -0.0114075 | 0.00503 | subthreshold-swing paper | channel length reduction dL (um), Leff = L - dL |
 | `n0` | 1.21061 | 0.00133 | subthreshold-swing paper | long-channel swing n0 of Eq. (8) |
 | `a1` | 0.0262754 | 0.00359 | subthreshold-swing paper | coefficient a1 of Eq. (8) |
@@ -335,7 +337,7 @@ These parameters ended within 0.1% of their bounds' span from a bound, taken on 
 | `nwidth` | 0.0022111 | not given | our own | width term: 1/W coefficient (um) on n |
 | `nbody` | 0.141759 | not given | our own | body term: coefficient (1/V^0.5) by which n falls with source-bulk bias |
 | `kbody` | 0.221407 | not given | our own | body term: coefficient (1/V^0.5) by which the current factor falls with source-bulk bias |
-| `wvth` | 0.0082324 | not given | our own | width term: 1/W coefficient (V um) on Vth0 |
+| `wvth` | 0.00823241 | not given | our own | width term: 1/W coefficient (V um) on Vth0 |
 | `wbeta` | -0.033384 | not given | our own | width term: 1/W coefficient (um) on the current factor |
 | `mobility_share` | 0.670511 | 0.0059 | our own | mobility drain share: share of the fall of the charge from source to drain taken off the source charge in the mobility |
 | `theta1l` | -0.851114 | 0.0607 | our own | mobility length term: 1/Leff coefficient (um/V) on theta1 |
@@ -352,33 +354,33 @@ The cells' length terms (our own), `cells_<quantity>_<basis>`, by quantity and b
 | quantity | 1 | w | s | d | ww | ss | dd | ws | wd | sd |
 |---|---|---|---|---|---|---|---|---|---|---|
 | shift | -0.02571 | -0.001787 | -0.00298 | 0.3 | -0.002514 | -0.002765 | -0.02437 | 0.002425 | -0.004885 | 0.3 |
-| swing | 0.02847 | 0.003723 | -0.04213 | -0.08127 | -0.00233 | 0.1242 | 0.04216 | -0.005506 | 0.00391 | 0.02068 |
-| factor | 0.6213 | 0.002669 | 0.3238 | 0.7191 | 0.02796 | -0.2116 |  | 0.05544 | -0.1803 | 0.2576 |
-| coulomb | 0 | 0.1012 | 0.2613 | -0.6449 | -0.01444 | -0.4056 |  | 0.1146 | -0.2014 | -1.378 |
-| field | 0.2838 | 0.005713 | -0.6815 | -0.9398 | 0.002392 | -0.1404 |  | -0.02709 | 0.1434 | -0.2102 |
-| smoothing | -0.7633 | -0.07809 | 1.965 | -0.563 | -0.01706 | 2.299 |  | -0.3884 | 0.2055 | -2.826 |
+| swing | 0.02847 | 0.003723 | -0.04213 | -0.08127 | -0.00233 | 0.1242 | 0.04217 | -0.005506 | 0.00391 | 0.02068 |
+| factor | 0.6213 | 0.002667 | 0.3238 | 0.7191 | 0.02796 | -0.2116 |  | 0.05544 | -0.1803 | 0.2576 |
+| coulomb | 0 | 0.1012 | 0.2613 | -0.6449 | -0.01443 | -0.4056 |  | 0.1146 | -0.2014 | -1.378 |
+| field | 0.2837 | 0.005713 | -0.6815 | -0.9398 | 0.002394 | -0.1405 |  | -0.02708 | 0.1434 | -0.2101 |
+| smoothing | -0.7633 | -0.07808 | 1.965 | -0.5631 | -0.01707 | 2.299 |  | -0.3884 | 0.2055 | -2.826 |
 
-The cells' length values (our own), which the model takes at the first knot and fades into the scalars by the next.
+The cells' length values (our own), which the model takes at the first knot and blends into the scalars by the next.
 
 | scalar | value | cells' length value |
 |---|---|---|
 | `theta1` | 7.32428 | 10 |
 | `theta2` | -0.910312 | -1 |
-| `ec` | 9.00951 | 4.84572 |
-| `ld` | 0.00621634 | 0.00579802 |
-| `rds` | 1.01885e-15 | 141.106 |
+| `ec` | 9.00951 | 4.84601 |
+| `ld` | 0.00621634 | 0.00579818 |
+| `rds` | 1.01892e-15 | 141.107 |
 | `smoothing` | 5.60242 | 5.60242 |
 | `r0` | 0.0702079 | 0.191313 |
-| `r1` | 0.081119 | 0.165359 |
+| `r1` | 0.081119 | 0.16536 |
 | `v1` | 0.368962 | 1.50056 |
-| `ngate` | 0.0487929 | 0.0188135 |
-| `mobility_share` | 0.670511 | 0.360039 |
+| `ngate` | 0.0487929 | 0.0188133 |
+| `mobility_share` | 0.670511 | 0.360042 |
 | `theta1body` | -1.85417 | -2 |
-| `cbulk` | 1.07239 | 0.807559 |
-| `dcharge` | 0.00523602 | 0.161561 |
+| `cbulk` | 1.07239 | 0.807554 |
+| `dcharge` | 0.00523602 | 0.161559 |
 | `dwidth` | 0 | -0.0317088 |
-| `v1body` | 0 | 0.427493 |
-| `coulomb` | 6.76538 | 19.152 |
+| `v1body` | 0 | 0.427491 |
+| `coulomb` | 6.76538 | 19.1521 |
 
 At the cells' length the channel current rises with Vds over the biases that a cell reaches at 1.2 V (Vsb up to 0.9 V, Vgs and Vds up to the supply less Vsb, currents from 10 pA).
 
@@ -399,18 +401,18 @@ Errors on the held-out points by class. A point held out for more than one reaso
 
 | class | region | points judged | under the floor | worst error | bound | status | worst point |
 |---|---|---|---|---|---|---|---|
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 6.023% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.35 V Vds 1.5 V Vsb 0 V tt (transfer sweep) |
-| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0398 dec | 0.05 dec | meets | sg13_lv_nmos L 7 um W 1 um Vgs 0 V Vds 0.3 V Vsb 0 V tt (transfer sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | above | 24000 | 0 | 8.174% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.405 V Vds 1.5 V Vsb 0 V tt (transfer sweep) |
+| held-out lengths (0.15, 0.22, 0.35, 0.7, 1.4, 3, 7 um) | below | 2288 | 95 | 0.0519 dec | 0.05 dec | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0 V Vds 1.5 V Vsb 0 V tt (transfer sweep) |
 | held-out width (0.84 um) | above | 9956 | 0 | 5.358% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.5 V Vds 0.9 V Vsb 1.2 V tt (body sweep) |
 | held-out width (0.84 um) | below | 3812 | 680 | 0.0359 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.84 um Vgs 0.425 V Vds 0.9 V Vsb 1.2 V tt (body sweep) |
 | held-out body bias (0.45 V) | above | 10155 | 0 | 3.108% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.505 V Vds 0.6 V Vsb 0.45 V tt (body sweep) |
 | held-out body bias (0.45 V) | below | 3847 | 747 | 0.0166 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.355 V Vds 0.9 V Vsb 0.45 V tt (body sweep) |
-| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 35600 | 0 | 5.805% | 5% | misses | sg13_lv_nmos L 0.22 um W 1 um Vgs 1.5 V Vds 0.2 V Vsb 0 V tt (output sweep) |
+| held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | above | 35600 | 0 | 7.016% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.4 V Vds 1 V Vsb 0 V tt (output sweep) |
 | held-out drain biases (0.2 to 0.4 V and 0.8 to 1 V) | below | 9157 | 1359 | 0.0398 dec | 0.05 dec | meets | sg13_lv_nmos L 7 um W 1 um Vgs 0 V Vds 0.3 V Vsb 0 V tt (transfer sweep) |
-| the cells' transistors (12 lines at L 0.13 um) | above | 229846 | 0 | 5.272% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.48 V Vds 1.3 V Vsb 0.9 V tt (cells sweep) |
+| the cells' transistors (12 lines at L 0.13 um) | above | 229846 | 0 | 5.271% | 5% | misses | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.48 V Vds 1.3 V Vsb 0.9 V tt (cells sweep) |
 | the cells' transistors (12 lines at L 0.13 um) | below | 89671 | 9175 | 0.0332 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.395 V Vds 1.3 V Vsb 0.9 V tt (cells sweep) |
-| the transfer lengths and those inset from the knots (29 lengths at W 1 um) | above | 58272 | 0 | 5.860% | 5% | misses | sg13_lv_nmos L 0.1765 um W 1 um Vgs 0.32 V Vds 1.5 V Vsb 0 V tt (insets sweep) |
-| the transfer lengths and those inset from the knots (29 lengths at W 1 um) | below | 11236 | 23 | 0.0402 dec | 0.05 dec | meets | sg13_lv_nmos L 0.1765 um W 1 um Vgs 0.265 V Vds 1.5 V Vsb 0 V tt (insets sweep) |
+| the transfer lengths and those inset from the knots (29 lengths at W 1 um) | above | 58272 | 0 | 8.181% | 5% | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0.405 V Vds 1.45 V Vsb 0 V tt (knots sweep) |
+| the transfer lengths and those inset from the knots (29 lengths at W 1 um) | below | 11236 | 23 | 0.0509 dec | 0.05 dec | misses | sg13_lv_nmos L 0.15 um W 1 um Vgs 0 V Vds 1.45 V Vsb 0 V tt (knots sweep) |
 
 ## Emitted model against PSP
 
@@ -418,9 +420,9 @@ Each fitted card is written as a `.model` card of the Verilog-A module `veriloga
 
 | corner | nmos above (%) | nmos below (dec) | pmos above (%) | pmos below (dec) | ranges kept | ranges left out | decks run | decks cached |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4.3265 | 0.04024 | 4.3703 | 0.04771 | 22 | 6 | 0 | 28 |
-| ff | 4.7358 | 0.04894 | 4.3029 | 0.02430 | 7 | 21 | 0 | 28 |
-| ss | 4.7794 | 0.03941 | 3.8780 | 0.03580 | 22 | 6 | 0 | 28 |
+| tt | 4.3265 | 0.03982 | 4.3703 | 0.04771 | 21 | 7 | 0 | 28 |
+| ff | 4.7358 | 0.04650 | 4.3029 | 0.02434 | 6 | 22 | 0 | 28 |
+| ss | 4.7792 | 0.03941 | 3.8780 | 0.03437 | 21 | 7 | 0 | 28 |
 
 The range of the rebuilt cells at each corner is L 0.13 um, the cell widths, |Vds| up to the corner's supply and |Vsb| up to 0.9 V. A miss there fails the bench.
 
@@ -432,7 +434,7 @@ The range of the rebuilt cells at each corner is L 0.13 um, the cell widths, |Vd
 | sg13_lv_pmos | tt | below | 99937 | 8985 | 0.0195 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 1 um Vgs 0 V Vds 1 V Vsb 0 V tt (cells sweep) |
 | sg13_lv_nmos | ff | above | 264709 | 0 | 3.884% | 5% | meets | sg13_lv_nmos L 0.13 um W 1.12 um Vgs 0.49 V Vds 0.4 V Vsb 0.9 V ff (cells sweep) |
 | sg13_lv_nmos | ff | below | 88456 | 20320 | 0.0308 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.355 V Vds 1.3 V Vsb 0.9 V ff (cells sweep) |
-| sg13_lv_pmos | ff | above | 262204 | 0 | 2.812% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.585 V Vds 0.2 V Vsb 0.75 V ff (cells sweep) |
+| sg13_lv_pmos | ff | above | 262204 | 0 | 2.803% | 5% | meets | sg13_lv_pmos L 0.13 um W 0.42 um Vgs 0.585 V Vds 0.2 V Vsb 0.75 V ff (cells sweep) |
 | sg13_lv_pmos | ff | below | 96868 | 14413 | 0.0243 dec | 0.05 dec | meets | sg13_lv_pmos L 0.13 um W 0.74 um ng 8 Vgs 0 V Vds 0.3 V Vsb 0.3 V ff (cells sweep) |
 | sg13_lv_nmos | ss | above | 206461 | 0 | 4.779% | 5% | meets | sg13_lv_nmos L 0.13 um W 1 um Vgs 0.46 V Vds 1 V Vsb 0.9 V ss (cells sweep) |
 | sg13_lv_nmos | ss | below | 86233 | 1327 | 0.0332 dec | 0.05 dec | meets | sg13_lv_nmos L 0.13 um W 0.42 um Vgs 0.135 V Vds 0.1 V Vsb 0.3 V ss (cells sweep) |
@@ -452,8 +454,8 @@ A device range is a device, corner, length interval between neighbouring fit len
 
 | device | corner | L (um) | region | points judged | under the floor | worst error | bound | status | pending row |
 |---|---|---|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 274339 | 0 | 6.023% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
-| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 105503 | 11559 | 0.0402 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | above | 274339 | 0 | 8.181% | 5% | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/above` |
+| sg13_lv_nmos | tt | 0.13 to 0.18 | below | 105503 | 11559 | 0.0519 dec | 0.05 dec | misses | `range:sg13_lv_nmos/tt/L0.13-0.18/below` |
 | sg13_lv_nmos | tt | 0.18 to 0.28 | above | 11858 | 0 | 5.880% | 5% | misses | `range:sg13_lv_nmos/tt/L0.18-0.28/above` |
 | sg13_lv_nmos | tt | 0.18 to 0.28 | below | 2678 | 13 | 0.0376 dec | 0.05 dec | meets |  |
 | sg13_lv_nmos | tt | 0.28 to 0.5 | above | 12412 | 0 | 5.380% | 5% | misses | `range:sg13_lv_nmos/tt/L0.28-0.5/above` |
@@ -466,8 +468,8 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_nmos | tt | 2 to 5 | below | 1420 | 13 | 0.0369 dec | 0.05 dec | meets |  |
 | sg13_lv_nmos | tt | 5 to 10 | above | 16217 | 0 | 3.456% | 5% | meets |  |
 | sg13_lv_nmos | tt | 5 to 10 | below | 1574 | 13 | 0.0398 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 269985 | 0 | 7.681% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
-| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 111557 | 9859 | 0.0564 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | above | 269985 | 0 | 22.022% | 5% | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/above` |
+| sg13_lv_pmos | tt | 0.13 to 0.18 | below | 111557 | 9859 | 0.0557 dec | 0.05 dec | misses | `range:sg13_lv_pmos/tt/L0.13-0.18/below` |
 | sg13_lv_pmos | tt | 0.18 to 0.28 | above | 11146 | 0 | 4.996% | 5% | meets | `range:sg13_lv_pmos/tt/L0.18-0.28/above` |
 | sg13_lv_pmos | tt | 0.18 to 0.28 | below | 3343 | 60 | 0.0477 dec | 0.05 dec | meets |  |
 | sg13_lv_pmos | tt | 0.28 to 0.5 | above | 11312 | 0 | 4.370% | 5% | meets |  |
@@ -480,8 +482,8 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_pmos | tt | 2 to 5 | below | 2331 | 657 | 0.0363 dec | 0.05 dec | meets |  |
 | sg13_lv_pmos | tt | 5 to 10 | above | 14169 | 0 | 1.905% | 5% | meets |  |
 | sg13_lv_pmos | tt | 5 to 10 | below | 2563 | 1072 | 0.0363 dec | 0.05 dec | meets |  |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 278016 | 0 | 6.746% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
-| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 92162 | 21223 | 0.0489 dec | 0.05 dec | meets |  |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | above | 278016 | 0 | 7.927% | 5% | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/above` |
+| sg13_lv_nmos | ff | 0.13 to 0.18 | below | 92162 | 21223 | 0.0502 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L0.13-0.18/below` |
 | sg13_lv_nmos | ff | 0.18 to 0.28 | above | 11888 | 0 | 7.123% | 5% | misses | `range:sg13_lv_nmos/ff/L0.18-0.28/above` |
 | sg13_lv_nmos | ff | 0.18 to 0.28 | below | 2530 | 131 | 0.0465 dec | 0.05 dec | meets |  |
 | sg13_lv_nmos | ff | 0.28 to 0.5 | above | 12400 | 0 | 7.150% | 5% | misses | `range:sg13_lv_nmos/ff/L0.28-0.5/above` |
@@ -494,8 +496,8 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_nmos | ff | 2 to 5 | below | 1526 | 14 | 0.0630 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L2-5/below` |
 | sg13_lv_nmos | ff | 5 to 10 | above | 16042 | 0 | 5.338% | 5% | misses | `range:sg13_lv_nmos/ff/L5-10/above` |
 | sg13_lv_nmos | ff | 5 to 10 | below | 1731 | 31 | 0.0659 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ff/L5-10/below` |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 275231 | 0 | 6.562% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
-| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 100902 | 15268 | 0.0757 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | above | 275231 | 0 | 6.570% | 5% | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/above` |
+| sg13_lv_pmos | ff | 0.13 to 0.18 | below | 100902 | 15268 | 0.0749 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.13-0.18/below` |
 | sg13_lv_pmos | ff | 0.18 to 0.28 | above | 11272 | 0 | 9.051% | 5% | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/above` |
 | sg13_lv_pmos | ff | 0.18 to 0.28 | below | 2827 | 450 | 0.0906 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L0.18-0.28/below` |
 | sg13_lv_pmos | ff | 0.28 to 0.5 | above | 11407 | 0 | 6.435% | 5% | misses | `range:sg13_lv_pmos/ff/L0.28-0.5/above` |
@@ -508,7 +510,7 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_pmos | ff | 2 to 5 | below | 1863 | 1007 | 0.0615 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L2-5/below` |
 | sg13_lv_pmos | ff | 5 to 10 | above | 14320 | 0 | 2.534% | 5% | meets |  |
 | sg13_lv_pmos | ff | 5 to 10 | below | 2052 | 1432 | 0.0616 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ff/L5-10/below` |
-| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 277413 | 0 | 9.098% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
+| sg13_lv_nmos | ss | 0.13 to 0.18 | above | 277413 | 0 | 8.696% | 5% | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/above` |
 | sg13_lv_nmos | ss | 0.13 to 0.18 | below | 112355 | 1633 | 0.0556 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.13-0.18/below` |
 | sg13_lv_nmos | ss | 0.18 to 0.28 | above | 12159 | 0 | 8.187% | 5% | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/above` |
 | sg13_lv_nmos | ss | 0.18 to 0.28 | below | 2377 | 13 | 0.0596 dec | 0.05 dec | misses | `range:sg13_lv_nmos/ss/L0.18-0.28/below` |
@@ -522,8 +524,8 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_nmos | ss | 2 to 5 | below | 1000 | 13 | 0.0259 dec | 0.05 dec | meets |  |
 | sg13_lv_nmos | ss | 5 to 10 | above | 16793 | 0 | 1.823% | 5% | meets |  |
 | sg13_lv_nmos | ss | 5 to 10 | below | 998 | 13 | 0.0199 dec | 0.05 dec | meets |  |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 272204 | 0 | 6.205% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
-| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 119184 | 13 | 0.0358 dec | 0.05 dec | meets |  |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | above | 272204 | 0 | 25.205% | 5% | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/above` |
+| sg13_lv_pmos | ss | 0.13 to 0.18 | below | 119184 | 13 | 0.1423 dec | 0.05 dec | misses | `range:sg13_lv_pmos/ss/L0.13-0.18/below` |
 | sg13_lv_pmos | ss | 0.18 to 0.28 | above | 11395 | 0 | 3.878% | 5% | meets |  |
 | sg13_lv_pmos | ss | 0.18 to 0.28 | below | 3141 | 13 | 0.0344 dec | 0.05 dec | meets |  |
 | sg13_lv_pmos | ss | 0.28 to 0.5 | above | 11549 | 0 | 3.054% | 5% | meets |  |
@@ -537,7 +539,7 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_pmos | ss | 5 to 10 | above | 14450 | 0 | 1.674% | 5% | meets |  |
 | sg13_lv_pmos | ss | 5 to 10 | below | 3341 | 13 | 0.0096 dec | 0.05 dec | meets |  |
 
-The model is claimed valid only in the ranges that meet their bound by more than the agreement tolerance (0.05% above threshold and 0.001 dec below threshold), 52 of 84: sg13_lv_nmos at tt, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_nmos at tt, L 1 to 2 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, above threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, above threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, above threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, above threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, above threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 0.13 to 0.18 um, below threshold; sg13_lv_nmos at ff, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, above threshold; sg13_lv_nmos at ff, L 1 to 2 um, below threshold; sg13_lv_nmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 1 to 2 um, above threshold; sg13_lv_pmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, above threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, above threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.13 to 0.18 um, below threshold; sg13_lv_pmos at ss, L 0.18 to 0.28 um, above threshold; sg13_lv_pmos at ss, L 0.18 to 0.28 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, above threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, above threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, above threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 30 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). The 2 ranges that meet their bound within the agreement tolerance are not claimed either, and each is named there too. Every range has judged points.
+The model is claimed valid only in the ranges that meet their bound by more than the agreement tolerance (0.05% above threshold and 0.001 dec below threshold), 49 of 84: sg13_lv_nmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_nmos at tt, L 1 to 2 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, above threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, above threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, above threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, above threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, above threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, above threshold; sg13_lv_nmos at ff, L 1 to 2 um, below threshold; sg13_lv_nmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 1 to 2 um, above threshold; sg13_lv_pmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, above threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, above threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.18 to 0.28 um, above threshold; sg13_lv_pmos at ss, L 0.18 to 0.28 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, above threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, above threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, above threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 33 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). The 2 ranges that meet their bound within the agreement tolerance are not claimed either, and each is named there too. Every range has judged points.
 
 ## Threshold methods
 
@@ -547,7 +549,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 c2833227574b), commit 01355b4a472c with uncommitted changes, 2026-12-21 15:20 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 c2833227574b), commit 302334991189 with uncommitted changes, 2026-12-21 18:25 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
