@@ -518,12 +518,12 @@ model with its NMOS threshold in millivolts written as volts thus gives 100.0006
 place of a stopped bench. At L 7 um, Vgs 1.5 V and Vds 0.01 V it draws 3.2 pA of the wrong sign, the drain's
 leakage alone, where PSP draws 0.57 uA.
 
-The compiled model carries the drain leakage, so the bench judges channel and leakage together against PSP's
-drain current. On the shipped plan, `caswing run --jobs 8` on the working tree of the change that restores the
-blend of the two sets' currents between the first two knots, with that change's range rows on the pending list,
-gives the figures below, and every one meets its bound. The worst errors in the range of the rebuilt cells are given in the
-second table. Two of them are held-out points of the body sweep and the rest points of the cells' sweep. The
-larger figures of the first table come from kept ranges at other lengths.
+The compiled model carries the drain leakage, so the bench judges channel and leakage together against PSP's drain
+current. On the shipped plan, `caswing run --jobs 8` on the working tree of the change that restores the blend of
+the two sets' currents between the first two knots, with that change's range rows on the pending list, gives the
+figures below, and every one meets its bound. The worst errors in the range of the rebuilt cells are given in the
+second table. Two of them are held-out points of the body sweep and the rest points of the cells' sweep. The larger
+figures of the first table come from kept ranges at other lengths.
 
 | corner | nmos_above_pct | nmos_below_dec | pmos_above_pct | pmos_below_dec |
 |---|---|---|---|---|
