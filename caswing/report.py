@@ -677,7 +677,8 @@ def validity_section(judgements: Sequence[judge.Judgement]) -> list[str]:
     if meets:
         claimed = [f"{one.device} at {one.corner}, L {one.low:g} to {one.high:g} um, {one.region} threshold"
                    for one in meets]
-        claim = (f"The model is claimed valid only in the ranges that meet their bound by more than the agreement "
+        claim = (f"The model is claimed valid, at W 1 um and Vsb 0 away from the cells' length and at per-finger "
+                 f"widths of 0.42 to 1.12 um, only in the ranges that meet their bound by more than the agreement "
                  f"tolerance ({tolerance}), {len(meets)} of {len(ranges)}: {'; '.join(claimed)}.")
     else:
         claim = f"The model is claimed valid in none of the {len(ranges)} ranges, because none meets its bound."

@@ -213,7 +213,8 @@ def test_validity_table_and_claim(hand_made):
         ["sg13_lv_nmos", "tt", "0.35 to 1", "below", "0", "1", "none", "0.05 dec", "not judged", ""],
     ]
     claim = lines[-2]
-    assert claim == ("The model is claimed valid only in the ranges that meet their bound by more than the agreement "
+    assert claim == ("The model is claimed valid, at W 1 um and Vsb 0 away from the cells' length and at per-finger "
+                     "widths of 0.42 to 1.12 um, only in the ranges that meet their bound by more than the agreement "
                      "tolerance (0.05% above threshold and 0.001 dec below threshold), 2 of 4: sg13_lv_nmos at tt, "
                      "L 0.13 to 0.35 um, below threshold; sg13_lv_nmos at tt, L 0.35 to 1 um, above threshold. The one "
                      "range that misses is not claimed, and it is named on `signoff/pending` as a `range:` row with "

@@ -2,7 +2,7 @@
 
 This sample was cut from `build/report/index.md` by `reports/make_sample.py` after `caswing run` on the shipped plan. The tables of the other devices, corners, widths and body biases, the fit tables of the other devices and corners, the other plots and `findings.csv` are left out.
 
-Run: plan `default` (default.toml, sha256 c2833227574b), commit 302334991189 with uncommitted changes, 2026-12-21 18:25 UTC.
+Run: plan `default` (default.toml, sha256 c2833227574b), commit 76af52adac37 with uncommitted changes, 2026-12-21 19:23 UTC.
 
 ## Devices and sweeps
 
@@ -539,7 +539,7 @@ A device range is a device, corner, length interval between neighbouring fit len
 | sg13_lv_pmos | ss | 5 to 10 | above | 14450 | 0 | 1.674% | 5% | meets |  |
 | sg13_lv_pmos | ss | 5 to 10 | below | 3341 | 13 | 0.0096 dec | 0.05 dec | meets |  |
 
-The model is claimed valid only in the ranges that meet their bound by more than the agreement tolerance (0.05% above threshold and 0.001 dec below threshold), 49 of 84: sg13_lv_nmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_nmos at tt, L 1 to 2 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, above threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, above threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, above threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, above threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, above threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, above threshold; sg13_lv_nmos at ff, L 1 to 2 um, below threshold; sg13_lv_nmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 1 to 2 um, above threshold; sg13_lv_pmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, above threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, above threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.18 to 0.28 um, above threshold; sg13_lv_pmos at ss, L 0.18 to 0.28 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, above threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, above threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, above threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 33 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). The 2 ranges that meet their bound within the agreement tolerance are not claimed either, and each is named there too. Every range has judged points.
+The model is claimed valid, at W 1 um and Vsb 0 away from the cells' length and at per-finger widths of 0.42 to 1.12 um, only in the ranges that meet their bound by more than the agreement tolerance (0.05% above threshold and 0.001 dec below threshold), 49 of 84: sg13_lv_nmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_nmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_nmos at tt, L 1 to 2 um, above threshold; sg13_lv_nmos at tt, L 1 to 2 um, below threshold; sg13_lv_nmos at tt, L 2 to 5 um, above threshold; sg13_lv_nmos at tt, L 2 to 5 um, below threshold; sg13_lv_nmos at tt, L 5 to 10 um, above threshold; sg13_lv_nmos at tt, L 5 to 10 um, below threshold; sg13_lv_pmos at tt, L 0.18 to 0.28 um, below threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at tt, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, above threshold; sg13_lv_pmos at tt, L 0.5 to 1 um, below threshold; sg13_lv_pmos at tt, L 1 to 2 um, above threshold; sg13_lv_pmos at tt, L 1 to 2 um, below threshold; sg13_lv_pmos at tt, L 2 to 5 um, above threshold; sg13_lv_pmos at tt, L 2 to 5 um, below threshold; sg13_lv_pmos at tt, L 5 to 10 um, above threshold; sg13_lv_pmos at tt, L 5 to 10 um, below threshold; sg13_lv_nmos at ff, L 0.18 to 0.28 um, below threshold; sg13_lv_nmos at ff, L 1 to 2 um, above threshold; sg13_lv_nmos at ff, L 1 to 2 um, below threshold; sg13_lv_nmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 1 to 2 um, above threshold; sg13_lv_pmos at ff, L 2 to 5 um, above threshold; sg13_lv_pmos at ff, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_nmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_nmos at ss, L 1 to 2 um, above threshold; sg13_lv_nmos at ss, L 1 to 2 um, below threshold; sg13_lv_nmos at ss, L 2 to 5 um, above threshold; sg13_lv_nmos at ss, L 2 to 5 um, below threshold; sg13_lv_nmos at ss, L 5 to 10 um, above threshold; sg13_lv_nmos at ss, L 5 to 10 um, below threshold; sg13_lv_pmos at ss, L 0.18 to 0.28 um, above threshold; sg13_lv_pmos at ss, L 0.18 to 0.28 um, below threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, above threshold; sg13_lv_pmos at ss, L 0.28 to 0.5 um, below threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, above threshold; sg13_lv_pmos at ss, L 0.5 to 1 um, below threshold; sg13_lv_pmos at ss, L 1 to 2 um, above threshold; sg13_lv_pmos at ss, L 1 to 2 um, below threshold; sg13_lv_pmos at ss, L 2 to 5 um, above threshold; sg13_lv_pmos at ss, L 2 to 5 um, below threshold; sg13_lv_pmos at ss, L 5 to 10 um, above threshold; sg13_lv_pmos at ss, L 5 to 10 um, below threshold. The 33 ranges that miss are not claimed, and each is named on `signoff/pending` as a `range:` row with its worst measured error (the last column gives the row). The 2 ranges that meet their bound within the agreement tolerance are not claimed either, and each is named there too. Every range has judged points.
 
 ## Threshold methods
 
@@ -549,7 +549,7 @@ These three extrapolate the linear-region model Id = K (Vg - VT - Vd/2) Vd, and 
 
 Swing S is the least dVg/dlog10(Id) below threshold over currents above 10 pA, and n = S / (ln 10 kT/q), at each drain bias below that bias's own constant-current threshold. DIBL at each drain bias is the constant-current threshold shift from the first bias over the bias step, and reads failed where either threshold failed.
 
-The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 c2833227574b), commit 302334991189 with uncommitted changes, 2026-12-21 18:25 UTC).
+The plots show each quantity against length, width and body bias, one panel a device, corner and temperature, each made by the run named above (plan `default` (default.toml, sha256 c2833227574b), commit 76af52adac37 with uncommitted changes, 2026-12-21 19:23 UTC).
 
 ![threshold transfer](threshold_transfer.png)
 
