@@ -651,7 +651,7 @@ def devices_section(benches: Sequence) -> list[str]:
     return lines
 
 
-def validity_section(judgements: Sequence[judge.Judgement]) -> list[str]:
+def validity_section(plan: Plan, judgements: Sequence[judge.Judgement]) -> list[str]:
     ranges = [one for judgement in judgements for one in judgement.ranges]
     lines = ["A device range is a device, corner, length interval between neighbouring fit lengths, and region. "
              "Each interval holds its lower end, and the last one holds both ends. The table gives each range with "
@@ -677,9 +677,11 @@ def validity_section(judgements: Sequence[judge.Judgement]) -> list[str]:
     if meets:
         claimed = [f"{one.device} at {one.corner}, L {one.low:g} to {one.high:g} um, {one.region} threshold"
                    for one in meets]
-        claim = (f"The model is claimed valid, at W 1 um and Vsb 0 away from the cells' length and at per-finger "
-                 f"widths of 0.42 to 1.12 um, only in the ranges that meet their bound by more than the agreement "
-                 f"tolerance ({tolerance}), {len(meets)} of {len(ranges)}: {'; '.join(claimed)}.")
+        widths = plan.width.widths
+        claim = (f"The model is claimed valid, at W {plan.transfer.width:g} um and Vsb 0 away from the cells' length "
+                 f"and at per-finger widths of {widths[0]:g} to {widths[-1]:g} um, only in the ranges that meet "
+                 f"their bound by more than the agreement tolerance ({tolerance}), {len(meets)} of {len(ranges)}: "
+                 f"{'; '.join(claimed)}.")
     else:
         claim = f"The model is claimed valid in none of the {len(ranges)} ranges, because none meets its bound."
     if len(misses) == 1:
@@ -752,7 +754,7 @@ def write(plan: Plan, selection: Selection, tables: dict, found: list[findings.F
     lines += ["### Error histograms", ""]
     lines += histograms_section(error_samples, folder, run)
     lines += ["## Validity of the single-equation model", ""]
-    lines += validity_section([device.judgement for result in benches for device in result.devices.values()])
+    lines += validity_section(plan, [device.judgement for result in benches for device in result.devices.values()])
 
     lines += ["## Threshold methods", ""]
     lines += ["The constant-current threshold is the gate voltage at 100 nA x W/L. The second derivative is the "

@@ -203,8 +203,8 @@ def test_worst_error_of_a_class_by_hand(hand_made, small_plan):
     assert width_above[2:] == ["0", "0", "none", "5%", "not judged", "no judged point"]
 
 
-def test_validity_table_and_claim(hand_made):
-    lines = report.validity_section([entry.judgement for entry in hand_made])
+def test_validity_table_and_claim(hand_made, small_plan):
+    lines = report.validity_section(small_plan, [entry.judgement for entry in hand_made])
     assert table(lines, "device") == [
         ["sg13_lv_nmos", "tt", "0.13 to 0.35", "above", "3", "0", "8.000%", "5%", "misses",
          "`range:sg13_lv_nmos/tt/L0.13-0.35/above`"],
@@ -222,14 +222,14 @@ def test_validity_table_and_claim(hand_made):
                      "is not claimed either.")
 
 
-def test_validity_leaves_out_a_range_within_the_agreement_tolerance_of_its_bound(hand_made):
+def test_validity_leaves_out_a_range_within_the_agreement_tolerance_of_its_bound(hand_made, small_plan):
     # 4.96% meets the 5% bound by less than 0.05 percentage point, and 4.94% by more.
     judgement = hand_made[0].judgement
     claims = []
     for error in (4.96, 4.94):
         ranges = tuple(dataclasses.replace(one, worst_error=error, worst=dataclasses.replace(one.worst, error=error))
                        if one.low == 0.35 and one.region == "above" else one for one in judgement.ranges)
-        lines = report.validity_section([dataclasses.replace(judgement, ranges=ranges)])
+        lines = report.validity_section(small_plan, [dataclasses.replace(judgement, ranges=ranges)])
         claims.append((table(lines, "device")[2][-1], lines[-2]))
     assert claims[0][0] == "`range:sg13_lv_nmos/tt/L0.35-1/above`" and claims[1][0] == ""
     assert ", 1 of 4: " in claims[0][1]
@@ -237,11 +237,20 @@ def test_validity_leaves_out_a_range_within_the_agreement_tolerance_of_its_bound
     assert ", 2 of 4: " in claims[1][1] and "within the agreement tolerance" not in claims[1][1].split(". ", 1)[1]
 
 
-def test_validity_claims_nothing_when_no_range_meets(hand_made):
+def test_validity_claim_takes_its_width_and_width_span_from_the_plan(hand_made, small_plan):
+    plan = dataclasses.replace(small_plan, transfer=dataclasses.replace(small_plan.transfer, width=0.5),
+                               width=dataclasses.replace(small_plan.width, widths_fit=(0.3, 2.0),
+                                                         widths_held_out=(0.25,)))
+    claim = report.validity_section(plan, [hand_made[0].judgement])[-2]
+    assert claim.startswith("The model is claimed valid, at W 0.5 um and Vsb 0 away from the cells' length and at "
+                            "per-finger widths of 0.25 to 2 um, only in the ranges ")
+
+
+def test_validity_claims_nothing_when_no_range_meets(hand_made, small_plan):
     judgement = hand_made[0].judgement
     ranges = tuple(one for one in judgement.ranges if one.status != judge.MEETS)
     entry = dataclasses.replace(hand_made[0], judgement=dataclasses.replace(judgement, ranges=ranges))
-    claim = report.validity_section([entry.judgement])[-2]
+    claim = report.validity_section(small_plan, [entry.judgement])[-2]
     assert claim.startswith("The model is claimed valid in none of the 2 ranges, because none meets its bound. ")
 
 
